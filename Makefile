@@ -1,0 +1,38 @@
+# dewfall-synth: build, benches and checks.
+# make loop      the main job: the loop bench at typical (search, settling run, ten transistor cycles)
+# make test      the project's tests, then the whole sign-off run (the README's test command)
+# make osc       the oscillator bench at typical
+# make bench B=x one bench at typical (pfd, cp, ugb, ring, div, strongarm, outbuf, osc, loop)
+# make plots     tuning curves and lock transient plots from fresh typical runs
+
+CONFIG  := signoff/dewfall.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+export TMPDIR := /tmp
+
+.PHONY: all test pytest signoff loop osc bench plots clean
+
+all: test
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+osc:
+	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+bench:
+	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+plots:
+	$(PYTHON) -m dewfall.plots
+
+clean:
+	rm -rf build

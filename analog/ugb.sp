@@ -1,0 +1,221 @@
+* ugb: unity-gain buffer for the charge pump's dummy branch, and vctrl's hold driver
+* Ports: inp out ibias hold hsel0 hsel1 vlo vmid vhi vctrl vdd vss
+*
+* Two-stage Miller amplifier: NMOS input pair in weak inversion (works down to vlo on a 0.7 V
+* supply), PMOS mirror load, PMOS common-source output with a 100 uA NMOS sink.
+*   hold = 0: + input = inp (vctrl), - input = out: out (vdum) follows vctrl.
+*   hold = 1: + input = ladder tap chosen by hsel1 hsel0 (00 vmid, 01 vhi, 10 vlo, 11 vmid),
+*             - input = vctrl, and out drives vctrl through a wide transmission gate; vctrl is
+*             the sensed node, so the gate's drop while R1 charges C1 is inside the loop.
+* ibias: 10 uA sourced into the diode Nbd (bias block, iout_ugb).
+* The charge pump must be off (en = 0) while hold = 1; the logic does that, not this block.
+.subckt ugb inp out ibias hold hsel0 hsel1 vlo vmid vhi vctrl vdd vss
+
+* ---------------------------------------------------------------- bias
+* diode for the 10 uA reference; 2-stack so the tail and sink copies see a long channel
+Nbd1 ibias ibias nbd vss nmos_lvt l=20n nfin=8   $ 1.25 uA/fin: low Vdsat for the sink's copy
+Nbd2 nbd ibias vss vss nmos_lvt l=20n nfin=8     $ lower half of the 2-stack diode
+* tail: 10 uA, 1:1 with the diode (same stack, same fins)
+Nt1 tail ibias nt vss nmos_lvt l=20n nfin=8      $ 10 uA, copy of Nbd1
+Nt2 nt ibias vss vss nmos_lvt l=20n nfin=8       $ lower half of the tail stack
+* output sink: 10x the reference, 100 uA (sinks the pump's dummy current and R1's current
+* on a falling hold step); at 1.25 uA/fin it stays in saturation with out 10 mV below vlo,
+* where a denser sink went triode and the hold loop lost its gain
+Nk1 out ibias nk vss nmos_lvt l=20n nfin=80      $ 100 uA = 80/8 of the diode
+Nk2 nk ibias vss vss nmos_lvt l=20n nfin=80      $ lower half of the sink stack
+
+* ---------------------------------------------------------------- first stage
+* input pair: 32 single-fin devices a side, so the 10 mV per-device threshold sigma averages
+* to ~2.5 mV of offset (an offset between vdum and vctrl is charge shared onto vctrl at every
+* pump edge); 0.16 uA/fin is weak inversion: Vgs ~ 0.19 V leaves the tail ~60 mV at vlo
+Ni1_1 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_2 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_3 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_4 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_5 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_6 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_7 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_8 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_9 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_10 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_11 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_12 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_13 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_14 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_15 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_16 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_17 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_18 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_19 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_20 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_21 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_22 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_23 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_24 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_25 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_26 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_27 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_28 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_29 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_30 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_31 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1_32 x vp tail vss nmos_lvt l=20n nfin=1
+* - input side: drain d is the mirror diode
+Ni2_1 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_2 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_3 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_4 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_5 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_6 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_7 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_8 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_9 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_10 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_11 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_12 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_13 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_14 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_15 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_16 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_17 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_18 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_19 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_20 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_21 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_22 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_23 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_24 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_25 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_26 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_27 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_28 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_29 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_30 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_31 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2_32 d vn tail vss nmos_lvt l=20n nfin=1
+* PMOS mirror: 4 units a side, each a 2-stack of one fin (1.25 uA a unit); the output stage
+* Np1/Np2 has the same density, so x sits at d's voltage at 100 uA (low systematic offset)
+Nm1_1 d d md1 vdd pmos_lvt l=20n nfin=1
+Nm2_1 md1 d vdd vdd pmos_lvt l=20n nfin=1
+Nm1_2 d d md2 vdd pmos_lvt l=20n nfin=1
+Nm2_2 md2 d vdd vdd pmos_lvt l=20n nfin=1
+Nm1_3 d d md3 vdd pmos_lvt l=20n nfin=1
+Nm2_3 md3 d vdd vdd pmos_lvt l=20n nfin=1
+Nm1_4 d d md4 vdd pmos_lvt l=20n nfin=1
+Nm2_4 md4 d vdd vdd pmos_lvt l=20n nfin=1
+* mirror output units, copies of the diode units
+Nm3_1 x d mx1 vdd pmos_lvt l=20n nfin=1
+Nm4_1 mx1 d vdd vdd pmos_lvt l=20n nfin=1
+Nm3_2 x d mx2 vdd pmos_lvt l=20n nfin=1
+Nm4_2 mx2 d vdd vdd pmos_lvt l=20n nfin=1
+Nm3_3 x d mx3 vdd pmos_lvt l=20n nfin=1
+Nm4_3 mx3 d vdd vdd pmos_lvt l=20n nfin=1
+Nm3_4 x d mx4 vdd pmos_lvt l=20n nfin=1
+Nm4_4 mx4 d vdd vdd pmos_lvt l=20n nfin=1
+
+* ---------------------------------------------------------------- output stage
+* PMOS common source: 80 fins = 80 x the mirror unit's density at 100 uA; sources up to
+* ~1 mA for the precharge
+Np1 out x po vdd pmos_lvt l=20n nfin=80          $ 100 uA at the mirror's density
+Np2 po x vdd vdd pmos_lvt l=20n nfin=80          $ upper half of the 2-stack
+* Miller compensation with a nulling resistor (~1/gm of the output stage). Cc sets the
+* crossover near 70 MHz: in hold the error while C1 still draws R1's current falls with the
+* loop gain at 1/(2 pi R1 C1); 0.6 pF took 120 ns to settle a falling step to 1 mV, 0.3 pF
+* takes 25 ns with under 1 % overshoot on a tracking step
+Rz x cz {500*rscale}
+Cc cz out {0.3p*cscale}
+* decoupling on vdum: the pump's switch-over charge (100 uA x 30 ps = 3 fC) moves it ~3 mV
+Cout out vss {1p*cscale}
+
+* ---------------------------------------------------------------- control logic
+* holdb, hsel decode: 00 vmid, 01 vhi, 10 vlo, 11 vmid
+Nh1 holdb hold vss vss nmos_lvt l=20n nfin=2     $ inverter: drives six TG gates, ~10 fF
+Nh2 holdb hold vdd vdd pmos_lvt l=20n nfin=3     $ PMOS 1.5x for equal edges
+Ns0n s0b hsel0 vss vss nmos_lvt l=20n nfin=1     $ hsel0 inverter, static select
+Ns0p s0b hsel0 vdd vdd pmos_lvt l=20n nfin=1     $ minimum device
+Ns1n s1b hsel1 vss vss nmos_lvt l=20n nfin=1     $ hsel1 inverter, static select
+Ns1p s1b hsel1 vdd vdd pmos_lvt l=20n nfin=1     $ minimum device
+* shi = NOR(hsel1, s0b) = hsel0 & !hsel1
+Nhi1 shi hsel1 vss vss nmos_lvt l=20n nfin=1     $ NOR pull-down, minimum
+Nhi2 shi s0b vss vss nmos_lvt l=20n nfin=1       $ NOR pull-down, minimum
+Nhi3 shi hsel1 hia vdd pmos_lvt l=20n nfin=2     $ series pull-up, 2 fins
+Nhi4 hia s0b vdd vdd pmos_lvt l=20n nfin=2       $ series pull-up, 2 fins
+* slo = NOR(hsel0, s1b) = hsel1 & !hsel0
+Nlo1 slo hsel0 vss vss nmos_lvt l=20n nfin=1     $ NOR pull-down, minimum
+Nlo2 slo s1b vss vss nmos_lvt l=20n nfin=1       $ NOR pull-down, minimum
+Nlo3 slo hsel0 loa vdd pmos_lvt l=20n nfin=2     $ series pull-up, 2 fins
+Nlo4 loa s1b vdd vdd pmos_lvt l=20n nfin=2       $ series pull-up, 2 fins
+* smid = NOR(shi, slo)
+Nmi1 smid shi vss vss nmos_lvt l=20n nfin=1      $ NOR pull-down, minimum
+Nmi2 smid slo vss vss nmos_lvt l=20n nfin=1      $ NOR pull-down, minimum
+Nmi3 smid shi mia vdd pmos_lvt l=20n nfin=2      $ series pull-up, 2 fins
+Nmi4 mia slo vdd vdd pmos_lvt l=20n nfin=2       $ series pull-up, 2 fins
+* complements for the tap gates' PMOS halves
+Nsh1 shib shi vss vss nmos_lvt l=20n nfin=1      $ inverter, minimum
+Nsh2 shib shi vdd vdd pmos_lvt l=20n nfin=1      $ inverter, minimum
+Nsl1 slob slo vss vss nmos_lvt l=20n nfin=1      $ inverter, minimum
+Nsl2 slob slo vdd vdd pmos_lvt l=20n nfin=1      $ inverter, minimum
+Nsm1 smidb smid vss vss nmos_lvt l=20n nfin=1    $ inverter, minimum
+Nsm2 smidb smid vdd vdd pmos_lvt l=20n nfin=1    $ inverter, minimum
+
+* ---------------------------------------------------------------- input multiplexers
+* tap select into vt: these gates drive a gate only (no DC current); 2 fins each keeps the
+* RC with the ladder's ~17 kOhm and the pair's gate well under 1 ns
+Ntm1 vt smid vmid vss nmos_lvt l=20n nfin=2      $ vmid tap, NMOS half
+Ntm2 vt smidb vmid vdd pmos_lvt l=20n nfin=2     $ vmid tap, PMOS half
+Nth1 vt shi vhi vss nmos_lvt l=20n nfin=2        $ vhi tap, NMOS half
+Nth2 vt shib vhi vdd pmos_lvt l=20n nfin=2       $ vhi tap, PMOS half
+Ntl1 vt slo vlo vss nmos_lvt l=20n nfin=2        $ vlo tap, NMOS half
+Ntl2 vt slob vlo vdd pmos_lvt l=20n nfin=2       $ vlo tap, PMOS half
+* + input: inp when tracking, the tap when holding
+Npa1 vp holdb inp vss nmos_lvt l=20n nfin=2      $ tracking path, NMOS half
+Npa2 vp hold inp vdd pmos_lvt l=20n nfin=2       $ tracking path, PMOS half
+Npb1 vp hold vt vss nmos_lvt l=20n nfin=2        $ hold path, NMOS half
+Npb2 vp holdb vt vdd pmos_lvt l=20n nfin=2       $ hold path, PMOS half
+* - input: out when tracking, vctrl when holding
+Nna1 vn holdb out vss nmos_lvt l=20n nfin=2      $ tracking feedback, NMOS half
+Nna2 vn hold out vdd pmos_lvt l=20n nfin=2       $ tracking feedback, PMOS half
+Nnb1 vn hold vctrl vss nmos_lvt l=20n nfin=2     $ hold feedback, NMOS half
+Nnb2 vn holdb vctrl vdd pmos_lvt l=20n nfin=2    $ hold feedback, PMOS half
+
+* ---------------------------------------------------------------- hold driver
+* out -> vctrl: ~250 Ohm at mid-window keeps the pole with C2 (1.9 pF) near 300 MHz; off,
+* both halves are reverse-biased by ~0.35 V and see only the tracking error, so the leakage
+* onto vctrl is far below a nA
+Nog1 vctrl hold out vss nmos_lvt l=20n nfin=24   $ NMOS half, strong near 0 V (precharge)
+Nog2 vctrl holdb out vdd pmos_lvt l=20n nfin=24  $ PMOS half, strong near vhi
+
+* ---------------------------------------------------------------- wire loads
+Cw_out out 0 {cwire}
+Cw_x x 0 {cwire}
+Cw_d d 0 {cwire}
+Cw_tail tail 0 {cwire}
+Cw_vp vp 0 {cwire}
+Cw_vn vn 0 {cwire}
+Cw_vt vt 0 {cwire}
+Cw_cz cz 0 {cwire}
+Cw_po po 0 {cwire}
+Cw_md1 md1 0 {cwire}
+Cw_mx1 mx1 0 {cwire}
+Cw_md2 md2 0 {cwire}
+Cw_mx2 mx2 0 {cwire}
+Cw_md3 md3 0 {cwire}
+Cw_mx3 mx3 0 {cwire}
+Cw_md4 md4 0 {cwire}
+Cw_mx4 mx4 0 {cwire}
+Cw_nt nt 0 {cwire}
+Cw_nk nk 0 {cwire}
+Cw_nbd nbd 0 {cwire}
+Cw_holdb holdb 0 {cwire}
+Cw_s0b s0b 0 {cwire}
+Cw_s1b s1b 0 {cwire}
+Cw_shi shi 0 {cwire}
+Cw_slo slo 0 {cwire}
+Cw_smid smid 0 {cwire}
+Cw_shib shib 0 {cwire}
+Cw_slob slob 0 {cwire}
+Cw_smidb smidb 0 {cwire}
+Cw_hia hia 0 {cwire}
+Cw_loa loa 0 {cwire}
+Cw_mia mia 0 {cwire}
+.ends ugb

@@ -1,0 +1,153 @@
+* strongarm bench: window comparators above and below on the ladder taps, clocked by ref
+*
+* Two instances as in the PLL: above (inp = vctrl, inn = vhi) and below (inp = vlo, inn = vctrl).
+* Each has its own copy of the vctrl net (loop filter R1 1.9 kOhm to C1 45 pF, C2 1.9 pF on the
+* net, 47 pF in all; held by a 1 MOhm source standing for the idle pump), so that both thresholds
+* are searched in the same runs; in the PLL both kick the one vctrl, so kickback_mv is the sum.
+* ref: 250 MHz, 20 ps edges, through a 4-fin inverter, so clk falls (evaluation) at 0.5 ns + k*4 ns.
+*
+* Figures (typical deck; signoff supplies models, corner parameters and cells):
+*   power_uw            both comparators, mean over two ref periods
+*   kickback_mv         peak deviation of vctrl, the two instances' kicks added
+*   kickback_c1_uv      peak deviation on C1 (the loop filter's charge)
+*   kickback_tap_mv     peak deviation of the ladder taps vhi, vlo (larger of the two)
+*   threshold_above_mv  vctrl - vhi at which above's outp goes high (bisection, 0.375 mV steps)
+*   threshold_below_mv  vlo - vctrl at which below's outp goes high
+*   resolve_ps          clk falling at the comparator to outp at vdd/2, 1 mV past the threshold,
+*                       the slower instance; outp starts low
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd}
+xlad vlo vmid vhi vdd 0 ladder
+vref ref0 0 pulse(0 {vdd} 0.5n 20p 20p 1.98n 4n)
+Nrp clk ref0 vdd vdd pmos_lvt l=20n nfin=4
+Nrn clk ref0 0 0 nmos_lvt l=20n nfin=4
+Cw_clk clk 0 {cwire}
+vseta seta 0 {vdd*7/14}
+Rsa seta vca {1meg*rscale}
+R1a vca vc1a {1.9k*rscale}
+C1a vc1a 0 {45p*cscale}
+C2a vca 0 {1.9p*cscale}
+Cw_vca vca 0 {cwire}
+Cw_vc1a vc1a 0 {cwire}
+vsetb setb 0 {vdd*7/14}
+Rsb setb vcb {1meg*rscale}
+R1b vcb vc1b {1.9k*rscale}
+C1b vc1b 0 {45p*cscale}
+C2b vcb 0 {1.9p*cscale}
+Cw_vcb vcb 0 {cwire}
+Cw_vc1b vc1b 0 {cwire}
+xa vca vhi clk outpa outna vdda 0 strongarm
+xb vlo vcb clk outpb outnb vdda 0 strongarm
+* next stage: a logic input on each output
+Nla1p la1 outpa vdd vdd pmos_lvt l=20n nfin=2
+Nla1n la1 outpa 0 0 nmos_lvt l=20n nfin=2
+Nla2p la2 outna vdd vdd pmos_lvt l=20n nfin=2
+Nla2n la2 outna 0 0 nmos_lvt l=20n nfin=2
+Nlb1p lb1 outpb vdd vdd pmos_lvt l=20n nfin=2
+Nlb1n lb1 outpb 0 0 nmos_lvt l=20n nfin=2
+Nlb2p lb2 outnb vdd vdd pmos_lvt l=20n nfin=2
+Nlb2n lb2 outnb 0 0 nmos_lvt l=20n nfin=2
+Cw_la1 la1 0 {cwire}
+Cw_la2 la2 0 {cwire}
+Cw_lb1 lb1 0 {cwire}
+Cw_lb2 lb2 0 {cwire}
+* the SR latches start with outp low: the op otherwise lands on their metastable point.
+* rshunt: 1 GOhm from every node to ground (0.7 nA at most; 9 uV on a ladder tap) gives the
+* devices' internal thermal nodes a path; without it the op failed on a singular matrix at
+* those nodes in 1 to 9 of 10 runs at ss, -20 C, whatever the iteration limits.
+.ic v(outpa)=0 v(outna)={vdd} v(outpb)=0 v(outnb)={vdd}
+.options method=trap rshunt=1e9
+.control
+set num_threads=1
+* ---- run 1: vctrl at vmid, three ref periods: kickback and power
+tran 1p 12.6n
+let vh0 = v(vhi)[0]
+let vl0 = v(vlo)[0]
+let vhalf = v(vdd)[0]/2
+set vh = "$&vh0"
+set vl = "$&vl0"
+set vhf = "$&vhalf"
+let ka = vecmax(abs(v(vca) - v(vca)[0]))
+let kb = vecmax(abs(v(vcb) - v(vcb)[0]))
+let kc = vecmax(abs(v(vc1a) - v(vc1a)[0])) + vecmax(abs(v(vc1b) - v(vc1b)[0]))
+let kh = vecmax(abs(v(vhi) - vh0))
+let kl = vecmax(abs(v(vlo) - vl0))
+let kickback_mv = 1000*(ka + kb)
+let kickback_c1_uv = 1e6*kc
+let kickback_tap_mv = 1000*kh
+if kl > kh
+  let kickback_tap_mv = 1000*kl
+end
+meas tran idda avg i(vdda) from=4.5n to=12.5n
+let power_uw = -1e6*idda*v(vdd)[0]
+echo power_uw = $&power_uw
+echo kickback_mv = $&kickback_mv
+echo kickback_c1_uv = $&kickback_c1_uv
+echo kickback_tap_mv = $&kickback_tap_mv
+destroy all
+* ---- runs 2-9: bisection of both thresholds at once, one decision a run (clk falls at 0.5 ns,
+* outp read at 2.4 ns, before the reset edge at 2.5 ns), from +-48 mV to 0.375 mV. The set
+* value steers the search; the figure is the input difference the comparator saw (rshunt and
+* the 1 MOhm source move vctrl by about 1 mV from the set value).
+set loa = -0.048
+set hia = 0.048
+set lob = -0.048
+set hib = 0.048
+set loax = -0.048
+set hiax = 0.048
+set lobx = -0.048
+set hibx = 0.048
+repeat 8
+  let ma = ($loa + $hia)/2
+  let mb = ($lob + $hib)/2
+  let va = $vh + ma
+  let vb = $vl - mb
+  set mas = "$&ma"
+  set mbs = "$&mb"
+  reset
+  alter vseta dc = $&va
+  alter vsetb dc = $&vb
+  tran 1p 2.4n
+  let n = length(time) - 1
+  let da = v(outpa)[n]
+  let db = v(outpb)[n]
+  let xa = v(vca)[0] - v(vhi)[0]
+  let xb = v(vlo)[0] - v(vcb)[0]
+  if da > $vhf
+    set hia = $mas
+    set hiax = "$&xa"
+  else
+    set loa = $mas
+    set loax = "$&xa"
+  end
+  if db > $vhf
+    set hib = $mbs
+    set hibx = "$&xb"
+  else
+    set lob = $mbs
+    set lobx = "$&xb"
+  end
+  destroy all
+end
+let tha = ($loa + $hia)/2
+let thb = ($lob + $hib)/2
+let threshold_above_mv = 1000*($loax + $hiax)/2
+let threshold_below_mv = 1000*($lobx + $hibx)/2
+echo threshold_above_mv = $&threshold_above_mv
+echo threshold_below_mv = $&threshold_below_mv
+* ---- run 10: 1 mV past each threshold, outp from low to high: resolution time
+let va = $vh + tha + 0.001
+let vb = $vl - thb - 0.001
+reset
+alter vseta dc = $&va
+alter vsetb dc = $&vb
+tran 1p 2.4n
+meas tran ta trig v(clk) val=$vhf fall=1 targ v(outpa) val=$vhf rise=1
+meas tran tb trig v(clk) val=$vhf fall=1 targ v(outpb) val=$vhf rise=1
+let resolve_ps = 1e12*ta
+if tb > ta
+  let resolve_ps = 1e12*tb
+end
+echo resolve_ps = $&resolve_ps
+.endc
+.end

@@ -1,0 +1,290 @@
+"""The loop bench: band search, settling run, and ten reference cycles on transistors alone.
+
+Printed figures (architecture, "Benches and sign-off"), each naming its run in the log:
+- search_code: the band chosen by the counting search on transistors (dewfall.search), N = 20;
+  it is the preset band of both loop runs.
+- start_error_ps, lock_error_ps, static_phase_error_ps: from the settling run. The whole
+  transistor loop would take hours of ngspice to settle, so, as the specification allows, the
+  settling run has a behavioural oscillator and dividers (benches/behav/vcodiv_behav.sp: an
+  XSPICE controlled oscillator whose table is this corner's V-to-I and ring tuning of the preset
+  band, simulated here first) and every other block on transistors.
+- count_error, correction_ok, power_mw: from ten reference cycles of the whole IP on transistors
+  alone, started in lock (vctrl and the filter's capacitor at the settling run's final values).
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dewfall import measure, osc, search, spice, stim, top
+
+ROOT = Path(__file__).resolve().parents[1]
+PLL = ROOT / "analog" / "pll.sp"
+BEHAV = ROOT / "benches" / "behav" / "vcodiv_behav.sp"
+# Bistable nodes with no preferred state at DC: the comparators' SR latches and the sampler's
+# slave latch. The operating point is given a state, and 1 GOhm from every node (rshunt) keeps
+# the matrix from going singular at the latches' metastable points.
+LATCH_IC = "v(above)=0 v(xpll.above_n)={vdd} v(below)=0 v(xpll.below_n)={vdd}"
+LATCH_NODESET = ".nodeset v(xpll.xsmp.s)=0"
+
+N = 20
+F_REF = 250e6
+T_REF = 1 / F_REF
+FIT_TAPS = (2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12)     # vctrl = vdd * k / 14 for the oscillator's fit
+START_OFFSET_V = -0.01        # settling run: vctrl starts 10 mV below its lock value
+START_LEAD = 150e-12          # and ref leads the first divided edge by about this much
+T_SETTLE = 0.24e-6            # settling run length: 60 reference cycles
+MAX_STEP = 5e-12              # largest step: above it ASAP7's models stop at clock edges
+LAST = 10                     # cycles over which lock is judged
+CYCLES = 10                   # transistor run: reference cycles after the first divided edge
+NSEL = search.NSEL
+
+
+# ---------------------------------------------------------------- the oscillator's fit
+
+def fit_oscillator(corner, band, log):
+    """(vctrl, f) of the preset band on transistors (the osc bench's deck) at this corner."""
+    decks = []
+    for k in FIT_TAPS:
+        name = f"fit_b{band:02d}_{k:02d}"
+        text = osc.deck_text(corner, f"band {band}, vctrl at {k}/14 of vdd", f"{{vdd*{k}/14}}",
+                             [band], [], osc.T_START + osc.WINDOW, f"{name}.dat", osc.TUNE_VECTORS)
+        decks.append(spice.Deck(text, corner.folder, name, (f"{name}.dat",)))
+    spice.run_many(decks)
+    volts, freqs = [], []
+    for k, deck in zip(FIT_TAPS, decks):
+        data = measure.read_wrdata(Path(deck.folder) / deck.outputs[0], osc.TUNE_VECTORS)
+        f, _, ends = osc.tuning_point(data, corner.vdd, osc.T_START)
+        volts.append(ends["vctrl"])
+        freqs.append(f)
+    volts, freqs = np.array(volts), np.array(freqs)
+    if np.any(np.diff(freqs) <= 0):
+        raise measure.MeasureError(f"band {band}'s tuning is not monotonic: {freqs / 1e9}")
+    log("loop: oscillator fit, transistors (bias, v2i, ring, ladder, tspc2, outbuf), band "
+        f"{band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.3f} GHz" for v, f in zip(volts, freqs)))
+    return volts, freqs
+
+
+def lock_voltage(volts, freqs, f_target):
+    if not freqs[0] <= f_target <= freqs[-1]:
+        raise measure.MeasureError(f"{f_target / 1e9:.3f} GHz is outside the band's "
+                                   f"{freqs[0] / 1e9:.3f} to {freqs[-1] / 1e9:.3f} GHz")
+    return float(np.interp(f_target, freqs, volts))
+
+
+# ---------------------------------------------------------------- decks
+
+def settle_top():
+    """analog/pll.sp with its oscillator, dividers and output buffer replaced by the fitted
+    behavioural oscillator and dividers; every other block as it is in the IP."""
+    return top.derive_top(
+        "pll_settle", drop=("xv2i", "xring", "xdiv2", "xcount", "xout"),
+        add=["* behavioural oscillator and dividers, fitted at this corner",
+             "xvco vctrl div vdd vss vcodiv_behav f0={f0} f1={f1} f2={f2} f3={f3} n={ndiv}",
+             "* stand-ins: the V-to-I's input diode (the bias block's load); clk_out left open",
+             "Nv2i_in iv2i iv2i vss vss nmos_lvt l=20n nfin=4",
+             "Rclk_out clk_out vss 1meg"])
+
+
+def cubic_fit(volts, freqs):
+    """f(v) = f0 + f1 v + f2 v^2 + f3 v^3 through the tuning points, least squares; the fit's
+    largest error must stay under 0.5 % of f (else the stand-in is not the corner's ring)."""
+    coefficients = np.polyfit(volts, freqs, 3)[::-1]
+    error = np.max(np.abs(np.polyval(coefficients[::-1], volts) / freqs - 1))
+    if error > 0.005:
+        raise measure.MeasureError(f"the cubic misses the tuning by {100 * error:.2f} %")
+    return coefficients, error
+
+
+def logic_inputs(band, n, extra):
+    nsel0, nsel1 = NSEL[n]
+    levels = {f"band{bit}": [(band >> bit) & 1] for bit in range(4)}
+    levels.update(boost=[0], cp_en=[1], hold=[0], hsel0=[0], hsel1=[0], nsel0=[nsel0], nsel1=[nsel1])
+    lines = []
+    for node, bits in levels.items():
+        lines += stim.logic(node, bits)
+    for node, (bits, times) in extra.items():
+        lines += stim.logic(node, bits, times)
+    return lines
+
+
+def settle_deck(corner, band, coefficients, v_start, f_start, t_first_ref, t_release):
+    name = "settle"
+    # start phase of the divided clock: its first rising edge after release comes START_LEAD
+    # after the first ref edge (the bench sets the phase; the loop must pull it in)
+    theta = -2 * np.pi * f_start / N * (t_first_ref + START_LEAD)
+    f0, f1, f2, f3 = coefficients
+    lines = [
+        f"* dewfall loop settling run: band {band}, N = {N}; behavioural oscillator and dividers",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{BEHAV}"',
+        settle_top(),
+
+        ".options method=trap chgtol=1e-18 rshunt=1e9",
+        LATCH_NODESET,
+        "Vdd vdd 0 {vdd}",
+        "Vdrv vdrv 0 {vdd}",
+        *stim.clock("ref", T_REF, t_first_ref),
+        *logic_inputs(band, N, {"pfd_rst": ([1, 0], [t_release]), "div_rst": ([0], [])}),
+        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
+        "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_settle",
+        f".param f0={f0:.8g} f1={f1:.8g} f2={f2:.8g} f3={f3:.8g} ndiv={N}",
+        f".ic v(xpll.vctrl)={v_start:.6f} v(xpll.xlpf.z)={v_start:.6f} "
+        f"v(xpll.xvco.x)={np.cos(theta):.9f} v(xpll.xvco.y)={np.sin(theta):.9f} {LATCH_IC}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"tran 1p {T_SETTLE:.6g} 0 {MAX_STEP:.3g}",
+        "wrdata settle.dat v(ref) v(div) v(xpll.vctrl) v(xpll.xlpf.z) v(lock_sample) v(above) v(below)",
+        ".endc",
+        ".end",
+    ]
+    return spice.Deck("\n".join(lines) + "\n", corner.folder, name, ("settle.dat",), timeout=5400)
+
+
+def transistor_deck(corner, band, v_ctrl, v_c1, t_release):
+    name = "cycles"
+    t_stop = t_release + (CYCLES + 1.5) * T_REF
+    lines = [
+        f"* dewfall loop, ten reference cycles on transistors alone: band {band}, N = {N}",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{PLL}"',
+        ".options method=trap chgtol=1e-18 rshunt=1e9",
+        LATCH_NODESET,
+        "* supplies at their level from the operating point (the V-to-I's bias filter has a time",
+        "* constant of hundreds of ns); the ring starts from one stage held low at t = 0",
+        "Vdd vdd 0 {vdd}",
+        "Vdrv vdrv 0 {vdd}",
+        *stim.clock("ref", T_REF, t_release - search.T_LOGIC),
+        *logic_inputs(band, N, {"pfd_rst": ([1, 0], [t_release]), "div_rst": ([1, 0], [t_release])}),
+        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
+        "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll",
+        "Cload clk_out 0 20f",
+        f".ic v(xpll.vctrl)={v_ctrl:.6f} v(xpll.xlpf.z)={v_c1:.6f} v(xpll.xring.n1)=0 {LATCH_IC}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"tran 1p {t_stop:.6g} 0 1p",
+        "wrdata cycles.dat v(ref) v(div) v(xpll.rout) v(xpll.vctrl) v(xpll.xlpf.z) i(vdd)",
+        ".endc",
+        ".end",
+    ]
+    return spice.Deck("\n".join(lines) + "\n", corner.folder, name, ("cycles.dat",), timeout=5400)
+
+
+# ---------------------------------------------------------------- figures
+
+def settle_figures(data, vdd, t_release):
+    t = data["time"]
+    refs = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    divs = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
+    refs = refs[refs > t_release]
+    if len(refs) < 2 * LAST:
+        raise measure.MeasureError(f"{len(refs)} ref edges after release, need {2 * LAST}")
+    errors = measure.phase_errors(refs, divs)
+    last = errors[-LAST:]
+    return {
+        "start_error_ps": abs(errors[0]) * 1e12,
+        "lock_error_ps": float(np.max(np.abs(last))) * 1e12,
+        "static_phase_error_ps": abs(float(np.mean(last))) * 1e12,
+    }, errors
+
+
+def cycle_figures(data, vdd, t_release, n):
+    """count_error, correction_ok, power_mw and the phase errors of the transistor run."""
+    t = data["time"]
+    refs = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    divs = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
+    ring = measure.crossings(t, data["v(xpll.rout)"], vdd / 2, "rise")
+    refs = refs[refs > t_release]
+    divs = divs[divs > t_release]
+    if len(refs) < CYCLES + 1 or len(divs) < CYCLES:
+        raise measure.MeasureError(f"{len(refs)} ref and {len(divs)} divided edges after release")
+    counts = np.array([np.count_nonzero((ring >= a) & (ring < b)) for a, b in zip(refs[:CYCLES], refs[1:CYCLES + 1])])
+    errors = measure.phase_errors(refs[:CYCLES], divs)
+    c1 = data["v(xpll.xlpf.z)"]
+    moved = float(np.interp(refs[CYCLES - 1], t, c1) - np.interp(refs[0], t, c1))
+    # div lagging (error > 0) means ref leads: UP pulses, vctrl and the capacitor must rise,
+    # and the error must shrink.
+    right_sign = np.sign(moved) == np.sign(errors[0]) and moved != 0
+    shrinks = abs(errors[-1]) < abs(errors[0])
+    power = measure.average_power(t, -data["i(vdd)"], vdd, refs[1], refs[CYCLES])
+    return {
+        "count_error": int(np.count_nonzero(counts != n)),
+        "correction_ok": int(bool(right_sign and shrinks)),
+        "power_mw": power * 1e3,
+    }, counts, errors, moved
+
+
+# ---------------------------------------------------------------- the bench
+
+def run_bench(corner, log=print):
+    figures = {}
+    log(f"loop: corner {corner}, N = {N}, f_ref = {F_REF / 1e6:.0f} MHz")
+    band = search.search(corner, N, log)
+    figures["search_code"] = band
+    log(f"loop: search_code = {band} (transistors, band search run) is the preset band of both runs")
+
+    volts, freqs = fit_oscillator(corner, band, log)
+    coefficients, fit_error = cubic_fit(volts, freqs)
+    log(f"loop: cubic through the tuning points, largest error {100 * fit_error:.3f} %")
+    v_lock = lock_voltage(volts, freqs, N * F_REF)
+    v_start = v_lock + START_OFFSET_V
+    f_start = float(np.polyval(coefficients[::-1], v_start))
+    t_release, t_first_ref = 3e-9, 4e-9
+    log(f"loop: settling run (behavioural oscillator and dividers fitted above; pfd, sampler, cp, ugb, "
+        f"lpf, bias, ladder, two strongarms on transistors): vctrl starts at {v_start:.4f} V, "
+        f"{-START_OFFSET_V * 1e3:.0f} mV below its lock value {v_lock:.4f} V; the first divided edge "
+        f"lags the first ref edge by about {START_LEAD * 1e12:.0f} ps")
+    deck = settle_deck(corner, band, coefficients, v_start, f_start, t_first_ref, t_release)
+    spice.run(deck)
+    data = measure.read_wrdata(Path(deck.folder) / "settle.dat")
+    settled, errors = settle_figures(data, corner.vdd, t_release)
+    log("loop: settling run phase error (ps) every 10th ref edge: "
+        + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
+    log("loop: settling run, last ten (ps): " + " ".join(f"{e * 1e12:.2f}" for e in errors[-LAST:]))
+    v_ctrl = float(np.mean(data["v(xpll.vctrl)"][-200:]))
+    v_c1 = float(data["v(xpll.xlpf.z)"][-1])
+    log(f"loop: settling run ends with vctrl {v_ctrl:.4f} V, C1 at {v_c1:.4f} V")
+    for name, value in settled.items():
+        log(f"loop: {name} from the settling run (behavioural oscillator and dividers, rest transistors)")
+        figures[name] = value
+
+    t_release = 2e-9
+    log(f"loop: ten reference cycles on transistors alone (the whole IP, analog/pll.sp), started in lock: "
+        f"vctrl {v_ctrl:.4f} V and C1 {v_c1:.4f} V from the settling run; dividers and PFD released "
+        f"after the ref edge at {t_release * 1e9:.1f} ns")
+    deck = transistor_deck(corner, band, v_ctrl, v_c1, t_release)
+    spice.run(deck)
+    data = measure.read_wrdata(Path(deck.folder) / "cycles.dat")
+    cycles, counts, errors, moved = cycle_figures(data, corner.vdd, t_release, N)
+    log("loop: transistor run, ring cycles per ref period: " + " ".join(str(c) for c in counts))
+    log("loop: transistor run, phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    log(f"loop: transistor run, C1 moved {moved * 1e3:+.3f} mV over the ten cycles")
+    for name, value in cycles.items():
+        log(f"loop: {name} from the ten-cycle run (transistors alone)")
+        figures[name] = value
+    return figures
+
+
+def main():
+    try:
+        corner = spice.corner_from_environment()
+        figures = run_bench(corner)
+    except (spice.SpiceError, measure.MeasureError) as error:
+        print(f"loop: failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,479 @@
+"""Command bench `osc`: the banded ring oscillator on transistors at one corner.
+
+The bench drives the V-to-I with its bias into the ring, as in the loop, and measures:
+- f(b, v) for every band b = 0..15 at vctrl = vlo, vmid, vhi, the comparator ladder's taps at
+  5/14, 7/14 and 9/14 of the corner's vdd (*dewfall-synth: architecture and budgets*, "Loop");
+  the taps are simulated in every tuning run and must agree with the bench source within 1 mV;
+- the band plan's figures (same document, "Benches and sign-off"): f_lowest = f(0, vlo),
+  f_highest = f(15, vhi), overlap_min_pct = min over b of
+  100 [f(b, vhi) - f(b+1, vlo)] / [f(b+1, vmid) - f(b, vmid)];
+- Kv/f at vmid in every band (the parabola through the three points, at vmid);
+- the highest frequency the ring reaches: band 15 with vctrl at vdd (*Design review of the
+  plan*, R7);
+- every one-band step, up and down, switched at once while the ring runs (same review, R4):
+  the largest phase excursion of the ring beyond that of an ideal frequency step;
+- the supply power of the bench's IP blocks in the band nearest 5 GHz at vmid.
+
+Set-up of every deck: the transient starts from the DC operating point, with the ring's nodes n1
+and n2 held at 0 and vdd for it (.ic), so the bias and the V-to-I's slow filters start settled (a
+power-up ramp would need microseconds of them) and the ring runs from its release at once. Without
+the hold, the operating point of the ring at its balanced, high-gain state failed to converge at
+tt, -20 C in every band at vmid. A first guess of vring (.nodeset) helps the operating point of
+the V-to-I; where one guess fails, the run is repeated with the next (START_GUESSES). A ring that
+does not run fails the bench. `bias` feeds the V-to-I, and its pump and buffer outputs go into NMOS
+diodes of 4 fins (the input branches of their consumers); `v2i` feeds the ring's supply node;
+the ring's tap `out` drives its next stages, `tspc2` (rst held high) and `outbuf` into 20 fF.
+vctrl comes from a bench source through 1 kOhm; each band bit from a transistor inverter on a
+supply of its own (the logic's output driver; not counted in the power), whose input has a 10 ps
+edge. Trap integration with a time step of at most 1 ps (50 or more steps a cycle up to 20 GHz);
+each frequency is measured over 8 or more whole cycles after a 2 ns start-up, and must agree
+within 0.5 % between the two halves of its window (settled); a point that has not settled runs
+again with its window 2 ns later, one with too few cycles with a longer window.
+
+Run by the sign-off command (`python3 -m dewfall.osc`, cells bias v2i ring ladder tspc2 outbuf):
+the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST and run in $SIGNOFF_DIR, in a process pool
+of $DEWFALL_JOBS (default min(processors, 4)). Exits 1 when any simulation or measurement fails.
+
+`python3 -m dewfall.osc plot PNG TUNING_CSV LABEL [...]` draws the tuning curves from runs' CSVs.
+"""
+
+import csv
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dewfall import measure, spice
+
+BANDS = 16
+TAPS = (("vlo", 5, 14), ("vmid", 7, 14), ("vhi", 9, 14))  # the ladder's taps, fractions of vdd
+T_START = 2e-9          # start-up: the ring settles within about 1.5 ns of its release (tt)
+WINDOW = 4e-9           # first try of the measurement window: 8 cycles at 2 GHz
+MAX_STEP = 1e-12        # ASAP7 needs 1 ps or less; 50 steps a cycle up to 20 GHz
+EDGE = 10e-12           # rise and fall of a band driver's input
+MIN_CYCLES = 8
+SETTLED = 0.005         # largest frequency change between the window's halves
+TAP_TOLERANCE = 1e-3    # bench source against the simulated ladder tap, volts
+RING_START = (("n1", "0"), ("n2", "{vdd}"))   # ring nodes held for the operating point
+# First guesses of the ring's supply for the operating point, tried in turn where it does not
+# converge (seen at tt, -20 C: each guess failed at one or two points that another passed).
+START_GUESSES = ("{vdd*0.8}", "{vdd*2/3}", "{vdd*0.9}", None)
+TUNE_VECTORS = ("v(out)", "i(vdd)", "v(vring)", "v(vctrl)", "v(vlo)", "v(vmid)", "v(vhi)")
+STEP_VECTORS = ("v(out)", "v(band0)", "v(band1)", "v(band2)", "v(band3)")
+
+
+# ---------------------------------------------------------------- decks
+
+def band_sources(codes, times, edge=EDGE):
+    """PWL text of the four band drivers' inputs (each the inverse of its bit) for a band code
+    codes[0] from t = 0 and codes[i] from times[i - 1] on; every bit that changes moves in one
+    edge starting at the same instant."""
+    if len(codes) != len(times) + 1 or any(not 0 <= code < BANDS for code in codes):
+        raise ValueError("codes are 0..15, one more than the switching times")
+    level = {0: "0", 1: "{vdd}"}
+    sources = []
+    for bit in range(4):
+        inputs = [1 - ((code >> bit) & 1) for code in codes]   # driver input = not bit
+        points = [f"0 {level[inputs[0]]}"]
+        for t, before, after in zip(times, inputs, inputs[1:]):
+            if before != after:
+                points += [f"{t:.6g} {level[before]}", f"{t + edge:.6g} {level[after]}"]
+        sources.append("pwl(" + " ".join(points) + ")" if len(points) > 1 else f"dc {level[inputs[0]]}")
+    return sources
+
+
+def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vectors, guess=START_GUESSES[0]):
+    """A plain ngspice deck of the oscillator bench (see the module's text). guess is the first
+    guess of vring for the operating point (.nodeset), or None."""
+    drivers = band_sources(codes, times)
+    lines = [
+        f"* dewfall osc bench: {title}",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        ".options method=trap",
+        "* supplies: the IP's (measured for power) and the band drivers'",
+        "Vdd vdd 0 {vdd}",
+        "Vdrv vdrv 0 {vdd}",
+        "* bias: pump and buffer outputs into NMOS diodes of 4 fins standing in for their consumers'",
+        "* input branches (10 uA each)",
+        "Xbias iout_cp iout_ugb iout_v2i vdd 0 bias",
+        "Ncpin iout_cp iout_cp 0 0 nmos_lvt l=20n nfin=4",
+        "Nugbin iout_ugb iout_ugb 0 0 nmos_lvt l=20n nfin=4",
+        "Xv2i vctrl iout_v2i vring vdd 0 v2i",
+        "Xring vring band0 band1 band2 band3 out vdd 0 ring",
+        "Xladder vlo vmid vhi vdd 0 ladder",
+        "* start: the operating point holds two ring nodes (as in the ring's schematic) at a logic",
+        "* state, so the bias and the V-to-I start settled and the ring runs from its release",
+        ".ic " + " ".join(f"v(xring.{node})={value}" for node, value in RING_START),
+        *([f".nodeset v(vring)={guess}"] if guess else []),
+        "* the ring's next stages: divide-by-two held in reset, output buffer into 20 fF",
+        "Xdiv out div2 vdd vdd 0 tspc2",
+        "Xbuf out clk_out vdd 0 outbuf",
+        "Cload clk_out 0 20f",
+        "* vctrl: bench source through 1 kOhm",
+        f"Vctl vctl_src 0 {vctrl_expr}",
+        "Rctl vctl_src vctrl 1k",
+        "Cw_vctrl vctrl 0 {cwire}",
+        "* band bits: transistor inverters of 4 fins, a logic cell's output stage, from 10 ps input edges",
+    ]
+    for bit, source in enumerate(drivers):
+        lines += [
+            f"Vbin{bit} bin{bit} 0 {source}",
+            f"Nbp{bit} band{bit} bin{bit} vdrv vdrv pmos_lvt l=20n nfin=4",
+            f"Nbn{bit} band{bit} bin{bit} 0 0 nmos_lvt l=20n nfin=4",
+            f"Cw_band{bit} band{bit} 0 {{cwire}}",
+        ]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"tran {MAX_STEP:.3g} {t_stop:.6g} 0 {MAX_STEP:.3g}",
+        f"wrdata {data_file} " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def whole_ps(seconds):
+    """A time rounded up to a whole picosecond. ngspice can abort ("timestep too small") when
+    the stop time lies a rounding error past a step, so every time in a deck is whole ps."""
+    return np.ceil(round(seconds * 1e12, 6)) * 1e-12
+
+
+def tap_expr(numerator, denominator):
+    return f"{{vdd*{numerator}/{denominator}}}"
+
+
+def tuning_deck(corner, band, tap, t_stop, guess=START_GUESSES[0]):
+    """One tuning point: band fixed, vctrl at a ladder tap ("vlo", "vmid", "vhi") or "vdd"."""
+    name = f"tune_b{band:02d}_{tap}"
+    if tap == "vdd":
+        expr = "{vdd}"
+    else:
+        _, numerator, denominator = next(entry for entry in TAPS if entry[0] == tap)
+        expr = tap_expr(numerator, denominator)
+    text = deck_text(corner, f"band {band}, vctrl at {tap}", expr, [band], [], t_stop, f"{name}.dat", TUNE_VECTORS, guess)
+    return spice.Deck(text, corner.folder, name, (f"{name}.dat",))
+
+
+def step_times(segment, start=T_START):
+    """Switching instants of a step run: b for one segment after start-up, b+1, then b."""
+    return [start + segment, start + 2 * segment], start + 3 * segment
+
+
+def step_deck(corner, band, segment, start=T_START, guess=START_GUESSES[0]):
+    """Band b to b+1 and back to b, each held for `segment` seconds after `start`, vctrl at vmid."""
+    name = f"step_b{band:02d}"
+    times, t_stop = step_times(segment, start)
+    text = deck_text(corner, f"band {band} to {band + 1} and back, vctrl at vmid", tap_expr(7, 14),
+                     [band, band + 1, band], times, t_stop, f"{name}.dat", STEP_VECTORS, guess)
+    return spice.Deck(text, corner.folder, name, (f"{name}.dat",))
+
+
+# ---------------------------------------------------------------- measurements of one run
+
+def tuning_point(data, vdd, t_from):
+    """Frequency (Hz), power (W), the ring's mean supply vring and the other nodes' voltages at
+    the end, from one tuning run's data. Raises MeasureError when fewer than 8 whole cycles or an unsettled frequency."""
+    t, out = data["time"], data["v(out)"]
+    t_to = t[-1]
+    edges = measure.crossings(t, out, vdd / 2, "rise")
+    edges = edges[edges >= t_from]
+    if len(edges) - 1 < MIN_CYCLES:
+        raise measure.MeasureError(f"{len(edges) - 1} whole cycles after start-up, need {MIN_CYCLES}")
+    f = measure.frequency(t, out, vdd / 2, t_from, t_to, MIN_CYCLES)
+    half = len(edges) // 2
+    f_early = half / (edges[half] - edges[0])
+    f_late = (len(edges) - 1 - half) / (edges[-1] - edges[half])
+    if abs(f_late - f_early) > SETTLED * f:
+        raise measure.MeasureError(f"not settled: {f_early / 1e9:.4f} GHz then {f_late / 1e9:.4f} GHz")
+    power = measure.average_power(t, -data["i(vdd)"], vdd, edges[0], edges[-1])
+    ends = {name: float(data[f"v({name})"][-1]) for name in ("vctrl", "vlo", "vmid", "vhi")}
+    ends["vring"] = measure.time_average(t, data["v(vring)"], edges[0], edges[-1])
+    return f, power, ends
+
+
+def check_taps(ends, vdd, tap):
+    """The bench's vctrl source stands for the ladder's tap: both must agree within 1 mV."""
+    for name, numerator, denominator in TAPS:
+        if abs(ends[name] - vdd * numerator / denominator) > TAP_TOLERANCE:
+            raise measure.MeasureError(f"ladder tap {name} is {ends[name]:.4f} V, not {numerator}/{denominator} of vdd")
+    if tap != "vdd":
+        if abs(ends["vctrl"] - ends[tap]) > TAP_TOLERANCE:
+            raise measure.MeasureError(f"vctrl is {ends['vctrl']:.4f} V, the ladder's {tap} {ends[tap]:.4f} V")
+
+
+def bit_switch_times(data, vdd, t_nominal, codes):
+    """Crossing times of the band bits that change at t_nominal: (mean, skew)."""
+    before, after = codes
+    times = []
+    for bit in range(4):
+        was, now = (before >> bit) & 1, (after >> bit) & 1
+        if was == now:
+            continue
+        edges = measure.crossings(data["time"], data[f"v(band{bit})"], vdd / 2, "rise" if now else "fall")
+        edges = edges[np.abs(edges - t_nominal) < 200e-12]
+        if len(edges) != 1:
+            raise measure.MeasureError(f"band{bit} has {len(edges)} edges near {t_nominal:.4e} s, expected 1")
+        times.append(edges[0])
+    if not times:
+        raise measure.MeasureError(f"no band bit changes from {before} to {after}")
+    return float(np.mean(times)), float(np.max(times) - np.min(times))
+
+
+def step_run(data, vdd, band, segment, start=T_START):
+    """The two steps of one run (b to b+1, b+1 to b): a list of (from, to, excursion rad,
+    f before, f after, bit skew)."""
+    (t1, t2), t_stop = step_times(segment, start)
+    edges = measure.crossings(data["time"], data["v(out)"], vdd / 2, "rise")
+    fit = segment / 2
+    found = []
+    for codes, t_nominal, t_end in (((band, band + 1), t1, t2), ((band + 1, band), t2, t_stop)):
+        t_step, skew = bit_switch_times(data, vdd, t_nominal, codes)
+        excursion, f1, f2 = measure.step_excursion(edges, t_step, t_nominal - fit, t_end - fit, t_end, MIN_CYCLES)
+        found.append((*codes, excursion, f1, f2, skew))
+    return found
+
+
+# ---------------------------------------------------------------- figures
+
+def kv_over_f_table(f_table, vdd):
+    """Kv/f (1/V) at vmid for every band, from the three tuning points."""
+    volts = [vdd * numerator / denominator for _, numerator, denominator in TAPS]
+    return np.array([measure.kv_over_f(volts, row, volts[1]) for row in np.asarray(f_table, float)])
+
+
+def summary(f_table, f_max, power_w, vdd, excursions):
+    """{figure name: value} as printed, from the measured table and runs."""
+    bands = measure.band_figures(f_table)
+    kvf = kv_over_f_table(f_table, vdd)
+    return {
+        "f_lowest_ghz": bands["f_lowest"] / 1e9,
+        "f_highest_ghz": bands["f_highest"] / 1e9,
+        "overlap_min_pct": bands["overlap_min_pct"],
+        "f_max_ghz": f_max / 1e9,
+        "kv_over_f_min": float(np.min(kvf)),
+        "kv_over_f_max": float(np.max(kvf)),
+        "step_excursion_max_rad": float(np.max(excursions)),
+        "power_mw": power_w * 1e3,
+    }
+
+
+def write_csv(path, f_table, vdd, powers):
+    """The tuning table: one row a band, frequencies in GHz, Kv in GHz/V, power in mW."""
+    f_table = np.asarray(f_table, float)
+    bands = measure.band_figures(f_table)
+    kvf = kv_over_f_table(f_table, vdd)
+    volts = [vdd * numerator / denominator for _, numerator, denominator in TAPS]
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["band", "vlo_v", "vmid_v", "vhi_v", "f_vlo_ghz", "f_vmid_ghz", "f_vhi_ghz",
+                      "kv_ghz_per_v", "kv_over_f_per_v", "overlap_to_next_pct", "power_vmid_mw"])
+        for band, row in enumerate(f_table):
+            overlap = f"{bands['overlap_pct'][band]:.2f}" if band < len(f_table) - 1 else ""
+            out.writerow([band, *(f"{v:.4f}" for v in volts), *(f"{f / 1e9:.4f}" for f in row),
+                          f"{measure.kv(volts, row, volts[1]) / 1e9:.4f}", f"{kvf[band]:.4f}", overlap,
+                          f"{powers[band] * 1e3:.4f}"])
+
+
+def read_csv(path):
+    """(volts at the taps, f_table in Hz) from a tuning CSV."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if len(rows) != BANDS:
+        raise measure.MeasureError(f"{path}: {len(rows)} bands, expected {BANDS}")
+    volts = [float(rows[0][f"{tap}_v"]) for tap, _, _ in TAPS]
+    table = [[float(row[f"f_{tap}_ghz"]) * 1e9 for tap, _, _ in TAPS] for row in rows]
+    return volts, np.array(table)
+
+
+# ---------------------------------------------------------------- the bench
+
+def _read(deck, vectors):
+    path = Path(deck.folder) / deck.outputs[0]
+    data = measure.read_wrdata(path, vectors)
+    if not os.environ.get("DEWFALL_KEEP_DATA"):
+        path.unlink()
+    return data
+
+
+def run_decks(make):
+    """Run the decks make(guess) = {key: Deck} for the first guess of START_GUESSES, and again
+    with the next guess those whose operating point did not converge. Returns {key: Deck} of the
+    runs that passed; any other failure, or one that no guess mends, raises SpiceError."""
+    done, todo = {}, None
+    for guess in START_GUESSES:
+        decks = {key: deck for key, deck in make(guess).items() if todo is None or key in todo}
+        results = spice.run_many(decks.values(), keep_going=True)
+        todo = set()
+        for (key, deck), result in zip(decks.items(), results):
+            if not isinstance(result, spice.SpiceError):
+                done[key] = deck
+            elif result.op_failed and guess is not START_GUESSES[-1]:
+                todo.add(key)
+            else:
+                raise result
+        if not todo:
+            return done
+        print(f"osc: operating point not found with vring guessed at {guess}: "
+              f"{', '.join(sorted(decks[key].name for key in todo))}; trying the next guess")
+    raise AssertionError("unreachable")
+
+
+def tune(corner, points):
+    """f, power, end voltages and measurement start of each (band, tap) point. A point with too
+    few cycles in its window runs again with a window of 12 cycles at the frequency it showed;
+    one that has not settled runs again with its window 2 ns later (the lowest bands start
+    slowest)."""
+    results, todo = {}, {point: (T_START, T_START + WINDOW) for point in points}
+    for attempt in range(3):
+        decks = run_decks(lambda guess: {point: tuning_deck(corner, *point, t_stop, guess)
+                                         for point, (_, t_stop) in todo.items()})
+        again = {}
+        for point, deck in decks.items():
+            t_from, t_stop = todo[point]
+            data = _read(deck, TUNE_VECTORS)
+            try:
+                results[point] = (*tuning_point(data, corner.vdd, t_from), t_from)
+                continue
+            except measure.MeasureError as error:
+                if attempt == 2 or not ("whole cycles" in str(error) or "not settled" in str(error)):
+                    raise measure.MeasureError(f"{deck.name}: {error}") from None
+                reason = str(error)
+            edges = measure.crossings(data["time"], data["v(out)"], corner.vdd / 2, "rise")
+            edges = edges[edges >= t_from]
+            if len(edges) < 3:
+                raise measure.MeasureError(f"{deck.name}: the ring gave {len(edges)} edges after start-up: it does not run")
+            if "not settled" in reason:
+                again[point] = (t_from + 2e-9, whole_ps(t_stop + 2e-9))
+            else:
+                span = t_stop - t_from
+                again[point] = (t_from, whole_ps(t_from + max(2 * span, 12 * span / (len(edges) - 1))))
+            print(f"osc: {deck.name}: {reason}; running it again, measured from {again[point][0] * 1e9:.1f} "
+                  f"to {again[point][1] * 1e9:.1f} ns")
+        todo = again
+        if not todo:
+            return results
+    raise AssertionError("unreachable")
+
+
+def check_ring_nodes(netlist_text):
+    """The ring's subcircuit must hold the nodes that the bench's start (RING_START) names."""
+    found = re.search(r"(?ims)^\.subckt\s+ring\s(.*?)^\.ends", netlist_text)
+    if not found:
+        raise spice.SpiceError("the netlist holds no subcircuit ring")
+    words = set(re.findall(r"[^\s=]+", re.sub(r"(?m)^\*.*$|\$.*$", "", found[1]).lower()))
+    missing = [node for node, _ in RING_START if node not in words]
+    if missing:
+        raise spice.SpiceError(f"the ring has no node {', '.join(missing)}, which the bench holds for its operating point")
+
+
+def run_bench(corner):
+    print(f"osc: transistors (cells bias, v2i, ring, ladder, tspc2, outbuf from {corner.netlist}), "
+          f"oscillator bench, corner {corner}, temperature {corner.temp:g} C")
+    print(f"osc: vctrl from a bench source through 1 kOhm at the ladder's taps vlo, vmid, vhi "
+          f"(5/14, 7/14, 9/14 of vdd: {', '.join(f'{corner.vdd * n / d:.4f} V' for _, n, d in TAPS)}); "
+          f"{spice.jobs()} parallel runs")
+    check_ring_nodes(Path(corner.netlist).read_text())
+    points = [(band, tap) for band in range(BANDS) for tap, _, _ in TAPS] + [(BANDS - 1, "vdd")]
+    results = tune(corner, points)
+    for (band, tap), (_, _, ends, _) in results.items():
+        check_taps(ends, corner.vdd, tap)
+    f_table = np.array([[results[(band, tap)][0] for tap, _, _ in TAPS] for band in range(BANDS)])
+    powers = [results[(band, "vmid")][1] for band in range(BANDS)]
+    f_max = results[(BANDS - 1, "vdd")][0]
+    nearest = int(np.argmin(np.abs(f_table[:, 1] - 5e9)))
+    power = powers[nearest]
+
+    print("osc: tuning table (GHz; mean vring in V at vmid)")
+    print("osc:   band    vlo     vmid    vhi    vring")
+    for band in range(BANDS):
+        print(f"osc:   {band:4d} " + " ".join(f"{f / 1e9:7.3f}" for f in f_table[band])
+              + f" {results[(band, 'vmid')][2]['vring']:7.4f}")
+    print(f"osc: band 15 with vctrl at vdd: {f_max / 1e9:.3f} GHz")
+    print(f"osc: power of bias, v2i, ring, ladder, tspc2, outbuf and its 20 fF, band {nearest} at vmid "
+          f"({f_table[nearest, 1] / 1e9:.3f} GHz, the band nearest 5 GHz): {power * 1e3:.3f} mW")
+    write_csv(corner.folder / "tuning.csv", f_table, corner.vdd, powers)
+    print(f"osc: tuning table written to {corner.folder / 'tuning.csv'}")
+
+    # One-band steps: each segment holds 20 cycles of the slower band (at least 3 ns), so each
+    # side of a step has 10 or more whole cycles to fit its frequency.
+    # Each run starts its first segment as late as the tuning runs of its two bands had to.
+    segments = {band: whole_ps(max(3e-9, 20 / f_table[band, 1])) for band in range(BANDS - 1)}
+    starts = {band: max(results[(band, "vmid")][3], results[(band + 1, "vmid")][3]) for band in segments}
+    decks = run_decks(lambda guess: {band: step_deck(corner, band, segment, starts[band], guess)
+                                     for band, segment in segments.items()})
+    steps = []
+    for band, deck in sorted(decks.items()):
+        try:
+            steps += step_run(_read(deck, STEP_VECTORS), corner.vdd, band, segments[band], starts[band])
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{deck.name}: {error}") from None
+    print("osc: one-band steps at vmid, bits switched at once (rad beyond an ideal step; GHz; ps)")
+    print("osc:   from  to  excursion  f_before  f_after  bit_skew")
+    for start, stop, excursion, f1, f2, skew in steps:
+        print(f"osc:   {start:4d} {stop:3d}  {excursion:9.4f}  {f1 / 1e9:8.4f} {f2 / 1e9:8.4f}  {skew * 1e12:8.2f}")
+
+    values = summary(f_table, f_max, power, corner.vdd, [step[2] for step in steps])
+    worst = max(steps, key=lambda step: step[2])
+    bands = measure.band_figures(f_table)
+    print(f"osc: smallest overlap between bands {bands['overlap_min_band']} and {bands['overlap_min_band'] + 1}; "
+          f"largest step excursion from band {worst[0]} to {worst[1]}")
+    print(f"osc: figures below are from this run: transistors, oscillator bench, corner {corner.name}, "
+          f"{corner.temp:g} C, cwire {corner.cwire}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return values
+
+
+def plot(png_path, runs):
+    """Tuning curves, f against vctrl for every band, from one or more runs' CSVs, as a small
+    PNG. runs is a list of (csv path, label); each run gets its own line style."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(4.8, 3.6), dpi=110)
+    for number, (csv_path, label) in enumerate(runs):
+        volts, table = read_csv(csv_path)
+        style = ("-", "--", ":", "-.")[number % 4]
+        for band, row in enumerate(table):
+            axes.plot(volts, row / 1e9, style, marker="o", markersize=2, linewidth=1,
+                      color=plt.cm.viridis(band / (BANDS - 1)), label=label if band == BANDS // 2 else None)
+    axes.axhspan(4.0, 6.0, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V) at the ladder's taps vlo, vmid, vhi")
+    axes.set_ylabel("f (GHz)")
+    axes.set_title("Ring tuning, bands 0 (bottom) to 15 (top)", fontsize=9)
+    axes.grid(alpha=0.3)
+    if len(runs) > 1:
+        axes.legend(fontsize=7, loc="upper left")
+    figure.tight_layout()
+    Path(png_path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png_path)
+    print(f"osc: wrote {png_path}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["plot"]:
+        if len(argv) < 4 or len(argv) % 2:
+            print("usage: python3 -m dewfall.osc plot PNG TUNING_CSV LABEL [TUNING_CSV LABEL ...]", file=sys.stderr)
+            return 2
+        plot(argv[1], list(zip(argv[2::2], argv[3::2])))
+        return 0
+    try:
+        corner = spice.corner_from_environment()
+        run_bench(corner)
+    except (spice.SpiceError, measure.MeasureError) as error:
+        print(f"osc: failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

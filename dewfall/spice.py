@@ -1,0 +1,170 @@
+"""Running ngspice for the command benches.
+
+A command bench is started by the sign-off command with the corner in its environment:
+$SIGNOFF_HEADER (a file: models, .temp, .option, .param vdd rscale cscale cwire vt_sigma),
+$SIGNOFF_NETLIST (a file: the subcircuits of the bench's cells), $SIGNOFF_DIR (its work folder),
+and SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_CWIRE and the corner's
+other parameters. Its decks include the first two files and run in the third.
+
+ngspice can abort a transient ("timestep too small") and still exit with code 0, so a run is
+judged by its log and by the data files it was to write, never by its exit code alone.
+"""
+
+import concurrent.futures
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class SpiceError(RuntimeError):
+    """A simulation that failed: an ngspice error, an abort, a time-out or a missing output.
+    op_failed tells that the operating point did not converge (a deck may retry with a nodeset)."""
+
+    def __init__(self, message, op_failed=False):
+        super().__init__(message)
+        self.op_failed = op_failed
+
+    def __reduce__(self):   # keeps op_failed across the process pool
+        return SpiceError, (str(self), self.op_failed)
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    """The corner that the sign-off command set for this run."""
+
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @property
+    def cwire(self):
+        return self.params.get("cwire")
+
+    def __str__(self):
+        extra = ", ".join(f"{name} {value:g}" for name, value in sorted(self.params.items()))
+        return f"{self.name} ({self.process}, {self.vdd:g} V, {self.temp:g} C, {extra})"
+
+
+def corner_from_environment(environ=None):
+    """The corner from the SIGNOFF_* variables. A variable that is missing raises SpiceError."""
+    environ = os.environ if environ is None else environ
+    need = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+            "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in need if not environ.get(name)]
+    if missing:
+        raise SpiceError(f"not started by the sign-off command: {', '.join(missing)} unset")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(environ[name]).is_file():
+            raise SpiceError(f"{name} names no file: {environ[name]}")
+    params = {}
+    for name in ("RSCALE", "CSCALE", "CWIRE", "VT_SIGMA"):
+        if environ.get("SIGNOFF_" + name):
+            params[name.lower()] = float(environ["SIGNOFF_" + name])
+    return Corner(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_VDD"]),
+                  float(environ["SIGNOFF_TEMP"]), params, Path(environ["SIGNOFF_HEADER"]),
+                  Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"]))
+
+
+# Lines of an ngspice log that make its results worthless.
+_FATAL = re.compile(
+    r"^\s*(error\b|fatal\b)|error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
+    r"no such vector|no such command|unable to open|cannot open|can't open|undefined parameter|"
+    r"is not a valid .* line|too (few|many) parameters for subcircuit|unknown subckt|"
+    r"could not find a valid modelname", re.I)
+
+
+def log_errors(text):
+    """The lines of an ngspice log that report an error, an abort or a failed convergence."""
+    return [line.strip()[:200] for line in text.splitlines() if _FATAL.search(line)]
+
+
+@dataclasses.dataclass(frozen=True)
+class Deck:
+    """One ngspice run: the deck's text, the folder to run it in, its name (name.sp, name.log),
+    the data files that it must write (relative to the folder) and a time-out in seconds."""
+
+    text: str
+    folder: Path
+    name: str
+    outputs: tuple = ()
+    timeout: float = 600.0
+
+
+def run(deck):
+    """Write deck.name.sp into deck.folder, run `ngspice -b` there on one thread, and return the
+    log's text. Raises SpiceError on a time-out, a non-zero exit, any error line in the log, no
+    finished analysis, or a missing or empty output file."""
+    folder = Path(deck.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source, log = folder / f"{deck.name}.sp", folder / f"{deck.name}.log"
+    for output in deck.outputs:
+        (folder / output).unlink(missing_ok=True)
+    source.write_text(deck.text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    try:
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=out,
+                                  stderr=subprocess.STDOUT, env=environment, timeout=deck.timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{source}: ngspice ran over {deck.timeout:g} s; see {log}") from None
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on the path") from None
+    text = log.read_text(errors="replace")
+    errors = log_errors(text)
+    if errors:
+        op_failed = bool(re.search(r"(?i)op failed|operating point could not", text))
+        raise SpiceError(f"{source}: ngspice reported: {errors[0]}" + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else "") + f"; see {log}", op_failed)
+    if done.returncode != 0:
+        raise SpiceError(f"{source}: ngspice exited with code {done.returncode}; see {log}")
+    if "Doing analysis at TEMP" not in text:
+        raise SpiceError(f"{source}: ngspice ran no analysis; see {log}")
+    for output in deck.outputs:
+        path = folder / output
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SpiceError(f"{source}: ngspice wrote no {output}; see {log}")
+    return text
+
+
+def jobs():
+    """Parallel ngspice runs: $DEWFALL_JOBS, else min(number of processors, 4)."""
+    value = os.environ.get("DEWFALL_JOBS")
+    if value:
+        if not value.isdigit() or int(value) < 1:
+            raise SpiceError(f"DEWFALL_JOBS={value!r} is not a positive whole number")
+        return int(value)
+    return max(1, min(os.cpu_count() or 1, 4))
+
+
+def run_many(decks, workers=None, keep_going=False):
+    """Run the decks in a process pool of `workers` (default jobs()) and return their logs in
+    order. Every deck runs; then the first failure, if any, is raised with the count of others,
+    or with keep_going each failed deck's SpiceError stands in the list in place of its log."""
+    decks = list(decks)
+    workers = workers or jobs()
+    if workers == 1 or len(decks) <= 1:
+        results = []
+        for deck in decks:
+            try:
+                results.append(run(deck))
+            except SpiceError as error:
+                results.append(error)
+    else:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+            futures = [pool.submit(run, deck) for deck in decks]
+            results = []
+            for future in futures:
+                try:
+                    results.append(future.result())
+                except SpiceError as error:
+                    results.append(error)
+    failed = [result for result in results if isinstance(result, SpiceError)]
+    if failed and not keep_going:
+        raise SpiceError(str(failed[0]) + (f"; {len(failed) - 1} more of {len(decks)} runs failed" if len(failed) > 1 else ""))
+    return results

@@ -1,0 +1,301 @@
+"""The oscillator bench's own parts, without the transistors: deck text, band drivers, the
+measurements of one run on synthetic waveforms, and the printed figures."""
+
+import math
+
+import numpy as np
+import pytest
+
+from dewfall import measure, osc, spice
+
+VDD = 0.7
+
+
+@pytest.fixture
+def corner(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return spice.Corner("tt", "tt", VDD, 25.0, {"cwire": 1.5e-16}, header, netlist, tmp_path)
+
+
+# ---------------------------------------------------------------- decks
+
+def test_tuning_deck_instantiates_the_blocks_and_their_loads(corner):
+    text = osc.tuning_deck(corner, 9, "vlo", 6e-9).text
+    lines = text.splitlines()
+    assert lines[0].startswith("*")                                   # a title line
+    assert f'.include "{corner.header}"' in lines and f'.include "{corner.netlist}"' in lines
+    for line in ["Xbias iout_cp iout_ugb iout_v2i vdd 0 bias",
+                 "Xv2i vctrl iout_v2i vring vdd 0 v2i",
+                 "Xring vring band0 band1 band2 band3 out vdd 0 ring",
+                 "Xladder vlo vmid vhi vdd 0 ladder",
+                 "Xdiv out div2 vdd vdd 0 tspc2",
+                 "Xbuf out clk_out vdd 0 outbuf",
+                 "Cload clk_out 0 20f",
+                 "Ncpin iout_cp iout_cp 0 0 nmos_lvt l=20n nfin=4",
+                 "Nugbin iout_ugb iout_ugb 0 0 nmos_lvt l=20n nfin=4",
+                 "Vctl vctl_src 0 {vdd*5/14}",
+                 "Rctl vctl_src vctrl 1k",
+                 "tran 1e-12 6e-09 0 1e-12",
+                 ".options method=trap",
+                 ".ic v(xring.n1)=0 v(xring.n2)={vdd}"]:
+        assert line in lines, line
+    assert "set num_threads=1" in lines
+    assert "wrdata tune_b09_vlo.dat v(out) i(vdd) v(vring) v(vctrl) v(vlo) v(vmid) v(vhi)" in lines
+    assert ".lib" not in text and "7nm_" not in text                   # models come from the header
+
+
+@pytest.mark.parametrize("tap, expr", [("vlo", "{vdd*5/14}"), ("vmid", "{vdd*7/14}"),
+                                       ("vhi", "{vdd*9/14}"), ("vdd", "{vdd}")])
+def test_vctrl_at_the_ladder_taps(corner, tap, expr):
+    assert f"Vctl vctl_src 0 {expr}" in osc.tuning_deck(corner, 0, tap, 6e-9).text.splitlines()
+
+
+def test_static_band_drivers_are_the_inverse_of_the_code():
+    # band 5 = 0101: bits 0 and 2 set, so their drivers' inputs are low
+    assert osc.band_sources([5], []) == ["dc 0", "dc {vdd}", "dc 0", "dc {vdd}"]
+
+
+def test_carry_step_moves_every_bit_in_one_edge():
+    sources = osc.band_sources([7, 8, 7], [5e-9, 10e-9])
+    for bit, source in enumerate(sources):
+        start = "0" if bit < 3 else "{vdd}"                            # 7 = 0111
+        other = "{vdd}" if bit < 3 else "0"
+        assert source == f"pwl(0 {start} 5e-09 {start} 5.01e-09 {other} 1e-08 {other} 1.001e-08 {start})"
+
+
+def test_step_that_leaves_a_bit_alone_keeps_it_constant():
+    sources = osc.band_sources([4, 5, 4], [5e-9, 10e-9])
+    assert sources[0].startswith("pwl(0 {vdd} 5e-09 {vdd} 5.01e-09 0")
+    assert sources[1:] == ["dc {vdd}", "dc 0", "dc {vdd}"]
+    with pytest.raises(ValueError):
+        osc.band_sources([15, 16], [1e-9])
+
+
+def test_step_deck_switches_up_then_down(corner):
+    deck = osc.step_deck(corner, 3, 3e-9)
+    (t1, t2), t_stop = osc.step_times(3e-9)
+    assert (t1, t2, t_stop) == pytest.approx((5e-9, 8e-9, 11e-9))
+    assert f"tran 1e-12 {t_stop:.6g} 0 1e-12" in deck.text
+    assert "Vbin2 bin2 0 pwl(0 {vdd} 5e-09 {vdd} 5.01e-09 0 8e-09 0 8.01e-09 {vdd})" in deck.text  # 3 to 4 to 3
+    assert deck.outputs == ("step_b03.dat",)
+
+
+# ---------------------------------------------------------------- one run's measurements
+
+def ring_wave(f, t_stop, dt=0.5e-12, vdd=VDD, drift=0.0):
+    """A full-swing square wave at f (frequency rising by `drift` per second, relative)."""
+    t = np.arange(0, t_stop, dt)
+    phase = f * (t + drift * t * t / 2)
+    return t, np.where(phase % 1.0 < 0.5, vdd, 0.0)
+
+
+def tuning_data(f, t_stop=6e-9, current=0.5e-3, drift=0.0, vmid=VDD / 2):
+    t, out = ring_wave(f, t_stop, drift=drift)
+    const = np.ones_like(t)
+    return {"time": t, "v(out)": out, "i(vdd)": -current * const, "v(vring)": 0.5 * const,
+            "v(vctrl)": vmid * const, "v(vlo)": VDD * 5 / 14 * const, "v(vmid)": vmid * const,
+            "v(vhi)": VDD * 9 / 14 * const}
+
+
+def test_tuning_point_frequency_and_power():
+    f, power, ends = osc.tuning_point(tuning_data(4.321e9), VDD, 2e-9)
+    assert f == pytest.approx(4.321e9, rel=1e-3)
+    assert power == pytest.approx(0.35e-3, rel=1e-6)                  # 0.5 mA from 0.7 V
+    osc.check_taps(ends, VDD, "vmid")
+
+
+def test_tuning_point_refuses_too_few_cycles_and_an_unsettled_ring():
+    with pytest.raises(measure.MeasureError, match="whole cycles"):
+        osc.tuning_point(tuning_data(1.5e9), VDD, 2e-9)              # 6 cycles in 4 ns
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        osc.tuning_point(tuning_data(4e9, drift=0.01e9), VDD, 2e-9)    # 2 % drift over the window
+
+
+def test_taps_that_differ_from_the_ladder_fail():
+    ends = {"vring": 0.5, "vctrl": 0.352, "vlo": 0.25, "vmid": 0.35, "vhi": 0.45}
+    with pytest.raises(measure.MeasureError, match="vctrl"):
+        osc.check_taps(ends, VDD, "vmid")
+    ends = {"vring": 0.5, "vctrl": 0.35, "vlo": 0.25, "vmid": 0.35, "vhi": 0.46}
+    with pytest.raises(measure.MeasureError, match="vhi"):
+        osc.check_taps(ends, VDD, "vmid")
+
+
+def step_data(band, segment, f_low, f_high, jump=0.0, skew=0.0, dt=0.5e-12):
+    """A run of band b to b+1 and back: out at f_low, f_high, f_low, with `jump` rad of phase
+    added at the up step; band bits switch at the nominal instants (+ skew on bit 0)."""
+    (t1, t2), t_stop = osc.step_times(segment)
+    t = np.arange(0, t_stop, dt)
+    f = np.where((t >= t1) & (t < t2), f_high, f_low)
+    phase = np.cumsum(f) * dt + np.where(t >= t1, jump / (2 * math.pi), 0.0)
+    data = {"time": t, "v(out)": np.where(phase % 1.0 < 0.5, VDD, 0.0)}
+    for bit in range(4):
+        code = np.where((t >= t1 + (skew if bit == 0 else 0)) & (t < t2), band + 1, band)
+        data[f"v(band{bit})"] = np.where((code >> bit) & 1, VDD, 0.0)
+    return data
+
+
+def test_step_run_measures_both_steps():
+    data = step_data(7, 4e-9, 5e9, 5.6e9, jump=0.3, skew=4e-12)
+    steps = osc.step_run(data, VDD, 7, 4e-9)
+    (up_from, up_to, up_exc, f1, f2, up_skew), (down_from, down_to, down_exc, _, _, _) = steps
+    assert (up_from, up_to, down_from, down_to) == (7, 8, 8, 7)
+    assert up_exc == pytest.approx(0.3, abs=0.05)
+    assert down_exc < 0.05
+    assert f1 == pytest.approx(5e9, rel=1e-3) and f2 == pytest.approx(5.6e9, rel=1e-3)
+    assert up_skew == pytest.approx(4e-12, abs=1e-12)
+
+
+def test_step_run_fails_when_a_bit_does_not_switch():
+    data = step_data(7, 4e-9, 5e9, 5.6e9)
+    data["v(band3)"] = np.zeros_like(data["time"])                   # the carry never arrives
+    with pytest.raises(measure.MeasureError, match="band3"):
+        osc.step_run(data, VDD, 7, 4e-9)
+
+
+# ---------------------------------------------------------------- figures
+
+def table(kv_over_f_per_band):
+    """A tuning table whose Kv/f at vmid is the given value in each band."""
+    volts = [VDD * n / d for _, n, d in osc.TAPS]
+    rows = []
+    for band, kvf in enumerate(kv_over_f_per_band):
+        mid = 3e9 * 1.08 ** band
+        rows.append([mid * (1 + kvf * (v - volts[1])) for v in volts])
+    return np.array(rows)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_picks_extremes_in_either_order(order):
+    kvf = np.linspace(1.0, 1.4, 16)[::order]
+    excursions = [0.1, 0.7, 0.2][::order]
+    values = osc.summary(table(kvf), 12.5e9, 3.2e-3, VDD, excursions)
+    assert values["kv_over_f_min"] == pytest.approx(1.0)
+    assert values["kv_over_f_max"] == pytest.approx(1.4)
+    assert values["step_excursion_max_rad"] == pytest.approx(0.7)
+    assert values["f_max_ghz"] == pytest.approx(12.5)
+    assert values["power_mw"] == pytest.approx(3.2)
+
+
+def test_summary_band_figures():
+    f = table(np.full(16, 1.25))
+    values = osc.summary(f, 12e9, 1e-3, VDD, [0.1])
+    assert values["f_lowest_ghz"] == pytest.approx(f[0, 0] / 1e9)
+    assert values["f_highest_ghz"] == pytest.approx(f[15, 2] / 1e9)
+    # each step is 8 % of f(b, vmid); the window spans 1.25 * 0.2 V = 25 % of f: overlap
+    # = (1.125 f - 1.08 * 0.875 f) / (0.08 f) = 25.3 %
+    assert values["overlap_min_pct"] == pytest.approx(100 * (1.125 - 1.08 * 0.875) / 0.08, rel=1e-6)
+    assert list(values) == ["f_lowest_ghz", "f_highest_ghz", "overlap_min_pct", "f_max_ghz",
+                            "kv_over_f_min", "kv_over_f_max", "step_excursion_max_rad", "power_mw"]
+
+
+def test_csv_round_trip(tmp_path):
+    f = table(np.full(16, 1.25))
+    osc.write_csv(tmp_path / "t.csv", f, VDD, [1e-3] * 16)
+    volts, back = osc.read_csv(tmp_path / "t.csv")
+    assert volts == pytest.approx([0.25, 0.35, 0.45])
+    assert back == pytest.approx(f, rel=1e-4)
+    rows = (tmp_path / "t.csv").read_text().splitlines()
+    assert len(rows) == 17 and rows[0].startswith("band,")
+
+
+def test_bench_fails_outside_the_sign_off_command(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert osc.main([]) == 1
+    assert "SIGNOFF" in capsys.readouterr().err
+
+
+def test_a_slow_point_runs_again_with_a_longer_window(corner, monkeypatch):
+    ran = []
+
+    def fake_run_many(decks, keep_going=False):
+        decks = list(decks)
+        ran.extend(deck.name for deck in decks)
+        return ["log"] * len(decks)
+
+    def fake_read(deck, vectors):
+        t_stop = float(next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[2])
+        return tuning_data(1.5e9, t_stop=t_stop)                      # 6 cycles in the first window
+
+    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
+    monkeypatch.setattr(osc, "_read", fake_read)
+    results = osc.tune(corner, [(0, "vlo")])
+    assert ran == ["tune_b00_vlo", "tune_b00_vlo"]
+    assert results[(0, "vlo")][0] == pytest.approx(1.5e9, rel=1e-3)
+
+
+def test_a_ring_that_does_not_run_fails(corner, monkeypatch):
+    def dead(deck, vectors):
+        data = tuning_data(4e9)
+        data["v(out)"] = np.zeros_like(data["time"])
+        return data
+
+    monkeypatch.setattr(osc.spice, "run_many", lambda decks, keep_going=False: ["log"] * len(list(decks)))
+    monkeypatch.setattr(osc, "_read", dead)
+    with pytest.raises(measure.MeasureError, match="does not run"):
+        osc.tune(corner, [(0, "vlo")])
+
+
+def test_a_late_settling_point_is_measured_later(corner, monkeypatch):
+    starts = []
+
+    def fake_read(deck, vectors):
+        t_stop = float(next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[2])
+        data = tuning_data(3e9, t_stop=t_stop)
+        t = data["time"]
+        f = np.where(t < 3.5e-9, 3.3e9, 3e9)                          # settles at 3.5 ns
+        data["v(out)"] = np.where((np.cumsum(f) * (t[1] - t[0])) % 1.0 < 0.5, VDD, 0.0)
+        starts.append(t_stop)
+        return data
+
+    monkeypatch.setattr(osc.spice, "run_many", lambda decks, keep_going=False: ["log"] * len(list(decks)))
+    monkeypatch.setattr(osc, "_read", fake_read)
+    results = osc.tune(corner, [(0, "vlo")])
+    f, _, _, t_from = results[(0, "vlo")]
+    assert starts == pytest.approx([6e-9, 8e-9])
+    assert t_from == pytest.approx(4e-9)
+    assert f == pytest.approx(3e9, rel=1e-3)
+
+
+def test_plot_writes_a_png(tmp_path):
+    osc.write_csv(tmp_path / "t.csv", table(np.full(16, 1.25)), VDD, [1e-3] * 16)
+    assert osc.main(["plot", str(tmp_path / "t.png"), str(tmp_path / "t.csv"), "tt"]) == 0
+    assert (tmp_path / "t.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert osc.main(["plot", str(tmp_path / "t.png")]) == 2
+
+
+def test_ring_nodes_for_the_start_must_exist():
+    ring = ".subckt ring vring band0 band1 band2 band3 out vdd vss\nNp1a p1 n1 vring vdd pmos_lvt nfin=4\nNp1b n2 n1 p1 vdd pmos_lvt nfin=4\n.ends ring\n"
+    osc.check_ring_nodes("* cells\n" + ring)
+    with pytest.raises(spice.SpiceError, match="no node n2"):
+        osc.check_ring_nodes(ring.replace("n2 ", "x2 "))
+    with pytest.raises(spice.SpiceError, match="no subcircuit ring"):
+        osc.check_ring_nodes(".subckt v2i a b\n.ends v2i\n")
+
+
+def test_an_operating_point_that_fails_runs_again_with_the_next_guess(corner, monkeypatch):
+    ran = []
+
+    def fake_run_many(decks, keep_going=False):
+        results = []
+        for deck in decks:
+            guess = next((line.split("=", 1)[1] for line in deck.text.splitlines() if line.startswith(".nodeset")), None)
+            ran.append((deck.name, guess))
+            fails = deck.name == "tune_b03_vmid" and guess == osc.START_GUESSES[0]
+            results.append(spice.SpiceError("Transient op failed", op_failed=True) if fails else "log")
+        return results
+
+    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
+    done = osc.run_decks(lambda guess: {point: osc.tuning_deck(corner, *point, 6e-9, guess) for point in [(2, "vmid"), (3, "vmid")]})
+    assert sorted(done) == [(2, "vmid"), (3, "vmid")]
+    assert ran == [("tune_b02_vmid", osc.START_GUESSES[0]), ("tune_b03_vmid", osc.START_GUESSES[0]),
+                   ("tune_b03_vmid", osc.START_GUESSES[1])]
+    assert f".nodeset v(vring)={osc.START_GUESSES[1]}" in done[(3, "vmid")].text
+
+
+def test_other_failures_are_not_retried(corner, monkeypatch):
+    monkeypatch.setattr(osc.spice, "run_many", lambda decks, keep_going=False: [spice.SpiceError("Timestep too small")] * len(list(decks)))
+    with pytest.raises(spice.SpiceError, match="Timestep"):
+        osc.run_decks(lambda guess: {0: osc.tuning_deck(corner, 0, "vmid", 6e-9, guess)})
