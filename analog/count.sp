@@ -1,7 +1,8 @@
 * count: divide the half-rate clock by 8, 10 or 12 (N = 16, 20, 24 with tspc2)
 * Ports: in nsel0 nsel1 rst div vdd vss
 *   in           tspc2's out, the ring clock divided by two
-*   nsel1 nsel0  00: divide by 8, 01: by 10, 10: by 12 (11 is not used; it selects 12 too)
+*   nsel1 nsel0  00: divide by 8, 01: by 10, 10: by 12 (11 is not used; by the decode it
+*                selects 12 too)
 *                change nsel only while rst is high (a tap change on the run can leave the
 *                twisted ring in a state with more than one run of ones)
 *   rst          high: every stage held at 0 and div held low; released on a ref edge
@@ -23,8 +24,8 @@ Nmp1 a d vdd vdd pmos_lvt l=20n nfin=1
 Nmp2 x ck a vdd pmos_lvt l=20n nfin=1
 Nmn1 x d vss vss nmos_lvt l=20n nfin=1
 * stage 2, precharge 1 fin; evaluate stack 4 fins: when the stage holds z = 1 and x = 1, y must
-* fall before the n-latch's stack pulls z down; at 2 fins z drooped to 0.36 V at ss (0.33 V is
-* the output inverter's threshold), at 4 fins to 0.47 V
+* fall before the n-latch's stack pulls z down; at 2 fins z drooped to 0.36 V at ss (half of vdd
+* is 0.33 V), at 4 fins to 0.45 V
 Nmp3 y ck vdd vdd pmos_lvt l=20n nfin=1
 Nmn2 y x b vss nmos_lvt l=20n nfin=4
 Nmn3 b ck vss vss nmos_lvt l=20n nfin=4
@@ -33,10 +34,12 @@ Nmnr y rst b vss nmos_lvt l=20n nfin=1
 * stage 3, n-latch: 1-fin pull-down stack, the weakest that is allowed, against the 4-fin
 * evaluate stack (see above); 1-fin pull-up
 Nmp4 z y vdd vdd pmos_lvt l=20n nfin=1
-* clock device next to z: with ck low z is cut off from the inner node and keeps its level
+* clock device next to z: with ck low z is cut off from the inner node and keeps its level (with
+* the inner node at z's side, z held 0.47 V of 0.7 V at tt: charge shared with that node's wire)
 Nmn5 z ck c vss nmos_lvt l=20n nfin=1
 Nmn4 c y vss vss nmos_lvt l=20n nfin=1
-* output inverter, 1 fin: restores z, drives the next stage and at most one AOI input
+* output inverter, 1 fin: restores z; drives the next stage (2 fins) and, from stages 4 to 6,
+* one AOI input (6 fins)
 Nmp6 q z vdd vdd pmos_lvt l=20n nfin=1
 Nmn6 q z vss vss nmos_lvt l=20n nfin=1
 Cw_a a 0 {cwire}
@@ -88,14 +91,16 @@ Nmn_a3 tb q5 e5 vss nmos_lvt l=20n nfin=2
 Nmn_a4 e5 s5 vss vss nmos_lvt l=20n nfin=2
 Nmn_a5 tb q6 e6 vss nmos_lvt l=20n nfin=2
 Nmn_a6 e6 s6 vss vss nmos_lvt l=20n nfin=2
-* pull-up: three groups in series, 2 fins each; tap 4 (N = 16) charges both inner nodes through
-* the whole stack and is the slowest loop: it still counts at 21 GHz in at ss, fails at 22
-Nmp_a1 g1 q4 vdd vdd pmos_lvt l=20n nfin=2
-Nmp_a2 g1 s4 vdd vdd pmos_lvt l=20n nfin=2
-Nmp_a3 g2 q5 g1 vdd pmos_lvt l=20n nfin=2
-Nmp_a4 g2 s5 g1 vdd pmos_lvt l=20n nfin=2
-Nmp_a5 tb q6 g2 vdd pmos_lvt l=20n nfin=2
-Nmp_a6 tb s6 g2 vdd pmos_lvt l=20n nfin=2
+* pull-up: three groups in series, 4 fins each. Tap 4 (N = 16) charges both inner nodes through
+* the whole stack and is the slowest loop: at 2 fins it counted to 21 GHz in at ss and failed at
+* 16.1 GHz at ss with the wire load doubled; at 4 fins it counts at 23 GHz and at 16.1 GHz
+* doubled
+Nmp_a1 g1 q4 vdd vdd pmos_lvt l=20n nfin=4
+Nmp_a2 g1 s4 vdd vdd pmos_lvt l=20n nfin=4
+Nmp_a3 g2 q5 g1 vdd pmos_lvt l=20n nfin=4
+Nmp_a4 g2 s5 g1 vdd pmos_lvt l=20n nfin=4
+Nmp_a5 tb q6 g2 vdd pmos_lvt l=20n nfin=4
+Nmp_a6 tb s6 g2 vdd pmos_lvt l=20n nfin=4
 * start latch (NAND SR): f = nand(tb, fb), fb = nand(rstb, f); rst clears f, the first fall of
 * tb sets it; 1 fin each, off the loop
 Nmp_f1 f tb vdd vdd pmos_lvt l=20n nfin=1

@@ -6,15 +6,22 @@
 * resistance, >= 32 units a group so that the 10 mV per-device threshold sigma averages down
 * (design review, R9). All groups use the same two units, so every ratio is a unit count:
 *   A   3 NMOS units, diode on ibias           10 uA
-*   B  32 NMOS units, DN sink into sd         107 uA  (32/3 of A)
-*   C  32 NMOS units, feeds the PMOS diode D  107 uA
-*   D  32 PMOS units, replica of E into r      107 uA  (gate pb, set by the replica amplifier)
-*   E  32 PMOS units, UP source into su       107 uA  (1:1 with D)
+*   C   8 NMOS units, feeds the PMOS diode D   27 uA  (8/3 of A)
+*   D   8 PMOS units, diode on pb              27 uA
+*   E  32 PMOS units, UP source into su       107 uA  (32/8 of D)
+*   R  32 PMOS units, replica of E into r     107 uA
+*   S  32 NMOS units, replica of B into r     107 uA  (gate nbx, set by the replica amplifier)
+*   B  32 NMOS units, DN sink into sd, gate nbx
 *   Bb, Eb: 32 units each, joined to B and E through a switch when boost = 1; open when
 *   boost = 0 (no current)
-* Replica bias: C and D meet at r through copies of the on-switches; a single-stage amplifier
-* drives pb until r equals vdum (= vctrl), so D carries exactly C's current at the pump's own
-* drain voltages, and UP matches DN across the window whatever the stacks' output resistance.
+* Replica bias: R and S meet at r through copies of the on-switches; a single-stage amplifier
+* drives the sinks' gate nbx until r equals vctrl, so S (and B) carry exactly R's (and
+* E's) current at the pump's own drain voltages, and UP matches DN across the window whatever
+* the stacks' output resistance. The amplifier drives the NMOS gate (~0.45 V), not the PMOS
+* one (~0.25 V at ss): an NMOS-input stage cannot pull its output that far below its inputs.
+* It senses vctrl itself, not vdum: with DN on for long, vdum carries the whole UP current and
+* may drift, and the DN current must not follow it.
+* C and D only set the absolute current (they are common to UP and DN).
 * Steering: su goes to vctrl while (up & en), else to vdum; sd comes from vctrl while
 * (dn & en), else from vdum. The ugb holds vdum at vctrl, so the sources never see a jump
 * in drain voltage and the off switches see only the buffer's tracking error (no leakage).
@@ -50,127 +57,45 @@ Cw_p3 p3 0 {cwire}
 XA1 ibias ibias vss cp_nu
 XA2 ibias ibias vss cp_nu
 XA3 ibias ibias vss cp_nu
-* decoupling on the two gate lines: holds them through the steering edges
-Cnb ibias vss {0.2p*cscale}
-* Cpb is also the replica loop's dominant pole (see below)
-Cpb pb vdd {2p*cscale}
+* decoupling on the UP gate line: holds it through the steering edges
+Cpb pb vdd {0.2p*cscale}
+* Cnbx is also the replica loop's dominant pole (see below)
+Cnbx nbx vss {2p*cscale}
 
 * ---------------------------------------------------------------- replica amplifier
-* + input r, - input vdum, output pb: r high (D too strong) raises pb. NMOS pair in weak
-* inversion so it works with vdum at vlo on 0.7 V. Loop gain ~ 25 (amp) x 25 (gm_D / g_r);
-* Cpb = 2 pF puts the crossover near 100 MHz, below r's pole (~300 MHz).
+* + input r, - input vctrl, output nbx: r high (R stronger than S) raises nbx. NMOS pair in
+* weak inversion so it works with vctrl at vlo on 0.7 V. Hand estimate: loop gain ~ 25 (amp)
+* x 25 (gm_S / g_r); Cnbx = 2 pF puts the crossover near 100 MHz, below r's pole (~300 MHz).
 Nrt ta ibias vss vss nmos_lvt l=20n nfin=1          $ tail ~10 uA at ibias's Vgs, low Vdsat
 Nri1 ad r ta vss nmos_lvt l=20n nfin=4              $ + input, weak inversion (Vgs ~ 0.2 V)
-Nri2 pb vdum ta vss nmos_lvt l=20n nfin=4           $ - input, matches Nri1
-Nrm1 ad ad vdd vdd pmos_lvt l=20n nfin=2            $ mirror diode, ~5 uA
-Nrm2 pb ad vdd vdd pmos_lvt l=20n nfin=2            $ mirror output, matches Nrm1
+Nri2 nbx vctrl ta vss nmos_lvt l=20n nfin=4         $ - input, matches Nri1
+Nrm1 ad ad vdd vdd pmos_lvt l=20n nfin=4            $ mirror diode, ~5 uA, low Vsg for headroom
+Nrm2 nbx ad vdd vdd pmos_lvt l=20n nfin=4           $ mirror output, matches Nrm1
 * switch replicas: same size as the steering switches, always on
 Nrs1 r vdd rc vss nmos_lvt l=20n nfin=24            $ copy of Nsd1 (on)
 Nrs2 r vss rd vdd pmos_lvt l=20n nfin=40            $ copy of Nsu1 (on)
 
-* B: DN sink, 32 units, 32/3 of A
-Xdn1 sd ibias vss cp_nu
-Xdn2 sd ibias vss cp_nu
-Xdn3 sd ibias vss cp_nu
-Xdn4 sd ibias vss cp_nu
-Xdn5 sd ibias vss cp_nu
-Xdn6 sd ibias vss cp_nu
-Xdn7 sd ibias vss cp_nu
-Xdn8 sd ibias vss cp_nu
-Xdn9 sd ibias vss cp_nu
-Xdn10 sd ibias vss cp_nu
-Xdn11 sd ibias vss cp_nu
-Xdn12 sd ibias vss cp_nu
-Xdn13 sd ibias vss cp_nu
-Xdn14 sd ibias vss cp_nu
-Xdn15 sd ibias vss cp_nu
-Xdn16 sd ibias vss cp_nu
-Xdn17 sd ibias vss cp_nu
-Xdn18 sd ibias vss cp_nu
-Xdn19 sd ibias vss cp_nu
-Xdn20 sd ibias vss cp_nu
-Xdn21 sd ibias vss cp_nu
-Xdn22 sd ibias vss cp_nu
-Xdn23 sd ibias vss cp_nu
-Xdn24 sd ibias vss cp_nu
-Xdn25 sd ibias vss cp_nu
-Xdn26 sd ibias vss cp_nu
-Xdn27 sd ibias vss cp_nu
-Xdn28 sd ibias vss cp_nu
-Xdn29 sd ibias vss cp_nu
-Xdn30 sd ibias vss cp_nu
-Xdn31 sd ibias vss cp_nu
-Xdn32 sd ibias vss cp_nu
+* C: 8 NMOS units feeding the PMOS diode D
+Xc1 pb ibias vss cp_nu
+Xc2 pb ibias vss cp_nu
+Xc3 pb ibias vss cp_nu
+Xc4 pb ibias vss cp_nu
+Xc5 pb ibias vss cp_nu
+Xc6 pb ibias vss cp_nu
+Xc7 pb ibias vss cp_nu
+Xc8 pb ibias vss cp_nu
 
-* C: 32 units, the replica of B, into rc
-Xc1 rc ibias vss cp_nu
-Xc2 rc ibias vss cp_nu
-Xc3 rc ibias vss cp_nu
-Xc4 rc ibias vss cp_nu
-Xc5 rc ibias vss cp_nu
-Xc6 rc ibias vss cp_nu
-Xc7 rc ibias vss cp_nu
-Xc8 rc ibias vss cp_nu
-Xc9 rc ibias vss cp_nu
-Xc10 rc ibias vss cp_nu
-Xc11 rc ibias vss cp_nu
-Xc12 rc ibias vss cp_nu
-Xc13 rc ibias vss cp_nu
-Xc14 rc ibias vss cp_nu
-Xc15 rc ibias vss cp_nu
-Xc16 rc ibias vss cp_nu
-Xc17 rc ibias vss cp_nu
-Xc18 rc ibias vss cp_nu
-Xc19 rc ibias vss cp_nu
-Xc20 rc ibias vss cp_nu
-Xc21 rc ibias vss cp_nu
-Xc22 rc ibias vss cp_nu
-Xc23 rc ibias vss cp_nu
-Xc24 rc ibias vss cp_nu
-Xc25 rc ibias vss cp_nu
-Xc26 rc ibias vss cp_nu
-Xc27 rc ibias vss cp_nu
-Xc28 rc ibias vss cp_nu
-Xc29 rc ibias vss cp_nu
-Xc30 rc ibias vss cp_nu
-Xc31 rc ibias vss cp_nu
-Xc32 rc ibias vss cp_nu
+* D: 8 PMOS units, diode on pb
+Xd1 pb pb vdd cp_pu
+Xd2 pb pb vdd cp_pu
+Xd3 pb pb vdd cp_pu
+Xd4 pb pb vdd cp_pu
+Xd5 pb pb vdd cp_pu
+Xd6 pb pb vdd cp_pu
+Xd7 pb pb vdd cp_pu
+Xd8 pb pb vdd cp_pu
 
-* D: 32 PMOS units, the replica of E, into rd
-Xd1 rd pb vdd cp_pu
-Xd2 rd pb vdd cp_pu
-Xd3 rd pb vdd cp_pu
-Xd4 rd pb vdd cp_pu
-Xd5 rd pb vdd cp_pu
-Xd6 rd pb vdd cp_pu
-Xd7 rd pb vdd cp_pu
-Xd8 rd pb vdd cp_pu
-Xd9 rd pb vdd cp_pu
-Xd10 rd pb vdd cp_pu
-Xd11 rd pb vdd cp_pu
-Xd12 rd pb vdd cp_pu
-Xd13 rd pb vdd cp_pu
-Xd14 rd pb vdd cp_pu
-Xd15 rd pb vdd cp_pu
-Xd16 rd pb vdd cp_pu
-Xd17 rd pb vdd cp_pu
-Xd18 rd pb vdd cp_pu
-Xd19 rd pb vdd cp_pu
-Xd20 rd pb vdd cp_pu
-Xd21 rd pb vdd cp_pu
-Xd22 rd pb vdd cp_pu
-Xd23 rd pb vdd cp_pu
-Xd24 rd pb vdd cp_pu
-Xd25 rd pb vdd cp_pu
-Xd26 rd pb vdd cp_pu
-Xd27 rd pb vdd cp_pu
-Xd28 rd pb vdd cp_pu
-Xd29 rd pb vdd cp_pu
-Xd30 rd pb vdd cp_pu
-Xd31 rd pb vdd cp_pu
-Xd32 rd pb vdd cp_pu
-
-* E: UP source, 32 units
+* E: UP source, 32 units, 4x D
 Xup1 su pb vdd cp_pu
 Xup2 su pb vdd cp_pu
 Xup3 su pb vdd cp_pu
@@ -204,39 +129,107 @@ Xup30 su pb vdd cp_pu
 Xup31 su pb vdd cp_pu
 Xup32 su pb vdd cp_pu
 
-* Bb: boost DN sink, 32 units, into sdb
-Xbdn1 sdb ibias vss cp_nu
-Xbdn2 sdb ibias vss cp_nu
-Xbdn3 sdb ibias vss cp_nu
-Xbdn4 sdb ibias vss cp_nu
-Xbdn5 sdb ibias vss cp_nu
-Xbdn6 sdb ibias vss cp_nu
-Xbdn7 sdb ibias vss cp_nu
-Xbdn8 sdb ibias vss cp_nu
-Xbdn9 sdb ibias vss cp_nu
-Xbdn10 sdb ibias vss cp_nu
-Xbdn11 sdb ibias vss cp_nu
-Xbdn12 sdb ibias vss cp_nu
-Xbdn13 sdb ibias vss cp_nu
-Xbdn14 sdb ibias vss cp_nu
-Xbdn15 sdb ibias vss cp_nu
-Xbdn16 sdb ibias vss cp_nu
-Xbdn17 sdb ibias vss cp_nu
-Xbdn18 sdb ibias vss cp_nu
-Xbdn19 sdb ibias vss cp_nu
-Xbdn20 sdb ibias vss cp_nu
-Xbdn21 sdb ibias vss cp_nu
-Xbdn22 sdb ibias vss cp_nu
-Xbdn23 sdb ibias vss cp_nu
-Xbdn24 sdb ibias vss cp_nu
-Xbdn25 sdb ibias vss cp_nu
-Xbdn26 sdb ibias vss cp_nu
-Xbdn27 sdb ibias vss cp_nu
-Xbdn28 sdb ibias vss cp_nu
-Xbdn29 sdb ibias vss cp_nu
-Xbdn30 sdb ibias vss cp_nu
-Xbdn31 sdb ibias vss cp_nu
-Xbdn32 sdb ibias vss cp_nu
+* R: replica of E, 32 units, into rd
+Xr1 rd pb vdd cp_pu
+Xr2 rd pb vdd cp_pu
+Xr3 rd pb vdd cp_pu
+Xr4 rd pb vdd cp_pu
+Xr5 rd pb vdd cp_pu
+Xr6 rd pb vdd cp_pu
+Xr7 rd pb vdd cp_pu
+Xr8 rd pb vdd cp_pu
+Xr9 rd pb vdd cp_pu
+Xr10 rd pb vdd cp_pu
+Xr11 rd pb vdd cp_pu
+Xr12 rd pb vdd cp_pu
+Xr13 rd pb vdd cp_pu
+Xr14 rd pb vdd cp_pu
+Xr15 rd pb vdd cp_pu
+Xr16 rd pb vdd cp_pu
+Xr17 rd pb vdd cp_pu
+Xr18 rd pb vdd cp_pu
+Xr19 rd pb vdd cp_pu
+Xr20 rd pb vdd cp_pu
+Xr21 rd pb vdd cp_pu
+Xr22 rd pb vdd cp_pu
+Xr23 rd pb vdd cp_pu
+Xr24 rd pb vdd cp_pu
+Xr25 rd pb vdd cp_pu
+Xr26 rd pb vdd cp_pu
+Xr27 rd pb vdd cp_pu
+Xr28 rd pb vdd cp_pu
+Xr29 rd pb vdd cp_pu
+Xr30 rd pb vdd cp_pu
+Xr31 rd pb vdd cp_pu
+Xr32 rd pb vdd cp_pu
+
+* S: replica of B, 32 units, into rc
+Xs1 rc nbx vss cp_nu
+Xs2 rc nbx vss cp_nu
+Xs3 rc nbx vss cp_nu
+Xs4 rc nbx vss cp_nu
+Xs5 rc nbx vss cp_nu
+Xs6 rc nbx vss cp_nu
+Xs7 rc nbx vss cp_nu
+Xs8 rc nbx vss cp_nu
+Xs9 rc nbx vss cp_nu
+Xs10 rc nbx vss cp_nu
+Xs11 rc nbx vss cp_nu
+Xs12 rc nbx vss cp_nu
+Xs13 rc nbx vss cp_nu
+Xs14 rc nbx vss cp_nu
+Xs15 rc nbx vss cp_nu
+Xs16 rc nbx vss cp_nu
+Xs17 rc nbx vss cp_nu
+Xs18 rc nbx vss cp_nu
+Xs19 rc nbx vss cp_nu
+Xs20 rc nbx vss cp_nu
+Xs21 rc nbx vss cp_nu
+Xs22 rc nbx vss cp_nu
+Xs23 rc nbx vss cp_nu
+Xs24 rc nbx vss cp_nu
+Xs25 rc nbx vss cp_nu
+Xs26 rc nbx vss cp_nu
+Xs27 rc nbx vss cp_nu
+Xs28 rc nbx vss cp_nu
+Xs29 rc nbx vss cp_nu
+Xs30 rc nbx vss cp_nu
+Xs31 rc nbx vss cp_nu
+Xs32 rc nbx vss cp_nu
+
+* B: DN sink, 32 units
+Xdn1 sd nbx vss cp_nu
+Xdn2 sd nbx vss cp_nu
+Xdn3 sd nbx vss cp_nu
+Xdn4 sd nbx vss cp_nu
+Xdn5 sd nbx vss cp_nu
+Xdn6 sd nbx vss cp_nu
+Xdn7 sd nbx vss cp_nu
+Xdn8 sd nbx vss cp_nu
+Xdn9 sd nbx vss cp_nu
+Xdn10 sd nbx vss cp_nu
+Xdn11 sd nbx vss cp_nu
+Xdn12 sd nbx vss cp_nu
+Xdn13 sd nbx vss cp_nu
+Xdn14 sd nbx vss cp_nu
+Xdn15 sd nbx vss cp_nu
+Xdn16 sd nbx vss cp_nu
+Xdn17 sd nbx vss cp_nu
+Xdn18 sd nbx vss cp_nu
+Xdn19 sd nbx vss cp_nu
+Xdn20 sd nbx vss cp_nu
+Xdn21 sd nbx vss cp_nu
+Xdn22 sd nbx vss cp_nu
+Xdn23 sd nbx vss cp_nu
+Xdn24 sd nbx vss cp_nu
+Xdn25 sd nbx vss cp_nu
+Xdn26 sd nbx vss cp_nu
+Xdn27 sd nbx vss cp_nu
+Xdn28 sd nbx vss cp_nu
+Xdn29 sd nbx vss cp_nu
+Xdn30 sd nbx vss cp_nu
+Xdn31 sd nbx vss cp_nu
+Xdn32 sd nbx vss cp_nu
 
 * Eb: boost UP source, 32 units, into sub
 Xbup1 sub pb vdd cp_pu
@@ -271,6 +264,40 @@ Xbup29 sub pb vdd cp_pu
 Xbup30 sub pb vdd cp_pu
 Xbup31 sub pb vdd cp_pu
 Xbup32 sub pb vdd cp_pu
+
+* Bb: boost DN sink, 32 units, into sdb
+Xbdn1 sdb nbx vss cp_nu
+Xbdn2 sdb nbx vss cp_nu
+Xbdn3 sdb nbx vss cp_nu
+Xbdn4 sdb nbx vss cp_nu
+Xbdn5 sdb nbx vss cp_nu
+Xbdn6 sdb nbx vss cp_nu
+Xbdn7 sdb nbx vss cp_nu
+Xbdn8 sdb nbx vss cp_nu
+Xbdn9 sdb nbx vss cp_nu
+Xbdn10 sdb nbx vss cp_nu
+Xbdn11 sdb nbx vss cp_nu
+Xbdn12 sdb nbx vss cp_nu
+Xbdn13 sdb nbx vss cp_nu
+Xbdn14 sdb nbx vss cp_nu
+Xbdn15 sdb nbx vss cp_nu
+Xbdn16 sdb nbx vss cp_nu
+Xbdn17 sdb nbx vss cp_nu
+Xbdn18 sdb nbx vss cp_nu
+Xbdn19 sdb nbx vss cp_nu
+Xbdn20 sdb nbx vss cp_nu
+Xbdn21 sdb nbx vss cp_nu
+Xbdn22 sdb nbx vss cp_nu
+Xbdn23 sdb nbx vss cp_nu
+Xbdn24 sdb nbx vss cp_nu
+Xbdn25 sdb nbx vss cp_nu
+Xbdn26 sdb nbx vss cp_nu
+Xbdn27 sdb nbx vss cp_nu
+Xbdn28 sdb nbx vss cp_nu
+Xbdn29 sdb nbx vss cp_nu
+Xbdn30 sdb nbx vss cp_nu
+Xbdn31 sdb nbx vss cp_nu
+Xbdn32 sdb nbx vss cp_nu
 
 * ---------------------------------------------------------------- boost switches
 * Bb and Eb stay biased; boost = 0 opens their drains, so they carry no current and their
@@ -320,6 +347,7 @@ Cw_vctrl vctrl 0 {cwire}
 Cw_su su 0 {cwire}
 Cw_sd sd 0 {cwire}
 Cw_pb pb 0 {cwire}
+Cw_nbx nbx 0 {cwire}
 Cw_r r 0 {cwire}
 Cw_rc rc 0 {cwire}
 Cw_rd rd 0 {cwire}

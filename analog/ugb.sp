@@ -2,7 +2,7 @@
 * Ports: inp out ibias hold hsel0 hsel1 vlo vmid vhi vctrl vdd vss
 *
 * Two-stage Miller amplifier: NMOS input pair in weak inversion (works down to vlo on a 0.7 V
-* supply), PMOS mirror load, PMOS common-source output with a 100 uA NMOS sink.
+* supply), PMOS mirror load, PMOS common-source output with a 150 uA NMOS sink.
 *   hold = 0: + input = inp (vctrl), - input = out: out (vdum) follows vctrl.
 *   hold = 1: + input = ladder tap chosen by hsel1 hsel0 (00 vmid, 01 vhi, 10 vlo, 11 vmid),
 *             - input = vctrl, and out drives vctrl through a wide transmission gate; vctrl is
@@ -18,11 +18,11 @@ Nbd2 nbd ibias vss vss nmos_lvt l=20n nfin=8     $ lower half of the 2-stack dio
 * tail: 10 uA, 1:1 with the diode (same stack, same fins)
 Nt1 tail ibias nt vss nmos_lvt l=20n nfin=8      $ 10 uA, copy of Nbd1
 Nt2 nt ibias vss vss nmos_lvt l=20n nfin=8       $ lower half of the tail stack
-* output sink: 10x the reference, 100 uA (sinks the pump's dummy current and R1's current
-* on a falling hold step); at 1.25 uA/fin it stays in saturation with out 10 mV below vlo,
-* where a denser sink went triode and the hold loop lost its gain
-Nk1 out ibias nk vss nmos_lvt l=20n nfin=80      $ 100 uA = 80/8 of the diode
-Nk2 nk ibias vss vss nmos_lvt l=20n nfin=80      $ lower half of the sink stack
+* output sink: 15x the reference, 150 uA: sinks the pump's UP current (~107 uA) while DN is on
+* for long, and R1's current on a falling hold step; at 1.25 uA/fin it stays in saturation
+* with out 10 mV below vlo, where a denser sink went triode and the hold loop lost its gain
+Nk1 out ibias nk vss nmos_lvt l=20n nfin=120     $ 150 uA = 120/8 of the diode
+Nk2 nk ibias vss vss nmos_lvt l=20n nfin=120     $ lower half of the sink stack
 
 * ---------------------------------------------------------------- first stage
 * input pair: 32 single-fin devices a side, so the 10 mV per-device threshold sigma averages
@@ -93,31 +93,33 @@ Ni2_29 d vn tail vss nmos_lvt l=20n nfin=1
 Ni2_30 d vn tail vss nmos_lvt l=20n nfin=1
 Ni2_31 d vn tail vss nmos_lvt l=20n nfin=1
 Ni2_32 d vn tail vss nmos_lvt l=20n nfin=1
-* PMOS mirror: 4 units a side, each a 2-stack of one fin (1.25 uA a unit); the output stage
-* Np1/Np2 has the same density, so x sits at d's voltage at 100 uA (low systematic offset)
-Nm1_1 d d md1 vdd pmos_lvt l=20n nfin=1
-Nm2_1 md1 d vdd vdd pmos_lvt l=20n nfin=1
-Nm1_2 d d md2 vdd pmos_lvt l=20n nfin=1
-Nm2_2 md2 d vdd vdd pmos_lvt l=20n nfin=1
-Nm1_3 d d md3 vdd pmos_lvt l=20n nfin=1
-Nm2_3 md3 d vdd vdd pmos_lvt l=20n nfin=1
-Nm1_4 d d md4 vdd pmos_lvt l=20n nfin=1
-Nm2_4 md4 d vdd vdd pmos_lvt l=20n nfin=1
+* PMOS mirror: 4 units a side, each a 2-stack of two fins (1.25 uA a unit, weak inversion):
+* low Vsg keeps the input pair saturated with inp at vhi at ss (one fin left it triode there,
+* 14 mV of tracking error). The output stage Np1/Np2 has the same density, so x sits at d's
+* voltage at 150 uA (low systematic offset)
+Nm1_1 d d md1 vdd pmos_lvt l=20n nfin=2
+Nm2_1 md1 d vdd vdd pmos_lvt l=20n nfin=2
+Nm1_2 d d md2 vdd pmos_lvt l=20n nfin=2
+Nm2_2 md2 d vdd vdd pmos_lvt l=20n nfin=2
+Nm1_3 d d md3 vdd pmos_lvt l=20n nfin=2
+Nm2_3 md3 d vdd vdd pmos_lvt l=20n nfin=2
+Nm1_4 d d md4 vdd pmos_lvt l=20n nfin=2
+Nm2_4 md4 d vdd vdd pmos_lvt l=20n nfin=2
 * mirror output units, copies of the diode units
-Nm3_1 x d mx1 vdd pmos_lvt l=20n nfin=1
-Nm4_1 mx1 d vdd vdd pmos_lvt l=20n nfin=1
-Nm3_2 x d mx2 vdd pmos_lvt l=20n nfin=1
-Nm4_2 mx2 d vdd vdd pmos_lvt l=20n nfin=1
-Nm3_3 x d mx3 vdd pmos_lvt l=20n nfin=1
-Nm4_3 mx3 d vdd vdd pmos_lvt l=20n nfin=1
-Nm3_4 x d mx4 vdd pmos_lvt l=20n nfin=1
-Nm4_4 mx4 d vdd vdd pmos_lvt l=20n nfin=1
+Nm3_1 x d mx1 vdd pmos_lvt l=20n nfin=2
+Nm4_1 mx1 d vdd vdd pmos_lvt l=20n nfin=2
+Nm3_2 x d mx2 vdd pmos_lvt l=20n nfin=2
+Nm4_2 mx2 d vdd vdd pmos_lvt l=20n nfin=2
+Nm3_3 x d mx3 vdd pmos_lvt l=20n nfin=2
+Nm4_3 mx3 d vdd vdd pmos_lvt l=20n nfin=2
+Nm3_4 x d mx4 vdd pmos_lvt l=20n nfin=2
+Nm4_4 mx4 d vdd vdd pmos_lvt l=20n nfin=2
 
 * ---------------------------------------------------------------- output stage
-* PMOS common source: 80 fins = 80 x the mirror unit's density at 100 uA; sources up to
-* ~1 mA for the precharge
-Np1 out x po vdd pmos_lvt l=20n nfin=80          $ 100 uA at the mirror's density
-Np2 po x vdd vdd pmos_lvt l=20n nfin=80          $ upper half of the 2-stack
+* PMOS common source: 240 fins = 120 mirror units' density at 150 uA; sources up to ~1 mA
+* for the precharge
+Np1 out x po vdd pmos_lvt l=20n nfin=240         $ 150 uA at the mirror's density
+Np2 po x vdd vdd pmos_lvt l=20n nfin=240         $ upper half of the 2-stack
 * Miller compensation with a nulling resistor (~1/gm of the output stage). Cc sets the
 * crossover near 70 MHz: in hold the error while C1 still draws R1's current falls with the
 * loop gain at 1/(2 pi R1 C1); 0.6 pF took 120 ns to settle a falling step to 1 mV, 0.3 pF

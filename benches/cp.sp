@@ -2,11 +2,10 @@
 *
 * DC: vctrl is held by a bench source at vlo, vmid and vhi (5/14, 7/14, 9/14 of vdd) through a
 * 1 mOhm ammeter resistor; the ugb makes vdum from vctrl, as in the loop; the lpf is on vctrl
-* (open at DC). The 10 uA pump reference is a bench current source into ibias until the bias
-* block is in the library (then: its iout_cp).
+* (open at DC). The 10 uA pump reference is the bias block's iout_cp.
 * Transient: the holding resistor is opened, vctrl starts at vmid and the pump runs in lock:
 * up and dn pulse together, 30 ps wide at 250 MHz, from inverter-pair drivers fed through
-* 1 kOhm from the bench sources (the PFD's output stage stands in). The peak-to-peak ripple on
+* 50 Ohm from the bench sources (the PFD's output stage stands in). The peak-to-peak ripple on
 * vctrl is taken over the last two reference cycles.
 * Figures:
 *   up_ua_vlo/vmid/vhi, dn_ua_vlo/vmid/vhi      pump currents (uA)
@@ -14,6 +13,7 @@
 *   leak_na_en0     |current| into vctrl with en = 0, up and dn high, worst of the three taps
 *   leak_na_idle    |current| into vctrl with en = 1, no pulses, worst of the three taps
 *   boost_up_ua, boost_dn_ua, boost_mismatch_pct   boost = 1, at vmid
+*   up_pulse_ps, dn_pulse_ps   width of the pulses at the pump's inputs, half swing
 *   ripple_mv       peak-to-peak on vctrl in lock, last two cycles
 *   drift_uv_cycle  net change of C1's voltage per cycle in lock, over two cycles (the
 *                   charge the PFD's static offset has to cancel: ~ C1 x drift / Icp)
@@ -32,20 +32,21 @@ vdd vdd 0 {vdd}
 vddcp vddc 0 {vdd}
 
 * ---------------------------------------------------------------- bench stimuli and drivers
-* in lock both pulse together: 30 ps wide, 10 ps edges, 4 ns period
-vup upsrc 0 dc 0 pulse(0 {vdd} 2n 10p 10p 30p 4n)
-vupb upbsrc 0 dc {vdd} pulse({vdd} 0 2n 10p 10p 30p 4n)
-vdn dnsrc 0 dc 0 pulse(0 {vdd} 2n 10p 10p 30p 4n)
-vdnb dnbsrc 0 dc {vdd} pulse({vdd} 0 2n 10p 10p 30p 4n)
+* in lock both pulse together: 30 ps wide at half swing (20 ps top, 10 ps edges), 4 ns period
+vup upsrc 0 dc 0 pulse(0 {vdd} 2n 10p 10p 20p 4n)
+vupb upbsrc 0 dc {vdd} pulse({vdd} 0 2n 10p 10p 20p 4n)
+vdn dnsrc 0 dc 0 pulse(0 {vdd} 2n 10p 10p 20p 4n)
+vdnb dnbsrc 0 dc {vdd} pulse({vdd} 0 2n 10p 10p 20p 4n)
 ven ensrc 0 dc {vdd}
 vbst bstsrc 0 dc 0
-* 1 kOhm source impedance into each driver pair
-Rup upsrc upr {1k*rscale}
-Rupb upbsrc upbr {1k*rscale}
-Rdn dnsrc dnr {1k*rscale}
-Rdnb dnbsrc dnbr {1k*rscale}
-Ren ensrc enr {1k*rscale}
-Rbst bstsrc bstr {1k*rscale}
+* 50 Ohm generator impedance into each driver pair (1 kOhm made the kit's gate nodes stall the
+* solver: operating points failed at ff and transients aborted at edges)
+Rup upsrc upr 50
+Rupb upbsrc upbr 50
+Rdn dnsrc dnr 50
+Rdnb dnbsrc dnbr 50
+Ren ensrc enr 50
+Rbst bstsrc bstr 50
 * inverter pairs: 2/3 fins then 4/6 fins, the size of a PFD output stage
 .subckt cpb_drv in out vdd vss
 N1 mid in vss vss nmos_lvt l=20n nfin=2
@@ -68,10 +69,12 @@ Cw_dnbr dnbr 0 {cwire}
 Cw_enr enr 0 {cwire}
 Cw_bstr bstr 0 {cwire}
 
-* pump reference: 10 uA from vdd into the pump's diode (bias block's iout_cp later)
-ibcp vdd ibcp 10u
-* ugb reference: 10 uA (bias block's iout_ugb later)
-ibub vdd ibub 10u
+* references: the bias block (10 uA each into the pump's and the buffer's diodes); its V-to-I
+* output goes into a diode-connected NMOS that stands in for the V-to-I's input
+Xbias ibcp ibub iv2i vdd 0 bias
+Nv2i1 iv2i iv2i nv2i 0 nmos_lvt l=20n nfin=8
+Nv2i2 nv2i iv2i 0 0 nmos_lvt l=20n nfin=8
+Cw_nv2i nv2i 0 {cwire}
 
 * ---------------------------------------------------------------- the blocks
 Xcp up upb dn dnb boost vctrl vdum ibcp en vddc 0 cp
@@ -185,7 +188,9 @@ alter vup dc=0
 alter vupb dc=$&vddv
 alter vdn dc=0
 alter vdnb dc=$&vddv
-tran 2p 14n 0 10p
+* 2 ps steps at most: with 10 ps the kit's devices stalled the solver at the pulse edges at ss
+* and ff (time step too small)
+tran 2p 14n 0 2p
 let ok = 1
 * sentinels: a failed meas keeps the old value, so each is preset and checked
 let vmax = -1
@@ -195,6 +200,12 @@ let zb = -1
 meas tran vmax max v(vctrl) from=6n to=14n
 meas tran vmin min v(vctrl) from=6n to=14n
 * same phase of two cycles 8 ns apart, just before a pulse (pulses at 2n + k*4n)
+* width of the pump's up and dn pulses at half swing (third pulse)
+let half = vddv/2
+let upw = -1
+let dnw = -1
+meas tran upw trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
+meas tran dnw trig v(dn) val=$&half rise=3 targ v(dn) val=$&half fall=3
 meas tran za find v(xlpf.z) at=5.9n
 meas tran zb find v(xlpf.z) at=13.9n
 if vmax < 0
@@ -204,6 +215,12 @@ if vmin < 0
   let ok = 0
 end
 if za < 0
+  let ok = 0
+end
+if upw < 0
+  let ok = 0
+end
+if dnw < 0
   let ok = 0
 end
 if zb < 0
@@ -254,6 +271,8 @@ if dn_ua_vmid < 50
 end
 
 let ripple_mv = (vmax-vmin)*1e3
+let up_pulse_ps = upw*1e12
+let dn_pulse_ps = dnw*1e12
 let drift_uv_cycle = 1e6*(zb-za)/2
 
 if ok = 1
@@ -273,6 +292,8 @@ if ok = 1
   echo "boost_dn_ua = $&boost_dn_ua"
   echo "boost_mismatch_pct = $&boost_mismatch_pct"
   echo "cp_idd_ua = $&cp_idd_ua"
+  echo "up_pulse_ps = $&up_pulse_ps"
+  echo "dn_pulse_ps = $&dn_pulse_ps"
   echo "ripple_mv = $&ripple_mv"
   echo "drift_uv_cycle = $&drift_uv_cycle"
 else

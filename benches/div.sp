@@ -41,11 +41,10 @@ vdd vdd 0 {vdd}
 vddt vddt 0 {vdd}
 vddc vddc 0 {vdd}
 
-* clock driver: a sine at the input frequency through 1 kOhm and 2 fF into the inverter pair,
-* which squares it into real edges. A pulse source here stopped the ff runs with "timestep too
-* small" at its corners (node s1, a few ps into a falling edge), and a bare resistor into one
-* gate left the trap integrator a 0.05 ps node; the sine has no corners. It starts at its peak,
-* so clk starts high and the operating point has every dynamic node of the dividers held by rst.
+* clock driver: a sine at the input frequency through 1 kOhm with 2 fF (a 2 ps source) into the
+* inverter pair, which squares it into real edges; the sine gives the integrator no corners. It
+* starts at its peak, so clk starts high and the operating point has every dynamic node of the
+* dividers held by rst.
 vclk src 0 sin({vdd/2} {vdd/2} {fin} 0 0 90)
 Rclk src s1 {1k*rscale}
 Cclk s1 0 {2f*cscale}
@@ -101,7 +100,9 @@ Cw_llog llog 0 {cwire}
 * enough for every setting). 70 pA at 0.7 V moves a 0.3 fF node by 25 uV in a 100 ps
 * half-period: no effect on the circuit.
 .options method=trap rshunt=1e10
-* time step: at most 1 ps in every run (at 4 ps the ff run stopped on "timestep too small")
+* time step: at most 1 ps in every run. With 4 ps allowed, the ff runs stopped on "timestep too
+* small" at node s1 while the first driver inverter switched (with a pulse source and with this
+* sine alike); at 1 ps every corner runs.
 
 .control
 * every result vector is made here, before the first analysis, so that it outlives each run's plot

@@ -2,7 +2,7 @@
 *
 * The ugb is loaded as in the loop: out = vdum carries the pump's dummy branch (cp idle, en = 1,
 * for tracking; en = 0 while holding) and vctrl carries the lpf. The ladder is analog/ladder.
-* The 10 uA references are bench current sources until the bias block is in the library.
+* The 10 uA references come from the bias block.
 * DC: vctrl held by a bench source (1 mOhm ammeter resistor) swept over vlo..vhi in nine points.
 * Transient: holding source opened, vctrl and C1 start at 0 V; hold = 1 and hsel steps the tap
 * every 600 ns: vmid (precharge from 0 V), vhi, vmid, vlo, vmid. Settled = within 1 mV (1 % of
@@ -13,7 +13,8 @@
 *   ugb_idd_ua              ugb supply current while tracking at vmid (uA)
 *   precharge_ns            0 V to vmid on vctrl
 *   settle_ns_mid_hi, _hi_mid, _mid_lo, _lo_mid, settle_ns_worst: vctrl, 0.1 V steps
-*   c1_ns_precharge, c1_ns_mid_hi, ...: the same for C1's own voltage (R1*C1 = 85 ns lag)
+*   c1_mv_precharge, c1_mv_mid_hi, ...: C1's own voltage, its distance from the tap 120 ns
+*                           after the step (R1*C1 = 85 ns at tt: C1 lags vctrl)
 
 .csparam vddv={vdd}
 .csparam vlov={5*vdd/14}
@@ -45,15 +46,16 @@ vupb upbsrc 0 dc {vdd}
 vdn dnsrc 0 dc 0
 vdnb dnbsrc 0 dc {vdd}
 vbst bstsrc 0 dc 0
-Rhold holdsrc holdr {1k*rscale}
-Rhs0 hs0src hs0r {1k*rscale}
-Rhs1 hs1src hs1r {1k*rscale}
-Ren ensrc enr {1k*rscale}
-Rup upsrc upr {1k*rscale}
-Rupb upbsrc upbr {1k*rscale}
-Rdn dnsrc dnr {1k*rscale}
-Rdnb dnbsrc dnbr {1k*rscale}
-Rbst bstsrc bstr {1k*rscale}
+* 50 Ohm generator impedance into each driver pair
+Rhold holdsrc holdr 50
+Rhs0 hs0src hs0r 50
+Rhs1 hs1src hs1r 50
+Ren ensrc enr 50
+Rup upsrc upr 50
+Rupb upbsrc upbr 50
+Rdn dnsrc dnr 50
+Rdnb dnbsrc dnbr 50
+Rbst bstsrc bstr 50
 * inverter pairs, the size of a logic output stage
 .subckt ugbb_drv in out vdd vss
 N1 mid in vss vss nmos_lvt l=20n nfin=2
@@ -82,9 +84,12 @@ Cw_dnr dnr 0 {cwire}
 Cw_dnbr dnbr 0 {cwire}
 Cw_bstr bstr 0 {cwire}
 
-* 10 uA references (bias block's iout_ugb and iout_cp later)
-ibub vdd ibub 10u
-ibcp vdd ibcp 10u
+* references: the bias block (10 uA each into the pump's and the buffer's diodes); its V-to-I
+* output goes into a diode-connected NMOS that stands in for the V-to-I's input
+Xbias ibcp ibub iv2i vdd 0 bias
+Nv2i1 iv2i iv2i nv2i 0 nmos_lvt l=20n nfin=8
+Nv2i2 nv2i iv2i 0 0 nmos_lvt l=20n nfin=8
+Cw_nv2i nv2i 0 {cwire}
 
 * ---------------------------------------------------------------- the blocks
 Xugb vctrl vdum ibub hold hsel0 hsel1 vlo vmid vhi vctrl vddu 0 ugb
@@ -141,21 +146,17 @@ let t1 = -1
 let t2 = -1
 let t3 = -1
 let t4 = -1
-let c0 = -1
-let c1 = -1
-let c2 = -1
-let c3 = -1
-let c4 = -1
 meas tran t0 when ev=1m cross=last from=5n to=600n
 meas tran t1 when eh=1m cross=last from=605n to=1200n
 meas tran t2 when ev=1m cross=last from=1205n to=1800n
 meas tran t3 when el=1m cross=last from=1805n to=2400n
 meas tran t4 when ev=1m cross=last from=2405n to=3000n
-meas tran c0 when zv=1m cross=last from=5n to=600n
-meas tran c1 when zh=1m cross=last from=605n to=1200n
-meas tran c2 when zv=1m cross=last from=1205n to=1800n
-meas tran c3 when zl=1m cross=last from=1805n to=2400n
-meas tran c4 when zv=1m cross=last from=2405n to=3000n
+* C1's own lag: its distance from the tap 120 ns after each step (always defined)
+meas tran c0 find zv at=125n
+meas tran c1 find zh at=725n
+meas tran c2 find zv at=1325n
+meas tran c3 find zl at=1925n
+meas tran c4 find zv at=2525n
 if t0 < 0
   let ok = 0
 end
@@ -186,27 +187,11 @@ end
 if settle_ns_lo_mid > settle_ns_worst
   let settle_ns_worst = settle_ns_lo_mid
 end
-* C1 may still be outside 1 mV at the end of a 600 ns slot: then its figure is -1
-let c1_ns_precharge = -1
-let c1_ns_mid_hi = -1
-let c1_ns_hi_mid = -1
-let c1_ns_mid_lo = -1
-let c1_ns_lo_mid = -1
-if c0 > 0
-  let c1_ns_precharge = (c0-5e-9)*1e9
-end
-if c1 > 0
-  let c1_ns_mid_hi = (c1-605e-9)*1e9
-end
-if c2 > 0
-  let c1_ns_hi_mid = (c2-1205e-9)*1e9
-end
-if c3 > 0
-  let c1_ns_mid_lo = (c3-1805e-9)*1e9
-end
-if c4 > 0
-  let c1_ns_lo_mid = (c4-2405e-9)*1e9
-end
+let c1_mv_precharge = c0*1e3
+let c1_mv_mid_hi = c1*1e3
+let c1_mv_hi_mid = c2*1e3
+let c1_mv_mid_lo = c3*1e3
+let c1_mv_lo_mid = c4*1e3
 
 if ok = 1
   echo "track_mv_vlo = $&track_mv_vlo"
@@ -220,11 +205,11 @@ if ok = 1
   echo "settle_ns_mid_lo = $&settle_ns_mid_lo"
   echo "settle_ns_lo_mid = $&settle_ns_lo_mid"
   echo "settle_ns_worst = $&settle_ns_worst"
-  echo "c1_ns_precharge = $&c1_ns_precharge"
-  echo "c1_ns_mid_hi = $&c1_ns_mid_hi"
-  echo "c1_ns_hi_mid = $&c1_ns_hi_mid"
-  echo "c1_ns_mid_lo = $&c1_ns_mid_lo"
-  echo "c1_ns_lo_mid = $&c1_ns_lo_mid"
+  echo "c1_mv_precharge = $&c1_mv_precharge"
+  echo "c1_mv_mid_hi = $&c1_mv_mid_hi"
+  echo "c1_mv_hi_mid = $&c1_mv_hi_mid"
+  echo "c1_mv_mid_lo = $&c1_mv_mid_lo"
+  echo "c1_mv_lo_mid = $&c1_mv_lo_mid"
 else
   echo "ugb bench: a measurement failed, no figures printed"
 end

@@ -9,7 +9,8 @@ Printed figures (architecture, "Benches and sign-off"), each naming its run in t
   XSPICE controlled oscillator whose table is this corner's V-to-I and ring tuning of the preset
   band, simulated here first) and every other block on transistors.
 - count_error, correction_ok, power_mw: from ten reference cycles of the whole IP on transistors
-  alone, started in lock (vctrl and the filter's capacitor at the settling run's final values).
+  alone, started in lock (vctrl and the filter's capacitor at the lock voltage of this corner's
+  transistor tuning of the preset band); it runs beside the settling run.
 """
 
 import sys
@@ -32,10 +33,12 @@ N = 20
 F_REF = 250e6
 T_REF = 1 / F_REF
 FIT_TAPS = (2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12)     # vctrl = vdd * k / 14 for the oscillator's fit
-START_OFFSET_V = -0.01        # settling run: vctrl starts 10 mV below its lock value
+START_OFFSET_V = -0.002       # settling run: vctrl and C1 start 2 mV below their lock value, about the
+                              # charge that the start error pumps in, so the slow mode (R1*C1) is small
 START_LEAD = 150e-12          # and ref leads the first divided edge by about this much
 T_SETTLE = 0.24e-6            # settling run length: 60 reference cycles
 MAX_STEP = 5e-12              # largest step: above it ASAP7's models stop at clock edges
+MAX_STEP_RING = 4e-12         # transistor run: 50 steps a cycle of the ring at 5 GHz
 LAST = 10                     # cycles over which lock is judged
 CYCLES = 10                   # transistor run: reference cycles after the first divided edge
 NSEL = search.NSEL
@@ -171,7 +174,7 @@ def transistor_deck(corner, band, v_ctrl, v_c1, t_release):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        f"tran 1p {t_stop:.6g} 0 1p",
+        f"tran 1p {t_stop:.6g} 0 {MAX_STEP_RING:.3g}",
         "wrdata cycles.dat v(ref) v(div) v(xpll.rout) v(xpll.vctrl) v(xpll.xlpf.z) i(vdd)",
         ".endc",
         ".end",
@@ -243,9 +246,15 @@ def run_bench(corner, log=print):
         f"lpf, bias, ladder, two strongarms on transistors): vctrl starts at {v_start:.4f} V, "
         f"{-START_OFFSET_V * 1e3:.0f} mV below its lock value {v_lock:.4f} V; the first divided edge "
         f"lags the first ref edge by about {START_LEAD * 1e12:.0f} ps")
-    deck = settle_deck(corner, band, coefficients, v_start, f_start, t_first_ref, t_release)
-    spice.run(deck)
-    data = measure.read_wrdata(Path(deck.folder) / "settle.dat")
+    settle = settle_deck(corner, band, coefficients, v_start, f_start, t_first_ref, t_release)
+    t_cycles = 2e-9
+    log(f"loop: ten reference cycles on transistors alone (the whole IP, analog/pll.sp), started in lock: "
+        f"vctrl and C1 at the lock value {v_lock:.4f} V of the transistor tuning above; dividers and PFD "
+        f"released after the ref edge at {t_cycles * 1e9:.1f} ns; runs beside the settling run")
+    cycles = transistor_deck(corner, band, v_lock, v_lock, t_cycles)
+    spice.run_many([settle, cycles], workers=2)
+
+    data = measure.read_wrdata(Path(settle.folder) / "settle.dat")
     settled, errors = settle_figures(data, corner.vdd, t_release)
     log("loop: settling run phase error (ps) every 10th ref edge: "
         + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
@@ -257,18 +266,12 @@ def run_bench(corner, log=print):
         log(f"loop: {name} from the settling run (behavioural oscillator and dividers, rest transistors)")
         figures[name] = value
 
-    t_release = 2e-9
-    log(f"loop: ten reference cycles on transistors alone (the whole IP, analog/pll.sp), started in lock: "
-        f"vctrl {v_ctrl:.4f} V and C1 {v_c1:.4f} V from the settling run; dividers and PFD released "
-        f"after the ref edge at {t_release * 1e9:.1f} ns")
-    deck = transistor_deck(corner, band, v_ctrl, v_c1, t_release)
-    spice.run(deck)
-    data = measure.read_wrdata(Path(deck.folder) / "cycles.dat")
-    cycles, counts, errors, moved = cycle_figures(data, corner.vdd, t_release, N)
+    data = measure.read_wrdata(Path(cycles.folder) / "cycles.dat")
+    found, counts, errors, moved = cycle_figures(data, corner.vdd, t_cycles, N)
     log("loop: transistor run, ring cycles per ref period: " + " ".join(str(c) for c in counts))
     log("loop: transistor run, phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     log(f"loop: transistor run, C1 moved {moved * 1e3:+.3f} mV over the ten cycles")
-    for name, value in cycles.items():
+    for name, value in found.items():
         log(f"loop: {name} from the ten-cycle run (transistors alone)")
         figures[name] = value
     return figures

@@ -438,7 +438,7 @@ def plot(png_path, runs):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(4.8, 3.6), dpi=110)
+    figure, axes = plt.subplots(figsize=(4.8, 3.6), dpi=90)
     for number, (csv_path, label) in enumerate(runs):
         volts, table = read_csv(csv_path)
         style = ("-", "--", ":", "-.")[number % 4]

@@ -20,7 +20,8 @@ from pathlib import Path
 
 class SpiceError(RuntimeError):
     """A simulation that failed: an ngspice error, an abort, a time-out or a missing output.
-    op_failed tells that the operating point did not converge (a deck may retry with a nodeset)."""
+    op_failed tells that the operating point did not converge or gave no valid start (a deck may
+    retry with another first guess)."""
 
     def __init__(self, message, op_failed=False):
         super().__init__(message)
@@ -119,7 +120,9 @@ def run(deck):
     text = log.read_text(errors="replace")
     errors = log_errors(text)
     if errors:
-        op_failed = bool(re.search(r"(?i)op failed|operating point could not", text))
+        # An operating point that did not converge, or one that "converged" to a state from
+        # which the first time step fails (seen at ss, -20 C: a node at -2e17 V).
+        op_failed = bool(re.search(r"(?i)op failed|operating point could not|too small; initial timepoint", text))
         raise SpiceError(f"{source}: ngspice reported: {errors[0]}" + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else "") + f"; see {log}", op_failed)
     if done.returncode != 0:
         raise SpiceError(f"{source}: ngspice exited with code {done.returncode}; see {log}")

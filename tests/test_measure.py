@@ -305,3 +305,19 @@ def test_an_operating_point_failure_survives_the_process_pool(tmp_path, monkeypa
     decks = [spice.Deck("* x\n.end\n", tmp_path, name) for name in ("x", "y")]
     results = spice.run_many(decks, workers=2, keep_going=True)
     assert all(isinstance(result, spice.SpiceError) and result.op_failed for result in results)
+
+
+@pytest.mark.parametrize("line, op_failed", [
+    ("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"x.b10\"", True),
+    ("Error: Transient op failed, timestep too small", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1.5e-08, timestep = 1.25e-24", False),
+])
+def test_a_failed_start_is_told_from_a_failed_run(tmp_path, monkeypatch, line, op_failed):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\necho 'Doing analysis at TEMP = 25'\necho '{line}'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{__import__('os').environ['PATH']}")
+    with pytest.raises(spice.SpiceError) as caught:
+        spice.run(spice.Deck("* x\n.end\n", tmp_path, "x"))
+    assert caught.value.op_failed is op_failed

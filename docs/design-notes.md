@@ -38,3 +38,85 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   preferred state at DC. Fix: `.options rshunt=1e9` (1 GΩ from every node, under 1 nA) in the
   search and loop decks, with the ring's first stage and the comparators' latches given a state
   by `.ic` and the sampler's slave latch by `.nodeset`.
+
+## Oscillator core (bias, V-to-I, ring)
+
+- **Transient aborts at ff, −20 °C** (ring deck): "timestep too small" at a 1 ps step, exit
+  code 0. Cause: convergence of the ASAP7 models at that corner. Fix: 0.5 ps step at ff.
+- **The ring did not start at ff, −20 °C**: the transient began at the ring's metastable DC
+  point. Fix: `.ic v(xring.n1)=0`.
+- **No headroom at ss in the first sizing**: 400 fins at 2.5 mA put the ring's supply at 0.61 V
+  of 0.665 V, leaving the current source none. Fix: 600 fins at about 2 mA, vring ≈ 0.46 V at
+  every corner.
+- **Kv/f too high and unequal across bands**: 1.71–1.79 /V in bands 0–11, 1.35 in band 15.
+  Cause: the ring's d ln f / d ln I is 0.6–0.8, not 1. Fix: degeneration 2.4 → 3.3 kΩ and more
+  fixed current: 1.22–1.25 /V in bands 0–12 at tt; band 15 stays near 1.0 /V (open).
+- **Kv/f moved with temperature** (1.05 at ff 110 °C to 1.52 at ss −20 °C, band 8). Cause: the
+  V-to-I device's Vgs. Fix: a replica device at vdd/2 subtracts it; now 1.07–1.33 /V.
+- **Bit skew 11 ps**: equal 16-fin bit inverters with bit 3 carrying 8 times the load. Fix:
+  40-fin bit inverters, 5.7–7.0 ps.
+- **Range margins lopsided**: with the planned 2.8–9 GHz bank, f(0, vlo) at ff 110 °C was
+  3.84 GHz (4 % margin) and f(15, vhi) at ss −20 °C 8.16 GHz (36 %). Cause: a current-fed ring
+  spreads only ×0.72 to ×1.22 over corners, not twofold. Fix: the bank moved about 12 % lower
+  (2.43–7.98 GHz at tt, vmid; 3.3 : 1); margins 27 % and 16 % (scratch sweep of all bands).
+
+## PFD and sampler
+
+- **Reset pulse 46 ps at tt**: the AND was a NAND and an inverter from the outputs plus two delay
+  inverters. Fix: `rr = NOR2(bu, bd)` in one gate: 26.7 ps.
+- **Lock threshold 16 ps with a two-inverter Δ**: the sampler's aperture and lk's slow fall ate
+  part of Δ. Fix: two more delay inverters: 30/31 ps at tt (25.5 ps ff, 39.6 ps ss).
+- **Net pulse 2.7 ps past the error, both signs**: the later flip-flop's internal node had not
+  fallen when reset came. Fix: NAND2 pull-down 4 → 6 fins, pull-up 3 → 4: +1.6/−2.4 ps.
+- **No operating point at ss, −20 °C**: the sampler's slave latch is bistable at DC. Fix:
+  `.nodeset` on it in the decks (the loop's decks too).
+- **up led upb by about 4 ps** with a 3-fin transmission gate. Fix: 2 fins, −0.9 to −2.5 ps.
+- **Singular matrix** with dummy gate loads made of shorted transistors. Fix: dummy inverters.
+
+## Comparators and output buffer
+
+- **Ladder taps kicked by 0.25–0.37 V** with the input gates straight on the 19 kΩ taps. Fix:
+  20 kΩ / 1 pF filters on both inputs inside the block: tap kick 0.2–0.4 mV, vctrl 0.03–0.06 mV.
+- **No operating point** (singular matrix at the SR latch's metastable point with the models'
+  thermal nodes). Fix in decks: `.ic` on the latch outputs and `.options rshunt=1e9`.
+- **rshunt moved vctrl by 1.3 mV** through the bench's 1 MΩ source. Fix: thresholds from the
+  voltages the comparator saw.
+- **Offset at 0.25 V common mode**: 4 latch instances gave 3.2 mV sigma. Fix: latch pair 8
+  instances, input pair 24.
+- **outbuf rise 30.5 ps at ss** with three stages. Fix: four stages, last 34/44 fins: 19.8 ps.
+
+## Dividers
+
+- **Charge sharing in the TSPC output stage**: with the clock device at the bottom of the stack
+  the output held only 0.47 V at tt. Fix: clock device next to the output.
+- **Output dip in a counter stage holding a 1** (0.36 V at ss, under half of vdd). Fix: a 4-fin
+  evaluate stack against a 1-fin output stack: 0.45 V.
+- **Reset level against the first edge**: a periodic Johnson counter cannot hold `div` low in
+  reset and rise first after N cycles. Fix: a start latch cleared by `rst` and set on clock M;
+  `div` = feedback AND latch AND NOT rst.
+- **Runt pulse at reset** (0.23 V on `div` when rst rose with the feedback low). Fix: `rstb` as a
+  third input of the output NAND.
+- **N = 16 failed at 16.1 GHz at ss with doubled wire load** (3-high PMOS stack of the feedback
+  gate). Fix: 4-fin PMOS there; counts to 23 GHz.
+- **Slow half-rate clock** (15 ps rise at ss with a 4-fin driver). Fix: 8-fin driver, 8 ps.
+- **Bench numerics**: 4 ps steps stopped at ff ("timestep too small"), fixed with 1 ps; no
+  operating point at ss, −20 °C (floating dynamic nodes), fixed with `rshunt=1e10`.
+
+## Pump, buffer and filter
+
+- **UP/DN mismatch up to 9 % over the window at tt** with plain 4-stack mirrors (finite output
+  resistance; the PMOS side compresses near vhi). Fix: a replica-bias amplifier.
+- **−4 % at ss at vhi with the amplifier on the PMOS gate**: an NMOS-input stage cannot pull its
+  output to ~0.25 V, and the buffer tracked 14 mV low with its load pair in triode. Fix: the
+  amplifier drives the NMOS gate; 2-fin buffer load.
+- **DN current fell 5 % at vlo, 35 % with boost**: the buffer could not sink the UP current
+  dumped into vdum and the replica followed vdum. Fix: the replica senses vctrl; buffer sink
+  100 → 150 µA.
+- **Operating points took minutes or failed**: boost groups parked with gates at the rails left
+  192 floating stack nodes. Fix: keep them biased and open their drains.
+- **Falling hold step took 154 ns**: the buffer's sink in triode and low loop gain while R1
+  charges C1. Fix: half the sink's current density, Cc 0.6 → 0.3 pF.
+- **Solver aborts at ff/ss at edges**: driver inputs through 1 kΩ failed operating points;
+  transients stopped above ~20 ps steps. Fix: 50 Ω generators, 10 ps PWL edges, 2 ps steps.
+- **Open: random UP/DN mismatch** worst of 12 seeds 5.2 % (σ ≈ 2.5 %, scratch run at tt, vmid),
+  against R9's 4 %: not yet met; the mismatch bench will hold the row.
