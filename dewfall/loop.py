@@ -42,6 +42,8 @@ MAX_STEP_RING = 4e-12         # transistor run: 50 steps a cycle of the ring at 
 LAST = 10                     # cycles over which lock is judged
 CYCLES = 10                   # transistor run: reference cycles after the first divided edge
 NSEL = search.NSEL
+SETTLE_VECTORS = ("v(ref)", "v(div)", "v(xpll.vctrl)", "v(xpll.xlpf.z)", "v(lock_sample)", "v(above)", "v(below)")
+CYCLE_VECTORS = ("v(ref)", "v(div)", "v(xpll.rout)", "v(xpll.vctrl)", "v(xpll.xlpf.z)", "i(vdd)")
 
 
 # ---------------------------------------------------------------- the oscillator's fit
@@ -136,15 +138,7 @@ def settle_deck(corner, band, coefficients, v_start, f_start, t_first_ref, t_rel
         f".param f0={f0:.8g} f1={f1:.8g} f2={f2:.8g} f3={f3:.8g} ndiv={N}",
         f".ic v(xpll.vctrl)={v_start:.6f} v(xpll.xlpf.z)={v_start:.6f} "
         f"v(xpll.xvco.x)={np.cos(theta):.9f} v(xpll.xvco.y)={np.sin(theta):.9f} {LATCH_IC}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        f"tran 1p {T_SETTLE:.6g} 0 {MAX_STEP:.3g}",
-        "wrdata settle.dat v(ref) v(div) v(xpll.vctrl) v(xpll.xlpf.z) v(lock_sample) v(above) v(below)",
-        ".endc",
-        ".end",
+        *spice.transient(1e-12, T_SETTLE, MAX_STEP, "settle.dat", SETTLE_VECTORS),
     ]
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, ("settle.dat",), timeout=5400)
 
@@ -169,15 +163,7 @@ def transistor_deck(corner, band, v_ctrl, v_c1, t_release):
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll",
         "Cload clk_out 0 20f",
         f".ic v(xpll.vctrl)={v_ctrl:.6f} v(xpll.xlpf.z)={v_c1:.6f} v(xpll.xring.n1)=0 {LATCH_IC}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        f"tran 1p {t_stop:.6g} 0 {MAX_STEP_RING:.3g}",
-        "wrdata cycles.dat v(ref) v(div) v(xpll.rout) v(xpll.vctrl) v(xpll.xlpf.z) i(vdd)",
-        ".endc",
-        ".end",
+        *spice.transient(1e-12, t_stop, MAX_STEP_RING, "cycles.dat", CYCLE_VECTORS),
     ]
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, ("cycles.dat",), timeout=5400)
 

@@ -125,17 +125,7 @@ def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vector
             f"Nbn{bit} band{bit} bin{bit} 0 0 nmos_lvt l=20n nfin=4",
             f"Cw_band{bit} band{bit} 0 {{cwire}}",
         ]
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        f"tran {MAX_STEP:.3g} {t_stop:.6g} 0 {MAX_STEP:.3g}",
-        f"wrdata {data_file} " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]
+    lines += spice.transient(MAX_STEP, t_stop, MAX_STEP, data_file, vectors)
     return "\n".join(lines) + "\n"
 
 

@@ -1,10 +1,13 @@
 """The project's plots, from the last typical runs of the sign-off command's benches.
 
-    python3 -m dewfall.plots      (make plots)
+    python3 -m dewfall.plots [OSC_FOLDER LOOP_FOLDER]      (make plots)
 
-reads build/signoff/dewfall.sim.osc/spec/osc/tt_temp_*/tuning.csv (osc bench at tt, -20 and
-110 C) and build/signoff/dewfall.sim.loop/spec/loop/tt/settle.dat (the loop bench's settling
-run at tt), and writes small PNGs into docs/plots/. A missing input is an error.
+reads OSC_FOLDER/tt_temp_*/tuning.csv (osc bench at tt, -20 and 110 C) and
+LOOP_FOLDER/settle.dat (the loop bench's settling run at tt), by default those of the last
+`make osc` and `make loop` (build/signoff/dewfall.sim.osc/spec/osc and
+build/signoff/dewfall.sim.loop/spec/loop/tt; a whole sign-off run leaves them under
+build/signoff/dewfall/spec/osc and build/signoff/dewfall/spec/loop/tt), and writes small PNGs
+into docs/plots/. A missing input is an error.
 """
 
 import sys
@@ -27,36 +30,19 @@ def _pyplot():
     return plt
 
 
-def tuning(png):
-    plt = _pyplot()
-    figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=100)
-    found = False
-    for temp, style in (("-20", "-"), ("110", "--")):
-        path = OSC / f"tt_temp_{temp}" / "tuning.csv"
+def tuning(png, folder=OSC):
+    runs = []
+    for temp in ("-20", "110"):
+        path = Path(folder) / f"tt_temp_{temp}" / "tuning.csv"
         if not path.is_file():
-            raise FileNotFoundError(f"{path}: run `make osc` first")
-        volts, table = osc.read_csv(path)
-        for band, row in enumerate(table):
-            axes.plot(volts, row / 1e9, style, marker="o", markersize=2, linewidth=0.8,
-                      color=plt.cm.viridis(band / (len(table) - 1)),
-                      label=f"{temp} C" if band == 0 else None)
-        found = True
-    if not found:
-        raise FileNotFoundError("no tuning table")
-    axes.axhspan(4.0, 6.0, color="0.9", zorder=0)
-    axes.set_xlabel("vctrl (V): vlo, vmid, vhi")
-    axes.set_ylabel("f (GHz)")
-    axes.set_title("Ring tuning, bands 0-15, tt (osc bench, transistors)", fontsize=9)
-    axes.legend(fontsize=7, loc="upper left")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(png)
-    print(f"plots: wrote {png}")
+            raise FileNotFoundError(f"{path}: run the osc bench at tt first")
+        runs.append((path, f"tt, {temp} C"))
+    osc.plot(png, runs)
 
 
-def lock(png):
+def lock(png, folder=LOOP):
     plt = _pyplot()
-    path = LOOP / "settle.dat"
+    path = Path(folder) / "settle.dat"
     data = measure.read_wrdata(path)
     t = data["time"]
     refs = measure.crossings(t, data["v(ref)"], 0.35, "rise")
@@ -80,11 +66,16 @@ def lock(png):
     print(f"plots: wrote {png}")
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (0, 2):
+        print("usage: python3 -m dewfall.plots [OSC_FOLDER LOOP_FOLDER]", file=sys.stderr)
+        return 2
+    osc_folder, loop_folder = (argv if argv else (OSC, LOOP))
     OUT.mkdir(parents=True, exist_ok=True)
     try:
-        tuning(OUT / "tuning_tt.png")
-        lock(OUT / "lock_tt.png")
+        tuning(OUT / "tuning_tt.png", osc_folder)
+        lock(OUT / "lock_tt.png", loop_folder)
     except (FileNotFoundError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

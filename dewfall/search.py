@@ -83,15 +83,7 @@ def trial_deck(corner, code, tap, n, name):
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_search",
         "Cload clk_out 0 20f",
         f".ic v(xpll.vctrl)={{vdd*{TAP[tap]:.6f}}} v(xpll.xlpf.z)={{vdd*{TAP[tap]:.6f}}} v(xpll.xring.n1)=0",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        f"tran {MAX_STEP:.3g} {t_stop:.6g} 0 {MAX_STEP:.3g}",
-        f"wrdata {name}.dat " + " ".join(VECTORS),
-        ".endc",
-        ".end",
+        *spice.transient(MAX_STEP, t_stop, MAX_STEP, f"{name}.dat", VECTORS),
     ]
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",), timeout=3600)
 

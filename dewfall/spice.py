@@ -135,6 +135,22 @@ def run(deck):
     return text
 
 
+def transient(step, stop, max_step, data_file, vectors):
+    """The .control block of a bench deck: one thread, one transient, its vectors written with
+    wrdata (one time column, a header of names) to data_file, read by measure.read_wrdata."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"tran {step:.3g} {stop:.6g} 0 {max_step:.3g}",
+        f"wrdata {data_file} " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+
+
 def jobs():
     """Parallel ngspice runs: $DEWFALL_JOBS, else min(number of processors, 4)."""
     value = os.environ.get("DEWFALL_JOBS")

@@ -42,7 +42,45 @@ ideal with ±15 % corner spread, every net carries an estimated 0.15 fF wire loa
 
 ## Results
 
-RESULTS_TABLE
+Every figure names the run that made it. "Schematic" means the block's own deck on its
+transistors (`make bench B=NAME`, `signoff sim` at the corner named); "transistors, osc bench"
+and "loop bench" are the sign-off command's benches; nothing here is from an extracted layout
+(nothing analog is drawn). Figures not yet met, and rows not yet built, stand in
+`signoff/pending`.
+
+### The loop (loop bench, N = 20)
+
+LOOP_TABLE
+
+### Range (osc bench: transistors, all 16 bands at vlo, vmid, vhi)
+
+OSC_TABLE
+
+### Blocks (schematic decks, at tt / ss / ff)
+
+| block | figure | tt | ss | ff | limit or budget |
+|---|---|---|---|---|---|
+| pfd | reset pulse in lock (ps) | 26.7 | 35.3 | 21.3 | 20–30 at tt |
+| pfd | up/dn skew (ps) | 0.30 | 0.37 | 0.28 | ≤ 2 |
+| pfd + sampler | lock threshold Δ, + / − (ps) | 29.8 / 31.2 | 39.6 / 39.6 | 25.5 / 25.5 | ≈ 30 |
+| pfd + sampler | R5: q = 0 at 0, ±15 ps and q = 1 at ±60 ps | pass | pass | pass | both signs |
+| cp | UP current at vmid (µA) | 100.5 | 80.9 | 125.8 | ≈ 100 |
+| cp | UP/DN mismatch over the window, no mismatch (%) | 0.13 | 0.22 | 0.10 | ≤ 4 worst seed (R9: not yet run on seeds in a bench; 5.2 % worst of 12 seeds in a scratch run) |
+| cp | leakage on vctrl, pump off (nA) | 0.064 | 0.093 | 0.108 | ≤ 50 |
+| cp + lpf + ugb | ripple on vctrl in lock (mV p-p) | 0.186 | 0.145 | 0.229 | — |
+| ugb | tracking error vdum − vctrl (mV) | 0.31 | 0.30 | 0.25 | ≤ 5 |
+| ugb | hold settling, 0.1 V step (ns) | 18 | 85 | 10 | ≤ 120 |
+| ugb | precharge 0 V → vmid (ns) | 105 | 140 | 73 | ≤ 200 |
+| ring + v2i + bias | highest frequency, band 15, vctrl = vdd (GHz) | 9.97 | 7.71 | 12.34 | dividers must count there |
+| ring + v2i + bias | Kv/f, band 8 at vmid (1/V) | 1.28 | 1.28 | 1.23 | ≈ 1.25 |
+| ring + v2i + bias | power (mW) | 1.68 | 1.31 | 2.19 | ≈ 3 |
+| tspc2 + count | ÷16 / ÷20 / ÷24 and count at 16.1 GHz | exact, 1 | exact, 1 | exact, 1 | count at every ring frequency |
+| strongarm | kickback on vctrl, both (mV) | 0.043 | 0.026 | 0.063 | ≤ 0.1 |
+| strongarm | resolution (ps) | 92 | 88 | 90 | < 2000 |
+| outbuf | rise / fall into 20 fF at 6 GHz (ps) | 11.8 / 11.9 | 19.8 / 18.6 | 7.5 / 7.9 | ≤ 25 |
+
+The ss column of the block decks is the ss corner (110 °C, 0.665 V); the ring's range at both
+temperatures is in the osc bench's table above.
 
 ## Use
 

@@ -120,3 +120,17 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   transients stopped above ~20 ps steps. Fix: 50 Ω generators, 10 ps PWL edges, 2 ps steps.
 - **Open: random UP/DN mismatch** worst of 12 seeds 5.2 % (σ ≈ 2.5 %, scratch run at tt, vmid),
   against R9's 4 %: not yet met; the mismatch bench will hold the row.
+
+## Oscillator bench
+
+- **Abort at the stop time**: "timestep too small" when the stop time was not a whole picosecond
+  (exit code 0). Fix: every time in a deck rounded up to whole ps.
+- **Unsettled start from a supply ramp**: band 7 read 1.63 GHz in place of 4.35 GHz. Fix: start
+  from the DC operating point.
+- **Operating point at the ring's balanced state did not converge** (tt −20 °C, every band at
+  vmid). Fix: `.ic` on two ring nodes; the ring starts at once.
+- **The V-to-I's operating point "converged" to a node at −2e17 V** at ss −20 °C. Fix: first
+  guesses of vring by `.nodeset` tried in turn, retried only on operating-point failures.
+- **Slow start**: low bands took 3 ns to settle. Fix: a settling check between the window's
+  halves, and a longer window where fewer than 8 cycles fall in it.
+- **Two decks with one name raced on one file** in the process pool. Fix: distinct names.
