@@ -17,8 +17,11 @@ all: test
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# All of a run's benches start at once (-j 16: 12 oscillator points and 3 loop runs), so the
+# long loop runs are not queued behind the oscillator points; the oscillator bench lowers its
+# own priority, so the loop runs keep their cores.
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j 16 $(CONFIG)
 
 test: pytest signoff
 

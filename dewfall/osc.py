@@ -458,6 +458,9 @@ def main(argv=None):
         return 0
     try:
         corner = spice.corner_from_environment()
+        # lower priority: a whole sign-off run starts this bench's points beside the long loop
+        # runs, which should keep their cores (the Makefile's signoff target)
+        os.nice(10)
         run_bench(corner)
     except (spice.SpiceError, measure.MeasureError) as error:
         print(f"osc: failed: {error}", file=sys.stderr)
