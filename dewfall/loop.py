@@ -49,21 +49,12 @@ CYCLE_VECTORS = ("v(ref)", "v(div)", "v(xpll.rout)", "v(xpll.vctrl)", "v(xpll.xl
 # ---------------------------------------------------------------- the oscillator's fit
 
 def fit_oscillator(corner, band, log):
-    """(vctrl, f) of the preset band on transistors (the osc bench's deck) at this corner."""
-    decks = []
-    for k in FIT_TAPS:
-        name = f"fit_b{band:02d}_{k:02d}"
-        text = osc.deck_text(corner, f"band {band}, vctrl at {k}/14 of vdd", f"{{vdd*{k}/14}}",
-                             [band], [], osc.T_START + osc.WINDOW, f"{name}.dat", osc.TUNE_VECTORS)
-        decks.append(spice.Deck(text, corner.folder, name, (f"{name}.dat",)))
-    spice.run_many(decks)
-    volts, freqs = [], []
-    for k, deck in zip(FIT_TAPS, decks):
-        data = measure.read_wrdata(Path(deck.folder) / deck.outputs[0], osc.TUNE_VECTORS)
-        f, _, ends = osc.tuning_point(data, corner.vdd, osc.T_START)
-        volts.append(ends["vctrl"])
-        freqs.append(f)
-    volts, freqs = np.array(volts), np.array(freqs)
+    """(vctrl, f) of the preset band on transistors at this corner: the osc bench's tuning runs
+    (with its operating-point guesses and settling checks) at vctrl = K/14 of vdd."""
+    points = [(band, f"{k}/14") for k in FIT_TAPS]
+    results = osc.tune(corner, points)
+    volts = np.array([results[point][2]["vctrl"] for point in points])
+    freqs = np.array([results[point][0] for point in points])
     if np.any(np.diff(freqs) <= 0):
         raise measure.MeasureError(f"band {band}'s tuning is not monotonic: {freqs / 1e9}")
     log("loop: oscillator fit, transistors (bias, v2i, ring, ladder, tspc2, outbuf), band "

@@ -140,10 +140,14 @@ def tap_expr(numerator, denominator):
 
 
 def tuning_deck(corner, band, tap, t_stop, guess=START_GUESSES[0]):
-    """One tuning point: band fixed, vctrl at a ladder tap ("vlo", "vmid", "vhi") or "vdd"."""
-    name = f"tune_b{band:02d}_{tap}"
+    """One tuning point: band fixed, vctrl at a ladder tap ("vlo", "vmid", "vhi"), at "vdd", or
+    at a share of vdd written "K/14" (the loop bench's fit of one band's tuning)."""
+    name = f"tune_b{band:02d}_{tap.replace('/', 'of')}"
     if tap == "vdd":
         expr = "{vdd}"
+    elif "/" in tap:
+        numerator, denominator = (int(part) for part in tap.split("/"))
+        expr = tap_expr(numerator, denominator)
     else:
         _, numerator, denominator = next(entry for entry in TAPS if entry[0] == tap)
         expr = tap_expr(numerator, denominator)

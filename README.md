@@ -54,7 +54,27 @@ LOOP_TABLE
 
 ### Range (osc bench: transistors, all 16 bands at vlo, vmid, vhi)
 
-OSC_TABLE
+Transistors (bias, V-to-I, ring with its band bank, ladder; the ring loaded by the ÷2 and the
+output buffer into 20 fF), the `osc` bench of the sign-off command at each corner and both ends
+of the temperature range (`signoff sim signoff/dewfall.toml osc`, the runs listed in the design
+notes; the tt and ff points and ss at 0.3 fF were repeated in the whole sign-off run of this
+change with the same figures).
+
+| corner, temperature | f(0, vlo) GHz (≤ 4.0) | f(15, vhi) GHz (≥ 6.0) | smallest overlap % (≥ 30) | highest f, band 15 at vdd, GHz | Kv/f over bands (1/V) | largest one-band step excursion (rad of ring phase) | power mW |
+|---|---|---|---|---|---|---|---|
+| tt −20 °C | 2.112 | 8.947 | 101.2 | 10.19 | 1.06–1.30 | 1.33 | 1.75 |
+| tt 110 °C | 2.258 | 8.684 | 110.9 | 9.69 | 0.92–1.19 | 1.05 | 1.82 |
+| ss −20 °C | 1.545 | 7.265 | 83.1 | 8.25 | 1.08–1.37 | 0.92 | 1.35 |
+| ss 110 °C | 1.634 | 6.989 | 96.2 | 7.72 | 0.94–1.27 | 0.93 | 1.39 |
+| ff −20 °C | 2.947 | 10.89 | 126.1 | 12.34 | 1.00–1.21 | 1.18 | 2.29 |
+| ff 110 °C | 3.150 | 10.58 | 129.9 | 11.81 | 0.86–1.08 | 0.81 | 2.40 |
+
+With every wire load doubled (stretch rows) the figures move by under 0.5 %: f(15, vhi) is
+6.96 GHz at ss 110 °C, the tightest point. The bank spans 2.43–7.98 GHz at tt, vmid (3.3 : 1).
+Kv/f spreads from 0.86 to 1.37 /V over corners and bands, wider than the plan's ≈ 1.25 /V: the
+loop's bandwidth rows (model, not built yet) must be judged on these measured values.
+
+![Tuning curves at tt](docs/plots/tuning_tt.png)
 
 ### Blocks (schematic decks, at tt / ss / ff)
 
