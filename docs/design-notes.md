@@ -39,6 +39,14 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   search and loop decks, with the ring's first stage and the comparators' latches given a state
   by `.ic` and the sampler's slave latch by `.nodeset`.
 
+- **The loop bench's oscillator fit stopped at tt** (whole sign-off run of this change): no
+  operating point for band 10 at vctrl = 11/14 of vdd with the first guess of vring. Fix: the fit
+  uses the osc bench's tuning runs, which try the next guess where the operating point fails.
+- **A whole sign-off run timed out on two oscillator points** (ss at −20 and 110 °C, past the
+  default 30 minutes a run while twelve points and three loop runs shared eight cores). Fix:
+  the osc bench may take 90 minutes a point, runs at lower priority, and all benches start at
+  once (`signoff run -j 16`), so the loop runs are not queued behind it.
+
 ## Oscillator core (bias, V-to-I, ring)
 
 - **Transient aborts at ff, −20 °C** (ring deck): "timestep too small" at a 1 ps step, exit
