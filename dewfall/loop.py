@@ -134,9 +134,10 @@ def settle_deck(corner, band, coefficients, v_start, f_start, t_first_ref, t_rel
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, ("settle.dat",), timeout=5400)
 
 
-def transistor_deck(corner, band, v_ctrl, v_c1, t_release):
-    name = "cycles"
-    t_stop = t_release + (CYCLES + 1.5) * T_REF
+def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESSES[0], name="cycles", t_stop=None):
+    """The whole IP on transistors; guess is the first guess of the ring's supply for the
+    operating point (the osc bench's guesses, tried in turn where one fails)."""
+    t_stop = t_release + (CYCLES + 1.5) * T_REF if t_stop is None else t_stop
     lines = [
         f"* dewfall loop, ten reference cycles on transistors alone: band {band}, N = {N}",
         f'.include "{corner.header}"',
@@ -153,10 +154,25 @@ def transistor_deck(corner, band, v_ctrl, v_c1, t_release):
         "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll",
         "Cload clk_out 0 20f",
-        f".ic v(xpll.vctrl)={v_ctrl:.6f} v(xpll.xlpf.z)={v_c1:.6f} v(xpll.xring.n1)=0 {LATCH_IC}",
-        *spice.transient(1e-12, t_stop, MAX_STEP_RING, "cycles.dat", CYCLE_VECTORS),
+        f".ic v(xpll.vctrl)={v_ctrl:.6f} v(xpll.xlpf.z)={v_c1:.6f} {LATCH_IC} "
+        + " ".join(f"v(xpll.xring.{node})={value}" for node, value in osc.RING_START),
+        *([f".nodeset v(xpll.vring)={guess}"] if guess else []),
+        *spice.transient(1e-12, t_stop, MAX_STEP_RING, f"{name}.dat", CYCLE_VECTORS),
     ]
-    return spice.Deck("\n".join(lines) + "\n", corner.folder, name, ("cycles.dat",), timeout=5400)
+    return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",), timeout=5400)
+
+
+def first_guess(make):
+    """The first of the osc bench's guesses of the ring's supply with which the deck make(guess)
+    runs; an operating-point failure tries the next, any other failure raises."""
+    for guess in osc.START_GUESSES:
+        try:
+            spice.run(make(guess))
+            return guess
+        except spice.SpiceError as error:
+            if not error.op_failed or guess is osc.START_GUESSES[-1]:
+                raise
+    raise AssertionError("unreachable")
 
 
 # ---------------------------------------------------------------- figures
@@ -228,7 +244,12 @@ def run_bench(corner, log=print):
     log(f"loop: ten reference cycles on transistors alone (the whole IP, analog/pll.sp), started in lock: "
         f"vctrl and C1 at the lock value {v_lock:.4f} V of the transistor tuning above; dividers and PFD "
         f"released after the ref edge at {t_cycles * 1e9:.1f} ns; runs beside the settling run")
-    cycles = transistor_deck(corner, band, v_lock, v_lock, t_cycles)
+    # the first guess of the ring's supply that gives the whole IP an operating point, found on
+    # a run of 10 ps, so that the long run does not wait for the settling run to fail
+    guess = first_guess(lambda guess: transistor_deck(
+        corner, band, v_lock, v_lock, t_cycles, guess, name="cycles_start", t_stop=10e-12))
+    log(f"loop: transistor run's operating point found with the ring's supply guessed at {guess}")
+    cycles = transistor_deck(corner, band, v_lock, v_lock, t_cycles, guess)
     spice.run_many([settle, cycles], workers=2)
 
     data = measure.read_wrdata(Path(settle.folder) / "settle.dat")
