@@ -50,7 +50,24 @@ and "loop bench" are the sign-off command's benches; nothing here is from an ext
 
 ### The loop (loop bench, N = 20)
 
-LOOP_TABLE
+| figure | tt | ss | run |
+|---|---|---|---|
+| search_code, band chosen by the counting search (N = 20) | 10 | 12 | band search on transistors (whole sign-off run of this change) |
+| start_error_ps (≥ 100) | 137.9 | 138.0 | settling run: behavioural oscillator and dividers fitted at the corner, every other block transistors |
+| lock_error_ps, largest of the last ten cycles (≤ 25) | 3.01 | 3.65 | settling run |
+| static_phase_error_ps, mean of the last ten (≤ 8 at ss) | 2.68 | 3.41 | settling run |
+| count_error, periods whose ring count differs from 20 (0) | 0 | 0 | ten cycles, whole IP on transistors |
+| correction_ok (1) | 0, unmet | 0, unmet | ten cycles, whole IP on transistors: C1 rises while div lags (right sign), the error turns round but ends above its start (16.3 → 26.0 ps at tt) |
+| power_mw, whole IP at 5 GHz into 20 fF (≤ 20 at tt) | 2.15 | 1.71 | ten cycles, whole IP on transistors |
+
+The tt column is a check run of the loop bench's code outside the sign-off command (same cells
+and corner header, the search's band taken from the whole run's tt search); the ss column is the
+whole sign-off run of this change. The ff corner's loop rows have not run to the end on this
+change (its fit stopped on an operating point, since mended); the next whole run prints them.
+The settling run starts 2 mV below the lock voltage with 138 ps of phase error and settles in
+about 0.2 µs (about 60 reference cycles).
+
+![Lock at tt](docs/plots/lock_tt.png)
 
 ### Range (osc bench: transistors, all 16 bands at vlo, vmid, vhi)
 
