@@ -142,3 +142,16 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
 - **Slow start**: low bands took 3 ns to settle. Fix: a settling check between the window's
   halves, and a longer window where fewer than 8 cycles fall in it.
 - **Two decks with one name raced on one file** in the process pool. Fix: distinct names.
+
+## Loop runs at the corners (this change)
+
+- **The ten-cycle transistor run does not show the error falling** (tt check run, ss whole run):
+  started from the oscillator fit's lock voltage, the whole transistor IP runs 0.1–0.15 % slow,
+  so the divided edge drifts later by about 6 ps a cycle; the pump answers with the right sign
+  (C1 +0.39 mV over the ten cycles) and turns the drift round by the eighth cycle, but the error
+  ends above its start (16.3 → 26.0 ps at tt). Cause: the fit's lock voltage is the oscillator's
+  alone, not the loop's. Not yet fixed (listed): start the run from the settling run's voltages,
+  or with a deliberate phase offset that the pump must remove.
+- **The whole transistor IP had no operating point at tt** (check run): the ring's supply node
+  needs a first guess. Fix: the osc bench's guesses and ring start, tried on a 10 ps run before
+  the long one.

@@ -9,7 +9,7 @@ of the second review of the plan has its test or run here, with its status at th
 
 | finding | test or run | belongs to | status |
 |---|---|---|---|
-| R1 search leaves vctrl above the window | verify count at vhi in the band search on transistors (`loop` bench, `dewfall/search.py`, log lines `search: verify`); model and cocotb cases with the target in the top third of a step above vmid at ss | transistors now; logic and model to come | search with verify runs on transistors at tt; the model and cocotb cases are not built (pending: `dewfall:spec:lock_time`, `logic`) |
+| R1 search leaves vctrl above the window | verify count at vhi in the band search on transistors (`loop` bench, `dewfall/search.py`, log lines `search: verify`); model and cocotb cases with the target in the top third of a step above vmid at ss | transistors now; logic and model to come | search with verify on transistors in the loop bench (whole sign-off run of this change): tt band 10 (fast at vhi, kept), ss band 12 (kept), ff band 7 (kept); the loop then settles at tt and ss with vctrl inside the window (0.384 V, 0.380 V); the model and cocotb cases are not built (pending: `dewfall:spec:lock_time`, `logic`) |
 | R2 cal_fail judged at the window's edges | cocotb case with the target between f(0, vlo) and f(0, vmid): locks, no cal_fail | logic | not built (pending: `logic`) |
 | R3 slow band ramp holds a phase offset | bits switch at once (ring bench, `osc` one-band steps); model ramp rows with measured step sizes; one transistor run of a top-band step in lock at ss | oscillator, model | one-band steps run in the `osc` bench; model ramps and the ss step run not built (pending) |
 | R4 ramped binary carry passes far codes | `osc` bench: each of the 30 one-band steps, up and down, abrupt, printing `step_excursion_max_rad` and each step's bit skew | oscillator | runs at every corner and temperature in `signoff run`; largest excursion 1.33 rad of ring phase (tt −20 °C, the 8→7 carry; about 0.07 rad at the PFD), 0.81–1.33 rad over all twelve points (`signoff sim osc`, transistors); the bits switch within 6–7 ps (ring deck) |
