@@ -89,13 +89,16 @@ def log_errors(text):
 @dataclasses.dataclass(frozen=True)
 class Deck:
     """One ngspice run: the deck's text, the folder to run it in, its name (name.sp, name.log),
-    the data files that it must write (relative to the folder) and a time-out in seconds."""
+    the data files that it must write (relative to the folder) and a time-out in seconds. The
+    default only stops a hung ngspice; the sign-off bench's own time-out is the real limit, and a
+    run slowed by other runs sharing the cores must not fail on it (an ss point at doubled wire
+    load passed 600 s in CI)."""
 
     text: str
     folder: Path
     name: str
     outputs: tuple = ()
-    timeout: float = 600.0
+    timeout: float = 3600.0
 
 
 def run(deck):
