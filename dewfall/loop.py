@@ -6,13 +6,17 @@ Printed figures (architecture, "Benches and sign-off"), each naming its run in t
 - start_error_ps, lock_error_ps, static_phase_error_ps: from the settling run. The whole
   transistor loop would take hours of ngspice to settle, so, as the specification allows, the
   settling run has a behavioural oscillator and dividers (benches/behav/vcodiv_behav.sp: an
-  XSPICE controlled oscillator whose table is this corner's V-to-I and ring tuning of the preset
-  band, simulated here first) and every other block on transistors.
+  analog quadrature oscillator at f(vctrl) / N, f a cubic fitted to this corner's V-to-I and
+  ring tuning of the preset band, simulated here first) and every other block on transistors.
 - count_error, correction_ok, power_mw: from ten reference cycles of the whole IP on transistors
-  alone, started in lock (vctrl and the filter's capacitor at the lock voltage of this corner's
-  transistor tuning of the preset band); it runs beside the settling run.
+  alone, started in lock with a deliberate phase offset: a short run of the whole IP with the
+  PFD held in reset first measures its ring at the fit's lock voltage and the delay from the dividers'
+  release to the first divided edge; vctrl and C1 then start at the lock voltage trimmed by that
+  frequency error over the fit's Kv, and ref is placed START_OFFSET ahead of the first divided
+  edge. These runs go beside the settling run.
 """
 
+import concurrent.futures
 import sys
 from pathlib import Path
 
@@ -41,6 +45,9 @@ MAX_STEP = 5e-12              # largest step: above it ASAP7's models stop at cl
 MAX_STEP_RING = 4e-12         # transistor run: 50 steps a cycle of the ring at 5 GHz
 LAST = 10                     # cycles over which lock is judged
 CYCLES = 10                   # transistor run: reference cycles after the first divided edge
+START_OFFSET = 50e-12         # transistor run: the first divided edge lags ref by this much, well
+                              # above the static error (under 4 ps) and the trim's remainder
+T_RELEASE_CYCLES = 2e-9       # transistor run: dividers and PFD released here (ring settled)
 NSEL = search.NSEL
 SETTLE_VECTORS = ("v(ref)", "v(div)", "v(xpll.vctrl)", "v(xpll.xlpf.z)", "v(lock_sample)", "v(above)", "v(below)")
 CYCLE_VECTORS = ("v(ref)", "v(div)", "v(xpll.rout)", "v(xpll.vctrl)", "v(xpll.xlpf.z)", "i(vdd)")
@@ -134,10 +141,15 @@ def settle_deck(corner, band, coefficients, v_start, f_start, t_first_ref, t_rel
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, ("settle.dat",), timeout=5400)
 
 
-def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESSES[0], name="cycles", t_stop=None):
+def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESSES[0], name="cycles",
+                    t_stop=None, pfd_held=False, ref_delay=None):
     """The whole IP on transistors; guess is the first guess of the ring's supply for the
-    operating point (the osc bench's guesses, tried in turn where one fails)."""
+    operating point (the osc bench's guesses, tried in turn where one fails). ref's source has
+    its first rising edge at ref_delay (default: the logic's clock-to-output before release);
+    with pfd_held the PFD stays in reset, so the pump gives no pulse and vctrl stays where it
+    starts (the pump stays enabled: the same operating point as the run that follows)."""
     t_stop = t_release + (CYCLES + 1.5) * T_REF if t_stop is None else t_stop
+    ref_delay = t_release - search.T_LOGIC if ref_delay is None else ref_delay
     lines = [
         f"* dewfall loop, ten reference cycles on transistors alone: band {band}, N = {N}",
         f'.include "{corner.header}"',
@@ -149,8 +161,9 @@ def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESS
         "* constant of hundreds of ns); the ring starts from one stage held low at t = 0",
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",
-        *stim.clock("ref", T_REF, t_release - search.T_LOGIC),
-        *logic_inputs(band, N, {"pfd_rst": ([1, 0], [t_release]), "div_rst": ([1, 0], [t_release])}),
+        *stim.clock("ref", T_REF, ref_delay),
+        *logic_inputs(band, N, {"pfd_rst": ([1] if pfd_held else [1, 0], [] if pfd_held else [t_release]),
+                                "div_rst": ([1, 0], [t_release])}),
         "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll",
         "Cload clk_out 0 20f",
@@ -173,6 +186,35 @@ def first_guess(make):
             if not error.op_failed or guess is osc.START_GUESSES[-1]:
                 raise
     raise AssertionError("unreachable")
+
+
+def trim_start(data, vdd, t_release, ref_delay, v_lock, kv, f_target=N * F_REF):
+    """From the PFD-held run of the whole IP at v_lock: the ring's frequency between release and
+    the first divided edge, the start voltage trimmed by its error over kv (Hz/V), and ref's
+    source delay that puts the first divided edge START_OFFSET after a ref edge. Returns
+    (v_start, new_ref_delay, f_measured, t_first_div)."""
+    t = data["time"]
+    refs = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    divs = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
+    ring = measure.crossings(t, data["v(xpll.rout)"], vdd / 2, "rise")
+    divs = divs[divs > t_release]
+    if len(refs) == 0 or len(divs) == 0:
+        raise measure.MeasureError("the PFD-held run shows no ref edge or no divided edge after release")
+    window = ring[(ring > t_release) & (ring <= divs[0])]
+    if len(window) < N // 2:
+        raise measure.MeasureError(f"{len(window)} ring edges between release and the first divided edge")
+    f_measured = (len(window) - 1) / (window[-1] - window[0])
+    if kv <= 0:
+        raise measure.MeasureError(f"the fit's Kv is {kv:g} Hz/V at the lock voltage")
+    v_start = v_lock + (f_target - f_measured) / kv
+    # the first divided edge moves with the trim; ref's driver delay is that of its first edge
+    t_div = t_release + (divs[0] - t_release) * f_measured / f_target
+    driver = refs[0] - ref_delay
+    new_delay = t_div - START_OFFSET - driver - T_REF
+    if not (new_delay > 0 and new_delay + driver <= t_release - 30e-12):
+        raise measure.MeasureError(f"ref's edge before the release would cross at {(new_delay + driver) * 1e9:.3f} ns, "
+                                   f"not 30 ps before the release at {t_release * 1e9:.3f} ns")
+    return v_start, new_delay, f_measured, divs[0]
 
 
 # ---------------------------------------------------------------- figures
@@ -240,17 +282,48 @@ def run_bench(corner, log=print):
         f"{-START_OFFSET_V * 1e3:.0f} mV below its lock value {v_lock:.4f} V; the first divided edge "
         f"lags the first ref edge by about {START_LEAD * 1e12:.0f} ps")
     settle = settle_deck(corner, band, coefficients, v_start, f_start, t_first_ref, t_release)
-    t_cycles = 2e-9
-    log(f"loop: ten reference cycles on transistors alone (the whole IP, analog/pll.sp), started in lock: "
-        f"vctrl and C1 at the lock value {v_lock:.4f} V of the transistor tuning above; dividers and PFD "
-        f"released after the ref edge at {t_cycles * 1e9:.1f} ns; runs beside the settling run")
-    # the first guess of the ring's supply that gives the whole IP an operating point, found on
-    # a run of 10 ps, so that the long run does not wait for the settling run to fail
-    guess = first_guess(lambda guess: transistor_deck(
-        corner, band, v_lock, v_lock, t_cycles, guess, name="cycles_start", t_stop=10e-12))
-    log(f"loop: transistor run's operating point found with the ring's supply guessed at {guess}")
-    cycles = transistor_deck(corner, band, v_lock, v_lock, t_cycles, guess)
-    spice.run_many([settle, cycles], workers=2)
+    t_cycles = T_RELEASE_CYCLES
+    kv = float(np.polyval(np.polyder(coefficients[::-1]), v_lock))
+    log(f"loop: ten reference cycles on transistors alone (the whole IP, analog/pll.sp): first a run "
+        f"with the PFD held in reset, vctrl and C1 at {v_lock:.4f} V, dividers released at "
+        f"{t_cycles * 1e9:.1f} ns, measures the IP's ring and the first divided edge; then the "
+        f"ten cycles start from the trimmed lock voltage with the first divided edge "
+        f"{START_OFFSET * 1e12:.0f} ps behind ref. These run beside the settling run.")
+
+    def transistor_runs():
+        # the PFD-held run also finds the first guess of the ring's supply that gives the whole
+        # IP an operating point (the osc bench's guesses, tried in turn)
+        t_pre = t_cycles + T_REF + 0.3e-9
+        guess = first_guess(lambda guess: transistor_deck(
+            corner, band, v_lock, v_lock, t_cycles, guess, name="cycles_pre", t_stop=t_pre, pfd_held=True))
+        pre = transistor_deck(corner, band, v_lock, v_lock, t_cycles, guess, name="cycles_pre",
+                              t_stop=t_pre, pfd_held=True)
+        data = measure.read_wrdata(Path(pre.folder) / "cycles_pre.dat")
+        v_trim, ref_delay, f_measured, t_div = trim_start(
+            data, corner.vdd, t_cycles, t_cycles - search.T_LOGIC, v_lock, kv)
+        log(f"loop: PFD-held run (transistors alone), ring's supply guessed at {guess}: the IP's ring "
+            f"runs at {f_measured / 1e9:.4f} GHz at {v_lock:.4f} V ({100 * (f_measured / (N * F_REF) - 1):+.3f} % "
+            f"from the fit), first divided edge at {t_div * 1e9:.4f} ns; Kv of the fit "
+            f"{kv / 1e9:.2f} GHz/V; vctrl and C1 start at {v_trim:.4f} V, ref's first source edge at "
+            f"{ref_delay * 1e9:.4f} ns")
+        # the trimmed start is another operating point: the guesses are tried again
+        guess = first_guess(lambda guess: transistor_deck(
+            corner, band, v_trim, v_trim, t_cycles, guess, ref_delay=ref_delay))
+        log(f"loop: ten-cycle run (transistors alone), ring's supply guessed at {guess}")
+        return transistor_deck(corner, band, v_trim, v_trim, t_cycles, guess, ref_delay=ref_delay)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(spice.run, settle)
+        cycles_job = pool.submit(transistor_runs)
+        failures = []
+        for job in (settle_job, cycles_job):
+            try:
+                job.result()
+            except (spice.SpiceError, measure.MeasureError) as error:
+                failures.append(error)
+    if failures:
+        raise failures[0]
+    cycles = cycles_job.result()
 
     data = measure.read_wrdata(Path(settle.folder) / "settle.dat")
     settled, errors = settle_figures(data, corner.vdd, t_release)

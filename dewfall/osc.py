@@ -11,7 +11,11 @@ The bench drives the V-to-I with its bias into the ring, as in the loop, and mea
 - the highest frequency the ring reaches: band 15 with vctrl at vdd (*Design review of the
   plan*, R7);
 - every one-band step, up and down, switched at once while the ring runs (same review, R4):
-  the largest phase excursion of the ring beyond that of an ideal frequency step;
+  the largest phase excursion of the ring beyond that of an ideal frequency step; run where R4
+  asks for it, at the slow and fast corners, at the corner's own wire load (the stretch runs at
+  doubled wire load serve the range rows alone; at typical the ring deck, benches/ring.sp,
+  switches the 7 to 8 carry with every bit at once). The steps take more than half of a point's
+  simulation time;
 - the supply power of the bench's IP blocks in the band nearest 5 GHz at vmid.
 
 Set-up of every deck: the transient starts from the DC operating point, with the ring's nodes n1
@@ -41,6 +45,7 @@ import csv
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +67,8 @@ RING_START = (("n1", "0"), ("n2", "{vdd}"))   # ring nodes held for the operatin
 START_GUESSES = ("{vdd*0.8}", "{vdd*2/3}", "{vdd*0.9}", None)
 TUNE_VECTORS = ("v(out)", "i(vdd)", "v(vring)", "v(vctrl)", "v(vlo)", "v(vmid)", "v(vhi)")
 STEP_VECTORS = ("v(out)", "v(band0)", "v(band1)", "v(band2)", "v(band3)")
+STEP_CORNERS = ("ss", "ff")   # design review R4: the one-band steps at the slow and fast corners
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "dewfall.limits.toml"
 
 
 # ---------------------------------------------------------------- decks
@@ -243,19 +250,22 @@ def kv_over_f_table(f_table, vdd):
 
 
 def summary(f_table, f_max, power_w, vdd, excursions):
-    """{figure name: value} as printed, from the measured table and runs."""
+    """{figure name: value} as printed, from the measured table and runs; excursions None where
+    the steps did not run (no step figure then)."""
     bands = measure.band_figures(f_table)
     kvf = kv_over_f_table(f_table, vdd)
-    return {
+    values = {
         "f_lowest_ghz": bands["f_lowest"] / 1e9,
         "f_highest_ghz": bands["f_highest"] / 1e9,
         "overlap_min_pct": bands["overlap_min_pct"],
         "f_max_ghz": f_max / 1e9,
         "kv_over_f_min": float(np.min(kvf)),
         "kv_over_f_max": float(np.max(kvf)),
-        "step_excursion_max_rad": float(np.max(excursions)),
         "power_mw": power_w * 1e3,
     }
+    if excursions is not None:
+        values["step_excursion_max_rad"] = float(np.max(excursions))
+    return values
 
 
 def write_csv(path, f_table, vdd, powers):
@@ -284,6 +294,22 @@ def read_csv(path):
     volts = [float(rows[0][f"{tap}_v"]) for tap, _, _ in TAPS]
     table = [[float(row[f"f_{tap}_ghz"]) * 1e9 for tap, _, _ in TAPS] for row in rows]
     return volts, np.array(table)
+
+
+def runs_steps(corner, limits=LIMITS):
+    """Whether this point runs the one-band steps: a corner of STEP_CORNERS at its own wire load,
+    as the specification's corner table gives it (the locked copy in signoff/)."""
+    if corner.name not in STEP_CORNERS:
+        return False
+    try:
+        with open(limits, "rb") as handle:
+            table = tomllib.load(handle)
+        own = next(entry for entry in table["corner"] if entry["name"] == corner.name)["params"]["cwire"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration) as error:
+        raise spice.SpiceError(f"{limits}: no wire load for corner {corner.name} ({error!r})") from None
+    if corner.cwire is None:
+        raise spice.SpiceError(f"corner {corner.name} has no cwire")
+    return abs(corner.cwire - own) <= 1e-3 * own
 
 
 # ---------------------------------------------------------------- the bench
@@ -395,6 +421,10 @@ def run_bench(corner):
     write_csv(corner.folder / "tuning.csv", f_table, corner.vdd, powers)
     print(f"osc: tuning table written to {corner.folder / 'tuning.csv'}")
 
+    if not runs_steps(corner):
+        print(f"osc: one-band steps not run at this point (corner {corner.name}, cwire {corner.cwire}): "
+              f"they run at {' and '.join(STEP_CORNERS)} with the corner's own wire load (design review, R4)")
+        return finish(corner, f_table, f_max, power, None)
     # One-band steps: each segment holds 20 cycles of the slower band (at least 3 ns), so each
     # side of a step has 10 or more whole cycles to fit its frequency.
     # Each run starts its first segment as late as the tuning runs of its two bands had to.
@@ -413,11 +443,16 @@ def run_bench(corner):
     for start, stop, excursion, f1, f2, skew in steps:
         print(f"osc:   {start:4d} {stop:3d}  {excursion:9.4f}  {f1 / 1e9:8.4f} {f2 / 1e9:8.4f}  {skew * 1e12:8.2f}")
 
-    values = summary(f_table, f_max, power, corner.vdd, [step[2] for step in steps])
     worst = max(steps, key=lambda step: step[2])
+    print(f"osc: largest step excursion from band {worst[0]} to {worst[1]}")
+    return finish(corner, f_table, f_max, power, [step[2] for step in steps])
+
+
+def finish(corner, f_table, f_max, power, excursions):
+    """Print the point's figures (the step excursion only where the steps ran)."""
+    values = summary(f_table, f_max, power, corner.vdd, excursions)
     bands = measure.band_figures(f_table)
-    print(f"osc: smallest overlap between bands {bands['overlap_min_band']} and {bands['overlap_min_band'] + 1}; "
-          f"largest step excursion from band {worst[0]} to {worst[1]}")
+    print(f"osc: smallest overlap between bands {bands['overlap_min_band']} and {bands['overlap_min_band'] + 1}")
     print(f"osc: figures below are from this run: transistors, oscillator bench, corner {corner.name}, "
           f"{corner.temp:g} C, cwire {corner.cwire}")
     for name, value in values.items():
@@ -462,9 +497,10 @@ def main(argv=None):
         return 0
     try:
         corner = spice.corner_from_environment()
-        # lower priority: a whole sign-off run starts this bench's points beside the long loop
-        # runs, which should keep their cores (the Makefile's signoff target)
-        os.nice(10)
+        # lowest priority: a whole sign-off run starts this bench's points beside the long loop
+        # runs, which should keep their cores (the Makefile's signoff target); at nice 10 the
+        # twelve points' 48 runs still took about a third of the cores from the six loop runs
+        os.nice(19)
         run_bench(corner)
     except (spice.SpiceError, measure.MeasureError) as error:
         print(f"osc: failed: {error}", file=sys.stderr)

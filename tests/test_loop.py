@@ -166,3 +166,47 @@ def test_cubic_fit_refuses_a_table_it_cannot_follow():
 def test_lock_voltage_outside_the_band_fails():
     with pytest.raises(measure.MeasureError):
         loop.lock_voltage(np.array([0.2, 0.4]), np.array([4e9, 4.5e9]), 5e9)
+
+
+# ---------------------------------------------------------------- the transistor run's start
+
+def pump_off_data(f_ring, t_release, t_first_div, ref_delay, driver=18e-12, t_end=6.5e-9, dt=0.5e-12):
+    """A pump-off run: ref edges at ref_delay + driver + k T_REF, a ring at f_ring, one divided
+    edge at t_first_div."""
+    refs = ref_delay + driver + loop.T_REF * np.arange(0, 3)
+    t, ref = square(refs, t_end, dt=dt)
+    _, ring = square(np.arange(0.2e-9, t_end, 1 / f_ring), t_end, dt=dt)
+    _, div = square(np.array([t_first_div]), t_end, dt=dt)
+    return {"time": t, "v(ref)": ref, "v(div)": div, "v(xpll.rout)": ring}
+
+
+def test_trim_start_corrects_a_slow_ring_and_places_ref():
+    t_release, ref_delay, kv = 2e-9, 1.94e-9, 6e9
+    data = pump_off_data(4.995e9, t_release, 5.975e-9, ref_delay)
+    v_start, new_delay, f_measured, t_div = loop.trim_start(data, VDD, t_release, ref_delay, 0.38, kv)
+    assert f_measured == pytest.approx(4.995e9, rel=2e-4)
+    # 5 MHz slow at 6 GHz/V: start 0.83 mV higher (not lower: a slow ring needs more vctrl)
+    assert v_start - 0.38 == pytest.approx(5e6 / 6e9, rel=0.05)
+    assert t_div == pytest.approx(5.975e-9, abs=1e-12)
+    # the trimmed first divided edge comes 0.1 % sooner; ref's edge is START_OFFSET before it
+    t_div_trimmed = t_release + (5.975e-9 - t_release) * 4.995e9 / 5e9
+    assert new_delay + 18e-12 + loop.T_REF == pytest.approx(t_div_trimmed - loop.START_OFFSET, abs=1e-12)
+
+
+def test_trim_start_a_fast_ring_starts_lower():
+    data = pump_off_data(5.01e9, 2e-9, 5.97e-9, 1.94e-9)
+    v_start, *_ = loop.trim_start(data, VDD, 2e-9, 1.94e-9, 0.38, 6e9)
+    assert v_start < 0.38
+
+
+def test_trim_start_refuses_a_run_with_no_divided_edge():
+    data = pump_off_data(5e9, 2e-9, 1.5e-9, 1.94e-9)          # the only div edge is before release
+    with pytest.raises(measure.MeasureError):
+        loop.trim_start(data, VDD, 2e-9, 1.94e-9, 0.38, 6e9)
+
+
+def test_trim_start_refuses_a_ref_edge_at_the_release():
+    # a first divided edge so early that ref's edge before it would cross at the release
+    data = pump_off_data(5e9, 2e-9, 2e-9 + loop.T_REF + 40e-12, 1.94e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.trim_start(data, VDD, 2e-9, 1.94e-9, 0.38, 6e9)

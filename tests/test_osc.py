@@ -187,7 +187,32 @@ def test_summary_band_figures():
     # = (1.125 f - 1.08 * 0.875 f) / (0.08 f) = 25.3 %
     assert values["overlap_min_pct"] == pytest.approx(100 * (1.125 - 1.08 * 0.875) / 0.08, rel=1e-6)
     assert list(values) == ["f_lowest_ghz", "f_highest_ghz", "overlap_min_pct", "f_max_ghz",
-                            "kv_over_f_min", "kv_over_f_max", "step_excursion_max_rad", "power_mw"]
+                            "kv_over_f_min", "kv_over_f_max", "power_mw", "step_excursion_max_rad"]
+
+
+def test_summary_without_steps_prints_no_step_figure():
+    values = osc.summary(table(np.full(16, 1.25)), 12e9, 1e-3, VDD, None)
+    assert "step_excursion_max_rad" not in values and values["power_mw"] == pytest.approx(1.0)
+
+
+def point(tmp_path, name, cwire):
+    return spice.Corner(name, name, VDD, 25.0, {"cwire": cwire}, tmp_path / "h", tmp_path / "n", tmp_path)
+
+
+def test_steps_run_at_ss_and_ff_at_their_own_wire_load(tmp_path):
+    assert osc.runs_steps(point(tmp_path, "ss", 0.15e-15))
+    assert osc.runs_steps(point(tmp_path, "ff", 0.15e-15))
+    assert not osc.runs_steps(point(tmp_path, "tt", 0.15e-15))        # R4 names ss and ff
+    assert not osc.runs_steps(point(tmp_path, "ss", 0.3e-15))         # a stretch run
+
+
+def test_steps_need_the_corner_table(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ff"\nparams = { cwire = 1e-16 }\n')
+    with pytest.raises(spice.SpiceError):
+        osc.runs_steps(point(tmp_path, "ss", 0.15e-15), limits)        # no ss in the table
+    with pytest.raises(spice.SpiceError):
+        osc.runs_steps(point(tmp_path, "ss", 0.15e-15), tmp_path / "missing.toml")
 
 
 def test_csv_round_trip(tmp_path):

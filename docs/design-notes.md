@@ -150,8 +150,21 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   so the divided edge drifts later by about 6 ps a cycle; the pump answers with the right sign
   (C1 +0.39 mV over the ten cycles) and turns the drift round by the eighth cycle, but the error
   ends above its start (16.3 → 26.0 ps at tt). Cause: the fit's lock voltage is the oscillator's
-  alone, not the loop's. Not yet fixed (listed): start the run from the settling run's voltages,
-  or with a deliberate phase offset that the pump must remove.
+  alone, not the loop's. Fix: a short run of the whole IP with the PFD held in reset measures
+  its own ring at that voltage (tt: 4.9947 GHz, −0.11 %) and the first divided edge; the ten
+  cycles start from the voltage trimmed by the fit's Kv (+0.82 mV at tt) with ref placed 50 ps
+  ahead of the first divided edge, a deliberate offset that the pump must remove.
+- **The pump-off start had no operating point** (tt, every guess but one): holding cp_en low
+  changes the pump's bias point, and its operating point failed where the pump-on one passed.
+  Fix: the short run keeps the pump enabled and holds the PFD in reset instead; the operating
+  point is the one the ten cycles use. Even so a start voltage 25 µV away failed with the first
+  guess of the ring's supply, so both runs try the guesses in turn.
+- **An oscillator point passed the decks' own 600 s limit** (the CI run of 463cbff, which ended
+  SIGNOFF FAIL; its tail names ss, 110 °C at doubled wire load): twelve oscillator points of four
+  runs each shared the cores with the loop runs. Fix: the per-deck limit only guards against a hang (3600 s); the bench's time-out
+  is the limit. The oscillator bench runs at the lowest priority, and the one-band steps (more
+  than half of a point's time) run where design review R4 asks for them, at ss and ff at the
+  corner's own wire load.
 - **The whole transistor IP had no operating point at tt** (check run): the ring's supply node
   needs a first guess. Fix: the osc bench's guesses and ring start, tried on a 10 ps run before
   the long one.

@@ -12,7 +12,7 @@ of the second review of the plan has its test or run here, with its status at th
 | R1 search leaves vctrl above the window | verify count at vhi in the band search on transistors (`loop` bench, `dewfall/search.py`, log lines `search: verify`); model and cocotb cases with the target in the top third of a step above vmid at ss | transistors now; logic and model to come | search with verify on transistors in the loop bench (whole sign-off run of this change): tt band 10 (fast at vhi, kept), ss band 12 (kept), ff band 7 (kept); the loop then settles at tt and ss with vctrl inside the window (0.384 V, 0.380 V); the model and cocotb cases are not built (pending: `dewfall:spec:lock_time`, `logic`) |
 | R2 cal_fail judged at the window's edges | cocotb case with the target between f(0, vlo) and f(0, vmid): locks, no cal_fail | logic | not built (pending: `logic`) |
 | R3 slow band ramp holds a phase offset | bits switch at once (ring bench, `osc` one-band steps); model ramp rows with measured step sizes; one transistor run of a top-band step in lock at ss | oscillator, model | one-band steps run in the `osc` bench; model ramps and the ss step run not built (pending) |
-| R4 ramped binary carry passes far codes | `osc` bench: each of the 30 one-band steps, up and down, abrupt, printing `step_excursion_max_rad` and each step's bit skew | oscillator | runs at every corner and temperature in `signoff run`; largest excursion 1.33 rad of ring phase (tt −20 °C, the 8→7 carry; about 0.07 rad at the PFD), 0.81–1.33 rad over all twelve points (`signoff sim osc`, transistors); the bits switch within 6–7 ps (ring deck) |
+| R4 ramped binary carry passes far codes | `osc` bench: each of the 30 one-band steps, up and down, abrupt, printing `step_excursion_max_rad` and each step's bit skew | oscillator | runs in `signoff run` at ss and ff, both temperatures, at the corner's own wire load, as R4 asks (before this change at every point: largest excursion 1.33 rad of ring phase at tt −20 °C, the 8→7 carry, about 0.07 rad at the PFD; 0.81–1.33 rad over all twelve points, `signoff sim osc`, transistors); the bits switch within 6–7 ps (ring deck) |
 | R5 lock sampler inputs and threshold | `pfd` deck: q = 0 at \|error\| <= Δ/2 and q = 1 at >= 2Δ, both signs, at tt, ss, ff | pfd, sampler | met at tt, ss, ff and at ss −20 °C and ff 110 °C, 0.665 V (`pfd` deck, schematic); Δ = 30 ps tt, 40 ps ss, 25.5 ps ff |
 | R6 losing the reference gives a false lock | cocotb cases, reference stuck high and stuck low | logic | not built (pending: `logic`) |
 | R7 reference outside every band; divider range | `osc` bench prints `f_max_ghz` (band 15, vctrl at vdd) at every corner; `div` deck counts at that frequency; cocotb references too slow and too fast | oscillator, dividers, logic | highest ring frequency 12.34 GHz (ff −20 °C, `osc`); the dividers count at 16.1 GHz at tt, ss, ff (`div` deck) and to 23 GHz at ss (scratch sweep); logic cases not built (pending: `logic`) |
