@@ -175,16 +175,25 @@ def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESS
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",), timeout=5400)
 
 
-def first_guess(make):
-    """The first of the osc bench's guesses of the ring's supply with which the deck make(guess)
-    runs; an operating-point failure tries the next, any other failure raises."""
-    for guess in osc.START_GUESSES:
-        try:
-            spice.run(make(guess))
-            return guess
-        except spice.SpiceError as error:
-            if not error.op_failed or guess is osc.START_GUESSES[-1]:
-                raise
+# Nudges of the start voltage, tried in turn where no guess of the ring's supply gives the whole IP
+# an operating point. The operating point of the whole IP fails at scattered start voltages (ss,
+# 0.381012 V: all four guesses failed; 20 uV above it three of four passed); 50 uV moves the ring
+# by 0.3 MHz, 0.24 ps of drift a reference cycle, against the run's 50 ps offset.
+START_NUDGES = (0.0, 20e-6, -20e-6, 50e-6, -50e-6)
+
+
+def first_start(make):
+    """Run make(guess, nudge) for the osc bench's guesses of the ring's supply, then again for each
+    start-voltage nudge of START_NUDGES, until one gives an operating point; return that
+    (guess, nudge). Any failure other than an operating point's raises, as does the last."""
+    for nudge in START_NUDGES:
+        for guess in osc.START_GUESSES:
+            try:
+                spice.run(make(guess, nudge))
+                return guess, nudge
+            except spice.SpiceError as error:
+                if not error.op_failed or (nudge == START_NUDGES[-1] and guess is osc.START_GUESSES[-1]):
+                    raise
     raise AssertionError("unreachable")
 
 
@@ -292,25 +301,26 @@ def run_bench(corner, log=print):
 
     def transistor_runs():
         # the PFD-held run also finds the first guess of the ring's supply that gives the whole
-        # IP an operating point (the osc bench's guesses, tried in turn)
+        # IP an operating point (the osc bench's guesses, then the start nudges, tried in turn)
         t_pre = t_cycles + T_REF + 0.3e-9
-        guess = first_guess(lambda guess: transistor_deck(
-            corner, band, v_lock, v_lock, t_cycles, guess, name="cycles_pre", t_stop=t_pre, pfd_held=True))
-        pre = transistor_deck(corner, band, v_lock, v_lock, t_cycles, guess, name="cycles_pre",
-                              t_stop=t_pre, pfd_held=True)
-        data = measure.read_wrdata(Path(pre.folder) / "cycles_pre.dat")
+        guess, nudge = first_start(lambda guess, nudge: transistor_deck(
+            corner, band, v_lock + nudge, v_lock + nudge, t_cycles, guess, name="cycles_pre",
+            t_stop=t_pre, pfd_held=True))
+        v_pre = v_lock + nudge
+        data = measure.read_wrdata(Path(corner.folder) / "cycles_pre.dat")
         v_trim, ref_delay, f_measured, t_div = trim_start(
-            data, corner.vdd, t_cycles, t_cycles - search.T_LOGIC, v_lock, kv)
+            data, corner.vdd, t_cycles, t_cycles - search.T_LOGIC, v_pre, kv)
         log(f"loop: PFD-held run (transistors alone), ring's supply guessed at {guess}: the IP's ring "
-            f"runs at {f_measured / 1e9:.4f} GHz at {v_lock:.4f} V ({100 * (f_measured / (N * F_REF) - 1):+.3f} % "
+            f"runs at {f_measured / 1e9:.4f} GHz at {v_pre:.5f} V ({100 * (f_measured / (N * F_REF) - 1):+.3f} % "
             f"from the fit), first divided edge at {t_div * 1e9:.4f} ns; Kv of the fit "
-            f"{kv / 1e9:.2f} GHz/V; vctrl and C1 start at {v_trim:.4f} V, ref's first source edge at "
+            f"{kv / 1e9:.2f} GHz/V; vctrl and C1 start at {v_trim:.5f} V, ref's first source edge at "
             f"{ref_delay * 1e9:.4f} ns")
-        # the trimmed start is another operating point: the guesses are tried again
-        guess = first_guess(lambda guess: transistor_deck(
-            corner, band, v_trim, v_trim, t_cycles, guess, ref_delay=ref_delay))
-        log(f"loop: ten-cycle run (transistors alone), ring's supply guessed at {guess}")
-        return transistor_deck(corner, band, v_trim, v_trim, t_cycles, guess, ref_delay=ref_delay)
+        # the trimmed start is another operating point: the guesses (and nudges) are tried again
+        guess, nudge = first_start(lambda guess, nudge: transistor_deck(
+            corner, band, v_trim + nudge, v_trim + nudge, t_cycles, guess, ref_delay=ref_delay))
+        log(f"loop: ten-cycle run (transistors alone), ring's supply guessed at {guess}, "
+            f"vctrl and C1 started at {v_trim + nudge:.5f} V ({nudge * 1e6:+.0f} uV nudge)")
+        return transistor_deck(corner, band, v_trim + nudge, v_trim + nudge, t_cycles, guess, ref_delay=ref_delay)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(spice.run, settle)

@@ -4,7 +4,7 @@ loop's figures and the oscillator fit, on signals with known answers."""
 import numpy as np
 import pytest
 
-from dewfall import loop, measure, search, stim, top
+from dewfall import loop, measure, osc, search, spice, stim, top
 
 VDD = 0.7
 
@@ -210,3 +210,42 @@ def test_trim_start_refuses_a_ref_edge_at_the_release():
     data = pump_off_data(5e9, 2e-9, 2e-9 + loop.T_REF + 40e-12, 1.94e-9)
     with pytest.raises(measure.MeasureError):
         loop.trim_start(data, VDD, 2e-9, 1.94e-9, 0.38, 6e9)
+
+
+# ---------------------------------------------------------------- the operating point's retries
+
+def fake_runs(monkeypatch, outcomes):
+    """spice.run stand-in: each call takes the next outcome ("op", "other" or "ok")."""
+    calls = []
+
+    def run(deck):
+        calls.append(deck)
+        outcome = outcomes[len(calls) - 1]
+        if outcome != "ok":
+            raise spice.SpiceError(outcome, op_failed=outcome == "op")
+        return "log"
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+def test_first_start_tries_every_guess_then_nudges(monkeypatch):
+    guesses = len(osc.START_GUESSES)
+    calls = fake_runs(monkeypatch, ["op"] * (guesses + 1) + ["ok"])
+    guess, nudge = loop.first_start(lambda guess, nudge: (guess, nudge))
+    assert (guess, nudge) == (osc.START_GUESSES[1], loop.START_NUDGES[1])
+    assert calls[:guesses] == [(g, 0.0) for g in osc.START_GUESSES]
+
+
+def test_first_start_raises_on_another_failure_at_once(monkeypatch):
+    calls = fake_runs(monkeypatch, ["other", "ok"])
+    with pytest.raises(spice.SpiceError):
+        loop.first_start(lambda guess, nudge: (guess, nudge))
+    assert len(calls) == 1
+
+
+def test_first_start_raises_when_nothing_converges(monkeypatch):
+    total = len(osc.START_GUESSES) * len(loop.START_NUDGES)
+    calls = fake_runs(monkeypatch, ["op"] * total)
+    with pytest.raises(spice.SpiceError):
+        loop.first_start(lambda guess, nudge: (guess, nudge))
+    assert len(calls) == total

@@ -139,8 +139,8 @@ every row not met, and every bench, part and planted fault not built yet, each w
 The configuration `signoff/dewfall.toml` includes `signoff/dewfall.limits.toml`, a byte copy of
 the specification's locked limits. Its benches: the block decks in `benches/` (run with
 `make bench B=NAME`), and two command benches in the Python package `dewfall/`: `osc` (every
-band's tuning at the window's edges at both temperatures, the highest frequency, the 30 one-band
-steps) and `loop` (band search on transistors, settling run, ten reference cycles on transistors
+band's tuning at the window's edges at both temperatures, the highest frequency, and the 30
+one-band steps at ss and ff, as design review R4 asks) and `loop` (band search on transistors, settling run, ten reference cycles on transistors
 alone).
 
 ## Layout of the repository

@@ -159,6 +159,14 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   Fix: the short run keeps the pump enabled and holds the PFD in reset instead; the operating
   point is the one the ten cycles use. Even so a start voltage 25 µV away failed with the first
   guess of the ring's supply, so both runs try the guesses in turn.
+- **No operating point for the trimmed start at ss** (CI run of e9ab9f0, SIGNOFF FAIL: the loop
+  bench stopped at ss; tt and ff corrected 48 → 9 ps and 49 → −2 ps): at 0.381012 V all four
+  guesses of the ring's supply failed (gmin and source stepping, then the transient operating
+  point). A grid of 24 operating points at ss showed the failures scattered: 20 µV above, three
+  guesses of four passed; more DC iterations (itl1 500, 1000) and more gmin or source steps did
+  not help; rshunt 1e8 did, but loads every node with 100 MΩ. Fix: where every guess fails, the
+  start voltage is nudged by ±20, then ±50 µV (at most 0.24 ps of drift a cycle against the
+  50 ps offset), each with every guess, a fixed count of tries.
 - **An oscillator point passed the decks' own 600 s limit** (the CI run of 463cbff, which ended
   SIGNOFF FAIL; its tail names ss, 110 °C at doubled wire load): twelve oscillator points of four
   runs each shared the cores with the loop runs. Fix: the per-deck limit only guards against a hang (3600 s); the bench's time-out
