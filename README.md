@@ -50,22 +50,25 @@ and "loop bench" are the sign-off command's benches; nothing here is from an ext
 
 ### The loop (loop bench, N = 20)
 
-| figure | tt | ss | run |
-|---|---|---|---|
-| search_code, band chosen by the counting search (N = 20) | 10 | 12 | band search on transistors (whole sign-off run of this change) |
-| start_error_ps (≥ 100) | 137.9 | 138.0 | settling run: behavioural oscillator and dividers fitted at the corner, every other block transistors |
-| lock_error_ps, largest of the last ten cycles (≤ 25) | 3.01 | 3.65 | settling run |
-| static_phase_error_ps, mean of the last ten (≤ 8 at ss) | 2.68 | 3.41 | settling run |
-| count_error, periods whose ring count differs from 20 (0) | 0 | 0 | ten cycles, whole IP on transistors |
-| correction_ok (1) | 0, unmet | 0, unmet | ten cycles, whole IP on transistors: C1 rises while div lags (right sign), the error turns round but ends above its start (16.3 → 26.0 ps at tt) |
-| power_mw, whole IP at 5 GHz into 20 fF (≤ 20 at tt) | 2.15 | 1.71 | ten cycles, whole IP on transistors |
+All figures from the whole sign-off run of commit 2fa1f58 (`.ci/run` on a clean clone with an
+empty HOME: SIGNOFF OPEN, 52 minutes on 8 cores); schematic, nothing extracted.
 
-The tt column is a check run of the loop bench's code outside the sign-off command (same cells
-and corner header, the search's band taken from the whole run's tt search); the ss column is the
-whole sign-off run of this change. The ff corner's loop rows have not run to the end on this
-change (its fit stopped on an operating point, since mended); the next whole run prints them.
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| search_code, band chosen by the counting search (N = 20) | 10 | 12 | 7 | band search on transistors (ring, ÷2, counter, V-to-I, bias, buffer holding vmid) |
+| start_error_ps (≥ 100) | 137.9 | 138.0 | 137.8 | settling run: behavioural oscillator and dividers fitted at the corner, every other block transistors |
+| lock_error_ps, largest of the last ten cycles (≤ 25) | 3.01 | 3.65 | 1.90 | settling run |
+| static_phase_error_ps, mean of the last ten (≤ 8 at ss) | 2.68 | 3.41 | 1.70 | settling run |
+| count_error, periods whose ring count differs from 20 (0) | 0 | 0 | 0 | ten cycles, whole IP on transistors |
+| correction_ok (1) | 1 | 1 | 1 | ten cycles, whole IP on transistors: a 50 ps offset falls to 9.1 ps (tt), 31.2 ps (ss), −1.6 ps (ff), C1 rising 0.47, 0.46, 0.53 mV |
+| power_mw, whole IP at 5 GHz into 20 fF (≤ 20 at tt) | 2.15 | 1.71 | 2.69 | ten cycles, whole IP on transistors |
+
 The settling run starts 2 mV below the lock voltage with 138 ps of phase error and settles in
-about 0.2 µs (about 60 reference cycles).
+about 0.2 µs (about 60 reference cycles). The ten-cycle run starts in lock: a short run of the
+whole IP with the PFD held in reset measures its ring at the oscillator fit's lock voltage
+(0.09–0.11 % slow at every corner, the fit being the oscillator's alone), the start voltage is
+trimmed by the fit's Kv (+0.7 to +0.8 mV), and ref is placed 50 ps ahead of the first divided
+edge: an offset the pump must remove with the right sign.
 
 ![Lock at tt](docs/plots/lock_tt.png)
 
@@ -73,9 +76,10 @@ about 0.2 µs (about 60 reference cycles).
 
 Transistors (bias, V-to-I, ring with its band bank, ladder; the ring loaded by the ÷2 and the
 output buffer into 20 fF), the `osc` bench of the sign-off command at each corner and both ends
-of the temperature range (`signoff sim signoff/dewfall.toml osc`, the runs listed in the design
-notes; the tt and ff points and ss at 0.3 fF were repeated in the whole sign-off run of this
-change with the same figures).
+of the temperature range: the whole sign-off runs of commits 4ffeb11, e9ab9f0 and 2fa1f58 (each
+on a clean clone with an empty HOME) printed the same figures at every point. The one-band steps ran at
+every point in the earlier `signoff sim` runs (the tt excursions below); the whole run now runs
+them at ss and ff, as design review R4 asks, with the figures below again.
 
 | corner, temperature | f(0, vlo) GHz (≤ 4.0) | f(15, vhi) GHz (≥ 6.0) | smallest overlap % (≥ 30) | highest f, band 15 at vdd, GHz | Kv/f over bands (1/V) | largest one-band step excursion (rad of ring phase) | power mW |
 |---|---|---|---|---|---|---|---|

@@ -153,7 +153,8 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   alone, not the loop's. Fix: a short run of the whole IP with the PFD held in reset measures
   its own ring at that voltage (tt: 4.9947 GHz, −0.11 %) and the first divided edge; the ten
   cycles start from the voltage trimmed by the fit's Kv (+0.82 mV at tt) with ref placed 50 ps
-  ahead of the first divided edge, a deliberate offset that the pump must remove.
+  ahead of the first divided edge, a deliberate offset that the pump must remove. Whole CI run
+  of 2fa1f58: met at every corner (50 ps falls to 9.1 ps at tt, 31.2 ps at ss, −1.6 ps at ff).
 - **The pump-off start had no operating point** (tt, every guess but one): holding cp_en low
   changes the pump's bias point, and its operating point failed where the pump-on one passed.
   Fix: the short run keeps the pump enabled and holds the PFD in reset instead; the operating
