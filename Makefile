@@ -1,5 +1,7 @@
 # dewfall-synth: build, benches and checks.
-# make loop      the main job: the loop bench at typical (search, settling run, ten transistor cycles)
+# make loop      the main job: the loop bench at typical (preset band, settling run, ten transistor cycles)
+# make search    the loop bench with the band search on transistors first; fails unless it
+#                chooses the bench's preset band (CORNER=ss for the slow corner)
 # make test      the project's tests, then the whole sign-off run (the README's test command)
 # make osc       the oscillator bench at typical
 # make bench B=x one bench at typical (pfd, cp, ugb, ring, div, strongarm, outbuf, osc, loop)
@@ -10,7 +12,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff loop osc bench plots clean
+.PHONY: all test pytest signoff loop search osc bench plots clean
 
 all: test
 
@@ -27,6 +29,9 @@ test: pytest signoff
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+search:
+	DEWFALL_SEARCH=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 osc:
 	signoff sim $(CONFIG) osc --corner $(CORNER)

@@ -1,16 +1,5 @@
-* bias: one resistor-referenced current for the pump, the unity-gain buffer and the V-to-I.
-* Ports: iout_cp iout_ugb iout_v2i vdd vss
-*
-* A transistor OTA forces half of vdd (a ratio of two equal resistors) across R0, so the
-* reference is I0 = vdd/(2*R0) = 10 uA at tt. It holds over process and temperature (no Vt
-* in it), moves with vdd (+-5 %) and goes as 1/R with the passive spread. Every output is a
-* copy of I0, so Icp*R1 (the pump) stays put over the +-15 % resistor spread, and the V-to-I's
-* fixed current (iout_v2i) over its degeneration resistor keeps Kv/f steady (architecture,
-* "Budgets": one bias keeps Kv/N steady).
-* Outputs are sourced from vdd into the consumer's diode-connected NMOS (design rules,
-* "Ports and signal conventions"): iout_cp 10 uA, iout_ugb 10 uA, iout_v2i 20 uA.
-* Start-up: the OTA's tail is a resistor, always on; with no current in R0 the OTA's output
-* side pulls the pass gate low, so there is no zero-current state and no start-up circuit.
+* bias: resistor-referenced 10 uA for the pump, the buffer and the V-to-I
+
 .subckt bias iout_cp iout_ugb iout_v2i vdd vss
 * reference vdd/2 = 0.35 V at tt, 2.3 uA; Cref keeps the divider's thermal noise out of I0
 Rd1 vdd vref {150k*rscale}

@@ -1,20 +1,4 @@
-* count: divide the half-rate clock by 8, 10 or 12 (N = 16, 20, 24 with tspc2)
-* Ports: in nsel0 nsel1 rst div vdd vss
-*   in           tspc2's out, the ring clock divided by two
-*   nsel1 nsel0  00: divide by 8, 01: by 10, 10: by 12 (11 is not used; by the decode it
-*                selects 12 too)
-*                change nsel only while rst is high (a tap change on the run can leave the
-*                twisted ring in a state with more than one run of ones)
-*   rst          high: every stage held at 0 and div held low; released on a ref edge
-*   div          to the PFD's div flip-flop and the logic's div_clk
-* Circuit: a twisted-ring (Johnson) counter of six TSPC flip-flops; the feedback to the first
-* stage is an AOI222 that picks the inverted output of stage 4, 5 or 6, so the loop holds one gate
-* and divides by 2M for M = 4, 5, 6. The selected feedback tb = not Q(M) is high for M clocks and
-* low for M; its rising edges come every 2M clocks, on clock 2M, 4M, ... after release. During
-* reset tb is high, so a start latch f (set by the first fall of tb, on clock M, cleared by rst)
-* gates it: div = tb and f and not rst is low in reset and rises first on clock 2M. With tspc2
-* released at the same time (its out held high), clock j of the counter is ring edge 2j, so div's
-* k-th rising edge is ring edge k*N.
+* count: divide by 8, 10 or 12 on the half-rate clock
 
 * count_dff: positive-edge TSPC flip-flop, q = d sampled on the rising edge of ck,
 * rst (with ck high) forces q = 0. Used only by count.

@@ -1,5 +1,5 @@
-* ladder: window thresholds vlo/vmid/vhi = 5/14, 7/14, 9/14 of vdd
-* Ports: vlo vmid vhi vdd vss
+* ladder: window thresholds at 5/14, 7/14 and 9/14 of vdd
+
 .subckt ladder vlo vmid vhi vdd vss
 * unit 6 kOhm: 14 units = 84 kOhm, 8.3 uA at 0.7 V (budget <= 10 uA)
 R1 vdd vhi {30k*rscale}

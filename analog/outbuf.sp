@@ -1,12 +1,5 @@
-* outbuf: clock output buffer, the ring's tap to the 20 fF output load
-* Ports: in out vdd vss
-* Four inverters, non-inverting, tapered about x2.6 a stage from a 2+2-fin input (about 0.2 fF
-* on the ring's tap) to a final stage of 44+34 fins. The limit is 15 % of the 6 GHz period,
-* 25 ps 10-90 %; the chain is sized for about 20 ps at ss, 0.665 V, 110 C, with the load at
-* 23 fF (20 fF with cscale 1.15), so the margin covers the wire loads doubling.
-* PMOS are about 1.25 times the NMOS: a pmos_lvt fin carries 25 uA against 30 uA of an nmos_lvt
-* fin at ss (saturation, full gate drive), so rise and fall agree within 1-2 ps and the
-* duty cycle is kept within 1 %.
+* outbuf: clock output buffer into 20 fF
+
 .subckt outbuf in out vdd vss
 Np1 o1 in vdd vdd pmos_lvt l=20n nfin=2 $ input: 2+2 fins, least load on the ring's tap; drives stage 2 at fanout 2.75
 Nn1 o1 in vss vss nmos_lvt l=20n nfin=2 $ input: equal to Np1; stage 1's slower rise is evened out by stage 2's ratio

@@ -1,22 +1,5 @@
-* pfd: tri-state phase-frequency detector, dead-zone-free, with lock-detect taps
-* Ports: ref div rst up upb dn dnb lk lkd vdd vss
-*
-* Two static edge flip-flops with D tied high (ref side U, div side D). Each is
-*   x  = NOR3(rr, rst, xb)   armed (x = 1) while the clock is low and no reset is present
-*   xb = NOR2(x, ckb)        holds x low after a reset until the clock has gone low again
-*   y  = NAND2(x, clk)       falls on the clock's rising edge when armed
-* so a rising edge sets the output, rr or rst clears it, and a clock still high when the
-* reset ends does not set it again. Every node is driven: rst can be held for microseconds.
-* Outputs: b = y through an always-on transmission gate, up = NOT b; a = NOT y, upb = NOT a.
-* The gate matches one inverter's delay into the same load, so up and upb cross together.
-* Reset: rr = NOR2(bu, bd) = up AND dn, one gate. The reset path rr -> x -> y -> b -> up is
-* the delay: in lock both outputs are high for about 27 ps at tt (bench pfd: 21 ps ff,
-* 35 ps ss), so the net pulse follows the phase error with no dead zone.
-* Lock taps: lk = NAND2(bu, bd) = up OR dn. lkd = lk through a replica of the reset path
-* (NOR2, NOR3, NAND2, gate, each with its real load) and a delay of five inverters, so that
-* lk is still high at lkd's rising edge only when the phase error exceeds about 30 ps at tt;
-* the replica cancels the reset time, which moves twice as much over the corners.
-* up, upb, dn, dnb drive the pump's steering switches; lk, lkd drive the lock sampler.
+* pfd: tri-state phase-frequency detector with lock-detect taps
+
 .subckt pfd ref div rst up upb dn dnb lk lkd vdd vss
 
 * ---------------------------------------------------------------- ref flip-flop (U)

@@ -1,16 +1,5 @@
-* pll: dewfall-synth top level. Connects the leaf blocks of the architecture's table; it has no
-* devices of its own. The capacitors below are the wire loads of the nets between blocks
-* ({cwire} each), as the design rules ask of every net.
-* Ports:
-*   ref                         250 MHz reference (real edges from its driver)
-*   band0..band3                band code from the logic (frequency rises with the code)
-*   boost cp_en                 pump x2, pump enable
-*   hold hsel0 hsel1            buffer drives vctrl to the tap hsel (00 vmid, 01 vhi, 10 vlo)
-*   pfd_rst div_rst             PFD reset, divider reset (released on a ref edge)
-*   nsel0 nsel1                 00: N = 16, 01: N = 20, 10: N = 24
-*   clk_out                     output clock into its load
-*   div                         divided clock (the logic's div_clk)
-*   lock_sample above below     sampler and window comparators, to the logic
+* pll: dewfall-synth top level
+
 .subckt pll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst
 + nsel0 nsel1 clk_out div lock_sample above below vdd vss
 * phase detection and lock sampling

@@ -1,33 +1,7 @@
-* ring: three-stage single-ended inverter ring, current-fed from vring, with a 4-bit binary
-* switched-capacitor band bank per stage and a restoring tap buffer.
-* Ports: vring band0 band1 band2 band3 out vdd vss
-*
-* The V-to-I feeds vring with a current; the ring takes whatever supply voltage that current
-* needs (~0.46 V at tt), so f ~ Iring/(3*C*Vring): the frequency goes as 1/C in every band and
-* the V-to-I's relative current slope sets Kv/f (about 1.25 /V in bands 0..12 at tt, falling to
-* 1.0 in band 15 where the devices' own delay starts to count). Band code 15 switches every unit
-* capacitor out (fastest), code 0 all in. Bank at tt, vmid: 2.43 .. 7.98 GHz (3.3 : 1). The
-* architecture's first cut ("Band plan") put it at ~2.8 .. 9 GHz, assuming a twofold corner
-* spread; current-feeding spreads it less (x0.72 .. x1.22 at vmid over ss/ff and -20..110 C),
-* so the bank sits ~12 % lower than that to split the margin between f(0, vlo) at ff, 110 C
-* and f(15, vhi) at ss, -20 C, and to keep the ring's highest frequency low for the dividers.
-* Inverters: each device is two 20 nm devices in series (2 x minimum length, for flicker:
-* design review R10) with 600 fins: at ~2 mA the ring sits at Vring ~0.46 V, which leaves the
-* V-to-I's output ~0.2 V of headroom at tt and ~0.14 V at ss, vhi. Their own load is ~125 fF
-* a node, which is what bounds code 15 (~11.5 GHz at 2 mA with no C0 and every unit out).
-* Bank per stage: bit k is 2^k unit capacitors Cu = 31 fF to a bottom plate, switched to vss
-* by an NMOS of 15 x 2^k fins (Ron ~ 350 ohm per unit: Ron*Cu*2*pi*2.5 GHz ~ 0.17, so a unit is
-* ~85 % effective at the bottom of the range; an off switch adds ~0.15 fF).
-* Bit drivers: one inverter per bit, all four equal (40 fins), so the band inputs carry equal
-* loads and the bits switch within 6..7 ps of each other (ring bench, tt/ss/ff; design review
-* R4; 16 fins gave 11 ps,
-* bit 3's 8x load against bit 0's); the inverter makes gate = NOT band: a bit at 1 switches
-* its capacitors out.
-* Tap: node n3 is AC-coupled (10 fF) into a self-biased inverter (50 kOhm feedback, biased at
-* its own threshold, so the 0..Vring swing is read at every corner without a trip-point
-* mismatch), then two inverters from vdd restore full swing into out.
+* ring: three-stage current-fed inverter ring with a 4-bit capacitor band bank
+
 .subckt ring vring band0 band1 band2 band3 out vdd vss
-* stage 1: n1 -> n2; stacked inverter, 600 fins a device (see header)
+* stage 1: n1 -> n2; two 20 nm devices in series for flicker, 600 fins for ~2 mA at Vring ~0.46 V
 Np1a p1 n1 vring vdd pmos_lvt l=20n nfin=600
 Np1b n2 n1 p1 vdd pmos_lvt l=20n nfin=600
 Nn1b n2 n1 m1 vss nmos_lvt l=20n nfin=600
@@ -43,7 +17,7 @@ Cb12 n1 b12 {124f*cscale}
 Ns12 b12 g2 vss vss nmos_lvt l=20n nfin=60
 Cb13 n1 b13 {248f*cscale}
 Ns13 b13 g3 vss vss nmos_lvt l=20n nfin=120
-* stage 2: n2 -> n3; stacked inverter, 600 fins a device (see header)
+* stage 2: n2 -> n3; two 20 nm devices in series for flicker, 600 fins for ~2 mA at Vring ~0.46 V
 Np2a p2 n2 vring vdd pmos_lvt l=20n nfin=600
 Np2b n3 n2 p2 vdd pmos_lvt l=20n nfin=600
 Nn2b n3 n2 m2 vss nmos_lvt l=20n nfin=600
@@ -59,7 +33,7 @@ Cb22 n2 b22 {124f*cscale}
 Ns22 b22 g2 vss vss nmos_lvt l=20n nfin=60
 Cb23 n2 b23 {248f*cscale}
 Ns23 b23 g3 vss vss nmos_lvt l=20n nfin=120
-* stage 3: n3 -> n1; stacked inverter, 600 fins a device (see header)
+* stage 3: n3 -> n1; two 20 nm devices in series for flicker, 600 fins for ~2 mA at Vring ~0.46 V
 Np3a p3 n3 vring vdd pmos_lvt l=20n nfin=600
 Np3b n1 n3 p3 vdd pmos_lvt l=20n nfin=600
 Nn3b n1 n3 m3 vss nmos_lvt l=20n nfin=600

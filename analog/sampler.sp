@@ -1,15 +1,5 @@
 * sampler: lock sampler with a metastability latch
-* Ports: d clk q vdd vss
-*
-* d = pfd lk, clk = pfd lkd. A static master-slave flip-flop captures d on clk's rising
-* edge: master latch m (transparent while clk is low), slave latch s (transparent while clk
-* is high). The slave's cross-coupled loop regenerates a capture taken as d moves. A third
-* static latch l, transparent while clk is low, passes the slave to q only after clk has
-* fallen and holds q through the next capture, so q moves once a cycle, after the slave has
-* had the rest of the pulse and its own loop gain to resolve; its loop adds a second
-* regeneration before q. q = 1 when d (up OR dn) was still high at clk's rising edge.
-* At DC (clk low) the slave holds and is bistable: a deck's operating point may need a hint
-* on its node s; the first clk pulse overwrites it.
+
 .subckt sampler d clk q vdd vss
 
 * ---------------------------------------------------------------- local clock

@@ -1,16 +1,5 @@
-* tspc2: true-single-phase-clock divide-by-two on the ring's tap output
-* Ports: in out rst vdd vss
-*   in   the ring's full-swing tap buffer output (the oscillator clock)
-*   out  half-rate clock for the counter, full swing, buffered
-*   rst  high: divider held with out high, so after release out falls on the first rising edge
-*        of in and rises on the second; the counter then sees its j-th clock edge on the
-*        (2j)-th ring edge, which puts the counter's first div edge on ring edge N
-* Circuit: one positive-edge TSPC flip-flop (p-latch, precharged n-stage, n-latch) whose
-* inverting output z is fed straight back to its data input, and two inverters to out.
-* Reset: one NMOS in parallel with the evaluate device pulls the precharged node y low at every
-* clock high while rst is high, so z is held at 1 (the ring never stops, so the hold is kept
-* fresh each cycle). z dips at each rising clock edge in reset while y discharges (to 0.34 V at
-* ss); the two inverters filter it and out stays above 0.66 V.
+* tspc2: TSPC divide-by-two on the ring's tap
+
 .subckt tspc2 in out rst vdd vss
 * Sizes: every device of the flip-flop is 1 fin. The clock input is then 4 fins (Nmp2, Nmp3,
 * Nmn3, Nmn5), the least load on the ring's tap; with these sizes tspc2 and count still count

@@ -1,14 +1,5 @@
-* ugb: unity-gain buffer for the charge pump's dummy branch, and vctrl's hold driver
-* Ports: inp out ibias hold hsel0 hsel1 vlo vmid vhi vctrl vdd vss
-*
-* Two-stage Miller amplifier: NMOS input pair in weak inversion (works down to vlo on a 0.7 V
-* supply), PMOS mirror load, PMOS common-source output with a 150 uA NMOS sink.
-*   hold = 0: + input = inp (vctrl), - input = out: out (vdum) follows vctrl.
-*   hold = 1: + input = ladder tap chosen by hsel1 hsel0 (00 vmid, 01 vhi, 10 vlo, 11 vmid),
-*             - input = vctrl, and out drives vctrl through a wide transmission gate; vctrl is
-*             the sensed node, so the gate's drop while R1 charges C1 is inside the loop.
-* ibias: 10 uA sourced into the diode Nbd (bias block, iout_ugb).
-* The charge pump must be off (en = 0) while hold = 1; the logic does that, not this block.
+* ugb: unity-gain buffer for the pump's dummy branch, and vctrl's hold driver
+
 .subckt ugb inp out ibias hold hsel0 hsel1 vlo vmid vhi vctrl vdd vss
 
 * ---------------------------------------------------------------- bias
@@ -25,74 +16,12 @@ Nk1 out ibias nk vss nmos_lvt l=20n nfin=120     $ 150 uA = 120/8 of the diode
 Nk2 nk ibias vss vss nmos_lvt l=20n nfin=120     $ lower half of the sink stack
 
 * ---------------------------------------------------------------- first stage
-* input pair: 32 single-fin devices a side, so the 10 mV per-device threshold sigma averages
+* input pair: 32 single-fin units a side (m), so the 10 mV per-device threshold sigma averages
 * to ~2.5 mV of offset (an offset between vdum and vctrl is charge shared onto vctrl at every
 * pump edge); 0.16 uA/fin is weak inversion: Vgs ~ 0.19 V leaves the tail ~60 mV at vlo
-Ni1_1 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_2 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_3 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_4 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_5 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_6 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_7 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_8 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_9 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_10 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_11 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_12 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_13 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_14 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_15 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_16 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_17 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_18 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_19 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_20 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_21 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_22 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_23 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_24 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_25 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_26 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_27 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_28 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_29 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_30 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_31 x vp tail vss nmos_lvt l=20n nfin=1
-Ni1_32 x vp tail vss nmos_lvt l=20n nfin=1
+Ni1 x vp tail vss nmos_lvt l=20n nfin=1 m=32   $ + input, 32 units
 * - input side: drain d is the mirror diode
-Ni2_1 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_2 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_3 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_4 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_5 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_6 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_7 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_8 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_9 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_10 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_11 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_12 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_13 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_14 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_15 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_16 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_17 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_18 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_19 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_20 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_21 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_22 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_23 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_24 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_25 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_26 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_27 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_28 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_29 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_30 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_31 d vn tail vss nmos_lvt l=20n nfin=1
-Ni2_32 d vn tail vss nmos_lvt l=20n nfin=1
+Ni2 d vn tail vss nmos_lvt l=20n nfin=1 m=32   $ - input, 32 units
 * PMOS mirror: 4 units a side, each a 2-stack of two fins (1.25 uA a unit, weak inversion):
 * low Vsg keeps the input pair saturated with inp at vhi at ss (one fin left it triode there,
 * 14 mV of tracking error). The output stage Np1/Np2 has the same density, so x sits at d's

@@ -15,6 +15,8 @@
 *   threshold_below_mv  vlo - vctrl at which below's outp goes high
 *   resolve_ps          clk falling at the comparator to outp at vdd/2, 1 mV past the threshold,
 *                       the slower instance; outp starts low
+*   input_branch_pf     capacitance of above's input branch on vctrl at 100 kHz (.ac, through
+*                       the ammeter vmeas), the larger of reset and evaluation
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 xlad vlo vmid vhi vdd 0 ladder
@@ -22,7 +24,7 @@ vref ref0 0 pulse(0 {vdd} 0.5n 20p 20p 1.98n 4n)
 Nrp clk ref0 vdd vdd pmos_lvt l=20n nfin=4
 Nrn clk ref0 0 0 nmos_lvt l=20n nfin=4
 Cw_clk clk 0 {cwire}
-vseta seta 0 {vdd*7/14}
+vseta seta 0 dc {vdd*7/14} ac 1
 Rsa seta vca {1meg*rscale}
 R1a vca vc1a {1.9k*rscale}
 C1a vc1a 0 {45p*cscale}
@@ -36,7 +38,9 @@ C1b vc1b 0 {45p*cscale}
 C2b vcb 0 {1.9p*cscale}
 Cw_vcb vcb 0 {cwire}
 Cw_vc1b vc1b 0 {cwire}
-xa vca vhi clk outpa outna vdda 0 strongarm
+* ammeter for the input branch's admittance
+vmeas vca vcai 0
+xa vcai vhi clk outpa outna vdda 0 strongarm
 xb vlo vcb clk outpb outnb vdda 0 strongarm
 * next stage: a logic input on each output
 Nla1p la1 outpa vdd vdd pmos_lvt l=20n nfin=2
@@ -149,5 +153,24 @@ if tb > ta
   let resolve_ps = 1e12*tb
 end
 echo resolve_ps = $&resolve_ps
+* ---- input branch on vctrl: C = Im(i/v)/w at 100 kHz, well below the filter's 8 MHz corner
+let vref_high = 2*$vhf
+set vrh = "$&vref_high"
+destroy all
+reset
+alter vseta dc = $vh
+alter vref dc = 0
+ac lin 1 100k 100k
+let cres = imag(i(vmeas)/v(vcai))/(2*pi*1e5)
+set cr = "$&cres"
+destroy all
+alter vref dc = $vrh
+ac lin 1 100k 100k
+let ceva = imag(i(vmeas)/v(vcai))/(2*pi*1e5)
+let input_branch_pf = 1e12*$cr
+if ceva > $cr
+  let input_branch_pf = 1e12*ceva
+end
+echo input_branch_pf = $&input_branch_pf
 .endc
 .end

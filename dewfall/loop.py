@@ -1,28 +1,39 @@
 """The loop bench: band search, settling run, and ten reference cycles on transistors alone.
 
 Printed figures (architecture, "Benches and sign-off"), each naming its run in the log:
-- search_code: the band chosen by the counting search on transistors (dewfall.search), N = 20;
-  it is the preset band of both loop runs.
-- start_error_ps, lock_error_ps, static_phase_error_ps: from the settling run. The whole
+- preset_band: the band of every loop run, from PRESET_BAND for the corner. The oscillator's fit
+  must put the lock voltage inside the comparators' window (vlo to vhi), else the bench fails.
+  With DEWFALL_SEARCH=1 the counting search on transistors (dewfall.search) runs first and
+  search_code is printed; it must equal the preset band.
+- settled, start_error_ps, lock_error_ps, static_phase_error_ps: from the settling run. The whole
   transistor loop would take hours of ngspice to settle, so, as the specification allows, the
   settling run has a behavioural oscillator and dividers (benches/behav/vcodiv_behav.sp: an
   analog quadrature oscillator at f(vctrl) / N, f a cubic fitted to this corner's V-to-I and
-  ring tuning of the preset band, simulated here first) and every other block on transistors.
-- count_error, correction_ok, power_mw: from ten reference cycles of the whole IP on transistors
-  alone, started in lock with a deliberate phase offset: a short run of the whole IP with the
-  PFD held in reset first measures its ring at the fit's lock voltage and the delay from the dividers'
-  release to the first divided edge; vctrl and C1 then start at the lock voltage trimmed by that
-  frequency error over the fit's Kv, and ref is placed START_OFFSET ahead of the first divided
-  edge. These runs go beside the settling run.
+  ring tuning of the preset band, simulated here first, delayed by the dividers' latency
+  measured on transistors) and every other block on transistors, the V-to-I included (its
+  output into a stand-in of the ring's supply load). It starts from the preset code with vctrl
+  and C1 off their lock value and the divided edge off ref, and runs at least five R1*C1 of the
+  corner. The lock figures are printed only once it has settled.
+- count_error, correction_ok, power_mw: from two runs of ten reference cycles of the whole IP on
+  transistors alone, started from the settling run's end state with a phase offset of each sign.
+  A short run of the whole IP with the PFD held in reset goes first: it measures the IP's own
+  ring at the fit's lock voltage (the start is trimmed by that error over the fit's Kv), the
+  first divided edge, and the dividers' latency.
+- model_error_pct: the time model against the settling run's phase errors, where the model and
+  the blocks bench's measurements are in the tree.
 """
 
 import concurrent.futures
+import dataclasses
+import math
+import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from dewfall import measure, osc, search, spice, stim, top
+from dewfall import measure, osc, params, search, spice, stim, top
 
 ROOT = Path(__file__).resolve().parents[1]
 PLL = ROOT / "analog" / "pll.sp"
@@ -36,37 +47,77 @@ LATCH_NODESET = ".nodeset v(xpll.xsmp.s)=0"
 N = 20
 F_REF = 250e6
 T_REF = 1 / F_REF
-FIT_TAPS = (2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12)     # vctrl = vdd * k / 14 for the oscillator's fit
-START_OFFSET_V = -0.002       # settling run: vctrl and C1 start 2 mV below their lock value, about the
-                              # charge that the start error pumps in, so the slow mode (R1*C1) is small
-START_LEAD = 150e-12          # and ref leads the first divided edge by about this much
-T_SETTLE = 0.24e-6            # settling run length: 60 reference cycles
-MAX_STEP = 5e-12              # largest step: above it ASAP7's models stop at clock edges
-MAX_STEP_RING = 4e-12         # transistor run: 50 steps a cycle of the ring at 5 GHz
-LAST = 10                     # cycles over which lock is judged
-CYCLES = 10                   # transistor run: reference cycles after the first divided edge
-START_OFFSET = 50e-12         # transistor run: the first divided edge lags ref by this much, well
-                              # above the static error (under 4 ps) and the trim's remainder
-T_RELEASE_CYCLES = 2e-9       # transistor run: dividers and PFD released here (ring settled)
 NSEL = search.NSEL
-SETTLE_VECTORS = ("v(ref)", "v(div)", "v(xpll.vctrl)", "v(xpll.xlpf.z)", "v(lock_sample)", "v(above)", "v(below)")
-CYCLE_VECTORS = ("v(ref)", "v(div)", "v(xpll.rout)", "v(xpll.vctrl)", "v(xpll.xlpf.z)", "i(vdd)")
+# The band that the counting search on transistors chose at each corner for N = 20 (the whole
+# sign-off run of commit 2fa1f58). `make search` runs that search again and checks it.
+PRESET_BAND = {"tt": 10, "ss": 12, "ff": 7}
+# vctrl = vdd * k / 14 for the oscillator's fit. The loop runs keep vctrl within tens of mV of
+# lock, so seven points across the window (vlo = 5/14, vhi = 9/14) are enough for the cubic.
+FIT_TAPS = (4, 5, 6, 7, 8, 9, 10)
+JOBS = 3                      # parallel ngspice runs unless DEWFALL_JOBS says otherwise
+MAX_STEP = 5e-12              # largest step: above it ASAP7's models stop at clock edges
+MAX_STEP_RING = 4e-12         # transistor runs: 50 steps a cycle of the ring at 5 GHz
+
+# settling run
+# vctrl and C1 start 10 mV below their lock value (the ring about 1.25 % slow). From 15 mV the
+# slow mode's tail still moved 0.67 ps in the last ten cycles after five R1*C1 at tt.
+START_OFFSET_V = -0.010
+START_LEAD = 150e-12          # and the first divided edge lags the first ref edge by about this much
+T_SETTLE_RELEASE = 3e-9       # PFD released here
+T_SETTLE_REF = 4e-9           # first ref edge at the bench source
+SETTLE_TAUS = 5               # the run lasts at least this many R1*C1 of the corner
+# An extension of one R1*C1 gives about twenty new edges, enough for the check to read; a
+# short extension costs less where the run has nearly settled, as it has from a 10 mV start.
+EXTEND_TAUS = 1               # each extension of a run that has not settled
+EXTENSIONS = 3                # extensions at most
+LAST = 10                     # cycles over which lock is judged
+SETTLED_PS = 0.5              # settled: mean of the last ten within this of the ten before
+# Delay of the behavioural divider's two output inverters (diva to div at vdd/2, with the PFD's
+# input and the logic's load on div), taken off the measured latency; the settling run measures
+# the behavioural divider's whole latency again and fails beyond LATENCY_TOLERANCE.
+BEHAV_INVERTERS = 8e-12
+LATENCY_TOLERANCE = 4e-12
+
+# ten-cycle runs
+CYCLES = 10                   # reference cycles after the start error
+OFFSET = 50e-12               # phase offset added to the settled error, each sign; well above the
+                              # static error and the trim's remainder
+T_RELEASE_CYCLES = 2e-9       # dividers released here (ring settled)
+CORRECTION_SHARE = 0.5        # C1 must move by at least this share of Icp * sum|e| / C1
+RESIDUE = 0.7                 # and the error must fall below this share of its start
+
+SETTLE_VECTORS = ("v(ref)", "v(div)", "v(xpll.vctrl)", "v(xpll.xlpf.z)", "v(xpll.xvco.x)",
+                  "v(xpll.xvco.y)", "v(xpll.vring)", "v(lock_sample)", "v(above)", "v(below)")
+CYCLE_VECTORS = ("v(ref)", "v(div)", "v(xpll.rout)", "v(xpll.d2)", "v(xpll.vctrl)", "v(xpll.xlpf.z)",
+                 "v(xpll.vring)", "i(vdd)")
+PUMP_VECTORS = ("i(vhold_up)", "i(vhold_dn)")
+
+
+def filter_at(corner):
+    """(R1, C1, C2) at the corner's rscale and cscale."""
+    r1, c1, c2 = top.filter_values()
+    rscale, cscale = corner.params.get("rscale", 1.0), corner.params.get("cscale", 1.0)
+    return r1 * rscale, c1 * cscale, c2 * cscale
 
 
 # ---------------------------------------------------------------- the oscillator's fit
 
 def fit_oscillator(corner, band, log):
-    """(vctrl, f) of the preset band on transistors at this corner: the osc bench's tuning runs
-    (with its operating-point guesses and settling checks) at vctrl = K/14 of vdd."""
+    """(vctrl, f, vring, current) of the preset band on transistors at this corner: the osc
+    bench's tuning runs (with its operating-point guesses and settling checks) at vctrl = K/14
+    of vdd; current is the tuning deck's whole supply current."""
     points = [(band, f"{k}/14") for k in FIT_TAPS]
     results = osc.tune(corner, points)
     volts = np.array([results[point][2]["vctrl"] for point in points])
     freqs = np.array([results[point][0] for point in points])
+    vring = np.array([results[point][2]["vring"] for point in points])
+    current = np.array([results[point][1] for point in points]) / corner.vdd
     if np.any(np.diff(freqs) <= 0):
         raise measure.MeasureError(f"band {band}'s tuning is not monotonic: {freqs / 1e9}")
     log("loop: oscillator fit, transistors (bias, v2i, ring, ladder, tspc2, outbuf), band "
         f"{band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.3f} GHz" for v, f in zip(volts, freqs)))
-    return volts, freqs
+    taps = {name: results[points[0]][2][name] for name in ("vlo", "vmid", "vhi")}
+    return volts, freqs, vring, current, taps
 
 
 def lock_voltage(volts, freqs, f_target):
@@ -76,18 +127,22 @@ def lock_voltage(volts, freqs, f_target):
     return float(np.interp(f_target, freqs, volts))
 
 
-# ---------------------------------------------------------------- decks
+def preset_band(corner):
+    if corner.name not in PRESET_BAND:
+        raise measure.MeasureError(f"no preset band for corner {corner.name!r} (have {', '.join(PRESET_BAND)})")
+    return PRESET_BAND[corner.name]
 
-def settle_top():
-    """analog/pll.sp with its oscillator, dividers and output buffer replaced by the fitted
-    behavioural oscillator and dividers; every other block as it is in the IP."""
-    return top.derive_top(
-        "pll_settle", drop=("xv2i", "xring", "xdiv2", "xcount", "xout"),
-        add=["* behavioural oscillator and dividers, fitted at this corner",
-             "xvco vctrl div vdd vss vcodiv_behav f0={f0} f1={f1} f2={f2} f3={f3} n={ndiv}",
-             "* stand-ins: the V-to-I's input diode (the bias block's load); clk_out left open",
-             "Nv2i_in iv2i iv2i vss vss nmos_lvt l=20n nfin=4",
-             "Rclk_out clk_out vss 1meg"])
+
+def check_window(band, v_lock, vlo, vhi):
+    """The preset band must hold N * f_ref with vctrl inside the comparators' window."""
+    if not vlo < v_lock < vhi:
+        raise measure.MeasureError(f"band {band} locks at {v_lock:.4f} V, outside the window "
+                                   f"{vlo:.4f} to {vhi:.4f} V: the preset band is wrong at this corner")
+
+
+def check_search(band, found):
+    if found != band:
+        raise measure.MeasureError(f"the search on transistors chose band {found}, the preset band is {band}")
 
 
 def cubic_fit(volts, freqs):
@@ -98,6 +153,31 @@ def cubic_fit(volts, freqs):
     if error > 0.005:
         raise measure.MeasureError(f"the cubic misses the tuning by {100 * error:.2f} %")
     return coefficients, error
+
+
+def cubic(coefficients, v):
+    return float(np.polyval(coefficients[::-1], v))
+
+
+def cubic_slope(coefficients, v):
+    return float(np.polyval(np.polyder(coefficients[::-1]), v))
+
+
+# ---------------------------------------------------------------- decks
+
+def settle_top():
+    """analog/pll.sp with its ring, dividers and output buffer replaced by the fitted
+    behavioural oscillator and dividers; every other block as it is in the IP, the V-to-I
+    included, so that vctrl carries its input devices."""
+    return top.derive_top(
+        "pll_settle", drop=("xring", "xdiv2", "xcount", "xout"),
+        add=["* behavioural oscillator and dividers, fitted at this corner",
+             "xvco vctrl div vdd vss vcodiv_behav f0={f0} f1={f1} f2={f2} f3={f3} n={ndiv} delay={delay}",
+             "* stand-in of the ring's supply load: the ring's supply over its current at the lock",
+             "* voltage, so the V-to-I's output device sits where it does in the IP",
+             "Rring vring vss {rring}",
+             "* clk_out left open",
+             "Rclk_out clk_out vss 1meg"])
 
 
 def logic_inputs(band, n, extra):
@@ -112,11 +192,19 @@ def logic_inputs(band, n, extra):
     return lines
 
 
-def settle_deck(corner, band, coefficients, v_start, f_start, t_first_ref, t_release):
-    name = "settle"
-    # start phase of the divided clock: its first rising edge after release comes START_LEAD
-    # after the first ref edge (the bench sets the phase; the loop must pull it in)
-    theta = -2 * np.pi * f_start / N * (t_first_ref + START_LEAD)
+@dataclasses.dataclass(frozen=True)
+class SettleStart:
+    """The settling run's start: vctrl, C1, the behavioural oscillator's state (x, y) and the
+    first rising edge of ref's bench source."""
+
+    v_ctrl: float
+    v_c1: float
+    x: float
+    y: float
+    ref_delay: float
+
+
+def settle_deck(corner, band, coefficients, delay, r_ring, start, t_pfd, t_stop, name="settle"):
     f0, f1, f2, f3 = coefficients
     lines = [
         f"* dewfall loop settling run: band {band}, N = {N}; behavioural oscillator and dividers",
@@ -129,29 +217,32 @@ def settle_deck(corner, band, coefficients, v_start, f_start, t_first_ref, t_rel
         LATCH_NODESET,
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",
-        *stim.clock("ref", T_REF, t_first_ref),
-        *logic_inputs(band, N, {"pfd_rst": ([1, 0], [t_release]), "div_rst": ([0], [])}),
+        *stim.clock("ref", T_REF, start.ref_delay),
+        *logic_inputs(band, N, {"pfd_rst": ([1, 0], [t_pfd]), "div_rst": ([0], [])}),
         "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_settle",
-        f".param f0={f0:.8g} f1={f1:.8g} f2={f2:.8g} f3={f3:.8g} ndiv={N}",
-        f".ic v(xpll.vctrl)={v_start:.6f} v(xpll.xlpf.z)={v_start:.6f} "
-        f"v(xpll.xvco.x)={np.cos(theta):.9f} v(xpll.xvco.y)={np.sin(theta):.9f} {LATCH_IC}",
-        *spice.transient(1e-12, T_SETTLE, MAX_STEP, "settle.dat", SETTLE_VECTORS),
+        "* the logic's inputs",
+        *top.logic_loads(),
+        f".param f0={f0:.8g} f1={f1:.8g} f2={f2:.8g} f3={f3:.8g} ndiv={N} delay={delay:.6g} rring={r_ring:.6g}",
+        f".ic v(xpll.vctrl)={start.v_ctrl:.6f} v(xpll.xlpf.z)={start.v_c1:.6f} "
+        f"v(xpll.xvco.x)={start.x:.9f} v(xpll.xvco.y)={start.y:.9f} {LATCH_IC}",
+        *spice.transient(1e-12, t_stop, MAX_STEP, f"{name}.dat", SETTLE_VECTORS),
     ]
-    return spice.Deck("\n".join(lines) + "\n", corner.folder, name, ("settle.dat",), timeout=5400)
+    return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",), timeout=7200)
 
 
 def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESSES[0], name="cycles",
-                    t_stop=None, pfd_held=False, ref_delay=None):
+                    t_stop=None, t_pfd=None, ref_delay=None):
     """The whole IP on transistors; guess is the first guess of the ring's supply for the
-    operating point (the osc bench's guesses, tried in turn where one fails). ref's source has
-    its first rising edge at ref_delay (default: the logic's clock-to-output before release);
-    with pfd_held the PFD stays in reset, so the pump gives no pulse and vctrl stays where it
-    starts (the pump stays enabled: the same operating point as the run that follows)."""
-    t_stop = t_release + (CYCLES + 1.5) * T_REF if t_stop is None else t_stop
+    operating point (the osc bench's guesses, tried in turn where one fails). The dividers are
+    released at t_release; ref's source has its first rising edge at ref_delay (default: the
+    logic's clock-to-output before the release). With t_pfd None the PFD stays in reset, so the
+    pump gives no pulse and vctrl stays where it starts (the pump stays enabled: the same
+    operating point as the runs that follow)."""
     ref_delay = t_release - search.T_LOGIC if ref_delay is None else ref_delay
+    pfd = ([1], []) if t_pfd is None else ([1, 0], [t_pfd])
     lines = [
-        f"* dewfall loop, ten reference cycles on transistors alone: band {band}, N = {N}",
+        f"* dewfall loop on transistors alone: band {band}, N = {N}",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         f'.include "{PLL}"',
@@ -162,17 +253,55 @@ def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESS
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",
         *stim.clock("ref", T_REF, ref_delay),
-        *logic_inputs(band, N, {"pfd_rst": ([1] if pfd_held else [1, 0], [] if pfd_held else [t_release]),
-                                "div_rst": ([1, 0], [t_release])}),
+        *logic_inputs(band, N, {"pfd_rst": pfd, "div_rst": ([1, 0], [t_release])}),
         "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll",
         "Cload clk_out 0 20f",
+        "* the logic's inputs",
+        *top.logic_loads(),
         f".ic v(xpll.vctrl)={v_ctrl:.6f} v(xpll.xlpf.z)={v_c1:.6f} {LATCH_IC} "
         + " ".join(f"v(xpll.xring.{node})={value}" for node, value in osc.RING_START),
         *([f".nodeset v(xpll.vring)={guess}"] if guess else []),
         *spice.transient(1e-12, t_stop, MAX_STEP_RING, f"{name}.dat", CYCLE_VECTORS),
     ]
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",), timeout=5400)
+
+
+def pump_deck(corner, v_ctrl, name="pump"):
+    """The pump's UP and DN currents at vctrl = v_ctrl: two pumps, each with its own bias block,
+    one with UP held on and one with DN, their vctrl and dummy outputs held by sources at
+    v_ctrl (the buffer holds vdum at vctrl in the IP); the operating point only."""
+    lines = [
+        f"* dewfall loop: pump currents at vctrl = {v_ctrl:.4f} V",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        ".options method=trap rshunt=1e9",
+        "Vdd vdd 0 {vdd}",
+        "Vdrv vdrv 0 {vdd}",
+    ]
+    for pump, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+        for node, bit in ((f"{pump}_up", up), (f"{pump}_upb", 1 - up), (f"{pump}_dn", dn),
+                          (f"{pump}_dnb", 1 - dn), (f"{pump}_en", 1), (f"{pump}_boost", 0)):
+            lines += stim.logic(node, [bit])
+        lines += [
+            f"Xbias_{pump} icp_{pump} iugb_{pump} iv2i_{pump} vdd 0 bias",
+            f"Nugb_{pump} iugb_{pump} iugb_{pump} 0 0 nmos_lvt l=20n nfin=4",
+            f"Nv2i_{pump} iv2i_{pump} iv2i_{pump} 0 0 nmos_lvt l=20n nfin=4",
+            f"Xcp_{pump} {pump}_up {pump}_upb {pump}_dn {pump}_dnb {pump}_boost vctrl_{pump} vdum_{pump} "
+            f"icp_{pump} {pump}_en vdd 0 cp",
+            f"Vhold_{pump} vctrl_{pump} 0 {v_ctrl:.6f}",
+            f"Vdum_{pump} vdum_{pump} 0 {v_ctrl:.6f}",
+        ]
+    lines += spice.transient(1e-12, 3e-12, 1e-12, f"{name}.dat", PUMP_VECTORS)
+    return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",), timeout=3600)
+
+
+def pump_currents(data):
+    """(UP, DN) in A from the pump deck: UP flows into the holding source, DN out of it."""
+    up, dn = float(data["i(vhold_up)"][-1]), -float(data["i(vhold_dn)"][-1])
+    if not (up > 0 and dn > 0):
+        raise measure.MeasureError(f"pump currents UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA: not both into and out of vctrl")
+    return up, dn
 
 
 # Nudges of the start voltage, tried in turn where no guess of the ring's supply gives the whole IP
@@ -197,168 +326,403 @@ def first_start(make):
     raise AssertionError("unreachable")
 
 
-def trim_start(data, vdd, t_release, ref_delay, v_lock, kv, f_target=N * F_REF):
-    """From the PFD-held run of the whole IP at v_lock: the ring's frequency between release and
-    the first divided edge, the start voltage trimmed by its error over kv (Hz/V), and ref's
-    source delay that puts the first divided edge START_OFFSET after a ref edge. Returns
-    (v_start, new_ref_delay, f_measured, t_first_div)."""
+# ---------------------------------------------------------------- the PFD-held run
+
+@dataclasses.dataclass(frozen=True)
+class Held:
+    """What the PFD-held run of the whole IP shows: the ring's frequency between the dividers'
+    release and the first divided edge, that edge, the dividers' latency (ring edge to divided
+    edge at the PFD), the delay of ref's driver, and the ring's mean supply."""
+
+    f_ring: float
+    t_div: float
+    latency: float
+    driver: float
+    vring: float
+
+
+def last_before(edges, t):
+    earlier = edges[edges < t]
+    if len(earlier) == 0:
+        raise measure.MeasureError(f"no edge before {t * 1e9:.4f} ns")
+    return earlier[-1]
+
+
+def divider_latency(ring, halves, divs):
+    """Mean delay from the ring's rising edge to the divided edge that it makes, through the
+    divide-by-two (halves: its rising edges, each made by a ring edge) and the counter (each
+    divided edge made by an edge of halves). Each stage's delay must be under 3/4 of its input's
+    period, else the edge that made it is not known."""
+    if len(ring) < 3 or len(halves) < 2 or len(divs) == 0:
+        raise measure.MeasureError("too few ring, half-rate or divided edges for the dividers' latency")
+    t_ring, t_half = float(np.median(np.diff(ring))), float(np.median(np.diff(halves)))
+    delays = []
+    for t_div in divs:
+        half = last_before(halves, t_div)
+        edge = last_before(ring, half)
+        if not (t_div - half < 0.75 * t_half and half - edge < 0.75 * t_ring):
+            raise measure.MeasureError(f"divided edge at {t_div * 1e9:.4f} ns: stages of {(half - edge) * 1e12:.1f} "
+                                       f"and {(t_div - half) * 1e12:.1f} ps against input periods of "
+                                       f"{t_ring * 1e12:.1f} and {t_half * 1e12:.1f} ps")
+        delays.append(t_div - edge)
+    return float(np.mean(delays))
+
+
+def held_figures(data, vdd, t_release, ref_delay):
     t = data["time"]
     refs = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
     divs = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
     ring = measure.crossings(t, data["v(xpll.rout)"], vdd / 2, "rise")
+    halves = measure.crossings(t, data["v(xpll.d2)"], vdd / 2, "rise")
     divs = divs[divs > t_release]
     if len(refs) == 0 or len(divs) == 0:
         raise measure.MeasureError("the PFD-held run shows no ref edge or no divided edge after release")
     window = ring[(ring > t_release) & (ring <= divs[0])]
     if len(window) < N // 2:
         raise measure.MeasureError(f"{len(window)} ring edges between release and the first divided edge")
-    f_measured = (len(window) - 1) / (window[-1] - window[0])
+    f_ring = (len(window) - 1) / (window[-1] - window[0])
+    latency = divider_latency(ring[ring > t_release], halves[halves > t_release], divs)
+    vring = measure.time_average(t, data["v(xpll.vring)"], window[0], divs[0])
+    return Held(f_ring, float(divs[0]), latency, float(refs[0] - ref_delay), vring)
+
+
+@dataclasses.dataclass(frozen=True)
+class CycleStart:
+    """A ten-cycle run's start: vctrl and C1, ref's first source edge, the PFD's release, the
+    expected first divided edge and the run's end."""
+
+    v_ctrl: float
+    v_c1: float
+    ref_delay: float
+    t_pfd: float
+    t_div: float
+    t_stop: float
+
+
+def cycle_start(held, t_release, v_held, v_end, c1_end, start_error, coefficients, f_target=N * F_REF):
+    """The start of a ten-cycle run from the settling run's end (vctrl v_end, C1 c1_end), trimmed
+    by the IP's ring against the fit (held, measured at v_held), with the first divided edge
+    start_error after its ref edge (positive: div lags). The PFD is released just after the ref
+    edge before that one, as the logic releases it on a ref edge."""
+    kv = cubic_slope(coefficients, v_held)
     if kv <= 0:
-        raise measure.MeasureError(f"the fit's Kv is {kv:g} Hz/V at the lock voltage")
-    v_start = v_lock + (f_target - f_measured) / kv
-    # the first divided edge moves with the trim; ref's driver delay is that of its first edge
-    t_div = t_release + (divs[0] - t_release) * f_measured / f_target
-    driver = refs[0] - ref_delay
-    new_delay = t_div - START_OFFSET - driver - T_REF
-    if not (new_delay > 0 and new_delay + driver <= t_release - 30e-12):
-        raise measure.MeasureError(f"ref's edge before the release would cross at {(new_delay + driver) * 1e9:.3f} ns, "
-                                   f"not 30 ps before the release at {t_release * 1e9:.3f} ns")
-    return v_start, new_delay, f_measured, divs[0]
+        raise measure.MeasureError(f"the fit's Kv is {kv:g} Hz/V at {v_held:.4f} V")
+    trim = (f_target - held.f_ring) / kv
+    ratio = held.f_ring / cubic(coefficients, v_held)
+    f_ring = ratio * cubic(coefficients, v_end + trim)
+    t_div = t_release + (held.t_div - t_release) * held.f_ring / f_ring
+    t_ref = t_div - start_error
+    ref_delay = t_ref - held.driver - T_REF
+    if ref_delay < 0.2e-9:
+        raise measure.MeasureError(f"ref's first source edge would come at {ref_delay * 1e9:.3f} ns")
+    t_pfd = t_ref - T_REF + search.T_LOGIC
+    t_stop = max(t_ref, t_div) + CYCLES * T_REF + 0.3e-9
+    return CycleStart(v_end + trim, c1_end + trim, ref_delay, t_pfd, t_div, t_stop)
 
 
-# ---------------------------------------------------------------- figures
+# ---------------------------------------------------------------- the settling run's figures
 
-def settle_figures(data, vdd, t_release):
+def segment_errors(data, vdd, t_from):
+    """Phase errors (s, div lagging positive) at the ref edges after t_from."""
     t = data["time"]
     refs = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
     divs = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
-    refs = refs[refs > t_release]
-    if len(refs) < 2 * LAST:
-        raise measure.MeasureError(f"{len(refs)} ref edges after release, need {2 * LAST}")
-    errors = measure.phase_errors(refs, divs)
-    last = errors[-LAST:]
-    return {
-        "start_error_ps": abs(errors[0]) * 1e12,
-        "lock_error_ps": float(np.max(np.abs(last))) * 1e12,
-        "static_phase_error_ps": abs(float(np.mean(last))) * 1e12,
-    }, errors
+    refs = refs[refs > t_from]
+    if len(refs) == 0:
+        raise measure.MeasureError(f"no ref edge after {t_from * 1e9:.3f} ns")
+    return refs, measure.phase_errors(refs, divs)
 
 
-def cycle_figures(data, vdd, t_release, n):
-    """count_error, correction_ok, power_mw and the phase errors of the transistor run."""
+def lock_figures(errors):
+    """settled (1 or 0) and, only where settled, the lock figures from a settling run's phase
+    errors: settled when the mean of the last ten is within SETTLED_PS of the mean of the ten
+    before."""
+    errors = np.asarray(errors, float)
+    if len(errors) < 2 * LAST + 1:
+        raise measure.MeasureError(f"{len(errors)} phase errors, need {2 * LAST + 1}")
+    last, before = errors[-LAST:], errors[-2 * LAST:-LAST]
+    drift = abs(float(np.mean(last)) - float(np.mean(before)))
+    figures = {"settled": int(drift <= SETTLED_PS * 1e-12), "start_error_ps": abs(float(errors[0])) * 1e12}
+    if figures["settled"]:
+        figures["lock_error_ps"] = float(np.max(np.abs(last))) * 1e12
+        figures["static_phase_error_ps"] = abs(float(np.mean(last))) * 1e12
+    return figures, drift
+
+
+def behavioural_latency(data, vdd, t_from):
+    """Mean delay from the behavioural oscillator's phase edge (y rising through 0) to div."""
+    t = data["time"]
+    phase = measure.crossings(t, data["v(xpll.xvco.y)"], 0.0, "rise")
+    divs = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
+    phase, divs = phase[phase > t_from], divs[divs > t_from]
+    delays = [d - last_before(phase, d) for d in divs if np.any(phase < d)]
+    if not delays:
+        raise measure.MeasureError("no divided edge after a phase edge in the settling run")
+    return float(np.mean(delays))
+
+
+def end_state(data, ref_delay, t_stop):
+    """The settling run's end as the start of its extension: vctrl, C1, the oscillator's state,
+    and ref's next source edge counted from the end."""
+    t_next = ref_delay + math.ceil((t_stop - ref_delay) / T_REF) * T_REF
+    return SettleStart(float(data["v(xpll.vctrl)"][-1]), float(data["v(xpll.xlpf.z)"][-1]),
+                       float(data["v(xpll.xvco.x)"][-1]), float(data["v(xpll.xvco.y)"][-1]), t_next - t_stop)
+
+
+def settle_stop(ref_delay, length):
+    """A run end at least `length` after ref's first source edge, 3/4 of a period after a source
+    edge: ref is low and the PFD idle, so an extension can start there from an operating point."""
+    return ref_delay + (math.ceil(length / T_REF) + 0.75) * T_REF
+
+
+# ---------------------------------------------------------------- the ten-cycle runs' figures
+
+def cycle_figures(data, vdd, t_pfd, n, e_lock, icp, c1):
+    """One ten-cycle run: ring cycles between successive divided edges, the phase errors, C1's
+    move against the pump's charge, whether the offset was corrected, and the power.
+
+    The error is counted from the settled error e_lock. The pump's pulses at the first CYCLES - 1
+    ref edges have landed on C1 just before the last ref edge; they must move C1 with the sign
+    of the start error (div lagging: UP, C1 rises) by at least CORRECTION_SHARE of
+    icp * sum|e - e_lock| / c1, and the error after CYCLES cycles must be under RESIDUE of the
+    start's. icp is the pump's current in the start error's direction."""
     t = data["time"]
     refs = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
     divs = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
     ring = measure.crossings(t, data["v(xpll.rout)"], vdd / 2, "rise")
-    refs = refs[refs > t_release]
-    divs = divs[divs > t_release]
-    if len(refs) < CYCLES + 1 or len(divs) < CYCLES:
-        raise measure.MeasureError(f"{len(refs)} ref and {len(divs)} divided edges after release")
-    counts = np.array([np.count_nonzero((ring >= a) & (ring < b)) for a, b in zip(refs[:CYCLES], refs[1:CYCLES + 1])])
-    errors = measure.phase_errors(refs[:CYCLES], divs)
-    c1 = data["v(xpll.xlpf.z)"]
-    moved = float(np.interp(refs[CYCLES - 1], t, c1) - np.interp(refs[0], t, c1))
-    # div lagging (error > 0) means ref leads: UP pulses, vctrl and the capacitor must rise,
-    # and the error must shrink.
-    right_sign = np.sign(moved) == np.sign(errors[0]) and moved != 0
-    shrinks = abs(errors[-1]) < abs(errors[0])
+    refs = refs[refs > t_pfd]
+    divs = divs[divs > t_pfd - T_REF / 2]
+    if len(refs) < CYCLES + 1 or len(divs) < CYCLES + 1:
+        raise measure.MeasureError(f"{len(refs)} ref and {len(divs)} divided edges after the PFD's release, "
+                                   f"need {CYCLES + 1}")
+    counts = np.array([np.count_nonzero((ring >= a) & (ring < b)) for a, b in zip(divs[:CYCLES], divs[1:CYCLES + 1])])
+    errors = measure.phase_errors(refs[:CYCLES + 1], divs) - e_lock
+    start, end = refs[0] - T_REF / 2, refs[CYCLES - 1] - T_REF / 10
+    c1_node = data["v(xpll.xlpf.z)"]
+    moved = float(np.interp(end, t, c1_node) - np.interp(start, t, c1_node))
+    expected = icp * float(np.sum(np.abs(errors[:CYCLES - 1]))) / c1
+    right_sign = moved * errors[0] > 0
+    enough = abs(moved) >= CORRECTION_SHARE * expected
+    falls = abs(errors[CYCLES]) < RESIDUE * abs(errors[0])
     power = measure.average_power(t, -data["i(vdd)"], vdd, refs[1], refs[CYCLES])
-    return {
-        "count_error": int(np.count_nonzero(counts != n)),
-        "correction_ok": int(bool(right_sign and shrinks)),
-        "power_mw": power * 1e3,
-    }, counts, errors, moved
+    return {"counts": counts, "errors": errors, "moved": moved, "expected": expected,
+            "count_error": int(np.count_nonzero(counts != n)),
+            "corrected": bool(right_sign and enough and falls), "power": power}
+
+
+# ---------------------------------------------------------------- the model
+
+def model_agreement(parts, band, v_start, v_c1, errors, log):
+    """100 * max |model - transistors| over the settling run's phase errors after the start,
+    over their peak, or None where the time model is not in the tree."""
+    try:
+        from dewfall import timemodel
+        phase_response = timemodel.phase_response
+    except (ImportError, AttributeError):
+        log("loop: model_agreement not run: dewfall.timemodel.phase_response is not in the tree")
+        return None
+    errors = np.asarray(errors, float)
+    model = np.asarray(phase_response(parts, band, N, v_start, v_c1, float(errors[0]), len(errors)), float)
+    if model.shape != errors.shape or not np.all(np.isfinite(model)):
+        raise measure.MeasureError(f"the time model gave {model.shape} phase errors for {errors.shape}")
+    peak = float(np.max(np.abs(errors[1:])))
+    return 100 * float(np.max(np.abs(model[1:] - errors[1:]))) / peak, model
+
+
+def loop_parts(corner, band, volts, freqs, taps, latency, log):
+    """LoopParts at this corner from this bench's runs: the preset band's tuning from the fit,
+    the filter at the corner's scales, the dividers' latency, and the blocks bench's pump currents
+    and branches on vctrl (run here); None where those measurements are not in the tree."""
+    try:
+        from dewfall import blocks
+        pump, branches = blocks.pump_currents, blocks.vctrl_branches
+    except (ImportError, AttributeError):
+        log("loop: model_agreement not run: dewfall.blocks.pump_currents or vctrl_branches is not in the tree")
+        return None
+    r1, c1, c2 = filter_at(corner)
+    tuning = params.Tuning(temps=(corner.temp,), volts=tuple(float(v) for v in volts),
+                           freq=np.asarray(freqs, float)[None, None, :], bands=(band,))
+    icp_volts, icp_up, icp_dn, boost_ratio, leakage = pump(corner, corner.folder, log)
+    c_extra, r_branch, c_branch = branches(corner, corner.folder, log)
+    return params.LoopParts(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
+                            vlo=taps["vlo"], vmid=taps["vmid"], vhi=taps["vhi"],
+                            icp_volts=tuple(icp_volts), icp_up=tuple(icp_up), icp_dn=tuple(icp_dn),
+                            r1=r1, c1=c1, c2=c2, tuning=tuning, c_extra=c_extra, r_branch=r_branch,
+                            c_branch=c_branch, boost_ratio=boost_ratio, leakage=leakage, div_latency=latency)
 
 
 # ---------------------------------------------------------------- the bench
 
+def settling(corner, band, coefficients, v_lock, held, r_ring, tau, log, beside=None):
+    """The settling run from the preset code off lock, extended from its own end state while it
+    has not settled (EXTENSIONS at most). beside() runs beside the first run (the model's
+    measurements); an exception there is logged and its result taken as None. Returns the
+    figures, the phase errors, the start voltage, the end's vctrl and C1, and beside's result."""
+    delay = held.latency - BEHAV_INVERTERS
+    v_start = v_lock + START_OFFSET_V
+    f_start = cubic(coefficients, v_start)
+    theta = -2 * np.pi * f_start / N * (T_SETTLE_REF + START_LEAD - held.latency)
+    start = SettleStart(v_start, v_start, float(np.cos(theta)), float(np.sin(theta)), T_SETTLE_REF)
+    t_stop = settle_stop(T_SETTLE_REF, SETTLE_TAUS * tau)
+    log(f"loop: settling run (behavioural oscillator and dividers fitted above, delayed by the dividers' "
+        f"latency; pfd, sampler, cp, ugb, lpf, bias, ladder, v2i, two strongarms on transistors; the ring's "
+        f"supply load a resistor of {r_ring:.1f} Ohm, the tuning's vring over its supply current at the lock "
+        f"voltage): vctrl and C1 start at {v_start:.4f} V, {-START_OFFSET_V * 1e3:.0f} mV below the lock "
+        f"value {v_lock:.4f} V (the ring {100 * (f_start / (N * F_REF) - 1):+.2f} %); the first divided edge "
+        f"about {START_LEAD * 1e12:.0f} ps behind the first ref edge; {t_stop * 1e9:.0f} ns, "
+        f"{t_stop / tau:.2f} R1*C1")
+    deck = settle_deck(corner, band, coefficients, delay, r_ring, start, T_SETTLE_RELEASE, t_stop)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(spice.run, deck)
+        beside_job = pool.submit(beside) if beside else None
+        settle_job.result()
+        try:
+            extra = beside_job.result() if beside_job else None
+        except Exception as error:          # the model's row fails for want of its figure; the rest stands
+            log(f"loop: model_agreement not run: the model's parts were not measured: {error!r}")
+            extra = None
+    data = measure.read_wrdata(Path(corner.folder) / "settle.dat")
+    behaviour = behavioural_latency(data, corner.vdd, T_SETTLE_RELEASE)
+    log(f"loop: settling run, behavioural dividers' latency {behaviour * 1e12:.1f} ps against "
+        f"{held.latency * 1e12:.1f} ps on transistors; ring supply {np.mean(data['v(xpll.vring)']):.4f} V")
+    if abs(behaviour - held.latency) > LATENCY_TOLERANCE:
+        raise measure.MeasureError(f"the behavioural dividers' latency {behaviour * 1e12:.1f} ps is not the "
+                                   f"transistors' {held.latency * 1e12:.1f} ps")
+    _, errors = segment_errors(data, corner.vdd, T_SETTLE_RELEASE)
+    found, drift = lock_figures(errors)
+    log(f"loop: settling run, {len(errors)} ref edges; mean of the last ten moved {drift * 1e12:.2f} ps from the ten before")
+    end, extension = data, 0
+    while not found["settled"] and extension < EXTENSIONS:
+        extension += 1
+        state = end_state(end, start.ref_delay, t_stop)
+        start, t_stop = state, settle_stop(state.ref_delay, EXTEND_TAUS * tau)
+        name = f"settle_ext{extension}"
+        log(f"loop: settling run not settled: extension {extension} of {EXTENSIONS}, {t_stop * 1e9:.0f} ns from its "
+            f"end state (vctrl {state.v_ctrl:.5f} V, C1 {state.v_c1:.5f} V)")
+        spice.run(settle_deck(corner, band, coefficients, delay, r_ring, state, state.ref_delay / 2, t_stop, name))
+        end = measure.read_wrdata(Path(corner.folder) / f"{name}.dat")
+        _, more = segment_errors(end, corner.vdd, state.ref_delay / 2)
+        errors = np.concatenate([errors, more])
+        found, drift = lock_figures(errors)
+        log(f"loop: settling run with extension {extension}: mean of the last ten moved {drift * 1e12:.2f} ps")
+    log("loop: settling run phase error (ps) every 10th ref edge: " + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
+    log("loop: settling run, last twenty (ps): " + " ".join(f"{e * 1e12:.2f}" for e in errors[-2 * LAST:]))
+    if not found["settled"]:
+        log(f"loop: settled = 0: the settling run has not settled after {EXTENSIONS} extensions; no lock figures")
+    v_end, c1_end = float(end["v(xpll.vctrl)"][-1]), float(end["v(xpll.xlpf.z)"][-1])
+    log(f"loop: settling run ends with vctrl {v_end:.5f} V, C1 at {c1_end:.5f} V, the mean of the last ten errors "
+        f"{float(np.mean(errors[-LAST:])) * 1e12:.2f} ps")
+    return found, errors, v_start, v_end, c1_end, extra
+
+
 def run_bench(corner, log=print):
     figures = {}
-    log(f"loop: corner {corner}, N = {N}, f_ref = {F_REF / 1e6:.0f} MHz")
-    band = search.search(corner, N, log)
-    figures["search_code"] = band
-    log(f"loop: search_code = {band} (transistors, band search run) is the preset band of both runs")
+    r1, c1, _ = filter_at(corner)
+    tau = r1 * c1
+    log(f"loop: corner {corner}, N = {N}, f_ref = {F_REF / 1e6:.0f} MHz; R1 {r1:.0f} Ohm, C1 {c1 * 1e12:.2f} pF, "
+        f"R1*C1 {tau * 1e9:.1f} ns")
+    clock = time.monotonic()
 
-    volts, freqs = fit_oscillator(corner, band, log)
+    def lap(what):
+        nonlocal clock
+        now = time.monotonic()
+        log(f"loop: wall time of the {what}: {now - clock:.0f} s")
+        clock = now
+
+    band = preset_band(corner)
+    figures["preset_band"] = band
+    log(f"loop: preset_band = {band}: the band that the search on transistors chose at {corner.name} "
+        f"(sign-off run of 2fa1f58), the band of every loop run")
+    if os.environ.get("DEWFALL_SEARCH") == "1":
+        found = search.search(corner, N, log)
+        figures["search_code"] = found
+        lap("band search")
+        log(f"loop: search_code = {found} (transistors, band search run)")
+        check_search(band, found)
+
+    volts, freqs, vrings, currents, taps = fit_oscillator(corner, band, log)
     coefficients, fit_error = cubic_fit(volts, freqs)
     log(f"loop: cubic through the tuning points, largest error {100 * fit_error:.3f} %")
     v_lock = lock_voltage(volts, freqs, N * F_REF)
-    v_start = v_lock + START_OFFSET_V
-    f_start = float(np.polyval(coefficients[::-1], v_start))
-    t_release, t_first_ref = 3e-9, 4e-9
-    log(f"loop: settling run (behavioural oscillator and dividers fitted above; pfd, sampler, cp, ugb, "
-        f"lpf, bias, ladder, two strongarms on transistors): vctrl starts at {v_start:.4f} V, "
-        f"{-START_OFFSET_V * 1e3:.0f} mV below its lock value {v_lock:.4f} V; the first divided edge "
-        f"lags the first ref edge by about {START_LEAD * 1e12:.0f} ps")
-    settle = settle_deck(corner, band, coefficients, v_start, f_start, t_first_ref, t_release)
-    t_cycles = T_RELEASE_CYCLES
-    kv = float(np.polyval(np.polyder(coefficients[::-1]), v_lock))
-    log(f"loop: ten reference cycles on transistors alone (the whole IP, analog/pll.sp): first a run "
-        f"with the PFD held in reset, vctrl and C1 at {v_lock:.4f} V, dividers released at "
-        f"{t_cycles * 1e9:.1f} ns, measures the IP's ring and the first divided edge; then the "
-        f"ten cycles start from the trimmed lock voltage with the first divided edge "
-        f"{START_OFFSET * 1e12:.0f} ps behind ref. These run beside the settling run.")
+    log(f"loop: band {band} locks at {v_lock:.4f} V (the fit's tuning points); the window is "
+        f"{taps['vlo']:.4f} to {taps['vhi']:.4f} V (the ladder's taps in the fit's runs)")
+    check_window(band, v_lock, taps["vlo"], taps["vhi"])
+    lap("oscillator fit")
 
-    def transistor_runs():
-        # the PFD-held run also finds the first guess of the ring's supply that gives the whole
-        # IP an operating point (the osc bench's guesses, then the start nudges, tried in turn)
-        t_pre = t_cycles + T_REF + 0.3e-9
-        guess, nudge = first_start(lambda guess, nudge: transistor_deck(
-            corner, band, v_lock + nudge, v_lock + nudge, t_cycles, guess, name="cycles_pre",
-            t_stop=t_pre, pfd_held=True))
-        v_pre = v_lock + nudge
-        data = measure.read_wrdata(Path(corner.folder) / "cycles_pre.dat")
-        v_trim, ref_delay, f_measured, t_div = trim_start(
-            data, corner.vdd, t_cycles, t_cycles - search.T_LOGIC, v_pre, kv)
-        log(f"loop: PFD-held run (transistors alone), ring's supply guessed at {guess}: the IP's ring "
-            f"runs at {f_measured / 1e9:.4f} GHz at {v_pre:.5f} V ({100 * (f_measured / (N * F_REF) - 1):+.3f} % "
-            f"from the fit), first divided edge at {t_div * 1e9:.4f} ns; Kv of the fit "
-            f"{kv / 1e9:.2f} GHz/V; vctrl and C1 start at {v_trim:.5f} V, ref's first source edge at "
-            f"{ref_delay * 1e9:.4f} ns")
-        # the trimmed start is another operating point: the guesses (and nudges) are tried again
-        guess, nudge = first_start(lambda guess, nudge: transistor_deck(
-            corner, band, v_trim + nudge, v_trim + nudge, t_cycles, guess, ref_delay=ref_delay))
-        log(f"loop: ten-cycle run (transistors alone), ring's supply guessed at {guess}, "
-            f"vctrl and C1 started at {v_trim + nudge:.5f} V ({nudge * 1e6:+.0f} uV nudge)")
-        return transistor_deck(corner, band, v_trim + nudge, v_trim + nudge, t_cycles, guess, ref_delay=ref_delay)
-
+    # PFD-held run of the whole IP, and the pump's currents beside it
+    t_release = T_RELEASE_CYCLES
+    t_held = t_release + T_REF + 0.3e-9
+    ref_held = t_release - search.T_LOGIC
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(spice.run, settle)
-        cycles_job = pool.submit(transistor_runs)
-        failures = []
-        for job in (settle_job, cycles_job):
-            try:
-                job.result()
-            except (spice.SpiceError, measure.MeasureError) as error:
-                failures.append(error)
-    if failures:
-        raise failures[0]
-    cycles = cycles_job.result()
+        held_job = pool.submit(first_start, lambda guess, nudge: transistor_deck(
+            corner, band, v_lock + nudge, v_lock + nudge, t_release, guess, name="held", t_stop=t_held))
+        pump_job = pool.submit(spice.run, pump_deck(corner, v_lock))
+        guess, nudge = held_job.result()
+        pump_job.result()
+    lap("PFD-held run and the pump run")
+    v_held = v_lock + nudge
+    held = held_figures(measure.read_wrdata(Path(corner.folder) / "held.dat"), corner.vdd, t_release, ref_held)
+    icp_up, icp_dn = pump_currents(measure.read_wrdata(Path(corner.folder) / "pump.dat"))
+    log(f"loop: PFD-held run (transistors alone), ring's supply guessed at {guess}: the IP's ring runs at "
+        f"{held.f_ring / 1e9:.4f} GHz at {v_held:.5f} V ({100 * (held.f_ring / cubic(coefficients, v_held) - 1):+.3f} % "
+        f"from the fit), first divided edge at {held.t_div * 1e9:.4f} ns, dividers' latency (ring edge to "
+        f"divided edge) {held.latency * 1e12:.1f} ps, ring supply {held.vring:.4f} V")
+    log(f"loop: pump run (transistors: bias and cp, vctrl held at {v_lock:.4f} V): UP {icp_up * 1e6:.2f} uA, "
+        f"DN {icp_dn * 1e6:.2f} uA")
 
-    data = measure.read_wrdata(Path(settle.folder) / "settle.dat")
-    settled, errors = settle_figures(data, corner.vdd, t_release)
-    log("loop: settling run phase error (ps) every 10th ref edge: "
-        + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
-    log("loop: settling run, last ten (ps): " + " ".join(f"{e * 1e12:.2f}" for e in errors[-LAST:]))
-    v_ctrl = float(np.mean(data["v(xpll.vctrl)"][-200:]))
-    v_c1 = float(data["v(xpll.xlpf.z)"][-1])
-    log(f"loop: settling run ends with vctrl {v_ctrl:.4f} V, C1 at {v_c1:.4f} V")
-    for name, value in settled.items():
+    # the settling run, and the model's parts measured beside it
+    r_ring = float(np.interp(v_lock, volts, vrings)) / float(np.interp(v_lock, volts, currents))
+    settled = settling(corner, band, coefficients, v_lock, held, r_ring, tau, log,
+                       beside=lambda: loop_parts(corner, band, volts, freqs, taps, held.latency, log))
+    lap("settling run")
+    found, errors, v_start, v_end, c1_end, parts = settled
+    figures["settled"] = found["settled"]
+    for name, value in found.items():
         log(f"loop: {name} from the settling run (behavioural oscillator and dividers, rest transistors)")
         figures[name] = value
+    e_lock = float(np.mean(errors[-LAST:]))
 
-    data = measure.read_wrdata(Path(cycles.folder) / "cycles.dat")
-    found, counts, errors, moved = cycle_figures(data, corner.vdd, t_cycles, N)
-    log("loop: transistor run, ring cycles per ref period: " + " ".join(str(c) for c in counts))
-    log("loop: transistor run, phase error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
-    log(f"loop: transistor run, C1 moved {moved * 1e3:+.3f} mV over the ten cycles")
-    for name, value in found.items():
-        log(f"loop: {name} from the ten-cycle run (transistors alone)")
-        figures[name] = value
+    if parts is not None:
+        try:
+            agreement = model_agreement(parts, band, v_start, v_start, errors, log)
+        except Exception as error:
+            log(f"loop: model_agreement not run: the time model failed: {error!r}")
+            agreement = None
+        if agreement is not None:
+            figures["model_error_pct"], _ = agreement
+            log("loop: model_error_pct: the time model (dewfall.timemodel) against the settling run's phase errors")
+
+    # the ten-cycle runs, one offset of each sign
+    def cycles(sign):
+        name = "cycles_plus" if sign > 0 else "cycles_minus"
+        plan = cycle_start(held, t_release, v_held, v_end, c1_end, e_lock + sign * OFFSET, coefficients)
+        guess, nudge = first_start(lambda guess, nudge: transistor_deck(
+            corner, band, plan.v_ctrl + nudge, plan.v_c1 + nudge, t_release, guess, name=name,
+            t_stop=plan.t_stop, t_pfd=plan.t_pfd, ref_delay=plan.ref_delay))
+        log(f"loop: ten-cycle run {name} (transistors alone), ring's supply guessed at {guess}: vctrl "
+            f"{plan.v_ctrl + nudge:.5f} V, C1 {plan.v_c1 + nudge:.5f} V (trimmed {1e3 * (plan.v_ctrl - v_end):+.3f} mV, "
+            f"nudged {nudge * 1e6:+.0f} uV), first divided edge expected {(e_lock + sign * OFFSET) * 1e12:+.1f} ps from ref")
+        data = measure.read_wrdata(Path(corner.folder) / f"{name}.dat")
+        return name, cycle_figures(data, corner.vdd, plan.t_pfd, N, e_lock, icp_up if sign > 0 else icp_dn, c1)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(cycles, (+1, -1)))
+    lap("two ten-cycle runs")
+    for name, run in runs:
+        log(f"loop: {name}, ring cycles between divided edges: " + " ".join(str(c) for c in run["counts"]))
+        log(f"loop: {name}, phase error from the settled error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in run["errors"]))
+        log(f"loop: {name}, C1 moved {run['moved'] * 1e3:+.4f} mV, Icp*sum|e|/C1 {run['expected'] * 1e3:.4f} mV; "
+            f"corrected {int(run['corrected'])}; power {run['power'] * 1e3:.3f} mW")
+    figures["count_error"] = sum(run["count_error"] for _, run in runs)
+    figures["correction_ok"] = int(all(run["corrected"] for _, run in runs))
+    figures["power_mw"] = float(np.mean([run["power"] for _, run in runs])) * 1e3
+    for name in ("count_error", "correction_ok", "power_mw"):
+        log(f"loop: {name} from the two ten-cycle runs (transistors alone)")
     return figures
 
 
 def main():
+    os.environ.setdefault("DEWFALL_JOBS", str(JOBS))
     try:
         corner = spice.corner_from_environment()
         figures = run_bench(corner)

@@ -29,7 +29,8 @@ diodes of 4 fins (the input branches of their consumers); `v2i` feeds the ring's
 the ring's tap `out` drives its next stages, `tspc2` (rst held high) and `outbuf` into 20 fF.
 vctrl comes from a bench source through 1 kOhm; each band bit from a transistor inverter on a
 supply of its own (the logic's output driver; not counted in the power), whose input has a 10 ps
-edge. Trap integration with a time step of at most 1 ps (50 or more steps a cycle up to 20 GHz);
+edge. Trap integration: tuning runs at a largest step of 2 ps, run again finer where that gives
+fewer than 50 steps a cycle (above 10 GHz), the band steps at 1 ps;
 each frequency is measured over 8 or more whole cycles after a 2 ns start-up, and must agree
 within 0.5 % between the two halves of its window (settled); a point that has not settled runs
 again with its window 2 ns later, one with too few cycles with a longer window.
@@ -56,7 +57,9 @@ BANDS = 16
 TAPS = (("vlo", 5, 14), ("vmid", 7, 14), ("vhi", 9, 14))  # the ladder's taps, fractions of vdd
 T_START = 2e-9          # start-up: the ring settles within about 1.5 ns of its release (tt)
 WINDOW = 4e-9           # first try of the measurement window: 8 cycles at 2 GHz
-MAX_STEP = 1e-12        # ASAP7 needs 1 ps or less; 50 steps a cycle up to 20 GHz
+MAX_STEP = 1e-12        # ASAP7 needs 1 ps or less at edges; steps and kicks keep it
+TUNE_MAX_STEP = 2e-12   # tuning runs: 50 steps a cycle up to 10 GHz, finer above (STEPS_PER_CYCLE)
+STEPS_PER_CYCLE = 50
 EDGE = 10e-12           # rise and fall of a band driver's input
 MIN_CYCLES = 8
 SETTLED = 0.005         # largest frequency change between the window's halves
@@ -91,7 +94,8 @@ def band_sources(codes, times, edge=EDGE):
     return sources
 
 
-def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vectors, guess=START_GUESSES[0]):
+def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vectors, guess=START_GUESSES[0],
+              max_step=MAX_STEP):
     """A plain ngspice deck of the oscillator bench (see the module's text). guess is the first
     guess of vring for the operating point (.nodeset), or None."""
     drivers = band_sources(codes, times)
@@ -132,7 +136,7 @@ def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vector
             f"Nbn{bit} band{bit} bin{bit} 0 0 nmos_lvt l=20n nfin=4",
             f"Cw_band{bit} band{bit} 0 {{cwire}}",
         ]
-    lines += spice.transient(MAX_STEP, t_stop, MAX_STEP, data_file, vectors)
+    lines += spice.transient(MAX_STEP, t_stop, max_step, data_file, vectors)
     return "\n".join(lines) + "\n"
 
 
@@ -146,7 +150,7 @@ def tap_expr(numerator, denominator):
     return f"{{vdd*{numerator}/{denominator}}}"
 
 
-def tuning_deck(corner, band, tap, t_stop, guess=START_GUESSES[0]):
+def tuning_deck(corner, band, tap, t_stop, guess=START_GUESSES[0], max_step=TUNE_MAX_STEP):
     """One tuning point: band fixed, vctrl at a ladder tap ("vlo", "vmid", "vhi"), at "vdd", or
     at a share of vdd written "K/14" (the loop bench's fit of one band's tuning)."""
     name = f"tune_b{band:02d}_{tap.replace('/', 'of')}"
@@ -158,8 +162,17 @@ def tuning_deck(corner, band, tap, t_stop, guess=START_GUESSES[0]):
     else:
         _, numerator, denominator = next(entry for entry in TAPS if entry[0] == tap)
         expr = tap_expr(numerator, denominator)
-    text = deck_text(corner, f"band {band}, vctrl at {tap}", expr, [band], [], t_stop, f"{name}.dat", TUNE_VECTORS, guess)
+    text = deck_text(corner, f"band {band}, vctrl at {tap}", expr, [band], [], t_stop, f"{name}.dat", TUNE_VECTORS,
+                     guess, max_step)
     return spice.Deck(text, corner.folder, name, (f"{name}.dat",))
+
+
+def fine_enough(f, max_step):
+    """The largest step for STEPS_PER_CYCLE steps a cycle at f, on a 0.5 ps grid, if max_step
+    is coarser than that; else None."""
+    if f * STEPS_PER_CYCLE * max_step <= 1.0:
+        return None
+    return max(0.5e-12, np.floor(2e12 / (f * STEPS_PER_CYCLE)) * 0.5e-12)
 
 
 def step_times(segment, start=T_START):
@@ -297,19 +310,23 @@ def read_csv(path):
 
 
 def runs_steps(corner, limits=LIMITS):
-    """Whether this point runs the one-band steps: a corner of STEP_CORNERS at its own wire load,
-    as the specification's corner table gives it (the locked copy in signoff/)."""
+    """Whether this point runs the one-band steps: a corner of STEP_CORNERS at its own wire load
+    and its own temperature, as the specification's corner table gives them (the locked copy in
+    signoff/). The steps take more than half of a point's time; where they ran at both
+    temperatures (signoff sim osc before 2fa1f58) the larger excursion was the one at the
+    corner's own temperature (ss: 0.93 against 0.92 rad; ff: 1.18 against 0.81 rad)."""
     if corner.name not in STEP_CORNERS:
         return False
     try:
         with open(limits, "rb") as handle:
             table = tomllib.load(handle)
-        own = next(entry for entry in table["corner"] if entry["name"] == corner.name)["params"]["cwire"]
+        entry = next(entry for entry in table["corner"] if entry["name"] == corner.name)
+        own_wire, own_temp = entry["params"]["cwire"], float(entry["temp"])
     except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration) as error:
-        raise spice.SpiceError(f"{limits}: no wire load for corner {corner.name} ({error!r})") from None
+        raise spice.SpiceError(f"{limits}: no wire load or temperature for corner {corner.name} ({error!r})") from None
     if corner.cwire is None:
         raise spice.SpiceError(f"corner {corner.name} has no cwire")
-    return abs(corner.cwire - own) <= 1e-3 * own
+    return abs(corner.cwire - own_wire) <= 1e-3 * own_wire and abs(corner.temp - own_temp) < 0.5
 
 
 # ---------------------------------------------------------------- the bench
@@ -349,31 +366,43 @@ def tune(corner, points):
     """f, power, end voltages and measurement start of each (band, tap) point. A point with too
     few cycles in its window runs again with a window of 12 cycles at the frequency it showed;
     one that has not settled runs again with its window 2 ns later (the lowest bands start
-    slowest)."""
-    results, todo = {}, {point: (T_START, T_START + WINDOW) for point in points}
-    for attempt in range(3):
-        decks = run_decks(lambda guess: {point: tuning_deck(corner, *point, t_stop, guess)
-                                         for point, (_, t_stop) in todo.items()})
+    slowest); one whose frequency gave fewer than STEPS_PER_CYCLE steps a cycle runs again with
+    a finer step."""
+    results = {}
+    todo = {point: (T_START, T_START + WINDOW, TUNE_MAX_STEP) for point in points}
+    for attempt in range(4):
+        decks = run_decks(lambda guess: {point: tuning_deck(corner, *point, t_stop, guess, step)
+                                         for point, (_, t_stop, step) in todo.items()})
         again = {}
         for point, deck in decks.items():
-            t_from, t_stop = todo[point]
+            t_from, t_stop, step = todo[point]
             data = _read(deck, TUNE_VECTORS)
             try:
-                results[point] = (*tuning_point(data, corner.vdd, t_from), t_from)
-                continue
+                found = tuning_point(data, corner.vdd, t_from)
             except measure.MeasureError as error:
-                if attempt == 2 or not ("whole cycles" in str(error) or "not settled" in str(error)):
+                if attempt == 3 or not ("whole cycles" in str(error) or "not settled" in str(error)):
                     raise measure.MeasureError(f"{deck.name}: {error}") from None
                 reason = str(error)
+            else:
+                finer = fine_enough(found[0], step)
+                if finer is None:
+                    results[point] = (*found, t_from)
+                    continue
+                if attempt == 3:
+                    raise measure.MeasureError(f"{deck.name}: {found[0] / 1e9:.3f} GHz needs a step under {step * 1e12:g} ps")
+                again[point] = (t_from, t_stop, finer)
+                print(f"osc: {deck.name}: {found[0] / 1e9:.3f} GHz, fewer than {STEPS_PER_CYCLE} steps a cycle at "
+                      f"{step * 1e12:g} ps; running it again at {finer * 1e12:g} ps")
+                continue
             edges = measure.crossings(data["time"], data["v(out)"], corner.vdd / 2, "rise")
             edges = edges[edges >= t_from]
             if len(edges) < 3:
                 raise measure.MeasureError(f"{deck.name}: the ring gave {len(edges)} edges after start-up: it does not run")
             if "not settled" in reason:
-                again[point] = (t_from + 2e-9, whole_ps(t_stop + 2e-9))
+                again[point] = (t_from + 2e-9, whole_ps(t_stop + 2e-9), step)
             else:
                 span = t_stop - t_from
-                again[point] = (t_from, whole_ps(t_from + max(2 * span, 12 * span / (len(edges) - 1))))
+                again[point] = (t_from, whole_ps(t_from + max(2 * span, 12 * span / (len(edges) - 1))), step)
             print(f"osc: {deck.name}: {reason}; running it again, measured from {again[point][0] * 1e9:.1f} "
                   f"to {again[point][1] * 1e9:.1f} ns")
         todo = again
@@ -423,7 +452,7 @@ def run_bench(corner):
 
     if not runs_steps(corner):
         print(f"osc: one-band steps not run at this point (corner {corner.name}, cwire {corner.cwire}): "
-              f"they run at {' and '.join(STEP_CORNERS)} with the corner's own wire load (design review, R4)")
+              f"they run at {' and '.join(STEP_CORNERS)} with the corner's own wire load and temperature (design review, R4)")
         return finish(corner, f_table, f_max, power, None)
     # One-band steps: each segment holds 20 cycles of the slower band (at least 3 ns), so each
     # side of a step has 10 or more whole cycles to fit its frequency.

@@ -1,21 +1,24 @@
 """The project's plots, from the last typical runs of the sign-off command's benches.
 
     python3 -m dewfall.plots [OSC_FOLDER LOOP_FOLDER]      (make plots)
+    python3 -m dewfall.plots --lock [LOOP_FOLDER]           (the lock plot alone)
 
 reads OSC_FOLDER/tt_temp_*/tuning.csv (osc bench at tt, -20 and 110 C) and
-LOOP_FOLDER/settle.dat (the loop bench's settling run at tt), by default those of the last
+LOOP_FOLDER/settle.dat and its extensions (the loop bench's settling run at tt, with the
+corner's vdd from LOOP_FOLDER/header.spice), by default those of the last
 `make osc` and `make loop` (build/signoff/dewfall.sim.osc/spec/osc and
 build/signoff/dewfall.sim.loop/spec/loop/tt; a whole sign-off run leaves them under
 build/signoff/dewfall/spec/osc and build/signoff/dewfall/spec/loop/tt), and writes small PNGs
 into docs/plots/. A missing input is an error.
 """
 
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from dewfall import measure, osc
+from dewfall import loop, measure, osc
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "docs" / "plots"
@@ -40,18 +43,64 @@ def tuning(png, folder=OSC):
     osc.plot(png, runs)
 
 
-def lock(png, folder=LOOP):
+def corner_vdd(folder):
+    """The corner's vdd from the bench folder's header (`.param vdd=...`)."""
+    path = Path(folder) / "header.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no corner header in the loop bench's folder")
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*", line, re.I)
+        if match:
+            return float(match.group(1))
+    raise measure.MeasureError(f"{path}: no .param vdd line")
+
+
+def settle_band(folder):
+    """The band of the settling run, from its deck's title line."""
+    path = Path(folder) / "settle.sp"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no settling deck in the loop bench's folder")
+    match = re.match(r"\*.*settling run: band (\d+),", path.read_text())
+    if not match:
+        raise measure.MeasureError(f"{path}: no band in the deck's title line")
+    return int(match.group(1))
+
+
+def settle_segments(folder):
+    """The settling run's data and its extensions' (settle.dat, settle_ext1.dat, ...), each with
+    the time at which it starts in the whole run."""
+    paths = [Path(folder) / "settle.dat"]
+    while (Path(folder) / f"settle_ext{len(paths)}.dat").is_file():
+        paths.append(Path(folder) / f"settle_ext{len(paths)}.dat")
+    segments, offset = [], 0.0
+    for path in paths:
+        data = measure.read_wrdata(path)
+        segments.append((offset, data))
+        offset += data["time"][-1]
+    return segments
+
+
+def lock(png, folder=LOOP, corner="tt"):
     plt = _pyplot()
-    path = Path(folder) / "settle.dat"
-    data = measure.read_wrdata(path)
-    t = data["time"]
-    refs = measure.crossings(t, data["v(ref)"], 0.35, "rise")
-    divs = measure.crossings(t, data["v(div)"], 0.35, "rise")
-    refs = refs[refs > refs[0] + 1e-12]
-    errors = measure.phase_errors(refs, divs)
+    vdd = corner_vdd(folder)
+    band = settle_band(folder)
+    times, vctrl, c1, refs, errors = [], [], [], [], []
+    for index, (offset, data) in enumerate(settle_segments(folder)):
+        t = data["time"]
+        edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+        divs = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
+        # the PFD is released before the first ref edge of each segment; a segment's first
+        # sample is its operating point
+        edges = edges[edges > (loop.T_SETTLE_RELEASE if index == 0 else 0.0)]
+        times.append(t + offset)
+        vctrl.append(data["v(xpll.vctrl)"])
+        c1.append(data["v(xpll.xlpf.z)"])
+        refs.append(edges + offset)
+        errors.append(measure.phase_errors(edges, divs))
+    times, refs, errors = np.concatenate(times), np.concatenate(refs), np.concatenate(errors)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.0), dpi=100, sharex=True)
-    top.plot(t * 1e6, data["v(xpll.vctrl)"], linewidth=0.6, label="vctrl")
-    top.plot(t * 1e6, data["v(xpll.xlpf.z)"], linewidth=0.9, label="C1")
+    top.plot(times * 1e6, np.concatenate(vctrl), linewidth=0.6, label="vctrl")
+    top.plot(times * 1e6, np.concatenate(c1), linewidth=0.9, label="C1")
     top.set_ylabel("V")
     top.legend(fontsize=7)
     top.grid(alpha=0.3)
@@ -59,22 +108,30 @@ def lock(png, folder=LOOP):
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title("Lock at tt, N = 20 (loop bench settling run: behavioural oscillator\n"
-                  "and dividers fitted at tt, other blocks transistors)", fontsize=8)
+    top.set_title(f"Lock at {corner}, band {band}, N = {loop.N}: the loop bench's settling run (behavioural\n"
+                  f"oscillator and dividers fitted at {corner}, other blocks transistors), edges at vdd/2",
+                  fontsize=8)
     figure.tight_layout()
     figure.savefig(png)
-    print(f"plots: wrote {png}")
+    print(f"plots: wrote {png} from {folder}")
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (0, 2):
-        print("usage: python3 -m dewfall.plots [OSC_FOLDER LOOP_FOLDER]", file=sys.stderr)
+    lock_only = argv[:1] == ["--lock"]
+    if lock_only:
+        argv = argv[1:]
+    if len(argv) not in ((0, 1) if lock_only else (0, 2)):
+        print("usage: python3 -m dewfall.plots [OSC_FOLDER LOOP_FOLDER] | --lock [LOOP_FOLDER]", file=sys.stderr)
         return 2
-    osc_folder, loop_folder = (argv if argv else (OSC, LOOP))
+    if lock_only:
+        osc_folder, loop_folder = None, (argv[0] if argv else LOOP)
+    else:
+        osc_folder, loop_folder = (argv if argv else (OSC, LOOP))
     OUT.mkdir(parents=True, exist_ok=True)
     try:
-        tuning(OUT / "tuning_tt.png", osc_folder)
+        if osc_folder is not None:
+            tuning(OUT / "tuning_tt.png", osc_folder)
         lock(OUT / "lock_tt.png", loop_folder)
     except (FileNotFoundError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -82,6 +82,8 @@ def trial_deck(corner, code, tap, n, name):
         "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_search",
         "Cload clk_out 0 20f",
+        "* the logic's input on div (it counts divided edges in search)",
+        *top.logic_load("div"),
         f".ic v(xpll.vctrl)={{vdd*{TAP[tap]:.6f}}} v(xpll.xlpf.z)={{vdd*{TAP[tap]:.6f}}} v(xpll.xring.n1)=0",
         *spice.transient(MAX_STEP, t_stop, MAX_STEP, f"{name}.dat", VECTORS),
     ]

@@ -9,6 +9,13 @@ import re
 from pathlib import Path
 
 PLL = Path(__file__).resolve().parents[1] / "analog" / "pll.sp"
+LPF = Path(__file__).resolve().parents[1] / "analog" / "lpf.sp"
+
+# The logic's input stage on each output of the IP, sized as the kit's DFFHQNx1 flip-flop
+# (asap7sc7p5t, R flavour): its clock pin is an inverter of 2 fins a side and its data pin
+# drives 3-fin gates a side. The logic samples div as its clock (div_clk) and lock_sample,
+# above and below as data.
+LOGIC_INPUTS = {"div": 2, "lock_sample": 3, "above": 3, "below": 3}
 
 
 def _joined(text):
@@ -61,3 +68,45 @@ def derive_top(name, drop, add, source=PLL):
         out.append(line)
     at = next(i for i, line in enumerate(out) if line.lower().startswith(".ends"))
     return "\n".join(out[:at] + list(add) + out[at:]) + "\n"
+
+
+def logic_load(node, fins=None, supply="vdrv"):
+    """The logic's input on an output of the IP: an inverter of `fins` a side (LOGIC_INPUTS by
+    default) and the net's wire load, with the inverter's output loaded by one more wire. It
+    runs on the logic's supply, so its current is not counted in the IP's power."""
+    fins = LOGIC_INPUTS[node] if fins is None else fins
+    return [
+        f"Nload_{node}p load_{node} {node} {supply} {supply} pmos_lvt l=20n nfin={fins}",
+        f"Nload_{node}n load_{node} {node} 0 0 nmos_lvt l=20n nfin={fins}",
+        f"Cw_{node} {node} 0 {{cwire}}",
+        f"Cw_load_{node} load_{node} 0 {{cwire}}",
+    ]
+
+
+def logic_loads(supply="vdrv"):
+    """logic_load on every output of the IP that goes to the logic."""
+    return [line for node in LOGIC_INPUTS for line in logic_load(node, supply=supply)]
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def _number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * _SI.get(match.group(2), 1.0)
+
+
+def filter_values(source=LPF):
+    """(R1, C1, C2) as drawn (before the corner's rscale and cscale), from the defaults of the
+    lpf subcircuit's line."""
+    for line in _joined(Path(source).read_text()):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == "lpf":
+            values = dict(word.lower().split("=", 1) for word in words[2:] if "=" in word)
+            try:
+                return tuple(_number(values[name]) for name in ("r1", "c1", "c2"))
+            except KeyError as missing:
+                raise ValueError(f"{source}: the lpf line has no default for {missing}") from None
+    raise ValueError(f"{source}: no subcircuit lpf")

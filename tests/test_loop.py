@@ -1,12 +1,26 @@
 """Tests of the loop and search benches' own parts: the derived tops, the search's count, the
 loop's figures and the oscillator fit, on signals with known answers."""
 
+import dataclasses
+import sys
+import types
+
 import numpy as np
 import pytest
 
 from dewfall import loop, measure, osc, search, spice, stim, top
 
 VDD = 0.7
+T_REF = loop.T_REF
+
+
+@pytest.fixture
+def corner(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return spice.Corner("tt", "tt", VDD, 25.0, {"cwire": 1.5e-16, "rscale": 1.0, "cscale": 1.0},
+                        header, netlist, tmp_path)
 
 
 def square(edges, t_end, rise=5e-12, dt=1e-12):
@@ -50,6 +64,7 @@ def test_derive_top_missing_instance_fails(tmp_path):
 def test_the_ip_top_has_what_the_benches_replace():
     text = loop.settle_top()
     assert "vcodiv_behav" in text and "xring" not in text and "xpfd" in text
+    assert "xv2i vctrl iv2i vring" in text and "Rring vring vss {rring}" in text   # vctrl sees its gate
     text = search.search_top()
     assert "xring" in text and "xcp " not in text and "xpfd" not in text
 
@@ -95,56 +110,259 @@ def test_search_count_needs_eight_ref_edges():
         search.count(data, VDD)
 
 
-# ---------------------------------------------------------------- the loop's figures
+# ---------------------------------------------------------------- loads and lengths
 
-def test_settle_figures_sign_and_size():
-    refs = 4e-9 + 4e-9 * np.arange(40)
-    errors = np.concatenate([[120e-12], np.full(29, 30e-12), np.full(10, 3e-12)])
-    errors[-1] = -5e-12
-    t, ref = square(refs, 170e-9)
-    _, div = square(refs + errors, 170e-9)
-    figures, seq = loop.settle_figures({"time": t, "v(ref)": ref, "v(div)": div}, VDD, 3e-9)
-    assert figures["start_error_ps"] == pytest.approx(120, abs=0.5)
-    assert figures["lock_error_ps"] == pytest.approx(5, abs=0.5)
-    assert figures["static_phase_error_ps"] == pytest.approx(abs(np.mean(errors[-10:])) * 1e12, abs=0.5)
-    assert seq[0] > 0                  # div lagging is a positive error
+def test_logic_load_is_an_inverter_on_the_logic_supply():
+    lines = top.logic_load("div")
+    assert "Nload_divp load_div div vdrv vdrv pmos_lvt l=20n nfin=2" in lines
+    assert "Nload_divn load_div div 0 0 nmos_lvt l=20n nfin=2" in lines
+    assert "Cw_div div 0 {cwire}" in lines
+    assert any("nfin=3" in line for line in top.logic_load("lock_sample"))
 
 
-def cycles_data(n_per_period, errors, c1_move):
-    refs = 2.1e-9 + 4e-9 * np.arange(13)
+def every_loop_deck(corner):
+    settle = loop.settle_deck(corner, 10, (5e9, 6e9, 0, 0), 50e-12, 200.0,
+                              loop.SettleStart(0.37, 0.37, 1.0, 0.0, 4e-9), 3e-9, 20e-9)
+    held = loop.transistor_deck(corner, 10, 0.38, 0.38, 2e-9, t_stop=6e-9)
+    cycles = loop.transistor_deck(corner, 10, 0.38, 0.38, 2e-9, t_stop=46e-9, t_pfd=2.1e-9, ref_delay=1.9e-9)
+    return {"settle": settle.text, "held": held.text, "cycles": cycles.text}
+
+
+def test_every_loop_deck_loads_the_logic_inputs(corner):
+    for name, text in every_loop_deck(corner).items():
+        for node in ("div", "lock_sample", "above", "below"):
+            assert f"Nload_{node}n load_{node} {node} 0 0" in text, (name, node)
+    search_text = search.trial_deck(corner, 8, "vmid", 20, "search").text
+    assert "Nload_divn load_div div 0 0" in search_text
+
+
+def test_held_run_keeps_the_pfd_in_reset_and_cycles_release_it(corner):
+    decks = every_loop_deck(corner)
+    assert "Vpfd_rst_in pfd_rst_in 0 dc 0" in decks["held"]           # pin held at 1 (the driver inverts)
+    assert "Vpfd_rst_in pfd_rst_in 0 pwl(0 0 2.1e-09 0" in decks["cycles"]
+
+
+def test_filter_values_and_corner_scales():
+    assert top.filter_values() == pytest.approx((1.9e3, 45e-12, 1.875e-12))
+    for scale, tau in ((1.0, 85.5e-9), (1.15, 113e-9), (0.85, 62e-9)):
+        corner = spice.Corner("x", "tt", VDD, 25.0, {"rscale": scale, "cscale": scale}, None, None, None)
+        r1, c1, _ = loop.filter_at(corner)
+        assert r1 * c1 == pytest.approx(tau, rel=0.01)
+
+
+def test_filter_values_refuse_a_filter_without_defaults(tmp_path):
+    source = tmp_path / "lpf.sp"
+    source.write_text(".subckt lpf vctrl vss r1=1.9k c1=45p\n.ends lpf\n")
+    with pytest.raises(ValueError):
+        top.filter_values(source)
+
+
+def test_settling_run_lasts_five_r1c1_and_ends_with_ref_low():
+    tau = 113e-9
+    t_stop = loop.settle_stop(4e-9, loop.SETTLE_TAUS * tau)
+    assert t_stop - 4e-9 >= 5 * tau
+    assert (t_stop - 4e-9) / T_REF % 1 == pytest.approx(0.75)
+
+
+# ---------------------------------------------------------------- the settling run's figures
+
+def settle_errors(tail_step=0.0):
+    """150 ps at the first edge, falling; the last twenty at 3 ps, the last ten moved by tail_step."""
+    errors = np.concatenate([[150e-12], np.linspace(100e-12, 5e-12, 40), np.full(20, 3e-12)])
+    errors[-10:] += tail_step
+    errors[-1] -= 8e-12                # one edge off in the last ten: lock_error_ps is its size
+    errors[-2] += 8e-12                # (the mean is kept)
+    return errors
+
+
+def test_lock_figures_of_a_settled_run():
+    figures, drift = loop.lock_figures(settle_errors())
+    assert figures["settled"] == 1 and drift == pytest.approx(0, abs=1e-15)
+    assert figures["start_error_ps"] == pytest.approx(150)
+    assert figures["lock_error_ps"] == pytest.approx(11)
+    assert figures["static_phase_error_ps"] == pytest.approx(3)
+
+
+def test_lock_figures_of_a_run_still_moving_print_no_lock_figures():
+    figures, drift = loop.lock_figures(settle_errors(tail_step=0.6e-12))
+    assert figures["settled"] == 0 and drift == pytest.approx(0.6e-12)
+    assert "lock_error_ps" not in figures and "static_phase_error_ps" not in figures
+    figures, _ = loop.lock_figures(settle_errors(tail_step=-0.6e-12))
+    assert figures["settled"] == 0
+    figures, _ = loop.lock_figures(settle_errors(tail_step=0.4e-12))
+    assert figures["settled"] == 1
+
+
+def test_lock_figures_need_twenty_one_errors():
+    with pytest.raises(measure.MeasureError):
+        loop.lock_figures(np.full(20, 3e-12))
+
+
+def test_segment_errors_sign():
+    refs = 4e-9 + T_REF * np.arange(5)
+    t, ref = square(refs, 25e-9)
+    _, div = square(refs + 30e-12, 25e-9)
+    found, errors = loop.segment_errors({"time": t, "v(ref)": ref, "v(div)": div}, VDD, 3e-9)
+    assert len(found) == 5 and errors == pytest.approx(np.full(5, 30e-12), abs=0.5e-12)
+
+
+def test_end_state_counts_ref_from_the_end():
+    data = {"v(xpll.vctrl)": np.array([0.3, 0.381]), "v(xpll.xlpf.z)": np.array([0.3, 0.382]),
+            "v(xpll.xvco.x)": np.array([0, 0.6]), "v(xpll.xvco.y)": np.array([0, -0.8])}
+    t_stop = loop.settle_stop(4e-9, 400e-9)
+    state = loop.end_state(data, 4e-9, t_stop)
+    assert (state.v_ctrl, state.v_c1, state.x, state.y) == (0.381, 0.382, 0.6, -0.8)
+    assert state.ref_delay == pytest.approx(T_REF / 4)
+
+
+def test_behavioural_latency():
+    t = np.arange(0, 20e-9, 1e-12)
+    y = np.sin(2 * np.pi * (t - 1e-9) / T_REF)
+    refs = 1e-9 + T_REF * np.arange(1, 5)
+    _, div = square(refs + 57e-12, 20e-9)
+    assert loop.behavioural_latency({"time": t, "v(xpll.xvco.y)": y, "v(div)": div}, VDD, 2e-9) == \
+        pytest.approx(57e-12, abs=1e-12)
+
+
+# ---------------------------------------------------------------- the dividers' latency
+
+def divider_edges(stage1, stage2, t_ring=200e-12, n_ring=45):
+    ring = 2.05e-9 + t_ring * np.arange(n_ring)
+    halves = ring[1::2] + stage1                  # every second ring edge
+    divs = halves[9::10] + stage2                 # every tenth half-rate edge: ring edge 20, 40
+    return ring, halves, divs
+
+
+def test_divider_latency_known_answer():
+    ring, halves, divs = divider_edges(25e-12, 48e-12)
+    assert len(divs) == 2
+    assert loop.divider_latency(ring, halves, divs) == pytest.approx(73e-12)
+
+
+def test_divider_latency_longer_than_a_ring_period():
+    ring, halves, divs = divider_edges(40e-12, 230e-12)
+    assert loop.divider_latency(ring, halves, divs) == pytest.approx(270e-12)
+
+
+def test_divider_latency_refuses_an_unknown_edge():
+    ring, halves, divs = divider_edges(25e-12, 350e-12)      # past 3/4 of the half-rate period
+    with pytest.raises(measure.MeasureError):
+        loop.divider_latency(ring, halves, divs)
+    with pytest.raises(measure.MeasureError):
+        loop.divider_latency(ring, halves, np.array([]))
+
+
+def test_held_figures(corner):
+    ring, halves, divs = divider_edges(25e-12, 48e-12, t_ring=1 / 4.99e9)
+    t_end = 6.5e-9
+    t, rout = square(ring, t_end)
+    _, d2 = square(halves, t_end)
+    _, div = square(divs[:1], t_end)
+    _, ref = square(np.array([1.94e-9 + 18e-12, 1.94e-9 + 18e-12 + T_REF]), t_end)
+    data = {"time": t, "v(ref)": ref, "v(div)": div, "v(xpll.rout)": rout, "v(xpll.d2)": d2,
+            "v(xpll.vring)": np.full_like(t, 0.46)}
+    held = loop.held_figures(data, VDD, 2e-9, 1.94e-9)
+    assert held.f_ring == pytest.approx(4.99e9, rel=2e-4)
+    assert held.latency == pytest.approx(73e-12, abs=1e-12)
+    assert held.t_div == pytest.approx(divs[0], abs=1e-12)
+    assert held.driver == pytest.approx(18e-12, abs=1e-12)
+    assert held.vring == pytest.approx(0.46)
+
+
+# ---------------------------------------------------------------- the pump's currents
+
+def test_pump_currents_signs():
+    data = {"time": np.array([0, 1e-12]), "i(vhold_up)": np.array([98e-6, 98e-6]),
+            "i(vhold_dn)": np.array([-101e-6, -101e-6])}
+    assert loop.pump_currents(data) == pytest.approx((98e-6, 101e-6))
+    data["i(vhold_dn)"] = -data["i(vhold_dn)"]                 # DN pushing into vctrl: garbled
+    with pytest.raises(measure.MeasureError):
+        loop.pump_currents(data)
+
+
+# ---------------------------------------------------------------- the ten-cycle runs' figures
+
+ICP, C1 = 100e-6, 45e-12
+E_LOCK = 2e-12
+
+
+def cycle_data(errors, c1_move, ring_per_div=20, latency=60e-12, t_pfd=1.96e-9):
+    """A ten-cycle run: ref edges from t_pfd + 40 ps, div edges errors + E_LOCK after them, ring
+    edges ring_per_div a divided period ending latency before each divided edge, C1 moving
+    c1_move between the first and the tenth ref edge, 1 mA from the supply."""
+    refs = t_pfd + 40e-12 + T_REF * np.arange(loop.CYCLES + 1)
+    divs = refs + np.asarray(errors) + E_LOCK
     t_end = refs[-1] + 1e-9
+    ring = np.concatenate([a - latency + (b - a) * np.arange(ring_per_div) / ring_per_div
+                           for a, b in zip(divs[:-1], divs[1:])] + [[divs[-1] - latency]])
     t, ref = square(refs, t_end)
-    _, div = square(refs[1:] + errors, t_end)
-    ring_edges = [refs[0] - 0.15e-9]
-    for k in range(12):
-        n = n_per_period[k] if k < len(n_per_period) else 20
-        ring_edges += list(refs[k] + 0.05e-9 + (4e-9 / n) * np.arange(n))
-    ring_t = np.arange(0.0, t_end, 1e-12)
-    phase = np.interp(ring_t, ring_edges, np.arange(len(ring_edges)))
-    ring = VDD * ((phase % 1) >= 0.5)          # one rising edge a cycle, half a cycle after each listed edge
-    ring = np.interp(t, ring_t, ring)
-    c1 = 0.35 + c1_move * (t - t[0]) / (t[-1] - t[0])
-    current = np.full_like(t, 1e-3)
-    return {"time": t, "v(ref)": ref, "v(div)": div, "v(xpll.rout)": ring,
-            "v(xpll.xlpf.z)": c1, "i(vdd)": -current}
+    _, div = square(divs, t_end)
+    _, rout = square(ring, t_end)
+    c1 = 0.38 + c1_move * np.clip((t - refs[0]) / (refs[loop.CYCLES - 1] - refs[0]), 0, 1)
+    return {"time": t, "v(ref)": ref, "v(div)": div, "v(xpll.rout)": rout, "v(xpll.xlpf.z)": c1,
+            "i(vdd)": np.full_like(t, -1e-3)}
 
 
-def test_cycle_figures_count_and_correction():
-    errors = np.linspace(40e-12, 20e-12, 12)
-    figures, counts, seq, moved = loop.cycle_figures(cycles_data([20] * 12, errors, +1e-3), VDD, 2e-9, 20)
-    assert figures["count_error"] == 0
-    assert figures["correction_ok"] == 1
-    assert figures["power_mw"] == pytest.approx(0.7, rel=1e-3)
+def decaying(start, rate=0.8):
+    return start * rate ** np.arange(loop.CYCLES + 1)
 
 
-def test_cycle_figures_catch_a_wrong_count_and_a_wrong_sign():
-    errors = np.linspace(40e-12, 20e-12, 12)
-    counts = [20] * 12
-    counts[3] = 21
-    figures, *_ = loop.cycle_figures(cycles_data(counts, errors, -1e-3), VDD, 2e-9, 20)
-    assert figures["count_error"] >= 1
-    assert figures["correction_ok"] == 0      # div lags but C1 fell: wrong sign
+def full_move(errors):
+    return ICP * np.sum(np.abs(errors[:loop.CYCLES - 1])) / C1
 
+
+def figures_of(errors, move, **kwargs):
+    return loop.cycle_figures(cycle_data(errors, move, **kwargs), VDD, 1.96e-9, 20, E_LOCK, ICP, C1)
+
+
+def test_correction_of_both_signs():
+    for sign in (+1, -1):
+        errors = decaying(sign * 50e-12)
+        found = figures_of(errors, full_move(errors) * sign)
+        assert found["corrected"] and found["count_error"] == 0
+        assert found["errors"] == pytest.approx(errors, abs=0.3e-12)
+        assert found["expected"] == pytest.approx(full_move(errors), rel=0.02)
+        assert found["power"] == pytest.approx(0.7e-3, rel=1e-3)
+
+
+def test_correction_fails_a_weak_pump():
+    errors = decaying(50e-12)
+    assert not figures_of(errors, full_move(errors) / 10)["corrected"]
+    assert not figures_of(-errors, -full_move(errors) / 10)["corrected"]
+
+
+def test_correction_fails_a_wrong_sign():
+    errors = decaying(50e-12)
+    assert not figures_of(errors, -full_move(errors))["corrected"]
+    assert not figures_of(-errors, full_move(errors))["corrected"]
+
+
+def test_correction_fails_c1_standing_still():
+    errors = decaying(50e-12)
+    assert not figures_of(errors, 0.0)["corrected"]
+    assert not figures_of(-errors, 0.0)["corrected"]
+
+
+def test_correction_fails_an_error_that_does_not_fall():
+    errors = decaying(50e-12, rate=0.97)                   # 0.74 of its start after ten cycles
+    assert not figures_of(errors, full_move(errors))["corrected"]
+
+
+def test_count_error_counts_between_divided_edges():
+    # a counter dividing by 21: every ref period still holds 20 ring edges once the divided
+    # edges drift, but each divided period holds 21
+    errors = decaying(50e-12)
+    assert figures_of(errors, full_move(errors))["count_error"] == 0
+    assert figures_of(errors, full_move(errors), ring_per_div=21)["count_error"] == loop.CYCLES
+    assert figures_of(errors, full_move(errors), ring_per_div=19)["count_error"] == loop.CYCLES
+
+
+def test_cycle_figures_need_eleven_edges():
+    errors = decaying(50e-12)
+    data = cycle_data(errors, full_move(errors))
+    short = {name: values[data["time"] < 38e-9] for name, values in data.items()}
+    with pytest.raises(measure.MeasureError):
+        loop.cycle_figures(short, VDD, 1.96e-9, 20, E_LOCK, ICP, C1)
 
 # ---------------------------------------------------------------- the oscillator's fit
 
@@ -168,49 +386,156 @@ def test_lock_voltage_outside_the_band_fails():
         loop.lock_voltage(np.array([0.2, 0.4]), np.array([4e9, 4.5e9]), 5e9)
 
 
-# ---------------------------------------------------------------- the transistor run's start
 
-def pump_off_data(f_ring, t_release, t_first_div, ref_delay, driver=18e-12, t_end=6.5e-9, dt=0.5e-12):
-    """A pump-off run: ref edges at ref_delay + driver + k T_REF, a ring at f_ring, one divided
-    edge at t_first_div."""
-    refs = ref_delay + driver + loop.T_REF * np.arange(0, 3)
-    t, ref = square(refs, t_end, dt=dt)
-    _, ring = square(np.arange(0.2e-9, t_end, 1 / f_ring), t_end, dt=dt)
-    _, div = square(np.array([t_first_div]), t_end, dt=dt)
-    return {"time": t, "v(ref)": ref, "v(div)": div, "v(xpll.rout)": ring}
+# ---------------------------------------------------------------- the preset band
+
+def test_preset_band_per_corner(corner):
+    bands = [loop.preset_band(dataclasses.replace(corner, name=name)) for name in ("tt", "ss", "ff")]
+    assert bands == [10, 12, 7]
 
 
-def test_trim_start_corrects_a_slow_ring_and_places_ref():
-    t_release, ref_delay, kv = 2e-9, 1.94e-9, 6e9
-    data = pump_off_data(4.995e9, t_release, 5.975e-9, ref_delay)
-    v_start, new_delay, f_measured, t_div = loop.trim_start(data, VDD, t_release, ref_delay, 0.38, kv)
-    assert f_measured == pytest.approx(4.995e9, rel=2e-4)
+def test_preset_band_of_an_unknown_corner_fails(corner):
+    other = spice.Corner("sf", "sf", VDD, 25.0, {}, corner.header, corner.netlist, corner.folder)
+    with pytest.raises(measure.MeasureError):
+        loop.preset_band(other)
+
+
+def test_window_check_passes_a_lock_voltage_inside():
+    loop.check_window(10, 0.384, 0.25, 0.45)
+
+
+@pytest.mark.parametrize("v_lock", [0.24, 0.25, 0.45, 0.46, -0.384])
+def test_window_check_fails_a_lock_voltage_outside(v_lock):
+    with pytest.raises(measure.MeasureError, match="outside the window"):
+        loop.check_window(10, v_lock, 0.25, 0.45)
+
+
+def test_window_check_fails_a_swapped_window():
+    with pytest.raises(measure.MeasureError):
+        loop.check_window(10, 0.384, 0.45, 0.25)
+
+
+def test_search_must_choose_the_preset_band():
+    loop.check_search(10, 10)
+    for found in (9, 11):
+        with pytest.raises(measure.MeasureError, match="preset band is 10"):
+            loop.check_search(10, found)
+
+
+def test_fit_taps_span_the_window():
+    taps = np.array(loop.FIT_TAPS)
+    assert len(taps) >= 7 and np.all(np.diff(taps) > 0)
+    assert taps[0] < 5 and taps[-1] > 9          # vlo = 5/14, vhi = 9/14 of vdd
+
+
+def fit_stand_in(v_at_5ghz):
+    volts = np.linspace(4, 10, 7) * VDD / 14
+    return lambda corner, band, log: (volts, 5e9 + 6e9 * (volts - v_at_5ghz), volts + 0.1,
+                                      np.full(7, 2e-3), {"vlo": 0.25, "vmid": 0.35, "vhi": 0.45})
+
+
+def no_run(deck):
+    raise AssertionError(f"{deck.name} ran after the preset band failed its check")
+
+
+@pytest.mark.parametrize("v_at_5ghz", [0.23, 0.47])
+def test_bench_fails_where_the_preset_band_locks_outside_the_window(monkeypatch, corner, v_at_5ghz):
+    monkeypatch.delenv("DEWFALL_SEARCH", raising=False)
+    monkeypatch.setattr(loop, "fit_oscillator", fit_stand_in(v_at_5ghz))
+    monkeypatch.setattr(spice, "run", no_run)
+    with pytest.raises(measure.MeasureError, match="band 10 locks at"):
+        loop.run_bench(corner, log=lambda line: None)
+
+
+def test_bench_with_the_search_fails_where_it_disagrees(monkeypatch, corner):
+    monkeypatch.setenv("DEWFALL_SEARCH", "1")
+    monkeypatch.setattr(search, "search", lambda corner, n, log: 11)
+    monkeypatch.setattr(loop, "fit_oscillator", fit_stand_in(0.38))
+    monkeypatch.setattr(spice, "run", no_run)
+    with pytest.raises(measure.MeasureError, match="chose band 11"):
+        loop.run_bench(corner, log=lambda line: None)
+
+
+def test_bench_runs_three_jobs_unless_told(monkeypatch):
+    def no_corner():
+        raise spice.SpiceError("no corner")
+    monkeypatch.setattr(spice, "corner_from_environment", no_corner)
+    monkeypatch.setenv("DEWFALL_JOBS", "2")
+    assert loop.main() == 1 and spice.jobs() == 2
+    monkeypatch.delenv("DEWFALL_JOBS")
+    assert loop.main() == 1 and spice.jobs() == 3
+
+
+# ---------------------------------------------------------------- the ten-cycle runs' start
+
+COEFFICIENTS = (5e9 - 6e9 * 0.38, 6e9, 0.0, 0.0)             # 6 GHz/V, 5 GHz at 0.38 V
+
+
+def test_cycle_start_trims_a_slow_ring_and_places_ref():
+    held = loop.Held(f_ring=4.995e9, t_div=5.975e-9, latency=60e-12, driver=18e-12, vring=0.46)
+    plan = loop.cycle_start(held, 2e-9, 0.38, 0.38, 0.3802, 52e-12, COEFFICIENTS)
     # 5 MHz slow at 6 GHz/V: start 0.83 mV higher (not lower: a slow ring needs more vctrl)
-    assert v_start - 0.38 == pytest.approx(5e6 / 6e9, rel=0.05)
-    assert t_div == pytest.approx(5.975e-9, abs=1e-12)
-    # the trimmed first divided edge comes 0.1 % sooner; ref's edge is START_OFFSET before it
-    t_div_trimmed = t_release + (5.975e-9 - t_release) * 4.995e9 / 5e9
-    assert new_delay + 18e-12 + loop.T_REF == pytest.approx(t_div_trimmed - loop.START_OFFSET, abs=1e-12)
+    assert plan.v_ctrl - 0.38 == pytest.approx(5e6 / 6e9, rel=1e-6)
+    assert plan.v_c1 - 0.3802 == pytest.approx(5e6 / 6e9, rel=1e-6)
+    # the trimmed ring runs at 5 GHz to first order: the first divided edge comes 0.1 % sooner
+    t_div = 2e-9 + (5.975e-9 - 2e-9) * 4.995e9 / (4.995e9 / 5e9 * (5e9 + 5e6))
+    assert plan.t_div == pytest.approx(t_div, abs=0.1e-12)
+    # ref's paired edge 52 ps before it; the source's first edge one period earlier
+    assert plan.ref_delay + 18e-12 + T_REF == pytest.approx(plan.t_div - 52e-12, abs=1e-15)
+    # the PFD released just after that first ref edge, and the run long enough for ten cycles
+    assert plan.t_pfd == pytest.approx(plan.ref_delay + 18e-12 + search.T_LOGIC)
+    assert plan.t_stop >= plan.t_div + loop.CYCLES * T_REF
 
 
-def test_trim_start_a_fast_ring_starts_lower():
-    data = pump_off_data(5.01e9, 2e-9, 5.97e-9, 1.94e-9)
-    v_start, *_ = loop.trim_start(data, VDD, 2e-9, 1.94e-9, 0.38, 6e9)
-    assert v_start < 0.38
+def test_cycle_start_negative_offset_puts_ref_after_div():
+    held = loop.Held(f_ring=5e9, t_div=5.98e-9, latency=60e-12, driver=18e-12, vring=0.46)
+    plan = loop.cycle_start(held, 2e-9, 0.38, 0.38, 0.38, -48e-12, COEFFICIENTS)
+    assert plan.ref_delay + 18e-12 + T_REF - plan.t_div == pytest.approx(48e-12, abs=1e-15)
+    assert plan.t_stop >= plan.t_div + 48e-12 + loop.CYCLES * T_REF
 
 
-def test_trim_start_refuses_a_run_with_no_divided_edge():
-    data = pump_off_data(5e9, 2e-9, 1.5e-9, 1.94e-9)          # the only div edge is before release
+def test_cycle_start_a_fast_ring_starts_lower():
+    held = loop.Held(f_ring=5.01e9, t_div=5.97e-9, latency=60e-12, driver=18e-12, vring=0.46)
+    plan = loop.cycle_start(held, 2e-9, 0.38, 0.38, 0.38, 50e-12, COEFFICIENTS)
+    assert plan.v_ctrl < 0.38
+
+
+def test_cycle_start_refuses_a_falling_fit():
+    held = loop.Held(f_ring=5e9, t_div=5.98e-9, latency=60e-12, driver=18e-12, vring=0.46)
     with pytest.raises(measure.MeasureError):
-        loop.trim_start(data, VDD, 2e-9, 1.94e-9, 0.38, 6e9)
+        loop.cycle_start(held, 2e-9, 0.38, 0.38, 0.38, 50e-12, (7e9, -6e9, 0.0, 0.0))
 
 
-def test_trim_start_refuses_a_ref_edge_at_the_release():
-    # a first divided edge so early that ref's edge before it would cross at the release
-    data = pump_off_data(5e9, 2e-9, 2e-9 + loop.T_REF + 40e-12, 1.94e-9)
+# ---------------------------------------------------------------- the model's agreement
+
+def stand_in(monkeypatch, name, module):
+    """Put a stand-in module where `from dewfall import name` finds it, imported or not."""
+    import dewfall
+    monkeypatch.setitem(sys.modules, f"dewfall.{name}", module)
+    monkeypatch.setattr(dewfall, name, module, raising=False)
+
+
+def test_model_agreement_known_answer(monkeypatch):
+    errors = np.array([150e-12, 100e-12, 60e-12, 30e-12, 10e-12])
+    model = types.ModuleType("dewfall.timemodel")
+    calls = []
+
+    def phase_response(parts, band, n, v_start, v_c1, phase_start, cycles):
+        calls.append((band, n, v_start, v_c1, phase_start, cycles))
+        return errors + np.array([0, 0, 12e-12, 0, -5e-12])
+    model.phase_response = phase_response
+    stand_in(monkeypatch, "timemodel", model)
+    pct, _ = loop.model_agreement("parts", 10, 0.37, 0.37, errors, print)
+    assert pct == pytest.approx(100 * 12 / 100)        # peak after the start: 100 ps
+    assert calls == [(10, 20, 0.37, 0.37, 150e-12, 5)]
+
+
+def test_model_agreement_refuses_a_short_response(monkeypatch):
+    model = types.ModuleType("dewfall.timemodel")
+    model.phase_response = lambda *args: np.zeros(3)
+    stand_in(monkeypatch, "timemodel", model)
     with pytest.raises(measure.MeasureError):
-        loop.trim_start(data, VDD, 2e-9, 1.94e-9, 0.38, 6e9)
-
+        loop.model_agreement("parts", 10, 0.37, 0.37, np.full(5, 1e-12), print)
 
 # ---------------------------------------------------------------- the operating point's retries
 
@@ -249,3 +574,85 @@ def test_first_start_raises_when_nothing_converges(monkeypatch):
     with pytest.raises(spice.SpiceError):
         loop.first_start(lambda guess, nudge: (guess, nudge))
     assert len(calls) == total
+
+
+def test_count_error_catches_a_counter_of_n_plus_one_with_the_ring_on_ref():
+    # design review L5: the ring runs exactly N cycles a ref period, so ring edges between ref
+    # edges stay 20; the counter divides by 21, and its divided periods show it
+    t_ring = T_REF / 20
+    ring = 1.9e-9 + t_ring * np.arange(21 * (loop.CYCLES + 2))
+    divs = ring[20::21][:loop.CYCLES + 2] + 60e-12
+    refs = divs[0] - 50e-12 + T_REF * np.arange(loop.CYCLES + 2)
+    t_end = divs[-1] + 1e-9
+    t, ref = square(refs, t_end)
+    _, div = square(divs, t_end)
+    _, rout = square(ring, t_end)
+    data = {"time": t, "v(ref)": ref, "v(div)": div, "v(xpll.rout)": rout,
+            "v(xpll.xlpf.z)": np.full_like(t, 0.38), "i(vdd)": np.full_like(t, -1e-3)}
+    found = loop.cycle_figures(data, VDD, refs[0] - T_REF + 60e-12, 20, 0.0, ICP, C1)
+    assert found["count_error"] == loop.CYCLES
+    assert all(found["counts"] == 21)
+
+
+# ---------------------------------------------------------------- the lock plot
+
+def write_settle(path, refs, errors, t_end, vdd):
+    t, ref = square(refs, t_end)
+    _, div = square(refs + errors, t_end)
+    ref, div = ref * vdd / VDD, div * vdd / VDD
+    with open(path, "w") as out:
+        out.write("time v(ref) v(div) v(xpll.vctrl) v(xpll.xlpf.z)\n")
+        for row in zip(t[::4], ref[::4], div[::4]):
+            out.write(" ".join(f"{value:.12g}" for value in row) + " 0.38 0.38\n")
+
+
+def test_lock_plot_reads_the_run_and_its_extension_at_the_corner_vdd(tmp_path):
+    from dewfall import plots
+    vdd = 0.63                    # edges at vdd/2 = 0.315 V: a plot at 0.35 V would find none
+    (tmp_path / "header.spice").write_text("* ss\n.param vdd=0.63\n.param rscale=1.15\n")
+    write_settle(tmp_path / "settle.dat", 4e-9 + T_REF * np.arange(3), 20e-12, 15e-9, vdd)
+    write_settle(tmp_path / "settle_ext1.dat", 1e-9 + T_REF * np.arange(2), 5e-12, 8e-9, vdd)
+    (tmp_path / "settle.sp").write_text("* dewfall loop settling run: band 12, N = 20; behavioural\n")
+    segments = plots.settle_segments(tmp_path)
+    assert [offset for offset, _ in segments] == pytest.approx([0, 15e-9 - 4e-12], abs=5e-12)
+    assert plots.corner_vdd(tmp_path) == vdd
+    assert plots.settle_band(tmp_path) == 12
+    png = tmp_path / "lock.png"
+    plots.lock(png, tmp_path, "ss")
+    assert png.stat().st_size > 1000
+
+
+def test_lock_plot_needs_the_settling_deck(tmp_path):
+    from dewfall import plots
+    with pytest.raises(FileNotFoundError):
+        plots.settle_band(tmp_path)
+    (tmp_path / "settle.sp").write_text("* some other deck\n")
+    with pytest.raises(measure.MeasureError):
+        plots.settle_band(tmp_path)
+
+
+def test_lock_plot_alone_with_a_missing_folder_fails(tmp_path, capsys):
+    from dewfall import plots
+    assert plots.main(["--lock", str(tmp_path / "none")]) == 1
+    assert plots.main(["--lock", "a", "b"]) == 2
+
+
+def test_lock_plot_needs_the_corner_header(tmp_path):
+    from dewfall import plots
+    write_settle(tmp_path / "settle.dat", 4e-9 + T_REF * np.arange(3), 20e-12, 15e-9, VDD)
+    with pytest.raises(FileNotFoundError):
+        plots.lock(tmp_path / "lock.png", tmp_path)
+
+
+def test_loop_parts_from_the_bench_and_the_blocks_measurements(monkeypatch, corner):
+    blocks = types.ModuleType("dewfall.blocks")
+    blocks.pump_currents = lambda corner, folder, log: ((0.3, 0.4), (99e-6, 98e-6), (100e-6, 101e-6), 2.0, 1e-10)
+    blocks.vctrl_branches = lambda corner, folder, log: (30e-15, 200e3, 0.1e-12)
+    stand_in(monkeypatch, "blocks", blocks)
+    volts = np.linspace(0.2, 0.5, 4)
+    parts = loop.loop_parts(corner, 10, volts, 4e9 + 6e9 * volts, {"vlo": 0.25, "vmid": 0.35, "vhi": 0.45},
+                            60e-12, print)
+    assert parts.tuning.f(10, 0.35, 25.0) == pytest.approx(4e9 + 6e9 * 0.35)
+    assert (parts.r1, parts.c1, parts.c2) == pytest.approx((1.9e3, 45e-12, 1.875e-12))
+    assert parts.icp(0.3) == pytest.approx((99e-6, 100e-6))
+    assert (parts.c_extra, parts.r_branch, parts.div_latency, parts.leakage) == pytest.approx((30e-15, 200e3, 60e-12, 1e-10))

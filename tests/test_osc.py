@@ -37,7 +37,7 @@ def test_tuning_deck_instantiates_the_blocks_and_their_loads(corner):
                  "Nugbin iout_ugb iout_ugb 0 0 nmos_lvt l=20n nfin=4",
                  "Vctl vctl_src 0 {vdd*5/14}",
                  "Rctl vctl_src vctrl 1k",
-                 "tran 1e-12 6e-09 0 1e-12",
+                 "tran 1e-12 6e-09 0 2e-12",
                  ".options method=trap",
                  ".ic v(xring.n1)=0 v(xring.n2)={vdd}"]:
         assert line in lines, line
@@ -195,20 +195,26 @@ def test_summary_without_steps_prints_no_step_figure():
     assert "step_excursion_max_rad" not in values and values["power_mw"] == pytest.approx(1.0)
 
 
-def point(tmp_path, name, cwire):
-    return spice.Corner(name, name, VDD, 25.0, {"cwire": cwire}, tmp_path / "h", tmp_path / "n", tmp_path)
+OWN_TEMP = {"tt": 25.0, "ss": 110.0, "ff": -20.0}
 
 
-def test_steps_run_at_ss_and_ff_at_their_own_wire_load(tmp_path):
+def point(tmp_path, name, cwire, temp=None):
+    temp = OWN_TEMP[name] if temp is None else temp
+    return spice.Corner(name, name, VDD, temp, {"cwire": cwire}, tmp_path / "h", tmp_path / "n", tmp_path)
+
+
+def test_steps_run_at_ss_and_ff_at_their_own_wire_load_and_temperature(tmp_path):
     assert osc.runs_steps(point(tmp_path, "ss", 0.15e-15))
     assert osc.runs_steps(point(tmp_path, "ff", 0.15e-15))
     assert not osc.runs_steps(point(tmp_path, "tt", 0.15e-15))        # R4 names ss and ff
     assert not osc.runs_steps(point(tmp_path, "ss", 0.3e-15))         # a stretch run
+    assert not osc.runs_steps(point(tmp_path, "ss", 0.15e-15, -20.0))  # the other end of the range
+    assert not osc.runs_steps(point(tmp_path, "ff", 0.15e-15, 110.0))
 
 
 def test_steps_need_the_corner_table(tmp_path):
     limits = tmp_path / "limits.toml"
-    limits.write_text('[[corner]]\nname = "ff"\nparams = { cwire = 1e-16 }\n')
+    limits.write_text('[[corner]]\nname = "ff"\ntemp = -20\nparams = { cwire = 1e-16 }\n')
     with pytest.raises(spice.SpiceError):
         osc.runs_steps(point(tmp_path, "ss", 0.15e-15), limits)        # no ss in the table
     with pytest.raises(spice.SpiceError):
@@ -324,3 +330,12 @@ def test_other_failures_are_not_retried(corner, monkeypatch):
     monkeypatch.setattr(osc.spice, "run_many", lambda decks, keep_going=False: [spice.SpiceError("Timestep too small")] * len(list(decks)))
     with pytest.raises(spice.SpiceError, match="Timestep"):
         osc.run_decks(lambda guess: {0: osc.tuning_deck(corner, 0, "vmid", 6e-9, guess)})
+
+
+def test_fine_enough_keeps_fifty_steps_a_cycle():
+    assert osc.fine_enough(9.9e9, 2e-12) is None
+    assert osc.fine_enough(10.1e9, 2e-12) == pytest.approx(1.5e-12)
+    assert osc.fine_enough(12.34e9, 2e-12) == pytest.approx(1.5e-12)
+    assert osc.fine_enough(12.34e9, 1.5e-12) is None
+    assert osc.fine_enough(14e9, 2e-12) == pytest.approx(1.0e-12)
+    assert osc.fine_enough(2e9, 2e-12) is None

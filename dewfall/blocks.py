@@ -1,0 +1,1002 @@
+"""Command bench `blocks`: the block decks that the model reads, at the point, then the loop model's figures.
+
+`python3 -m dewfall.blocks` runs under the sign-off command at one corner and temperature;
+`python3 -m dewfall.blocks cases OUTDIR RUN_FOLDER...` copies the tuning tables of finished
+points into OUTDIR for the logic's cases.
+"""
+
+import concurrent.futures
+import csv
+import dataclasses
+import importlib
+import json
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import scipy.optimize
+
+from dewfall import loop, loopmodel, measure, osc, spice, stim, top
+from dewfall.params import BANDS, LoopParts, Tuning
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+# The ring, div and outbuf decks are deck benches of their own: no figure of theirs goes into the model.
+DECKS = ("pfd", "cp", "ugb", "strongarm")
+# run times at ss, 110 C (s, one thread; pfd in its short form): the order in which they start
+DECK_SECONDS = {"pfd": 211, "cp": 52, "strongarm": 36, "ugb": 32}
+
+# pfd's short form: the lock point and the threshold bisection alone
+PFD_ERRORS = "foreach ev 0 20e-12 -20e-12 15e-12 -15e-12 60e-12 -60e-12"
+PFD_FIGURES = ("reset_pulse_ps", "updn_skew_rise_ps", "updn_skew_fall_ps", "net_minus_error_0_ps", "q_err_0",
+               "rst_updn_max_mv", "lock_threshold_pos_ps", "lock_threshold_neg_ps", "measure_failures")
+F_REF = 250e6
+T_REF = 1 / F_REF
+
+# Tuning: a few bands at vmid, the window's ends in fewer, the other end of the temperature range
+# at vmid in those. The rest is scaled from them (see tuning_table). Band 5 is the lowest run:
+# below about 2 GHz the oscillator bench's first window holds too few cycles and every such run
+# goes twice (bands 0 to 4 at ss). Temperature is linear between -20 and 110 C: runs at 45 C
+# sat within 0.8 % of that line (tt and ss, 110 C points, bands 0, 8, 13 and 15).
+RAMP_TEMPS = (-20.0, 110.0)
+VMID_BANDS = (5, 8, 10, 13, 15)
+SHAPE_BANDS = (5, 8, 13, 15)
+TEMP_BANDS = (5, 8, 13, 15)
+
+# vctrl's impedance
+AC_BAND = 8
+AC_START, AC_STOP, AC_POINTS = 1e5, 2e8, 20      # Hz, points a decade; the loop acts below f_ref
+FIT_TOLERANCE = 0.02                             # largest error of the admittance fit
+L_HOLD = 1e6                                     # H: holds vctrl's DC level, open at 100 kHz and up
+
+# Ripple in lock
+RIPPLE_RELEASE = 3.5e-9
+RIPPLE_FIRST_EDGE = 1e-9
+RIPPLE_FROM = 5.5e-9
+RIPPLE_CYCLES = 2
+# One window position: at tt, 110 C vlo gave the largest component (57.7 uV against 53.6 at vmid
+# and 45.2 at vhi, where the pump's current is lower), so its amplitude stands for all three.
+RIPPLE_TAPS = ("vlo",)
+RIPPLE_STEP = 2e-12
+HARMONICS = 40
+
+
+def say(text):
+    print(f"blocks: {text}", flush=True)
+
+
+# ---------------------------------------------------------------- block decks
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def declared_figures(deck_text):
+    """The figure names that a deck prints: `echo NAME = ...` and `print NAME ...` lines."""
+    names = []
+    for line in deck_text.splitlines():
+        echo = re.match(r'(?i)^\s*echo\s+"?([A-Za-z_]\w*)\s*=', line)
+        if echo:
+            names.append(echo[1])
+            continue
+        printed = re.match(r"(?i)^\s*print\s+(.*)$", line)
+        if printed:
+            names += [word for word in printed[1].split() if re.fullmatch(r"[A-Za-z_]\w*", word)]
+    return list(dict.fromkeys(names))
+
+
+def log_figures(log_text, names):
+    """{name: value text} of each declared figure, as the log printed it last. A declared figure
+    that was not printed raises MeasureError (the deck's own checks found a fault)."""
+    found = {}
+    wanted = {name.lower(): name for name in names}
+    for line in log_text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match[1].lower() in wanted:
+            found[wanted[match[1].lower()]] = match[2]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasureError(f"no line for {', '.join(missing[:6])}" + (f" and {len(missing) - 6} more" if len(missing) > 6 else ""))
+    return found
+
+
+def pfd_short(text):
+    """benches/pfd.sp with the lock point alone before the threshold bisection: the six other
+    error points feed only the deck's own figures (dead zone, R5), which its deck bench gives.
+    r5_pass goes, as its points are not run."""
+    if text.count(PFD_ERRORS) != 1:
+        raise spice.SpiceError("benches/pfd.sp: its error points are not the ones the short form cuts")
+    lines = text.replace(PFD_ERRORS, "foreach ev 0").splitlines()
+    kept = [line for line in lines if not re.match(r'\s*echo\s+"r5_pass', line)]
+    if len(kept) != len(lines) - 1:
+        raise spice.SpiceError("benches/pfd.sp: no single r5_pass line to drop in the short form")
+    return "\n".join(kept) + "\n"
+
+
+def block_deck(corner, name, folder):
+    """A block's deck with the corner's header and netlist included after its title line (the
+    first line, whatever it holds: ngspice reads it as the title). pfd runs in its short form."""
+    source = BENCHES / f"{name}.sp"
+    lines = source.read_text().splitlines()
+    if not lines or not lines[0].strip():
+        raise spice.SpiceError(f"{source} has no title line")
+    text = "\n".join([lines[0], f'.include "{corner.header}"', f'.include "{corner.netlist}"', *lines[1:]]) + "\n"
+    if name == "pfd":
+        text = pfd_short(text)
+    return spice.Deck(text, folder, name, (), timeout=3600)
+
+
+def deck_figure_names(name, deck_text):
+    return list(PFD_FIGURES) if name == "pfd" else declared_figures(deck_text)
+
+
+def _timed_run(deck):
+    start = time.monotonic()
+    text = spice.run(deck)
+    return text, time.monotonic() - start
+
+
+def run_timed(decks, workers):
+    """Run the decks in a pool; [(log, seconds)] in order. All run, then the first failure raises."""
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, min(workers, len(decks)))) as pool:
+        futures = [pool.submit(_timed_run, deck) for deck in decks]
+        results, failed = [], []
+        for deck, future in zip(decks, futures):
+            try:
+                results.append(future.result())
+            except spice.SpiceError as error:
+                failed.append(f"{deck.name}: {error}")
+    if failed:
+        raise spice.SpiceError("; ".join(failed))
+    return results
+
+
+def run_block_decks(corner, workers):
+    """The block decks at the corner; {deck: {figure: value text}} and the run times. The
+    longest decks start first."""
+    folder = corner.folder / "decks"
+    order = sorted(DECKS, key=lambda name: -DECK_SECONDS.get(name, 0))
+    decks = [block_deck(corner, name, folder) for name in order]
+    results = run_timed(decks, workers)
+    figures, seconds = {}, {}
+    for name, deck, (log, elapsed) in zip(order, decks, results):
+        names = deck_figure_names(name, deck.text)
+        if not names:
+            raise measure.MeasureError(f"benches/{name}.sp prints no figure")
+        try:
+            figures[name] = log_figures(log, names)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"deck {name}: {error}; see {folder / (name + '.log')}") from None
+        seconds[name] = elapsed
+    return figures, seconds
+
+
+def number(figures, deck, name):
+    try:
+        value = float(figures[deck][name])
+    except (KeyError, ValueError):
+        raise measure.MeasureError(f"deck {deck}: {name} is missing or not a number") from None
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"deck {deck}: {name} = {value}")
+    return value
+
+
+def deck_parts(figures):
+    """The model's parts from the block decks' figures: ({LoopParts field: value}, the time
+    model's options). The sampler's threshold is the smaller of its two signs (lock_sample reads
+    1 soonest), the comparators' offset in LoopParts the more outward of the two, and the hold
+    buffer's settling its slowest step."""
+    if number(figures, "pfd", "measure_failures") != 0:
+        raise measure.MeasureError("deck pfd: measure_failures is not 0")
+    threshold = min(number(figures, "pfd", "lock_threshold_pos_ps"), number(figures, "pfd", "lock_threshold_neg_ps"))
+    above = number(figures, "strongarm", "threshold_above_mv") * 1e-3
+    below = number(figures, "strongarm", "threshold_below_mv") * 1e-3
+    fields = dict(pfd_reset=number(figures, "pfd", "reset_pulse_ps") * 1e-12, sampler_threshold=threshold * 1e-12,
+                  comparator_offset=max(above, below))
+    options = dict(hold_settle=number(figures, "ugb", "settle_ns_worst") * 1e-9, offset_above=above, offset_below=below)
+    for name, value in (("reset_pulse_ps", fields["pfd_reset"]), ("lock threshold", threshold),
+                        ("settle_ns_worst", options["hold_settle"])):
+        if value <= 0:
+            raise measure.MeasureError(f"block decks: {name} = {value:g} is not positive")
+    return fields, options
+
+
+# ---------------------------------------------------------------- tuning
+
+def tap_volts(vdd):
+    return [vdd * numerator / denominator for _, numerator, denominator in osc.TAPS]
+
+
+def temperature_corner(corner, temp):
+    """The corner at another temperature: a header that includes the corner's and sets .temp
+    after it (ngspice keeps the last .temp), and a folder of its own."""
+    folder = corner.folder / f"tune_{temp:+.0f}C"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f'.include "{corner.header}"\n.temp {temp:g}\n')
+    return dataclasses.replace(corner, header=header, folder=folder, temp=temp)
+
+
+def check_temperature(folder, temp):
+    """Every tuning log in folder must report its analysis at temp."""
+    logs = sorted(Path(folder).glob("tune_*.log"))
+    if not logs:
+        raise spice.SpiceError(f"{folder}: no tuning log")
+    for path in logs:
+        found = re.findall(r"Doing analysis at TEMP = (\S+)", path.read_text(errors="replace"))
+        if not found or any(abs(float(value) - temp) > 1e-6 for value in found):
+            raise spice.SpiceError(f"{path} ran at TEMP {found or 'unknown'}, not {temp:g} C")
+
+
+def scale_table(vmid, shape_bands, shape, temp_bands=None, ratio=None):
+    """The whole table (bands x taps) from every band's f at vmid, the curve's shape
+    f(b, tap) / f(b, vmid) measured in shape_bands (rows of shape, one column a tap), and
+    optionally the ratio f(b, vmid, T) / f(b, vmid, T0) measured in temp_bands: each linear in
+    the band code between the measured bands, and held at the end band's value beyond them."""
+    bands = np.arange(len(vmid))
+    shape = np.asarray(shape, float)
+    table = np.array([[vmid[b] * np.interp(b, shape_bands, shape[:, j]) for j in range(shape.shape[1])] for b in bands])
+    if ratio is not None:
+        table *= np.interp(bands, temp_bands, ratio)[:, None]
+    return table
+
+
+def band_interpolation(bands, values):
+    """Every band's f from the measured bands, linear in 1/f between them and along the end
+    segments beyond them: the switched-capacitor law f = F / (1 - a b) is exactly that."""
+    bands, inverse = np.asarray(bands, float), 1 / np.asarray(values, float)
+    codes = np.arange(BANDS)
+    found = np.interp(codes, bands, inverse)
+    low, high = codes < bands[0], codes > bands[-1]
+    found[low] = inverse[0] + (codes[low] - bands[0]) * (inverse[1] - inverse[0]) / (bands[1] - bands[0])
+    found[high] = inverse[-1] + (codes[high] - bands[-1]) * (inverse[-1] - inverse[-2]) / (bands[-1] - bands[-2])
+    if np.any(found <= 0):
+        raise measure.MeasureError(f"tuning: bands {bands.astype(int).tolist()} at {values} extrapolate to no frequency")
+    return 1 / found
+
+
+def tuning_table(corner, log=say):
+    """Tuning over band, vctrl (vlo, vmid, vhi) and temperature (this point's, -20 and 110 C),
+    and {temp: (table, measured mask)} for the CSVs."""
+    volts = tap_volts(corner.vdd)
+    here_folder = corner.folder / "tune_here"
+    here = dataclasses.replace(corner, folder=here_folder)
+    points = [(band, "vmid") for band in VMID_BANDS] + [(band, tap) for band in SHAPE_BANDS for tap in ("vlo", "vhi")]
+    results = osc.tune(here, points)
+    check_temperature(here_folder, corner.temp)
+    for (band, tap), (_, _, ends, _) in results.items():
+        osc.check_taps(ends, corner.vdd, tap)
+    measured_vmid = [results[(band, "vmid")][0] for band in VMID_BANDS]
+    vmid = band_interpolation(VMID_BANDS, measured_vmid)
+    shape = np.array([[results[(band, tap)][0] / results[(band, "vmid")][0] for tap in ("vlo", "vmid", "vhi")]
+                      for band in SHAPE_BANDS])
+    table = scale_table(vmid, SHAPE_BANDS, shape)
+    measured = np.zeros(table.shape, bool)
+    measured[list(VMID_BANDS), 1] = True
+    measured[list(SHAPE_BANDS), :] = True
+
+    # leave-one-out checks of the band interpolations
+    left = VMID_BANDS.index(10)
+    guess = band_interpolation(np.delete(VMID_BANDS, left), np.delete(measured_vmid, left))[10]
+    log(f"tuning check: band 10 at vmid from bands {[b for b in VMID_BANDS if b != 10]} is off by "
+        f"{100 * abs(guess / measured_vmid[left] - 1):.2f} %")
+    inner = SHAPE_BANDS[len(SHAPE_BANDS) // 2]
+    others = [b for b in SHAPE_BANDS if b != inner]
+    guess = scale_table(vmid, others, np.delete(shape, SHAPE_BANDS.index(inner), axis=0))[inner]
+    error = 100 * np.max(np.abs(guess / table[inner] - 1))
+    log(f"tuning check: band {inner} at vlo and vhi from bands {others} is off by {error:.2f} % at most")
+
+    tables = {corner.temp: (table, measured)}
+    for temp in RAMP_TEMPS:
+        if abs(temp - corner.temp) < 1:
+            continue
+        other = temperature_corner(corner, temp)
+        found = osc.tune(other, [(band, "vmid") for band in TEMP_BANDS])
+        check_temperature(other.folder, temp)
+        ratio = [found[(band, "vmid")][0] / vmid[band] for band in TEMP_BANDS]
+        scaled = scale_table(vmid, SHAPE_BANDS, shape, TEMP_BANDS, ratio)
+        mask = np.zeros(table.shape, bool)
+        mask[list(TEMP_BANDS), 1] = True
+        tables[temp] = (scaled, mask)
+        middle = len(TEMP_BANDS) // 2
+        guess = np.interp(TEMP_BANDS[middle], np.delete(TEMP_BANDS, middle), np.delete(ratio, middle))
+        log(f"tuning at {temp:g} C: vmid measured in bands {list(TEMP_BANDS)}, f/f({corner.temp:g} C) = "
+            + ", ".join(f"{r:.4f}" for r in ratio)
+            + f"; check: band {TEMP_BANDS[middle]} from the others is off by {100 * abs(guess / ratio[middle] - 1):.2f} %")
+    temps = tuple(sorted(tables))
+    tuning = Tuning(temps=temps, volts=tuple(volts), freq=np.array([tables[t][0] for t in temps]))
+    return tuning, tables
+
+
+def write_tuning_csv(path, table, measured, volts, temp, corner_name, point_temp=None):
+    point_temp = temp if point_temp is None else point_temp
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# tuning of the ring, corner {corner_name}, {temp:g} C (point at {point_temp:g} C): transistors "
+                     "(bias, v2i, ring, ladder, tspc2, outbuf) where measured is 1, else scaled from the measured bands\n")
+        out = csv.writer(handle)
+        out.writerow(["band", "vlo_v", "vmid_v", "vhi_v", "f_vlo_ghz", "f_vmid_ghz", "f_vhi_ghz",
+                      "measured_vlo", "measured_vmid", "measured_vhi"])
+        for band, (row, flags) in enumerate(zip(table, measured)):
+            out.writerow([band, *(f"{v:.4f}" for v in volts), *(f"{f / 1e9:.5f}" for f in row), *(int(flag) for flag in flags)])
+
+
+def read_tuning_csv(path):
+    """(volts, table in Hz) from a tuning CSV of this bench."""
+    lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if len(rows) != BANDS:
+        raise measure.MeasureError(f"{path}: {len(rows)} bands, expected {BANDS}")
+    try:
+        volts = [float(rows[0][f"{tap}_v"]) for tap in ("vlo", "vmid", "vhi")]
+        table = np.array([[float(row[f"f_{tap}_ghz"]) * 1e9 for tap in ("vlo", "vmid", "vhi")] for row in rows])
+    except (KeyError, ValueError, TypeError) as error:
+        raise measure.MeasureError(f"{path}: unreadable ({error!r})") from None
+    return volts, table
+
+
+# ---------------------------------------------------------------- pump currents
+
+PUMP_STATES = {
+    # name: (up, dn, boost, en)
+    "up": (1, 0, 0, 1),
+    "dn": (0, 1, 0, 1),
+    "up_boost": (1, 0, 1, 1),
+    "dn_boost": (0, 1, 1, 1),
+    "idle": (0, 0, 0, 1),
+}
+
+
+def pump_deck(corner, folder, volts, rscale):
+    """The pump with its buffer, bias and ladder, every resistor at rscale of nominal; vctrl
+    swept by a source through 1 mOhm in each state of PUMP_STATES."""
+    start, stop = volts[0], volts[-1]
+    step = volts[1] - volts[0]
+    name = f"pump_r{rscale:.2f}"
+    lines = [
+        f"* dewfall blocks: pump currents over vctrl (bias, cp, ugb, ladder on transistors), rscale {rscale:g}",
+        f'.include "{corner.header}"',
+        "* ngspice keeps the last definition: the resistors' spread of this run",
+        f".param rscale={rscale:g}",
+        f'.include "{corner.netlist}"',
+        ".options method=trap",
+        ".csparam vddv={vdd}",
+        "Vdd vdd 0 {vdd}",
+        "Vdrv vdrv 0 {vdd}",
+        "Xbias icp iugb iv2i vdd 0 bias",
+        "* the V-to-I's input diode stands in for its consumer",
+        "Nv2i_in iv2i iv2i 0 0 nmos_lvt l=20n nfin=4",
+        "Xcp up upb dn dnb boost vctrl vdum icp en vdd 0 cp",
+        "Xugb vctrl vdum iugb hold hsel0 hsel1 vlo vmid vhi vctrl vdd 0 ugb",
+        "Xlad vlo vmid vhi vdd 0 ladder",
+        *(f"Cw_{net} {net} 0 {{cwire}}" for net in ("icp", "iugb", "iv2i", "vctrl", "vdum", "vlo", "vmid", "vhi")),
+        "Vset vsetn 0 dc {vdd/2}",
+        "Rset vsetn vctrl 1m",
+        "Rprobe rprobe 0 {1k*rscale}",
+    ]
+    for node in ("up", "upb", "dn", "dnb", "boost", "en", "hold", "hsel0", "hsel1"):
+        lines += stim.logic(node, [0])
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for state, (up, dn, boost, en) in PUMP_STATES.items():
+        # the drivers invert: a source at vdd gives 0
+        for node, bit in (("up", up), ("upb", 1 - up), ("dn", dn), ("dnb", 1 - dn), ("boost", boost), ("en", en)):
+            lines.append(f"alter v{node}_in dc={'0' if bit else '$&vddv'}")
+        lines += [f"dc vset {start:.5f} {stop + step / 2:.5f} {step:.5f}", f"wrdata {name}_{state}.dat i(vset)"]
+    lines += ["op", "print @rprobe[r]", ".endc", ".end"]
+    outputs = tuple(f"{name}_{state}.dat" for state in PUMP_STATES)
+    return spice.Deck("\n".join(lines) + "\n", folder, name, outputs, timeout=3600)
+
+
+def read_sweep(path, volts):
+    """The current column of a dc sweep's wrdata file, checked against the swept volts."""
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: unreadable ({error})") from None
+    if data.ndim != 2 or data.shape != (len(volts), 2) or not np.all(np.isfinite(data)):
+        raise measure.MeasureError(f"{path}: expected {len(volts)} rows of sweep and current")
+    if np.max(np.abs(data[:, 0] - volts)) > 1e-6:
+        raise measure.MeasureError(f"{path}: the sweep is not at the asked voltages")
+    return data[:, 1]
+
+
+def check_rscale(log_text, rscale):
+    """The run's probe resistor shows that its resistors were at rscale of nominal."""
+    found = re.findall(r"@rprobe\[r\]\s*=\s*(\S+)", log_text)
+    if not found or abs(float(found[-1]) - 1e3 * rscale) > 1e-6 * 1e3:
+        raise spice.SpiceError(f"the pump run's resistors are not at rscale {rscale:g} (probe: {found or 'none'})")
+
+
+def pump_volts(vdd):
+    """A quarter of the window a step, from a step under vlo to a step over vhi."""
+    vlo, _, vhi = tap_volts(vdd)
+    step = (vhi - vlo) / 4
+    return vlo + step * np.arange(-1, 6)
+
+
+def pump_result(folder, name, volts, vdd):
+    """(volts, up, dn, boost_ratio, leakage) of one pump run (see pump_currents)."""
+    vlo, _, vhi = tap_volts(vdd)
+    currents = {state: read_sweep(Path(folder) / f"{name}_{state}.dat", volts) for state in PUMP_STATES}
+    up, dn = currents["up"], -currents["dn"]
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise measure.MeasureError(f"{name}: pump currents have the wrong sign: UP {up}, DN {dn}")
+    inside = (volts >= vlo - 1e-9) & (volts <= vhi + 1e-9)
+    ratio = (currents["up_boost"] - currents["dn_boost"]) / (up + dn)
+    boost_ratio = float(np.mean(ratio[inside]))
+    idle = -currents["idle"]
+    leakage = float(idle[inside][np.argmax(np.abs(idle[inside]))])
+    return tuple(volts), tuple(up), tuple(dn), boost_ratio, leakage
+
+
+def pump_currents(corner, folder, log=say, rscale=None, workers=1):
+    """(volts, up, dn, boost_ratio, leakage): UP into vctrl and DN out of it over the window and
+    a quarter of it beyond each end, the boost's ratio (mean over the window), and the net current out of vctrl
+    with the pump idle (largest by size in the window, with its sign); every resistor at the
+    corner's rscale, or at rscale where given. A list of rscales gives {rscale: result}."""
+    factors = rscale if isinstance(rscale, (list, tuple)) else [corner.params["rscale"] if rscale is None else rscale]
+    decks = pump_decks(corner, folder, factors)
+    logs = [text for text, _ in run_timed(decks, workers)]
+    found = pump_results(corner, folder, factors, logs, log)
+    return found if isinstance(rscale, (list, tuple)) else found[factors[0]]
+
+
+def pump_decks(corner, folder, factors):
+    return [pump_deck(corner, folder, pump_volts(corner.vdd), factor) for factor in factors]
+
+
+def pump_results(corner, folder, factors, logs, log=say):
+    """{factor: (volts, up, dn, boost_ratio, leakage)} of the runs of pump_decks."""
+    volts = pump_volts(corner.vdd)
+    found = {}
+    for factor, text in zip(factors, logs):
+        check_rscale(text, factor)
+        found[factor] = pump_result(folder, f"pump_r{factor:.2f}", volts, corner.vdd)
+        _, up, dn, boost_ratio, leakage = found[factor]
+        log(f"pump currents, schematic (bias, cp, ugb, ladder; resistors at {factor:g} of nominal), uA: " + ", ".join(
+            f"{v:.3f} V UP {u * 1e6:.2f} DN {d * 1e6:.2f}" for v, u, d in zip(volts, up, dn)))
+        log(f"pump at {factor:g} of nominal R: boost ratio {boost_ratio:.3f} (window mean), idle leakage out of "
+            f"vctrl {leakage * 1e9:.3f} nA (largest in the window)")
+    return found
+
+
+# ---------------------------------------------------------------- vctrl's impedance
+
+def branch_admittance(f, shunt, series_r, series_c, conductance=0.0):
+    """Y of a capacitor beside one series R-C branch and a conductance."""
+    s = 2j * np.pi * np.asarray(f, float)
+    return conductance + s * shunt + 1 / (series_r + 1 / (s * series_c))
+
+
+def fit_branches(f, admittance):
+    """(shunt C, series R, series C, conductance) of branch_admittance that best fits a measured
+    admittance, and the fit's largest relative error."""
+    f = np.asarray(f, float)
+    y = np.asarray(admittance, complex)
+    if f.shape != y.shape or len(f) < 8 or not np.all(np.isfinite(y)):
+        raise measure.MeasureError("admittance: too few or invalid points")
+    w = 2 * np.pi * f
+    c_high = max(y[-1].imag / w[-1], 1e-18)
+    c_low = max(y[0].imag / w[0], 1e-18)
+    shunt0, series_c0 = c_high, max(c_low - c_high, 1e-3 * c_low)
+    series_r0 = 1 / max(y[-1].real - y[0].real, 1e-3 * w[-1] * c_high)
+    g0 = max(y[0].real, 1e-15)
+
+    def residual(logs):
+        model = branch_admittance(f, *np.exp(logs))
+        error = (model - y) / np.abs(y)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([shunt0, series_r0, series_c0, g0])
+    best = scipy.optimize.least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    shunt, series_r, series_c, conductance = np.exp(best.x)
+    error = float(np.max(np.abs(branch_admittance(f, shunt, series_r, series_c, conductance) - y) / np.abs(y)))
+    return (float(shunt), float(series_r), float(series_c), float(conductance)), error
+
+
+def ac_top():
+    """analog/pll.sp with every block that has a branch on vctrl (pump, buffer, comparators,
+    V-to-I, bias, ladder) and the PFD that drives the pump, less the filter; vctrl held at its
+    DC level through L_HOLD and fed 1 A ac. The ring, the dividers, the output buffer and the
+    sampler have no branch on vctrl and go: the whole IP's operating point did not converge
+    (gmin and source stepping failed at tt), where the ring's balanced DC point and the
+    dividers' floating nodes are the hard part."""
+    return top.derive_top("pll_ac", drop=("xlpf", "xring", "xdiv2", "xcount", "xout", "xsmp"), add=[
+        "* the ring's supply current stands in as a resistor (0.46 V at 2.2 mA, tt): it keeps the",
+        "* V-to-I's output mirror in saturation; vring has no path back to vctrl",
+        "Rring vring vss 210",
+        "* vctrl held at vhold's level by an inductor (open at the run's frequencies), fed 1 A ac",
+        f"Lhold vctrl vhold_node {L_HOLD:g}",
+        "Vhold vhold_node vss dc {vhold}",
+        "Iac vss vctrl dc 0 ac 1",
+    ])
+
+
+def ac_deck(corner, folder):
+    levels = {f"band{bit}": (AC_BAND >> bit) & 1 for bit in range(4)}
+    levels.update(ref=0, div=0, boost=0, cp_en=1, hold=0, hsel0=0, hsel1=0, pfd_rst=1, div_rst=1, nsel0=1, nsel1=0)
+    lines = [
+        "* dewfall blocks: vctrl's impedance with every load on it, and the filter's own",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        ac_top(),
+        "* 1 GOhm from every node, as in the loop decks: without it the operating point failed at ff, -20 C",
+        ".options method=trap rshunt=1e9",
+        ".param vhold={vdd/2}",
+        "Vdd vdd 0 {vdd}",
+        "Vdrv vdrv 0 {vdd}",
+    ]
+    for node, bit in levels.items():
+        lines += stim.logic(node, [bit])
+    lines += [
+        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
+        "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_ac",
+        "Rlock_sample lock_sample 0 1meg",
+        "Rclk_out clk_out 0 1meg",
+        *(line for node in ("above", "below") for line in top.logic_load(node)),
+        "* the filter alone, for its own R1, C1, C2",
+        "Xlpf_alone lpf_node 0 lpf",
+        f"Llpf lpf_node 0 {L_HOLD:g}",
+        "Iac_lpf 0 lpf_node dc 0 ac 1",
+        "* the comparators' latches are given a state for the operating point",
+        ".nodeset v(above)=0 v(xpll.above_n)={vdd} v(below)=0 v(xpll.below_n)={vdd}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+        "let z_re = real(v(xpll.vctrl))",
+        "let z_im = imag(v(xpll.vctrl))",
+        "let l_re = real(v(lpf_node))",
+        "let l_im = imag(v(lpf_node))",
+        "wrdata vctrl_ac.dat z_re z_im l_re l_im",
+        ".endc",
+        ".end",
+    ]
+    return spice.Deck("\n".join(lines) + "\n", folder, "vctrl_ac", ("vctrl_ac.dat",), timeout=3600)
+
+
+def read_ac(path):
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: unreadable ({error})") from None
+    if data.ndim != 2 or data.shape[1] != 5 or len(data) < 8 or not np.all(np.isfinite(data)):
+        raise measure.MeasureError(f"{path}: expected rows of frequency and two complex impedances")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+
+
+def vctrl_loads(corner, folder, log=say):
+    """(r1, c1, c2, c_extra, r_branch, c_branch) from one .ac run: the filter alone, and every
+    other load on vctrl (the whole IP less its filter, at its operating point)."""
+    spice.run(ac_deck(corner, folder))
+    return loads_from_ac(folder, log)
+
+
+def loads_from_ac(folder, log=say):
+    """vctrl_loads' figures from the run of ac_deck in folder."""
+    f, z_rest, z_lpf = read_ac(Path(folder) / "vctrl_ac.dat")
+    (c2, r1, c1, g_lpf), error_lpf = fit_branches(f, 1 / z_lpf)
+    (c_extra, r_branch, c_branch, g_rest), error_rest = fit_branches(f, 1 / z_rest)
+    for what, error in (("the filter", error_lpf), ("the other loads", error_rest)):
+        if error > FIT_TOLERANCE:
+            raise measure.MeasureError(f"{what}: the fit of C beside one series R-C misses by {100 * error:.1f} %")
+    log(f"vctrl .ac, schematic (the blocks on vctrl from analog/pll.sp less lpf; pump enabled and idle, vctrl at vdd/2): "
+        f"c_extra {c_extra * 1e15:.1f} fF, series branch {r_branch / 1e3:.2f} kOhm + {c_branch * 1e15:.1f} fF, "
+        f"conductance {g_rest * 1e9:.3f} nS; fit within {100 * error_rest:.2f} %")
+    log(f"filter .ac, schematic (lpf alone): R1 {r1:.1f} Ohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF "
+        f"(C1/C2 {c1 / c2:.2f}); fit within {100 * error_lpf:.2f} %")
+    return r1, c1, c2, c_extra, r_branch, c_branch
+
+
+def vctrl_branches(corner, folder, log=say):
+    """(c_extra, r_branch, c_branch): every load on vctrl beside the filter."""
+    return vctrl_loads(corner, folder, log)[3:]
+
+
+# ---------------------------------------------------------------- ripple in lock
+
+def fourier_amplitude(t, v, f, t_from, t_to):
+    """Peak amplitude of v's component at f over [t_from, t_to], a whole number of periods,
+    after taking out the straight line through the window (the drift that the static phase
+    offset cancels in the loop)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    cycles = (t_to - t_from) * f
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise measure.MeasureError(f"the window holds {cycles:.4f} periods, not a whole number")
+    if t_from < t[0] or t_to > t[-1]:
+        raise measure.MeasureError("the window runs outside the data")
+    if np.count_nonzero((t >= t_from) & (t <= t_to)) < 20:
+        raise measure.MeasureError("too few samples in the window")
+    grid = np.linspace(t_from, t_to, 8192, endpoint=False)
+    phase = 2 * np.pi * f * grid
+    # The line and every harmonic up to HARMONICS are fitted together: a line taken out alone
+    # takes part of each harmonic with it (a pump's ripple is a train of spikes, rich in them).
+    columns = [np.ones_like(grid), (grid - t_from) / (t_to - t_from)]
+    for k in range(1, HARMONICS + 1):
+        columns += [np.cos(k * phase), np.sin(k * phase)]
+    weights = np.linalg.lstsq(np.column_stack(columns), np.interp(grid, t, v), rcond=None)[0]
+    return float(np.hypot(weights[2], weights[3]))
+
+
+def ripple_top():
+    """The IP without its oscillator and dividers: div is driven by the bench."""
+    return top.derive_top("pll_ripple", drop=("xv2i", "xring", "xdiv2", "xcount", "xout"), add=[
+        "* stand-ins: the V-to-I's input diode on the bias; clk_out left open",
+        "Nv2i_in iv2i iv2i vss vss nmos_lvt l=20n nfin=4",
+        "Rclk_out clk_out vss 1meg",
+    ])
+
+
+def ripple_deck(corner, folder, tap):
+    _, numerator, denominator = next(entry for entry in osc.TAPS if entry[0] == tap)
+    name = f"ripple_{tap}"
+    t_stop = RIPPLE_FROM + RIPPLE_CYCLES * T_REF
+    level = f"{{vdd*{numerator}/{denominator}}}"
+    lines = [
+        f"* dewfall blocks: ripple on vctrl in lock at {tap} (PFD, pump, buffer, filter, comparators, sampler)",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        ripple_top(),
+        ".options method=trap chgtol=1e-18 rshunt=1e9",
+        loop.LATCH_NODESET,
+        "Vdd vdd 0 {vdd}",
+        "Vdrv vdrv 0 {vdd}",
+        "* ref and div with their rising edges together: zero phase error",
+        *stim.clock("ref", T_REF, RIPPLE_FIRST_EDGE),
+        *stim.clock("div", T_REF, RIPPLE_FIRST_EDGE),
+    ]
+    levels = {f"band{bit}": 0 for bit in range(4)}
+    levels.update(boost=0, cp_en=1, hold=0, hsel0=0, hsel1=0, div_rst=0, nsel0=1, nsel1=0)
+    for node, bit in levels.items():
+        lines += stim.logic(node, [bit])
+    lines += stim.logic("pfd_rst", [1, 0], [RIPPLE_RELEASE])
+    lines += [
+        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
+        "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_ripple",
+        "* the logic's inputs (div is the bench's: it stands for the divider)",
+        *(line for node in ("lock_sample", "above", "below") for line in top.logic_load(node)),
+        f".ic v(xpll.vctrl)={level} v(xpll.xlpf.z)={level} {loop.LATCH_IC}",
+        *spice.transient(RIPPLE_STEP, t_stop, RIPPLE_STEP, f"{name}.dat", ("v(xpll.vctrl)",)),
+    ]
+    return spice.Deck("\n".join(lines) + "\n", folder, name, (f"{name}.dat",), timeout=3600)
+
+
+def ripple_amplitudes(corner, folder, workers, log=say):
+    """{tap: amplitude (V) of vctrl's component at f_ref in lock}, vctrl starting at each tap."""
+    run_timed([ripple_deck(corner, folder, tap) for tap in RIPPLE_TAPS], workers)
+    return ripple_from_runs(folder, log)
+
+
+def ripple_from_runs(folder, log=say):
+    """ripple_amplitudes' figures from the runs of ripple_deck in folder."""
+    found = {}
+    for tap in RIPPLE_TAPS:
+        data = measure.read_wrdata(Path(folder) / f"ripple_{tap}.dat", ["v(xpll.vctrl)"])
+        found[tap] = fourier_amplitude(data["time"], data["v(xpll.vctrl)"], F_REF, RIPPLE_FROM,
+                                       RIPPLE_FROM + RIPPLE_CYCLES * T_REF)
+    log("ripple in lock, schematic (PFD, pump, buffer, filter, comparators, sampler; ref and div aligned), "
+        "component at f_ref: " + ", ".join(f"{tap} {value * 1e6:.2f} uV" for tap, value in found.items()))
+    return found
+
+
+def worst_spur(parts, ripple, ns=loopmodel.NS):
+    """(dBc, n, band, tap) of the largest spur over N, the bands that hold N f_ref, and the window
+    positions. A position without its own ripple run takes the largest amplitude that was run."""
+    if not ripple:
+        raise measure.MeasureError("no ripple amplitude")
+    largest = max(ripple.values())
+    worst = None
+    for n in ns:
+        for band in loopmodel.holding_bands(parts, n, parts.temp):
+            for tap in loopmodel.WINDOW:
+                amplitude = ripple.get(tap, largest)
+                v = loopmodel.window_voltage(parts, tap)
+                spur = loopmodel.ref_spur_dbc(amplitude, loopmodel.lock_kv(parts, band, v, n), parts.f_ref)
+                if worst is None or spur > worst[0]:
+                    worst = (spur, n, band, tap)
+    if worst is None:
+        raise loopmodel.ModelError("no band holds any target: no spur to give")
+    return worst
+
+
+# ---------------------------------------------------------------- other helpers' figures
+
+def optional(module, function):
+    """dewfall.module.function, or None when the module or the function is not in the tree."""
+    try:
+        found = importlib.import_module(f"dewfall.{module}")
+    except ModuleNotFoundError as error:
+        if error.name == f"dewfall.{module}":
+            return None
+        raise
+    return getattr(found, function, None)
+
+
+# ---------------------------------------------------------------- the bench
+
+def parts_at(corner, tuning, pump, loads, from_decks):
+    volts, up, dn, boost_ratio, leakage = pump
+    r1, c1, c2, c_extra, r_branch, c_branch = loads
+    vlo, vmid, vhi = tap_volts(corner.vdd)
+    return LoopParts(corner.name, corner.vdd, corner.temp, vlo, vmid, vhi, volts, up, dn, r1, c1, c2, tuning,
+                     c_extra=c_extra, r_branch=r_branch, c_branch=c_branch, boost_ratio=boost_ratio,
+                     leakage=leakage, f_ref=F_REF, **from_decks)
+
+
+def simple_filter_error(parts, log=say):
+    """Loop gain and bandwidth of R1, C1, C2 alone against the model with every branch."""
+    n = 20
+    bands = loopmodel.holding_bands(parts, n, parts.temp)
+    if not bands:
+        raise loopmodel.ModelError("no band holds N = 20")
+    band = bands[0]
+    bare = dataclasses.replace(parts, c_extra=0.0, r_branch=0.0, c_branch=0.0)
+    f_c, pm = loopmodel.bandwidth_margin(parts, band, parts.vmid, n)
+    f_bare, pm_bare = loopmodel.bandwidth_margin(bare, band, parts.vmid, n)
+    full = loopmodel.loop_gain(parts, band, parts.vmid, n, f_c)[0]
+    simple = loopmodel.loop_gain(bare, band, parts.vmid, n, f_c)[0]
+    log(f"model (N = 20, band {band}, vmid): every branch {f_c / 1e6:.3f} MHz {pm:.2f} deg; R1, C1, C2 alone "
+        f"{f_bare / 1e6:.3f} MHz {pm_bare:.2f} deg; |L| of R1, C1, C2 alone is {100 * (abs(simple) / abs(full) - 1):+.1f} % "
+        f"at {f_c / 1e6:.3f} MHz, its phase {math.degrees(np.angle(simple / full)):+.2f} deg")
+
+
+def figure(name, value):
+    """Print one figure; a value that is not finite is printed as it is, so its row fails."""
+    if not isinstance(value, (int, float, np.integer, np.floating)):
+        raise measure.MeasureError(f"{name} is {value!r}, not a number")
+    if not math.isfinite(value):
+        say(f"{name} is {value}: printed as it is, so its row fails")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def run_bench(corner, workers):
+    rscale, cscale = corner.params.get("rscale"), corner.params.get("cscale")
+    if rscale is None or cscale is None:
+        raise spice.SpiceError("the corner gives no rscale or cscale")
+    say(f"corner {corner}, temperature {corner.temp:g} C; {workers} parallel ngspice runs")
+
+    start = time.monotonic()
+    figures, seconds = run_block_decks(corner, workers)
+    for name in DECKS:
+        form = " (short form: lock point and threshold bisection)" if name == "pfd" else ""
+        say(f"deck {name}: schematic, benches/{name}.sp{form} at this point, {seconds[name]:.0f} s")
+        for label, value in figures[name].items():
+            print(f"{name}_{label} = {value}")
+    from_decks, plant_options = deck_parts(figures)
+    say(f"from the decks into the model: pfd_reset {from_decks['pfd_reset'] * 1e12:.2f} ps (pfd reset_pulse_ps), "
+        f"sampler_threshold {from_decks['sampler_threshold'] * 1e12:.2f} ps (pfd lock_threshold, smaller sign), "
+        f"comparator_offset {from_decks['comparator_offset'] * 1e3:.3f} mV (strongarm threshold_above_mv and "
+        f"threshold_below_mv, the more outward; each its own side in the time model), hold settling "
+        f"{plant_options['hold_settle'] * 1e9:.2f} ns (ugb settle_ns_worst, time model)")
+    say(f"block decks took {time.monotonic() - start:.0f} s")
+
+    start = time.monotonic()
+    tuning, tables = tuning_table(corner)
+    volts = tap_volts(corner.vdd)
+    for temp, (table, measured) in tables.items():
+        write_tuning_csv(corner.folder / f"tuning_{temp:+.0f}C.csv", table, measured, volts, temp, corner.name, corner.temp)
+    here = tables[corner.temp][0]
+    say("tuning at this temperature, transistors (bias, v2i, ring, ladder, tspc2, outbuf), GHz at vlo vmid vhi:")
+    for band, row in enumerate(here):
+        say(f"  band {band:2d} " + " ".join(f"{f / 1e9:7.3f}" for f in row))
+    say(f"tuning took {time.monotonic() - start:.0f} s; tables in {corner.folder}/tuning_*.csv")
+
+    # the pump at each R factor, vctrl's .ac and the ripple runs share one pool
+    start = time.monotonic()
+    factors = list(loopmodel.PASSIVE_FACTORS)
+    if not any(abs(factor - rscale) < 1e-9 for factor in factors):
+        raise spice.SpiceError(f"the corner's rscale {rscale:g} is not one of the sweep's factors")
+    pump_folder, ac_folder, ripple_folder = (corner.folder / name for name in ("pump", "ac", "ripple"))
+    ripple_decks = [ripple_deck(corner, ripple_folder, tap) for tap in RIPPLE_TAPS]
+    decks = ripple_decks + pump_decks(corner, pump_folder, factors) + [ac_deck(corner, ac_folder)]
+    results = run_timed(decks, workers)
+    for deck, (_, elapsed) in zip(decks, results):
+        say(f"run {deck.name}: {elapsed:.0f} s")
+    logs = [text for text, _ in results]
+    pumps = pump_results(corner, pump_folder, factors, logs[len(ripple_decks):len(ripple_decks) + len(factors)])
+    pump = pumps[min(pumps, key=lambda factor: abs(factor - rscale))]
+    loads = loads_from_ac(ac_folder)
+    ripple = ripple_from_runs(ripple_folder)
+    say(f"pump, .ac and ripple runs took {time.monotonic() - start:.0f} s")
+
+    parts = parts_at(corner, tuning, pump, loads, from_decks)
+    save_parts(corner.folder / "parts.json", parts, pumps, rscale, cscale)
+    return model_figures(corner, parts, pumps, ripple, workers, plant_options)
+
+
+def model_figures(corner, parts, pumps, ripple, workers, plant_options=None):
+    """The model's figures from the point's measured parts, printed as they come."""
+    rscale, cscale = corner.params["rscale"], corner.params["cscale"]
+    values = {}
+    simple_filter_error(parts)
+    origin = ("model (sampled z-domain) from this point's runs: pump currents (schematic), vctrl's .ac "
+              "(schematic, every block on vctrl), tuning (transistors)")
+
+    spur, n, band, tap = worst_spur(parts, ripple)
+    say(f"ref_spur_dbc: {origin} and the ripple in lock (schematic, run at {', '.join(ripple)}); "
+        f"worst at N = {n}, band {band}, {tap}")
+    values["ref_spur_dbc"] = spur
+    figure("ref_spur_dbc", spur)
+
+    points = loopmodel.sweep(parts, rscale, cscale, pumps={factor: result[:3] for factor, result in pumps.items()})
+    worst = loopmodel.extremes(points)
+    say(f"sweep: {len(points)} cases (N 16, 20, 24; every band that holds the target; vlo, vmid, vhi; R and C "
+        f"each at 0.85, 1.00, 1.15 of nominal, the pump measured at each R; UP and DN current; sampling lag in the model)")
+    for key, point in worst.items():
+        say(f"{key}: {point}")
+    say(f"bw_min_mhz, bw_max_mhz, pm_min_deg: {origin}")
+    values["bw_min_mhz"] = worst["bw_min"].f_c / 1e6
+    values["bw_max_mhz"] = worst["bw_max"].f_c / 1e6
+    values["pm_min_deg"] = worst["pm_min"].pm
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
+        figure(name, values[name])
+    top_case = worst["bw_max"]
+    boosted = loopmodel.bandwidth_margin(parts, top_case.band, top_case.vctrl, top_case.n, boost=True, pump=top_case.pump)
+    say(f"with boost (x{parts.boost_ratio:.2f} pump), the bw_max case's band, N and vctrl at the corner's own R and C: "
+        f"{boosted[0] / 1e6:.3f} MHz, {boosted[1]:.2f} deg (not a row: boost acts for 300 ns after a band step)")
+    for position in loopmodel.WINDOW:
+        cases = [point for point in points if point.position == position]
+        say(f"  at {position}: bandwidth {min(p.f_c for p in cases) / 1e6:.3f} to {max(p.f_c for p in cases) / 1e6:.3f} MHz, "
+            f"margin from {min(p.pm for p in cases):.2f} deg")
+
+    lock_time = optional("scenarios", "lock_time")
+    ramp = optional("scenarios", "ramp")
+    if lock_time is None or ramp is None:
+        say("lock_time_us and the ramp figures left out: dewfall.scenarios (lock_time, ramp) is not in the tree")
+    else:
+        say("lock_time_us, ramp_*: model (cycle-by-cycle, dewfall.scenarios) from this point's parts, worst over N = 16, 20, 24")
+        times = {n: lock_time(parts, n, plant_options=plant_options) for n in loopmodel.NS}
+        say("lock time by N: " + ", ".join(f"{n}: {t * 1e6:.3f} us" for n, t in times.items()))
+        values["lock_time_us"] = max(times.values()) * 1e6
+        figure("lock_time_us", values["lock_time_us"])
+        ramps = {n: ramp(parts, n, plant_options=plant_options) for n in loopmodel.NS}
+        for n, result in ramps.items():
+            say(f"ramp at N = {n}: " + ", ".join(f"{key} {value}" for key, value in result.items()))
+        for key in ("lock_drops", "cycle_slips", "freq_error_pct"):
+            values[f"ramp_{key}"] = max(result[key] for result in ramps.values())
+            figure(f"ramp_{key}", values[f"ramp_{key}"])
+    jitter = optional("noise", "jitter_figures")
+    if jitter is None:
+        say("jitter_rms_ps left out: dewfall.noise (jitter_figures) is not in the tree")
+    else:
+        found = jitter(corner, parts, corner.folder / "noise", say, jobs=workers)
+        if "jitter_rms_ps" not in found:
+            raise measure.MeasureError("dewfall.noise.jitter_figures gave no jitter_rms_ps")
+        say("jitter figures: model estimate (dewfall.noise) from this point's parts and its own runs")
+        for name, value in found.items():
+            if isinstance(value, (int, float, np.integer, np.floating)):
+                values[name] = value
+                figure(name, value)
+    return values
+
+
+def save_parts(path, parts, pumps, rscale, cscale):
+    """The point's measured parts as JSON, for reading them again outside the bench."""
+    data = {name: getattr(parts, name) for name in
+            ("corner", "vdd", "temp", "vlo", "vmid", "vhi", "r1", "c1", "c2", "c_extra", "r_branch", "c_branch",
+             "boost_ratio", "leakage", "pfd_reset", "sampler_threshold", "comparator_offset", "f_ref")}
+    data.update(icp_volts=list(parts.icp_volts), icp_up=list(parts.icp_up), icp_dn=list(parts.icp_dn),
+                rscale=rscale, cscale=cscale,
+                tuning={"temps": list(parts.tuning.temps), "volts": list(parts.tuning.volts),
+                        "freq": parts.tuning.freq.tolist(), "bands": list(parts.tuning.bands)},
+                pumps={f"{factor:g}": [list(map(float, part)) for part in result[:3]] for factor, result in pumps.items()})
+    Path(path).write_text(json.dumps(data, indent=1, default=float))
+
+
+def load_parts(path):
+    """(parts, pumps, rscale, cscale) from save_parts' file."""
+    data = json.loads(Path(path).read_text())
+    tuning = data.pop("tuning")
+    pumps = {float(factor): tuple(map(tuple, part)) for factor, part in data.pop("pumps").items()}
+    rscale, cscale = data.pop("rscale"), data.pop("cscale")
+    for name in ("icp_volts", "icp_up", "icp_dn"):
+        data[name] = tuple(data[name])
+    parts = LoopParts(tuning=Tuning(temps=tuple(tuning["temps"]), volts=tuple(tuning["volts"]),
+                                    freq=np.array(tuning["freq"]), bands=tuple(tuning["bands"])), **data)
+    return parts, pumps, rscale, cscale
+
+
+def plot(png_path, runs):
+    """Tuning curves of one or more of this bench's CSVs, f against vctrl in every band."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure_, axes = plt.subplots(figsize=(4.8, 3.6), dpi=90)
+    for number, (csv_path, label) in enumerate(runs):
+        volts, table = read_tuning_csv(csv_path)
+        style = ("-", "--", ":", "-.")[number % 4]
+        for band, row in enumerate(table):
+            axes.plot(volts, row / 1e9, style, marker="o", markersize=2, linewidth=1,
+                      color=plt.cm.viridis(band / (BANDS - 1)), label=label if band == BANDS // 2 else None)
+    axes.axhspan(4.0, 6.0, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V) at the ladder's taps vlo, vmid, vhi")
+    axes.set_ylabel("f (GHz)")
+    axes.set_title("Ring tuning, bands 0 (bottom) to 15 (top)", fontsize=9)
+    axes.grid(alpha=0.3)
+    if len(runs) > 1:
+        axes.legend(fontsize=7, loc="upper left")
+    figure_.tight_layout()
+    Path(png_path).parent.mkdir(parents=True, exist_ok=True)
+    figure_.savefig(png_path)
+    print(f"blocks: wrote {png_path}")
+
+
+def measured_count(path):
+    """How many of a tuning CSV's points were run on transistors (its measured_* columns)."""
+    lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+    try:
+        return sum(int(row[f"measured_{tap}"]) for row in csv.DictReader(lines) for tap in ("vlo", "vmid", "vhi"))
+    except (KeyError, ValueError, TypeError) as error:
+        raise measure.MeasureError(f"{path}: unreadable measured columns ({error!r})") from None
+
+
+def write_cases(out_folder, run_folders):
+    """Copy the tuning CSVs of the run folders into out_folder as tuning_CORNER_TEMP.csv, with a
+    first line that says where each came from. Where two points give one corner and temperature,
+    the table with more measured points wins (the point run at that temperature), the first
+    folder given on a tie."""
+    chosen = {}
+    for folder in map(Path, run_folders):
+        paths = sorted(folder.glob("tuning_*.csv"))
+        if not paths:
+            raise measure.MeasureError(f"{folder}: no tuning_*.csv (not a blocks bench folder?)")
+        for path in paths:
+            header = path.read_text().splitlines()[0]
+            match = re.match(r"# tuning of the ring, corner (\w+), (-?[\d.]+) C[ :(]", header)
+            if not match:
+                raise measure.MeasureError(f"{path}: not a tuning table of this bench")
+            read_tuning_csv(path)
+            key = (match[1], float(match[2]))
+            count = measured_count(path)
+            if key not in chosen or count > chosen[key][1]:
+                chosen[key] = (path, count)
+    out = Path(out_folder)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for (corner, temp), (path, _) in sorted(chosen.items()):
+        target = out / f"tuning_{corner}_{temp:+.0f}C.csv"
+        target.write_text(f"# generated by `python3 -m dewfall.blocks cases` from {path}; do not edit\n" + path.read_text())
+        written.append(target)
+    return written
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["cases"]:
+        if len(argv) < 3:
+            print("usage: python3 -m dewfall.blocks cases OUTDIR RUN_FOLDER [RUN_FOLDER ...]", file=sys.stderr)
+            return 2
+        for path in write_cases(argv[1], argv[2:]):
+            print(f"blocks: wrote {path}")
+        return 0
+    if argv[:1] == ["plot"]:
+        if len(argv) < 4 or len(argv) % 2:
+            print("usage: python3 -m dewfall.blocks plot PNG TUNING_CSV LABEL [TUNING_CSV LABEL ...]", file=sys.stderr)
+            return 2
+        plot(argv[1], list(zip(argv[2::2], argv[3::2])))
+        return 0
+    if argv:
+        print("usage: python3 -m dewfall.blocks [cases OUTDIR RUN_FOLDER ... | plot PNG CSV LABEL ...]", file=sys.stderr)
+        return 2
+    try:
+        corner = spice.corner_from_environment()
+        # lowest priority, as the osc bench: the loop bench's runs keep their cores
+        os.nice(19)
+        run_bench(corner, spice.jobs())
+    except (spice.SpiceError, ValueError) as error:     # measure, model and noise errors are ValueErrors
+        print(f"blocks: failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

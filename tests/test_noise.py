@@ -1,0 +1,339 @@
+import math
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from dewfall import noise, params, spice
+
+BOLTZMANN = 1.380649e-23
+
+
+# ---------------------------------------------------------------- integration
+
+def test_flat_phase_noise_has_its_closed_form_jitter():
+    f = noise.offset_grid()
+    jitter = noise.jitter_rms(f, np.full(len(f), -100.0), 5e9)
+    expected = math.sqrt(2 * 1e-10 * (1e8 - 1e4)) / (2 * math.pi * 5e9)
+    assert jitter == pytest.approx(expected, rel=1e-9)
+    assert jitter == pytest.approx(4.5013e-12, rel=1e-4)
+
+
+def test_power_laws_integrate_exactly_on_a_coarse_grid():
+    f = np.array([1e4, 1e5, 1e6, 1e8])
+    assert noise.integrate_power_law(f, 1e-3 / f ** 2) == pytest.approx(1e-3 * (1 / 1e4 - 1 / 1e8), rel=1e-9)
+    assert noise.integrate_power_law(f, 2.0 / f) == pytest.approx(2.0 * math.log(1e4), rel=1e-9)
+
+
+def test_only_the_band_is_integrated():
+    f = np.logspace(3, 9, 121)
+    inside = (f >= 1e4) & (f <= 1e8)
+    l_dbc = np.where(inside, -100.0, -40.0)
+    assert noise.jitter_rms(f, l_dbc, 5e9) == pytest.approx(4.5013e-12, rel=1e-4)
+
+
+@pytest.mark.parametrize("f, l_dbc", [
+    (np.logspace(4, 7, 31), np.full(31, -100.0)),              # stops at 10 MHz
+    (np.logspace(5, 8, 31), np.full(31, -100.0)),              # starts at 100 kHz
+    (np.logspace(4, 8, 41), np.r_[np.full(40, -100.0), np.nan]),
+])
+def test_a_spectrum_that_misses_the_band_or_is_garbled_fails(f, l_dbc):
+    with pytest.raises(noise.NoiseError):
+        noise.jitter_rms(f, l_dbc, 5e9)
+
+
+def test_negative_or_unsorted_psd_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_power_law([1e4, 1e5], [1e-10, -1e-10])
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_power_law([1e5, 1e4], [1e-10, 1e-10])
+
+
+# ---------------------------------------------------------------- impulse sensitivity
+
+def synthetic_ring(gamma, charge, period=200e-12, kicks=24, series_offsets=(0.0, 0.31, 0.52), drift=0.0,
+                   early=0.0):
+    """Edge series of a ring whose phase jumps by gamma(theta) * charge at each kick, theta the
+    kick's phase after the first series' last edge; returns the series, kick times and thetas.
+    drift adds a slow timing error of drift * (t / 1 ns)^2 periods to every edge; early moves
+    each jump ahead of its kick's time (a pulse that has begun)."""
+    # the first kick lands 0.05 of a cycle after an edge (a kick on an edge would move it)
+    times, _ = noise.kick_schedule(period, kicks, noise.KICK_SPACING, 1e-9 + 0.05 * period)
+    stop = times[-1] + (noise.KICK_SPACING + 1) * period
+    count = int(stop / period) + 2
+
+    def edges(offset, jumps):
+        out = []
+        for k in range(count):
+            base = (k + offset) * period
+            base += drift * (base / 1e-9) ** 2 * period
+            p = 0.0
+            for t, after in jumps:
+                if base - p / (2 * np.pi) * period > t:
+                    p = after
+            out.append(base - p / (2 * np.pi) * period)
+        return np.array(out)
+
+    jumps, theta_true, phase = [], [], 0.0
+    for t in times:
+        reference = edges(0.0, jumps)
+        last = reference[reference <= t][-1]
+        local = last - reference[reference <= t][-2]
+        theta = 2 * np.pi * (t - last) / local
+        theta_true.append(theta)
+        phase += gamma(theta) * charge
+        jumps.append((t - early, phase))
+    return [edges(offset, jumps) for offset in series_offsets], times, np.array(theta_true)
+
+
+def isf(theta):
+    return 1e13 * (0.4 + np.cos(theta) + 0.3 * np.sin(2 * theta))
+
+
+def test_kicks_give_the_known_sensitivity_and_phase():
+    charge = 2e-15
+    series, times, theta = synthetic_ring(isf, charge)
+    phases, shifts, residual = noise.kick_response(series, times, charge, noise.KICK_SETTLE)
+    assert np.allclose(np.angle(np.exp(1j * (phases - theta))), 0, atol=1e-6)
+    assert np.allclose(shifts, isf(theta), rtol=1e-6, atol=1e-6 * 1e13)
+    assert residual < 1e-18
+
+
+def test_a_slow_frequency_drift_does_not_bias_the_kicks():
+    charge = 2e-15
+    # the period drifts by about 0.2 ps over the run, as the ring does while the V-to-I settles
+    series, times, theta = synthetic_ring(isf, charge, drift=-5e-5)
+    phases, shifts, _ = noise.kick_response(series, times, charge, noise.KICK_SETTLE)
+    assert np.allclose(shifts, isf(theta), atol=0.01 * 1e13)
+
+
+def test_an_edge_inside_the_pulse_is_left_out():
+    charge = 2e-15
+    # series 1 has an edge 2 ps before kick 0's centre; the pulse begins 3 ps before it
+    series, times, theta = synthetic_ring(isf, charge, series_offsets=(0.0, 1.04), early=3e-12)
+    _, shifts, _ = noise.kick_response(series, times, charge, noise.KICK_SETTLE, lead=4e-12)
+    assert np.allclose(shifts, isf(theta), rtol=1e-6, atol=1e-6 * 1e13)
+    _, biased, _ = noise.kick_response(series, times, charge, noise.KICK_SETTLE, lead=0.0)
+    assert not np.allclose(biased, isf(theta), rtol=0.01, atol=0.01 * 1e13)
+
+
+def test_later_edges_are_a_negative_shift():
+    charge = 1e-15
+    series, times, theta = synthetic_ring(lambda theta: -5e12, charge)
+    _, shifts, _ = noise.kick_response(series, times, charge, noise.KICK_SETTLE)
+    assert np.allclose(shifts, -5e12, rtol=1e-6)
+    _, halved, _ = noise.kick_response(series, times, 2 * charge, noise.KICK_SETTLE)
+    assert np.allclose(halved, -2.5e12, rtol=1e-6)
+
+
+def test_too_few_settled_edges_fail():
+    series, times, _ = synthetic_ring(isf, 1e-15)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_response(series, times, 1e-15, noise.KICK_SPACING)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_response([series[0][:3]], times, 1e-15, noise.KICK_SETTLE)
+
+
+def test_grid_interpolation_is_periodic():
+    phases = np.array([0.1, 2.0, 6.2])
+    grid, values = noise.on_grid(phases, [1.0, 2.0, 3.0], 4)
+    assert grid[0] == 0.0 and len(values) == 4
+    # 0 lies between 6.2 (value 3) and 0.1 + 2 pi (value 1)
+    share = (2 * np.pi - 6.2) / (0.1 + 2 * np.pi - 6.2)
+    assert values[0] == pytest.approx(3 + share * (1 - 3))
+
+
+def test_kick_source_carries_the_charge_at_the_times():
+    times = np.array([1e-9, 2e-9])
+    line = noise.kick_source(times, 2e-15, 1e-12)
+    numbers = [float(x) for x in re.findall(r"[-+0-9.e]+", line.split("pwl(")[1])]
+    t, i = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.trapezoid(i, t) == pytest.approx(4e-15, rel=1e-6)
+    assert line.startswith("Ikick 0 xring.n1 ")               # into the node
+    assert t[np.argmax(i)] == pytest.approx(1e-9 + 1e-12)
+
+
+# ---------------------------------------------------------------- the ring's phase noise
+
+def test_ring_psd_known_answer():
+    f = np.array([1e4, 1e6])
+    k = 8
+    gamma = np.full(k, 3e12)
+    flicker = np.tile((1e-20 / f)[None, None, :], (k, 1, 1))
+    white = np.full((k, 2), 4e-22)
+    psd = noise.ring_phase_psd(f, gamma, flicker, white)
+    expected = 3 * (3e12 ** 2 * 1e-20 / f + 3e12 ** 2 * 4e-22) / (2 * np.pi * f) ** 2
+    assert np.allclose(psd, expected, rtol=1e-12)
+
+
+def test_a_sensitivity_of_zero_mean_does_not_upconvert_flicker():
+    f = np.array([1e4])
+    k = 16
+    theta = 2 * np.pi * np.arange(k) / k
+    gamma = 3e12 * np.sin(theta)
+    flicker = np.full((k, 1, 1), 1e-16)
+    psd = noise.ring_phase_psd(f, gamma, flicker, np.zeros((k, 1)))
+    assert psd[0] == pytest.approx(0.0, abs=1e-30)
+    white = noise.ring_phase_psd(f, gamma, np.zeros((k, 1, 1)), np.full((k, 1), 1e-22))
+    assert white[0] == pytest.approx(3 * 0.5 * 9e24 * 1e-22 / (2 * np.pi * 1e4) ** 2, rel=1e-9)
+
+
+def test_devices_add_as_independent_processes():
+    f = np.array([1e5])
+    gamma = np.array([1e12, -1e12])
+    # one device noisy while gamma is positive, another while it is negative
+    flicker = np.array([[[1e-20], [0.0]], [[0.0], [1e-20]]])
+    psd = noise.ring_phase_psd(f, gamma, flicker, np.zeros((2, 1)))
+    expected = 3 * 2 * (0.5 * 1e12 * 1e-10) ** 2 / (2 * np.pi * 1e5) ** 2
+    assert psd[0] == pytest.approx(expected, rel=1e-12)
+
+
+def test_ring_psd_refuses_wrong_shapes():
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_psd([1e4], np.ones(4), np.ones((3, 1, 1)), np.ones((4, 1)))
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_psd([1e4], np.ones(4), np.ones((4, 1, 1)), -np.ones((4, 1)))
+
+
+# ---------------------------------------------------------------- the loop's shaping
+
+def type2_loop(icp=100e-6, r1=1.9e3, c1=45e-12, c2=1.875e-12, kv=6e9, n=20):
+    """Textbook continuous-time type-II loop: L = Icp/(2 pi) Z(s) 2 pi Kv / (s N)."""
+    def gain(f):
+        s = 2j * np.pi * np.asarray(f, float)
+        z = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+        return icp * z * kv / (s * n)
+    return gain
+
+
+def test_closed_loop_at_very_low_and_very_high_offsets():
+    gain = type2_loop()
+    f = np.array([1e2, 1e10])
+    at_oscillator, at_input = noise.closed_loop(gain(f), 20)
+    assert at_oscillator[0] < 1e-8                      # the loop tracks out oscillator noise
+    assert at_input[0] == pytest.approx(400, rel=1e-4)  # N^2 of input noise passes
+    assert at_oscillator[1] == pytest.approx(1, rel=1e-3)
+    assert at_input[1] < 1e-4 * 400
+
+
+def test_closed_loop_refuses_a_broken_loop():
+    with pytest.raises(noise.NoiseError):
+        noise.closed_loop([np.nan], 20)
+
+
+def test_edge_floor_holds_the_variance_of_two_edges():
+    sigma, f_ref = 100e-15, 250e6
+    psd = noise.edge_floor_psd(np.array([1e4, 1e8]), sigma, f_ref)
+    timing = psd[0] / (2 * np.pi * f_ref) ** 2
+    assert timing * f_ref / 2 == pytest.approx(2 * sigma ** 2, rel=1e-12)
+
+
+def test_frequency_noise_to_phase():
+    assert noise.frequency_noise_to_phase([1e6], [4e6])[0] == pytest.approx(4e-6)
+
+
+# ---------------------------------------------------------------- lock point
+
+def make_parts(bands, rows):
+    tuning = params.Tuning((25.0,), (0.25, 0.35, 0.45), np.array([rows]), tuple(bands))
+    return params.LoopParts("tt", 0.7, 25.0, 0.25, 0.35, 0.45, (0.25, 0.35, 0.45), (1e-4,) * 3, (1e-4,) * 3,
+                            1.9e3, 45e-12, 1.875e-12, tuning)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_point_takes_the_band_nearest_vmid(order):
+    bands = [9, 10][::order]
+    rows = [[4.6e9, 4.9e9, 5.2e9], [4.85e9, 5.15e9, 5.45e9]][::order]
+    band, v = noise.lock_point(make_parts(bands, rows))
+    assert band == 9                                   # 5 GHz 0.033 V from vmid, against 0.050 V in band 10
+    assert make_parts(bands, rows).tuning.f(band, v, 25.0) == pytest.approx(5e9, rel=1e-6)
+
+
+def test_lock_point_without_a_holding_band_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.lock_point(make_parts([3], [[3e9, 3.2e9, 3.4e9]]))
+
+
+# ---------------------------------------------------------------- files and runs
+
+def test_spectra_files_read_and_refuse_garbled(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" frequency a b\n 1e3 1e-9 2e-9\n 1e4 1e-9 2e-9\n")
+    assert noise.read_spectra(good, ["a", "b"])["b"][1] == 2e-9
+    for text in (" frequency a\n 1e3 1e-9\n 1e4 1e-9\n",            # wrong header
+                 " frequency a b\n 1e3 1e-9 x\n 1e4 1e-9 2e-9\n",    # not a number
+                 " frequency a b\n 1e3 1e-9\n 1e4 1e-9 2e-9\n",      # short row
+                 " frequency a b\n 1e4 1e-9 2e-9\n 1e3 1e-9 2e-9\n", # frequency falls
+                 ""):
+        bad = tmp_path / "bad.dat"
+        bad.write_text(text)
+        with pytest.raises(noise.NoiseError):
+            noise.read_spectra(bad, ["a", "b"])
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectra(tmp_path / "missing.dat", ["a", "b"])
+
+
+def test_operating_point_check():
+    inner = np.array([0.4, 0.4, 0.4, 0.02, 0.02, 0.02])
+    noise.check_operating_point("x\nOPERATING 0.41 0.39 0.4 0.02 0.03 0.01\n", inner)
+    with pytest.raises(noise.NoiseError):
+        noise.check_operating_point("OPERATING 0.056 0.39 0.4 0.02 0.03 0.01\n", inner)
+    with pytest.raises(noise.NoiseError):
+        noise.check_operating_point("no such line\n", inner)
+    with pytest.raises(noise.NoiseError):
+        noise.check_operating_point("OPERATING 0.4 0.4\n", inner)
+
+
+def test_subckt_devices():
+    text = ".subckt ring a b\n* comment\nNm1 a b 0 0 nmos_lvt\nC1 a 0 1f\nRfb a b 1k\n.ends ring\n"
+    assert noise.subckt_devices(text, "ring") == ["nm1", "rfb"]
+    with pytest.raises(noise.NoiseError):
+        noise.subckt_devices(text, "v2i")
+
+
+def test_plot_writes_a_png_and_needs_spectra(tmp_path):
+    result = noise.Figures(jitter_rms_ps=1.0, **{f"jitter_{source}_ps": 0.1 for source in noise.SOURCES})
+    with pytest.raises(noise.NoiseError):
+        noise.plot(tmp_path / "x.png", result)
+    f = noise.offset_grid()
+    result.spectra = {"offsets": f, "sources": {source: -100 - 20 * np.log10(f / 1e4) for source in noise.SOURCES},
+                      "total": -95 - 20 * np.log10(f / 1e4), "ring_free": -90 - 30 * np.log10(f / 1e4),
+                      "label": "test; estimate"}
+    noise.plot(tmp_path / "x.png", result)
+    assert (tmp_path / "x.png").stat().st_size > 1000
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed for this run")
+def test_filter_deck_gives_r1_thermal_noise(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 25\n.param vdd=0.7 rscale=1 cscale=1 cwire=1.5e-16\n")
+    netlist.write_text("* no cells\n")
+    corner = spice.Corner("tt", "tt", 0.7, 25.0, {}, header, netlist, tmp_path)
+    parts = make_parts([10], [[4.6e9, 5e9, 5.4e9]])
+    spice.run(noise.filter_deck(corner, parts))
+    f, found = noise.read_noise(tmp_path, [("filter.dat", ["onoise_spectrum", "onoise_r.xf.r1"])])
+    s = 2j * np.pi * f
+    z1, z2 = parts.r1 + 1 / (s * parts.c1), 1 / (s * parts.c2)
+    expected = 4 * BOLTZMANN * 298.15 * parts.r1 * np.abs(z2 / (z1 + z2)) ** 2
+    check = (f >= 1e4) & (f <= 1e8)
+    assert np.allclose(found["onoise_r.xf.r1"][check] ** 2, expected[check], rtol=0.01)
+
+
+def test_a_stalled_crossing_counts_once():
+    edges = np.array([0.0, 200.0, 291.0, 400.0, 600.0]) * 1e-12
+    assert np.allclose(noise.one_edge_a_cycle(edges), np.array([0.0, 200.0, 400.0, 600.0]) * 1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.one_edge_a_cycle([0.0, 1e-10])
+
+
+@pytest.mark.parametrize("error", [-0.005, -0.002, 0.0, 0.002, 0.005])
+def test_kicks_stay_spread_over_the_cycle_when_the_ring_runs_off(error):
+    period = 200e-12
+    times, stop = noise.kick_schedule(period)
+    phases = np.sort((times - times[0]) / (period * (1 + error)) % 1.0)
+    gaps = np.diff(np.concatenate([phases, phases[:1] + 1]))
+    assert np.max(gaps) < 25 / 360
+    separations = np.diff(times) / period
+    assert np.all(separations > noise.KICK_SPACING - 1) and np.all(separations < noise.KICK_SPACING + 1)
+    assert stop > times[-1] + noise.KICK_SPACING * period

@@ -20,7 +20,7 @@ ideal with ±15 % corner spread, every net carries an estimated 0.15 fF wire loa
          │   └─lk, lkd─► SAMPLER + latch ─► lock_sample                                 │
          │                                 └─► 2 StrongARM vs ladder vlo, vhi ─► above, below
          └──── div ◄── COUNTER ÷8/10/12 ◄── TSPC ÷2 ◄─────────────────────────────────┘
- LOGIC (to be built): sequencer · band search · tracking · lock and LOL · registers
+ LOGIC (rtl/, SystemVerilog): sequencer · band search · tracking · lock and LOL · registers
 ```
 
 | block | file | circuit |
@@ -28,11 +28,11 @@ ideal with ±15 % corner spread, every net carries an estimated 0.15 fF wire loa
 | `pfd` | analog/pfd.sp | tri-state PFD of two static edge flip-flops, one-gate AND reset (26.7 ps pulse at tt), `lk`/`lkd` for the sampler, `rst` input for the search hand-over |
 | `sampler` | analog/sampler.sp | master-slave flip-flop plus metastability latch: q = 1 when the phase error exceeds Δ |
 | `bias` | analog/bias.sp | OTA forcing vdd/2 across one resistor: 10 µA with no Vt in it, copied to pump, buffer and V-to-I |
-| `cp` | analog/cp.sp | current-steering pump, ~100 µA, every source group split into 32 unit instances, replica-biased UP source |
+| `cp` | analog/cp.sp | current-steering pump, ~100 µA, each source group one 4-device stack with `m` (32 units in the UP source, DN sink and replica; boost 8 wide units), replica-biased DN sink |
 | `ugb` | analog/ugb.sp | unity-gain buffer for the dummy branch; in hold it drives vctrl to a ladder tap |
 | `lpf` | analog/lpf.sp | R1 1.9 kΩ + C1 45 pF ‖ C2 = C1/24 |
 | `ladder` | analog/ladder.sp | window thresholds 5/14, 7/14, 9/14 of vdd, 8.3 µA |
-| `strongarm` | analog/strongarm.sp | PMOS-input StrongARM with NOR SR latch, evaluates on ref's falling edge, input filters against kickback |
+| `strongarm` | analog/strongarm.sp | PMOS-input StrongARM with NOR SR latch, evaluates on ref's falling edge, 200 kΩ / 0.1 pF input filters against kickback |
 | `v2i` | analog/v2i.sp | resistor-degenerated V-to-I with a Vgs-cancelling replica, fixed current filtered at 400 kHz, mirrored ×16 into the ring's supply |
 | `ring` | analog/ring.sp | three current-fed stacked inverters, 4-bit binary switched-capacitor bank per stage, restoring tap |
 | `tspc2` | analog/tspc2.sp | TSPC divide-by-two |

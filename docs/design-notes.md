@@ -143,7 +143,7 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   halves, and a longer window where fewer than 8 cycles fall in it.
 - **Two decks with one name raced on one file** in the process pool. Fix: distinct names.
 
-## Loop runs at the corners (this change)
+## Loop runs at the corners
 
 - **The ten-cycle transistor run does not show the error falling** (tt check run, ss whole run):
   started from the oscillator fit's lock voltage, the whole transistor IP runs 0.1–0.15 % slow,
@@ -177,3 +177,86 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
 - **The whole transistor IP had no operating point at tt** (check run): the ring's supply node
   needs a first guess. Fix: the osc bench's guesses and ring start, tried on a 10 ps run before
   the long one.
+
+## Pump and comparators in the m form (review of the first landing, L2 and L10)
+
+- **The pump set the CI time.** Its 211 unit instances (825 devices) took 6.4 minutes for the cp
+  deck and about two thirds of the settling deck's time. Fix: each source group is one 4-device
+  stack whose device lines carry `m` (an `m` on an `X` line does not reach the OSDI FinFETs),
+  its inner nets carrying `m` wire loads; the mismatch bench expands the groups into separate
+  devices (`dewfall/expand.py`). The cp deck now takes 67 s at tt with the same currents to five
+  digits; a 13 ns slice of the settling deck ran 3.1 times faster. The boost groups are 8 wide
+  units (they need their current, not a match).
+- **The comparators' input filters loaded vctrl with 2 pF behind 20 kΩ.** Fix: 200 kΩ and
+  0.1 pF, the same 20 ns. Each branch is now 0.10 pF at tt (0.12 ss, 0.09 ff, strongarm deck)
+  and the kickback 0.04 mV. The kick on the ladder taps doubled to 0.55 mV, which no row holds.
+- **The settling deck still took 23 s a reference cycle.** Fix: the comparators' and the
+  buffer's parallel one-fin devices (24, 8 and 6 a side; 32 a side) are one line each with `m`
+  too: 566 devices became 434, and a 20 ns slice of the settling deck ran in 98 s instead of
+  138 s. The buffer and comparator decks give the same figures (tt).
+
+## Loop bench (review of the first landing, L4 to L8)
+
+- **The settling run did not settle in five R1·C1 from 15 mV low** (tt, scratch): the slow
+  R1·C1 mode's tail still moved the mean of the last ten errors by 0.67 ps. Fix: start 10 mV low,
+  and continue a run that has not settled from its own end state by 2 R1·C1, at most twice.
+- **Larger time steps abort the settling deck.** Largest steps of 10, 20 and 50 ps stop with
+  "timestep too small" at the ref driver's middle node; the step stays at 5 ps.
+- **The behavioural divider had no latency** (L8). The transistor dividers take 74 ps from a ring
+  edge to the divided edge at tt. The behavioural edge is delayed by that latency less its own two
+  inverters (8 ps), and the bench checks the two within 4 ps.
+- **The ten-cycle set-up allowed only a lagging divided edge.** Ref's edge had to come before the
+  dividers' release. Fix: the PFD is released just after the ref edge before the paired one.
+- **The band search on transistors took most of the loop bench's time** (5 to 8 minutes a trial,
+  five trials in series). Fix: the loop bench starts from each corner's preset band (the bands
+  that search chose in the whole sign-off run of 2fa1f58), which the fit must show to hold the
+  target inside the window; the search on transistors is a make target (`make search`), and the
+  search in the sign-off run is the logic's, on the model.
+
+## Logic
+
+- **The watchdog aliased.** It first passed a clk_ref toggle through two div_clk flops; in most
+  search trials the divided clock runs slower than the reference (123 against 250 MHz at ss,
+  N = 24), so the toggle looked stuck, the search restarted every 11 periods, and the fast-corner,
+  jitter and too-fast cases lost lock. Fix: two counters of divided edges, one cleared while
+  clk_ref is high and one while it is low; four edges at one level set ref_lost.
+- **Yosys's read_slang refuses a flop with both an asynchronous reset and set.** Fix: ref_lost
+  is the watchdog's own flop ORed with two clk_ref flops that hold it once the reference returns.
+- **The reset test left every output unknown.** rst_n starting at 0 at time zero gives Icarus no
+  falling edge. Fix: the testbench drives it from X to 0.
+- **The phase-error tail after the top-band step at ss is close to its limit** (not a failure):
+  peak 2.81 ns, 0.70 of a reference period, with the sampler high for 111 periods, 36 past the
+  300 ns hold (time model, typed-in ss parts). The 64-cycle loss-of-lock count holds; 32 would
+  have tripped, as the second review's case 3 predicted.
+
+## Model and blocks bench
+
+- **The .ac of vctrl on the whole IP had no operating point** (tt): the ring's balanced point and
+  the dividers' floating nodes. Fix: the .ac keeps every block with a branch on vctrl and stands
+  a resistor in for the ring's supply current; rshunt 1e9 at ff, −20 °C.
+- **The ripple's Fourier component read low.** Removing the drift line alone took part of the
+  sinusoid (200 µV read for a 300 µV known answer). Fix: fit the line and 40 harmonics together.
+- **The bandwidth sweep read 15 % low** with R scaled and the pump current fixed, because the
+  bias is resistor-referenced (Icp goes as 1/R). Fix: the pump is measured with rscale set.
+- **Kv taken from the table at a window position overstated the bandwidth.** In lock the ring
+  runs at N·f_ref, so the gain is Kv/f at that point times N·f_ref (`lock_kv`).
+- **The sampling lag is smaller than budgeted.** With C1/C2 = 24, R1·C2 (3.6 ns) is close to the
+  reference period, and the exact sampled loop lags only 1.2° at 9.3 MHz against the budget's
+  6.8°.
+
+## Noise
+
+- **Some .noise snapshots read 10² to 10⁶ times too high.** Reusing one deck with `alter` let
+  BSIM-CMG's operating point land on a false state (a device's inner node at −6 kV). Fix: one deck
+  a snapshot, `.nodeset` of the stacks' inner nodes from the transient, and the operating point
+  checked against the transient within 0.2 V.
+- **The ring's slow drift biased the impulse sensitivity** (the first kick about 2× off): the
+  V-to-I's 400 kHz filters are still settling in the run. Fix: each edge series is fitted whole,
+  a polynomial drift plus one step a kick.
+- **A 2 mA kick on a falling edge stalled n1** (tt, 110 °C), which crossed its middle three
+  times. Fix: one edge a cycle, a 1 mA, 4 ps pulse, edges from 4 ps before each kick left out,
+  and kick phases stepped by the golden ratio (gaps under 25° for a ±0.5 % frequency error).
+- **The V-to-I sets the jitter, not the ring**: 2.6 to 3.3 ps of 2.7 to 3.6 ps at every point,
+  mostly the thermal noise of the 200 kΩ resistors of its 400 kHz filters. The same time
+  constant at a tenth of the resistance should take about 10 dB off that part: the next step for
+  the stretch row (3 ps).

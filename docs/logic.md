@@ -1,45 +1,186 @@
-# dewfall-synth: the control logic (to be built)
+# dewfall-synth: the control logic
 
-The logic (`rtl/`, synthesisable SystemVerilog, top `dewfall_ctrl`) is not built yet; it stands on
-the pending list. This page is its description: the behaviour of the architecture document
-(*dewfall-synth: architecture and budgets*, sections "Band plan" and "Logic"), with the rules that
-the second review of the plan added. Each rule names the review case that asked for it; its
-test is listed with the logic bench cases it needs.
+The control logic (`rtl/`, top `dewfall_ctrl`) chooses the ring's band at start-up, keeps it
+through temperature, and tells the system whether the loop is locked. It runs on the 250 MHz
+reference (`clk_ref`), except for two small parts on the divided clock (`div_clk`): the count of
+divided edges that the band search uses and the watchdog that notices a lost reference. It is
+synthesisable SystemVerilog with no latches and no initial blocks, and every flop is reset by
+`rst_n`.
 
-## Modes and outputs
-Modes preset, search, track and hold (register block). Outputs band[3:0], boost, cp_en, hold,
-hsel[1:0], div_rst, pfd_rst, nsel[1:0], lock, lol, cal_fail. Clocks: `clk_ref` (4.0 ns) and `div_clk`
-(the divided clock, for the reference watchdog and the search's counter).
+It is built from five parts, one module a file:
 
-## Rules
-1. **Search hand-over (second review, case 2).** `pfd_rst` is held high through search and verify.
-   The divider is released (`div_rst` falls) on ref edge k; `pfd_rst` falls after ref edge k and
-   before the first divided edge, so that this edge is compared with ref edge k+1. The transistor
-   loop run releases both this way.
-2. **Slip count sampled away from the edges (second review, case 1).** In lock, divided and ref
-   edges coincide within the static error and jitter, so a window that starts and ends on ref edges
-   can read 7 or 9 edges with nothing slipped. The divided-edge count is kept in the div_clk domain,
-   Gray coded, and sampled on ref's falling edge, half a period away from the divided edges in
-   lock; only windows that start after the 300 ns hold count. Test: a logic-bench case with ±10 ps
-   of edge jitter in lock: no loss of lock.
-3. **Loss of lock after a band step (second review, case 3).** A band step at the slow corner at
-   6 GHz leaves a phase-error tail set by R1·C1 that outlasts the 300 ns hold; loss of lock from the
-   sampler needs 64 consecutive high samples after the hold (not 32). The temperature-ramp rows run
-   at all three N and report the worst. Test: model ramp at N = 16, 20, 24 and the logic bench's ramp
-   case.
-4. **End bands (second review, case 4).** The band code stops at 0 and 15 (no wrap). In band 0 `below`
-   is ignored and in band 15 `above` is ignored, for lock and for tracking. Test: logic-bench cases
-   with the target just above f(0, vlo) and just below f(15, vhi), with a comparator that reads
-   out of window all the time.
-5. **Reference lost (design review R6; second review, case 5).** A watchdog on div_clk (no ref
-   edge in 4 divided cycles) asynchronously clears `lock`, sets `lol`, turns the pump off
-   (`cp_en` = 0) and asserts `hold` (vctrl to vmid), without needing clk_ref; these are released
-   through clk_ref flip-flops when the reference returns. Test: logic-bench cases with the
-   reference stuck high and stuck low.
-6. **Calibration fails (design review R2, R7).** `cal_fail` is judged at the window's edges (code 0
-   still fast at vlo, or code 15 still slow at vhi); it parks the loop (pump off, vctrl held at
-   vmid) and stays set until reset or a register write; loss of lock in preset and hold modes parks
-   too. Tests: references too slow and too fast for any band.
-7. **Search with verify (design review R1).** Binary search at vmid by counting divided edges over
-   eight ref periods, then one verify count at vhi keeps c if it is fast there, else takes c + 1;
-   tracking acts before lock too.
+| module | does |
+|---|---|
+| `seq` | the sequencer: precharge, search, verify, hand-over, run and park, and the analog controls |
+| `band_search` | the divided-edge count, its flag into `clk_ref`, and the successive-approximation register |
+| `band_track` | window tracking: band steps, the 300 ns hold and the 1 µs blanking |
+| `lock_det` | lock, loss of lock (sampler and slip window), and the reference watchdog |
+| `regs` | the control register and the status word |
+
+`dewfall/ctrl.py` (class `Controller`) is a Python model of the same flops, written so that it
+makes the same decision at every edge. The time model's scenarios use it, and the logic bench
+runs it beside the RTL and counts every difference as a failure.
+
+## Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| `clk_ref` | in | 1 | reference clock, 4.0 ns |
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `div_clk` | in | 1 | divided clock (up to about 0.85 GHz at band 15, vctrl at vdd, ff) |
+| `above`, `below` | in | 1 | window comparators, evaluated on ref's falling edge |
+| `lock_sample` | in | 1 | lock sampler: 1 when the phase error exceeded Δ in the period |
+| `reg_wr` | in | 1 | register write strobe, taken on a rising `clk_ref` edge |
+| `reg_addr` | in | 2 | register address |
+| `reg_wdata` | in | 16 | write data |
+| `reg_rdata` | out | 16 | read data of the addressed register (combinational) |
+| `band` | out | 4 | band code of the capacitor bank |
+| `boost` | out | 1 | pump ×2, during the 300 ns after a band step when enabled |
+| `cp_en` | out | 1 | pump on |
+| `hold` | out | 1 | buffer drives vctrl to the tap chosen by `hsel` |
+| `hsel` | out | 2 | tap: 0 vmid, 1 vhi, 2 vlo |
+| `div_rst` | out | 1 | divider held in reset (divided clock low) |
+| `pfd_rst` | out | 1 | PFD held cleared |
+| `nsel` | out | 2 | divide ratio: 0 for N = 16, 1 for 20, 2 for 24 |
+| `lock` | out | 1 | lock flag |
+| `lol` | out | 1 | a loss of lock was seen (sticky) |
+| `cal_fail` | out | 1 | no band can hold the reference (sticky) |
+
+Every output except `reg_rdata` comes straight from a flop, apart from the reference-lost gating
+described below.
+
+## Registers
+
+| address | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0 | CTRL | [1:0] mode | 1 | 0 preset, 1 search, 2 track, 3 hold |
+| | | [3:2] nsel | 1 | divide ratio, as the `nsel` output |
+| | | [7:4] preset band | 8 | band used by preset and track modes at start |
+| | | [8] boost enable | 0 | pump ×2 during the hold after each band step |
+| 1 | STATUS | [0] lock, [1] lol, [2] cal_fail, [3] reference lost | | read only |
+| | | [6:4] state | | 0 precharge, 1 search, 2 verify, 3 low check, 4 hand-over, 5 run, 6 park |
+| | | [11:8] band | | the band code |
+
+A write to CTRL clears `lol` and `cal_fail`. It also restarts the sequencer from precharge, with
+the new preset band, unless the loop is running and the write only moves between track and hold
+modes (with N unchanged); such a write changes the mode in place and the loop keeps its lock.
+
+## Modes
+
+| mode | start | tracking | loss of lock |
+|---|---|---|---|
+| search | precharge, band search, verify | yes | a new search |
+| track | precharge, then the preset band | yes | a new search |
+| preset | precharge, then the preset band | no | park |
+| hold | as preset | no (the band is frozen) | park |
+
+Hold mode is meant for a running loop whose band should not move for a while: we write hold, and
+later track, without disturbing lock. After reset the logic starts in search mode at N = 20 on
+its own, so a system that never writes a register still gets a locked clock.
+
+## Start-up sequence
+
+The counts below are in reference periods and are the ones the design uses (the architecture's
+lock-time budget, *dewfall-synth: architecture and budgets*, "Budgets", has the same steps).
+
+1. **Precharge** (50 periods, 200 ns). `hold` with `hsel` = vmid brings vctrl up to vmid, the
+   pump is off, the PFD and the divider are held.
+2. **Search** (4 × 11 periods). For bit 3 down to 0 the trial code (the code so far with this
+   bit set) goes on `band` with the divider held; the divider is released on the next ref edge
+   k. The divided clock's count sets a flag on its 8th edge, and the flag crosses into `clk_ref`
+   through two flops, so the sequencer reads it at edge k + 10: set means the 8th divided edge
+   came before ref edge k + 8, so the ring is fast and the bit is cleared.
+3. **Verify** (39 periods). With the code c that the search left, `hsel` = vhi and the buffer
+   settles for 29 periods (116 ns) before one more count. Fast at vhi keeps c, slow takes c + 1
+   (design review R1). Code 15 still slow at vhi is `cal_fail`.
+4. **Low check** (39 periods, code 0 only). If the verify kept code 0, the same count runs at vlo.
+   Code 0 still fast at vlo is `cal_fail` (design review R2: cal_fail is judged at the window's
+   edges, where the range rows are).
+5. **Hand-over** (1 period). The divider is reset once more, and on the next ref edge k the
+   divider is released, the PFD's reset falls, `hold` falls and the pump turns on, all from the
+   same flops. The first divided edge comes about one reference period after edge k, so it meets
+   ref edge k + 1 at a PFD that is already out of reset (second plan review, case 2). The pump
+   takes over from where the buffer left vctrl: vhi after a verify, vlo after a low check.
+
+From reset to the hand-over a search takes 135 periods (0.54 µs), which leaves about 0.9 µs of
+the 1.5 µs lock time for acquisition and lock detection.
+
+## Running: tracking, lock and loss of lock
+
+**Tracking** acts in search and track modes whenever the loop runs, before lock as well as
+after. `above` (or `below`) read on four consecutive rising edges steps the band up (or down)
+by one. The bits change together in one flop update. After a step the lock flag is held for 75
+periods (300 ns) and tracking is blanked for 250 periods (1 µs). The code stops at 0 and 15
+without wrapping, and the comparator that points past an end is ignored there, for tracking and
+for lock (second plan review, case 4). A comparator offset at the end bands therefore cannot
+hold the lock flag down.
+
+**Lock** rises after 16 consecutive periods with `lock_sample` low and no comparator out of the
+window, counted outside the hold.
+
+**Loss of lock** is judged only while locked and outside the 300 ns hold:
+
+- 64 consecutive periods with `lock_sample` high (second plan review, case 3: at the slow corner
+  the phase error after a top-band step has a tail set by R1·C1 that outlasts the hold, and 32
+  would trip on it);
+- a slip window that did not see exactly 8 divided edges in 8 reference periods. The divided
+  edges are counted in the `div_clk` domain in a 4-bit Gray code, which is sampled through two
+  flops on ref's falling edge. In lock the divided edges sit on ref's rising edges, half a
+  period from the sampling edge, so edge jitter cannot move an edge across a window's boundary
+  (second plan review, case 1). A window starts only once the loop is locked and out of the hold.
+
+Loss of lock sets `lol` and clears `lock`. In search and track modes a new search starts; in
+preset and hold modes the loop parks.
+
+**Park** turns the pump off, holds vctrl at vmid, resets the PFD and the divider and keeps the
+band. It is left only by a register write or reset, so a reference that no band can hold gives
+`cal_fail` once and then nothing toggles (design review R7).
+
+## Reference lost
+
+The watchdog counts divided edges in two counters on `div_clk`, one held clear while `clk_ref` is
+high and the other while it is low. A reference stuck at either level lets one counter reach 4,
+and a flop then sets `ref_lost` at once. While `ref_lost` stands, `lock` is forced low, `lol`
+high, `cp_en` low, `hold` high and `hsel` to vmid, with no `clk_ref` edge needed (design review
+R6; second plan review, case 5). Two `clk_ref` flops hold `ref_lost` for two edges after the
+reference comes back; the sequencer then records `lol` and starts a new search (search and track
+modes) or parks (preset and hold modes). While the divider is held both counters are clear.
+
+We count at a fixed level of `clk_ref` rather than passing a toggle across because the divided
+clock is slower than the reference during most search trials: a toggle sampled at that rate
+aliases and reads as a stuck reference (see the design notes).
+
+## Clock-domain crossings
+
+| from | to | signal | how |
+|---|---|---|---|
+| `div_clk` | `clk_ref` rising | search flag (8th divided edge seen) | monotonic flag, two flops |
+| `div_clk` | `clk_ref` falling | divided-edge count | 4-bit Gray code, two flops |
+| `div_clk` | outputs | `ref_lost` | the watchdog's flop gates the outputs, two `clk_ref` flops release it |
+| `clk_ref` | `div_clk` counters | `div_rst`, `clk_ref` level | asynchronous clears; `div_rst` changes only while the divider is held |
+
+## Verification
+
+The logic bench (`python3 -m dewfall.logic`, Icarus under cocotb) closes the loop around the
+time model (`dewfall.timemodel.Plant`) and runs `Controller` on the same periods. Every case
+checks its own outcome and that the RTL and the reference agree at every edge, outputs and
+STATUS word alike. The cases use each corner's tuning tables from the blocks bench where
+`tests/cases` holds them, and otherwise tables built from the range figures of *dewfall-synth*, "Results".
+
+| case | checks |
+|---|---|
+| search, tt / ss / ff, N = 16, 20, 24 | lock within 375 reference periods (1.5 µs at 250 MHz), the band's window holds the target, no loss of lock, no cal_fail |
+| R1, ss, N = 24, target 80 % of a step above vmid | lock in time, vctrl inside the window |
+| R2, ss, N = 16, target between f(0, vlo) and f(0, vmid) | lock on band 0, no cal_fail |
+| reference too slow (tt, N = 16) and too fast (tt, N = 24) | cal_fail once, parked, no output toggles, never locked |
+| reference stuck high and stuck low | lock cleared, lol set, pump off and vctrl held within four periods of the last edge |
+| 10 ps rms edge jitter in lock (seed 11) | no loss of lock over 1000 periods |
+| step 14 → 15 in lock at ss, from heating | the step comes, lock held through its tail, no slip |
+| end bands, the outer comparator reading out of window (15 mV offset) | lock, the band stays at 0 or 15 |
+| reset in the middle of the search | lock in time after the reset |
+| mode changes: hold, track, preset, search at N = 24 | hold and track keep the lock; preset and search restart and lock in time |
+| −20 → 110 °C in 100 µs at N = 16, 20 and 24 (tt, track mode, vctrl starting 8 mV inside the edge that the drift crosses) | at least one band step, lock held, no slip |
+
+The Icarus reset test (`tb/reset_tb.sv`) counts output bits that are X or Z in reset, just after
+it and four edges later; any is a failure. The planted fault `tests/faults/logic_slip_rising_edge.patch`
+samples the slip window on ref's rising edge and fails the bench.
