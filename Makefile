@@ -4,7 +4,8 @@
 #                chooses the bench's preset band (CORNER=ss for the slow corner)
 # make test      the project's tests, then the whole sign-off run (the README's test command)
 # make osc       the oscillator bench at typical
-# make bench B=x one bench at typical (pfd, cp, ugb, ring, div, strongarm, outbuf, osc, loop)
+# make bench B=x one bench at typical (ring, div, outbuf, osc, loop, blocks, margin, logic)
+# make logic     the logic bench (cocotb around the time model, Icarus reset test)
 # make plots     tuning curves and lock transient plots from fresh typical runs
 
 CONFIG  := signoff/dewfall.toml
@@ -12,18 +13,18 @@ CORNER  ?= tt
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff loop search osc bench plots clean
+.PHONY: all test pytest signoff loop search osc logic bench plots clean
 
 all: test
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# All of a run's benches start at once (-j 16: 12 oscillator points and 3 loop runs), so the
-# long loop runs are not queued behind the oscillator points; the oscillator bench lowers its
-# own priority, so the loop runs keep their cores.
+# Seven benches at once, each running one ngspice at a time (DEWFALL_JOBS=1), but for the loop
+# bench's two ten-cycle runs, which go side by side near its end. The loop bench comes first
+# in the configuration and keeps its priority; osc, blocks and margin lower theirs.
 signoff:
-	signoff run -j 16 $(CONFIG)
+	DEWFALL_JOBS=1 signoff run -j 7 $(CONFIG)
 
 test: pytest signoff
 
@@ -35,6 +36,9 @@ search:
 
 osc:
 	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+logic:
+	signoff sim $(CONFIG) logic
 
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)

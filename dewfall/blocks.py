@@ -906,28 +906,7 @@ def load_parts(path):
 
 def plot(png_path, runs):
     """Tuning curves of one or more of this bench's CSVs, f against vctrl in every band."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure_, axes = plt.subplots(figsize=(4.8, 3.6), dpi=90)
-    for number, (csv_path, label) in enumerate(runs):
-        volts, table = read_tuning_csv(csv_path)
-        style = ("-", "--", ":", "-.")[number % 4]
-        for band, row in enumerate(table):
-            axes.plot(volts, row / 1e9, style, marker="o", markersize=2, linewidth=1,
-                      color=plt.cm.viridis(band / (BANDS - 1)), label=label if band == BANDS // 2 else None)
-    axes.axhspan(4.0, 6.0, color="0.9", zorder=0)
-    axes.set_xlabel("vctrl (V) at the ladder's taps vlo, vmid, vhi")
-    axes.set_ylabel("f (GHz)")
-    axes.set_title("Ring tuning, bands 0 (bottom) to 15 (top)", fontsize=9)
-    axes.grid(alpha=0.3)
-    if len(runs) > 1:
-        axes.legend(fontsize=7, loc="upper left")
-    figure_.tight_layout()
-    Path(png_path).parent.mkdir(parents=True, exist_ok=True)
-    figure_.savefig(png_path)
-    print(f"blocks: wrote {png_path}")
+    osc.plot(png_path, runs, read_tuning_csv)
 
 
 def measured_count(path):

@@ -59,15 +59,17 @@ MAX_STEP = 5e-12              # largest step: above it ASAP7's models stop at cl
 MAX_STEP_RING = 4e-12         # transistor runs: 50 steps a cycle of the ring at 5 GHz
 
 # settling run
-# vctrl and C1 start 10 mV below their lock value (the ring about 1.25 % slow). From 15 mV the
-# slow mode's tail still moved 0.67 ps in the last ten cycles after five R1*C1 at tt.
-START_OFFSET_V = -0.010
+# vctrl and C1 start 6 mV below their lock value (the ring about 0.75 % slow). From 15 mV the
+# slow mode's tail still moved 0.67 ps in the last ten cycles after five R1*C1 at tt, from
+# 10 mV 0.46 ps (limit 0.5 ps), so the start is lower still to spare the slow corner an
+# extension; the start error stays well above 100 ps (set by START_LEAD).
+START_OFFSET_V = -0.006
 START_LEAD = 150e-12          # and the first divided edge lags the first ref edge by about this much
 T_SETTLE_RELEASE = 3e-9       # PFD released here
 T_SETTLE_REF = 4e-9           # first ref edge at the bench source
 SETTLE_TAUS = 5               # the run lasts at least this many R1*C1 of the corner
 # An extension of one R1*C1 gives about twenty new edges, enough for the check to read; a
-# short extension costs less where the run has nearly settled, as it has from a 10 mV start.
+# short extension costs less where the run has nearly settled, as it has from a 6 mV start.
 EXTEND_TAUS = 1               # each extension of a run that has not settled
 EXTENSIONS = 3                # extensions at most
 LAST = 10                     # cycles over which lock is judged

@@ -489,16 +489,17 @@ def finish(corner, f_table, f_max, power, excursions):
     return values
 
 
-def plot(png_path, runs):
+def plot(png_path, runs, reader=None):
     """Tuning curves, f against vctrl for every band, from one or more runs' CSVs, as a small
-    PNG. runs is a list of (csv path, label); each run gets its own line style."""
+    PNG. runs is a list of (csv path, label); each run gets its own line style. reader turns a
+    CSV into (volts, table); the default reads this bench's own."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(4.8, 3.6), dpi=90)
     for number, (csv_path, label) in enumerate(runs):
-        volts, table = read_csv(csv_path)
+        volts, table = (reader or read_csv)(csv_path)
         style = ("-", "--", ":", "-.")[number % 4]
         for band, row in enumerate(table):
             axes.plot(volts, row / 1e9, style, marker="o", markersize=2, linewidth=1,
@@ -513,7 +514,7 @@ def plot(png_path, runs):
     figure.tight_layout()
     Path(png_path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png_path)
-    print(f"osc: wrote {png_path}")
+    print(f"wrote {png_path}")
 
 
 def main(argv=None):

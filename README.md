@@ -6,7 +6,10 @@ reference it gives 4.0, 5.0 or 6.0 GHz (N = 16, 20, 24) into 20 fF. It is design
 transistor level in ngspice: every analog block is a hand-written SPICE subcircuit in `analog/`.
 Its band is chosen at start-up by a counting binary search (divided edges counted over eight
 reference periods, one bit at a time from the MSB, then a verify count at the window's top) and
-kept through temperature by window tracking.
+kept through temperature by window tracking. The control logic that does this is synthesisable
+SystemVerilog in `rtl/` (described in `docs/logic.md`), and a sampled z-domain model with a
+cycle-by-cycle time model in `dewfall/` carries the loop through search, lock, noise and
+temperature ramps from each corner's own transistor benches.
 
 This is a pre-layout design: nothing analog is drawn on ASAP7, resistors and capacitors are
 ideal with ±15 % corner spread, every net carries an estimated 0.15 fF wire load.
@@ -125,12 +128,14 @@ temperatures is in the osc bench's table above.
 
 ## Use
 
-    make loop     # the main job: the loop bench at typical (band search, settling run, ten cycles on transistors)
+    make loop     # the main job: the loop bench at typical (preset band, settling run, ten cycles on transistors)
     make test     # the tests, then the whole sign-off run (this is CI's command)
 
-Other targets: `make osc` (the oscillator bench at typical), `make bench B=pfd` (one block's deck
-at typical), `make plots` (the PNGs in docs/plots from the last typical runs). Set `CORNER=ss`
-or `CORNER=ff` for another corner.
+Other targets: `make search` (the loop bench with the band search on transistors first, which
+must choose the preset band), `make osc` (the oscillator bench), `make logic` (the logic
+bench), `make bench B=NAME` (any bench: ring, div, outbuf, osc, loop, blocks, margin, logic),
+`make plots` (the PNGs in docs/plots from the last runs). Set `CORNER=ss` or `CORNER=ff` for
+another corner.
 
 ## Sign-off
 
@@ -141,15 +146,28 @@ means that everything that failed stands on the pending list, `signoff/pending`,
 every row not met, and every bench, part and planted fault not built yet, each with its reason.
 
 The configuration `signoff/dewfall.toml` includes `signoff/dewfall.limits.toml`, a byte copy of
-the specification's locked limits. Its benches: the block decks in `benches/` (run with
-`make bench B=NAME`), and two command benches in the Python package `dewfall/`: `osc` (every
-band's tuning at the window's edges at both temperatures, the highest frequency, and the 30
-one-band steps at ss and ff, as design review R4 asks) and `loop` (band search on transistors, settling run, ten reference cycles on transistors
-alone).
+the specification's locked limits, and adds two rows of the project's own (`lock_settled`, the
+settling run's own check, and `filter_margin`, the margin bench's phase margin that the planted
+filter fault is aimed at). Its benches:
+
+| bench | what it runs | points |
+|---|---|---|
+| `loop` | the preset band's fit, the PFD-held run, the settling run, two ten-cycle runs on transistors alone, the model's agreement | tt, ss, ff |
+| `blocks` | the pfd, cp, ugb and strongarm decks, the ring's tuning table, pump currents, vctrl's .ac and ripple, then the model: spur, bandwidth, margin, jitter, lock time, ramps | each corner at −20 and 110 °C |
+| `osc` | every band's tuning at vlo, vmid, vhi, the highest frequency, the 30 one-band steps at ss and ff | each corner at −20 and 110 °C, and at doubled wire load |
+| `margin` | the preset band's bandwidth and margin from the pump, vctrl's .ac and three tuning runs | tt, ss, ff |
+| `logic` | the cocotb cases around the time model, the RTL beside its Python reference, the Icarus reset test | once |
+| `ring`, `div`, `outbuf` | the block decks in `benches/` | tt, ss, ff |
+
+Two faults are planted by the sign-off run: `logic_slip_rising_edge` (the slip window sampled on
+ref's rising edge, caught by the logic bench) and `lpf_swap` (C1 and C2 swapped, caught by the
+margin bench's phase margin).
 
 ## Layout of the repository
 
 `analog/` blocks · `benches/` block decks (behavioural stand-ins for the loop's settling run in
-`benches/behav/`) · `dewfall/` measurements and command benches · `tests/` · `signoff/` ·
-`docs/` design rules, design notes, review table, logic description, plots · `Makefile` ·
+`benches/behav/`) · `rtl/` control logic · `tb/` its cocotb bench and Icarus reset test ·
+`dewfall/` model, measurements and command benches · `tests/` (`cases/` the logic bench's tuning
+tables, `faults/` the planted faults) · `signoff/` · `docs/` block descriptions, design rules,
+design notes, review table, logic description, plots · `Makefile` ·
 `.ci/run` (installs what the project uses, then runs `make test`).

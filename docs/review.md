@@ -9,23 +9,38 @@ of the second review of the plan has its test or run here, with its status at th
 
 | finding | test or run | belongs to | status |
 |---|---|---|---|
-| R1 search leaves vctrl above the window | verify count at vhi in the band search on transistors (`loop` bench, `dewfall/search.py`, log lines `search: verify`); model and cocotb cases with the target in the top third of a step above vmid at ss | transistors now; logic and model to come | search with verify on transistors in the loop bench (whole sign-off run of this change): tt band 10 (fast at vhi, kept), ss band 12 (kept), ff band 7 (kept); the loop then settles at tt and ss with vctrl inside the window (0.384 V, 0.380 V); the model and cocotb cases are not built (pending: `dewfall:spec:lock_time`, `logic`) |
-| R2 cal_fail judged at the window's edges | cocotb case with the target between f(0, vlo) and f(0, vmid): locks, no cal_fail | logic | not built (pending: `logic`) |
-| R3 slow band ramp holds a phase offset | bits switch at once (ring bench, `osc` one-band steps); model ramp rows with measured step sizes; one transistor run of a top-band step in lock at ss | oscillator, model | one-band steps run in the `osc` bench; model ramps and the ss step run not built (pending) |
-| R4 ramped binary carry passes far codes | `osc` bench: each of the 30 one-band steps, up and down, abrupt, printing `step_excursion_max_rad` and each step's bit skew | oscillator | runs in `signoff run` at ss and ff, both temperatures, at the corner's own wire load, as R4 asks (before this change at every point: largest excursion 1.33 rad of ring phase at tt −20 °C, the 8→7 carry, about 0.07 rad at the PFD; 0.81–1.33 rad over all twelve points, `signoff sim osc`, transistors); the bits switch within 6–7 ps (ring deck) |
+| R1 search leaves vctrl above the window | verify count at vhi in the logic (`band_search`, rule 7 of *dewfall-synth: the control logic*); logic-bench case `r1_top_of_step_ss` (target in the top third of a step above vmid, ss tables); `tests/test_scenarios.py::test_target_in_the_top_third_of_a_step_locks_in_the_next_band`; the search on transistors (`make search`) | logic, model, transistors | logic bench: locks on band 15 in 253 periods with vctrl inside the window; the search on transistors chose tt 10, ss 12, ff 7 in the whole sign-off run of 2fa1f58, the loop bench's preset bands now |
+| R2 cal_fail judged at the window's edges | logic-bench case `r2_band0_ss` (target between f(0, vlo) and f(0, vmid)) | logic | met: locks on band 0, no cal_fail (logic bench, time model on the ss tables) |
+| R3 slow band ramp holds a phase offset | bits switch at once (`osc` one-band steps); the ramp rows in the blocks bench with the measured tuning (`scenarios.ramp`); logic-bench case `top_band_step_ss`; one transistor run of a top-band step in lock at ss | oscillator, model, logic | ramps and the ss step on the model: see the blocks bench's rows; the transistor run of the step is not built (pending: `review_R3_transistor_step`) |
+| R4 ramped binary carry passes far codes | `osc` bench: each of the 30 one-band steps, up and down, abrupt, printing `step_excursion_max_rad` and each step's bit skew | oscillator | runs in `signoff run` at ss and ff at each corner's own wire load and temperature (where both temperatures ran, the larger excursion was at the corner's own); 0.93 rad at ss 110 °C and 1.14 rad at ff −20 °C of ring phase (`signoff sim osc` of this change); the bits switch within 6–7 ps (ring deck) |
 | R5 lock sampler inputs and threshold | `pfd` deck: q = 0 at \|error\| <= Δ/2 and q = 1 at >= 2Δ, both signs, at tt, ss, ff | pfd, sampler | met at tt, ss, ff and at ss −20 °C and ff 110 °C, 0.665 V (`pfd` deck, schematic); Δ = 30 ps tt, 40 ps ss, 25.5 ps ff |
-| R6 losing the reference gives a false lock | cocotb cases, reference stuck high and stuck low | logic | not built (pending: `logic`) |
-| R7 reference outside every band; divider range | `osc` bench prints `f_max_ghz` (band 15, vctrl at vdd) at every corner; `div` deck counts at that frequency; cocotb references too slow and too fast | oscillator, dividers, logic | highest ring frequency 12.34 GHz (ff −20 °C, `osc`); the dividers count at 16.1 GHz at tt, ss, ff (`div` deck) and to 23 GHz at ss (scratch sweep); logic cases not built (pending: `logic`) |
-| R8 phase margin at the bandwidth edge | `phase_margin` row over every band, N, vctrl position and R, C at ±15 %, with the sampling lag | model | not built (pending: `dewfall:spec:phase_margin`) |
-| R9 static phase error with mismatch | pump groups split into 32 unit instances; `static_phase_error_mismatch` row | cp, mismatch bench | pump built with 32-unit groups; mismatch bench not built (pending) |
-| R10 jitter at the worst corner | `jitter` row at both temperatures at every corner, noise by source plotted | model | not built (pending: `dewfall:spec:jitter`) |
+| R6 losing the reference gives a false lock | logic-bench cases `ref_stuck_high`, `ref_stuck_low` | logic | met: lock cleared, lol set, pump off and hold at vmid within 4 periods |
+| R7 reference outside every band; divider range | `osc` bench prints `f_max_ghz` (band 15, vctrl at vdd) at every corner; `div` deck counts at that frequency; logic-bench cases `ref_too_slow_tt`, `ref_too_fast_tt` | oscillator, dividers, logic | highest ring frequency 12.34 GHz (ff −20 °C, `osc`); the dividers count at 16.1 GHz at tt, ss, ff (`div` deck); cal_fail once, then parked with nothing toggling (logic bench) |
+| R8 phase margin at the bandwidth edge | `phase_margin` row over every band that holds each target, N, vlo/vmid/vhi and R, C at 0.85/1/1.15 of nominal independently, with the sampling lag (blocks bench, `dewfall/loopmodel.py`) | model | see the blocks bench's rows in the README |
+| R9 static phase error with mismatch | pump groups of 32 units (one stack with `m`, expanded by `dewfall/expand.py` for the mismatch bench); `static_phase_error_mismatch` row | cp, mismatch bench | mismatch bench not built (pending, next issue) |
+| R10 jitter at the worst corner | `jitter` row at both temperatures at every corner (blocks bench, `dewfall/noise.py`: impulse sensitivity from 30 kicks and `.noise` at 30 bias points of the cycle, on BSIM-CMG's default noise parameters), phase noise by source in `docs/plots/phase_noise_tt.png` | model | see the blocks bench's rows in the README; the V-to-I's filter resistors set most of it |
 
 ## Second review of the plan (cases found by reading the plan)
 
 | case | test or run | belongs to | status |
 |---|---|---|---|
-| 1 slip count reads 7 or 9 in lock | rule 2 of the logic's description (*dewfall-synth: the control logic*); logic-bench case with edge jitter in lock | logic | not built (pending: `logic_slip_window`) |
-| 2 PFD has no reset at the search hand-over | `pfd` has an `rst` input; `pfd` deck checks up = dn = 0 while rst is high; the loop bench's transistor run releases the dividers on a ref edge and the PFD after it | pfd, logic | fixed in the circuit; the logic's part not built (pending: `logic`) |
-| 3 phase-error tail after a band step trips loss of lock | rule 3: 64 sampler-high cycles after the hold; ramp rows at N = 16, 20, 24 | logic, model | not built (pending: `logic_lol_after_step`) |
-| 4 comparator offset at the end bands blocks lock | rule 4: code stops at 0 and 15; `below` ignored in band 0, `above` in band 15 | logic | not built (pending: `logic_end_bands`) |
-| 5 reference stops, logic has no clock | rule 5: asynchronous clear of lock, lol set, pump off, hold; logic-bench case | logic | not built (pending: `logic_ref_lost`) |
+| 1 slip count reads 7 or 9 in lock | rule 2 of *dewfall-synth: the control logic* (Gray count sampled on ref's falling edge); logic-bench case `jitter_in_lock` (±10 ps, fixed seed); the planted fault `logic_slip_rising_edge` | logic | met: no loss of lock over 1000 periods; the fault is caught by the logic bench |
+| 2 PFD has no reset at the search hand-over | `pfd` has an `rst` input; the logic releases `div_rst` and `pfd_rst` on one ref edge (rule 1), in every lock case of the logic bench; the loop bench's transistor runs release the dividers on a ref edge and the PFD after it | pfd, logic | met |
+| 3 phase-error tail after a band step trips loss of lock | rule 3: 64 sampler-high cycles after the hold; logic-bench cases `top_band_step_ss` and `temperature_ramp_tt_n16/20/24`; ramp rows at N = 16, 20, 24 (blocks bench) | logic, model | met on the model: after the 15 → 14 step at ss the sampler stays high 100 periods in a row (hold 75, loss of lock at 64 more) |
+| 4 comparator offset at the end bands blocks lock | rule 4: code stops at 0 and 15; `below` ignored in band 0, `above` in band 15; logic-bench cases `end_band_low`, `end_band_high` (comparator out of window all the time) | logic | met |
+| 5 reference stops, logic has no clock | rule 5: watchdog on div_clk clears lock, sets lol, pump off, hold; logic-bench cases `ref_stuck_high`, `ref_stuck_low` | logic | met |
+
+## Review of the first landing (L1–L10)
+
+| finding | test or run | belongs to | status |
+|---|---|---|---|
+| L1 bandwidth under 5 MHz at the top of the window | `bw_low`, `bw_high`, `phase_margin` rows of the blocks bench, judged at vlo, vmid and vhi of every band that holds each target (log lines "at vlo/vmid/vhi"); `tests/test_loopmodel.py::test_review_l1_case` (the review's numbers typed in give 5.2 and 4.75 MHz) | model, lpf | not confirmed under 5 MHz: the review's ss, 110 °C, band 15, vhi case gives 5.44 MHz with the new comparator branches (the table's Kv/f there is 0.84 /V, not 0.79), the whole sweep's lowest 5.10 MHz (ss 110 °C, N = 24, band 15, vhi, R 0.85 and C 1.15 of nominal); no mend made, so the margin to the row is 2 % |
+| L2 the comparators' input filters load the loop filter | comparators' input filters 200 kΩ and 0.1 pF; strongarm deck prints `input_branch_pf`; `.ac` of vctrl's impedance with every block on vctrl (`blocks.vctrl_branches`), used by the model | strongarm, model | 0.10 pF a comparator at tt (0.12 ss, 0.09 ff); the `.ac` fit gives 100.4 kΩ and 203 fF in series plus 6.3 fF (tt); a model of R1, C1, C2 alone reads the loop gain 1.1–1.4 % high |
+| L3 the buffer's offset comes from its mirror | mismatch bench with the buffer in it | ugb, mismatch bench | next issue (pending: `review_L3`) |
+| L4 the ten-cycle run does not start in lock; its correction figure cannot fail | two ten-cycle runs from the settling run's end, offsets of both signs; `correction_ok` needs C1 to move by half of Icp·Σ\|e\|/C1 with the right sign and the error under 0.7 of its start; `tests/test_loop.py::test_correction_fails_a_weak_pump`, `…_a_wrong_sign`, `…_c1_standing_still`, `…_an_error_that_does_not_fall`, `test_correction_of_both_signs` | loop bench | met at tt (`signoff sim loop`): +47.5 → −1.5 ps with C1 +0.413 mV against 0.404 needed, −52.6 → +9.0 ps with C1 −0.359 mV against 0.408 |
+| L5 count_error never looks at the divider | ring edges counted between successive divided edges; `tests/test_loop.py::test_count_error_catches_a_counter_of_n_plus_one_with_the_ring_on_ref` | loop bench | met at tt: 20 ring edges in every divided period |
+| L6 the settling run stops before it has settled | from the preset code with a frequency and a phase error, at least five R1·C1, `settled` printed and held by the project's row `lock_settled`; lock figures only from a settled run; `tests/test_loop.py::test_lock_figures_of_a_run_still_moving_print_no_lock_figures` | loop bench | met at tt from 10 mV: settled in 5.09 R1·C1 (last-ten mean moved 0.46 ps); the start is now 6 mV |
+| L7 start-up is never simulated | power-up bench at every corner | all blocks | next issue (pending: `review_L7`) |
+| L8 outputs unloaded, divider without latency | a logic cell's input load on div, lock_sample, above and below in every loop deck; the V-to-I kept on vctrl in the settling deck; the dividers' latency measured in the PFD-held run and used by the behavioural divider; `tests/test_loop.py::test_every_loop_deck_loads_the_logic_inputs`, `test_divider_latency_known_answer` | loop bench | met at tt: latency 74.0 ps on transistors and in the behavioural divider. Open: the stand-in load of the ring's supply in the settling deck holds the V-to-I's output 66 mV low (0.401 against 0.467 V), which the behavioural oscillator does not read (pending: `review_L8_ring_supply`) |
+| L9 block-deck checks gate nothing | the project's own rows for the block checks | blocks | next issue (pending: `review_L9`) |
+| L10 the pump's devices set the CI time | every matching group one stack with `m` on its device lines (pump, buffer, comparators); `tests/test_expand.py::test_expanded_pump_carries_the_merged_currents` (expanded and `m` forms within 0.1 %, identical to six digits); the benches' runs held near the cores; the whole CI run's time | cp, ugb, strongarm, benches | the cp deck 385 → 67 s, the settling deck about 4 times faster; the whole CI run still over 45 minutes (pending: `ci_time`) |
