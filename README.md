@@ -53,54 +53,117 @@ and "loop bench" are the sign-off command's benches; nothing here is from an ext
 
 ### The loop (loop bench, N = 20)
 
-All figures from the whole sign-off run of commit 2fa1f58 (`.ci/run` on a clean clone with an
-empty HOME: SIGNOFF OPEN, 52 minutes on 8 cores); schematic, nothing extracted.
+All figures from the whole sign-off run of commit 933186e (`.ci/run` on a clean clone with an
+empty HOME: 74 minutes on 8 cores, SIGNOFF FAIL on the two rows below that now stand on the
+pending list); schematic, nothing extracted.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| search_code, band chosen by the counting search (N = 20) | 10 | 12 | 7 | band search on transistors (ring, ÷2, counter, V-to-I, bias, buffer holding vmid) |
-| start_error_ps (≥ 100) | 137.9 | 138.0 | 137.8 | settling run: behavioural oscillator and dividers fitted at the corner, every other block transistors |
-| lock_error_ps, largest of the last ten cycles (≤ 25) | 3.01 | 3.65 | 1.90 | settling run |
-| static_phase_error_ps, mean of the last ten (≤ 8 at ss) | 2.68 | 3.41 | 1.70 | settling run |
-| count_error, periods whose ring count differs from 20 (0) | 0 | 0 | 0 | ten cycles, whole IP on transistors |
-| correction_ok (1) | 1 | 1 | 1 | ten cycles, whole IP on transistors: a 50 ps offset falls to 9.1 ps (tt), 31.2 ps (ss), −1.6 ps (ff), C1 rising 0.47, 0.46, 0.53 mV |
-| power_mw, whole IP at 5 GHz into 20 fF (≤ 20 at tt) | 2.15 | 1.71 | 2.69 | ten cycles, whole IP on transistors |
+| preset_band (N = 20) | 10 | 12 | 7 | the band the search on transistors chose in the whole run of 2fa1f58; the fit must lock it inside the window (`make search` runs the search again) |
+| settled (1) | 1 | 1 | 1 | settling run: behavioural oscillator and dividers fitted at the corner, every other block transistors, 5 R1·C1 from 6 mV below lock; the last-ten mean moved 0.25, 0.19, 0.21 ps |
+| start_error_ps (≥ 100) | 131.5 | 131.7 | 131.2 | settling run |
+| lock_error_ps, largest of the last ten cycles (≤ 25) | 1.48 | 1.68 | 1.15 | settling run |
+| static_phase_error_ps, mean of the last ten (≤ 8 at ss) | 1.40 | 1.61 | 1.08 | settling run |
+| model_error_pct (≤ 20) | **20.8** | **29.6** | 3.2 | the time model against the settling run (pending) |
+| count_error, divided periods whose ring count differs from 20 (0) | 0 | 0 | 0 | two ten-cycle runs, whole IP on transistors |
+| correction_ok (1) | 1 | **0** | 1 | two ten-cycle runs from the settling run's end, ±50 ps (pending at ss) |
+| power_mw, whole IP at 5 GHz into 20 fF (≤ 20 at tt) | 2.15 | 1.71 | 2.69 | ten-cycle runs |
 
-The settling run starts 2 mV below the lock voltage with 138 ps of phase error and settles in
-about 0.2 µs (about 60 reference cycles). The ten-cycle run starts in lock: a short run of the
-whole IP with the PFD held in reset measures its ring at the oscillator fit's lock voltage
-(0.09–0.11 % slow at every corner, the fit being the oscillator's alone), the start voltage is
-trimmed by the fit's Kv (+0.7 to +0.8 mV), and ref is placed 50 ps ahead of the first divided
-edge: an offset the pump must remove with the right sign.
+The ten-cycle runs start from the settling run's end state, with vctrl trimmed by a short
+PFD-held run of the whole IP, and the first divided edge 50 ps behind or ahead of ref. At tt
++47.7 ps falls to −1.6 ps with C1 moving +0.408 mV (0.202 needed) and −52.3 ps to +8.8 ps with
+C1 −0.363 mV (0.204 needed); at ff +47.2 → −13.7 ps and −52.8 → −0.1 ps. At ss the whole
+transistor IP's ring drifts about 5 ps a cycle late after the trim: +48.9 ps falls only to
+24.2 ps, and from −51.0 ps C1 moves −0.128 mV against the 0.156 mV needed, so correction_ok is 0
+there.
+
+The plot is the tt settling run of the same sign-off run.
 
 ![Lock at tt](docs/plots/lock_tt.png)
 
 ### Range (osc bench: transistors, all 16 bands at vlo, vmid, vhi)
 
 Transistors (bias, V-to-I, ring with its band bank, ladder; the ring loaded by the ÷2 and the
-output buffer into 20 fF), the `osc` bench of the sign-off command at each corner and both ends
-of the temperature range: the whole sign-off runs of commits 4ffeb11, e9ab9f0 and 2fa1f58 (each
-on a clean clone with an empty HOME) printed the same figures at every point. The one-band steps ran at
-every point in the earlier `signoff sim` runs (the tt excursions below); the whole run now runs
-them at ss and ff, as design review R4 asks, with the figures below again.
+output buffer into 20 fF), the `osc` bench in the whole sign-off run of commit 933186e (`.ci/run`
+on a clean clone with an empty HOME). The one-band steps run at ss and ff at each corner's own
+wire load and temperature, as design review R4 asks; the tt and other-temperature excursions are
+from the earlier runs of 2fa1f58 and before (`signoff sim osc`). Tuning runs take a largest step
+of 2 ps, and run again finer where that gives under 50 steps a cycle; at ff, −20 °C the figures
+agree with the 1 ps runs of 2fa1f58 within 0.1 %.
 
 | corner, temperature | f(0, vlo) GHz (≤ 4.0) | f(15, vhi) GHz (≥ 6.0) | smallest overlap % (≥ 30) | highest f, band 15 at vdd, GHz | Kv/f over bands (1/V) | largest one-band step excursion (rad of ring phase) | power mW |
 |---|---|---|---|---|---|---|---|
-| tt −20 °C | 2.112 | 8.947 | 101.2 | 10.19 | 1.06–1.30 | 1.33 | 1.75 |
-| tt 110 °C | 2.258 | 8.684 | 110.9 | 9.69 | 0.92–1.19 | 1.05 | 1.82 |
-| ss −20 °C | 1.545 | 7.265 | 83.1 | 8.25 | 1.08–1.37 | 0.92 | 1.35 |
-| ss 110 °C | 1.634 | 6.989 | 96.2 | 7.72 | 0.94–1.27 | 0.93 | 1.39 |
-| ff −20 °C | 2.947 | 10.89 | 126.1 | 12.34 | 1.00–1.21 | 1.18 | 2.29 |
-| ff 110 °C | 3.150 | 10.58 | 129.9 | 11.81 | 0.86–1.08 | 0.81 | 2.40 |
+| tt −20 °C | 2.112 | 8.944 | 101.1 | 10.19 | 1.06–1.30 | 1.33 (2fa1f58) | 1.75 |
+| tt 110 °C | 2.258 | 8.679 | 110.8 | 9.68 | 0.92–1.19 | 1.05 (2fa1f58) | 1.82 |
+| ss −20 °C | 1.545 | 7.264 | 83.0 | 8.25 | 1.08–1.37 | 0.92 (2fa1f58) | 1.35 |
+| ss 110 °C | 1.634 | 6.987 | 96.1 | 7.72 | 0.93–1.27 | 0.90 | 1.39 |
+| ff −20 °C | 2.947 | 10.89 | 125.9 | 12.34 | 1.00–1.21 | 1.14 | 2.29 |
+| ff 110 °C | 3.150 | 10.58 | 129.7 | 11.80 | 0.86–1.08 | 0.81 (2fa1f58) | 2.40 |
 
-With every wire load doubled (stretch rows) the figures move by under 0.5 %: f(15, vhi) is
-6.96 GHz at ss 110 °C, the tightest point. The bank spans 2.43–7.98 GHz at tt, vmid (3.3 : 1).
-Kv/f spreads from 0.86 to 1.37 /V over corners and bands, wider than the plan's ≈ 1.25 /V: the
-loop's bandwidth rows (model, not built yet) must be judged on these measured values.
+With every wire load doubled (stretch rows, same run) the figures move by under 0.5 %: f(15, vhi)
+is 6.960 GHz at ss 110 °C, the tightest point. The bank spans 2.43–7.98 GHz at tt, vmid
+(3.3 : 1). Kv/f spreads from 0.86 to 1.37 /V over corners and bands, wider than the plan's
+≈ 1.25 /V; the model's bandwidth rows below are judged on these measured values.
 
 ![Tuning curves at tt](docs/plots/tuning_tt.png)
 
+### The model (blocks bench: each corner's transistor benches, then the model)
+
+The `blocks` bench at each corner and both ends of the temperature range, in the whole sign-off
+run of 933186e. It runs the pfd, cp, ugb and strongarm decks, the ring's tuning table (17 runs,
+the other bands in 1/f between them), the pump's currents over the window at three resistor
+scales, an `.ac` of vctrl with every block on it and the pump's ripple in lock, all on
+transistors; the figures below are the model's from those alone. Bandwidth and margin are the
+sampled loop's (`dewfall/loopmodel.py`) over N = 16, 20, 24, every band that holds the target,
+vctrl at vlo, vmid and vhi, and R and C each at 0.85, 1 and 1.15 of nominal. Lock time and the
+ramps are the time model's (`dewfall/timemodel.py`) with the logic's Python reference making the
+decisions. Jitter is an estimate from `.noise` and the impulse sensitivity function, on
+BSIM-CMG's default noise parameters (the kit's model cards leave their noise section empty),
+not a transient measurement.
+
+| figure (limit) | tt −20 °C | tt 110 °C | ss −20 °C | ss 110 °C | ff −20 °C | ff 110 °C |
+|---|---|---|---|---|---|---|
+| reference spur, dBc (≤ −35) | −62.6 | −61.5 | −64.8 | −63.8 | −60.5 | −59.7 |
+| smallest bandwidth, MHz (≥ 5) | 8.49 | 6.89 | 7.00 | 5.10 | 8.29 | 7.32 |
+| largest bandwidth, MHz (≤ 12.5) | 9.60 | 9.56 | 9.19 | 8.95 | 10.27 | 9.70 |
+| smallest phase margin, ° (≥ 50) | 64.1 | 62.4 | 62.5 | 58.4 | 64.0 | 62.9 |
+| jitter, 10 kHz–100 MHz at 5 GHz, ps rms (≤ 4; stretch 3) | 3.15 | 3.33 | 3.48 | 3.89 | 2.76 | 3.02 |
+| lock time from preset codes with the search, µs (≤ 1.5) | 0.904 | 0.892 | 0.896 | 0.896 | 0.812 | 0.800 |
+| ramp −20 → 110 → −20 °C in 2 × 100 µs, N = 16/20/24: lock drops, slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| ramp, worst frequency error outside 300 ns after a step, % (≤ 0.5) | 0.017 | 0.018 | 0.019 | 0.021 | 0.011 | 0.008 |
+
+The smallest bandwidth (5.10 MHz at ss 110 °C) is the case of design review L1: N = 24, band 15
+at vhi with R at 0.85 and C at 1.15 of nominal; it stays above 5 MHz, by 2 %. The jitter is
+set by the V-to-I (2.6–3.3 ps of it), mostly by the thermal noise of its 400 kHz filters'
+resistors; the ring itself gives 0.5–0.8 ps. The stretch row (3 ps) is missed at every point but
+ff −20 °C.
+
+![Phase noise by source at tt](docs/plots/phase_noise_tt.png)
+
+The `margin` bench (the same model on the preset band alone, N = 20, from its own pump, `.ac` and
+three tuning runs) gives a smallest phase margin of 65.9° at tt, 65.8° at ss and 64.2° at ff; the
+planted C1/C2 swap takes it to 0.3°.
+
+### The logic (logic bench: RTL in Icarus under cocotb, around the time model)
+
+24 cases, 0 failures, and no output unknown after reset in the Icarus reset test (whole sign-off
+run of 933186e). In every case the Python reference of the logic runs beside the RTL on the same
+periods and agrees with it decision by decision. The cases: the search at N = 16, 20 and 24 on
+each corner's measured tuning tables (tests/cases, generated by the blocks bench), the target in
+the top third of a step above vmid at ss (R1), the target between f(0, vlo) and f(0, vmid) (R2),
+references too slow and too fast for every band (cal_fail once, then parked), the reference
+stuck high and stuck low, ±10 ps of reference jitter in lock, a temperature-driven step between
+bands 14 and 15 at ss, both end bands with a comparator out of window all the time, a reset in
+mid-search, mode changes in mid-run and temperature ramps at N = 16, 20 and 24. The design of
+the logic is in `docs/logic.md`.
+
 ### Blocks (schematic decks, at tt / ss / ff)
+
+From the block decks (`make bench B=NAME` or `signoff sim` at each corner, commits 2fa1f58 and
+before; the pump and the comparators again after their rewrite in the `m` form, with the same
+figures within the last digit but for the kickback). The pfd, cp, ugb and strongarm decks also
+run inside the blocks bench at every point of the sign-off run, which prints their figures with
+the deck's name in front (`pfd_reset_pulse_ps`, `cp_up_ua_vmid`, ...).
 
 | block | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|---|
@@ -119,7 +182,8 @@ loop's bandwidth rows (model, not built yet) must be judged on these measured va
 | ring + v2i + bias | Kv/f, band 8 at vmid (1/V) | 1.28 | 1.28 | 1.23 | ≈ 1.25 |
 | ring + v2i + bias | power (mW) | 1.68 | 1.31 | 2.19 | ≈ 3 |
 | tspc2 + count | ÷16 / ÷20 / ÷24 and count at 16.1 GHz | exact, 1 | exact, 1 | exact, 1 | count at every ring frequency |
-| strongarm | kickback on vctrl, both (mV) | 0.043 | 0.026 | 0.063 | ≤ 0.1 |
+| strongarm | kickback on vctrl, both (mV) | 0.037 | 0.027 | 0.065 | ≤ 0.1 |
+| strongarm | input branch on vctrl (pF) | 0.101 | 0.116 | 0.086 | ≤ 0.2 (design review L2) |
 | strongarm | resolution (ps) | 92 | 88 | 90 | < 2000 |
 | outbuf | rise / fall into 20 fF at 6 GHz (ps) | 11.8 / 11.9 | 19.8 / 18.6 | 7.5 / 7.9 | ≤ 25 |
 
@@ -157,7 +221,7 @@ filter fault is aimed at). Its benches:
 | `osc` | every band's tuning at vlo, vmid, vhi, the highest frequency, the 30 one-band steps at ss and ff | each corner at −20 and 110 °C, and at doubled wire load |
 | `margin` | the preset band's bandwidth and margin from the pump, vctrl's .ac and three tuning runs | tt, ss, ff |
 | `logic` | the cocotb cases around the time model, the RTL beside its Python reference, the Icarus reset test | once |
-| `ring`, `div`, `outbuf` | the block decks in `benches/` | tt, ss, ff |
+| `ring`, `div`, `outbuf` | the block decks in `benches/`, by `make bench`; no row reads them yet, so the sign-off run does not run them (the project's rows for them are the next issue's, design review L9) | tt, ss, ff |
 
 Two faults are planted by the sign-off run: `logic_slip_rising_edge` (the slip window sampled on
 ref's rising edge, caught by the logic bench) and `lpf_swap` (C1 and C2 swapped, caught by the

@@ -213,6 +213,30 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   target inside the window; the search on transistors is a make target (`make search`), and the
   search in the sign-off run is the logic's, on the model.
 
+- **The oscillator bench's tuning took half of the run's CPU time** (49 runs at a 1 ps step, about
+  20 CPU-minutes a point, twelve points, and as much again for the band steps at ss and ff at both
+  temperatures). Fix: tuning runs at a 2 ps largest step, run again finer where that gives fewer
+  than 50 steps a cycle (band 15 at vhi and at vdd at ff); at ff, −20 °C the figures agree with
+  the 1 ps runs within 0.1 % in half the time. The band steps stay at 1 ps and run at each
+  corner's own temperature, where the larger excursion was at both corners.
+- **The sign-off run queues the loop bench behind the oscillator and blocks points.** It starts
+  the points in the order of the locked rows, so with seven at a time the three loop points (the
+  longest chain, about an hour at ss) began 32 minutes into the run, and the machine then ran
+  three to six ngspice processes for the last hour. Open: the run's time stays over the 45
+  minutes asked (pending: `ci_time`).
+
+- **The −50 ps ten-cycle run at ss does not move C1 enough** (whole sign-off run of 933186e):
+  C1 −0.128 mV against the 0.156 mV the repaired check asks. Cause: after the PFD-held trim the
+  whole transistor IP's ring at ss still runs about 0.1 % slow, a drift of about 5 ps a cycle
+  that carries the error through zero by the fifth cycle (+50 ps falls only to 24 ps). The same
+  drift was seen at ss before the repair. Open: the trim reads the ring over one reference cycle
+  right after its release, which at ss may still hold the start-up; a longer held run or a trim
+  from the settling run's own end frequency is the next thing to try.
+- **The model's phase response misses the settling run by 21 % at tt and 30 % at ss** (met at
+  ff, 3 %), largest difference over the peak. From the earlier 10 mV start it was 15 % at tt: the
+  6 mV start lowers the peak the figure is divided by. Open: which cycles differ is not yet
+  analysed.
+
 ## Logic
 
 - **The watchdog aliased.** It first passed a clk_ref toggle through two div_clk flops; in most
@@ -230,6 +254,20 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   have tripped, as the second review's case 3 predicted.
 
 ## Model and blocks bench
+
+- **The blocks bench took 22 minutes a point** (every deck, 34 tuning runs, three ripple runs).
+  Fix: only the decks the model reads (pfd in a short form: the lock point and the threshold
+  bisection), 17 tuning runs with the other bands in 1/f between them (band 10 rebuilt from the
+  others within 1.5 %), one ripple run at vlo (the largest at tt 110 °C), at the lowest priority.
+- **Band 0 ran twice at ss**: under 2 GHz it shows only 6 or 7 cycles in the first 4 ns window.
+  Fix: band 5 is the lowest run, and lower bands follow the 1/f law (0.3–0.5 % off at band 0).
+- **The buffer's hold settling at ss is 85 ns**, against the 18 ns the time model first assumed.
+  Fix: the time model takes the ugb deck's figure at the point.
+- **The top-band step case picked its ramp from band 14 alone.** On the measured ss tables low
+  bands speed up as they warm and high bands slow down, so heating from −20 °C moved neither
+  band 14 near vhi nor band 15 near vlo out of the window, and no step came. Fix: the case takes
+  the larger of the two moves and ramps the way that makes it (band 15 speeding up near vlo as
+  it cools: a 15 → 14 step, 2.37 ns peak phase error, lock held).
 
 - **The .ac of vctrl on the whole IP had no operating point** (tt): the ring's balanced point and
   the dividers' floating nodes. Fix: the .ac keeps every block with a branch on vctrl and stands
