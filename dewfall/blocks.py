@@ -389,14 +389,19 @@ def pump_deck(corner, folder, volts, rscale):
     return spice.Deck("\n".join(lines) + "\n", folder, name, outputs, timeout=3600)
 
 
-def read_sweep(path, volts):
-    """The current column of a dc sweep's wrdata file, checked against the swept volts."""
+def read_table(path):
+    """The numbers of a wrdata file below its header line, one row a line."""
     path = Path(path)
     try:
         lines = [line for line in path.read_text().splitlines() if line.strip()]
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+        return np.array([[float(word) for word in line.split()] for line in lines[1:]])
     except (OSError, ValueError) as error:
         raise measure.MeasureError(f"{path}: unreadable ({error})") from None
+
+
+def read_sweep(path, volts):
+    """The current column of a dc sweep's wrdata file, checked against the swept volts."""
+    data = read_table(path)
     if data.ndim != 2 or data.shape != (len(volts), 2) or not np.all(np.isfinite(data)):
         raise measure.MeasureError(f"{path}: expected {len(volts)} rows of sweep and current")
     if np.max(np.abs(data[:, 0] - volts)) > 1e-6:
@@ -562,12 +567,7 @@ def ac_deck(corner, folder):
 
 
 def read_ac(path):
-    path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except (OSError, ValueError) as error:
-        raise measure.MeasureError(f"{path}: unreadable ({error})") from None
+    data = read_table(path)
     if data.ndim != 2 or data.shape[1] != 5 or len(data) < 8 or not np.all(np.isfinite(data)):
         raise measure.MeasureError(f"{path}: expected rows of frequency and two complex impedances")
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
