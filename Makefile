@@ -7,24 +7,29 @@
 # make bench B=x one bench at typical (ring, div, outbuf, osc, loop, blocks, margin, logic)
 # make logic     the logic bench (cocotb around the time model, Icarus reset test)
 # make plots     tuning curves and lock transient plots from fresh typical runs
+# make wires2    blocks, margin and loop (tt) at doubled wire load, then docs/wires2.md beside
+#                the last whole sign-off run (build/signoff/dewfall/spec)
 
 CONFIG  := signoff/dewfall.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff loop search osc logic bench plots clean
+.PHONY: all test pytest signoff loop search osc logic bench plots wires2 clean
 
 all: test
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Seven benches at once, each running one ngspice at a time (DEWFALL_JOBS=1), but for the loop
-# bench's two ten-cycle runs, which go side by side near its end. The loop bench comes first
-# in the configuration and keeps its priority; osc, blocks and margin lower theirs.
+# Every point of the run starts at once (-j above the run's 25 points), so that the loop bench's
+# points, the longest chain of runs, start at the beginning whatever the order of the rows. Their
+# ngspice runs share the machine through one pool of nproc tokens (dewfall/cores.py), three of
+# them kept for the loop bench. Each bench runs one ngspice at a time (DEWFALL_JOBS=1), but for
+# the loop bench's pairs (the settling run beside the model's parts, the two ten-cycle runs).
+CORES := $(shell nproc)
 signoff:
-	DEWFALL_JOBS=1 signoff run -j 7 $(CONFIG)
+	DEWFALL_JOBS=1 DEWFALL_CORES=$(CORES) DEWFALL_RESERVED=3 signoff run -j 32 $(CONFIG)
 
 test: pytest signoff
 
@@ -45,6 +50,10 @@ bench:
 
 plots:
 	$(PYTHON) -m dewfall.plots
+
+wires2:
+	$(PYTHON) -m dewfall.wires2 run --jobs 2
+	$(PYTHON) -m dewfall.wires2 table build/signoff/dewfall/spec docs/wires2.md
 
 clean:
 	rm -rf build

@@ -57,6 +57,9 @@ FIT_TAPS = (4, 5, 6, 7, 8, 9, 10)
 JOBS = 3                      # parallel ngspice runs unless DEWFALL_JOBS says otherwise
 MAX_STEP = 5e-12              # largest step: above it ASAP7's models stop at clock edges
 MAX_STEP_RING = 4e-12         # transistor runs: 50 steps a cycle of the ring at 5 GHz
+# A transistor run of the whole IP can stop with "timestep too small" at an edge (ff: at the PFD-held
+# run's first ref edge, 11.6 ns, the ring running); it runs again at the next largest step here.
+RING_STEPS = (MAX_STEP_RING, 3e-12)
 
 # settling run
 # vctrl and C1 start 6 mV below their lock value (the ring about 0.75 % slow). From 15 mV the
@@ -84,9 +87,21 @@ LATENCY_TOLERANCE = 4e-12
 CYCLES = 10                   # reference cycles after the start error
 OFFSET = 50e-12               # phase offset added to the settled error, each sign; well above the
                               # static error and the trim's remainder
-T_RELEASE_CYCLES = 2e-9       # dividers released here (ring settled)
+# Dividers released here. The ring runs from t = 0, but its band bank's switched-off branches
+# float: each off switch's drain node charge-pumps through the switch as the ring swings, and the
+# ring slows by 0.1-0.2 % over the first 10-20 ns (0.25 % at ss, PFD held, vctrl fixed: the
+# design notes). Released at 2 ns, the PFD-held run read the ring 10 MHz fast at ss and the
+# ten-cycle runs drifted 5 ps a cycle late. By 12 ns all but about 1 MHz of it has passed.
+T_RELEASE_CYCLES = 12e-9
 CORRECTION_SHARE = 0.5        # C1 must move by at least this share of Icp * sum|e| / C1
 RESIDUE = 0.7                 # and the error must fall below this share of its start
+
+# model agreement
+# The model's oscillator is the settling run's own: the cubic, given to the model at the lock
+# voltage and this far either side (the run stays within 10 mV of lock). The least-squares
+# quadratic through the seven tuning points, which the model took before, sat 0.1-0.3 % off the
+# cubic near lock: a drift of several ps a cycle that the model read as a weaker loop (design notes).
+MODEL_SPAN = 0.03
 
 SETTLE_VECTORS = ("v(ref)", "v(div)", "v(xpll.vctrl)", "v(xpll.xlpf.z)", "v(xpll.xvco.x)",
                   "v(xpll.xvco.y)", "v(xpll.vring)", "v(lock_sample)", "v(above)", "v(below)")
@@ -107,13 +122,13 @@ def filter_at(corner):
 def fit_oscillator(corner, band, log):
     """(vctrl, f, vring, current) of the preset band on transistors at this corner: the osc
     bench's tuning runs (with its operating-point guesses and settling checks) at vctrl = K/14
-    of vdd; current is the tuning deck's whole supply current."""
+    of vdd; vring and current are the ring's own supply and supply current."""
     points = [(band, f"{k}/14") for k in FIT_TAPS]
     results = osc.tune(corner, points)
     volts = np.array([results[point][2]["vctrl"] for point in points])
     freqs = np.array([results[point][0] for point in points])
     vring = np.array([results[point][2]["vring"] for point in points])
-    current = np.array([results[point][1] for point in points]) / corner.vdd
+    current = np.array([results[point][2]["iring"] for point in points])
     if np.any(np.diff(freqs) <= 0):
         raise measure.MeasureError(f"band {band}'s tuning is not monotonic: {freqs / 1e9}")
     log("loop: oscillator fit, transistors (bias, v2i, ring, ladder, tspc2, outbuf), band "
@@ -175,8 +190,8 @@ def settle_top():
         "pll_settle", drop=("xring", "xdiv2", "xcount", "xout"),
         add=["* behavioural oscillator and dividers, fitted at this corner",
              "xvco vctrl div vdd vss vcodiv_behav f0={f0} f1={f1} f2={f2} f3={f3} n={ndiv} delay={delay}",
-             "* stand-in of the ring's supply load: the ring's supply over its current at the lock",
-             "* voltage, so the V-to-I's output device sits where it does in the IP",
+             "* stand-in of the ring's supply load: the ring's supply over the ring's own supply current",
+             "* at the lock voltage (tuning runs), so the V-to-I's output device sits where it does in the IP",
              "Rring vring vss {rring}",
              "* clk_out left open",
              "Rclk_out clk_out vss 1meg"])
@@ -234,7 +249,7 @@ def settle_deck(corner, band, coefficients, delay, r_ring, start, t_pfd, t_stop,
 
 
 def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESSES[0], name="cycles",
-                    t_stop=None, t_pfd=None, ref_delay=None):
+                    t_stop=None, t_pfd=None, ref_delay=None, max_step=MAX_STEP_RING):
     """The whole IP on transistors; guess is the first guess of the ring's supply for the
     operating point (the osc bench's guesses, tried in turn where one fails). The dividers are
     released at t_release; ref's source has its first rising edge at ref_delay (default: the
@@ -264,7 +279,7 @@ def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESS
         f".ic v(xpll.vctrl)={v_ctrl:.6f} v(xpll.xlpf.z)={v_c1:.6f} {LATCH_IC} "
         + " ".join(f"v(xpll.xring.{node})={value}" for node, value in osc.RING_START),
         *([f".nodeset v(xpll.vring)={guess}"] if guess else []),
-        *spice.transient(1e-12, t_stop, MAX_STEP_RING, f"{name}.dat", CYCLE_VECTORS),
+        *spice.transient(1e-12, t_stop, max_step, f"{name}.dat", CYCLE_VECTORS),
     ]
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",), timeout=5400)
 
@@ -314,17 +329,23 @@ START_NUDGES = (0.0, 20e-6, -20e-6, 50e-6, -50e-6)
 
 
 def first_start(make):
-    """Run make(guess, nudge) for the osc bench's guesses of the ring's supply, then again for each
-    start-voltage nudge of START_NUDGES, until one gives an operating point; return that
-    (guess, nudge). Any failure other than an operating point's raises, as does the last."""
+    """Run make(guess, nudge, max_step) for the osc bench's guesses of the ring's supply, then again
+    for each start-voltage nudge of START_NUDGES, until one gives an operating point; a run that
+    stops with "timestep too small" after its start runs again at the next step of RING_STEPS.
+    Returns (guess, nudge, max_step). Any other failure raises, as does the last."""
     for nudge in START_NUDGES:
         for guess in osc.START_GUESSES:
-            try:
-                spice.run(make(guess, nudge))
-                return guess, nudge
-            except spice.SpiceError as error:
-                if not error.op_failed or (nudge == START_NUDGES[-1] and guess is osc.START_GUESSES[-1]):
-                    raise
+            for max_step in RING_STEPS:
+                try:
+                    spice.run(make(guess, nudge, max_step))
+                    return guess, nudge, max_step
+                except spice.SpiceError as error:
+                    stopped = not error.op_failed and "timestep too small" in str(error).lower()
+                    if stopped and max_step != RING_STEPS[-1]:
+                        continue
+                    if not error.op_failed or (nudge == START_NUDGES[-1] and guess is osc.START_GUESSES[-1]):
+                        raise
+                    break
     raise AssertionError("unreachable")
 
 
@@ -390,11 +411,12 @@ def held_figures(data, vdd, t_release, ref_delay):
 
 @dataclasses.dataclass(frozen=True)
 class CycleStart:
-    """A ten-cycle run's start: vctrl and C1, ref's first source edge, the PFD's release, the
-    expected first divided edge and the run's end."""
+    """A ten-cycle run's start: vctrl and C1, the dividers' release, ref's first source edge, the
+    PFD's release, the expected first divided edge and the run's end."""
 
     v_ctrl: float
     v_c1: float
+    t_release: float
     ref_delay: float
     t_pfd: float
     t_div: float
@@ -405,21 +427,29 @@ def cycle_start(held, t_release, v_held, v_end, c1_end, start_error, coefficient
     """The start of a ten-cycle run from the settling run's end (vctrl v_end, C1 c1_end), trimmed
     by the IP's ring against the fit (held, measured at v_held), with the first divided edge
     start_error after its ref edge (positive: div lags). The PFD is released just after the ref
-    edge before that one, as the logic releases it on a ref edge."""
+    edge before that one, as the logic releases it on a ref edge.
+
+    The trimmed ring runs from t = 0 as the PFD-held run's did, with every edge's time scaled by
+    the two rings' frequency ratio (their start-up drift is common to both). The dividers are
+    released at the held run's release time scaled the same way, so that they count from the same
+    ring edge, and the first divided edge comes that edge's scaled time plus their latency later.
+    (Released unscaled after 12 ns, the ss runs' first divided edge came 26 ps before the edge
+    expected, a shift that could also move the first counted edge by a whole ring period.)"""
     kv = cubic_slope(coefficients, v_held)
     if kv <= 0:
         raise measure.MeasureError(f"the fit's Kv is {kv:g} Hz/V at {v_held:.4f} V")
     trim = (f_target - held.f_ring) / kv
     ratio = held.f_ring / cubic(coefficients, v_held)
     f_ring = ratio * cubic(coefficients, v_end + trim)
-    t_div = t_release + (held.t_div - t_release) * held.f_ring / f_ring
+    scale = held.f_ring / f_ring
+    t_div = (held.t_div - held.latency) * scale + held.latency
     t_ref = t_div - start_error
     ref_delay = t_ref - held.driver - T_REF
     if ref_delay < 0.2e-9:
         raise measure.MeasureError(f"ref's first source edge would come at {ref_delay * 1e9:.3f} ns")
     t_pfd = t_ref - T_REF + search.T_LOGIC
     t_stop = max(t_ref, t_div) + CYCLES * T_REF + 0.3e-9
-    return CycleStart(v_end + trim, c1_end + trim, ref_delay, t_pfd, t_div, t_stop)
+    return CycleStart(v_end + trim, c1_end + trim, t_release * scale, ref_delay, t_pfd, t_div, t_stop)
 
 
 # ---------------------------------------------------------------- the settling run's figures
@@ -531,10 +561,11 @@ def model_agreement(parts, band, v_start, v_c1, errors, log):
     return 100 * float(np.max(np.abs(model[1:] - errors[1:]))) / peak, model
 
 
-def loop_parts(corner, band, volts, freqs, taps, latency, log):
-    """LoopParts at this corner from this bench's runs: the preset band's tuning from the fit,
-    the filter at the corner's scales, the dividers' latency, and the blocks bench's pump currents
-    and branches on vctrl (run here); None where those measurements are not in the tree."""
+def loop_parts(corner, band, coefficients, v_lock, taps, latency, log):
+    """LoopParts at this corner from this bench's runs: the preset band's tuning as the settling
+    run's own oscillator (the cubic, at MODEL_SPAN either side of the lock voltage), the filter at
+    the corner's scales, the dividers' latency, and the blocks bench's pump currents and branches
+    on vctrl (run here); None where those measurements are not in the tree."""
     try:
         from dewfall import blocks
         pump, branches = blocks.pump_currents, blocks.vctrl_branches
@@ -542,8 +573,10 @@ def loop_parts(corner, band, volts, freqs, taps, latency, log):
         log("loop: model_agreement not run: dewfall.blocks.pump_currents or vctrl_branches is not in the tree")
         return None
     r1, c1, c2 = filter_at(corner)
-    tuning = params.Tuning(temps=(corner.temp,), volts=tuple(float(v) for v in volts),
-                           freq=np.asarray(freqs, float)[None, None, :], bands=(band,))
+    volts = (v_lock - MODEL_SPAN, v_lock, v_lock + MODEL_SPAN)
+    freqs = [cubic(coefficients, v) for v in volts]
+    tuning = params.Tuning(temps=(corner.temp,), volts=volts, freq=np.asarray(freqs, float)[None, None, :],
+                           bands=(band,))
     icp_volts, icp_up, icp_dn, boost_ratio, leakage = pump(corner, corner.folder, log)
     c_extra, r_branch, c_branch = branches(corner, corner.folder, log)
     return params.LoopParts(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
@@ -568,7 +601,7 @@ def settling(corner, band, coefficients, v_lock, held, r_ring, tau, log, beside=
     t_stop = settle_stop(T_SETTLE_REF, SETTLE_TAUS * tau)
     log(f"loop: settling run (behavioural oscillator and dividers fitted above, delayed by the dividers' "
         f"latency; pfd, sampler, cp, ugb, lpf, bias, ladder, v2i, two strongarms on transistors; the ring's "
-        f"supply load a resistor of {r_ring:.1f} Ohm, the tuning's vring over its supply current at the lock "
+        f"supply load a resistor of {r_ring:.1f} Ohm, the tuning's vring over the ring's own current at the lock "
         f"voltage): vctrl and C1 start at {v_start:.4f} V, {-START_OFFSET_V * 1e3:.0f} mV below the lock "
         f"value {v_lock:.4f} V (the ring {100 * (f_start / (N * F_REF) - 1):+.2f} %); the first divided edge "
         f"about {START_LEAD * 1e12:.0f} ps behind the first ref edge; {t_stop * 1e9:.0f} ns, "
@@ -656,16 +689,17 @@ def run_bench(corner, log=print):
     t_held = t_release + T_REF + 0.3e-9
     ref_held = t_release - search.T_LOGIC
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        held_job = pool.submit(first_start, lambda guess, nudge: transistor_deck(
-            corner, band, v_lock + nudge, v_lock + nudge, t_release, guess, name="held", t_stop=t_held))
+        held_job = pool.submit(first_start, lambda guess, nudge, step: transistor_deck(
+            corner, band, v_lock + nudge, v_lock + nudge, t_release, guess, name="held", t_stop=t_held,
+            max_step=step))
         pump_job = pool.submit(spice.run, pump_deck(corner, v_lock))
-        guess, nudge = held_job.result()
+        guess, nudge, step = held_job.result()
         pump_job.result()
     lap("PFD-held run and the pump run")
     v_held = v_lock + nudge
     held = held_figures(measure.read_wrdata(Path(corner.folder) / "held.dat"), corner.vdd, t_release, ref_held)
     icp_up, icp_dn = pump_currents(measure.read_wrdata(Path(corner.folder) / "pump.dat"))
-    log(f"loop: PFD-held run (transistors alone), ring's supply guessed at {guess}: the IP's ring runs at "
+    log(f"loop: PFD-held run (transistors alone, largest step {step * 1e12:g} ps), ring's supply guessed at {guess}: the IP's ring runs at "
         f"{held.f_ring / 1e9:.4f} GHz at {v_held:.5f} V ({100 * (held.f_ring / cubic(coefficients, v_held) - 1):+.3f} % "
         f"from the fit), first divided edge at {held.t_div * 1e9:.4f} ns, dividers' latency (ring edge to "
         f"divided edge) {held.latency * 1e12:.1f} ps, ring supply {held.vring:.4f} V")
@@ -675,7 +709,7 @@ def run_bench(corner, log=print):
     # the settling run, and the model's parts measured beside it
     r_ring = float(np.interp(v_lock, volts, vrings)) / float(np.interp(v_lock, volts, currents))
     settled = settling(corner, band, coefficients, v_lock, held, r_ring, tau, log,
-                       beside=lambda: loop_parts(corner, band, volts, freqs, taps, held.latency, log))
+                       beside=lambda: loop_parts(corner, band, coefficients, v_lock, taps, held.latency, log))
     lap("settling run")
     found, errors, v_start, v_end, c1_end, parts = settled
     figures["settled"] = found["settled"]
@@ -692,16 +726,17 @@ def run_bench(corner, log=print):
             agreement = None
         if agreement is not None:
             figures["model_error_pct"], _ = agreement
-            log("loop: model_error_pct: the time model (dewfall.timemodel) against the settling run's phase errors")
+            log("loop: model_error_pct: the time model (dewfall.timemodel; its oscillator the settling run's cubic, "
+                "its pump, filter and branches on vctrl from this corner's runs) against the settling run's phase errors")
 
     # the ten-cycle runs, one offset of each sign
     def cycles(sign):
         name = "cycles_plus" if sign > 0 else "cycles_minus"
         plan = cycle_start(held, t_release, v_held, v_end, c1_end, e_lock + sign * OFFSET, coefficients)
-        guess, nudge = first_start(lambda guess, nudge: transistor_deck(
-            corner, band, plan.v_ctrl + nudge, plan.v_c1 + nudge, t_release, guess, name=name,
-            t_stop=plan.t_stop, t_pfd=plan.t_pfd, ref_delay=plan.ref_delay))
-        log(f"loop: ten-cycle run {name} (transistors alone), ring's supply guessed at {guess}: vctrl "
+        guess, nudge, step = first_start(lambda guess, nudge, step: transistor_deck(
+            corner, band, plan.v_ctrl + nudge, plan.v_c1 + nudge, plan.t_release, guess, name=name,
+            t_stop=plan.t_stop, t_pfd=plan.t_pfd, ref_delay=plan.ref_delay, max_step=step))
+        log(f"loop: ten-cycle run {name} (transistors alone, largest step {step * 1e12:g} ps), ring's supply guessed at {guess}: vctrl "
             f"{plan.v_ctrl + nudge:.5f} V, C1 {plan.v_c1 + nudge:.5f} V (trimmed {1e3 * (plan.v_ctrl - v_end):+.3f} mV, "
             f"nudged {nudge * 1e6:+.0f} uV), first divided edge expected {(e_lock + sign * OFFSET) * 1e12:+.1f} ps from ref")
         data = measure.read_wrdata(Path(corner.folder) / f"{name}.dat")
@@ -725,6 +760,9 @@ def run_bench(corner, log=print):
 
 def main():
     os.environ.setdefault("DEWFALL_JOBS", str(JOBS))
+    # first call on the machine's pool of cores (dewfall.cores): this bench's chain of runs is the
+    # longest of a whole sign-off run
+    os.environ["DEWFALL_FIRST"] = "1"
     try:
         corner = spice.corner_from_environment()
         figures = run_bench(corner)

@@ -29,8 +29,11 @@ diodes of 4 fins (the input branches of their consumers); `v2i` feeds the ring's
 the ring's tap `out` drives its next stages, `tspc2` (rst held high) and `outbuf` into 20 fF.
 vctrl comes from a bench source through 1 kOhm; each band bit from a transistor inverter on a
 supply of its own (the logic's output driver; not counted in the power), whose input has a 10 ps
-edge. Trap integration: tuning runs at a largest step of 2 ps, run again finer where that gives
-fewer than 50 steps a cycle (above 10 GHz), the band steps at 1 ps;
+edge. Trap integration: tuning runs and band steps at a largest step of 2 ps, finer where that
+gives fewer than 50 steps a cycle (above 10 GHz; a step run by its faster band's frequency at
+vmid), and a step run that stops with "timestep too small" at the band drivers' edges (3 of 15
+at ss, 110 C) runs again at 1 ps. At ss, 110 C, the step from band 7 to 8 and back gave 0.2419
+and 0.9014 rad at 1 ps and 0.2431 and 0.9178 rad at 2 ps, at a third of the run time;
 each frequency is measured over 8 or more whole cycles after a 2 ns start-up, and must agree
 within 0.5 % between the two halves of its window (settled); a point that has not settled runs
 again with its window 2 ns later, one with too few cycles with a longer window.
@@ -57,8 +60,8 @@ BANDS = 16
 TAPS = (("vlo", 5, 14), ("vmid", 7, 14), ("vhi", 9, 14))  # the ladder's taps, fractions of vdd
 T_START = 2e-9          # start-up: the ring settles within about 1.5 ns of its release (tt)
 WINDOW = 4e-9           # first try of the measurement window: 8 cycles at 2 GHz
-MAX_STEP = 1e-12        # ASAP7 needs 1 ps or less at edges; steps and kicks keep it
-TUNE_MAX_STEP = 2e-12   # tuning runs: 50 steps a cycle up to 10 GHz, finer above (STEPS_PER_CYCLE)
+MAX_STEP = 1e-12        # the first step, and the default largest step of a deck
+TUNE_MAX_STEP = 2e-12   # tuning and step runs: 50 steps a cycle up to 10 GHz, finer above (STEPS_PER_CYCLE)
 STEPS_PER_CYCLE = 50
 EDGE = 10e-12           # rise and fall of a band driver's input
 MIN_CYCLES = 8
@@ -68,7 +71,7 @@ RING_START = (("n1", "0"), ("n2", "{vdd}"))   # ring nodes held for the operatin
 # First guesses of the ring's supply for the operating point, tried in turn where it does not
 # converge (seen at tt, -20 C: each guess failed at one or two points that another passed).
 START_GUESSES = ("{vdd*0.8}", "{vdd*2/3}", "{vdd*0.9}", None)
-TUNE_VECTORS = ("v(out)", "i(vdd)", "v(vring)", "v(vctrl)", "v(vlo)", "v(vmid)", "v(vhi)")
+TUNE_VECTORS = ("v(out)", "i(vdd)", "v(vring)", "i(vring_i)", "v(vctrl)", "v(vlo)", "v(vmid)", "v(vhi)")
 STEP_VECTORS = ("v(out)", "v(band0)", "v(band1)", "v(band2)", "v(band3)")
 STEP_CORNERS = ("ss", "ff")   # design review R4: the one-band steps at the slow and fast corners
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "dewfall.limits.toml"
@@ -113,7 +116,9 @@ def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vector
         "Ncpin iout_cp iout_cp 0 0 nmos_lvt l=20n nfin=4",
         "Nugbin iout_ugb iout_ugb 0 0 nmos_lvt l=20n nfin=4",
         "Xv2i vctrl iout_v2i vring vdd 0 v2i",
-        "Xring vring band0 band1 band2 band3 out vdd 0 ring",
+        "* the ring's own supply current, through a 0 V source (the loop bench's stand-in load)",
+        "Vring_i vring vring_r 0",
+        "Xring vring_r band0 band1 band2 band3 out vdd 0 ring",
         "Xladder vlo vmid vhi vdd 0 ladder",
         "* start: the operating point holds two ring nodes (as in the ring's schematic) at a logic",
         "* state, so the bias and the V-to-I start settled and the ring runs from its release",
@@ -180,12 +185,12 @@ def step_times(segment, start=T_START):
     return [start + segment, start + 2 * segment], start + 3 * segment
 
 
-def step_deck(corner, band, segment, start=T_START, guess=START_GUESSES[0]):
+def step_deck(corner, band, segment, start=T_START, guess=START_GUESSES[0], max_step=TUNE_MAX_STEP):
     """Band b to b+1 and back to b, each held for `segment` seconds after `start`, vctrl at vmid."""
     name = f"step_b{band:02d}"
     times, t_stop = step_times(segment, start)
     text = deck_text(corner, f"band {band} to {band + 1} and back, vctrl at vmid", tap_expr(7, 14),
-                     [band, band + 1, band], times, t_stop, f"{name}.dat", STEP_VECTORS, guess)
+                     [band, band + 1, band], times, t_stop, f"{name}.dat", STEP_VECTORS, guess, max_step)
     return spice.Deck(text, corner.folder, name, (f"{name}.dat",))
 
 
@@ -209,6 +214,7 @@ def tuning_point(data, vdd, t_from):
     power = measure.average_power(t, -data["i(vdd)"], vdd, edges[0], edges[-1])
     ends = {name: float(data[f"v({name})"][-1]) for name in ("vctrl", "vlo", "vmid", "vhi")}
     ends["vring"] = measure.time_average(t, data["v(vring)"], edges[0], edges[-1])
+    ends["iring"] = measure.time_average(t, data["i(vring_i)"], edges[0], edges[-1])
     return f, power, ends
 
 
@@ -339,11 +345,13 @@ def _read(deck, vectors):
     return data
 
 
-def run_decks(make):
+def run_decks(make, finer=None):
     """Run the decks make(guess) = {key: Deck} for the first guess of START_GUESSES, and again
-    with the next guess those whose operating point did not converge. Returns {key: Deck} of the
-    runs that passed; any other failure, or one that no guess mends, raises SpiceError."""
-    done, todo = {}, None
+    with the next guess those whose operating point did not converge. Where finer(guess) gives the
+    same decks at a smaller largest step, a run that stopped with "timestep too small" runs again
+    that way. Returns {key: Deck} of the runs that passed; any other failure, or one that no guess
+    or finer step mends, raises SpiceError."""
+    done, todo, refine = {}, None, {}
     for guess in START_GUESSES:
         decks = {key: deck for key, deck in make(guess).items() if todo is None or key in todo}
         results = spice.run_many(decks.values(), keep_going=True)
@@ -353,13 +361,23 @@ def run_decks(make):
                 done[key] = deck
             elif result.op_failed and guess is not START_GUESSES[-1]:
                 todo.add(key)
+            elif finer is not None and "timestep too small" in str(result).lower():
+                refine[key] = guess
             else:
                 raise result
         if not todo:
-            return done
+            break
         print(f"osc: operating point not found with vring guessed at {guess}: "
               f"{', '.join(sorted(decks[key].name for key in todo))}; trying the next guess")
-    raise AssertionError("unreachable")
+    if refine:
+        again = {key: finer(guess)[key] for key, guess in refine.items()}
+        print(f"osc: {', '.join(sorted(deck.name for deck in again.values()))} stopped with \"timestep too small\"; "
+              f"running again at a smaller largest step")
+        for (key, deck), result in zip(again.items(), spice.run_many(again.values(), keep_going=True)):
+            if isinstance(result, spice.SpiceError):
+                raise result
+            done[key] = deck
+    return done
 
 
 def tune(corner, points):
@@ -459,8 +477,11 @@ def run_bench(corner):
     # Each run starts its first segment as late as the tuning runs of its two bands had to.
     segments = {band: whole_ps(max(3e-9, 20 / f_table[band, 1])) for band in range(BANDS - 1)}
     starts = {band: max(results[(band, "vmid")][3], results[(band + 1, "vmid")][3]) for band in segments}
-    decks = run_decks(lambda guess: {band: step_deck(corner, band, segment, starts[band], guess)
-                                     for band, segment in segments.items()})
+    steps_max = {band: fine_enough(f_table[band + 1, 1], TUNE_MAX_STEP) or TUNE_MAX_STEP for band in segments}
+    decks = run_decks(lambda guess: {band: step_deck(corner, band, segment, starts[band], guess, steps_max[band])
+                                     for band, segment in segments.items()},
+                      finer=lambda guess: {band: step_deck(corner, band, segment, starts[band], guess, MAX_STEP)
+                                           for band, segment in segments.items()})
     steps = []
     for band, deck in sorted(decks.items()):
         try:

@@ -17,6 +17,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from dewfall import cores
+
 
 class SpiceError(RuntimeError):
     """A simulation that failed: an ngspice error, an abort, a time-out or a missing output.
@@ -102,8 +104,8 @@ class Deck:
 
 
 def run(deck):
-    """Write deck.name.sp into deck.folder, run `ngspice -b` there on one thread, and return the
-    log's text. Raises SpiceError on a time-out, a non-zero exit, any error line in the log, no
+    """Write deck.name.sp into deck.folder, run `ngspice -b` there on one thread (holding a token
+    of the machine's pool, dewfall.cores, where there is one), and return the log's text. Raises SpiceError on a time-out, a non-zero exit, any error line in the log, no
     finished analysis, or a missing or empty output file."""
     folder = Path(deck.folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -113,9 +115,11 @@ def run(deck):
     source.write_text(deck.text)
     environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     try:
-        with open(log, "w") as out:
+        with cores.core(), open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=out,
                                   stderr=subprocess.STDOUT, env=environment, timeout=deck.timeout)
+    except cores.PoolError as error:
+        raise SpiceError(f"{source}: {error}") from None
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{source}: ngspice ran over {deck.timeout:g} s; see {log}") from None
     except FileNotFoundError:

@@ -477,9 +477,12 @@ def test_cycle_start_trims_a_slow_ring_and_places_ref():
     # 5 MHz slow at 6 GHz/V: start 0.83 mV higher (not lower: a slow ring needs more vctrl)
     assert plan.v_ctrl - 0.38 == pytest.approx(5e6 / 6e9, rel=1e-6)
     assert plan.v_c1 - 0.3802 == pytest.approx(5e6 / 6e9, rel=1e-6)
-    # the trimmed ring runs at 5 GHz to first order: the first divided edge comes 0.1 % sooner
-    t_div = 2e-9 + (5.975e-9 - 2e-9) * 4.995e9 / (4.995e9 / 5e9 * (5e9 + 5e6))
-    assert plan.t_div == pytest.approx(t_div, abs=0.1e-12)
+    # the trimmed ring runs at 5 GHz to first order: every ring edge comes 0.1 % sooner from t = 0,
+    # the dividers' release with them, and the first divided edge that much sooner less the latency
+    scale = 4.995e9 / (4.995e9 / 5e9 * (5e9 + 5e6))
+    assert plan.t_release == pytest.approx(2e-9 * scale, abs=1e-16)
+    assert plan.t_div == pytest.approx((5.975e-9 - 60e-12) * scale + 60e-12, abs=0.1e-12)
+    assert 5.975e-9 - plan.t_div == pytest.approx(5.915e-9 * (1 - scale), rel=1e-6)
     # ref's paired edge 52 ps before it; the source's first edge one period earlier
     assert plan.ref_delay + 18e-12 + T_REF == pytest.approx(plan.t_div - 52e-12, abs=1e-15)
     # the PFD released just after that first ref edge, and the run long enough for ten cycles
@@ -556,15 +559,15 @@ def fake_runs(monkeypatch, outcomes):
 def test_first_start_tries_every_guess_then_nudges(monkeypatch):
     guesses = len(osc.START_GUESSES)
     calls = fake_runs(monkeypatch, ["op"] * (guesses + 1) + ["ok"])
-    guess, nudge = loop.first_start(lambda guess, nudge: (guess, nudge))
-    assert (guess, nudge) == (osc.START_GUESSES[1], loop.START_NUDGES[1])
-    assert calls[:guesses] == [(g, 0.0) for g in osc.START_GUESSES]
+    guess, nudge, step = loop.first_start(lambda guess, nudge, step: (guess, nudge, step))
+    assert (guess, nudge, step) == (osc.START_GUESSES[1], loop.START_NUDGES[1], loop.MAX_STEP_RING)
+    assert calls[:guesses] == [(g, 0.0, loop.MAX_STEP_RING) for g in osc.START_GUESSES]
 
 
 def test_first_start_raises_on_another_failure_at_once(monkeypatch):
     calls = fake_runs(monkeypatch, ["other", "ok"])
     with pytest.raises(spice.SpiceError):
-        loop.first_start(lambda guess, nudge: (guess, nudge))
+        loop.first_start(lambda guess, nudge, step: (guess, nudge, step))
     assert len(calls) == 1
 
 
@@ -572,8 +575,19 @@ def test_first_start_raises_when_nothing_converges(monkeypatch):
     total = len(osc.START_GUESSES) * len(loop.START_NUDGES)
     calls = fake_runs(monkeypatch, ["op"] * total)
     with pytest.raises(spice.SpiceError):
-        loop.first_start(lambda guess, nudge: (guess, nudge))
+        loop.first_start(lambda guess, nudge, step: (guess, nudge, step))
     assert len(calls) == total
+
+
+def test_first_start_runs_a_stopped_run_again_at_a_finer_step(monkeypatch):
+    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 1.16e-08", "ok"])
+    assert loop.first_start(lambda guess, nudge, step: (guess, nudge, step)) == \
+        (osc.START_GUESSES[0], 0.0, loop.RING_STEPS[1])
+    assert [step for _, _, step in calls] == list(loop.RING_STEPS)
+    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small"] * 2 + ["ok"])
+    with pytest.raises(spice.SpiceError, match="too small"):
+        loop.first_start(lambda guess, nudge, step: (guess, nudge, step))
+    assert len(calls) == 2
 
 
 def test_count_error_catches_a_counter_of_n_plus_one_with_the_ring_on_ref():
@@ -649,10 +663,12 @@ def test_loop_parts_from_the_bench_and_the_blocks_measurements(monkeypatch, corn
     blocks.pump_currents = lambda corner, folder, log: ((0.3, 0.4), (99e-6, 98e-6), (100e-6, 101e-6), 2.0, 1e-10)
     blocks.vctrl_branches = lambda corner, folder, log: (30e-15, 200e3, 0.1e-12)
     stand_in(monkeypatch, "blocks", blocks)
-    volts = np.linspace(0.2, 0.5, 4)
-    parts = loop.loop_parts(corner, 10, volts, 4e9 + 6e9 * volts, {"vlo": 0.25, "vmid": 0.35, "vhi": 0.45},
+    coefficients = (4e9, 6e9, 2e9, -1e9)          # f = 4 + 6 v + 2 v^2 - v^3 GHz
+    parts = loop.loop_parts(corner, 10, coefficients, 0.35, {"vlo": 0.25, "vmid": 0.35, "vhi": 0.45},
                             60e-12, print)
-    assert parts.tuning.f(10, 0.35, 25.0) == pytest.approx(4e9 + 6e9 * 0.35)
+    assert parts.tuning.volts == pytest.approx((0.32, 0.35, 0.38))
+    for v in (0.33, 0.35, 0.37):
+        assert parts.tuning.f(10, v, 25.0) == pytest.approx(loop.cubic(coefficients, v), rel=1e-5)
     assert (parts.r1, parts.c1, parts.c2) == pytest.approx((1.9e3, 45e-12, 1.875e-12))
     assert parts.icp(0.3) == pytest.approx((99e-6, 100e-6))
     assert (parts.c_extra, parts.r_branch, parts.div_latency, parts.leakage) == pytest.approx((30e-15, 200e3, 60e-12, 1e-10))

@@ -28,7 +28,7 @@ def test_tuning_deck_instantiates_the_blocks_and_their_loads(corner):
     assert f'.include "{corner.header}"' in lines and f'.include "{corner.netlist}"' in lines
     for line in ["Xbias iout_cp iout_ugb iout_v2i vdd 0 bias",
                  "Xv2i vctrl iout_v2i vring vdd 0 v2i",
-                 "Xring vring band0 band1 band2 band3 out vdd 0 ring",
+                 "Vring_i vring vring_r 0", "Xring vring_r band0 band1 band2 band3 out vdd 0 ring",
                  "Xladder vlo vmid vhi vdd 0 ladder",
                  "Xdiv out div2 vdd vdd 0 tspc2",
                  "Xbuf out clk_out vdd 0 outbuf",
@@ -42,7 +42,7 @@ def test_tuning_deck_instantiates_the_blocks_and_their_loads(corner):
                  ".ic v(xring.n1)=0 v(xring.n2)={vdd}"]:
         assert line in lines, line
     assert "set num_threads=1" in lines
-    assert "wrdata tune_b09_vlo.dat v(out) i(vdd) v(vring) v(vctrl) v(vlo) v(vmid) v(vhi)" in lines
+    assert "wrdata tune_b09_vlo.dat v(out) i(vdd) v(vring) i(vring_i) v(vctrl) v(vlo) v(vmid) v(vhi)" in lines
     assert ".lib" not in text and "7nm_" not in text                   # models come from the header
 
 
@@ -77,9 +77,10 @@ def test_step_deck_switches_up_then_down(corner):
     deck = osc.step_deck(corner, 3, 3e-9)
     (t1, t2), t_stop = osc.step_times(3e-9)
     assert (t1, t2, t_stop) == pytest.approx((5e-9, 8e-9, 11e-9))
-    assert f"tran 1e-12 {t_stop:.6g} 0 1e-12" in deck.text
+    assert f"tran 1e-12 {t_stop:.6g} 0 2e-12" in deck.text
     assert "Vbin2 bin2 0 pwl(0 {vdd} 5e-09 {vdd} 5.01e-09 0 8e-09 0 8.01e-09 {vdd})" in deck.text  # 3 to 4 to 3
     assert deck.outputs == ("step_b03.dat",)
+    assert "tran 1e-12 1.1e-08 0 1e-12" in osc.step_deck(corner, 3, 3e-9, max_step=1e-12).text
 
 
 # ---------------------------------------------------------------- one run's measurements
@@ -94,7 +95,7 @@ def ring_wave(f, t_stop, dt=0.5e-12, vdd=VDD, drift=0.0):
 def tuning_data(f, t_stop=6e-9, current=0.5e-3, drift=0.0, vmid=VDD / 2):
     t, out = ring_wave(f, t_stop, drift=drift)
     const = np.ones_like(t)
-    return {"time": t, "v(out)": out, "i(vdd)": -current * const, "v(vring)": 0.5 * const,
+    return {"time": t, "v(out)": out, "i(vdd)": -current * const, "v(vring)": 0.5 * const, "i(vring_i)": 0.4 * current * const,
             "v(vctrl)": vmid * const, "v(vlo)": VDD * 5 / 14 * const, "v(vmid)": vmid * const,
             "v(vhi)": VDD * 9 / 14 * const}
 
@@ -103,6 +104,7 @@ def test_tuning_point_frequency_and_power():
     f, power, ends = osc.tuning_point(tuning_data(4.321e9), VDD, 2e-9)
     assert f == pytest.approx(4.321e9, rel=1e-3)
     assert power == pytest.approx(0.35e-3, rel=1e-6)                  # 0.5 mA from 0.7 V
+    assert ends["iring"] == pytest.approx(0.2e-3, rel=1e-6)
     osc.check_taps(ends, VDD, "vmid")
 
 
@@ -339,3 +341,27 @@ def test_fine_enough_keeps_fifty_steps_a_cycle():
     assert osc.fine_enough(12.34e9, 1.5e-12) is None
     assert osc.fine_enough(14e9, 2e-12) == pytest.approx(1.0e-12)
     assert osc.fine_enough(2e9, 2e-12) is None
+
+def test_a_step_run_that_stops_at_an_edge_runs_again_finer(corner, monkeypatch):
+    ran = []
+
+    def fake_run_many(decks, keep_going=False):
+        results = []
+        for deck in decks:
+            step = next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[-1]
+            ran.append((deck.name, step))
+            fails = deck.name == "step_b05" and step == "2e-12"
+            results.append(spice.SpiceError("doAnalyses: TRAN:  Timestep too small") if fails else "log")
+        return results
+
+    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
+    make = lambda step: (lambda guess: {band: osc.step_deck(corner, band, 3e-9, guess=guess, max_step=step) for band in (4, 5)})
+    done = osc.run_decks(make(2e-12), finer=make(1e-12))
+    assert sorted(done) == [4, 5]
+    assert ran == [("step_b04", "2e-12"), ("step_b05", "2e-12"), ("step_b05", "1e-12")]
+    with pytest.raises(spice.SpiceError, match="too small"):
+        osc.run_decks(make(2e-12))                       # no finer form: the stop is a failure
+    monkeypatch.setattr(osc.spice, "run_many", lambda decks, keep_going=False:
+                        [spice.SpiceError("doAnalyses: TRAN:  Timestep too small")] * len(list(decks)))
+    with pytest.raises(spice.SpiceError, match="too small"):
+        osc.run_decks(make(2e-12), finer=make(1e-12))    # still stopping at the finer step

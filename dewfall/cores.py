@@ -1,0 +1,85 @@
+"""One pool of the machine's cores for the benches' ngspice runs.
+
+The sign-off command starts a run's points in the order of the specification's rows, so with one
+point a core the loop bench's points, the longest chain of runs, would start only after the
+oscillator and blocks points. The whole sign-off run (the Makefile's signoff target) therefore
+starts every point at once and lets the ngspice runs share the machine here: DEWFALL_CORES
+tokens in all, one a run, of which the first DEWFALL_RESERVED serve the loop bench alone
+(DEWFALL_FIRST=1, set by the loop bench in its own process). A run waits for a free token; the
+sign-off command's time-outs cover each bench's waiting and running. Without DEWFALL_CORES there
+is no pool (a bench run by hand).
+
+A token is an exclusive lock (flock) on a file in DEWFALL_POOL (default /tmp/dewfall-cores-UID);
+the kernel frees it when its process ends, however it ends.
+"""
+
+import contextlib
+import dataclasses
+import fcntl
+import os
+import time
+from pathlib import Path
+
+POLL = 0.2      # s between tries while every token is taken
+
+
+class PoolError(ValueError):
+    """Settings of the pool that can't be used."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Pool:
+    total: int
+    reserved: int
+    first: bool
+    folder: Path
+
+    @property
+    def slots(self):
+        """The tokens this process may take, in the order it tries them."""
+        return range(self.total) if self.first else range(self.reserved, self.total)
+
+
+def _count(environ, name, default=None):
+    value = environ.get(name, default)
+    if value is None or not str(value).isdigit():
+        raise PoolError(f"{name}={value!r} is not a whole number")
+    return int(value)
+
+
+def pool(environ=None):
+    """The pool from the environment, or None where DEWFALL_CORES is unset."""
+    environ = os.environ if environ is None else environ
+    if not environ.get("DEWFALL_CORES"):
+        return None
+    total = _count(environ, "DEWFALL_CORES")
+    reserved = _count(environ, "DEWFALL_RESERVED", "0")
+    if total < 1 or reserved >= total:
+        raise PoolError(f"DEWFALL_CORES={total} and DEWFALL_RESERVED={reserved}: need 0 <= reserved < cores")
+    folder = Path(environ.get("DEWFALL_POOL") or f"/tmp/dewfall-cores-{os.getuid()}")
+    return Pool(total, reserved, environ.get("DEWFALL_FIRST") == "1", folder)
+
+
+@contextlib.contextmanager
+def core(environ=None):
+    """Hold one token of the pool (its number) while the block runs; None where there is no pool."""
+    found = pool(environ)
+    if found is None:
+        yield None
+        return
+    found.folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for slot in found.slots:
+            handle = open(found.folder / f"slot{slot}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield slot
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(POLL)

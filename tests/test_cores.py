@@ -1,0 +1,61 @@
+"""The machine's pool of cores for ngspice runs (dewfall.cores)."""
+
+import threading
+import time
+
+import pytest
+
+from dewfall import cores
+
+
+def settings(folder, total="3", reserved="1", first=False):
+    environ = {"DEWFALL_CORES": total, "DEWFALL_RESERVED": reserved, "DEWFALL_POOL": str(folder)}
+    if first:
+        environ["DEWFALL_FIRST"] = "1"
+    return environ
+
+
+def test_no_pool_without_its_setting():
+    assert cores.pool({}) is None
+    with cores.core({}) as slot:
+        assert slot is None
+
+
+@pytest.mark.parametrize("total, reserved", [("0", "0"), ("2", "2"), ("x", "0"), ("4", "-1")])
+def test_unusable_settings_are_refused(tmp_path, total, reserved):
+    with pytest.raises(cores.PoolError):
+        cores.pool(settings(tmp_path, total, reserved))
+
+
+def test_the_reserved_tokens_serve_the_first_bench_alone(tmp_path):
+    assert list(cores.pool(settings(tmp_path)).slots) == [1, 2]
+    assert list(cores.pool(settings(tmp_path, first=True)).slots) == [0, 1, 2]
+    with cores.core(settings(tmp_path)) as a, cores.core(settings(tmp_path, first=True)) as b:
+        assert (a, b) == (1, 0)
+
+
+def test_never_more_runs_than_tokens(tmp_path, monkeypatch):
+    """Six runs of the other benches and two of the first through a pool of three tokens, one
+    reserved: at most two of the others at once, at most three in all."""
+    monkeypatch.setattr(cores, "POLL", 0.01)
+    lock, running, most = threading.Lock(), {"all": 0, "others": 0}, {"all": 0, "others": 0}
+
+    def run(first):
+        with cores.core(settings(tmp_path, first=first)):
+            with lock:
+                running["all"] += 1
+                running["others"] += not first
+                for key in most:
+                    most[key] = max(most[key], running[key])
+            time.sleep(0.05)
+            with lock:
+                running["all"] -= 1
+                running["others"] -= not first
+
+    threads = [threading.Thread(target=run, args=(first,)) for first in [False] * 6 + [True] * 2]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(timeout=20)
+    assert not any(thread.is_alive() for thread in threads)
+    assert most["all"] <= 3 and most["others"] <= 2

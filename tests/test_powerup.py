@@ -1,0 +1,267 @@
+"""Known-answer tests of the power-up bench's measurements and decks."""
+
+import re
+
+import numpy as np
+import pytest
+
+from dewfall import measure, powerup, spice
+
+VDD = 0.7
+TAU = 400e-9
+
+
+@pytest.fixture
+def corner(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return spice.Corner("tt", "tt", VDD, 25.0, {"cwire": 1.5e-16, "rscale": 1.0, "cscale": 1.0},
+                        header, netlist, tmp_path)
+
+
+def supply(t):
+    return VDD * np.clip(t / powerup.RAMP, 0, 1)
+
+
+def rising(t, final, tau, t0=0.0):
+    """final * (1 - exp(-(t - t0) / tau)) from t0 on, 0 before."""
+    return final * (1 - np.exp(-np.clip(t - t0, 0, None) / tau))
+
+
+def ring(t, t_on, f=3e9, t_off=np.inf):
+    """A ring output that sits at 0 V until t_on, then swings rail to rail of the ramping
+    supply at f, and stops high at t_off."""
+    phase = 2 * np.pi * f * (t - t_on)
+    wave = 0.5 - 0.5 * np.cos(phase)           # starts low, rises through half-way at t_on + 1/(4f)
+    wave = np.where(t < t_on, 0.0, wave)
+    wave = np.where(t >= t_off, 1.0, wave)
+    return supply(t) * wave
+
+
+# ---------------------------------------------------------------- settling
+
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 10 * TAU, 20001)
+    q = rising(t, 1.0, TAU)
+    found = powerup.settle_time(t, q, 1.0, 0.01, "q")
+    assert found == pytest.approx(TAU * np.log(100), abs=1e-9)
+
+
+def test_settle_time_from_above_and_below():
+    t = np.linspace(0, 10 * TAU, 20001)
+    below = powerup.settle_time(t, 1 - 0.5 * np.exp(-t / TAU), 1.0, 0.01, "q")
+    above = powerup.settle_time(t, 1 + 0.5 * np.exp(-t / TAU), 1.0, 0.01, "q")
+    assert below == pytest.approx(TAU * np.log(50), abs=1e-9)
+    assert above == pytest.approx(TAU * np.log(50), abs=1e-9)
+
+
+def test_settle_time_ending_outside_fails():
+    t = np.linspace(0, 2 * TAU, 1001)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        powerup.settle_time(t, rising(t, 1.0, TAU), 1.0, 0.01, "q")
+
+
+def test_current_that_settles():
+    t = np.linspace(0, powerup.RAMP + 10 * TAU, 20001)
+    current = rising(t, 20e-6, TAU, t0=50e-9)
+    final, settled, error = powerup.current_figures(t, current, TAU, powerup.T_SEARCH, "i")
+    assert final == pytest.approx(20e-6, rel=1e-4)
+    # the 1 % band is around the end value, which sits exp(-10 + ...) below 20 uA
+    assert settled == pytest.approx(50e-9 + TAU * np.log(100), rel=2e-3)
+    assert error == pytest.approx(-np.exp(-(powerup.T_SEARCH - 50e-9) / TAU), rel=1e-3)
+
+
+def test_current_that_never_settles_fails():
+    t = np.linspace(0, 10 * TAU, 20001)
+    drifting = 20e-6 * (1 + 0.05 * t / t[-1])          # a slow linear creep, 0.5 % per tau
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        powerup.current_figures(t, drifting, TAU, powerup.T_SEARCH, "i")
+    slow = rising(t, 20e-6, 10 * TAU)                   # a filter ten times slower than the window
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        powerup.current_figures(t, slow, TAU, powerup.T_SEARCH, "i")
+
+
+def test_current_at_zero_fails():
+    t = np.linspace(0, 10 * TAU, 2001)
+    with pytest.raises(measure.MeasureError, match="zero"):
+        powerup.current_figures(t, np.zeros_like(t), TAU, powerup.T_SEARCH, "i")
+
+
+def test_run_shorter_than_the_window_fails():
+    t = np.linspace(0, 0.5 * TAU, 101)
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        powerup.check_settled(t, np.ones_like(t), 0.01, TAU, "q")
+
+
+def test_precharge_takes_the_later_of_vctrl_and_c1():
+    t = np.linspace(0, powerup.RAMP + 10 * TAU, 40001)
+    vmid = supply(t) / 2
+    fast, slow = 20e-9, 60e-9
+    for tau_vctrl, tau_c1 in ((fast, slow), (slow, fast)):
+        vctrl = vmid * (1 - np.exp(-t / tau_vctrl))
+        c1 = vmid * (1 - np.exp(-t / tau_c1))
+        found, (t_vctrl, t_c1) = powerup.precharge_time(t, vctrl, c1, vmid, TAU, powerup.RAMP)
+        expected = slow * np.log(VDD / 2 / 1e-3)          # after the ramp, so vmid is flat there
+        assert found == pytest.approx(expected - powerup.RAMP, rel=2e-3)
+        assert max(t_vctrl, t_c1) == pytest.approx(expected, rel=2e-3)
+        assert (t_vctrl < t_c1) == (tau_vctrl < tau_c1)
+
+
+def test_precharge_to_the_wrong_level_fails():
+    t = np.linspace(0, powerup.RAMP + 10 * TAU, 4001)
+    vmid = supply(t) / 2
+    held_high = vmid + 5e-3                   # a buffer that holds vctrl 5 mV off its tap
+    with pytest.raises(measure.MeasureError, match="outside"):
+        powerup.precharge_time(t, held_high, vmid, vmid, TAU, powerup.RAMP)
+
+
+# ---------------------------------------------------------------- the ring
+
+def test_ring_start_time():
+    t = np.arange(0, powerup.RAMP + 30e-9, 2e-12)
+    f, t_on = 3e9, 60e-9
+    start, edges = powerup.ring_start(t, ring(t, t_on, f), supply(t))
+    first_rise = t_on + 1 / (4 * f)            # the cosine crosses half-way rising here
+    assert start == pytest.approx(first_rise, abs=0.05 / f)
+    assert np.median(np.diff(edges)) == pytest.approx(1 / f, rel=1e-3)
+
+
+def test_ring_that_stops_fails():
+    t = np.arange(0, powerup.RAMP + 30e-9, 2e-12)
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        powerup.ring_start(t, ring(t, 40e-9, t_off=115e-9), supply(t))
+
+
+def test_ring_that_never_starts_fails():
+    t = np.arange(0, powerup.RAMP + 30e-9, 2e-12)
+    with pytest.raises(measure.MeasureError, match="cycles"):
+        powerup.ring_start(t, supply(t) / 2, supply(t))
+
+
+def test_ring_without_full_swing_starts_late():
+    t = np.arange(0, powerup.RAMP + 30e-9, 2e-12)
+    f = 3e9
+    small = supply(t) * (0.5 - 0.2 * np.cos(2 * np.pi * f * t))      # 0.3 to 0.7 of vdd
+    full = ring(t, 0.0, f)
+    wave = np.where(t < 110e-9, small, full)
+    start, _ = powerup.ring_start(t, wave, supply(t))
+    assert start > 110e-9 and start < 110e-9 + 2 / f
+
+
+# ---------------------------------------------------------------- decks
+
+def test_decks_set_no_node_and_ramp_the_supplies(corner):
+    for deck in (powerup.start_deck(corner), powerup.slow_deck(corner, 230.0)):
+        text = deck.text.lower()
+        assert ".ic " not in text and ".nodeset" not in text
+        assert f"vdd vdd 0 pwl(0 0 {powerup.RAMP:.6g} {{vdd}})" in text
+        assert f"vdrv vdrv 0 pwl(0 0 {powerup.RAMP:.6g} {{vdd}})" in text
+        assert text.startswith("* dewfall power-up")
+
+
+def test_reset_drivers_give_the_reset_values():
+    lines = powerup.reset_drivers()
+    # an output at 1 has its driver's input on ground, an output at 0 on the logic's supply
+    assert "Nd_holdp hold 0 vdrv vdrv pmos_lvt l=20n nfin=4" in lines
+    assert "Nd_cp_enp cp_en vdrv vdrv vdrv pmos_lvt l=20n nfin=4" in lines
+    assert "Nd_band3p band3 0 vdrv vdrv pmos_lvt l=20n nfin=4" in lines
+    assert "Nd_band0p band0 vdrv vdrv vdrv pmos_lvt l=20n nfin=4" in lines
+
+
+def test_start_run_is_the_whole_ip(corner):
+    text = powerup.start_deck(corner).text
+    assert "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll\n" in text
+
+
+def test_slow_top_replaces_only_the_fast_blocks():
+    slow = powerup.slow_top().lower()
+    for block in ("xpfd", "xsmp", "xcp", "xugb", "xlpf", "xlad", "xabove", "xbelow", "xv2i", "xbias"):
+        assert f"\n{block} " in slow
+    for block in ("xring", "xdiv2", "xcount", "xout"):
+        assert f"\n{block} " not in slow
+    assert "rring vring_r vss {rring}" in slow
+
+
+def test_supply_load():
+    assert powerup.supply_load(0.46, 2e-3) == pytest.approx(230.0)
+    with pytest.raises(measure.MeasureError):
+        powerup.supply_load(0.46, -2e-3)
+
+
+# ---------------------------------------------------------------- the bench on made-up runs
+
+def write(path, data):
+    names = list(data)
+    rows = np.column_stack([data[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
+
+
+def fake_runs(corner, monkeypatch, drop=None, creep=False, slow_bias="buffer bias"):
+    """spice.run and the tuning run stood in: the start run's ring starts at 60 ns at 3 GHz;
+    the tuning run gives 0.46 V at 2 mA; in the slow run the bias outputs settle with 30 ns, and
+    40 ns for slow_bias, the V-to-I's output with TAU from the ramp's end, and vctrl and C1 reach
+    vmid with 20 and 30 ns."""
+    bias_tau = {what: 40e-9 if what == slow_bias else 30e-9 for what in ("pump bias", "buffer bias", "V-to-I bias")}
+
+    def run(deck):
+        if deck.name == "start":
+            t = np.arange(0, powerup.START_STOP, 5e-12)
+            data = {"time": t, "v(vdd)": supply(t), "v(xpll.rout)": ring(t, 60e-9),
+                    "v(xpll.vring)": np.full_like(t, 0.3), "v(xpll.vctrl)": supply(t) / 2,
+                    "v(xpll.vmid)": supply(t) / 2}
+        else:
+            t = np.linspace(0, powerup.RAMP + powerup.SLOW_TAUS * TAU, 8201)
+            vmid = supply(t) / 2
+            v2i = rising(t, 2e-3, TAU, powerup.RAMP) * (1 + (0.05 * t / t[-1] if creep else 0))
+            data = {"time": t, "v(vdd)": supply(t), "v(xpll.vctrl)": vmid * (1 - np.exp(-t / 20e-9)),
+                    "v(xpll.xlpf.z)": vmid * (1 - np.exp(-t / 30e-9)), "v(xpll.vmid)": vmid,
+                    "v(xpll.vring)": v2i * 230, "i(v.xpll.vring_i)": v2i,
+                    "i(v.xpll.vicp_i)": rising(t, 10e-6, bias_tau["pump bias"]),
+                    "i(v.xpll.viugb_i)": rising(t, 10e-6, bias_tau["buffer bias"]),
+                    "i(v.xpll.viv2i_i)": rising(t, 20e-6, bias_tau["V-to-I bias"])}
+        data.pop(drop, None)
+        write(corner.folder / f"{deck.name}.dat", data)
+        return "log"
+
+    def tune(corner, points):
+        assert points == [(powerup.RESET_BAND, "vmid")]
+        return {points[0]: (5e9, 2e-3, {"vring": 0.46, "iring": 2e-3}, 2e-9)}
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(powerup.osc, "tune", tune)
+
+
+@pytest.mark.parametrize("slow_bias", ["pump bias", "buffer bias", "V-to-I bias"])
+def test_bench_figures_on_known_runs(corner, monkeypatch, slow_bias):
+    fake_runs(corner, monkeypatch, slow_bias=slow_bias)
+    lines = []
+    figures = powerup.run_bench(corner, log=lines.append)
+    assert figures["ring_start_ns"] == pytest.approx(60 + 1e9 / 12e9, abs=0.01)
+    assert figures["bias_ua"] == pytest.approx(10, rel=1e-4)
+    assert figures["bias_settle_ns"] == pytest.approx(40 * np.log(100), rel=2e-3)       # the slowest output
+    assert figures["v2i_settle_ns"] == pytest.approx(100 + 400 * np.log(100), rel=2e-3)
+    assert figures["v2i_error_pct"] == pytest.approx(-100 * np.exp(-0.5), rel=2e-3)
+    assert figures["precharge_ns"] == pytest.approx(30 * np.log(VDD / 2 / 1e-3) - 100, rel=2e-3)
+    assert any("230.0 Ohm" in line for line in lines)
+    assert any("start run" in line and "ring_start_ns" in line for line in lines)
+
+
+@pytest.mark.parametrize("drop", ["v(xpll.rout)", "v(vdd)", "i(v.xpll.vring_i)", "i(v.xpll.vicp_i)", "v(xpll.xlpf.z)"])
+def test_bench_with_a_missing_vector_fails(corner, monkeypatch, drop):
+    fake_runs(corner, monkeypatch, drop=drop)
+    with pytest.raises(measure.MeasureError):
+        powerup.run_bench(corner, log=lambda line: None)
+
+
+def test_bench_with_a_current_that_never_settles_fails(corner, monkeypatch):
+    fake_runs(corner, monkeypatch, creep=True)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        powerup.run_bench(corner, log=lambda line: None)
+
+
+def test_main_exits_1_on_a_failed_measurement(corner, monkeypatch, capsys):
+    fake_runs(corner, monkeypatch, creep=True)
+    monkeypatch.setattr(spice, "corner_from_environment", lambda: corner)
+    assert powerup.main() == 1
+    assert not re.search(r"(?m)^\w+ = ", capsys.readouterr().out)

@@ -198,8 +198,9 @@ temperatures is in the osc bench's table above.
 Other targets: `make search` (the loop bench with the band search on transistors first, which
 must choose the preset band), `make osc` (the oscillator bench), `make logic` (the logic
 bench), `make bench B=NAME` (any bench: ring, div, outbuf, osc, loop, blocks, margin, logic),
-`make plots` (the PNGs in docs/plots from the last runs). Set `CORNER=ss` or `CORNER=ff` for
-another corner.
+`make plots` (the PNGs in docs/plots from the last runs), `make wires2` (the blocks, margin and
+loop benches with every wire load doubled, and `docs/wires2.md` beside the last whole sign-off
+run). Set `CORNER=ss` or `CORNER=ff` for another corner.
 
 ## Sign-off
 
@@ -210,9 +211,11 @@ means that everything that failed stands on the pending list, `signoff/pending`,
 every row not met, and every bench, part and planted fault not built yet, each with its reason.
 
 The configuration `signoff/dewfall.toml` includes `signoff/dewfall.limits.toml`, a byte copy of
-the specification's locked limits, and adds two rows of the project's own (`lock_settled`, the
-settling run's own check, and `filter_margin`, the margin bench's phase margin that the planted
-filter fault is aimed at). Its benches:
+the specification's locked limits, and adds rows of the project's own: `lock_settled` (the
+settling run's own check), `filter_margin` (the margin bench's phase margin that the planted
+filter fault is aimed at), and the block-deck checks that the loop and the model rely on
+(design review L9): the lock sampler's threshold of each sign, the comparators' kickback, the
+buffer's hold settling and precharge, and the dividers' count at 16.1 GHz. Its benches:
 
 | bench | what it runs | points |
 |---|---|---|
@@ -221,7 +224,13 @@ filter fault is aimed at). Its benches:
 | `osc` | every band's tuning at vlo, vmid, vhi, the highest frequency, the 30 one-band steps at ss and ff | each corner at −20 and 110 °C, and at doubled wire load |
 | `margin` | the preset band's bandwidth and margin from the pump, vctrl's .ac and three tuning runs | tt, ss, ff |
 | `logic` | the cocotb cases around the time model, the RTL beside its Python reference, the Icarus reset test | once |
-| `ring`, `div`, `outbuf` | the block decks in `benches/`, by `make bench`; no row reads them yet, so the sign-off run does not run them (the project's rows for them are the next issue's, design review L9) | tt, ss, ff |
+| `div` | the dividers' deck in `benches/` (ratios, latency, power, the count at 16.1 GHz) | tt, ss, ff |
+| `ring`, `outbuf` | the block decks in `benches/`, by `make bench`; no row reads them, so the sign-off run does not run them | tt, ss, ff |
+
+The whole run starts every point at once (`signoff run -j 32`), so that the loop bench's points,
+the longest chain of runs, start at the beginning; their ngspice runs share the machine through
+one pool of nproc tokens (`dewfall/cores.py`, set by the Makefile's `signoff` target), three of
+them kept for the loop bench.
 
 Two faults are planted by the sign-off run: `logic_slip_rising_edge` (the slip window sampled on
 ref's rising edge, caught by the logic bench) and `lpf_swap` (C1 and C2 swapped, caught by the

@@ -219,23 +219,88 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   than 50 steps a cycle (band 15 at vhi and at vdd at ff); at ff, −20 °C the figures agree with
   the 1 ps runs within 0.1 % in half the time. The band steps stay at 1 ps and run at each
   corner's own temperature, where the larger excursion was at both corners.
+- **The band steps at 1 ps still took more than half of an ss or ff point's time.** At ss,
+  110 °C, band 7 to 8 and back gave 0.2419 and 0.9014 rad at 1 ps and 0.2431 and 0.9178 rad at
+  2 ps, with frequencies within 0.01 %, in a third of the time. At 2 ps three of the fifteen runs
+  (bands 0, 2 and 5) stopped with "timestep too small" at the band drivers' input edges. Fix: the
+  steps run at the tuning runs' 2 ps (finer above 10 GHz), and a run that stops at an edge runs
+  again at 1 ps.
+- **The tuning runs read the ring in its first nanoseconds.** Each frequency is measured 2 to 6 ns
+  after the ring starts, while its bank's floating nodes still settle (see the loop bench's
+  notes): the tables read about 0.1 % fast at tt and 0.2 % at ss. This is under a tenth of the
+  range rows' margins, and the loop bench trims its start from the IP's own settled ring.
 - **The sign-off run queues the loop bench behind the oscillator and blocks points.** It starts
   the points in the order of the locked rows, so with seven at a time the three loop points (the
-  longest chain, about an hour at ss) began 32 minutes into the run, and the machine then ran
-  three to six ngspice processes for the last hour. Open: the run's time stays over the 45
-  minutes asked (pending: `ci_time`).
+  longest chain, about 40 minutes at ss) began 32 minutes into the run, and the machine then ran
+  three to six ngspice processes for the last 40 minutes. Fix: the whole run starts every point
+  at once (`signoff run -j 32`), and the ngspice runs share the machine through one pool of nproc
+  tokens (`dewfall/cores.py`), three of them kept for the loop bench's runs.
 
 - **The −50 ps ten-cycle run at ss does not move C1 enough** (whole sign-off run of 933186e):
-  C1 −0.128 mV against the 0.156 mV the repaired check asks. Cause: after the PFD-held trim the
-  whole transistor IP's ring at ss still runs about 0.1 % slow, a drift of about 5 ps a cycle
-  that carries the error through zero by the fifth cycle (+50 ps falls only to 24 ps). The same
-  drift was seen at ss before the repair. Open: the trim reads the ring over one reference cycle
-  right after its release, which at ss may still hold the start-up; a longer held run or a trim
-  from the settling run's own end frequency is the next thing to try.
-- **The model's phase response misses the settling run by 21 % at tt and 30 % at ss** (met at
-  ff, 3 %), largest difference over the peak. From the earlier 10 mV start it was 15 % at tt: the
-  6 mV start lowers the peak the figure is divided by. Open: which cycles differ is not yet
-  analysed.
+  C1 −0.128 mV against the 0.156 mV the repaired check asks, because the error ran through zero
+  by the fifth cycle. Splitting each run's ring frequency into Kv times vctrl plus a common term
+  showed that common term falling by 11 MHz at ss (5 at tt, 2 at ff) over the runs, most of it in
+  their first 10 ns. With the PFD held and vctrl fixed (tt, 40 ns of the whole IP) the ring ran
+  at 5.0035 GHz in the first 2 ns after the dividers' release and settled at 4.9919 GHz after
+  about 20 ns. About half of this is the ring itself: alone on an ideal supply it slows by 0.13 %,
+  most of it in 3 ns, as the floating nodes of its switched-off bank branches (222 mV mean at tt)
+  take up their running charge. The rest comes through the V-to-I's output (holding vring at its
+  running level in the operating point did not change it). The PFD-held run, read 2 to 6 ns after
+  the start, so trimmed the start to a ring 0.2 % faster than the one the runs then had. Fix: the
+  ring runs 12 ns before the dividers are released, in the PFD-held run and both ten-cycle runs.
+  The ss PFD-held run then read the IP's ring 0.218 % below the fit, against 0.070 % before.
+- **The model's phase response missed the settling run by 21 % at tt and 30 % at ss** (3 % at
+  ff). The model's error rose 7 ps a cycle more than the run's from the first cycle (158 against
+  144 ps at the peak, tt). Cause: the model's oscillator was the least-squares quadratic through
+  the fit's seven tuning points (0.19 to 0.5 V), which sits 0.1 to 0.3 % off the tuning near lock,
+  while the settling run's oscillator is the cubic through the same points. Near lock 0.2 % is
+  about 8 ps of drift a cycle. Fix: the model takes the settling run's own cubic, at the lock
+  voltage and 30 mV either side. From the sign-off run's own settling data the figure is then
+  0.79 % at tt, 0.84 % at ss and 1.83 % at ff.
+- **The settling deck's stand-in for the ring's supply held the V-to-I's output 66 mV low**
+  (L8). Its resistor was the tuning run's ring supply over the whole tuning bench's supply current,
+  which holds the bias, the V-to-I's own branches, the ladder and the output buffer besides the
+  ring. Fix: the tuning decks sense the ring's own current through a 0 V source, and the stand-in
+  is the ring's supply over that current (251.8 Ω at ss, against 210.8 Ω before).
+- **A larger step in the settling run, tried again for the CI time.** 734 of its 1011 steps a
+  reference cycle sit at the 5 ps limit, so 10 ps would save about a third. Trap at 10 and 20 ps
+  still stops at 0.11 ns ("timestep too small" at the logic drivers' outputs ref_mid, then boost
+  with ref driven directly), with or without rshunt and chgtol, and with the behavioural
+  oscillator's rate node scaled from 1.6e9 to 1.6 V. Gear at 10 ps runs, but takes 1117 steps a
+  cycle, two thirds of them under 1 ps. KLU in place of Sparse 1.3 gains under 10 %. The run stays
+  at trap and 5 ps.
+
+## Power-up (review of the first landing, L7)
+
+The power-up bench ramps vdd and the logic's driver supply from 0 over 100 ns, with the logic's
+outputs at their reset values, and sets no node inside the IP. A whole-IP run shows the ring's
+start; a long run of the blocks without a fast node (the ring's supply stood in by its load) shows
+the bias, the V-to-I and the buffer's precharge. Its first runs found three start-up faults,
+still open (pending):
+
+- **The bias wakes only after the ramp.** Its outputs stay under 1 nA until about 150 ns and are
+  within 1 % at 412 ns at tt, after the search's first count at 300 ns. Cause: the Miller
+  capacitor (1 pF, gate to vdd) holds the pass devices' gate at vdd through the ramp, and the
+  OTA's tail slews it down only afterwards (0.58 V at 200 ns, 0.39 V at 276 ns). Mend to try: a
+  start-up device that pulls the gate down while the outputs carry no current, or the capacitor
+  referred to vss.
+- **The buffer drives vctrl above vmid before it has its bias.** vctrl reaches 0.432 V at 226 ns
+  at tt and C1 charges to 0.365 V, so vctrl is at vmid at 314 ns and C1 at 489 ns. Cause: with no
+  bias the sink is off, while the output stage's gate sits near 0.42 V and sources current through
+  the hold gates. This follows from the bias.
+- **The ring's current is 65 to 70 % low when the search starts**, and within 1 % only at 2.4,
+  3.0 and 1.7 µs (tt, ss, ff). Cause: the V-to-I's 400 ns filters start moving only once the
+  bias wakes. The search would count a ring far slower than in lock (1.0 GHz at 95 ns against
+  4.03 GHz settled in band 8 at tt), keep too many bits and choose too high a band. Mend to
+  choose: the filter resistors bypassed while the pump is off, or a longer wait before the first
+  search.
+- **Trap stops as the ring starts from a supply ramp** ("timestep too small" at 81.9 ns at tt,
+  with largest steps of 20 and 50 ps, with and without rshunt); the slow run stopped at 246.6 ns
+  as the bias woke. Gear stopped too with the default chgtol, with 200 ps steps and with trtol
+  20. Fix: gear with chgtol 1e-18 in both power-up runs, largest steps of 100 ps and 2 ns.
+- **The whole-IP start run is expensive**: about 24 ms of ngspice a time point and 260 points a
+  ring cycle; to 102 ns, ff took 297 s. Fix: the run stops at 95 ns (107, 88 and 135 s at tt, ss
+  and ff).
 
 ## Logic
 

@@ -40,7 +40,7 @@ of the second review of the plan has its test or run here, with its status at th
 | L4 the ten-cycle run does not start in lock; its correction figure cannot fail | two ten-cycle runs from the settling run's end, offsets of both signs; `correction_ok` needs C1 to move by half of Icp·Σ\|e\|/C1 with the right sign and the error under 0.7 of its start; `tests/test_loop.py::test_correction_fails_a_weak_pump`, `…_a_wrong_sign`, `…_c1_standing_still`, `…_an_error_that_does_not_fall`, `test_correction_of_both_signs` | loop bench | whole sign-off run of 933186e: met at tt (+47.7 → −1.6 ps, C1 +0.408 mV against 0.202 needed; −52.3 → +8.8 ps, C1 −0.363 mV against 0.204) and ff; missed at ss, where the transistor IP's ring drifts about 5 ps a cycle late after the trim and the −50 ps run moves C1 −0.128 mV against 0.156 (pending: `dewfall:spec:lock_correction`) |
 | L5 count_error never looks at the divider | ring edges counted between successive divided edges; `tests/test_loop.py::test_count_error_catches_a_counter_of_n_plus_one_with_the_ring_on_ref` | loop bench | met at tt, ss, ff (whole sign-off run of 933186e): 20 ring edges in every divided period of both runs |
 | L6 the settling run stops before it has settled | from the preset code with a frequency and a phase error, at least five R1·C1, `settled` printed and held by the project's row `lock_settled`; lock figures only from a settled run; `tests/test_loop.py::test_lock_figures_of_a_run_still_moving_print_no_lock_figures` | loop bench | met at tt, ss, ff from 6 mV below lock (whole sign-off run of 933186e): the last-ten mean moved 0.25, 0.19, 0.21 ps after 5 R1·C1, with no extension; start errors 131.2–131.7 ps |
-| L7 start-up is never simulated | power-up bench at every corner | all blocks | next issue (pending: `review_L7`) |
+| L7 start-up is never simulated | power-up bench `powerup` at tt, ss, ff (vdd and the logic's supply ramped from 0 over 100 ns, the logic in reset, no node set inside the IP); rows `powerup_ring`, `powerup_bias`, `powerup_bias_settle`, `powerup_precharge`, `powerup_v2i_settle`; `tests/test_powerup.py` | all blocks | the ring starts on its own (80, 65, 80 ns at tt, ss, ff) and the bias reaches its current (9.71, 7.92, 12.07 µA); the bias's settling (412, 528, 315 ns against 300), the precharge (388, 311, 270 ns after the ramp against 200) and the V-to-I's settling (2.4, 3.0, 1.7 µs against 0.3) are missed at every corner, not yet mended (pending; `signoff sim` of the power-up bench on this change) |
 | L8 outputs unloaded, divider without latency | a logic cell's input load on div, lock_sample, above and below in every loop deck; the V-to-I kept on vctrl in the settling deck; the dividers' latency measured in the PFD-held run and used by the behavioural divider; `tests/test_loop.py::test_every_loop_deck_loads_the_logic_inputs`, `test_divider_latency_known_answer` | loop bench | met at every corner (whole sign-off run of 933186e): latency 74.0 ps at tt and 58.2 ps at ff, the same in the behavioural divider within the bench's 4 ps check. Open: the stand-in load of the ring's supply in the settling deck holds the V-to-I's output 66 mV low (0.401 against 0.467 V), which the behavioural oscillator does not read (pending: `review_L8_ring_supply`) |
 | L9 block-deck checks gate nothing | the project's own rows for the block checks | blocks | next issue (pending: `review_L9`) |
 | L10 the pump's devices set the CI time | every matching group one stack with `m` on its device lines (pump, buffer, comparators); `tests/test_expand.py::test_expanded_pump_carries_the_merged_currents` (expanded and `m` forms within 0.1 %, identical to six digits); the benches' runs held near the cores; the whole CI run's time | cp, ugb, strongarm, benches | the cp deck 385 → 67 s; the settling run 14 s a reference cycle at tt where the old pump took 33; the whole CI run 74 minutes on a clean clone of 933186e, over the 45 asked, because the loop points start after the oscillator and blocks points (pending: `ci_time`) |
