@@ -9,13 +9,15 @@
 # make plots     tuning curves and lock transient plots from fresh typical runs
 # make wires2    blocks, margin and loop (tt) at doubled wire load, then docs/wires2.md beside
 #                the last whole sign-off run (build/signoff/dewfall/spec)
+# make crossings block decks and the osc bench at the specification's crossings, outside CI
+#                (docs/crossings.md)
 
 CONFIG  := signoff/dewfall.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff loop search osc logic bench plots wires2 clean
+.PHONY: all test pytest signoff loop search osc logic bench plots wires2 crossings clean
 
 all: test
 
@@ -50,6 +52,9 @@ bench:
 
 plots:
 	$(PYTHON) -m dewfall.plots
+
+crossings:
+	$(PYTHON) -m dewfall.crossings --jobs 2
 
 wires2:
 	$(PYTHON) -m dewfall.wires2 run --jobs 2

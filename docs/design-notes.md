@@ -249,6 +249,16 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   the start, so trimmed the start to a ring 0.2 % faster than the one the runs then had. Fix: the
   ring runs 12 ns before the dividers are released, in the PFD-held run and both ten-cycle runs.
   The ss PFD-held run then read the IP's ring 0.218 % below the fit, against 0.070 % before.
+- **After the longer start the ten-cycle runs began 26 ps early** (ss: +25.2 and −74.8 ps
+  against the +51.6 and −48.4 planned). Cause: the trim moves the ring by 0.2 %, which over the
+  12 ns before the release shifts every ring edge by 26 ps, and the plan scaled only the time
+  after the release; the shift could as well move the first counted edge by a whole ring period.
+  Fix: every edge's time scales from t = 0 by the two rings' frequency ratio, and the dividers are
+  released at the held run's release time scaled the same way, so they count from the same ring
+  edge. At ss the runs then began at +52.6 and −47.4 ps.
+- **The PFD-held run stopped at ff** ("timestep too small" at the first ref edge, 11.6 ns, with
+  the ring running; at 2 ns it had passed). Fix: a whole-IP run that stops after its start runs
+  again at a 3 ps largest step.
 - **The model's phase response missed the settling run by 21 % at tt and 30 % at ss** (3 % at
   ff). The model's error rose 7 ps a cycle more than the run's from the first cycle (158 against
   144 ps at the peak, tt). Cause: the model's oscillator was the least-squares quadratic through
@@ -269,6 +279,18 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   oscillator's rate node scaled from 1.6e9 to 1.6 V. Gear at 10 ps runs, but takes 1117 steps a
   cycle, two thirds of them under 1 ps. KLU in place of Sparse 1.3 gains under 10 %. The run stays
   at trap and 5 ps.
+
+## Crossings
+
+- **The buffer's hold settling at ss, −20 °C is 153 ns** against the architecture's 120 ns (the
+  crossing slow and cold, and the blocks bench's ss −20 °C point). Cause: holding at vlo the input
+  pair's tail sits at 27 mV (84 mV at ss, 110 °C); the cold threshold raises the pair's Vgs to
+  about 0.21 V and crushes the two-device tail stack, so the first stage loses gain and vctrl stays
+  about 1 mV below vlo until C1 has drained through R1 (R1·C1 about 113 ns). Inside 5 mV the step
+  settles in 11.8 ns, inside 2 mV in 26 ns. Mend proposed, not yet made: 96 input units a side in
+  place of 32 and a one-device tail of 4 fins, which gave 42.3 ns at ss −20 °C in a scratch run of
+  the ugb deck (86.3 at ss, 9.3 at ff). Still to check with it: the other crossings, the added
+  input capacitance on vctrl (L2) and the mismatch bench.
 
 ## Power-up (review of the first landing, L7)
 
