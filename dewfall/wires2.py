@@ -86,10 +86,12 @@ def run_one(bench, corner, temps):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"cwire={CWIRE}"]
     if temps:
         command += ["--at", "temp=" + ",".join(str(t) for t in temps)]
+    # A row missed at 0.30 fF makes the exit code non-zero, and is what the table is for; a bench
+    # that failed leaves no figures in its log, which the table refuses.
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     source = ROOT / "build" / "signoff" / f"dewfall.sim.{bench}" / "spec" / bench
-    if done.returncode != 0 or not source.is_dir():
-        raise Wires2Error(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    if not source.is_dir():
+        raise Wires2Error(f"{' '.join(command)} ran no point:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     for folder in source.iterdir():
         log = folder / "command.log"
         if log.is_file():
@@ -99,16 +101,18 @@ def run_one(bench, corner, temps):
     return done.stdout
 
 
-def run(jobs):
+def run(jobs, only=None):
     """Each bench's corners in turn (one bench's runs share its build folder), benches side by side,
     each running one ngspice at a time unless DEWFALL_JOBS says otherwise."""
     os.environ.setdefault("DEWFALL_JOBS", "1")
+    benches = {bench: RUNS[bench] for bench in (only or RUNS)}
+
     def bench_runs(bench):
-        corners, temps = RUNS[bench]
+        corners, temps = benches[bench]
         return [run_one(bench, corner, temps) for corner in corners]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        for bench, outputs in zip(RUNS, pool.map(bench_runs, RUNS)):
+        for bench, outputs in zip(benches, pool.map(bench_runs, benches)):
             for text in outputs:
                 print(text.strip().splitlines()[0] if text.strip() else f"{bench}: no output")
 
@@ -164,6 +168,7 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="what", required=True)
     runs = sub.add_parser("run")
     runs.add_argument("--jobs", type=int, default=2)
+    runs.add_argument("--only", help="these benches alone, with commas between them")
     tab = sub.add_parser("table")
     tab.add_argument("base")
     tab.add_argument("out")
@@ -171,7 +176,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.what == "run":
-            run(args.jobs)
+            run(args.jobs, args.only.split(",") if args.only else None)
         else:
             print("\n".join(table(args.base, args.out, about=args.about)))
     except (Wires2Error, OSError) as error:
