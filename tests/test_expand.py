@@ -1,6 +1,5 @@
 """Tests of the expansion of merged devices."""
 
-import os
 import re
 from pathlib import Path
 
@@ -10,7 +9,6 @@ from dewfall import spice
 from dewfall.expand import ExpandError, expand
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 
 
 def devices(text):
@@ -199,14 +197,8 @@ def currents(log):
     return {name: float(values[name]) for name in names}
 
 
-def test_expanded_pump_carries_the_merged_currents(tmp_path, monkeypatch):
-    osdi = PDK / "models" / "osdi" / "bsimcmg.osdi"
-    models = PDK / "models" / "ngspice" / "7nm_TT.pm"
-    assert osdi.is_file() and models.is_file(), f"the kit is not under {PDK}"
-    init = tmp_path / "init"
-    init.mkdir()
-    (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+def test_expanded_pump_carries_the_merged_currents(tmp_path, kit_models):
+    models = kit_models
 
     merged = (ROOT / "analog" / "cp.sp").read_text()
     expanded = expand(merged).replace(".subckt cp ", ".subckt cp_expanded ").replace(".ends cp", ".ends cp_expanded")

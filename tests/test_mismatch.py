@@ -1,0 +1,389 @@
+"""Tests of the mismatch bench's offsets and figures."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dewfall import measure, mismatch, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CELLS = """* two cells
+.subckt pair a b t vss
+Np a b t vss pmos_lvt l=20n nfin=1 m=4 $ four units
+Nq t b vss vss nmos_lvt l=20n nfin=2
+Cw_t t 0 {cwire}
+.ends pair
+.subckt res a b
+R1 a b 1k
+.ends res
+"""
+
+
+def offsets_of(text):
+    return {line.split()[0]: float(re.search(r"delvtrand=(\S+)", line).group(1))
+            for line in text.splitlines() if line.strip()[:1] in ("N", "n")}
+
+
+# ---------------------------------------------------------------- offsets on the netlist
+
+def test_every_unit_draws_its_own_offset_repeatably():
+    drawn = mismatch.draw_offsets(CELLS, 7, 0.01, [("pair", "pair")])["pair"]
+    assert sorted(drawn) == ["np_1", "np_2", "np_3", "np_4", "nq"]
+    assert len(set(drawn.values())) == 5
+    assert drawn == mismatch.draw_offsets(CELLS, 7, 0.01, [("pair", "pair")])["pair"]
+    assert drawn != mismatch.draw_offsets(CELLS, 8, 0.01, [("pair", "pair")])["pair"]
+
+
+def test_offsets_have_the_asked_sigma():
+    big = ".subckt g d g vss\nNu d g vss vss nmos_lvt l=20n nfin=1 m=4000\n.ends g\n"
+    values = np.array(list(mismatch.draw_offsets(big, 3, 0.01, [("g", "g")])["g"].values()))
+    assert abs(np.std(values) - 0.01) < 0.0005 and abs(np.mean(values)) < 0.0005
+
+
+def test_two_copies_of_a_cell_draw_apart():
+    drawn = mismatch.draw_offsets(CELLS, 1, 0.01, [("pair", "first"), ("pair", "second")])
+    assert set(drawn["first"].values()).isdisjoint(drawn["second"].values())
+
+
+def test_a_change_in_one_cell_moves_no_other_cells_draws():
+    other = ".subckt other a vss\nNo a a vss vss nmos_lvt l=20n nfin=1 m=2\n.ends other\n"
+    before = mismatch.draw_offsets(CELLS + other, 4, 0.01, [("pair", "pair"), ("other", "other")])
+    after = mismatch.draw_offsets(CELLS.replace("m=4", "m=3") + other, 4, 0.01, [("pair", "pair"), ("other", "other")])
+    assert after["other"] == before["other"]
+    assert after["pair"] != before["pair"]
+
+
+def test_cell_text_writes_each_offset_on_its_device():
+    drawn = mismatch.draw_offsets(CELLS, 5, 0.01, [("pair", "pair_x")])["pair_x"]
+    text = mismatch.cell_text(CELLS, "pair", "pair_x", drawn)
+    assert text.startswith(".subckt pair_x a b t vss") and text.rstrip().endswith(".ends pair_x")
+    written = offsets_of(text)
+    assert {name.lower(): value for name, value in written.items()} == pytest.approx(drawn, abs=1e-9)
+    assert "m=" not in text
+    assert text.count("$ four units") == 1
+
+
+def test_merged_form_keeps_the_groups_and_the_single_devices_offsets():
+    drawn = mismatch.draw_offsets(CELLS, 5, 0.01, [("pair", "pair")])["pair"]
+    text = mismatch.cell_text(CELLS, "pair", "pair_t", drawn, merged=True)
+    group = next(line for line in text.splitlines() if line.startswith("Np "))
+    assert "m=4" in group and "delvtrand" not in group
+    assert offsets_of("\n".join(line for line in text.splitlines() if line.startswith("Nq")))["Nq"] == pytest.approx(drawn["nq"], abs=1e-9)
+
+
+def test_missing_offset_missing_cell_and_a_second_delvtrand_fail():
+    with pytest.raises(measure.MeasureError, match="no offset"):
+        mismatch.cell_text(CELLS, "pair", "pair", {"nq": 0.0})
+    with pytest.raises(measure.MeasureError, match="no subcircuit"):
+        mismatch.draw_offsets(CELLS, 1, 0.01, [("cp", "cp")])
+    twice = CELLS.replace("nfin=2", "nfin=2 delvtrand=0.003")
+    with pytest.raises(measure.MeasureError, match="already"):
+        mismatch.cell_text(twice, "pair", "pair", mismatch.draw_offsets(twice, 1, 0.01, [("pair", "pair")])["pair"])
+    for sigma in (0.0, -0.01, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            mismatch.draw_offsets(CELLS, 1, sigma, [("pair", "pair")])
+
+
+def test_pump_every_finfet_gets_an_offset():
+    netlist = (ROOT / "analog" / "cp.sp").read_text()
+    drawn = mismatch.draw_offsets(netlist, 1, 0.01, [("cp", "cp")])["cp"]
+    text = mismatch.cell_text(netlist, "cp", "cp", drawn)
+    lines = [line for line in text.splitlines() if line.strip()[:1] in ("N", "n")]
+    assert len(lines) == len(drawn) > 600
+    assert all("delvtrand=" in line for line in lines)
+
+
+# ---------------------------------------------------------------- first guesses
+
+def test_merged_voltages_reach_every_expanded_copy():
+    deck = "* d\nXu a b t 0 pair\nVs a 0 1\n"
+    cells = mismatch.cell_text(CELLS.replace("m=4", "m=2").replace("Cw_t t 0 {cwire}", ""), "pair", "pair",
+                               {"np_1": 0, "np_2": 0, "nq": 0})
+    found = mismatch.expanded_voltages({"a": 1.0, "xu.t": 0.3, "xu.gone": 0.2}, deck, cells)
+    assert found == {"a": 1.0, "xu.t": 0.3}
+    inner = ".subckt st d g vss\nNa d g s vss nmos_lvt l=20n nfin=1 m=2\nNb s g vss vss nmos_lvt l=20n nfin=1 m=2\n.ends st\n"
+    cells = mismatch.cell_text(inner, "st", "st", {"na_1": 0, "na_2": 0, "nb_1": 0, "nb_2": 0})
+    found = mismatch.expanded_voltages({"xs.s": 0.25, "xs.d": 0.7}, "Xs d g 0 st\n", cells)
+    assert found == {"xs.s_1": 0.25, "xs.s_2": 0.25, "xs.d": 0.7}
+
+
+def test_node_voltages_reads_nodes_and_fails_on_nothing(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("a = 1.000000e+00\nxcp.e1 = 3.5e-01\nvdd#branch = -1e-3\n@n1[id] = 2\n")
+    assert mismatch.node_voltages(path) == {"a": 1.0, "xcp.e1": 0.35}
+    with pytest.raises(measure.MeasureError):
+        mismatch.node_voltages(tmp_path / "none.txt")
+    path.write_text("vdd#branch = 1\n")
+    with pytest.raises(measure.MeasureError):
+        mismatch.node_voltages(path)
+    path.write_text("a = x1\n")
+    with pytest.raises(measure.MeasureError):
+        mismatch.node_voltages(path)
+
+
+RAW = """Title: * a deck
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(xpll.vctrl)	voltage
+	2	v(n.xpll.nq#di)	voltage
+	3	i(vdd)	current
+Values:
+ 0	0.000000000000000e+00
+	3.500000000000000e-01
+	1.000000000000000e-01
+	-2.000000000000000e-04
+
+ 1	1.000000000000000e-12
+	3.600000000000000e-01
+	1.000000000000000e-01
+	-2.000000000000000e-04
+"""
+
+
+def test_raw_start_reads_the_first_point_of_each_node(tmp_path):
+    path = tmp_path / "start.raw"
+    path.write_text(RAW)
+    assert mismatch.raw_start(path) == {"xpll.vctrl": 0.35}
+    with pytest.raises(measure.MeasureError):
+        mismatch.raw_start(tmp_path / "none.raw")
+    path.write_text(RAW.replace("\t3.500000000000000e-01\n", "\tnan-ish\n", 1))
+    with pytest.raises(measure.MeasureError):
+        mismatch.raw_start(path)
+    path.write_text(RAW.split("Values:")[0])
+    with pytest.raises(measure.MeasureError):
+        mismatch.raw_start(path)
+
+
+# ---------------------------------------------------------------- figures
+
+def test_lock_offset_both_signs_and_unequal_currents():
+    # net charge short: ref must lead and UP's extra width makes it up
+    assert mismatch.lock_offset(-1e-15, 100e-6, 50e-6) == pytest.approx(10e-12)
+    assert mismatch.lock_offset(-1e-15, 50e-6, 100e-6) == pytest.approx(20e-12)
+    # net charge over: DN must be the longer pulse
+    assert mismatch.lock_offset(1e-15, 100e-6, 50e-6) == pytest.approx(-20e-12)
+    assert mismatch.lock_offset(1e-15, 50e-6, 100e-6) == pytest.approx(-10e-12)
+    with pytest.raises(measure.MeasureError):
+        mismatch.lock_offset(1e-15, 0.0, 50e-6)
+
+
+def dc_known(up, dn, leak=0.0, up_t=100e-6, dn_t=100e-6):
+    return {"volts": np.array([0.25, 0.35, 0.45]), "up": np.full(3, up), "dn": np.full(3, dn),
+            "leak": np.full(3, leak), "offset": np.zeros(3), "up_t": up_t, "dn_t": dn_t}
+
+
+def test_seed_figures_known_answers():
+    r1, c1, c2 = 1.9e3, 45e-12, 1.875e-12
+    # the event's own charge, no current correction: -0.2 fC needs 2 ps of lead at 100 uA
+    event = (-0.2e-15, 40e-12, 40e-12, 100e-12, 120e-12, 0j)
+    errors, _ = mismatch.seed_figures(event, dc_known(100e-6, 100e-6), r1, c1, c2)
+    assert errors == pytest.approx([2e-12] * 3)
+    # UP 10 % above the event's own: +0.4 fC more, so DN must lead by 0.2 fC / 100 uA
+    errors, _ = mismatch.seed_figures(event, dc_known(110e-6, 100e-6), r1, c1, c2)
+    assert errors == pytest.approx([-2e-12] * 3)
+    # DN 10 % above: the sign turns, and the divisor is UP
+    errors, _ = mismatch.seed_figures(event, dc_known(100e-6, 110e-6), r1, c1, c2)
+    assert errors == pytest.approx([6e-12] * 3)
+    # leakage into vctrl of 50 nA over 4 ns is +0.2 fC: it cancels the event
+    errors, _ = mismatch.seed_figures(event, dc_known(100e-6, 100e-6, leak=50e-9), r1, c1, c2)
+    assert errors == pytest.approx([0.0] * 3, abs=1e-18)
+
+
+def test_ripple_of_a_charge_doublet():
+    # +Q at t0 and -Q 20 ps later: |P| = 2 Q sin(w tau / 2); vctrl's component (2/T) |P| |Z|
+    r1, c1, c2 = 1.9e3, 45e-12, 1.875e-12
+    q, tau = 3e-15, 20e-12
+    t = np.array([0.0, 100e-12, 100e-12 + tau, 300e-12])
+    w = 2 * math.pi * 250e6
+    phasor = q * np.exp(-1j * w * t[1]) - q * np.exp(-1j * w * t[2])
+    event = (0.0, 30e-12, 30e-12, 100e-12, 115e-12, complex(phasor))
+    _, ripples = mismatch.seed_figures(event, dc_known(100e-6, 100e-6), r1, c1, c2)
+    z = abs(mismatch.filter_impedance(r1, c1, c2, 250e6))
+    assert ripples == pytest.approx([2 * 250e6 * 2 * q * math.sin(w * tau / 2) * z] * 3, rel=1e-9)
+    # C2 alone at 250 MHz within R1's reach: |Z| lies between 1/(w C2) with R1 beside it and R1
+    assert 1 / (w * c2) * 0.8 < z < 1 / (w * c2)
+
+
+def test_filter_impedance_low_and_high_frequency():
+    r1, c1, c2 = 1.9e3, 45e-12, 1.875e-12
+    low = mismatch.filter_impedance(r1, c1, c2, 1e3)
+    assert abs(low) == pytest.approx(1 / (2 * math.pi * 1e3 * (c1 + c2)), rel=1e-3)
+    high = mismatch.filter_impedance(r1, c1, c2, 1e11)
+    assert abs(high) == pytest.approx(1 / (2 * math.pi * 1e11 * c2), rel=1e-2)
+
+
+def pulse_data(up_from, up_to, dn_from, dn_to, charge, c1=45e-12, c2=1.875e-12, vdd=0.7, stop=400e-12):
+    t = np.linspace(0, stop, 4001)
+    up = np.where((t >= up_from) & (t < up_to), vdd, 0.0)
+    dn = np.where((t >= dn_from) & (t < dn_to), vdd, 0.0)
+    # the charge arrives while UP alone is on; vctrl and z share it as at the end of a cycle
+    share = np.clip((t - min(up_to, dn_to)) / max(abs(up_to - dn_to), 1e-15), 0, 1)
+    v = 0.35 + charge * share / (c1 + c2)
+    return {"time": t, "v(ref)": t * 0, "v(div)": t * 0, "v(xpll.up)": up, "v(xpll.dn)": dn,
+            "v(xpll.vctrl)": v, "v(xpll.xlpf.z)": v}
+
+
+def test_event_charge_known_pulses():
+    data = pulse_data(100e-12, 140e-12, 100e-12, 136e-12, 0.4e-15)
+    charge, t_up, t_dn, start, middle, phasor = mismatch.event_charge(data, 0.7, 45e-12, 1.875e-12)
+    assert charge == pytest.approx(0.4e-15, rel=1e-6)
+    assert t_up == pytest.approx(40e-12, abs=0.2e-12) and t_dn == pytest.approx(36e-12, abs=0.2e-12)
+    assert start == pytest.approx(100e-12, abs=0.2e-12)
+    assert abs(phasor) == pytest.approx(0.4e-15, rel=1e-2)
+    # up and dn swapped: the widths follow their own pulses
+    swapped = dict(data, **{"v(xpll.up)": data["v(xpll.dn)"], "v(xpll.dn)": data["v(xpll.up)"]})
+    _, t_up, t_dn, *_ = mismatch.event_charge(swapped, 0.7, 45e-12, 1.875e-12)
+    assert t_up == pytest.approx(36e-12, abs=0.2e-12) and t_dn == pytest.approx(40e-12, abs=0.2e-12)
+
+
+def test_event_charge_fails_without_one_pulse_or_a_tail():
+    data = pulse_data(100e-12, 140e-12, 100e-12, 136e-12, 0.1e-15)
+    none = dict(data, **{"v(xpll.dn)": data["v(xpll.dn)"] * 0})
+    with pytest.raises(measure.MeasureError, match="dn"):
+        mismatch.event_charge(none, 0.7, 45e-12, 1.875e-12)
+    twice = dict(data, **{"v(xpll.up)": np.maximum(data["v(xpll.up)"], np.roll(data["v(xpll.up)"], 1500))})
+    with pytest.raises(measure.MeasureError, match="up"):
+        mismatch.event_charge(twice, 0.7, 45e-12, 1.875e-12)
+    short = {key: value[:1900] for key, value in data.items()}
+    with pytest.raises(measure.MeasureError, match="too soon"):
+        mismatch.event_charge(short, 0.7, 45e-12, 1.875e-12)
+
+
+def test_worst_picks_the_largest_size_in_either_order():
+    assert mismatch.worst([1.0, -3.0, 2.0]) == (1, -3.0)
+    assert mismatch.worst([2.0, -3.0, 1.0]) == (1, -3.0)
+    assert mismatch.worst([-3.0, 2.0]) == (0, -3.0)
+    assert mismatch.worst([2.0, -3.0]) == (1, -3.0)
+    with pytest.raises(measure.MeasureError):
+        mismatch.worst([1.0, float("nan")])
+    with pytest.raises(measure.MeasureError):
+        mismatch.worst([])
+
+
+# ---------------------------------------------------------------- run outputs
+
+def test_each_dc_deck_takes_its_own_and_the_shared_first_guesses():
+    voltages = {"vlo": 0.25, "xcp_x_up.e1_1": 0.6, "vctrl_x_up": 0.25, "xcp_x_dn.e1_1": 0.6,
+                "up_t_up_in": 0.0, "xugb_x_idle.x": 0.3}
+    assert mismatch.group_voltages(voltages, (("x", "up"),)) == {"vlo": 0.25, "xcp_x_up.e1_1": 0.6, "vctrl_x_up": 0.25}
+    assert mismatch.group_voltages(voltages, (("t", "up"), ("t", "dn"))) == {"vlo": 0.25, "up_t_up_in": 0.0}
+
+
+def test_dc_result_reads_every_deck_and_fails_on_a_missing_one(tmp_path):
+    volts = [0.7 * 5 / 14, 0.7 * 7 / 14, 0.7 * 9 / 14]
+    for name, groups in mismatch.DC_DECKS.items():
+        vectors = mismatch.dc_vectors(groups)
+        values = {"i(vm_x_up)": -100e-6, "i(vm_x_dn)": 98e-6, "i(vm_x_idle)": 1e-9, "i(vm_t_up)": -99e-6,
+                  "i(vm_t_dn)": 99e-6, "v(vdum_x_idle)": 0.002, "v(vctrl_x_idle)": 0.0}
+        rows = [[v, *(values[vector] + (v if vector.startswith("v(") else 0) for vector in vectors)] for v in volts]
+        (tmp_path / f"{name}.dat").write_text("v-sweep " + " ".join(vectors) + "\n"
+                                             + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
+    found = mismatch.dc_result(tmp_path, 0.7)
+    assert found["up"] == pytest.approx([100e-6] * 3) and found["dn"] == pytest.approx([98e-6] * 3)
+    assert found["leak"] == pytest.approx([-1e-9] * 3) and found["offset"] == pytest.approx([0.002] * 3)
+    (tmp_path / "dc_idle.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        mismatch.dc_result(tmp_path, 0.7)
+    with pytest.raises(measure.MeasureError, match="no"):
+        mismatch.dc_result(tmp_path, 0.7, {"dc_up": mismatch.DC_DECKS["dc_up"]})
+
+
+ONE_DECK = {"dc": mismatch.ALL_GROUPS}
+
+
+def write_dc(path, rows):
+    header = "v-sweep " + " ".join(mismatch.dc_vectors(mismatch.ALL_GROUPS))
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
+
+
+def test_dc_result_reads_currents_with_their_signs(tmp_path):
+    volts = [0.7 * 5 / 14, 0.7 * 7 / 14, 0.7 * 9 / 14]
+    rows = [[v, -101e-6 - k * 1e-6, 99e-6 + k * 1e-6, 2e-9, -100e-6, 100.5e-6, v + 3e-3, v] for k, v in enumerate(volts)]
+    write_dc(tmp_path / "dc.dat", rows)
+    found = mismatch.dc_result(tmp_path, 0.7, ONE_DECK)
+    assert found["up"] == pytest.approx([101e-6, 102e-6, 103e-6])
+    assert found["dn"] == pytest.approx([99e-6, 100e-6, 101e-6])
+    assert found["leak"] == pytest.approx([-2e-9] * 3)
+    assert found["offset"] == pytest.approx([3e-3] * 3)
+    assert found["up_t"] == pytest.approx(100e-6) and found["dn_t"] == pytest.approx(100.5e-6)
+
+
+def test_dc_result_fails_on_a_wrong_sweep_sign_or_file(tmp_path):
+    volts = [0.7 * 5 / 14, 0.7 * 7 / 14, 0.7 * 9 / 14]
+    good = [[v, -100e-6, 100e-6, 0.0, -100e-6, 100e-6, v, v] for v in volts]
+    write_dc(tmp_path / "dc.dat", [[row[0] + 0.01, *row[1:]] for row in good])
+    with pytest.raises(measure.MeasureError, match="sweep"):
+        mismatch.dc_result(tmp_path, 0.7, ONE_DECK)
+    write_dc(tmp_path / "dc.dat", [[row[0], -row[1], *row[2:]] for row in good])
+    with pytest.raises(measure.MeasureError, match="sign"):
+        mismatch.dc_result(tmp_path, 0.7, ONE_DECK)
+    write_dc(tmp_path / "dc.dat", good[:2])
+    with pytest.raises(measure.MeasureError):
+        mismatch.dc_result(tmp_path, 0.7, ONE_DECK)
+    (tmp_path / "dc.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        mismatch.dc_result(tmp_path, 0.7, ONE_DECK)
+
+
+LOG = """Doing analysis at TEMP = 110
+threshold_above_mv = 5.62817
+threshold_below_mv = -3.29266
+bracket_above = 0.00675 0.0075
+bracket_below = -0.0045 -0.00375
+"""
+
+
+def test_comparator_thresholds_read_and_fail():
+    assert mismatch.comparator_thresholds(LOG) == pytest.approx((5.62817e-3, -3.29266e-3))
+    with pytest.raises(measure.MeasureError, match="threshold_below_mv"):
+        mismatch.comparator_thresholds(LOG.replace("threshold_below_mv = -3.29266\n", ""))
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        mismatch.comparator_thresholds(LOG.replace("5.62817", "five"))
+    edge = f"{mismatch.BISECTION_SPAN - mismatch.BISECTION_SPAN / 2 ** mismatch.BISECTION_STEPS:g} {mismatch.BISECTION_SPAN:g}"
+    with pytest.raises(measure.MeasureError, match="outside"):
+        mismatch.comparator_thresholds(LOG.replace("0.00675 0.0075", edge))
+
+
+# ---------------------------------------------------------------- ngspice: the offset reaches the FinFET
+
+BENCH = """* delvtrand on an expanded unit
+.include {models}
+.temp 25
+{cells}
+Vd d 0 0.7
+Vg g 0 0.35
+Vg2 g2 0 0.36
+Xa d g sa unit_a
+Vsa sa 0 0
+Xn d g2 sn unit_n
+Vsn sn 0 0
+.control
+set num_threads=1
+op
+echo "with_offset = $&i(vsa)"
+echo "gate_raised = $&i(vsn)"
+.endc
+.end
+"""
+
+
+def test_offset_acts_as_a_threshold_shift_on_every_unit(tmp_path, kit_models):
+    models = kit_models
+    unit = ".subckt unit d g s\nNu d g s 0 nmos_lvt l=20n nfin=1 m=3\n.ends unit\n"
+    # each of the three units 10 mV lower in threshold carries what the nominal units carry 10 mV higher on the gate
+    shifted = mismatch.cell_text(unit, "unit", "unit_a", {"nu_1": 0.01, "nu_2": 0.01, "nu_3": 0.01})
+    nominal = mismatch.cell_text(unit, "unit", "unit_n", {"nu_1": 0.0, "nu_2": 0.0, "nu_3": 0.0})
+    log = spice.run(spice.Deck(BENCH.format(models=models, cells=shifted + nominal), tmp_path, "unit", timeout=120))
+    found = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
+    assert {"with_offset", "gate_raised"} <= set(found), log[-500:]
+    with_offset, gate_raised = float(found["with_offset"]), float(found["gate_raised"])
+    assert with_offset > 0
+    assert with_offset == pytest.approx(gate_raised, rel=0.02)

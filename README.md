@@ -223,6 +223,8 @@ buffer's hold settling and precharge, and the dividers' count at 16.1 GHz. Its b
 | `blocks` | the pfd, cp, ugb and strongarm decks, the ring's tuning table, pump currents, vctrl's .ac and ripple, then the model: spur, bandwidth, margin, jitter, lock time, ramps | each corner at −20 and 110 °C |
 | `osc` | every band's tuning at vlo, vmid, vhi, the highest frequency, the 30 one-band steps at ss and ff | each corner at −20 and 110 °C, and at doubled wire load |
 | `margin` | the preset band's bandwidth and margin from the pump, vctrl's .ac and three tuning runs | tt, ss, ff |
+| `mismatch` | the pump with its PFD, sampler, buffer and bias over 20 fixed seeds, each FinFET its own threshold offset: static phase error, spur, the buffer's offset and, at ss, the window comparators' offsets | tt, ss, ff |
+| `powerup` | vdd ramped from 0 with the logic in reset, no node set inside the IP: the ring's start on transistors, then the bias, the V-to-I's current and the buffer's precharge | tt, ss, ff |
 | `logic` | the cocotb cases around the time model, the RTL beside its Python reference, the Icarus reset test | once |
 | `div` | the dividers' deck in `benches/` (ratios, latency, power, the count at 16.1 GHz) | tt, ss, ff |
 | `ring`, `outbuf` | the block decks in `benches/`, by `make bench`; no row reads them, so the sign-off run does not run them | tt, ss, ff |
@@ -232,9 +234,10 @@ the longest chain of runs, start at the beginning; their ngspice runs share the 
 one pool of nproc tokens (`dewfall/cores.py`, set by the Makefile's `signoff` target), three of
 them kept for the loop bench.
 
-Two faults are planted by the sign-off run: `logic_slip_rising_edge` (the slip window sampled on
-ref's rising edge, caught by the logic bench) and `lpf_swap` (C1 and C2 swapped, caught by the
-margin bench's phase margin).
+Three faults are planted by the sign-off run: `logic_slip_rising_edge` (the slip window sampled on
+ref's rising edge, caught by the logic bench), `lpf_swap` (C1 and C2 swapped, caught by the
+margin bench's phase margin) and `pump_group_short` (the pump's UP group 24 units of 32, caught
+by the mismatch bench's static phase error at ss).
 
 ## Layout of the repository
 

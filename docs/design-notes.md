@@ -280,6 +280,31 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   cycle, two thirds of them under 1 ps. KLU in place of Sparse 1.3 gains under 10 %. The run stays
   at trap and 5 ps.
 
+## Mismatch bench
+
+Each FinFET draws its own `delvtrand` of the corner's vt_sigma from a stream of its cell copy's
+own (seed and copy name), so a change in one cell never moves another's draws; the `m` groups are
+expanded first. +10 mV of `delvtrand` acts as +10 mV on the gate within 2 %.
+
+- **Expanded operating points fell to gmin stepping** (about 7 s each, and 184 s for one deck of
+  every pump state at tt, seed 5). Fix: one deck a state, the UP and idle decks seeded from a
+  nominal merged run mapped onto the expanded inner nets.
+- **The expanded event transient took 22 s a seed.** Fix: the pump's source groups stay merged in
+  the short transient (the PFD's pulse widths), and their mismatch comes back through the expanded
+  DC currents times those widths.
+- **A 1 GΩ rshunt read 4.7 nA of false leakage at ss.** Fix: no rshunt in the DC decks; leakage is
+  then −0.09 to +0.24 nA.
+- **The comparator bisection took 33 s a seed.** Fix: 5 ps steps, the clock edge at 0.1 ns and the
+  decision read at 0.5 ns: about 10 s a seed, the same thresholds.
+- **One random stream for every cell let the pump's planted fault move the comparators' draws**
+  (13.0 to 7.0 mV). Fix: a stream a cell copy.
+- **The pump's UP/DN mismatch reaches 6.63 % at ss, vlo** (seed 19) against the 4 % of the plan's
+  review, R9. Zeroing the offsets of the replica amplifier's single devices alone takes that seed
+  to +0.42 %. Mend, not yet made: its pair and mirror split into unit groups. The static phase
+  error meets its row (4.07 ps at ss).
+- **L3**: the buffer's worst offset is 6.7 mV, and its share of the static error at ss 0.15 ps
+  (the review estimated 1.8 ps at 12 mV), so its mirror stays as it is.
+
 ## Crossings
 
 - **The buffer's hold settling at ss, −20 °C is 153 ns** against the architecture's 120 ns (the
