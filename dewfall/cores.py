@@ -5,8 +5,9 @@ point a core the loop bench's points, the longest chain of runs, would start onl
 oscillator and blocks points. The whole sign-off run (the Makefile's signoff target) therefore
 starts every point at once and lets the ngspice runs share the machine here: DEWFALL_CORES
 tokens in all, one a run, of which the first DEWFALL_RESERVED serve the loop bench alone
-(DEWFALL_FIRST=1, set by the loop bench in its own process). A run waits for a free token; the
-sign-off command's time-outs cover each bench's waiting and running. Without DEWFALL_CORES there
+(DEWFALL_FIRST=1, set by the loop bench in its own process), and while one of its runs waits no
+other bench takes a token. A run waits for a free token; the sign-off command's time-outs cover
+each bench's waiting and running. Without DEWFALL_CORES there
 is no pool (a bench run by hand).
 
 A token is an exclusive lock (flock) on a file in DEWFALL_POOL (default /tmp/dewfall-cores-UID);
@@ -17,6 +18,7 @@ import contextlib
 import dataclasses
 import fcntl
 import os
+import threading
 import time
 from pathlib import Path
 
@@ -60,26 +62,68 @@ def pool(environ=None):
     return Pool(total, reserved, environ.get("DEWFALL_FIRST") == "1", folder)
 
 
+def _first_waits(folder):
+    """Whether a run of the first bench waits for a token: a marker that its process still holds.
+    A marker whose holder has gone is removed."""
+    for marker in folder.glob("waiting-*"):
+        try:
+            handle = open(marker, "a")
+        except FileNotFoundError:
+            continue
+        with handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return True
+            marker.unlink(missing_ok=True)
+    return False
+
+
+def _take(found):
+    """A token's slot number and its locked file, or None where every slot that found may take is
+    held."""
+    for slot in found.slots:
+        handle = open(found.folder / f"slot{slot}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return slot, handle
+    return None
+
+
 @contextlib.contextmanager
 def core(environ=None):
-    """Hold one token of the pool (its number) while the block runs; None where there is no pool."""
+    """Hold one token of the pool (its number) while the block runs; None where there is no pool.
+    While a run of the first bench waits, it holds a marker, and the other benches' runs take no
+    token: a token that frees goes to the first bench."""
     found = pool(environ)
     if found is None:
         yield None
         return
     found.folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for slot in found.slots:
-            handle = open(found.folder / f"slot{slot}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield slot
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(POLL)
+    marker, taken = None, None
+    try:
+        while taken is None:
+            if found.first or not _first_waits(found.folder):
+                taken = _take(found)
+            if taken is None:
+                # (made again where another process found it before it was locked, and removed it)
+                if found.first and (marker is None or not marker[0].exists()):
+                    if marker:
+                        marker[1].close()
+                    path = found.folder / f"waiting-{os.getpid()}-{threading.get_ident()}"
+                    marker = (path, open(path, "a"))
+                    fcntl.flock(marker[1], fcntl.LOCK_EX)
+                time.sleep(POLL)
+    finally:
+        if marker:
+            marker[0].unlink(missing_ok=True)
+            marker[1].close()
+    slot, handle = taken
+    try:
+        yield slot
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()

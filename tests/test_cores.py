@@ -59,3 +59,25 @@ def test_never_more_runs_than_tokens(tmp_path, monkeypatch):
         thread.join(timeout=20)
     assert not any(thread.is_alive() for thread in threads)
     assert most["all"] <= 3 and most["others"] <= 2
+
+
+def test_a_waiting_run_of_the_first_bench_holds_the_others_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(cores, "POLL", 0.01)
+    marker = tmp_path / "waiting-1-1"
+    held = open(marker, "a")
+    cores.fcntl.flock(held, cores.fcntl.LOCK_EX)
+    got = []
+    thread = threading.Thread(target=lambda: got.append(cores.core(settings(tmp_path)).__enter__()))
+    thread.start()
+    time.sleep(0.2)
+    assert got == []                                  # free tokens, but the first bench waits
+    marker.unlink()
+    held.close()
+    thread.join(timeout=5)
+    assert got == [1]
+
+
+def test_a_marker_left_by_a_process_that_ended_is_removed(tmp_path):
+    (tmp_path / "waiting-2-2").write_text("")
+    assert not cores._first_waits(tmp_path)
+    assert not (tmp_path / "waiting-2-2").exists()

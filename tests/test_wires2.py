@@ -44,8 +44,17 @@ def test_table_fails_on_a_missing_figure_or_log(tmp_path, monkeypatch):
     monkeypatch.setattr(wires2, "FIGURES", (("loop", "lock_error_ps", "lock_tt"),))
     monkeypatch.setattr(wires2, "RUNS", {"loop": (("tt",), None)})
     write_log(tmp_path / "base" / "loop" / "tt", {"lock_error_ps": 1.5})
+    (tmp_path / "kept" / "loop").mkdir(parents=True)                 # the bench ran, this point did not
     with pytest.raises(wires2.Wires2Error):
         wires2.table(tmp_path / "base", tmp_path / "out.md", tmp_path / "kept")
     write_log(tmp_path / "kept" / "loop" / "tt_cwire_3e-16", {"power_mw": 2.0})
     with pytest.raises(wires2.Wires2Error):
         wires2.table(tmp_path / "base", tmp_path / "out.md", tmp_path / "kept")
+
+
+def test_a_bench_not_run_at_double_load_is_said_so(tmp_path, monkeypatch):
+    monkeypatch.setattr(wires2, "FIGURES", (("loop", "lock_error_ps", "lock_tt"),))
+    monkeypatch.setattr(wires2, "RUNS", {"loop": (("tt",), None)})
+    write_log(tmp_path / "base" / "loop" / "tt", {"lock_error_ps": 1.5})
+    lines = wires2.table(tmp_path / "base", tmp_path / "out.md", tmp_path / "kept")
+    assert lines[2] == "| lock_error_ps | lock_tt | ≤ 25 | tt | 1.5 | not run | not run |"

@@ -53,29 +53,30 @@ and "loop bench" are the sign-off command's benches; nothing here is from an ext
 
 ### The loop (loop bench, N = 20)
 
-All figures from the whole sign-off run of commit 933186e (`.ci/run` on a clean clone with an
-empty HOME: 74 minutes on 8 cores, SIGNOFF FAIL on the two rows below that now stand on the
-pending list); schematic, nothing extracted.
+All figures from the whole sign-off run of commit dede86d (`.ci/run` on a clean clone with an
+empty HOME, 8 cores; its time and verdict are in the Sign-off section); schematic, nothing
+extracted.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | preset_band (N = 20) | 10 | 12 | 7 | the band the search on transistors chose in the whole run of 2fa1f58; the fit must lock it inside the window (`make search` runs the search again) |
-| settled (1) | 1 | 1 | 1 | settling run: behavioural oscillator and dividers fitted at the corner, every other block transistors, 5 R1·C1 from 6 mV below lock; the last-ten mean moved 0.25, 0.19, 0.21 ps |
-| start_error_ps (≥ 100) | 131.5 | 131.7 | 131.2 | settling run |
-| lock_error_ps, largest of the last ten cycles (≤ 25) | 1.48 | 1.68 | 1.15 | settling run |
-| static_phase_error_ps, mean of the last ten (≤ 8 at ss) | 1.40 | 1.61 | 1.08 | settling run |
-| model_error_pct (≤ 20) | **20.8** | **29.6** | 3.2 | the time model against the settling run (pending) |
+| settled (1) | 1 | 1 | 1 | settling run: behavioural oscillator and dividers fitted at the corner, every other block transistors, 5 R1·C1 from 6 mV below lock; the last-ten mean moved 0.26, 0.20, 0.21 ps |
+| start_error_ps (≥ 100) | 131.6 | 131.7 | 131.2 | settling run |
+| lock_error_ps, largest of the last ten cycles (≤ 25) | 1.49 | 1.69 | 1.14 | settling run |
+| static_phase_error_ps, mean of the last ten (≤ 8 at ss) | 1.40 | 1.60 | 1.08 | settling run |
+| model_error_pct (≤ 20) | 0.75 | 0.83 | 0.79 | the time model, its oscillator the settling run's own, against the settling run |
 | count_error, divided periods whose ring count differs from 20 (0) | 0 | 0 | 0 | two ten-cycle runs, whole IP on transistors |
-| correction_ok (1) | 1 | **0** | 1 | two ten-cycle runs from the settling run's end, ±50 ps (pending at ss) |
+| correction_ok (1) | 1 | 1 | 1 | two ten-cycle runs from the settling run's end, ±50 ps |
 | power_mw, whole IP at 5 GHz into 20 fF (≤ 20 at tt) | 2.15 | 1.71 | 2.69 | ten-cycle runs |
 
-The ten-cycle runs start from the settling run's end state, with vctrl trimmed by a short
-PFD-held run of the whole IP, and the first divided edge 50 ps behind or ahead of ref. At tt
-+47.7 ps falls to −1.6 ps with C1 moving +0.408 mV (0.202 needed) and −52.3 ps to +8.8 ps with
-C1 −0.363 mV (0.204 needed); at ff +47.2 → −13.7 ps and −52.8 → −0.1 ps. At ss the whole
-transistor IP's ring drifts about 5 ps a cycle late after the trim: +48.9 ps falls only to
-24.2 ps, and from −51.0 ps C1 moves −0.128 mV against the 0.156 mV needed, so correction_ok is 0
-there.
+The ten-cycle runs start from the settling run's end state, with vctrl trimmed by a PFD-held run
+of the whole IP, and the first divided edge 50 ps behind or ahead of ref. In every run the ring
+runs 12 ns before the dividers' release, while the floating nodes of its band bank settle (the
+ring slows by up to 0.25 % in that time). At tt +50.4 ps falls to −10.3 ps with C1 moving
++0.320 mV (0.186 needed) and −49.6 ps to +0.1 ps with C1 −0.453 mV (0.233 needed); at ss
++51.0 → +0.1 ps (+0.346 mV, 0.174 needed) and −49.0 → +6.3 ps (−0.288 mV, 0.150 needed); at ff
++50.5 → −16.9 ps (+0.282 mV, 0.273 needed: the overshoot's DN pulses take part of it back) and
+−49.5 → −3.2 ps (−0.730 mV, 0.372 needed).
 
 The plot is the tt settling run of the same sign-off run.
 

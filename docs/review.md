@@ -37,10 +37,10 @@ of the second review of the plan has its test or run here, with its status at th
 | L1 bandwidth under 5 MHz at the top of the window | `bw_low`, `bw_high`, `phase_margin` rows of the blocks bench, judged at vlo, vmid and vhi of every band that holds each target (log lines "at vlo/vmid/vhi"); `tests/test_loopmodel.py::test_review_l1_case` (the review's numbers typed in give 5.2 and 4.75 MHz) | model, lpf | not confirmed under 5 MHz: the review's ss, 110 °C, band 15, vhi case gives 5.44 MHz with the new comparator branches (the table's Kv/f there is 0.84 /V, not 0.79), the whole sweep's lowest 5.10 MHz (ss 110 °C, N = 24, band 15, vhi, R 0.85 and C 1.15 of nominal); no mend made, so the margin to the row is 2 % |
 | L2 the comparators' input filters load the loop filter | comparators' input filters 200 kΩ and 0.1 pF; strongarm deck prints `input_branch_pf`; `.ac` of vctrl's impedance with every block on vctrl (`blocks.vctrl_branches`), used by the model | strongarm, model | 0.10 pF a comparator at tt (0.12 ss, 0.09 ff); the `.ac` fit gives 100.4 kΩ and 203 fF in series plus 6.3 fF (tt); a model of R1, C1, C2 alone reads the loop gain 1.1–1.4 % high; at most 0.116 pF at the four crossings (`make crossings`) |
 | L3 the buffer's offset comes from its mirror | mismatch bench with the buffer in it: `buffer_offset_mv` and the project's row `buffer_share_mismatch` (the buffer's share of the static error at ss, at most 1 ps) | ugb, mismatch bench | met: 6.7 mV worst offset, 0.15 ps of static error at ss (seed 3), so the mirror keeps its form (`signoff sim` of the mismatch bench on this change) |
-| L4 the ten-cycle run does not start in lock; its correction figure cannot fail | two ten-cycle runs from the settling run's end, offsets of both signs, the ring running 12 ns before the dividers' release (its bank settles) and the release scaled by the trim; `correction_ok` needs C1 to move by half of Icp·Σ\|e\|/C1 with the right sign and the error under 0.7 of its start; `tests/test_loop.py::test_correction_fails_a_weak_pump`, `…_a_wrong_sign`, `…_c1_standing_still`, `…_an_error_that_does_not_fall`, `test_correction_of_both_signs`, `test_cycle_start_trims_a_slow_ring_and_places_ref` | loop bench | met at tt, ss and ff on this change (`signoff sim loop`; ss's ten-cycle runs again with the scaled release from the bench's own PFD-held and settling runs): tt +50.4 → −10.3 ps (C1 +0.320 mV against 0.186 needed) and −49.6 → +0.1 ps (−0.453 against 0.233); ss +52.6 → −0.1 ps (+0.358 against 0.180) and −47.4 → +6.1 ps (−0.277 against 0.144); ff +50.5 → −16.9 ps (C1 +0.282 mV against 0.273 needed: the overshoot's DN pulses take part of it back) and −49.5 → −3.2 ps (−0.730 against 0.372) |
+| L4 the ten-cycle run does not start in lock; its correction figure cannot fail | two ten-cycle runs from the settling run's end, offsets of both signs, the ring running 12 ns before the dividers' release (its bank settles) and the release scaled by the trim; `correction_ok` needs C1 to move by half of Icp·Σ\|e\|/C1 with the right sign and the error under 0.7 of its start; `tests/test_loop.py::test_correction_fails_a_weak_pump`, `…_a_wrong_sign`, `…_c1_standing_still`, `…_an_error_that_does_not_fall`, `test_correction_of_both_signs`, `test_cycle_start_trims_a_slow_ring_and_places_ref` | loop bench | met at tt, ss and ff in the whole sign-off run of dede86d: tt +50.4 → −10.3 ps (C1 +0.320 mV against 0.186 needed) and −49.6 → +0.1 ps (−0.453 against 0.233); ss +51.0 → +0.1 ps (+0.346 against 0.174) and −49.0 → +6.3 ps (−0.288 against 0.150); ff +50.5 → −16.9 ps (C1 +0.282 mV against 0.273 needed: the overshoot's DN pulses take part of it back) and −49.5 → −3.2 ps (−0.730 against 0.372) |
 | L5 count_error never looks at the divider | ring edges counted between successive divided edges; `tests/test_loop.py::test_count_error_catches_a_counter_of_n_plus_one_with_the_ring_on_ref` | loop bench | met at tt, ss, ff (whole sign-off run of 933186e): 20 ring edges in every divided period of both runs |
 | L6 the settling run stops before it has settled | from the preset code with a frequency and a phase error, at least five R1·C1, `settled` printed and held by the project's row `lock_settled`; lock figures only from a settled run; `tests/test_loop.py::test_lock_figures_of_a_run_still_moving_print_no_lock_figures` | loop bench | met at tt, ss, ff from 6 mV below lock with no extension (`signoff sim loop` on this change): the last-ten mean moved 0.26, 0.20 and 0.21 ps at tt, ss and ff; start errors 131.2–131.7 ps |
 | L7 start-up is never simulated | power-up bench `powerup` at tt, ss, ff (vdd and the logic's supply ramped from 0 over 100 ns, the logic in reset, no node set inside the IP); rows `powerup_ring`, `powerup_bias`, `powerup_bias_settle`, `powerup_precharge`, `powerup_v2i_settle`; `tests/test_powerup.py` | all blocks | the ring starts on its own (80, 65, 80 ns at tt, ss, ff) and the bias reaches its current (9.71, 7.92, 12.07 µA); the bias's settling (412, 528, 315 ns against 300), the precharge (388, 311, 270 ns after the ramp against 200) and the V-to-I's settling (2.4, 3.0, 1.7 µs against 0.3) are missed at every corner, not yet mended (pending; `signoff sim` of the power-up bench on this change) |
 | L8 outputs unloaded, divider without latency | a logic cell's input load on div, lock_sample, above and below in every loop deck; the V-to-I kept on vctrl in the settling deck, its output into a stand-in of the ring's load from the ring's own current in the tuning runs; the dividers' latency measured in the PFD-held run and used by the behavioural divider; `tests/test_loop.py::test_every_loop_deck_loads_the_logic_inputs`, `test_divider_latency_known_answer`, `tests/test_osc.py::test_tuning_point_frequency_and_power` | loop bench | met (`signoff sim loop` on this change): the ring's supply in the settling run 0.4689 V at ss against 0.4688 V in the IP's PFD-held run (0.401 against 0.467 V before, at tt), 0.4608 against 0.4604 V at ff; latency 99.0 ps at ss and 58.2 ps at ff, the behavioural divider within 2.1 ps |
 | L9 block-deck checks gate nothing | the project's own rows in `signoff/dewfall.toml`: `sampler_threshold_pos`, `sampler_threshold_neg`, `comparator_kickback`, `hold_settling`, `precharge` (blocks bench, both temperatures of every corner) and `divider_fmax` (div deck, every corner) | pfd, sampler, strongarm, ugb, dividers | from the whole sign-off run of 933186e: met but `hold_settling` at ss −20 °C, 153.3 ns against 120 (pending, with a mend proposed in the design notes); failing-input tests of the decks' own measurements not written (pending: `review_L9_tests`) |
-| L10 the pump's devices set the CI time | every matching group one stack with `m` on its device lines (pump, buffer, comparators); `tests/test_expand.py::test_expanded_pump_carries_the_merged_currents` (expanded and `m` forms within 0.1 %, identical to six digits); every point started at once and every ngspice run through one pool of nproc tokens (`dewfall/cores.py`, `tests/test_cores.py`); the whole CI run's time | cp, ugb, strongarm, benches | the m form and the expansion test met; the whole CI run took 74 minutes on 933186e, over the 45 asked (pending: `ci_time`) |
+| L10 the pump's devices set the CI time | every matching group one stack with `m` on its device lines (pump, buffer, comparators); `tests/test_expand.py::test_expanded_pump_carries_the_merged_currents` (expanded and `m` forms within 0.1 %, identical to six digits); every point started at once and every ngspice run through one pool of nproc tokens (`dewfall/cores.py`, `tests/test_cores.py`); the whole CI run's time | cp, ugb, strongarm, benches | the m form and the expansion test met; the whole CI run took 70 minutes on dede86d (74 on 933186e), over the 45 asked (pending: `ci_time`) |
