@@ -85,8 +85,8 @@ The plot is the tt settling run of the same sign-off run.
 ### Range (osc bench: transistors, all 16 bands at vlo, vmid, vhi)
 
 Transistors (bias, V-to-I, ring with its band bank, ladder; the ring loaded by the ÷2 and the
-output buffer into 20 fF), the `osc` bench in the whole sign-off run of commit 933186e (`.ci/run`
-on a clean clone with an empty HOME). The one-band steps run at ss and ff at each corner's own
+output buffer into 20 fF), the `osc` bench in the whole sign-off run of commit dede86d (`.ci/run`
+on a clean clone with an empty HOME; the same tuning figures as in that of 933186e). The one-band steps run at ss and ff at each corner's own
 wire load and temperature, as design review R4 asks; the tt and other-temperature excursions are
 from the earlier runs of 2fa1f58 and before (`signoff sim osc`). Tuning runs take a largest step
 of 2 ps, and run again finer where that gives under 50 steps a cycle; at ff, −20 °C the figures
@@ -97,8 +97,8 @@ agree with the 1 ps runs of 2fa1f58 within 0.1 %.
 | tt −20 °C | 2.112 | 8.944 | 101.1 | 10.19 | 1.06–1.30 | 1.33 (2fa1f58) | 1.75 |
 | tt 110 °C | 2.258 | 8.679 | 110.8 | 9.68 | 0.92–1.19 | 1.05 (2fa1f58) | 1.82 |
 | ss −20 °C | 1.545 | 7.264 | 83.0 | 8.25 | 1.08–1.37 | 0.92 (2fa1f58) | 1.35 |
-| ss 110 °C | 1.634 | 6.987 | 96.1 | 7.72 | 0.93–1.27 | 0.90 | 1.39 |
-| ff −20 °C | 2.947 | 10.89 | 125.9 | 12.34 | 1.00–1.21 | 1.14 | 2.29 |
+| ss 110 °C | 1.634 | 6.987 | 96.1 | 7.72 | 0.93–1.27 | 0.92 | 1.39 |
+| ff −20 °C | 2.947 | 10.89 | 125.9 | 12.34 | 1.00–1.21 | 1.18 | 2.29 |
 | ff 110 °C | 3.150 | 10.58 | 129.7 | 11.80 | 0.86–1.08 | 0.81 (2fa1f58) | 2.40 |
 
 With every wire load doubled (stretch rows, same run) the figures move by under 0.5 %: f(15, vhi)
@@ -111,7 +111,7 @@ is 6.960 GHz at ss 110 °C, the tightest point. The bank spans 2.43–7.98 GHz a
 ### The model (blocks bench: each corner's transistor benches, then the model)
 
 The `blocks` bench at each corner and both ends of the temperature range, in the whole sign-off
-run of 933186e. It runs the pfd, cp, ugb and strongarm decks, the ring's tuning table (17 runs,
+run of dede86d (the same figures as in that of 933186e). It runs the pfd, cp, ugb and strongarm decks, the ring's tuning table (17 runs,
 the other bands in 1/f between them), the pump's currents over the window at three resistor
 scales, an `.ac` of vctrl with every block on it and the pump's ripple in lock, all on
 transistors; the figures below are the model's from those alone. Bandwidth and margin are the
@@ -145,10 +145,51 @@ The `margin` bench (the same model on the preset band alone, N = 20, from its ow
 three tuning runs) gives a smallest phase margin of 65.9° at tt, 65.8° at ss and 64.2° at ff; the
 planted C1/C2 swap takes it to 0.3°.
 
+### Mismatch (mismatch bench: 20 fixed seeds, each FinFET its own threshold offset)
+
+The pump with its PFD, sampler, buffer and bias, every matching group expanded into its units,
+each FinFET with its own `delvtrand` of the corner's vt_sigma (schematic). The static phase error
+and the spur come from the expanded operating points and one short event transient a seed; the
+comparators' offsets (at ss) by bisection. The figures are printed by the whole sign-off run of
+dede86d, whose ss point then ran past its time-out in the comparators' part; the comparators'
+offset and the fault's figure are from `signoff sim` of the mismatch bench at ss on the same code.
+
+| figure (limit) | tt | ss | ff |
+|---|---|---|---|
+| static phase error, worst seed, ps (≤ 8 at ss) | 2.94 | 4.07 | 2.42 |
+| pump's reference spur, worst seed, dBc (≤ −35) | −88.1 | −85.9 | −88.9 |
+| buffer's offset, worst seed, mV | 6.75 | 6.73 | 6.68 |
+| buffer's share of the static error, ps (≤ 1 at ss, L3) | | 0.15 | |
+| window comparators' offset, worst seed, mV (≤ 15 at ss) | | 8.57 | |
+| pump's UP/DN mismatch, worst seed, % (4 in the review's budget; pending) | 3.82 | **6.63** | 3.83 |
+
+The planted fault `pump_group_short` (the UP group 24 units of 32) gives 17.6 ps at ss.
+
+### Power-up (powerup bench: vdd ramped from 0, the logic in reset, no node set in the IP)
+
+| figure (limit) | tt | ss | ff |
+|---|---|---|---|
+| ring running full-swing from, ns (≤ 300) | 80.5 | 65.4 | 80.5 |
+| bias current, µA (7 to 14) | 9.71 | 7.92 | 12.07 |
+| bias settled to 1 %, ns (≤ 300) | **412** | **528** | **315** |
+| vctrl and C1 precharged to vmid, ns after the ramp (≤ 200) | **388** | **311** | **270** |
+| V-to-I's current settled to 1 %, ns (≤ 300) | **2357** | **2974** | **1722** |
+
+Whole sign-off run of dede86d; the three misses are start-up faults of the bias (no start-up
+branch), the buffer (unbiased, it pushes vctrl up) and the V-to-I (its 400 ns filters), described
+in the design notes and listed as pending.
+
+### Crossings and doubled wire loads
+
+Every block deck and the osc bench at the specification's crossings are in `docs/crossings.md`
+(`make crossings`); the blocks and margin benches with every wire load doubled, beside the whole
+sign-off run, in `docs/wires2.md` (`make wires2`). Both miss only the buffer's hold settling at
+ss, −20 °C (153 ns at 0.15 fF, 150 ns at 0.30 fF, against 120).
+
 ### The logic (logic bench: RTL in Icarus under cocotb, around the time model)
 
 24 cases, 0 failures, and no output unknown after reset in the Icarus reset test (whole sign-off
-run of 933186e). In every case the Python reference of the logic runs beside the RTL on the same
+run of dede86d). In every case the Python reference of the logic runs beside the RTL on the same
 periods and agrees with it decision by decision. The cases: the search at N = 16, 20 and 24 on
 each corner's measured tuning tables (tests/cases, generated by the blocks bench), the target in
 the top third of a step above vmid at ss (R1), the target between f(0, vlo) and f(0, vmid) (R2),
@@ -230,7 +271,10 @@ buffer's hold settling and precharge, and the dividers' count at 16.1 GHz. Its b
 | `div` | the dividers' deck in `benches/` (ratios, latency, power, the count at 16.1 GHz) | tt, ss, ff |
 | `ring`, `outbuf` | the block decks in `benches/`, by `make bench`; no row reads them, so the sign-off run does not run them | tt, ss, ff |
 
-The whole run starts every point at once (`signoff run -j 32`), so that the loop bench's points,
+The whole run of dede86d (`.ci/run` on a clean clone with an empty HOME) took 70 minutes on 8
+cores, over the 45 asked (pending: `ci_time`), and ended SIGNOFF FAIL only because the mismatch
+bench's ss point, waiting for the pool of cores, passed its 60-minute time-out; the benches'
+time-outs now cover the whole run. The whole run starts every point at once (`signoff run -j 32`), so that the loop bench's points,
 the longest chain of runs, start at the beginning; their ngspice runs share the machine through
 one pool of nproc tokens (`dewfall/cores.py`, set by the Makefile's `signoff` target), three of
 them kept for the loop bench.
