@@ -27,11 +27,12 @@ pytest:
 # Every point of the run starts at once (-j above the run's 25 points), so that the loop bench's
 # points, the longest chain of runs, start at the beginning whatever the order of the rows. Their
 # ngspice runs share the machine through one pool of nproc tokens (dewfall/cores.py), three of
-# them kept for the loop bench. Each bench runs one ngspice at a time (DEWFALL_JOBS=1), but for
-# the loop bench's pairs (the settling run beside the model's parts, the two ten-cycle runs).
+# them kept for the loop bench. Every bench may start as many runs as there are cores
+# (DEWFALL_JOBS): the pool decides which run goes, and after the rows the planted faults' runs
+# (the mismatch bench at ss among them) have the whole machine.
 CORES := $(shell nproc)
 signoff:
-	DEWFALL_JOBS=1 DEWFALL_CORES=$(CORES) DEWFALL_RESERVED=3 signoff run -j 32 $(CONFIG)
+	DEWFALL_JOBS=$(CORES) DEWFALL_CORES=$(CORES) DEWFALL_RESERVED=3 signoff run -j 32 $(CONFIG)
 
 test: pytest signoff
 

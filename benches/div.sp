@@ -150,7 +150,9 @@ foreach n 16 20 24
   end
   reset
   let tstop = (10.4 + nedge * $n + 2) * tper
-  tran 1p $&tstop 0 1p
+  * largest step 2 ps (100 a cycle): against 1 ps (tt) the latency moved 0.35 ps, the offsets
+  * 0.002 cycles, at 64 % of the deck's run time
+  tran 1p $&tstop 0 2p
   let vh = 0.5 * v(vdd)[0]
   meas tran trel when v(rst)=$&vh fall=1
   meas tran d1 when v(div)=$&vh rise=1

@@ -86,11 +86,13 @@ set num_threads=1
 set nbad = 0
 set rstmax = 0
 set r5 = 1
+* largest step 2 ps: against 1 ps (tt, 110 C) the reset pulse moved 0.07 ps, the skews and
+* alignments 0.05 ps at most, the thresholds not at all, at 55 % of the run time
 * fixed error points (s): lock, +-20 ps, +-Delta/2 (Delta = 30 ps), +-2 Delta
 foreach ev 0 20e-12 -20e-12 15e-12 -15e-12 60e-12 -60e-12
   alterparam err = $ev
   reset
-  tran 1p 8.8n 0 1p
+  tran 1p 8.8n 0 2p
   let vsup = v(vb)[0]
   let vh = vsup / 2
   * rst hold: up and dn must stay low over the first edge pair (ref and div edges near 0.3 ns)
@@ -217,7 +219,7 @@ foreach sg 1 -1
     let ev = $sg * mid
     alterparam err = $&ev
     reset
-    tran 1p 4.8n 0 1p
+    tran 1p 4.8n 0 2p
     let vh = v(vb)[0] / 2
     let qv2 = -1
     meas tran qv2 find v(q) at=4.75n

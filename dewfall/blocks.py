@@ -27,7 +27,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 # The ring, div and outbuf decks are deck benches of their own: no figure of theirs goes into the model.
 DECKS = ("pfd", "cp", "ugb", "strongarm")
-# run times at ss, 110 C (s, one thread; pfd in its short form): the order in which they start
+# run times at ss, 110 C (s, one thread; pfd in its short form, at 1 ps steps before 2 ps: about
+# half of this now): the order in which they start
 DECK_SECONDS = {"pfd": 211, "cp": 52, "strongarm": 36, "ugb": 32}
 
 # pfd's short form: the lock point and the threshold bisection alone
@@ -140,8 +141,8 @@ def _timed_run(deck):
 
 
 def run_timed(decks, workers):
-    """Run the decks in a pool; [(log, seconds)] in order. All run, then the first failure raises."""
-    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, min(workers, len(decks)))) as pool:
+    """Run the decks on threads; [(log, seconds)] in order. All run, then the first failure raises."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers, len(decks)))) as pool:
         futures = [pool.submit(_timed_run, deck) for deck in decks]
         results, failed = [], []
         for deck, future in zip(decks, futures):

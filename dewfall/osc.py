@@ -35,8 +35,10 @@ vmid), and a step run that stops with "timestep too small" at the band drivers' 
 at ss, 110 C) runs again at 1 ps. At ss, 110 C, the step from band 7 to 8 and back gave 0.2419
 and 0.9014 rad at 1 ps and 0.2431 and 0.9178 rad at 2 ps, at a third of the run time;
 each frequency is measured over 8 or more whole cycles after a 2 ns start-up, and must agree
-within 0.5 % between the two halves of its window (settled); a point that has not settled runs
-again with its window 2 ns later, one with too few cycles with a longer window.
+within 0.5 % between the two halves of its window (settled). The first window is 4 ns at vmid,
+and at the other taps, which run after vmid, 11 cycles at the band's vmid frequency (at tt 14 %
+less simulated time than 4 ns everywhere). A point that has not settled runs again with its
+window 2 ns later, one with too few cycles with a longer window.
 
 Run by the sign-off command (`python3 -m dewfall.osc`, cells bias v2i ring ladder tspc2 outbuf):
 the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST and run in $SIGNOFF_DIR, in a process pool
@@ -60,6 +62,11 @@ BANDS = 16
 TAPS = (("vlo", 5, 14), ("vmid", 7, 14), ("vhi", 9, 14))  # the ladder's taps, fractions of vdd
 T_START = 2e-9          # start-up: the ring settles within about 1.5 ns of its release (tt)
 WINDOW = 4e-9           # first try of the measurement window: 8 cycles at 2 GHz
+# The osc bench's vlo, vhi and vdd points: a first window of 11 cycles at the band's vmid
+# frequency, never under 1 ns. Eight whole cycles need nine periods in the window, and vlo lies
+# 11 to 13 % below vmid (9.6 periods).
+WINDOW_CYCLES = 11
+MIN_WINDOW = 1e-9
 MAX_STEP = 1e-12        # the first step, and the default largest step of a deck
 TUNE_MAX_STEP = 2e-12   # tuning and step runs: 50 steps a cycle up to 10 GHz, finer above (STEPS_PER_CYCLE)
 STEPS_PER_CYCLE = 50
@@ -380,14 +387,15 @@ def run_decks(make, finer=None):
     return done
 
 
-def tune(corner, points):
-    """f, power, end voltages and measurement start of each (band, tap) point. A point with too
-    few cycles in its window runs again with a window of 12 cycles at the frequency it showed;
-    one that has not settled runs again with its window 2 ns later (the lowest bands start
-    slowest); one whose frequency gave fewer than STEPS_PER_CYCLE steps a cycle runs again with
-    a finer step."""
+def tune(corner, points, windows=None):
+    """f, power, end voltages and measurement start of each (band, tap) point. The first window
+    of a point is windows[point] where given, else WINDOW. A point with too few cycles in its
+    window runs again with a window of 12 cycles at the frequency it showed; one that has not
+    settled runs again with its window 2 ns later (the lowest bands start slowest); one whose
+    frequency gave fewer than STEPS_PER_CYCLE steps a cycle runs again with a finer step."""
     results = {}
-    todo = {point: (T_START, T_START + WINDOW, TUNE_MAX_STEP) for point in points}
+    windows = windows or {}
+    todo = {point: (T_START, whole_ps(T_START + windows.get(point, WINDOW)), TUNE_MAX_STEP) for point in points}
     for attempt in range(4):
         decks = run_decks(lambda guess: {point: tuning_deck(corner, *point, t_stop, guess, step)
                                          for point, (_, t_stop, step) in todo.items()})
@@ -429,6 +437,12 @@ def tune(corner, points):
     raise AssertionError("unreachable")
 
 
+def first_window(f_mid):
+    """The first measurement window of a band's other tuning points, from its frequency at vmid:
+    WINDOW_CYCLES cycles at that frequency, at least MIN_WINDOW, whole ps."""
+    return float(whole_ps(max(MIN_WINDOW, WINDOW_CYCLES / f_mid)))
+
+
 def check_ring_nodes(netlist_text):
     """The ring's subcircuit must hold the nodes that the bench's start (RING_START) names."""
     found = re.search(r"(?ims)^\.subckt\s+ring\s(.*?)^\.ends", netlist_text)
@@ -447,8 +461,14 @@ def run_bench(corner):
           f"(5/14, 7/14, 9/14 of vdd: {', '.join(f'{corner.vdd * n / d:.4f} V' for _, n, d in TAPS)}); "
           f"{spice.jobs()} parallel runs")
     check_ring_nodes(Path(corner.netlist).read_text())
-    points = [(band, tap) for band in range(BANDS) for tap, _, _ in TAPS] + [(BANDS - 1, "vdd")]
-    results = tune(corner, points)
+    # vmid first, at the fixed first window; then vlo, vhi and vdd with a first window of
+    # WINDOW_CYCLES cycles at the band's vmid frequency, which covers vlo's lower frequency (about
+    # 12 % below vmid at every corner)
+    middle = [(band, "vmid") for band in range(BANDS)]
+    results = tune(corner, middle)
+    others = [(band, tap) for band in range(BANDS) for tap, _, _ in TAPS if tap != "vmid"] + [(BANDS - 1, "vdd")]
+    results.update(tune(corner, others, {(band, tap): first_window(results[(band, "vmid")][0])
+                                         for band, tap in others}))
     for (band, tap), (_, _, ends, _) in results.items():
         check_taps(ends, corner.vdd, tap)
     f_table = np.array([[results[(band, tap)][0] for tap, _, _ in TAPS] for band in range(BANDS)])

@@ -169,9 +169,11 @@ def jobs():
 
 
 def run_many(decks, workers=None, keep_going=False):
-    """Run the decks in a process pool of `workers` (default jobs()) and return their logs in
-    order. Every deck runs; then the first failure, if any, is raised with the count of others,
-    or with keep_going each failed deck's SpiceError stands in the list in place of its log."""
+    """Run the decks on `workers` threads (default jobs()) and return their logs in order. Each
+    thread waits on its ngspice process (and, where there is one, for a token of the pool), so
+    threads serve as well as processes and cost no memory of their own. Every deck runs; then the
+    first failure, if any, is raised with the count of others, or with keep_going each failed
+    deck's SpiceError stands in the list in place of its log."""
     decks = list(decks)
     workers = workers or jobs()
     if workers == 1 or len(decks) <= 1:
@@ -182,7 +184,7 @@ def run_many(decks, workers=None, keep_going=False):
             except SpiceError as error:
                 results.append(error)
     else:
-        with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             futures = [pool.submit(run, deck) for deck in decks]
             results = []
             for future in futures:

@@ -365,3 +365,28 @@ def test_a_step_run_that_stops_at_an_edge_runs_again_finer(corner, monkeypatch):
                         [spice.SpiceError("doAnalyses: TRAN:  Timestep too small")] * len(list(decks)))
     with pytest.raises(spice.SpiceError, match="too small"):
         osc.run_decks(make(2e-12), finer=make(1e-12))    # still stopping at the finer step
+
+
+def test_first_window_is_eleven_cycles_at_vmid_on_a_whole_ps():
+    assert osc.first_window(5e9) == pytest.approx(2.2e-9, abs=1e-15)
+    assert osc.first_window(3e9) == pytest.approx(3.667e-9, abs=1e-15)
+    assert osc.first_window(20e9) == pytest.approx(osc.MIN_WINDOW)
+
+
+def test_a_given_first_window_sets_the_decks_stop(corner, monkeypatch):
+    stops = []
+
+    def fake_run_many(decks, keep_going=False):
+        decks = list(decks)
+        stops.extend(float(next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[2])
+                     for deck in decks)
+        return ["log"] * len(decks)
+
+    def fake_read(deck, vectors):
+        t_stop = float(next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[2])
+        return tuning_data(5e9, t_stop=t_stop)
+
+    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
+    monkeypatch.setattr(osc, "_read", fake_read)
+    osc.tune(corner, [(3, "vlo"), (3, "vhi")], {(3, "vlo"): 2e-9})
+    assert stops == [pytest.approx(osc.T_START + 2e-9), pytest.approx(osc.T_START + osc.WINDOW)]
