@@ -265,3 +265,77 @@ def test_main_exits_1_on_a_failed_measurement(corner, monkeypatch, capsys):
     monkeypatch.setattr(spice, "corner_from_environment", lambda: corner)
     assert powerup.main() == 1
     assert not re.search(r"(?m)^\w+ = ", capsys.readouterr().out)
+
+
+# ---------------------------------------------------------------- the bias's and the V-to-I's start-up
+
+START_CELLS = ("bias", "v2i", "ladder")
+
+# bias and V-to-I with the ladder's vmid on vctrl through 1 kOhm, the pump's and the buffer's
+# input diodes on the bias, and the ring's supply into its load at tt
+START_BENCH = """* dewfall power-up test: bias and V-to-I
+.include "{models}"
+.temp 25
+.param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
+{cells}
+Xlad vlo vmid vhi vdd 0 ladder
+Rctl vmid vctrl 1k
+Cctl vctrl 0 2p
+Xbias icp iugb iv2i_m vdd 0 bias
+Ncp icp icp 0 0 nmos_lvt l=20n nfin=4
+Nugb iugb iugb 0 0 nmos_lvt l=20n nfin=4
+Vib iv2i_m iv2i 0
+Xv2i vctrl iv2i vring vdd 0 v2i
+Rring vring 0 218
+"""
+
+START_VECTORS = ("v(vdd)", "i(vib)", "v(xbias.su)", "v(xv2i.pre)", "v(iv2i)", "v(xv2i.gf)", "v(xv2i.pr)",
+                 "v(xv2i.prf)")
+
+
+def start_bench(models, lines):
+    cells = "\n".join((powerup.ROOT / "analog" / f"{cell}.sp").read_text() for cell in START_CELLS)
+    return START_BENCH.format(models=models, cells=cells) + "\n".join(lines) + "\n"
+
+
+def test_bias_start_up_and_filter_bypass_are_off_in_operation(tmp_path, kit_models):
+    probes = {"startup": "@n.xbias.nsua[ids]", "ota": "@n.xbias.nm4b[ids]", "bypass_fn": "@n.xv2i.nbfn[ids]",
+              "bypass_fp": "@n.xv2i.nbfp[ids]", "bypass_rn": "@n.xv2i.nbrn[ids]", "bypass_rp": "@n.xv2i.nbrp[ids]",
+              "bias": "i(vib)", "pre": "v(xv2i.pre)", "su": "v(xbias.su)"}
+    control = ["Vdd vdd 0 0.7", ".control", "op"] + [f"print {vector}" for vector in probes.values()] + [".endc", ".end"]
+    log = spice.run(spice.Deck(start_bench(kit_models, control), tmp_path, "startup_op", timeout=120))
+    printed = {name.lower(): float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)}
+    missing = [vector for vector in probes.values() if vector not in printed]
+    assert not missing, f"ngspice printed no {missing}"
+    found = {name: printed[vector] for name, vector in probes.items()}
+
+    # the start-up device under 0.1 % of the OTA's output branch, which it helps
+    assert abs(found["ota"]) > 1e-6
+    assert abs(found["startup"]) < 1e-3 * abs(found["ota"])
+    assert found["su"] < 0.05
+    # the bypass switches open, and carrying nothing against the 20 uA diode behind them
+    assert found["pre"] < 0.01
+    for name in ("bypass_fn", "bypass_fp", "bypass_rn", "bypass_rp"):
+        assert abs(found[name]) < 1e-3 * abs(found["bias"]), (name, found)
+
+
+def test_filter_bypass_opens_after_the_bias_is_up(tmp_path, kit_models):
+    stop = 600e-9
+    lines = [f"Vdd vdd 0 pwl(0 0 {powerup.RAMP:.6g} 0.7)", *powerup.GEAR,
+             *spice.transient(1e-12, stop, 2e-9, "startup.dat", START_VECTORS)]
+    deck = spice.Deck(start_bench(kit_models, lines), tmp_path, "startup", ("startup.dat",), timeout=120)
+    spice.run(deck)
+    data = measure.read_wrdata(tmp_path / "startup.dat", START_VECTORS)
+    t, vdd, bias, pre = data["time"], data["v(vdd)"], data["i(vib)"], data["v(xv2i.pre)"]
+
+    bias_up = powerup.settle_time(t, bias, bias[-1], 0.01 * bias[-1], "V-to-I bias")
+    closed = np.nonzero(pre > vdd / 2)[0]
+    assert len(closed), "the bypass never closed"
+    opened = t[closed[-1]]
+    # closed from the ramp on, and open only once the bias is within 1 % of its end value
+    assert pre[np.searchsorted(t, 0.5 * powerup.RAMP)] > 0.9 * vdd[np.searchsorted(t, 0.5 * powerup.RAMP)]
+    assert bias_up < opened < stop - 100e-9
+    # the start-up branch off by then, and the filters left on their end values
+    assert data["v(xbias.su)"][-1] < 0.05
+    assert abs(data["v(xv2i.gf)"][-1] - data["v(iv2i)"][-1]) < 1e-3
+    assert abs(data["v(xv2i.prf)"][-1] - data["v(xv2i.pr)"][-1]) < 1e-3

@@ -30,7 +30,10 @@ architecture's budgets ask).
 
 The outputs are sourced from vdd into the consumer's diode-connected NMOS. The OTA's tail is a
 resistor, always on. With no current in R0 the OTA's output side pulls the pass gate low, so there
-is no zero-current state and no start-up circuit is needed.
+is no zero-current state. The Miller capacitor to vdd would still carry the gate up with the supply
+during power-up, so a start-up branch pulls the gate to vss while R0 carries no current (Rsu and
+Nsn sense it) and is off once it does, leaking under 0.5 nA at 110 °C. The reference divider's
+capacitor is split between vdd and vss, so vref follows vdd/2 through the ramp.
 
 ## cp
 
@@ -170,6 +173,12 @@ degenerated, so its flicker is referred to vctrl as its own input noise only. Bo
 resistor-degenerated and stacked (2 × 20 nm) with many fins, since their flicker goes straight
 into the ring's current. At vctrl = vdd the current is bounded by Rs and by the output device
 leaving saturation, which caps the ring's highest frequency, where the dividers must still count.
+
+At power-up the 400 kHz filters would hold the ring's current 65 to 70 % low for microseconds.
+A timer (Ct, discharged by a copy of the bias diode once the bias current arrives) keeps two
+transmission gates across the filter resistors on for 100 to 220 ns, by which time the bias has
+settled. In operation the gates are off with no voltage across them, so the filters keep their
+time constant.
 
 ## ring
 

@@ -280,6 +280,24 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   cycle, two thirds of them under 1 ps. KLU in place of Sparse 1.3 gains under 10 %. The run stays
   at trap and 5 ps.
 
+- **The planted faults' runs had one core.** The whole run set DEWFALL_JOBS=1 (one ngspice at a
+  time a bench), so after the rows the pump fault's mismatch point at ss ran its 105 decks one
+  at a time (8.2 minutes of the run of d429375). Fix: the benches start their runs on threads,
+  which cost no memory while they wait for the pool, as many as there are cores, and the pool
+  alone decides what runs.
+- **The CPU time of the whole run, about 450 CPU-minutes, sets its length** (the loop chain
+  at ss is about 37 of the 58 minutes of rows). One run of each deck at tt, 110 °C (eight at
+  once on the machine) gave the split: the oscillator bench's 588 tuning runs about 12 s each
+  and its 30 band steps 44 s each (about 145 CPU-minutes), the loop bench about 145 (its six
+  ten-cycle runs 15 minutes each, its settling runs 14 to 22), the blocks bench 75 (the pfd deck
+  279 s a point), the mismatch bench 25 and the divider deck 22 (441 s a corner). Fixes: the pfd
+  deck and the divider's 5 GHz runs at a largest step of 2 ps (pfd: reset pulse 0.07 ps off the
+  1 ps run in 55 % of the time; divider: latency 0.35 ps off in 64 %), and the osc bench's
+  windows at vlo, vhi and vdd from the band's measured vmid frequency (14 % less simulated time
+  at tt, figures within 0.05 %). Tried without a gain: the settling run at 10 ps with trap's
+  damping still stops at ref_mid (`xmu` 0.45 and 0.4 at 2.1 ns, 0.3 and 0.2 at 0.11 and
+  0.006 ns, against 0.11 ns at 0.5).
+
 ## Mismatch bench
 
 Each FinFET draws its own `delvtrand` of the corner's vt_sigma from a stream of its cell copy's
@@ -322,25 +340,35 @@ expanded first. +10 mV of `delvtrand` acts as +10 mV on the gate within 2 %.
 The power-up bench ramps vdd and the logic's driver supply from 0 over 100 ns, with the logic's
 outputs at their reset values, and sets no node inside the IP. A whole-IP run shows the ring's
 start; a long run of the blocks without a fast node (the ring's supply stood in by its load) shows
-the bias, the V-to-I and the buffer's precharge. Its first runs found three start-up faults,
-still open (pending):
+the bias, the V-to-I and the buffer's precharge. Its first runs found three start-up faults:
 
-- **The bias wakes only after the ramp.** Its outputs stay under 1 nA until about 150 ns and are
-  within 1 % at 412 ns at tt, after the search's first count at 300 ns. Cause: the Miller
-  capacitor (1 pF, gate to vdd) holds the pass devices' gate at vdd through the ramp, and the
-  OTA's tail slews it down only afterwards (0.58 V at 200 ns, 0.39 V at 276 ns). Mend to try: a
-  start-up device that pulls the gate down while the outputs carry no current, or the capacitor
-  referred to vss.
-- **The buffer drives vctrl above vmid before it has its bias.** vctrl reaches 0.432 V at 226 ns
-  at tt and C1 charges to 0.365 V, so vctrl is at vmid at 314 ns and C1 at 489 ns. Cause: with no
-  bias the sink is off, while the output stage's gate sits near 0.42 V and sources current through
-  the hold gates. This follows from the bias.
-- **The ring's current is 65 to 70 % low when the search starts**, and within 1 % only at 2.4,
-  3.0 and 1.7 µs (tt, ss, ff). Cause: the V-to-I's 400 ns filters start moving only once the
-  bias wakes. The search would count a ring far slower than in lock (1.0 GHz at 95 ns against
-  4.03 GHz settled in band 8 at tt), keep too many bits and choose too high a band. Mend to
-  choose: the filter resistors bypassed while the pump is off, or a longer wait before the first
-  search.
+- **The bias woke only after the ramp.** Its outputs stayed under 1 nA until about 150 ns and
+  were within 1 % at 412 ns at tt, after the search's first count at 300 ns. Cause: the Miller
+  capacitor (1 pF, gate to vdd) held the pass devices' gate at vdd through the ramp, and the
+  OTA's tail slewed it down only afterwards; the reference divider's 1 pF also left vref 3.9 %
+  low at 300 ns. Fix: Cref split in halves to vdd and vss, and a start-up branch (a detector
+  on R0's current, Rsu and Nsn, and a stacked RVT pull-down on the gate) that leaks at most
+  0.45 nA once the bias runs. The bias settles at 141, 179 and 117 ns (tt, ss, ff).
+- **The first start-up device pulled the gate onto x and did not start the bias.** It worked as
+  a source follower into R0, so its current stopped near 5 uA, under the 7 uA that Cc carries at
+  7 V/us. Fix: the pull-down to vss.
+- **The ring's current was 65 to 70 % low when the search started**, and within 1 % only at 2.4,
+  3.0 and 1.7 us (tt, ss, ff). Cause: the V-to-I's 400 ns filters start moving only once the
+  bias wakes, and its replica's 2 pF held vref 150 ns behind vdd/2. The search would have counted
+  a ring far slower than in lock (1.0 GHz at 95 ns against 4.03 GHz settled in band 8 at tt).
+  A diode across the filter resistor leaves a threshold's residue that then decays at 400 ns, so
+  it was not used. Fix: the replica's capacitor split like the bias's, and a self-timed bypass of
+  both filter resistors by transmission gates, held on for 100 to 220 ns after the bias current
+  arrives (a 2 pF timer), with 20 fF on the gates' drive so that the gear runs follow their
+  edges. In operation the gates carry under 1 fA, and the V-to-I's operating point and noise
+  spectrum are within 0.002 % and 0.01 % of the filter without them. The ring's current settles
+  at 192, 242 and 151 ns. With a supply ramp slower than about 300 ns the timer ends before the
+  ramp does (a 1 us ramp settles 0.93 us after its end at tt, against 2.0 us before the bypass).
+- **The buffer's precharge stays slow once the bias is fast.** vctrl reaches vmid in time, but
+  C1 charges only through R1, and with vctrl held at vmid from the start it still lags the ramp
+  by about 0.2 V: 478, 633 and 339 ns after the ramp's end against 200 (pending). The earlier
+  figures (388, 311, 270 ns) were better only because the unbiased buffer overdrove vctrl. A mend
+  needs a path onto C1 while the buffer holds, or a longer precharge.
 - **Trap stops as the ring starts from a supply ramp** ("timestep too small" at 81.9 ns at tt,
   with largest steps of 20 and 50 ps, with and without rshunt); the slow run stopped at 246.6 ns
   as the bias woke. Gear stopped too with the default chgtol, with 200 ps steps and with trtol
