@@ -34,7 +34,10 @@ CORES := $(shell nproc)
 signoff:
 	DEWFALL_JOBS=$(CORES) DEWFALL_CORES=$(CORES) DEWFALL_RESERVED=3 signoff run -j 32 $(CONFIG)
 
-test: pytest signoff
+# The tests run beside the sign-off run: the block decks' failing-input tests take about five
+# minutes of ngspice on one core.
+test:
+	$(MAKE) --no-print-directory -j 2 pytest signoff
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)

@@ -209,7 +209,9 @@ echo "rst_updn_max_mv = $&rmv"
 echo "r5_pass = $r5"
 
 * lock threshold: bisection between Delta/2 (q = 0) and 2 Delta (q = 1), each sign,
-* five halvings (1.4 ps); q from the first compared cycle (the run ends at 4.8 ns)
+* five halvings (1.4 ps); q from the first compared cycle (the run ends at 4.8 ns). The bracket's
+* ends run too, and a sampler already high at Delta/2 prints 0 ps, one still low at 2 Delta
+* 120 ps, so that a threshold outside the bracket fails its row
 foreach sg 1 -1
   set lo = 15e-12
   set hi = 60e-12
@@ -234,10 +236,34 @@ foreach sg 1 -1
     end
   end
   let th = ($lo + $hi) / 2 * 1e12
+  set ths = "$&th"
+  * the bracket's ends: q = 1 at Delta/2 puts the threshold below it, q = 0 at 2 Delta above
+  foreach ee 15e-12 60e-12
+    let ev = $sg * $ee
+    alterparam err = $&ev
+    reset
+    tran 1p 4.8n 0 2p
+    let vh = v(vb)[0] / 2
+    let qv2 = -1
+    meas tran qv2 find v(q) at=4.75n
+    if qv2 lt -0.5
+      let n = $nbad + 1
+      set nbad = "$&n"
+    end
+    if $ee = 15e-12
+      if qv2 gt vh
+        set ths = 0
+      end
+    else
+      if qv2 lt vh
+        set ths = 120
+      end
+    end
+  end
   if $sg = 1
-    echo "lock_threshold_pos_ps = $&th"
+    echo "lock_threshold_pos_ps = $ths"
   else
-    echo "lock_threshold_neg_ps = $&th"
+    echo "lock_threshold_neg_ps = $ths"
   end
 end
 echo "measure_failures = $nbad"

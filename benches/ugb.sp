@@ -6,7 +6,9 @@
 * DC: vctrl held by a bench source (1 mOhm ammeter resistor) swept over vlo..vhi in nine points.
 * Transient: holding source opened, vctrl and C1 start at 0 V; hold = 1 and hsel steps the tap
 * every 600 ns: vmid (precharge from 0 V), vhi, vmid, vlo, vmid. Settled = within 1 mV (1 % of
-* the 0.1 V step) of the selected tap for good.
+* the 0.1 V step) of the selected tap for good, the tap's voltage taken from the operating point.
+* Under trap the taps, loaded by their wire capacitance alone, ring from one time step to the
+* next after a tap switches (+-0.7 mV at 0.30 fF a net), which the bench read as vctrl's error.
 * Figures:
 *   track_mv_vlo/vmid/vhi   vdum - vctrl at the taps (mV); track_mv_worst: largest size over
 *                           the nine points
@@ -109,6 +111,13 @@ set num_threads=1
 op
 let tmp = -i(vddu)*1e6
 set idd = $&tmp
+* the taps carry no DC load but the buffer's gates
+let tmp = v(vlo)
+set taplo = $&tmp
+let tmp = v(vmid)
+set tapmid = $&tmp
+let tmp = v(vhi)
+set taphi = $&tmp
 dc vset $&vlov $&vhiv $&stepv
 let e = (v(vdum)-v(vctrl))*1e3
 let n = length(e)
@@ -134,12 +143,12 @@ let track_mv_vlo = $tlo
 let track_mv_vmid = $tmid
 let track_mv_vhi = $thi
 let track_mv_worst = $tworst
-let ev = abs(v(vctrl)-v(vmid))
-let eh = abs(v(vctrl)-v(vhi))
-let el = abs(v(vctrl)-v(vlo))
-let zv = abs(v(xlpf.z)-v(vmid))
-let zh = abs(v(xlpf.z)-v(vhi))
-let zl = abs(v(xlpf.z)-v(vlo))
+let ev = abs(v(vctrl)-$tapmid)
+let eh = abs(v(vctrl)-$taphi)
+let el = abs(v(vctrl)-$taplo)
+let zv = abs(v(xlpf.z)-$tapmid)
+let zh = abs(v(xlpf.z)-$taphi)
+let zl = abs(v(xlpf.z)-$taplo)
 * sentinels: a failed meas keeps the old value
 let t0 = -1
 let t1 = -1
@@ -157,6 +166,27 @@ meas tran c1 find zh at=725n
 meas tran c2 find zv at=1325n
 meas tran c3 find zl at=1925n
 meas tran c4 find zv at=2525n
+* settled for good: within 1 mV at each window's end as well
+meas tran w0 find ev at=599n
+meas tran w1 find eh at=1199n
+meas tran w2 find ev at=1799n
+meas tran w3 find el at=2399n
+meas tran w4 find ev at=2999n
+if w0 > 1m
+  let ok = 0
+end
+if w1 > 1m
+  let ok = 0
+end
+if w2 > 1m
+  let ok = 0
+end
+if w3 > 1m
+  let ok = 0
+end
+if w4 > 1m
+  let ok = 0
+end
 if t0 < 0
   let ok = 0
 end

@@ -286,7 +286,7 @@ def failures(results):
             if isinstance(result, Exception)]
 
 
-def table_text(results, date):
+def table_text(results, date, about=""):
     lines = [
         "# Crossings",
         "",
@@ -296,7 +296,7 @@ def table_text(results, date):
         "Each block's shortest bench ran once at every crossing and at the sign-off corner beside it, "
         "on schematic transistors through `signoff sim`: the block decks, and the osc bench's tuning "
         "of all 16 bands without its band steps. "
-        f"This table was made by `python3 -m dewfall.crossings` on {date}.",
+        f"This table was made by `python3 -m dewfall.crossings` on {date}." + (f" {about}" if about else ""),
         "",
         "A crossing keeps its sign-off corner's values but for the ones it names. ss is 0.665 V and "
         "110 °C with R and C × 1.15, ff is 0.735 V and −20 °C with R and C × 0.85, and every net "
@@ -373,6 +373,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="runs at once, one ngspice each")
     parser.add_argument("--only", help="benches, with commas between them (default: all)")
     parser.add_argument("--from-logs", action="store_true", help="read the last runs' logs, run nothing")
+    parser.add_argument("--about", default="", help="the runs that made the table, for its opening lines")
     args = parser.parse_args(argv)
     os.chdir(ROOT)
     benches = args.only.split(",") if args.only else list(BENCHES)
@@ -392,7 +393,7 @@ def main(argv=None):
     if set(benches) == set(BENCHES):
         derived(results)
         date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
-        DOC.write_text(table_text(results, date))
+        DOC.write_text(table_text(results, date, args.about))
         print(f"crossings: wrote {DOC}")
     for point, bench, figure, value in misses(results):
         print(f"crossings: missed: {bench} {figure} = {value:.4g} at {point.label}")

@@ -56,6 +56,10 @@ PRESET_BAND = {"tt": 10, "ss": 12, "ff": 7}
 FIT_TAPS = (4, 5, 6, 7, 8, 9, 10)
 JOBS = 3                      # parallel ngspice runs unless DEWFALL_JOBS says otherwise
 MAX_STEP = 5e-12              # largest step: above it ASAP7's models stop at clock edges
+# Even at 5 ps a settling run can stop with "timestep too small" at the ref driver's middle node
+# (ff, after the bias's start-up branch: at 20.1 ns, 150 ps after a ref edge; 4 ps ran through);
+# it runs again at the next step here.
+SETTLE_STEPS = (MAX_STEP, 4e-12, 3e-12)
 MAX_STEP_RING = 4e-12         # transistor runs: 50 steps a cycle of the ring at 5 GHz
 # A transistor run of the whole IP can stop with "timestep too small" at an edge (ff: at the PFD-held
 # run's first ref edge, 11.6 ns, the ring running); it runs again at the next largest step here.
@@ -221,7 +225,7 @@ class SettleStart:
     ref_delay: float
 
 
-def settle_deck(corner, band, coefficients, delay, r_ring, start, t_pfd, t_stop, name="settle"):
+def settle_deck(corner, band, coefficients, delay, r_ring, start, t_pfd, t_stop, name="settle", max_step=MAX_STEP):
     f0, f1, f2, f3 = coefficients
     lines = [
         f"* dewfall loop settling run: band {band}, N = {N}; behavioural oscillator and dividers",
@@ -243,9 +247,24 @@ def settle_deck(corner, band, coefficients, delay, r_ring, start, t_pfd, t_stop,
         f".param f0={f0:.8g} f1={f1:.8g} f2={f2:.8g} f3={f3:.8g} ndiv={N} delay={delay:.6g} rring={r_ring:.6g}",
         f".ic v(xpll.vctrl)={start.v_ctrl:.6f} v(xpll.xlpf.z)={start.v_c1:.6f} "
         f"v(xpll.xvco.x)={start.x:.9f} v(xpll.xvco.y)={start.y:.9f} {LATCH_IC}",
-        *spice.transient(1e-12, t_stop, MAX_STEP, f"{name}.dat", SETTLE_VECTORS),
+        *spice.transient(1e-12, t_stop, max_step, f"{name}.dat", SETTLE_VECTORS),
     ]
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",), timeout=7200)
+
+
+def run_stepped(make, steps=SETTLE_STEPS, log=print):
+    """Run make(max_step) at the first of steps, and again at the next where ngspice stops with
+    "timestep too small"; returns the step that ran. Any other failure raises, as does the last."""
+    for max_step in steps:
+        try:
+            spice.run(make(max_step))
+            return max_step
+        except spice.SpiceError as error:
+            stopped = not error.op_failed and "timestep too small" in str(error).lower()
+            if not stopped or max_step == steps[-1]:
+                raise
+            log(f"loop: {error}; running it again at a largest step of {steps[steps.index(max_step) + 1] * 1e12:g} ps")
+    raise AssertionError("unreachable")
 
 
 def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESSES[0], name="cycles",
@@ -606,9 +625,9 @@ def settling(corner, band, coefficients, v_lock, held, r_ring, tau, log, beside=
         f"value {v_lock:.4f} V (the ring {100 * (f_start / (N * F_REF) - 1):+.2f} %); the first divided edge "
         f"about {START_LEAD * 1e12:.0f} ps behind the first ref edge; {t_stop * 1e9:.0f} ns, "
         f"{t_stop / tau:.2f} R1*C1")
-    deck = settle_deck(corner, band, coefficients, delay, r_ring, start, T_SETTLE_RELEASE, t_stop)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(spice.run, deck)
+        settle_job = pool.submit(run_stepped, lambda step: settle_deck(
+            corner, band, coefficients, delay, r_ring, start, T_SETTLE_RELEASE, t_stop, max_step=step), log=log)
         beside_job = pool.submit(beside) if beside else None
         settle_job.result()
         try:
@@ -634,7 +653,8 @@ def settling(corner, band, coefficients, v_lock, held, r_ring, tau, log, beside=
         name = f"settle_ext{extension}"
         log(f"loop: settling run not settled: extension {extension} of {EXTENSIONS}, {t_stop * 1e9:.0f} ns from its "
             f"end state (vctrl {state.v_ctrl:.5f} V, C1 {state.v_c1:.5f} V)")
-        spice.run(settle_deck(corner, band, coefficients, delay, r_ring, state, state.ref_delay / 2, t_stop, name))
+        run_stepped(lambda step: settle_deck(corner, band, coefficients, delay, r_ring, state, state.ref_delay / 2,
+                                             t_stop, name, max_step=step), log=log)
         end = measure.read_wrdata(Path(corner.folder) / f"{name}.dat")
         _, more = segment_errors(end, corner.vdd, state.ref_delay / 2)
         errors = np.concatenate([errors, more])

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from dewfall import spice
+from dewfall import blocks, spice
 from dewfall.expand import ExpandError, expand
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -190,11 +190,7 @@ Ren ensrc en 50
 
 
 def currents(log):
-    values = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
-    names = ["up_merged", "up_expanded", "dn_merged", "dn_expanded"]
-    missing = [name for name in names if name not in values]
-    assert not missing, f"ngspice printed no {missing}"
-    return {name: float(values[name]) for name in names}
+    return {name: float(value) for name, value in blocks.log_figures(log, ["up_merged", "up_expanded", "dn_merged", "dn_expanded"]).items()}
 
 
 def test_expanded_pump_carries_the_merged_currents(tmp_path, kit_models):

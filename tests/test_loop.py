@@ -590,6 +590,20 @@ def test_first_start_runs_a_stopped_run_again_at_a_finer_step(monkeypatch):
     assert len(calls) == 2
 
 
+def test_a_settling_run_that_stops_runs_again_at_each_finer_step(monkeypatch):
+    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 2.01e-08"] * 2 + ["ok"])
+    assert loop.run_stepped(lambda step: step, log=lambda text: None) == loop.SETTLE_STEPS[2]
+    assert calls == list(loop.SETTLE_STEPS)
+    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small"] * 3)
+    with pytest.raises(spice.SpiceError, match="too small"):
+        loop.run_stepped(lambda step: step, log=lambda text: None)
+    assert len(calls) == 3
+    calls = fake_runs(monkeypatch, ["op", "ok"])
+    with pytest.raises(spice.SpiceError):
+        loop.run_stepped(lambda step: step, log=lambda text: None)
+    assert len(calls) == 1
+
+
 def test_count_error_catches_a_counter_of_n_plus_one_with_the_ring_on_ref():
     # design review L5: the ring runs exactly N cycles a ref period, so ring edges between ref
     # edges stay 20; the counter divides by 21, and its divided periods show it

@@ -1,0 +1,222 @@
+"""Failing-input tests of the block decks' own measurements (design review of the first landing,
+L9): each deck's own text runs against stand-ins of its blocks whose answer is known."""
+
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from dewfall import blocks, measure, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+
+HEADER = """* stand-in corner: the kit's typical models at 25 C
+.include "{models}"
+.option seed=1 method=trap
+.temp 25
+.param vdd=0.7
+.param rscale=1.0
+.param cscale=1.0
+.param cwire=1.5e-16
+.param vt_sigma=0.01
+"""
+
+# Every deck runs on the kit's FinFET drivers and loads at about 1 ms a time point on one core, so
+# the pfd and div runs take 40 to 60 s each (the Makefile runs the tests beside the sign-off run).
+
+
+@dataclasses.dataclass
+class Run:
+    """A deck's figures as its log printed them (None unless it printed all of them) and the
+    run's error (None for a clean run)."""
+
+    figures: dict | None
+    error: Exception | None
+
+    def clean(self):
+        if self.error:
+            raise self.error
+        return self.figures
+
+
+# one run for each deck and set of stand-in parameters, shared by the tests that read it
+RUNS = {}
+
+
+def build(deck, netlist_text, models, folder):
+    """benches/DECK.sp as the blocks bench builds it: the corner's header and netlist after its
+    title line, pfd in its short form."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(HEADER.format(models=models))
+    netlist.write_text(netlist_text)
+    corner = spice.Corner("tt", "tt", 0.7, 25.0, {"cwire": 1.5e-16}, header, netlist, folder)
+    return blocks.block_deck(corner, deck, folder / "run")
+
+
+def deck_run(deck, fixture, params, models, folder, cells=()):
+    """The deck with the stand-ins of tests/fixtures/FIXTURE, their PARAMS and the project's
+    CELLS as its netlist."""
+    key = (deck, fixture, tuple(sorted(params.items())), tuple(cells))
+    if key not in RUNS:
+        text = "".join(f".param {name}={value}\n" for name, value in params.items())
+        text += (FIXTURES / fixture).read_text()
+        text += "".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in cells)
+        built = build(deck, text, models, folder)
+        error = None
+        try:
+            spice.run(built)
+        except spice.SpiceError as failed:
+            error = failed
+        try:
+            log = (Path(built.folder) / f"{deck}.log").read_text(errors="replace")
+            found = blocks.log_figures(log, blocks.deck_figure_names(deck, built.text))
+            figures = {name: float(value) for name, value in found.items()}
+        except (OSError, measure.MeasureError) as missing:
+            figures, error = None, error or missing
+        RUNS[key] = Run(figures, error)
+    return RUNS[key]
+
+
+# ---------------------------------------------------------------- ugb: hold settling and precharge
+
+STEP = 0.1          # V, one tap step at vdd = 0.7
+BAND = 1e-3         # V, settled
+VMID = 0.35
+WINDOW_NS = 600     # each tap is held this long
+
+
+def ugb(models, folder, up, down, gain=1.0, tail=0.0):
+    params = {"standin_tau_up": up, "standin_tau_down": down, "standin_gain": gain, "standin_tail": tail}
+    return deck_run("ugb", "ugb_standin.sp", params, models, folder, cells=("lpf", "ladder"))
+
+
+def settle_ns(tau):
+    return tau * math.log(STEP / BAND) * 1e9
+
+
+@pytest.mark.parametrize("up, down", [
+    pytest.param(20e-9, 40e-9, id="falling_slower"),
+    pytest.param(40e-9, 20e-9, id="rising_slower"),
+])
+def test_ugb_settling_of_a_single_pole_hold(tmp_path, kit_models, up, down):
+    """Each step settles to 1 mV in tau * ln(100), the worst is the slower direction's, whichever
+    it is, and precharge (rising from 0 V) takes tau_up * ln(vmid / 1 mV)."""
+    found = ugb(kit_models, tmp_path, up, down).clean()
+    rising, falling = settle_ns(up), settle_ns(down)
+    assert found["settle_ns_mid_hi"] == pytest.approx(rising, rel=0.01)
+    assert found["settle_ns_lo_mid"] == pytest.approx(rising, rel=0.01)
+    assert found["settle_ns_hi_mid"] == pytest.approx(falling, rel=0.01)
+    assert found["settle_ns_mid_lo"] == pytest.approx(falling, rel=0.01)
+    assert found["settle_ns_worst"] == pytest.approx(max(rising, falling), rel=0.01)
+    assert found["precharge_ns"] == pytest.approx(up * math.log(VMID / BAND) * 1e9, rel=0.01)
+
+
+def test_ugb_slower_precharge_reads_larger(tmp_path, kit_models):
+    fast = ugb(kit_models, tmp_path, 20e-9, 40e-9).clean()
+    slow = ugb(kit_models, tmp_path, 40e-9, 20e-9).clean()
+    assert slow["precharge_ns"] > 1.9 * fast["precharge_ns"]
+
+
+def test_ugb_hold_that_stops_short_of_the_tap_fails(tmp_path, kit_models):
+    """A hold at 0.99 of the tap ends 2.5 to 4.5 mV below it: the rising steps never come within
+    1 mV, and the deck prints no figures."""
+    run = ugb(kit_models, tmp_path, 20e-9, 20e-9, gain=0.99)
+    assert run.error is not None and run.figures is None
+
+
+def test_ugb_hold_with_a_slow_tail_fails(tmp_path, kit_models):
+    """The hold overshoots by a fifth of the step and comes back with 300 ns, so vctrl is still
+    outside 1 mV when the next step comes: no settling time below the window is right."""
+    run = ugb(kit_models, tmp_path, 20e-9, 20e-9, tail=0.2)
+    assert run.error is not None or run.figures["settle_ns_worst"] >= WINDOW_NS
+
+
+def test_ugb_without_the_buffer_fails(tmp_path, kit_models):
+    params = ".param standin_tau_up=20n standin_tau_down=20n standin_gain=1 standin_tail=0\n"
+    text = (FIXTURES / "ugb_standin.sp").read_text()
+    built = build("ugb", params + text[:text.index(".subckt ugb ")], kit_models, tmp_path)
+    with pytest.raises(spice.SpiceError):
+        spice.run(built)
+
+
+# ---------------------------------------------------------------- strongarm: kickback
+
+C2_DECK = 1.9e-12   # F, C2 of each vctrl copy in the deck
+KICK = 1.9e-15      # C, on each input at each clock edge
+
+
+def strongarm(models, folder, kick):
+    return deck_run("strongarm", "strongarm_standin.sp", {"standin_kick": kick}, models, folder)
+
+
+def test_strongarm_kickback_of_a_known_charge(tmp_path, kit_models):
+    """Each instance kicks its vctrl copy by KICK onto C2 (R1 * C2 = 3.6 ns is far longer than
+    the kick), and the figure adds the two."""
+    found = strongarm(kit_models, tmp_path, KICK).clean()
+    assert found["kickback_mv"] == pytest.approx(2 * KICK / C2_DECK * 1e3, rel=0.02)
+
+
+def test_strongarm_kickback_doubles_with_the_charge(tmp_path, kit_models):
+    single = strongarm(kit_models, tmp_path, KICK).clean()
+    double = strongarm(kit_models, tmp_path, 2 * KICK).clean()
+    assert double["kickback_mv"] / single["kickback_mv"] == pytest.approx(2.0, rel=0.01)
+
+
+# ---------------------------------------------------------------- pfd: lock sampler's threshold
+
+BRACKET = (15.0, 60.0)                                 # ps, the bisection's ends (Delta/2, 2 Delta)
+RESOLUTION = (BRACKET[1] - BRACKET[0]) / 2 ** 5 / 2    # the midpoint of its last interval
+APERTURE = 0.1                                         # ps, the ideal sampler's own
+
+
+def pfd(models, folder, up, down):
+    return deck_run("pfd", "pfd_standin.sp", {"standin_delay_up": up, "standin_delay_dn": down}, models, folder)
+
+
+def test_pfd_threshold_of_a_known_sampler_on_each_sign(tmp_path, kit_models):
+    """lkd is lk delayed 50 ps when UP leads and 30 ps when DN leads: the positive threshold (div
+    late, UP) reads 50 ps and the negative 30 ps."""
+    found = pfd(kit_models, tmp_path, 50e-12, 30e-12).clean()
+    assert found["measure_failures"] == 0
+    assert found["lock_threshold_pos_ps"] == pytest.approx(50.0, abs=RESOLUTION + APERTURE)
+    assert found["lock_threshold_neg_ps"] == pytest.approx(30.0, abs=RESOLUTION + APERTURE)
+
+
+def test_pfd_threshold_beyond_two_delta_is_out_of_the_bracket(tmp_path, kit_models):
+    found = pfd(kit_models, tmp_path, 80e-12, 10e-12).clean()
+    assert found["lock_threshold_pos_ps"] >= BRACKET[1]
+
+
+def test_pfd_threshold_below_half_delta_is_out_of_the_bracket(tmp_path, kit_models):
+    found = pfd(kit_models, tmp_path, 80e-12, 10e-12).clean()
+    assert found["lock_threshold_neg_ps"] <= BRACKET[0]
+
+
+# ---------------------------------------------------------------- div: count at f_test
+
+def div(models, folder, extra=0, late=0):
+    params = {"standin_extra": extra, "standin_late": late}
+    return deck_run("div", "div_standin.sp", params, models, folder)
+
+
+def test_div_right_count_passes(tmp_path, kit_models):
+    found = div(kit_models, tmp_path).clean()
+    assert (found["div_ratio_n16"], found["div_ratio_n20"], found["div_ratio_n24"]) == pytest.approx((16, 20, 24), abs=0.01)
+    assert found["count_ok_fmax"] == 1
+
+
+def test_div_count_of_n_plus_one_fails(tmp_path, kit_models):
+    """At 5 GHz the deck's last edge of each N falls past its run's end (N + 1 a period), so
+    ngspice reports failed measures, and the count at f_test reads 0."""
+    run = div(kit_models, tmp_path, extra=1)
+    assert run.error is not None
+    assert run.figures["count_ok_fmax"] == 0
+
+
+def test_div_count_starting_one_edge_late_fails(tmp_path, kit_models):
+    found = div(kit_models, tmp_path, late=1).clean()
+    assert found["div_offset_n20"] == pytest.approx(1, abs=0.2)
+    assert found["count_ok_fmax"] == 0

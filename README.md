@@ -235,7 +235,7 @@ temperatures is in the osc bench's table above.
 ## Use
 
     make loop     # the main job: the loop bench at typical (preset band, settling run, ten cycles on transistors)
-    make test     # the tests, then the whole sign-off run (this is CI's command)
+    make test     # the tests beside the whole sign-off run (this is CI's command)
 
 Other targets: `make search` (the loop bench with the band search on transistors first, which
 must choose the preset band), `make osc` (the oscillator bench), `make logic` (the logic
@@ -247,7 +247,7 @@ run). Set `CORNER=ss` or `CORNER=ff` for another corner.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`).
-`make test` runs the project's own tests and then `signoff run signoff/dewfall.toml` whole, on
+`make test` runs the project's own tests beside `signoff run signoff/dewfall.toml` whole, on
 every corner; its last line is the verdict. **Only SIGNOFF PASS is signed off.** SIGNOFF OPEN
 means that everything that failed stands on the pending list, `signoff/pending`, which CI prints:
 every row not met, and every bench, part and planted fault not built yet, each with its reason.

@@ -1,6 +1,6 @@
 # Crossings
 
-The crossings are corners that the specification's ranges allow but sign-off does not run: slow devices when cold (ss, −20 °C), fast devices when hot at the lowest supply (ff, 110 °C, 0.665 V), and the passives spread against the devices (ss with R and C × 0.85, ff with × 1.15). Each block's shortest bench ran once at every crossing and at the sign-off corner beside it, on schematic transistors through `signoff sim`: the block decks, and the osc bench's tuning of all 16 bands without its band steps. This table was made by `python3 -m dewfall.crossings` on 2026-12-21.
+The crossings are corners that the specification's ranges allow but sign-off does not run: slow devices when cold (ss, −20 °C), fast devices when hot at the lowest supply (ff, 110 °C, 0.665 V), and the passives spread against the devices (ss with R and C × 0.85, ff with × 1.15). Each block's shortest bench ran once at every crossing and at the sign-off corner beside it, on schematic transistors through `signoff sim`: the block decks, and the osc bench's tuning of all 16 bands without its band steps. This table was made by `python3 -m dewfall.crossings` on 2026-12-21. The ugb rows are from a run of the ugb deck alone with the buffer's new input pair (48 two-fin units a side) and the deck's comparison with the taps' operating-point voltages (`--only ugb`). Every other row is from the earlier run of every bench that 51095e9 recorded, before the bias's start-up branch and the V-to-I's filter bypass, which leave the operating point within 0.002 %.
 
 A crossing keeps its sign-off corner's values but for the ones it names. ss is 0.665 V and 110 °C with R and C × 1.15, ff is 0.735 V and −20 °C with R and C × 0.85, and every net carries 0.15 fF. A figure in bold misses its limit, and "failed" marks a run that gave no readable figure.
 
@@ -82,22 +82,22 @@ A crossing keeps its sign-off corner's values but for the ones it names. ss is 0
 | strongarm | threshold_below_mv | -15 to 15 | -0.1169 | -0.1173 | 0.04367 | 0.1069 | 0.04374 | -0.03116 |
 | strongarm | resolve_ps | ≤ 2000 | 87.63 | 207 | 88.84 | 94.56 | 66.07 | 93.83 |
 | strongarm | input_branch_pf | ≤ 0.2 | 0.1162 | 0.1158 | 0.08609 | 0.08644 | 0.08634 | 0.1164 |
-| ugb | track_mv_vlo |  | -0.2999 | -0.6779 | -0.4981 | -0.2538 | -0.146 | -0.1486 |
-| ugb | track_mv_vmid |  | -0.1048 | -0.2253 | -0.2001 | -0.06905 | -0.02836 | -0.03792 |
-| ugb | track_mv_vhi |  | -0.1173 | -0.105 | -0.1654 | -0.1051 | -0.1143 | -0.09028 |
-| ugb | track_mv_worst | ≤ 5 | 0.2999 | 0.6779 | 0.4981 | 0.2538 | 0.146 | 0.1486 |
-| ugb | ugb_idd_ua |  | 134 | 131.6 | 179.2 | 203.3 | 184.3 | 151.9 |
-| ugb | precharge_ns | ≤ 200 | 140.1 | 163.8 | 86.02 | 73.16 | 71.8 | 123.4 |
-| ugb | settle_ns_mid_hi |  | 15.49 | 17.44 | 14.78 | 7.632 | 8.101 | 8.845 |
-| ugb | settle_ns_hi_mid |  | 39.26 | 19.89 | 44.23 | 8.851 | 12.66 | 14.57 |
-| ugb | settle_ns_mid_lo |  | 46.26 | 153.3 | 67.28 | 10.23 | 14.71 | 15.95 |
-| ugb | settle_ns_lo_mid |  | 85.26 | 31.76 | 72.27 | 7.443 | 7.847 | 9.127 |
-| ugb | settle_ns_worst | ≤ 120 | 85.26 | **153.3** missed | 72.27 | 10.23 | 14.71 | 15.95 |
-| ugb | c1_mv_precharge |  | 137.7 | 143.1 | 57.67 | 63.53 | 56.41 | 151.9 |
-| ugb | c1_mv_mid_hi |  | 35.43 | 35.04 | 14.56 | 15.72 | 14.47 | 38.43 |
-| ugb | c1_mv_hi_mid |  | 34.41 | 34.02 | 14.18 | 15.59 | 14.3 | 37.45 |
-| ugb | c1_mv_mid_lo |  | 34.63 | 34.04 | 13.84 | 15.42 | 14.2 | 37.81 |
-| ugb | c1_mv_lo_mid |  | 34.59 | 34.44 | 14.49 | 15.71 | 14.34 | 37.53 |
+| ugb | track_mv_vlo |  | -0.07848 | -0.3637 | -0.1798 | -0.09994 | 0.02193 | -0.04533 |
+| ugb | track_mv_vmid |  | -0.01427 | -0.1168 | -0.064 | -0.0308 | 0.04517 | -0.01144 |
+| ugb | track_mv_vhi |  | -0.1132 | -0.1003 | -0.1772 | -0.09774 | -0.1075 | -0.0833 |
+| ugb | track_mv_worst | ≤ 5 | 0.1132 | 0.3637 | 0.1798 | 0.09994 | 0.1075 | 0.0833 |
+| ugb | ugb_idd_ua |  | 134.1 | 131.8 | 179.4 | 203.4 | 184.4 | 152 |
+| ugb | precharge_ns | ≤ 200 | 109.4 | 122.5 | 66.26 | 60.96 | 57.7 | 106.9 |
+| ugb | settle_ns_mid_hi |  | 15.12 | 16.81 | 9.334 | 7.577 | 7.978 | 11.66 |
+| ugb | settle_ns_hi_mid |  | 24.34 | 18.71 | 15.68 | 8.636 | 12.29 | 14.31 |
+| ugb | settle_ns_mid_lo |  | 27.24 | 24.31 | 21.56 | 9.261 | 13.15 | 15.08 |
+| ugb | settle_ns_lo_mid |  | 14.03 | 16.94 | 14.3 | 7.476 | 7.364 | 10.86 |
+| ugb | settle_ns_worst | ≤ 120 | 27.24 | 24.31 | 21.56 | 9.261 | 13.15 | 15.08 |
+| ugb | c1_mv_precharge |  | 136.7 | 141.5 | 57.34 | 63.38 | 56.24 | 151.5 |
+| ugb | c1_mv_mid_hi |  | 35.54 | 35.03 | 14.74 | 15.72 | 14.59 | 38.42 |
+| ugb | c1_mv_hi_mid |  | 34.43 | 34.03 | 14.28 | 15.6 | 14.35 | 37.46 |
+| ugb | c1_mv_mid_lo |  | 34.76 | 34.2 | 14.15 | 15.56 | 14.36 | 37.87 |
+| ugb | c1_mv_lo_mid |  | 34.44 | 34.25 | 14.38 | 15.67 | 14.28 | 37.47 |
 | cp | up_ua_vlo |  | 82.23 | 81.88 | 103.6 | 127 | 113.7 | 96.06 |
 | cp | up_ua_vmid |  | 80.91 | 81.34 | 101.3 | 125.8 | 112 | 94.99 |
 | cp | up_ua_vhi |  | 76.58 | 79.59 | 93.49 | 123.2 | 107.3 | 93.1 |
@@ -131,6 +131,6 @@ A crossing keeps its sign-off corner's values but for the ones it names. ss is 0
 
 ## Misses
 
-- ugb `settle_ns_worst` at ss, −20 °C: 153.3 against ≤ 120 (*dewfall-synth: architecture and budgets*, "Blocks").
+Every figure with a limit meets it at every column.
 
 The limits come from the specification's rows for the osc bench, and otherwise from the block budgets of *dewfall-synth: architecture and budgets*, "Blocks", and the decks' own checks. `fmax_headroom_ghz` is the divider deck's test frequency less the highest frequency that the ring reached at the same column (band 15, vctrl at vdd, the larger of the ring deck's and the osc bench's).

@@ -202,6 +202,12 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   and continue a run that has not settled from its own end state by 2 R1·C1, at most twice.
 - **Larger time steps abort the settling deck.** Largest steps of 10, 20 and 50 ps stop with
   "timestep too small" at the ref driver's middle node; the step stays at 5 ps.
+- **At 5 ps the ff settling run stopped too** once the bias had its start-up branch ("timestep
+  too small" at ref_mid at 20.1 ns, 150 ps after a ref edge, `signoff sim` at ff on this change).
+  Taking back any one of the four changed blocks moved the stop to 12.2 ns rather than removing
+  it, so the deck sits at the edge of what trap does at that node. 4 ps ran through, as did 5 ps
+  with trap's damping `xmu` 0.45 or 1 fF more on ref_mid. Fix: a settling run that stops runs
+  again at 4 ps, then 3 ps (the ten-cycle runs already fall back from 4 to 3 ps).
 - **The behavioural divider had no latency** (L8). The transistor dividers take 74 ps from a ring
   edge to the divided edge at tt. The behavioural edge is delayed by that latency less its own two
   inverters (8 ps), and the bench checks the two within 4 ps.
@@ -325,15 +331,30 @@ expanded first. +10 mV of `delvtrand` acts as +10 mV on the gate within 2 %.
 
 ## Crossings
 
-- **The buffer's hold settling at ss, −20 °C is 153 ns** against the architecture's 120 ns (the
-  crossing slow and cold, and the blocks bench's ss −20 °C point). Cause: holding at vlo the input
-  pair's tail sits at 27 mV (84 mV at ss, 110 °C); the cold threshold raises the pair's Vgs to
-  about 0.21 V and crushes the two-device tail stack, so the first stage loses gain and vctrl stays
-  about 1 mV below vlo until C1 has drained through R1 (R1·C1 about 113 ns). Inside 5 mV the step
-  settles in 11.8 ns, inside 2 mV in 26 ns. Mend proposed, not yet made: 96 input units a side in
-  place of 32 and a one-device tail of 4 fins, which gave 42.3 ns at ss −20 °C in a scratch run of
-  the ugb deck (86.3 at ss, 9.3 at ff). Still to check with it: the other crossings, the added
-  input capacitance on vctrl (L2) and the mismatch bench.
+- **The buffer's hold settling at ss, −20 °C was 153 ns** against the architecture's 120 ns (the
+  crossing slow and cold, and the blocks bench's ss −20 °C point). Cause: the input pair ran at
+  0.16 µA a fin and needed about 0.21 V of Vgs when cold and slow, so holding at vlo (0.2375 V) its
+  two-device tail sat at 28 mV in triode with 3.8 µA of its 8, and the low gain left vctrl about
+  1 mV below the tap while C1 drew R1's current. Fix: 48 two-fin units a side in place of 32 of one
+  fin (0.05 µA a fin), which leaves the tail 45 mV and 5.4 µA. The step settles in 24.3 ns at ss,
+  −20 °C and in at most 27.2 ns at any sign-off point or crossing (27.6 ns at 0.30 fF), with the
+  supply current within 0.2 % and the buffer's share of the static error 0.157 ps (ugb deck and
+  mismatch bench, schematic). A single tail device of 4 fins gained nothing; 64 two-fin units
+  stopped the deck at ff, −20 °C with "timestep too small".
+- **The ugb deck read the taps' numerical ringing as settling error.** Under trap the ladder's
+  taps, loaded by their wire capacitance alone, alternate by about ±0.7 mV from one time step to the
+  next after a tap switches, while vctrl is smooth: the deck read 85 ns at ss, 110 °C where vctrl
+  settles in 15 ns, and all of the wire-load sensitivity that the doubled-load table showed. Fix:
+  vctrl is compared with the taps' operating-point voltages. With the old pair the cold case still
+  reads 136 ns, so that miss was real.
+- **The ugb deck's settling could not fail on a slow tail.** It took the last crossing of 1 mV in
+  each window and never looked at the window's end: a stand-in hold with a 300 ns doublet, still
+  2 to 10 mV off at every window's end, read 45 ns (failing-input test, L9). Fix: vctrl must also
+  be within 1 mV at each window's end, or the deck prints no figure.
+- **The pfd deck's threshold could not leave its bracket.** The bisection never ran its ends, so a
+  sampler that does not fire by 2 Delta read 59.3 ps and one that fires at Delta/2 read 15.7 ps,
+  both inside the rows' limits (failing-input test, L9). Fix: both ends run, and a threshold below
+  Delta/2 prints 0 ps, one above 2 Delta 120 ps.
 
 ## Power-up (review of the first landing, L7)
 
