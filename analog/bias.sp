@@ -34,13 +34,6 @@ Np2a iout_ugb g s2 vdd pmos_lvt l=20n nfin=6
 Np2b s2 g vdd vdd pmos_lvt l=20n nfin=6
 Np3a iout_v2i g s3 vdd pmos_lvt l=20n nfin=12
 Np3b s3 g vdd vdd pmos_lvt l=20n nfin=12
-* start-up: Cc holds g at vdd through a supply ramp, and the OTA's tail alone would slew it
-* down only after the ramp. While x carries no current su follows vdd and Nsua, Nsub pull g to
-* vss. Once R0 carries the current Nsn holds su near vss and they are off (Vgs ~10 mV)
-Rsu vdd su {1meg*rscale}                          $ 0.7 uA at tt once Nsn is on
-Nsn su x vss vss nmos_lvt l=20n nfin=1           $ trips at x ~0.2 V; the OTA does the rest
-Nsua g su sua vss nmos_rvt l=20n nfin=2          $ outpulls Cc's 7 uA at 7 V/us; RVT and the stack
-Nsub sua su vss vss nmos_rvt l=20n nfin=2        $ keep its leakage under 0.5 nA at 110 C
 * wire loads (every net of the block, outputs included: the bias drives them)
 Cw_vref vref vss {cwire}
 Cw_d1 d1 vss {cwire}
@@ -55,8 +48,6 @@ Cw_s0 s0 vss {cwire}
 Cw_s1 s1 vss {cwire}
 Cw_s2 s2 vss {cwire}
 Cw_s3 s3 vss {cwire}
-Cw_su su vss {cwire}
-Cw_sua sua vss {cwire}
 Cw_iout_cp iout_cp vss {cwire}
 Cw_iout_ugb iout_ugb vss {cwire}
 Cw_iout_v2i iout_v2i vss {cwire}

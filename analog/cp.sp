@@ -97,11 +97,19 @@ Cnbx nbx vss {2p*cscale}
 * + input r, - input vctrl, output nbx: r high (R stronger than S) raises nbx. Hand estimate:
 * loop gain ~ 25 (amp) x 25 (gm_S / g_r); Cnbx = 2 pF puts the crossover near 100 MHz, below
 * r's pole (~300 MHz).
+* The amplifier's offset moves r off vctrl, and the pump's output resistance turns that into UP/DN
+* mismatch, most at vlo and vhi. Pair and mirror are therefore unit groups (R9). The mirror is a
+* 40 nm stack rather than a wider device because 16 parallel fins lowered its Vsg and shifted the
+* nominal match by 0.4 % at ss.
 Nrt ta ibias vss vss nmos_lvt l=20n nfin=1          $ tail ~10 uA at ibias's Vgs, low Vdsat
-Nri1 ad r ta vss nmos_lvt l=20n nfin=4              $ + input, weak inversion (Vgs ~ 0.2 V)
-Nri2 nbx vctrl ta vss nmos_lvt l=20n nfin=4         $ - input, matches Nri1
-Nrm1 ad ad vdd vdd pmos_lvt l=20n nfin=4            $ mirror diode, ~5 uA, low Vsg for headroom
-Nrm2 nbx ad vdd vdd pmos_lvt l=20n nfin=4           $ mirror output, matches Nrm1
+Nri1 ad r ta vss nmos_lvt l=20n nfin=1 m=16        $ + input, 16 units: 10 mV a device averages to 2.5 mV, Vgs ~ 0.2 V
+Nri2 nbx vctrl ta vss nmos_lvt l=20n nfin=1 m=16    $ - input, matches Nri1
+Nrm1 ad ad rm1 vdd pmos_lvt l=20n nfin=1 m=8        $ mirror diode, ~5 uA: 8 units, each a 40 nm stack of 1 fin
+Nrm2 rm1 ad vdd vdd pmos_lvt l=20n nfin=1 m=8       $ source end: 16 devices average to 2.5 mV, W/L of one 4-fin device
+Nrm3 nbx ad rm3 vdd pmos_lvt l=20n nfin=1 m=8       $ mirror output, matches Nrm1
+Nrm4 rm3 ad vdd vdd pmos_lvt l=20n nfin=1 m=8       $ source end of the stack
+Cw_rm1 rm1 0 {8*cwire}
+Cw_rm3 rm3 0 {8*cwire}
 * switch replicas: same size as the steering switches, always on
 Nrs1 r vdd rc vss nmos_lvt l=20n nfin=24            $ copy of Nsd1 (on)
 Nrs2 r vss rd vdd pmos_lvt l=20n nfin=40            $ copy of Nsu1 (on)

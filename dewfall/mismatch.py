@@ -365,17 +365,35 @@ def dc_result(folder, vdd, decks=None):
             "offset": column["v(vdum_x_idle)"] - column["v(vctrl_x_idle)"], "up_t": up_t, "dn_t": dn_t}
 
 
-def dc_decks(corner, folder, cells_file, voltages):
-    """The seed's operating-point decks, those of GUESSED_DECKS with the nominal first guesses of
-    their own nodes."""
+def dc_decks(corner, folder, cells_file, voltages, names=GUESSED_DECKS):
+    """The seed's operating-point decks, those of names with the nominal first guesses of their
+    own nodes."""
     decks = []
     for name, groups in DC_DECKS.items():
         guesses = None
-        if name in GUESSED_DECKS:
+        if name in names:
             guesses = Path(folder) / f"nodeset_{name}.spice"
             guesses.write_text("\n".join(nodesets(group_voltages(voltages, groups))) + "\n")
         decks.append(dc_deck(corner, folder, cells_file, name, groups, guesses))
     return decks
+
+
+def run_with_retry(decks, workers, corner, voltages, log=say):
+    """Run the decks; a DC deck whose operating point failed runs again from the nominal first
+    guesses of all its nodes (seen at ff: seed 19's dc_t with the replica amplifier in unit
+    groups). Any other failure raises."""
+    results = spice.run_many(decks, workers, keep_going=True)
+    again = []
+    for deck, result in zip(decks, results):
+        if not isinstance(result, spice.SpiceError):
+            continue
+        if not (result.op_failed and deck.name in DC_DECKS):
+            raise result
+        log(f"{deck.folder}/{deck.name}: operating point not found; running it again from the nominal first guesses")
+        cells_file = Path(deck.folder) / "cells_dc.spice"
+        again.append(dc_decks(corner, deck.folder, cells_file, voltages, names=DC_DECKS)[list(DC_DECKS).index(deck.name)])
+    if again:
+        spice.run_many(again, workers)
 
 
 # ---------------------------------------------------------------- one PFD event
@@ -719,7 +737,7 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
         decks += [event_deck(corner, seed_folder, event_file, "event", event_nodes),
                   *dc_decks(corner, seed_folder, dc_file, dc_voltages)]
         per_seed[seed] = seed_folder
-    spice.run_many(decks, workers)
+    run_with_retry(decks, workers, corner, dc_voltages, log)
     log(f"{len(decks)} seed runs took {time.monotonic() - start:.0f} s")
 
     results = {}
@@ -741,8 +759,8 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
         share_folder.mkdir(parents=True, exist_ok=True)
         dc_file = write_cells(share_folder / "cells_dc.spice", netlist, quiet, DC_FORMS)
         event_file = write_cells(share_folder / "cells_event.spice", netlist, quiet, EVENT_FORMS)
-        spice.run_many([event_deck(corner, share_folder, event_file, "event", event_nodes),
-                        *dc_decks(corner, share_folder, dc_file, dc_voltages)], workers)
+        run_with_retry([event_deck(corner, share_folder, event_file, "event", event_nodes),
+                        *dc_decks(corner, share_folder, dc_file, dc_voltages)], workers, corner, dc_voltages, log)
         dc = dc_result(share_folder, corner.vdd)
         event = event_charge(measure.read_wrdata(share_folder / "event.dat", EVENT_VECTORS), corner.vdd, c1, c2)
         errors = seed_figures(event, dc, r1, c1, c2)[0]

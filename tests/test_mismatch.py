@@ -387,3 +387,31 @@ def test_offset_acts_as_a_threshold_shift_on_every_unit(tmp_path, kit_models):
     with_offset, gate_raised = float(found["with_offset"]), float(found["gate_raised"])
     assert with_offset > 0
     assert with_offset == pytest.approx(gate_raised, rel=0.02)
+
+
+
+def test_a_dc_deck_whose_operating_point_failed_runs_again_from_the_nominal_guesses(tmp_path, monkeypatch):
+    corner = spice.Corner("ff", "ff", 0.735, -20.0, {"cwire": 1.5e-16}, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+    voltages = {"vctrl_t_up": 0.3, "vctrl_x_up": 0.3}
+    decks = mismatch.dc_decks(corner, tmp_path, tmp_path / "cells_dc.spice", voltages)
+    batches = []
+
+    def run_many(batch, workers, keep_going=False):
+        batch = list(batch)
+        batches.append(batch)
+        if len(batches) == 1:
+            return [spice.SpiceError("Transient op failed", op_failed=True) if deck.name == "dc_t" else "log"
+                    for deck in batch]
+        return ["log"] * len(batch)
+
+    monkeypatch.setattr(mismatch.spice, "run_many", run_many)
+    mismatch.run_with_retry(decks, 2, corner, voltages, log=lambda text: None)
+    assert [deck.name for deck in batches[1]] == ["dc_t"]
+    assert "nodeset_dc_t.spice" in batches[1][0].text
+
+    def failing(batch, workers, keep_going=False):
+        return [spice.SpiceError("ngspice exited with code 1") if deck.name == "dc_up" else "log" for deck in batch]
+
+    monkeypatch.setattr(mismatch.spice, "run_many", failing)
+    with pytest.raises(spice.SpiceError, match="code 1"):
+        mismatch.run_with_retry(decks, 2, corner, voltages, log=lambda text: None)

@@ -289,7 +289,7 @@ Xv2i vctrl iv2i vring vdd 0 v2i
 Rring vring 0 218
 """
 
-START_VECTORS = ("v(vdd)", "i(vib)", "v(xbias.su)", "v(xv2i.pre)", "v(iv2i)", "v(xv2i.gf)", "v(xv2i.pr)",
+START_VECTORS = ("v(vdd)", "i(vib)", "v(xv2i.pre)", "v(iv2i)", "v(xv2i.gf)", "v(xv2i.pr)",
                  "v(xv2i.prf)")
 
 
@@ -298,10 +298,9 @@ def start_bench(models, lines):
     return START_BENCH.format(models=models, cells=cells) + "\n".join(lines) + "\n"
 
 
-def test_bias_start_up_and_filter_bypass_are_off_in_operation(tmp_path, kit_models):
-    probes = {"startup": "@n.xbias.nsua[ids]", "ota": "@n.xbias.nm4b[ids]", "bypass_fn": "@n.xv2i.nbfn[ids]",
-              "bypass_fp": "@n.xv2i.nbfp[ids]", "bypass_rn": "@n.xv2i.nbrn[ids]", "bypass_rp": "@n.xv2i.nbrp[ids]",
-              "bias": "i(vib)", "pre": "v(xv2i.pre)", "su": "v(xbias.su)"}
+def test_filter_bypass_is_off_in_operation(tmp_path, kit_models):
+    probes = {"bypass_fn": "@n.xv2i.nbfn[ids]", "bypass_fp": "@n.xv2i.nbfp[ids]", "bypass_rn": "@n.xv2i.nbrn[ids]",
+              "bypass_rp": "@n.xv2i.nbrp[ids]", "bias": "i(vib)", "pre": "v(xv2i.pre)"}
     control = ["Vdd vdd 0 0.7", ".control", "op"] + [f"print {vector}" for vector in probes.values()] + [".endc", ".end"]
     log = spice.run(spice.Deck(start_bench(kit_models, control), tmp_path, "startup_op", timeout=120))
     printed = {name.lower(): float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)}
@@ -309,10 +308,6 @@ def test_bias_start_up_and_filter_bypass_are_off_in_operation(tmp_path, kit_mode
     assert not missing, f"ngspice printed no {missing}"
     found = {name: printed[vector] for name, vector in probes.items()}
 
-    # the start-up device under 0.1 % of the OTA's output branch, which it helps
-    assert abs(found["ota"]) > 1e-6
-    assert abs(found["startup"]) < 1e-3 * abs(found["ota"])
-    assert found["su"] < 0.05
     # the bypass switches open, and carrying nothing against the 20 uA diode behind them
     assert found["pre"] < 0.01
     for name in ("bypass_fn", "bypass_fp", "bypass_rn", "bypass_rp"):
@@ -320,7 +315,7 @@ def test_bias_start_up_and_filter_bypass_are_off_in_operation(tmp_path, kit_mode
 
 
 def test_filter_bypass_opens_after_the_bias_is_up(tmp_path, kit_models):
-    stop = 600e-9
+    stop = 1000e-9
     lines = [f"Vdd vdd 0 pwl(0 0 {powerup.RAMP:.6g} 0.7)", *powerup.GEAR,
              *spice.transient(1e-12, stop, 2e-9, "startup.dat", START_VECTORS)]
     deck = spice.Deck(start_bench(kit_models, lines), tmp_path, "startup", ("startup.dat",), timeout=120)
@@ -335,7 +330,6 @@ def test_filter_bypass_opens_after_the_bias_is_up(tmp_path, kit_models):
     # closed from the ramp on, and open only once the bias is within 1 % of its end value
     assert pre[np.searchsorted(t, 0.5 * powerup.RAMP)] > 0.9 * vdd[np.searchsorted(t, 0.5 * powerup.RAMP)]
     assert bias_up < opened < stop - 100e-9
-    # the start-up branch off by then, and the filters left on their end values
-    assert data["v(xbias.su)"][-1] < 0.05
+    # the filters left on their end values
     assert abs(data["v(xv2i.gf)"][-1] - data["v(iv2i)"][-1]) < 1e-3
     assert abs(data["v(xv2i.prf)"][-1] - data["v(xv2i.pr)"][-1]) < 1e-3

@@ -30,10 +30,9 @@ architecture's budgets ask).
 
 The outputs are sourced from vdd into the consumer's diode-connected NMOS. The OTA's tail is a
 resistor, always on. With no current in R0 the OTA's output side pulls the pass gate low, so there
-is no zero-current state. The Miller capacitor to vdd would still carry the gate up with the supply
-during power-up, so a start-up branch pulls the gate to vss while R0 carries no current (Rsu and
-Nsn sense it) and is off once it does, leaking under 0.5 nA at 110 °C. The reference divider's
-capacitor is split between vdd and vss, so vref follows vdd/2 through the ramp.
+is no zero-current state. The reference divider's capacitor is split between vdd and vss, so vref
+follows vdd/2 through a supply ramp. The Miller capacitor to vdd still carries the gate up with the
+supply during power-up, so the bias settles only about 300 ns after the ramp (pending).
 
 ## cp
 

@@ -1,6 +1,6 @@
 # Crossings
 
-The crossings are corners that the specification's ranges allow but sign-off does not run: slow devices when cold (ss, −20 °C), fast devices when hot at the lowest supply (ff, 110 °C, 0.665 V), and the passives spread against the devices (ss with R and C × 0.85, ff with × 1.15). Each block's shortest bench ran once at every crossing and at the sign-off corner beside it, on schematic transistors through `signoff sim`: the block decks, and the osc bench's tuning of all 16 bands without its band steps. This table was made by `python3 -m dewfall.crossings` on 2026-12-21. The ugb rows are from a run of the ugb deck alone with the buffer's new input pair (48 two-fin units a side) and the deck's comparison with the taps' operating-point voltages (`--only ugb`). Every other row is from the earlier run of every bench that 51095e9 recorded, before the bias's start-up branch and the V-to-I's filter bypass, which leave the operating point within 0.002 %.
+The crossings are corners that the specification's ranges allow but sign-off does not run: slow devices when cold (ss, −20 °C), fast devices when hot at the lowest supply (ff, 110 °C, 0.665 V), and the passives spread against the devices (ss with R and C × 0.85, ff with × 1.15). Each block's shortest bench ran once at every crossing and at the sign-off corner beside it, on schematic transistors through `signoff sim`: the block decks, and the osc bench's tuning of all 16 bands without its band steps. This table was made by `python3 -m dewfall.crossings` on 2026-12-21. The ugb rows are from a run of the ugb deck alone with the buffer's new input pair (48 two-fin units a side) and the deck's comparison with the taps' operating-point voltages (`--only ugb`). Every other row is from the earlier run of every bench that 51095e9 recorded, before the bias's split reference capacitor, the V-to-I's filter bypass and the replica amplifier's unit groups, which leave the operating point within 0.25 %.
 
 A crossing keeps its sign-off corner's values but for the ones it names. ss is 0.665 V and 110 °C with R and C × 1.15, ff is 0.735 V and −20 °C with R and C × 0.85, and every net carries 0.15 fF. A figure in bold misses its limit, and "failed" marks a run that gave no readable figure.
 

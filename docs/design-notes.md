@@ -322,10 +322,24 @@ expanded first. +10 mV of `delvtrand` acts as +10 mV on the gate within 2 %.
   decision read at 0.5 ns: about 10 s a seed, the same thresholds.
 - **One random stream for every cell let the pump's planted fault move the comparators' draws**
   (13.0 to 7.0 mV). Fix: a stream a cell copy.
-- **The pump's UP/DN mismatch reaches 6.63 % at ss, vlo** (seed 19) against the 4 % of the plan's
-  review, R9. Zeroing the offsets of the replica amplifier's single devices alone takes that seed
-  to +0.42 %. Mend, not yet made: its pair and mirror split into unit groups. The static phase
-  error meets its row (4.07 ps at ss).
+- **The pump's UP/DN mismatch reached 6.63 % at ss, vlo** (seed 19) against the 4 % of the plan's
+  review, R9, which takes its budget on the worst seed at ss. Cause: the replica amplifier's pair
+  and mirror were single 4-fin devices in weak inversion, so each added a whole 10 mV to the
+  amplifier's offset, which moves the replica's node off vctrl; the pump's output resistance turns
+  that into mismatch, most at vlo and vhi. Zeroing those offsets alone took the seed to +0.42 %.
+  Fix: the pair as 16 one-fin units a side and the mirror as 8 units a side of a 40 nm stack (the
+  old device's W/L), each written with `m` so that the mismatch bench gives every unit its own
+  offset. Worst seed now 3.17 % at ss, 3.72 % at tt and 4.26 % at ff (flat over the window, so
+  set by the E/R and S/B source groups, which reach about 3.5 % on one seed with the amplifier's
+  offsets zeroed); the nominal match improved at every corner (ss, vlo: 0.22 % to 0.09 %) and the
+  pump's currents moved by at most 0.23 %. Four one-fin units a side (the nominal circuit kept)
+  left 4.93 %; sixteen one-fin mirror units reached 3.78 % but shifted the nominal match by 0.4 %.
+- **The mismatch bench's DC decks lost their operating point at ff** once the bias had its
+  start-up branch: the five bias copies of a deck failed gmin and source stepping and the transient
+  operating point, because the start-up device gives the continuation a second way down. Fix: the
+  bias alone runs first at the corner, and its pass gate's voltage (with x, d1 and su) is the
+  first guess of every bias copy; a deck whose operating point still fails runs again from the
+  nominal run's guesses of all its nodes (seed 19's dc_t at ff with the new replica amplifier).
 - **L3**: the buffer's worst offset is 6.7 mV, and its share of the static error at ss 0.15 ps
   (the review estimated 1.8 ps at 12 mV), so its mirror stays as it is.
 
@@ -363,16 +377,15 @@ outputs at their reset values, and sets no node inside the IP. A whole-IP run sh
 start; a long run of the blocks without a fast node (the ring's supply stood in by its load) shows
 the bias, the V-to-I and the buffer's precharge. Its first runs found three start-up faults:
 
-- **The bias woke only after the ramp.** Its outputs stayed under 1 nA until about 150 ns and
-  were within 1 % at 412 ns at tt, after the search's first count at 300 ns. Cause: the Miller
-  capacitor (1 pF, gate to vdd) held the pass devices' gate at vdd through the ramp, and the
-  OTA's tail slewed it down only afterwards; the reference divider's 1 pF also left vref 3.9 %
-  low at 300 ns. Fix: Cref split in halves to vdd and vss, and a start-up branch (a detector
-  on R0's current, Rsu and Nsn, and a stacked RVT pull-down on the gate) that leaks at most
-  0.45 nA once the bias runs. The bias settles at 141, 179 and 117 ns (tt, ss, ff).
-- **The first start-up device pulled the gate onto x and did not start the bias.** It worked as
-  a source follower into R0, so its current stopped near 5 uA, under the 7 uA that Cc carries at
-  7 V/us. Fix: the pull-down to vss.
+- **The bias woke only after the ramp.** Its outputs stayed under 1 nA until about 150 ns and were
+  within 1 % at 412 ns at tt, after the search's first count at 300 ns. Cause: the reference
+  divider's 1 pF to vss left vref 3.9 % low at 300 ns, and the Miller capacitor (1 pF, gate to
+  vdd) holds the pass devices' gate at vdd through the ramp. Fix: the divider's capacitor split
+  in halves to vdd and vss, so vref follows vdd/2: the bias settles at 222, 259 and 181 ns (tt,
+  ss, ff). A start-up branch as well (a detector on R0's current, Rsu and Nsn, and a stacked RVT
+  pull-down on the gate) gave 141, 179 and 117 ns, but it cost the operating point: at ff the
+  mismatch bench's DC decks, five bias copies each, failed gmin and source stepping and the
+  transient operating point, and a dc sweep's first point takes no .nodeset. It was taken out.
 - **The ring's current was 65 to 70 % low when the search started**, and within 1 % only at 2.4,
   3.0 and 1.7 us (tt, ss, ff). Cause: the V-to-I's 400 ns filters start moving only once the
   bias wakes, and its replica's 2 pF held vref 150 ns behind vdd/2. The search would have counted
@@ -383,11 +396,13 @@ the bias, the V-to-I and the buffer's precharge. Its first runs found three star
   arrives (a 2 pF timer), with 20 fF on the gates' drive so that the gear runs follow their
   edges. In operation the gates carry under 1 fA, and the V-to-I's operating point and noise
   spectrum are within 0.002 % and 0.01 % of the filter without them. The ring's current settles
-  at 192, 242 and 151 ns. With a supply ramp slower than about 300 ns the timer ends before the
-  ramp does (a 1 us ramp settles 0.93 us after its end at tt, against 2.0 us before the bypass).
+  at 273, 322 and 214 ns (tt, ss, ff): ss still misses 300 ns by 22 ns, as its bias comes last
+  (pending; 242 ns with the start-up branch). With a supply ramp slower than about 300 ns the
+  timer ends before the ramp does (a 1 us ramp settled 0.93 us after its end at tt, against
+  2.0 us before the bypass).
 - **The buffer's precharge stays slow once the bias is fast.** vctrl reaches vmid in time, but
   C1 charges only through R1, and with vctrl held at vmid from the start it still lags the ramp
-  by about 0.2 V: 478, 633 and 339 ns after the ramp's end against 200 (pending). The earlier
+  by about 0.2 V: 467, 621 and 332 ns after the ramp's end against 200 (pending). The earlier
   figures (388, 311, 270 ns) were better only because the unbiased buffer overdrove vctrl. A mend
   needs a path onto C1 while the buffer holds, or a longer precharge.
 - **Trap stops as the ring starts from a supply ramp** ("timestep too small" at 81.9 ns at tt,

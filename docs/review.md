@@ -17,7 +17,7 @@ of the second review of the plan has its test or run here, with its status at th
 | R6 losing the reference gives a false lock | logic-bench cases `ref_stuck_high`, `ref_stuck_low` | logic | met: lock cleared, lol set, pump off and hold at vmid within 4 periods |
 | R7 reference outside every band; divider range | `osc` bench prints `f_max_ghz` (band 15, vctrl at vdd) at every corner; `div` deck counts at that frequency; logic-bench cases `ref_too_slow_tt`, `ref_too_fast_tt` | oscillator, dividers, logic | highest ring frequency 12.34 GHz (ff −20 °C, `osc`); the dividers count at 16.1 GHz at tt, ss, ff (`div` deck, held by the project's row `divider_fmax`) and at the four crossings, 3.76 GHz above the ring's highest at the least (`make crossings`); cal_fail once, then parked with nothing toggling (logic bench) |
 | R8 phase margin at the bandwidth edge | `phase_margin` row over every band that holds each target, N, vlo/vmid/vhi and R, C at 0.85/1/1.15 of nominal independently, with the sampling lag (blocks bench, `dewfall/loopmodel.py`) | model | see the blocks bench's rows in the README |
-| R9 static phase error with mismatch | pump groups of 32 units (one stack with `m`, expanded by `dewfall/expand.py` for the mismatch bench); `static_phase_error_mismatch` row (mismatch bench, 20 fixed seeds, each FinFET its own `delvtrand`); planted fault `pump_group_short` | cp, mismatch bench | met: 4.07 ps at ss (seed 1, vhi), 2.94 at tt, 2.42 at ff; the fault (UP group 24 units of 32) gives 17.6 ps at ss and is caught (`signoff sim` of the mismatch bench on this change). The UP/DN mismatch reaches 6.63 % at ss against the 4 % budget: the replica amplifier's single devices (pending: `review_R9_updn`) |
+| R9 static phase error with mismatch | pump groups of 32 units (one stack with `m`, expanded by `dewfall/expand.py` for the mismatch bench); the replica amplifier's pair and mirror as unit groups (`tests/test_cp_replica.py`); `static_phase_error_mismatch` row (mismatch bench, 20 fixed seeds, each FinFET its own `delvtrand`); the UP/DN mismatch of every seed in the bench's log; planted fault `pump_group_short` | cp, mismatch bench | static error met: 4.41 ps at ss (4.07 before the amplifier's units). UP/DN mismatch, worst seed: 3.17 % at ss against the 4 % budget taken at ss (6.63 % before), 3.72 % at tt, 4.26 % at ff, where the source groups set it. The fault (UP group 24 units of 32) gives 15.5 ps at ss and is caught (`signoff sim` of the mismatch bench on this change) |
 | R10 jitter at the worst corner | `jitter` row at both temperatures at every corner (blocks bench, `dewfall/noise.py`: impulse sensitivity from 30 kicks and `.noise` at 30 bias points of the cycle, on BSIM-CMG's default noise parameters), phase noise by source in `docs/plots/phase_noise_tt.png` | model | see the blocks bench's rows in the README; the V-to-I's filter resistors set most of it |
 
 ## Second review of the plan (cases found by reading the plan)
@@ -40,7 +40,7 @@ of the second review of the plan has its test or run here, with its status at th
 | L4 the ten-cycle run does not start in lock; its correction figure cannot fail | two ten-cycle runs from the settling run's end, offsets of both signs, the ring running 12 ns before the dividers' release (its bank settles) and the release scaled by the trim; `correction_ok` needs C1 to move by half of Icp·Σ\|e\|/C1 with the right sign and the error under 0.7 of its start; `tests/test_loop.py::test_correction_fails_a_weak_pump`, `…_a_wrong_sign`, `…_c1_standing_still`, `…_an_error_that_does_not_fall`, `test_correction_of_both_signs`, `test_cycle_start_trims_a_slow_ring_and_places_ref` | loop bench | met at tt, ss and ff in the whole sign-off run of dede86d: tt +50.4 → −10.3 ps (C1 +0.320 mV against 0.186 needed) and −49.6 → +0.1 ps (−0.453 against 0.233); ss +51.0 → +0.1 ps (+0.346 against 0.174) and −49.0 → +6.3 ps (−0.288 against 0.150); ff +50.5 → −16.9 ps (C1 +0.282 mV against 0.273 needed: the overshoot's DN pulses take part of it back) and −49.5 → −3.2 ps (−0.730 against 0.372) |
 | L5 count_error never looks at the divider | ring edges counted between successive divided edges; `tests/test_loop.py::test_count_error_catches_a_counter_of_n_plus_one_with_the_ring_on_ref` | loop bench | met at tt, ss, ff (whole sign-off run of 933186e): 20 ring edges in every divided period of both runs |
 | L6 the settling run stops before it has settled | from the preset code with a frequency and a phase error, at least five R1·C1, `settled` printed and held by the project's row `lock_settled`; lock figures only from a settled run; `tests/test_loop.py::test_lock_figures_of_a_run_still_moving_print_no_lock_figures` | loop bench | met at tt, ss, ff from 6 mV below lock with no extension (`signoff sim loop` on this change): the last-ten mean moved 0.26, 0.20 and 0.21 ps at tt, ss and ff; start errors 131.2–131.7 ps |
-| L7 start-up is never simulated | power-up bench `powerup` at tt, ss, ff (vdd and the logic's supply ramped from 0 over 100 ns, the logic in reset, no node set inside the IP); rows `powerup_ring`, `powerup_bias`, `powerup_bias_settle`, `powerup_precharge`, `powerup_v2i_settle`; `tests/test_powerup.py`, with `test_bias_start_up_and_filter_bypass_are_off_in_operation` and `test_filter_bypass_opens_after_the_bias_is_up` | all blocks | the ring starts on its own (81, 66, 79 ns at tt, ss, ff) and the bias reaches its current (9.71, 7.92, 12.07 µA). With the bias's start-up branch and the V-to-I's self-timed filter bypass the bias settles at 141, 179, 117 ns and the V-to-I at 192, 242, 151 ns (limit 300; before 412, 528, 315 ns and 2.4, 3.0, 1.7 µs). The precharge is 478, 633, 339 ns after the ramp against 200, at C1's R1·C1 floor (pending: `powerup_precharge`). Figures from `signoff sim` of the powerup bench on this change |
+| L7 start-up is never simulated | power-up bench `powerup` at tt, ss, ff (vdd and the logic's supply ramped from 0 over 100 ns, the logic in reset, no node set inside the IP); rows `powerup_ring`, `powerup_bias`, `powerup_bias_settle`, `powerup_precharge`, `powerup_v2i_settle`; `tests/test_powerup.py`, with `test_filter_bypass_is_off_in_operation` and `test_filter_bypass_opens_after_the_bias_is_up` | all blocks | the ring starts on its own (81, 66, 81 ns at tt, ss, ff) and the bias reaches its current (9.71, 7.92, 12.07 µA). With the bias's reference capacitor split between the rails and the V-to-I's self-timed filter bypass the bias settles at 222, 259, 181 ns (limit 300; before 412, 528, 315 ns) and the V-to-I at 273, 322, 214 ns (before 2.4, 3.0, 1.7 µs): ss misses by 22 ns (pending: `powerup_v2i_settle`). The precharge is 467, 621, 332 ns after the ramp against 200, at C1's R1·C1 floor (pending: `powerup_precharge`). Figures from `signoff sim` of the powerup bench on this change |
 | L8 outputs unloaded, divider without latency | a logic cell's input load on div, lock_sample, above and below in every loop deck; the V-to-I kept on vctrl in the settling deck, its output into a stand-in of the ring's load from the ring's own current in the tuning runs; the dividers' latency measured in the PFD-held run and used by the behavioural divider; `tests/test_loop.py::test_every_loop_deck_loads_the_logic_inputs`, `test_divider_latency_known_answer`, `tests/test_osc.py::test_tuning_point_frequency_and_power` | loop bench | met (`signoff sim loop` on this change): the ring's supply in the settling run 0.4689 V at ss against 0.4688 V in the IP's PFD-held run (0.401 against 0.467 V before, at tt), 0.4608 against 0.4604 V at ff; latency 99.0 ps at ss and 58.2 ps at ff, the behavioural divider within 2.1 ps |
 | L9 block-deck checks gate nothing | the project's own rows in `signoff/dewfall.toml`: `sampler_threshold_pos`, `sampler_threshold_neg`, `comparator_kickback`, `hold_settling`, `precharge` (blocks bench, both temperatures of every corner) and `divider_fmax` (div deck, every corner); failing-input tests of the decks' own measurements in `tests/test_deck_checks.py` (each deck's own text against stand-ins of known answer: a sampler at 50/30 ps and outside the bracket, a comparator kicking a known charge and twice it, a single-pole hold, one that stops short and one with a slow tail, a divider counting N, N + 1 and one edge late); `tests/test_ugb.py::test_tail_keeps_its_current_at_vlo_when_cold` | pfd, sampler, strongarm, ugb, dividers | the tests found two measurements that could not fail, both mended: the pfd deck's bisection never ran its bracket's ends, and the ugb deck never looked at a window's end. `hold_settling` at ss −20 °C was 153.3 ns against 120; with the input pair of 48 two-fin units it is 24.3 ns, and at most 27.2 ns at any point or crossing (ugb deck on this change) |
 | L10 the pump's devices set the CI time | every matching group one stack with `m` on its device lines (pump, buffer, comparators); `tests/test_expand.py::test_expanded_pump_carries_the_merged_currents` (expanded and `m` forms within 0.1 %, identical to six digits); every point started at once and every ngspice run through one pool of nproc tokens (`dewfall/cores.py`, `tests/test_cores.py`); the whole CI run's time | cp, ugb, strongarm, benches | the m form and the expansion test met; the whole CI run took 70 minutes on dede86d (74 on 933186e), over the 45 asked (pending: `ci_time`) |
