@@ -16,14 +16,15 @@ Nk1 out ibias nk vss nmos_lvt l=20n nfin=120     $ 150 uA = 120/8 of the diode
 Nk2 nk ibias vss vss nmos_lvt l=20n nfin=120     $ lower half of the sink stack
 
 * ---------------------------------------------------------------- first stage
-* input pair: 48 two-fin units a side (m), so the 10 mV per-device threshold sigma averages to
-* ~2 mV of offset (an offset between vdum and vctrl is charge shared onto vctrl at every pump
-* edge). The pair's Vgs sets the tail's headroom at vlo, which is least at ss, -20 C: 0.05 uA/fin
-* leaves the tail 45 mV and 5.4 uA there. At 0.16 uA/fin (32 one-fin units) it was crushed to
-* 28 mV and 3.8 uA, and the loop gain left took 153 ns to settle a step down to vlo
-Ni1 x vp tail vss nmos_lvt l=20n nfin=2 m=48   $ + input, 48 units of 2 fins
+* input pair: 32 single-fin units a side (m), so the 10 mV per-device threshold sigma averages
+* to ~2.5 mV of offset (an offset between vdum and vctrl is charge shared onto vctrl at every
+* pump edge); 0.16 uA/fin is weak inversion: Vgs ~ 0.19 V leaves the tail ~60 mV at vlo.
+* At ss, -20 C it leaves 28 mV, and the cold step to vlo settles in 136 ns (pending). 48 two-fin
+* units settled it in 24 ns, but their gates behind the tracking switches put a second R-C branch
+* on vctrl that the loop model's fit of vctrl's loads (one series R-C) missed by 2.6 %
+Ni1 x vp tail vss nmos_lvt l=20n nfin=1 m=32   $ + input, 32 units
 * - input side: drain d is the mirror diode
-Ni2 d vn tail vss nmos_lvt l=20n nfin=2 m=48   $ - input, 48 units of 2 fins
+Ni2 d vn tail vss nmos_lvt l=20n nfin=1 m=32   $ - input, 32 units
 * PMOS mirror: 4 units a side, each a 2-stack of two fins (1.25 uA a unit, weak inversion):
 * low Vsg keeps the input pair saturated with inp at vhi at ss (one fin left it triode there,
 * 14 mV of tracking error). The output stage Np1/Np2 has the same density, so x sits at d's

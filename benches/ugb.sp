@@ -48,16 +48,17 @@ vupb upbsrc 0 dc {vdd}
 vdn dnsrc 0 dc 0
 vdnb dnbsrc 0 dc {vdd}
 vbst bstsrc 0 dc 0
-* 50 Ohm generator impedance into each driver pair
-Rhold holdsrc holdr 50
-Rhs0 hs0src hs0r 50
-Rhs1 hs1src hs1r 50
-Ren ensrc enr 50
-Rup upsrc upr 50
-Rupb upbsrc upbr 50
-Rdn dnsrc dnr 50
-Rdnb dnbsrc dnbr 50
-Rbst bstsrc bstr 50
+* 1 kOhm generator impedance into each driver pair: behind 50 Ohm the hold driver's input node
+* (0.02 ps) stopped trap at the 605 ns tap edge at ff, -20 C; the figures agree within 0.01 ns
+Rhold holdsrc holdr 1k
+Rhs0 hs0src hs0r 1k
+Rhs1 hs1src hs1r 1k
+Ren ensrc enr 1k
+Rup upsrc upr 1k
+Rupb upbsrc upbr 1k
+Rdn dnsrc dnr 1k
+Rdnb dnbsrc dnbr 1k
+Rbst bstsrc bstr 1k
 * inverter pairs, the size of a logic output stage
 .subckt ugbb_drv in out vdd vss
 N1 mid in vss vss nmos_lvt l=20n nfin=2
