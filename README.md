@@ -150,41 +150,45 @@ planted C1/C2 swap takes it to 0.3°.
 The pump with its PFD, sampler, buffer and bias, every matching group expanded into its units,
 each FinFET with its own `delvtrand` of the corner's vt_sigma (schematic). The static phase error
 and the spur come from the expanded operating points and one short event transient a seed; the
-comparators' offsets (at ss) by bisection. The figures are printed by the whole sign-off run of
-dede86d, whose ss point then ran past its time-out in the comparators' part; the comparators'
-offset and the fault's figure are from `signoff sim` of the mismatch bench at ss on the same code.
+comparators' offsets (at ss) by bisection. The replica amplifier's pair and mirror are unit
+groups, so each unit draws its own offset. The ss figures are from the whole sign-off run of
+84b82cd; the tt and ff figures and the UP/DN mismatch at every corner are from `signoff sim` of
+the mismatch bench on the same pump (84b82cd's buffer pair, since taken back, moved the buffer's
+share by 0.01 ps).
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| static phase error, worst seed, ps (≤ 8 at ss) | 2.94 | 4.07 | 2.42 |
-| pump's reference spur, worst seed, dBc (≤ −35) | −88.1 | −85.9 | −88.9 |
-| buffer's offset, worst seed, mV | 6.75 | 6.73 | 6.68 |
-| buffer's share of the static error, ps (≤ 1 at ss, L3) | | 0.15 | |
+| static phase error, worst seed, ps (≤ 8 at ss) | 3.24 | 4.33 | 2.56 |
+| pump's reference spur, worst seed, dBc (≤ −35) | −88.4 | −86.3 | −89.4 |
+| buffer's share of the static error, ps (≤ 1 at ss, L3) | | 0.157 | |
 | window comparators' offset, worst seed, mV (≤ 15 at ss) | | 8.57 | |
-| pump's UP/DN mismatch, worst seed, % (4 in the review's budget; pending) | 3.82 | **6.63** | 3.83 |
+| pump's UP/DN mismatch, worst seed, % (R9's budget 4 at ss) | 3.72 | 3.17 | 4.26 |
 
-The planted fault `pump_group_short` (the UP group 24 units of 32) gives 17.6 ps at ss.
+The planted fault `pump_group_short` (the UP group 24 units of 32) gives 15.6 ps at ss in the
+whole sign-off run of 84b82cd and is caught.
 
 ### Power-up (powerup bench: vdd ramped from 0, the logic in reset, no node set in the IP)
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| ring running full-swing from, ns (≤ 300) | 80.5 | 65.4 | 80.5 |
+| ring running full-swing from, ns (≤ 300) | 80.8 | 65.9 | 80.7 |
 | bias current, µA (7 to 14) | 9.71 | 7.92 | 12.07 |
-| bias settled to 1 %, ns (≤ 300) | **412** | **528** | **315** |
-| vctrl and C1 precharged to vmid, ns after the ramp (≤ 200) | **388** | **311** | **270** |
-| V-to-I's current settled to 1 %, ns (≤ 300) | **2357** | **2974** | **1722** |
+| bias settled to 1 %, ns (≤ 300) | 222 | 259 | 181 |
+| vctrl and C1 precharged to vmid, ns after the ramp (≤ 200) | **467** | **621** | **332** |
+| V-to-I's current settled to 1 %, ns (≤ 300) | 273 | **322** | 214 |
 
-Whole sign-off run of dede86d; the three misses are start-up faults of the bias (no start-up
-branch), the buffer (unbiased, it pushes vctrl up) and the V-to-I (its 400 ns filters), described
-in the design notes and listed as pending.
+Whole sign-off run of 84b82cd. The bias's reference capacitor is split between the rails, so its
+reference follows the ramp, and a self-timed bypass shorts the V-to-I's filter resistors for 100 to
+220 ns after the bias current arrives. The V-to-I misses at ss by 22 ns, and the precharge sits at
+C1's R1·C1 floor behind the filter's resistor (both pending, see the design notes).
 
 ### Crossings and doubled wire loads
 
 Every block deck and the osc bench at the specification's crossings are in `docs/crossings.md`
 (`make crossings`); the blocks and margin benches with every wire load doubled, beside the whole
-sign-off run, in `docs/wires2.md` (`make wires2`). Both miss only the buffer's hold settling at
-ss, −20 °C (153 ns at 0.15 fF, 150 ns at 0.30 fF, against 120).
+sign-off run, in `docs/wires2.md` (`make wires2`), with the loop's lock at tt at 0.30 fF (met,
+lock error 1.67 ps, static error 1.58 ps). Both miss only the buffer's hold settling at ss, −20 °C
+(136 ns with the deck reading the taps at their operating point, against 120; pending).
 
 ### The logic (logic bench: RTL in Icarus under cocotb, around the time model)
 
@@ -271,10 +275,12 @@ buffer's hold settling and precharge, and the dividers' count at 16.1 GHz. Its b
 | `div` | the dividers' deck in `benches/` (ratios, latency, power, the count at 16.1 GHz) | tt, ss, ff |
 | `ring`, `outbuf` | the block decks in `benches/`, by `make bench`; no row reads them, so the sign-off run does not run them | tt, ss, ff |
 
-The whole run of dede86d (`.ci/run` on a clean clone with an empty HOME) took 70 minutes on 8
-cores, over the 45 asked (pending: `ci_time`), and ended SIGNOFF FAIL only because the mismatch
-bench's ss point, waiting for the pool of cores, passed its 60-minute time-out; the benches'
-time-outs now cover the whole run. The whole run starts every point at once (`signoff run -j 32`), so that the loop bench's points,
+The whole run of 84b82cd (`.ci/run` on a clean clone with an empty HOME) took 65 minutes on 8
+cores, over the 45 asked (pending: `ci_time`), and ended SIGNOFF FAIL: the buffer's wider input
+pair made the model's fit of vctrl's loads miss at tt, −20 °C and at ff, so the blocks, margin
+and loop benches gave no model figures there (and the lpf fault could catch nothing). Every other
+row was met or pending, and the pump and logic faults were caught. The pair is taken back in
+a4d021d, whose whole run was started and not yet seen to its end. The whole run starts every point at once (`signoff run -j 32`), so that the loop bench's points,
 the longest chain of runs, start at the beginning; their ngspice runs share the machine through
 one pool of nproc tokens (`dewfall/cores.py`, set by the Makefile's `signoff` target), three of
 them kept for the loop bench.

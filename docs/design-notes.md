@@ -303,6 +303,13 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   at tt, figures within 0.05 %). Tried without a gain: the settling run at 10 ps with trap's
   damping still stops at ref_mid (`xmu` 0.45 and 0.4 at 2.1 ns, 0.3 and 0.2 at 0.11 and
   0.006 ns, against 0.11 ns at 0.5).
+- **The cuts did not shorten the whole run.** The whole CI run of 84b82cd took 65 minutes (rows
+  62.5, planted faults 2.7 against 8.2 before): the faults' runs now share the machine, but the
+  rows' stage grew. The loop chain ended after 51 minutes, and the last 14 went to the blocks and
+  osc points' last serial stages (noise runs, ripple, band steps) with two to six ngspice runs on
+  eight cores, because the pool serves every waiting run alike and every point reaches its last
+  stage near the end. The pfd deck's bracket ends (L9) and the failing-input tests beside the run
+  added about 10 CPU-minutes. Next: the pool serving the oldest point's runs first.
 
 ## Mismatch bench
 
@@ -345,16 +352,23 @@ expanded first. +10 mV of `delvtrand` acts as +10 mV on the gate within 2 %.
 
 ## Crossings
 
-- **The buffer's hold settling at ss, −20 °C was 153 ns** against the architecture's 120 ns (the
-  crossing slow and cold, and the blocks bench's ss −20 °C point). Cause: the input pair ran at
-  0.16 µA a fin and needed about 0.21 V of Vgs when cold and slow, so holding at vlo (0.2375 V) its
-  two-device tail sat at 28 mV in triode with 3.8 µA of its 8, and the low gain left vctrl about
-  1 mV below the tap while C1 drew R1's current. Fix: 48 two-fin units a side in place of 32 of one
-  fin (0.05 µA a fin), which leaves the tail 45 mV and 5.4 µA. The step settles in 24.3 ns at ss,
-  −20 °C and in at most 27.2 ns at any sign-off point or crossing (27.6 ns at 0.30 fF), with the
-  supply current within 0.2 % and the buffer's share of the static error 0.157 ps (ugb deck and
-  mismatch bench, schematic). A single tail device of 4 fins gained nothing; 64 two-fin units
-  stopped the deck at ff, −20 °C with "timestep too small".
+- **The buffer's hold settling at ss, −20 °C is 136 ns** against the architecture's 120 ns (the
+  crossing slow and cold, and the blocks bench's ss −20 °C point; pending). Cause: the input pair
+  runs at 0.16 µA a fin and needs about 0.21 V of Vgs when cold and slow, so holding at vlo
+  (0.2375 V) its two-device tail sits at 28 mV in triode with 3.8 µA of its 8, and the low gain
+  leaves vctrl about 1 mV below the tap while C1 draws R1's current. 48 two-fin units a side
+  (0.05 µA a fin) left the tail 45 mV and 5.4 µA and settled the step in 24.3 ns (at most 27.2 ns
+  at any point or crossing), but the whole sign-off run of 84b82cd failed on them: their gates,
+  behind the tracking switches, are a second R-C branch on vctrl, and the model's fit of vctrl's
+  other loads (one capacitor beside one series R-C) missed by 2.1 % at tt, −20 °C and 2.6 % at ff
+  against its 2 %, so the blocks, margin and loop benches gave no model figures there. The pair
+  is back at 32 one-fin units until the fit takes a second branch. A single tail device of 4 fins
+  gained nothing; 64 two-fin units stopped the deck at ff, −20 °C.
+- **The ugb deck's 50 Ω sources stopped trap.** With the bias's split capacitor or the new replica
+  amplifier, the deck stopped at ff, −20 °C with "timestep too small" at the hold driver's input
+  at the 605 ns tap edge, at 0.5 and 0.25 ns steps alike: 50 Ω into a driver's gate is a 0.02 ps
+  node. Fix: 1 kΩ generator impedance, as the other benches use; the figures agree within
+  0.01 ns at all six points.
 - **The ugb deck read the taps' numerical ringing as settling error.** Under trap the ladder's
   taps, loaded by their wire capacitance alone, alternate by about ±0.7 mV from one time step to the
   next after a tap switches, while vctrl is smooth: the deck read 85 ns at ss, 110 °C where vctrl

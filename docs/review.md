@@ -42,5 +42,5 @@ of the second review of the plan has its test or run here, with its status at th
 | L6 the settling run stops before it has settled | from the preset code with a frequency and a phase error, at least five R1·C1, `settled` printed and held by the project's row `lock_settled`; lock figures only from a settled run; `tests/test_loop.py::test_lock_figures_of_a_run_still_moving_print_no_lock_figures` | loop bench | met at tt, ss, ff from 6 mV below lock with no extension (`signoff sim loop` on this change): the last-ten mean moved 0.26, 0.20 and 0.21 ps at tt, ss and ff; start errors 131.2–131.7 ps |
 | L7 start-up is never simulated | power-up bench `powerup` at tt, ss, ff (vdd and the logic's supply ramped from 0 over 100 ns, the logic in reset, no node set inside the IP); rows `powerup_ring`, `powerup_bias`, `powerup_bias_settle`, `powerup_precharge`, `powerup_v2i_settle`; `tests/test_powerup.py`, with `test_filter_bypass_is_off_in_operation` and `test_filter_bypass_opens_after_the_bias_is_up` | all blocks | the ring starts on its own (81, 66, 81 ns at tt, ss, ff) and the bias reaches its current (9.71, 7.92, 12.07 µA). With the bias's reference capacitor split between the rails and the V-to-I's self-timed filter bypass the bias settles at 222, 259, 181 ns (limit 300; before 412, 528, 315 ns) and the V-to-I at 273, 322, 214 ns (before 2.4, 3.0, 1.7 µs): ss misses by 22 ns (pending: `powerup_v2i_settle`). The precharge is 467, 621, 332 ns after the ramp against 200, at C1's R1·C1 floor (pending: `powerup_precharge`). Figures from `signoff sim` of the powerup bench on this change |
 | L8 outputs unloaded, divider without latency | a logic cell's input load on div, lock_sample, above and below in every loop deck; the V-to-I kept on vctrl in the settling deck, its output into a stand-in of the ring's load from the ring's own current in the tuning runs; the dividers' latency measured in the PFD-held run and used by the behavioural divider; `tests/test_loop.py::test_every_loop_deck_loads_the_logic_inputs`, `test_divider_latency_known_answer`, `tests/test_osc.py::test_tuning_point_frequency_and_power` | loop bench | met (`signoff sim loop` on this change): the ring's supply in the settling run 0.4689 V at ss against 0.4688 V in the IP's PFD-held run (0.401 against 0.467 V before, at tt), 0.4608 against 0.4604 V at ff; latency 99.0 ps at ss and 58.2 ps at ff, the behavioural divider within 2.1 ps |
-| L9 block-deck checks gate nothing | the project's own rows in `signoff/dewfall.toml`: `sampler_threshold_pos`, `sampler_threshold_neg`, `comparator_kickback`, `hold_settling`, `precharge` (blocks bench, both temperatures of every corner) and `divider_fmax` (div deck, every corner); failing-input tests of the decks' own measurements in `tests/test_deck_checks.py` (each deck's own text against stand-ins of known answer: a sampler at 50/30 ps and outside the bracket, a comparator kicking a known charge and twice it, a single-pole hold, one that stops short and one with a slow tail, a divider counting N, N + 1 and one edge late); `tests/test_ugb.py::test_tail_keeps_its_current_at_vlo_when_cold` | pfd, sampler, strongarm, ugb, dividers | the tests found two measurements that could not fail, both mended: the pfd deck's bisection never ran its bracket's ends, and the ugb deck never looked at a window's end. `hold_settling` at ss −20 °C was 153.3 ns against 120; with the input pair of 48 two-fin units it is 24.3 ns, and at most 27.2 ns at any point or crossing (ugb deck on this change) |
-| L10 the pump's devices set the CI time | every matching group one stack with `m` on its device lines (pump, buffer, comparators); `tests/test_expand.py::test_expanded_pump_carries_the_merged_currents` (expanded and `m` forms within 0.1 %, identical to six digits); every point started at once and every ngspice run through one pool of nproc tokens (`dewfall/cores.py`, `tests/test_cores.py`); the whole CI run's time | cp, ugb, strongarm, benches | the m form and the expansion test met; the whole CI run took 70 minutes on dede86d (74 on 933186e), over the 45 asked (pending: `ci_time`) |
+| L9 block-deck checks gate nothing | the project's own rows in `signoff/dewfall.toml`: `sampler_threshold_pos`, `sampler_threshold_neg`, `comparator_kickback`, `hold_settling`, `precharge` (blocks bench, both temperatures of every corner) and `divider_fmax` (div deck, every corner); failing-input tests of the decks' own measurements in `tests/test_deck_checks.py` (each deck's own text against stand-ins of known answer: a sampler at 50/30 ps and outside the bracket, a comparator kicking a known charge and twice it, a single-pole hold, one that stops short and one with a slow tail, a divider counting N, N + 1 and one edge late); `tests/test_ugb.py::test_tail_keeps_its_current_at_vlo_when_cold` | pfd, sampler, strongarm, ugb, dividers | the tests found two measurements that could not fail, both mended: the pfd deck's bisection never ran its bracket's ends, and the ugb deck never looked at a window's end. `hold_settling` at ss −20 °C is 135.6 ns against 120 with the deck reading the taps at their operating point (153.3 before): the input pair of 48 two-fin units settled it in 24.3 ns but broke the model's fit of vctrl's loads and was taken back (pending; `tests/test_ugb.py::test_tail_keeps_its_current_at_vlo_when_cold` is a listed miss) |
+| L10 the pump's devices set the CI time | every matching group one stack with `m` on its device lines (pump, buffer, comparators); `tests/test_expand.py::test_expanded_pump_carries_the_merged_currents` (expanded and `m` forms within 0.1 %, identical to six digits); every point started at once and every ngspice run through one pool of nproc tokens (`dewfall/cores.py`, `tests/test_cores.py`); the whole CI run's time | cp, ugb, strongarm, benches | the m form and the expansion test met; the whole CI run took 65 minutes on 84b82cd (67 on d429375, 70 on dede86d), over the 45 asked (pending: `ci_time`) |
