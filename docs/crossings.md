@@ -1,6 +1,6 @@
 # Crossings
 
-The crossings are corners that the specification's ranges allow but sign-off does not run: slow devices when cold (ss, −20 °C), fast devices when hot at the lowest supply (ff, 110 °C, 0.665 V), and the passives spread against the devices (ss with R and C × 0.85, ff with × 1.15). Each block's shortest bench ran once at every crossing and at the sign-off corner beside it, on schematic transistors through `signoff sim`: the block decks, and the osc bench's tuning of all 16 bands without its band steps. This table was made by `python3 -m dewfall.crossings` on 2026-12-21. The ugb rows are from a run of the ugb deck alone with the buffer's new input pair (48 two-fin units a side) and the deck's comparison with the taps' operating-point voltages (`--only ugb`). Every other row is from the earlier run of every bench that 51095e9 recorded, before the bias's split reference capacitor, the V-to-I's filter bypass and the replica amplifier's unit groups, which leave the operating point within 0.25 %.
+The crossings are corners that the specification's ranges allow but sign-off does not run: slow devices when cold (ss, −20 °C), fast devices when hot at the lowest supply (ff, 110 °C, 0.665 V), and the passives spread against the devices (ss with R and C × 0.85, ff with × 1.15). Each block's shortest bench ran once at every crossing and at the sign-off corner beside it, on schematic transistors through `signoff sim`: the block decks, and the osc bench's tuning of all 16 bands without its band steps. This table was made by `python3 -m dewfall.crossings` on 2026-12-21. The ugb rows are from a run of the ugb deck alone (`--only ugb`) on a4d021d's buffer and deck: the input pair of 32 one-fin units, vctrl compared with the taps' operating-point voltages, 1 kOhm sources. Every other row is from the earlier run of every bench that 51095e9 recorded, before the bias's split reference capacitor, the V-to-I's filter bypass and the replica amplifier's unit groups, which leave the operating point within 0.25 %.
 
 A crossing keeps its sign-off corner's values but for the ones it names. ss is 0.665 V and 110 °C with R and C × 1.15, ff is 0.735 V and −20 °C with R and C × 0.85, and every net carries 0.15 fF. A figure in bold misses its limit, and "failed" marks a run that gave no readable figure.
 
@@ -82,22 +82,22 @@ A crossing keeps its sign-off corner's values but for the ones it names. ss is 0
 | strongarm | threshold_below_mv | -15 to 15 | -0.1169 | -0.1173 | 0.04367 | 0.1069 | 0.04374 | -0.03116 |
 | strongarm | resolve_ps | ≤ 2000 | 87.63 | 207 | 88.84 | 94.56 | 66.07 | 93.83 |
 | strongarm | input_branch_pf | ≤ 0.2 | 0.1162 | 0.1158 | 0.08609 | 0.08644 | 0.08634 | 0.1164 |
-| ugb | track_mv_vlo |  | -0.07848 | -0.3637 | -0.1798 | -0.09994 | 0.02193 | -0.04533 |
-| ugb | track_mv_vmid |  | -0.01427 | -0.1168 | -0.064 | -0.0308 | 0.04517 | -0.01144 |
-| ugb | track_mv_vhi |  | -0.1132 | -0.1003 | -0.1772 | -0.09774 | -0.1075 | -0.0833 |
-| ugb | track_mv_worst | ≤ 5 | 0.1132 | 0.3637 | 0.1798 | 0.09994 | 0.1075 | 0.0833 |
-| ugb | ugb_idd_ua |  | 134.1 | 131.8 | 179.4 | 203.4 | 184.4 | 152 |
-| ugb | precharge_ns | ≤ 200 | 109.4 | 122.5 | 66.26 | 60.96 | 57.7 | 106.9 |
-| ugb | settle_ns_mid_hi |  | 15.12 | 16.81 | 9.334 | 7.577 | 7.978 | 11.66 |
-| ugb | settle_ns_hi_mid |  | 24.34 | 18.71 | 15.68 | 8.636 | 12.29 | 14.31 |
-| ugb | settle_ns_mid_lo |  | 27.24 | 24.31 | 21.56 | 9.261 | 13.15 | 15.08 |
-| ugb | settle_ns_lo_mid |  | 14.03 | 16.94 | 14.3 | 7.476 | 7.364 | 10.86 |
-| ugb | settle_ns_worst | ≤ 120 | 27.24 | 24.31 | 21.56 | 9.261 | 13.15 | 15.08 |
-| ugb | c1_mv_precharge |  | 136.7 | 141.5 | 57.34 | 63.38 | 56.24 | 151.5 |
-| ugb | c1_mv_mid_hi |  | 35.54 | 35.03 | 14.74 | 15.72 | 14.59 | 38.42 |
-| ugb | c1_mv_hi_mid |  | 34.43 | 34.03 | 14.28 | 15.6 | 14.35 | 37.46 |
-| ugb | c1_mv_mid_lo |  | 34.76 | 34.2 | 14.15 | 15.56 | 14.36 | 37.87 |
-| ugb | c1_mv_lo_mid |  | 34.44 | 34.25 | 14.38 | 15.67 | 14.28 | 37.47 |
+| ugb | track_mv_vlo |  | -0.2965 | -0.6777 | -0.4949 | -0.2532 | -0.1415 | -0.1481 |
+| ugb | track_mv_vmid |  | -0.1036 | -0.2253 | -0.199 | -0.0688 | -0.0266 | -0.03762 |
+| ugb | track_mv_vhi |  | -0.1161 | -0.1053 | -0.1657 | -0.105 | -0.1125 | -0.08995 |
+| ugb | track_mv_worst | ≤ 5 | 0.2965 | 0.6777 | 0.4949 | 0.2532 | 0.1415 | 0.1481 |
+| ugb | ugb_idd_ua |  | 134 | 131.6 | 179.1 | 203.2 | 184.2 | 151.9 |
+| ugb | precharge_ns | ≤ 200 | 111.6 | 124.5 | 70.58 | 61.29 | 58.42 | 107.4 |
+| ugb | settle_ns_mid_hi |  | 15.45 | 17.32 | 9.508 | 7.629 | 8.093 | 8.836 |
+| ugb | settle_ns_hi_mid |  | 25.47 | 19.57 | 16.99 | 8.844 | 12.61 | 14.56 |
+| ugb | settle_ns_mid_lo |  | 35.81 | 135.6 | 58.69 | 10.19 | 14.39 | 15.92 |
+| ugb | settle_ns_lo_mid |  | 15.09 | 17.14 | 14.78 | 7.432 | 7.888 | 9.122 |
+| ugb | settle_ns_worst | ≤ 120 | 35.81 | **135.6** missed | 58.69 | 10.19 | 14.39 | 15.92 |
+| ugb | c1_mv_precharge |  | 137.3 | 142.7 | 57.65 | 63.51 | 56.37 | 151.8 |
+| ugb | c1_mv_mid_hi |  | 35.43 | 35.04 | 14.56 | 15.72 | 14.47 | 38.43 |
+| ugb | c1_mv_hi_mid |  | 34.41 | 34.02 | 14.21 | 15.59 | 14.3 | 37.45 |
+| ugb | c1_mv_mid_lo |  | 34.64 | 34.04 | 13.84 | 15.42 | 14.2 | 37.81 |
+| ugb | c1_mv_lo_mid |  | 34.58 | 34.45 | 14.47 | 15.71 | 14.34 | 37.53 |
 | cp | up_ua_vlo |  | 82.23 | 81.88 | 103.6 | 127 | 113.7 | 96.06 |
 | cp | up_ua_vmid |  | 80.91 | 81.34 | 101.3 | 125.8 | 112 | 94.99 |
 | cp | up_ua_vhi |  | 76.58 | 79.59 | 93.49 | 123.2 | 107.3 | 93.1 |
@@ -131,6 +131,6 @@ A crossing keeps its sign-off corner's values but for the ones it names. ss is 0
 
 ## Misses
 
-Every figure with a limit meets it at every column.
+- ugb `settle_ns_worst` at ss, −20 °C: 135.6 against ≤ 120 (*dewfall-synth: architecture and budgets*, "Blocks").
 
 The limits come from the specification's rows for the osc bench, and otherwise from the block budgets of *dewfall-synth: architecture and budgets*, "Blocks", and the decks' own checks. `fmax_headroom_ghz` is the divider deck's test frequency less the highest frequency that the ring reached at the same column (band 15, vctrl at vdd, the larger of the ring deck's and the osc bench's).
