@@ -41,6 +41,9 @@ RESET_BAND = sum(RESET[f"band{bit}"] << bit for bit in range(4))
 START_STOP = 0.95 * RAMP
 START_STEP = 100e-12
 SLOW_STEP = 2e-9
+# A slow run that stops with "timestep too small" (ff: at 134 ns, node ref, whole CI run of
+# a4d021d; 1 ns ran through) runs again at the next step here.
+SLOW_STEPS = (SLOW_STEP, 1e-9, 5e-10)
 SLOW_TAUS = 10                            # slow run: ramp plus this many of the slowest time constants
 # The slowest filters are the V-to-I's: 200 kOhm and 2 pF on its fixed current's gate and on its
 # replica's mirror gate. The bias block's reference filter is 75 kOhm and 1 pF.
@@ -133,7 +136,7 @@ def start_deck(corner, name="start"):
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",))
 
 
-def slow_deck(corner, r_ring, name="slow"):
+def slow_deck(corner, r_ring, name="slow", max_step=SLOW_STEP):
     lines = [
         "* dewfall power-up: the IP less its fast blocks from vdd = 0",
         f'.include "{corner.header}"',
@@ -148,7 +151,7 @@ def slow_deck(corner, r_ring, name="slow"):
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_slow",
         f".param rring={r_ring:.6g}",
         *[line for node in ("lock_sample", "above", "below") for line in top.logic_load(node)],
-        *spice.transient(1e-12, RAMP + SLOW_TAUS * slow_tau(corner), SLOW_STEP, f"{name}.dat", SLOW_VECTORS),
+        *spice.transient(1e-12, RAMP + SLOW_TAUS * slow_tau(corner), max_step, f"{name}.dat", SLOW_VECTORS),
     ]
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",))
 
@@ -288,9 +291,19 @@ def start_figures(corner, log):
 
 def slow_figures(corner, r_ring, log):
     tau = slow_tau(corner)
-    deck = slow_deck(corner, r_ring)
     cpu = children_cpu()
-    spice.run(deck)
+    for max_step in SLOW_STEPS:
+        deck = slow_deck(corner, r_ring, max_step=max_step)
+        try:
+            spice.run(deck)
+            break
+        except spice.SpiceError as error:
+            stopped = not error.op_failed and "timestep too small" in str(error).lower()
+            if not stopped or max_step == SLOW_STEPS[-1]:
+                raise
+            # the error's own text would read as a failed run in the bench's output
+            log(f"powerup: the slow run stopped short of its end at a largest step of {max_step * 1e9:g} ns; "
+                f"running it again at a largest step of {SLOW_STEPS[SLOW_STEPS.index(max_step) + 1] * 1e9:g} ns")
     data = measure.read_wrdata(Path(corner.folder) / deck.outputs[0], SLOW_VECTORS)
     t = data["time"]
     log(f"powerup: slow run (bias, V-to-I, ladder, buffer in hold, filter, pump off, PFD, sampler and comparators "

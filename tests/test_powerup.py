@@ -197,14 +197,20 @@ def write(path, data):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
 
 
-def fake_runs(corner, monkeypatch, drop=None, creep=False, slow_bias="buffer bias"):
+def fake_runs(corner, monkeypatch, drop=None, creep=False, slow_bias="buffer bias", stops=0):
     """spice.run and the tuning run stood in: the start run's ring starts at 60 ns at 3 GHz;
     the tuning run gives 0.46 V at 2 mA; in the slow run the bias outputs settle with 30 ns, and
     40 ns for slow_bias, the V-to-I's output with TAU from the ramp's end, and vctrl and C1 reach
     vmid with 20 and 30 ns."""
     bias_tau = {what: 40e-9 if what == slow_bias else 30e-9 for what in ("pump bias", "buffer bias", "V-to-I bias")}
 
+    slow_steps = []
+
     def run(deck):
+        if deck.name == "slow":
+            slow_steps.append(deck.text)
+            if len(slow_steps) <= stops:
+                raise spice.SpiceError("doAnalyses: TRAN:  Timestep too small; time = 1.34e-07")
         if deck.name == "start":
             t = np.arange(0, powerup.START_STOP, 5e-12)
             data = {"time": t, "v(vdd)": supply(t), "v(xpll.rout)": ring(t, 60e-9),
@@ -245,6 +251,17 @@ def test_bench_figures_on_known_runs(corner, monkeypatch, slow_bias):
     assert figures["precharge_ns"] == pytest.approx(30 * np.log(VDD / 2 / 1e-3) - 100, rel=2e-3)
     assert any("230.0 Ohm" in line for line in lines)
     assert any("start run" in line and "ring_start_ns" in line for line in lines)
+
+
+def test_a_slow_run_that_stops_runs_again_at_a_finer_step(corner, monkeypatch):
+    fake_runs(corner, monkeypatch, stops=1)
+    lines = []
+    figures = powerup.run_bench(corner, log=lines.append)
+    assert figures["bias_settle_ns"] == pytest.approx(40 * np.log(100), rel=2e-3)
+    assert any("running it again at a largest step of 1 ns" in line for line in lines)
+    fake_runs(corner, monkeypatch, stops=len(powerup.SLOW_STEPS))
+    with pytest.raises(spice.SpiceError, match="too small"):
+        powerup.run_bench(corner, log=lambda line: None)
 
 
 @pytest.mark.parametrize("drop", ["v(xpll.rout)", "v(vdd)", "i(v.xpll.vring_i)", "i(v.xpll.vicp_i)", "v(xpll.xlpf.z)"])

@@ -423,6 +423,9 @@ the bias, the V-to-I and the buffer's precharge. Its first runs found three star
   with largest steps of 20 and 50 ps, with and without rshunt); the slow run stopped at 246.6 ns
   as the bias woke. Gear stopped too with the default chgtol, with 200 ps steps and with trtol
   20. Fix: gear with chgtol 1e-18 in both power-up runs, largest steps of 100 ps and 2 ns.
+- **The slow run stopped again at ff** in the whole CI run of a4d021d ("timestep too small" at
+  134 ns, node ref), once the buffer's pair was back at 32 units; 84b82cd's run had passed there.
+  At 1 ns it runs through (25 s). Fix: a slow run that stops runs again at 1 ns, then 0.5 ns.
 - **The whole-IP start run is expensive**: about 24 ms of ngspice a time point and 260 points a
   ring cycle; to 102 ns, ff took 297 s. Fix: the run stops at 95 ns (107, 88 and 135 s at tt, ss
   and ff).
