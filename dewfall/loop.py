@@ -253,21 +253,8 @@ def settle_deck(corner, band, coefficients, delay, r_ring, start, t_pfd, t_stop,
 
 
 def run_stepped(make, steps=SETTLE_STEPS, log=print):
-    """Run make(max_step) at the first of steps, and again at the next where ngspice stops with
-    "timestep too small"; returns the step that ran. Any other failure raises, as does the last."""
-    for max_step in steps:
-        deck = make(max_step)
-        try:
-            spice.run(deck)
-            return max_step
-        except spice.SpiceError as error:
-            stopped = not error.op_failed and "timestep too small" in str(error).lower()
-            if not stopped or max_step == steps[-1]:
-                raise
-            # the error's own text would read as a failed run in the bench's output
-            log(f"loop: the run {getattr(deck, 'name', '')} stopped short of its end at a largest step of "
-                f"{max_step * 1e12:g} ps; running it again at a largest step of {steps[steps.index(max_step) + 1] * 1e12:g} ps")
-    raise AssertionError("unreachable")
+    """A settling run by spice.run_stepped: again at the next step of steps where it stops."""
+    return spice.run_stepped(make, steps, log, "loop: the settling run")
 
 
 def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESSES[0], name="cycles",

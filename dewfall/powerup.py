@@ -292,18 +292,9 @@ def start_figures(corner, log):
 def slow_figures(corner, r_ring, log):
     tau = slow_tau(corner)
     cpu = children_cpu()
-    for max_step in SLOW_STEPS:
-        deck = slow_deck(corner, r_ring, max_step=max_step)
-        try:
-            spice.run(deck)
-            break
-        except spice.SpiceError as error:
-            stopped = not error.op_failed and "timestep too small" in str(error).lower()
-            if not stopped or max_step == SLOW_STEPS[-1]:
-                raise
-            # the error's own text would read as a failed run in the bench's output
-            log(f"powerup: the slow run stopped short of its end at a largest step of {max_step * 1e9:g} ns; "
-                f"running it again at a largest step of {SLOW_STEPS[SLOW_STEPS.index(max_step) + 1] * 1e9:g} ns")
+    step = spice.run_stepped(lambda max_step: slow_deck(corner, r_ring, max_step=max_step), SLOW_STEPS, log,
+                             "powerup: the slow run")
+    deck = slow_deck(corner, r_ring, max_step=step)
     data = measure.read_wrdata(Path(corner.folder) / deck.outputs[0], SLOW_VECTORS)
     t = data["time"]
     log(f"powerup: slow run (bias, V-to-I, ladder, buffer in hold, filter, pump off, PFD, sampler and comparators "

@@ -158,6 +158,24 @@ def transient(step, stop, max_step, data_file, vectors):
     ]
 
 
+def run_stepped(make, steps, log, what="the run"):
+    """Run make(max_step) at the first of steps, and again at the next where ngspice stops with
+    "timestep too small"; returns the step that ran. Any other failure raises, as does the last.
+    The log names the stop without ngspice's own text, which would read as a failed run."""
+    for max_step, finer in zip(steps, (*steps[1:], None)):
+        deck = make(max_step)
+        try:
+            run(deck)
+            return max_step
+        except SpiceError as error:
+            stopped = not error.op_failed and "timestep too small" in str(error).lower()
+            if not stopped or finer is None:
+                raise
+            log(f"{what} stopped short of its end at a largest step of {max_step * 1e12:g} ps; "
+                f"running it again at a largest step of {finer * 1e12:g} ps")
+    raise AssertionError("unreachable")
+
+
 def jobs():
     """Parallel ngspice runs: $DEWFALL_JOBS, else min(number of processors, 4)."""
     value = os.environ.get("DEWFALL_JOBS")

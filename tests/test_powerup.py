@@ -258,7 +258,7 @@ def test_a_slow_run_that_stops_runs_again_at_a_finer_step(corner, monkeypatch):
     lines = []
     figures = powerup.run_bench(corner, log=lines.append)
     assert figures["bias_settle_ns"] == pytest.approx(40 * np.log(100), rel=2e-3)
-    assert any("running it again at a largest step of 1 ns" in line for line in lines)
+    assert any("running it again at a largest step of 1000 ps" in line for line in lines)
     fake_runs(corner, monkeypatch, stops=len(powerup.SLOW_STEPS))
     with pytest.raises(spice.SpiceError, match="too small"):
         powerup.run_bench(corner, log=lambda line: None)
