@@ -280,7 +280,9 @@ cores, over the 45 asked (pending: `ci_time`), and ended SIGNOFF FAIL: the buffe
 pair made the model's fit of vctrl's loads miss at tt, −20 °C and at ff, so the blocks, margin
 and loop benches gave no model figures there (and the lpf fault could catch nothing). Every other
 row was met or pending, and the pump and logic faults were caught. The pair is taken back in
-a4d021d, whose whole run was started and not yet seen to its end. The whole run starts every point at once (`signoff run -j 32`), so that the loop bench's points,
+a4d021d. Its whole run was started and not seen to its end; by then its power-up slow run at ff
+had stopped with "timestep too small" at 134 ns, which 5e9d1b4 mends by running it again at 1 ns
+(`signoff sim` of the powerup bench at ff: every power-up row but the pending precharge met). The whole run starts every point at once (`signoff run -j 32`), so that the loop bench's points,
 the longest chain of runs, start at the beginning; their ngspice runs share the machine through
 one pool of nproc tokens (`dewfall/cores.py`, set by the Makefile's `signoff` target), three of
 them kept for the loop bench.
