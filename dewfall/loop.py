@@ -344,17 +344,13 @@ def first_start(make):
     Returns (guess, nudge, max_step). Any other failure raises, as does the last."""
     for nudge in START_NUDGES:
         for guess in osc.START_GUESSES:
-            for max_step in RING_STEPS:
-                try:
-                    spice.run(make(guess, nudge, max_step))
-                    return guess, nudge, max_step
-                except spice.SpiceError as error:
-                    stopped = not error.op_failed and "timestep too small" in str(error).lower()
-                    if stopped and max_step != RING_STEPS[-1]:
-                        continue
-                    if not error.op_failed or (nudge == START_NUDGES[-1] and guess is osc.START_GUESSES[-1]):
-                        raise
-                    break
+            try:
+                step = spice.run_stepped(lambda max_step: make(guess, nudge, max_step), RING_STEPS,
+                                         log=lambda text: None)
+                return guess, nudge, step
+            except spice.SpiceError as error:
+                if not error.op_failed or (nudge == START_NUDGES[-1] and guess is osc.START_GUESSES[-1]):
+                    raise
     raise AssertionError("unreachable")
 
 

@@ -365,17 +365,19 @@ def dc_result(folder, vdd, decks=None):
             "offset": column["v(vdum_x_idle)"] - column["v(vctrl_x_idle)"], "up_t": up_t, "dn_t": dn_t}
 
 
-def dc_decks(corner, folder, cells_file, voltages, names=GUESSED_DECKS):
-    """The seed's operating-point decks, those of names with the nominal first guesses of their
-    own nodes."""
-    decks = []
-    for name, groups in DC_DECKS.items():
-        guesses = None
-        if name in names:
-            guesses = Path(folder) / f"nodeset_{name}.spice"
-            guesses.write_text("\n".join(nodesets(group_voltages(voltages, groups))) + "\n")
-        decks.append(dc_deck(corner, folder, cells_file, name, groups, guesses))
-    return decks
+def guessed_dc_deck(corner, folder, cells_file, name, voltages):
+    """The DC deck `name` of DC_DECKS with the nominal first guesses of its own nodes."""
+    groups = DC_DECKS[name]
+    guesses = Path(folder) / f"nodeset_{name}.spice"
+    guesses.write_text("\n".join(nodesets(group_voltages(voltages, groups))) + "\n")
+    return dc_deck(corner, folder, cells_file, name, groups, guesses)
+
+
+def dc_decks(corner, folder, cells_file, voltages):
+    """The seed's operating-point decks, those of GUESSED_DECKS with the nominal first guesses of
+    their own nodes."""
+    return [guessed_dc_deck(corner, folder, cells_file, name, voltages) if name in GUESSED_DECKS
+            else dc_deck(corner, folder, cells_file, name, groups) for name, groups in DC_DECKS.items()]
 
 
 def run_with_retry(decks, workers, corner, voltages, log=say):
@@ -390,8 +392,7 @@ def run_with_retry(decks, workers, corner, voltages, log=say):
         if not (result.op_failed and deck.name in DC_DECKS):
             raise result
         log(f"{deck.folder}/{deck.name}: operating point not found; running it again from the nominal first guesses")
-        cells_file = Path(deck.folder) / "cells_dc.spice"
-        again.append(dc_decks(corner, deck.folder, cells_file, voltages, names=DC_DECKS)[list(DC_DECKS).index(deck.name)])
+        again.append(guessed_dc_deck(corner, deck.folder, Path(deck.folder) / "cells_dc.spice", deck.name, voltages))
     if again:
         spice.run_many(again, workers)
 
