@@ -26,13 +26,15 @@ pytest:
 
 # Every point of the run starts at once (-j above the run's 25 points), so that the loop bench's
 # points, the longest chain of runs, start at the beginning whatever the order of the rows. Their
-# ngspice runs share the machine through one pool of nproc tokens (dewfall/cores.py), three of
-# them kept for the loop bench. Every bench may start as many runs as there are cores
-# (DEWFALL_JOBS): the pool decides which run goes, and after the rows the planted faults' runs
-# (the mismatch bench at ss among them) have the whole machine.
+# ngspice runs share the machine through one pool of nproc tokens (dewfall/cores.py): a waiting run
+# of the loop bench's chain goes first, and every other run takes the next free token. Every bench
+# may start as many runs as there are cores (DEWFALL_JOBS). Each run's CPU time goes to
+# build/ngspice-cost.tsv (python3 -m dewfall.cost sums it).
 CORES := $(shell nproc)
 signoff:
-	DEWFALL_JOBS=$(CORES) DEWFALL_CORES=$(CORES) DEWFALL_RESERVED=3 signoff run -j 32 $(CONFIG)
+	mkdir -p build && rm -f build/ngspice-cost.tsv
+	DEWFALL_COST=$(CURDIR)/build/ngspice-cost.tsv DEWFALL_JOBS=$(CORES) DEWFALL_CORES=$(CORES) \
+	  DEWFALL_RESERVED=0 signoff run -j 32 $(CONFIG)
 
 # The tests run beside the sign-off run: the block decks' failing-input tests take about five
 # minutes of ngspice on one core.

@@ -94,14 +94,17 @@ def _take(found):
 
 
 @contextlib.contextmanager
-def core(environ=None):
+def core(environ=None, first=True):
     """Hold one token of the pool (its number) while the block runs; None where there is no pool.
     While a run of the first bench waits, it holds a marker, and the other benches' runs take no
-    token: a token that frees goes to the first bench."""
+    token: a token that frees goes to the first bench. A run of the first bench off its chain
+    (first False) waits as any other bench's run."""
     found = pool(environ)
     if found is None:
         yield None
         return
+    if not first:
+        found = dataclasses.replace(found, first=False)
     found.folder.mkdir(parents=True, exist_ok=True)
     marker, taken = None, None
     try:

@@ -15,10 +15,11 @@ Printed figures (architecture, "Benches and sign-off"), each naming its run in t
   and C1 off their lock value and the divided edge off ref, and runs at least five R1*C1 of the
   corner. The lock figures are printed only once it has settled.
 - count_error, correction_ok, power_mw: from two runs of ten reference cycles of the whole IP on
-  transistors alone, started from the settling run's end state with a phase offset of each sign.
-  A short run of the whole IP with the PFD held in reset goes first: it measures the IP's own
-  ring at the fit's lock voltage (the start is trimmed by that error over the fit's Kv), the
-  first divided edge, and the dividers' latency.
+  transistors alone, with a phase offset of each sign. A short run of the whole IP with the PFD
+  held in reset goes first: it measures the IP's own ring at the fit's lock voltage, the first
+  divided edge, and the dividers' latency. The ten-cycle runs start from that run's lock state
+  (vctrl and C1 trimmed by the ring's error over the fit's Kv), beside the settling run, and
+  their errors count from the settling run's settled error.
 - model_error_pct: the time model against the settling run's phase errors, where the model and
   the blocks bench's measurements are in the tree.
 """
@@ -86,6 +87,14 @@ SETTLED_PS = 0.5              # settled: mean of the last ten within this of the
 # the behavioural divider's whole latency again and fails beyond LATENCY_TOLERANCE.
 BEHAV_INVERTERS = 8e-12
 LATENCY_TOLERANCE = 4e-12
+
+# Charge tolerances (ngspice's default is 1e-14). The settling run at 1e-16 took 936 s of CPU at tt
+# against about 1500 s at 1e-18, its lock error 1.50 -> 1.60 ps, static error 1.41 -> 1.34 ps and
+# start error 131.5 -> 132.1 ps; at the default it stopped at 4.2 ns ("timestep too small" at the
+# ref driver's middle node). The PFD-held run trims the ten-cycle runs, so the two share the
+# default: the held run took 125 s against 212 s at 1e-18 (tt), its ring 0.039 % slower.
+SETTLE_OPTIONS = ".options method=trap chgtol=1e-16 rshunt=1e9"
+RING_OPTIONS = ".options method=trap rshunt=1e9"
 
 # ten-cycle runs
 CYCLES = 10                   # reference cycles after the start error
@@ -234,7 +243,7 @@ def settle_deck(corner, band, coefficients, delay, r_ring, start, t_pfd, t_stop,
         f'.include "{BEHAV}"',
         settle_top(),
 
-        ".options method=trap chgtol=1e-18 rshunt=1e9",
+        SETTLE_OPTIONS,
         LATCH_NODESET,
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",
@@ -272,7 +281,7 @@ def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESS
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         f'.include "{PLL}"',
-        ".options method=trap chgtol=1e-18 rshunt=1e9",
+        RING_OPTIONS,
         LATCH_NODESET,
         "* supplies at their level from the operating point (the V-to-I's bias filter has a time",
         "* constant of hundreds of ns); the ring starts from one stage held low at t = 0",
@@ -712,11 +721,29 @@ def run_bench(corner, log=print):
     log(f"loop: pump run (transistors: bias and cp, vctrl held at {v_lock:.4f} V): UP {icp_up * 1e6:.2f} uA, "
         f"DN {icp_dn * 1e6:.2f} uA")
 
-    # the settling run, and the model's parts measured beside it
+    # the settling run with the model's parts measured beside it, and the ten-cycle runs beside
+    # both: they start from the PFD-held run's lock state, not from the settling run's end, so the
+    # bench's chain of runs is the held run and the settling run alone
     r_ring = float(np.interp(v_lock, volts, vrings)) / float(np.interp(v_lock, volts, currents))
-    settled = settling(corner, band, coefficients, v_lock, held, r_ring, tau, log,
-                       beside=lambda: loop_parts(corner, band, coefficients, v_lock, taps, held.latency, log))
-    lap("settling run")
+
+    def cycles(sign):
+        name = "cycles_plus" if sign > 0 else "cycles_minus"
+        plan = cycle_start(held, t_release, v_held, v_held, v_held, sign * OFFSET, coefficients)
+        guess, nudge, step = first_start(lambda guess, nudge, step: dataclasses.replace(transistor_deck(
+            corner, band, plan.v_ctrl + nudge, plan.v_c1 + nudge, plan.t_release, guess, name=name,
+            t_stop=plan.t_stop, t_pfd=plan.t_pfd, ref_delay=plan.ref_delay, max_step=step), first=False))
+        log(f"loop: ten-cycle run {name} (transistors alone, largest step {step * 1e12:g} ps), ring's supply guessed at {guess}: "
+            f"vctrl and C1 {plan.v_ctrl + nudge:.5f} V (the held run's {v_held:.5f} V trimmed "
+            f"{1e3 * (plan.v_ctrl - v_held):+.3f} mV, nudged {nudge * 1e6:+.0f} uV), first divided edge expected "
+            f"{sign * OFFSET * 1e12:+.1f} ps from ref")
+        return name, measure.read_wrdata(Path(corner.folder) / f"{name}.dat"), plan
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        cycle_jobs = [pool.submit(cycles, sign) for sign in (+1, -1)]
+        settled = settling(corner, band, coefficients, v_lock, held, r_ring, tau, log,
+                           beside=lambda: loop_parts(corner, band, coefficients, v_lock, taps, held.latency, log))
+        cycle_data = [job.result() for job in cycle_jobs]
+    lap("settling run and the two ten-cycle runs beside it")
     found, errors, v_start, v_end, c1_end, parts = settled
     figures["settled"] = found["settled"]
     for name, value in found.items():
@@ -732,25 +759,13 @@ def run_bench(corner, log=print):
             agreement = None
         if agreement is not None:
             figures["model_error_pct"], _ = agreement
-            log("loop: model_error_pct: the time model (dewfall.timemodel; its oscillator the settling run's cubic, "
+            log("loop: model_agreement: the time model (dewfall.timemodel; its oscillator the settling run's cubic, "
                 "its pump, filter and branches on vctrl from this corner's runs) against the settling run's phase errors")
 
-    # the ten-cycle runs, one offset of each sign
-    def cycles(sign):
-        name = "cycles_plus" if sign > 0 else "cycles_minus"
-        plan = cycle_start(held, t_release, v_held, v_end, c1_end, e_lock + sign * OFFSET, coefficients)
-        guess, nudge, step = first_start(lambda guess, nudge, step: transistor_deck(
-            corner, band, plan.v_ctrl + nudge, plan.v_c1 + nudge, plan.t_release, guess, name=name,
-            t_stop=plan.t_stop, t_pfd=plan.t_pfd, ref_delay=plan.ref_delay, max_step=step))
-        log(f"loop: ten-cycle run {name} (transistors alone, largest step {step * 1e12:g} ps), ring's supply guessed at {guess}: vctrl "
-            f"{plan.v_ctrl + nudge:.5f} V, C1 {plan.v_c1 + nudge:.5f} V (trimmed {1e3 * (plan.v_ctrl - v_end):+.3f} mV, "
-            f"nudged {nudge * 1e6:+.0f} uV), first divided edge expected {(e_lock + sign * OFFSET) * 1e12:+.1f} ps from ref")
-        data = measure.read_wrdata(Path(corner.folder) / f"{name}.dat")
-        return name, cycle_figures(data, corner.vdd, plan.t_pfd, N, e_lock, icp_up if sign > 0 else icp_dn, c1)
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(cycles, (+1, -1)))
-    lap("two ten-cycle runs")
+    # the ten-cycle runs' errors count from the settling run's settled error
+    runs = []
+    for (name, data, plan), sign in zip(cycle_data, (+1, -1)):
+        runs.append((name, cycle_figures(data, corner.vdd, plan.t_pfd, N, e_lock, icp_up if sign > 0 else icp_dn, c1)))
     for name, run in runs:
         log(f"loop: {name}, ring cycles between divided edges: " + " ".join(str(c) for c in run["counts"]))
         log(f"loop: {name}, phase error from the settled error (ps): " + " ".join(f"{e * 1e12:.1f}" for e in run["errors"]))

@@ -70,6 +70,13 @@ MIN_WINDOW = 1e-9
 MAX_STEP = 1e-12        # the first step, and the default largest step of a deck
 TUNE_MAX_STEP = 2e-12   # tuning and step runs: 50 steps a cycle up to 10 GHz, finer above (STEPS_PER_CYCLE)
 STEPS_PER_CYCLE = 50
+# The vlo, vhi and vdd points run at up to 4 ps where STEPS_PER_CYCLE allows it: above about
+# 4.5 ps the V-to-I's output node stops the run ("timestep too small"). Band 0 at tt, -20 C read
+# 2.39852 GHz at 4 ps and 2.39907 GHz at 2 ps, in 4.4 s of CPU against 10.5 s.
+COARSE_MAX_STEP = 4e-12
+# The points' highest frequency over the frequency they are planned from: vmid's prior reads up to
+# 7 % low, vhi sits up to 14 % and vdd up to 35 % above vmid.
+FASTER = {"vmid": 1.1, "vlo": 1.0, "vhi": 1.2, "vdd": 1.45}
 EDGE = 10e-12           # rise and fall of a band driver's input
 MIN_CYCLES = 8
 SETTLED = 0.005         # largest frequency change between the window's halves
@@ -387,15 +394,17 @@ def run_decks(make, finer=None):
     return done
 
 
-def tune(corner, points, windows=None):
+def tune(corner, points, windows=None, steps=None):
     """f, power, end voltages and measurement start of each (band, tap) point. The first window
-    of a point is windows[point] where given, else WINDOW. A point with too few cycles in its
+    of a point is windows[point] where given, else WINDOW, and its first largest step
+    steps[point] where given, else TUNE_MAX_STEP. A point with too few cycles in its
     window runs again with a window of 12 cycles at the frequency it showed; one that has not
     settled runs again with its window 2 ns later (the lowest bands start slowest); one whose
     frequency gave fewer than STEPS_PER_CYCLE steps a cycle runs again with a finer step."""
     results = {}
-    windows = windows or {}
-    todo = {point: (T_START, whole_ps(T_START + windows.get(point, WINDOW)), TUNE_MAX_STEP) for point in points}
+    windows, steps = windows or {}, steps or {}
+    todo = {point: (T_START, whole_ps(T_START + windows.get(point, WINDOW)), steps.get(point, TUNE_MAX_STEP))
+            for point in points}
     for attempt in range(4):
         decks = run_decks(lambda guess: {point: tuning_deck(corner, *point, t_stop, guess, step)
                                          for point, (_, t_stop, step) in todo.items()})
@@ -437,6 +446,21 @@ def tune(corner, points, windows=None):
     raise AssertionError("unreachable")
 
 
+def first_step(f_mid, tap):
+    """The first largest step of a tuning point from its band's frequency at vmid (measured, or the
+    prior at vmid itself): STEPS_PER_CYCLE steps a cycle at the point's highest frequency, within
+    TUNE_MAX_STEP and COARSE_MAX_STEP. A point that shows fewer steps a cycle runs again finer
+    (tune)."""
+    return float(max(TUNE_MAX_STEP, fine_enough(f_mid * FASTER[tap], COARSE_MAX_STEP) or COARSE_MAX_STEP))
+
+
+def band_prior(f_first, f_last, bands=BANDS):
+    """Each band's frequency at vmid from the end bands', with 1/f linear in the code (the bank's
+    capacitance). It reads low in the middle of the range: by 4 to 7 % at bands 11 to 13 in the
+    whole run of fdc7b45 (doubled wire load, -20 C, every corner)."""
+    return 1 / np.interp(np.arange(bands), [0, bands - 1], [1 / f_first, 1 / f_last])
+
+
 def first_window(f_mid):
     """The first measurement window of a band's other tuning points, from its frequency at vmid:
     WINDOW_CYCLES cycles at that frequency, at least MIN_WINDOW, whole ps."""
@@ -461,14 +485,19 @@ def run_bench(corner):
           f"(5/14, 7/14, 9/14 of vdd: {', '.join(f'{corner.vdd * n / d:.4f} V' for _, n, d in TAPS)}); "
           f"{spice.jobs()} parallel runs")
     check_ring_nodes(Path(corner.netlist).read_text())
-    # vmid first, at the fixed first window; then vlo, vhi and vdd with a first window of
-    # WINDOW_CYCLES cycles at the band's vmid frequency, which covers vlo's lower frequency (about
-    # 12 % below vmid at every corner)
-    middle = [(band, "vmid") for band in range(BANDS)]
-    results = tune(corner, middle)
+    # The end bands at vmid first, at the fixed first window and step; the other bands at vmid
+    # from the ends' frequencies (1/f linear in the code); then vlo, vhi and vdd from each band's
+    # vmid frequency. Each first window holds WINDOW_CYCLES cycles at that frequency, which covers
+    # vlo's lower frequency (about 12 % below vmid at every corner).
+    ends = [(0, "vmid"), (BANDS - 1, "vmid")]
+    results = tune(corner, ends)
+    prior = band_prior(results[ends[0]][0], results[ends[1]][0])
+    middle = [(band, "vmid") for band in range(1, BANDS - 1)]
+    results.update(tune(corner, middle, {(band, tap): min(WINDOW, first_window(prior[band])) for band, tap in middle},
+                        {(band, tap): first_step(prior[band], tap) for band, tap in middle}))
     others = [(band, tap) for band in range(BANDS) for tap, _, _ in TAPS if tap != "vmid"] + [(BANDS - 1, "vdd")]
-    results.update(tune(corner, others, {(band, tap): first_window(results[(band, "vmid")][0])
-                                         for band, tap in others}))
+    results.update(tune(corner, others, {(band, tap): first_window(results[(band, "vmid")][0]) for band, tap in others},
+                        {(band, tap): first_step(results[(band, "vmid")][0], tap) for band, tap in others}))
     for (band, tap), (_, _, ends, _) in results.items():
         check_taps(ends, corner.vdd, tap)
     f_table = np.array([[results[(band, tap)][0] for tap, _, _ in TAPS] for band in range(BANDS)])

@@ -15,6 +15,8 @@ import dataclasses
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 from dewfall import cores
@@ -94,13 +96,49 @@ class Deck:
     the data files that it must write (relative to the folder) and a time-out in seconds. The
     default only stops a hung ngspice; the sign-off bench's own time-out is the real limit, and a
     run slowed by other runs sharing the cores must not fail on it (an ss point at doubled wire
-    load passed 600 s in CI)."""
+    load passed 600 s in CI). A run off the first bench's chain (first False) takes its turn on
+    the machine's pool as any other bench's run does."""
 
     text: str
     folder: Path
     name: str
     outputs: tuple = ()
     timeout: float = 3600.0
+    first: bool = True
+
+
+# Every run's CPU and wall time go, one line a run, to the ledger that DEWFALL_COST names (the
+# Makefile's signoff target sets it), so that a whole run's cost can be summed by run.
+
+
+def _ngspice(source, folder, out, environment, timeout):
+    """ngspice -b on source; (exit code, CPU seconds of the process). os.wait4 gives the
+    process's own usage, which getrusage cannot separate between the bench's threads."""
+    process = subprocess.Popen(["ngspice", "-b", source], cwd=folder, stdout=out,
+                               stderr=subprocess.STDOUT, env=environment)
+    expired = threading.Event()
+
+    def stop():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, stop)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise subprocess.TimeoutExpired(source, timeout)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def _account(folder, name, cpu, wall):
+    ledger = os.environ.get("DEWFALL_COST")
+    if ledger:
+        with open(ledger, "a") as out:
+            out.write(f"{folder}\t{name}\t{cpu:.2f}\t{wall:.2f}\n")
 
 
 def run(deck):
@@ -115,9 +153,10 @@ def run(deck):
     source.write_text(deck.text)
     environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     try:
-        with cores.core(), open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=out,
-                                  stderr=subprocess.STDOUT, env=environment, timeout=deck.timeout)
+        with cores.core(first=deck.first), open(log, "w") as out:
+            started = time.monotonic()
+            returncode, cpu = _ngspice(source.name, folder, out, environment, deck.timeout)
+            _account(folder, deck.name, cpu, time.monotonic() - started)
     except cores.PoolError as error:
         raise SpiceError(f"{source}: {error}") from None
     except subprocess.TimeoutExpired:
@@ -131,8 +170,8 @@ def run(deck):
         # which the first time step fails (seen at ss, -20 C: a node at -2e17 V).
         op_failed = bool(re.search(r"(?i)op failed|operating point could not|too small; initial timepoint", text))
         raise SpiceError(f"{source}: ngspice reported: {errors[0]}" + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else "") + f"; see {log}", op_failed)
-    if done.returncode != 0:
-        raise SpiceError(f"{source}: ngspice exited with code {done.returncode}; see {log}")
+    if returncode != 0:
+        raise SpiceError(f"{source}: ngspice exited with code {returncode}; see {log}")
     if "Doing analysis at TEMP" not in text:
         raise SpiceError(f"{source}: ngspice ran no analysis; see {log}")
     for output in deck.outputs:

@@ -81,3 +81,9 @@ def test_a_marker_left_by_a_process_that_ended_is_removed(tmp_path):
     (tmp_path / "waiting-2-2").write_text("")
     assert not cores._first_waits(tmp_path)
     assert not (tmp_path / "waiting-2-2").exists()
+
+
+def test_a_run_off_the_first_chain_keeps_out_of_the_reserved_tokens(tmp_path):
+    environ = settings(tmp_path, first=True)
+    with cores.core(environ, first=False) as a, cores.core(environ, first=False) as b:
+        assert (a, b) == (1, 2)

@@ -390,3 +390,19 @@ def test_a_given_first_window_sets_the_decks_stop(corner, monkeypatch):
     monkeypatch.setattr(osc, "_read", fake_read)
     osc.tune(corner, [(3, "vlo"), (3, "vhi")], {(3, "vlo"): 2e-9})
     assert stops == [pytest.approx(osc.T_START + 2e-9), pytest.approx(osc.T_START + osc.WINDOW)]
+
+
+def test_first_step_gives_fifty_steps_a_cycle_within_its_bounds():
+    assert osc.first_step(2.4e9, "vlo") == pytest.approx(4e-12)
+    # vhi at 5 GHz * 1.2: 6 GHz needs 3.33 ps, on the 0.5 ps grid 3 ps
+    assert osc.first_step(5e9, "vhi") == pytest.approx(3e-12)
+    assert osc.first_step(5e9, "vdd") < osc.first_step(5e9, "vhi") < osc.first_step(5e9, "vlo")
+    assert osc.first_step(12e9, "vdd") == pytest.approx(osc.TUNE_MAX_STEP)
+
+
+def test_band_prior_keeps_the_ends_and_is_linear_in_period():
+    prior = osc.band_prior(2e9, 8e9)
+    assert prior[0] == pytest.approx(2e9) and prior[-1] == pytest.approx(8e9)
+    periods = 1 / prior
+    assert np.allclose(np.diff(periods), np.diff(periods)[0])
+    assert np.all(np.diff(prior) > 0)
