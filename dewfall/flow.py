@@ -20,8 +20,9 @@ CORNERS = ("slow", "fast")
 # frequency with its margin.
 PERIODS_PS = {"clk_ref": 4000.0, "div_clk": 1250.0}
 
-# About 9 minutes here with two threads on a loaded machine; detailed routing is half of it.
-FLOW_TIMEOUT_S = 40 * 60
+# 7 to 9 minutes and 10 to 12 CPU-minutes here with two threads on a loaded machine, half of it
+# in detailed routing.
+FLOW_TIMEOUT_S = 45 * 60
 STA_TIMEOUT_S = 5 * 60
 
 # One corner a session on the routed database, with the specification's 5 % derate whatever
@@ -39,6 +40,7 @@ set_timing_derate -late 1.05
 
 report_units
 report_clock_properties
+check_setup -verbose
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 report_checks -path_delay min_max -format full_clock_expanded
@@ -47,6 +49,7 @@ report_checks -path_delay min_max -format full_clock_expanded
 TIME_UNIT = re.compile(r"^\s*time 1(ps|ns)\s*$", re.MULTILINE)
 WORST = re.compile(r"^worst slack (max|min) (.*)$", re.MULTILINE)
 VIOLATIONS = re.compile(r"Number of violations = (\d+)\.")
+UNTIMED = re.compile(r"^Warning: There (?:is|are) \d+ .*$", re.MULTILINE)
 NUMBER = re.compile(r"^[-+]?\d+(\.\d*)?([eE][-+]?\d+)?$")
 
 
@@ -60,6 +63,10 @@ def parse_timing(text):
     if len(units) != 1:
         raise FlowError("the STA log gives no single time unit")
     to_ps = 1.0 if units[0] == "ps" else 1000.0
+
+    untimed = UNTIMED.findall(text)
+    if untimed:
+        raise FlowError("the SDC leaves part of the logic untimed: " + " ".join(untimed))
 
     for clock, limit in PERIODS_PS.items():
         match = re.search(rf"^{clock}\s+(\S+)\s+\S+\s+\S+\s*$", text, re.MULTILINE)
@@ -133,7 +140,7 @@ def flow(folder):
         raise FlowError(f"missing tool: {', '.join(missing) or 'FLOW_HOME'}")
     for part in ("logs", "objects", "reports", "results"):
         shutil.rmtree(folder / part / PLATFORM / NICKNAME, ignore_errors=True)
-    make = ["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}"]
+    make = ["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}", "FLOW_VARIANT=base"]
 
     start = time.monotonic()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -16,14 +16,14 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-# Hold is repaired with some room for the 5 % derate at the fast corner.
+# Hold is repaired to 20 ps, so that it stays positive at the fast corner after extraction.
 export HOLD_SLACK_MARGIN = 20
 
 # floorplan
-export CORE_UTILIZATION  = 40
+export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.45
 
 # The machine is shared with the ngspice benches.
 export NUM_CORES = 2

@@ -55,6 +55,7 @@ def test_timing_in_ns():
     (" time 1ps\n", ""),
     ("div_clk                1250.00", "div_clk                4000.00"),
     ("clk_ref                4000.00        0.00   2000.00\n", ""),
+    ("worst slack max", "Warning: There are 49 unconstrained endpoints.\nworst slack max"),
 ])
 def test_timing_damaged_log_raises(damage):
     with pytest.raises(FlowError):
