@@ -6,6 +6,7 @@
 # make osc       the oscillator bench at typical
 # make bench B=x one bench at typical (ring, div, outbuf, osc, loop, blocks, margin, logic)
 # make logic     the logic bench (cocotb around the time model, Icarus reset test)
+# make flow      the flow bench (the logic through the stock ORFS flow, slack and route violations)
 # make plots     tuning curves and lock transient plots from fresh typical runs
 # make wires2    blocks, margin and loop (tt) at doubled wire load, then docs/wires2.md beside
 #                the last whole sign-off run (build/signoff/dewfall/spec)
@@ -17,7 +18,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff loop search osc logic bench plots wires2 crossings clean
+.PHONY: all test pytest signoff loop search osc logic flow bench plots wires2 crossings clean
 
 all: test
 
@@ -50,6 +51,9 @@ osc:
 
 logic:
 	signoff sim $(CONFIG) logic
+
+flow:
+	signoff sim $(CONFIG) flow
 
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)

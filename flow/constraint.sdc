@@ -32,8 +32,8 @@ set_input_delay 400 -clock clk_ref -clock_fall [get_ports {above below}]
 set_max_delay -ignore_clock_latency $div_period -from [get_clocks div_clk] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks clk_ref]
 
-# div_rst, rst_n and clk_ref's own level clear the div_clk counters asynchronously. div_rst
-# changes only while the divider is held, so the clears have the same bound and no removal
-# check.
+# div_rst, rst_n and the level of clk_ref clear the div_clk counters asynchronously. div_rst
+# holds the divider while it clears them, and rst_n is released with div_rst still high, so
+# these clears get the same bound and no removal check.
 set_max_delay -ignore_clock_latency $div_period -from [get_clocks clk_ref] -to [get_clocks div_clk]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks div_clk]

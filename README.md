@@ -203,6 +203,14 @@ bands 14 and 15 at ss, both end bands with a comparator out of window all the ti
 mid-search, mode changes in mid-run and temperature ramps at N = 16, 20 and 24. The design of
 the logic is in `docs/logic.md`.
 
+### The logic's layout (flow bench: the stock ORFS flow, OpenSTA at SS and FF)
+
+The logic routes with no violation, and its worst slack with a 5 % derate is 0.113 ns for setup
+(SS) and 0.020 ns for hold (FF). SS gives 0.062 ns of hold and FF 0.291 ns of setup (`signoff sim`
+of the flow bench on this change). The clocks are `clk_ref` at 4.0 ns and `div_clk` at 1.25 ns,
+the divided rate of the ring's highest frequency, 12.34 GHz at N = 16, with a margin. The
+constraints and the corners are described in `docs/logic.md`, "Layout".
+
 ### Blocks (schematic decks, at tt / ss / ff)
 
 From the block decks (`make bench B=NAME` or `signoff sim` at each corner, commits 2fa1f58 and
@@ -243,7 +251,8 @@ temperatures is in the osc bench's table above.
 
 Other targets: `make search` (the loop bench with the band search on transistors first, which
 must choose the preset band), `make osc` (the oscillator bench), `make logic` (the logic
-bench), `make bench B=NAME` (any bench: ring, div, outbuf, osc, loop, blocks, margin, logic),
+bench), `make flow` (the flow bench), `make bench B=NAME` (any bench: ring, div, outbuf, osc,
+loop, blocks, margin, logic, flow),
 `make plots` (the PNGs in docs/plots from the last runs), `make wires2` (the blocks, margin and
 loop benches with every wire load doubled, and `docs/wires2.md` beside the last whole sign-off
 run). Set `CORNER=ss` or `CORNER=ff` for another corner.
@@ -272,6 +281,7 @@ buffer's hold settling and precharge, and the dividers' count at 16.1 GHz. Its b
 | `mismatch` | the pump with its PFD, sampler, buffer and bias over 20 fixed seeds, each FinFET its own threshold offset: static phase error, spur, the buffer's offset and, at ss, the window comparators' offsets | tt, ss, ff |
 | `powerup` | vdd ramped from 0 with the logic in reset, no node set inside the IP: the ring's start on transistors, then the bias, the V-to-I's current and the buffer's precharge | tt, ss, ff |
 | `logic` | the cocotb cases around the time model, the RTL beside its Python reference, the Icarus reset test | once |
+| `flow` | the logic through the stock ORFS flow, then OpenSTA on the routed database at SS and FF with a 5 % derate, and the router's violations | once |
 | `div` | the dividers' deck in `benches/` (ratios, latency, power, the count at 16.1 GHz) | tt, ss, ff |
 | `ring`, `outbuf` | the block decks in `benches/`, by `make bench`; no row reads them, so the sign-off run does not run them | tt, ss, ff |
 
@@ -287,15 +297,17 @@ the longest chain of runs, start at the beginning; their ngspice runs share the 
 one pool of nproc tokens (`dewfall/cores.py`, set by the Makefile's `signoff` target), three of
 them kept for the loop bench.
 
-Three faults are planted by the sign-off run: `logic_slip_rising_edge` (the slip window sampled on
+Four faults are planted by the sign-off run: `logic_slip_rising_edge` (the slip window sampled on
 ref's rising edge, caught by the logic bench), `lpf_swap` (C1 and C2 swapped, caught by the
-margin bench's phase margin) and `pump_group_short` (the pump's UP group 24 units of 32, caught
-by the mismatch bench's static phase error at ss).
+margin bench's phase margin), `pump_group_short` (the pump's UP group 24 units of 32, caught
+by the mismatch bench's static phase error at ss) and `flow_period_in_ns` (the divided clock's
+period written in ns in the SDC, whose unit is ps, caught by the flow bench's setup slack).
 
 ## Layout of the repository
 
 `analog/` blocks · `benches/` block decks (behavioural stand-ins for the loop's settling run in
 `benches/behav/`) · `rtl/` control logic · `tb/` its cocotb bench and Icarus reset test ·
+`flow/` the logic's ORFS configuration and SDC ·
 `dewfall/` model, measurements and command benches · `tests/` (`cases/` the logic bench's tuning
 tables, `faults/` the planted faults) · `signoff/` · `docs/` block descriptions, design rules,
 design notes, review table, logic description, plots · `Makefile` ·

@@ -184,3 +184,48 @@ STATUS word alike. The cases use each corner's tuning tables from the blocks ben
 The Icarus reset test (`tb/reset_tb.sv`) counts output bits that are X or Z in reset, just after
 it and four edges later; any is a failure. The planted fault `tests/faults/logic_slip_rising_edge.patch`
 samples the slip window on ref's rising edge and fails the bench.
+
+## Layout
+
+The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, at `$FLOW_HOME`) on
+ASAP7's RVT cells. The flow bench (`python3 -m dewfall.flow`, or `make flow`) runs it from
+`flow/config.mk` and `flow/constraint.sdc` into `$SIGNOFF_DIR`, or `build/flow` by hand. It then
+reads the routed database and its extracted parasitics into OpenSTA, one Liberty corner a
+session, sets the 5 % derate early and late, and prints the worst setup and hold slack over both
+corners and the violations that the detailed router left.
+
+ASAP7's Liberty comes at SS (0.63 V, 100 °C) and FF (0.77 V, 25 °C), which are the slow and fast
+corners here. They bracket the specification's supplies, but no view exists at its 110 °C and
+−20 °C. Synthesis maps at SS, and the flow repairs both corners (`CORNERS = slow fast`) with
+20 ps of hold margin, from the same derated SDC that the bench reads.
+
+| constraint | value | why |
+|---|---|---|
+| `clk_ref` period | 4000 ps | the reference, 250 MHz |
+| `div_clk` period | 1250 ps | 12.34 GHz (osc bench, ff, −20 °C, band 15, vctrl at vdd) over N = 16 is 1296 ps |
+| clock uncertainty | 20 ps | both clocks |
+| derate | 0.95 early, 1.05 late | the specification's |
+| `rst_n`, `lock_sample`, register bus | 800 ps after `clk_ref` rises | 20 % of the period |
+| `above`, `below` | 400 ps after `clk_ref` falls | the comparators decide on the falling edge |
+| outputs | 800 ps before `clk_ref` rises | 20 % of the period |
+| drive and load | BUFx2, 2 fF | |
+| paths between the clocks | 1250 ps without clock latency, no hold check | see below |
+
+The two clocks are not declared as asynchronous groups, because not every crossing goes through
+a synchroniser. The watchdog's flop reaches the `clk_ref` flops and the outputs directly, and
+`div_rst`, `rst_n` and the level of `clk_ref` clear the `div_clk` counters. Every path between
+the clocks is instead held to one divided period of logic and wire with the clocks' latency left
+out, and has no hold or removal check. The tightest setup path is one of them: the watchdog's
+flop through the STATUS word to `reg_rdata`, which has 450 ps once the output delay is taken.
+
+| corner | setup slack | hold slack |
+|---|---|---|
+| slow (SS) | 0.113 ns | 0.062 ns |
+| fast (FF) | 0.291 ns | 0.020 ns |
+
+The router left no violation. Synthesis gives 646 cells (88 µm², 104 flops), placed at 36 % of
+the core on a 21 µm die. A run takes about 7 to 9 minutes and 10 to 12 CPU-minutes on two
+threads on the loaded build machine, half of it in detailed routing. The flow's LVS target is not
+run, because it fails as installed. The planted fault `tests/faults/flow_period_in_ns.patch`
+writes the divided clock's period in ns (1.25) into the SDC, whose unit is ps. The setup slack
+then falls to −1.07 ns and the `slack_setup` row fails.
