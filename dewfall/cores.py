@@ -11,7 +11,8 @@ each bench's waiting and running. Without DEWFALL_CORES there
 is no pool (a bench run by hand).
 
 A token is an exclusive lock (flock) on a file in DEWFALL_POOL (default /tmp/dewfall-cores-UID);
-the kernel frees it when its process ends, however it ends.
+the kernel frees it when its process ends, however it ends. Runs wait in line on a door's lock,
+one door for the first bench and one for the others, so that only the run at each door polls.
 """
 
 import contextlib
@@ -106,8 +107,12 @@ def core(environ=None, first=True):
     if not first:
         found = dataclasses.replace(found, first=False)
     found.folder.mkdir(parents=True, exist_ok=True)
+    # One waiting run of each kind polls the slots; the others sleep in the kernel on the door's
+    # lock. A hundred runs polling at once took most of a core (0.8 CPU-s a second).
+    door = open(found.folder / ("door-first" if found.first else "door"), "a")
     marker, taken = None, None
     try:
+        fcntl.flock(door, fcntl.LOCK_EX)
         while taken is None:
             if found.first or not _first_waits(found.folder):
                 taken = _take(found)
@@ -124,6 +129,7 @@ def core(environ=None, first=True):
         if marker:
             marker[0].unlink(missing_ok=True)
             marker[1].close()
+        door.close()
     slot, handle = taken
     try:
         yield slot

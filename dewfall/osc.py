@@ -407,7 +407,9 @@ def tune(corner, points, windows=None, steps=None):
             for point in points}
     for attempt in range(4):
         decks = run_decks(lambda guess: {point: tuning_deck(corner, *point, t_stop, guess, step)
-                                         for point, (_, t_stop, step) in todo.items()})
+                                         for point, (_, t_stop, step) in todo.items()},
+                          finer=lambda guess: {point: tuning_deck(corner, *point, t_stop, guess, finer_step(step))
+                                               for point, (_, t_stop, step) in todo.items()})
         again = {}
         for point, deck in decks.items():
             t_from, t_stop, step = todo[point]
@@ -444,6 +446,12 @@ def tune(corner, points, windows=None, steps=None):
         if not todo:
             return results
     raise AssertionError("unreachable")
+
+
+def finer_step(step):
+    """The step of a run again after "timestep too small": TUNE_MAX_STEP after a coarser one,
+    else MAX_STEP. (tt, -20 C: band 7 at vhi stopped at 1.7 ns at 3.5 ps, in the bias's start.)"""
+    return TUNE_MAX_STEP if step > TUNE_MAX_STEP else MAX_STEP
 
 
 def first_step(f_mid, tap):

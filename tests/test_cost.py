@@ -4,7 +4,7 @@ import pytest
 
 from dewfall import cost, spice
 
-ROOT = "/run/spec"
+ROOT = "/run/build/signoff/dewfall/spec"
 
 
 def ledger(tmp_path, lines):
@@ -19,11 +19,13 @@ def test_summary_sums_by_bench_and_ranks_the_runs(tmp_path):
         f"{ROOT}/osc/ss_temp_110\ttune_b00_vmid\t10.0\t12.0",
         f"{ROOT}/loop/ss\tsettle\t1800.0\t1900.0",
         f"{ROOT}/osc/ss_temp_110\ttune_b01_vmid\t50.0\t60.0",
+        "/run/build/signoff/dewfall/faults/lpf_swap/run/spec/margin/tt\tpump_r1.00\t30.0\t31.0",
     ]))
-    text = cost.summary(rows, ROOT, most=2).splitlines()
-    assert text[0] == "ngspice CPU time: 51.0 min in 4 runs"
+    text = cost.summary(rows, most=2).splitlines()
+    assert text[0] == "ngspice CPU time: 51.5 min in 5 runs"
     assert text[1].split() == ["loop", "50.0", "min"]
     assert text[2].split() == ["osc", "1.0", "min"]
+    assert text[3].split() == ["fault", "lpf_swap:", "margin", "0.5", "min"]
     assert text[-2].split()[-1] == "loop/ss/settle"
     assert text[-1].split()[-1] == "loop/tt/settle"
 
@@ -48,3 +50,8 @@ def test_a_run_writes_its_line_to_the_ledger(tmp_path, monkeypatch):
     folder, name, cpu, wall = path.read_text().strip().split("\t")
     assert (folder, name) == (str(tmp_path / "point"), "ledger")
     assert 0 <= float(cpu) <= float(wall) + 1
+
+
+def test_a_folder_outside_the_benches_fails():
+    with pytest.raises(cost.LedgerError):
+        cost.bench_of("/tmp/scratch/point")
