@@ -105,12 +105,18 @@ def parse_route(report, log):
     return count
 
 
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
 def run(command, log, timeout, **env):
     """Runs command in its own process group, its output to log; the whole group is
     killed at the time-out."""
+    # A parallel make above (make test runs with -j 2) passes its -j down through MAKEFLAGS, and
+    # ORFS's own targets then race: 2_1_floorplan.sdc had no rule yet.
+    inherited = {name: value for name, value in os.environ.items() if name not in MAKE_VARIABLES}
     with open(log, "w") as out:
         process = subprocess.Popen(command, stdout=out, stderr=subprocess.STDOUT,
-                                   start_new_session=True, env={**os.environ, "TMPDIR": "/tmp", **env})
+                                   start_new_session=True, env={**inherited, "TMPDIR": "/tmp", **env})
         try:
             code = process.wait(timeout=timeout)
         except subprocess.TimeoutExpired:

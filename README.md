@@ -274,7 +274,7 @@ buffer's hold settling and precharge, and the dividers' count at 16.1 GHz. Its b
 
 | bench | what it runs | points |
 |---|---|---|
-| `loop` | the preset band's fit, the PFD-held run, the settling run, two ten-cycle runs on transistors alone, the model's agreement | tt, ss, ff |
+| `loop` | the preset band's fit, the PFD-held run, the settling run and beside it two ten-cycle runs on transistors alone from the held run's lock state, the model's agreement | tt, ss, ff |
 | `blocks` | the pfd, cp, ugb and strongarm decks, the ring's tuning table, pump currents, vctrl's .ac and ripple, then the model: spur, bandwidth, margin, jitter, lock time, ramps | each corner at −20 and 110 °C |
 | `osc` | every band's tuning at vlo, vmid, vhi, the highest frequency, the 30 one-band steps at ss and ff | each corner at −20 and 110 °C, and at doubled wire load |
 | `margin` | the preset band's bandwidth and margin from the pump, vctrl's .ac and three tuning runs | tt, ss, ff |

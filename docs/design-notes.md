@@ -311,6 +311,47 @@ by bench and corner; "scratch" means a deck outside the sign-off command, not ke
   stage near the end. The pfd deck's bracket ends (L9) and the failing-input tests beside the run
   added about 10 CPU-minutes. Next: the pool serving the oldest point's runs first.
 
+## Sign-off run's cost (review of the second landing, S10)
+
+The whole run of fdc7b45 took 462 CPU-minutes (419 of them ngspice's) in 68.5 minutes. The
+ledger that every ngspice run now writes (`build/ngspice-cost.tsv`, summed by `python3 -m
+dewfall.cost` at the end of `.ci/run`) split the 419 minutes as loop 187 (settling runs 78,
+ten-cycle runs 90, PFD-held runs 14), osc 119, blocks 72, mismatch 21 and its planted fault 9,
+power-up 7 and margin 4.
+
+- **The settling run stops at ngspice's default charge tolerance** (tt, "timestep too small" at
+  the ref driver's middle node at 4.2 ns). At 1e-16 it runs through in about 60 % of the CPU
+  time of 1e-18. Over the three corners the lock error moved by +0.15 to +0.72 ps, the static
+  error by −0.05 to +0.27 ps and the model's error by +0.2 to +0.6 %, each under a tenth of its
+  row's margin (`signoff sim` of the loop bench at tt, ss and ff on 6842745).
+- **The ten-cycle runs waited for the settling run.** They started from its end state, so the
+  loop bench's chain was the held run, the settling run and a ten-cycle run, about 50 minutes at
+  ss. Fix: they start from the PFD-held run's lock state (vctrl and C1 at the fit's lock voltage
+  trimmed by the IP's own ring), beside the settling run, and their errors count from the
+  settling run's settled error once it has ended. Their first errors now land within 0.6 ps of
+  ±50 ps (1.4 ps before), and every run counted 20 and corrected at tt, ss and ff. With the held
+  run they share ngspice's default tolerance, which costs each about 40 % of the CPU time of 1e-18
+  (the ring 0.04 % slower and the dividers' latency 1.7 ps longer at tt, both measured by the
+  held run that trims them).
+- **Three cores sat idle after the loop bench had ended.** The pool kept three of its eight
+  tokens for the loop bench, and once its points were done the blocks and osc points' last
+  stages ran on five. Fix: no token is kept; a waiting run of the loop bench's chain still goes
+  first, and its ten-cycle runs wait as any other bench's run.
+- **Waiting runs polled the pool.** A hundred threads trying the tokens every 0.2 s took 0.8 of a
+  core, and a whole run has that many waiting for most of its length. Fix: the runs queue on a
+  lock, and only the one at the head of each queue polls (0.1 CPU-s in 10 s for the same
+  hundred).
+- **The oscillator bench ran every tuning point at 2 ps.** The cap binds everywhere (3009 steps
+  for 6 ns in every band), so a low band spent 250 steps a cycle. Fix: the end bands at vmid run
+  first, the other bands at vmid are planned from them (1/f linear in the code; the prior reads up
+  to 7 % low in the middle bands), and vlo, vhi and vdd from each band's measured vmid frequency:
+  50 steps a cycle at the point's highest frequency, at most 4 ps, and windows of 11 cycles. At
+  4 ps band 0 read 0.02 % and band 8 0.05 % low against 2 ps in 40 to 55 % less CPU time. Above
+  about 4.5 ps the V-to-I's output node stops the run, and at 4 ps band 7 at vhi stopped once in
+  the bias's start (tt, −20 °C), so a tuning run that stops runs again at 2 ps. The tt, −20 °C
+  point gave f(0, vlo) 2.1114 GHz, f(15, vhi) 8.9476 GHz and an overlap of 101.2 % against
+  2.1120, 8.9476 and 101.0 in the whole run of fdc7b45.
+
 ## Mismatch bench
 
 Each FinFET draws its own `delvtrand` of the corner's vt_sigma from a stream of its cell copy's
