@@ -266,7 +266,13 @@ def tuning_table(corner, log=say):
     here_folder = corner.folder / "tune_here"
     here = dataclasses.replace(corner, folder=here_folder)
     points = [(band, "vmid") for band in VMID_BANDS] + [(band, tap) for band in SHAPE_BANDS for tap in ("vlo", "vhi")]
-    results = osc.tune(here, points)
+    # the other end of the temperature range runs beside this point's own runs
+    other_ends = {temp: temperature_corner(corner, temp) for temp in RAMP_TEMPS if abs(temp - corner.temp) >= 1}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1 + len(other_ends)) as pool:
+        other_jobs = {temp: pool.submit(osc.tune, other, [(band, "vmid") for band in TEMP_BANDS])
+                      for temp, other in other_ends.items()}
+        results = osc.tune(here, points)
+        other_results = {temp: job.result() for temp, job in other_jobs.items()}
     check_temperature(here_folder, corner.temp)
     for (band, tap), (_, _, ends, _) in results.items():
         osc.check_taps(ends, corner.vdd, tap)
@@ -291,11 +297,8 @@ def tuning_table(corner, log=say):
     log(f"tuning check: band {inner} at vlo and vhi from bands {others} is off by {error:.2f} % at most")
 
     tables = {corner.temp: (table, measured)}
-    for temp in RAMP_TEMPS:
-        if abs(temp - corner.temp) < 1:
-            continue
-        other = temperature_corner(corner, temp)
-        found = osc.tune(other, [(band, "vmid") for band in TEMP_BANDS])
+    for temp, other in other_ends.items():
+        found = other_results[temp]
         check_temperature(other.folder, temp)
         ratio = [found[(band, "vmid")][0] / vmid[band] for band in TEMP_BANDS]
         scaled = scale_table(vmid, SHAPE_BANDS, shape, TEMP_BANDS, ratio)
@@ -764,8 +767,27 @@ def run_bench(corner, workers):
         raise spice.SpiceError("the corner gives no rscale or cscale")
     say(f"corner {corner}, temperature {corner.temp:g} C; {workers} parallel ngspice runs")
 
-    start = time.monotonic()
-    figures, seconds = run_block_decks(corner, workers)
+    # The block decks, the tuning runs and the pump, .ac and ripple runs need nothing of one
+    # another, so they wait on the machine's pool together rather than one stage after another.
+    factors = list(loopmodel.PASSIVE_FACTORS)
+    if not any(abs(factor - rscale) < 1e-9 for factor in factors):
+        raise spice.SpiceError(f"the corner's rscale {rscale:g} is not one of the sweep's factors")
+    pump_folder, ac_folder, ripple_folder = (corner.folder / name for name in ("pump", "ac", "ripple"))
+    ripple_decks = [ripple_deck(corner, ripple_folder, tap) for tap in RIPPLE_TAPS]
+    decks = ripple_decks + pump_decks(corner, pump_folder, factors) + [ac_deck(corner, ac_folder)]
+
+    def timed(job, *args):
+        start = time.monotonic()
+        return job(*args), time.monotonic() - start
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        deck_job = pool.submit(timed, run_block_decks, corner, workers)
+        tuning_job = pool.submit(timed, tuning_table, corner)
+        runs_job = pool.submit(timed, run_timed, decks, workers)
+        (figures, seconds), deck_time = deck_job.result()
+        (tuning, tables), tuning_time = tuning_job.result()
+        results, runs_time = runs_job.result()
+
     for name in DECKS:
         form = " (short form: lock point and threshold bisection)" if name == "pfd" else ""
         say(f"deck {name}: schematic, benches/{name}.sp{form} at this point, {seconds[name]:.0f} s")
@@ -777,10 +799,8 @@ def run_bench(corner, workers):
         f"comparator_offset {from_decks['comparator_offset'] * 1e3:.3f} mV (strongarm threshold_above_mv and "
         f"threshold_below_mv, the more outward; each its own side in the time model), hold settling "
         f"{plant_options['hold_settle'] * 1e9:.2f} ns (ugb settle_ns_worst, time model)")
-    say(f"block decks took {time.monotonic() - start:.0f} s")
+    say(f"block decks took {deck_time:.0f} s")
 
-    start = time.monotonic()
-    tuning, tables = tuning_table(corner)
     volts = tap_volts(corner.vdd)
     for temp, (table, measured) in tables.items():
         write_tuning_csv(corner.folder / f"tuning_{temp:+.0f}C.csv", table, measured, volts, temp, corner.name, corner.temp)
@@ -788,17 +808,8 @@ def run_bench(corner, workers):
     say("tuning at this temperature, transistors (bias, v2i, ring, ladder, tspc2, outbuf), GHz at vlo vmid vhi:")
     for band, row in enumerate(here):
         say(f"  band {band:2d} " + " ".join(f"{f / 1e9:7.3f}" for f in row))
-    say(f"tuning took {time.monotonic() - start:.0f} s; tables in {corner.folder}/tuning_*.csv")
+    say(f"tuning took {tuning_time:.0f} s; tables in {corner.folder}/tuning_*.csv")
 
-    # the pump at each R factor, vctrl's .ac and the ripple runs share one pool
-    start = time.monotonic()
-    factors = list(loopmodel.PASSIVE_FACTORS)
-    if not any(abs(factor - rscale) < 1e-9 for factor in factors):
-        raise spice.SpiceError(f"the corner's rscale {rscale:g} is not one of the sweep's factors")
-    pump_folder, ac_folder, ripple_folder = (corner.folder / name for name in ("pump", "ac", "ripple"))
-    ripple_decks = [ripple_deck(corner, ripple_folder, tap) for tap in RIPPLE_TAPS]
-    decks = ripple_decks + pump_decks(corner, pump_folder, factors) + [ac_deck(corner, ac_folder)]
-    results = run_timed(decks, workers)
     for deck, (_, elapsed) in zip(decks, results):
         say(f"run {deck.name}: {elapsed:.0f} s")
     logs = [text for text, _ in results]
@@ -806,7 +817,7 @@ def run_bench(corner, workers):
     pump = pumps[min(pumps, key=lambda factor: abs(factor - rscale))]
     loads = loads_from_ac(ac_folder)
     ripple = ripple_from_runs(ripple_folder)
-    say(f"pump, .ac and ripple runs took {time.monotonic() - start:.0f} s")
+    say(f"pump, .ac and ripple runs took {runs_time:.0f} s")
 
     parts = parts_at(corner, tuning, pump, loads, from_decks)
     save_parts(corner.folder / "parts.json", parts, pumps, rscale, cscale)

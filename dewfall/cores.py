@@ -4,15 +4,16 @@ The sign-off command starts a run's points in the order of the specification's r
 point a core the loop bench's points, the longest chain of runs, would start only after the
 oscillator and blocks points. The whole sign-off run (the Makefile's signoff target) therefore
 starts every point at once and lets the ngspice runs share the machine here: DEWFALL_CORES
-tokens in all, one a run, of which the first DEWFALL_RESERVED serve the loop bench alone
-(DEWFALL_FIRST=1, set by the loop bench in its own process), and while one of its runs waits no
-other bench takes a token. A run waits for a free token; the sign-off command's time-outs cover
-each bench's waiting and running. Without DEWFALL_CORES there
-is no pool (a bench run by hand).
+tokens in all, one a run, of which the first DEWFALL_RESERVED serve the loop bench alone. A run
+waits for a free token at one of three levels: the loop bench's chain (DEWFALL_FIRST=1, set by the
+loop bench in its own process), the other benches, and the benches whose short chains fill the
+machine's gaps (DEWFALL_LAST=1). While a run of a level waits, no run of a lower level takes a
+token. The sign-off command's time-outs cover each bench's waiting and running. Without
+DEWFALL_CORES there is no pool (a bench run by hand).
 
 A token is an exclusive lock (flock) on a file in DEWFALL_POOL (default /tmp/dewfall-cores-UID);
 the kernel frees it when its process ends, however it ends. Runs wait in line on a door's lock,
-one door for the first bench and one for the others, so that only the run at each door polls.
+one door a level, so that only the run at each door polls.
 """
 
 import contextlib
@@ -36,6 +37,12 @@ class Pool:
     reserved: int
     first: bool
     folder: Path
+    last: bool = False
+
+    @property
+    def level(self):
+        """0 for the first bench's chain, 2 for a bench that fills the machine's gaps, else 1."""
+        return 0 if self.first else 2 if self.last else 1
 
     @property
     def slots(self):
@@ -60,13 +67,17 @@ def pool(environ=None):
     if total < 1 or reserved >= total:
         raise PoolError(f"DEWFALL_CORES={total} and DEWFALL_RESERVED={reserved}: need 0 <= reserved < cores")
     folder = Path(environ.get("DEWFALL_POOL") or f"/tmp/dewfall-cores-{os.getuid()}")
-    return Pool(total, reserved, environ.get("DEWFALL_FIRST") == "1", folder)
+    return Pool(total, reserved, environ.get("DEWFALL_FIRST") == "1", folder, environ.get("DEWFALL_LAST") == "1")
 
 
-def _first_waits(folder):
-    """Whether a run of the first bench waits for a token: a marker that its process still holds.
-    A marker whose holder has gone is removed."""
-    for marker in folder.glob("waiting-*"):
+# the markers of a waiting run at each level above the last
+MARKERS = ("waiting-", "normal-waiting-")
+
+
+def _first_waits(folder, prefix=MARKERS[0]):
+    """Whether a run of a level waits for a token: a marker (name prefix) that its process still
+    holds. A marker whose holder has gone is removed."""
+    for marker in folder.glob(prefix + "*"):
         try:
             handle = open(marker, "a")
         except FileNotFoundError:
@@ -99,7 +110,8 @@ def core(environ=None, first=True):
     """Hold one token of the pool (its number) while the block runs; None where there is no pool.
     While a run of the first bench waits, it holds a marker, and the other benches' runs take no
     token: a token that frees goes to the first bench. A run of the first bench off its chain
-    (first False) waits as any other bench's run."""
+    (first False) waits as any other bench's run. Runs of a bench with DEWFALL_LAST=1 take a token
+    only while no other run waits."""
     found = pool(environ)
     if found is None:
         yield None
@@ -107,21 +119,22 @@ def core(environ=None, first=True):
     if not first:
         found = dataclasses.replace(found, first=False)
     found.folder.mkdir(parents=True, exist_ok=True)
-    # One waiting run of each kind polls the slots; the others sleep in the kernel on the door's
+    level = found.level
+    # One waiting run of each level polls the slots; the others sleep in the kernel on the door's
     # lock. A hundred runs polling at once took most of a core (0.8 CPU-s a second).
-    door = open(found.folder / ("door-first" if found.first else "door"), "a")
+    door = open(found.folder / ("door-first", "door", "door-last")[level], "a")
     marker, taken = None, None
     try:
         fcntl.flock(door, fcntl.LOCK_EX)
         while taken is None:
-            if found.first or not _first_waits(found.folder):
+            if not any(_first_waits(found.folder, prefix) for prefix in MARKERS[:level]):
                 taken = _take(found)
             if taken is None:
                 # (made again where another process found it before it was locked, and removed it)
-                if found.first and (marker is None or not marker[0].exists()):
+                if level < len(MARKERS) and (marker is None or not marker[0].exists()):
                     if marker:
                         marker[1].close()
-                    path = found.folder / f"waiting-{os.getpid()}-{threading.get_ident()}"
+                    path = found.folder / f"{MARKERS[level]}{os.getpid()}-{threading.get_ident()}"
                     marker = (path, open(path, "a"))
                     fcntl.flock(marker[1], fcntl.LOCK_EX)
                 time.sleep(POLL)

@@ -93,6 +93,8 @@ def main(argv=None):
         return 2
     try:
         corner = spice.corner_from_environment()
+        # its short chain of runs fills the machine's gaps (dewfall.cores)
+        os.environ["DEWFALL_LAST"] = "1"
         # lowest priority, as the osc bench: the loop bench's runs keep their cores
         os.nice(19)
         run_bench(corner, spice.jobs())

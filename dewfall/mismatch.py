@@ -862,6 +862,8 @@ def main(argv=None):
         return 2
     try:
         corner = spice.corner_from_environment()
+        # its short chain of runs fills the machine's gaps (dewfall.cores)
+        os.environ["DEWFALL_LAST"] = "1"
         os.nice(19)
         run_bench(corner, spice.jobs())
         used = resource.getrusage(resource.RUSAGE_CHILDREN)

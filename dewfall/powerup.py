@@ -10,6 +10,7 @@ current in the oscillator bench's tuning deck at the reset band with vctrl at vm
 the precharge aims at. Neither power-up run sets a node inside the IP (no .ic, no .nodeset).
 """
 
+import os
 import resource
 import sys
 from pathlib import Path
@@ -338,6 +339,8 @@ def run_bench(corner, log=print):
 
 
 def main():
+    # its short chain of runs fills the machine's gaps (dewfall.cores)
+    os.environ["DEWFALL_LAST"] = "1"
     try:
         corner = spice.corner_from_environment()
         figures = run_bench(corner)

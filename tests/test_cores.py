@@ -87,3 +87,28 @@ def test_a_run_off_the_first_chain_keeps_out_of_the_reserved_tokens(tmp_path):
     environ = settings(tmp_path, first=True)
     with cores.core(environ, first=False) as a, cores.core(environ, first=False) as b:
         assert (a, b) == (1, 2)
+
+
+def test_a_run_of_the_last_level_waits_for_the_runs_above_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(cores, "POLL", 0.01)
+    environ = settings(tmp_path, total="1", reserved="0")
+    last = dict(environ, DEWFALL_LAST="1")
+    order = []
+
+    def run(settings_of, name):
+        with cores.core(settings_of):
+            order.append(name)
+            time.sleep(0.05)
+
+    with cores.core(environ):
+        normal = threading.Thread(target=run, args=(environ, "normal"))
+        normal.start()
+        time.sleep(0.2)                               # the normal run waits, and marks it
+        filler = threading.Thread(target=run, args=(last, "last"))
+        filler.start()
+        time.sleep(0.2)
+    for thread in (normal, filler):
+        thread.join(timeout=5)
+    assert order == ["normal", "last"]
+    assert cores.pool(last).level == 2 and cores.pool(environ).level == 1
+    assert cores.pool(dict(last, DEWFALL_FIRST="1")).level == 0

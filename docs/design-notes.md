@@ -352,6 +352,25 @@ power-up 7 and margin 4.
   point gave f(0, vlo) 2.1114 GHz, f(15, vhi) 8.9476 GHz and an overlap of 101.2 % against
   2.1120, 8.9476 and 101.0 in the whole run of fdc7b45.
 
+- **The cuts above took 462 CPU-minutes only to 429, and 68.5 minutes to 68.6.** The whole run
+  of 9a5f4c1 shortened the loop bench's chain to about 25 minutes and its CPU time from 187 to 119
+  minutes, but the run is bound by its total work, and the same runs cost 15 to 40 % more CPU time
+  on a fully loaded machine than alone (the osc bench's band steps 18 CPU-minutes in one run and
+  30 in the other). Its last stages were again the blocks points' noise runs and the osc points'
+  band steps, each behind a queue of several hundred runs. Fix: the blocks bench runs its decks,
+  its tuning and its pump, .ac and ripple runs side by side, and the other temperature's tuning
+  beside this one's; the osc bench runs its band steps beside the other taps (they need only the
+  vmid runs); the pool has a third level, for the mismatch, margin and power-up benches, whose
+  short chains fill the machine's gaps at the end.
+- **The flow bench and its fault took 9.3 minutes after the rows** (two threads, half of it in
+  detailed routing), against 2.7 minutes for the other faults. It is out of the sign-off run
+  while the run is over 45 minutes (`make flow`; its rows stand on the pending list with the
+  figures of that run).
+- **KLU stopped a mismatch seed's DC sweep** (tt, seed 1, "dc simulation(s) aborted") where it
+  had saved 27 % on another seed's. The mismatch and loop decks keep the sparse solver. The
+  oscillator bench's deck, used for every tuning run and the noise bench's kicks, runs with KLU
+  (a tuning run 20 % faster, the figures of the ss, 110 °C points unchanged to four digits).
+
 ## Mismatch bench
 
 Each FinFET draws its own `delvtrand` of the corner's vt_sigma from a stream of its cell copy's

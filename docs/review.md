@@ -37,10 +37,30 @@ of the second review of the plan has its test or run here, with its status at th
 | L1 bandwidth under 5 MHz at the top of the window | `bw_low`, `bw_high`, `phase_margin` rows of the blocks bench, judged at vlo, vmid and vhi of every band that holds each target (log lines "at vlo/vmid/vhi"); `tests/test_loopmodel.py::test_review_l1_case` (the review's numbers typed in give 5.2 and 4.75 MHz) | model, lpf | not confirmed under 5 MHz: the review's ss, 110 °C, band 15, vhi case gives 5.44 MHz with the new comparator branches (the table's Kv/f there is 0.84 /V, not 0.79), the whole sweep's lowest 5.10 MHz (ss 110 °C, N = 24, band 15, vhi, R 0.85 and C 1.15 of nominal); no mend made, so the margin to the row is 2 % |
 | L2 the comparators' input filters load the loop filter | comparators' input filters 200 kΩ and 0.1 pF; strongarm deck prints `input_branch_pf`; `.ac` of vctrl's impedance with every block on vctrl (`blocks.vctrl_branches`), used by the model | strongarm, model | 0.10 pF a comparator at tt (0.12 ss, 0.09 ff); the `.ac` fit gives 100.4 kΩ and 203 fF in series plus 6.3 fF (tt); a model of R1, C1, C2 alone reads the loop gain 1.1–1.4 % high; at most 0.116 pF at the four crossings (`make crossings`) |
 | L3 the buffer's offset comes from its mirror | mismatch bench with the buffer in it: `buffer_offset_mv` and the project's row `buffer_share_mismatch` (the buffer's share of the static error at ss, at most 1 ps) | ugb, mismatch bench | met: 6.7 mV worst offset, 0.15 ps of static error at ss (seed 3), so the mirror keeps its form (`signoff sim` of the mismatch bench on this change) |
-| L4 the ten-cycle run does not start in lock; its correction figure cannot fail | two ten-cycle runs from the settling run's end, offsets of both signs, the ring running 12 ns before the dividers' release (its bank settles) and the release scaled by the trim; `correction_ok` needs C1 to move by half of Icp·Σ\|e\|/C1 with the right sign and the error under 0.7 of its start; `tests/test_loop.py::test_correction_fails_a_weak_pump`, `…_a_wrong_sign`, `…_c1_standing_still`, `…_an_error_that_does_not_fall`, `test_correction_of_both_signs`, `test_cycle_start_trims_a_slow_ring_and_places_ref` | loop bench | met at tt, ss and ff in the whole sign-off run of dede86d: tt +50.4 → −10.3 ps (C1 +0.320 mV against 0.186 needed) and −49.6 → +0.1 ps (−0.453 against 0.233); ss +51.0 → +0.1 ps (+0.346 against 0.174) and −49.0 → +6.3 ps (−0.288 against 0.150); ff +50.5 → −16.9 ps (C1 +0.282 mV against 0.273 needed: the overshoot's DN pulses take part of it back) and −49.5 → −3.2 ps (−0.730 against 0.372) |
+| L4 the ten-cycle run does not start in lock; its correction figure cannot fail | two ten-cycle runs from the PFD-held run's lock state beside the settling run, their errors counted from its settled error, offsets of both signs, the ring running 12 ns before the dividers' release (its bank settles) and the release scaled by the trim; `correction_ok` needs C1 to move by half of Icp·Σ\|e\|/C1 with the right sign and the error under 0.7 of its start; `tests/test_loop.py::test_correction_fails_a_weak_pump`, `…_a_wrong_sign`, `…_c1_standing_still`, `…_an_error_that_does_not_fall`, `test_correction_of_both_signs`, `test_cycle_start_trims_a_slow_ring_and_places_ref` | loop bench | met at tt, ss and ff in the whole sign-off run of 9a5f4c1: tt +49.8 → −2.5 ps (C1 +0.427 mV against 0.210 needed) and −50.0 → +8.1 ps (−0.344 against 0.190); ss +49.0 → +0.5 ps (+0.343 against 0.172) and −50.7 → +6.9 ps (−0.292 against 0.152); ff +49.5 → −7.0 ps (+0.505 against 0.269) and −50.2 → +6.5 ps (−0.501 against 0.278) |
 | L5 count_error never looks at the divider | ring edges counted between successive divided edges; `tests/test_loop.py::test_count_error_catches_a_counter_of_n_plus_one_with_the_ring_on_ref` | loop bench | met at tt, ss, ff (whole sign-off run of 933186e): 20 ring edges in every divided period of both runs |
 | L6 the settling run stops before it has settled | from the preset code with a frequency and a phase error, at least five R1·C1, `settled` printed and held by the project's row `lock_settled`; lock figures only from a settled run; `tests/test_loop.py::test_lock_figures_of_a_run_still_moving_print_no_lock_figures` | loop bench | met at tt, ss, ff from 6 mV below lock with no extension (`signoff sim loop` on this change): the last-ten mean moved 0.26, 0.20 and 0.21 ps at tt, ss and ff; start errors 131.2–131.7 ps |
 | L7 start-up is never simulated | power-up bench `powerup` at tt, ss, ff (vdd and the logic's supply ramped from 0 over 100 ns, the logic in reset, no node set inside the IP); rows `powerup_ring`, `powerup_bias`, `powerup_bias_settle`, `powerup_precharge`, `powerup_v2i_settle`; `tests/test_powerup.py`, with `test_filter_bypass_is_off_in_operation` and `test_filter_bypass_opens_after_the_bias_is_up` | all blocks | the ring starts on its own (81, 66, 81 ns at tt, ss, ff) and the bias reaches its current (9.71, 7.92, 12.07 µA). With the bias's reference capacitor split between the rails and the V-to-I's self-timed filter bypass the bias settles at 222, 259, 181 ns (limit 300; before 412, 528, 315 ns) and the V-to-I at 273, 322, 214 ns (before 2.4, 3.0, 1.7 µs): ss misses by 22 ns (pending: `powerup_v2i_settle`). The precharge is 467, 621, 332 ns after the ramp against 200, at C1's R1·C1 floor (pending: `powerup_precharge`). Figures from `signoff sim` of the powerup bench on this change |
 | L8 outputs unloaded, divider without latency | a logic cell's input load on div, lock_sample, above and below in every loop deck; the V-to-I kept on vctrl in the settling deck, its output into a stand-in of the ring's load from the ring's own current in the tuning runs; the dividers' latency measured in the PFD-held run and used by the behavioural divider; `tests/test_loop.py::test_every_loop_deck_loads_the_logic_inputs`, `test_divider_latency_known_answer`, `tests/test_osc.py::test_tuning_point_frequency_and_power` | loop bench | met (`signoff sim loop` on this change): the ring's supply in the settling run 0.4689 V at ss against 0.4688 V in the IP's PFD-held run (0.401 against 0.467 V before, at tt), 0.4608 against 0.4604 V at ff; latency 99.0 ps at ss and 58.2 ps at ff, the behavioural divider within 2.1 ps |
 | L9 block-deck checks gate nothing | the project's own rows in `signoff/dewfall.toml`: `sampler_threshold_pos`, `sampler_threshold_neg`, `comparator_kickback`, `hold_settling`, `precharge` (blocks bench, both temperatures of every corner) and `divider_fmax` (div deck, every corner); failing-input tests of the decks' own measurements in `tests/test_deck_checks.py` (each deck's own text against stand-ins of known answer: a sampler at 50/30 ps and outside the bracket, a comparator kicking a known charge and twice it, a single-pole hold, one that stops short and one with a slow tail, a divider counting N, N + 1 and one edge late); `tests/test_ugb.py::test_tail_keeps_its_current_at_vlo_when_cold` | pfd, sampler, strongarm, ugb, dividers | the tests found two measurements that could not fail, both mended: the pfd deck's bisection never ran its bracket's ends, and the ugb deck never looked at a window's end. `hold_settling` at ss −20 °C is 135.6 ns against 120 with the deck reading the taps at their operating point (153.3 before): the input pair of 48 two-fin units settled it in 24.3 ns but broke the model's fit of vctrl's loads and was taken back (pending; `tests/test_ugb.py::test_tail_keeps_its_current_at_vlo_when_cold` is a listed miss) |
-| L10 the pump's devices set the CI time | every matching group one stack with `m` on its device lines (pump, buffer, comparators); `tests/test_expand.py::test_expanded_pump_carries_the_merged_currents` (expanded and `m` forms within 0.1 %, identical to six digits); every point started at once and every ngspice run through one pool of nproc tokens (`dewfall/cores.py`, `tests/test_cores.py`); the whole CI run's time | cp, ugb, strongarm, benches | the m form and the expansion test met; the whole CI run took 65 minutes on 84b82cd (67 on d429375, 70 on dede86d), over the 45 asked (pending: `ci_time`) |
+| L10 the pump's devices set the CI time | every matching group one stack with `m` on its device lines (pump, buffer, comparators); `tests/test_expand.py::test_expanded_pump_carries_the_merged_currents` (expanded and `m` forms within 0.1 %, identical to six digits); every point started at once and every ngspice run through one pool of nproc tokens (`dewfall/cores.py`, `tests/test_cores.py`); the whole CI run's time | cp, ugb, strongarm, benches | the m form and the expansion test met; the whole CI run took 68.6 minutes and 429 CPU-minutes on 9a5f4c1 (68.5 and 462 on fdc7b45), over the 45 asked (pending: `ci_time`; see S10) |
+
+## Review of the second landing (S1–S12) and of its changes (T1–T5)
+
+| finding | test or run | belongs to | status |
+|---|---|---|---|
+| S1 the V-to-I's ×16 mirror sets the jitter | the `jitter` and `jitter_stretch` rows at both temperatures of every corner, and the noise log by device group (blocks bench) | v2i, bias, model | not built: the reference side is not yet redesigned (pending: `review_S1_v2i_noise`) |
+| S2 boost doubles the bandwidth past 12.5 MHz | `bw_low`, `bw_high` and `phase_margin` judged with boost on wherever it can be on (blocks bench) | cp, model | not built: the blocks bench prints boost's bandwidth beside the rows (pending: `review_S2_boost_cap`) |
+| S3 the precharge cannot meet 200 ns behind R1 | `powerup_precharge`, vctrl's step at hand-over (loop bench) | lpf, ugb, logic | not built: no shunt across R1 yet (pending: `powerup_precharge`, `review_S3_shunt`) |
+| S4 the V-to-I's bypass is timed from the bias current | the power-up bench with 100 ns and 1 µs ramps | v2i, logic | not built (pending: `powerup_v2i_settle`, `review_S4_pre`) |
+| S5 the band bank's off plates float | the drift after a band switch on transistors; the transistor run of a top-band step at ss | ring, osc bench | not built (pending: `review_S5_keepers`, `review_R3_transistor_step`) |
+| S6 a change of N relocks too slowly and says nothing | logic-bench cases of N changed in lock, both ways, in every mode, at two corners | logic | not built (pending: `review_S6_n_change`) |
+| S7 the mismatch bench's spur misses most of the ripple | the mismatch bench's spur with no offsets against the blocks bench's at the same point, within 1 dB | mismatch bench | not built (pending: `review_S7_seed_ripple`) |
+| S8 measurements that cannot fail | a failing-input test for each of the seven cases | tests, benches | not built (pending: `review_S8_checks`) |
+| S9 documents and the pending list | the README's tables from one whole run of the landed code; the pending list's reasons | docs | in part: the datasheet and the model's API stand on the pending list; the README's loop table is from the whole run named there |
+| S10 the whole run costs 460 CPU-minutes | the whole run's wall and CPU time, printed by `.ci/run` (`times`, and the ngspice ledger summed by `dewfall/cost.py`, `tests/test_cost.py`) | benches, pool | see the Sign-off section of the README for the run's figures and the design notes for each cut; pending `ci_time` while the run is over 240 CPU-minutes |
+| T1 a shorted R1 destabilises the buffer in hold | `hold_settling`, `precharge`, `powerup_precharge` with the shunt closed | ugb, lpf | not built (with S3) |
+| T2 a complementary switch on the off plates removes the band | range, overlap and band steps with the keepers in, and the drift after a one-band step | ring | not built (with S5) |
+| T3 without boost the ss top-band step has no reserve | the bandwidth rows with boost on; the transistor run of the step | cp, model | not built (with S2 and R3) |
+| T4 parking on a change of N breaks the preset and hold modes | logic-bench cases of a change of N in every mode | logic | not built (with S6) |
+| T5 the named cuts do not reach 240 CPU-minutes | each cut with its saving measured on one deck (design notes, *Sign-off run's cost*); the whole run's CPU time | benches | in part: the cuts made and their savings are listed; the run is still over 240 CPU-minutes (pending: `ci_time`) |
