@@ -107,8 +107,10 @@ def main(argv=None):
     for record in records:
         failures += record["failures"]
         verdict = "pass" if record["failures"] == 0 else "FAIL (" + "; ".join(record["failed"]) + ")"
+        figures = "".join(f", {name} {value}" for name, value in record.get("figures", {}).items())
         print(f"case {record['case']}: {verdict}, {record['checks']} checks, {record['periods']} "
-              f"reference periods, {record['mismatches']} periods where RTL and reference differ")
+              f"reference periods, {record['mismatches']} periods where RTL and reference differ"
+              f"{figures}")
     if broken:
         print(f"{broken} cases did not finish (see {folder / 'cases.log'})")
     print(f"failures = {failures + broken}")

@@ -7,6 +7,7 @@ import os
 import cocotb
 
 from dewfall.ctrl import CTRL, Controller, ctrl_word
+from dewfall.signals import NSEL
 from dewfall.timemodel import Plant
 from harness import Loop
 from corners import corner_parts, tuning_source
@@ -26,6 +27,7 @@ class Case:
         self.n = n
         self.lines = []
         self.checks = []
+        self.figures = {}
         self.plant = Plant(parts, n, f_ref=f_ref, ref_stuck=stuck, **plant_options)
         self.ctrl = Controller(n=n, mode=mode, preset_band=preset_band, f_ref=1 / self.plant.t_ref)
         self.loop = Loop(dut, self.plant, self.ctrl, self.log, stuck_level=stuck[0] if stuck else None)
@@ -74,6 +76,8 @@ class Case:
         record = {"case": self.name, "failures": failures, "checks": len(self.checks),
                   "periods": self.loop.periods, "mismatches": self.loop.mismatches,
                   "failed": [what for what, ok in self.checks if not ok]}
+        if self.figures:
+            record["figures"] = self.figures
         path = os.environ.get("LOGIC_RESULTS")
         if path:
             with open(path, "a") as handle:
@@ -335,7 +339,62 @@ async def mode_changes(dut):
     start = len(case.history)
     await case.lock_within(write=(CTRL, ctrl_word("search", 24, 8)), what="search at N = 24: lock")
     case.check("N = 24 selected", case.outputs.nsel == 2)
-    case.check("no lol or cal_fail", not ever(case.history, "lol") and not ever(case.history, "cal_fail"))
+    case.check("lol set by the change of N alone", not ever(case.history[:start], "lol")
+               and all(o.lol for _, o in case.since(start)))
+    case.check("no cal_fail", not ever(case.history, "cal_fail"))
+    assert case.finish() == 0
+
+
+def preset_band(parts, n):
+    """The band whose window holds N f_ref nearest its vmid frequency, as a driver's table of
+    preset bands would give it."""
+    target = n * parts.f_ref
+    best = None
+    for band in range(16):
+        low, mid, high = (parts.tuning.f(band, v, parts.temp) for v in (parts.vlo, parts.vmid, parts.vhi))
+        if low <= target <= high:
+            offset = abs(target - mid) / (high - low)
+            if best is None or offset < best[0]:
+                best = (offset, band)
+    return best[1]
+
+
+@cocotb.test()
+@cocotb.parametrize(("corner", ["tt", "ss"]), ("mode", ["preset", "search", "track", "hold"]),
+                    (("n_old", "n_new"), [(20, 24), (24, 16)]))
+async def n_change(dut, corner, mode, n_old, n_new):
+    """N written in lock: the loop restarts, lol is set and lock returns within 1.5 us. Search
+    and track modes keep the old preset band in the write, as a driver that changes N alone
+    does; preset and hold modes write the new N's preset band with it."""
+    parts = corner_parts(corner)
+    band_old, band_new = preset_band(parts, n_old), preset_band(parts, n_new)
+    case = Case(dut, f"n_change_{corner}_{mode}_n{n_old}_to_{n_new}", parts, n_old, mode=mode,
+                preset_band=band_old)
+    await case.start()
+    if await case.lock_within(what=f"lock at N = {n_old}") is not None:
+        await case.run(SETTLED)
+        case.check(f"locked at N = {n_old} before the write", case.outputs.lock, f"band {case.outputs.band}")
+        written = band_new if mode in ("preset", "hold") else band_old
+        start = len(case.history)
+        count = await case.lock_within(write=(CTRL, ctrl_word(mode, n_new, written)),
+                                       what=f"relock at N = {n_new}")
+        if count is not None:
+            relock = count * case.plant.t_ref
+            case.figures["relock_us"] = round(relock * 1e6, 3)
+            band = case.outputs.band
+            case.log(f"  relock {relock * 1e6:.3f} us after the write ({count} periods), band {band}")
+            target = n_new * parts.f_ref
+            low, high = parts.tuning.f(band, parts.vlo, parts.temp), parts.tuning.f(band, parts.vhi, parts.temp)
+            case.check(f"N = {n_new} selected, the band's window holds the target",
+                       case.outputs.nsel == NSEL[n_new] and low <= target <= high,
+                       f"band {band}, {low / 1e9:.3f} to {high / 1e9:.3f} GHz, target {target / 1e9:.3f} GHz")
+            if mode in ("preset", "hold"):
+                case.check("on the written preset band", band == written, f"band {band}, written {written}")
+            relocked = len(case.history)
+            await case.run(SETTLED)
+            case.check("lock held after the relock", not lock_drops(case.since(relocked - 1)))
+        case.check("lol set at the write and kept", all(o.lol for _, o in case.since(start)))
+    case.check("no cal_fail", not ever(case.history, "cal_fail"))
     assert case.finish() == 0
 
 
