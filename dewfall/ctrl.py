@@ -250,7 +250,8 @@ class Controller:
         w_value = write[1] if wr_ctrl else self.ctrl
         w_mode, w_nsel, w_preset = w_value & 3, (w_value >> 2) & 3, (w_value >> 4) & 15
         running = self.state == RUN
-        restart = wr_ctrl and not (running and w_mode in (TRACK, HOLD) and w_nsel == self.nsel)
+        n_change = wr_ctrl and w_nsel != self.nsel
+        restart = wr_ctrl and not (running and w_mode in (TRACK, HOLD) and not n_change)
         mode = self.mode
         tracking = mode in (SEARCH, TRACK)
         boost_en = bool(self.ctrl & 0x100)
@@ -308,7 +309,7 @@ class Controller:
         lol, cal_fail = self.lol, self.cal_fail
         boost = self.boost
         if wr_ctrl:
-            lol = cal_fail = False
+            lol, cal_fail = running and n_change, False
 
         def precharge(search):
             return PRECHARGE, 0, search
@@ -317,7 +318,7 @@ class Controller:
             return PARK, True, VMID, False, True, True
 
         if restart:
-            state, tmr, do_search = precharge(w_mode == SEARCH)
+            state, tmr, do_search = precharge(w_mode == SEARCH or (w_mode == TRACK and n_change))
             band = w_preset
             hold, hsel, cp_en, div_rst, pfd_rst, boost = True, VMID, False, True, True, False
         elif ref_lost or (running and lol_event):

@@ -2,7 +2,8 @@
 // vmid for 200 ns with the pump off. Search mode then tries bits 3 to 0 at vmid, verifies the
 // code at vhi (and code 0 at vlo), and hands over to the pump on a ref edge; the other modes
 // hand over on the preset band at once. Loss of lock restarts the search in search and track
-// modes and parks the loop in preset and hold modes, as a failed calibration does.
+// modes and parks the loop in preset and hold modes, as a failed calibration does. A write that
+// changes N restarts the loop, searching in track mode too, and sets lol if the loop was running.
 module seq (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -51,10 +52,12 @@ module seq (
     logic       do_search;
     logic       tracking;
     logic       halt;
+    logic       n_change;
 
     assign run = state == RUN;
     assign tracking = mode == SEARCH || mode == TRACK;
-    assign restart = wr_ctrl && !(run && (w_mode == TRACK || w_mode == HOLD) && w_nsel == nsel);
+    assign n_change = wr_ctrl && w_nsel != nsel;
+    assign restart = wr_ctrl && !(run && (w_mode == TRACK || w_mode == HOLD) && !n_change);
     // ref lost or lock lost: start again or park
     assign halt = !restart && (ref_lost || lol_event);
     assign start = !restart && !halt && state == PRECHARGE && tmr == PRECHARGE_LAST && do_search;
@@ -75,15 +78,16 @@ module seq (
             lol <= 1'b0;
             cal_fail <= 1'b0;
         end else begin
+            // a change of N in the run is a loss of lock, so its write sets lol
             if (wr_ctrl) begin
-                lol <= 1'b0;
+                lol <= run && n_change;
                 cal_fail <= 1'b0;
             end
 
             if (restart) begin
                 state <= PRECHARGE;
                 tmr <= '0;
-                do_search <= w_mode == SEARCH;
+                do_search <= w_mode == SEARCH || (w_mode == TRACK && n_change);
                 band <= w_preset;
                 hold <= 1'b1;
                 hsel <= VMID;

@@ -274,6 +274,24 @@ def test_hold_and_track_writes_keep_the_loop_preset_restarts_it():
     assert not controls.lock and controller.state_name == "precharge" and controls.band == 3
 
 
+@pytest.mark.parametrize("mode, after", [("search", "search"), ("track", "search"),
+                                         ("preset", "handover"), ("hold", "handover")])
+def test_change_of_n_in_the_run_restarts_and_sets_lol(mode, after):
+    """Search and track modes search after the precharge, preset and hold modes hand over on
+    the written band. The write's lol stands until the next write, which clears it as usual,
+    and a change of N outside the run sets none."""
+    controller, loop, controls = locked_controller(mode=mode)
+    controller.set_mode(mode, n=24, preset_band=3)
+    controls = loop.run(controller, controls, 1)
+    assert controls.lol and not controls.lock and controls.nsel == 2 and controls.band == 3
+    assert controller.state_name == "precharge"
+    controls = loop.run(controller, controls, ctrl.PRECHARGE_CYCLES)
+    assert controller.state_name == after and controls.lol
+    controller.set_mode(mode, n=16)
+    controls = loop.run(controller, controls, 1)
+    assert not controls.lol and controller.state_name == "precharge" and controls.nsel == 0
+
+
 # ---------------------------------------------------------------- the bench's own checks
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
