@@ -445,6 +445,17 @@ the bias, the V-to-I and the buffer's precharge. Its first runs found three star
   peak 2.81 ns, 0.70 of a reference period, with the sampler high for 111 periods, 36 past the
   300 ns hold (time model, typed-in ss parts). The 64-cycle loss-of-lock count holds; 32 would
   have tripped, as the second review's case 3 predicted.
+- **A change of N in lock relocked late in track mode and never set lol** (review of the second
+  landing, S6). The new logic-bench cases (N 20 → 24 and 24 → 16 in each mode, tt and ss) failed
+  on the old RTL: track mode at tt both ways and at ss 24 → 16 had not relocked 375 periods after
+  the write, and none of the 16 cases saw `lol`. Cause: the restart handed over on the written
+  preset band, which a driver that changes N alone leaves at the old N's, and tracking then
+  walks one band per 1 µs of blanking. Every write also cleared `lol`. Fix: a write that changes
+  N restarts the loop in every mode, track mode searches after it, and if the loop was running
+  the write sets `lol` in place of the clear. Preset and hold modes keep starting from the written
+  band rather than park (review of the changes, T4). All 16 cases relock in 0.44 to 0.92 µs. The
+  older `mode_changes` case, which writes search at N = 24 in lock, now expects that write's
+  `lol`.
 
 ## Model and blocks bench
 

@@ -64,19 +64,35 @@ described below.
 A write to CTRL clears `lol` and `cal_fail`. It also restarts the sequencer from precharge, with
 the new preset band, unless the loop is running and the write only moves between track and hold
 modes (with N unchanged); such a write changes the mode in place and the loop keeps its lock.
+A write that changes N always restarts the loop, and if the loop was running (state 5) it sets
+`lol` instead of clearing it (see "Modes").
 
 ## Modes
 
-| mode | start | tracking | loss of lock |
-|---|---|---|---|
-| search | precharge, band search, verify | yes | a new search |
-| track | precharge, then the preset band | yes | a new search |
-| preset | precharge, then the preset band | no | park |
-| hold | as preset | no (the band is frozen) | park |
+| mode | start | tracking | loss of lock | change of N |
+|---|---|---|---|---|
+| search | precharge, band search, verify | yes | a new search | `lol`, a new search |
+| track | precharge, then the preset band | yes | a new search | `lol`, a new search |
+| preset | precharge, then the preset band | no | park | `lol`, the written preset band |
+| hold | as preset | no (the band is frozen) | park | `lol`, the written preset band |
 
 Hold mode is meant for a running loop whose band should not move for a while: we write hold, and
 later track, without disturbing lock. After reset the logic starts in search mode at N = 20 on
 its own, so a system that never writes a register still gets a locked clock.
+
+A new N moves the output by 20 to 50 %, one to four bands on the tt and ss tables. The write
+that changes N therefore restarts the loop in every mode, and the written mode decides what
+follows the precharge, as in the last column. A driver that changes N alone writes the old
+preset band back with it, so track mode searches after such a write rather than start from that
+band. Tracking from there walks one band per 1 µs of blanking and took 1.6 to 2.8 µs to relock
+(review of the second landing, S6). Preset and hold modes start from the written band, as any
+write in those modes does, so the driver writes the new N's preset band in the same write (at tt,
+band 12 for 6 GHz). The loop parks only if that band then loses lock. Parking at once would leave
+the loop off until a second write (review of the changes, T4). If the loop was running, the write
+sets `lol` to tell the system that the clock went away. A change of N in the precharge, the
+search or park sets none, and the next write clears `lol` as usual. On the logic bench the loop relocks
+0.83 to 0.92 µs after the write with a search and 0.44 to 0.60 µs from the written band, at tt
+and ss, within the 1.5 µs lock time.
 
 ## Start-up sequence
 
@@ -178,7 +194,8 @@ STATUS word alike. The cases use each corner's tuning tables from the blocks ben
 | step 14 → 15 in lock at ss, from heating | the step comes, lock held through its tail, no slip |
 | end bands, the outer comparator reading out of window (15 mV offset) | lock, the band stays at 0 or 15 |
 | reset in the middle of the search | lock in time after the reset |
-| mode changes: hold, track, preset, search at N = 24 | hold and track keep the lock; preset and search restart and lock in time |
+| mode changes: hold, track, preset, search at N = 24 | hold and track keep the lock; preset and search restart and lock in time; lol only from the change of N |
+| N changed in lock, 20 → 24 and 24 → 16, in each mode, tt and ss | relock within 375 periods, on a band whose window holds the target (the written band in preset and hold modes), lol set at the write and kept, lock held 250 periods, no cal_fail |
 | −20 → 110 °C in 100 µs at N = 16, 20 and 24 (tt, track mode, vctrl starting 8 mV inside the edge that the drift crosses) | at least one band step, lock held, no slip |
 
 The Icarus reset test (`tb/reset_tb.sv`) counts output bits that are X or Z in reset, just after
