@@ -250,7 +250,7 @@ class Controller:
         w_value = write[1] if wr_ctrl else self.ctrl
         w_mode, w_nsel, w_preset = w_value & 3, (w_value >> 2) & 3, (w_value >> 4) & 15
         running = self.state == RUN
-        n_change = wr_ctrl and w_nsel != self.nsel
+        n_change = wr_ctrl and running and w_nsel != self.nsel
         restart = wr_ctrl and not (running and w_mode in (TRACK, HOLD) and not n_change)
         mode = self.mode
         tracking = mode in (SEARCH, TRACK)
@@ -309,7 +309,7 @@ class Controller:
         lol, cal_fail = self.lol, self.cal_fail
         boost = self.boost
         if wr_ctrl:
-            lol, cal_fail = running and n_change, False
+            lol, cal_fail = n_change, False
 
         def precharge(search):
             return PRECHARGE, 0, search

@@ -3,7 +3,7 @@
 // code at vhi (and code 0 at vlo), and hands over to the pump on a ref edge; the other modes
 // hand over on the preset band at once. Loss of lock restarts the search in search and track
 // modes and parks the loop in preset and hold modes, as a failed calibration does. A write that
-// changes N restarts the loop, searching in track mode too, and sets lol if the loop was running.
+// changes N while the loop runs restarts it, searching in track mode too, and sets lol.
 module seq (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -56,7 +56,9 @@ module seq (
 
     assign run = state == RUN;
     assign tracking = mode == SEARCH || mode == TRACK;
-    assign n_change = wr_ctrl && w_nsel != nsel;
+    // Only in the run: the first write after reset often changes N from the reset value, and
+    // track mode must then start from its preset band.
+    assign n_change = wr_ctrl && run && w_nsel != nsel;
     assign restart = wr_ctrl && !(run && (w_mode == TRACK || w_mode == HOLD) && !n_change);
     // ref lost or lock lost: start again or park
     assign halt = !restart && (ref_lost || lol_event);
@@ -80,7 +82,7 @@ module seq (
         end else begin
             // a change of N in the run is a loss of lock, so its write sets lol
             if (wr_ctrl) begin
-                lol <= run && n_change;
+                lol <= n_change;
                 cal_fail <= 1'b0;
             end
 

@@ -278,8 +278,9 @@ def test_hold_and_track_writes_keep_the_loop_preset_restarts_it():
                                          ("preset", "handover"), ("hold", "handover")])
 def test_change_of_n_in_the_run_restarts_and_sets_lol(mode, after):
     """Search and track modes search after the precharge, preset and hold modes hand over on
-    the written band. The write's lol stands until the next write, which clears it as usual,
-    and a change of N outside the run sets none."""
+    the written band. The write's lol stands until the next write, which clears it as usual.
+    Outside the run a change of N is an ordinary write: no lol, and track mode starts from its
+    preset band."""
     controller, loop, controls = locked_controller(mode=mode)
     controller.set_mode(mode, n=24, preset_band=3)
     controls = loop.run(controller, controls, 1)
@@ -290,6 +291,8 @@ def test_change_of_n_in_the_run_restarts_and_sets_lol(mode, after):
     controller.set_mode(mode, n=16)
     controls = loop.run(controller, controls, 1)
     assert not controls.lol and controller.state_name == "precharge" and controls.nsel == 0
+    controls = loop.run(controller, controls, ctrl.PRECHARGE_CYCLES)
+    assert controller.state_name == ("search" if mode == "search" else "handover")
 
 
 # ---------------------------------------------------------------- the bench's own checks

@@ -456,6 +456,12 @@ the bias, the V-to-I and the buffer's precharge. Its first runs found three star
   band rather than park (review of the changes, T4). All 16 cases relock in 0.44 to 0.92 µs. The
   older `mode_changes` case, which writes search at N = 24 in lock, now expects that write's
   `lol`.
+- **Track mode searched after the first write.** The first cut made track mode search after
+  any write that changed N, run or not. The whole logic bench then failed three cases that start
+  in track mode on a chosen band (`top_band_step_ss` locked on band 14 instead of 15, and the
+  temperature ramps at N = 16 and 24 saw no band step). Cause: the first write after reset
+  changes N from the reset value of 20, so these starts searched. Fix: a change of N counts only
+  in the run, and outside it the write is an ordinary one.
 
 ## Model and blocks bench
 

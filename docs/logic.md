@@ -64,12 +64,12 @@ described below.
 A write to CTRL clears `lol` and `cal_fail`. It also restarts the sequencer from precharge, with
 the new preset band, unless the loop is running and the write only moves between track and hold
 modes (with N unchanged); such a write changes the mode in place and the loop keeps its lock.
-A write that changes N always restarts the loop, and if the loop was running (state 5) it sets
-`lol` instead of clearing it (see "Modes").
+A write that changes N while the loop runs (state 5) restarts it and sets `lol` instead of
+clearing it (see "Modes").
 
 ## Modes
 
-| mode | start | tracking | loss of lock | change of N |
+| mode | start | tracking | loss of lock | change of N in the run |
 |---|---|---|---|---|
 | search | precharge, band search, verify | yes | a new search | `lol`, a new search |
 | track | precharge, then the preset band | yes | a new search | `lol`, a new search |
@@ -80,17 +80,19 @@ Hold mode is meant for a running loop whose band should not move for a while: we
 later track, without disturbing lock. After reset the logic starts in search mode at N = 20 on
 its own, so a system that never writes a register still gets a locked clock.
 
-A new N moves the output by 20 to 50 %, one to four bands on the tt and ss tables. The write
-that changes N therefore restarts the loop in every mode, and the written mode decides what
-follows the precharge, as in the last column. A driver that changes N alone writes the old
+A new N moves the output by 20 to 50 %, one to four bands on the tt and ss tables. A write that
+changes N while the loop runs therefore restarts it in every mode, and the written mode decides
+what follows the precharge, as in the last column. A driver that changes N alone writes the old
 preset band back with it, so track mode searches after such a write rather than start from that
 band. Tracking from there walks one band per 1 µs of blanking and took 1.6 to 2.8 µs to relock
 (review of the second landing, S6). Preset and hold modes start from the written band, as any
 write in those modes does, so the driver writes the new N's preset band in the same write (at tt,
 band 12 for 6 GHz). The loop parks only if that band then loses lock. Parking at once would leave
-the loop off until a second write (review of the changes, T4). If the loop was running, the write
-sets `lol` to tell the system that the clock went away. A change of N in the precharge, the
-search or park sets none, and the next write clears `lol` as usual. On the logic bench the loop relocks
+the loop off until a second write (review of the changes, T4). The write also sets `lol` to tell
+the system that the clock went away, and the next write clears it as usual. Outside the run a
+change of N is an ordinary write, with no `lol`, and track mode then starts from its preset
+band. This matters for the first write after reset, which often changes N from the reset value
+of 20 (the temperature ramps at N = 16 and 24 start that way). On the logic bench the loop relocks
 0.83 to 0.92 µs after the write with a search and 0.44 to 0.60 µs from the written band, at tt
 and ss, within the 1.5 µs lock time.
 
