@@ -92,9 +92,9 @@ the loop off until a second write (review of the changes, T4). The write also se
 the system that the clock went away, and the next write clears it as usual. Outside the run a
 change of N is an ordinary write, with no `lol`, and track mode then starts from its preset
 band. This matters for the first write after reset, which often changes N from the reset value
-of 20 (the temperature ramps at N = 16 and 24 start that way). On the logic bench the loop relocks
-0.83 to 0.92 µs after the write with a search and 0.44 to 0.60 µs from the written band, at tt
-and ss, within the 1.5 µs lock time.
+of 20 (the bench's temperature ramps at N = 16 and 24 start that way, in track mode on a chosen
+band). On the logic bench the loop relocks 0.83 to 0.92 µs after the write with a search and
+0.44 to 0.60 µs from the written band, at tt and ss, within the 1.5 µs lock time.
 
 ## Start-up sequence
 
