@@ -239,10 +239,10 @@ flop through the STATUS word to `reg_rdata`, which has 450 ps once the output de
 
 | corner | setup slack | hold slack |
 |---|---|---|
-| slow (SS) | 0.113 ns | 0.062 ns |
-| fast (FF) | 0.291 ns | 0.020 ns |
+| slow (SS) | 0.122 ns | 0.062 ns |
+| fast (FF) | 0.297 ns | 0.020 ns |
 
-The router left no violation. Synthesis gives 646 cells (88 µm², 104 flops), placed at 36 % of
+The router left no violation. Synthesis gives 654 cells (89 µm², 104 flops), placed at 36 % of
 the core on a 21 µm die. A run takes about 7 to 9 minutes and 10 to 12 CPU-minutes on two
 threads on the loaded build machine, half of it in detailed routing. The flow's LVS target is not
 run, because it fails as installed. The planted fault `tests/faults/flow_period_in_ns.patch`
