@@ -54,7 +54,7 @@ of the second review of the plan has its test or run here, with its status at th
 | S3 the precharge cannot meet 200 ns behind R1 | `powerup_precharge`, vctrl's step at hand-over (loop bench) | lpf, ugb, logic | not built: no shunt across R1 yet (pending: `powerup_precharge`, `review_S3_shunt`) |
 | S4 the V-to-I's bypass is timed from the bias current | the power-up bench with 100 ns and 1 µs ramps | v2i, logic | not built (pending: `powerup_v2i_settle`, `review_S4_pre`) |
 | S5 the band bank's off plates float | the drift after a band switch on transistors; the transistor run of a top-band step at ss | ring, osc bench | not built (pending: `review_S5_keepers`, `review_R3_transistor_step`) |
-| S6 a change of N relocks too slowly and says nothing | logic-bench cases of N changed in lock, both ways, in every mode, at two corners | logic | not built (pending: `review_S6_n_change`) |
+| S6 a change of N relocks too slowly and says nothing | logic-bench cases `n_change` (N changed in lock, 20 → 24 and 24 → 16, in preset, search, track and hold modes, at tt and ss, each printing its relock time); `tests/test_ctrl.py::test_change_of_n_in_the_run_restarts_and_sets_lol` | logic | met: a write that changes N in the run restarts the loop and sets `lol`; relock in 0.44 to 0.92 µs, every case passing, 40 cases and no failure in the logic bench (`signoff sim` of the logic bench on the change); on the RTL before it, track mode missed the 375-period bound at tt both ways and at ss 24 → 16, and no case saw `lol` |
 | S7 the mismatch bench's spur misses most of the ripple | the mismatch bench's spur with no offsets against the blocks bench's at the same point, within 1 dB | mismatch bench | not built (pending: `review_S7_seed_ripple`) |
 | S8 measurements that cannot fail | a failing-input test for each of the seven cases | tests, benches | not built (pending: `review_S8_checks`) |
 | S9 documents and the pending list | the README's tables from one whole run of the landed code; the pending list's reasons | docs | in part: the datasheet and the model's API stand on the pending list; the README's loop table is from the whole run named there |
@@ -62,5 +62,5 @@ of the second review of the plan has its test or run here, with its status at th
 | T1 a shorted R1 destabilises the buffer in hold | `hold_settling`, `precharge`, `powerup_precharge` with the shunt closed | ugb, lpf | not built (with S3) |
 | T2 a complementary switch on the off plates removes the band | range, overlap and band steps with the keepers in, and the drift after a one-band step | ring | not built (with S5) |
 | T3 without boost the ss top-band step has no reserve | the bandwidth rows with boost on; the transistor run of the step | cp, model | not built (with S2 and R3) |
-| T4 parking on a change of N breaks the preset and hold modes | logic-bench cases of a change of N in every mode | logic | not built (with S6) |
+| T4 parking on a change of N breaks the preset and hold modes | the `n_change` cases in preset and hold modes | logic | met: preset and hold modes restart on the written preset band and relock in 0.44 to 0.60 µs (with S6) |
 | T5 the named cuts do not reach 240 CPU-minutes | each cut with its saving measured on one deck (design notes, *Sign-off run's cost*); the whole run's CPU time | benches | in part: the cuts made and their savings are listed; the run is still over 240 CPU-minutes (pending: `ci_time`) |
