@@ -16,7 +16,7 @@ POINTS_PER_DECADE = 40              # grid of the phase-noise estimate
 
 # impulse sensitivity run
 # The kicks and their lock point keep the sparse solver: the jitter row's margin is a few per
-# cent, and KLU's rounding has not been compared with it there.
+# cent (see the oscillator bench's deck on KLU).
 SOLVER = "sparse"
 KICKS = 30
 KICK_CHARGE = 2e-15                 # about 1.5 % of a node's charge swing (~130 fC at tt)

@@ -113,7 +113,7 @@ def band_sources(codes, times, edge=EDGE):
 
 
 def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vectors, guess=START_GUESSES[0],
-              max_step=MAX_STEP, solver="klu"):
+              max_step=MAX_STEP, solver="sparse"):
     """A plain ngspice deck of the oscillator bench (see the module's text). guess is the first
     guess of vring for the operating point (.nodeset), or None; solver is ngspice's option for its
     matrix solver (klu or sparse)."""
@@ -122,7 +122,6 @@ def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vector
         f"* dewfall osc bench: {title}",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
-        "* KLU: a tuning run in 20 % less CPU time than with the sparse solver (no .noise here)",
         f".options method=trap {solver}",
         "* supplies: the IP's (measured for power) and the band drivers'",
         "Vdd vdd 0 {vdd}",

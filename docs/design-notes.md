@@ -367,9 +367,16 @@ power-up 7 and margin 4.
   while the run is over 45 minutes (`make flow`; its rows stand on the pending list with the
   figures of that run).
 - **KLU stopped a mismatch seed's DC sweep** (tt, seed 1, "dc simulation(s) aborted") where it
-  had saved 27 % on another seed's. The mismatch and loop decks keep the sparse solver. The
-  oscillator bench's deck, used for every tuning run and the noise bench's kicks, runs with KLU
-  (a tuning run 20 % faster, the figures of the ss, 110 °C points unchanged to four digits).
+  had saved 27 % on another seed's. In the oscillator bench's deck it saved 20 % of a tuning
+  run at tt and gave the ss, 110 °C figures to four digits, but in the whole run of 70fd08e every
+  tuning and step run at ss, 110 °C lost its operating point at the first guess of vring and ran
+  again, and seven of the fifteen band steps stopped and ran again at 1 ps: the osc bench took 135
+  CPU-minutes against 116 with the sparse solver. Every deck keeps the sparse solver.
+
+- **With these, the whole run of 70fd08e took 60.5 minutes and 436 CPU-minutes** (rows 57.7,
+  faults 2.8). The mismatch, margin and power-up benches, put last, ran their seeds in the run's
+  last 10 minutes, and the osc bench's KLU reruns took about 19 CPU-minutes of it. The run stays
+  bound by its total work.
 
 ## Mismatch bench
 

@@ -58,7 +58,7 @@ of the second review of the plan has its test or run here, with its status at th
 | S7 the mismatch bench's spur misses most of the ripple | the mismatch bench's spur with no offsets against the blocks bench's at the same point, within 1 dB | mismatch bench | not built (pending: `review_S7_seed_ripple`) |
 | S8 measurements that cannot fail | a failing-input test for each of the seven cases | tests, benches | not built (pending: `review_S8_checks`) |
 | S9 documents and the pending list | the README's tables from one whole run of the landed code; the pending list's reasons | docs | in part: the datasheet and the model's API stand on the pending list; the README's loop table is from the whole run named there |
-| S10 the whole run costs 460 CPU-minutes | the whole run's wall and CPU time, printed by `.ci/run` (`times`, and the ngspice ledger summed by `dewfall/cost.py`, `tests/test_cost.py`) | benches, pool | see the Sign-off section of the README for the run's figures and the design notes for each cut; pending `ci_time` while the run is over 240 CPU-minutes |
+| S10 the whole run costs 460 CPU-minutes | the whole run's wall and CPU time, printed by `.ci/run` (`times`, and the ngspice ledger summed by `dewfall/cost.py`, `tests/test_cost.py`) | benches, pool | in part: 60.5 minutes and 436 CPU-minutes in the whole run of 70fd08e (68.5 and 462 on fdc7b45), over the 45 minutes and 240 CPU-minutes asked (pending: `ci_time`); each cut and its saving in the design notes, *Sign-off run's cost* |
 | T1 a shorted R1 destabilises the buffer in hold | `hold_settling`, `precharge`, `powerup_precharge` with the shunt closed | ugb, lpf | not built (with S3) |
 | T2 a complementary switch on the off plates removes the band | range, overlap and band steps with the keepers in, and the drift after a one-band step | ring | not built (with S5) |
 | T3 without boost the ss top-band step has no reserve | the bandwidth rows with boost on; the transistor run of the step | cp, model | not built (with S2 and R3) |
