@@ -15,9 +15,6 @@ F_LOW, F_HIGH = 1e4, 1e8            # integration band of the jitter row
 POINTS_PER_DECADE = 40              # grid of the phase-noise estimate
 
 # impulse sensitivity run
-# The kicks and their lock point keep the sparse solver: the jitter row's margin is a few per
-# cent (see the oscillator bench's deck on KLU).
-SOLVER = "sparse"
 KICKS = 30
 KICK_CHARGE = 2e-15                 # about 1.5 % of a node's charge swing (~130 fC at tt)
 KICK_EDGE = 2e-12                   # triangle of 4 ps base, 1 mA peak: short against the 200 ps cycle
@@ -185,7 +182,7 @@ def kick_deck(corner, band, vctrl, period, guess=osc.START_GUESSES[0]):
     """The oscillator bench's deck at one band and vctrl, with the kicks into node n1."""
     times, t_stop = kick_schedule(period)
     text = osc.deck_text(corner, f"impulse sensitivity, band {band}, vctrl {vctrl:.5f} V, {KICKS} kicks",
-                         f"{vctrl:.6f}", [band], [], t_stop, "kicks.dat", KICK_VECTORS, guess, solver=SOLVER)
+                         f"{vctrl:.6f}", [band], [], t_stop, "kicks.dat", KICK_VECTORS, guess)
     text = text.replace(".control\n", "* charge kicks into ring node n1\n" + kick_source(times) + "\n.control\n", 1)
     return spice.Deck(text, corner.folder, "kicks", ("kicks.dat",)), times
 
@@ -193,8 +190,7 @@ def kick_deck(corner, band, vctrl, period, guess=osc.START_GUESSES[0]):
 def tune_deck(corner, band, vctrl, guess=osc.START_GUESSES[0]):
     """A short tuning point of the oscillator bench at band and vctrl."""
     text = osc.deck_text(corner, f"tuning, band {band}, vctrl {vctrl:.5f} V", f"{vctrl:.6f}", [band], [],
-                         float(osc.whole_ps(osc.T_START + TUNE_WINDOW)), "tune.dat", osc.TUNE_VECTORS, guess,
-                         solver=SOLVER)
+                         float(osc.whole_ps(osc.T_START + TUNE_WINDOW)), "tune.dat", osc.TUNE_VECTORS, guess)
     return spice.Deck(text, corner.folder, "tune", ("tune.dat",))
 
 

@@ -113,16 +113,15 @@ def band_sources(codes, times, edge=EDGE):
 
 
 def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vectors, guess=START_GUESSES[0],
-              max_step=MAX_STEP, solver="sparse"):
+              max_step=MAX_STEP):
     """A plain ngspice deck of the oscillator bench (see the module's text). guess is the first
-    guess of vring for the operating point (.nodeset), or None; solver is ngspice's option for its
-    matrix solver (klu or sparse)."""
+    guess of vring for the operating point (.nodeset), or None."""
     drivers = band_sources(codes, times)
     lines = [
         f"* dewfall osc bench: {title}",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
-        f".options method=trap {solver}",
+        ".options method=trap",
         "* supplies: the IP's (measured for power) and the band drivers'",
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",

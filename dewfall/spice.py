@@ -107,10 +107,6 @@ class Deck:
     first: bool = True
 
 
-# Every run's CPU and wall time go, one line a run, to the ledger that DEWFALL_COST names (the
-# Makefile's signoff target sets it), so that a whole run's cost can be summed by run.
-
-
 def _ngspice(source, folder, out, environment, timeout):
     """ngspice -b on source; (exit code, CPU seconds of the process). os.wait4 gives the
     process's own usage, which getrusage cannot separate between the bench's threads."""
@@ -134,6 +130,8 @@ def _ngspice(source, folder, out, environment, timeout):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
+# Every run's CPU and wall time go, one line a run, to the ledger that DEWFALL_COST names (the
+# Makefile's signoff target sets it), so that a whole run's cost can be summed by run.
 def _account(folder, name, cpu, wall):
     ledger = os.environ.get("DEWFALL_COST")
     if ledger:

@@ -38,7 +38,7 @@ def test_tuning_deck_instantiates_the_blocks_and_their_loads(corner):
                  "Vctl vctl_src 0 {vdd*5/14}",
                  "Rctl vctl_src vctrl 1k",
                  "tran 1e-12 6e-09 0 2e-12",
-                 ".options method=trap sparse",
+                 ".options method=trap",
                  ".ic v(xring.n1)=0 v(xring.n2)={vdd}"]:
         assert line in lines, line
     assert "set num_threads=1" in lines
