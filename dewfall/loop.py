@@ -12,7 +12,7 @@ Printed figures (architecture, "Benches and sign-off"), each naming its run in t
   ring tuning of the preset band, simulated here first, delayed by the dividers' latency
   measured on transistors) and every other block on transistors, the V-to-I included (its
   output into a stand-in of the ring's supply load). It starts from the preset code with vctrl
-  and C1 off their lock value and the divided edge off ref, and runs at least five R1*C1 of the
+  and C1 off their lock value and the divided edge off ref, and runs at least three R1*C1 of the
   corner. The lock figures are printed only once it has settled.
 - count_error, correction_ok, power_mw: from two runs of ten reference cycles of the whole IP on
   transistors alone, with a phase offset of each sign. A short run of the whole IP with the PFD
@@ -67,17 +67,16 @@ MAX_STEP_RING = 4e-12         # transistor runs: 50 steps a cycle of the ring at
 RING_STEPS = (MAX_STEP_RING, 3e-12)
 
 # settling run
-# vctrl and C1 start 6 mV below their lock value (the ring about 0.75 % slow). From 15 mV the
-# slow mode's tail still moved 0.67 ps in the last ten cycles after five R1*C1 at tt, from
-# 10 mV 0.46 ps (limit 0.5 ps), so the start is lower still to spare the slow corner an
-# extension; the start error stays well above 100 ps (set by START_LEAD).
-START_OFFSET_V = -0.006
+# vctrl and C1 start 1.5 mV below lock, so the phase step's own charge on C1 nearly cancels the
+# offset and the slow R1*C1 mode is hardly excited: three R1*C1 suffice. From 6 mV below the run
+# needed five, and from 1 mV below the static error was still rising to its final value at the end.
+START_OFFSET_V = -0.0015
 START_LEAD = 150e-12          # and the first divided edge lags the first ref edge by about this much
 T_SETTLE_RELEASE = 3e-9       # PFD released here
 T_SETTLE_REF = 4e-9           # first ref edge at the bench source
-SETTLE_TAUS = 5               # the run lasts at least this many R1*C1 of the corner
+SETTLE_TAUS = 3               # the run lasts at least this many R1*C1 of the corner
 # An extension of one R1*C1 gives about twenty new edges, enough for the check to read; a
-# short extension costs less where the run has nearly settled, as it has from a 6 mV start.
+# short extension costs less where the run has nearly settled (ff: one extension).
 EXTEND_TAUS = 1               # each extension of a run that has not settled
 EXTENSIONS = 3                # extensions at most
 LAST = 10                     # cycles over which lock is judged
@@ -616,7 +615,7 @@ def settling(corner, band, coefficients, v_lock, held, r_ring, tau, log, beside=
     log(f"loop: settling run (behavioural oscillator and dividers fitted above, delayed by the dividers' "
         f"latency; pfd, sampler, cp, ugb, lpf, bias, ladder, v2i, two strongarms on transistors; the ring's "
         f"supply load a resistor of {r_ring:.1f} Ohm, the tuning's vring over the ring's own current at the lock "
-        f"voltage): vctrl and C1 start at {v_start:.4f} V, {-START_OFFSET_V * 1e3:.0f} mV below the lock "
+        f"voltage): vctrl and C1 start at {v_start:.4f} V, {-START_OFFSET_V * 1e3:.1f} mV below the lock "
         f"value {v_lock:.4f} V (the ring {100 * (f_start / (N * F_REF) - 1):+.2f} %); the first divided edge "
         f"about {START_LEAD * 1e12:.0f} ps behind the first ref edge; {t_stop * 1e9:.0f} ns, "
         f"{t_stop / tau:.2f} R1*C1")

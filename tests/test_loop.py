@@ -157,10 +157,10 @@ def test_filter_values_refuse_a_filter_without_defaults(tmp_path):
         top.filter_values(source)
 
 
-def test_settling_run_lasts_five_r1c1_and_ends_with_ref_low():
+def test_settling_run_lasts_three_r1c1_and_ends_with_ref_low():
     tau = 113e-9
     t_stop = loop.settle_stop(4e-9, loop.SETTLE_TAUS * tau)
-    assert t_stop - 4e-9 >= 5 * tau
+    assert t_stop - 4e-9 >= 3 * tau
     assert (t_stop - 4e-9) / T_REF % 1 == pytest.approx(0.75)
 
 
