@@ -33,6 +33,7 @@ The comparators' offset is the input at which a decision flips, found by bisecti
 for both window comparators, each with its own offsets.
 """
 
+import dataclasses
 import math
 import os
 import re
@@ -62,6 +63,9 @@ T_RELEASE = 20e-12
 T_EDGE = 80e-12
 T_STOP = 300e-12
 MAX_STEP = 5e-12
+# At 1e-17 a seed's charge moved by under 0.002 fC (0.02 ps of static error) against 1e-18, in two
+# thirds of the time. At 1e-16 it moved by 0.016 fC.
+EVENT_CHGTOL = 1e-17
 EVENT_VECTORS = ("v(ref)", "v(div)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)", "v(xpll.xlpf.z)")
 
 # The comparators run at ss alone: their offset's sensitivity to the pair and the latch is
@@ -69,10 +73,17 @@ EVENT_VECTORS = ("v(ref)", "v(div)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)"
 COMPARATOR_CORNERS = ("ss",)
 BISECTION_SPAN = 0.024       # the search starts at +-24 mV, six sigma of the 4 mV design figure
 BISECTION_STEPS = 6
-CLOCK_FALL = 0.1e-9          # clk falls (evaluation) here; the operating point is the reset phase
-DECISION_READ = 0.5e-9       # the latch resolves in about 100 ps one mV past the threshold
+CLOCK_FALL = 0.03e-9         # clk falls (evaluation) here; the operating point is the reset phase
+DECISION_READ = 0.35e-9      # the latch resolves in about 100 ps one mV past the threshold
 COMPARATOR_STEP = 5e-12
 STATIC_CORNERS = ("ss",)
+
+# The comparators and the nominal event find their operating points by source stepping alone.
+# ngspice's plain Newton run never converged on them, and its gmin stepping took most of their
+# time. Where source stepping fails, ngspice goes on to its transient operating point (minutes on
+# the merged DC deck at ff, which keeps the defaults for that reason), and a deck that still has
+# none runs again with the defaults.
+FROM_SCRATCH = ".options noopiter gminsteps=0"
 
 
 def say(text):
@@ -271,12 +282,10 @@ def nodesets(voltages):
 DC_STATES = {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}
 # One deck a state of the expanded pump, one for the transient form: where an operating point
 # needs gmin stepping, a deck of all five took three minutes (tt, seed 5), one pump a few seconds.
+# Each deck starts from the nominal first guesses of its own nodes. At ss, seed 1, they took the
+# DN deck from 6.2 s to 0.5 s and the transient form's from 3.8 s to 0.2 s.
 DC_DECKS = {"dc_up": (("x", "up"),), "dc_dn": (("x", "dn"),), "dc_idle": (("x", "idle"),),
             "dc_t": (("t", "up"), ("t", "dn"))}
-# The nominal first guesses take the UP and idle decks' operating points from 6 s to 0.4 s at tt;
-# with them the DN and transient-form decks often fell to gmin stepping (12 and 5 s against 4
-# and 3 s from scratch), so those two start without.
-GUESSED_DECKS = ("dc_up", "dc_idle")
 ALL_GROUPS = tuple(group for groups in DC_DECKS.values() for group in groups)
 
 
@@ -374,27 +383,46 @@ def guessed_dc_deck(corner, folder, cells_file, name, voltages):
 
 
 def dc_decks(corner, folder, cells_file, voltages):
-    """The seed's operating-point decks, those of GUESSED_DECKS with the nominal first guesses of
-    their own nodes."""
-    return [guessed_dc_deck(corner, folder, cells_file, name, voltages) if name in GUESSED_DECKS
-            else dc_deck(corner, folder, cells_file, name, groups) for name, groups in DC_DECKS.items()]
+    """The seed's operating-point decks, each with the nominal first guesses of its own nodes."""
+    return [guessed_dc_deck(corner, folder, cells_file, name, voltages) for name in DC_DECKS]
+
+
+def run_again(decks, workers, second, log=say):
+    """Run the decks; a deck whose operating point failed runs once more as second(deck) gives it,
+    where that gives one. Any other failure, and a second that fails, raises. Returns the logs."""
+    results = spice.run_many(decks, workers, keep_going=True)
+    again = {}
+    for index, (deck, result) in enumerate(zip(decks, results)):
+        if not isinstance(result, spice.SpiceError):
+            continue
+        other = second(deck) if result.op_failed else None
+        if other is None:
+            raise result
+        log(f"{deck.folder}/{deck.name}: operating point not found; running it again {other[1]}")
+        again[index] = other[0]
+    if again:
+        for index, text in zip(again, spice.run_many(list(again.values()), workers)):
+            results[index] = text
+    return results
 
 
 def run_with_retry(decks, workers, corner, voltages, log=say):
-    """Run the decks; a DC deck whose operating point failed runs again from the nominal first
-    guesses of all its nodes (seen at ff: seed 19's dc_t with the replica amplifier in unit
-    groups). Any other failure raises."""
-    results = spice.run_many(decks, workers, keep_going=True)
-    again = []
-    for deck, result in zip(decks, results):
-        if not isinstance(result, spice.SpiceError):
-            continue
-        if not (result.op_failed and deck.name in DC_DECKS):
-            raise result
-        log(f"{deck.folder}/{deck.name}: operating point not found; running it again from the nominal first guesses")
-        again.append(guessed_dc_deck(corner, deck.folder, Path(deck.folder) / "cells_dc.spice", deck.name, voltages))
-    if again:
-        spice.run_many(again, workers)
+    """Run the decks; a DC deck whose operating point failed from the nominal first guesses runs
+    again from none, with ngspice's defaults (gmin stepping, then source stepping). Any other
+    failure raises."""
+    def second(deck):
+        if deck.name not in DC_DECKS:
+            return None
+        return (dc_deck(corner, deck.folder, Path(deck.folder) / "cells_dc.spice", deck.name, DC_DECKS[deck.name]),
+                "from no first guess")
+    return run_again(decks, workers, second, log)
+
+
+def from_scratch(deck):
+    """A FROM_SCRATCH deck once more with ngspice's defaults, for run_again."""
+    if FROM_SCRATCH not in deck.text:
+        return None
+    return dataclasses.replace(deck, text=deck.text.replace(FROM_SCRATCH + "\n", "")), "with ngspice's defaults"
 
 
 # ---------------------------------------------------------------- one PFD event
@@ -408,10 +436,11 @@ def event_top():
     ])
 
 
-def event_deck(corner, folder, cells_file, name, nodeset_file=None, record=None):
+def event_deck(corner, folder, cells_file, name, nodeset_file=None, record=None, options=()):
     """PFD, sampler, bias, pump, buffer, filter and ladder from vctrl at vmid: the PFD held in
-    reset, released, then one pair of aligned ref and div edges. With record, a first run of one
-    step writes its start to that file (ASCII raw)."""
+    reset, released, then one pair of aligned ref and div edges. With record, the whole run is also
+    written to that file (ASCII raw) for its first point. Each of options is a line put after the
+    deck's own options."""
     levels = {f"band{bit}": 0 for bit in range(4)}
     levels.update(boost=0, cp_en=1, hold=0, hsel0=0, hsel1=0, div_rst=0, nsel0=1, nsel1=0)
     lines = [
@@ -419,7 +448,8 @@ def event_deck(corner, folder, cells_file, name, nodeset_file=None, record=None)
         f'.include "{corner.header}"',
         f'.include "{cells_file}"',
         event_top(),
-        ".options method=trap chgtol=1e-18 rshunt=1e9",
+        f".options method=trap chgtol={EVENT_CHGTOL:g} rshunt=1e9",
+        *options,
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",
         "* ref and div with their rising edges together: zero phase error",
@@ -440,8 +470,7 @@ def event_deck(corner, folder, cells_file, name, nodeset_file=None, record=None)
         lines.append(f'.include "{nodeset_file}"')
     control = spice.transient(1e-12, T_STOP, MAX_STEP, f"{name}.dat", EVENT_VECTORS)
     if record:
-        control.insert(control.index(next(line for line in control if line.startswith("tran"))),
-                       f"tran 1p 1p\nset filetype=ascii\nwrite {record}\ndestroy all\nreset")
+        control.insert(control.index(".endc"), f"set filetype=ascii\nwrite {record}")
     lines += control
     return spice.Deck("\n".join(lines) + "\n", folder, name, (f"{name}.dat",), timeout=1800)
 
@@ -522,6 +551,7 @@ def comparator_deck(corner, folder, cells_file, name):
         f'.include "{corner.header}"',
         f'.include "{cells_file}"',
         ".options method=trap chgtol=1e-18 rshunt=1e9",
+        FROM_SCRATCH,
         "Vdd vdd 0 {vdd}",
         "Xlad vlo vmid vhi vdd 0 ladder",
         f"Vref ref0 0 pulse(0 {{vdd}} {CLOCK_FALL:.3g} 20p 20p 1.98n 4n)",
@@ -706,8 +736,9 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
                            [(cell, name, True) for cell, name, _ in DC_FORMS])
     event_cells = write_cells(folder / "cells_event_nominal.spice", netlist, nominal, EVENT_FORMS)
     decks = [dc_deck(corner, folder / "nominal", dc_cells, "dc_nominal", ALL_GROUPS, record="dc_op.txt"),
-             event_deck(corner, folder / "nominal", event_cells, "event_nominal", record="event_start.raw")]
-    spice.run_many(decks, workers)
+             event_deck(corner, folder / "nominal", event_cells, "event_nominal", record="event_start.raw",
+                        options=[FROM_SCRATCH])]
+    run_again(decks, workers, from_scratch, log)
     expanded_cells = "".join(cell_text(netlist, cell, name, nominal[name], merged) for cell, name, merged in DC_FORMS)
     dc_voltages = expanded_voltages(node_voltages(folder / "nominal" / "dc_op.txt"), decks[0].text, expanded_cells)
     event_nodes = folder / "nodeset_event.spice"
@@ -851,7 +882,7 @@ def comparator_offsets(corner, netlist, seeds, sigma, workers, log=say):
         cells = write_cells(seed_folder / "cells_comparators.spice", netlist, seed_offsets(netlist, seed, sigma),
                             COMPARATOR_FORMS)
         decks.append(comparator_deck(corner, seed_folder, cells, "comparators"))
-    logs = spice.run_many(decks, workers)
+    logs = run_again(decks, workers, from_scratch, log)
     return {seed: comparator_thresholds(text, f"seed {seed}") for seed, text in zip(seeds, logs)}
 
 

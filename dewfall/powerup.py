@@ -4,7 +4,7 @@ first landing, L7).
 The start run is the whole IP on transistors through most of the supply ramp, and shows that the
 ring starts on its own. The slow run holds every block without a fast node (the
 ring, the dividers and the output buffer are left out, the ring's supply stood in by a resistor)
-for ten of the V-to-I's filter time constants, and gives the bias current, the buffer's precharge
+for seven of the V-to-I's filter time constants, and gives the bias current, the buffer's precharge
 of vctrl and C1 to vmid, and the V-to-I's current. The resistor is the ring's supply over its
 current in the oscillator bench's tuning deck at the reset band with vctrl at vmid, the state that
 the precharge aims at. Neither power-up run sets a node inside the IP (no .ic, no .nodeset).
@@ -37,15 +37,18 @@ RESET_BAND = sum(RESET[f"band{bit}"] << bit for bit in range(4))
 
 # The whole IP costs about 24 ms of ngspice a time point, and gear takes about 260 points a cycle
 # at the ring's edges, so the start run stops at 95 % of the ramp: run to 2 ns past the ramp's end
-# it took 297 s at ff against the bench's 240 s. Its largest step of 100 ps serves the ramp
-# before the ring starts; 200 ps stopped at 55 ns (tt).
+# it took 297 s at ff against the bench's 240 s. Its largest step serves the ramp before the ring
+# starts. At 150 ps the run took a quarter less time than at 100 ps (tt, ff) and the ring's start
+# moved by under 0.01 ns; 200 ps once stopped at 55 ns (tt) and gained nothing at tt since.
 START_STOP = 0.95 * RAMP
-START_STEP = 100e-12
+START_STEP = 150e-12
 SLOW_STEP = 2e-9
 # A slow run that stops with "timestep too small" (ff: at 134 ns, node ref, whole CI run of
 # a4d021d; 1 ns ran through) runs again at the next step here.
 SLOW_STEPS = (SLOW_STEP, 1e-9, 5e-10)
-SLOW_TAUS = 10                            # slow run: ramp plus this many of the slowest time constants
+# The slow run lasts the ramp and this many of the slowest time constants: the fewest with which a
+# single exponential of that time constant still passes the settling check (DRIFT_SHARE).
+SLOW_TAUS = 7
 # The slowest filters are the V-to-I's: 200 kOhm and 2 pF on its fixed current's gate and on its
 # replica's mirror gate. The bias block's reference filter is 75 kOhm and 1 pF.
 SLOW_TAU = 200e3 * 2e-12

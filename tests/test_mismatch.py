@@ -390,7 +390,18 @@ def test_offset_acts_as_a_threshold_shift_on_every_unit(tmp_path, kit_models):
 
 
 
-def test_a_dc_deck_whose_operating_point_failed_runs_again_from_the_nominal_guesses(tmp_path, monkeypatch):
+def test_every_dc_deck_of_a_seed_starts_from_the_nominal_guesses(tmp_path):
+    corner = spice.Corner("ss", "ss", 0.665, 110.0, {"cwire": 1.5e-16}, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+    voltages = {"vctrl_t_up": 0.3, "vctrl_x_up": 0.3, "vctrl_x_dn": 0.3}
+    decks = mismatch.dc_decks(corner, tmp_path, tmp_path / "cells_dc.spice", voltages)
+    assert [deck.name for deck in decks] == list(mismatch.DC_DECKS)
+    for deck in decks:
+        assert f"nodeset_{deck.name}.spice" in deck.text
+    assert "v(vctrl_x_dn)" in (tmp_path / "nodeset_dc_dn.spice").read_text()
+    assert "vctrl_x_dn" not in (tmp_path / "nodeset_dc_up.spice").read_text()
+
+
+def test_a_dc_deck_whose_operating_point_failed_runs_again_from_no_guess(tmp_path, monkeypatch):
     corner = spice.Corner("ff", "ff", 0.735, -20.0, {"cwire": 1.5e-16}, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
     voltages = {"vctrl_t_up": 0.3, "vctrl_x_up": 0.3}
     decks = mismatch.dc_decks(corner, tmp_path, tmp_path / "cells_dc.spice", voltages)
@@ -407,7 +418,8 @@ def test_a_dc_deck_whose_operating_point_failed_runs_again_from_the_nominal_gues
     monkeypatch.setattr(mismatch.spice, "run_many", run_many)
     mismatch.run_with_retry(decks, 2, corner, voltages, log=lambda text: None)
     assert [deck.name for deck in batches[1]] == ["dc_t"]
-    assert "nodeset_dc_t.spice" in batches[1][0].text
+    assert "nodeset" not in batches[1][0].text
+    assert mismatch.FROM_SCRATCH not in batches[1][0].text
 
     def failing(batch, workers, keep_going=False):
         return [spice.SpiceError("ngspice exited with code 1") if deck.name == "dc_up" else "log" for deck in batch]
@@ -415,3 +427,30 @@ def test_a_dc_deck_whose_operating_point_failed_runs_again_from_the_nominal_gues
     monkeypatch.setattr(mismatch.spice, "run_many", failing)
     with pytest.raises(spice.SpiceError, match="code 1"):
         mismatch.run_with_retry(decks, 2, corner, voltages, log=lambda text: None)
+
+
+def test_a_deck_from_scratch_runs_again_with_the_defaults_and_only_on_a_failed_operating_point(tmp_path, monkeypatch):
+    corner = spice.Corner("ss", "ss", 0.665, 110.0, {"cwire": 1.5e-16, "rscale": 1.15, "cscale": 1.15},
+                          tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+    deck = mismatch.comparator_deck(corner, tmp_path, tmp_path / "cells.spice", "comparators")
+    assert mismatch.FROM_SCRATCH in deck.text
+    batches = []
+
+    def run_many(batch, workers, keep_going=False):
+        batch = list(batch)
+        batches.append(batch)
+        if len(batches) == 1:
+            return [spice.SpiceError("Transient op failed", op_failed=True)]
+        return ["second log"]
+
+    monkeypatch.setattr(mismatch.spice, "run_many", run_many)
+    assert mismatch.run_again([deck], 2, mismatch.from_scratch, log=lambda text: None) == ["second log"]
+    assert mismatch.FROM_SCRATCH not in batches[1][0].text
+    assert batches[1][0].text.count("\n") == deck.text.count("\n") - 1
+
+    def failing(batch, workers, keep_going=False):
+        return [spice.SpiceError("timestep too small")]
+
+    monkeypatch.setattr(mismatch.spice, "run_many", failing)
+    with pytest.raises(spice.SpiceError, match="timestep"):
+        mismatch.run_again([deck], 2, mismatch.from_scratch, log=lambda text: None)
