@@ -9,7 +9,7 @@ The bench drives the V-to-I with its bias into the ring, as in the loop, and mea
   100 [f(b, vhi) - f(b+1, vlo)] / [f(b+1, vmid) - f(b, vmid)];
 - Kv/f at vmid in every band (the parabola through the three points, at vmid);
 - the highest frequency the ring reaches: band 15 with vctrl at vdd (*Design review of the
-  plan*, R7);
+  plan*, R7), at the corner's own wire load;
 - every one-band step, up and down, switched at once while the ring runs (same review, R4):
   the largest phase excursion of the ring beyond that of an ideal frequency step; run where R4
   asks for it, at the slow and fast corners, at the corner's own wire load (the stretch runs at
@@ -23,22 +23,32 @@ and n2 held at 0 and vdd for it (.ic), so the bias and the V-to-I's slow filters
 power-up ramp would need microseconds of them) and the ring runs from its release at once. Without
 the hold, the operating point of the ring at its balanced, high-gain state failed to converge at
 tt, -20 C in every band at vmid. A first guess of vring (.nodeset) helps the operating point of
-the V-to-I; where one guess fails, the run is repeated with the next (START_GUESSES). A ring that
-does not run fails the bench. `bias` feeds the V-to-I, and its pump and buffer outputs go into NMOS
-diodes of 4 fins (the input branches of their consumers); `v2i` feeds the ring's supply node;
-the ring's tap `out` drives its next stages, `tspc2` (rst held high) and `outbuf` into 20 fF.
-vctrl comes from a bench source through 1 kOhm; each band bit from a transistor inverter on a
-supply of its own (the logic's output driver; not counted in the power), whose input has a 10 ps
-edge. Trap integration: tuning runs and band steps at a largest step of 2 ps, finer where that
-gives fewer than 50 steps a cycle (above 10 GHz; a step run by its faster band's frequency at
-vmid), and a step run that stops with "timestep too small" at the band drivers' edges (3 of 15
-at ss, 110 C) runs again at 1 ps. At ss, 110 C, the step from band 7 to 8 and back gave 0.2419
-and 0.9014 rad at 1 ps and 0.2431 and 0.9178 rad at 2 ps, at a third of the run time;
-each frequency is measured over 8 or more whole cycles after a 2 ns start-up, and must agree
-within 0.5 % between the two halves of its window (settled). The first window is 4 ns at vmid,
-and at the other taps, which run after vmid, 11 cycles at the band's vmid frequency (at tt 14 %
-less simulated time than 4 ns everywhere). A point that has not settled runs again with its
-window 2 ns later, one with too few cycles with a longer window.
+the V-to-I; where one guess fails, the run is repeated with the next (START_GUESSES). The bench
+finds each tap's operating point that way in one short run, and every later run at that tap
+starts from all of its nodes with the band's own bits set (about 50 iterations, where vring's
+guess alone takes about 900 in gmin stepping). A ring that does not run fails the bench. `bias`
+feeds the V-to-I, and its pump and buffer outputs go into NMOS diodes of 4 fins (the input
+branches of their consumers); `v2i` feeds the ring's supply node; the ring's tap `out` drives its
+next stages, `tspc2` (rst held high) and `outbuf` into 20 fF. vctrl comes from a bench source
+through 1 kOhm; each band bit from a transistor inverter on a supply of its own (the logic's output
+driver; not counted in the power), whose input has a 10 ps edge (through 10 Ohm in the step runs,
+where a bare source stopped the run at 2 ps).
+
+Trap integration: tuning runs at up to 4 ps where that gives 50 steps a cycle at the point's
+highest likely frequency, and band steps at 2 ps, finer above 10 GHz (a step run by its faster
+band's frequency at vmid); a run that stops with "timestep too small" runs again finer. At ss,
+110 C, the step from band 7 to 8 and back gave 0.2419 and 0.8632 rad at 2 ps and 0.2419 and
+0.9258 rad at 4 ps, so the steps stay at 2 ps. Each frequency is measured over 8 or more whole
+cycles after a 1.5 ns start-up (2 ns at the points that run the steps, and where another bench
+tunes the ring through this one), and must agree within 0.5 % between the two halves of its
+window (settled). Each first window holds 11 cycles: at vmid, band 0 at 1.7 GHz and band 15 at
+5.5 GHz (below any corner's), the other bands at the frequency that the end bands give them, and
+at the other taps, which run after vmid, at the band's vmid frequency. A point that has not
+settled runs again with its window 2 ns later, one with too few cycles with a longer window. A
+one-band step holds each band for 20 cycles of the slower band (at least 3 ns) from 2 ns on, and
+fits each side's frequency to the last 10: after the step from band 8 to 7 the ring's phase still
+moves by 0.05 rad over 12 cycles, and the excursion read 0.805 rad at 12 cycles where 20 read
+0.863 (ss, 110 C).
 
 Run by the sign-off command (`python3 -m dewfall.osc`, cells bias v2i ring ladder tspc2 outbuf):
 the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST and run in $SIGNOFF_DIR, in a process pool
@@ -62,6 +72,13 @@ from dewfall import measure, spice
 BANDS = 16
 TAPS = (("vlo", 5, 14), ("vmid", 7, 14), ("vhi", 9, 14))  # the ladder's taps, fractions of vdd
 T_START = 2e-9          # start-up: the ring settles within about 1.5 ns of its release (tt)
+# The bench's tuning runs measure from 1.5 ns where the point runs no band steps. At ss, 110 C, band 8
+# at vmid read 0.035 % higher than from 2 ns (0.11 % above its frequency 5 to 10 ns after the
+# release, against 0.08 %), and the point's tuning took 17 % less CPU time. The steps' segments
+# come from the vmid frequencies, and the excursion moves with the instant of the switch: measured
+# from 1.5 ns, the step from band 8 to 7 read 0.974 rad where it had read 0.863, so a point that
+# runs the steps measures from T_START.
+TUNE_START = 1.5e-9
 WINDOW = 4e-9           # first try of the measurement window: 8 cycles at 2 GHz
 # The osc bench's vlo, vhi and vdd points: a first window of 11 cycles at the band's vmid
 # frequency, never under 1 ns. Eight whole cycles need nine periods in the window, and vlo lies
@@ -79,6 +96,11 @@ COARSE_MAX_STEP = 4e-12
 # 7 % low, vhi sits up to 14 % and vdd up to 35 % above vmid.
 FASTER = {"vmid": 1.1, "vlo": 1.0, "vhi": 1.2, "vdd": 1.45}
 EDGE = 10e-12           # rise and fall of a band driver's input
+# Step runs: 10 ohm between each band driver's source and its input. At 2 ps, 5 of the 15 step
+# runs at ss, 110 C stopped ("timestep too small") at a switching edge, in the source's current
+# (step_b00 at 23.84 ns, vbin3#branch), and ran again at 1 ps. With the resistor (RC under 0.01 ps)
+# step_b00 runs through at 2 ps, and step_b07 gives 0.2419 and 0.8632 rad as without it.
+DRIVER_RESISTANCE = 10
 MIN_CYCLES = 8
 SETTLED = 0.005         # largest frequency change between the window's halves
 TAP_TOLERANCE = 1e-3    # bench source against the simulated ladder tap, volts
@@ -86,6 +108,17 @@ RING_START = (("n1", "0"), ("n2", "{vdd}"))   # ring nodes held for the operatin
 # First guesses of the ring's supply for the operating point, tried in turn where it does not
 # converge (seen at tt, -20 C: each guess failed at one or two points that another passed).
 START_GUESSES = ("{vdd*0.8}", "{vdd*2/3}", "{vdd*0.9}", None)
+# A run of the bench starts from the operating point that a short run of its tap found (every node,
+# the band's own bits and switch gates set from its code): 48 to 57 iterations where the guess of
+# vring alone took about 900 in dynamic gmin stepping (ss, 110 C, band 8 at vmid: 0.07 s against
+# 0.98 s). Another tap's point as the guess fell back to gmin stepping and took longer still.
+KNOWN = "known operating point"
+# nodes driven by a source or held by RING_START, left out of a known operating point's guess
+DRIVEN = ("vdd", "vdrv", "vctl_src", "bin0", "bin1", "bin2", "bin3", *(f"xring.{node}" for node, _ in RING_START))
+# The end bands at vmid run before any other, so their first windows hold WINDOW_CYCLES at a
+# frequency below any corner's: band 0 read 1.73 GHz at ss, -20 C, and band 15 above 6 GHz
+# wherever the range row passes. A slower ring runs again with a longer window.
+END_FLOORS = {0: 1.7e9, BANDS - 1: 5.5e9}
 TUNE_VECTORS = ("v(out)", "i(vdd)", "v(vring)", "i(vring_i)", "v(vctrl)", "v(vlo)", "v(vmid)", "v(vhi)")
 STEP_VECTORS = ("v(out)", "v(band0)", "v(band1)", "v(band2)", "v(band3)")
 STEP_CORNERS = ("ss", "ff")   # design review R4: the one-band steps at the slow and fast corners
@@ -112,10 +145,28 @@ def band_sources(codes, times, edge=EDGE):
     return sources
 
 
+def nodeset_lines(guess):
+    """The .nodeset lines of a deck: guess is an expression for vring, None, or {node: volts}."""
+    if not guess:
+        return []
+    if isinstance(guess, str):
+        return [f".nodeset v(vring)={guess}"]
+    entries = [f"v({node})={volts:.6g}" for node, volts in guess.items()]
+    return ["* first guess: every node from a converged operating point at the same vctrl"] + [
+        ".nodeset " + " ".join(entries[i:i + 8]) for i in range(0, len(entries), 8)]
+
+
 def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vectors, guess=START_GUESSES[0],
               max_step=MAX_STEP):
     """A plain ngspice deck of the oscillator bench (see the module's text). guess is the first
-    guess of vring for the operating point (.nodeset), or None."""
+    guess of vring for the operating point (.nodeset), None, or every node's {node: volts}."""
+    return bench_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vectors, guess, max_step)
+
+
+def bench_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vectors, guess, max_step,
+               driver_resistance=None):
+    """deck_text, with a resistor of driver_resistance ohms between each band driver's source and
+    its input where given (the step runs)."""
     drivers = band_sources(codes, times)
     lines = [
         f"* dewfall osc bench: {title}",
@@ -138,7 +189,7 @@ def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vector
         "* start: the operating point holds two ring nodes (as in the ring's schematic) at a logic",
         "* state, so the bias and the V-to-I start settled and the ring runs from its release",
         ".ic " + " ".join(f"v(xring.{node})={value}" for node, value in RING_START),
-        *([f".nodeset v(vring)={guess}"] if guess else []),
+        *nodeset_lines(guess),
         "* the ring's next stages: divide-by-two held in reset, output buffer into 20 fF",
         "Xdiv out div2 vdd vdd 0 tspc2",
         "Xbuf out clk_out vdd 0 outbuf",
@@ -149,9 +200,14 @@ def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vector
         "Cw_vctrl vctrl 0 {cwire}",
         "* band bits: transistor inverters of 4 fins, a logic cell's output stage, from 10 ps input edges",
     ]
+    if driver_resistance:
+        lines.append("* each driver's source through a resistor: at 2 ps a bare source's current stopped the step run")
     for bit, source in enumerate(drivers):
+        if driver_resistance:
+            lines += [f"Vbin{bit} bin{bit}_src 0 {source}", f"Rbin{bit} bin{bit}_src bin{bit} {driver_resistance:g}"]
+        else:
+            lines.append(f"Vbin{bit} bin{bit} 0 {source}")
         lines += [
-            f"Vbin{bit} bin{bit} 0 {source}",
             f"Nbp{bit} band{bit} bin{bit} vdrv vdrv pmos_lvt l=20n nfin=4",
             f"Nbn{bit} band{bit} bin{bit} 0 0 nmos_lvt l=20n nfin=4",
             f"Cw_band{bit} band{bit} 0 {{cwire}}",
@@ -201,11 +257,13 @@ def step_times(segment, start=T_START):
 
 
 def step_deck(corner, band, segment, start=T_START, guess=START_GUESSES[0], max_step=TUNE_MAX_STEP):
-    """Band b to b+1 and back to b, each held for `segment` seconds after `start`, vctrl at vmid."""
+    """Band b to b+1 and back to b, each held for `segment` seconds after `start`, vctrl at vmid.
+    Each band driver's source feeds its input through DRIVER_RESISTANCE."""
     name = f"step_b{band:02d}"
     times, t_stop = step_times(segment, start)
-    text = deck_text(corner, f"band {band} to {band + 1} and back, vctrl at vmid", tap_expr(7, 14),
-                     [band, band + 1, band], times, t_stop, f"{name}.dat", STEP_VECTORS, guess, max_step)
+    text = bench_text(corner, f"band {band} to {band + 1} and back, vctrl at vmid", tap_expr(7, 14),
+                      [band, band + 1, band], times, t_stop, f"{name}.dat", STEP_VECTORS, guess, max_step,
+                      DRIVER_RESISTANCE)
     return spice.Deck(text, corner.folder, name, (f"{name}.dat",))
 
 
@@ -285,18 +343,19 @@ def kv_over_f_table(f_table, vdd):
 
 def summary(f_table, f_max, power_w, vdd, excursions):
     """{figure name: value} as printed, from the measured table and runs; excursions None where
-    the steps did not run (no step figure then)."""
+    the steps did not run (no step figure then), f_max None where band 15 at vdd did not run."""
     bands = measure.band_figures(f_table)
     kvf = kv_over_f_table(f_table, vdd)
     values = {
         "f_lowest_ghz": bands["f_lowest"] / 1e9,
         "f_highest_ghz": bands["f_highest"] / 1e9,
         "overlap_min_pct": bands["overlap_min_pct"],
-        "f_max_ghz": f_max / 1e9,
+        "f_max_ghz": f_max / 1e9 if f_max is not None else None,
         "kv_over_f_min": float(np.min(kvf)),
         "kv_over_f_max": float(np.max(kvf)),
         "power_mw": power_w * 1e3,
     }
+    values = {name: value for name, value in values.items() if value is not None}
     if excursions is not None:
         values["step_excursion_max_rad"] = float(np.max(excursions))
     return values
@@ -330,6 +389,26 @@ def read_csv(path):
     return volts, np.array(table)
 
 
+def own_point(corner, limits=LIMITS):
+    """(cwire, temperature) of the corner's own point, as the specification's corner table gives
+    them (the locked copy in signoff/)."""
+    try:
+        with open(limits, "rb") as handle:
+            table = tomllib.load(handle)
+        entry = next(entry for entry in table["corner"] if entry["name"] == corner.name)
+        return entry["params"]["cwire"], float(entry["temp"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration) as error:
+        raise spice.SpiceError(f"{limits}: no wire load or temperature for corner {corner.name} ({error!r})") from None
+
+
+def own_wire_load(corner, limits=LIMITS):
+    """Whether the point runs at its corner's own wire load."""
+    own_wire, _ = own_point(corner, limits)
+    if corner.cwire is None:
+        raise spice.SpiceError(f"corner {corner.name} has no cwire")
+    return abs(corner.cwire - own_wire) <= 1e-3 * own_wire
+
+
 def runs_steps(corner, limits=LIMITS):
     """Whether this point runs the one-band steps: a corner of STEP_CORNERS at its own wire load
     and its own temperature, as the specification's corner table gives them (the locked copy in
@@ -338,16 +417,8 @@ def runs_steps(corner, limits=LIMITS):
     corner's own temperature (ss: 0.93 against 0.92 rad; ff: 1.18 against 0.81 rad)."""
     if corner.name not in STEP_CORNERS:
         return False
-    try:
-        with open(limits, "rb") as handle:
-            table = tomllib.load(handle)
-        entry = next(entry for entry in table["corner"] if entry["name"] == corner.name)
-        own_wire, own_temp = entry["params"]["cwire"], float(entry["temp"])
-    except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration) as error:
-        raise spice.SpiceError(f"{limits}: no wire load or temperature for corner {corner.name} ({error!r})") from None
-    if corner.cwire is None:
-        raise spice.SpiceError(f"corner {corner.name} has no cwire")
-    return abs(corner.cwire - own_wire) <= 1e-3 * own_wire and abs(corner.temp - own_temp) < 0.5
+    _, own_temp = own_point(corner, limits)
+    return own_wire_load(corner, limits) and abs(corner.temp - own_temp) < 0.5
 
 
 # ---------------------------------------------------------------- the bench
@@ -360,21 +431,22 @@ def _read(deck, vectors):
     return data
 
 
-def run_decks(make, finer=None):
-    """Run the decks make(guess) = {key: Deck} for the first guess of START_GUESSES, and again
-    with the next guess those whose operating point did not converge. Where finer(guess) gives the
-    same decks at a smaller largest step, a run that stopped with "timestep too small" runs again
-    that way. Returns {key: Deck} of the runs that passed; any other failure, or one that no guess
-    or finer step mends, raises SpiceError."""
+def run_decks(make, finer=None, guesses=START_GUESSES):
+    """Run the decks make(guess) = {key: Deck} for the first of guesses (START_GUESSES, or KNOWN
+    before them), and again with the next guess those whose operating point did not converge.
+    Where finer(guess) gives the same decks at a smaller largest step, a run that stopped with
+    "timestep too small" runs again that way; finer may be a list of such, each finer than the
+    last, tried in turn. Returns {key: Deck} of the runs that passed; any
+    other failure, or one that no guess or finer step mends, raises SpiceError."""
     done, todo, refine = {}, None, {}
-    for guess in START_GUESSES:
+    for guess in guesses:
         decks = {key: deck for key, deck in make(guess).items() if todo is None or key in todo}
         results = spice.run_many(decks.values(), keep_going=True)
         todo = set()
         for (key, deck), result in zip(decks.items(), results):
             if not isinstance(result, spice.SpiceError):
                 done[key] = deck
-            elif result.op_failed and guess is not START_GUESSES[-1]:
+            elif result.op_failed and guess is not guesses[-1]:
                 todo.add(key)
             elif finer is not None and "timestep too small" in str(result).lower():
                 refine[key] = guess
@@ -382,16 +454,24 @@ def run_decks(make, finer=None):
                 raise result
         if not todo:
             break
-        print(f"osc: operating point not found with vring guessed at {guess}: "
+        print(f"osc: operating point not found with {'the ' + guess if guess is KNOWN else f'vring guessed at {guess}'}: "
               f"{', '.join(sorted(decks[key].name for key in todo))}; trying the next guess")
-    if refine:
-        again = {key: finer(guess)[key] for key, guess in refine.items()}
+    finers = list(finer) if isinstance(finer, (list, tuple)) else [finer] if finer else []
+    for number, make_finer in enumerate(finers):
+        if not refine:
+            break
+        again = {key: make_finer(guess)[key] for key, guess in refine.items()}
         print(f"osc: {', '.join(sorted(deck.name for deck in again.values()))} stopped with \"timestep too small\"; "
               f"running again at a smaller largest step")
+        stopped = {}
         for (key, deck), result in zip(again.items(), spice.run_many(again.values(), keep_going=True)):
-            if isinstance(result, spice.SpiceError):
+            if not isinstance(result, spice.SpiceError):
+                done[key] = deck
+            elif number < len(finers) - 1 and not result.op_failed and "timestep too small" in str(result).lower():
+                stopped[key] = refine[key]
+            else:
                 raise result
-            done[key] = deck
+        refine = stopped
     return done
 
 
@@ -402,15 +482,29 @@ def tune(corner, points, windows=None, steps=None):
     window runs again with a window of 12 cycles at the frequency it showed; one that has not
     settled runs again with its window 2 ns later (the lowest bands start slowest); one whose
     frequency gave fewer than STEPS_PER_CYCLE steps a cycle runs again with a finer step."""
+    return tune_from(corner, points, None, windows, steps)
+
+
+def tune_from(corner, points, known, windows=None, steps=None, start=T_START):
+    """tune, each point's operating point first tried from known[tap] (see known_guess) where
+    known holds its tap, and each window first starting at start."""
     results = {}
     windows, steps = windows or {}, steps or {}
-    todo = {point: (T_START, whole_ps(T_START + windows.get(point, WINDOW)), steps.get(point, TUNE_MAX_STEP))
+    todo = {point: (start, whole_ps(start + windows.get(point, WINDOW)), steps.get(point, TUNE_MAX_STEP))
             for point in points}
+    guesses = (KNOWN, *START_GUESSES) if known else START_GUESSES
+
+    def first(guess, band, tap):
+        return known_guess(known, band, tap, corner.vdd) if guess is KNOWN else guess
+
     for attempt in range(4):
-        decks = run_decks(lambda guess: {point: tuning_deck(corner, *point, t_stop, guess, step)
+        decks = run_decks(lambda guess: {point: tuning_deck(corner, *point, t_stop, first(guess, *point), step)
                                          for point, (_, t_stop, step) in todo.items()},
-                          finer=lambda guess: {point: tuning_deck(corner, *point, t_stop, guess, finer_step(step))
-                                               for point, (_, t_stop, step) in todo.items()})
+                          finer=[lambda guess, times=times: {point: tuning_deck(corner, *point, t_stop, first(guess, *point),
+                                                                                finer_step(step, times))
+                                                             for point, (_, t_stop, step) in todo.items()}
+                                 for times in (1, 2)],
+                          guesses=guesses)
         again = {}
         for point, deck in decks.items():
             t_from, t_stop, step = todo[point]
@@ -449,10 +543,75 @@ def tune(corner, points, windows=None, steps=None):
     raise AssertionError("unreachable")
 
 
-def finer_step(step):
-    """The step of a run again after "timestep too small": TUNE_MAX_STEP after a coarser one,
-    else MAX_STEP. (tt, -20 C: band 7 at vhi stopped at 1.7 ns at 3.5 ps, in the bias's start.)"""
-    return TUNE_MAX_STEP if step > TUNE_MAX_STEP else MAX_STEP
+def operating_point(log_text):
+    """{node: volts} of the operating point that an ngspice log lists before its transient, without
+    branch currents or device-internal nodes; {} where the log lists none."""
+    _, found, rest = log_text.partition("Initial Transient Solution")
+    lines = iter(rest.splitlines())
+    if not found or not any(line.split()[:2] == ["Node", "Voltage"] for line in lines):
+        return {}
+    next(lines, None)   # the rule under the heading
+    nodes = {}
+    for line in lines:
+        words = line.split()
+        if len(words) != 2:
+            break
+        if "#" not in words[0]:
+            try:
+                nodes[words[0]] = float(words[1])
+            except ValueError:
+                return {}
+    return nodes
+
+
+def known_guess(known, band, tap, vdd):
+    """The first guess of a run at band and tap from known[tap], a converged operating point of
+    the same tap: every node but those driven or held, with the band drivers' outputs and the
+    ring's switch gates set from the band's code. START_GUESSES[0] where known has no such tap."""
+    nodes = (known or {}).get(tap)
+    if not nodes:
+        return START_GUESSES[0]
+    guess = {node: volts for node, volts in nodes.items() if node not in DRIVEN}
+    for bit in range(4):
+        level = vdd * ((band >> bit) & 1)
+        for node, volts in ((f"band{bit}", level), (f"xring.g{bit}", vdd - level)):
+            if node in guess:
+                guess[node] = volts
+    return guess
+
+
+def operating_point_deck(corner, tap, guess):
+    """Two picoseconds of band 15 (which the vdd tap needs) with vctrl at tap: its log lists the
+    operating point."""
+    name = f"op_{tap}"
+    deck = tuning_deck(corner, BANDS - 1, tap, 2 * MAX_STEP, guess, MAX_STEP)
+    return spice.Deck(deck.text.replace(f"{deck.name}.dat", f"{name}.dat"), deck.folder, name, (f"{name}.dat",))
+
+
+def operating_points(corner, taps):
+    """{tap: operating point} from one short run a tap."""
+    found = {}
+    for tap, deck in run_decks(lambda guess: {tap: operating_point_deck(corner, tap, guess) for tap in taps}).items():
+        (Path(deck.folder) / deck.outputs[0]).unlink(missing_ok=True)
+        found[tap] = log_operating_point(deck)
+    return found
+
+
+def log_operating_point(deck):
+    """The operating point listed in a finished run's log; a log that lists none raises."""
+    nodes = operating_point((Path(deck.folder) / f"{deck.name}.log").read_text(errors="replace"))
+    if not nodes:
+        raise spice.SpiceError(f"{deck.name}: its log lists no operating point")
+    return nodes
+
+
+def finer_step(step, times=1):
+    """The step of a run again after "timestep too small" (times over): TUNE_MAX_STEP after a
+    coarser one, else MAX_STEP. (tt, -20 C: band 7 at vhi stopped at 1.7 ns at 3.5 ps, in the
+    bias's start.)"""
+    for _ in range(times):
+        step = TUNE_MAX_STEP if step > TUNE_MAX_STEP else MAX_STEP
+    return step
 
 
 def first_step(f_mid, tap):
@@ -461,6 +620,16 @@ def first_step(f_mid, tap):
     TUNE_MAX_STEP and COARSE_MAX_STEP. A point that shows fewer steps a cycle runs again finer
     (tune)."""
     return float(max(TUNE_MAX_STEP, fine_enough(f_mid * FASTER[tap], COARSE_MAX_STEP) or COARSE_MAX_STEP))
+
+
+def planned_step(f_mid, tap):
+    """first_step, finer than TUNE_MAX_STEP at the ladder's taps where STEPS_PER_CYCLE asks for it
+    (band 15 at vhi at ff: 10.9 GHz ran at 2 ps and again at 1.5 ps). At vdd the bound of FASTER
+    lies 10 to 20 % above the ring, so vdd keeps first_step and runs again finer where it must."""
+    step = first_step(f_mid, tap)
+    if tap == "vdd":
+        return step
+    return float(fine_enough(f_mid * FASTER[tap], TUNE_MAX_STEP) or step)
 
 
 def band_prior(f_first, f_last, bands=BANDS):
@@ -494,30 +663,39 @@ def run_bench(corner):
           f"(5/14, 7/14, 9/14 of vdd: {', '.join(f'{corner.vdd * n / d:.4f} V' for _, n, d in TAPS)}); "
           f"{spice.jobs()} parallel runs")
     check_ring_nodes(Path(corner.netlist).read_text())
-    # The end bands at vmid first, at the fixed first window and step; the other bands at vmid
-    # from the ends' frequencies (1/f linear in the code); then vlo, vhi and vdd from each band's
-    # vmid frequency. Each first window holds WINDOW_CYCLES cycles at that frequency, which covers
-    # vlo's lower frequency (about 12 % below vmid at every corner).
+    # One short run a tap gives the operating point that every later run at that tap starts from.
+    # The end bands at vmid first; the other bands at vmid from the ends' frequencies (1/f linear in
+    # the code); then vlo, vhi and vdd from each band's vmid frequency. Each first window holds
+    # WINDOW_CYCLES cycles at that frequency, which covers vlo's lower frequency (about 12 % below
+    # vmid at every corner). At a doubled wire load, whose rows read the tuning table alone, band 15
+    # at vdd does not run.
+    highest, stepped = own_wire_load(corner), runs_steps(corner)
+    start = T_START if stepped else TUNE_START
+    taps = [tap for tap, _, _ in TAPS] + (["vdd"] if highest else [])
+    known = operating_points(corner, taps)
     ends = [(0, "vmid"), (BANDS - 1, "vmid")]
-    results = tune(corner, ends)
+    results = tune_from(corner, ends, known, {(band, tap): first_window(END_FLOORS[band]) for band, tap in ends},
+                        {(band, tap): first_step(END_FLOORS[band], tap) if band == 0 else TUNE_MAX_STEP
+                         for band, tap in ends}, start)
     prior = band_prior(results[ends[0]][0], results[ends[1]][0])
     middle = [(band, "vmid") for band in range(1, BANDS - 1)]
-    results.update(tune(corner, middle, {(band, tap): min(WINDOW, first_window(prior[band])) for band, tap in middle},
-                        {(band, tap): first_step(prior[band], tap) for band, tap in middle}))
+    results.update(tune_from(corner, middle, known, {(band, tap): first_window(prior[band]) for band, tap in middle},
+                             {(band, tap): planned_step(prior[band], tap) for band, tap in middle}, start))
     # the one-band steps need only the vmid runs, so they run beside the other taps
     f_mid = [results[(band, "vmid")][0] for band in range(BANDS)]
     starts = [results[(band, "vmid")][3] for band in range(BANDS)]
-    others = [(band, tap) for band in range(BANDS) for tap, _, _ in TAPS if tap != "vmid"] + [(BANDS - 1, "vdd")]
+    others = [(band, tap) for band in range(BANDS) for tap, _, _ in TAPS if tap != "vmid"]
+    others += [(BANDS - 1, "vdd")] if highest else []
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        steps_job = pool.submit(band_steps, corner, f_mid, starts) if runs_steps(corner) else None
-        results.update(tune(corner, others, {(band, tap): first_window(f_mid[band]) for band, tap in others},
-                            {(band, tap): first_step(f_mid[band], tap) for band, tap in others}))
+        steps_job = pool.submit(band_steps, corner, f_mid, starts, known) if stepped else None
+        results.update(tune_from(corner, others, known, {(band, tap): first_window(f_mid[band]) for band, tap in others},
+                                 {(band, tap): planned_step(f_mid[band], tap) for band, tap in others}, start))
         steps = steps_job.result() if steps_job else None
     for (band, tap), (_, _, ends, _) in results.items():
         check_taps(ends, corner.vdd, tap)
     f_table = np.array([[results[(band, tap)][0] for tap, _, _ in TAPS] for band in range(BANDS)])
     powers = [results[(band, "vmid")][1] for band in range(BANDS)]
-    f_max = results[(BANDS - 1, "vdd")][0]
+    f_max = results[(BANDS - 1, "vdd")][0] if highest else None
     nearest = int(np.argmin(np.abs(f_table[:, 1] - 5e9)))
     power = powers[nearest]
 
@@ -526,7 +704,11 @@ def run_bench(corner):
     for band in range(BANDS):
         print(f"osc:   {band:4d} " + " ".join(f"{f / 1e9:7.3f}" for f in f_table[band])
               + f" {results[(band, 'vmid')][2]['vring']:7.4f}")
-    print(f"osc: band 15 with vctrl at vdd: {f_max / 1e9:.3f} GHz")
+    if highest:
+        print(f"osc: band 15 with vctrl at vdd: {f_max / 1e9:.3f} GHz")
+    else:
+        print(f"osc: band 15 with vctrl at vdd not run at this point (cwire {corner.cwire}): "
+              f"the rows at a doubled wire load read the tuning table alone")
     print(f"osc: power of bias, v2i, ring, ladder, tspc2, outbuf and its 20 fF, band {nearest} at vmid "
           f"({f_table[nearest, 1] / 1e9:.3f} GHz, the band nearest 5 GHz): {power * 1e3:.3f} mW")
     write_csv(corner.folder / "tuning.csv", f_table, corner.vdd, powers)
@@ -546,18 +728,24 @@ def run_bench(corner):
     return finish(corner, f_table, f_max, power, [step[2] for step in steps])
 
 
-def band_steps(corner, f_mid, starts):
+def band_steps(corner, f_mid, starts, known=None):
     """Every one-band step up and back at vmid: [(from, to, excursion, f before, f after, bit
     skew)]. Each segment holds 20 cycles of the slower band (at least 3 ns), so each side of a
     step has 10 or more whole cycles to fit its frequency, and each run starts its first segment
-    as late as the tuning runs of its two bands had to."""
+    at T_START, or as late as the tuning runs of its two bands had to."""
     segments = {band: whole_ps(max(3e-9, 20 / f_mid[band])) for band in range(BANDS - 1)}
-    begins = {band: max(starts[band], starts[band + 1]) for band in segments}
+    begins = {band: max(T_START, starts[band], starts[band + 1]) for band in segments}
     steps_max = {band: fine_enough(f_mid[band + 1], TUNE_MAX_STEP) or TUNE_MAX_STEP for band in segments}
-    decks = run_decks(lambda guess: {band: step_deck(corner, band, segment, begins[band], guess, steps_max[band])
+    def first(guess, band):
+        return known_guess(known, band, "vmid", corner.vdd) if guess is KNOWN else guess
+
+    decks = run_decks(lambda guess: {band: step_deck(corner, band, segment, begins[band], first(guess, band),
+                                                     steps_max[band])
                                      for band, segment in segments.items()},
-                      finer=lambda guess: {band: step_deck(corner, band, segment, begins[band], guess, MAX_STEP)
-                                           for band, segment in segments.items()})
+                      finer=lambda guess: {band: step_deck(corner, band, segment, begins[band], first(guess, band),
+                                                           MAX_STEP)
+                                           for band, segment in segments.items()},
+                      guesses=(KNOWN, *START_GUESSES) if known else START_GUESSES)
     steps = []
     for band, deck in sorted(decks.items()):
         try:

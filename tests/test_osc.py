@@ -78,7 +78,11 @@ def test_step_deck_switches_up_then_down(corner):
     (t1, t2), t_stop = osc.step_times(3e-9)
     assert (t1, t2, t_stop) == pytest.approx((5e-9, 8e-9, 11e-9))
     assert f"tran 1e-12 {t_stop:.6g} 0 2e-12" in deck.text
-    assert "Vbin2 bin2 0 pwl(0 {vdd} 5e-09 {vdd} 5.01e-09 0 8e-09 0 8.01e-09 {vdd})" in deck.text  # 3 to 4 to 3
+    lines = deck.text.splitlines()
+    assert "Vbin2 bin2_src 0 pwl(0 {vdd} 5e-09 {vdd} 5.01e-09 0 8e-09 0 8.01e-09 {vdd})" in lines  # 3 to 4 to 3
+    assert "Rbin2 bin2_src bin2 10" in lines and "Nbn2 band2 bin2 0 0 nmos_lvt l=20n nfin=4" in lines
+    # the tuning decks keep their sources on the drivers' inputs
+    assert "Vbin2 bin2 0 dc {vdd}" in osc.tuning_deck(corner, 3, "vmid", 6e-9).text.splitlines()
     assert deck.outputs == ("step_b03.dat",)
     assert "tran 1e-12 1.1e-08 0 1e-12" in osc.step_deck(corner, 3, 3e-9, max_step=1e-12).text
 
@@ -406,3 +410,166 @@ def test_band_prior_keeps_the_ends_and_is_linear_in_period():
     periods = 1 / prior
     assert np.allclose(np.diff(periods), np.diff(periods)[0])
     assert np.all(np.diff(prior) > 0)
+
+
+# ---------------------------------------------------------------- known operating points
+
+OP_LOG = """Doing analysis at TEMP = 110.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                      0.665
+xbias.vref                              0.3325
+vring                                 0.543107
+xring.n1                                     0
+xring.g3                                 0.665
+band3                              8.51408e-08
+bin3                                     0.665
+vctl_src                                0.3325
+vbin3#branch                      -2.09589e-12
+vdd#branch                         -0.00238649
+
+
+No. of Data Rows : 1388
+"""
+
+
+def test_operating_point_reads_the_nodes_of_the_log():
+    nodes = osc.operating_point(OP_LOG)
+    assert nodes["vring"] == pytest.approx(0.543107) and nodes["xbias.vref"] == pytest.approx(0.3325)
+    assert not any("#" in node for node in nodes) and len(nodes) == 8
+    assert osc.operating_point("Doing analysis at TEMP = 25\nNo. of Data Rows : 10\n") == {}
+
+
+def test_known_guess_sets_the_band_and_leaves_out_driven_nodes():
+    known = {"vmid": osc.operating_point(OP_LOG)}
+    guess = osc.known_guess(known, 8, "vmid", 0.665)            # band 8: bit 3 set
+    assert guess["band3"] == pytest.approx(0.665) and guess["xring.g3"] == pytest.approx(0.0)
+    assert guess["vring"] == pytest.approx(0.543107)
+    assert not {"vdd", "bin3", "vctl_src", "xring.n1"} & set(guess)
+    assert osc.known_guess(known, 8, "vhi", 0.665) == osc.START_GUESSES[0]   # no run at vhi yet
+    assert osc.known_guess(None, 8, "vmid", 0.665) == osc.START_GUESSES[0]
+
+
+def test_a_known_guess_sets_every_node(corner):
+    guess = osc.known_guess({"vlo": osc.operating_point(OP_LOG)}, 3, "vlo", VDD)
+    lines = osc.tuning_deck(corner, 3, "vlo", 6e-9, guess).text.splitlines()
+    nodesets = " ".join(line for line in lines if line.startswith(".nodeset"))
+    # band 3 = 0011: bit 3 clear, so its driver's output is low and the ring's switch gate high
+    assert "v(vring)=0.543107" in nodesets and "v(band3)=0 " in nodesets + " " and "v(xring.g3)=0.7" in nodesets
+    assert ".ic v(xring.n1)=0 v(xring.n2)={vdd}" in lines
+
+
+def test_runs_start_from_the_known_point_then_the_guesses(corner, monkeypatch):
+    ran = []
+
+    def fake_run_many(decks, keep_going=False):
+        results = []
+        for deck in decks:
+            guess = next((line.split("=", 1)[1] for line in deck.text.splitlines() if line.startswith(".nodeset")), None)
+            ran.append((deck.name, guess))
+            fails = deck.name == "tune_b03_vmid" and not guess.startswith("{")
+            results.append(spice.SpiceError("Transient op failed", op_failed=True) if fails else "log")
+        return results
+
+    def fake_read(deck, vectors):
+        return tuning_data(3e9, t_stop=float(next(line for line in deck.text.splitlines()
+                                                  if line.startswith("tran")).split()[2]))
+
+    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
+    monkeypatch.setattr(osc, "_read", fake_read)
+    monkeypatch.setattr(osc, "check_taps", lambda *args: None)
+    known = {"vmid": osc.operating_point(OP_LOG)}
+    results = osc.tune_from(corner, [(2, "vmid"), (3, "vmid")], known, {(2, "vmid"): 4e-9, (3, "vmid"): 4e-9})
+    assert sorted(results) == [(2, "vmid"), (3, "vmid")]
+    assert [name for name, _ in ran] == ["tune_b02_vmid", "tune_b03_vmid", "tune_b03_vmid"]
+    assert ran[0][1].startswith("0.3325") and ran[2][1] == osc.START_GUESSES[0]
+    ran.clear()
+    osc.tune(corner, [(2, "vmid")], {(2, "vmid"): 4e-9})      # without a known point: the guesses alone
+    assert ran == [("tune_b02_vmid", osc.START_GUESSES[0])]
+
+
+def test_operating_points_come_from_short_runs(corner, monkeypatch):
+    ran = []
+
+    def fake_run_many(decks, keep_going=False):
+        decks = list(decks)
+        for deck in decks:
+            ran.append((deck.name, next(line for line in deck.text.splitlines() if line.startswith("tran"))))
+            (corner.folder / f"{deck.name}.log").write_text(OP_LOG)
+        return ["log"] * len(decks)
+
+    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
+    found = osc.operating_points(corner, ["vlo", "vdd"])
+    assert ran == [("op_vlo", "tran 1e-12 2e-12 0 1e-12"), ("op_vdd", "tran 1e-12 2e-12 0 1e-12")]
+    assert found["vdd"]["vring"] == pytest.approx(0.543107)
+    (corner.folder / "op_vlo.log").write_text("no listing\n")
+    monkeypatch.setattr(osc.spice, "run_many", lambda decks, keep_going=False: ["log"] * len(list(decks)))
+    with pytest.raises(spice.SpiceError, match="lists no operating point"):
+        osc.operating_points(corner, ["vlo"])
+
+
+def test_the_end_bands_first_windows():
+    # band 0 at ss, -20 C (1.73 GHz at vmid) holds 11 cycles; band 15 at 5.5 GHz as well
+    assert osc.first_window(osc.END_FLOORS[0]) * 1.73e9 > osc.WINDOW_CYCLES
+    assert osc.first_window(osc.END_FLOORS[15]) == pytest.approx(2e-9, abs=1e-15)
+    assert osc.first_step(osc.END_FLOORS[0], "vmid") == pytest.approx(osc.COARSE_MAX_STEP)
+
+
+def test_the_doubled_wire_load_prints_no_highest_frequency(tmp_path):
+    assert osc.own_wire_load(point(tmp_path, "tt", 0.15e-15))
+    assert not osc.own_wire_load(point(tmp_path, "tt", 0.3e-15))
+    values = osc.summary(table(np.full(16, 1.25)), None, 1e-3, VDD, None)
+    assert "f_max_ghz" not in values and "overlap_min_pct" in values
+
+
+def test_a_tuning_run_that_stops_runs_again_finer_and_finer(corner, monkeypatch):
+    ran = []
+
+    def fake_run_many(decks, keep_going=False):
+        results = []
+        for deck in decks:
+            step = next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[-1]
+            ran.append(step)
+            results.append(spice.SpiceError("doAnalyses: TRAN:  Timestep too small") if step != "1e-12" else "log")
+        return results
+
+    def fake_read(deck, vectors):
+        return tuning_data(3e9, t_stop=float(next(line for line in deck.text.splitlines()
+                                                  if line.startswith("tran")).split()[2]))
+
+    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
+    monkeypatch.setattr(osc, "_read", fake_read)
+    results = osc.tune(corner, [(0, "vlo")], {(0, "vlo"): 4e-9}, {(0, "vlo"): 4e-12})
+    assert ran == ["4e-12", "2e-12", "1e-12"]
+    assert results[(0, "vlo")][0] == pytest.approx(3e9, rel=1e-3)
+
+
+def test_the_bench_measures_its_own_runs_from_an_earlier_start(corner, monkeypatch):
+    stops = []
+
+    def fake_run_many(decks, keep_going=False):
+        decks = list(decks)
+        stops.extend(float(next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[2])
+                     for deck in decks)
+        return ["log"] * len(decks)
+
+    def fake_read(deck, vectors):
+        t_stop = float(next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[2])
+        return tuning_data(5e9, t_stop=t_stop)
+
+    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
+    monkeypatch.setattr(osc, "_read", fake_read)
+    results = osc.tune_from(corner, [(3, "vlo")], None, {(3, "vlo"): 2.2e-9}, None, osc.TUNE_START)
+    assert stops == [pytest.approx(osc.TUNE_START + 2.2e-9)] and results[(3, "vlo")][3] == osc.TUNE_START
+    assert osc.TUNE_START < osc.T_START
+
+
+def test_planned_step_is_fine_enough_at_the_ladder_taps():
+    assert osc.planned_step(9.84e9, "vhi") == pytest.approx(1.5e-12)      # ff, -20 C: band 15 at 10.9 GHz
+    assert osc.planned_step(5e9, "vhi") == pytest.approx(osc.first_step(5e9, "vhi"))
+    assert osc.planned_step(9.84e9, "vdd") == pytest.approx(osc.first_step(9.84e9, "vdd"))
+    assert osc.planned_step(2.4e9, "vlo") == pytest.approx(osc.COARSE_MAX_STEP)
