@@ -86,6 +86,8 @@ set num_threads=1
 set nbad = 0
 set rstmax = 0
 set r5 = 1
+* first guess of the lock threshold (ps), from the reset pulse in lock
+set guess = 0
 * largest step 2 ps: against 1 ps (tt, 110 C) the reset pulse moved 0.07 ps, the skews and
 * alignments 0.05 ps at most, the thresholds not at all, at 55 % of the run time
 * fixed error points (s): lock, +-20 ps, +-Delta/2 (Delta = 30 ps), +-2 Delta
@@ -178,6 +180,8 @@ foreach ev 0 20e-12 -20e-12 15e-12 -15e-12 60e-12 -60e-12
       echo "pfd_sampler_power_uw = $&power_uw"
       echo "net_minus_error_0_ps = $&dev"
       echo "q_err_0 = $&qb"
+      let guess_ps = reset_ps + 4
+      set guess = "$&guess_ps"
     end
     if $ev = 20e-12
       echo "error_in_p20_ps = $&ein"
@@ -208,60 +212,116 @@ echo "rst_updn_max_mv = $&rmv"
 * design review R5: q = 0 at 0 and +-Delta/2, q = 1 at +-2 Delta, every measure present
 echo "r5_pass = $r5"
 
-* lock threshold: bisection between Delta/2 (q = 0) and 2 Delta (q = 1), each sign,
-* five halvings (1.4 ps); q from the first compared cycle (the run ends at 4.8 ns). The bracket's
-* ends run too, and a sampler already high at Delta/2 prints 0 ps, one still low at 2 Delta
-* 120 ps, so that a threshold outside the bracket fails its row
+* lock threshold: bisection on the grid 15 + 45 k / 32 ps (k = 0 to 32, Delta/2 to 2 Delta in
+* 1.4 ps steps) for each sign, q from the first compared cycle (the run ends at 4.8 ns). The
+* positive threshold sat 3.1 to 5.2 ps above the reset pulse at the six points of the whole run of
+* 70fd08e, and the negative one within a step of it, so each search starts from four steps around
+* that guess. An end of the bracket that no run has shown runs last, where the search ends next to
+* it, and where it disagrees the search runs again over the whole grid. q = 1 at Delta/2 prints
+* 0 ps and q = 0 at 2 Delta 120 ps, so that a threshold outside the grid fails its row. A failed
+* measurement reads as q = 0 and counts in measure_failures.
 foreach sg 1 -1
-  set lo = 15e-12
-  set hi = 60e-12
-  foreach j 1 2 3 4 5
-    let mid = ($lo + $hi) / 2
-    set midv = "$&mid"
-    let ev = $sg * mid
-    alterparam err = $&ev
-    reset
-    tran 1p 4.8n 0 2p
-    let vh = v(vb)[0] / 2
-    let qv2 = -1
-    meas tran qv2 find v(q) at=4.75n
-    if qv2 lt -0.5
-      let n = $nbad + 1
-      set nbad = "$&n"
-    end
-    if qv2 gt vh
-      set hi = "$midv"
-    else
-      set lo = "$midv"
+  set klo = 0
+  set khi = 32
+  if $guess gt 0
+    let k = floor(($guess - 15) * 32 / 45 + 0.5)
+    let k = max(k, 2)
+    let k = min(k, 30)
+    let kl = k - 2
+    let kh = k + 2
+    set klo = "$&kl"
+    set khi = "$&kh"
+  end
+  * whether a run has shown q = 0 at klo and q = 1 at khi
+  set lo_shown = 0
+  set hi_shown = 0
+  set ths = -1
+  foreach run 1 2 3 4 5 6 7 8 9 10 11 12
+    if $ths lt 0
+      let width = $khi - $klo
+      set kk = -1
+      set halving = 0
+      if width gt 1
+        set halving = 1
+        let km = floor(($klo + $khi) / 2)
+        set kk = "$&km"
+      else
+        if $lo_shown = 0
+          set kk = $klo
+        else
+          if $hi_shown = 0
+            set kk = $khi
+          else
+            let th = 15 + 45 * ($klo + 0.5) / 32
+            set ths = "$&th"
+          end
+        end
+      end
+      if $kk ge 0
+        let ev = $sg * (15 + 45 * $kk / 32) * 1e-12
+        alterparam err = $&ev
+        reset
+        tran 1p 4.8n 0 2p
+        let vh = v(vb)[0] / 2
+        let qv2 = -1
+        meas tran qv2 find v(q) at=4.75n
+        if qv2 lt -0.5
+          let n = $nbad + 1
+          set nbad = "$&n"
+        end
+        let qh = qv2 gt vh
+        set q = "$&qh"
+        if $halving = 1
+          if $q = 1
+            set khi = $kk
+            set hi_shown = 1
+          else
+            set klo = $kk
+            set lo_shown = 1
+          end
+        else
+          if $kk = $klo
+            if $q = 0
+              set lo_shown = 1
+            else
+              if $klo = 0
+                set ths = 0
+              else
+                set klo = 0
+                set khi = 32
+                set hi_shown = 0
+              end
+            end
+          else
+            if $q = 1
+              set hi_shown = 1
+            else
+              if $khi = 32
+                set ths = 120
+              else
+                set klo = 0
+                set khi = 32
+                set lo_shown = 0
+              end
+            end
+          end
+        end
+      end
     end
   end
-  let th = ($lo + $hi) / 2 * 1e12
-  set ths = "$&th"
-  * the bracket's ends: q = 1 at Delta/2 puts the threshold below it, q = 0 at 2 Delta above
-  foreach ee 15e-12 60e-12
-    let ev = $sg * $ee
-    alterparam err = $&ev
-    reset
-    tran 1p 4.8n 0 2p
-    let vh = v(vb)[0] / 2
-    let qv2 = -1
-    meas tran qv2 find v(q) at=4.75n
-    if qv2 lt -0.5
-      let n = $nbad + 1
-      set nbad = "$&n"
-    end
-    if $ee = 15e-12
-      if qv2 gt vh
-        set ths = 0
-      end
-    else
-      if qv2 lt vh
-        set ths = 120
-      end
-    end
+  if $ths lt 0
+    echo "the threshold search did not end"
+    let n = $nbad + 1
+    set nbad = "$&n"
   end
   if $sg = 1
     echo "lock_threshold_pos_ps = $ths"
+    set guess = 0
+    if $ths gt 0
+      if $ths lt 120
+        set guess = $ths
+      end
+    end
   else
     echo "lock_threshold_neg_ps = $ths"
   end

@@ -89,57 +89,197 @@ echo kickback_mv = $&kickback_mv
 echo kickback_c1_uv = $&kickback_c1_uv
 echo kickback_tap_mv = $&kickback_tap_mv
 destroy all
-* ---- runs 2-9: bisection of both thresholds at once, one decision a run (clk falls at 0.5 ns,
-* outp read at 2.4 ns, before the reset edge at 2.5 ns), from +-48 mV to 0.375 mV. The set
-* value steers the search; the figure is the input difference the comparator saw (rshunt and
-* the 1 MOhm source move vctrl by about 1 mV from the set value).
-set loa = -0.048
-set hia = 0.048
-set lob = -0.048
-set hib = 0.048
-set loax = -0.048
-set hiax = 0.048
-set lobx = -0.048
-set hibx = 0.048
-repeat 8
-  let ma = ($loa + $hia)/2
-  let mb = ($lob + $hib)/2
-  let va = $vh + ma
-  let vb = $vl - mb
-  set mas = "$&ma"
-  set mbs = "$&mb"
-  reset
-  alter vseta dc = $&va
-  alter vsetb dc = $&vb
-  tran 1p 2.4n
-  let n = length(time) - 1
-  let da = v(outpa)[n]
-  let db = v(outpb)[n]
-  let xa = v(vca)[0] - v(vhi)[0]
-  let xb = v(vlo)[0] - v(vcb)[0]
-  if da > $vhf
-    set hia = $mas
-    set hiax = "$&xa"
+* ---- runs 2 on: bisection of both thresholds at once, one decision a run (clk falls at 0.5 ns,
+* outp read at 2.4 ns, before the reset edge at 2.5 ns), on the grid -48 mV + 0.375 mV k (k = 0 to
+* 256). The set value steers the search, and the figure is the input difference the comparator
+* saw (rshunt and the 1 MOhm source move vctrl by about 1 mV from the set value). Both thresholds
+* sat within 0.3 mV of zero at the six points of the whole run of 70fd08e, so each search starts
+* from +-3 mV (k = 120 to 136). An end of that bracket that no run has shown runs last, where the
+* search ends next to it. Where it disagrees, that comparator's search runs again from +-48 mV,
+* whose ends count as shown at their set values.
+set ka_lo = 120
+set ka_hi = 136
+set kb_lo = 120
+set kb_hi = 136
+set loax = -0.003
+set hiax = 0.003
+set lobx = -0.003
+set hibx = 0.003
+* whether a run has shown each end (low: outp low, high: outp high)
+set a_lo_shown = 0
+set a_hi_shown = 0
+set b_lo_shown = 0
+set b_hi_shown = 0
+repeat 16
+  * each comparator's next point: a halving, an end to show, or none (done, -1)
+  set ka = -1
+  let wa = $ka_hi - $ka_lo
+  if wa gt 1
+    let km = floor(($ka_lo + $ka_hi)/2)
+    set ka = "$&km"
   else
-    set loa = $mas
-    set loax = "$&xa"
+    if $a_lo_shown = 0
+      set ka = $ka_lo
+    else
+      if $a_hi_shown = 0
+        set ka = $ka_hi
+      end
+    end
   end
-  if db > $vhf
-    set hib = $mbs
-    set hibx = "$&xb"
+  set kb = -1
+  let wb = $kb_hi - $kb_lo
+  if wb gt 1
+    let km = floor(($kb_lo + $kb_hi)/2)
+    set kb = "$&km"
   else
-    set lob = $mbs
-    set lobx = "$&xb"
+    if $b_lo_shown = 0
+      set kb = $kb_lo
+    else
+      if $b_hi_shown = 0
+        set kb = $kb_hi
+      end
+    end
   end
-  destroy all
+  let work = ($ka ge 0) | ($kb ge 0)
+  if work
+    * a comparator that is done sits at its low end
+    set pa = $ka
+    if $ka lt 0
+      set pa = $ka_lo
+    end
+    set pb = $kb
+    if $kb lt 0
+      set pb = $kb_lo
+    end
+    let va = $vh - 0.048 + 0.000375*$pa
+    let vb = $vl - (-0.048 + 0.000375*$pb)
+    reset
+    alter vseta dc = $&va
+    alter vsetb dc = $&vb
+    tran 1p 2.4n
+    let n = length(time) - 1
+    let da = v(outpa)[n]
+    let db = v(outpb)[n]
+    let xa = v(vca)[0] - v(vhi)[0]
+    let xb = v(vlo)[0] - v(vcb)[0]
+    set xas = "$&xa"
+    set xbs = "$&xb"
+    set a_high = 0
+    if da > $vhf
+      set a_high = 1
+    end
+    set b_high = 0
+    if db > $vhf
+      set b_high = 1
+    end
+    destroy all
+    * comparator above
+    if $ka ge 0
+      if $ka = $ka_lo
+        if $a_high = 0
+          set a_lo_shown = 1
+          set loax = $xas
+        else
+          set ka_lo = 0
+          set ka_hi = 256
+          set loax = -0.048
+          set hiax = 0.048
+          set a_lo_shown = 1
+          set a_hi_shown = 1
+        end
+      else
+        if $ka = $ka_hi
+          if $a_high = 1
+            set a_hi_shown = 1
+            set hiax = $xas
+          else
+            set ka_lo = 0
+            set ka_hi = 256
+            set loax = -0.048
+            set hiax = 0.048
+            set a_lo_shown = 1
+            set a_hi_shown = 1
+          end
+        else
+          if $a_high = 1
+            set ka_hi = $ka
+            set hiax = $xas
+            set a_hi_shown = 1
+          else
+            set ka_lo = $ka
+            set loax = $xas
+            set a_lo_shown = 1
+          end
+        end
+      end
+    end
+    * comparator below
+    if $kb ge 0
+      if $kb = $kb_lo
+        if $b_high = 0
+          set b_lo_shown = 1
+          set lobx = $xbs
+        else
+          set kb_lo = 0
+          set kb_hi = 256
+          set lobx = -0.048
+          set hibx = 0.048
+          set b_lo_shown = 1
+          set b_hi_shown = 1
+        end
+      else
+        if $kb = $kb_hi
+          if $b_high = 1
+            set b_hi_shown = 1
+            set hibx = $xbs
+          else
+            set kb_lo = 0
+            set kb_hi = 256
+            set lobx = -0.048
+            set hibx = 0.048
+            set b_lo_shown = 1
+            set b_hi_shown = 1
+          end
+        else
+          if $b_high = 1
+            set kb_hi = $kb
+            set hibx = $xbs
+            set b_hi_shown = 1
+          else
+            set kb_lo = $kb
+            set lobx = $xbs
+            set b_lo_shown = 1
+          end
+        end
+      end
+    end
+  end
+end
+let lo_set = -0.048 + 0.000375*$ka_lo
+let hi_set = -0.048 + 0.000375*$ka_hi
+set loa = "$&lo_set"
+set hia = "$&hi_set"
+let lo_set = -0.048 + 0.000375*$kb_lo
+let hi_set = -0.048 + 0.000375*$kb_hi
+set lob = "$&lo_set"
+set hib = "$&hi_set"
+set searched = 1
+let wa = $ka_hi - $ka_lo
+let wb = $kb_hi - $kb_lo
+if (wa gt 1) | (wb gt 1) | ($a_lo_shown = 0) | ($a_hi_shown = 0) | ($b_lo_shown = 0) | ($b_hi_shown = 0)
+  echo "the threshold search did not end"
+  set searched = 0
 end
 let tha = ($loa + $hia)/2
 let thb = ($lob + $hib)/2
 let threshold_above_mv = 1000*($loax + $hiax)/2
 let threshold_below_mv = 1000*($lobx + $hibx)/2
-echo threshold_above_mv = $&threshold_above_mv
-echo threshold_below_mv = $&threshold_below_mv
-* ---- run 10: 1 mV past each threshold, outp from low to high: resolution time
+* no threshold is printed where the search did not end, so the run fails
+if $searched = 1
+  echo threshold_above_mv = $&threshold_above_mv
+  echo threshold_below_mv = $&threshold_below_mv
+end
+* ---- last run: 1 mV past each threshold, outp from low to high: resolution time
 let va = $vh + tha + 0.001
 let vb = $vl - thb - 0.001
 reset

@@ -27,9 +27,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 # The ring, div and outbuf decks are deck benches of their own: no figure of theirs goes into the model.
 DECKS = ("pfd", "cp", "ugb", "strongarm")
-# run times at ss, 110 C (s, one thread; pfd in its short form, at 1 ps steps before 2 ps: about
-# half of this now): the order in which they start
-DECK_SECONDS = {"pfd": 211, "cp": 52, "strongarm": 36, "ugb": 32}
+# CPU seconds at ss, 110 C (pfd in its short form): the order in which they start
+DECK_SECONDS = {"pfd": 65, "cp": 50, "ugb": 34, "strongarm": 34}
 
 # pfd's short form: the lock point and the threshold bisection alone
 PFD_ERRORS = "foreach ev 0 20e-12 -20e-12 15e-12 -15e-12 60e-12 -60e-12"
@@ -47,6 +46,13 @@ RAMP_TEMPS = (-20.0, 110.0)
 VMID_BANDS = (5, 8, 10, 13, 15)
 SHAPE_BANDS = (5, 8, 13, 15)
 TEMP_BANDS = (5, 8, 13, 15)
+# Bands 5 and 8 run at the oscillator bench's coarse step (4 ps, 50 steps a cycle up to 5 GHz) at
+# the slow corner alone, where they sit below 4 GHz. At ss, 110 C the tuning took 166 CPU-s against
+# 233 and bw_max moved by -0.14 %, no other figure. At ff, -20 C every such run stopped ("timestep
+# too small") and ran again at 2 ps, and at tt, -20 C band 8 at vhi did, which left the band's
+# taps at two steps and bw_max 0.37 % off.
+COARSE_BANDS = (5, 8)
+COARSE_PROCESSES = ("ss",)
 
 # vctrl's impedance
 AC_BAND = 8
@@ -58,7 +64,10 @@ L_HOLD = 1e6                                     # H: holds vctrl's DC level, op
 RIPPLE_RELEASE = 3.5e-9
 RIPPLE_FIRST_EDGE = 1e-9
 RIPPLE_FROM = 5.5e-9
-RIPPLE_CYCLES = 2
+# One reference cycle at ngspice's default chgtol: at ss, 110 C the component read 45.82 uV against
+# 45.48 uV over two cycles at chgtol 1e-18 (the spur 0.06 dB higher) in 65 % of the CPU time. The
+# step stays at 2 ps: at 5 ps the spur moved by 2 dB, and at 4 ps the run stopped at ff, -20 C.
+RIPPLE_CYCLES = 1
 # One window position: at tt, 110 C vlo gave the largest component (57.7 uV against 53.6 at vmid
 # and 45.2 at vhi, where the pump's current is lower), so its amplitude stands for all three.
 RIPPLE_TAPS = ("vlo",)
@@ -259,19 +268,27 @@ def band_interpolation(bands, values):
     return 1 / found
 
 
+def coarse_steps(corner, points):
+    """The first largest step of the points that run coarse at this corner (osc.tune's steps)."""
+    if corner.process not in COARSE_PROCESSES:
+        return {}
+    return {point: osc.COARSE_MAX_STEP for point in points if point[0] in COARSE_BANDS}
+
+
 def tuning_table(corner, log=say):
     """Tuning over band, vctrl (vlo, vmid, vhi) and temperature (this point's, -20 and 110 C),
     and {temp: (table, measured mask)} for the CSVs."""
     volts = tap_volts(corner.vdd)
     here_folder = corner.folder / "tune_here"
     here = dataclasses.replace(corner, folder=here_folder)
-    points = [(band, "vmid") for band in VMID_BANDS] + [(band, tap) for band in SHAPE_BANDS for tap in ("vlo", "vhi")]
     # the other end of the temperature range runs beside this point's own runs
     other_ends = {temp: temperature_corner(corner, temp) for temp in RAMP_TEMPS if abs(temp - corner.temp) >= 1}
     with concurrent.futures.ThreadPoolExecutor(max_workers=1 + len(other_ends)) as pool:
-        other_jobs = {temp: pool.submit(osc.tune, other, [(band, "vmid") for band in TEMP_BANDS])
+        other_points = [(band, "vmid") for band in TEMP_BANDS]
+        other_jobs = {temp: pool.submit(osc.tune, other, other_points, steps=coarse_steps(corner, other_points))
                       for temp, other in other_ends.items()}
-        results = osc.tune(here, points)
+        points = [(band, "vmid") for band in VMID_BANDS] + [(band, tap) for band in SHAPE_BANDS for tap in ("vlo", "vhi")]
+        results = osc.tune(here, points, steps=coarse_steps(corner, points))
         other_results = {temp: job.result() for temp, job in other_jobs.items()}
     check_temperature(here_folder, corner.temp)
     for (band, tap), (_, _, ends, _) in results.items():
@@ -649,7 +666,7 @@ def ripple_deck(corner, folder, tap):
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         ripple_top(),
-        ".options method=trap chgtol=1e-18 rshunt=1e9",
+        ".options method=trap rshunt=1e9",
         loop.LATCH_NODESET,
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",

@@ -18,7 +18,10 @@ POINTS_PER_DECADE = 40              # grid of the phase-noise estimate
 KICKS = 30
 KICK_CHARGE = 2e-15                 # about 1.5 % of a node's charge swing (~130 fC at tt)
 KICK_EDGE = 2e-12                   # triangle of 4 ps base, 1 mA peak: short against the 200 ps cycle
-KICK_SPACING = 6                    # cycles from one kick to the next, 5 to 7
+# Kicks 5 cycles apart at a largest step of 2 ps (100 steps a cycle): at ss, 110 C the ring's share
+# of the jitter read 0.819 ps and the jitter 3.8928 ps against 0.812 and 3.8918 ps with kicks 6
+# cycles apart at 1 ps, in 45 % of the CPU time.
+KICK_SPACING = 5                    # cycles from one kick to the next, 4.6 or 5.6
 KICK_SETTLE = 2                     # cycles left out after each kick
 KICK_START = osc.T_START + 1e-9     # the first kick's window starts after the start-up has died out
 DRIFT_DEGREE = 7                    # polynomial of the slow frequency drift over the kick run
@@ -27,6 +30,8 @@ RING_NODES = ("n1", "n2", "n3")
 INNER_NODES = ("p1", "p2", "p3", "m1", "m2", "m3")
 KICK_VECTORS = ("v(xring.n1)", "v(xring.n2)", "v(xring.n3)", "v(vring)") + tuple(f"v(xring.{node})" for node in INNER_NODES)
 TUNE_WINDOW = 2.4e-9                # short tuning: 12 cycles at 5 GHz
+# largest step of the kick run and of the tuning run that trims its vctrl (they must agree)
+KICK_STEP = 2e-12
 
 # .noise runs
 SNAPSHOTS = 30
@@ -182,7 +187,7 @@ def kick_deck(corner, band, vctrl, period, guess=osc.START_GUESSES[0]):
     """The oscillator bench's deck at one band and vctrl, with the kicks into node n1."""
     times, t_stop = kick_schedule(period)
     text = osc.deck_text(corner, f"impulse sensitivity, band {band}, vctrl {vctrl:.5f} V, {KICKS} kicks",
-                         f"{vctrl:.6f}", [band], [], t_stop, "kicks.dat", KICK_VECTORS, guess)
+                         f"{vctrl:.6f}", [band], [], t_stop, "kicks.dat", KICK_VECTORS, guess, KICK_STEP)
     text = text.replace(".control\n", "* charge kicks into ring node n1\n" + kick_source(times) + "\n.control\n", 1)
     return spice.Deck(text, corner.folder, "kicks", ("kicks.dat",)), times
 
@@ -190,7 +195,8 @@ def kick_deck(corner, band, vctrl, period, guess=osc.START_GUESSES[0]):
 def tune_deck(corner, band, vctrl, guess=osc.START_GUESSES[0]):
     """A short tuning point of the oscillator bench at band and vctrl."""
     text = osc.deck_text(corner, f"tuning, band {band}, vctrl {vctrl:.5f} V", f"{vctrl:.6f}", [band], [],
-                         float(osc.whole_ps(osc.T_START + TUNE_WINDOW)), "tune.dat", osc.TUNE_VECTORS, guess)
+                         float(osc.whole_ps(osc.T_START + TUNE_WINDOW)), "tune.dat", osc.TUNE_VECTORS, guess,
+                         KICK_STEP)
     return spice.Deck(text, corner.folder, "tune", ("tune.dat",))
 
 

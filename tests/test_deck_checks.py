@@ -148,8 +148,9 @@ C2_DECK = 1.9e-12   # F, C2 of each vctrl copy in the deck
 KICK = 1.9e-15      # C, on each input at each clock edge
 
 
-def strongarm(models, folder, kick):
-    return deck_run("strongarm", "strongarm_standin.sp", {"standin_kick": kick}, models, folder)
+def strongarm(models, folder, kick, offset=0.0):
+    params = {"standin_kick": kick, "standin_offset": offset}
+    return deck_run("strongarm", "strongarm_standin.sp", params, models, folder)
 
 
 def test_strongarm_kickback_of_a_known_charge(tmp_path, kit_models):
@@ -163,6 +164,15 @@ def test_strongarm_kickback_doubles_with_the_charge(tmp_path, kit_models):
     single = strongarm(kit_models, tmp_path, KICK).clean()
     double = strongarm(kit_models, tmp_path, 2 * KICK).clean()
     assert double["kickback_mv"] / single["kickback_mv"] == pytest.approx(2.0, rel=0.01)
+
+
+# The threshold search starts within +-3 mV and goes to +-48 mV where the threshold lies outside;
+# the figure is within half a grid step (0.375 mV) of the offset either way.
+@pytest.mark.parametrize("offset", [pytest.param(1e-3, id="near_zero"), pytest.param(10e-3, id="outside_the_first_bracket")])
+def test_strongarm_threshold_of_a_known_offset(tmp_path, kit_models, offset):
+    found = strongarm(kit_models, tmp_path, 0.0, offset).clean()
+    assert found["threshold_above_mv"] == pytest.approx(offset * 1e3, abs=0.2)
+    assert found["threshold_below_mv"] == pytest.approx(offset * 1e3, abs=0.2)
 
 
 # ---------------------------------------------------------------- pfd: lock sampler's threshold
@@ -183,6 +193,25 @@ def test_pfd_threshold_of_a_known_sampler_on_each_sign(tmp_path, kit_models):
     assert found["measure_failures"] == 0
     assert found["lock_threshold_pos_ps"] == pytest.approx(50.0, abs=RESOLUTION + APERTURE)
     assert found["lock_threshold_neg_ps"] == pytest.approx(30.0, abs=RESOLUTION + APERTURE)
+
+
+def test_pfd_first_guess_changes_no_threshold(tmp_path, kit_models):
+    """Thresholds a few ps above the reset pulse read the same from the first guess (the lock
+    point and two runs of each sign) as from the whole grid."""
+    guessed = pfd(kit_models, tmp_path, 21e-12, 22e-12).clean()
+    log = (tmp_path / "run" / "pfd.log").read_text(errors="replace")
+    assert log.count("Doing analysis at TEMP") == 5
+
+    text = (FIXTURES / "pfd_standin.sp").read_text()
+    built = build("pfd", ".param standin_delay_up=21e-12\n.param standin_delay_dn=22e-12\n" + text, kit_models,
+                  tmp_path / "whole")
+    for guess in ('set guess = "$&guess_ps"', "set guess = $ths"):
+        assert built.text.count(guess) == 1
+        built = dataclasses.replace(built, text=built.text.replace(guess, "set guess = 0"))
+    spice.run(built)
+    whole = blocks.log_figures((Path(built.folder) / "pfd.log").read_text(errors="replace"), blocks.PFD_FIGURES)
+    for name in ("lock_threshold_pos_ps", "lock_threshold_neg_ps", "measure_failures"):
+        assert float(guessed[name]) == pytest.approx(float(whole[name]), abs=1e-3)
 
 
 def test_pfd_threshold_beyond_two_delta_is_out_of_the_bracket(tmp_path, kit_models):
