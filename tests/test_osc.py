@@ -96,6 +96,25 @@ def ring_wave(f, t_stop, dt=0.5e-12, vdd=VDD, drift=0.0):
     return t, np.where(phase % 1.0 < 0.5, vdd, 0.0)
 
 
+def tran_words(deck):
+    """The words of a deck's tran line: tran step stop 0 max_step."""
+    return next(line for line in deck.text.splitlines() if line.startswith("tran")).split()
+
+
+def record_stops(monkeypatch, f=5e9):
+    """Runs that do nothing but note each deck's stop time; every read gives a ring at f."""
+    stops = []
+
+    def fake_run_many(decks, keep_going=False):
+        decks = list(decks)
+        stops.extend(float(tran_words(deck)[2]) for deck in decks)
+        return ["log"] * len(decks)
+
+    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
+    monkeypatch.setattr(osc, "_read", lambda deck, vectors: tuning_data(f, t_stop=float(tran_words(deck)[2])))
+    return stops
+
+
 def tuning_data(f, t_stop=6e-9, current=0.5e-3, drift=0.0, vmid=VDD / 2):
     t, out = ring_wave(f, t_stop, drift=drift)
     const = np.ones_like(t)
@@ -253,7 +272,7 @@ def test_a_slow_point_runs_again_with_a_longer_window(corner, monkeypatch):
         return ["log"] * len(decks)
 
     def fake_read(deck, vectors):
-        t_stop = float(next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[2])
+        t_stop = float(tran_words(deck)[2])
         return tuning_data(1.5e9, t_stop=t_stop)                      # 6 cycles in the first window
 
     monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
@@ -279,7 +298,7 @@ def test_a_late_settling_point_is_measured_later(corner, monkeypatch):
     starts = []
 
     def fake_read(deck, vectors):
-        t_stop = float(next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[2])
+        t_stop = float(tran_words(deck)[2])
         data = tuning_data(3e9, t_stop=t_stop)
         t = data["time"]
         f = np.where(t < 3.5e-9, 3.3e9, 3e9)                          # settles at 3.5 ns
@@ -352,7 +371,7 @@ def test_a_step_run_that_stops_at_an_edge_runs_again_finer(corner, monkeypatch):
     def fake_run_many(decks, keep_going=False):
         results = []
         for deck in decks:
-            step = next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[-1]
+            step = tran_words(deck)[-1]
             ran.append((deck.name, step))
             fails = deck.name == "step_b05" and step == "2e-12"
             results.append(spice.SpiceError("doAnalyses: TRAN:  Timestep too small") if fails else "log")
@@ -378,20 +397,7 @@ def test_first_window_is_eleven_cycles_at_vmid_on_a_whole_ps():
 
 
 def test_a_given_first_window_sets_the_decks_stop(corner, monkeypatch):
-    stops = []
-
-    def fake_run_many(decks, keep_going=False):
-        decks = list(decks)
-        stops.extend(float(next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[2])
-                     for deck in decks)
-        return ["log"] * len(decks)
-
-    def fake_read(deck, vectors):
-        t_stop = float(next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[2])
-        return tuning_data(5e9, t_stop=t_stop)
-
-    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
-    monkeypatch.setattr(osc, "_read", fake_read)
+    stops = record_stops(monkeypatch)
     osc.tune(corner, [(3, "vlo"), (3, "vhi")], {(3, "vlo"): 2e-9})
     assert stops == [pytest.approx(osc.T_START + 2e-9), pytest.approx(osc.T_START + osc.WINDOW)]
 
@@ -476,8 +482,7 @@ def test_runs_start_from_the_known_point_then_the_guesses(corner, monkeypatch):
         return results
 
     def fake_read(deck, vectors):
-        return tuning_data(3e9, t_stop=float(next(line for line in deck.text.splitlines()
-                                                  if line.startswith("tran")).split()[2]))
+        return tuning_data(3e9, t_stop=float(tran_words(deck)[2]))
 
     monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
     monkeypatch.setattr(osc, "_read", fake_read)
@@ -532,14 +537,13 @@ def test_a_tuning_run_that_stops_runs_again_finer_and_finer(corner, monkeypatch)
     def fake_run_many(decks, keep_going=False):
         results = []
         for deck in decks:
-            step = next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[-1]
+            step = tran_words(deck)[-1]
             ran.append(step)
             results.append(spice.SpiceError("doAnalyses: TRAN:  Timestep too small") if step != "1e-12" else "log")
         return results
 
     def fake_read(deck, vectors):
-        return tuning_data(3e9, t_stop=float(next(line for line in deck.text.splitlines()
-                                                  if line.startswith("tran")).split()[2]))
+        return tuning_data(3e9, t_stop=float(tran_words(deck)[2]))
 
     monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
     monkeypatch.setattr(osc, "_read", fake_read)
@@ -549,20 +553,7 @@ def test_a_tuning_run_that_stops_runs_again_finer_and_finer(corner, monkeypatch)
 
 
 def test_the_bench_measures_its_own_runs_from_an_earlier_start(corner, monkeypatch):
-    stops = []
-
-    def fake_run_many(decks, keep_going=False):
-        decks = list(decks)
-        stops.extend(float(next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[2])
-                     for deck in decks)
-        return ["log"] * len(decks)
-
-    def fake_read(deck, vectors):
-        t_stop = float(next(line for line in deck.text.splitlines() if line.startswith("tran")).split()[2])
-        return tuning_data(5e9, t_stop=t_stop)
-
-    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
-    monkeypatch.setattr(osc, "_read", fake_read)
+    stops = record_stops(monkeypatch)
     results = osc.tune_from(corner, [(3, "vlo")], None, {(3, "vlo"): 2.2e-9}, None, osc.TUNE_START)
     assert stops == [pytest.approx(osc.TUNE_START + 2.2e-9)] and results[(3, "vlo")][3] == osc.TUNE_START
     assert osc.TUNE_START < osc.T_START
