@@ -67,10 +67,12 @@ MAX_STEP_RING = 4e-12         # transistor runs: 50 steps a cycle of the ring at
 RING_STEPS = (MAX_STEP_RING, 3e-12)
 
 # settling run
-# vctrl and C1 start 1.5 mV below lock, so the phase step's own charge on C1 nearly cancels the
-# offset and the slow R1*C1 mode is hardly excited: three R1*C1 suffice. From 6 mV below the run
-# needed five, and from 1 mV below the static error was still rising to its final value at the end.
-START_OFFSET_V = -0.0015
+# vctrl and C1 start below lock by about the voltage that the phase step's own charge puts on C1,
+# so the slow R1*C1 mode is hardly excited and three R1*C1 suffice (from 6 mV below the run needed
+# five). The time model of each corner's parts cancels that mode at 1.2, 1.2 and 2.0 mV below lock
+# at tt, ss and ff; each start lies 0.3 mV further down, where the run comes down to its static
+# error rather than creeping up to it (from 1 mV below, tt and ss read 0.3 and 0.4 ps low).
+START_OFFSET_V = {"tt": -0.0015, "ss": -0.0015, "ff": -0.0023}
 START_LEAD = 150e-12          # and the first divided edge lags the first ref edge by about this much
 T_SETTLE_RELEASE = 3e-9       # PFD released here
 T_SETTLE_REF = 4e-9           # first ref edge at the bench source
@@ -160,6 +162,12 @@ def preset_band(corner):
     if corner.name not in PRESET_BAND:
         raise measure.MeasureError(f"no preset band for corner {corner.name!r} (have {', '.join(PRESET_BAND)})")
     return PRESET_BAND[corner.name]
+
+
+def start_offset(corner):
+    if corner.name not in START_OFFSET_V:
+        raise measure.MeasureError(f"no settling start for corner {corner.name!r} (have {', '.join(START_OFFSET_V)})")
+    return START_OFFSET_V[corner.name]
 
 
 def check_window(band, v_lock, vlo, vhi):
@@ -607,7 +615,8 @@ def settling(corner, band, coefficients, v_lock, held, r_ring, tau, log, beside=
     measurements); an exception there is logged and its result taken as None. Returns the
     figures, the phase errors, the start voltage, the end's vctrl and C1, and beside's result."""
     delay = held.latency - BEHAV_INVERTERS
-    v_start = v_lock + START_OFFSET_V
+    offset = start_offset(corner)
+    v_start = v_lock + offset
     f_start = cubic(coefficients, v_start)
     theta = -2 * np.pi * f_start / N * (T_SETTLE_REF + START_LEAD - held.latency)
     start = SettleStart(v_start, v_start, float(np.cos(theta)), float(np.sin(theta)), T_SETTLE_REF)
@@ -615,7 +624,7 @@ def settling(corner, band, coefficients, v_lock, held, r_ring, tau, log, beside=
     log(f"loop: settling run (behavioural oscillator and dividers fitted above, delayed by the dividers' "
         f"latency; pfd, sampler, cp, ugb, lpf, bias, ladder, v2i, two strongarms on transistors; the ring's "
         f"supply load a resistor of {r_ring:.1f} Ohm, the tuning's vring over the ring's own current at the lock "
-        f"voltage): vctrl and C1 start at {v_start:.4f} V, {-START_OFFSET_V * 1e3:.1f} mV below the lock "
+        f"voltage): vctrl and C1 start at {v_start:.4f} V, {-offset * 1e3:.1f} mV below the lock "
         f"value {v_lock:.4f} V (the ring {100 * (f_start / (N * F_REF) - 1):+.2f} %); the first divided edge "
         f"about {START_LEAD * 1e12:.0f} ps behind the first ref edge; {t_stop * 1e9:.0f} ns, "
         f"{t_stop / tau:.2f} R1*C1")

@@ -157,6 +157,11 @@ def test_filter_values_refuse_a_filter_without_defaults(tmp_path):
         top.filter_values(source)
 
 
+def test_every_preset_corner_has_a_settling_start_below_lock():
+    assert set(loop.START_OFFSET_V) == set(loop.PRESET_BAND)
+    assert all(-0.005 < offset < 0 for offset in loop.START_OFFSET_V.values())
+
+
 def test_settling_run_lasts_three_r1c1_and_ends_with_ref_low():
     tau = 113e-9
     t_stop = loop.settle_stop(4e-9, loop.SETTLE_TAUS * tau)

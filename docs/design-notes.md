@@ -448,8 +448,8 @@ expanded first. +10 mV of `delvtrand` acts as +10 mV on the gate within 2 %.
   be within 1 mV at each window's end, or the deck prints no figure.
 - **The pfd deck's threshold could not leave its bracket.** The bisection never ran its ends, so a
   sampler that does not fire by 2 Delta read 59.3 ps and one that fires at Delta/2 read 15.7 ps,
-  both inside the rows' limits (failing-input test, L9). Fix: both ends run, and a threshold below
-  Delta/2 prints 0 ps, one above 2 Delta 120 ps.
+  both inside the rows' limits (failing-input test, L9). Fix: the search runs a bracket end
+  wherever it ends next to one, and a threshold below Delta/2 prints 0 ps, one above 2 Delta 120 ps.
 
 ## Power-up (review of the first landing, L7)
 
