@@ -53,18 +53,18 @@ and "loop bench" are the sign-off command's benches; nothing here is from an ext
 
 ### The loop (loop bench, N = 20)
 
-All figures from the whole sign-off run of commit 9a5f4c1 (`.ci/run` on a clean clone with an
+All figures from the whole sign-off run of commit 3a9ef73 (`.ci/run` on a clean clone with an
 empty HOME, 8 cores; its time and verdict are in the Sign-off section); schematic, nothing
 extracted.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | preset_band (N = 20) | 10 | 12 | 7 | the band the search on transistors chose in the whole run of 2fa1f58; the fit must lock it inside the window (`make search` runs the search again) |
-| settled (1) | 1 | 1 | 1 | settling run: behavioural oscillator and dividers fitted at the corner, every other block transistors, 5 R1·C1 from 6 mV below lock; the last-ten mean moved 0.21, 0.12, 0.17 ps |
+| settled (1) | 1 | 1 | 1 | settling run: behavioural oscillator and dividers fitted at the corner, every other block transistors, 3 R1·C1 from 1.5, 1.5 and 2.3 mV below lock; the last-ten mean moved 0.15, 0.37, 0.44 ps |
 | start_error_ps (≥ 100) | 132.1 | 132.6 | 131.3 | settling run |
-| lock_error_ps, largest of the last ten cycles (≤ 25) | 1.65 | 2.08 | 1.87 | settling run |
-| static_phase_error_ps, mean of the last ten (≤ 8 at ss) | 1.35 | 1.86 | 1.27 | settling run |
-| model_error_pct (≤ 20) | 0.92 | 1.15 | 1.27 | the time model, its oscillator the settling run's own, against the settling run |
+| lock_error_ps, largest of the last ten cycles (≤ 25) | 1.47 | 1.53 | 2.15 | settling run |
+| static_phase_error_ps, mean of the last ten (≤ 8 at ss) | 1.32 | 1.45 | 1.43 | settling run |
+| model_error_pct (≤ 20) | 1.12 | 1.37 | 1.53 | the time model, its oscillator the settling run's own, against the settling run |
 | count_error, divided periods whose ring count differs from 20 (0) | 0 | 0 | 0 | two ten-cycle runs, whole IP on transistors |
 | correction_ok (1) | 1 | 1 | 1 | two ten-cycle runs from the PFD-held run's lock state, ±50 ps |
 | power_mw, whole IP at 5 GHz into 20 fF (≤ 20 at tt) | 2.15 | 1.71 | 2.69 | ten-cycle runs |
@@ -78,8 +78,8 @@ against the half of Icp·Σ|e|/C1 that the check asks for:
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| +50 ps | +49.8 → −2.5 ps, C1 +0.427 mV (0.210) | +49.0 → +0.5 ps, +0.343 mV (0.172) | +49.5 → −7.0 ps, +0.505 mV (0.269) |
-| −50 ps | −50.0 → +8.1 ps, C1 −0.344 mV (0.190) | −50.7 → +6.9 ps, −0.292 mV (0.152) | −50.2 → +6.5 ps, −0.501 mV (0.278) |
+| +50 ps | +49.8 → −2.5 ps, C1 +0.427 mV (0.210) | +49.4 → +0.9 ps, +0.343 mV (0.175) | +49.4 → −7.1 ps, +0.505 mV (0.268) |
+| −50 ps | −50.0 → +8.1 ps, C1 −0.344 mV (0.190) | −50.3 → +7.3 ps, −0.292 mV (0.150) | −50.3 → +6.3 ps, −0.501 mV (0.279) |
 
 The plot is the tt settling run of the same sign-off run.
 
@@ -88,24 +88,23 @@ The plot is the tt settling run of the same sign-off run.
 ### Range (osc bench: transistors, all 16 bands at vlo, vmid, vhi)
 
 Transistors (bias, V-to-I, ring with its band bank, ladder; the ring loaded by the ÷2 and the
-output buffer into 20 fF), the `osc` bench in the whole sign-off run of commit dede86d (`.ci/run`
-on a clean clone with an empty HOME; the same tuning figures as in that of 933186e). The one-band steps run at ss and ff at each corner's own
-wire load and temperature, as design review R4 asks; the tt and other-temperature excursions are
-from the earlier runs of 2fa1f58 and before (`signoff sim osc`). Tuning runs take a largest step
-of 2 ps, and run again finer where that gives under 50 steps a cycle; at ff, −20 °C the figures
-agree with the 1 ps runs of 2fa1f58 within 0.1 %.
+output buffer into 20 fF), the `osc` bench in the whole sign-off run of commit 3a9ef73. The
+one-band steps run at ss and ff at each corner's own wire load and temperature, as design review
+R4 asks; the tt and other-temperature excursions are from the earlier runs of 2fa1f58 and before
+(`signoff sim osc`). Each tuning run takes 50 steps a cycle at its band's frequency (at most 4 ps),
+the step runs 2 ps, and every run starts from its tap's operating point.
 
 | corner, temperature | f(0, vlo) GHz (≤ 4.0) | f(15, vhi) GHz (≥ 6.0) | smallest overlap % (≥ 30) | highest f, band 15 at vdd, GHz | Kv/f over bands (1/V) | largest one-band step excursion (rad of ring phase) | power mW |
 |---|---|---|---|---|---|---|---|
-| tt −20 °C | 2.112 | 8.944 | 101.1 | 10.19 | 1.06–1.30 | 1.33 (2fa1f58) | 1.75 |
-| tt 110 °C | 2.258 | 8.679 | 110.8 | 9.68 | 0.92–1.19 | 1.05 (2fa1f58) | 1.82 |
-| ss −20 °C | 1.545 | 7.264 | 83.0 | 8.25 | 1.08–1.37 | 0.92 (2fa1f58) | 1.35 |
-| ss 110 °C | 1.634 | 6.987 | 96.1 | 7.72 | 0.93–1.27 | 0.92 | 1.39 |
-| ff −20 °C | 2.947 | 10.89 | 125.9 | 12.34 | 1.00–1.21 | 1.18 | 2.29 |
-| ff 110 °C | 3.150 | 10.58 | 129.7 | 11.80 | 0.86–1.08 | 0.81 (2fa1f58) | 2.40 |
+| tt −20 °C | 2.112 | 8.953 | 100.7 | 10.19 | 1.06–1.30 | 1.33 (2fa1f58) | 1.75 |
+| tt 110 °C | 2.258 | 8.688 | 110.4 | 9.69 | 0.91–1.19 | 1.05 (2fa1f58) | 1.82 |
+| ss −20 °C | 1.545 | 7.272 | 82.4 | 8.26 | 1.08–1.37 | 0.92 (2fa1f58) | 1.35 |
+| ss 110 °C | 1.633 | 6.990 | 95.5 | 7.72 | 0.93–1.27 | 0.86 | 1.39 |
+| ff −20 °C | 2.946 | 10.89 | 126.4 | 12.34 | 1.00–1.21 | 1.13 | 2.29 |
+| ff 110 °C | 3.149 | 10.59 | 130.2 | 11.81 | 0.86–1.08 | 0.81 (2fa1f58) | 2.40 |
 
-With every wire load doubled (stretch rows, same run) the figures move by under 0.5 %: f(15, vhi)
-is 6.960 GHz at ss 110 °C, the tightest point. The bank spans 2.43–7.98 GHz at tt, vmid
+With every wire load doubled (stretch rows, same run) the frequencies move by under 0.5 %: f(15, vhi)
+is 6.970 GHz at ss 110 °C, the tightest point. The bank spans 2.43–7.98 GHz at tt, vmid
 (3.3 : 1). Kv/f spreads from 0.86 to 1.37 /V over corners and bands, wider than the plan's
 ≈ 1.25 /V; the model's bandwidth rows below are judged on these measured values.
 
@@ -114,7 +113,7 @@ is 6.960 GHz at ss 110 °C, the tightest point. The bank spans 2.43–7.98 GHz a
 ### The model (blocks bench: each corner's transistor benches, then the model)
 
 The `blocks` bench at each corner and both ends of the temperature range, in the whole sign-off
-run of dede86d (the same figures as in that of 933186e). It runs the pfd, cp, ugb and strongarm decks, the ring's tuning table (17 runs,
+run of 3a9ef73. It runs the pfd, cp, ugb and strongarm decks, the ring's tuning table (17 runs,
 the other bands in 1/f between them), the pump's currents over the window at three resistor
 scales, an `.ac` of vctrl with every block on it and the pump's ripple in lock, all on
 transistors; the figures below are the model's from those alone. Bandwidth and margin are the
@@ -127,18 +126,18 @@ not a transient measurement.
 
 | figure (limit) | tt −20 °C | tt 110 °C | ss −20 °C | ss 110 °C | ff −20 °C | ff 110 °C |
 |---|---|---|---|---|---|---|
-| reference spur, dBc (≤ −35) | −62.6 | −61.5 | −64.8 | −63.8 | −60.5 | −59.7 |
-| smallest bandwidth, MHz (≥ 5) | 8.49 | 6.89 | 7.00 | 5.10 | 8.29 | 7.32 |
-| largest bandwidth, MHz (≤ 12.5) | 9.60 | 9.56 | 9.19 | 8.95 | 10.27 | 9.70 |
+| reference spur, dBc (≤ −35) | −63.0 | −61.8 | −64.6 | −63.9 | −60.4 | −59.9 |
+| smallest bandwidth, MHz (≥ 5) | 8.49 | 6.89 | 7.01 | 5.10 | 8.29 | 7.32 |
+| largest bandwidth, MHz (≤ 12.5) | 9.60 | 9.54 | 9.18 | 8.92 | 10.26 | 9.67 |
 | smallest phase margin, ° (≥ 50) | 64.1 | 62.4 | 62.5 | 58.4 | 64.0 | 62.9 |
 | jitter, 10 kHz–100 MHz at 5 GHz, ps rms (≤ 4; stretch 3) | 3.15 | 3.33 | 3.48 | 3.89 | 2.76 | 3.02 |
-| lock time from preset codes with the search, µs (≤ 1.5) | 0.904 | 0.892 | 0.896 | 0.896 | 0.812 | 0.800 |
+| lock time from preset codes with the search, µs (≤ 1.5) | 0.904 | 0.892 | 0.896 | 0.904 | 0.812 | 0.800 |
 | ramp −20 → 110 → −20 °C in 2 × 100 µs, N = 16/20/24: lock drops, slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | ramp, worst frequency error outside 300 ns after a step, % (≤ 0.5) | 0.017 | 0.018 | 0.019 | 0.021 | 0.011 | 0.008 |
 
 The smallest bandwidth (5.10 MHz at ss 110 °C) is the case of design review L1: N = 24, band 15
 at vhi with R at 0.85 and C at 1.15 of nominal; it stays above 5 MHz, by 2 %. The jitter is
-set by the V-to-I (2.6–3.3 ps of it), mostly by the thermal noise of its 400 kHz filters'
+set by the V-to-I (2.6–3.7 ps of it), mostly by the thermal noise of its 400 kHz filters'
 resistors; the ring itself gives 0.5–0.8 ps. The stretch row (3 ps) is missed at every point but
 ff −20 °C.
 
@@ -154,33 +153,31 @@ The pump with its PFD, sampler, buffer and bias, every matching group expanded i
 each FinFET with its own `delvtrand` of the corner's vt_sigma (schematic). The static phase error
 and the spur come from the expanded operating points and one short event transient a seed; the
 comparators' offsets (at ss) by bisection. The replica amplifier's pair and mirror are unit
-groups, so each unit draws its own offset. The ss figures are from the whole sign-off run of
-84b82cd; the tt and ff figures and the UP/DN mismatch at every corner are from `signoff sim` of
-the mismatch bench on the same pump (84b82cd's buffer pair, since taken back, moved the buffer's
-share by 0.01 ps).
+groups, so each unit draws its own offset. All figures are from the whole sign-off run of
+3a9ef73.
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| static phase error, worst seed, ps (≤ 8 at ss) | 3.24 | 4.33 | 2.56 |
-| pump's reference spur, worst seed, dBc (≤ −35) | −88.4 | −86.3 | −89.4 |
-| buffer's share of the static error, ps (≤ 1 at ss, L3) | | 0.157 | |
+| static phase error, worst seed, ps (≤ 8 at ss) | 3.26 | 4.43 | 2.59 |
+| pump's reference spur, worst seed, dBc (≤ −35) | −88.5 | −86.3 | −89.4 |
+| buffer's share of the static error, ps (≤ 1 at ss, L3) | | 0.161 | |
 | window comparators' offset, worst seed, mV (≤ 15 at ss) | | 8.57 | |
 | pump's UP/DN mismatch, worst seed, % (R9's budget 4 at ss) | 3.72 | 3.17 | 4.26 |
 
-The planted fault `pump_group_short` (the UP group 24 units of 32) gives 15.6 ps at ss in the
-whole sign-off run of 84b82cd and is caught.
+The planted fault `pump_group_short` (the UP group 24 units of 32) gives 15.5 ps at ss in the
+whole sign-off run of 3a9ef73 and is caught.
 
 ### Power-up (powerup bench: vdd ramped from 0, the logic in reset, no node set in the IP)
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| ring running full-swing from, ns (≤ 300) | 80.8 | 65.9 | 80.7 |
+| ring running full-swing from, ns (≤ 300) | 80.8 | 65.8 | 80.7 |
 | bias current, µA (7 to 14) | 9.71 | 7.92 | 12.07 |
 | bias settled to 1 %, ns (≤ 300) | 222 | 259 | 181 |
-| vctrl and C1 precharged to vmid, ns after the ramp (≤ 200) | **467** | **621** | **332** |
+| vctrl and C1 precharged to vmid, ns after the ramp (≤ 200) | **469** | **625** | **333** |
 | V-to-I's current settled to 1 %, ns (≤ 300) | 273 | **322** | 214 |
 
-Whole sign-off run of 84b82cd. The bias's reference capacitor is split between the rails, so its
+Whole sign-off run of 3a9ef73. The bias's reference capacitor is split between the rails, so its
 reference follows the ramp, and a self-timed bypass shorts the V-to-I's filter resistors for 100 to
 220 ns after the bias current arrives. The V-to-I misses at ss by 22 ns, and the precharge sits at
 C1's R1·C1 floor behind the filter's resistor (both pending, see the design notes).
@@ -196,7 +193,7 @@ lock error 1.67 ps, static error 1.58 ps). Both miss only the buffer's hold sett
 ### The logic (logic bench: RTL in Icarus under cocotb, around the time model)
 
 40 cases, 0 failures, and no output unknown after reset in the Icarus reset test (whole sign-off
-run of 70fd08e). In every case the Python reference of the logic runs beside the RTL on the same
+run of 3a9ef73). In every case the Python reference of the logic runs beside the RTL on the same
 periods and agrees with it decision by decision. The cases: the search at N = 16, 20 and 24 on
 each corner's measured tuning tables (tests/cases, generated by the blocks bench), the target in
 the top third of a step above vmid at ss (R1), the target between f(0, vlo) and f(0, vmid) (R2),
@@ -212,8 +209,9 @@ relocks in 0.44 to 0.92 µs. The design of the logic is in `docs/logic.md`.
 The logic routes with no violation, and its worst slack with a 5 % derate is 0.113 ns for setup
 (SS) and 0.020 ns for hold (FF). SS gives 0.062 ns of hold and FF 0.291 ns of setup (the flow
 bench in the whole sign-off run of 9a5f4c1). The flow and its planted fault added about 6 minutes
-to that run's wall time, so they are out of the sign-off run while it is over 45 minutes: `make
-flow` runs them, and the three rows stand on the pending list with these figures. The clocks are `clk_ref` at 4.0 ns and `div_clk` at 1.25 ns,
+to that run's wall time and about 20 CPU-minutes, which would take the run past its 240
+CPU-minutes, so they are out of the sign-off run for now: `make flow` runs them, and the three
+rows stand on the pending list with these figures. The clocks are `clk_ref` at 4.0 ns and `div_clk` at 1.25 ns,
 the divided rate of the ring's highest frequency, 12.34 GHz at N = 16, with a margin. The
 constraints and the corners are described in `docs/logic.md`, "Layout".
 
@@ -297,13 +295,13 @@ first, then the other benches, and last the mismatch, margin and power-up benche
 chains fill the gaps. Every ngspice run's CPU time goes to a ledger, and `.ci/run` ends with the
 run's wall and CPU time and the ledger's sums by bench (`python3 -m dewfall.cost`).
 
-The whole run of 70fd08e (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else
+The whole run of 3a9ef73 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else
 on the machine) ended SIGNOFF OPEN, with every row met or pending and the three planted faults
-caught. It took 60.5 minutes (57.7 of rows) and 436 CPU-minutes, against the 45 minutes and 240
-CPU-minutes asked (pending: `ci_time`). By bench, in CPU-minutes: osc 135, loop 124 (187 in the
-run of fdc7b45), blocks 91, mismatch 30 and its fault 11, power-up 9. The osc bench's share
-includes about 19 CPU-minutes that KLU cost in repeated operating points at ss, 110 °C, taken
-back since. The run of 9a5f4c1, with the flow bench and its fault, took 68.6 minutes.
+caught. It took 32.4 minutes (31.0 of rows) and 250 CPU-minutes, within the 45 minutes asked and
+over the 240 CPU-minutes (pending: `ci_time`). By bench, in CPU-minutes: loop 83, osc 67, blocks
+50, mismatch 10 and its fault 4, power-up 6, margin 2 and its fault 2; the div deck, the tests
+and the logic bench most of the other 25. The run of 77d13c4, the same but for the ff settling
+run's start, took 31.0 minutes and 238 CPU-minutes, and that of 70fd08e 60.5 minutes and 436.
 
 Three faults are planted by the sign-off run: `logic_slip_rising_edge` (the slip window sampled
 on ref's rising edge, caught by the logic bench), `lpf_swap` (C1 and C2 swapped, caught by the

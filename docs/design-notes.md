@@ -363,9 +363,10 @@ power-up 7 and margin 4.
   vmid runs); the pool has a third level, for the mismatch, margin and power-up benches, whose
   short chains fill the machine's gaps at the end.
 - **The flow bench and its fault took 9.3 minutes after the rows** (two threads, half of it in
-  detailed routing), against 2.7 minutes for the other faults. It is out of the sign-off run
-  while the run is over 45 minutes (`make flow`; its rows stand on the pending list with the
-  figures of that run).
+  detailed routing), against 2.7 minutes for the other faults. It was taken out of the sign-off
+  run while the run was over 45 minutes, and it stays out for its 20 CPU-minutes, which would
+  take the run past 240 (`make flow`; its rows stand on the pending list with the figures of that
+  run).
 - **KLU stopped a mismatch seed's DC sweep** (tt, seed 1, "dc simulation(s) aborted") where it
   had saved 27 % on another seed's. In the oscillator bench's deck it saved 20 % of a tuning
   run at tt and gave the ss, 110 °C figures to four digits, but in the whole run of 70fd08e every
@@ -377,6 +378,71 @@ power-up 7 and margin 4.
   faults 2.8). The mismatch, margin and power-up benches, put last, ran their seeds in the run's
   last 10 minutes, and the osc bench's KLU reruns took about 19 CPU-minutes of it. The run stays
   bound by its total work.
+
+The second round cut each bench's own runs at the same coverage, one bench at a time, each cut
+measured on its decks and each figure checked against the whole run of 70fd08e at the points
+named (`signoff sim` on the branch that made it).
+
+- **The settling run spent two of its five R1·C1 on its own start.** From 6 mV below lock the
+  phase step and the offset together excite the slow R1·C1 mode, and at ss the run was still on
+  its tail at the end (its errors fell from 5.7 to 1.7 ps over the last 60 edges in the run of
+  70fd08e, where the static error read 1.87 ps). On each corner's parts from that run the time
+  model cancels that mode 1.2, 1.2 and 2.0 mV below lock at tt, ss and ff. A start 1 mV below left the static
+  error still rising at the end of three R1·C1 (0.91 ps at tt and 1.05 ps at ss, against about
+  1.2 ps from a fit of the tail), so each start lies 0.3 mV below the model's point, where the
+  run comes down to its static error: 1.5, 1.5 and 2.3 mV. The ff start was first 1.5 mV, and
+  in the whole run of 77d13c4 its static error still rose 0.035 ps an edge at the end (0.78 ps,
+  passing the settled check). Each run lasts three R1·C1. In the whole run of 3a9ef73 the static
+  errors read 1.32, 1.45 and 1.43 ps at tt, ss and ff (1.35, 1.86 and 1.27 in that of 9a5f4c1),
+  each coming down, and the three settling runs took 31 CPU-minutes against 60.
+- **The oscillator bench spent about a second of every run on its operating point.** With only
+  vring guessed, a singular matrix at the ring's np3b sent each operating point into gmin
+  stepping (about 900 iterations). Fix: one short run a tap finds its operating point, and every
+  later run at that tap starts from all of its nodes, with the band's bits and switch gates set
+  from its code (48 to 57 iterations, 0.07 s against 0.98 s at ss, 110 °C).
+- **Five of the fifteen band steps at ss, 110 °C stopped at 2 ps and ran again at 1 ps**, at a
+  band driver's switching edge in its source's current. Fix: 10 Ω between each source and its
+  driver in the step runs; step_b07 gives 0.2419 and 0.8632 rad as before, and the steps took
+  574 CPU-s against 1150. Steps at 3 and 4 ps read 0.887 and 0.926 rad against 0.863, and
+  segments of 12 to 16 cycles 0.805 to 0.840 rad, so neither was taken.
+- **The low bands at ss ran twice at vmid** (too few cycles in a 4 ns window). Every first window
+  at vmid now holds 11 cycles, and the points that run no band steps measure from 1.5 ns rather
+  than 2 ns (band 8 at vmid 0.035 % higher, 17 % less CPU time). The step points keep 2 ns: the
+  vmid frequencies set their segments, and measured from 1.5 ns the step from band 8 to 7 read
+  0.974 rad where it had read 0.863. That step moved by 13 % for a 5 ps shift of the switch, so
+  the bench's excursion is one sample of the ring's phase, not a worst case (pending,
+  `review_R4_step_phase`). At doubled wire load band 15 no longer runs at vdd, which no row reads
+  there.
+- **The blocks bench's pfd deck ran both bracket ends and five halvings for each sign**, 14 runs
+  of 4.8 ns. The positive threshold sat 3.1 to 5.2 ps above the reset pulse at every point and the
+  negative one within a grid step of it, so each search starts from four grid steps around that
+  guess and runs an end only where it ends next to one; the comparator search starts from ±3 mV on
+  the same 0.375 mV grid. The thresholds are the same at ss (both temperatures), ff −20 °C and tt
+  −20 °C.
+- **The kick run took 1 ps steps, kicks 6 cycles apart.** At 2 ps, with kicks 5 cycles apart and
+  its trim run also at 2 ps, the jitter at ss, 110 °C read 3.8928 ps against 3.8918 ps in 46 % of
+  the CPU time. Twenty kicks instead of 30 left gaps of up to 43° between kick phases for a ±0.5 %
+  frequency error, so the count stays. The ripple run covers one reference cycle at ngspice's
+  default charge tolerance (the spur 0.06 dB higher at ss, 110 °C); its step stays at 2 ps, as
+  5 ps moved the spur 2 dB and 4 ps stopped at ff, −20 °C. Bands 5 and 8 tune at 4 ps at ss only:
+  at ff every such run stopped and ran again at 2 ps, and windows of 11 cycles moved bw_min at
+  ss, 110 °C from 5.099 to 5.170 MHz because the ring still drifts in the window.
+- **The mismatch bench's DC decks spent 3 to 7 s each in gmin stepping.** They now start from the
+  nominal run's operating point (the DN deck 0.5 s against 6.2 s at ss, seed 1) and run again
+  from none where that fails. The event transient runs at chgtol 1e-17 (a seed's charge moved
+  under 0.002 fC), and the comparators find their operating points by source stepping, with their
+  clock falling in 30 ps and read at 350 ps (the same thresholds on all 20 seeds). The power-up
+  bench's start run takes a largest step of 150 ps (the ring's start moved under 0.01 ns), and its
+  slow run lasts seven of the V-to-I's filter time constants, the fewest with which a single
+  exponential passes its settling check; 1e-17 and 1e-16 stopped the start run.
+
+- **The whole run of 3a9ef73 took 32.4 minutes and 250 CPU-minutes** (rows 31.0, faults 1.4;
+  ngspice 225: loop 83, osc 67, blocks 50, mismatch 10 and its fault 4, power-up 6, margin 2 and
+  its fault 2). That of 77d13c4, the same but for the ff start, took 31.0 minutes and 238
+  CPU-minutes, so the run sits at the 240 asked: the same runs cost about 5 % more or less from
+  one whole run to the next. The loop bench's chain ended after about 23 minutes; the div deck
+  (about 5 CPU-minutes a corner, outside the ledger), the tests and the logic bench took most of
+  the 25 CPU-minutes that ngspice's ledger does not hold.
 
 ## Mismatch bench
 

@@ -209,7 +209,7 @@ samples the slip window on ref's rising edge and fails the bench.
 The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, at `$FLOW_HOME`) on
 ASAP7's RVT cells. The flow bench (`python3 -m dewfall.flow`, or `make flow`) runs it from
 `flow/config.mk` and `flow/constraint.sdc` into `$SIGNOFF_DIR`, or `build/flow` by hand (for now
-outside the sign-off run, whose wall time it would take over 45 minutes). It then
+outside the sign-off run, whose CPU time it would take past 240 minutes). It then
 reads the routed database and its extracted parasitics into OpenSTA, one Liberty corner a
 session, sets the 5 % derate early and late, and prints the worst setup and hold slack over both
 corners and the violations that the detailed router left.
