@@ -157,16 +157,11 @@ def nodeset_lines(guess):
 
 
 def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vectors, guess=START_GUESSES[0],
-              max_step=MAX_STEP):
+              max_step=MAX_STEP, driver_resistance=None):
     """A plain ngspice deck of the oscillator bench (see the module's text). guess is the first
-    guess of vring for the operating point (.nodeset), None, or every node's {node: volts}."""
-    return bench_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vectors, guess, max_step)
-
-
-def bench_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vectors, guess, max_step,
-               driver_resistance=None):
-    """deck_text, with a resistor of driver_resistance ohms between each band driver's source and
-    its input where given (the step runs)."""
+    guess of vring for the operating point (.nodeset), None, or every node's {node: volts}. Where
+    driver_resistance is given, each band driver's source feeds its input through that many ohms
+    (the step runs)."""
     drivers = band_sources(codes, times)
     lines = [
         f"* dewfall osc bench: {title}",
@@ -261,9 +256,9 @@ def step_deck(corner, band, segment, start=T_START, guess=START_GUESSES[0], max_
     Each band driver's source feeds its input through DRIVER_RESISTANCE."""
     name = f"step_b{band:02d}"
     times, t_stop = step_times(segment, start)
-    text = bench_text(corner, f"band {band} to {band + 1} and back, vctrl at vmid", tap_expr(7, 14),
-                      [band, band + 1, band], times, t_stop, f"{name}.dat", STEP_VECTORS, guess, max_step,
-                      DRIVER_RESISTANCE)
+    text = deck_text(corner, f"band {band} to {band + 1} and back, vctrl at vmid", tap_expr(7, 14),
+                     [band, band + 1, band], times, t_stop, f"{name}.dat", STEP_VECTORS, guess, max_step,
+                     DRIVER_RESISTANCE)
     return spice.Deck(text, corner.folder, name, (f"{name}.dat",))
 
 
@@ -492,10 +487,10 @@ def tune_from(corner, points, known, windows=None, steps=None, start=T_START):
     windows, steps = windows or {}, steps or {}
     todo = {point: (start, whole_ps(start + windows.get(point, WINDOW)), steps.get(point, TUNE_MAX_STEP))
             for point in points}
-    guesses = (KNOWN, *START_GUESSES) if known else START_GUESSES
+    guesses = guesses_from(known)
 
     def first(guess, band, tap):
-        return known_guess(known, band, tap, corner.vdd) if guess is KNOWN else guess
+        return resolved_guess(guess, known, band, tap, corner.vdd)
 
     for attempt in range(4):
         decks = run_decks(lambda guess: {point: tuning_deck(corner, *point, t_stop, first(guess, *point), step)
@@ -578,6 +573,17 @@ def known_guess(known, band, tap, vdd):
             if node in guess:
                 guess[node] = volts
     return guess
+
+
+def guesses_from(known):
+    """The first guesses that run_decks tries in turn: KNOWN ahead of START_GUESSES where known is
+    given."""
+    return (KNOWN, *START_GUESSES) if known else START_GUESSES
+
+
+def resolved_guess(guess, known, band, tap, vdd):
+    """guess as a deck takes it: KNOWN becomes known_guess's nodes for band and tap."""
+    return known_guess(known, band, tap, vdd) if guess is KNOWN else guess
 
 
 def operating_point_deck(corner, tap, guess):
@@ -737,7 +743,7 @@ def band_steps(corner, f_mid, starts, known=None):
     begins = {band: max(T_START, starts[band], starts[band + 1]) for band in segments}
     steps_max = {band: fine_enough(f_mid[band + 1], TUNE_MAX_STEP) or TUNE_MAX_STEP for band in segments}
     def first(guess, band):
-        return known_guess(known, band, "vmid", corner.vdd) if guess is KNOWN else guess
+        return resolved_guess(guess, known, band, "vmid", corner.vdd)
 
     decks = run_decks(lambda guess: {band: step_deck(corner, band, segment, begins[band], first(guess, band),
                                                      steps_max[band])
@@ -745,7 +751,7 @@ def band_steps(corner, f_mid, starts, known=None):
                       finer=lambda guess: {band: step_deck(corner, band, segment, begins[band], first(guess, band),
                                                            MAX_STEP)
                                            for band, segment in segments.items()},
-                      guesses=(KNOWN, *START_GUESSES) if known else START_GUESSES)
+                      guesses=guesses_from(known))
     steps = []
     for band, deck in sorted(decks.items()):
         try:

@@ -115,6 +115,24 @@ def record_stops(monkeypatch, f=5e9):
     return stops
 
 
+def record_guesses(monkeypatch, fails):
+    """Runs that note each deck's (name, first .nodeset value) and fail its operating point where
+    fails(name, guess) holds."""
+    ran = []
+
+    def fake_run_many(decks, keep_going=False):
+        results = []
+        for deck in decks:
+            guess = next((line.split("=", 1)[1] for line in deck.text.splitlines() if line.startswith(".nodeset")), None)
+            ran.append((deck.name, guess))
+            failed = fails(deck.name, guess)
+            results.append(spice.SpiceError("Transient op failed", op_failed=True) if failed else "log")
+        return results
+
+    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
+    return ran
+
+
 def tuning_data(f, t_stop=6e-9, current=0.5e-3, drift=0.0, vmid=VDD / 2):
     t, out = ring_wave(f, t_stop, drift=drift)
     const = np.ones_like(t)
@@ -332,18 +350,7 @@ def test_ring_nodes_for_the_start_must_exist():
 
 
 def test_an_operating_point_that_fails_runs_again_with_the_next_guess(corner, monkeypatch):
-    ran = []
-
-    def fake_run_many(decks, keep_going=False):
-        results = []
-        for deck in decks:
-            guess = next((line.split("=", 1)[1] for line in deck.text.splitlines() if line.startswith(".nodeset")), None)
-            ran.append((deck.name, guess))
-            fails = deck.name == "tune_b03_vmid" and guess == osc.START_GUESSES[0]
-            results.append(spice.SpiceError("Transient op failed", op_failed=True) if fails else "log")
-        return results
-
-    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
+    ran = record_guesses(monkeypatch, lambda name, guess: name == "tune_b03_vmid" and guess == osc.START_GUESSES[0])
     done = osc.run_decks(lambda guess: {point: osc.tuning_deck(corner, *point, 6e-9, guess) for point in [(2, "vmid"), (3, "vmid")]})
     assert sorted(done) == [(2, "vmid"), (3, "vmid")]
     assert ran == [("tune_b02_vmid", osc.START_GUESSES[0]), ("tune_b03_vmid", osc.START_GUESSES[0]),
@@ -470,21 +477,11 @@ def test_a_known_guess_sets_every_node(corner):
 
 
 def test_runs_start_from_the_known_point_then_the_guesses(corner, monkeypatch):
-    ran = []
-
-    def fake_run_many(decks, keep_going=False):
-        results = []
-        for deck in decks:
-            guess = next((line.split("=", 1)[1] for line in deck.text.splitlines() if line.startswith(".nodeset")), None)
-            ran.append((deck.name, guess))
-            fails = deck.name == "tune_b03_vmid" and not guess.startswith("{")
-            results.append(spice.SpiceError("Transient op failed", op_failed=True) if fails else "log")
-        return results
+    ran = record_guesses(monkeypatch, lambda name, guess: name == "tune_b03_vmid" and not guess.startswith("{"))
 
     def fake_read(deck, vectors):
         return tuning_data(3e9, t_stop=float(tran_words(deck)[2]))
 
-    monkeypatch.setattr(osc.spice, "run_many", fake_run_many)
     monkeypatch.setattr(osc, "_read", fake_read)
     monkeypatch.setattr(osc, "check_taps", lambda *args: None)
     known = {"vmid": osc.operating_point(OP_LOG)}
