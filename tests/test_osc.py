@@ -455,6 +455,7 @@ def test_operating_point_reads_the_nodes_of_the_log():
     assert nodes["vring"] == pytest.approx(0.543107) and nodes["xbias.vref"] == pytest.approx(0.3325)
     assert not any("#" in node for node in nodes) and len(nodes) == 8
     assert osc.operating_point("Doing analysis at TEMP = 25\nNo. of Data Rows : 10\n") == {}
+    assert osc.operating_point(OP_LOG.replace("0.543107", "0.54x3107")) == {}      # a garbled voltage
 
 
 def test_known_guess_sets_the_band_and_leaves_out_driven_nodes():
