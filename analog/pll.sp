@@ -1,6 +1,6 @@
 * pll: dewfall-synth top level
 
-.subckt pll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst
+.subckt pll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst pre shunt
 + nsel0 nsel1 clk_out div lock_sample above below vdd vss
 * phase detection and lock sampling
 xpfd ref div pfd_rst up upb dn dnb lk lkd vdd vss pfd
@@ -9,12 +9,12 @@ xsmp lk lkd lock_sample vdd vss sampler
 xbias icp iugb iv2i vdd vss bias
 xcp up upb dn dnb boost vctrl vdum icp cp_en vdd vss cp
 xugb vctrl vdum iugb hold hsel0 hsel1 vlo vmid vhi vctrl vdd vss ugb
-xlpf vctrl vss lpf
+xlpf vctrl shunt vdd vss lpf
 xlad vlo vmid vhi vdd vss ladder
 xabove vctrl vhi ref above above_n vdd vss strongarm
 xbelow vlo vctrl ref below below_n vdd vss strongarm
 * oscillator
-xv2i vctrl iv2i vring vdd vss v2i
+xv2i vctrl iv2i pre vring vdd vss v2i
 xring vring band0 band1 band2 band3 rout vdd vss ring
 * dividers and output
 xdiv2 rout d2 div_rst vdd vss tspc2

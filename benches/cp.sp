@@ -84,7 +84,7 @@ vhs0 hs0 0 0
 vhs1 hs1 0 0
 Xugb vctrl vdum ibub hold hs0 hs1 vlo vmid vhi vctrl vdd 0 ugb
 Xlad vlo vmid vhi vdd 0 ladder
-Xlpf vctrl 0 lpf
+Xlpf vctrl 0 vdd 0 lpf
 
 * vctrl holder for the DC part: opened (1e15 Ohm) before the transient
 vset vsetn 0 dc {v_mid}

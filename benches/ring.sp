@@ -37,7 +37,7 @@ vsrc vcs 0 pwl(
 Rsrc vcs vctrl 1k
 * blocks
 xbias icp iugb iv2i vdd_osc 0 bias
-xv2i vctrl iv2i vring vdd_osc 0 v2i
+xv2i vctrl iv2i 0 vring vdd_osc 0 v2i
 xring vring band0 band1 band2 band3 out vdd_osc 0 ring
 * stand-ins for the pump's and the buffer's input diodes (4 fins, diode-connected NMOS)
 Ndcp icp icp 0 0 nmos_lvt l=20n nfin=4

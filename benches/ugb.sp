@@ -98,7 +98,7 @@ Cw_nv2i nv2i 0 {cwire}
 Xugb vctrl vdum ibub hold hsel0 hsel1 vlo vmid vhi vctrl vddu 0 ugb
 Xcp up upb dn dnb boost vctrl vdum ibcp en vdd 0 cp
 Xlad vlo vmid vhi vdd 0 ladder
-Xlpf vctrl 0 lpf
+Xlpf vctrl 0 vdd 0 lpf
 
 * vctrl holder for the DC part: opened (1e15 Ohm) before the transient
 vset vsetn 0 dc {7*vdd/14}

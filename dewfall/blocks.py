@@ -544,7 +544,8 @@ def ac_top():
 
 def ac_deck(corner, folder):
     levels = {f"band{bit}": (AC_BAND >> bit) & 1 for bit in range(4)}
-    levels.update(ref=0, div=0, boost=0, cp_en=1, hold=0, hsel0=0, hsel1=0, pfd_rst=1, div_rst=1, nsel0=1, nsel1=0)
+    levels.update(ref=0, div=0, boost=0, cp_en=1, hold=0, hsel0=0, hsel1=0, pfd_rst=1, div_rst=1, nsel0=1, nsel1=0,
+                  pre=0, shunt=0)
     lines = [
         "* dewfall blocks: vctrl's impedance with every load on it, and the filter's own",
         f'.include "{corner.header}"',
@@ -559,13 +560,13 @@ def ac_deck(corner, folder):
     for node, bit in levels.items():
         lines += stim.logic(node, [bit])
     lines += [
-        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
+        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst pre shunt",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_ac",
         "Rlock_sample lock_sample 0 1meg",
         "Rclk_out clk_out 0 1meg",
         *(line for node in ("above", "below") for line in top.logic_load(node)),
         "* the filter alone, for its own R1, C1, C2",
-        "Xlpf_alone lpf_node 0 lpf",
+        "Xlpf_alone lpf_node 0 vdd 0 lpf",
         f"Llpf lpf_node 0 {L_HOLD:g}",
         "Iac_lpf 0 lpf_node dc 0 ac 1",
         "* the comparators' latches are given a state for the operating point",
@@ -675,12 +676,12 @@ def ripple_deck(corner, folder, tap):
         *stim.clock("div", T_REF, RIPPLE_FIRST_EDGE),
     ]
     levels = {f"band{bit}": 0 for bit in range(4)}
-    levels.update(boost=0, cp_en=1, hold=0, hsel0=0, hsel1=0, div_rst=0, nsel0=1, nsel1=0)
+    levels.update(boost=0, cp_en=1, hold=0, hsel0=0, hsel1=0, div_rst=0, nsel0=1, nsel1=0, pre=0, shunt=0)
     for node, bit in levels.items():
         lines += stim.logic(node, [bit])
     lines += stim.logic("pfd_rst", [1, 0], [RIPPLE_RELEASE])
     lines += [
-        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
+        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst pre shunt",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_ripple",
         "* the logic's inputs (div is the bench's: it stands for the divider)",
         *(line for node in ("lock_sample", "above", "below") for line in top.logic_load(node)),

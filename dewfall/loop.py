@@ -220,7 +220,8 @@ def settle_top():
 def logic_inputs(band, n, extra):
     nsel0, nsel1 = NSEL[n]
     levels = {f"band{bit}": [(band >> bit) & 1] for bit in range(4)}
-    levels.update(boost=[0], cp_en=[1], hold=[0], hsel0=[0], hsel1=[0], nsel0=[nsel0], nsel1=[nsel1])
+    levels.update(boost=[0], cp_en=[1], hold=[0], hsel0=[0], hsel1=[0], nsel0=[nsel0], nsel1=[nsel1],
+                  pre=[0], shunt=[0])
     lines = []
     for node, bits in levels.items():
         lines += stim.logic(node, bits)
@@ -256,7 +257,7 @@ def settle_deck(corner, band, coefficients, delay, r_ring, start, t_pfd, t_stop,
         "Vdrv vdrv 0 {vdd}",
         *stim.clock("ref", T_REF, start.ref_delay),
         *logic_inputs(band, N, {"pfd_rst": ([1, 0], [t_pfd]), "div_rst": ([0], [])}),
-        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
+        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst pre shunt",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_settle",
         "* the logic's inputs",
         *top.logic_loads(),
@@ -296,7 +297,7 @@ def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESS
         "Vdrv vdrv 0 {vdd}",
         *stim.clock("ref", T_REF, ref_delay),
         *logic_inputs(band, N, {"pfd_rst": pfd, "div_rst": ([1, 0], [t_release])}),
-        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
+        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst pre shunt",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll",
         "Cload clk_out 0 20f",
         "* the logic's inputs",

@@ -442,7 +442,7 @@ def event_deck(corner, folder, cells_file, name, nodeset_file=None, record=None,
     written to that file (ASCII raw) for its first point. Each of options is a line put after the
     deck's own options."""
     levels = {f"band{bit}": 0 for bit in range(4)}
-    levels.update(boost=0, cp_en=1, hold=0, hsel0=0, hsel1=0, div_rst=0, nsel0=1, nsel1=0)
+    levels.update(boost=0, cp_en=1, hold=0, hsel0=0, hsel1=0, div_rst=0, nsel0=1, nsel1=0, pre=0, shunt=0)
     lines = [
         f"* dewfall mismatch: one PFD event into the pump and filter at vmid ({name})",
         f'.include "{corner.header}"',
@@ -460,7 +460,7 @@ def event_deck(corner, folder, cells_file, name, nodeset_file=None, record=None,
         lines += stim.logic(node, [bit])
     lines += stim.logic("pfd_rst", [1, 0], [T_RELEASE])
     lines += [
-        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
+        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst pre shunt",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_event",
         *top.logic_load("lock_sample"),
         ".ic v(xpll.vctrl)={vdd*7/14} v(xpll.xlpf.z)={vdd*7/14}",

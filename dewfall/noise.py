@@ -327,7 +327,7 @@ def v2i_deck(corner, vctrl, vring, devices):
               "* the pump's and the buffer's input branches",
               "Ncpin iout_cp iout_cp 0 0 nmos_lvt l=20n nfin=4",
               "Nugbin iout_ugb iout_ugb 0 0 nmos_lvt l=20n nfin=4",
-              "Xv2i vctrl iout_v2i vring vdd 0 v2i",
+              "Xv2i vctrl iout_v2i 0 vring vdd 0 v2i",
               f"Vctl vctrl 0 dc {vctrl:.6f} ac 1",
               f"Vhr vring 0 dc {vring:.6f}",
               "Hsense sense 0 Vhr 1"]

@@ -176,7 +176,7 @@ def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vector
         "Xbias iout_cp iout_ugb iout_v2i vdd 0 bias",
         "Ncpin iout_cp iout_cp 0 0 nmos_lvt l=20n nfin=4",
         "Nugbin iout_ugb iout_ugb 0 0 nmos_lvt l=20n nfin=4",
-        "Xv2i vctrl iout_v2i vring vdd 0 v2i",
+        "Xv2i vctrl iout_v2i 0 vring vdd 0 v2i",
         "* the ring's own supply current, through a 0 V source (the loop bench's stand-in load)",
         "Vring_i vring vring_r 0",
         "Xring vring_r band0 band1 band2 band3 out vdd 0 ring",

@@ -32,7 +32,8 @@ T_SEARCH = RAMP + PRECHARGE               # the search's first count starts here
 
 # the logic's outputs in reset: band 8, pump off, buffer holding vmid, PFD and dividers held, N = 20
 RESET = {"band0": 0, "band1": 0, "band2": 0, "band3": 1, "boost": 0, "cp_en": 0, "hold": 1,
-         "hsel0": 0, "hsel1": 0, "pfd_rst": 1, "div_rst": 1, "nsel0": 1, "nsel1": 0}
+         "hsel0": 0, "hsel1": 0, "pfd_rst": 1, "div_rst": 1, "nsel0": 1, "nsel1": 0, "pre": 1,
+         "shunt": 1}
 RESET_BAND = sum(RESET[f"band{bit}"] << bit for bit in range(4))
 
 # The whole IP costs about 24 ms of ngspice a time point, and gear takes about 260 points a cycle
@@ -131,7 +132,7 @@ def start_deck(corner, name="start"):
         *supplies(),
         *stopped_reference(),
         *reset_drivers(),
-        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
+        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst pre shunt",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll",
         "Cload clk_out 0 20f",
         *top.logic_loads(),
@@ -151,7 +152,7 @@ def slow_deck(corner, r_ring, name="slow", max_step=SLOW_STEP):
         *supplies(),
         *stopped_reference(),
         *reset_drivers(),
-        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
+        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst pre shunt",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_slow",
         f".param rring={r_ring:.6g}",
         *[line for node in ("lock_sample", "above", "below") for line in top.logic_load(node)],

@@ -74,12 +74,12 @@ def trial_deck(corner, code, tap, n, name):
     ]
     levels = {f"band{bit}": (code >> bit) & 1 for bit in range(4)}
     levels.update(boost=0, cp_en=0, hold=1, hsel0=hsel0, hsel1=hsel1, pfd_rst=1,
-                  nsel0=nsel0, nsel1=nsel1)
+                  nsel0=nsel0, nsel1=nsel1, pre=0, shunt=1)
     for node, bit in levels.items():
         lines += stim.logic(node, [bit])
     lines += stim.logic("div_rst", [1, 0], [release_time()])
     lines += [
-        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst",
+        "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst pre shunt",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_search",
         "Cload clk_out 0 20f",
         "* the logic's input on div (it counts divided edges in search)",

@@ -64,7 +64,7 @@ def test_derive_top_missing_instance_fails(tmp_path):
 def test_the_ip_top_has_what_the_benches_replace():
     text = loop.settle_top()
     assert "vcodiv_behav" in text and "xring" not in text and "xpfd" in text
-    assert "xv2i vctrl iv2i vring" in text and "Rring vring vss {rring}" in text   # vctrl sees its gate
+    assert "xv2i vctrl iv2i pre vring" in text and "Rring vring vss {rring}" in text   # vctrl sees its gate
     text = search.search_top()
     assert "xring" in text and "xcp " not in text and "xpfd" not in text
 

@@ -27,7 +27,7 @@ def test_tuning_deck_instantiates_the_blocks_and_their_loads(corner):
     assert lines[0].startswith("*")                                   # a title line
     assert f'.include "{corner.header}"' in lines and f'.include "{corner.netlist}"' in lines
     for line in ["Xbias iout_cp iout_ugb iout_v2i vdd 0 bias",
-                 "Xv2i vctrl iout_v2i vring vdd 0 v2i",
+                 "Xv2i vctrl iout_v2i 0 vring vdd 0 v2i",
                  "Vring_i vring vring_r 0", "Xring vring_r band0 band1 band2 band3 out vdd 0 ring",
                  "Xladder vlo vmid vhi vdd 0 ladder",
                  "Xdiv out div2 vdd vdd 0 tspc2",

@@ -304,7 +304,7 @@ Xbias icp iugb iv2i_m vdd 0 bias
 Ncp icp icp 0 0 nmos_lvt l=20n nfin=4
 Nugb iugb iugb 0 0 nmos_lvt l=20n nfin=4
 Vib iv2i_m iv2i 0
-Xv2i vctrl iv2i vring vdd 0 v2i
+Xv2i vctrl iv2i pre vring vdd 0 v2i
 Rring vring 0 218
 """
 
