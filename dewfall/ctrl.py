@@ -109,6 +109,8 @@ class Controller:
         self.do_search = True
         self.band = 8
         self.hold = True
+        self.shunt = True
+        self.pre = True
         self.hsel = VMID
         self.cp_en = False
         self.div_rst = True
@@ -169,6 +171,7 @@ class Controller:
         lost = self.ref_lost
         return Controls(band=self.band, boost=self.boost and not lost, cp_en=self.cp_en and not lost,
                         hold=self.hold or lost, hsel=VMID if lost else self.hsel,
+                        shunt=self.shunt or lost, pre=self.pre,
                         div_rst=self.div_rst, pfd_rst=self.pfd_rst, nsel=self.nsel,
                         lock=self.lock and not lost, lol=self.lol or lost, cal_fail=self.cal_fail)
 
@@ -306,6 +309,7 @@ class Controller:
         # ---- seq
         state, tmr, do_search = self.state, self.tmr, self.do_search
         hold, hsel, cp_en, div_rst, pfd_rst = self.hold, self.hsel, self.cp_en, self.div_rst, self.pfd_rst
+        shunt, pre = self.shunt, self.pre
         lol, cal_fail = self.lol, self.cal_fail
         boost = self.boost
         if wr_ctrl:
@@ -321,9 +325,11 @@ class Controller:
             state, tmr, do_search = precharge(w_mode == SEARCH or (w_mode == TRACK and n_change))
             band = w_preset
             hold, hsel, cp_en, div_rst, pfd_rst, boost = True, VMID, False, True, True, False
+            shunt, pre = True, True
         elif ref_lost or (running and lol_event):
             lol = True
             boost = False
+            shunt, pre = True, tracking
             if tracking:
                 state, tmr, do_search = precharge(True)
                 hold, hsel, cp_en, div_rst, pfd_rst = True, VMID, False, True, True
@@ -331,11 +337,11 @@ class Controller:
                 state, hold, hsel, cp_en, div_rst, pfd_rst = parked()
         elif state == PRECHARGE:
             if tmr == PRECHARGE_CYCLES - 1:
-                tmr = 0
+                tmr, pre = 0, False
                 if do_search:
                     state, band, acc, bit = BITS, 8, 0, 3
                 else:
-                    state = HANDOVER
+                    state, shunt = HANDOVER, False
             else:
                 tmr += 1
         elif state == BITS:
@@ -362,21 +368,22 @@ class Controller:
                         cal_fail = True
                         state, hold, hsel, cp_en, div_rst, pfd_rst = parked()
                     else:
-                        state = HANDOVER
+                        state, shunt = HANDOVER, False
                 elif fast and band == 0:
                     state, hsel = LOWCHECK, VLO
                 elif fast:
-                    state = HANDOVER
+                    state, shunt = HANDOVER, False
                 elif band == 15:
                     cal_fail = True
                     state, hold, hsel, cp_en, div_rst, pfd_rst = parked()
                 else:
-                    state, band = HANDOVER, band + 1
+                    state, band, shunt = HANDOVER, band + 1, False
             else:
                 tmr += 1
         elif state == HANDOVER:
             state = RUN
             hold, hsel, cp_en, div_rst, pfd_rst = False, VMID, True, False, False
+            shunt = False
         elif state == RUN:
             band += step_up - step_dn
             boost = boost_en and hold_tmr != 0
@@ -386,6 +393,7 @@ class Controller:
             self.ctrl = w_value & 0x1FF
         self.state, self.tmr, self.do_search, self.band = state, tmr, do_search, band
         self.hold, self.hsel, self.cp_en, self.div_rst, self.pfd_rst = hold, hsel, cp_en, div_rst, pfd_rst
+        self.shunt, self.pre = shunt, pre
         self.boost, self.lol, self.cal_fail = boost, lol, cal_fail
         self.acc, self.bit, self.sync1, self.sync2 = acc, bit, sync1, sync2
         self.up_cnt, self.dn_cnt, self.hold_tmr, self.blank_tmr = up_cnt, dn_cnt, hold_tmr, blank_tmr

@@ -15,13 +15,17 @@ HSEL = {"vmid": 0, "vhi": 1, "vlo": 2}  # hsel[1:0]: the ladder tap that hold dr
 @dataclasses.dataclass(frozen=True)
 class Controls:
     """The logic's outputs, as they stand after a rising ref edge (held for the period). The
-    last three are status flags: the analog side ignores them."""
+    last three are status flags: the analog side ignores them. shunt closes the filter's path
+    across R1 (only while hold stands), and pre the V-to-I's filter bypass, which the time model
+    has no state for."""
 
     band: int = 0
     boost: bool = False
     cp_en: bool = False
     hold: bool = True
     hsel: int = 0
+    shunt: bool = False
+    pre: bool = False
     div_rst: bool = True
     pfd_rst: bool = True
     nsel: int = 1

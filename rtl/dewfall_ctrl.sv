@@ -1,7 +1,7 @@
 // Control logic of the dewfall PLL: sequencer, band search, tracking, lock detection and
 // registers. Everything runs on clk_ref except the divided-edge count and the ref watchdog,
 // which run on div_clk. When the watchdog finds the reference gone it parks the loop at once
-// (pump off, vctrl held at vmid, lock cleared, lol set) without needing clk_ref.
+// (pump off, vctrl and C1 held at vmid, lock cleared, lol set) without needing clk_ref.
 module dewfall_ctrl (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -17,6 +17,8 @@ module dewfall_ctrl (
     output logic        boost,
     output logic        cp_en,
     output logic        hold,
+    output logic        shunt,
+    output logic        pre,
     output logic [1:0]  hsel,
     output logic        div_rst,
     output logic        pfd_rst,
@@ -35,7 +37,7 @@ module dewfall_ctrl (
 
     logic        restart, run, start, next;
     logic [2:0]  state;
-    logic        hold_q, cp_en_q, boost_q, lol_q, lock_q;
+    logic        hold_q, shunt_q, cp_en_q, boost_q, lol_q, lock_q;
     logic [1:0]  hsel_q;
 
     logic        fast, last;
@@ -52,8 +54,8 @@ module dewfall_ctrl (
         .clk_ref, .rst_n, .wr_ctrl, .w_mode, .w_nsel, .w_preset, .mode, .nsel, .boost_en,
         .ref_lost, .lol_event, .fast, .last, .result, .next_trial, .step_up, .step_dn,
         .hold_next, .restart, .run, .start, .next, .state, .band, .hold(hold_q),
-        .hsel(hsel_q), .cp_en(cp_en_q), .div_rst, .pfd_rst, .boost(boost_q), .lol(lol_q),
-        .cal_fail
+        .shunt(shunt_q), .pre, .hsel(hsel_q), .cp_en(cp_en_q), .div_rst, .pfd_rst,
+        .boost(boost_q), .lol(lol_q), .cal_fail
     );
 
     band_search u_band_search (
@@ -77,6 +79,7 @@ module dewfall_ctrl (
     assign cp_en = cp_en_q && !ref_lost;
     assign boost = boost_q && !ref_lost;
     assign hold = hold_q || ref_lost;
+    assign shunt = shunt_q || ref_lost;
     assign hsel = ref_lost ? 2'd0 : hsel_q;
 
     assign status = {4'd0, band, 1'b0, state, ref_lost, cal_fail, lol, lock};

@@ -1,9 +1,11 @@
 // Start-up sequencer and mode control. After reset or a restart the buffer precharges vctrl to
-// vmid for 200 ns with the pump off. Search mode then tries bits 3 to 0 at vmid, verifies the
-// code at vhi (and code 0 at vlo), and hands over to the pump on a ref edge; the other modes
-// hand over on the preset band at once. Loss of lock restarts the search in search and track
-// modes and parks the loop in preset and hold modes, as a failed calibration does. A write that
-// changes N while the loop runs restarts it, searching in track mode too, and sets lol.
+// vmid for 200 ns with the pump off, and pre holds the V-to-I's filter bypass closed meanwhile.
+// Search mode then tries bits 3 to 0 at vmid, verifies the code at vhi (and code 0 at vlo), and
+// hands over to the pump on a ref edge; the other modes hand over on the preset band at once.
+// The filter's shunt is closed whenever hold is, and opens one period before the hand-over so
+// that the buffer takes its charge. Loss of lock restarts the search in search and track modes
+// and parks the loop in preset and hold modes, as a failed calibration does. A write that changes
+// N while the loop runs restarts it, searching in track mode too, and sets lol.
 module seq (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -30,6 +32,8 @@ module seq (
     output logic [2:0] state,
     output logic [3:0] band,
     output logic       hold,
+    output logic       shunt,
+    output logic       pre,
     output logic [1:0] hsel,
     output logic       cp_en,
     output logic       div_rst,
@@ -72,6 +76,8 @@ module seq (
             do_search <= 1'b1;
             band <= 4'd8;
             hold <= 1'b1;
+            shunt <= 1'b1;
+            pre <= 1'b1;
             hsel <= VMID;
             cp_en <= 1'b0;
             div_rst <= 1'b1;
@@ -92,6 +98,8 @@ module seq (
                 do_search <= w_mode == SEARCH || (w_mode == TRACK && n_change);
                 band <= w_preset;
                 hold <= 1'b1;
+                shunt <= 1'b1;
+                pre <= 1'b1;
                 hsel <= VMID;
                 cp_en <= 1'b0;
                 div_rst <= 1'b1;
@@ -101,10 +109,12 @@ module seq (
                 lol <= 1'b1;
                 boost <= 1'b0;
                 hold <= 1'b1;
+                shunt <= 1'b1;
                 hsel <= VMID;
                 cp_en <= 1'b0;
                 div_rst <= 1'b1;
                 pfd_rst <= 1'b1;
+                pre <= tracking;
                 if (tracking) begin
                     state <= PRECHARGE;
                     tmr <= '0;
@@ -116,11 +126,14 @@ module seq (
                     PRECHARGE:
                         if (tmr == PRECHARGE_LAST) begin
                             tmr <= '0;
+                            pre <= 1'b0;
                             if (do_search) begin
                                 state <= BITS;
                                 band <= 4'd8;
-                            end else
+                            end else begin
                                 state <= HANDOVER;
+                                shunt <= 1'b0;
+                            end
                         end else
                             tmr <= tmr + 6'd1;
 
@@ -152,6 +165,7 @@ module seq (
                                 cal_fail <= 1'b1;
                                 state <= PARK;
                                 hold <= 1'b1;
+                                shunt <= 1'b1;
                                 hsel <= VMID;
                                 cp_en <= 1'b0;
                                 pfd_rst <= 1'b1;
@@ -160,6 +174,7 @@ module seq (
                                 hsel <= VLO;
                             end else begin
                                 state <= HANDOVER;
+                                shunt <= 1'b0;
                                 if (state == VERIFY && !fast)
                                     band <= band + 4'd1;
                             end
@@ -169,6 +184,7 @@ module seq (
                     HANDOVER: begin
                         state <= RUN;
                         hold <= 1'b0;
+                        shunt <= 1'b0;
                         hsel <= VMID;
                         cp_en <= 1'b1;
                         div_rst <= 1'b0;

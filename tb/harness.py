@@ -8,8 +8,8 @@ from dewfall.signals import Controls
 FS = 1e15
 START_FS = 10_000_000          # plant time 0 is 10 ns into the simulation
 RESET_FS = 2_000_000
-FIELDS = ("band", "boost", "cp_en", "hold", "hsel", "div_rst", "pfd_rst", "nsel", "lock", "lol",
-          "cal_fail")
+FIELDS = ("band", "boost", "cp_en", "hold", "shunt", "pre", "hsel", "div_rst", "pfd_rst", "nsel",
+          "lock", "lol", "cal_fail")
 
 
 def fs(t):
@@ -193,7 +193,8 @@ class Loop:
         dut = self.dut
         try:
             got = Controls(band=read(dut.band), boost=bool(read(dut.boost)), cp_en=bool(read(dut.cp_en)),
-                           hold=bool(read(dut.hold)), hsel=read(dut.hsel), div_rst=bool(read(dut.div_rst)),
+                           hold=bool(read(dut.hold)), shunt=bool(read(dut.shunt)), pre=bool(read(dut.pre)),
+                           hsel=read(dut.hsel), div_rst=bool(read(dut.div_rst)),
                            pfd_rst=bool(read(dut.pfd_rst)), nsel=read(dut.nsel), lock=bool(read(dut.lock)),
                            lol=bool(read(dut.lol)), cal_fail=bool(read(dut.cal_fail)))
             rdata = read(dut.reg_rdata)

@@ -13,21 +13,21 @@ module reset_tb;
     logic [15:0] reg_wdata = 16'd0;
     logic [15:0] reg_rdata;
     logic [3:0]  band;
-    logic        boost, cp_en, hold, div_rst, pfd_rst, lock, lol, cal_fail;
+    logic        boost, cp_en, hold, shunt, pre, div_rst, pfd_rst, lock, lol, cal_fail;
     logic [1:0]  hsel, nsel;
 
     dewfall_ctrl dut (.*);
 
-    logic [31:0] outputs;
-    assign outputs = {reg_rdata, band, boost, cp_en, hold, hsel, div_rst, pfd_rst, nsel, lock,
-                      lol, cal_fail};
+    logic [33:0] outputs;
+    assign outputs = {reg_rdata, band, boost, cp_en, hold, shunt, pre, hsel, div_rst, pfd_rst,
+                      nsel, lock, lol, cal_fail};
 
     integer unknown = 0;
     integer looks = 0;
 
     task automatic look(input string when);
         integer count = 0;
-        for (int i = 0; i < 32; i++)
+        for (int i = 0; i < $bits(outputs); i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)
                 count++;
         if (count != 0)

@@ -14,6 +14,7 @@ from corners import corner_parts, tuning_source
 
 LOCK_PERIODS = 375         # 1.5 us at 250 MHz; cases at other references count periods too
 HOLD_PERIODS = 75
+PRECHARGE_PERIODS = 50     # 200 ns: pre stands this long after reset or a restart
 SETTLED = 250              # periods watched in lock after the lock flag rises
 T_NOMINAL = 4e-9
 EDGE_MARGIN = 0.008        # V inside the window's edge
@@ -32,6 +33,7 @@ class Case:
         self.ctrl = Controller(n=n, mode=mode, preset_band=preset_band, f_ref=1 / self.plant.t_ref)
         self.loop = Loop(dut, self.plant, self.ctrl, self.log, stuck_level=stuck[0] if stuck else None)
         self.history = []          # (period, outputs standing after it)
+        self.events = [0]          # indices into outputs() after the start, a write or a reset
         self.log(f"case {name}: time model (dewfall.timemodel.Plant) on {tuning_source(parts.corner)}, "
                  f"N = {n}, f_ref = {1e-6 / self.plant.t_ref:.2f} MHz, {mode} mode")
 
@@ -44,11 +46,13 @@ class Case:
         self.log(f"  {'pass' if ok else 'FAIL'}: {what}{': ' + figure if figure else ''}")
 
     async def start(self):
-        self.outputs = await self.loop.start()
+        self.outputs = self.first = await self.loop.start()
 
     async def run(self, periods, write=None, reset=False, until=None):
         """Runs up to `periods` periods; the first one carries the write or reset. Stops after
         the period where until(period, outputs) holds. Returns the number run."""
+        if write is not None or reset:
+            self.events.append(len(self.history) + 1)
         for k in range(periods):
             period, outputs = await self.loop.step(write=write if k == 0 else None,
                                                    reset=reset and k == 0)
@@ -69,7 +73,17 @@ class Case:
     def since(self, start):
         return self.history[start:]
 
+    def outputs_after_start(self):
+        """The outputs after the first edge, then after every period."""
+        return [self.first] + [outputs for _, outputs in self.history]
+
     def finish(self):
+        sequence = self.outputs_after_start()
+        for what, fault in (("pre high from reset and every restart for the precharge alone",
+                             pre_fault(sequence, self.events)),
+                            ("shunt closed with hold, open only in the period before the hand-over",
+                             shunt_fault(sequence, self.events))):
+            self.check(what, fault is None, fault or "")
         self.check("RTL and Python reference agree at every edge", self.loop.mismatches == 0,
                    f"{self.loop.mismatches} periods differ of {self.loop.periods}")
         failures = sum(not ok for _, ok in self.checks)
@@ -83,6 +97,74 @@ class Case:
             with open(path, "a") as handle:
                 handle.write(json.dumps(record) + "\n")
         return failures
+
+
+# ---------------------------------------------------------------- pre and shunt
+
+def precharge_outputs(o):
+    return o.hold and o.shunt and o.hsel == 0 and not o.cp_en and o.div_rst and o.pfd_rst
+
+
+def pre_fault(sequence, events):
+    """The first break of the pre rule in a case's outputs (sequence[0] after the first edge),
+    or None. pre stands exactly PRECHARGE_PERIODS from reset, from a write or reset of the bench
+    (events) or from a loss of lock, counted from the last of these; only with the precharge's
+    outputs; and the divider is released (a count or the hand-over) one period after it falls."""
+    events = set(events)
+    k = 0
+    while k < len(sequence):
+        if not sequence[k].pre:
+            k += 1
+            continue
+        start = k
+        lost = k > 0 and sequence[k - 1].lock and not sequence[k].lock and sequence[k].lol
+        if start not in events and not lost:
+            return f"pre rises at {start} with no reset, write or loss of lock"
+        while k < len(sequence) and sequence[k].pre:
+            if not precharge_outputs(sequence[k]):
+                return f"pre at {k} beside {sequence[k]}"
+            k += 1
+        last = max(event for event in events | {start} if start <= event < k)
+        if k < len(sequence) and k - last != PRECHARGE_PERIODS:
+            return f"pre stands {k - last} periods from {last}, not {PRECHARGE_PERIODS}"
+        if k == len(sequence) and k - last > PRECHARGE_PERIODS:
+            return f"pre stands past the precharge from {last}"
+        after = k + 1
+        if after < len(sequence) and not events & {k, after} and sequence[after].div_rst:
+            return f"pre fell at {k}, the divider still held at {after}"
+    return None
+
+
+def shunt_fault(sequence, events):
+    """The first break of the shunt rule, or None: shunt never without hold, closed whenever
+    hold rises, and hold with the shunt open for one period only, followed by the hand-over
+    (hold low, pump on) or by the shunt closed again at a write, a reset or a lost reference;
+    hold falls only after that period."""
+    events = set(events)
+    for k, o in enumerate(sequence):
+        if o.shunt and not o.hold:
+            return f"shunt without hold at {k}"
+        if k == 0:
+            continue
+        before = sequence[k - 1]
+        if o.hold and not before.hold and not o.shunt:
+            return f"hold rises at {k} with the shunt open"
+        if before.hold and not o.hold and before.shunt:
+            return f"hold falls at {k} with the shunt closed the period before"
+        if before.hold and not before.shunt:
+            handover = not o.hold and o.cp_en
+            closed_again = o.shunt and (k in events or o.lol)
+            if not (handover or closed_again):
+                return f"the shunt opened at {k - 1} with no hand-over after it"
+    return None
+
+
+def pre_run(sequence, start):
+    """The length of the run of pre from sequence[start]."""
+    k = start
+    while k < len(sequence) and sequence[k].pre:
+        k += 1
+    return k - start
 
 
 # ---------------------------------------------------------------- outcome helpers
@@ -178,8 +260,8 @@ async def calibration_fails(dut, name, parts, n, target):
     start = len(case.history)
     await case.run(2 * LOCK_PERIODS)
     after = case.since(start - 1)
-    case.check("parked: pump off, vctrl held at vmid", all(not o.cp_en and o.hold and o.hsel == 0
-                                                            for _, o in after))
+    case.check("parked: pump off, vctrl held at vmid, the shunt closed, pre low",
+               all(not o.cp_en and o.hold and o.hsel == 0 and o.shunt and not o.pre for _, o in after))
     case.check("no output toggles after cal_fail", all(o == after[0][1] for _, o in after))
     case.check("cal_fail raised once, never locked",
                sum(not a.cal_fail and b.cal_fail for (_, a), (_, b) in zip(case.history, case.history[1:])) == 1
@@ -218,8 +300,8 @@ async def ref_stuck(dut, level):
     after = case.since(stuck_at + 3)
     case.check("lock cleared and lol set within four periods of the last ref edge",
                all(not o.lock and o.lol for _, o in after))
-    case.check("pump off and vctrl held at vmid while the reference is gone",
-               all(not o.cp_en and o.hold and o.hsel == 0 for _, o in after))
+    case.check("pump off, vctrl held at vmid and the shunt closed while the reference is gone",
+               all(not o.cp_en and o.hold and o.hsel == 0 and o.shunt for _, o in after))
     assert case.finish() == 0
 
 
@@ -332,9 +414,13 @@ async def mode_changes(dut):
     for mode in ("hold", "track"):
         start = len(case.history)
         await case.run(SETTLED, write=(CTRL, ctrl_word(mode, 20, 8)))
-        case.check(f"write {mode}: loop kept running, lock held", all(o.lock and o.cp_en
-                                                                      for _, o in case.since(start)))
+        case.check(f"write {mode}: loop kept running, lock held, no precharge and the shunt open",
+                   all(o.lock and o.cp_en and not o.pre and not o.shunt for _, o in case.since(start)))
+    start = len(case.history)
     await case.lock_within(write=(CTRL, ctrl_word("preset", 20, band)), what="preset mode: lock")
+    precharge = pre_run(case.outputs_after_start(), start + 1)
+    case.check(f"preset write: pre for {PRECHARGE_PERIODS} periods from the write",
+               precharge == PRECHARGE_PERIODS, f"{precharge} periods")
     case.check("preset mode: on the preset band", case.outputs.band == band, f"band {case.outputs.band}")
     start = len(case.history)
     await case.lock_within(write=(CTRL, ctrl_word("search", 24, 8)), what="search at N = 24: lock")
@@ -342,6 +428,64 @@ async def mode_changes(dut):
     case.check("lol set by the change of N alone", not ever(case.history[:start], "lol")
                and all(o.lol for _, o in case.since(start)))
     case.check("no cal_fail", not ever(case.history, "cal_fail"))
+    assert case.finish() == 0
+
+
+@cocotb.test()
+@cocotb.parametrize(mode=["search", "preset"])
+async def upset_in_lock(dut, mode):
+    """Locked on band 0, vctrl and C1 are upset to 0 V, where tracking cannot step: the slip
+    window loses lock. Search mode precharges again with pre and relocks; preset mode parks
+    with the shunt closed, and a write restarts it."""
+    parts = corner_parts("tt")
+    n = 16
+    target = 1.005 * parts.tuning.f(0, parts.vlo, parts.temp)
+    case = Case(dut, f"upset_in_lock_{mode}", parts, n, mode=mode, preset_band=0, f_ref=target / n)
+    await case.start()
+    if await case.lock_within() is not None:
+        await case.run(SETTLED)
+        case.plant.set_voltages(0.0, 0.0)
+        upset = len(case.history)
+        await case.run(LOCK_PERIODS, until=lambda p, o: not o.lock)
+        lost = len(case.history)
+        case.check("lock lost and lol set after the upset", not case.outputs.lock and case.outputs.lol,
+                   f"{lost - upset} periods after it")
+        if mode == "search":
+            await case.lock_within(what="relock after the upset")
+            precharge = pre_run(case.outputs_after_start(), lost)
+            case.check(f"pre for {PRECHARGE_PERIODS} periods from the loss of lock",
+                       precharge == PRECHARGE_PERIODS, f"{precharge} periods")
+        else:
+            await case.run(SETTLED)
+            after = case.since(lost)
+            case.check("parked: pump off, hold and the shunt closed at vmid, pre low",
+                       all(not o.cp_en and o.hold and o.shunt and o.hsel == 0 and not o.pre for _, o in after))
+            start = len(case.history)
+            await case.lock_within(write=(CTRL, ctrl_word("preset", n, 0)), what="relock after a write")
+            precharge = pre_run(case.outputs_after_start(), start + 1)
+            case.check(f"pre for {PRECHARGE_PERIODS} periods from the write", precharge == PRECHARGE_PERIODS,
+                       f"{precharge} periods")
+    case.check("no cal_fail", not ever(case.history, "cal_fail"))
+    assert case.finish() == 0
+
+
+@cocotb.test()
+async def write_at_handover(dut):
+    """Preset mode: a write lands in the period where the shunt has opened and hold still
+    stands. The restart closes the shunt again and the loop hands over after a new precharge."""
+    parts = corner_parts("tt")
+    band = preset_band(parts, 20)
+    case = Case(dut, "write_at_handover", parts, 20, mode="preset", preset_band=band)
+    await case.start()
+    await case.run(2 * PRECHARGE_PERIODS, until=lambda p, o: o.hold and not o.shunt)
+    opened = case.outputs.hold and not case.outputs.shunt
+    case.check("the shunt opens with hold standing", opened, f"after {len(case.history)} periods")
+    start = len(case.history)
+    await case.lock_within(write=(CTRL, ctrl_word("preset", 20, band)), what="lock after the write")
+    first = case.history[start][1]
+    case.check("the write closes the shunt again, pump off", first.hold and first.shunt and first.pre
+               and not first.cp_en)
+    case.check("on the preset band", case.outputs.band == band, f"band {case.outputs.band}")
     assert case.finish() == 0
 
 
@@ -378,6 +522,9 @@ async def n_change(dut, corner, mode, n_old, n_new):
         start = len(case.history)
         count = await case.lock_within(write=(CTRL, ctrl_word(mode, n_new, written)),
                                        what=f"relock at N = {n_new}")
+        precharge = pre_run(case.outputs_after_start(), start + 1)
+        case.check(f"pre for {PRECHARGE_PERIODS} periods from the write", precharge == PRECHARGE_PERIODS,
+                   f"{precharge} periods")
         if count is not None:
             relock = count * case.plant.t_ref
             case.figures["relock_us"] = round(relock * 1e6, 3)

@@ -159,6 +159,96 @@ def test_code_0_is_judged_at_vlo_not_vmid():
     assert controls.band == 0 and not controls.cal_fail
 
 
+# ---------------------------------------------------------------- pre and shunt
+
+def history(loop, controller, controls, periods):
+    outputs = []
+    for _ in range(periods):
+        controls = controller.clock(loop.period(controls))
+        outputs.append(controls)
+    return outputs
+
+
+@pytest.mark.parametrize("mode", ["search", "preset"])
+def test_pre_stands_through_the_precharge_and_the_shunt_opens_one_period_before_the_hand_over(mode):
+    """pre from reset for exactly the 50 periods of the precharge; the shunt with hold until the
+    period before the hand-over, where hold still stands and the pump is still off."""
+    f_ref = 1 / T_REF
+    loop = FakeLoop(band_freq(f_ref / 1.03), 20)
+    controller = Controller(n=20, mode=mode)
+    first = controller.clock(None)
+    outputs = [first] + history(loop, controller, first, 300)
+    pre = [o.pre for o in outputs]
+    assert pre[:ctrl.PRECHARGE_CYCLES] == [True] * ctrl.PRECHARGE_CYCLES and not any(pre[ctrl.PRECHARGE_CYCLES:])
+    handover = next(k for k, o in enumerate(outputs) if not o.hold)
+    assert handover == (ctrl.PRECHARGE_CYCLES + 1 if mode == "preset" else 50 + 4 * 11 + 39 + 2)
+    assert all(o.shunt and o.hold for o in outputs[:handover - 1])
+    opened = outputs[handover - 1]
+    assert opened.hold and not opened.shunt and not opened.cp_en
+    assert all(o.cp_en and not o.shunt and not o.hold for o in outputs[handover:])
+
+
+def test_loss_of_lock_in_search_mode_precharges_with_pre():
+    controller, loop, controls = locked_controller(mode="search")
+    loop.sample = True
+    controls = loop.run(controller, controls, 64)
+    assert controls.lol and controls.pre and controls.shunt and controls.hold
+    loop.sample = False
+    outputs = history(loop, controller, controls, 60)
+    assert [o.pre for o in outputs[:ctrl.PRECHARGE_CYCLES - 1]] == [True] * (ctrl.PRECHARGE_CYCLES - 1)
+    assert not outputs[ctrl.PRECHARGE_CYCLES - 1].pre
+
+
+@pytest.mark.parametrize("mode", ["preset", "hold"])
+def test_loss_of_lock_that_parks_closes_the_shunt_without_pre(mode):
+    controller, loop, controls = locked_controller(mode=mode)
+    loop.sample = True
+    controls = loop.run(controller, controls, 64)
+    assert controller.state_name == "park"
+    assert controls.hold and controls.shunt and not controls.pre and not controls.cp_en
+
+
+def test_cal_fail_parks_with_the_shunt_closed():
+    f_ref = 1 / T_REF
+    loop = FakeLoop(lambda band, hsel: f_ref * 20 / 3.0)
+    controller = Controller(n=20)
+    controls, _ = until(loop, controller, controller.clock(None), lambda c, o: o.cal_fail)
+    assert controls.hold and controls.shunt and not controls.pre
+
+
+def test_lost_reference_closes_the_shunt_at_once():
+    controller, loop, controls = locked_controller()
+    assert not controls.shunt
+    loop.ref = False
+    for _ in range(4):
+        controls = controller.clock(loop.period(controls), ref_next=False)
+    assert controls.hold and controls.shunt and not controls.pre
+
+
+def test_writes_that_keep_the_loop_leave_pre_and_the_shunt_alone():
+    controller, loop, controls = locked_controller()
+    for mode in ("hold", "track"):
+        controller.set_mode(mode)
+        outputs = history(loop, controller, controls, 20)
+        assert all(o.lock and not o.pre and not o.shunt for o in outputs)
+        controls = outputs[-1]
+    controller.set_mode("preset", preset_band=3)
+    controls = loop.run(controller, controls, 1)
+    assert controls.pre and controls.shunt and controls.hold
+
+
+def test_a_write_in_the_hand_over_period_closes_the_shunt_again():
+    f_ref = 1 / T_REF
+    loop = FakeLoop(band_freq(f_ref / 1.03), 20)
+    controller = Controller(n=20, mode="preset")
+    controls, _ = until(loop, controller, controller.clock(None), lambda c, o: o.hold and not o.shunt)
+    assert controller.state_name == "handover"
+    controller.set_mode("preset")
+    controls = loop.run(controller, controls, 1)
+    assert controller.state_name == "precharge"
+    assert controls.hold and controls.shunt and controls.pre and not controls.cp_en
+
+
 # ---------------------------------------------------------------- lock and loss of lock
 
 def test_lock_after_exactly_16_good_cycles():
@@ -297,17 +387,19 @@ def test_change_of_n_in_the_run_restarts_and_sets_lol(mode, after):
 
 # ---------------------------------------------------------------- the bench's own checks
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def need_icarus():
+    # a test that cannot run fails (design review of the second landing, S8)
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus (iverilog, vvp) is not on the path"
 
 
-@needs_icarus
 def test_reset_test_counts_zero_on_the_rtl(tmp_path):
+    need_icarus()
     unknown, _ = logic.run_reset(tmp_path)
     assert unknown == 0
 
 
-@needs_icarus
 def test_reset_test_catches_a_flop_without_reset(tmp_path, monkeypatch):
+    need_icarus()
     rtl = tmp_path / "rtl"
     rtl.mkdir()
     for path in logic.RTL:
@@ -329,8 +421,8 @@ def test_bench_fails_without_icarus(tmp_path, monkeypatch, capsys):
     assert "missing tool" in capsys.readouterr().err
 
 
-@needs_icarus
 def test_reset_test_without_its_line_fails(tmp_path, monkeypatch):
+    need_icarus()
     broken = tmp_path / "reset_tb.sv"
     broken.write_text((logic.TB / "reset_tb.sv").read_text().replace("reset_unknown_outputs", "reset_other"))
     monkeypatch.setattr(logic, "TB", tmp_path)

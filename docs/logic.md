@@ -38,6 +38,8 @@ runs it beside the RTL and counts every difference as a failure.
 | `boost` | out | 1 | pump ×2, during the 300 ns after a band step when enabled |
 | `cp_en` | out | 1 | pump on |
 | `hold` | out | 1 | buffer drives vctrl to the tap chosen by `hsel` |
+| `shunt` | out | 1 | closes the filter's shunt across R1, so that the buffer charges C1 too: high with `hold`, low from one period before the hand-over |
+| `pre` | out | 1 | closes the V-to-I's filter bypass: high in reset and through every precharge |
 | `hsel` | out | 2 | tap: 0 vmid, 1 vhi, 2 vlo |
 | `div_rst` | out | 1 | divider held in reset (divided clock low) |
 | `pfd_rst` | out | 1 | PFD held cleared |
@@ -93,16 +95,19 @@ the system that the clock went away, and the next write clears it as usual. Outs
 change of N is an ordinary write, with no `lol`, and track mode then starts from its preset
 band. This matters for the first write after reset, which often changes N from the reset value
 of 20 (the bench's temperature ramps at N = 16 and 24 start that way, in track mode on a chosen
-band). On the logic bench the loop relocks 0.83 to 0.92 µs after the write with a search and
-0.44 to 0.60 µs from the written band, at tt and ss, within the 1.5 µs lock time.
+band). On the logic bench the loop relocks 0.86 to 0.96 µs after the write with a search and
+0.43 to 0.60 µs from the written band, at tt and ss, within the 1.5 µs lock time.
 
 ## Start-up sequence
 
 The counts below are in reference periods and are the ones the design uses (the architecture's
 lock-time budget, *dewfall-synth: architecture and budgets*, "Budgets", has the same steps).
 
-1. **Precharge** (50 periods, 200 ns). `hold` with `hsel` = vmid brings vctrl up to vmid, the
-   pump is off, the PFD and the divider are held.
+1. **Precharge** (50 periods, 200 ns). `hold` with `hsel` = vmid brings vctrl up to vmid, and
+   the closed shunt brings C1 along with it. The pump is off, the PFD and the divider are held.
+   `pre` stands from reset to the edge that ends the precharge, so the V-to-I's filter bypass
+   keeps its mirror gates on their diodes while the supply and the bias come up. It falls one
+   period before the first count releases the divider.
 2. **Search** (4 × 11 periods). For bit 3 down to 0 the trial code (the code so far with this
    bit set) goes on `band` with the divider held; the divider is released on the next ref edge
    k. The divided clock's count sets a flag on its 8th edge, and the flag crosses into `clk_ref`
@@ -114,9 +119,10 @@ lock-time budget, *dewfall-synth: architecture and budgets*, "Budgets", has the 
 4. **Low check** (39 periods, code 0 only). If the verify kept code 0, the same count runs at vlo.
    Code 0 still fast at vlo is `cal_fail` (design review R2: cal_fail is judged at the window's
    edges, where the range rows are).
-5. **Hand-over** (1 period). The divider is reset once more, and on the next ref edge k the
-   divider is released, the PFD's reset falls, `hold` falls and the pump turns on, all from the
-   same flops. The first divided edge comes about one reference period after edge k, so it meets
+5. **Hand-over** (1 period). The divider is reset once more and the shunt opens, while the
+   buffer still holds vctrl, so that the buffer takes the gate's charge. On the next ref edge k
+   the divider is released, the PFD's reset falls, `hold` falls and the pump turns on, all from
+   the same flops. The first divided edge comes about one reference period after edge k, so it meets
    ref edge k + 1 at a PFD that is already out of reset (second plan review, case 2). The pump
    takes over from where the buffer left vctrl: vhi after a verify, vlo after a low check.
 
@@ -150,9 +156,31 @@ window, counted outside the hold.
 Loss of lock sets `lol` and clears `lock`. In search and track modes a new search starts; in
 preset and hold modes the loop parks.
 
-**Park** turns the pump off, holds vctrl at vmid, resets the PFD and the divider and keeps the
-band. It is left only by a register write or reset, so a reference that no band can hold gives
+**Park** turns the pump off, holds vctrl and C1 at vmid with the shunt closed, resets the PFD
+and the divider and keeps the band. It is left only by a register write or reset, so a reference that no band can hold gives
 `cal_fail` once and then nothing toggles (design review R7).
+
+## The shunt and the bypass
+
+The shunt follows `hold` everywhere but in the hand-over's period, and `pre` marks the
+precharge. This table lists every edge at which either of them moves.
+
+| event | `hold` | `shunt` | `pre` |
+|---|---|---|---|
+| reset | high | high | high |
+| restart by a write (a change of N in the run included) | high | high | high for 50 periods |
+| loss of lock, search and track modes | high | high | high for 50 periods |
+| loss of lock, preset and hold modes (park) | high | high | low |
+| `cal_fail` at the verify or the low check (park) | high | high | low |
+| end of the precharge | | low if the hand-over follows | low |
+| end of the verify or the low check, into the hand-over | high | low | low |
+| hand-over | low | low | low |
+| reference lost | high at once | high at once | unchanged |
+
+A write in the hand-over's period restarts the sequencer, which closes the shunt again before
+`hold` has fallen. `pre` rises with every precharge, not only the first. After a restart the bias
+has long settled and the mirror gates already sit on their diodes, so closing the bypass moves
+nothing, and one rule then covers a write or a reset in the middle of the first precharge.
 
 ## Reference lost
 
@@ -160,8 +188,8 @@ The watchdog counts divided edges in two counters on `div_clk`, one held clear w
 high and the other while it is low. A reference stuck at either level lets one counter reach 4,
 and a flop then sets `ref_lost` at once. While `ref_lost` stands, `lock` is forced low, `lol`
 high, `cp_en` low, `hold` high and `hsel` to vmid, with no `clk_ref` edge needed (design review
-R6; second plan review, case 5). Two `clk_ref` flops hold `ref_lost` for two edges after the
-reference comes back; the sequencer then records `lol` and starts a new search (search and track
+R6; second plan review, case 5), and `shunt` is forced high with `hold`. Two `clk_ref` flops
+hold `ref_lost` for two edges after the reference comes back; the sequencer then records `lol` and starts a new search (search and track
 modes) or parks (preset and hold modes). While the divider is held both counters are clear.
 
 We count at a fixed level of `clk_ref` rather than passing a toggle across because the divided
@@ -182,22 +210,32 @@ aliases and reads as a stuck reference (see the design notes).
 The logic bench (`python3 -m dewfall.logic`, Icarus under cocotb) closes the loop around the
 time model (`dewfall.timemodel.Plant`) and runs `Controller` on the same periods. Every case
 checks its own outcome and that the RTL and the reference agree at every edge, outputs and
-STATUS word alike. The cases use each corner's tuning tables from the blocks bench where
-`tests/cases` holds them, and otherwise tables built from the range figures of *dewfall-synth*, "Results".
+STATUS word alike. Every case also checks `pre` and `shunt` against their rule over its whole
+run. `pre` must stand for exactly 50 periods from reset, from each of the bench's writes and
+resets or from a loss of lock (counted from the last of these), only beside the precharge's other
+outputs, and the divider must be released one period after it falls. `shunt` must never stand
+without `hold`, must rise with it, and may be open with `hold` high for one period only, followed
+by the hand-over or by a restart that closes it again. The cases use each corner's tuning tables
+from the blocks bench where `tests/cases` holds them, and otherwise tables built from the range
+figures of *dewfall-synth*, "Results". In hold the time model lets C1 follow vctrl through R1, and
+through R1 beside a 600 Ω shunt while `shunt` stands (the middle of the shunt's budget, which no
+bench measures yet).
 
 | case | checks |
 |---|---|
 | search, tt / ss / ff, N = 16, 20, 24 | lock within 375 reference periods (1.5 µs at 250 MHz), the band's window holds the target, no loss of lock, no cal_fail |
 | R1, ss, N = 24, target 80 % of a step above vmid | lock in time, vctrl inside the window |
 | R2, ss, N = 16, target between f(0, vlo) and f(0, vmid) | lock on band 0, no cal_fail |
-| reference too slow (tt, N = 16) and too fast (tt, N = 24) | cal_fail once, parked, no output toggles, never locked |
-| reference stuck high and stuck low | lock cleared, lol set, pump off and vctrl held within four periods of the last edge |
+| reference too slow (tt, N = 16) and too fast (tt, N = 24) | cal_fail once, parked with the shunt closed and `pre` low, no output toggles, never locked |
+| reference stuck high and stuck low | lock cleared, lol set, pump off, vctrl held and the shunt closed within four periods of the last edge |
 | 10 ps rms edge jitter in lock (seed 11) | no loss of lock over 1000 periods |
 | step 14 → 15 in lock at ss, from heating | the step comes, lock held through its tail, no slip |
 | end bands, the outer comparator reading out of window (15 mV offset) | lock, the band stays at 0 or 15 |
 | reset in the middle of the search | lock in time after the reset |
-| mode changes: hold, track, preset, search at N = 24 | hold and track keep the lock; preset and search restart and lock in time; lol only from the change of N |
-| N changed in lock, 20 → 24 and 24 → 16, in each mode, tt and ss | relock within 375 periods, on a band whose window holds the target (the written band in preset and hold modes), lol set at the write and kept, lock held 250 periods, no cal_fail |
+| mode changes: hold, track, preset, search at N = 24 | hold and track keep the lock with `pre` low and the shunt open; preset and search restart (`pre` for 50 periods) and lock in time; lol only from the change of N |
+| N changed in lock, 20 → 24 and 24 → 16, in each mode, tt and ss | relock within 375 periods, on a band whose window holds the target (the written band in preset and hold modes), `pre` for 50 periods from the write, lol set at the write and kept, lock held 250 periods, no cal_fail |
+| vctrl and C1 upset to 0 V in lock on band 0 (tt, N = 16), search and preset modes | lock lost and lol set; search mode: `pre` for 50 periods from the loss of lock and a relock; preset mode: parked with the shunt closed and `pre` low, then a write, `pre` for 50 periods and a relock |
+| a write in the hand-over's period (tt, preset mode) | the write closes the shunt again with the pump off, then lock on the preset band |
 | −20 → 110 °C in 100 µs at N = 16, 20 and 24 (tt, track mode, vctrl starting 8 mV inside the edge that the drift crosses) | at least one band step, lock held, no slip |
 
 The Icarus reset test (`tb/reset_tb.sv`) counts output bits that are X or Z in reset, just after
