@@ -11,6 +11,9 @@ from dewfall.signals import HSEL, N_OF_NSEL, NSEL, Controls, Period
 
 TAP_NAMES = {code: name for name, code in HSEL.items()}
 SETTLE_DECADES = math.log(100.0)   # the buffer bench times a hold step to 1 % of its size
+# The filter's shunt across R1, closed by the logic while the buffer holds: the middle of its
+# 400 to 800 Ohm budget, as no bench measures the path yet.
+SHUNT_R = 600.0
 F_FLOOR = 1e6                      # Hz
 NEWTON_TOL = 1e-7                  # ring cycles
 
@@ -130,13 +133,16 @@ class Plant:
     temp is a number or a function of time (C). The reference runs at f_ref (default
     parts.f_ref) with Gaussian edge jitter of rms `jitter` from a seeded generator; ref_stuck =
     ("high" or "low", t) stops its edges from t on, after which periods go on at 1/parts.f_ref
-    with no edge. hold_settle is the buffer's settling time to 1 % of a hold step. offset_above
-    and offset_below default to parts.comparator_offset. vctrl starts at 0 V (power-up) unless
-    given, with C1 and the branch at the same voltage.
+    with no edge. hold_settle is the buffer's settling time to 1 % of a hold step. In hold, C1
+    follows vctrl through R1, and through R1 beside r_shunt while the logic closes the shunt;
+    the logic never closes it with the pump on, and a period that asks for that is refused.
+    offset_above and offset_below default to parts.comparator_offset. vctrl starts at 0 V
+    (power-up) unless given, with C1 and the branch at the same voltage.
     """
 
     def __init__(self, parts, n, temp=None, f_ref=None, jitter=0.0, seed=1, ref_stuck=None,
-                 hold_settle=18e-9, offset_above=None, offset_below=None, vctrl=0.0, t_start=0.0):
+                 hold_settle=18e-9, offset_above=None, offset_below=None, vctrl=0.0, t_start=0.0,
+                 r_shunt=SHUNT_R):
         if n not in N_OF_NSEL.values():
             raise ValueError(f"N = {n} is not one of {sorted(N_OF_NSEL.values())}")
         if ref_stuck is not None and ref_stuck[0] not in ("high", "low"):
@@ -152,6 +158,11 @@ class Plant:
         self.rng = np.random.default_rng(seed)
         self.ref_stuck = ref_stuck
         self.hold_tau = hold_settle / SETTLE_DECADES
+        if not r_shunt > 0:
+            raise ValueError(f"shunt of {r_shunt} Ohm cannot be modelled")
+        self.taus_open = list(self.filter.taus)
+        self.taus_shunt = [parts.r1 * r_shunt / (parts.r1 + r_shunt) * parts.c1] + self.taus_open[1:]
+        self.hold_taus = self.taus_open
         self.taps = {"vlo": parts.vlo, "vmid": parts.vmid, "vhi": parts.vhi}
         offset = parts.comparator_offset
         self.limit_above = parts.vhi + (offset if offset_above is None else offset_above)
@@ -305,7 +316,7 @@ class Plant:
         u0 = self.x[0] - tap
         decay = math.exp(-a * s)
         x_new = [tap + u0 * decay]
-        for k, tau in enumerate(self.filter.taus, start=1):
+        for k, tau in enumerate(self.hold_taus, start=1):
             b = 1.0 / tau
             uk = self.x[k] - tap
             decay_b = math.exp(-b * s)
@@ -366,6 +377,8 @@ class Plant:
         ref_edge = self.edge_now
         if controls.nsel not in N_OF_NSEL or controls.hsel not in TAP_NAMES:
             raise ValueError(f"nsel {controls.nsel} or hsel {controls.hsel} selects nothing")
+        if controls.shunt and not controls.hold:
+            raise ValueError("the shunt across R1 is closed with the buffer not holding")
         n = N_OF_NSEL[controls.nsel]
         self.slips = 0
         self.error = math.nan
@@ -393,6 +406,7 @@ class Plant:
             self.v = self._vctrl_of_state()
         if controls.hold:
             self.hold_tap = self.taps[TAP_NAMES[controls.hsel]]
+            self.hold_taus = self.taus_shunt if controls.shunt else self.taus_open
         temp = self._temp_at(0.5 * (t0 + t1))
         self.osc.select(controls.band, temp)
         f_of = self.osc.f

@@ -244,3 +244,39 @@ def test_target_in_the_top_third_of_a_step_locks_in_the_next_band():
     run = scenarios.lock_run(plant, scenarios.default_controller()(n=20))
     assert run["band"] == 7 and run["t_lock"] < 1.5e-6
     assert parts.vlo < plant.vctrl < parts.vhi
+
+
+# ---------------------------------------------------------------- the shunt across R1 in hold
+
+@pytest.mark.parametrize("shunt", [False, True])
+def test_c1_follows_the_held_vctrl_through_r1_or_the_shunt(shunt):
+    """From 0 V held at vmid for the 50 periods of the precharge: C1 trails vctrl with R1 C1
+    (85 ns) with the shunt open and with (R1 beside the shunt) C1 with it closed."""
+    parts = typical_parts()
+    plant = Plant(parts, 20, vctrl=0.0, hold_settle=1e-12)
+    held = Controls(band=8, hold=True, hsel=HSEL["vmid"], shunt=shunt)
+    for _ in range(50):
+        plant.period(held)
+    tau = parts.c1 * (parts.r1 * 600.0 / (parts.r1 + 600.0) if shunt else parts.r1)
+    expected = parts.vmid * (1 - math.exp(-50 * T_REF / tau))
+    assert plant.voltages()[1] == pytest.approx(expected, rel=1e-6)
+    assert (parts.vmid - plant.voltages()[1] < 1e-3) == shunt
+
+
+def test_shunt_with_the_pump_driving_is_refused():
+    plant = Plant(typical_parts(), 20)
+    with pytest.raises(ValueError, match="shunt"):
+        plant.period(Controls(band=8, hold=False, cp_en=True, div_rst=False, pfd_rst=False, shunt=True))
+    with pytest.raises(ValueError, match="shunt"):
+        Plant(typical_parts(), 20, r_shunt=0.0)
+
+
+def test_logic_reference_hands_over_with_c1_on_the_tap():
+    """With the shunt, the verify's 39 periods at vhi leave C1 on vhi at the hand-over."""
+    parts = typical_parts()
+    plant = Plant(parts, 20, vctrl=0.0)
+    controller = scenarios.default_controller()(n=20)
+    for period, controls in scenarios.drive(plant, controller, 1.5e-6):
+        if controls.cp_en:
+            break
+    assert abs(plant.voltages()[1] - plant.voltages()[0]) < 1e-3
