@@ -1,13 +1,15 @@
 """Command bench `powerup`: the IP's start-up from vdd = 0 at one corner (design review of the
-first landing, L7).
+first landing, L7; of the second landing, S3 and S4).
 
-The start run is the whole IP on transistors through most of the supply ramp, and shows that the
-ring starts on its own. The slow run holds every block without a fast node (the
-ring, the dividers and the output buffer are left out, the ring's supply stood in by a resistor)
-for seven of the V-to-I's filter time constants, and gives the bias current, the buffer's precharge
-of vctrl and C1 to vmid, and the V-to-I's current. The resistor is the ring's supply over its
-current in the oscillator bench's tuning deck at the reset band with vctrl at vmid, the state that
-the precharge aims at. Neither power-up run sets a node inside the IP (no .ic, no .nodeset).
+The start run is the whole IP on transistors through the fast supply ramp, and shows that the
+ring starts on its own. The slow runs, one for each ramp, hold every block without a fast node
+(the ring, the dividers and the output buffer are left out, the ring's supply stood in by a
+resistor) until the figures are decided, and give the bias current, the buffer's precharge of
+vctrl and C1 to vmid, and the V-to-I's current. The resistor is the ring's supply over its current
+in the oscillator bench's tuning deck at the reset band with vctrl at vmid, the state that the
+precharge aims at. The logic's outputs follow its own timing: reset to the ramp's end, then the
+precharge, which ends with pre, then the search with vctrl held at vmid and the shunt closed.
+Neither power-up run sets a node inside the IP (no .ic, no .nodeset).
 """
 
 import os
@@ -23,14 +25,20 @@ ROOT = Path(__file__).resolve().parents[1]
 PLL = ROOT / "analog" / "pll.sp"
 
 # A supply switch or regulator inside a system on chip brings a domain up in tens of ns to a few
-# us. We take 100 ns, the fast end, where the slow filters lag the supply the most, and we assume
-# that the system's power-on reset releases the logic as the ramp ends.
-RAMP = 100e-9
+# us. The fast end, 100 ns, is where the slow filters lag the supply the most, and 1 us outlasts a
+# bypass timed from the bias (design review of the second landing, S4). We assume that the
+# system's power-on reset releases the logic as the ramp ends.
+RAMPS = (100e-9, 1e-6)
+RAMP = RAMPS[0]                           # the start run's
 T_REF = 4e-9
 PRECHARGE = 50 * T_REF                    # the sequencer's precharge, 50 reference periods
 T_SEARCH = RAMP + PRECHARGE               # the search's first count starts here
+# The bias and V-to-I rows give 300 ns from the start of the fast ramp to the search's first
+# count. On a slower ramp the same 300 ns are counted back from its first count.
+BUDGET = T_SEARCH
 
-# the logic's outputs in reset: band 8, pump off, buffer holding vmid, PFD and dividers held, N = 20
+# the logic's outputs in reset: band 8, pump off, buffer holding vmid with the shunt closed, PFD
+# and dividers held, N = 20, the V-to-I's filter bypass closed
 RESET = {"band0": 0, "band1": 0, "band2": 0, "band3": 1, "boost": 0, "cp_en": 0, "hold": 1,
          "hsel0": 0, "hsel1": 0, "pfd_rst": 1, "div_rst": 1, "nsel0": 1, "nsel1": 0, "pre": 1,
          "shunt": 1}
@@ -43,12 +51,18 @@ RESET_BAND = sum(RESET[f"band{bit}"] << bit for bit in range(4))
 # moved by under 0.01 ns; 200 ps once stopped at 55 ns (tt) and gained nothing at tt since.
 START_STOP = 0.95 * RAMP
 START_STEP = 150e-12
+# A ring that starts late runs again, once, to where its last cycles say the missing ones end,
+# with this much to spare. The rerun is cheaper than a longer first run: cycles, not time, cost.
+START_SPARE = 1.5
 SLOW_STEP = 2e-9
 # A slow run that stops with "timestep too small" (ff: at 134 ns, node ref, whole CI run of
 # a4d021d; 1 ns ran through) runs again at the next step here.
 SLOW_STEPS = (SLOW_STEP, 1e-9, 5e-10)
-# The slow run lasts the ramp and this many of the slowest time constants: the fewest with which a
-# single exponential of that time constant still passes the settling check (DRIFT_SHARE).
+# The slow run lasts to the search's first count and two of the slowest time constants, so that
+# the bypass's opening has one to decay before the settling check's window. A run whose figures
+# that does not decide runs again to the ramp and seven of them: the fewest with which a single
+# exponential from the ramp's end still passes the settling check (DRIFT_SHARE).
+SLOW_TAUS_SHORT = 2
 SLOW_TAUS = 7
 # The slowest filters are the V-to-I's: 200 kOhm and 2 pF on its fixed current's gate and on its
 # replica's mirror gate. The bias block's reference filter is 75 kOhm and 1 pF.
@@ -111,18 +125,37 @@ def reset_drivers():
     return lines
 
 
+def search_drivers(ramp):
+    """The logic's outputs from reset to the search: pre falls as the precharge ends, 200 ns after
+    the ramp, and the rest keep their reset values, which the search's counts at vmid share. The
+    run keeps them to its end and leaves out the verify's step to vhi (176 ns later) and the
+    hand-over, as every figure is due by the search's first count."""
+    lines = []
+    for node, bit in RESET.items():
+        if node == "pre":
+            lines += stim.logic(node, [1, 0], [t_search(ramp)])
+        else:
+            lines += stim.inverter(f"d_{node}", node, "0" if bit else "vdrv")
+    return lines
+
+
+def t_search(ramp):
+    """The search's first count: the reset ends with the ramp, then the precharge."""
+    return ramp + PRECHARGE
+
+
 def stopped_reference():
     # A reference that starts after the supply is the usual case. In reset it would clock only
     # the PFD, held clear, and the comparators.
     return ["* reference not running yet", *stim.inverter("d_ref", "ref", "vdrv")]
 
 
-def supplies():
-    ramp = f"pwl(0 0 {RAMP:.6g} {{vdd}})"
-    return [f"Vdd vdd 0 {ramp}", f"Vdrv vdrv 0 {ramp}"]
+def supplies(ramp=RAMP):
+    wave = f"pwl(0 0 {ramp:.6g} {{vdd}})"
+    return [f"Vdd vdd 0 {wave}", f"Vdrv vdrv 0 {wave}"]
 
 
-def start_deck(corner, name="start"):
+def start_deck(corner, name="start", stop=START_STOP):
     lines = [
         "* dewfall power-up: the whole IP on transistors from vdd = 0",
         f'.include "{corner.header}"',
@@ -136,12 +169,19 @@ def start_deck(corner, name="start"):
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll",
         "Cload clk_out 0 20f",
         *top.logic_loads(),
-        *spice.transient(1e-12, START_STOP, START_STEP, f"{name}.dat", START_VECTORS),
+        *spice.transient(1e-12, stop, START_STEP, f"{name}.dat", START_VECTORS),
     ]
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",))
 
 
-def slow_deck(corner, r_ring, name="slow", max_step=SLOW_STEP):
+def slow_stop(corner, ramp, long=False):
+    if long:
+        return ramp + SLOW_TAUS * slow_tau(corner)
+    return t_search(ramp) + SLOW_TAUS_SHORT * slow_tau(corner)
+
+
+def slow_deck(corner, r_ring, ramp=RAMP, name="slow", max_step=SLOW_STEP, stop=None):
+    stop = slow_stop(corner, ramp) if stop is None else stop
     lines = [
         "* dewfall power-up: the IP less its fast blocks from vdd = 0",
         f'.include "{corner.header}"',
@@ -149,22 +189,35 @@ def slow_deck(corner, r_ring, name="slow", max_step=SLOW_STEP):
         f'.include "{PLL}"',
         slow_top(),
         *GEAR,
-        *supplies(),
+        *supplies(ramp),
         *stopped_reference(),
-        *reset_drivers(),
+        *search_drivers(ramp),
         "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst pre shunt",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll_slow",
         f".param rring={r_ring:.6g}",
         *[line for node in ("lock_sample", "above", "below") for line in top.logic_load(node)],
-        *spice.transient(1e-12, RAMP + SLOW_TAUS * slow_tau(corner), max_step, f"{name}.dat", SLOW_VECTORS),
+        *spice.transient(1e-12, stop, max_step, f"{name}.dat", SLOW_VECTORS),
     ]
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",))
 
 
 # ---------------------------------------------------------------- measurements
 
+class NotSettled(measure.MeasureError):
+    """A quantity still moving at the run's end: a longer run may decide it."""
+
+
+class TooFewCycles(measure.MeasureError):
+    """The ring runs full-swing to the run's end but shows too few cycles: `more` seconds of
+    run would show the rest at its last period."""
+
+    def __init__(self, message, more):
+        super().__init__(message)
+        self.more = more
+
+
 def check_settled(t, q, tolerance, window, what):
-    """Raise MeasureError unless q moved less than DRIFT_SHARE of tolerance over the run's last
+    """Raise NotSettled unless q moved less than DRIFT_SHARE of tolerance over the run's last
     `window` seconds. Returns the movement."""
     t, q = np.asarray(t, float), np.asarray(q, float)
     if t[-1] - t[0] < window:
@@ -173,20 +226,21 @@ def check_settled(t, q, tolerance, window, what):
     tail = q[t >= t[-1] - window]
     drift = float(np.max(tail) - np.min(tail))
     if drift > DRIFT_SHARE * tolerance:
-        raise measure.MeasureError(f"{what} has not settled by the run's end: it moved {drift:.4g} over the "
-                                   f"last {window * 1e9:.0f} ns, more than {DRIFT_SHARE:g} of its tolerance {tolerance:.4g}")
+        raise NotSettled(f"{what} has not settled by the run's end: it moved {drift:.4g} over the "
+                         f"last {window * 1e9:.0f} ns, more than {DRIFT_SHARE:g} of its tolerance {tolerance:.4g}")
     return drift
 
 
 def settle_time(t, q, target, tolerance, what):
     """The time after which q stays within tolerance of target to the run's end (where it
-    crosses into that band, interpolated). Raises MeasureError where q ends outside it."""
+    crosses into that band, interpolated). Raises MeasureError where q ends outside it, and
+    where it never left it: a trace that shows no start-up has no settling time."""
     t, q = np.asarray(t, float), np.asarray(q, float)
     outside = np.abs(q - target) > tolerance
     if outside[-1]:
         raise measure.MeasureError(f"{what} ends {q[-1] - target:+.4g} from {target:.4g}, outside {tolerance:.4g}")
     if not outside.any():
-        return float(t[0])
+        raise measure.MeasureError(f"{what} never leaves {tolerance:.4g} of {target:.4g}: no start-up to time")
     i = int(np.nonzero(outside)[0][-1])
     edge = target + tolerance * np.sign(q[i] - target)
     return float(t[i] + (edge - q[i]) * (t[i + 1] - t[i]) / (q[i + 1] - q[i]))
@@ -229,7 +283,7 @@ def ring_start(t, v, vdd, t_end=None):
     t_end = t[-1] if t_end is None else t_end
     share = np.where(vdd > 0.05, v / np.maximum(vdd, 0.05), 0.0)
     edges = measure.crossings(t, share, 0.5, "rise")
-    if len(edges) < RING_CYCLES + 1:
+    if len(edges) < 3:
         raise measure.MeasureError(f"the ring shows {max(len(edges) - 1, 0)} cycles, need {RING_CYCLES}")
     periods = np.diff(edges)
     if t_end - edges[-1] > RING_GAP * periods[-1]:
@@ -246,8 +300,10 @@ def ring_start(t, v, vdd, t_end=None):
     bad = np.nonzero(~good)[0]
     first = int(bad[-1]) + 1 if len(bad) else 0
     if len(good) - first < RING_CYCLES:
-        raise measure.MeasureError(f"the ring's last run of full-swing cycles holds {len(good) - first}, "
-                                   f"need {RING_CYCLES}")
+        missing = RING_CYCLES - (len(good) - first)
+        more = max(edges[-1] + missing * periods[-1] - t_end, 0.0) + periods[-1]
+        raise TooFewCycles(f"the ring's last run of full-swing cycles holds {len(good) - first}, need {RING_CYCLES}",
+                           more)
     return float(edges[first]), edges[first:]
 
 
@@ -279,14 +335,16 @@ def ring_load(corner, log):
 
 
 def start_figures(corner, log):
-    deck = start_deck(corner)
     cpu = children_cpu()
-    spice.run(deck)
-    data = measure.read_wrdata(Path(corner.folder) / deck.outputs[0], START_VECTORS)
-    t = data["time"]
-    t_start, edges = ring_start(t, data["v(xpll.rout)"], data["v(vdd)"])
+    stop = START_STOP
+    try:
+        t, data, t_start, edges = start_run(corner, stop)
+    except TooFewCycles as short:
+        stop = stop + START_SPARE * short.more
+        log(f"powerup: start run to {START_STOP * 1e9:.0f} ns: {short}; running it again to {stop * 1e9:.1f} ns")
+        t, data, t_start, edges = start_run(corner, stop)
     last = edges[-RING_CYCLES - 1:]
-    log(f"powerup: start run (whole IP on transistors, {t[-1] * 1e9:.0f} ns, {children_cpu() - cpu:.0f} s of "
+    log(f"powerup: start run (whole IP on transistors, {t[-1] * 1e9:.1f} ns, {children_cpu() - cpu:.0f} s of "
         f"ngspice CPU): the ring runs full-swing from {t_start * 1e9:.2f} ns, {len(edges) - 1} cycles to the run's "
         f"end, {RING_CYCLES / (last[-1] - last[0]) / 1e9:.3f} GHz over the last {RING_CYCLES} with its supply at "
         f"{data['v(xpll.vring)'][-1]:.4f} V (not settled: the V-to-I's filters are still moving); at the end vctrl "
@@ -294,50 +352,92 @@ def start_figures(corner, log):
     return t_start
 
 
-def slow_figures(corner, r_ring, log):
-    tau = slow_tau(corner)
-    cpu = children_cpu()
-    step = spice.run_stepped(lambda max_step: slow_deck(corner, r_ring, max_step=max_step), SLOW_STEPS, log,
-                             "powerup: the slow run")
-    deck = slow_deck(corner, r_ring, max_step=step)
-    data = measure.read_wrdata(Path(corner.folder) / deck.outputs[0], SLOW_VECTORS)
+def start_run(corner, stop):
+    deck = start_deck(corner, stop=stop)
+    spice.run(deck)
+    data = measure.read_wrdata(Path(corner.folder) / deck.outputs[0], START_VECTORS)
     t = data["time"]
-    log(f"powerup: slow run (bias, V-to-I, ladder, buffer in hold, filter, pump off, PFD, sampler and comparators "
-        f"on transistors, the ring's supply into {r_ring:.1f} Ohm; {t[-1] * 1e9:.0f} ns, {children_cpu() - cpu:.0f} s "
-        f"of ngspice CPU). Settled means moving less than {DRIFT_SHARE:g} of the tolerance over the last "
-        f"{tau * 1e9:.0f} ns, the V-to-I's filter time constant at this corner")
-    found = {}
-    for what, vector in CURRENTS.items():
-        found[what] = current_figures(t, data[vector], tau, T_SEARCH, what)
-        final, settled, error = found[what]
-        log(f"powerup: {what} current {final * 1e6:.3f} uA, within {100 * CURRENT_TOLERANCE:g} % of it from "
-            f"{settled * 1e9:.1f} ns, {100 * error:+.2f} % at the search's start")
-    precharge, (t_vctrl, t_c1) = precharge_time(t, data["v(xpll.vctrl)"], data["v(xpll.xlpf.z)"],
-                                                data["v(xpll.vmid)"], tau, RAMP)
-    log(f"powerup: vctrl within {VOLTAGE_TOLERANCE * 1e3:g} mV of vmid from {t_vctrl * 1e9:.1f} ns, C1 from "
-        f"{t_c1 * 1e9:.1f} ns; at the end vctrl - vmid is "
-        f"{1e3 * (data['v(xpll.vctrl)'][-1] - data['v(xpll.vmid)'][-1]):+.3f} mV")
+    return (t, data, *ring_start(t, data["v(xpll.rout)"], data["v(vdd)"]))
+
+
+def slow_run(corner, r_ring, ramp, stop, name, log):
+    step = spice.run_stepped(lambda max_step: slow_deck(corner, r_ring, ramp, name, max_step, stop), SLOW_STEPS,
+                             log, f"powerup: the slow run of the {ramp * 1e9:.0f} ns ramp")
+    deck = slow_deck(corner, r_ring, ramp, name, step, stop)
+    return measure.read_wrdata(Path(corner.folder) / deck.outputs[0], SLOW_VECTORS)
+
+
+def slow_measure(data, tau, ramp):
+    """(currents, precharge, (vctrl's time, C1's time)) of one slow run: each current's end value,
+    settling time and error at the search's first count, and the precharge from the ramp's end."""
+    t = data["time"]
+    found = {what: current_figures(t, data[vector], tau, t_search(ramp), what) for what, vector in CURRENTS.items()}
+    precharge, times = precharge_time(t, data["v(xpll.vctrl)"], data["v(xpll.xlpf.z)"], data["v(xpll.vmid)"],
+                                      tau, ramp)
+    return found, precharge, times
+
+
+def slow_figures(corner, r_ring, ramp, log):
+    tau = slow_tau(corner)
+    name = f"slow_{ramp * 1e9:.0f}ns"
+    cpu = children_cpu()
+    data = slow_run(corner, r_ring, ramp, slow_stop(corner, ramp), name, log)
+    try:
+        found, precharge, (t_vctrl, t_c1) = slow_measure(data, tau, ramp)
+    except NotSettled as moving:
+        stop = slow_stop(corner, ramp, long=True)
+        log(f"powerup: the slow run of the {ramp * 1e9:.0f} ns ramp decides nothing: {moving}; running it again "
+            f"to {stop * 1e9:.0f} ns")
+        data = slow_run(corner, r_ring, ramp, stop, name, log)
+        found, precharge, (t_vctrl, t_c1) = slow_measure(data, tau, ramp)
+    t = data["time"]
+    shift = t_search(ramp) - BUDGET
+    log(f"powerup: slow run of the {ramp * 1e9:.0f} ns ramp (bias, V-to-I, ladder, buffer in hold with the shunt "
+        f"closed, filter, pump off, PFD, sampler and comparators on transistors, the ring's supply into "
+        f"{r_ring:.1f} Ohm; pre falls at {t_search(ramp) * 1e9:.0f} ns; {t[-1] * 1e9:.0f} ns, "
+        f"{children_cpu() - cpu:.0f} s of ngspice CPU). Settled means moving less than {DRIFT_SHARE:g} of the "
+        f"tolerance over the last {tau * 1e9:.0f} ns, the V-to-I's filter time constant at this corner")
+    for what, (final, settled, error) in found.items():
+        log(f"powerup: {ramp * 1e9:.0f} ns ramp: {what} current {final * 1e6:.3f} uA, within "
+            f"{100 * CURRENT_TOLERANCE:g} % of it from {settled * 1e9:.1f} ns ({(settled - shift) * 1e9:.1f} ns on "
+            f"the rows' count), {100 * error:+.2f} % at the search's first count")
+    log(f"powerup: {ramp * 1e9:.0f} ns ramp: vctrl within {VOLTAGE_TOLERANCE * 1e3:g} mV of vmid from "
+        f"{t_vctrl * 1e9:.1f} ns, C1 from {t_c1 * 1e9:.1f} ns, so {precharge * 1e9:.1f} ns after the ramp; at the "
+        f"end vctrl - vmid is {1e3 * (data['v(xpll.vctrl)'][-1] - data['v(xpll.vmid)'][-1]):+.3f} mV")
     return found, precharge
 
 
 def run_bench(corner, log=print):
-    log(f"powerup: corner {corner}; vdd and the logic's supply ramp from 0 over {RAMP * 1e9:.0f} ns with the logic "
-        f"in reset (band {RESET_BAND}, buffer holding vmid, pump off, PFD and dividers held, N = 20); the reset is "
-        f"taken to end with the ramp, so the precharge ends and the search starts at {T_SEARCH * 1e9:.0f} ns")
+    log(f"powerup: corner {corner}; vdd and the logic's supply ramp from 0 over "
+        f"{' and '.join(f'{ramp * 1e9:.0f}' for ramp in RAMPS)} ns with the logic in reset (band {RESET_BAND}, "
+        f"buffer holding vmid with the shunt closed, pump off, PFD and dividers held, N = 20, pre high) until the "
+        f"ramp's end, then in the precharge for {PRECHARGE * 1e9:.0f} ns, after which pre falls and the search "
+        f"starts. The bias and V-to-I settling times are counted from {BUDGET * 1e9:.0f} ns before the search's "
+        f"first count (from vdd's start on the {RAMP * 1e9:.0f} ns ramp); the start run is of the "
+        f"{RAMP * 1e9:.0f} ns ramp alone")
     figures = {"ring_start_ns": start_figures(corner, log) * 1e9}
     r_ring, i_tuned = ring_load(corner, log)
-    found, precharge = slow_figures(corner, r_ring, log)
-    figures["bias_ua"] = found["pump bias"][0] * 1e6
-    figures["bias_settle_ns"] = max(found[what][1] for what in ("pump bias", "buffer bias", "V-to-I bias")) * 1e9
-    figures["v2i_settle_ns"] = found["V-to-I output"][1] * 1e9
-    figures["v2i_error_pct"] = 100 * found["V-to-I output"][2]
-    figures["precharge_ns"] = precharge * 1e9
-    log(f"powerup: the slow run's V-to-I output ends {100 * (found['V-to-I output'][0] / i_tuned - 1):+.2f} % from "
-        f"the tuning run's ring current")
-    log("powerup: ring_start_ns (from the ramp's start) from the start run; bias_ua (the pump's bias), "
-        "bias_settle_ns (the last of the three bias outputs, from the ramp's start), v2i_settle_ns (from the "
-        "ramp's start), v2i_error_pct (the V-to-I's output at the search's start against its settled value) and "
-        "precharge_ns (from the ramp's end) from the slow run")
+    bias = ("pump bias", "buffer bias", "V-to-I bias")
+    worst = {"bias_settle_ns": -np.inf, "v2i_settle_ns": -np.inf, "precharge_ns": -np.inf}
+    v2i_error = 0.0
+    for ramp in RAMPS:
+        found, precharge = slow_figures(corner, r_ring, ramp, log)
+        shift = t_search(ramp) - BUDGET
+        if ramp == RAMP:
+            figures["bias_ua"] = found["pump bias"][0] * 1e6
+            log(f"powerup: the slow run's V-to-I output ends {100 * (found['V-to-I output'][0] / i_tuned - 1):+.2f} % "
+                f"from the tuning run's ring current")
+        worst["bias_settle_ns"] = max(worst["bias_settle_ns"], (max(found[what][1] for what in bias) - shift) * 1e9)
+        worst["v2i_settle_ns"] = max(worst["v2i_settle_ns"], (found["V-to-I output"][1] - shift) * 1e9)
+        worst["precharge_ns"] = max(worst["precharge_ns"], precharge * 1e9)
+        error = 100 * found["V-to-I output"][2]
+        v2i_error = error if abs(error) > abs(v2i_error) else v2i_error
+    figures.update(worst)
+    figures["v2i_error_pct"] = v2i_error
+    log("powerup: ring_start_ns (from the ramp's start) from the start run; bias_ua (the pump's bias) from the "
+        "fast ramp's slow run; the worst of both ramps' slow runs for bias_settle_ns (the last of the three bias "
+        "outputs) and v2i_settle_ns, both on the rows' count, v2i_error_pct (the V-to-I's output at the search's "
+        "first count against its settled value) and precharge_ns (from the ramp's end)")
     log(f"powerup: ngspice CPU time of the bench {children_cpu():.0f} s")
     return figures
 

@@ -56,6 +56,13 @@ def test_settle_time_from_above_and_below():
     assert above == pytest.approx(TAU * np.log(50), abs=1e-9)
 
 
+def test_settle_time_of_a_trace_that_never_left_its_tolerance_fails():
+    t = np.linspace(0, 2 * TAU, 1001)
+    for flat in (np.ones_like(t), 1 + 0.005 * np.sin(t / TAU)):
+        with pytest.raises(measure.MeasureError, match="never leaves"):
+            powerup.settle_time(t, flat, 1.0, 0.01, "q")
+
+
 def test_settle_time_ending_outside_fails():
     t = np.linspace(0, 2 * TAU, 1001)
     with pytest.raises(measure.MeasureError, match="outside"):
@@ -169,6 +176,20 @@ def test_reset_drivers_give_the_reset_values():
     assert "Nd_band0p band0 vdrv vdrv vdrv pmos_lvt l=20n nfin=4" in lines
 
 
+def test_slow_run_drops_pre_as_the_precharge_ends(corner):
+    for ramp in powerup.RAMPS:
+        text = powerup.slow_deck(corner, 230.0, ramp).text
+        fall = ramp + powerup.PRECHARGE
+        assert f"Vpre_in pre_in 0 pwl(0 0 {fall:.6g} 0 {fall + 10e-12:.6g} {{vdd}})" in text
+        assert "Nd_prep pre pre_in vdrv vdrv pmos_lvt l=20n nfin=4" in text
+        # the buffer holds with the shunt closed through the search
+        assert "Nd_shuntp shunt 0 vdrv vdrv pmos_lvt l=20n nfin=4" in text
+        assert "Nd_holdp hold 0 vdrv vdrv pmos_lvt l=20n nfin=4" in text
+        assert f"tran 1e-12 {fall + powerup.SLOW_TAUS_SHORT * TAU:.6g} " in text
+    start = powerup.start_deck(corner).text
+    assert "Nd_prep pre 0 vdrv vdrv pmos_lvt l=20n nfin=4" in start
+
+
 def test_start_run_is_the_whole_ip(corner):
     text = powerup.start_deck(corner).text
     assert "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll\n" in text
@@ -197,35 +218,51 @@ def write(path, data):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
 
 
-def fake_runs(corner, monkeypatch, drop=None, creep=False, slow_bias="buffer bias", stops=0):
-    """spice.run and the tuning run stood in: the start run's ring starts at 60 ns at 3 GHz;
-    the tuning run gives 0.46 V at 2 mA; in the slow run the bias outputs settle with 30 ns, and
-    40 ns for slow_bias, the V-to-I's output with TAU from the ramp's end, and vctrl and C1 reach
-    vmid with 20 and 30 ns."""
+def deck_stop(deck):
+    return float(re.search(r"^tran \S+ (\S+) ", deck.text, re.M).group(1))
+
+
+def fake_runs(corner, monkeypatch, drop=None, creep=False, slow_bias="buffer bias", stops=0, flat=None,
+              ring_on=60e-9, ring_f=3e9, v2i_tau=TAU, copy=None):
+    """spice.run and the tuning run stood in: the start run's ring starts at ring_on at 3 GHz;
+    the tuning run gives 0.46 V at 2 mA; in the slow run of the fast ramp the bias outputs settle
+    with 30 ns, and 40 ns for slow_bias, the V-to-I's output with TAU from the ramp's end, and
+    vctrl and C1 reach vmid with 20 and 30 ns. The slow run of a slower ramp is the same, later
+    by the difference of the ramps. `flat` names a vector that stays at its end value, and
+    copy = (a, b) makes vector a a copy of b."""
     bias_tau = {what: 40e-9 if what == slow_bias else 30e-9 for what in ("pump bias", "buffer bias", "V-to-I bias")}
 
     slow_steps = []
+    starts = []
 
     def run(deck):
-        if deck.name == "slow":
+        if deck.name.startswith("slow"):
             slow_steps.append(deck.text)
             if len(slow_steps) <= stops:
                 raise spice.SpiceError("doAnalyses: TRAN:  Timestep too small; time = 1.34e-07")
+        stop = deck_stop(deck)
         if deck.name == "start":
-            t = np.arange(0, powerup.START_STOP, 5e-12)
-            data = {"time": t, "v(vdd)": supply(t), "v(xpll.rout)": ring(t, 60e-9),
+            starts.append(stop)
+            t = np.arange(0, stop, 5e-12)
+            data = {"time": t, "v(vdd)": supply(t), "v(xpll.rout)": ring(t, ring_on, ring_f),
                     "v(xpll.vring)": np.full_like(t, 0.3), "v(xpll.vctrl)": supply(t) / 2,
                     "v(xpll.vmid)": supply(t) / 2}
         else:
-            t = np.linspace(0, powerup.RAMP + powerup.SLOW_TAUS * TAU, 8201)
-            vmid = supply(t) / 2
-            v2i = rising(t, 2e-3, TAU, powerup.RAMP) * (1 + (0.05 * t / t[-1] if creep else 0))
-            data = {"time": t, "v(vdd)": supply(t), "v(xpll.vctrl)": vmid * (1 - np.exp(-t / 20e-9)),
-                    "v(xpll.xlpf.z)": vmid * (1 - np.exp(-t / 30e-9)), "v(xpll.vmid)": vmid,
+            ramp = float(re.search(r"^Vdd vdd 0 pwl\(0 0 (\S+) ", deck.text, re.M).group(1))
+            t = np.linspace(0, stop, 8201)
+            late = t - (ramp - powerup.RAMP)
+            vmid = VDD / 2 * np.clip(t / ramp, 0, 1)
+            v2i = rising(late, 2e-3, v2i_tau, powerup.RAMP) * (1 + (0.05 * t / t[-1] if creep else 0))
+            data = {"time": t, "v(vdd)": 2 * vmid, "v(xpll.vctrl)": vmid * (1 - np.exp(-np.clip(late, 0, None) / 20e-9)),
+                    "v(xpll.xlpf.z)": vmid * (1 - np.exp(-np.clip(late, 0, None) / 30e-9)), "v(xpll.vmid)": vmid,
                     "v(xpll.vring)": v2i * 230, "i(v.xpll.vring_i)": v2i,
-                    "i(v.xpll.vicp_i)": rising(t, 10e-6, bias_tau["pump bias"]),
-                    "i(v.xpll.viugb_i)": rising(t, 10e-6, bias_tau["buffer bias"]),
-                    "i(v.xpll.viv2i_i)": rising(t, 20e-6, bias_tau["V-to-I bias"])}
+                    "i(v.xpll.vicp_i)": rising(late, 10e-6, bias_tau["pump bias"]),
+                    "i(v.xpll.viugb_i)": rising(late, 10e-6, bias_tau["buffer bias"]),
+                    "i(v.xpll.viv2i_i)": rising(late, 20e-6, bias_tau["V-to-I bias"])}
+        if flat in data:
+            data[flat] = np.full_like(t, data[flat][-1])
+        if copy and copy[0] in data:
+            data[copy[0]] = data[copy[1]]
         data.pop(drop, None)
         write(corner.folder / f"{deck.name}.dat", data)
         return "log"
@@ -236,13 +273,17 @@ def fake_runs(corner, monkeypatch, drop=None, creep=False, slow_bias="buffer bia
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(powerup.osc, "tune", tune)
+    return slow_steps, starts
 
 
 @pytest.mark.parametrize("slow_bias", ["pump bias", "buffer bias", "V-to-I bias"])
 def test_bench_figures_on_known_runs(corner, monkeypatch, slow_bias):
-    fake_runs(corner, monkeypatch, slow_bias=slow_bias)
+    slow, _ = fake_runs(corner, monkeypatch, slow_bias=slow_bias)
     lines = []
     figures = powerup.run_bench(corner, log=lines.append)
+    # both ramps, each run short and then long, as the V-to-I still moves at the short run's end
+    ramps = [float(re.search(r"^Vdd vdd 0 pwl\(0 0 (\S+) ", text, re.M).group(1)) for text in slow]
+    assert ramps == [100e-9, 100e-9, 1e-6, 1e-6]
     assert figures["ring_start_ns"] == pytest.approx(60 + 1e9 / 12e9, abs=0.01)
     assert figures["bias_ua"] == pytest.approx(10, rel=1e-4)
     assert figures["bias_settle_ns"] == pytest.approx(40 * np.log(100), rel=2e-3)       # the slowest output
@@ -253,6 +294,7 @@ def test_bench_figures_on_known_runs(corner, monkeypatch, slow_bias):
     assert figures["precharge_ns"] == pytest.approx(30 * np.log(VDD / 2 / 1e-3) - 100, rel=2e-3)
     assert any("230.0 Ohm" in line for line in lines)
     assert any("start run" in line and "ring_start_ns" in line for line in lines)
+    assert sum("decides nothing" in line for line in lines) == 2
 
 
 def test_a_slow_run_that_stops_runs_again_at_a_finer_step(corner, monkeypatch):
@@ -271,6 +313,37 @@ def test_bench_with_a_missing_vector_fails(corner, monkeypatch, drop):
     fake_runs(corner, monkeypatch, drop=drop)
     with pytest.raises(measure.MeasureError):
         powerup.run_bench(corner, log=lambda line: None)
+
+
+@pytest.mark.parametrize("flat, copy", [("i(v.xpll.vring_i)", None), ("i(v.xpll.vicp_i)", None),
+                                        (None, ("v(xpll.xlpf.z)", "v(xpll.vmid)"))])
+def test_bench_with_a_flat_trace_fails(corner, monkeypatch, flat, copy):
+    """A trace at its end value from the start, or C1 read on vmid itself (a probe on the wrong
+    node), gives no settling time, never 0 ns."""
+    fake_runs(corner, monkeypatch, flat=flat, copy=copy)
+    with pytest.raises(measure.MeasureError, match="never leaves"):
+        powerup.run_bench(corner, log=lambda line: None)
+
+
+def test_a_slow_run_that_decides_its_figures_runs_once(corner, monkeypatch):
+    slow, _ = fake_runs(corner, monkeypatch, v2i_tau=40e-9)
+    lines = []
+    figures = powerup.run_bench(corner, log=lines.append)
+    assert len(slow) == len(powerup.RAMPS)
+    assert not any("decides nothing" in line for line in lines)
+    assert figures["v2i_settle_ns"] == pytest.approx(100 + 40 * np.log(100), rel=2e-3)
+
+
+def test_a_ring_that_starts_late_runs_again_longer(corner, monkeypatch):
+    """A 0.5 GHz ring from 85 ns shows five cycles by the first stop; the rerun reaches its
+    eighth with room, and the start is the same."""
+    _, starts = fake_runs(corner, monkeypatch, ring_on=85e-9, ring_f=0.5e9)
+    lines = []
+    figures = powerup.run_bench(corner, log=lines.append)
+    assert starts[0] == pytest.approx(powerup.START_STOP)
+    assert len(starts) == 2 and starts[1] > 85e-9 + 9 / 0.5e9
+    assert figures["ring_start_ns"] == pytest.approx(85 + 0.5, abs=0.01)
+    assert any("running it again to" in line for line in lines)
 
 
 def test_bench_with_a_current_that_never_settles_fails(corner, monkeypatch):
@@ -308,8 +381,7 @@ Xv2i vctrl iv2i pre vring vdd 0 v2i
 Rring vring 0 218
 """
 
-START_VECTORS = ("v(vdd)", "i(vib)", "v(xv2i.pre)", "v(iv2i)", "v(xv2i.gf)", "v(xv2i.pr)",
-                 "v(xv2i.prf)")
+START_VECTORS = ("v(vdd)", "i(vib)", "v(pre)", "v(iv2i)", "v(xv2i.gf)", "v(xv2i.pr)", "v(xv2i.prf)")
 
 
 def start_bench(models, lines):
@@ -319,36 +391,43 @@ def start_bench(models, lines):
 
 def test_filter_bypass_is_off_in_operation(tmp_path, kit_models):
     probes = {"bypass_fn": "@n.xv2i.nbfn[ids]", "bypass_fp": "@n.xv2i.nbfp[ids]", "bypass_rn": "@n.xv2i.nbrn[ids]",
-              "bypass_rp": "@n.xv2i.nbrp[ids]", "bias": "i(vib)", "pre": "v(xv2i.pre)"}
-    control = ["Vdd vdd 0 0.7", ".control", "op"] + [f"print {vector}" for vector in probes.values()] + [".endc", ".end"]
+              "bypass_rp": "@n.xv2i.nbrp[ids]", "bias": "i(vib)", "pre": "v(pre)"}
+    control = ["Vdd vdd 0 0.7", "Vpre pre 0 0", ".control", "op"] + [f"print {vector}" for vector in probes.values()] \
+        + [".endc", ".end"]
     log = spice.run(spice.Deck(start_bench(kit_models, control), tmp_path, "startup_op", timeout=120))
     printed = {name.lower(): float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)}
     missing = [vector for vector in probes.values() if vector not in printed]
     assert not missing, f"ngspice printed no {missing}"
     found = {name: printed[vector] for name, vector in probes.items()}
 
-    # the bypass switches open, and carrying nothing against the 20 uA diode behind them
-    assert found["pre"] < 0.01
+    # pre low: the bypass switches open, and carrying nothing against the 20 uA diode behind them
+    assert found["pre"] == 0
     for name in ("bypass_fn", "bypass_fp", "bypass_rn", "bypass_rp"):
         assert abs(found[name]) < 1e-3 * abs(found["bias"]), (name, found)
 
 
-def test_filter_bypass_opens_after_the_bias_is_up(tmp_path, kit_models):
-    stop = 1000e-9
-    lines = [f"Vdd vdd 0 pwl(0 0 {powerup.RAMP:.6g} 0.7)", *powerup.GEAR,
+@pytest.mark.parametrize("ramp", powerup.RAMPS)
+def test_filter_bypass_holds_the_filters_until_pre_falls(tmp_path, kit_models, ramp):
+    """pre as the logic drives it: with the supply through reset, low from the search's first
+    count. The bias is up and both filters sit on their inputs when the bypass opens, and stay
+    there after it."""
+    fall = powerup.t_search(ramp)
+    stop = fall + 300e-9
+    lines = [f"Vdd vdd 0 pwl(0 0 {ramp:.6g} 0.7)",
+             f"Vpre pre 0 pwl(0 0 {ramp:.6g} 0.7 {fall:.6g} 0.7 {fall + 10e-12:.6g} 0)", *powerup.GEAR,
              *spice.transient(1e-12, stop, 2e-9, "startup.dat", START_VECTORS)]
-    deck = spice.Deck(start_bench(kit_models, lines), tmp_path, "startup", ("startup.dat",), timeout=120)
+    deck = spice.Deck(start_bench(kit_models, lines), tmp_path, "startup", ("startup.dat",), timeout=300)
     spice.run(deck)
     data = measure.read_wrdata(tmp_path / "startup.dat", START_VECTORS)
-    t, vdd, bias, pre = data["time"], data["v(vdd)"], data["i(vib)"], data["v(xv2i.pre)"]
+    t, bias = data["time"], data["i(vib)"]
 
-    bias_up = powerup.settle_time(t, bias, bias[-1], 0.01 * bias[-1], "V-to-I bias")
-    closed = np.nonzero(pre > vdd / 2)[0]
-    assert len(closed), "the bypass never closed"
-    opened = t[closed[-1]]
-    # closed from the ramp on, and open only once the bias is within 1 % of its end value
-    assert pre[np.searchsorted(t, 0.5 * powerup.RAMP)] > 0.9 * vdd[np.searchsorted(t, 0.5 * powerup.RAMP)]
-    assert bias_up < opened < stop - 100e-9
-    # the filters left on their end values
-    assert abs(data["v(xv2i.gf)"][-1] - data["v(iv2i)"][-1]) < 1e-3
-    assert abs(data["v(xv2i.prf)"][-1] - data["v(xv2i.pr)"][-1]) < 1e-3
+    def at(vector, when):
+        return float(np.interp(when, t, data[vector]))
+
+    # the bias up before the bypass opens (the samples to 1 ns ahead of pre's edge, whose gate
+    # charge kicks the bias output for a few ps)
+    before = t < fall - 1e-9
+    assert np.all(np.abs(bias[before][-20:] / bias[-1] - 1) < 0.01)
+    for filtered, source in (("v(xv2i.gf)", "v(iv2i)"), ("v(xv2i.prf)", "v(xv2i.pr)")):
+        for when in (fall - 1e-9, stop):
+            assert abs(at(filtered, when) - at(source, when)) < 1e-3, (filtered, when)
