@@ -19,9 +19,9 @@ Nk2 nk ibias vss vss nmos_lvt l=20n nfin=120     $ lower half of the sink stack
 * input pair: 32 single-fin units a side (m), so the 10 mV per-device threshold sigma averages
 * to ~2.5 mV of offset (an offset between vdum and vctrl is charge shared onto vctrl at every
 * pump edge); 0.16 uA/fin is weak inversion: Vgs ~ 0.19 V leaves the tail ~60 mV at vlo.
-* At ss, -20 C it leaves 28 mV, and the cold step to vlo settles in 136 ns (pending). 48 two-fin
-* units settled it in 24 ns, but their gates behind the tracking switches put a second R-C branch
-* on vctrl that the loop model's fit of vctrl's loads (one series R-C) missed by 2.6 %
+* At ss, -20 C it leaves 28 mV and half the tail current; the step to vlo still settles in 105 ns
+* with the filter's shunt closed. 48 two-fin units kept the tail, but their gates behind the tracking
+* switches put a second R-C branch on vctrl that the loop model's fit of vctrl's loads missed by 2.6 %
 Ni1 x vp tail vss nmos_lvt l=20n nfin=1 m=32   $ + input, 32 units
 * - input side: drain d is the mirror diode
 Ni2 d vn tail vss nmos_lvt l=20n nfin=1 m=32   $ - input, 32 units
@@ -52,6 +52,15 @@ Nm4_4 mx4 d vdd vdd pmos_lvt l=20n nfin=2
 * for the precharge
 Np1 out x po vdd pmos_lvt l=20n nfin=240         $ 150 uA at the mirror's density
 Np2 po x vdd vdd pmos_lvt l=20n nfin=240         $ upper half of the 2-stack
+* hold boost: a second output stage and sink while holding, so that a precharge from vdd after a
+* loss of lock slews C1 down at 300 uA, not 150. The copy keeps the stage's density, so x and the
+* hold level stay where they are (a sink alone moved x 40 mV and vctrl 1.4 mV low of the tap).
+Np3 out x pb vdd pmos_lvt l=20n nfin=240         $ copy of Np1
+Np4 pb x pc vdd pmos_lvt l=20n nfin=240          $ copy of Np2
+Np5 pc holdb vdd vdd pmos_lvt l=20n nfin=96      $ hold switch, a few mV at 150 uA
+Nk3 out ibias nk3 vss nmos_lvt l=20n nfin=120    $ copy of Nk1
+Nk4 nk3 ibias nk4 vss nmos_lvt l=20n nfin=120    $ copy of Nk2
+Nk5 nk4 hold vss vss nmos_lvt l=20n nfin=48      $ hold switch, a few mV at 150 uA
 * Miller compensation with a nulling resistor (~1/gm of the output stage). Cc sets the
 * crossover near 70 MHz: in hold the error while C1 still draws R1's current falls with the
 * loop gain at 1/(2 pi R1 C1); 0.6 pF took 120 ns to settle a falling step to 1 mV, 0.3 pF
@@ -129,6 +138,10 @@ Cw_vn vn 0 {cwire}
 Cw_vt vt 0 {cwire}
 Cw_cz cz 0 {cwire}
 Cw_po po 0 {cwire}
+Cw_pb pb 0 {cwire}
+Cw_pc pc 0 {cwire}
+Cw_nk3 nk3 0 {cwire}
+Cw_nk4 nk4 0 {cwire}
 Cw_md1 md1 0 {cwire}
 Cw_mx1 mx1 0 {cwire}
 Cw_md2 md2 0 {cwire}

@@ -214,6 +214,22 @@ def deck_parts(figures):
     return fields, options
 
 
+def ugb_notes(figures):
+    """What the ugb deck's figures mean, for the bench's log: the precharge row takes the slower
+    of its two starts, and the shunt's figures stand at this point alone."""
+    ugb = figures["ugb"]
+    return [
+        f"ugb_precharge_ns, {ugb['precharge_ns']} ns, is the slower of the precharges from 0 V (power-up, "
+        f"{ugb['precharge_ns_from_0']} ns) and from vdd (after a loss of lock, {ugb['precharge_ns_from_vdd']} ns), "
+        "each until vctrl and C1 are both within 1 mV of vmid for good, the shunt closed (ugb deck, transistors)",
+        f"ugb_settle_ns_worst, {ugb['settle_ns_worst']} ns, is the slowest 0.1 V hold step of vctrl to 1 mV with "
+        "the shunt closed; C1's own settling is ugb_c1_settle_ns_*",
+        f"ugb shunt at this point: path {ugb['shunt_path_ohm_min']} to {ugb['shunt_path_ohm_max']} Ohm over the "
+        f"window (on), off-leakage {ugb['shunt_leak_na']} nA into vctrl and C1 (largest over the window), "
+        f"charge at opening {ugb['shunt_charge_fc']} fC ({ugb['shunt_step_mv']} mV on vctrl once R1 has shared it)",
+    ]
+
+
 # ---------------------------------------------------------------- tuning
 
 def tap_volts(vdd):
@@ -811,6 +827,8 @@ def run_bench(corner, workers):
         say(f"deck {name}: schematic, benches/{name}.sp{form} at this point, {seconds[name]:.0f} s")
         for label, value in figures[name].items():
             print(f"{name}_{label} = {value}")
+    for line in ugb_notes(figures):
+        say(line)
     from_decks, plant_options = deck_parts(figures)
     say(f"from the decks into the model: pfd_reset {from_decks['pfd_reset'] * 1e12:.2f} ps (pfd reset_pulse_ps), "
         f"sampler_threshold {from_decks['sampler_threshold'] * 1e12:.2f} ps (pfd lock_threshold, smaller sign), "

@@ -20,6 +20,8 @@ Printed figures (architecture, "Benches and sign-off"), each naming its run in t
   divided edge, and the dividers' latency. The ten-cycle runs start from that run's lock state
   (vctrl and C1 trimmed by the ring's error over the fit's Kv), beside the settling run, and
   their errors count from the settling run's settled error.
+- handover_step_mv: vctrl's step at the hand-over from the buffer's hold to the pump, from a short
+  run of the blocks on vctrl (dewfall.handover) beside the settling run.
 - model_error_pct: the time model against the settling run's phase errors, where the model and
   the blocks bench's measurements are in the tree.
 """
@@ -34,7 +36,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dewfall import measure, osc, params, search, spice, stim, top
+from dewfall import handover, measure, osc, params, search, spice, stim, top
 
 ROOT = Path(__file__).resolve().parents[1]
 PLL = ROOT / "analog" / "pll.sp"
@@ -747,14 +749,16 @@ def run_bench(corner, log=print):
             f"{sign * OFFSET * 1e12:+.1f} ps from ref")
         return name, measure.read_wrdata(Path(corner.folder) / f"{name}.dat"), plan
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         cycle_jobs = [pool.submit(cycles, sign) for sign in (+1, -1)]
+        handover_job = pool.submit(handover.handover_step, corner, r_ring, log)
         settled = settling(corner, band, coefficients, v_lock, held, r_ring, tau, log,
                            beside=lambda: loop_parts(corner, band, coefficients, v_lock, taps, held.latency, log))
         cycle_data = [job.result() for job in cycle_jobs]
     lap("settling run and the two ten-cycle runs beside it")
     found, errors, v_start, v_end, c1_end, parts = settled
     figures["settled"] = found["settled"]
+    figures.update(handover_job.result())
     for name, value in found.items():
         log(f"loop: {name} from the settling run (behavioural oscillator and dividers, rest transistors)")
         figures[name] = value

@@ -6,6 +6,7 @@ import math
 from pathlib import Path
 
 import pytest
+import scipy.optimize
 
 from dewfall import blocks, measure, spice
 
@@ -85,6 +86,8 @@ def deck_run(deck, fixture, params, models, folder, cells=()):
 STEP = 0.1          # V, one tap step at vdd = 0.7
 BAND = 1e-3         # V, settled
 VMID = 0.35
+VDD = 0.7
+R1, C1 = 1.9e3, 45e-12   # at tt
 WINDOW_NS = 600     # each tap is held this long
 
 
@@ -93,8 +96,27 @@ def ugb(models, folder, up, down, gain=1.0, tail=0.0):
     return deck_run("ugb", "ugb_standin.sp", params, models, folder, cells=("lpf", "ladder"))
 
 
-def settle_ns(tau):
-    return tau * math.log(STEP / BAND) * 1e9
+def settle_ns(tau, start=STEP):
+    return tau * math.log(start / BAND) * 1e9
+
+
+def c1_settle_ns(tau, path, start=STEP):
+    """C1 behind R1 and the shunt's path (R1 || path, C1 at tt) from a vctrl that settles with
+    tau: the time its error falls to BAND for good."""
+    tau_c1 = 1 / (1 / R1 + 1 / path) * C1
+
+    def error(t):
+        return start * (tau * math.exp(-t / tau) - tau_c1 * math.exp(-t / tau_c1)) / (tau - tau_c1) - BAND
+    return scipy.optimize.brentq(error, settle_ns(tau, start) * 1e-9, 20 * tau) * 1e9
+
+
+def c1_bracket(found, tau, start=STEP):
+    """C1's settling time for the shunt's path at either end of what the deck measured."""
+    return [c1_settle_ns(tau, found[f"shunt_path_ohm_{end}"], start) for end in ("min", "max")]
+
+
+def within(value, bracket, rel=0.01):
+    return min(bracket) * (1 - rel) <= value <= max(bracket) * (1 + rel)
 
 
 @pytest.mark.parametrize("up, down", [
@@ -102,8 +124,8 @@ def settle_ns(tau):
     pytest.param(40e-9, 20e-9, id="rising_slower"),
 ])
 def test_ugb_settling_of_a_single_pole_hold(tmp_path, kit_models, up, down):
-    """Each step settles to 1 mV in tau * ln(100), the worst is the slower direction's, whichever
-    it is, and precharge (rising from 0 V) takes tau_up * ln(vmid / 1 mV)."""
+    """Each step of vctrl settles to 1 mV in tau * ln(100), the worst is the slower direction's,
+    whichever it is, and C1 follows through R1 and the shunt as two poles in cascade."""
     found = ugb(kit_models, tmp_path, up, down).clean()
     rising, falling = settle_ns(up), settle_ns(down)
     assert found["settle_ns_mid_hi"] == pytest.approx(rising, rel=0.01)
@@ -111,13 +133,31 @@ def test_ugb_settling_of_a_single_pole_hold(tmp_path, kit_models, up, down):
     assert found["settle_ns_hi_mid"] == pytest.approx(falling, rel=0.01)
     assert found["settle_ns_mid_lo"] == pytest.approx(falling, rel=0.01)
     assert found["settle_ns_worst"] == pytest.approx(max(rising, falling), rel=0.01)
-    assert found["precharge_ns"] == pytest.approx(up * math.log(VMID / BAND) * 1e9, rel=0.01)
+    assert within(found["c1_settle_ns_mid_hi"], c1_bracket(found, up))
+    assert within(found["c1_settle_ns_hi_mid"], c1_bracket(found, down))
+
+
+@pytest.mark.parametrize("up, down", [
+    pytest.param(20e-9, 40e-9, id="falling_slower"),
+    pytest.param(40e-9, 20e-9, id="rising_slower"),
+])
+def test_ugb_precharge_takes_the_slower_start(tmp_path, kit_models, up, down):
+    """The precharge from 0 V rises with tau_up and the one from vdd falls with tau_down, each
+    until C1 is within 1 mV as well; the row's figure is the slower of the two."""
+    found = ugb(kit_models, tmp_path, up, down).clean()
+    from_0 = c1_bracket(found, up, VMID)
+    from_vdd = c1_bracket(found, down, VDD - VMID)
+    assert within(found["precharge_ns_from_0"], from_0)
+    assert within(found["precharge_ns_from_vdd"], from_vdd)
+    assert found["precharge_ns"] == max(found["precharge_ns_from_0"], found["precharge_ns_from_vdd"])
 
 
 def test_ugb_slower_precharge_reads_larger(tmp_path, kit_models):
-    fast = ugb(kit_models, tmp_path, 20e-9, 40e-9).clean()
+    """Twice the hold's time constant, 1.65 times the precharge: C1's own lag does not double."""
+    fast = ugb(kit_models, tmp_path, 20e-9, 20e-9).clean()
     slow = ugb(kit_models, tmp_path, 40e-9, 20e-9).clean()
-    assert slow["precharge_ns"] > 1.9 * fast["precharge_ns"]
+    assert slow["precharge_ns_from_0"] > 1.5 * fast["precharge_ns_from_0"]
+    assert slow["precharge_ns"] > 1.5 * fast["precharge_ns"]
 
 
 def test_ugb_hold_that_stops_short_of_the_tap_fails(tmp_path, kit_models):

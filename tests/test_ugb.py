@@ -1,5 +1,6 @@
-"""Tests of the unity-gain buffer's own sizes on the kit's transistors."""
+"""Tests of the unity-gain buffer's and the hold shunt's own sizes on the kit's transistors."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -7,14 +8,147 @@ import pytest
 from dewfall import blocks, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-PAIR = "nfin=2 m=48"
-FORMER_PAIR = "nfin=1 m=32"
+
+# process, vdd and the passive spread of each corner
+CORNERS = {"tt": ("TT", 0.70, 1.0), "ss": ("SS", 0.665, 1.15), "ff": ("FF", 0.735, 0.85)}
+POINTS = [(corner, temp) for corner in CORNERS for temp in (-20, 110)]
+
+PATH_OHMS = (400.0, 800.0)
+LEAK_LIMIT = 1e-9
+CHARGE_LIMIT = 5e-15
+R1, C1 = 1.9e3, 45e-12
+
+
+def header(models, corner, temp):
+    process, vdd, spread = CORNERS[corner]
+    return (f'.include "{models.parent / f"7nm_{process}.pm"}"\n.option method=trap\n.temp {temp}\n'
+            f".param vdd={vdd} rscale={spread} cscale={spread} cwire=0.15f\n")
+
+
+def cells(*names):
+    return "\n".join((ROOT / "analog" / f"{name}.sp").read_text() for name in names)
+
+
+def window(corner):
+    vdd = CORNERS[corner][1]
+    return [vdd * (5 + k / 2) / 14 for k in range(9)]
+
+
+def run(tmp_path, name, text, figures):
+    log = spice.run(spice.Deck(text, tmp_path, name, timeout=300))
+    return {key: float(value) for key, value in blocks.log_figures(log, figures).items()}
+
+
+# ---------------------------------------------------------------- the hold shunt
+
+# the filter alone on an ideal vctrl; C1's node reached through a probe source
+SHUNT_DC = """* hold shunt on an ideal vctrl
+{header}
+{cells}
+vdd vdd 0 {{vdd}}
+vshunt shunt 0 {shunt}
+vctrl vctrl 0 0.35
+vprobe probe vctrl 0
+Rprobe probe xlpf.z 1m
+Xlpf vctrl shunt vdd 0 lpf
+* the gate inverter's state: without it a nested sweep at ss, -20 C found a false operating point
+* with the inverter's output above vdd
+.nodeset v(xlpf.shuntb)={shuntb}
+.control
+set num_threads=1
+* a repeated op at tt, 110 C came to wrong currents at some levels; a sweep runs through
+dc vprobe -1m 1m 1m vctrl {low} {high} {step}
+print i(vprobe)
+alter vprobe dc = 0
+dc vctrl {low} {high} {step}
+print i(vctrl)
+print v(xlpf.shuntb)
+.endc
+.end
+"""
+
+
+def shunt_dc(tmp_path, models, corner, temp, closed):
+    """[(vctrl, current with C1 1 mV above, 1 mV below, at vctrl)] over the window."""
+    vdd = CORNERS[corner][1]
+    levels = window(corner)
+    text = SHUNT_DC.format(header=header(models, corner, temp), cells=cells("lpf"), shunt=vdd if closed else 0,
+                           shuntb=0 if closed else vdd,
+                           low=f"{levels[0]:.6f}", high=f"{levels[-1] + 1e-6:.6f}", step=f"{levels[1] - levels[0]:.6f}")
+    log = spice.run(spice.Deck(text, tmp_path, "shunt_dc", timeout=300))
+    rows = [float(match[1]) for match in re.finditer(r"^\d+\s+(?:\S+\s+)?(\S+)\s*$", log, re.M)]
+    if len(rows) != 5 * len(levels):
+        raise AssertionError(f"{len(rows)} values, not {5 * len(levels)}: {log[-2000:]}")
+    probed, held, gate = rows[:3 * len(levels)], rows[3 * len(levels):4 * len(levels)], rows[4 * len(levels):]
+    assert all(abs(level - (0 if closed else vdd)) < 0.01 for level in gate), gate
+    return [(level, probed[3 * k + 2], probed[3 * k], held[k]) for k, level in enumerate(levels)]
+
+
+@pytest.mark.parametrize("corner, temp", POINTS)
+def test_shunt_path_within_its_band(tmp_path, kit_models, corner, temp):
+    """Closed, the path beside R1 is 400 to 800 Ohm over the window at every corner: C1 is never
+    shorted onto the buffer's output, and never left behind R1 alone."""
+    r1 = R1 * CORNERS[corner][2]
+    for level, plus, minus, _ in shunt_dc(tmp_path, kit_models, corner, temp, closed=True):
+        path = 1 / ((minus - plus) / 2e-3 - 1 / r1)
+        assert PATH_OHMS[0] < path < PATH_OHMS[1], (level, path)
+
+
+def test_shunt_leaks_under_a_nanoamp_when_open_at_ff_hot(tmp_path, kit_models):
+    for level, _, _, held in shunt_dc(tmp_path, kit_models, "ff", 110, closed=False):
+        assert abs(held) < LEAK_LIMIT, (level, held)
+
+
+# the shunt opens at 2 ns on an ideal vctrl at vmid; the charge left on C1 at 6 ns
+SHUNT_OPENING = """* hold shunt opening on an ideal vctrl
+{header}
+{cells}
+vdd vdd 0 {{vdd}}
+vctrl vctrl 0 {{7*vdd/14}}
+vin shuntin 0 pwl(0 0 2n 0 2.1n {{vdd}})
+Rin shuntin shuntr 1k
+Nd1 mid shuntr 0 0 nmos_lvt l=20n nfin=2
+Nd2 mid shuntr vdd vdd pmos_lvt l=20n nfin=3
+Nd3 shunt mid 0 0 nmos_lvt l=20n nfin=4
+Nd4 shunt mid vdd vdd pmos_lvt l=20n nfin=6
+Xlpf vctrl shunt vdd 0 lpf
+.csparam r1v={{1.9k*rscale}}
+.csparam c1v={{45p*cscale}}
+.control
+set num_threads=1
+tran 1p 6n 0 10p
+let ir1 = (v(xlpf.z)-v(vctrl))/r1v
+meas tran zbefore find v(xlpf.z) at=1.9n
+meas tran zafter find v(xlpf.z) at=6n
+meas tran carried integ ir1 from=1.9n to=6n
+let charge = c1v*(zafter-zbefore)+carried
+echo "charge = $&charge"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("corner, temp", [("ff", -20), ("ss", 110)])
+def test_shunt_charge_at_opening(tmp_path, kit_models, corner, temp):
+    """The charge that opening the shunt leaves on C1 (the buffer holds vctrl then) stays under
+    5 fC, so the hand-over step it makes is well under a tenth of a mV."""
+    text = SHUNT_OPENING.format(header=header(kit_models, corner, temp), cells=cells("lpf"))
+    found = run(tmp_path, "shunt_opening", text, ["charge"])
+    assert abs(found["charge"]) < CHARGE_LIMIT, found
+
+
+def test_lpf_sizes_are_the_tested_ones():
+    """The shunt's resistor and gate sizes that the tests above hold."""
+    text = (ROOT / "analog" / "lpf.sp").read_text()
+    assert re.search(r"^Rsh vctrl sh \{470\*rscale\}", text, re.M)
+    assert len(re.findall(r"^Nsh[np] sh shuntb? z v(ss|dd) [np]mos_lvt l=20n nfin=96 ", text, re.M)) == 2
+
+
+# ---------------------------------------------------------------- the buffer in hold
 
 # the buffer in hold on its bias and ladder at ss, -20 C, an ammeter in its tail
 BENCH = """* ugb tail at ss, -20 C
-.include "{models}"
-.temp -20
-.param vdd=0.665 rscale=1.15 cscale=1.15 cwire=0.15f
+{header}
 {cells}
 vdd vdd 0 {{vdd}}
 Xlad vlo vmid vhi vdd 0 ladder
@@ -49,29 +183,49 @@ echo "error_hi = $&error"
 """
 
 
-def tail_currents(tmp_path, models, ugb_text):
+def hold_points(tmp_path, models, ugb_text):
     """The buffer's tail current (A) and vctrl's distance from the tap (V), holding vlo and vhi."""
     if ugb_text.count("\nNt1 tail ") != 1:
         raise AssertionError("analog/ugb.sp has no single tail device Nt1 on net tail")
     ugb_text = ugb_text.replace("\nNt1 tail ", "\nVtail tail tail_i 0\nNt1 tail_i ")
-    cells = "\n".join((ROOT / "analog" / f"{name}.sp").read_text() for name in ("bias", "ladder")) + "\n" + ugb_text
-    deck = BENCH.format(models=models.parent / "7nm_SS.pm", cells=cells)
-    log = spice.run(spice.Deck(deck, tmp_path, "ugb_tail", timeout=120))
-    return {name: float(value) for name, value in blocks.log_figures(log, ["tail_lo", "error_lo", "tail_hi", "error_hi"]).items()}
+    text = BENCH.format(header=header(models, "ss", -20), cells=cells("bias", "ladder") + "\n" + ugb_text)
+    return run(tmp_path, "ugb_tail", text, ["tail_lo", "error_lo", "tail_hi", "error_hi"])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the input pair of 48 two-fin units that this test holds was "
-                   "taken back (its gates put a second R-C branch on vctrl that the model's load fit misses); the "
-                   "pair of 32 one-fin units leaves the tail 0.48 of its current at vlo, ss, -20 C (pending: "
-                   "hold_settling)")
-def test_tail_keeps_its_current_at_vlo_when_cold(tmp_path, kit_models):
-    text = (ROOT / "analog" / "ugb.sp").read_text()
-    assert text.count(PAIR) == 2, "the input pair's sizes changed: revisit this test's limits"
-    found = tail_currents(tmp_path / "now", kit_models, text)
-    assert 6e-6 < found["tail_hi"] < 10e-6, found
-    assert found["tail_lo"] > 0.6 * found["tail_hi"], found
+def test_hold_level_within_a_millivolt_with_the_boost(tmp_path, kit_models):
+    """The hold boost (a second output stage and sink) leaves the hold level within 1 mV of the
+    tap at both ends of the window, cold and slow."""
+    found = hold_points(tmp_path, kit_models, (ROOT / "analog" / "ugb.sp").read_text())
     assert abs(found["error_lo"]) < 1e-3 and abs(found["error_hi"]) < 1e-3, found
 
-    # the 32 one-fin units of the first landing crush the tail at vlo (about half its current)
-    former = tail_currents(tmp_path / "former", kit_models, text.replace(PAIR, FORMER_PAIR))
-    assert former["tail_lo"] < 0.55 * former["tail_hi"], former
+
+def test_hold_boost_of_a_sink_alone_moves_the_level(tmp_path, kit_models):
+    """Without the boost's output-stage copy the extra sink pulls x down and the hold level sits
+    more than 1 mV under the tap: the copy is what keeps it."""
+    text = (ROOT / "analog" / "ugb.sp").read_text()
+    copy = [line for line in text.splitlines() if re.match(r"^(Np[345]|Cw_p[bc]) ", line)]
+    assert len(copy) == 5, "the hold boost's output-stage copy changed: revisit this test"
+    for line in copy:
+        text = text.replace(line + "\n", "")
+    found = hold_points(tmp_path, kit_models, text)
+    assert min(found["error_lo"], found["error_hi"]) < -1e-3, found
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the input pair of 32 one-fin units leaves the tail 0.48 of "
+                   "its current at vlo, ss, -20 C; the hold settles within its 120 ns there with the shunt "
+                   "closed (105 ns), and the wider pair that kept the tail was taken back for the second R-C "
+                   "branch its gates put on vctrl")
+def test_tail_keeps_its_current_at_vlo_when_cold(tmp_path, kit_models):
+    found = hold_points(tmp_path, kit_models, (ROOT / "analog" / "ugb.sp").read_text())
+    assert 6e-6 < found["tail_hi"] < 10e-6, found
+    assert found["tail_lo"] > 0.6 * found["tail_hi"], found
+
+
+def test_blocks_log_says_what_the_precharge_row_reads():
+    figures = {"ugb": {"precharge_ns": "147.3", "precharge_ns_from_0": "129.0", "precharge_ns_from_vdd": "147.3",
+                       "settle_ns_worst": "94.5", "shunt_path_ohm_min": "642", "shunt_path_ohm_max": "688",
+                       "shunt_leak_na": "0.16", "shunt_charge_fc": "-0.25", "shunt_step_mv": "-0.005"}}
+    lines = blocks.ugb_notes(figures)
+    assert "147.3 ns, is the slower of the precharges from 0 V" in lines[0] and "from vdd" in lines[0]
+    assert "vctrl and C1 are both within 1 mV" in lines[0]
+    assert not any(re.match(r"\s*\w+\s*=", line) for line in lines)
