@@ -62,9 +62,9 @@ Nk3 out ibias nk3 vss nmos_lvt l=20n nfin=120    $ copy of Nk1
 Nk4 nk3 ibias nk4 vss nmos_lvt l=20n nfin=120    $ copy of Nk2
 Nk5 nk4 hold vss vss nmos_lvt l=20n nfin=48      $ hold switch, a few mV at 150 uA
 * Miller compensation with a nulling resistor (~1/gm of the output stage). Cc sets the
-* crossover near 70 MHz: in hold the error while C1 still draws R1's current falls with the
-* loop gain at 1/(2 pi R1 C1); 0.6 pF took 120 ns to settle a falling step to 1 mV, 0.3 pF
-* takes 25 ns with under 1 % overshoot on a tracking step
+* crossover near 70 MHz: in hold the error while C1 still draws its current through the
+* filter's shunt falls with the loop gain there. Before the shunt, 0.6 pF took 120 ns to settle
+* a falling step to 1 mV and 0.3 pF 25 ns, with under 1 % overshoot on a tracking step
 Rz x cz {500*rscale}
 Cc cz out {0.3p*cscale}
 * decoupling on vdum: the pump's switch-over charge (100 uA x 30 ps = 3 fC) moves it ~3 mV
