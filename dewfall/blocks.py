@@ -197,8 +197,9 @@ def number(figures, deck, name):
 def deck_parts(figures):
     """The model's parts from the block decks' figures: ({LoopParts field: value}, the time
     model's options). The sampler's threshold is the smaller of its two signs (lock_sample reads
-    1 soonest), the comparators' offset in LoopParts the more outward of the two, and the hold
-    buffer's settling its slowest step."""
+    1 soonest), the comparators' offset in LoopParts the more outward of the two, the hold
+    buffer's settling its slowest step, and the shunt across R1 its largest path over the window
+    (C1's slowest follow in hold)."""
     if number(figures, "pfd", "measure_failures") != 0:
         raise measure.MeasureError("deck pfd: measure_failures is not 0")
     threshold = min(number(figures, "pfd", "lock_threshold_pos_ps"), number(figures, "pfd", "lock_threshold_neg_ps"))
@@ -206,9 +207,10 @@ def deck_parts(figures):
     below = number(figures, "strongarm", "threshold_below_mv") * 1e-3
     fields = dict(pfd_reset=number(figures, "pfd", "reset_pulse_ps") * 1e-12, sampler_threshold=threshold * 1e-12,
                   comparator_offset=max(above, below))
-    options = dict(hold_settle=number(figures, "ugb", "settle_ns_worst") * 1e-9, offset_above=above, offset_below=below)
+    options = dict(hold_settle=number(figures, "ugb", "settle_ns_worst") * 1e-9, offset_above=above, offset_below=below,
+                   r_shunt=number(figures, "ugb", "shunt_path_ohm_max"))
     for name, value in (("reset_pulse_ps", fields["pfd_reset"]), ("lock threshold", threshold),
-                        ("settle_ns_worst", options["hold_settle"])):
+                        ("settle_ns_worst", options["hold_settle"]), ("shunt_path_ohm_max", options["r_shunt"])):
         if value <= 0:
             raise measure.MeasureError(f"block decks: {name} = {value:g} is not positive")
     return fields, options
@@ -834,7 +836,8 @@ def run_bench(corner, workers):
         f"sampler_threshold {from_decks['sampler_threshold'] * 1e12:.2f} ps (pfd lock_threshold, smaller sign), "
         f"comparator_offset {from_decks['comparator_offset'] * 1e3:.3f} mV (strongarm threshold_above_mv and "
         f"threshold_below_mv, the more outward; each its own side in the time model), hold settling "
-        f"{plant_options['hold_settle'] * 1e9:.2f} ns (ugb settle_ns_worst, time model)")
+        f"{plant_options['hold_settle'] * 1e9:.2f} ns (ugb settle_ns_worst, time model), shunt across R1 "
+        f"{plant_options['r_shunt']:.0f} Ohm (ugb shunt_path_ohm_max, time model)")
     say(f"block decks took {deck_time:.0f} s")
 
     volts = tap_volts(corner.vdd)

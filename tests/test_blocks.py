@@ -189,7 +189,7 @@ def deck_figures(pos="32.5", neg="30.1", above="-0.11", below="0.25", settle="19
     return {"pfd": {"reset_pulse_ps": "28.4", "lock_threshold_pos_ps": pos, "lock_threshold_neg_ps": neg,
                     "measure_failures": failures},
             "strongarm": {"threshold_above_mv": above, "threshold_below_mv": below},
-            "ugb": {"settle_ns_worst": settle}}
+            "ugb": {"settle_ns_worst": settle, "shunt_path_ohm_max": "688"}}
 
 
 def test_deck_parts_known_answer_in_both_orders():
@@ -199,6 +199,7 @@ def test_deck_parts_known_answer_in_both_orders():
         assert fields["sampler_threshold"] == pytest.approx(30.1e-12)
         assert fields["comparator_offset"] == pytest.approx(0.25e-3)
         assert options["hold_settle"] == pytest.approx(19.5e-9)
+        assert options["r_shunt"] == pytest.approx(688)
         assert (options["offset_above"], options["offset_below"]) == pytest.approx((float(above) * 1e-3, float(below) * 1e-3))
 
 
