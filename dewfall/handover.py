@@ -56,7 +56,7 @@ def deck(corner, r_ring, max_step=STEPS[0], name="handover"):
                   hsel0=([1], []), shunt=([1, 0], [t_open]),
                   hold=([1, 0], [t_hand]), cp_en=([0, 1], [t_hand]))
     lines = [
-        f"* dewfall hand-over: verify at vhi, shunt opening, hold to pump (vctrl's blocks on transistors)",
+        "* dewfall hand-over: verify at vhi, shunt opening, hold to pump (vctrl's blocks on transistors)",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         handover_top(),
