@@ -1,4 +1,4 @@
-* cp: current-steering charge pump, Icp ~ 107 uA, x2 with boost
+* cp: current-steering charge pump, Icp ~ 107 uA, x1.2 with boost
 
 .subckt cp up upb dn dnb boost vctrl vdum ibias en vdd vss
 
@@ -71,21 +71,67 @@ Cw_b1 b1 0 {32*cwire}
 Cw_b2 b2 0 {32*cwire}
 Cw_b3 b3 0 {32*cwire}
 
-* Eb, Bb: boost source into sub and sink from sdb
-Neb1 sub pb eb1 vdd pmos_lvt l=20n nfin=8 m=8              $ 8 units of 8 fins: E's current; boost needs no R9 match
-Neb2 eb1 pb eb2 vdd pmos_lvt l=20n nfin=8 m=8              $ 80 nm stack: output resistance
-Neb3 eb2 pb eb3 vdd pmos_lvt l=20n nfin=8 m=8              $ 80 nm stack
-Neb4 eb3 pb vdd vdd pmos_lvt l=20n nfin=8 m=8              $ source end of the stack
-Cw_eb1 eb1 0 {8*cwire}
-Cw_eb2 eb2 0 {8*cwire}
-Cw_eb3 eb3 0 {8*cwire}
-Nbb1 sdb nbx bb1 vss nmos_lvt l=20n nfin=4 m=8             $ 8 units of 4 fins: B's current
-Nbb2 bb1 nbx bb2 vss nmos_lvt l=20n nfin=4 m=8             $ 80 nm stack: output resistance
-Nbb3 bb2 nbx bb3 vss nmos_lvt l=20n nfin=4 m=8             $ 80 nm stack
-Nbb4 bb3 nbx vss vss nmos_lvt l=20n nfin=4 m=8             $ source end of the stack
-Cw_bb1 bb1 0 {8*cwire}
-Cw_bb2 bb2 0 {8*cwire}
-Cw_bb3 bb3 0 {8*cwire}
+* Eb, Bb: boost source into sub and sink from sdb, 0.2 of E and B (x1.2 with boost, the cap
+* that keeps every bandwidth under 12.5 MHz). Each is 32 units of 1-fin stacks, so the boost
+* branch matches as the pump does; a stack carries 0.2 of E's or B's unit at the same gate.
+Neb1 sub pb eb1 vdd pmos_lvt l=20n nfin=1 m=32             $ 32 units of a 10-deep stack (200 nm): 0.2 of E's 2-fin 80 nm unit
+Neb2 eb1 pb eb2 vdd pmos_lvt l=20n nfin=1 m=32             $ 200 nm stack
+Neb3 eb2 pb eb3 vdd pmos_lvt l=20n nfin=1 m=32             $ 200 nm stack
+Neb4 eb3 pb eb4 vdd pmos_lvt l=20n nfin=1 m=32             $ 200 nm stack
+Neb5 eb4 pb eb5 vdd pmos_lvt l=20n nfin=1 m=32             $ 200 nm stack
+Neb6 eb5 pb eb6 vdd pmos_lvt l=20n nfin=1 m=32             $ 200 nm stack
+Neb7 eb6 pb eb7 vdd pmos_lvt l=20n nfin=1 m=32             $ 200 nm stack
+Neb8 eb7 pb eb8 vdd pmos_lvt l=20n nfin=1 m=32             $ 200 nm stack
+Neb9 eb8 pb eb9 vdd pmos_lvt l=20n nfin=1 m=32             $ 200 nm stack
+Neb10 eb9 pb vdd vdd pmos_lvt l=20n nfin=1 m=32            $ source end of the stack
+Cw_eb1 eb1 0 {32*cwire}
+Cw_eb2 eb2 0 {32*cwire}
+Cw_eb3 eb3 0 {32*cwire}
+Cw_eb4 eb4 0 {32*cwire}
+Cw_eb5 eb5 0 {32*cwire}
+Cw_eb6 eb6 0 {32*cwire}
+Cw_eb7 eb7 0 {32*cwire}
+Cw_eb8 eb8 0 {32*cwire}
+Cw_eb9 eb9 0 {32*cwire}
+Nbb1 sdb nbx bb1 vss nmos_lvt l=20n nfin=1 m=32            $ 32 units of a 20-deep stack (400 nm): 0.2 of B's 1-fin 80 nm unit
+Nbb2 bb1 nbx bb2 vss nmos_lvt l=20n nfin=1 m=32            $ 400 nm stack
+Nbb3 bb2 nbx bb3 vss nmos_lvt l=20n nfin=1 m=32            $ 400 nm stack
+Nbb4 bb3 nbx bb4 vss nmos_lvt l=20n nfin=1 m=32            $ 400 nm stack
+Nbb5 bb4 nbx bb5 vss nmos_lvt l=20n nfin=1 m=32            $ 400 nm stack
+Nbb6 bb5 nbx bb6 vss nmos_lvt l=20n nfin=1 m=32            $ 400 nm stack
+Nbb7 bb6 nbx bb7 vss nmos_lvt l=20n nfin=1 m=32            $ 400 nm stack
+Nbb8 bb7 nbx bb8 vss nmos_lvt l=20n nfin=1 m=32            $ 400 nm stack
+Nbb9 bb8 nbx bb9 vss nmos_lvt l=20n nfin=1 m=32            $ 400 nm stack
+Nbb10 bb9 nbx bb10 vss nmos_lvt l=20n nfin=1 m=32          $ 400 nm stack
+Nbb11 bb10 nbx bb11 vss nmos_lvt l=20n nfin=1 m=32         $ 400 nm stack
+Nbb12 bb11 nbx bb12 vss nmos_lvt l=20n nfin=1 m=32         $ 400 nm stack
+Nbb13 bb12 nbx bb13 vss nmos_lvt l=20n nfin=1 m=32         $ 400 nm stack
+Nbb14 bb13 nbx bb14 vss nmos_lvt l=20n nfin=1 m=32         $ 400 nm stack
+Nbb15 bb14 nbx bb15 vss nmos_lvt l=20n nfin=1 m=32         $ 400 nm stack
+Nbb16 bb15 nbx bb16 vss nmos_lvt l=20n nfin=1 m=32         $ 400 nm stack
+Nbb17 bb16 nbx bb17 vss nmos_lvt l=20n nfin=1 m=32         $ 400 nm stack
+Nbb18 bb17 nbx bb18 vss nmos_lvt l=20n nfin=1 m=32         $ 400 nm stack
+Nbb19 bb18 nbx bb19 vss nmos_lvt l=20n nfin=1 m=32         $ 400 nm stack
+Nbb20 bb19 nbx vss vss nmos_lvt l=20n nfin=1 m=32          $ source end of the stack
+Cw_bb1 bb1 0 {32*cwire}
+Cw_bb2 bb2 0 {32*cwire}
+Cw_bb3 bb3 0 {32*cwire}
+Cw_bb4 bb4 0 {32*cwire}
+Cw_bb5 bb5 0 {32*cwire}
+Cw_bb6 bb6 0 {32*cwire}
+Cw_bb7 bb7 0 {32*cwire}
+Cw_bb8 bb8 0 {32*cwire}
+Cw_bb9 bb9 0 {32*cwire}
+Cw_bb10 bb10 0 {32*cwire}
+Cw_bb11 bb11 0 {32*cwire}
+Cw_bb12 bb12 0 {32*cwire}
+Cw_bb13 bb13 0 {32*cwire}
+Cw_bb14 bb14 0 {32*cwire}
+Cw_bb15 bb15 0 {32*cwire}
+Cw_bb16 bb16 0 {32*cwire}
+Cw_bb17 bb17 0 {32*cwire}
+Cw_bb18 bb18 0 {32*cwire}
+Cw_bb19 bb19 0 {32*cwire}
 
 * ---------------------------------------------------------------- bias
 * decoupling on the UP gate line: holds it through the steering edges
@@ -116,12 +162,12 @@ Nrs2 r vss rd vdd pmos_lvt l=20n nfin=40            $ copy of Nsu1 (on)
 
 * ---------------------------------------------------------------- boost switches
 * Bb and Eb stay biased; boost = 0 opens their drains, so they carry no current and their
-* stack nodes sit at the rail (gates parked at the rails would leave 192 stack nodes floating
-* between off devices, and the operating point would not converge)
+* stack nodes sit at the rail (gates parked at the rails would leave the stacks' inner nodes
+* floating between off devices, and the operating point would not converge)
 Nbi1 boostb boost vss vss nmos_lvt l=20n nfin=1    $ boost inverter, static control
 Nbi2 boostb boost vdd vdd pmos_lvt l=20n nfin=1    $ minimum device
-Nbs1 sd boost sdb vss nmos_lvt l=20n nfin=24       $ Bb into sd; as wide as Nsd1: ~20 mV at vlo
-Nbs2 su boostb sub vdd pmos_lvt l=20n nfin=40      $ Eb into su; as wide as Nsu1: ~20 mV at vhi
+Nbs1 sd boost sdb vss nmos_lvt l=20n nfin=6        $ Bb into sd: a quarter of Nsd1 for a fifth of its current
+Nbs2 su boostb sub vdd pmos_lvt l=20n nfin=10      $ Eb into su: a quarter of Nsu1 for a fifth of its current
 
 * ---------------------------------------------------------------- steering logic
 * gup = NAND(up, en): low puts su on vctrl; gupd = NOR(upb, enb): low puts su on vdum
@@ -151,7 +197,8 @@ Ngd3 gdnd dn vdd vdd pmos_lvt l=20n nfin=4         $ pull-up, turns the vdum swi
 Ngd4 gdnd en vdd vdd pmos_lvt l=20n nfin=4         $ pull-up when disabled
 
 * ---------------------------------------------------------------- steering switches
-* sized for 214 uA (boost) at the window's edge: ~40 mV drop at vhi (PMOS) and vlo (NMOS)
+* sized for the first cut's x2 boost (214 uA): ~40 mV drop at vhi (PMOS) and vlo (NMOS), about
+* 24 mV at the x1.2 boost's 128 uA
 Nsu1 vctrl gup su vdd pmos_lvt l=20n nfin=40       $ UP onto vctrl
 Nsu2 vdum gupd su vdd pmos_lvt l=20n nfin=40       $ UP into the dummy, matches Nsu1
 Nsd1 vctrl gdn sd vss nmos_lvt l=20n nfin=24       $ DN from vctrl

@@ -13,6 +13,7 @@
 *   leak_na_en0     |current| into vctrl with en = 0, up and dn high, worst of the three taps
 *   leak_na_idle    |current| into vctrl with en = 1, no pulses, worst of the three taps
 *   boost_up_ua, boost_dn_ua, boost_mismatch_pct   boost = 1, at vmid
+*   boost_ratio_max boosted over plain current, largest of UP and DN at vlo, vmid and vhi
 *   up_pulse_ps, dn_pulse_ps   width of the pulses at the pump's inputs, half swing
 *   ripple_mv       peak-to-peak on vctrl in lock, last two cycles
 *   drift_uv_cycle  net change of C1's voltage per cycle in lock, over two cycles (the
@@ -129,19 +130,36 @@ alter vset dc=$&vhiv
 op
 let tmp = -i(vset)
 set dn_vhi = $&tmp
-* boost, at vmid
+* boost, DN then UP, at each tap
 alter vbst dc=$&vddv
+alter vset dc=$&vlov
+op
+let tmp = -i(vset)
+set bdn_vlo = $&tmp
 alter vset dc=$&vmidv
 op
 let tmp = -i(vset)
 set bdn = $&tmp
+alter vset dc=$&vhiv
+op
+let tmp = -i(vset)
+set bdn_vhi = $&tmp
 alter vup dc=$&vddv
 alter vupb dc=0
 alter vdn dc=0
 alter vdnb dc=$&vddv
+alter vset dc=$&vlov
+op
+let tmp = i(vset)
+set bup_vlo = $&tmp
+alter vset dc=$&vmidv
 op
 let tmp = i(vset)
 set bup = $&tmp
+alter vset dc=$&vhiv
+op
+let tmp = i(vset)
+set bup_vhi = $&tmp
 alter vbst dc=0
 * leakage with en = 0, up and dn both high (worst: both switches would be on)
 alter vup dc=$&vddv
@@ -261,6 +279,14 @@ let leak_na_idle = leak_na_idle*1e9
 let boost_up_ua = $bup*1e6
 let boost_dn_ua = $bdn*1e6
 let boost_mismatch_pct = 200*($bup - $bdn)/($bup+$bdn)
+* the boosted current over the plain one, largest of UP and DN at the three taps
+let boost_ratio_max = $bup_vlo/$up_vlo
+foreach ratio $bup/$up_vmid $bup_vhi/$up_vhi $bdn_vlo/$dn_vlo $bdn/$dn_vmid $bdn_vhi/$dn_vhi
+  let this = $ratio
+  if this > boost_ratio_max
+    let boost_ratio_max = this
+  end
+end
 let cp_idd_ua = $idle_idd*1e6
 * a current below 50 uA means a pump state failed to bias (or an op did not converge)
 if up_ua_vmid < 50
@@ -291,6 +317,7 @@ if ok = 1
   echo "boost_up_ua = $&boost_up_ua"
   echo "boost_dn_ua = $&boost_dn_ua"
   echo "boost_mismatch_pct = $&boost_mismatch_pct"
+  echo "boost_ratio_max = $&boost_ratio_max"
   echo "cp_idd_ua = $&cp_idd_ua"
   echo "up_pulse_ps = $&up_pulse_ps"
   echo "dn_pulse_ps = $&dn_pulse_ps"

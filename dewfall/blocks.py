@@ -459,6 +459,21 @@ def pump_result(folder, name, volts, vdd):
     return tuple(volts), tuple(up), tuple(dn), boost_ratio, leakage
 
 
+def boosted_result(folder, name, volts):
+    """(volts, up, dn) of one pump run with boost on, UP into vctrl and DN out of it."""
+    up = read_sweep(Path(folder) / f"{name}_up_boost.dat", volts)
+    dn = -read_sweep(Path(folder) / f"{name}_dn_boost.dat", volts)
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise measure.MeasureError(f"{name}: boosted pump currents have the wrong sign: UP {up}, DN {dn}")
+    return tuple(volts), tuple(up), tuple(dn)
+
+
+def boosted_results(corner, folder, factors):
+    """{factor: (volts, up, dn)} with boost on, from the runs of pump_decks."""
+    volts = pump_volts(corner.vdd)
+    return {factor: boosted_result(folder, f"pump_r{factor:.2f}", volts) for factor in factors}
+
+
 def pump_currents(corner, folder, log=say, rscale=None, workers=1):
     """(volts, up, dn, boost_ratio, leakage): UP into vctrl and DN out of it over the window and
     a quarter of it beyond each end, the boost's ratio (mean over the window), and the net current out of vctrl
@@ -485,7 +500,10 @@ def pump_results(corner, folder, factors, logs, log=say):
         _, up, dn, boost_ratio, leakage = found[factor]
         log(f"pump currents, schematic (bias, cp, ugb, ladder; resistors at {factor:g} of nominal), uA: " + ", ".join(
             f"{v:.3f} V UP {u * 1e6:.2f} DN {d * 1e6:.2f}" for v, u, d in zip(volts, up, dn)))
-        log(f"pump at {factor:g} of nominal R: boost ratio {boost_ratio:.3f} (window mean), idle leakage out of "
+        _, up_boost, dn_boost = boosted_result(folder, f"pump_r{factor:.2f}", volts)
+        ratios = np.concatenate([np.divide(up_boost, up), np.divide(dn_boost, dn)])
+        log(f"pump at {factor:g} of nominal R: boost ratio {boost_ratio:.3f} (window mean; UP and DN "
+            f"{ratios.min():.3f} to {ratios.max():.3f} over the sweep), idle leakage out of "
             f"vctrl {leakage * 1e9:.3f} nA (largest in the window)")
     return found
 
@@ -832,17 +850,18 @@ def run_bench(corner, workers):
         say(f"run {deck.name}: {elapsed:.0f} s")
     logs = [text for text, _ in results]
     pumps = pump_results(corner, pump_folder, factors, logs[len(ripple_decks):len(ripple_decks) + len(factors)])
+    boosted = boosted_results(corner, pump_folder, factors)
     pump = pumps[min(pumps, key=lambda factor: abs(factor - rscale))]
     loads = loads_from_ac(ac_folder)
     ripple = ripple_from_runs(ripple_folder)
     say(f"pump, .ac and ripple runs took {runs_time:.0f} s")
 
     parts = parts_at(corner, tuning, pump, loads, from_decks)
-    save_parts(corner.folder / "parts.json", parts, pumps, rscale, cscale)
-    return model_figures(corner, parts, pumps, ripple, workers, plant_options)
+    save_parts(corner.folder / "parts.json", parts, pumps, rscale, cscale, boosted)
+    return model_figures(corner, parts, pumps, boosted, ripple, workers, plant_options)
 
 
-def model_figures(corner, parts, pumps, ripple, workers, plant_options=None):
+def model_figures(corner, parts, pumps, boosted, ripple, workers, plant_options=None):
     """The model's figures from the point's measured parts, printed as they come."""
     rscale, cscale = corner.params["rscale"], corner.params["cscale"]
     values = {}
@@ -856,26 +875,24 @@ def model_figures(corner, parts, pumps, ripple, workers, plant_options=None):
     values["ref_spur_dbc"] = spur
     figure("ref_spur_dbc", spur)
 
-    points = loopmodel.sweep(parts, rscale, cscale, pumps={factor: result[:3] for factor, result in pumps.items()})
+    points = loopmodel.rows_sweep(parts, rscale, cscale, {factor: result[:3] for factor, result in pumps.items()}, boosted)
     worst = loopmodel.extremes(points)
     say(f"sweep: {len(points)} cases (N 16, 20, 24; every band that holds the target; vlo, vmid, vhi; R and C "
-        f"each at 0.85, 1.00, 1.15 of nominal, the pump measured at each R; UP and DN current; sampling lag in the model)")
+        f"each at 0.85, 1.00, 1.15 of nominal, the pump measured at each R; UP and DN current; boost off and on, "
+        f"the boosted currents measured at each R; sampling lag in the model)")
     for key, point in worst.items():
         say(f"{key}: {point}")
-    say(f"bw_min_mhz, bw_max_mhz, pm_min_deg: {origin}")
+    say(f"bw_min_mhz, bw_max_mhz, pm_min_deg: {origin}, with boost off and on")
     values["bw_min_mhz"] = worst["bw_min"].f_c / 1e6
     values["bw_max_mhz"] = worst["bw_max"].f_c / 1e6
     values["pm_min_deg"] = worst["pm_min"].pm
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
         figure(name, values[name])
-    top_case = worst["bw_max"]
-    boosted = loopmodel.bandwidth_margin(parts, top_case.band, top_case.vctrl, top_case.n, boost=True, pump=top_case.pump)
-    say(f"with boost (x{parts.boost_ratio:.2f} pump), the bw_max case's band, N and vctrl at the corner's own R and C: "
-        f"{boosted[0] / 1e6:.3f} MHz, {boosted[1]:.2f} deg (not a row: boost acts for 300 ns after a band step)")
-    for position in loopmodel.WINDOW:
-        cases = [point for point in points if point.position == position]
-        say(f"  at {position}: bandwidth {min(p.f_c for p in cases) / 1e6:.3f} to {max(p.f_c for p in cases) / 1e6:.3f} MHz, "
-            f"margin from {min(p.pm for p in cases):.2f} deg")
+    for boost in (False, True):
+        for position in loopmodel.WINDOW:
+            cases = [point for point in points if point.position == position and point.boost == boost]
+            say(f"  boost {'on ' if boost else 'off'} at {position}: bandwidth {min(p.f_c for p in cases) / 1e6:.3f} to "
+                f"{max(p.f_c for p in cases) / 1e6:.3f} MHz, margin from {min(p.pm for p in cases):.2f} deg")
 
     lock_time = optional("scenarios", "lock_time")
     ramp = optional("scenarios", "ramp")
@@ -908,8 +925,9 @@ def model_figures(corner, parts, pumps, ripple, workers, plant_options=None):
     return values
 
 
-def save_parts(path, parts, pumps, rscale, cscale):
-    """The point's measured parts as JSON, for reading them again outside the bench."""
+def save_parts(path, parts, pumps, rscale, cscale, boosted=None):
+    """The point's measured parts as JSON, for reading them again outside the bench (the boosted
+    currents, where given, by load_boosted)."""
     data = {name: getattr(parts, name) for name in
             ("corner", "vdd", "temp", "vlo", "vmid", "vhi", "r1", "c1", "c2", "c_extra", "r_branch", "c_branch",
              "boost_ratio", "leakage", "pfd_reset", "sampler_threshold", "comparator_offset", "f_ref")}
@@ -918,12 +936,15 @@ def save_parts(path, parts, pumps, rscale, cscale):
                 tuning={"temps": list(parts.tuning.temps), "volts": list(parts.tuning.volts),
                         "freq": parts.tuning.freq.tolist(), "bands": list(parts.tuning.bands)},
                 pumps={f"{factor:g}": [list(map(float, part)) for part in result[:3]] for factor, result in pumps.items()})
+    if boosted is not None:
+        data["boosted"] = {f"{factor:g}": [list(map(float, part)) for part in result] for factor, result in boosted.items()}
     Path(path).write_text(json.dumps(data, indent=1, default=float))
 
 
 def load_parts(path):
     """(parts, pumps, rscale, cscale) from save_parts' file."""
     data = json.loads(Path(path).read_text())
+    data.pop("boosted", None)
     tuning = data.pop("tuning")
     pumps = {float(factor): tuple(map(tuple, part)) for factor, part in data.pop("pumps").items()}
     rscale, cscale = data.pop("rscale"), data.pop("cscale")
@@ -932,6 +953,14 @@ def load_parts(path):
     parts = LoopParts(tuning=Tuning(temps=tuple(tuning["temps"]), volts=tuple(tuning["volts"]),
                                     freq=np.array(tuning["freq"]), bands=tuple(tuning["bands"])), **data)
     return parts, pumps, rscale, cscale
+
+
+def load_boosted(path):
+    """{factor: (volts, up, dn)} with boost on from save_parts' file; a file without them raises."""
+    data = json.loads(Path(path).read_text())
+    if "boosted" not in data:
+        raise measure.MeasureError(f"{path}: no boosted pump currents")
+    return {float(factor): tuple(map(tuple, part)) for factor, part in data["boosted"].items()}
 
 
 def plot(png_path, runs):

@@ -205,11 +205,12 @@ class Point:
     pump: str
     f_c: float
     pm: float
+    boost: bool = False
 
     def __str__(self):
         return (f"N = {self.n}, band {self.band}, vctrl at {self.position} ({self.vctrl:.4f} V), "
-                f"R x{self.r_factor:.2f} C x{self.c_factor:.2f} of nominal, {self.pump.upper()} current: "
-                f"{self.f_c / 1e6:.3f} MHz, {self.pm:.2f} deg")
+                f"R x{self.r_factor:.2f} C x{self.c_factor:.2f} of nominal, {self.pump.upper()} current"
+                f"{' with boost' if self.boost else ''}: {self.f_c / 1e6:.3f} MHz, {self.pm:.2f} deg")
 
 
 def sweep(parts, rscale, cscale, ns=NS, factors=PASSIVE_FACTORS, boost=False, pumps=None):
@@ -217,8 +218,9 @@ def sweep(parts, rscale, cscale, ns=NS, factors=PASSIVE_FACTORS, boost=False, pu
     every factor of nominal (the parts come with the corner's rscale and cscale in them), and
     the UP and the DN current. pumps, where given, holds the pump currents measured with every
     resistor at each R factor ({factor: (volts, up, dn)}): the bias is resistor-referenced, so
-    Icp moves against R1. Without it the pump stays as measured at the corner. Returns the list
-    of Points; no holding band for some N raises."""
+    Icp moves against R1. With boost they are the boosted currents as measured, taken as they
+    are. Without pumps the pump stays as measured at the corner, times boost_ratio with boost.
+    Returns the list of Points; no holding band for some N raises."""
     _positive("rscale", rscale)
     _positive("cscale", cscale)
     if pumps is not None and set(pumps) != set(factors):
@@ -239,9 +241,17 @@ def sweep(parts, rscale, cscale, ns=NS, factors=PASSIVE_FACTORS, boost=False, pu
                     for position in WINDOW:
                         vctrl = window_voltage(parts, position)
                         for pump in PUMPS:
-                            f_c, pm = bandwidth_margin(scaled, band, vctrl, n, boost, pump)
-                            points.append(Point(n, band, position, vctrl, r_factor, c_factor, pump, f_c, pm))
+                            f_c, pm = bandwidth_margin(scaled, band, vctrl, n, boost and pumps is None, pump)
+                            points.append(Point(n, band, position, vctrl, r_factor, c_factor, pump, f_c, pm, boost))
     return points
+
+
+def rows_sweep(parts, rscale, cscale, pumps, boosted, ns=NS, factors=PASSIVE_FACTORS):
+    """The cases of the bandwidth and margin rows: sweep's every case with boost off (pumps) and
+    again with it on (boosted, the boosted currents at each R factor). Boost is a register
+    setting that raises the pump for 300 ns after any band step, so every case can see it."""
+    return (sweep(parts, rscale, cscale, ns, factors, boost=False, pumps=pumps)
+            + sweep(parts, rscale, cscale, ns, factors, boost=True, pumps=boosted))
 
 
 def extremes(points):

@@ -103,7 +103,7 @@ class LoopParts:
     c_extra: float = 0.0
     r_branch: float = 0.0
     c_branch: float = 0.0
-    boost_ratio: float = 2.0
+    boost_ratio: float = 1.2
     leakage: float = 0.0              # net current out of vctrl with the pump idle
     pfd_reset: float = 27e-12         # up and dn both high in lock
     sampler_threshold: float = 30e-12  # phase error above which lock_sample reads 1

@@ -139,6 +139,31 @@ def test_read_sweep(tmp_path):
         blocks.read_sweep(tmp_path / "none.dat", volts)
 
 
+def write_pump_runs(folder, name, volts, currents):
+    for state, values in currents.items():
+        (folder / f"{name}_{state}.dat").write_text("v-sweep i(vset)\n" + "".join(
+            f"{v:.6f} {i:.6e}\n" for v, i in zip(volts, values)))
+
+
+def test_pump_runs_give_both_the_plain_and_the_boosted_currents(tmp_path):
+    volts = blocks.pump_volts(0.7)
+    up, dn = 100e-6 - 10e-6 * (volts - 0.35), 100e-6 + 10e-6 * (volts - 0.35)
+    # i(vset) is into the holding source: UP flows out of it, DN into it
+    currents = {"up": up, "dn": -dn, "up_boost": 1.2 * up, "dn_boost": -1.19 * dn, "idle": np.full(len(volts), 1e-10)}
+    write_pump_runs(tmp_path, "pump_r1.00", volts, currents)
+    _, got_up, got_dn, ratio, leakage = blocks.pump_result(tmp_path, "pump_r1.00", volts, 0.7)
+    assert got_up == pytest.approx(tuple(up)) and got_dn == pytest.approx(tuple(dn))
+    assert ratio == pytest.approx(1.195, abs=1e-3)
+    _, boost_up, boost_dn = blocks.boosted_result(tmp_path, "pump_r1.00", volts)
+    assert boost_up == pytest.approx(tuple(1.2 * up)) and boost_dn == pytest.approx(tuple(1.19 * dn))
+    write_pump_runs(tmp_path, "pump_r1.00", volts, {"dn_boost": 1.19 * dn})
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        blocks.boosted_result(tmp_path, "pump_r1.00", volts)
+    (tmp_path / "pump_r1.00_up_boost.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        blocks.boosted_result(tmp_path, "pump_r1.00", volts)
+
+
 def spur_parts():
     # band b spans 4.4 + 0.5 b .. 5.6 + 0.5 b GHz; Kv 6 GHz/V in band 0, 12 GHz/V in band 1 (and up)
     volts = (0.25, 0.35, 0.45)
@@ -173,6 +198,13 @@ def test_parts_round_trip(tmp_path):
     assert pumps_back[0.85][1] == pumps[0.85][1]
     assert back.tuning.f(3, 0.4, 25.0) == pytest.approx(parts.tuning.f(3, 0.4, 25.0))
     assert (back.r1, back.c1, back.icp_up) == (parts.r1, parts.c1, parts.icp_up)
+    with pytest.raises(measure.MeasureError, match="boosted"):
+        blocks.load_boosted(tmp_path / "parts.json")
+    boosted = {factor: (volts, tuple(1.2 * x for x in up), tuple(1.2 * x for x in dn))
+               for factor, (volts, up, dn) in pumps.items()}
+    blocks.save_parts(tmp_path / "parts.json", parts, pumps, 1.15, 0.85, boosted)
+    assert blocks.load_boosted(tmp_path / "parts.json")[0.85][2] == pytest.approx(boosted[0.85][2])
+    assert blocks.load_parts(tmp_path / "parts.json")[1][0.85][1] == pumps[0.85][1]
 
 
 def test_pfd_short_form_keeps_the_lock_point_and_bisection():

@@ -98,8 +98,9 @@ def test_up_and_dn_currents_are_told_apart():
     dn = loopmodel.bandwidth_margin(parts, 0, 0.35, N, pump="dn")[0]
     mean = loopmodel.bandwidth_margin(parts, 0, 0.35, N)[0]
     assert up > mean > dn
+    # the default boost of a fifth more pump gives a little under a fifth more bandwidth
     boosted = loopmodel.bandwidth_margin(parts, 0, 0.35, N, boost=True, pump="dn")[0]
-    assert 1.7 < boosted / dn < 2.1
+    assert 1.1 < boosted / dn < 1.2
 
 
 def test_bandwidth_above_a_tenth_of_fref_is_refused():
@@ -218,3 +219,50 @@ def test_review_l1_case():
     # the comparators' first input filters, 20 kOhm and 1 pF each, both on vctrl
     for n, parts in l1_parts(r_branch=10e3, c_branch=2e-12).items():
         assert loopmodel.bandwidth_margin(parts, 15, 0.4275, n, pump="dn")[0] == pytest.approx(4.75e6, rel=0.03)
+
+
+def resistor_pumps(current):
+    """A resistor-referenced pump of `current` at nominal R, measured at each R factor."""
+    volts = (0.2, 0.5)
+    return {factor: (volts, (current / factor,) * 2, (current / factor,) * 2) for factor in loopmodel.PASSIVE_FACTORS}
+
+
+def test_rows_take_every_case_with_boost_off_and_on():
+    parts = make_parts(tuning=straight_tuning(bands=tuple(range(16)), step=0.5e9))
+    points = loopmodel.rows_sweep(parts, 1.0, 1.0, resistor_pumps(100e-6), resistor_pumps(120e-6), ns=(20,))
+    off = [point for point in points if not point.boost]
+    on = [point for point in points if point.boost]
+    assert len(off) == len(on) == len(loopmodel.sweep(parts, 1.0, 1.0, ns=(20,), pumps=resistor_pumps(100e-6)))
+    # the same cases in the same order, boost on taking 1.2 of the pump: a little under 1.2 of the bandwidth
+    for plain, boosted in zip(off, on):
+        assert (plain.n, plain.band, plain.position, plain.r_factor, plain.c_factor, plain.pump) == \
+               (boosted.n, boosted.band, boosted.position, boosted.r_factor, boosted.c_factor, boosted.pump)
+        assert 1.1 < boosted.f_c / plain.f_c < 1.2
+    worst = loopmodel.extremes(points)
+    assert worst["bw_max"].boost and not worst["bw_min"].boost
+    top = worst["bw_max"]
+    again = make_parts(up=120e-6 / top.r_factor, dn=120e-6 / top.r_factor, tuning=parts.tuning)
+    assert top.f_c == pytest.approx(loopmodel.bandwidth_margin(again.with_passives(top.r_factor, top.c_factor), top.band,
+                                                               top.vctrl, top.n, pump=top.pump)[0], rel=1e-9)
+    assert "with boost" in str(top) and "with boost" not in str(worst["bw_min"])
+
+
+def test_a_doubling_boost_breaks_the_bandwidth_row_where_a_fifth_holds():
+    # about 9 to 10 MHz with boost off, as at ff -20 C; x2 takes the top case past 12.5 MHz, x1.2 does not
+    parts = make_parts(tuning=straight_tuning(bands=tuple(range(16)), step=0.5e9))
+    plain = loopmodel.extremes(loopmodel.sweep(parts, 1.0, 1.0, ns=(20,), pumps=resistor_pumps(100e-6)))["bw_max"]
+    assert 9e6 < plain.f_c < 10.5e6
+    capped = loopmodel.rows_sweep(parts, 1.0, 1.0, resistor_pumps(100e-6), resistor_pumps(120e-6), ns=(20,))
+    doubled = loopmodel.rows_sweep(parts, 1.0, 1.0, resistor_pumps(100e-6), resistor_pumps(200e-6), ns=(20,))
+    assert loopmodel.extremes(capped)["bw_max"].f_c < 12.5e6 < loopmodel.extremes(doubled)["bw_max"].f_c
+
+
+def test_sweep_with_boost_and_no_measured_pumps_scales_by_the_ratio():
+    parts = make_parts(tuning=straight_tuning(bands=tuple(range(16)), step=0.5e9), boost_ratio=1.2)
+    points = loopmodel.sweep(parts, 1.0, 1.0, ns=(20,), boost=True)
+    assert all(point.boost for point in points)
+    case = points[0]
+    scaled = parts.with_passives(case.r_factor, case.c_factor)
+    assert case.f_c == pytest.approx(loopmodel.bandwidth_margin(scaled, case.band, case.vctrl, 20, boost=True,
+                                                                pump=case.pump)[0], rel=1e-9)
+    assert case.f_c > 1.1 * loopmodel.bandwidth_margin(scaled, case.band, case.vctrl, 20, pump=case.pump)[0]
