@@ -61,9 +61,13 @@ FIT_TOLERANCE = 0.02                             # largest error of the admittan
 L_HOLD = 1e6                                     # H: holds vctrl's DC level, open at 100 kHz and up
 
 # Ripple in lock
-RIPPLE_RELEASE = 3.5e-9
+# The PFD leaves reset before the first pair of edges, and the window opens half a nanosecond after
+# that first event. A lead-in of one more cycle (release at 3.5 ns, window from 5.5 ns) read 59.30
+# against 58.70 uV at ff, -20 C and 44.45 against 44.24 uV at ss, 110 C (the spur at most 0.09 dB
+# higher) in about twice the CPU time.
+RIPPLE_RELEASE = 0.5e-9
 RIPPLE_FIRST_EDGE = 1e-9
-RIPPLE_FROM = 5.5e-9
+RIPPLE_FROM = 1.5e-9
 # One reference cycle at ngspice's default chgtol: at ss, 110 C the component read 45.82 uV against
 # 45.48 uV over two cycles at chgtol 1e-18 (the spur 0.06 dB higher) in 65 % of the CPU time. The
 # step stays at 2 ps: at 5 ps the spur moved by 2 dB, and at 4 ps the run stopped at ff, -20 C.
@@ -666,25 +670,38 @@ def fourier_amplitude(t, v, f, t_from, t_to):
     return float(np.hypot(weights[2], weights[3]))
 
 
-def ripple_top():
-    """The IP without its oscillator and dividers: div is driven by the bench."""
-    return top.derive_top("pll_ripple", drop=("xv2i", "xring", "xdiv2", "xcount", "xout"), add=[
+def ripple_top(comparators=None):
+    """The IP without its oscillator and dividers: div is driven by the bench. comparators, where
+    given, names the subcircuits of xabove and xbelow in place of strongarm."""
+    text = top.derive_top("pll_ripple", drop=("xv2i", "xring", "xdiv2", "xcount", "xout"), add=[
         "* stand-ins: the V-to-I's input diode on the bias; clk_out left open",
         "Nv2i_in iv2i iv2i vss vss nmos_lvt l=20n nfin=4",
         "Rclk_out clk_out vss 1meg",
     ])
+    if comparators is None:
+        return text
+    lines = text.splitlines()
+    for instance, cell in zip(("xabove", "xbelow"), comparators):
+        found = [k for k, line in enumerate(lines) if line.lower().split()[:1] == [instance]]
+        if len(found) != 1 or lines[found[0]].split()[-1].lower() != "strongarm":
+            raise ValueError(f"analog/pll.sp: no single {instance} of strongarm to rename")
+        lines[found[0]] = lines[found[0]].rsplit(None, 1)[0] + f" {cell}"
+    return "\n".join(lines) + "\n"
 
 
-def ripple_deck(corner, folder, tap):
+def ripple_deck(corner, folder, tap, cells=None, comparators=None, vectors=("v(xpll.vctrl)",)):
+    """The ripple run at a window tap. The mismatch bench's seeds give their own cells file (in
+    place of the corner's netlist), comparator subcircuits and vectors; the deck is otherwise
+    this bench's."""
     _, numerator, denominator = next(entry for entry in osc.TAPS if entry[0] == tap)
     name = f"ripple_{tap}"
-    t_stop = RIPPLE_FROM + RIPPLE_CYCLES * T_REF
+    t_stop = ripple_window()[1]
     level = f"{{vdd*{numerator}/{denominator}}}"
     lines = [
         f"* dewfall blocks: ripple on vctrl in lock at {tap} (PFD, pump, buffer, filter, comparators, sampler)",
         f'.include "{corner.header}"',
-        f'.include "{corner.netlist}"',
-        ripple_top(),
+        f'.include "{cells or corner.netlist}"',
+        ripple_top(comparators),
         ".options method=trap rshunt=1e9",
         loop.LATCH_NODESET,
         "Vdd vdd 0 {vdd}",
@@ -704,7 +721,7 @@ def ripple_deck(corner, folder, tap):
         "* the logic's inputs (div is the bench's: it stands for the divider)",
         *(line for node in ("lock_sample", "above", "below") for line in top.logic_load(node)),
         f".ic v(xpll.vctrl)={level} v(xpll.xlpf.z)={level} {loop.LATCH_IC}",
-        *spice.transient(RIPPLE_STEP, t_stop, RIPPLE_STEP, f"{name}.dat", ("v(xpll.vctrl)",)),
+        *spice.transient(RIPPLE_STEP, t_stop, RIPPLE_STEP, f"{name}.dat", vectors),
     ]
     return spice.Deck("\n".join(lines) + "\n", folder, name, (f"{name}.dat",), timeout=3600)
 
@@ -715,13 +732,25 @@ def ripple_amplitudes(corner, folder, workers, log=say):
     return ripple_from_runs(folder, log)
 
 
+def ripple_window():
+    """(from, to) of the ripple run's window: RIPPLE_CYCLES whole reference periods. Both are
+    rounded to the deck's own digits, so that the window's end is the run's last time point."""
+    return float(f"{RIPPLE_FROM:.6g}"), float(f"{RIPPLE_FROM + RIPPLE_CYCLES * T_REF:.6g}")
+
+
+def ripple_amplitude(path, added=None, vectors=("v(xpll.vctrl)",)):
+    """vctrl's component at f_ref over the window of one ripple run's data file, which holds
+    vectors. added, where given, is a function of time whose values are added to vctrl first."""
+    data = measure.read_wrdata(Path(path), list(vectors))
+    v = np.asarray(data["v(xpll.vctrl)"], float)
+    if added is not None:
+        v = v + added(np.asarray(data["time"], float))
+    return fourier_amplitude(data["time"], v, F_REF, *ripple_window())
+
+
 def ripple_from_runs(folder, log=say):
     """ripple_amplitudes' figures from the runs of ripple_deck in folder."""
-    found = {}
-    for tap in RIPPLE_TAPS:
-        data = measure.read_wrdata(Path(folder) / f"ripple_{tap}.dat", ["v(xpll.vctrl)"])
-        found[tap] = fourier_amplitude(data["time"], data["v(xpll.vctrl)"], F_REF, RIPPLE_FROM,
-                                       RIPPLE_FROM + RIPPLE_CYCLES * T_REF)
+    found = {tap: ripple_amplitude(Path(folder) / f"ripple_{tap}.dat") for tap in RIPPLE_TAPS}
     log("ripple in lock, schematic (PFD, pump, buffer, filter, comparators, sampler; ref and div aligned), "
         "component at f_ref: " + ", ".join(f"{tap} {value * 1e6:.2f} uV" for tap, value in found.items()))
     return found

@@ -1,4 +1,4 @@
-"""Command bench `mismatch`: the pump, PFD, buffer and bias over 20 fixed seeds of threshold offsets.
+"""Command bench `mismatch`: the pump, PFD, buffer, bias and comparators over 20 fixed seeds of threshold offsets.
 
 Every FinFET gets its own `delvtrand`, drawn with sigma vt_sigma (the corner's) from numpy's
 default_rng, seeded by the seed and the cell copy's name, after the groups written with `m` are expanded into separate
@@ -22,12 +22,17 @@ currents over the pulse widths:
 
     Q0(v) = Q_tran + (I_up(v) - I_up,tran) t_up - (I_dn(v) - I_dn,tran) t_dn
 
-The ripple's component at f_ref is that of the charge train. One period's charge, sampled at the
-transient's time points, plus the lock's extra charge -(Q0 + I_leak T) at the pulse's start and
-the current correction at its middle, gives the phasor P = sum dq_k exp(-j w t_k); vctrl's
-component is (2/T) |P| |Z(j w)|, Z being R1 + 1/(j w C1) beside C2 as the corner builds them. The
-spur follows from the narrow-band FM sideband with the ring's Kv in lock (dewfall.loopmodel), Kv
-from the preset band's tuning on transistors at this point, at N = 24, the largest.
+The ripple comes from the blocks bench's own ripple run with the seed's cells: every block on
+vctrl (PFD, sampler, bias, pump, buffer, filter and both comparators) over one reference cycle at
+the blocks bench's window tap, vctrl's component at f_ref read as that bench reads it. The pump's
+groups stay merged there too, so the charge that the seed's true currents add over the pulse,
+(I_up - I_up,tran) t_up - (I_dn - I_dn,tran) t_dn, is put onto the run's vctrl at the pulse's
+middle through R1, C1 and C2 before the component is read. The buffer's and the comparators'
+groups are merged with their units' mean offset: at ff, -20 C seeds 5 and 17 read within 0.05 dB
+of those groups expanded in 65 % of the time. With no offsets the run is the blocks bench's, and
+the bench logs that spur beside the seeds'. The spur follows from the narrow-band FM sideband with
+the ring's Kv in lock (dewfall.loopmodel), Kv from the preset band's tuning on transistors at this
+point, at N = 24, the largest.
 
 The comparators' offset is the input at which a decision flips, found by bisection on transistors
 for both window comparators, each with its own offsets.
@@ -67,6 +72,10 @@ MAX_STEP = 5e-12
 # thirds of the time. At 1e-16 it moved by 0.016 fC.
 EVENT_CHGTOL = 1e-17
 EVENT_VECTORS = ("v(ref)", "v(div)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)", "v(xpll.xlpf.z)")
+
+# the seeds' ripple runs: the blocks bench's taps, and the pump's pulses for the current correction
+RIPPLE_VECTORS = ("v(xpll.vctrl)", "v(xpll.up)", "v(xpll.dn)")
+RIPPLE_COMPARATORS = ("strongarm_above", "strongarm_below")
 
 # The comparators run at ss alone: their offset's sensitivity to the pair and the latch is
 # worst there (*dewfall-synth: the analog blocks*, "strongarm").
@@ -119,6 +128,11 @@ def is_finfet(line):
     return bool(stripped) and stripped[0] in "nN"
 
 
+# A merged group with the mean of its units' offsets: to first order the group's own offset, as
+# its units are alike and in parallel.
+MEAN = "mean"
+
+
 def merged_count(line):
     """The m of a device line, 1 without one."""
     match = re.search(r"(?i)\bm\s*=\s*(\d+)", expand_module.split_comment(line.strip())[0])
@@ -146,8 +160,9 @@ def draw_offsets(netlist, seed, sigma, copies):
 
 def cell_text(netlist, cell, name, offsets, merged=False):
     """One copy of a cell, its subcircuit renamed, every FinFET carrying its offset. With merged,
-    devices written with m stay one line and carry none (the event transient's form);
-    otherwise the cell is expanded first. A FinFET with no drawn offset raises."""
+    devices written with m stay one line and carry none (the event transient's form), or with
+    merged = MEAN the mean of their expanded copies' offsets; otherwise the cell is expanded
+    first. A FinFET with no drawn offset raises."""
     source = netlist if merged else expand_module.expand(netlist)
     cells = subcircuits(source)
     if cell.lower() not in cells:
@@ -156,16 +171,20 @@ def cell_text(netlist, cell, name, offsets, merged=False):
     words = head.split()
     lines = [" ".join([words[0], name, *words[2:]])]
     for line in body:
-        if not is_finfet(line) or (merged and merged_count(line) > 1):
+        count = merged_count(line) if is_finfet(line) else 1
+        if not is_finfet(line) or (merged is True and count > 1):
             lines.append(line)
             continue
         device, comment = expand_module.split_comment(line.strip())
         key = device.split()[0].lower()
         if re.search(r"(?i)\bdelvtrand\s*=", device):
             raise measure.MeasureError(f"{cell}: {key} already carries a delvtrand")
-        if key not in offsets:
-            raise measure.MeasureError(f"{cell}: no offset drawn for {key}")
-        lines.append(f"{device} delvtrand={offsets[key]:.9e}" + (f" {comment}" if comment else ""))
+        copies = [f"{key}_{index}" for index in range(1, count + 1)] if count > 1 else [key]
+        missing = [copy for copy in copies if copy not in offsets]
+        if missing:
+            raise measure.MeasureError(f"{cell}: no offset drawn for {missing[0]}")
+        offset = float(np.mean([offsets[copy] for copy in copies]))
+        lines.append(f"{device} delvtrand={offset:.9e}" + (f" {comment}" if comment else ""))
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -248,13 +267,16 @@ def cell_nets(cells_text):
 def expanded_voltages(voltages, deck_text, cells_text):
     """Node voltages of a deck whose cells were merged, carried over to the same deck with its
     cells expanded: every copy of an inner net (net_1 .. net_K) takes the merged net's voltage.
-    Only top-level instances of leaf cells are followed."""
+    Only top-level instances of leaf cells are followed; a deck with none of them raises, as its
+    guesses would miss every expanded net."""
     instances = {}
     for line in deck_text.splitlines():
         words = line.split()
         if words and words[0][0] in "xX":
             instances[words[0].lower()] = words[-1].lower()
     nets = cell_nets(cells_text)
+    if not any(cell in nets for cell in instances.values()):
+        raise measure.MeasureError("the deck has no instance of the expanded cells: no first guess would reach them")
     found = {}
     for node, value in voltages.items():
         head, _, net = node.partition(".")
@@ -349,7 +371,8 @@ def group_voltages(voltages, groups):
 
 def dc_result(folder, vdd, decks=None):
     """{'volts', 'up', 'dn', 'leak', 'offset' (each at vlo, vmid, vhi, of the expanded pump),
-    'up_t', 'dn_t' (the transient form's at vmid)} from the runs of dc_deck, {name: groups} (by
+    'up_t', 'dn_t' (the transient form's at vmid), 'up_t_taps', 'dn_t_taps' (the transient form's
+    at vlo, vmid, vhi)} from the runs of dc_deck, {name: groups} (by
     default DC_DECKS). Currents are into vctrl (UP, leak) and out of it (DN); offset is
     vdum - vctrl with the pump idle."""
     volts = np.array(blocks.tap_volts(vdd))
@@ -367,11 +390,12 @@ def dc_result(folder, vdd, decks=None):
         raise measure.MeasureError(f"pump operating points: no {', '.join(missing)}")
     # each ammeter runs from the source to its vctrl: its current is the pump's current out of vctrl
     up, dn = -column["i(vm_x_up)"], column["i(vm_x_dn)"]
-    up_t, dn_t = -column["i(vm_t_up)"][1], column["i(vm_t_dn)"][1]
-    if np.any(up <= 0) or np.any(dn <= 0) or up_t <= 0 or dn_t <= 0:
+    up_taps, dn_taps = -column["i(vm_t_up)"], column["i(vm_t_dn)"]
+    if np.any(up <= 0) or np.any(dn <= 0) or np.any(up_taps <= 0) or np.any(dn_taps <= 0):
         raise measure.MeasureError(f"pump currents have the wrong sign: UP {up}, DN {dn}")
     return {"volts": volts, "up": up, "dn": dn, "leak": -column["i(vm_x_idle)"],
-            "offset": column["v(vdum_x_idle)"] - column["v(vctrl_x_idle)"], "up_t": up_t, "dn_t": dn_t}
+            "offset": column["v(vdum_x_idle)"] - column["v(vctrl_x_idle)"], "up_t": up_taps[1], "dn_t": dn_taps[1],
+            "up_t_taps": up_taps, "dn_t_taps": dn_taps}
 
 
 def guessed_dc_deck(corner, folder, cells_file, name, voltages):
@@ -475,12 +499,8 @@ def event_deck(corner, folder, cells_file, name, nodeset_file=None, record=None,
     return spice.Deck("\n".join(lines) + "\n", folder, name, (f"{name}.dat",), timeout=1800)
 
 
-def event_charge(data, vdd, c1, c2, f_ref=F_REF):
-    """(Q, t_up, t_dn, t_start, t_middle, phasor) of one PFD event: the charge onto the filter
-    (C1 on z, C2 on vctrl) over the run, the widths of up and dn at vdd/2, the first rise of
-    either, the middle of the pulses, and sum dq_k exp(-j w t_k) of the charge's steps."""
-    t = np.asarray(data["time"], float)
-    q = c1 * (data["v(xpll.xlpf.z)"] - data["v(xpll.xlpf.z)"][0]) + c2 * (data["v(xpll.vctrl)"] - data["v(xpll.vctrl)"][0])
+def pulses(t, data, vdd):
+    """({side: width}, {side: rise}) of the one up and the one dn pulse at vdd/2 in the data."""
     widths, rises = {}, {}
     for side in ("up", "dn"):
         v = data[f"v(xpll.{side})"]
@@ -488,12 +508,18 @@ def event_charge(data, vdd, c1, c2, f_ref=F_REF):
         if len(rise) != 1 or len(fall) != 1 or not fall[0] > rise[0]:
             raise measure.MeasureError(f"{side}: {len(rise)} rises and {len(fall)} falls, expected one pulse")
         widths[side], rises[side] = fall[0] - rise[0], rise[0]
+    return widths, rises
+
+
+def event_charge(data, vdd, c1, c2):
+    """(Q, t_up, t_dn) of one PFD event: the charge onto the filter (C1 on z, C2 on vctrl) over
+    the run, and the widths of up and dn at vdd/2."""
+    t = np.asarray(data["time"], float)
+    q = c1 * (data["v(xpll.xlpf.z)"] - data["v(xpll.xlpf.z)"][0]) + c2 * (data["v(xpll.vctrl)"] - data["v(xpll.vctrl)"][0])
+    widths, rises = pulses(t, data, vdd)
     if t[-1] - max(rises.values()) < 150e-12:
         raise measure.MeasureError("the run ends too soon after the pulses")
-    start = min(rises.values())
-    middle = start + max(widths.values()) / 2
-    phasor = complex(np.sum(np.diff(q) * np.exp(-2j * np.pi * f_ref * t[1:])))
-    return float(q[-1]), widths["up"], widths["dn"], start, middle, phasor
+    return float(q[-1]), widths["up"], widths["dn"]
 
 
 # ---------------------------------------------------------------- from the runs to the figures
@@ -505,29 +531,53 @@ def lock_offset(q_cycle, up, dn):
     return -q_cycle / up if q_cycle < 0 else -q_cycle / dn
 
 
-def filter_impedance(r1, c1, c2, f):
-    s = 2j * math.pi * f
-    return 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)))
-
-
-def seed_figures(event, dc, r1, c1, c2, f_ref=F_REF):
-    """Per window position (vlo, vmid, vhi): the static phase error (s, ref lead at lock) and
-    vctrl's component at f_ref (V), from one event at vmid and the operating points (see the
-    module's text)."""
-    q_tran, t_up, t_dn, start, middle, phasor = event
-    period = 1 / f_ref
-    w = 2 * math.pi * f_ref
-    z = abs(filter_impedance(r1, c1, c2, f_ref))
-    errors, ripples = [], []
+def static_errors(event, dc, f_ref=F_REF):
+    """The static phase error (s, ref lead at lock) at each window position (vlo, vmid, vhi), from
+    one event at vmid and the operating points (see the module's text)."""
+    q_tran, t_up, t_dn = event
+    errors = []
     for k in range(3):
         correction = (dc["up"][k] - dc["up_t"]) * t_up - (dc["dn"][k] - dc["dn_t"]) * t_dn
-        q_event = q_tran + correction
-        q_cycle = q_event + dc["leak"][k] * period
-        offset = lock_offset(q_cycle, dc["up"][k], dc["dn"][k])
-        total = phasor + correction * np.exp(-1j * w * middle) - q_cycle * np.exp(-1j * w * start)
-        errors.append(offset)
-        ripples.append(2 / period * abs(total) * z)
-    return np.array(errors), np.array(ripples)
+        errors.append(lock_offset(q_tran + correction + dc["leak"][k] / f_ref, dc["up"][k], dc["dn"][k]))
+    return np.array(errors)
+
+
+def charge_response(r1, c1, c2, charge, at):
+    """vctrl's response (a function of time) to a charge put onto vctrl at `at`, with R1 + C1
+    beside C2: Q / C2 at once, falling to Q / (C1 + C2) with R1 C1 C2 / (C1 + C2)."""
+    total = c1 + c2
+    tau = r1 * c1 * c2 / total
+
+    def response(t):
+        after = np.asarray(t, float) - at
+        return np.where(after >= 0, charge / total + charge * c1 / (c2 * total) * np.exp(-np.clip(after, 0, None) / tau), 0.0)
+    return response
+
+
+def seed_ripple(path, dc, vdd, r1, c1, c2, tap="vlo"):
+    """vctrl's component at f_ref (V) from one seed's ripple run at tap, the pump's true currents
+    put in (see the module's text)."""
+    data = measure.read_wrdata(Path(path), list(RIPPLE_VECTORS))
+    t = np.asarray(data["time"], float)
+    start, stop = blocks.ripple_window()
+    inside = (t >= start) & (t <= stop)
+    widths, rises = pulses(t[inside], {key: np.asarray(value)[inside] for key, value in data.items()}, vdd)
+    k = loopmodel.WINDOW.index(tap)
+    correction = (dc["up"][k] - dc["up_t_taps"][k]) * widths["up"] - (dc["dn"][k] - dc["dn_t_taps"][k]) * widths["dn"]
+    middle = min(rises.values()) + max(widths.values()) / 2
+    return blocks.ripple_amplitude(path, charge_response(r1, c1, c2, correction, middle), RIPPLE_VECTORS)
+
+
+def seed_ripples(folder, dc, vdd, r1, c1, c2):
+    """{tap: vctrl's component at f_ref} of the ripple runs in a seed's folder."""
+    return {tap: seed_ripple(Path(folder) / f"ripple_{tap}.dat", dc, vdd, r1, c1, c2, tap) for tap in blocks.RIPPLE_TAPS}
+
+
+def ripple_deck(corner, folder, cells_file, tap):
+    """The blocks bench's ripple run at tap with a seed's cells: both comparators with their own
+    offsets, the pump's groups merged."""
+    return blocks.ripple_deck(corner, folder, tap, cells=cells_file, comparators=RIPPLE_COMPARATORS,
+                              vectors=RIPPLE_VECTORS)
 
 
 def worst(values):
@@ -678,6 +728,9 @@ def write_cells(path, netlist, offsets, forms):
 DC_FORMS = [(cell, f"{cell}_{form}", form == "t" and cell == "cp") for cell in ("bias", "cp", "ugb") for form in ("x", "t")]
 EVENT_FORMS = [(cell, cell, cell == "cp") for cell in OFFSET_CELLS]
 COMPARATOR_FORMS = [("strongarm", "strongarm_above", False), ("strongarm", "strongarm_below", False)]
+# the ripple runs' cells: the pump merged as in the event, the buffer's and the comparators' groups
+# with their units' mean offsets (expanded, those groups doubled the run's time)
+RIPPLE_FORMS = [(cell, name, True if cell == "cp" else MEAN) for cell, name, _ in EVENT_FORMS + COMPARATOR_FORMS]
 
 
 def seed_offsets(netlist, seed, sigma):
@@ -694,9 +747,10 @@ def seed_offsets(netlist, seed, sigma):
 
 
 def nominal_offsets(netlist):
-    """seed_offsets' copies of the pump's cells, every offset zero."""
-    drawn = zero_offsets(netlist, [(cell, cell) for cell in OFFSET_CELLS])
-    offsets = {cell: drawn[cell] for cell in OFFSET_CELLS}
+    """seed_offsets' copies of the pump's cells and of the comparators, every offset zero."""
+    drawn = zero_offsets(netlist, [(cell, cell) for cell in OFFSET_CELLS]
+                         + [(cell, name) for cell, name, _ in COMPARATOR_FORMS])
+    offsets = dict(drawn)
     for cell, name, _ in DC_FORMS:
         offsets[name] = drawn[cell]
     return offsets
@@ -735,17 +789,20 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
     dc_cells = write_cells(folder / "cells_dc_nominal.spice", netlist, nominal,
                            [(cell, name, True) for cell, name, _ in DC_FORMS])
     event_cells = write_cells(folder / "cells_event_nominal.spice", netlist, nominal, EVENT_FORMS)
-    decks = [dc_deck(corner, folder / "nominal", dc_cells, "dc_nominal", ALL_GROUPS, record="dc_op.txt"),
+    ripple_cells = write_cells(folder / "cells_ripple_nominal.spice", netlist, nominal, RIPPLE_FORMS)
+    dc_nominal = dc_deck(corner, folder / "nominal", dc_cells, "dc_nominal", ALL_GROUPS, record="dc_op.txt")
+    decks = [*(ripple_deck(corner, folder / "nominal", ripple_cells, tap) for tap in blocks.RIPPLE_TAPS), dc_nominal,
              event_deck(corner, folder / "nominal", event_cells, "event_nominal", record="event_start.raw",
                         options=[FROM_SCRATCH])]
     run_again(decks, workers, from_scratch, log)
     expanded_cells = "".join(cell_text(netlist, cell, name, nominal[name], merged) for cell, name, merged in DC_FORMS)
-    dc_voltages = expanded_voltages(node_voltages(folder / "nominal" / "dc_op.txt"), decks[0].text, expanded_cells)
+    dc_voltages = expanded_voltages(node_voltages(folder / "nominal" / "dc_op.txt"), dc_nominal.text, expanded_cells)
     event_nodes = folder / "nodeset_event.spice"
     event_nodes.write_text("\n".join(nodesets(raw_start(folder / "nominal" / "event_start.raw"))) + "\n")
     nominal_dc = dc_result(folder / "nominal", corner.vdd, {"dc_nominal": ALL_GROUPS})
     nominal_event = event_charge(measure.read_wrdata(folder / "nominal" / "event_nominal.dat", EVENT_VECTORS),
                                  corner.vdd, c1, c2)
+    nominal_ripple = seed_ripples(folder / "nominal", nominal_dc, corner.vdd, r1, c1, c2)
     log(f"nominal runs took {time.monotonic() - start:.0f} s")
 
     # the ring's gain
@@ -766,7 +823,9 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
         seed_folder.mkdir(parents=True, exist_ok=True)
         dc_file = write_cells(seed_folder / "cells_dc.spice", netlist, offsets, DC_FORMS)
         event_file = write_cells(seed_folder / "cells_event.spice", netlist, offsets, EVENT_FORMS)
-        decks += [event_deck(corner, seed_folder, event_file, "event", event_nodes),
+        ripple_file = write_cells(seed_folder / "cells_ripple.spice", netlist, offsets, RIPPLE_FORMS)
+        decks += [*(ripple_deck(corner, seed_folder, ripple_file, tap) for tap in blocks.RIPPLE_TAPS),
+                  event_deck(corner, seed_folder, event_file, "event", event_nodes),
                   *dc_decks(corner, seed_folder, dc_file, dc_voltages)]
         per_seed[seed] = seed_folder
     run_with_retry(decks, workers, corner, dc_voltages, log)
@@ -776,10 +835,9 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
     for seed, seed_folder in per_seed.items():
         dc = dc_result(seed_folder, corner.vdd)
         event = event_charge(measure.read_wrdata(seed_folder / "event.dat", EVENT_VECTORS), corner.vdd, c1, c2)
-        errors, ripples = seed_figures(event, dc, r1, c1, c2)
-        results[seed] = (dc, event, errors, ripples)
+        results[seed] = (dc, event, static_errors(event, dc), seed_ripples(seed_folder, dc, corner.vdd, r1, c1, c2))
 
-    figures = report(corner, results, nominal_dc, nominal_event, kv, band, r1, c1, c2, log)
+    figures = report(corner, results, nominal_dc, nominal_event, nominal_ripple, kv, band, r1, c1, c2, log)
 
     if corner.name in STATIC_CORNERS:
         # the buffer's share (design review of the first landing, L3): its worst seed again
@@ -795,7 +853,7 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
                         *dc_decks(corner, share_folder, dc_file, dc_voltages)], workers, corner, dc_voltages, log)
         dc = dc_result(share_folder, corner.vdd)
         event = event_charge(measure.read_wrdata(share_folder / "event.dat", EVENT_VECTORS), corner.vdd, c1, c2)
-        errors = seed_figures(event, dc, r1, c1, c2)[0]
+        errors = static_errors(event, dc)
         share = results[seed][2] - errors
         index, value = worst(share)
         log(f"buffer_static_share_ps: seed {seed} (largest buffer offset, "
@@ -821,15 +879,19 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
     return figures
 
 
-def report(corner, results, nominal_dc, nominal_event, kv, band, r1, c1, c2, log=say):
+def report(corner, results, nominal_dc, nominal_event, nominal_ripple, kv, band, r1, c1, c2, log=say):
     """Log every seed and print the worst seed's figures."""
     positions = loopmodel.WINDOW
-    errors, ripples = seed_figures(nominal_event, nominal_dc, r1, c1, c2)
+    errors = static_errors(nominal_event, nominal_dc)
+    taps = ", ".join(f"{tap} {value * 1e6:.2f} uV" for tap, value in nominal_ripple.items())
     log(f"no offsets: static phase error {', '.join(f'{p} {e * 1e12:+.3f} ps' for p, e in zip(positions, errors))}; "
-        f"ripple at f_ref {', '.join(f'{p} {r * 1e6:.2f} uV' for p, r in zip(positions, ripples))}; "
         f"event at vmid: {nominal_event[0] * 1e15:+.4f} fC, up {nominal_event[1] * 1e12:.2f} ps, dn {nominal_event[2] * 1e12:.2f} ps")
+    log(f"no offsets: ripple at f_ref {taps} (the blocks bench's ripple run in this bench's cells), spur "
+        f"{loopmodel.ref_spur_dbc(max(nominal_ripple.values()), kv, F_REF):.2f} dBc with this bench's Kv; the blocks "
+        f"bench's at this point must lie within 1 dB")
     log("per seed (schematic: expanded pump, bias and buffer operating points; PFD, sampler, pump, buffer, bias "
-        "and filter event transient), static error = ref lead at lock, + when ref leads:")
+        "and filter event transient; the blocks bench's ripple run with every block on vctrl, the pump merged and "
+        "its true currents put in), static error = ref lead at lock, + when ref leads:")
     rows = {}
     for seed, (dc, event, errors, ripples) in results.items():
         mismatch = 100 * (dc["up"] - dc["dn"]) / (0.5 * (dc["up"] + dc["dn"]))
@@ -837,9 +899,9 @@ def report(corner, results, nominal_dc, nominal_event, kv, band, r1, c1, c2, log
             "UP/DN mismatch " + " ".join(f"{m:+.2f}" for m in mismatch) + " %; leak "
             + " ".join(f"{x * 1e9:+.3f}" for x in dc["leak"]) + " nA; buffer offset "
             + " ".join(f"{x * 1e3:+.3f}" for x in dc["offset"]) + " mV; static error "
-            + " ".join(f"{e * 1e12:+.3f}" for e in errors) + " ps; ripple "
-            + " ".join(f"{r * 1e6:.2f}" for r in ripples) + " uV (vlo vmid vhi)")
-        rows[seed] = (np.max(np.abs(errors)), np.max(ripples), np.max(np.abs(dc["offset"])), np.max(np.abs(mismatch)))
+            + " ".join(f"{e * 1e12:+.3f}" for e in errors) + " ps (vlo vmid vhi); ripple "
+            + ", ".join(f"{tap} {value * 1e6:.2f} uV" for tap, value in ripples.items()))
+        rows[seed] = (np.max(np.abs(errors)), max(ripples.values()), np.max(np.abs(dc["offset"])), np.max(np.abs(mismatch)))
     seeds = list(rows)
     figures = {}
     index, _ = worst([rows[s][0] for s in seeds])
@@ -852,7 +914,8 @@ def report(corner, results, nominal_dc, nominal_event, kv, band, r1, c1, c2, log
     index, _ = worst([rows[s][3] for s in seeds])
     figures["updn_mismatch_pct"] = (rows[seeds[index]][3], seeds[index])
     log(f"ref_spur_dbc: worst seed {figures['ref_spur_dbc'][1]}, ripple {ripple * 1e6:.2f} uV at f_ref on vctrl "
-        f"(R1 {r1:.1f} Ohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF as built at this corner) and Kv {kv / 1e9:.3f} GHz/V "
+        f"(ripple run at {', '.join(blocks.RIPPLE_TAPS)}; the pump's current correction through R1 {r1:.1f} Ohm, "
+        f"C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF as built at this corner) and Kv {kv / 1e9:.3f} GHz/V "
         f"in lock at N = {N_SPUR} (band {band}); model's narrow-band FM sideband")
     log(f"static_phase_error_ps: worst seed {figures['static_phase_error_ps'][1]}, largest over vlo, vmid, vhi")
     log(f"buffer_offset_mv: vdum - vctrl with the pump idle, worst seed {figures['buffer_offset_mv'][1]}")

@@ -164,6 +164,16 @@ def test_pump_runs_give_both_the_plain_and_the_boosted_currents(tmp_path):
         blocks.boosted_result(tmp_path, "pump_r1.00", volts)
 
 
+def test_ripple_top_names_the_comparators_it_is_given():
+    plain = blocks.ripple_top()
+    named = blocks.ripple_top(("strongarm_above", "strongarm_below"))
+    line = {text.split()[0].lower(): text for text in named.splitlines() if text.strip()}
+    assert line["xabove"].split()[-1] == "strongarm_above" and line["xbelow"].split()[-1] == "strongarm_below"
+    assert [text for text in plain.splitlines() if not text.lower().startswith(("xabove", "xbelow"))] == \
+           [text for text in named.splitlines() if not text.lower().startswith(("xabove", "xbelow"))]
+    assert sum(text.split()[-1] == "strongarm" for text in plain.splitlines() if text.strip()) == 2
+
+
 def spur_parts():
     # band b spans 4.4 + 0.5 b .. 5.6 + 0.5 b GHz; Kv 6 GHz/V in band 0, 12 GHz/V in band 1 (and up)
     volts = (0.25, 0.35, 0.45)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dewfall import measure, mismatch, spice
+from dewfall import blocks, measure, mismatch, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -75,6 +75,26 @@ def test_merged_form_keeps_the_groups_and_the_single_devices_offsets():
     assert offsets_of("\n".join(line for line in text.splitlines() if line.startswith("Nq")))["Nq"] == pytest.approx(drawn["nq"], abs=1e-9)
 
 
+def test_mean_form_gives_each_group_its_units_mean_offset():
+    drawn = mismatch.draw_offsets(CELLS, 5, 0.01, [("pair", "pair")])["pair"]
+    text = mismatch.cell_text(CELLS, "pair", "pair_m", drawn, merged=mismatch.MEAN)
+    written = {name.lower(): value for name, value in offsets_of(text).items()}
+    group = next(line for line in text.splitlines() if line.startswith("Np "))
+    assert "m=4" in group
+    assert written["np"] == pytest.approx(np.mean([drawn[f"np_{k}"] for k in range(1, 5)]), abs=1e-12)
+    assert written["nq"] == pytest.approx(drawn["nq"], abs=1e-9)
+    with pytest.raises(measure.MeasureError, match="np_4"):
+        mismatch.cell_text(CELLS, "pair", "pair_m", {key: value for key, value in drawn.items() if key != "np_4"},
+                           merged=mismatch.MEAN)
+
+
+def test_ripple_forms_merge_the_pump_and_average_the_other_groups():
+    forms = {name: merged for _, name, merged in mismatch.RIPPLE_FORMS}
+    assert forms.pop("cp") is True
+    assert set(forms) == {"pfd", "sampler", "bias", "ugb", "strongarm_above", "strongarm_below"}
+    assert set(forms.values()) == {mismatch.MEAN}
+
+
 def test_missing_offset_missing_cell_and_a_second_delvtrand_fail():
     with pytest.raises(measure.MeasureError, match="no offset"):
         mismatch.cell_text(CELLS, "pair", "pair", {"nq": 0.0})
@@ -109,6 +129,9 @@ def test_merged_voltages_reach_every_expanded_copy():
     cells = mismatch.cell_text(inner, "st", "st", {"na_1": 0, "na_2": 0, "nb_1": 0, "nb_2": 0})
     found = mismatch.expanded_voltages({"xs.s": 0.25, "xs.d": 0.7}, "Xs d g 0 st\n", cells)
     assert found == {"xs.s_1": 0.25, "xs.s_2": 0.25, "xs.d": 0.7}
+    # another deck's text (a ripple run of the IP's top) reaches none of the copies
+    with pytest.raises(measure.MeasureError, match="no instance"):
+        mismatch.expanded_voltages({"xs.s": 0.25}, "Xpll a b pll_ripple\n", cells)
 
 
 def test_node_voltages_reads_nodes_and_fails_on_nothing(tmp_path):
@@ -177,47 +200,77 @@ def test_lock_offset_both_signs_and_unequal_currents():
 
 def dc_known(up, dn, leak=0.0, up_t=100e-6, dn_t=100e-6):
     return {"volts": np.array([0.25, 0.35, 0.45]), "up": np.full(3, up), "dn": np.full(3, dn),
-            "leak": np.full(3, leak), "offset": np.zeros(3), "up_t": up_t, "dn_t": dn_t}
+            "leak": np.full(3, leak), "offset": np.zeros(3), "up_t": up_t, "dn_t": dn_t,
+            "up_t_taps": np.full(3, up_t), "dn_t_taps": np.full(3, dn_t)}
 
 
-def test_seed_figures_known_answers():
-    r1, c1, c2 = 1.9e3, 45e-12, 1.875e-12
+def test_static_errors_known_answers():
     # the event's own charge, no current correction: -0.2 fC needs 2 ps of lead at 100 uA
-    event = (-0.2e-15, 40e-12, 40e-12, 100e-12, 120e-12, 0j)
-    errors, _ = mismatch.seed_figures(event, dc_known(100e-6, 100e-6), r1, c1, c2)
-    assert errors == pytest.approx([2e-12] * 3)
+    event = (-0.2e-15, 40e-12, 40e-12)
+    assert mismatch.static_errors(event, dc_known(100e-6, 100e-6)) == pytest.approx([2e-12] * 3)
     # UP 10 % above the event's own: +0.4 fC more, so DN must lead by 0.2 fC / 100 uA
-    errors, _ = mismatch.seed_figures(event, dc_known(110e-6, 100e-6), r1, c1, c2)
-    assert errors == pytest.approx([-2e-12] * 3)
+    assert mismatch.static_errors(event, dc_known(110e-6, 100e-6)) == pytest.approx([-2e-12] * 3)
     # DN 10 % above: the sign turns, and the divisor is UP
-    errors, _ = mismatch.seed_figures(event, dc_known(100e-6, 110e-6), r1, c1, c2)
-    assert errors == pytest.approx([6e-12] * 3)
+    assert mismatch.static_errors(event, dc_known(100e-6, 110e-6)) == pytest.approx([6e-12] * 3)
     # leakage into vctrl of 50 nA over 4 ns is +0.2 fC: it cancels the event
-    errors, _ = mismatch.seed_figures(event, dc_known(100e-6, 100e-6, leak=50e-9), r1, c1, c2)
-    assert errors == pytest.approx([0.0] * 3, abs=1e-18)
+    assert mismatch.static_errors(event, dc_known(100e-6, 100e-6, leak=50e-9)) == pytest.approx([0.0] * 3, abs=1e-18)
 
 
-def test_ripple_of_a_charge_doublet():
-    # +Q at t0 and -Q 20 ps later: |P| = 2 Q sin(w tau / 2); vctrl's component (2/T) |P| |Z|
+def test_charge_response_known_answers():
     r1, c1, c2 = 1.9e3, 45e-12, 1.875e-12
-    q, tau = 3e-15, 20e-12
-    t = np.array([0.0, 100e-12, 100e-12 + tau, 300e-12])
-    w = 2 * math.pi * 250e6
-    phasor = q * np.exp(-1j * w * t[1]) - q * np.exp(-1j * w * t[2])
-    event = (0.0, 30e-12, 30e-12, 100e-12, 115e-12, complex(phasor))
-    _, ripples = mismatch.seed_figures(event, dc_known(100e-6, 100e-6), r1, c1, c2)
-    z = abs(mismatch.filter_impedance(r1, c1, c2, 250e6))
-    assert ripples == pytest.approx([2 * 250e6 * 2 * q * math.sin(w * tau / 2) * z] * 3, rel=1e-9)
-    # C2 alone at 250 MHz within R1's reach: |Z| lies between 1/(w C2) with R1 beside it and R1
-    assert 1 / (w * c2) * 0.8 < z < 1 / (w * c2)
+    response = mismatch.charge_response(r1, c1, c2, 1e-15, 1e-9)
+    tau = r1 * c1 * c2 / (c1 + c2)
+    assert response(np.array([0.5e-9]))[0] == 0.0
+    # all of it on C2 at once, shared with C1 after many R1 (C1 series C2)
+    assert response(np.array([1e-9]))[0] == pytest.approx(1e-15 / c2, rel=1e-9)
+    assert response(np.array([1e-9 + 30 * tau]))[0] == pytest.approx(1e-15 / (c1 + c2), rel=1e-6)
+    middle = 1e-15 / (c1 + c2) + (1e-15 / c2 - 1e-15 / (c1 + c2)) * math.exp(-1)
+    assert response(np.array([1e-9 + tau]))[0] == pytest.approx(middle, rel=1e-9)
 
 
-def test_filter_impedance_low_and_high_frequency():
+def ripple_data(path, amplitude=0.0, up_width=30e-12, dn_width=30e-12, vdd=0.7):
+    """A ripple run's data file: vctrl at 0.25 V with a component of `amplitude` at f_ref, and
+    one up and one dn pulse half a nanosecond before the window's end (and one as long before its
+    start)."""
+    start, stop = blocks.ripple_window()
+    t = np.append(np.arange(0, stop, 2e-12), stop)
+    v = 0.25 + amplitude * np.cos(2 * math.pi * 250e6 * t)
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    for edge in (start - 0.5e-9, stop - 0.5e-9):
+        up[(t >= edge) & (t < edge + up_width)] = vdd
+        dn[(t >= edge) & (t < edge + dn_width)] = vdd
+    columns = {"v(xpll.vctrl)": v, "v(xpll.up)": up, "v(xpll.dn)": dn}
+    path.write_text("time " + " ".join(columns) + "\n" + "".join(
+        f"{x:.9e} " + " ".join(f"{columns[name][k]:.9e}" for name in columns) + "\n" for k, x in enumerate(t)))
+    return path
+
+
+def test_seed_ripple_reads_the_run_and_adds_the_true_currents(tmp_path):
     r1, c1, c2 = 1.9e3, 45e-12, 1.875e-12
-    low = mismatch.filter_impedance(r1, c1, c2, 1e3)
-    assert abs(low) == pytest.approx(1 / (2 * math.pi * 1e3 * (c1 + c2)), rel=1e-3)
-    high = mismatch.filter_impedance(r1, c1, c2, 1e11)
-    assert abs(high) == pytest.approx(1 / (2 * math.pi * 1e11 * c2), rel=1e-2)
+    path = ripple_data(tmp_path / "ripple_vlo.dat", amplitude=50e-6)
+    # the transient form's currents are the true ones: the run's own component
+    assert mismatch.seed_ripple(path, dc_known(100e-6, 100e-6), 0.7, r1, c1, c2) == pytest.approx(50e-6, rel=1e-3)
+    # UP 10 uA over the run's for 30 ps: 0.3 fC more at the pulse's middle, read as the blocks bench reads it
+    quiet = ripple_data(tmp_path / "quiet.dat")
+    alone = mismatch.seed_ripple(quiet, dc_known(110e-6, 100e-6), 0.7, r1, c1, c2)
+    edge = blocks.ripple_window()[1] - 0.5e-9
+    response = mismatch.charge_response(r1, c1, c2, 0.3e-15, edge + 15e-12)
+    assert alone == pytest.approx(blocks.ripple_amplitude(quiet, response, mismatch.RIPPLE_VECTORS), rel=1e-2)
+    # half a nanosecond before the window's end the charge still sits on C2 alone: nearly a step of Q / C2
+    step = blocks.ripple_amplitude(quiet, lambda t: 0.3e-15 / c2 * (t > edge + 15e-12), mismatch.RIPPLE_VECTORS)
+    assert alone == pytest.approx(step, rel=0.2) and alone > 30e-6
+    # vlo's currents are used at vlo, not vmid's
+    dc = dc_known(100e-6, 100e-6)
+    dc["up"] = np.array([110e-6, 100e-6, 100e-6])
+    assert mismatch.seed_ripple(quiet, dc, 0.7, r1, c1, c2, "vlo") == pytest.approx(alone, rel=1e-6)
+    assert mismatch.seed_ripple(quiet, dc, 0.7, r1, c1, c2, "vmid") < 1e-3 * alone
+
+
+def test_seed_ripple_needs_one_pulse_in_the_window(tmp_path):
+    path = ripple_data(tmp_path / "ripple_vlo.dat", up_width=0.0)
+    with pytest.raises(measure.MeasureError, match="up"):
+        mismatch.seed_ripple(path, dc_known(100e-6, 100e-6), 0.7, 1.9e3, 45e-12, 1.875e-12)
 
 
 def pulse_data(up_from, up_to, dn_from, dn_to, charge, c1=45e-12, c2=1.875e-12, vdd=0.7, stop=400e-12):
@@ -233,14 +286,12 @@ def pulse_data(up_from, up_to, dn_from, dn_to, charge, c1=45e-12, c2=1.875e-12, 
 
 def test_event_charge_known_pulses():
     data = pulse_data(100e-12, 140e-12, 100e-12, 136e-12, 0.4e-15)
-    charge, t_up, t_dn, start, middle, phasor = mismatch.event_charge(data, 0.7, 45e-12, 1.875e-12)
+    charge, t_up, t_dn = mismatch.event_charge(data, 0.7, 45e-12, 1.875e-12)
     assert charge == pytest.approx(0.4e-15, rel=1e-6)
     assert t_up == pytest.approx(40e-12, abs=0.2e-12) and t_dn == pytest.approx(36e-12, abs=0.2e-12)
-    assert start == pytest.approx(100e-12, abs=0.2e-12)
-    assert abs(phasor) == pytest.approx(0.4e-15, rel=1e-2)
     # up and dn swapped: the widths follow their own pulses
     swapped = dict(data, **{"v(xpll.up)": data["v(xpll.dn)"], "v(xpll.dn)": data["v(xpll.up)"]})
-    _, t_up, t_dn, *_ = mismatch.event_charge(swapped, 0.7, 45e-12, 1.875e-12)
+    _, t_up, t_dn = mismatch.event_charge(swapped, 0.7, 45e-12, 1.875e-12)
     assert t_up == pytest.approx(36e-12, abs=0.2e-12) and t_dn == pytest.approx(40e-12, abs=0.2e-12)
 
 
@@ -454,3 +505,45 @@ def test_a_deck_from_scratch_runs_again_with_the_defaults_and_only_on_a_failed_o
     monkeypatch.setattr(mismatch.spice, "run_many", failing)
     with pytest.raises(spice.SpiceError, match="timestep"):
         mismatch.run_again([deck], 2, mismatch.from_scratch, log=lambda text: None)
+
+
+# ---------------------------------------------------------------- the seeds' ripple run against the blocks bench's
+
+CELL_ORDER = ("pfd", "cp", "ugb", "lpf", "bias", "v2i", "ring", "tspc2", "count", "sampler", "strongarm", "ladder",
+              "outbuf")
+
+
+def kit_corner(folder, models):
+    header = folder / "header.spice"
+    header.write_text(f'.include "{models}"\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n'
+                      ".param cwire=1.5e-16\n.param vt_sigma=0.01\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "analog" / f"{cell}.sp").read_text() + "\n" for cell in CELL_ORDER))
+    return spice.Corner("tt", "tt", 0.7, 25.0, {"rscale": 1.0, "cscale": 1.0, "cwire": 1.5e-16, "vt_sigma": 0.01},
+                        header, netlist, folder)
+
+
+def test_seed_ripple_deck_is_the_blocks_benchs_with_the_seeds_cells(tmp_path):
+    corner = kit_corner(tmp_path, "models.pm")
+    seed = mismatch.ripple_deck(corner, tmp_path / "seed", tmp_path / "cells_ripple.spice", "vlo").text.splitlines()
+    own = blocks.ripple_deck(corner, tmp_path / "blocks", "vlo").text.splitlines()
+    assert len(seed) == len(own)
+    differ = [(a, b) for a, b in zip(seed, own) if a != b]
+    assert [b.split()[0].lower() for _, b in differ] == [".include", "xabove", "xbelow", "wrdata"]
+    assert "cells_ripple.spice" in differ[0][0] and str(corner.netlist) in differ[0][1]
+    assert differ[1][0].split()[-1] == "strongarm_above" and differ[2][0].split()[-1] == "strongarm_below"
+    assert differ[3][0].split()[2:] == list(mismatch.RIPPLE_VECTORS)
+
+
+def test_with_no_offsets_the_seed_ripple_is_the_blocks_benchs_within_1_db(tmp_path, kit_models):
+    corner = kit_corner(tmp_path, kit_models)
+    netlist = corner.netlist.read_text()
+    cells = mismatch.write_cells(tmp_path / "cells_ripple.spice", netlist, mismatch.nominal_offsets(netlist),
+                                 mismatch.RIPPLE_FORMS)
+    spice.run(blocks.ripple_deck(corner, tmp_path / "blocks", "vlo"))
+    spice.run(mismatch.ripple_deck(corner, tmp_path / "seed", cells, "vlo"))
+    own = blocks.ripple_amplitude(tmp_path / "blocks" / "ripple_vlo.dat")
+    # the transient form's currents as the true ones: no correction, the deck alone is compared
+    seed = mismatch.seed_ripples(tmp_path / "seed", dc_known(100e-6, 100e-6), 0.7, 1.9e3, 45e-12, 1.875e-12)["vlo"]
+    assert own > 10e-6
+    assert abs(20 * math.log10(seed / own)) < 1.0
