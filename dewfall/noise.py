@@ -43,6 +43,25 @@ EDGE_JITTER_FLOOR = 100e-15         # rms white timing noise of each path (ref, 
 
 SOURCES = ("ring", "v2i", "bias", "pump", "r1", "pfd_div")
 
+# The V-to-I's devices by group, as the log gives their shares; every device of the subcircuit
+# must fall in exactly one group
+V2I_GROUPS = (
+    ("mirror diode (Npd, Rpd)", r"npd[ab]|rpd"),
+    ("mirror output (Npo, Rpo)", r"npo[ab]|rpo"),
+    ("filter resistors (Rf, Rrf)", r"rf|rrf"),
+    ("fixed sink (Nnm, Rnm)", r"nnm[ab]|rnm"),
+    ("sink's diode (Nnd, Rnd)", r"nnd[ab]|rnd"),
+    ("replica's copy (Nro, Rro)", r"nro[ab]|rro"),
+    ("replica (Nr, Rsr, Nrd, Rrd, Rr1, Rr2)", r"nr[ab]|rsr|nrd[ab]|rrd|rr[12]"),
+    ("V-to-I device and Rs (Nv, Rs)", r"nv[ab]|rs"),
+    ("filter bypass (Nb, Ni2)", r"nb[fr][np]|ni2[np]"),
+)
+
+# flicker study: BSIM-CMG's defaults of the unified flicker model, to which the flicker PSD is
+# proportional when all three are scaled together
+FLICKER_DEFAULTS = {"noia": 6.25e39, "noib": 3.125e24, "noic": 8.75e7}
+FLICKER_FACTORS = (1, 10, 30)
+
 
 class NoiseError(ValueError):
     """An input from which the estimate cannot be made."""
@@ -240,6 +259,20 @@ def subckt_devices(netlist_text, name):
     if not devices:
         raise NoiseError(f"subcircuit {name} holds no FinFET or resistor")
     return devices
+
+
+def device_groups(devices, groups=V2I_GROUPS):
+    """{group: [device, ...]} in the order of groups, for instance names as subckt_devices gives
+    them. A device in no group or in two raises NoiseError, so that the groups follow the
+    circuit."""
+    found = {name: [] for name, _ in groups}
+    for device in devices:
+        names = [name for name, pattern in groups if re.fullmatch(pattern, device)]
+        if len(names) != 1:
+            raise NoiseError(f"V-to-I device {device} falls in {len(names)} device groups, not one: "
+                             "the groups do not match the circuit")
+        found[names[0]].append(device)
+    return found
 
 
 def device_vector(instance, device):
@@ -535,9 +568,13 @@ def _run_with_guesses(make):
 
 class Figures(dict):
     """{figure name: value} as the bench prints them; `spectra` holds the curves for plot():
-    offsets (Hz), {source: L(f) in dBc/Hz at 5 GHz, closed loop}, the total, and a label."""
+    offsets (Hz), {source: L(f) in dBc/Hz at 5 GHz, closed loop}, the total, and a label.
+    `groups` holds the jitter (ps) of each V-to-I device group and of the bias, and
+    `ring_flicker_ps` the ring's flicker alone."""
 
     spectra = None
+    groups = None
+    ring_flicker_ps = None
 
 
 def _edge_series(data):
@@ -629,8 +666,12 @@ def jitter_figures(corner, parts, folder, log=print, jobs=2, loop_gain=None, n=N
     own = np.sum([found[vector] ** 2 for vector in v2i_vectors[2:]], axis=0)
     rest = np.maximum(found["onoise_spectrum"] ** 2 - own, 0.0)
     per_ampere = kv / gain
-    v2i_open = frequency_noise_to_phase(offsets, per_ampere ** 2 * log_interp(offsets, frequency, own))
-    bias_open = frequency_noise_to_phase(offsets, per_ampere ** 2 * log_interp(offsets, frequency, np.maximum(rest, 1e-300)))
+    open_phase = lambda psd: frequency_noise_to_phase(offsets, per_ampere ** 2 * log_interp(
+        offsets, frequency, np.maximum(psd, 1e-300)))
+    v2i_open = open_phase(own)
+    bias_open = open_phase(rest)
+    group_open = {group: open_phase(np.sum([found[device_vector("xv2i", device)] ** 2 for device in members], axis=0))
+                  for group, members in device_groups(v2i_devices).items() if members}
     log(f"noise: V-to-I: {gain * 1e3:.4f} mA/V into vring, so {per_ampere / 1e12:.4f} GHz/mA; its output noise "
         f"{np.sqrt(np.interp(1e6, frequency, own + rest)) * 1e12:.3f} pA/sqrt(Hz) at 1 MHz, of which the bias "
         f"{np.sqrt(np.interp(1e6, frequency, rest)) * 1e12:.3f}")
@@ -672,6 +713,17 @@ def jitter_figures(corner, parts, folder, log=print, jobs=2, loop_gain=None, n=N
     log("noise: rms jitter 10 kHz to 100 MHz at 5 GHz by source (ps; model estimate from .noise and the impulse "
         "sensitivity function, on BSIM-CMG's default noise parameters): "
         + ", ".join(f"{source} {figures[f'jitter_{source}_ps']:.3f}" for source in SOURCES))
+
+    # shares of the V-to-I's device groups and of the ring's flicker, closed loop
+    figures.groups = {group: jitter_rms(offsets, to_dbc(psd * at_oscillator)) * 1e12 for group, psd in group_open.items()}
+    figures.groups["bias"] = figures["jitter_bias_ps"]
+    both = math.hypot(figures["jitter_v2i_ps"], figures["jitter_bias_ps"])
+    log(f"noise: V-to-I and bias {both:.3f} ps, by device group (ps, each alone through the closed loop): "
+        + ", ".join(f"{group} {value:.3f}" for group, value in sorted(figures.groups.items(), key=lambda item: -item[1])))
+    ring_flicker = np.maximum(ring_open - ring_white, 0.0) * at_oscillator
+    figures.ring_flicker_ps = jitter_rms(offsets, to_dbc(ring_flicker)) * 1e12
+    log(f"noise: the ring's own flicker {figures.ring_flicker_ps:.3f} ps of its {figures['jitter_ring_ps']:.3f} ps "
+        f"(white {jitter_rms(offsets, to_dbc(ring_white * at_oscillator)) * 1e12:.3f} ps)")
     return figures
 
 
@@ -701,3 +753,109 @@ def plot(png_path, result):
     figure.tight_layout()
     Path(png_path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png_path)
+
+
+# ---------------------------------------------------------------- outside the sign-off run
+
+def scaled_flicker_header(header_text, factor, folder):
+    """The corner's header with every model card it includes given BSIM-CMG's default flicker
+    parameters times factor; the cards' copies are written into folder. The kit's cards leave
+    their noise section empty, and a card that sets a flicker parameter of its own raises
+    NoiseError (it would not be scaled)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    scaled = " ".join(f"{name} = {value * factor:.6g}" for name, value in FLICKER_DEFAULTS.items())
+    lines, count = [], 0
+    for line in header_text.splitlines():
+        found = re.match(r'\s*\.include\s+"?([^"\s]+\.pm)"?\s*$', line, re.I)
+        if not found:
+            lines.append(line)
+            continue
+        card = Path(found[1]).read_text()
+        if re.search(r"(?im)^\+.*\bnoi[abc]\s*=", card):
+            raise NoiseError(f"{found[1]} sets a flicker parameter of its own")
+        card, models = re.subn(r"(?im)^(\.model\s+\S+\s+bsimcmg\S*.*)$", rf"\1\n+{scaled}", card)
+        if not models:
+            raise NoiseError(f"{found[1]} holds no BSIM-CMG model card")
+        copy = folder / f"flicker_{factor:g}x_{Path(found[1]).name}"
+        copy.write_text(card)
+        lines.append(f'.include "{copy}"')
+        count += models
+    if not count:
+        raise NoiseError("the header includes no model file (.pm)")
+    return "\n".join(lines) + "\n"
+
+
+def point_corner(run_folder, folder, header=None):
+    """(corner, parts) of a blocks bench's point from its folder (header.spice, cells.spice,
+    parts.json), to run in folder, with another header if given."""
+    from dewfall import blocks
+
+    run_folder, folder = Path(run_folder), Path(folder)
+    parts = blocks.load_parts(run_folder / "parts.json")[0]
+    header_path = run_folder / "header.spice"
+    text = header_path.read_text()
+    process = re.search(r"(?im)^\.include\s.*7nm_(\w+)\.pm", text)
+    values = dict(re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)", text))
+    corner_params = {name: float(values[name]) for name in ("rscale", "cscale", "cwire", "vt_sigma") if name in values}
+    folder.mkdir(parents=True, exist_ok=True)
+    if header is not None:
+        header_path = folder / "header.spice"
+        header_path.write_text(header)
+    corner = spice.Corner(parts.corner, process[1].lower() if process else parts.corner, parts.vdd, parts.temp,
+                          corner_params, header_path, run_folder / "cells.spice", folder)
+    return corner, parts
+
+
+def flicker_study(run_folder, out, factors=FLICKER_FACTORS, jobs=2, log=print):
+    """The jitter at one blocks bench point with BSIM-CMG's flicker parameters scaled by each
+    factor: rows of (factor, figures)."""
+    rows = []
+    for factor in factors:
+        folder = Path(out) / f"flicker_{factor:g}x"
+        header = scaled_flicker_header((Path(run_folder) / "header.spice").read_text(), factor, folder)
+        corner, parts = point_corner(run_folder, folder, header)
+        log(f"noise: flicker parameters x{factor:g} of BSIM-CMG's defaults ({folder})")
+        rows.append((factor, jitter_figures(corner, parts, folder, log=log, jobs=jobs)))
+    return rows
+
+
+def flicker_table(rows, label):
+    """The study's rows as a Markdown table."""
+    lines = [f"Jitter with BSIM-CMG's flicker parameters (NOIA, NOIB, NOIC) scaled, {label}. Model estimate "
+             "from .noise and the impulse sensitivity function, closed loop, 10 kHz to 100 MHz at 5 GHz.", "",
+             "| flicker | jitter (ps) | V-to-I and bias (ps) | ring (ps) | ring's own flicker (ps) | pump (ps) | R1 (ps) |",
+             "|---|---|---|---|---|---|---|"]
+    for factor, found in rows:
+        lines.append(f"| x{factor:g} | {found['jitter_rms_ps']:.3f} | "
+                     f"{math.hypot(found['jitter_v2i_ps'], found['jitter_bias_ps']):.3f} | {found['jitter_ring_ps']:.3f} | "
+                     f"{found.ring_flicker_ps:.3f} | {found['jitter_pump_ps']:.3f} | {found['jitter_r1_ps']:.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    import sys
+
+    argv = sys.argv[1:] if argv is None else argv
+    usage = ("usage: python3 -m dewfall.noise plot BLOCKS_POINT_FOLDER PNG OUT\n"
+             "       python3 -m dewfall.noise flicker BLOCKS_POINT_FOLDER OUT")
+    if len(argv) not in (3, 4) or argv[0] not in ("plot", "flicker") or (argv[0] == "plot") != (len(argv) == 4):
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        if argv[0] == "plot":
+            corner, parts = point_corner(argv[1], argv[3])
+            plot(argv[2], jitter_figures(corner, parts, argv[3], jobs=spice.jobs()))
+            return 0
+        rows = flicker_study(argv[1], argv[2], jobs=spice.jobs())
+        table = flicker_table(rows, f"blocks bench point {argv[1]}")
+        Path(argv[2], "flicker.md").write_text(table)
+        print(table)
+    except (spice.SpiceError, ValueError) as error:
+        print(f"noise: failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

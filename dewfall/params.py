@@ -99,7 +99,8 @@ class LoopParts:
     # the ring
     tuning: Tuning
     # every other branch on vctrl, from the .ac run of vctrl's impedance with the whole IP's
-    # loads: a plain capacitance beside C2 and one series R-C branch (the comparators' filters)
+    # loads: a plain capacitance beside C2 (about 17 fF, most of it the V-to-I's gate) and one
+    # series R-C branch (the comparators' filters)
     c_extra: float = 0.0
     r_branch: float = 0.0
     c_branch: float = 0.0

@@ -70,6 +70,20 @@ def test_fit_branches_recovers_the_loads():
     assert (c2, r1, c1) == pytest.approx((1.875e-12, 1.9e3, 45e-12), rel=0.01)
 
 
+def test_fit_branches_takes_the_v2i_gate_as_shunt_capacitance():
+    # The V-to-I's gate is Cgs in series with its degeneration (a corner near 15 GHz) beside the
+    # comparators' 115 kOhm, 232 fF filters: below 200 MHz the gate is a capacitor, and its loss
+    # (rising as f^2, which the fit has no term for) is most of the 0.77 % left at ss, 110 C
+    f = np.logspace(5, 8.3, 67)
+    s = 2j * np.pi * f
+    gate = 1 / (950 + 1 / (s * 11e-15))
+    y = s * 6.5e-15 + gate + blocks.branch_admittance(f, 0.0, 115e3, 232e-15, 16e-9)
+    (shunt, r, c, g), error = blocks.fit_branches(f, y)
+    assert error < blocks.FIT_TOLERANCE / 2
+    assert shunt == pytest.approx(17.5e-15, rel=0.02)
+    assert (r, c, g) == pytest.approx((115e3, 232e-15, 16e-9), rel=0.02)
+
+
 def test_fit_branches_refuses_garbage():
     f = np.logspace(5, 8, 40)
     y = blocks.branch_admittance(f, 0.35e-12, 100e3, 0.2e-12)

@@ -1,6 +1,7 @@
 import math
 import re
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -337,3 +338,64 @@ def test_kicks_stay_spread_over_the_cycle_when_the_ring_runs_off(error):
     separations = np.diff(times) / period
     assert np.all(separations > noise.KICK_SPACING - 1) and np.all(separations < noise.KICK_SPACING + 1)
     assert stop > times[-1] + noise.KICK_SPACING * period
+
+
+# ---------------------------------------------------------------- device groups and the flicker study
+
+def test_every_v2i_device_falls_in_one_group():
+    text = (Path(__file__).resolve().parent.parent / "analog" / "v2i.sp").read_text()
+    devices = noise.subckt_devices(text, "v2i")
+    groups = noise.device_groups(devices)
+    assert sorted(device for members in groups.values() for device in members) == sorted(devices)
+    assert all(groups.values()), "a group with no device left in the circuit"
+    assert groups["mirror diode (Npd, Rpd)"] == ["rpd", "npda", "npdb"]
+    assert groups["V-to-I device and Rs (Nv, Rs)"] == ["nva", "nvb", "rs"]
+
+
+def test_a_device_outside_the_groups_fails():
+    with pytest.raises(noise.NoiseError, match="nextra"):
+        noise.device_groups(["rpd", "npda", "nextra"])
+    with pytest.raises(noise.NoiseError):
+        noise.device_groups(["rs"], groups=(("one", r"rs"), ("two", r"r.")))
+
+
+def test_flicker_header_scales_every_card(tmp_path):
+    card = tmp_path / "7nm_TT.pm"
+    card.write_text(".model nmos_lvt bsimcmg_va type = 1\n* noise\n+version = 107\n"
+                    ".model pmos_lvt bsimcmg_va type = -1\n+version = 107\n")
+    header = f"* tt\n.include {card}\n.temp 25\n.param vdd=0.7\n"
+    text = noise.scaled_flicker_header(header, 30, tmp_path / "out")
+    copy = re.search(r'\.include "(.*)"', text)[1]
+    assert str(card) not in text and ".temp 25" in text
+    scaled = Path(copy).read_text().splitlines()
+    assert scaled[1] == "+noia = 1.875e+41 noib = 9.375e+25 noic = 2.625e+09"
+    assert scaled.count(scaled[1]) == 2 and scaled[scaled.index(scaled[1], 2) - 1].startswith(".model pmos_lvt")
+
+
+def test_flicker_header_refuses_what_it_cannot_scale(tmp_path):
+    own = tmp_path / "own.pm"
+    own.write_text(".model nmos_lvt bsimcmg_va type = 1\n+noia = 1e40\n")
+    with pytest.raises(noise.NoiseError, match="its own"):
+        noise.scaled_flicker_header(f".include {own}\n", 10, tmp_path)
+    empty = tmp_path / "empty.pm"
+    empty.write_text("* no cards\n")
+    with pytest.raises(noise.NoiseError, match="no BSIM-CMG"):
+        noise.scaled_flicker_header(f".include {empty}\n", 10, tmp_path)
+    with pytest.raises(noise.NoiseError, match="no model file"):
+        noise.scaled_flicker_header(".temp 25\n", 10, tmp_path)
+
+
+def test_scaled_flicker_moves_a_finfets_flicker_and_not_its_white_noise(kit_models, tmp_path):
+    found = {}
+    for factor in (1, 10):
+        header = tmp_path / f"header_{factor}.spice"
+        header.write_text(noise.scaled_flicker_header(f".include {kit_models}\n.temp 25\n", factor, tmp_path))
+        deck = (f"* one diode\n.include {header}\nIb 0 d dc 10u\nNd d d 0 0 nmos_lvt l=20n nfin=4\n"
+                "Vs s 0 dc 0 ac 1\nRs s d 1e12\n.control\nset wr_singlescale\nset wr_vecnames\n"
+                f"noise v(d) Vs dec 10 10 1e9 1\nsetplot noise1\nwrdata out_{factor}.dat onoise_spectrum\n.endc\n.end\n")
+        spice.run(spice.Deck(deck, tmp_path, f"flicker_{factor}", (f"out_{factor}.dat",)))
+        found[factor] = noise.read_spectra(tmp_path / f"out_{factor}.dat", ["onoise_spectrum"])
+    low, high = 0, -1
+    ratio = (found[10]["onoise_spectrum"] / found[1]["onoise_spectrum"]) ** 2
+    assert ratio[low] == pytest.approx(10, rel=0.05)
+    assert ratio[high] == pytest.approx(1, rel=0.05)
