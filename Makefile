@@ -13,13 +13,17 @@
 #                the last whole sign-off run (build/signoff/dewfall/spec)
 # make crossings block decks and the osc bench at the specification's crossings, outside CI
 #                (docs/crossings.md)
+# make flicker   the jitter at a blocks bench point with BSIM-CMG's flicker parameters x1, x10
+#                and x30, outside CI (POINT, a blocks point's folder; build/flicker/flicker.md)
+# make phase-noise  docs/plots/phase_noise_CORNER.png from a blocks bench point (POINT)
 
 CONFIG  := signoff/dewfall.toml
 CORNER  ?= tt
+POINT   ?= build/signoff/dewfall/spec/blocks/ss_temp_110
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff loop search osc logic flow bench plots wires2 crossings clean
+.PHONY: all test pytest signoff loop search osc logic flow bench plots wires2 crossings flicker phase-noise clean
 
 all: test
 
@@ -66,6 +70,12 @@ plots:
 
 crossings:
 	$(PYTHON) -m dewfall.crossings --jobs 2
+
+flicker:
+	$(PYTHON) -m dewfall.noise flicker $(POINT) build/flicker
+
+phase-noise:
+	$(PYTHON) -m dewfall.noise plot $(POINT) docs/plots/phase_noise_$(CORNER).png build/phase_noise_$(CORNER)
 
 wires2:
 	$(PYTHON) -m dewfall.wires2 run --jobs 2

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import os
 import re
 from pathlib import Path
 
@@ -582,11 +583,13 @@ def _edge_series(data):
     return [edges[edges >= osc.T_START] for edges in series]
 
 
-def jitter_figures(corner, parts, folder, log=print, jobs=2, loop_gain=None, n=N_TARGET):
+def jitter_figures(corner, parts, folder, log=print, jobs=2, loop_gain=None, n=N_TARGET,
+                   parameters="BSIM-CMG's default noise parameters"):
     """The phase noise at 5 GHz by source and its rms jitter over 10 kHz to 100 MHz at one
     corner point (corner: the netlist of bias, v2i, ring, ladder, tspc2, outbuf, cp, ugb; parts:
     the corner's measured loop). loop_gain(parts, band, vctrl, n, f_hz) is the open loop,
-    dewfall.loopmodel.loop_gain by default. Returns Figures; raises NoiseError or SpiceError."""
+    dewfall.loopmodel.loop_gain by default; parameters names the noise parameters in the log.
+    Returns Figures; raises NoiseError or SpiceError."""
     if loop_gain is None:
         try:
             from dewfall.loopmodel import loop_gain
@@ -598,7 +601,7 @@ def jitter_figures(corner, parts, folder, log=print, jobs=2, loop_gain=None, n=N
     v2i_devices = subckt_devices(netlist, "v2i")
     offsets = offset_grid()
     label = (f"corner {corner.name}, {corner.temp:g} C, {F_TARGET / 1e9:g} GHz (N = {n}); estimate from .noise "
-             f"and the ring's impulse sensitivity, on BSIM-CMG's default noise parameters")
+             f"and the ring's impulse sensitivity, on {parameters}")
     log(f"noise: {label} (the kit's model cards leave their noise section empty); a model estimate, not a "
         f"transient measurement: ngspice devices are silent in transient")
 
@@ -711,7 +714,7 @@ def jitter_figures(corner, parts, folder, log=print, jobs=2, loop_gain=None, n=N
         log(f"noise: L({mark / 1e6:g} MHz) = {to_dbc(total)[i]:.1f} dBc/Hz closed loop; free-running ring "
             f"{to_dbc(ring_open)[i]:.1f} dBc/Hz")
     log("noise: rms jitter 10 kHz to 100 MHz at 5 GHz by source (ps; model estimate from .noise and the impulse "
-        "sensitivity function, on BSIM-CMG's default noise parameters): "
+        f"sensitivity function, on {parameters}): "
         + ", ".join(f"{source} {figures[f'jitter_{source}_ps']:.3f}" for source in SOURCES))
 
     # shares of the V-to-I's device groups and of the ring's flicker, closed loop
@@ -727,8 +730,9 @@ def jitter_figures(corner, parts, folder, log=print, jobs=2, loop_gain=None, n=N
     return figures
 
 
-def plot(png_path, result):
-    """Phase noise by source at 5 GHz, closed loop, as a small PNG."""
+def plot(png_path, result, note=""):
+    """Phase noise by source at 5 GHz, closed loop, as a small PNG; note (the run that made it)
+    goes in the footer."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -749,7 +753,8 @@ def plot(png_path, result):
     axes.set_ylim(low, max(np.max(spectra["total"]), np.max(spectra["ring_free"][offsets >= 1e5])) + 10)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0))
-    figure.text(0.99, 0.01, "estimate on BSIM-CMG's default noise parameters", fontsize=6, ha="right")
+    footer = "model estimate on BSIM-CMG's default noise parameters" + (f"; {note}" if note else "")
+    figure.text(0.99, 0.01, footer, fontsize=6, ha="right")
     figure.tight_layout()
     Path(png_path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png_path)
@@ -762,7 +767,7 @@ def scaled_flicker_header(header_text, factor, folder):
     parameters times factor; the cards' copies are written into folder. The kit's cards leave
     their noise section empty, and a card that sets a flicker parameter of its own raises
     NoiseError (it would not be scaled)."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     scaled = " ".join(f"{name} = {value * factor:.6g}" for name, value in FLICKER_DEFAULTS.items())
     lines, count = [], 0
@@ -791,7 +796,7 @@ def point_corner(run_folder, folder, header=None):
     parts.json), to run in folder, with another header if given."""
     from dewfall import blocks
 
-    run_folder, folder = Path(run_folder), Path(folder)
+    run_folder, folder = Path(run_folder).resolve(), Path(folder).resolve()
     parts = blocks.load_parts(run_folder / "parts.json")[0]
     header_path = run_folder / "header.spice"
     text = header_path.read_text()
@@ -816,7 +821,9 @@ def flicker_study(run_folder, out, factors=FLICKER_FACTORS, jobs=2, log=print):
         header = scaled_flicker_header((Path(run_folder) / "header.spice").read_text(), factor, folder)
         corner, parts = point_corner(run_folder, folder, header)
         log(f"noise: flicker parameters x{factor:g} of BSIM-CMG's defaults ({folder})")
-        rows.append((factor, jitter_figures(corner, parts, folder, log=log, jobs=jobs)))
+        found = jitter_figures(corner, parts, folder, log=log, jobs=jobs,
+                               parameters=f"BSIM-CMG's flicker parameters x{factor:g} (thermal at default)")
+        rows.append((factor, found))
     return rows
 
 
@@ -833,6 +840,20 @@ def flicker_table(rows, label):
     return "\n".join(lines) + "\n"
 
 
+def kit_startup(folder):
+    """Outside the sign-off command, ngspice's start-up file that loads the kit's FinFET model
+    (as the command writes it for its benches), in folder; a start-up file already set stays."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.is_file():
+        raise NoiseError(f"the kit's FinFET model is not at {osdi} (PDK_ROOT)")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {osdi}\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+
+
 def main(argv=None):
     import sys
 
@@ -843,15 +864,17 @@ def main(argv=None):
         print(usage, file=sys.stderr)
         return 2
     try:
+        kit_startup(Path(argv[-1]) / "spice")
         if argv[0] == "plot":
             corner, parts = point_corner(argv[1], argv[3])
-            plot(argv[2], jitter_figures(corner, parts, argv[3], jobs=spice.jobs()))
+            note = f"blocks bench point {Path(argv[1]).resolve().name}, rerun by dewfall.noise"
+            plot(argv[2], jitter_figures(corner, parts, argv[3], jobs=spice.jobs()), note)
             return 0
         rows = flicker_study(argv[1], argv[2], jobs=spice.jobs())
         table = flicker_table(rows, f"blocks bench point {argv[1]}")
         Path(argv[2], "flicker.md").write_text(table)
         print(table)
-    except (spice.SpiceError, ValueError) as error:
+    except (spice.SpiceError, ValueError, OSError) as error:
         print(f"noise: failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -359,13 +359,15 @@ def test_a_device_outside_the_groups_fails():
         noise.device_groups(["rs"], groups=(("one", r"rs"), ("two", r"r.")))
 
 
-def test_flicker_header_scales_every_card(tmp_path):
+def test_flicker_header_scales_every_card(tmp_path, monkeypatch):
     card = tmp_path / "7nm_TT.pm"
     card.write_text(".model nmos_lvt bsimcmg_va type = 1\n* noise\n+version = 107\n"
                     ".model pmos_lvt bsimcmg_va type = -1\n+version = 107\n")
     header = f"* tt\n.include {card}\n.temp 25\n.param vdd=0.7\n"
-    text = noise.scaled_flicker_header(header, 30, tmp_path / "out")
+    monkeypatch.chdir(tmp_path)
+    text = noise.scaled_flicker_header(header, 30, "out")
     copy = re.search(r'\.include "(.*)"', text)[1]
+    assert Path(copy).is_absolute()
     assert str(card) not in text and ".temp 25" in text
     scaled = Path(copy).read_text().splitlines()
     assert scaled[1] == "+noia = 1.875e+41 noib = 9.375e+25 noic = 2.625e+09"
@@ -399,3 +401,47 @@ def test_scaled_flicker_moves_a_finfets_flicker_and_not_its_white_noise(kit_mode
     ratio = (found[10]["onoise_spectrum"] / found[1]["onoise_spectrum"]) ** 2
     assert ratio[low] == pytest.approx(10, rel=0.05)
     assert ratio[high] == pytest.approx(1, rel=0.05)
+
+
+def test_point_corner_reads_a_blocks_point(tmp_path):
+    from dewfall import blocks
+
+    point = tmp_path / "ss_temp_110"
+    point.mkdir()
+    (point / "header.spice").write_text("* ss temp=110\n.include /kit/7nm_SS.pm\n.temp 110\n.param vdd=0.665\n"
+                                         ".param rscale=1.15\n.param cscale=1.15\n.param cwire=1.5e-16\n")
+    (point / "cells.spice").write_text("* cells\n")
+    parts = make_parts([10], [[4.6e9, 5e9, 5.4e9]])
+    blocks.save_parts(point / "parts.json", parts, {}, 1.15, 1.15)
+    corner, read = noise.point_corner(point, tmp_path / "run", header="* scaled\n")
+    assert (corner.process, corner.vdd, corner.temp) == ("ss", 0.7, 25.0)
+    assert corner.params == {"rscale": 1.15, "cscale": 1.15, "cwire": 1.5e-16}
+    assert corner.header.read_text() == "* scaled\n" and corner.netlist == point / "cells.spice"
+    assert read.r1 == parts.r1 and corner.folder == tmp_path / "run"
+
+
+@pytest.mark.parametrize("argv", [[], ["plot", "point"], ["flicker", "point", "out", "extra"], ["other", "a", "b"]])
+def test_noise_command_refuses_its_misuse(argv, capsys):
+    assert noise.main(argv) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_noise_command_fails_on_a_missing_point(tmp_path):
+    assert noise.main(["flicker", str(tmp_path / "none"), str(tmp_path / "out")]) == 1
+
+
+def test_kit_startup_outside_the_sign_off_command(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    kit = tmp_path / "pdk" / "asap7" / "models" / "osdi"
+    kit.mkdir(parents=True)
+    (kit / "bsimcmg.osdi").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    noise.kit_startup(tmp_path / "spice")
+    assert f"osdi {kit / 'bsimcmg.osdi'}" in (tmp_path / "spice" / ".spiceinit").read_text()
+    assert Path(noise.os.environ["SPICE_USERINIT_DIR"]) == tmp_path / "spice"
+    noise.kit_startup(tmp_path / "other")
+    assert not (tmp_path / "other").exists()
+    monkeypatch.delenv("SPICE_USERINIT_DIR")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "none"))
+    with pytest.raises(noise.NoiseError, match="PDK_ROOT"):
+        noise.kit_startup(tmp_path / "spice")
