@@ -27,13 +27,14 @@ Cc g vdd {1p*cscale}
 Np0a x g s0 vdd pmos_lvt l=20n nfin=6
 Np0b s0 g vdd vdd pmos_lvt l=20n nfin=6
 R0 x vss {35k*rscale}
-* outputs: copies of the pass device (stacked, same Vsg), 1x, 1x and 2x
+* outputs: copies of the pass device (stacked, same Vsg), 1x, 1x and 8x. The V-to-I's 80 uA
+* charges its gate filters at power-up and halves its diode's relative noise
 Np1a iout_cp g s1 vdd pmos_lvt l=20n nfin=6
 Np1b s1 g vdd vdd pmos_lvt l=20n nfin=6
 Np2a iout_ugb g s2 vdd pmos_lvt l=20n nfin=6
 Np2b s2 g vdd vdd pmos_lvt l=20n nfin=6
-Np3a iout_v2i g s3 vdd pmos_lvt l=20n nfin=12
-Np3b s3 g vdd vdd pmos_lvt l=20n nfin=12
+Np3a iout_v2i g s3 vdd pmos_lvt l=20n nfin=48
+Np3b s3 g vdd vdd pmos_lvt l=20n nfin=48
 * wire loads (every net of the block, outputs included: the bias drives them)
 Cw_vref vref vss {cwire}
 Cw_d1 d1 vss {cwire}

@@ -378,7 +378,7 @@ def pump_deck(corner, vctrl):
     lines += ["Vdd vdd 0 {vdd}",
               "Xbias icp iugb iv2i vdd 0 bias",
               "* the V-to-I's input branch",
-              "Nv2iin iv2i iv2i 0 0 nmos_lvt l=20n nfin=4",
+              "Nv2iin iv2i iv2i 0 0 nmos_lvt l=20n nfin=16",
               "Xcp up upb dn dnb boost vctrl vdum icp en vdd 0 cp",
               "Xugb vctrl vdum iugb hold hsel0 hsel1 vlo vmid vhi vctrl vdd 0 ugb",
               "Xladder vlo vmid vhi vdd 0 ladder",

@@ -445,3 +445,24 @@ def test_kit_startup_outside_the_sign_off_command(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "none"))
     with pytest.raises(noise.NoiseError, match="PDK_ROOT"):
         noise.kit_startup(tmp_path / "spice")
+
+
+def test_v2i_keeps_the_dc_point_and_kv_of_the_x16_design(kit_models, tmp_path):
+    # ring current (A) at vlo, vmid, vhi with vring held at 0.46 V, tt 25 C, as the x16 mirror
+    # gave it (f65fcfd); the x4 redesign for noise must keep it, and with it the tuning and Kv
+    x16 = {0.25: 1.78702e-3, 0.35: 2.11677e-3, 0.45: 2.49138e-3}
+    analog = Path(__file__).resolve().parent.parent / "analog"
+    lines = ["* v2i dc point", f".include {kit_models}", ".temp 25", ".param vdd=0.7 rscale=1 cscale=1 cwire=1.5e-16",
+             f".include {analog / 'bias.sp'}", f".include {analog / 'v2i.sp'}", "Vdd vdd 0 0.7",
+             "Xbias icp iugb iv2i vdd 0 bias", "Ncp icp icp 0 0 nmos_lvt l=20n nfin=4",
+             "Nugb iugb iugb 0 0 nmos_lvt l=20n nfin=4", "Xv2i vctrl iv2i 0 vring vdd 0 v2i", "Vctl vctrl 0 0.35",
+             "Vring vring 0 0.46", ".control", "set num_threads=1"]
+    for v in x16:
+        lines += [f"alter Vctl dc = {v}", "op", f"echo RING {v} $&i(Vring)"]
+    log = spice.run(spice.Deck("\n".join(lines + [".endc", ".end"]) + "\n", tmp_path, "dc", ()))
+    found = {float(v): float(i) for v, i in re.findall(r"(?m)^RING (\S+) (\S+)", log)}
+    assert found.keys() == x16.keys()
+    for v, current in x16.items():
+        assert found[v] == pytest.approx(current, rel=5e-4)
+    slope = (found[0.45] - found[0.25]) / 0.2
+    assert slope == pytest.approx((x16[0.45] - x16[0.25]) / 0.2, rel=5e-4)
