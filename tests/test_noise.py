@@ -1,6 +1,7 @@
 import math
 import re
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -337,3 +338,131 @@ def test_kicks_stay_spread_over_the_cycle_when_the_ring_runs_off(error):
     separations = np.diff(times) / period
     assert np.all(separations > noise.KICK_SPACING - 1) and np.all(separations < noise.KICK_SPACING + 1)
     assert stop > times[-1] + noise.KICK_SPACING * period
+
+
+# ---------------------------------------------------------------- device groups and the flicker study
+
+def test_every_v2i_device_falls_in_one_group():
+    text = (Path(__file__).resolve().parent.parent / "analog" / "v2i.sp").read_text()
+    devices = noise.subckt_devices(text, "v2i")
+    groups = noise.device_groups(devices)
+    assert sorted(device for members in groups.values() for device in members) == sorted(devices)
+    assert all(groups.values()), "a group with no device left in the circuit"
+    assert groups["mirror diode (Npd, Rpd)"] == ["rpd", "npda", "npdb"]
+    assert groups["V-to-I device and Rs (Nv, Rs)"] == ["nva", "nvb", "rs"]
+
+
+def test_a_device_outside_the_groups_fails():
+    with pytest.raises(noise.NoiseError, match="nextra"):
+        noise.device_groups(["rpd", "npda", "nextra"])
+    with pytest.raises(noise.NoiseError):
+        noise.device_groups(["rs"], groups=(("one", r"rs"), ("two", r"r.")))
+
+
+def test_flicker_header_scales_every_card(tmp_path, monkeypatch):
+    card = tmp_path / "7nm_TT.pm"
+    card.write_text(".model nmos_lvt bsimcmg_va type = 1\n* noise\n+version = 107\n"
+                    ".model pmos_lvt bsimcmg_va type = -1\n+version = 107\n")
+    header = f"* tt\n.include {card}\n.temp 25\n.param vdd=0.7\n"
+    monkeypatch.chdir(tmp_path)
+    text = noise.scaled_flicker_header(header, 30, "out")
+    copy = re.search(r'\.include "(.*)"', text)[1]
+    assert Path(copy).is_absolute()
+    assert str(card) not in text and ".temp 25" in text
+    scaled = Path(copy).read_text().splitlines()
+    assert scaled[1] == "+noia = 1.875e+41 noib = 9.375e+25 noic = 2.625e+09"
+    assert scaled.count(scaled[1]) == 2 and scaled[scaled.index(scaled[1], 2) - 1].startswith(".model pmos_lvt")
+
+
+def test_flicker_header_refuses_what_it_cannot_scale(tmp_path):
+    own = tmp_path / "own.pm"
+    own.write_text(".model nmos_lvt bsimcmg_va type = 1\n+noia = 1e40\n")
+    with pytest.raises(noise.NoiseError, match="its own"):
+        noise.scaled_flicker_header(f".include {own}\n", 10, tmp_path)
+    empty = tmp_path / "empty.pm"
+    empty.write_text("* no cards\n")
+    with pytest.raises(noise.NoiseError, match="no BSIM-CMG"):
+        noise.scaled_flicker_header(f".include {empty}\n", 10, tmp_path)
+    with pytest.raises(noise.NoiseError, match="no model file"):
+        noise.scaled_flicker_header(".temp 25\n", 10, tmp_path)
+
+
+def test_scaled_flicker_moves_a_finfets_flicker_and_not_its_white_noise(kit_models, tmp_path):
+    found = {}
+    for factor in (1, 10):
+        header = tmp_path / f"header_{factor}.spice"
+        header.write_text(noise.scaled_flicker_header(f".include {kit_models}\n.temp 25\n", factor, tmp_path))
+        deck = (f"* one diode\n.include {header}\nIb 0 d dc 10u\nNd d d 0 0 nmos_lvt l=20n nfin=4\n"
+                "Vs s 0 dc 0 ac 1\nRs s d 1e12\n.control\nset wr_singlescale\nset wr_vecnames\n"
+                f"noise v(d) Vs dec 10 10 1e9 1\nsetplot noise1\nwrdata out_{factor}.dat onoise_spectrum\n.endc\n.end\n")
+        spice.run(spice.Deck(deck, tmp_path, f"flicker_{factor}", (f"out_{factor}.dat",)))
+        found[factor] = noise.read_spectra(tmp_path / f"out_{factor}.dat", ["onoise_spectrum"])
+    low, high = 0, -1
+    ratio = (found[10]["onoise_spectrum"] / found[1]["onoise_spectrum"]) ** 2
+    assert ratio[low] == pytest.approx(10, rel=0.05)
+    assert ratio[high] == pytest.approx(1, rel=0.05)
+
+
+def test_point_corner_reads_a_blocks_point(tmp_path):
+    from dewfall import blocks
+
+    point = tmp_path / "ss_temp_110"
+    point.mkdir()
+    (point / "header.spice").write_text("* ss temp=110\n.include /kit/7nm_SS.pm\n.temp 110\n.param vdd=0.665\n"
+                                         ".param rscale=1.15\n.param cscale=1.15\n.param cwire=1.5e-16\n")
+    (point / "cells.spice").write_text("* cells\n")
+    parts = make_parts([10], [[4.6e9, 5e9, 5.4e9]])
+    blocks.save_parts(point / "parts.json", parts, {}, 1.15, 1.15)
+    corner, read = noise.point_corner(point, tmp_path / "run", header="* scaled\n")
+    assert (corner.process, corner.vdd, corner.temp) == ("ss", 0.7, 25.0)
+    assert corner.params == {"rscale": 1.15, "cscale": 1.15, "cwire": 1.5e-16}
+    assert corner.header.read_text() == "* scaled\n" and corner.netlist == point / "cells.spice"
+    assert read.r1 == parts.r1 and corner.folder == tmp_path / "run"
+
+
+@pytest.mark.parametrize("argv", [[], ["plot", "point"], ["flicker", "point", "out", "extra"], ["other", "a", "b"]])
+def test_noise_command_refuses_its_misuse(argv, capsys):
+    assert noise.main(argv) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_noise_command_fails_on_a_missing_point(tmp_path):
+    assert noise.main(["flicker", str(tmp_path / "none"), str(tmp_path / "out")]) == 1
+
+
+def test_kit_startup_outside_the_sign_off_command(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    kit = tmp_path / "pdk" / "asap7" / "models" / "osdi"
+    kit.mkdir(parents=True)
+    (kit / "bsimcmg.osdi").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    noise.kit_startup(tmp_path / "spice")
+    assert f"osdi {kit / 'bsimcmg.osdi'}" in (tmp_path / "spice" / ".spiceinit").read_text()
+    assert Path(noise.os.environ["SPICE_USERINIT_DIR"]) == tmp_path / "spice"
+    noise.kit_startup(tmp_path / "other")
+    assert not (tmp_path / "other").exists()
+    monkeypatch.delenv("SPICE_USERINIT_DIR")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "none"))
+    with pytest.raises(noise.NoiseError, match="PDK_ROOT"):
+        noise.kit_startup(tmp_path / "spice")
+
+
+def test_v2i_keeps_the_dc_point_and_kv_of_the_x16_design(kit_models, tmp_path):
+    # ring current (A) at vlo, vmid, vhi with vring held at 0.46 V, tt 25 C, as the x16 mirror
+    # gave it (f65fcfd); the x4 redesign for noise must keep it, and with it the tuning and Kv
+    x16 = {0.25: 1.78702e-3, 0.35: 2.11677e-3, 0.45: 2.49138e-3}
+    analog = Path(__file__).resolve().parent.parent / "analog"
+    lines = ["* v2i dc point", f".include {kit_models}", ".temp 25", ".param vdd=0.7 rscale=1 cscale=1 cwire=1.5e-16",
+             f".include {analog / 'bias.sp'}", f".include {analog / 'v2i.sp'}", "Vdd vdd 0 0.7",
+             "Xbias icp iugb iv2i vdd 0 bias", "Ncp icp icp 0 0 nmos_lvt l=20n nfin=4",
+             "Nugb iugb iugb 0 0 nmos_lvt l=20n nfin=4", "Xv2i vctrl iv2i 0 vring vdd 0 v2i", "Vctl vctrl 0 0.35",
+             "Vring vring 0 0.46", ".control", "set num_threads=1"]
+    for v in x16:
+        lines += [f"alter Vctl dc = {v}", "op", f"echo RING {v} $&i(Vring)"]
+    log = spice.run(spice.Deck("\n".join(lines + [".endc", ".end"]) + "\n", tmp_path, "dc", ()))
+    found = {float(v): float(i) for v, i in re.findall(r"(?m)^RING (\S+) (\S+)", log)}
+    assert found.keys() == x16.keys()
+    for v, current in x16.items():
+        assert found[v] == pytest.approx(current, rel=5e-4)
+    slope = (found[0.45] - found[0.25]) / 0.2
+    assert slope == pytest.approx((x16[0.45] - x16[0.25]) / 0.2, rel=5e-4)
