@@ -64,9 +64,9 @@ SLOW_STEPS = (SLOW_STEP, 1e-9, 5e-10)
 # exponential from the ramp's end still passes the settling check (DRIFT_SHARE).
 SLOW_TAUS_SHORT = 2
 SLOW_TAUS = 7
-# The slowest filters are the V-to-I's: 200 kOhm and 2 pF on its fixed current's gate and on its
+# The slowest filters are the V-to-I's: 400 kOhm and 4 pF on its fixed current's gate and on its
 # replica's mirror gate. The bias block's reference filter is 75 kOhm and 1 pF.
-SLOW_TAU = 200e3 * 2e-12
+SLOW_TAU = 400e3 * 4e-12
 
 CURRENT_TOLERANCE = 0.01                  # a current has settled within 1 % of its end value
 VOLTAGE_TOLERANCE = 1e-3                  # vctrl and C1 within 1 mV of vmid, as in the buffer's deck
