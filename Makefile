@@ -13,13 +13,15 @@
 #                the last whole sign-off run (build/signoff/dewfall/spec)
 # make crossings block decks and the osc bench at the specification's crossings, outside CI
 #                (docs/crossings.md)
+# make r3step    the whole IP on transistors through a top-band step in lock at ss 110 C (design
+#                review R3), outside the sign-off run: about an hour of one core (build/r3step)
 
 CONFIG  := signoff/dewfall.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff loop search osc logic flow bench plots wires2 crossings clean
+.PHONY: all test pytest signoff loop search osc logic flow bench plots wires2 crossings r3step clean
 
 all: test
 
@@ -70,6 +72,11 @@ crossings:
 wires2:
 	$(PYTHON) -m dewfall.wires2 run --jobs 2
 	$(PYTHON) -m dewfall.wires2 table build/signoff/dewfall/spec docs/wires2.md
+
+r3step:
+	mkdir -p build/r3step
+	$(PYTHON) -m dewfall.r3step --corner ss --temp 110 --folder build/r3step > build/r3step/r3step.log 2>&1; \
+	  status=$$?; cat build/r3step/r3step.log; exit $$status
 
 clean:
 	rm -rf build

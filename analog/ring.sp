@@ -17,6 +17,15 @@ Cb12 n1 b12 {124f*cscale}
 Ns12 b12 g2 vss vss nmos_lvt l=20n nfin=60
 Cb13 n1 b13 {248f*cscale}
 Ns13 b13 g3 vss vss nmos_lvt l=20n nfin=120
+* keepers: each off plate held at vss through R, R*Cb = 2.9 ns for every bit (2.1 ns at ff,
+* 3.8 ns at ss). The plate stays where its switch left it, so a start or a band switch moves
+* no charge onto the ring node. R*Cb spans 15 or more ring periods, so the off plate still
+* follows its node and the capacitor is out of the ring. Never a low resistance here: the plate
+* would be an AC ground and its capacitor would stay in at every code.
+Rk10 b10 vss {93.6k*rscale}
+Rk11 b11 vss {46.8k*rscale}
+Rk12 b12 vss {23.4k*rscale}
+Rk13 b13 vss {11.7k*rscale}
 * stage 2: n2 -> n3; two 20 nm devices in series for flicker, 600 fins for ~2 mA at Vring ~0.46 V
 Np2a p2 n2 vring vdd pmos_lvt l=20n nfin=600
 Np2b n3 n2 p2 vdd pmos_lvt l=20n nfin=600
@@ -33,6 +42,11 @@ Cb22 n2 b22 {124f*cscale}
 Ns22 b22 g2 vss vss nmos_lvt l=20n nfin=60
 Cb23 n2 b23 {248f*cscale}
 Ns23 b23 g3 vss vss nmos_lvt l=20n nfin=120
+* keepers, as at n1
+Rk20 b20 vss {93.6k*rscale}
+Rk21 b21 vss {46.8k*rscale}
+Rk22 b22 vss {23.4k*rscale}
+Rk23 b23 vss {11.7k*rscale}
 * stage 3: n3 -> n1; two 20 nm devices in series for flicker, 600 fins for ~2 mA at Vring ~0.46 V
 Np3a p3 n3 vring vdd pmos_lvt l=20n nfin=600
 Np3b n1 n3 p3 vdd pmos_lvt l=20n nfin=600
@@ -49,6 +63,11 @@ Cb32 n3 b32 {124f*cscale}
 Ns32 b32 g2 vss vss nmos_lvt l=20n nfin=60
 Cb33 n3 b33 {248f*cscale}
 Ns33 b33 g3 vss vss nmos_lvt l=20n nfin=120
+* keepers, as at n1
+Rk30 b30 vss {93.6k*rscale}
+Rk31 b31 vss {46.8k*rscale}
+Rk32 b32 vss {23.4k*rscale}
+Rk33 b33 vss {11.7k*rscale}
 * bit drivers: equal inverters, 40 fins: bit 3's 3 x 120 fins of switch gate lag bit 0's 3 x 15
 * by ~6 ps at tt
 Nbp0 g0 band0 vdd vdd pmos_lvt l=20n nfin=40

@@ -15,7 +15,9 @@ The bench drives the V-to-I with its bias into the ring, as in the loop, and mea
   asks for it, at the slow and fast corners, at the corner's own wire load (the stretch runs at
   doubled wire load serve the range rows alone; at typical the ring deck, benches/ring.sp,
   switches the 7 to 8 carry with every bit at once). The steps take more than half of a point's
-  simulation time;
+  simulation time. The carry's run holds bands 8 and 7 for 20 ns after its steps, and the drift
+  of the ring's frequency over those 20 ns is printed (step_drift_max_pct, no row), with the time
+  after which it stays within 0.02 % (step_settle_max_ns);
 - the supply power of the bench's IP blocks in the band nearest 5 GHz at vmid.
 
 Set-up of every deck: the transient starts from the DC operating point, with the ring's nodes n1
@@ -122,6 +124,15 @@ END_FLOORS = {0: 1.7e9, BANDS - 1: 5.5e9}
 TUNE_VECTORS = ("v(out)", "i(vdd)", "v(vring)", "i(vring_i)", "v(vctrl)", "v(vlo)", "v(vmid)", "v(vhi)")
 STEP_VECTORS = ("v(out)", "v(band0)", "v(band1)", "v(band2)", "v(band3)")
 STEP_CORNERS = ("ss", "ff")   # design review R4: the one-band steps at the slow and fast corners
+# The carry's run (7 to 8 and back) holds bands 8 and 7 for DRIFT_TIME and a little more, because
+# it switches every unit of the bank. Each side's frequency over the last cycles before DRIFT_TIME
+# is read against the frequency that the excursion was fitted to (step_drift_max_pct), and the
+# time after which the ring stays within SETTLE_SHARE of that late frequency is printed. The other
+# steps keep their segments.
+DRIFT_BAND = 7
+DRIFT_TIME = 20e-9
+SETTLE_SHARE = 2e-4
+SETTLE_CYCLES = 10      # window of the settling time's frequencies, moved one cycle at a time
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "dewfall.limits.toml"
 
 
@@ -246,16 +257,24 @@ def fine_enough(f, max_step):
     return max(0.5e-12, np.floor(2e12 / (f * STEPS_PER_CYCLE)) * 0.5e-12)
 
 
-def step_times(segment, start=T_START):
-    """Switching instants of a step run: b for one segment after start-up, b+1, then b."""
-    return [start + segment, start + 2 * segment], start + 3 * segment
+def step_times(segment, start=T_START, hold=None):
+    """Switching instants of a step run: b for one segment after start-up, then b+1 and b again,
+    each for hold (default: one segment)."""
+    hold = segment if hold is None else hold
+    return [start + segment, start + segment + hold], start + segment + 2 * hold
 
 
-def step_deck(corner, band, segment, start=T_START, guess=START_GUESSES[0], max_step=TUNE_MAX_STEP):
-    """Band b to b+1 and back to b, each held for `segment` seconds after `start`, vctrl at vmid.
-    Each band driver's source feeds its input through DRIVER_RESISTANCE."""
+def drift_hold():
+    """How long the carry's run holds each band after its steps."""
+    return float(whole_ps(DRIFT_TIME + 0.2e-9))
+
+
+def step_deck(corner, band, segment, start=T_START, guess=START_GUESSES[0], max_step=TUNE_MAX_STEP, hold=None):
+    """Band b to b+1 and back to b after `segment` seconds from `start`, each then held for hold
+    (default: one segment), vctrl at vmid. Each band driver's source feeds its input through
+    DRIVER_RESISTANCE."""
     name = f"step_b{band:02d}"
-    times, t_stop = step_times(segment, start)
+    times, t_stop = step_times(segment, start, hold)
     text = deck_text(corner, f"band {band} to {band + 1} and back, vctrl at vmid", tap_expr(7, 14),
                      [band, band + 1, band], times, t_stop, f"{name}.dat", STEP_VECTORS, guess, max_step,
                      DRIVER_RESISTANCE)
@@ -314,17 +333,53 @@ def bit_switch_times(data, vdd, t_nominal, codes):
     return float(np.mean(times)), float(np.max(times) - np.min(times))
 
 
-def step_run(data, vdd, band, segment, start=T_START):
+def window_frequency(edges, t_from, t_to):
+    """The frequency of the rising edges in [t_from, t_to] over their whole cycles."""
+    inside = edges[(edges >= t_from) & (edges <= t_to)]
+    if len(inside) - 1 < MIN_CYCLES:
+        raise measure.MeasureError(f"{len(inside) - 1} whole cycles from {t_from * 1e9:.3f} to {t_to * 1e9:.3f} ns, "
+                                   f"need {MIN_CYCLES}")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def settling_time(edges, t_step, t_late, f_late, share=SETTLE_SHARE, cycles=SETTLE_CYCLES):
+    """Time from t_step to the end of the first window of `cycles` cycles from which every later
+    window up to t_late reads within share of f_late."""
+    edges = edges[(edges >= t_step) & (edges <= t_late)]
+    if len(edges) <= cycles:
+        raise measure.MeasureError(f"{len(edges)} edges after the step, need more than {cycles}")
+    ends = edges[cycles:]
+    off = np.abs(cycles / (ends - edges[:-cycles]) / f_late - 1) > share
+    last = np.nonzero(off)[0]
+    if not len(last):
+        return float(ends[0] - t_step)
+    if last[-1] == len(ends) - 1:
+        return None
+    return float(ends[last[-1] + 1] - t_step)
+
+
+def step_run(data, vdd, band, segment, start=T_START, hold=None):
     """The two steps of one run (b to b+1, b+1 to b): a list of (from, to, excursion rad,
-    f before, f after, bit skew)."""
-    (t1, t2), t_stop = step_times(segment, start)
+    f before, f after, bit skew, drift %, settling time s). The excursion reads the edges up to
+    one segment after each step. Where the run holds each band for hold (drift_hold), the drift is
+    100 (f late / f after - 1) with f late over the last half segment before DRIFT_TIME, and the
+    settling time is settling_time's against f late (None where the ring never settles); else
+    both are None."""
+    (t1, t2), t_stop = step_times(segment, start, hold)
     edges = measure.crossings(data["time"], data["v(out)"], vdd / 2, "rise")
     fit = segment / 2
     found = []
-    for codes, t_nominal, t_end in (((band, band + 1), t1, t2), ((band + 1, band), t2, t_stop)):
+    for codes, t_nominal in (((band, band + 1), t1), ((band + 1, band), t2)):
         t_step, skew = bit_switch_times(data, vdd, t_nominal, codes)
+        t_end = t_nominal + segment
         excursion, f1, f2 = measure.step_excursion(edges, t_step, t_nominal - fit, t_end - fit, t_end, MIN_CYCLES)
-        found.append((*codes, excursion, f1, f2, skew))
+        drift = settle = None
+        if hold is not None:
+            t_late = t_nominal + DRIFT_TIME
+            f_late = window_frequency(edges, t_late - fit, t_late)
+            drift = 100 * (f_late / f2 - 1)
+            settle = settling_time(edges, t_step, t_late, f_late)
+        found.append((*codes, excursion, f1, f2, skew, drift, settle))
     return found
 
 
@@ -336,9 +391,11 @@ def kv_over_f_table(f_table, vdd):
     return np.array([measure.kv_over_f(volts, row, volts[1]) for row in np.asarray(f_table, float)])
 
 
-def summary(f_table, f_max, power_w, vdd, excursions):
+def summary(f_table, f_max, power_w, vdd, excursions, drifts=None, settles=None):
     """{figure name: value} as printed, from the measured table and runs; excursions None where
-    the steps did not run (no step figure then), f_max None where band 15 at vdd did not run."""
+    the steps did not run (no step figure then), f_max None where band 15 at vdd did not run.
+    drifts (%) and settles (s, None for a ring that never settled) are the carry run's, where it
+    ran."""
     bands = measure.band_figures(f_table)
     kvf = kv_over_f_table(f_table, vdd)
     values = {
@@ -353,6 +410,11 @@ def summary(f_table, f_max, power_w, vdd, excursions):
     values = {name: value for name, value in values.items() if value is not None}
     if excursions is not None:
         values["step_excursion_max_rad"] = float(np.max(excursions))
+    if drifts:
+        values["step_drift_max_pct"] = float(np.max(np.abs(drifts)))
+    if settles:
+        # a ring that never settles within its hold reads as the whole hold
+        values["step_settle_max_ns"] = max(DRIFT_TIME if settle is None else settle for settle in settles) * 1e9
     return values
 
 
@@ -726,44 +788,53 @@ def run_bench(corner):
         return finish(corner, f_table, f_max, power, None)
     print("osc: one-band steps at vmid, bits switched at once (rad beyond an ideal step; GHz; ps)")
     print("osc:   from  to  excursion  f_before  f_after  bit_skew")
-    for start, stop, excursion, f1, f2, skew in steps:
+    for start, stop, excursion, f1, f2, skew, _, _ in steps:
         print(f"osc:   {start:4d} {stop:3d}  {excursion:9.4f}  {f1 / 1e9:8.4f} {f2 / 1e9:8.4f}  {skew * 1e12:8.2f}")
-
     worst = max(steps, key=lambda step: step[2])
     print(f"osc: largest step excursion from band {worst[0]} to {worst[1]}")
-    return finish(corner, f_table, f_max, power, [step[2] for step in steps])
+
+    held = [step for step in steps if step[6] is not None]
+    print(f"osc: drift after the carry's steps, each band held {drift_hold() * 1e9:.1f} ns: the frequency "
+          f"{DRIFT_TIME * 1e9:.0f} ns after the step against f_after, and the time after which every "
+          f"{SETTLE_CYCLES}-cycle window stays within {100 * SETTLE_SHARE:.2f} % of that late frequency")
+    for start, stop, _, _, f2, _, drift, settle in held:
+        settled = f"{settle * 1e9:.2f} ns" if settle is not None else "not settled"
+        print(f"osc:   {start:4d} {stop:3d}  drift {drift:+.4f} %  settled {settled}")
+    return finish(corner, f_table, f_max, power, [step[2] for step in steps], [step[6] for step in held],
+                  [step[7] for step in held])
 
 
 def band_steps(corner, f_mid, starts, known=None):
-    """Every one-band step up and back at vmid: [(from, to, excursion, f before, f after, bit
-    skew)]. Each segment holds 20 cycles of the slower band (at least 3 ns), so each side of a
-    step has 10 or more whole cycles to fit its frequency, and each run starts its first segment
-    at T_START, or as late as the tuning runs of its two bands had to."""
+    """Every one-band step up and back at vmid: step_run's tuples. Each segment holds 20 cycles
+    of the slower band (at least 3 ns), so each side of a step has 10 or more whole cycles to fit
+    its frequency, and each run starts its first segment at T_START, or as late as the tuning runs
+    of its two bands had to. The carry's run holds each band after its steps for drift_hold."""
     segments = {band: whole_ps(max(3e-9, 20 / f_mid[band])) for band in range(BANDS - 1)}
+    holds = {band: drift_hold() if band == DRIFT_BAND else None for band in segments}
     begins = {band: max(T_START, starts[band], starts[band + 1]) for band in segments}
     steps_max = {band: fine_enough(f_mid[band + 1], TUNE_MAX_STEP) or TUNE_MAX_STEP for band in segments}
     def first(guess, band):
         return resolved_guess(guess, known, band, "vmid", corner.vdd)
 
     decks = run_decks(lambda guess: {band: step_deck(corner, band, segment, begins[band], first(guess, band),
-                                                     steps_max[band])
+                                                     steps_max[band], holds[band])
                                      for band, segment in segments.items()},
                       finer=lambda guess: {band: step_deck(corner, band, segment, begins[band], first(guess, band),
-                                                           MAX_STEP)
+                                                           MAX_STEP, holds[band])
                                            for band, segment in segments.items()},
                       guesses=guesses_from(known))
     steps = []
     for band, deck in sorted(decks.items()):
         try:
-            steps += step_run(_read(deck, STEP_VECTORS), corner.vdd, band, segments[band], begins[band])
+            steps += step_run(_read(deck, STEP_VECTORS), corner.vdd, band, segments[band], begins[band], holds[band])
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{deck.name}: {error}") from None
     return steps
 
 
-def finish(corner, f_table, f_max, power, excursions):
-    """Print the point's figures (the step excursion only where the steps ran)."""
-    values = summary(f_table, f_max, power, corner.vdd, excursions)
+def finish(corner, f_table, f_max, power, excursions, drifts=None, settles=None):
+    """Print the point's figures (the step figures only where the steps ran)."""
+    values = summary(f_table, f_max, power, corner.vdd, excursions, drifts, settles)
     bands = measure.band_figures(f_table)
     print(f"osc: smallest overlap between bands {bands['overlap_min_band']} and {bands['overlap_min_band'] + 1}")
     print(f"osc: figures below are from this run: transistors, oscillator bench, corner {corner.name}, "

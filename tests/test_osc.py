@@ -182,12 +182,61 @@ def step_data(band, segment, f_low, f_high, jump=0.0, skew=0.0, dt=0.5e-12):
 def test_step_run_measures_both_steps():
     data = step_data(7, 4e-9, 5e9, 5.6e9, jump=0.3, skew=4e-12)
     steps = osc.step_run(data, VDD, 7, 4e-9)
-    (up_from, up_to, up_exc, f1, f2, up_skew), (down_from, down_to, down_exc, _, _, _) = steps
+    (up_from, up_to, up_exc, f1, f2, up_skew, drift, settle), (down_from, down_to, down_exc, *_) = steps
     assert (up_from, up_to, down_from, down_to) == (7, 8, 8, 7)
     assert up_exc == pytest.approx(0.3, abs=0.05)
     assert down_exc < 0.05
     assert f1 == pytest.approx(5e9, rel=1e-3) and f2 == pytest.approx(5.6e9, rel=1e-3)
     assert up_skew == pytest.approx(4e-12, abs=1e-12)
+    assert drift is None and settle is None                          # a run of plain segments
+
+
+def drifting_data(band, segment, hold, f_low, f_high, drift, tau, dt=0.5e-12):
+    """A carry run held for `hold` after each step, whose frequency after each step moves by the
+    share `drift` towards its end with time constant tau."""
+    (t1, t2), t_stop = osc.step_times(segment, hold=hold)
+    t = np.arange(0, t_stop, dt)
+    base = np.where((t >= t1) & (t < t2), f_high, f_low)
+    since = np.where(t >= t2, t - t2, np.where(t >= t1, t - t1, np.inf))
+    f = base * (1 + drift * (1 - np.exp(-since / tau)))
+    f = np.where(np.isinf(since), f_low, f)
+    phase = np.cumsum(f) * dt
+    # a sine, so that the crossings read to far under 0.02 % of a 10-cycle window
+    data = {"time": t, "v(out)": VDD / 2 * (1 + np.sin(2 * np.pi * phase))}
+    for bit in range(4):
+        code = np.where((t >= t1) & (t < t2), band + 1, band)
+        data[f"v(band{bit})"] = np.where((code >> bit) & 1, VDD, 0.0)
+    return data
+
+
+def test_the_carry_run_holds_each_band_for_the_drift_time(corner):
+    hold = osc.drift_hold()
+    assert hold >= osc.DRIFT_TIME
+    (t1, t2), t_stop = osc.step_times(4e-9, hold=hold)
+    assert (t1, t2, t_stop) == pytest.approx((6e-9, 6e-9 + hold, 6e-9 + 2 * hold))
+    deck = osc.step_deck(corner, osc.DRIFT_BAND, 4e-9, hold=hold)
+    assert f"tran 1e-12 {t_stop:.6g} 0 2e-12" in deck.text
+
+
+def test_step_run_reads_the_drift_and_settling_of_the_carry():
+    hold = osc.drift_hold()
+    data = drifting_data(7, 4e-9, hold, 5e9, 5.6e9, -0.002, 4e-9)
+    steps = osc.step_run(data, VDD, 7, 4e-9, hold=hold)
+    for _, _, _, _, f_after, _, drift, settle in steps:
+        # f_after is fitted 2 to 4 ns after the step; 20 ns on the ring has moved by the rest
+        assert drift == pytest.approx(100 * -0.002 * (np.exp(-3e-9 / 4e-9) - np.exp(-20e-9 / 4e-9)), abs=0.01)
+        # within 0.02 % of the late frequency once 0.002 exp(-t / tau) < 2e-4, less half a window
+        assert 4e-9 * math.log(10) < settle < 4e-9 * math.log(10) + 2.5e-9
+
+
+def test_a_ring_that_keeps_drifting_never_settles():
+    edges = np.cumsum(np.full(200, 200e-12) * (1 + 1e-5 * np.arange(200)))
+    assert osc.settling_time(edges, 0.0, edges[-1], 1 / 200e-12) is None
+
+
+def test_a_settled_ring_settles_at_its_first_window():
+    edges = np.arange(100) * 200e-12
+    assert osc.settling_time(edges, 0.0, edges[-1], 5e9) == pytest.approx(10 * 200e-12)
 
 
 def test_step_run_fails_when_a_bit_does_not_switch():
@@ -236,6 +285,74 @@ def test_summary_band_figures():
 def test_summary_without_steps_prints_no_step_figure():
     values = osc.summary(table(np.full(16, 1.25)), 12e9, 1e-3, VDD, None)
     assert "step_excursion_max_rad" not in values and values["power_mw"] == pytest.approx(1.0)
+    assert "step_drift_max_pct" not in values and "step_settle_max_ns" not in values
+
+
+def test_summary_takes_the_largest_drift_of_either_sign_and_the_slowest_settling():
+    values = osc.summary(table(np.full(16, 1.25)), 12e9, 1e-3, VDD, [0.1, 0.2], [0.004, -0.011], [3e-9, 7e-9])
+    assert values["step_drift_max_pct"] == pytest.approx(0.011)
+    assert values["step_settle_max_ns"] == pytest.approx(7.0)
+    values = osc.summary(table(np.full(16, 1.25)), 12e9, 1e-3, VDD, [0.1, 0.2], [0.004, 0.3], [3e-9, None])
+    assert values["step_settle_max_ns"] == pytest.approx(osc.DRIFT_TIME * 1e9)   # never settled
+
+
+# ---------------------------------------------------------------- the ring's band bank
+
+RING = osc.LIMITS.parents[1] / "analog" / "ring.sp"
+
+
+def ring_elements():
+    """{name: (nodes, value text)} of the ring's resistors, capacitors and devices."""
+    found = {}
+    for line in RING.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "RCN":
+            found[words[0]] = (words[1:-1] if words[0][0] in "RC" else words[1:5], words[-1])
+    return found
+
+
+def scaled(value_text, scale):
+    number = value_text.strip("{}").split("*")[0]
+    return float(number.replace("k", "e3").replace("f", "e-15")) * scale
+
+
+def corner_scales():
+    import tomllib
+    with open(osc.LIMITS, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return {entry["name"]: (entry["params"]["rscale"], entry["params"]["cscale"]) for entry in corners}
+
+
+def test_every_off_plate_has_a_keeper_to_vss_of_two_to_five_ns():
+    elements = ring_elements()
+    plates = {nodes[1]: (name, value) for name, (nodes, value) in elements.items()
+              if name.startswith("Cb") and len(name) == 4}
+    assert len(plates) == 12
+    for plate, (cap, cap_value) in plates.items():
+        keepers = [(name, nodes, value) for name, (nodes, value) in elements.items()
+                   if name.startswith("R") and plate in nodes]
+        assert len(keepers) == 1, plate
+        name, nodes, value = keepers[0]
+        assert set(nodes) == {plate, "vss"}, name
+        assert "*rscale" in value and "*cscale" in cap_value
+        for corner, (rscale, cscale) in corner_scales().items():
+            tau = scaled(value, rscale) * scaled(cap_value, cscale)
+            assert 2e-9 <= tau <= 5e-9, (name, corner, tau)
+
+
+def test_no_plate_is_held_through_a_low_resistance_or_to_vdd():
+    # a plate held by a switch or a small resistor is an AC ground, and its capacitor stays on the
+    # ring node at every code (review of the changes, T2)
+    elements = ring_elements()
+    plates = {nodes[1] for name, (nodes, _) in elements.items() if name.startswith("Cb")}
+    for name, (nodes, value) in elements.items():
+        touching = plates & set(nodes)
+        if not touching:
+            continue
+        if name.startswith("N"):
+            assert name.startswith("Ns") and nodes[2:] == ["vss", "vss"], name       # the bank's own switch
+        elif name.startswith("R"):
+            assert scaled(value, 0.85) > 5e3 and "vdd" not in nodes, name
 
 
 OWN_TEMP = {"tt": 25.0, "ss": 110.0, "ff": -20.0}
