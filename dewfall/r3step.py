@@ -11,9 +11,11 @@ tuning of bands 14 and 15, the PFD-held run that trims vctrl to the IP's own rin
 ten-cycle run's deck with the band, boost and N inputs retimed.
 
     python3 -m dewfall.r3step [--corner ss] [--temp 110] [--boost 0|1] [--folder build/r3step]
+    python3 -m dewfall.r3step plot CSV PNG       (the run's phase error, sampler and vctrl)
 """
 
 import argparse
+import csv
 import dataclasses
 import os
 import re
@@ -184,9 +186,49 @@ def step_figures(data, vdd, t_pfd, t_step, period):
         "sampler_high_after_hold": high_after_hold, "sampler_longest_outside_hold": longest,
         "lock_holds": int(longest < LOSS_CYCLES and not slip), "slip": int(slip),
         "settle_ns": settle * 1e9 if settle is not None else None,
-        "vctrl_before": float(np.mean(vctrl[before][-3:])), "vctrl_end": float(vctrl[-1]),
+        "vctrl": vctrl, "vctrl_before": float(np.mean(vctrl[before][-3:])), "vctrl_end": float(vctrl[-1]),
         "above_before": int(np.sum(above[before][-4:])),
     }
+
+
+def write_csv(path, figures, t_step):
+    """One row a ref edge after the PFD's release: time from the step, phase error from the
+    error before it, the sampler, vctrl."""
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["t_from_step_ns", "error_ps", "sampler", "vctrl_v"])
+        for ref, error, high, vctrl in zip(figures["refs"], figures["errors"], figures["sampler"], figures["vctrl"]):
+            out.writerow([f"{(ref - t_step) * 1e9:.4f}", f"{(error - figures['reference']) * 1e12:.2f}", int(high),
+                          f"{vctrl:.5f}"])
+
+
+def plot(csv_path, png_path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with open(csv_path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    t = np.array([float(row["t_from_step_ns"]) for row in rows])
+    error = np.array([float(row["error_ps"]) for row in rows])
+    sampler = np.array([int(row["sampler"]) for row in rows], bool)
+    vctrl = np.array([float(row["vctrl_v"]) for row in rows])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(4.8, 3.8), dpi=90, sharex=True)
+    top.plot(t, error, ".-", markersize=2, linewidth=0.8, label="phase error")
+    top.plot(t[sampler], error[sampler], "r.", markersize=3, label="sampler high")
+    top.axvspan(0, HOLD_CYCLES * float(np.median(np.diff(t))), color="0.9", zorder=0)
+    top.set_ylabel("div - ref (ps)")
+    top.legend(fontsize=7)
+    top.set_title(title, fontsize=8)
+    bottom.plot(t, vctrl, linewidth=1)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time from the band step (ns); shaded: the 75-period hold")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    Path(png_path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png_path)
+    print(f"wrote {png_path}")
 
 
 def run(corner, boost, log=print):
@@ -234,6 +276,8 @@ def run(corner, boost, log=print):
     log("r3step: sampler at each ref edge from the step: "
         + "".join("1" if high else "0" for high in figures["sampler"][figures["refs"] >= t_step]))
     log(f"r3step: 'above' on the last four ref edges before the step: {figures['above_before']} of 4")
+    write_csv(Path(corner.folder) / "r3step.csv", figures, t_step)
+    log(f"r3step: phase error by ref edge written to {Path(corner.folder) / 'r3step.csv'}")
     for name in ("peak_error_ps", "peak_error_periods", "peak_cycle", "sampler_high_in_hold", "sampler_high_after_hold",
                  "sampler_longest_outside_hold", "slip", "lock_holds", "settle_ns", "vctrl_before", "vctrl_end"):
         value = figures[name]
@@ -242,6 +286,13 @@ def run(corner, boost, log=print):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["plot"]:
+        if len(argv) != 3:
+            print("usage: python3 -m dewfall.r3step plot CSV PNG", file=sys.stderr)
+            return 2
+        plot(argv[1], argv[2], "Band 14 to 15 in lock, whole IP on transistors, ss 110 C (make r3step)")
+        return 0
     parser = argparse.ArgumentParser(prog="python3 -m dewfall.r3step")
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--temp", type=float, default=110.0)
