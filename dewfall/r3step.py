@@ -11,7 +11,7 @@ tuning of bands 14 and 15, the PFD-held run that trims vctrl to the IP's own rin
 ten-cycle run's deck with the band, boost and N inputs retimed.
 
     python3 -m dewfall.r3step [--corner ss] [--temp 110] [--boost 0|1] [--folder build/r3step]
-    python3 -m dewfall.r3step plot CSV PNG       (the run's phase error, sampler and vctrl)
+    python3 -m dewfall.r3step plot CSV PNG [TITLE]      (the run's phase error, sampler and vctrl)
 """
 
 import argparse
@@ -222,7 +222,7 @@ def plot(csv_path, png_path, title):
     top.set_title(title, fontsize=8)
     bottom.plot(t, vctrl, linewidth=1)
     bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time from the band step (ns); shaded: the 75-period hold")
+    bottom.set_xlabel("ns from the band step (shaded: the hold)")
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -288,10 +288,10 @@ def run(corner, boost, log=print):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["plot"]:
-        if len(argv) != 3:
-            print("usage: python3 -m dewfall.r3step plot CSV PNG", file=sys.stderr)
+        if len(argv) not in (3, 4):
+            print("usage: python3 -m dewfall.r3step plot CSV PNG [TITLE]", file=sys.stderr)
             return 2
-        plot(argv[1], argv[2], "Band 14 to 15 in lock, whole IP on transistors, ss 110 C (make r3step)")
+        plot(argv[1], argv[2], argv[3] if len(argv) == 4 else "Band 14 to 15 in lock, whole IP on transistors (make r3step)")
         return 0
     parser = argparse.ArgumentParser(prog="python3 -m dewfall.r3step")
     parser.add_argument("--corner", default="ss")
