@@ -19,9 +19,9 @@ Cb13 n1 b13 {248f*cscale}
 Ns13 b13 g3 vss vss nmos_lvt l=20n nfin=120
 * keepers: each off plate held at vss through R, R*Cb = 2.9 ns for every bit (2.1 ns at ff,
 * 3.8 ns at ss). The plate stays where its switch left it, so a start or a band switch moves
-* no charge onto the ring node. R*Cb spans 15 or more ring periods, so the off plate still
-* follows its node and the capacitor is out of the ring. Never a low resistance here: the plate
-* would be an AC ground and its capacitor would stay in at every code.
+* no charge onto the ring node. R*Cb spans 6 or more ring periods (band 0 at vlo), so the off
+* plate still follows its node and the capacitor is out of the ring. Never a low resistance here:
+* the plate would be an AC ground and its capacitor would stay in at every code.
 Rk10 b10 vss {93.6k*rscale}
 Rk11 b11 vss {46.8k*rscale}
 Rk12 b12 vss {23.4k*rscale}
