@@ -16,6 +16,8 @@
 # make flicker   the jitter at a blocks bench point with BSIM-CMG's flicker parameters x1, x10
 #                and x30, outside CI (POINT, a blocks point's folder; build/flicker/flicker.md)
 # make phase-noise  docs/plots/phase_noise_CORNER.png from a blocks bench point (POINT)
+# make r3step    the whole IP on transistors through a top-band step in lock at ss 110 C (design
+#                review R3), outside the sign-off run: about an hour of one core (build/r3step)
 
 CONFIG  := signoff/dewfall.toml
 CORNER  ?= tt
@@ -23,7 +25,7 @@ POINT   ?= build/signoff/dewfall/spec/blocks/ss_temp_110
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test pytest signoff loop search osc logic flow bench plots wires2 crossings flicker phase-noise clean
+.PHONY: all test pytest signoff loop search osc logic flow bench plots wires2 crossings flicker phase-noise r3step clean
 
 all: test
 
@@ -80,6 +82,11 @@ phase-noise:
 wires2:
 	$(PYTHON) -m dewfall.wires2 run --jobs 2
 	$(PYTHON) -m dewfall.wires2 table build/signoff/dewfall/spec docs/wires2.md
+
+r3step:
+	mkdir -p build/r3step
+	$(PYTHON) -m dewfall.r3step --corner ss --temp 110 --folder build/r3step > build/r3step/r3step.log 2>&1; \
+	  status=$$?; cat build/r3step/r3step.log; exit $$status
 
 clean:
 	rm -rf build
