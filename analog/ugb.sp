@@ -55,15 +55,12 @@ Np2 po x vdd vdd pmos_lvt l=20n nfin=240         $ upper half of the 2-stack
 * hold boost: a second output stage and sink while holding, so that a precharge from vdd after a
 * loss of lock slews C1 down at 300 uA, not 150. The copy keeps the stage's density, so x and the
 * hold level stay where they are (a sink alone moved x 40 mV and vctrl 1.4 mV low of the tap).
-* The hold switches sit at the output, so that the copies' inner nodes rest on their rails
-* while tracking: at the rail end they floated, and the cp deck's transient operating point
-* failed at ss, -20 C.
-Np5 out holdb pb vdd pmos_lvt l=20n nfin=96      $ hold switch, 8 to 12 mV at 150 uA
-Np3 pb x pc vdd pmos_lvt l=20n nfin=240          $ copy of Np1
-Np4 pc x vdd vdd pmos_lvt l=20n nfin=240         $ copy of Np2
-Nk5 out hold nk3 vss nmos_lvt l=20n nfin=48      $ hold switch, 12 to 15 mV at 150 uA
-Nk3 nk3 ibias nk4 vss nmos_lvt l=20n nfin=120    $ copy of Nk1
-Nk4 nk4 ibias vss vss nmos_lvt l=20n nfin=120    $ copy of Nk2
+Np3 out x pb vdd pmos_lvt l=20n nfin=240         $ copy of Np1
+Np4 pb x pc vdd pmos_lvt l=20n nfin=240          $ copy of Np2
+Np5 pc holdb vdd vdd pmos_lvt l=20n nfin=96      $ hold switch, 8 to 12 mV at 150 uA
+Nk3 out ibias nk3 vss nmos_lvt l=20n nfin=120    $ copy of Nk1
+Nk4 nk3 ibias nk4 vss nmos_lvt l=20n nfin=120    $ copy of Nk2
+Nk5 nk4 hold vss vss nmos_lvt l=20n nfin=48      $ hold switch, 12 to 15 mV at 150 uA
 * Miller compensation with a nulling resistor (~1/gm of the output stage). Cc sets the
 * crossover near 70 MHz: in hold the error while C1 still draws its current through the
 * filter's shunt falls with the loop gain there. Before the shunt, 0.6 pF took 120 ns to settle
