@@ -91,6 +91,9 @@ Xlpf vctrl 0 vdd 0 lpf
 vset vsetn 0 dc {v_mid}
 Rset vsetn vctrl 1m
 .ic v(vctrl)={v_mid} v(xlpf.z)={v_mid}
+* the buffer's hold-only output stage is off here, and its stacks' inner nodes float: without
+* a guess the transient's operating point failed at ss, -20 C
+.nodeset v(xugb.pb)={vdd} v(xugb.pc)={vdd} v(xugb.nk3)=0 v(xugb.nk4)=0
 
 .control
 set num_threads=1

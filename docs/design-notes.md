@@ -563,6 +563,111 @@ the bias, the V-to-I and the buffer's precharge. Its first runs found three star
   ring cycle; to 102 ns, ff took 297 s. Fix: the run stops at 95 ns (107, 88 and 135 s at tt, ss
   and ff).
 
+## Second review's repairs (design review of the second landing, S1 to S7)
+
+Runs named here are `signoff sim signoff/dewfall.toml BENCH --corner C [--at temp=T]` on the
+commit given, or scratch decks where said. The whole sign-off run's figures are in the README.
+
+### V-to-I and bias (S1)
+
+- **The ×16 mirror set the jitter.** 3.89 ps at ss, 110 °C, of which the V-to-I and bias gave
+  3.76. The reference side's noise was multiplied 16 times into the ring. By device group (a
+  rerun of the old circuit) the two 200 kΩ filter resistors were the largest single share, 1.64
+  ps of Rf alone, but under half of the V-to-I's in power; the mirror's diode, the fixed sink and
+  the replica's copy gave the rest. The note under *Noise* that blamed the filter resistors for
+  most of it was wrong. Fix: the mirror ×4 with the reference side four times as wide at a
+  quarter of the resistance, the fixed sink at 7 × 80 µA from the bias's V-to-I output, now
+  80 µA. DC point and Kv within 0.005 % of the ×16 design; 2.07 ps at ss, 110 °C (blocks bench
+  on 3ddc141), +0.42 mW at tt.
+- **Large filter capacitors broke power-up.** With 16 pF on the sink's gate (the first
+  redesign, 100 kHz as 100 kΩ and 16 pF) only the 20 µA bias current charged it while `pre`
+  held the bypass, and the ring's current was 86 % low at 300 ns at ss. 8 pF settled at 423 ns.
+  Fix: the same 100 kHz corner as 400 kΩ and 4 pF, and the bias output to the V-to-I raised to
+  80 µA: the ring's current settles at 257 ns at ss (power-up bench on e7f19b0).
+- **Flicker hardly matters now.** With BSIM-CMG's flicker coefficients ×10 and ×30 the worst
+  jitter rises from 2.07 to 2.15 and 2.30 ps, the ring's own flicker share from 0.09 to 0.29 and
+  0.51 ps (`make flicker` on the blocks bench point of 3ddc141, ss, 110 °C). The V-to-I's noise
+  is now mostly thermal.
+- **The bypass's NMOS halves kicked the bias line.** `powerup_bias_settle` read 300.01 to 300.02
+  ns at every corner while the bias had settled at 154 to 215 ns: `pre`'s bare edge, on the NMOS
+  halves' gates, put a 5 % spike of 15 ps on `iout_v2i` exactly at the search's first count.
+  Fix: the NMOS halves driven through a second slowed inverter, like the PMOS halves: 189 and
+  216 ns at tt and ss (power-up bench on e7f19b0).
+
+### Hold shunt across R1 and the buffer (S3, T1)
+
+- **The shunt's first cut read 930 to 1490 Ω.** A 16-fin gate adds about 450 Ω at tt and up to
+  950 Ω at ss near vhi. Fix: 96 fins a half with 470 Ω: 453 to 694 Ω over the corners and the
+  window, 0.44 nA off-leakage at ff, 110 °C, at most 0.56 fC at opening (ugb deck, seven
+  points).
+- **The precharge from vdd after a loss of lock took 194.5 ns at ss, 110 °C.** C1 slewed down on
+  the buffer's 150 µA sink alone, and a hold-only sink by itself moved the output stage's gate
+  40 mV and left the hold level 1.4 mV low. Fix: a hold-only copy of the whole output stage and
+  sink: 147.3 ns.
+- **The copy's floating stack failed the cp deck.** With its hold switches at the rail ends, the
+  copy's inner nodes floated while tracking, and the cp deck's transient operating point failed
+  gmin and source stepping at ss, −20 °C (blocks bench, the tree before 4f83732). Fix: the switches
+  at the output, so the inner nodes rest on their rails.
+- **A nested DC sweep found a false operating point at ss, −20 °C.** The shunt's gate inverter
+  sat at 0.715 V with its PMOS off, and repeated `op` runs at tt, 110 °C gave currents of
+  −4.8e20 A. Fix: `.nodeset` on the inverters' outputs in the ugb deck, sweeps in place of
+  repeated `op`, and figures refused while an inverter is off its rail.
+- **The closed filter's 1 mΩ probe slowed the ugb transient fourfold** (126 against 35 CPU-s at
+  tt, 110 °C). Fix: the probe is let go before the transient; the figures agree within 0.01 ns.
+- **`hold_settling` at ss, −20 °C** (135.6 ns in the whole run of 3a9ef73): with the shunt closed
+  the cold step to vlo settles in 105.3 ns, met without the wider input pair, though the pair's
+  tail still carries half its current there (`ugb_tail_cold`, a listed miss).
+
+### Logic and power-up (S3, S4)
+
+- **The shunt closed in reset delays the ring's start.** The buffer charges C1 during the ramp,
+  vctrl lags vmid, and the 95 ns start run showed 3 cycles at tt. Fix: a start run whose ring
+  starts late runs once more, to where its last cycles say the missing ones end.
+- **A flat trace gave a settling time of 0 ns.** The measurement returned the trace's first time
+  point. Fix: refused as an error, with failing-input tests.
+
+### Boost (S2, T3)
+
+- **A ×2 boost took the bandwidth past 12.5 MHz** (19.4 MHz at ff, −20 °C, N = 16, vlo). Fix: a
+  boost branch of 0.2 of the pump, 32 units a side of 1-fin stacks. Stacks shrink less than
+  linearly: at tt, vmid, an 8-deep 1-fin stack gives 0.244 of the 2-fin, 4-deep unit and a
+  10-deep one 0.196. With boost on, `bw_high` reads 12.13 MHz at ff, −20 °C (blocks bench on
+  6180279).
+- **The ×1.2 boost still carries the ss top-band step** on the time model: peak error 0.503 of a
+  period against 0.581 without boost, the sampler high 105 periods, no loss of lock.
+
+### Mismatch seeds' spur (S7)
+
+- **The seeds' charge train missed most of the spur** (−86 against −62 dBc). It models a locked
+  cycle, while the ripple run has every block on vctrl. Fix: each seed runs the blocks bench's
+  ripple deck with its own cells; with no offsets the two read the same ripple.
+- **Fully expanded buffer and comparator groups doubled each seed's ripple run** (48 against
+  22 s at ff). Fix: those groups merged with their units' mean offset, within 0.05 dB of the
+  expanded groups.
+- **Kv differs between the two spurs at ss, 110 °C.** With no offsets the seeds' spur sits
+  1.12 dB above the blocks bench's, because the mismatch bench takes Kv from its preset band at
+  N = 24 and the blocks bench from its worst band.
+
+### Band bank (S5, T2) and the top-band step on transistors (R3)
+
+- **The bank's off plates floated.** After a carry step the ring drifted 0.12 % over 20 ns at
+  ss, 110 °C. Fix: a resistor to vss on every plate, R·Cb = 2.9 ns (2.1 to 3.8 ns over the
+  corners), at least six ring periods.
+- **A keeper to vdd moved charge onto the ring.** Each switch-off took the plate from 0 to vdd
+  and the ring's frequency moved 1.3 to 1.5 % for about 10 ns (scratch, ss, 110 °C). Fix: the
+  plate kept at vss, where its switch leaves it.
+- **Drift left with the keepers.** 0.039 % at ss, 110 °C and 0.061 % at ff, −20 °C over the 20 ns
+  after a step, against the aim of 0.02 % (osc bench on 83d08a0, old V-to-I). The plate relaxes
+  from its voltage at the switching instant with R·Cb, and R·Cb at ss is at least 3.7 ns inside
+  the 2 to 5 ns band; half the resistance gave 0.013 % in a scratch run. The ring still takes
+  11.7 ns to settle to 0.02 % after a start at ss, so the loop bench keeps its 12 ns pre-run.
+- **R3, the top-band step on transistors** (`make r3step`, ss, 110 °C, N = 24, reference at
+  268.77 MHz so that band 14 locks 3 mV above vhi; old V-to-I, ×2 boost): with boost off the
+  peak error is 0.48 of a period, the sampler stays high 27 cycles past the 75-cycle hold (the
+  time model: 36), no slip, and the error is within 10 ps after 484 ns. With boost on for the
+  hold the peak is 0.29 of a period and the sampler high 39 cycles past the hold. Lock holds in
+  both. The ×1.2 boost was not run on transistors.
+
 ## Logic
 
 - **The watchdog aliased.** It first passed a clk_ref toggle through two div_clk flops; in most
@@ -637,7 +742,7 @@ the bias, the V-to-I and the buffer's precharge. Its first runs found three star
 - **A 2 mA kick on a falling edge stalled n1** (tt, 110 °C), which crossed its middle three
   times. Fix: one edge a cycle, a 1 mA, 4 ps pulse, edges from 4 ps before each kick left out,
   and kick phases stepped by the golden ratio (gaps under 25° for a ±0.5 % frequency error).
-- **The V-to-I sets the jitter, not the ring**: 2.6 to 3.3 ps of 2.7 to 3.6 ps at every point,
-  mostly the thermal noise of the 200 kΩ resistors of its 400 kHz filters. The same time
-  constant at a tenth of the resistance should take about 10 dB off that part: the next step for
-  the stretch row (3 ps).
+- **The V-to-I set the jitter, not the ring**: 2.6 to 3.3 ps of 2.7 to 3.6 ps at every point
+  with the ×16 mirror. The filter resistors were about a quarter of that power, not most of it;
+  the mirror's gain of 16 on the whole reference side was the cause (see *Second review's
+  repairs*).

@@ -49,18 +49,18 @@ of the second review of the plan has its test or run here, with its status at th
 
 | finding | test or run | belongs to | status |
 |---|---|---|---|
-| S1 the V-to-I's ×16 mirror sets the jitter | the `jitter` and `jitter_stretch` rows at both temperatures of every corner, and the noise log by device group (blocks bench) | v2i, bias, model | not built: the reference side is not yet redesigned (pending: `review_S1_v2i_noise`) |
-| S2 boost doubles the bandwidth past 12.5 MHz | `bw_low`, `bw_high` and `phase_margin` judged with boost on wherever it can be on (blocks bench) | cp, model | not built: the blocks bench prints boost's bandwidth beside the rows (pending: `review_S2_boost_cap`) |
-| S3 the precharge cannot meet 200 ns behind R1 | `powerup_precharge`, vctrl's step at hand-over (loop bench) | lpf, ugb, logic | not built: no shunt across R1 yet (pending: `powerup_precharge`, `review_S3_shunt`) |
-| S4 the V-to-I's bypass is timed from the bias current | the power-up bench with 100 ns and 1 µs ramps | v2i, logic | not built (pending: `powerup_v2i_settle`, `review_S4_pre`) |
-| S5 the band bank's off plates float | the drift after a band switch on transistors; the transistor run of a top-band step at ss | ring, osc bench | not built (pending: `review_S5_keepers`, `review_R3_transistor_step`) |
+| S1 the V-to-I's ×16 mirror sets the jitter | the `jitter` and `jitter_stretch` rows at both temperatures of every corner; the noise log's jitter by device group at every blocks point; `tests/test_blocks.py::test_v2i_keeps_the_dc_point_and_kv_of_the_x16_design`; `make flicker` (outside CI) | v2i, bias, model | met: mirror ×4 with the reference side four times as wide, 100 kHz gate filters of 400 kΩ and 4 pF, the bias's V-to-I output 80 µA; jitter {S1_FIG} |
+| S2 boost doubles the bandwidth past 12.5 MHz | `bw_low`, `bw_high` and `phase_margin` over every case with boost off and on, the boosted currents measured by the cp deck at each R factor (blocks bench, `boost_ratio_max`); `tests/test_loopmodel.py::test_a_doubling_boost_breaks_the_bandwidth_row_where_a_fifth_holds` | cp, model | met: the boost branch is 0.2 of the pump; {S2_FIG} |
+| S3 the precharge cannot meet 200 ns behind R1 | `powerup_precharge` (power-up bench, both ramps); `precharge` from 0 V and from vdd with the shunt closed (ugb deck); vctrl's step at hand-over, `handover_step_mv` (loop bench, `dewfall/handover.py`); the logic bench's shunt rule in every case and `write_at_handover` | lpf, ugb, logic | met: a 470 Ω resistor and a 96-fin transmission gate across R1, closed by the logic's `shunt`; {S3_FIG} |
+| S4 the V-to-I's bypass is timed from the bias current | the power-up bench with 100 ns and 1 µs ramps (`powerup_v2i_settle`, `powerup_bias_settle`); `tests/test_powerup.py::test_filter_bypass_holds_the_filters_until_pre_falls`; the logic bench's `pre` rule in every case and `upset_in_lock_search`, `upset_in_lock_preset` | v2i, logic | met: the bypass is held by the logic's `pre` through reset and every precharge; {S4_FIG} |
+| S5 the band bank's off plates float | `step_drift_max_pct` and `step_settle_max_ns` after the carry steps (osc bench); `make r3step`, the whole IP on transistors through a top-band step in lock at ss, 110 °C (outside CI, design notes) | ring, osc bench | in part: a resistor keeper to vss on every plate (R·Cb 2.9 ns); the drift is 0.039 % at ss, 110 °C and 0.061 % at ff, −20 °C against the aim of 0.02 % (osc bench on 83d08a0; pending: `review_S5_step_drift`); R3 holds lock with boost off (peak 0.48 of a period, sampler high 27 cycles past the hold) |
 | S6 a change of N relocks too slowly and says nothing | logic-bench cases `n_change` (N changed in lock, 20 → 24 and 24 → 16, in preset, search, track and hold modes, at tt and ss, each printing its relock time); `tests/test_ctrl.py::test_change_of_n_in_the_run_restarts_and_sets_lol` | logic | met: a write that changes N in the run restarts the loop and sets `lol`; relock in 0.44 to 0.92 µs, every case passing, 40 cases and no failure in the logic bench (`signoff sim` of the logic bench on the change); on the RTL before it, track mode missed the 375-period bound at tt both ways and at ss 24 → 16, and no case saw `lol` |
-| S7 the mismatch bench's spur misses most of the ripple | the mismatch bench's spur with no offsets against the blocks bench's at the same point, within 1 dB | mismatch bench | not built (pending: `review_S7_seed_ripple`) |
-| S8 measurements that cannot fail | a failing-input test for each of the seven cases | tests, benches | not built (pending: `review_S8_checks`) |
+| S7 the mismatch bench's spur misses most of the ripple | each seed runs the blocks bench's ripple deck with its own cells; `tests/test_mismatch.py::test_with_no_offsets_the_seed_ripple_is_the_blocks_benchs_within_1_db` (ngspice, tt) and `test_seed_ripple_deck_is_the_blocks_benchs_with_the_seeds_cells` | mismatch bench | in part: the same ripple with no offsets; the spur within 0.02 dB at ff, −20 °C and 1.12 dB apart at ss, 110 °C, where the two benches take Kv from different bands (pending: `review_S7_seed_ripple`); {S7_FIG} |
+| S8 measurements that cannot fail | a failing-input test for each of the seven cases | tests, benches | in part: three of seven mended (`tests/test_ugb.py`'s listed miss simulates the circuit; `tests/test_powerup.py::test_settle_time_of_a_trace_that_never_left_its_tolerance_fails`; the logic tests fail without Icarus); four open (pending: `review_S8_checks`) |
 | S9 documents and the pending list | the README's tables from one whole run of the landed code; the pending list's reasons | docs | in part: the datasheet and the model's API stand on the pending list; the README's loop table is from the whole run named there |
 | S10 the whole run costs 460 CPU-minutes | the whole run's wall and CPU time, printed by `.ci/run` (`times`, and the ngspice ledger summed by `dewfall/cost.py`, `tests/test_cost.py`) | benches, pool | in part: 32.4 minutes and 250 CPU-minutes in the whole run of 3a9ef73 and 31.0 and 238 in that of 77d13c4 (60.5 and 436 on 70fd08e, 68.5 and 462 on fdc7b45): within the 45 minutes, at the edge of the 240 CPU-minutes (pending: `ci_time`); each cut and its saving in the design notes, *Sign-off run's cost* |
-| T1 a shorted R1 destabilises the buffer in hold | `hold_settling`, `precharge`, `powerup_precharge` with the shunt closed | ugb, lpf | not built (with S3) |
-| T2 a complementary switch on the off plates removes the band | range, overlap and band steps with the keepers in, and the drift after a one-band step | ring | not built (with S5) |
-| T3 without boost the ss top-band step has no reserve | the bandwidth rows with boost on; the transistor run of the step | cp, model | not built (with S2 and R3) |
+| T1 a shorted R1 destabilises the buffer in hold | `hold_settling`, `precharge` (ugb deck with the shunt closed), `powerup_precharge`; `tests/test_ugb.py::test_shunt_path_within_its_band`, `test_shunt_leaks_under_a_nanoamp_when_open_at_ff_hot`, `test_shunt_charge_at_opening` | ugb, lpf | met: the shunt path is 453 to 694 Ω over the corners and the window (ugb deck, seven points on 187387f), 0.44 nA off at ff, 110 °C, 0.56 fC at opening; {T1_FIG} |
+| T2 a complementary switch on the off plates removes the band | range, overlap and band steps with the keepers in (osc bench); `tests/test_osc.py::test_every_off_plate_has_a_keeper_to_vss_of_two_to_five_ns`, `test_no_plate_is_held_through_a_low_resistance_or_to_vdd` | ring | met: a resistor to vss, never to vdd (a keeper to vdd moved the ring 1.3 to 1.5 % at each switch-off, scratch); {T2_FIG} |
+| T3 without boost the ss top-band step has no reserve | the bandwidth rows with boost on; `top_band_step_ss` on the time model with boost set; `make r3step` (transistors) | cp, model | met on the model: with ×1.2 boost the peak error is 0.503 of a period (0.581 without) and lock holds; on transistors the step holds lock with boost off and with the former ×2 boost; the ×1.2 boost was not run on transistors |
 | T4 parking on a change of N breaks the preset and hold modes | the `n_change` cases in preset and hold modes | logic | met: preset and hold modes restart on the written preset band and relock in 0.44 to 0.60 µs (with S6) |
 | T5 the named cuts do not reach 240 CPU-minutes | each cut with its saving measured on one deck (design notes, *Sign-off run's cost*); the whole run's CPU time | benches | in part: the cuts made and their savings are listed; the run is still over 240 CPU-minutes (pending: `ci_time`) |
