@@ -604,10 +604,11 @@ commit given, or scratch decks where said. The whole sign-off run's figures are 
   the buffer's 150 µA sink alone, and a hold-only sink by itself moved the output stage's gate
   40 mV and left the hold level 1.4 mV low. Fix: a hold-only copy of the whole output stage and
   sink: 147.3 ns.
-- **The copy's floating stack failed the cp deck.** With its hold switches at the rail ends, the
-  copy's inner nodes floated while tracking, and the cp deck's transient operating point failed
-  gmin and source stepping at ss, −20 °C (blocks bench, the tree before 4f83732). Fix: the switches
-  at the output, so the inner nodes rest on their rails.
+- **The copy's idle stack failed the cp deck.** While tracking, the hold-only copy's inner nodes
+  float behind its switches, and the cp deck's transient operating point failed gmin and source
+  stepping at ss, −20 °C. Moving the switches to the output put the inner nodes on their rails
+  but then failed the ugb deck's operating point there. Fix: the cp deck gives those nodes a
+  guess (`.nodeset`), as the ugb deck does for its inverters.
 - **A nested DC sweep found a false operating point at ss, −20 °C.** The shunt's gate inverter
   sat at 0.715 V with its PMOS off, and repeated `op` runs at tt, 110 °C gave currents of
   −4.8e20 A. Fix: `.nodeset` on the inverters' outputs in the ugb deck, sweeps in place of
