@@ -16,16 +16,20 @@ into vctrl. The static phase error is the |d| that makes Q(d) = 0. Q0 comes from
 of the PFD driving the pump into the filter, from one pair of aligned edges, the charge read from
 C1 and C2. That transient keeps the pump's source groups merged (each `m` line one device with no
 offset: expanded, the groups made it three times slower); every other device carries its offset.
-Operating points of the fully expanded pump, bias and buffer then give the true UP and DN currents
-at vlo, vmid and vhi, and the charge is corrected by their difference from the transient's own
+Operating points of the expanded pump, bias and buffer then give the true UP and DN currents at
+vlo, vmid and vhi, and the charge is corrected by their difference from the transient's own
 currents over the pulse widths:
 
     Q0(v) = Q_tran + (I_up(v) - I_up,tran) t_up - (I_dn(v) - I_dn,tran) t_dn
 
+The pump's boost groups stay merged in those operating points, each with its units' mean offset,
+because boost is off and they carry no current.
+
 The ripple comes from the blocks bench's own ripple run with the seed's cells: every block on
 vctrl (PFD, sampler, bias, pump, buffer, filter and both comparators) over one reference cycle at
-the blocks bench's window tap, vctrl's component at f_ref read as that bench reads it. The pump's
-groups stay merged there too, so the charge that the seed's true currents add over the pulse,
+the blocks bench's window tap, vctrl's component at f_ref read as that bench reads it, each seed's
+run starting from the nominal run's first point as its first guess. The pump's groups stay
+merged there too, so the charge that the seed's true currents add over the pulse,
 (I_up - I_up,tran) t_up - (I_dn - I_dn,tran) t_dn, is put onto the run's vctrl at the pulse's
 middle through R1, C1 and C2 before the component is read. The buffer's and the comparators'
 groups are merged with their units' mean offset: at ff, -20 C seeds 5 and 17 read within 0.05 dB
@@ -158,16 +162,53 @@ def draw_offsets(netlist, seed, sigma, copies):
     return drawn
 
 
-def cell_text(netlist, cell, name, offsets, merged=False):
+def kept_lines(head, body, pattern):
+    """The lines of a merged cell body that stay merged where the rest is expanded: the groups
+    whose device names pattern matches in full, and the wire loads of the nets that only those
+    groups touch. Raises where pattern names no group."""
+    ports = {word.lower() for word in head.split()[2:]}
+    devices, kept_nets, other_nets = set(), set(), set()
+    for line in body:
+        stripped = expand_module.split_comment(line.strip())[0]
+        if not stripped or stripped[0] in "*.+":
+            continue
+        device = expand_module.Device(0, stripped, "")
+        nets = {node.lower() for node in device.nodes}
+        if is_finfet(line) and merged_count(line) > 1 and re.fullmatch(pattern, device.name, re.I):
+            devices.add(device.name.lower())
+            kept_nets |= nets
+        elif stripped[0] not in "cC":
+            other_nets |= nets
+    if not devices:
+        raise measure.MeasureError(f"no group of {pattern} to keep merged")
+    inner = kept_nets - other_nets - ports - expand_module.GROUND
+    found = []
+    for line in body:
+        stripped = expand_module.split_comment(line.strip())[0]
+        if not stripped or stripped[0] in "*.+":
+            continue
+        device = expand_module.Device(0, stripped, "")
+        nets = {node.lower() for node in device.nodes} - expand_module.GROUND
+        if device.name.lower() in devices or (stripped[0] in "cC" and nets and nets <= inner):
+            found.append(line)
+    return found
+
+
+def cell_text(netlist, cell, name, offsets, merged=False, kept=None):
     """One copy of a cell, its subcircuit renamed, every FinFET carrying its offset. With merged,
     devices written with m stay one line and carry none (the event transient's form), or with
     merged = MEAN the mean of their expanded copies' offsets; otherwise the cell is expanded
-    first. A FinFET with no drawn offset raises."""
+    first, but for the groups that the pattern kept names, which stay one line with their units'
+    mean offset. A FinFET with no drawn offset raises."""
     source = netlist if merged else expand_module.expand(netlist)
     cells = subcircuits(source)
     if cell.lower() not in cells:
         raise measure.MeasureError(f"the netlist has no subcircuit {cell}")
     head, body = cells[cell.lower()]
+    if kept and not merged:
+        whole = kept_lines(*subcircuits(netlist)[cell.lower()], kept)
+        copies = re.compile(r"(?i)(" + "|".join(re.escape(line.split()[0]) for line in whole) + r")_\d+")
+        body = [line for line in body if not (line.split() and copies.fullmatch(line.split()[0]))] + whole
     words = head.split()
     lines = [" ".join([words[0], name, *words[2:]])]
     for line in body:
@@ -431,14 +472,15 @@ def run_again(decks, workers, second, log=say):
 
 
 def run_with_retry(decks, workers, corner, voltages, log=say):
-    """Run the decks; a DC deck whose operating point failed from the nominal first guesses runs
+    """Run the decks; a deck whose operating point failed from the nominal first guesses runs
     again from none, with ngspice's defaults (gmin stepping, then source stepping). Any other
     failure raises."""
     def second(deck):
-        if deck.name not in DC_DECKS:
-            return None
-        return (dc_deck(corner, deck.folder, Path(deck.folder) / "cells_dc.spice", deck.name, DC_DECKS[deck.name]),
-                "from no first guess")
+        if deck.name in DC_DECKS:
+            return (dc_deck(corner, deck.folder, Path(deck.folder) / "cells_dc.spice", deck.name, DC_DECKS[deck.name]),
+                    "from no first guess")
+        other = without_guesses(deck)
+        return None if other is None else (other, "from no first guess")
     return run_again(decks, workers, second, log)
 
 
@@ -573,11 +615,32 @@ def seed_ripples(folder, dc, vdd, r1, c1, c2):
     return {tap: seed_ripple(Path(folder) / f"ripple_{tap}.dat", dc, vdd, r1, c1, c2, tap) for tap in blocks.RIPPLE_TAPS}
 
 
-def ripple_deck(corner, folder, cells_file, tap):
+def ripple_deck(corner, folder, cells_file, tap, nodeset_file=None, record=None):
     """The blocks bench's ripple run at tap with a seed's cells: both comparators with their own
-    offsets, the pump's groups merged."""
-    return blocks.ripple_deck(corner, folder, tap, cells=cells_file, comparators=RIPPLE_COMPARATORS,
+    offsets, the pump's groups merged. nodeset_file gives the first guesses of its operating
+    point. With record, its starting point is also written to that file (ASCII raw)."""
+    deck = blocks.ripple_deck(corner, folder, tap, cells=cells_file, comparators=RIPPLE_COMPARATORS,
                               vectors=RIPPLE_VECTORS)
+    lines = deck.text.splitlines()
+    control = lines.index(".control")
+    if nodeset_file:
+        lines.insert(control, f'.include "{nodeset_file}"')
+        control += 1
+    if record:
+        # The run stops after its first two points for the write and resumes: a write at its end
+        # would hold every node at every step, and a separate one-step run solved the operating
+        # point a second time.
+        run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+        lines[run:run + 1] = ["stop after 2", lines[run], "set filetype=ascii", f"write {record}", "resume"]
+    return dataclasses.replace(deck, text="\n".join(lines) + "\n")
+
+
+def without_guesses(deck):
+    """A deck once more without the include of its first guesses, for run_again."""
+    found = [line for line in deck.text.splitlines() if re.fullmatch(r'\.include "[^"]*nodeset[^"]*"', line)]
+    if not found:
+        return None
+    return dataclasses.replace(deck, text="\n".join(line for line in deck.text.splitlines() if line not in found) + "\n")
 
 
 def worst(values):
@@ -719,10 +782,17 @@ def comparator_thresholds(log_text, name="comparators"):
 def write_cells(path, netlist, offsets, forms):
     """A cells file: for each (cell, copy name, merged) of forms, the copy with its offsets; then
     the cells without FinFETs."""
-    text = "".join(cell_text(netlist, cell, name, offsets[name], merged) for cell, name, merged in forms)
+    text = "".join(cell_text(netlist, cell, name, offsets[name], merged, KEPT_MERGED.get(cell))
+                   for cell, name, merged in forms)
     Path(path).write_text(f"* cells with threshold offsets\n{text}{plain_cells(netlist)}")
     return Path(path)
 
+
+# The pump's boost groups stay one line each with their units' mean offset where the pump is
+# otherwise expanded. Boost is off in every deck of this bench, so their drains are open and they
+# carry no current, and their offsets move no figure. Expanded, their 960 devices slowed two
+# seeds' operating points at ff from about 2 s to 70 s.
+KEPT_MERGED = {"cp": r"n(eb|bb)\d+"}
 
 # (cell, copy, merged): the DC deck's expanded and transient forms, the event's, the comparators'
 DC_FORMS = [(cell, f"{cell}_{form}", form == "t" and cell == "cp") for cell in ("bias", "cp", "ugb") for form in ("x", "t")]
@@ -791,14 +861,20 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
     event_cells = write_cells(folder / "cells_event_nominal.spice", netlist, nominal, EVENT_FORMS)
     ripple_cells = write_cells(folder / "cells_ripple_nominal.spice", netlist, nominal, RIPPLE_FORMS)
     dc_nominal = dc_deck(corner, folder / "nominal", dc_cells, "dc_nominal", ALL_GROUPS, record="dc_op.txt")
-    decks = [*(ripple_deck(corner, folder / "nominal", ripple_cells, tap) for tap in blocks.RIPPLE_TAPS), dc_nominal,
+    decks = [*(ripple_deck(corner, folder / "nominal", ripple_cells, tap, record=f"ripple_start_{tap}.raw")
+               for tap in blocks.RIPPLE_TAPS), dc_nominal,
              event_deck(corner, folder / "nominal", event_cells, "event_nominal", record="event_start.raw",
                         options=[FROM_SCRATCH])]
     run_again(decks, workers, from_scratch, log)
-    expanded_cells = "".join(cell_text(netlist, cell, name, nominal[name], merged) for cell, name, merged in DC_FORMS)
+    expanded_cells = "".join(cell_text(netlist, cell, name, nominal[name], merged, KEPT_MERGED.get(cell))
+                             for cell, name, merged in DC_FORMS)
     dc_voltages = expanded_voltages(node_voltages(folder / "nominal" / "dc_op.txt"), dc_nominal.text, expanded_cells)
     event_nodes = folder / "nodeset_event.spice"
     event_nodes.write_text("\n".join(nodesets(raw_start(folder / "nominal" / "event_start.raw"))) + "\n")
+    ripple_nodes = {}
+    for tap in blocks.RIPPLE_TAPS:
+        ripple_nodes[tap] = folder / f"nodeset_ripple_{tap}.spice"
+        ripple_nodes[tap].write_text("\n".join(nodesets(raw_start(folder / "nominal" / f"ripple_start_{tap}.raw"))) + "\n")
     nominal_dc = dc_result(folder / "nominal", corner.vdd, {"dc_nominal": ALL_GROUPS})
     nominal_event = event_charge(measure.read_wrdata(folder / "nominal" / "event_nominal.dat", EVENT_VECTORS),
                                  corner.vdd, c1, c2)
@@ -824,7 +900,7 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
         dc_file = write_cells(seed_folder / "cells_dc.spice", netlist, offsets, DC_FORMS)
         event_file = write_cells(seed_folder / "cells_event.spice", netlist, offsets, EVENT_FORMS)
         ripple_file = write_cells(seed_folder / "cells_ripple.spice", netlist, offsets, RIPPLE_FORMS)
-        decks += [*(ripple_deck(corner, seed_folder, ripple_file, tap) for tap in blocks.RIPPLE_TAPS),
+        decks += [*(ripple_deck(corner, seed_folder, ripple_file, tap, ripple_nodes[tap]) for tap in blocks.RIPPLE_TAPS),
                   event_deck(corner, seed_folder, event_file, "event", event_nodes),
                   *dc_decks(corner, seed_folder, dc_file, dc_voltages)]
         per_seed[seed] = seed_folder

@@ -117,6 +117,57 @@ def test_pump_every_finfet_gets_an_offset():
     assert all("delvtrand=" in line for line in lines)
 
 
+STACK = """* a cell with a group that stays merged
+.subckt st d g e vss
+Na d g a vss nmos_lvt l=20n nfin=1 m=2
+Nb a g vss vss nmos_lvt l=20n nfin=1 m=2
+Cw_a a 0 {2*cwire}
+Nk e g k vss nmos_lvt l=20n nfin=1 m=3
+Nl k g vss vss nmos_lvt l=20n nfin=1 m=3
+Cw_k k 0 {3*cwire}
+Cw_e e 0 {cwire}
+.ends st
+"""
+
+
+def test_kept_groups_stay_one_line_with_their_units_mean_offset():
+    drawn = mismatch.draw_offsets(STACK, 3, 0.01, [("st", "st")])["st"]
+    text = mismatch.cell_text(STACK, "st", "st_x", drawn, kept=r"n[kl]")
+    lines = {line.split()[0].lower(): line for line in text.splitlines()[1:-1]}
+    assert sorted(lines) == ["cw_a_1", "cw_a_2", "cw_e", "cw_k", "na_1", "na_2", "nb_1", "nb_2", "nk", "nl"]
+    assert "m=3" in lines["nk"] and "{3*cwire}" in lines["cw_k"]
+    written = {name.lower(): value for name, value in offsets_of(text).items()}
+    assert written["nk"] == pytest.approx(np.mean([drawn[f"nk_{k}"] for k in range(1, 4)]), abs=1e-12)
+    assert written["na_2"] == pytest.approx(drawn["na_2"], abs=1e-9)
+    # the draws are the fully expanded cell's, so the other devices keep theirs
+    assert {key: value for key, value in written.items() if key[1] in "ab"} == pytest.approx(
+        {key: value for key, value in drawn.items() if key[1] in "ab"}, abs=1e-9)
+    with pytest.raises(measure.MeasureError, match="no group"):
+        mismatch.cell_text(STACK, "st", "st_x", drawn, kept=r"nz\d+")
+
+
+def test_the_dc_decks_pump_keeps_its_boost_groups_merged_and_expands_the_rest():
+    netlist = (ROOT / "analog" / "cp.sp").read_text()
+    drawn = mismatch.draw_offsets(netlist, 1, 0.01, [("cp", "cp")])["cp"]
+    full = mismatch.cell_text(netlist, "cp", "cp_x", drawn)
+    kept = mismatch.cell_text(netlist, "cp", "cp_x", drawn, kept=mismatch.KEPT_MERGED["cp"])
+    devices = [line for line in kept.splitlines() if line.strip()[:1] in ("N", "n")]
+    boost = [line for line in devices if re.match(r"(?i)n(eb|bb)\d+ ", line)]
+    assert len(boost) == 30 and all("m=32" in line and "delvtrand=" in line for line in boost)
+    assert not re.search(r"(?im)^(n|cw_)(eb|bb)\d+_\d+ ", kept)
+    others = [line for line in devices if line not in boost]
+    assert len(others) == len([line for line in full.splitlines() if line.strip()[:1] in ("N", "n")]) - 960
+    assert all("m=" not in line for line in others)
+    assert ("Cw_eb1 eb1 0 {32*cwire}" in kept) and ("Cw_sub sub 0 {cwire}" in kept)
+    # every DC deck holds boost off (its driver inverts a high input), so the groups carry no current
+    deck = mismatch.dc_deck(spice.Corner("ss", "ss", 0.665, 110.0, {"cwire": 1.5e-16}, Path("h"), Path("n"), Path(".")),
+                            Path("."), Path("cells.spice"), "dc_all", mismatch.ALL_GROUPS).text
+    boost_inputs = re.findall(r"(?m)^Vboost_\S+ boost_\S+_in 0 (.*)$", deck)
+    assert boost_inputs == ["dc {vdd}"] * len(mismatch.ALL_GROUPS)
+    voltages = mismatch.expanded_voltages({"xcp.eb1": 0.66, "xcp.e1": 0.6}, "Xcp a b c d e f g h i j k cp_x\n", kept)
+    assert voltages["xcp.eb1"] == 0.66 and voltages["xcp.e1_32"] == 0.6 and "xcp.eb1_1" not in voltages
+
+
 # ---------------------------------------------------------------- first guesses
 
 def test_merged_voltages_reach_every_expanded_copy():
@@ -533,6 +584,55 @@ def test_seed_ripple_deck_is_the_blocks_benchs_with_the_seeds_cells(tmp_path):
     assert "cells_ripple.spice" in differ[0][0] and str(corner.netlist) in differ[0][1]
     assert differ[1][0].split()[-1] == "strongarm_above" and differ[2][0].split()[-1] == "strongarm_below"
     assert differ[3][0].split()[2:] == list(mismatch.RIPPLE_VECTORS)
+
+
+def test_seed_ripple_deck_starts_from_the_nominal_runs_first_point(tmp_path):
+    corner = kit_corner(tmp_path, "models.pm")
+    plain = mismatch.ripple_deck(corner, tmp_path, tmp_path / "cells_ripple.spice", "vlo").text.splitlines()
+    guessed = mismatch.ripple_deck(corner, tmp_path, tmp_path / "cells_ripple.spice", "vlo",
+                                   tmp_path / "nodeset_ripple_vlo.spice").text.splitlines()
+    assert [line for line in guessed if line not in plain] == [f'.include "{tmp_path / "nodeset_ripple_vlo.spice"}"']
+    assert guessed.index(".control") == guessed.index(f'.include "{tmp_path / "nodeset_ripple_vlo.spice"}"') + 1
+    # one transient, paused after its first points for the write: the operating point is solved once
+    recorded = mismatch.ripple_deck(corner, tmp_path, tmp_path / "cells.spice", "vlo", record="start.raw").text.splitlines()
+    runs = [line for line in recorded if line.startswith("tran ")]
+    assert runs == [next(line for line in plain if line.startswith("tran "))]
+    run = recorded.index(runs[0])
+    assert recorded[run - 1] == "stop after 2"
+    assert recorded[run + 1:run + 4] == ["set filetype=ascii", "write start.raw", "resume"]
+    assert recorded[run + 4].startswith("wrdata")
+
+
+def test_without_guesses_drops_only_the_include_of_the_first_guesses(tmp_path):
+    corner = kit_corner(tmp_path, "models.pm")
+    plain = mismatch.ripple_deck(corner, tmp_path, tmp_path / "cells_ripple.spice", "vlo")
+    guessed = mismatch.ripple_deck(corner, tmp_path, tmp_path / "cells_ripple.spice", "vlo", tmp_path / "nodeset_ripple_vlo.spice")
+    assert mismatch.without_guesses(guessed).text == plain.text
+    assert mismatch.without_guesses(plain) is None
+
+
+def test_a_seed_ripple_whose_operating_point_failed_runs_again_from_no_guess(tmp_path, monkeypatch):
+    corner = kit_corner(tmp_path, "models.pm")
+    deck = mismatch.ripple_deck(corner, tmp_path, tmp_path / "cells_ripple.spice", "vlo", tmp_path / "nodeset_ripple_vlo.spice")
+    batches = []
+
+    def run_many(batch, workers, keep_going=False):
+        batch = list(batch)
+        batches.append(batch)
+        if len(batches) == 1:
+            return [spice.SpiceError("Transient op failed", op_failed=True)]
+        return ["log"]
+
+    monkeypatch.setattr(mismatch.spice, "run_many", run_many)
+    mismatch.run_with_retry([deck], 2, corner, {}, log=lambda text: None)
+    assert len(batches) == 2 and batches[1][0].name == "ripple_vlo" and "nodeset_ripple" not in batches[1][0].text
+
+    def failing(batch, workers, keep_going=False):
+        return [spice.SpiceError("timestep too small")]
+
+    monkeypatch.setattr(mismatch.spice, "run_many", failing)
+    with pytest.raises(spice.SpiceError, match="timestep"):
+        mismatch.run_with_retry([deck], 2, corner, {}, log=lambda text: None)
 
 
 def test_with_no_offsets_the_seed_ripple_is_the_blocks_benchs_within_1_db(tmp_path, kit_models):
