@@ -55,7 +55,7 @@ V2I_GROUPS = (
     ("replica's copy (Nro, Rro)", r"nro[ab]|rro"),
     ("replica (Nr, Rsr, Nrd, Rrd, Rr1, Rr2)", r"nr[ab]|rsr|nrd[ab]|rrd|rr[12]"),
     ("V-to-I device and Rs (Nv, Rs)", r"nv[ab]|rs"),
-    ("filter bypass (Nb, Ni2)", r"nb[fr][np]|ni2[np]"),
+    ("filter bypass (Nb, Ni2, Ni3)", r"nb[fr][np]|ni[23][np]"),
 )
 
 # flicker study: BSIM-CMG's defaults of the unified flicker model, to which the flicker PSD is

@@ -456,7 +456,9 @@ def test_v2i_keeps_the_dc_point_and_kv_of_the_x16_design(kit_models, tmp_path):
              f".include {analog / 'bias.sp'}", f".include {analog / 'v2i.sp'}", "Vdd vdd 0 0.7",
              "Xbias icp iugb iv2i vdd 0 bias", "Ncp icp icp 0 0 nmos_lvt l=20n nfin=4",
              "Nugb iugb iugb 0 0 nmos_lvt l=20n nfin=4", "Xv2i vctrl iv2i 0 vring vdd 0 v2i", "Vctl vctrl 0 0.35",
-             "Vring vring 0 0.46", ".control", "set num_threads=1"]
+             "Vring vring 0 0.46", ".options reltol=1e-5", ".control", "set num_threads=1"]
+    # at the default reltol an op after alter can stop 66 uV short on the replica's diode,
+    # 4e-4 of the ring's current, which is this test's whole tolerance
     for v in x16:
         lines += [f"alter Vctl dc = {v}", "op", f"echo RING {v} $&i(Vring)"]
     log = spice.run(spice.Deck("\n".join(lines + [".endc", ".end"]) + "\n", tmp_path, "dc", ()))

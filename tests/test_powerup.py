@@ -8,7 +8,7 @@ import pytest
 from dewfall import measure, powerup, spice
 
 VDD = 0.7
-TAU = 400e-9
+TAU = powerup.SLOW_TAU          # the V-to-I's slowest filter, as the bench takes it
 
 
 @pytest.fixture
@@ -289,8 +289,8 @@ def test_bench_figures_on_known_runs(corner, monkeypatch, slow_bias):
     assert figures["bias_settle_ns"] == pytest.approx(40 * np.log(100), rel=2e-3)       # the slowest output
     # the V-to-I's output is measured against its value at the run's end, SLOW_TAUS of TAU after the ramp
     left = np.exp(-powerup.SLOW_TAUS)
-    assert figures["v2i_settle_ns"] == pytest.approx(100 - 400 * np.log(0.01 * (1 - left) + left), rel=2e-3)
-    assert figures["v2i_error_pct"] == pytest.approx(100 * ((1 - np.exp(-0.5)) / (1 - left) - 1), rel=2e-3)
+    assert figures["v2i_settle_ns"] == pytest.approx(100 - TAU * 1e9 * np.log(0.01 * (1 - left) + left), rel=2e-3)
+    assert figures["v2i_error_pct"] == pytest.approx(100 * ((1 - np.exp(-200e-9 / TAU)) / (1 - left) - 1), rel=2e-3)
     assert figures["precharge_ns"] == pytest.approx(30 * np.log(VDD / 2 / 1e-3) - 100, rel=2e-3)
     assert any("230.0 Ohm" in line for line in lines)
     assert any("start run" in line and "ring_start_ns" in line for line in lines)
