@@ -30,14 +30,14 @@ ideal with ±15 % corner spread, every net carries an estimated 0.15 fF wire loa
 |---|---|---|
 | `pfd` | analog/pfd.sp | tri-state PFD of two static edge flip-flops, one-gate AND reset (26.7 ps pulse at tt), `lk`/`lkd` for the sampler, `rst` input for the search hand-over |
 | `sampler` | analog/sampler.sp | master-slave flip-flop plus metastability latch: q = 1 when the phase error exceeds Δ |
-| `bias` | analog/bias.sp | OTA forcing vdd/2 across one resistor: 10 µA with no Vt in it, copied to pump, buffer and V-to-I |
-| `cp` | analog/cp.sp | current-steering pump, ~100 µA, each source group one 4-device stack with `m` (32 units in the UP source, DN sink and replica; boost 8 wide units), replica-biased DN sink |
-| `ugb` | analog/ugb.sp | unity-gain buffer for the dummy branch; in hold it drives vctrl to a ladder tap |
-| `lpf` | analog/lpf.sp | R1 1.9 kΩ + C1 45 pF ‖ C2 = C1/24 |
+| `bias` | analog/bias.sp | OTA forcing vdd/2 across one resistor: 10 µA with no Vt in it, copied to pump and buffer, and ×8 (80 µA) to the V-to-I |
+| `cp` | analog/cp.sp | current-steering pump, ~100 µA, each source group one 4-device stack with `m` (32 units in the UP source, DN sink and replica), replica-biased DN sink; `boost` adds 0.2 of the pump (32 units a side) |
+| `ugb` | analog/ugb.sp | unity-gain buffer for the dummy branch; in hold it drives vctrl to a ladder tap, with a second output stage switched in |
+| `lpf` | analog/lpf.sp | R1 1.9 kΩ + C1 45 pF ‖ C2 = C1/24; a 470 Ω resistor and a transmission gate across R1, closed by `shunt` while the buffer holds |
 | `ladder` | analog/ladder.sp | window thresholds 5/14, 7/14, 9/14 of vdd, 8.3 µA |
 | `strongarm` | analog/strongarm.sp | PMOS-input StrongARM with NOR SR latch, evaluates on ref's falling edge, 200 kΩ / 0.1 pF input filters against kickback |
-| `v2i` | analog/v2i.sp | resistor-degenerated V-to-I with a Vgs-cancelling replica, fixed current filtered at 400 kHz, mirrored ×16 into the ring's supply |
-| `ring` | analog/ring.sp | three current-fed stacked inverters, 4-bit binary switched-capacitor bank per stage, restoring tap |
+| `v2i` | analog/v2i.sp | resistor-degenerated V-to-I with a Vgs-cancelling replica, fixed current and replica copy filtered at 100 kHz (bypassed while `pre` is high), mirrored ×4 into the ring's supply |
+| `ring` | analog/ring.sp | three current-fed stacked inverters, 4-bit binary switched-capacitor bank per stage with a resistor keeper on every bottom plate, restoring tap |
 | `tspc2` | analog/tspc2.sp | TSPC divide-by-two |
 | `count` | analog/count.sp | divide by 8/10/12 on the ÷2 clock |
 | `outbuf` | analog/outbuf.sp | four-inverter chain into 20 fF |

@@ -26,7 +26,7 @@ architecture's budgets ask).
 |---|---|---|
 | `iout_cp` | 10 µA | pump, diode group A |
 | `iout_ugb` | 10 µA | buffer, diode Nbd |
-| `iout_v2i` | 20 µA | V-to-I |
+| `iout_v2i` | 80 µA | V-to-I |
 
 The outputs are sourced from vdd into the consumer's diode-connected NMOS. The OTA's tail is a
 resistor, always on. With no current in R0 the OTA's output side pulls the pass gate low, so there
@@ -36,7 +36,7 @@ supply during power-up, so the bias settles only about 300 ns after the ramp (pe
 
 ## cp
 
-The pump is a current-steering design of about 107 µA (100.5 µA at vmid, tt), doubled by `boost`.
+The pump is a current-steering design of about 107 µA (100.5 µA at vmid, tt), raised ×1.2 by `boost`.
 Every current source is a group of unit stacks. A unit is four LVT devices in series under one
 gate (an 80 nm channel) for output resistance. The NMOS unit has one fin a device and carries 3.3
 µA at Vgs ≈ 0.43 V (gm/I ≈ 9 /V, knee ≈ 0.2 V). The PMOS unit has two fins a device, since a PMOS
@@ -52,8 +52,8 @@ groups is a unit count.
 | R | 32 PMOS | replica of E into `rd` | 107 µA |
 | S | 32 NMOS | replica of B into `rc`, gate `nbx` | 107 µA |
 | B | 32 NMOS | DN sink from `sd`, gate `nbx` | 107 µA |
-| Eb | 8 PMOS, 8 fins a device | boost source into `sub` | 107 µA |
-| Bb | 8 NMOS, 4 fins a device | boost sink from `sdb` | 107 µA |
+| Eb | 32 PMOS, 1-fin stacks 10 deep | boost source into `sub` | 21 µA |
+| Bb | 32 NMOS, 1-fin stacks 20 deep | boost sink from `sdb` | 21 µA |
 
 Each group is written as one unit stack whose four device lines carry `m` (the unit count), and
 each of the stack's three inner nets carries that many wire loads. With no offsets this is exact,
@@ -64,10 +64,11 @@ so these four keep the 32 units that *Design review of the plan* asks for (R9): 
 varies by about 9 % for 10 mV, and 32 units bring that to about 1.6 % a group. A, C and D are
 common to UP and DN and set only the absolute current, where a few percent is small against the
 loop's ×/÷ 1.3 bandwidth budget. C and D carry 27 µA so that the diode holds `pb` stiff through
-the steering edges. The boost groups only add current for the 300 ns after a band step, when lock
-is held anyway, so they need their current and no R9 match. They are 8 units of four times the
-fins (the same current as 32 units), which cuts the mismatch bench's expanded netlist by 192
-devices.
+the steering edges. The boost groups only add current for the 300 ns after a band step, when lock is held anyway, so
+they need their current and no R9 match. Boost is a register setting, so the bandwidth rows hold
+with it on (*Review of the second landing*, S2): it adds 0.2 of the pump, which keeps every
+bandwidth under 12.5 MHz and still gives the top-band step at ss its reserve (T3). A 1-fin stack
+shrinks less than linearly with its depth, so the source is 10 deep and the sink 20 deep.
 
 **Replica bias.** R and S meet at `r` through copies of the on-switches. A single-stage amplifier
 drives the sinks' gate `nbx` until `r` equals vctrl, so S (and B) carry exactly R's (and E's)
@@ -84,8 +85,8 @@ crossover near 100 MHz, below the pole at `r` (about 300 MHz).
 while dn and en are high, else from vdum. The buffer holds vdum at vctrl, so the sources never see
 a jump in drain voltage and the off switches see only the buffer's tracking error, which holds the
 leakage onto vctrl to about 0.1 nA. Each side has one NAND and one NOR of the same strength, so UP
-and DN see equal delays. The switches are sized for 214 µA (boost) with about 40 mV of drop at the
-window's edges.
+and DN see equal delays. The switches were sized for the first cut's ×2 boost (214 µA, about 40 mV of drop at the
+window's edges) and drop about 24 mV at the ×1.2 boost's 128 µA.
 
 **Boost.** Eb and Bb stay biased. With boost low their drains are open, so they carry no current
 and their stack nodes sit at the rail. Parking their gates at the rails instead left the stack
@@ -98,7 +99,9 @@ loop, not in the pump deck.
 
 The unity-gain buffer holds the pump's dummy branch, and drives vctrl in hold. It is a two-stage
 Miller amplifier: an NMOS input pair in weak inversion (it works down to vlo on a 0.7 V supply), a
-PMOS mirror load, and a PMOS common-source output with a 150 µA NMOS sink.
+PMOS mirror load, and a PMOS common-source output with a 150 µA NMOS sink. In hold a copy of the
+output stage and its sink is switched in, so that a precharge from vdd after a loss of lock
+slews C1 at 300 µA.
 
 | hold | + input | − input | output |
 |---|---|---|---|
@@ -115,6 +118,12 @@ R1 in series with C1, in parallel with C2, from vctrl to vss. The first cut came
 Icp 100 µA, Kv ≈ 6 GHz/V and 9.3 MHz of bandwidth, with C1/C2 = 24 for at least 56° of margin
 (*Design review of the plan*, R8). The values are the subcircuit's three parameters, so the loop
 is retuned from the measured Kv by changing them alone.
+
+A shunt across R1 lets the buffer charge C1 while it holds (*Review of the second landing*, S3).
+It is a 470 Ω resistor in series with a 96-fin transmission gate, closed while `shunt` is high:
+453 to 694 Ω over the corners and the window. It is never a short, because with C1 straight on
+vctrl the buffer's output pole falls under its crossover and a hold step rings for hundreds of ns
+(T1). Open, it leaks under 0.5 nA into the filter, and it leaves under 1 fC as it opens.
 
 ## ladder
 
@@ -149,13 +158,13 @@ gates see one source impedance during the decision.
 ## v2i
 
 The V-to-I is resistor-degenerated and feeds the ring's supply node from vdd. Its core current
-Icore = Ifix + Iv − Irep is mirrored ×16 into `vring`.
+Icore = Ifix + Iv − Irep is mirrored ×4 into `vring`.
 
 | term | source | value |
 |---|---|---|
-| Ifix | 7 × `iout_v2i` (20 µA) | 140 µA, fixed |
-| Iv | (vctrl − Vgs)/Rs through one NMOS degenerated by Rs = 3.3 kΩ | about 34 µA at vmid |
-| Irep | (vref − Vgs)/Rs through a replica with its gate at vref = vdd/2, mirrored back into the core node | cancels Iv at vmid |
+| Ifix | 7 × `iout_v2i` (80 µA) | 560 µA, fixed |
+| Iv | (vctrl − Vgs)/Rs through one NMOS of 640 fins a side degenerated by Rs = 825 Ω | about 136 µA at vmid |
+| Irep | (vref − Vgs)/Rs through a quarter-size replica with its gate at vref = vdd/2, copied ×4 back into the core node | cancels Iv at vmid |
 
 So Icore = Ifix + (vctrl − vref)/Rs_eff, and the replica takes the device's Vgs (process and
 temperature) out of Icore at vmid. In the first cut, without it, Kv/f in band 8 went from 1.05
@@ -166,18 +175,24 @@ bands 0 to 12 and 1.0 in band 15 at tt, and 1.07 (ff, 110 °C) to 1.33 (ss, −2
 and 1/Rs both go as 1/R, so Kv/f does not move with the resistor spread. The starving is light
 (vring sits about 0.2 V below vdd) and the range is set by the bands.
 
-For noise (*Design review of the plan*, R10), the fixed current is filtered at 400 kHz, inside the
-loop bandwidth, so the bias's noise is tracked out. The V-to-I device is large, stacked and
-degenerated, so its flicker is referred to vctrl as its own input noise only. Both mirrors are
-resistor-degenerated and stacked (2 × 20 nm) with many fins, since their flicker goes straight
-into the ring's current. At vctrl = vdd the current is bounded by Rs and by the output device
-leaving saturation, which caps the ring's highest frequency, where the dividers must still count.
+The V-to-I sets the jitter, so its reference side is sized for noise (*Review of the second
+landing*, S1). An earlier ×16 mirror multiplied the whole reference side's noise by 16. With the
+mirror at ×4 the reference side carries four times the current, with four times the fins and a
+quarter of the resistance, which halves each device's relative noise for about 0.4 mW. The DC
+point and Kv are those of the ×16 design to 0.005 %. The fixed current's gate and the replica
+copy's gate are filtered at 100 kHz (400 kΩ, 4 pF), inside the loop bandwidth, so the bias's and
+the replica's noise is tracked out. Above the corner a filter resistor's noise falls as
+1/(√R·C), and C stays small so that the bias current can charge it at power-up. The mirror's
+diode, the fixed sink and the filter resistors now give the largest shares, mostly thermal
+noise. At vctrl = vdd the current is bounded by Rs and by the output device leaving saturation,
+which caps the ring's highest frequency, where the dividers must still count.
 
-At power-up the 400 kHz filters would hold the ring's current 65 to 70 % low for microseconds.
-A timer (Ct, discharged by a copy of the bias diode once the bias current arrives) keeps two
-transmission gates across the filter resistors on for 100 to 220 ns, by which time the bias has
-settled. In operation the gates are off with no voltage across them, so the filters keep their
-time constant.
+At power-up the 100 kHz filters would hold the ring's current far off for microseconds. The
+logic holds `pre` high through reset and every precharge (S4), and two transmission gates short
+the filter resistors meanwhile, so the filters follow their inputs. Both halves' gates are driven
+through slowed inverters, because a bare edge on the NMOS halves put a 15 ps spike on the bias
+line at the search's first count. In operation the gates are off with no voltage across them, so
+the filters keep their time constant.
 
 ## ring
 
@@ -208,6 +223,13 @@ driver inverter, all four equal (40 fins), so the band inputs carry equal loads 
 switch within 6 to 7 ps of each other at tt, ss and ff (*Design review of the plan*, R4). With 16
 fins, bit 3's eightfold load against bit 0's spread them by 11 ps. The driver inverts, so a bit at
 1 switches its capacitors out.
+
+An off bottom plate would float and find its level only through its switch's leakage, so after a
+start or a band switch the ring drifted 0.12 % over 20 ns (*Review of the second landing*, S5).
+Every plate is held at vss by a resistor with R·Cb = 2.9 ns (93.6, 46.8, 23.4 and 11.7 kΩ for bits
+0 to 3), at least six ring periods, so an off capacitor still floats at the ring's frequency. A
+keeper to vdd, or a low resistance, would leave the capacitor on the ring node in both states
+(T2). The drift after a one-band step is now 0.04 to 0.06 %.
 
 The tap AC-couples node n3 (10 fF) into a self-biased inverter (50 kΩ feedback, biased at its own
 threshold), so the 0 to Vring swing is read at every corner without a trip-point mismatch. Two
@@ -309,9 +331,11 @@ loads of the nets between blocks (`{cwire}` each).
 |---|---|
 | `ref` | 250 MHz reference, with real edges from its driver |
 | `band0`..`band3` | band code from the logic (frequency rises with the code) |
-| `boost`, `cp_en` | pump ×2, pump enable |
+| `boost`, `cp_en` | pump ×1.2, pump enable |
 | `hold`, `hsel0`, `hsel1` | the buffer drives vctrl to the tap hsel (00 vmid, 01 vhi, 10 vlo) |
 | `pfd_rst`, `div_rst` | PFD reset, divider reset (released on a ref edge) |
+| `pre` | the V-to-I's filter bypass, high through reset and the precharge |
+| `shunt` | the filter's shunt across R1, high while the buffer holds and low one reference cycle before the hand-over |
 | `nsel0`, `nsel1` | 00: N = 16, 01: N = 20, 10: N = 24 |
 | `clk_out` | output clock into its load |
 | `div` | divided clock (the logic's `div_clk`) |
