@@ -259,7 +259,11 @@ bench), `make flow` (the logic's flow, outside the sign-off run), `make bench B=
 loop, blocks, margin, logic),
 `make plots` (the PNGs in docs/plots from the last runs), `make wires2` (the blocks, margin and
 loop benches with every wire load doubled, and `docs/wires2.md` beside the last whole sign-off
-run). Set `CORNER=ss` or `CORNER=ff` for another corner.
+run), and three runs outside the sign-off run whose results stand in the design notes: `make
+flicker` (the worst jitter with BSIM-CMG's flicker coefficients ×1, ×10 and ×30), `make
+phase-noise` (the phase-noise plot by source from a blocks point) and `make r3step` (the whole IP
+on transistors through a top-band step in lock at ss, 110 °C, about an hour of one core). Set
+`CORNER=ss` or `CORNER=ff` for another corner.
 
 ## Sign-off
 
@@ -282,8 +286,8 @@ buffer's hold settling and precharge, and the dividers' count at 16.1 GHz. Its b
 | `blocks` | the pfd, cp, ugb and strongarm decks, the ring's tuning table, pump currents, vctrl's .ac and ripple, then the model: spur, bandwidth, margin, jitter, lock time, ramps | each corner at −20 and 110 °C |
 | `osc` | every band's tuning at vlo, vmid, vhi, the highest frequency, the 30 one-band steps at ss and ff | each corner at −20 and 110 °C, and at doubled wire load |
 | `margin` | the preset band's bandwidth and margin from the pump, vctrl's .ac and three tuning runs | tt, ss, ff |
-| `mismatch` | the pump with its PFD, sampler, buffer and bias over 20 fixed seeds, each FinFET its own threshold offset: static phase error, spur, the buffer's offset and, at ss, the window comparators' offsets | tt, ss, ff |
-| `powerup` | vdd ramped from 0 with the logic in reset, no node set inside the IP: the ring's start on transistors, then the bias, the V-to-I's current and the buffer's precharge | tt, ss, ff |
+| `mismatch` | the pump with its PFD, sampler, buffer and bias over 20 fixed seeds, each FinFET its own threshold offset: static phase error, the spur from the blocks bench's ripple deck with every block on vctrl, the buffer's offset and, at ss, the window comparators' offsets | tt, ss, ff |
+| `powerup` | vdd ramped from 0 with the logic in reset and then in its precharge, no node set inside the IP: the ring's start on transistors through a 100 ns ramp, then the bias, the V-to-I's current and the buffer's precharge through a 100 ns and a 1 µs ramp | tt, ss, ff |
 | `logic` | the cocotb cases around the time model, the RTL beside its Python reference, the Icarus reset test | once |
 | `div` | the dividers' deck in `benches/` (ratios, latency, power, the count at 16.1 GHz) | tt, ss, ff |
 | `ring`, `outbuf` | the block decks in `benches/`, by `make bench`; no row reads them, so the sign-off run does not run them | tt, ss, ff |
