@@ -51,6 +51,9 @@ RESET_BAND = sum(RESET[f"band{bit}"] << bit for bit in range(4))
 # moved by under 0.01 ns; 200 ps once stopped at 55 ns (tt) and gained nothing at tt since.
 START_STOP = 0.95 * RAMP
 START_STEP = 150e-12
+# A start run that stops with "timestep too small" (tt: at 87 ns, node ref, as the ring started,
+# whole CI run of 837d0bc) runs again at the next step here.
+START_STEPS = (START_STEP, 100e-12, 50e-12)
 # A ring that starts late runs again, once, to where its last cycles say the missing ones end,
 # with this much to spare. The rerun is cheaper than a longer first run: cycles, not time, cost.
 START_SPARE = 1.5
@@ -155,7 +158,7 @@ def supplies(ramp=RAMP):
     return [f"Vdd vdd 0 {wave}", f"Vdrv vdrv 0 {wave}"]
 
 
-def start_deck(corner, name="start", stop=START_STOP):
+def start_deck(corner, name="start", stop=START_STOP, max_step=START_STEP):
     lines = [
         "* dewfall power-up: the whole IP on transistors from vdd = 0",
         f'.include "{corner.header}"',
@@ -169,7 +172,7 @@ def start_deck(corner, name="start", stop=START_STOP):
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll",
         "Cload clk_out 0 20f",
         *top.logic_loads(),
-        *spice.transient(1e-12, stop, START_STEP, f"{name}.dat", START_VECTORS),
+        *spice.transient(1e-12, stop, max_step, f"{name}.dat", START_VECTORS),
     ]
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",))
 
@@ -338,11 +341,11 @@ def start_figures(corner, log):
     cpu = children_cpu()
     stop = START_STOP
     try:
-        t, data, t_start, edges = start_run(corner, stop)
+        t, data, t_start, edges = start_run(corner, stop, log)
     except TooFewCycles as short:
         stop = stop + START_SPARE * short.more
         log(f"powerup: start run to {START_STOP * 1e9:.0f} ns: {short}; running it again to {stop * 1e9:.1f} ns")
-        t, data, t_start, edges = start_run(corner, stop)
+        t, data, t_start, edges = start_run(corner, stop, log)
     last = edges[-RING_CYCLES - 1:]
     log(f"powerup: start run (whole IP on transistors, {t[-1] * 1e9:.1f} ns, {children_cpu() - cpu:.0f} s of "
         f"ngspice CPU): the ring runs full-swing from {t_start * 1e9:.2f} ns, {len(edges) - 1} cycles to the run's "
@@ -352,9 +355,10 @@ def start_figures(corner, log):
     return t_start
 
 
-def start_run(corner, stop):
-    deck = start_deck(corner, stop=stop)
-    spice.run(deck)
+def start_run(corner, stop, log):
+    step = spice.run_stepped(lambda max_step: start_deck(corner, stop=stop, max_step=max_step), START_STEPS, log,
+                             "powerup: the start run")
+    deck = start_deck(corner, stop=stop, max_step=step)
     data = measure.read_wrdata(Path(corner.folder) / deck.outputs[0], START_VECTORS)
     t = data["time"]
     return (t, data, *ring_start(t, data["v(xpll.rout)"], data["v(vdd)"]))

@@ -223,7 +223,7 @@ def deck_stop(deck):
 
 
 def fake_runs(corner, monkeypatch, drop=None, creep=False, slow_bias="buffer bias", stops=0, flat=None,
-              ring_on=60e-9, ring_f=3e9, v2i_tau=TAU, copy=None):
+              ring_on=60e-9, ring_f=3e9, v2i_tau=TAU, copy=None, start_stops=0):
     """spice.run and the tuning run stood in: the start run's ring starts at ring_on at 3 GHz;
     the tuning run gives 0.46 V at 2 mA; in the slow run of the fast ramp the bias outputs settle
     with 30 ns, and 40 ns for slow_bias, the V-to-I's output with TAU from the ramp's end, and
@@ -243,6 +243,8 @@ def fake_runs(corner, monkeypatch, drop=None, creep=False, slow_bias="buffer bia
         stop = deck_stop(deck)
         if deck.name == "start":
             starts.append(stop)
+            if len(starts) <= start_stops:
+                raise spice.SpiceError("doAnalyses: TRAN:  Timestep too small; time = 8.72627e-08")
             t = np.arange(0, stop, 5e-12)
             data = {"time": t, "v(vdd)": supply(t), "v(xpll.rout)": ring(t, ring_on, ring_f),
                     "v(xpll.vring)": np.full_like(t, 0.3), "v(xpll.vctrl)": supply(t) / 2,
@@ -431,3 +433,18 @@ def test_filter_bypass_holds_the_filters_until_pre_falls(tmp_path, kit_models, r
     for filtered, source in (("v(xv2i.gf)", "v(iv2i)"), ("v(xv2i.prf)", "v(xv2i.pr)")):
         for when in (fall - 1e-9, stop):
             assert abs(at(filtered, when) - at(source, when)) < 1e-3, (filtered, when)
+
+
+def test_a_start_run_that_stops_short_runs_again_at_a_finer_step(corner, monkeypatch):
+    _, starts = fake_runs(corner, monkeypatch, start_stops=1)
+    lines = []
+    figures = powerup.run_bench(corner, log=lines.append)
+    assert starts == pytest.approx([powerup.START_STOP, powerup.START_STOP])
+    assert figures["ring_start_ns"] == pytest.approx(60 + 1e9 / 12e9, abs=0.01)
+    assert any("start run stopped short" in line and "100 ps" in line for line in lines)
+
+
+def test_a_start_run_that_stops_at_every_step_fails(corner, monkeypatch):
+    fake_runs(corner, monkeypatch, start_stops=len(powerup.START_STEPS))
+    with pytest.raises(spice.SpiceError):
+        powerup.run_bench(corner, log=lambda line: None)
