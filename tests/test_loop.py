@@ -588,11 +588,11 @@ def test_first_start_runs_a_stopped_run_again_at_a_finer_step(monkeypatch):
     calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 1.16e-08", "ok"])
     assert loop.first_start(lambda guess, nudge, step: (guess, nudge, step)) == \
         (osc.START_GUESSES[0], 0.0, loop.RING_STEPS[1])
-    assert [step for _, _, step in calls] == list(loop.RING_STEPS)
-    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small"] * 2 + ["ok"])
+    assert [step for _, _, step in calls] == list(loop.RING_STEPS[:2])
+    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small"] * len(loop.RING_STEPS) + ["ok"])
     with pytest.raises(spice.SpiceError, match="too small"):
         loop.first_start(lambda guess, nudge, step: (guess, nudge, step))
-    assert len(calls) == 2
+    assert len(calls) == len(loop.RING_STEPS)
 
 
 def test_a_settling_run_that_stops_runs_again_at_each_finer_step(monkeypatch):
