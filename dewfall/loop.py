@@ -66,8 +66,8 @@ SETTLE_STEPS = (MAX_STEP, 4e-12, 3e-12)
 MAX_STEP_RING = 4e-12         # transistor runs: 50 steps a cycle of the ring at 5 GHz
 # A transistor run of the whole IP can stop with "timestep too small" at an edge (ff: at the PFD-held
 # run's first ref edge, 11.6 ns, the ring running); it runs again at the next largest step here.
-# With the bank's keepers in, ff's ten-cycle run stopped at 3 ps too (32 ns, node ref_mid, whole
-# CI run of 837d0bc).
+# With the bank's keepers in, ff's ten-cycle run stopped at 3 ps too (32 ns, node ref_mid, the CI
+# run of 837d0bc).
 RING_STEPS = (MAX_STEP_RING, 3e-12, 2e-12)
 
 # settling run

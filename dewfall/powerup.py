@@ -52,7 +52,7 @@ RESET_BAND = sum(RESET[f"band{bit}"] << bit for bit in range(4))
 START_STOP = 0.95 * RAMP
 START_STEP = 150e-12
 # A start run that stops with "timestep too small" (tt: at 87 ns, node ref, as the ring started,
-# whole CI run of 837d0bc) runs again at the next step here.
+# CI run of 837d0bc) runs again at the next step here.
 START_STEPS = (START_STEP, 100e-12, 50e-12)
 # A ring that starts late runs again, once, to where its last cycles say the missing ones end,
 # with this much to spare. The rerun is cheaper than a longer first run: cycles, not time, cost.

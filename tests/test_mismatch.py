@@ -23,6 +23,17 @@ R1 a b 1k
 """
 
 
+def failing_once(batches, log):
+    """A stand-in for spice.run_many whose first batch fails its operating point; every batch is
+    kept in batches."""
+    def run_many(batch, workers, keep_going=False):
+        batches.append(list(batch))
+        if len(batches) == 1:
+            return [spice.SpiceError("Transient op failed", op_failed=True)]
+        return [log]
+    return run_many
+
+
 def offsets_of(text):
     return {line.split()[0]: float(re.search(r"delvtrand=(\S+)", line).group(1))
             for line in text.splitlines() if line.strip()[:1] in ("N", "n")}
@@ -537,15 +548,7 @@ def test_a_deck_from_scratch_runs_again_with_the_defaults_and_only_on_a_failed_o
     deck = mismatch.comparator_deck(corner, tmp_path, tmp_path / "cells.spice", "comparators")
     assert mismatch.FROM_SCRATCH in deck.text
     batches = []
-
-    def run_many(batch, workers, keep_going=False):
-        batch = list(batch)
-        batches.append(batch)
-        if len(batches) == 1:
-            return [spice.SpiceError("Transient op failed", op_failed=True)]
-        return ["second log"]
-
-    monkeypatch.setattr(mismatch.spice, "run_many", run_many)
+    monkeypatch.setattr(mismatch.spice, "run_many", failing_once(batches, "second log"))
     assert mismatch.run_again([deck], 2, mismatch.from_scratch, log=lambda text: None) == ["second log"]
     assert mismatch.FROM_SCRATCH not in batches[1][0].text
     assert batches[1][0].text.count("\n") == deck.text.count("\n") - 1
@@ -615,15 +618,7 @@ def test_a_seed_ripple_whose_operating_point_failed_runs_again_from_no_guess(tmp
     corner = kit_corner(tmp_path, "models.pm")
     deck = mismatch.ripple_deck(corner, tmp_path, tmp_path / "cells_ripple.spice", "vlo", tmp_path / "nodeset_ripple_vlo.spice")
     batches = []
-
-    def run_many(batch, workers, keep_going=False):
-        batch = list(batch)
-        batches.append(batch)
-        if len(batches) == 1:
-            return [spice.SpiceError("Transient op failed", op_failed=True)]
-        return ["log"]
-
-    monkeypatch.setattr(mismatch.spice, "run_many", run_many)
+    monkeypatch.setattr(mismatch.spice, "run_many", failing_once(batches, "log"))
     mismatch.run_with_retry([deck], 2, corner, {}, log=lambda text: None)
     assert len(batches) == 2 and batches[1][0].name == "ripple_vlo" and "nodeset_ripple" not in batches[1][0].text
 

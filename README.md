@@ -53,33 +53,34 @@ and "loop bench" are the sign-off command's benches; nothing here is from an ext
 
 ### The loop (loop bench, N = 20)
 
-All figures from the whole sign-off run of commit 3a9ef73 (`.ci/run` on a clean clone with an
+All figures from the whole sign-off run of commit 9972eac (`.ci/run` on a clean clone with an
 empty HOME, 8 cores; its time and verdict are in the Sign-off section); schematic, nothing
 extracted.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | preset_band (N = 20) | 10 | 12 | 7 | the band the search on transistors chose in the whole run of 2fa1f58; the fit must lock it inside the window (`make search` runs the search again) |
-| settled (1) | 1 | 1 | 1 | settling run: behavioural oscillator and dividers fitted at the corner, every other block transistors, 3 R1·C1 from 1.5, 1.5 and 2.3 mV below lock; the last-ten mean moved 0.15, 0.37, 0.44 ps |
-| start_error_ps (≥ 100) | 132.1 | 132.6 | 131.3 | settling run |
-| lock_error_ps, largest of the last ten cycles (≤ 25) | 1.47 | 1.53 | 2.15 | settling run |
-| static_phase_error_ps, mean of the last ten (≤ 8 at ss) | 1.32 | 1.45 | 1.43 | settling run |
-| model_error_pct (≤ 20) | 1.12 | 1.37 | 1.53 | the time model, its oscillator the settling run's own, against the settling run |
+| settled (1) | 1 | 1 | 1 | settling run: behavioural oscillator and dividers fitted at the corner, every other block transistors, 3 R1·C1 from 1.5, 1.5 and 2.3 mV below lock; the last-ten mean moved 0.24, 0.35, 0.22 ps |
+| start_error_ps (≥ 100) | 132.2 | 132.6 | 131.2 | settling run |
+| lock_error_ps, largest of the last ten cycles (≤ 25) | 1.72 | 1.80 | 1.89 | settling run |
+| static_phase_error_ps, mean of the last ten (≤ 8 at ss) | 1.25 | 1.44 | 1.28 | settling run |
+| model_error_pct (≤ 20) | 1.03 | 1.38 | 1.50 | the time model, its oscillator the settling run's own, against the settling run |
 | count_error, divided periods whose ring count differs from 20 (0) | 0 | 0 | 0 | two ten-cycle runs, whole IP on transistors |
 | correction_ok (1) | 1 | 1 | 1 | two ten-cycle runs from the PFD-held run's lock state, ±50 ps |
-| power_mw, whole IP at 5 GHz into 20 fF (≤ 20 at tt) | 2.15 | 1.71 | 2.69 | ten-cycle runs |
+| power_mw, whole IP at 5 GHz into 20 fF (≤ 20 at tt) | 2.56 | 2.04 | 3.20 | ten-cycle runs |
+| handover_step_mv, vctrl's step as the shunt opens and the pump takes over | 0.063 | 0.023 | 0.072 | hand-over run: bias, pump, buffer, filter, ladder, comparators and V-to-I on transistors, PFD held |
 
 The ten-cycle runs start from the lock state of a PFD-held run of the whole IP: vctrl and C1 at
 the fit's lock voltage, trimmed by the held run's own ring, with the first divided edge 50 ps
 behind or ahead of ref. They run beside the settling run, and their errors count from its settled
-error. In every run the ring runs 12 ns before the dividers' release, while the floating nodes of
-its band bank settle (the ring slows by up to 0.25 % in that time). The errors and C1's move
+error. In every run the ring runs 12 ns before the dividers' release, while its band bank's off
+plates settle on their keepers (11.7 ns to 0.02 % at ss). The errors and C1's move
 against the half of Icp·Σ|e|/C1 that the check asks for:
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| +50 ps | +49.8 → −2.5 ps, C1 +0.427 mV (0.210) | +49.4 → +0.9 ps, +0.343 mV (0.175) | +49.4 → −7.1 ps, +0.505 mV (0.268) |
-| −50 ps | −50.0 → +8.1 ps, C1 −0.344 mV (0.190) | −50.3 → +7.3 ps, −0.292 mV (0.150) | −50.3 → +6.3 ps, −0.501 mV (0.279) |
+| +50 ps | +49.3 → −7.5 ps, C1 +0.355 mV (0.187) | +48.6 → −4.4 ps, C1 +0.300 mV (0.150) | +45.1 → −9.0 ps, C1 +0.412 mV (0.239) |
+| −50 ps | −50.7 → +2.6 ps, C1 −0.415 mV (0.211) | −51.1 → +1.5 ps, C1 −0.332 mV (0.169) | −50.7 → +6.8 ps, C1 −0.492 mV (0.278) |
 
 The plot is the tt settling run of the same sign-off run.
 
@@ -88,23 +89,23 @@ The plot is the tt settling run of the same sign-off run.
 ### Range (osc bench: transistors, all 16 bands at vlo, vmid, vhi)
 
 Transistors (bias, V-to-I, ring with its band bank, ladder; the ring loaded by the ÷2 and the
-output buffer into 20 fF), the `osc` bench in the whole sign-off run of commit 3a9ef73. The
-one-band steps run at ss and ff at each corner's own wire load and temperature, as design review
-R4 asks; the tt and other-temperature excursions are from the earlier runs of 2fa1f58 and before
-(`signoff sim osc`). Each tuning run takes 50 steps a cycle at its band's frequency (at most 4 ps),
+output buffer into 20 fF), the `osc` bench in the whole sign-off run of commit 9972eac. The
+one-band steps run at ss 110 °C and ff −20 °C at each corner's own wire load, as design review
+R4 asks, and print the ring's drift over the 20 ns after the carry step; the other points run no
+steps. Each tuning run takes 50 steps a cycle at its band's frequency (at most 4 ps),
 the step runs 2 ps, and every run starts from its tap's operating point.
 
-| corner, temperature | f(0, vlo) GHz (≤ 4.0) | f(15, vhi) GHz (≥ 6.0) | smallest overlap % (≥ 30) | highest f, band 15 at vdd, GHz | Kv/f over bands (1/V) | largest one-band step excursion (rad of ring phase) | power mW |
-|---|---|---|---|---|---|---|---|
-| tt −20 °C | 2.112 | 8.953 | 100.7 | 10.19 | 1.06–1.30 | 1.33 (2fa1f58) | 1.75 |
-| tt 110 °C | 2.258 | 8.688 | 110.4 | 9.69 | 0.91–1.19 | 1.05 (2fa1f58) | 1.82 |
-| ss −20 °C | 1.545 | 7.272 | 82.4 | 8.26 | 1.08–1.37 | 0.92 (2fa1f58) | 1.35 |
-| ss 110 °C | 1.633 | 6.990 | 95.5 | 7.72 | 0.93–1.27 | 0.86 | 1.39 |
-| ff −20 °C | 2.946 | 10.89 | 126.4 | 12.34 | 1.00–1.21 | 1.13 | 2.29 |
-| ff 110 °C | 3.149 | 10.59 | 130.2 | 11.81 | 0.86–1.08 | 0.81 (2fa1f58) | 2.40 |
+| corner, temperature | f(0, vlo) GHz (≤ 4.0) | f(15, vhi) GHz (≥ 6.0) | smallest overlap % (≥ 30) | highest f, band 15 at vdd, GHz | Kv/f over bands (1/V) | largest one-band step excursion (rad of ring phase) | drift over the 20 ns after the carry step, % (aim 0.02) | power mW |
+|---|---|---|---|---|---|---|---|---|
+| tt −20 °C | 2.112 | 8.952 | 100.8 | 10.20 | 1.06–1.30 |  |  | 2.13 |
+| tt 110 °C | 2.257 | 8.700 | 110.0 | 9.71 | 0.92–1.19 |  |  | 2.24 |
+| ss −20 °C | 1.545 | 7.261 | 83.1 | 8.25 | 1.09–1.37 |  |  | 1.64 |
+| ss 110 °C | 1.633 | 6.996 | 96.2 | 7.74 | 0.94–1.27 | 1.32 | 0.038 | 1.71 |
+| ff −20 °C | 2.947 | 10.926 | 124.4 | 12.38 | 1.00–1.21 | 0.79 | 0.079 | 2.81 |
+| ff 110 °C | 3.149 | 10.629 | 128.1 | 11.86 | 0.86–1.09 |  |  | 2.96 |
 
 With every wire load doubled (stretch rows, same run) the frequencies move by under 0.5 %: f(15, vhi)
-is 6.970 GHz at ss 110 °C, the tightest point. The bank spans 2.43–7.98 GHz at tt, vmid
+is 6.967 GHz at ss 110 °C, the tightest point. The bank spans 2.43–7.98 GHz at tt, vmid
 (3.3 : 1). Kv/f spreads from 0.86 to 1.37 /V over corners and bands, wider than the plan's
 ≈ 1.25 /V; the model's bandwidth rows below are judged on these measured values.
 
@@ -113,7 +114,7 @@ is 6.970 GHz at ss 110 °C, the tightest point. The bank spans 2.43–7.98 GHz a
 ### The model (blocks bench: each corner's transistor benches, then the model)
 
 The `blocks` bench at each corner and both ends of the temperature range, in the whole sign-off
-run of 3a9ef73. It runs the pfd, cp, ugb and strongarm decks, the ring's tuning table (17 runs,
+run of 9972eac. It runs the pfd, cp, ugb and strongarm decks, the ring's tuning table (17 runs,
 the other bands in 1/f between them), the pump's currents over the window at three resistor
 scales, an `.ac` of vctrl with every block on it and the pump's ripple in lock, all on
 transistors; the figures below are the model's from those alone. Bandwidth and margin are the
@@ -126,74 +127,80 @@ not a transient measurement.
 
 | figure (limit) | tt −20 °C | tt 110 °C | ss −20 °C | ss 110 °C | ff −20 °C | ff 110 °C |
 |---|---|---|---|---|---|---|
-| reference spur, dBc (≤ −35) | −63.0 | −61.8 | −64.6 | −63.9 | −60.4 | −59.9 |
-| smallest bandwidth, MHz (≥ 5) | 8.49 | 6.89 | 7.01 | 5.10 | 8.29 | 7.32 |
-| largest bandwidth, MHz (≤ 12.5) | 9.60 | 9.54 | 9.18 | 8.92 | 10.26 | 9.67 |
-| smallest phase margin, ° (≥ 50) | 64.1 | 62.4 | 62.5 | 58.4 | 64.0 | 62.9 |
-| jitter, 10 kHz–100 MHz at 5 GHz, ps rms (≤ 4; stretch 3) | 3.15 | 3.33 | 3.48 | 3.89 | 2.76 | 3.02 |
-| lock time from preset codes with the search, µs (≤ 1.5) | 0.904 | 0.892 | 0.896 | 0.904 | 0.812 | 0.800 |
+| reference spur, dBc (≤ −35) | −63.4 | −62.2 | −64.9 | −64.2 | −60.9 | −60.3 |
+| smallest bandwidth, boost off and on, MHz (≥ 5) | 8.51 | 6.85 | 7.04 | 5.10 | 8.29 | 7.24 |
+| largest bandwidth, boost off and on, MHz (≤ 12.5) | 11.35 | 11.17 | 10.86 | 10.48 | 12.13 | 11.30 |
+| smallest phase margin, boost off and on, ° (≥ 50) | 64.0 | 62.2 | 62.5 | 58.3 | 63.4 | 62.7 |
+| jitter, 10 kHz–100 MHz at 5 GHz, ps rms (≤ 4; stretch 3) | 1.64 | 1.77 | 1.85 | 2.08 | 1.39 | 1.55 |
+| of it the V-to-I and its bias, rss, ps | 1.46 | 1.53 | 1.64 | 1.82 | 1.25 | 1.36 |
+| lock time from preset codes with the search, µs (≤ 1.5) | 0.916 | 0.900 | 0.972 | 0.960 | 0.816 | 0.792 |
 | ramp −20 → 110 → −20 °C in 2 × 100 µs, N = 16/20/24: lock drops, slips | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| ramp, worst frequency error outside 300 ns after a step, % (≤ 0.5) | 0.017 | 0.018 | 0.019 | 0.021 | 0.011 | 0.008 |
+| ramp, worst frequency error outside 300 ns after a step, % (≤ 0.5) | 0.017 | 0.017 | 0.019 | 0.021 | 0.011 | 0.007 |
 
 The smallest bandwidth (5.10 MHz at ss 110 °C) is the case of design review L1: N = 24, band 15
-at vhi with R at 0.85 and C at 1.15 of nominal; it stays above 5 MHz, by 2 %. The jitter is
-set by the V-to-I (2.6–3.7 ps of it), mostly by the thermal noise of its 400 kHz filters'
-resistors; the ring itself gives 0.5–0.8 ps. The stretch row (3 ps) is missed at every point but
-ff −20 °C.
+at vhi with R at 0.85 and C at 1.15 of nominal; it stays above 5 MHz, by 2 %. Boost is judged
+in every case as well: at ×1.2 of the pump the largest bandwidth is 12.13 MHz (ff −20 °C, N = 16,
+vlo). The jitter is at most 2.08 ps (ss 110 °C), so the stretch row (3 ps) is met at every point.
+The V-to-I and its bias still set it (1.25–1.82 ps), the ring gives 0.50–0.82 ps and R1
+0.37–0.56 ps. With BSIM-CMG's flicker coefficients ×30 the worst point rises to 2.30 ps (`make
+flicker`, design notes).
 
 ![Phase noise by source at tt](docs/plots/phase_noise_tt.png)
 
 The `margin` bench (the same model on the preset band alone, N = 20, from its own pump, `.ac` and
-three tuning runs) gives a smallest phase margin of 65.9° at tt, 65.8° at ss and 64.2° at ff; the
-planted C1/C2 swap takes it to 0.3°.
+three tuning runs) gives a smallest phase margin of 65.8° at tt, 65.8° at ss and 64.2° at ff; the
+planted C1/C2 swap takes it to 0.27°.
 
 ### Mismatch (mismatch bench: 20 fixed seeds, each FinFET its own threshold offset)
 
 The pump with its PFD, sampler, buffer and bias, every matching group expanded into its units,
 each FinFET with its own `delvtrand` of the corner's vt_sigma (schematic). The static phase error
-and the spur come from the expanded operating points and one short event transient a seed; the
-comparators' offsets (at ss) by bisection. The replica amplifier's pair and mirror are unit
+comes from the expanded operating points and one short event transient a seed, the spur from
+the blocks bench's ripple deck run with the seed's cells (every block on vctrl, comparators and
+sampler included), and the comparators' offsets (at ss) by bisection. The replica amplifier's pair and mirror are unit
 groups, so each unit draws its own offset. All figures are from the whole sign-off run of
-3a9ef73.
+9972eac.
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| static phase error, worst seed, ps (≤ 8 at ss) | 3.26 | 4.43 | 2.59 |
-| pump's reference spur, worst seed, dBc (≤ −35) | −88.5 | −86.3 | −89.4 |
-| buffer's share of the static error, ps (≤ 1 at ss, L3) | | 0.161 | |
+| static phase error, worst seed, ps (≤ 8 at ss) | 2.78 | 3.72 | 2.23 |
+| reference spur, worst seed, dBc (≤ −35) | −55.0 | −56.4 | −53.2 |
+| buffer's share of the static error, ps (≤ 1 at ss, L3) | | 0.135 | |
 | window comparators' offset, worst seed, mV (≤ 15 at ss) | | 8.57 | |
-| pump's UP/DN mismatch, worst seed, % (R9's budget 4 at ss) | 3.72 | 3.17 | 4.26 |
+| pump's UP/DN mismatch, worst seed, % (R9's budget 4 at ss) | 3.62 | 3.63 | 4.19 |
 
-The planted fault `pump_group_short` (the UP group 24 units of 32) gives 15.5 ps at ss in the
-whole sign-off run of 3a9ef73 and is caught.
+With no offsets the seeds' spur is the blocks bench's within 0.02 dB at ff and 1.1 dB above it at
+ss, where the two benches take Kv from different bands (pending). The planted fault
+`pump_group_short` (the UP group 24 units of 32) gives 16.1 ps at ss in the whole sign-off
+run of 9972eac and is caught.
 
 ### Power-up (powerup bench: vdd ramped from 0, the logic in reset, no node set in the IP)
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| ring running full-swing from, ns (≤ 300) | 80.8 | 65.8 | 80.7 |
+| ring running full-swing from, ns (≤ 300) | 87.4 | 76.9 | 84.9 |
 | bias current, µA (7 to 14) | 9.71 | 7.92 | 12.07 |
-| bias settled to 1 %, ns (≤ 300) | 222 | 259 | 181 |
-| vctrl and C1 precharged to vmid, ns after the ramp (≤ 200) | **469** | **625** | **333** |
-| V-to-I's current settled to 1 %, ns (≤ 300) | 273 | **322** | 214 |
+| bias settled to 1 %, ns after the ramp's start, worse ramp (≤ 300) | 189 | 216 | 161 |
+| vctrl and C1 precharged to vmid, ns after the ramp, worse ramp (≤ 200) | 107 | 133 | 77 |
+| V-to-I's current settled to 1 %, ns, worse ramp (≤ 300) | 224 | 257 | 180 |
 
-Whole sign-off run of 3a9ef73. The bias's reference capacitor is split between the rails, so its
-reference follows the ramp, and a self-timed bypass shorts the V-to-I's filter resistors for 100 to
-220 ns after the bias current arrives. The V-to-I misses at ss by 22 ns, and the precharge sits at
-C1's R1·C1 floor behind the filter's resistor (both pending, see the design notes).
+Whole sign-off run of 9972eac, each figure the worse of the 100 ns and the 1 µs ramp. The logic
+holds the V-to-I's filter bypass (`pre`) through reset and the precharge, and closes the shunt
+across R1 while the buffer holds, so C1 follows vctrl. Before these changes (the whole run of
+3a9ef73) the precharge took 469, 625 and 333 ns and the V-to-I missed at ss with 322 ns.
 
 ### Crossings and doubled wire loads
 
 Every block deck and the osc bench at the specification's crossings are in `docs/crossings.md`
-(`make crossings`); the blocks and margin benches with every wire load doubled, beside the whole
-sign-off run, in `docs/wires2.md` (`make wires2`), with the loop's lock at tt at 0.30 fF (met,
-lock error 1.67 ps, static error 1.58 ps). Both miss only the buffer's hold settling at ss, −20 °C
-(136 ns with the deck reading the taps at their operating point, against 120; pending).
+(`make crossings`); the blocks and margin benches with every wire load doubled, beside a whole
+sign-off run, in `docs/wires2.md` (`make wires2`). Both come from runs before the second review's
+repairs (V-to-I, shunt, keepers, boost) and were not run again (pending: `review_S9_documents`).
+The osc bench's doubled-wire rows are in the whole run of 9972eac and are met.
 
 ### The logic (logic bench: RTL in Icarus under cocotb, around the time model)
 
-40 cases, 0 failures, and no output unknown after reset in the Icarus reset test (whole sign-off
-run of 3a9ef73). In every case the Python reference of the logic runs beside the RTL on the same
+43 cases, 0 failures, and no output unknown after reset in the Icarus reset test (whole sign-off
+run of 9972eac). Every case checks the logic's `pre` and `shunt` against their rule. In every case the Python reference of the logic runs beside the RTL on the same
 periods and agrees with it decision by decision. The cases: the search at N = 16, 20 and 24 on
 each corner's measured tuning tables (tests/cases, generated by the blocks bench), the target in
 the top third of a step above vmid at ss (R1), the target between f(0, vlo) and f(0, vmid) (R2),
@@ -234,8 +241,8 @@ the deck's name in front (`pfd_reset_pulse_ps`, `cp_up_ua_vmid`, ...).
 | cp | leakage on vctrl, pump off (nA) | 0.064 | 0.093 | 0.108 | ≤ 50 |
 | cp + lpf + ugb | ripple on vctrl in lock (mV p-p) | 0.186 | 0.145 | 0.229 | — |
 | ugb | tracking error vdum − vctrl (mV) | 0.31 | 0.30 | 0.25 | ≤ 5 |
-| ugb | hold settling, 0.1 V step (ns) | 18 | 85 | 10 | ≤ 120 |
-| ugb | precharge 0 V → vmid (ns) | 105 | 140 | 73 | ≤ 200 |
+| ugb | hold settling with the shunt closed, 0.1 V step, worse temperature (ns; blocks bench, 9972eac) | 64.6 | 105.3 | 42.6 | ≤ 120 |
+| ugb | precharge of vctrl and C1 to vmid from 0 V and from vdd, worse temperature (ns; blocks bench, 9972eac) | 120.7 | 158.1 | 87.9 | ≤ 200 |
 | ring + v2i + bias | highest frequency, band 15, vctrl = vdd (GHz) | 9.97 | 7.71 | 12.34 | dividers must count there |
 | ring + v2i + bias | Kv/f, band 8 at vmid (1/V) | 1.28 | 1.28 | 1.23 | ≈ 1.25 |
 | ring + v2i + bias | power (mW) | 1.68 | 1.31 | 2.19 | ≈ 3 |
@@ -299,13 +306,14 @@ first, then the other benches, and last the mismatch, margin and power-up benche
 chains fill the gaps. Every ngspice run's CPU time goes to a ledger, and `.ci/run` ends with the
 run's wall and CPU time and the ledger's sums by bench (`python3 -m dewfall.cost`).
 
-The whole run of 3a9ef73 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else
-on the machine) ended SIGNOFF OPEN, with every row met or pending and the three planted faults
-caught. It took 32.4 minutes (31.0 of rows) and 250 CPU-minutes, within the 45 minutes asked and
-over the 240 CPU-minutes (pending: `ci_time`). By bench, in CPU-minutes: loop 83, osc 67, blocks
-50, mismatch 10 and its fault 4, power-up 6, margin 2 and its fault 2; the div deck, the tests
-and the logic bench most of the other 25. The run of 77d13c4, the same but for the ff settling
-run's start, took 31.0 minutes and 238 CPU-minutes, and that of 70fd08e 60.5 minutes and 436.
+The whole run of 9972eac (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else
+on the machine) ended SIGNOFF OPEN, with every row met but the three flow rows, which stand on
+the pending list, and the three planted faults caught. It took 42.3 minutes, within the 45 asked,
+and 320 CPU-minutes, over the 240 (pending: `ci_time`). Its ngspice runs took 292 CPU-minutes:
+loop 101, osc 73, blocks 50, mismatch 38 and its fault 15, power-up 10, margin 3 and its fault 3.
+The second review's repairs added about 70 CPU-minutes to the 250 of 3a9ef73, most of it the
+mismatch seeds' ripple runs (design review S7) and the ten-cycle runs at ff, which now run at
+2 ps where 3 ps stops. The tests and the logic bench took most of the rest.
 
 Three faults are planted by the sign-off run: `logic_slip_rising_edge` (the slip window sampled
 on ref's rising edge, caught by the logic bench), `lpf_swap` (C1 and C2 swapped, caught by the

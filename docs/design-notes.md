@@ -627,6 +627,12 @@ commit given, or scratch decks where said. The whole sign-off run's figures are 
 - **A flat trace gave a settling time of 0 ns.** The measurement returned the trace's first time
   point. Fix: refused as an error, with failing-input tests.
 
+- **The start run stopped at tt once the bank held its plates.** "Timestep too small" at 87 ns,
+  node ref, as the ring started (the CI run of 837d0bc, stopped once its failures were known).
+  Fix: a start run that stops runs again at 100 ps, then 50 ps, as the slow runs do.
+- **ff's ten-cycle run stopped at 3 ps** in the same run (32 ns, node ref_mid). Fix: the loop
+  bench's whole-IP runs take 2 ps as a third step.
+
 ### Boost (S2, T3)
 
 - **A ×2 boost took the bandwidth past 12.5 MHz** (19.4 MHz at ff, −20 °C, N = 16, vlo). Fix: a

@@ -35,7 +35,7 @@ runs it beside the RTL and counts every difference as a failure.
 | `reg_wdata` | in | 16 | write data |
 | `reg_rdata` | out | 16 | read data of the addressed register (combinational) |
 | `band` | out | 4 | band code of the capacitor bank |
-| `boost` | out | 1 | pump ×2, during the 300 ns after a band step when enabled |
+| `boost` | out | 1 | pump ×1.2, during the 300 ns after a band step when enabled |
 | `cp_en` | out | 1 | pump on |
 | `hold` | out | 1 | buffer drives vctrl to the tap chosen by `hsel` |
 | `shunt` | out | 1 | closes the filter's shunt across R1, so that the buffer charges C1 too: high with `hold`, low from one period before the hand-over |
@@ -58,7 +58,7 @@ described below.
 | 0 | CTRL | [1:0] mode | 1 | 0 preset, 1 search, 2 track, 3 hold |
 | | | [3:2] nsel | 1 | divide ratio, as the `nsel` output |
 | | | [7:4] preset band | 8 | band used by preset and track modes at start |
-| | | [8] boost enable | 0 | pump ×2 during the hold after each band step |
+| | | [8] boost enable | 0 | pump ×1.2 during the hold after each band step |
 | 1 | STATUS | [0] lock, [1] lol, [2] cal_fail, [3] reference lost | | read only |
 | | | [6:4] state | | 0 precharge, 1 search, 2 verify, 3 low check, 4 hand-over, 5 run, 6 park |
 | | | [11:8] band | | the band code |
