@@ -25,21 +25,26 @@ currents over the pulse widths:
 The pump's boost groups stay merged in those operating points, each with its units' mean offset,
 because boost is off and they carry no current.
 
-The ripple comes from the blocks bench's own ripple run with the seed's cells: every block on
-vctrl (PFD, sampler, bias, pump, buffer, filter and both comparators) over one reference cycle at
-the blocks bench's window tap, vctrl's component at f_ref read as that bench reads it, each seed's
-run starting from the nominal run's first point as its first guess. The pump's groups stay
-merged there too, so the charge that the seed's true currents add over the pulse,
-(I_up - I_up,tran) t_up - (I_dn - I_dn,tran) t_dn, is put onto the run's vctrl at the pulse's
-middle through R1, C1 and C2 before the component is read. The buffer's and the comparators'
-groups are merged with their units' mean offset: at ff, -20 C seeds 5 and 17 read within 0.05 dB
-of those groups expanded in 65 % of the time. With no offsets the run is the blocks bench's, and
-the bench logs that spur beside the seeds'. The spur follows from the narrow-band FM sideband with
-the ring's Kv in lock (dewfall.loopmodel), Kv from the preset band's tuning on transistors at this
-point, at N = 24, the largest.
+The ripple comes from the blocks bench's own ripple run with the seed's cells: every block on vctrl
+(PFD, sampler, bias, pump, buffer, filter and both comparators) over one reference cycle at the
+blocks bench's window tap, vctrl's component at f_ref read as that bench reads it, each seed's run
+starting from the nominal run's first point as its first guess. The seeds' runs differ from the
+blocks bench's in two ways: they take their steps from a tight charge tolerance, up to 20 ps, where
+that bench holds 2 ps, and both comparators' latches start decided, as their SR latches already do
+there. The pump's groups stay merged there too, so the charge that the seed's true currents add over
+the pulse,
+(I_up - I_up,tran) t_up - (I_dn - I_dn,tran) t_dn, is put onto the run's vctrl at the pulse's middle
+through R1, C1 and C2 before the component is read. The buffer's and the comparators' groups are
+merged with their units' mean offset: at ff, -20 C seeds 5 and 17 read within 0.05 dB of those
+groups expanded in 65 % of the time. With no offsets the bench logs the spur of that run beside the
+seeds'; it must lie within 1 dB of the blocks bench's. The spur follows from the narrow-band FM
+sideband with the ring's Kv in lock (dewfall.loopmodel), Kv from the preset band's tuning on
+transistors at this point, at N = 24, the largest.
 
 The comparators' offset is the input at which a decision flips, found by bisection on transistors
 for both window comparators, each with its own offsets.
+
+Every run starts once. A run that fails, its operating point included, fails the bench.
 """
 
 import dataclasses
@@ -80,6 +85,15 @@ EVENT_VECTORS = ("v(ref)", "v(div)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)"
 # the seeds' ripple runs: the blocks bench's taps, and the pump's pulses for the current correction
 RIPPLE_VECTORS = ("v(xpll.vctrl)", "v(xpll.up)", "v(xpll.dn)")
 RIPPLE_COMPARATORS = ("strongarm_above", "strongarm_below")
+# Steps from the charge tolerance, up to 20 ps: a third of the Newton iterations of the blocks
+# bench's 2 ps at the default tolerance, and the component within 0.5 dB of that run (tt, ss, ff,
+# seeds 1, 2, 3 and 5). At 1e-16 the runs stopped at the PFD's edges (ff seeds 2 and 3, ss seed 2).
+RIPPLE_CHGTOL = 1e-17
+RIPPLE_MAX_STEP = 20e-12
+# Both comparators start decided low, which is the state that their SR latches' .ic already
+# gives. The nominal run's operating point has both latches at their metastable point, and from
+# there 8 of 48 lab runs at 20 and 40 ps stopped in their first 40 ps; decided, none of 36 did.
+LATCH_DECIDED = ".ic v(xpll.xabove.xp)={vdd} v(xpll.xabove.xn)=0 v(xpll.xbelow.xp)={vdd} v(xpll.xbelow.xn)=0"
 
 # The comparators run at ss alone: their offset's sensitivity to the pair and the latch is
 # worst there (*dewfall-synth: the analog blocks*, "strongarm").
@@ -87,15 +101,16 @@ COMPARATOR_CORNERS = ("ss",)
 BISECTION_SPAN = 0.024       # the search starts at +-24 mV, six sigma of the 4 mV design figure
 BISECTION_STEPS = 6
 CLOCK_FALL = 0.03e-9         # clk falls (evaluation) here; the operating point is the reset phase
-DECISION_READ = 0.35e-9      # the latch resolves in about 100 ps one mV past the threshold
+# The latch resolves in about 100 ps one mV past the threshold. Read at 0.25 ns, all 40
+# thresholds at ss came out as at 0.35 ns.
+DECISION_READ = 0.25e-9
 COMPARATOR_STEP = 5e-12
 STATIC_CORNERS = ("ss",)
 
 # The comparators and the nominal event find their operating points by source stepping alone.
 # ngspice's plain Newton run never converged on them, and its gmin stepping took most of their
-# time. Where source stepping fails, ngspice goes on to its transient operating point (minutes on
-# the merged DC deck at ff, which keeps the defaults for that reason), and a deck that still has
-# none runs again with the defaults.
+# time. The merged DC deck keeps the defaults: source stepping failed on it at ff and ngspice's
+# transient operating point then took minutes.
 FROM_SCRATCH = ".options noopiter gminsteps=0"
 
 
@@ -247,28 +262,10 @@ def zero_offsets(netlist, copies):
 
 # ---------------------------------------------------------------- operating points as first guesses
 
-def node_voltages(path):
-    """{node: volts} from an ngspice `print all` file; branch currents and device nodes left out."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: no operating point written")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if not match or "#" in match[1] or "(" in match[1] or match[1].startswith("@"):
-            continue
-        try:
-            found[match[1].lower()] = float(match[2])
-        except ValueError:
-            raise measure.MeasureError(f"{path}: not a number in {line.strip()!r}") from None
-    if not found:
-        raise measure.MeasureError(f"{path}: no node voltage")
-    return found
-
-
 def raw_start(path):
-    """{node: volts} at the first point of an ngspice ASCII raw file (the transient's start,
-    .ic included, where a plain operating point would leave vctrl floating)."""
+    """{node: volts} at the first point of an ngspice ASCII raw file: a transient's start (.ic
+    included, where a plain operating point would leave vctrl floating) or a DC sweep's first
+    point. The scale (time or the swept source) is left out."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path}: no raw file written")
@@ -282,7 +279,7 @@ def raw_start(path):
     except (StopIteration, ValueError, IndexError) as error:
         raise measure.MeasureError(f"{path}: not an ASCII raw file with a first point ({error})") from None
     found = {}
-    for name, value in zip(names, numbers):
+    for name, value in zip(names[1:], numbers[1:]):
         match = re.fullmatch(r"v\((.+)\)", name)
         if match and "#" not in match[1]:
             found[match[1].lower()] = value
@@ -363,7 +360,8 @@ def dc_deck(corner, folder, cells_file, name, groups, nodeset_file=None, record=
     """The pump with its bias and buffer in each (form, state) of groups, side by side: form `x`
     fully expanded (the seed's true currents), `t` the event transient's form; states UP on, DN
     on, idle. Every vctrl is held by one source through its own ammeter, swept over vlo, vmid,
-    vhi. With record, the operating point at vlo is printed to that file first."""
+    vhi. With record, the whole sweep is also written to that file (ASCII raw); its first point
+    is the operating point at vlo."""
     vlo, vmid, vhi = blocks.tap_volts(corner.vdd)
     step = vmid - vlo
     lines = [
@@ -394,11 +392,12 @@ def dc_deck(corner, folder, cells_file, name, groups, nodeset_file=None, record=
         ]
     if nodeset_file:
         lines.append(f'.include "{nodeset_file}"')
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              f"dc vset {vlo:.6f} {vhi + step / 2:.6f} {step:.6f}", f"wrdata {name}.dat " + " ".join(dc_vectors(groups))]
     if record:
-        lines += ["op", f"print all > {record}"]
-    lines += [f"dc vset {vlo:.6f} {vhi + step / 2:.6f} {step:.6f}", f"wrdata {name}.dat " + " ".join(dc_vectors(groups)),
-              ".endc", ".end"]
+        # the sweep's first point, not an op of its own: the sweep solved it a second time
+        lines += ["set filetype=ascii", f"write {record}"]
+    lines += [".endc", ".end"]
     return spice.Deck("\n".join(lines) + "\n", folder, name, (f"{name}.dat",), timeout=1800)
 
 
@@ -450,45 +449,6 @@ def guessed_dc_deck(corner, folder, cells_file, name, voltages):
 def dc_decks(corner, folder, cells_file, voltages):
     """The seed's operating-point decks, each with the nominal first guesses of its own nodes."""
     return [guessed_dc_deck(corner, folder, cells_file, name, voltages) for name in DC_DECKS]
-
-
-def run_again(decks, workers, second, log=say):
-    """Run the decks; a deck whose operating point failed runs once more as second(deck) gives it,
-    where that gives one. Any other failure, and a second that fails, raises. Returns the logs."""
-    results = spice.run_many(decks, workers, keep_going=True)
-    again = {}
-    for index, (deck, result) in enumerate(zip(decks, results)):
-        if not isinstance(result, spice.SpiceError):
-            continue
-        other = second(deck) if result.op_failed else None
-        if other is None:
-            raise result
-        log(f"{deck.folder}/{deck.name}: operating point not found; running it again {other[1]}")
-        again[index] = other[0]
-    if again:
-        for index, text in zip(again, spice.run_many(list(again.values()), workers)):
-            results[index] = text
-    return results
-
-
-def run_with_retry(decks, workers, corner, voltages, log=say):
-    """Run the decks; a deck whose operating point failed from the nominal first guesses runs
-    again from none, with ngspice's defaults (gmin stepping, then source stepping). Any other
-    failure raises."""
-    def second(deck):
-        if deck.name in DC_DECKS:
-            return (dc_deck(corner, deck.folder, Path(deck.folder) / "cells_dc.spice", deck.name, DC_DECKS[deck.name]),
-                    "from no first guess")
-        other = without_guesses(deck)
-        return None if other is None else (other, "from no first guess")
-    return run_again(decks, workers, second, log)
-
-
-def from_scratch(deck):
-    """A FROM_SCRATCH deck once more with ngspice's defaults, for run_again."""
-    if FROM_SCRATCH not in deck.text:
-        return None
-    return dataclasses.replace(deck, text=deck.text.replace(FROM_SCRATCH + "\n", "")), "with ngspice's defaults"
 
 
 # ---------------------------------------------------------------- one PFD event
@@ -615,14 +575,33 @@ def seed_ripples(folder, dc, vdd, r1, c1, c2):
     return {tap: seed_ripple(Path(folder) / f"ripple_{tap}.dat", dc, vdd, r1, c1, c2, tap) for tap in blocks.RIPPLE_TAPS}
 
 
+def one_line(lines, prefix):
+    """The index of the one line of a deck that starts with prefix; raises where there is not
+    exactly one."""
+    found = [index for index, line in enumerate(lines) if line.startswith(prefix)]
+    if len(found) != 1:
+        raise measure.MeasureError(f"the deck has {len(found)} lines starting {prefix!r}, expected one")
+    return found[0]
+
+
 def ripple_deck(corner, folder, cells_file, tap, nodeset_file=None, record=None):
     """The blocks bench's ripple run at tap with a seed's cells: both comparators with their own
-    offsets, the pump's groups merged. nodeset_file gives the first guesses of its operating
-    point. With record, its starting point is also written to that file (ASCII raw)."""
+    offsets and their latches decided, the pump's groups merged, steps up to RIPPLE_MAX_STEP at
+    RIPPLE_CHGTOL. nodeset_file gives the first guesses of its operating point. With record, its
+    starting point is also written to that file (ASCII raw)."""
     deck = blocks.ripple_deck(corner, folder, tap, cells=cells_file, comparators=RIPPLE_COMPARATORS,
                               vectors=RIPPLE_VECTORS)
     lines = deck.text.splitlines()
+    options = one_line(lines, ".options ")
+    lines[options] += f" chgtol={RIPPLE_CHGTOL:g}"
+    run = one_line(lines, "tran ")
+    words = lines[run].split()
+    if len(words) != 5:
+        raise measure.MeasureError(f"the ripple run's {lines[run]!r} gives no largest step")
+    lines[run] = " ".join([*words[:4], f"{RIPPLE_MAX_STEP:.3g}"])
     control = lines.index(".control")
+    lines.insert(control, LATCH_DECIDED)
+    control += 1
     if nodeset_file:
         lines.insert(control, f'.include "{nodeset_file}"')
         control += 1
@@ -633,14 +612,6 @@ def ripple_deck(corner, folder, cells_file, tap, nodeset_file=None, record=None)
         run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
         lines[run:run + 1] = ["stop after 2", lines[run], "set filetype=ascii", f"write {record}", "resume"]
     return dataclasses.replace(deck, text="\n".join(lines) + "\n")
-
-
-def without_guesses(deck):
-    """A deck once more without the include of its first guesses, for run_again."""
-    found = [line for line in deck.text.splitlines() if re.fullmatch(r'\.include "[^"]*nodeset[^"]*"', line)]
-    if not found:
-        return None
-    return dataclasses.replace(deck, text="\n".join(line for line in deck.text.splitlines() if line not in found) + "\n")
 
 
 def worst(values):
@@ -860,15 +831,15 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
                            [(cell, name, True) for cell, name, _ in DC_FORMS])
     event_cells = write_cells(folder / "cells_event_nominal.spice", netlist, nominal, EVENT_FORMS)
     ripple_cells = write_cells(folder / "cells_ripple_nominal.spice", netlist, nominal, RIPPLE_FORMS)
-    dc_nominal = dc_deck(corner, folder / "nominal", dc_cells, "dc_nominal", ALL_GROUPS, record="dc_op.txt")
+    dc_nominal = dc_deck(corner, folder / "nominal", dc_cells, "dc_nominal", ALL_GROUPS, record="dc_sweep.raw")
     decks = [*(ripple_deck(corner, folder / "nominal", ripple_cells, tap, record=f"ripple_start_{tap}.raw")
                for tap in blocks.RIPPLE_TAPS), dc_nominal,
              event_deck(corner, folder / "nominal", event_cells, "event_nominal", record="event_start.raw",
                         options=[FROM_SCRATCH])]
-    run_again(decks, workers, from_scratch, log)
+    spice.run_many(decks, workers)
     expanded_cells = "".join(cell_text(netlist, cell, name, nominal[name], merged, KEPT_MERGED.get(cell))
                              for cell, name, merged in DC_FORMS)
-    dc_voltages = expanded_voltages(node_voltages(folder / "nominal" / "dc_op.txt"), dc_nominal.text, expanded_cells)
+    dc_voltages = expanded_voltages(raw_start(folder / "nominal" / "dc_sweep.raw"), dc_nominal.text, expanded_cells)
     event_nodes = folder / "nodeset_event.spice"
     event_nodes.write_text("\n".join(nodesets(raw_start(folder / "nominal" / "event_start.raw"))) + "\n")
     ripple_nodes = {}
@@ -904,7 +875,7 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
                   event_deck(corner, seed_folder, event_file, "event", event_nodes),
                   *dc_decks(corner, seed_folder, dc_file, dc_voltages)]
         per_seed[seed] = seed_folder
-    run_with_retry(decks, workers, corner, dc_voltages, log)
+    spice.run_many(decks, workers)
     log(f"{len(decks)} seed runs took {time.monotonic() - start:.0f} s")
 
     results = {}
@@ -925,8 +896,8 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
         share_folder.mkdir(parents=True, exist_ok=True)
         dc_file = write_cells(share_folder / "cells_dc.spice", netlist, quiet, DC_FORMS)
         event_file = write_cells(share_folder / "cells_event.spice", netlist, quiet, EVENT_FORMS)
-        run_with_retry([event_deck(corner, share_folder, event_file, "event", event_nodes),
-                        *dc_decks(corner, share_folder, dc_file, dc_voltages)], workers, corner, dc_voltages, log)
+        spice.run_many([event_deck(corner, share_folder, event_file, "event", event_nodes),
+                        *dc_decks(corner, share_folder, dc_file, dc_voltages)], workers)
         dc = dc_result(share_folder, corner.vdd)
         event = event_charge(measure.read_wrdata(share_folder / "event.dat", EVENT_VECTORS), corner.vdd, c1, c2)
         errors = static_errors(event, dc)
@@ -941,7 +912,7 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
 
     if corner.name in COMPARATOR_CORNERS:
         start = time.monotonic()
-        found = comparator_offsets(corner, netlist, seeds, sigma, workers, log)
+        found = comparator_offsets(corner, netlist, seeds, sigma, workers)
         for seed, (above, below) in found.items():
             log(f"  seed {seed:2d}: comparator thresholds above {above * 1e3:+.3f} mV, below {below * 1e3:+.3f} mV")
         seed_list = list(found)
@@ -1011,7 +982,7 @@ def without_buffer(offsets):
     return quiet
 
 
-def comparator_offsets(corner, netlist, seeds, sigma, workers, log=say):
+def comparator_offsets(corner, netlist, seeds, sigma, workers):
     """{seed: (above, below)} thresholds in V, both comparators on transistors with offsets."""
     folder = Path(corner.folder)
     decks = []
@@ -1021,7 +992,7 @@ def comparator_offsets(corner, netlist, seeds, sigma, workers, log=say):
         cells = write_cells(seed_folder / "cells_comparators.spice", netlist, seed_offsets(netlist, seed, sigma),
                             COMPARATOR_FORMS)
         decks.append(comparator_deck(corner, seed_folder, cells, "comparators"))
-    logs = run_again(decks, workers, from_scratch, log)
+    logs = spice.run_many(decks, workers)
     return {seed: comparator_thresholds(text, f"seed {seed}") for seed, text in zip(seeds, logs)}
 
 

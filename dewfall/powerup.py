@@ -9,7 +9,8 @@ vctrl and C1 to vmid, and the V-to-I's current. The resistor is the ring's suppl
 in the oscillator bench's tuning deck at the reset band with vctrl at vmid, the state that the
 precharge aims at. The logic's outputs follow its own timing: reset to the ramp's end, then the
 precharge, which ends with pre, then the search with vctrl held at vmid and the shunt closed.
-Neither power-up run sets a node inside the IP (no .ic, no .nodeset).
+Neither power-up run sets a node inside the IP (no .ic, no .nodeset). Every run starts once, and a
+run that stops short fails the bench.
 """
 
 import os
@@ -45,28 +46,23 @@ RESET = {"band0": 0, "band1": 0, "band2": 0, "band3": 1, "boost": 0, "cp_en": 0,
 RESET_BAND = sum(RESET[f"band{bit}"] << bit for bit in range(4))
 
 # The whole IP costs about 24 ms of ngspice a time point, and gear takes about 260 points a cycle
-# at the ring's edges, so the start run stops at 95 % of the ramp: run to 2 ns past the ramp's end
-# it took 297 s at ff against the bench's 240 s. Its largest step serves the ramp before the ring
-# starts. At 150 ps the run took a quarter less time than at 100 ps (tt, ff) and the ring's start
-# moved by under 0.01 ns; 200 ps once stopped at 55 ns (tt) and gained nothing at tt since.
-START_STOP = 0.95 * RAMP
-START_STEP = 150e-12
-# A start run that stops with "timestep too small" (tt: at 87 ns, node ref, as the ring started,
-# CI run of 837d0bc) runs again at the next step here.
-START_STEPS = (START_STEP, 100e-12, 50e-12)
-# A ring that starts late runs again, once, to where its last cycles say the missing ones end,
-# with this much to spare. The rerun is cheaper than a longer first run: cycles, not time, cost.
-START_SPARE = 1.5
-SLOW_STEP = 2e-9
-# A slow run that stops with "timestep too small" (ff: at 134 ns, node ref, whole CI run of
-# a4d021d; 1 ns ran through) runs again at the next step here.
-SLOW_STEPS = (SLOW_STEP, 1e-9, 5e-10)
+# at the ring's edges, so cycles, not time, cost. The start run pauses for good once the ring has
+# shown START_SWINGS full swings (below RING_LOW of vdd, then above RING_HIGH), and runs no longer
+# than START_LIMIT, 30 ns past the rows' 300 ns.
+
+# The start run stopped with "timestep too small" as the ring and the divide-by-two started (tt:
+# 87.3 ns at a largest step of 150 ps, 78.9 ns at 150 ps with chgtol 1e-17, 87.3 ns at 50 ps with
+# chgtol 1e-16). The log names node ref, but with ngdebug every node is NaN: a Newton iterate
+# blew up across the divider's first edge, and each retry at an eighth of the step starts from
+# it. Steps of at most 50 ps at chgtol 1e-18 ran through at tt, ss and ff.
+START_STEP = 50e-12
+# The slow run of the 100 ns ramp stopped the same way at 2 ns (ss: 13.1 ns into the ramp; 1 ns
+# ran through). At 3 ns every slow run ran through, and the figures moved by under 0.4 ns.
+SLOW_STEP = 3e-9
+
 # The slow run lasts to the search's first count and two of the slowest time constants, so that
-# the bypass's opening has one to decay before the settling check's window. A run whose figures
-# that does not decide runs again to the ramp and seven of them: the fewest with which a single
-# exponential from the ramp's end still passes the settling check (DRIFT_SHARE).
-SLOW_TAUS_SHORT = 2
-SLOW_TAUS = 7
+# the bypass's opening has one to decay before the settling check's window.
+SLOW_TAUS = 2
 # The slowest filters are the V-to-I's: 400 kOhm and 4 pF on its fixed current's gate and on its
 # replica's mirror gate. The bias block's reference filter is 75 kOhm and 1 pF.
 SLOW_TAU = 400e3 * 4e-12
@@ -81,6 +77,10 @@ DRIFT_SHARE = 0.25
 RING_LOW, RING_HIGH = 0.2, 0.8            # a full-swing cycle goes below and above these shares of vdd
 RING_CYCLES = 8                           # full-swing cycles the ring must show to the run's end
 RING_GAP = 3                              # stopped: no edge in this many of its last periods
+# Three swings over RING_CYCLES: the output's first rise with the supply can count as one, and
+# ring_start drops a first cycle that is too long.
+START_SWINGS = RING_CYCLES + 3
+START_LIMIT = T_SEARCH + 30e-9
 
 START_VECTORS = ("v(vdd)", "v(xpll.rout)", "v(xpll.vring)", "v(xpll.vctrl)", "v(xpll.vmid)")
 SLOW_VECTORS = ("v(vdd)", "v(xpll.vctrl)", "v(xpll.xlpf.z)", "v(xpll.vmid)", "v(xpll.vring)",
@@ -158,7 +158,39 @@ def supplies(ramp=RAMP):
     return [f"Vdd vdd 0 {wave}", f"Vdrv vdrv 0 {wave}"]
 
 
-def start_deck(corner, name="start", stop=START_STOP, max_step=START_STEP):
+def start_control(name, limit=START_LIMIT, max_step=START_STEP, swings=START_SWINGS):
+    """The start run's control block: the transient pauses at every swing of the ring's output
+    to below RING_LOW and then above RING_HIGH of vdd (read on the swing node), and after
+    `swings` of them it stays paused and its data is written. Breakpoints stay set once they
+    have fired, so each is deleted before the next is set."""
+    low, high = f"stop when v(swing) < {RING_LOW:g}", f"stop when v(swing) > {RING_HIGH:g}"
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        low,
+        f"tran 1e-12 {limit:.6g} 0 {max_step:.3g}",
+        "delete all",
+        high,
+        "resume",
+        f"repeat {swings - 1}",
+        "  delete all",
+        f"  {low}",
+        "  resume",
+        "  delete all",
+        f"  {high}",
+        "  resume",
+        "end",
+        "delete all",
+        f"wrdata {name}.dat " + " ".join(START_VECTORS),
+        ".endc",
+        ".end",
+    ]
+
+
+def start_deck(corner, name="start", limit=START_LIMIT, max_step=START_STEP):
     lines = [
         "* dewfall power-up: the whole IP on transistors from vdd = 0",
         f'.include "{corner.header}"',
@@ -172,15 +204,15 @@ def start_deck(corner, name="start", stop=START_STOP, max_step=START_STEP):
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll",
         "Cload clk_out 0 20f",
         *top.logic_loads(),
-        *spice.transient(1e-12, stop, max_step, f"{name}.dat", START_VECTORS),
+        "* the ring's output over vdd, for the run's pauses; it draws no current from the IP",
+        "Bswing swing 0 v = v(xpll.rout) / max(v(vdd), 0.05)",
+        *start_control(name, limit, max_step),
     ]
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",))
 
 
-def slow_stop(corner, ramp, long=False):
-    if long:
-        return ramp + SLOW_TAUS * slow_tau(corner)
-    return t_search(ramp) + SLOW_TAUS_SHORT * slow_tau(corner)
+def slow_stop(corner, ramp):
+    return t_search(ramp) + SLOW_TAUS * slow_tau(corner)
 
 
 def slow_deck(corner, r_ring, ramp=RAMP, name="slow", max_step=SLOW_STEP, stop=None):
@@ -206,21 +238,8 @@ def slow_deck(corner, r_ring, ramp=RAMP, name="slow", max_step=SLOW_STEP, stop=N
 
 # ---------------------------------------------------------------- measurements
 
-class NotSettled(measure.MeasureError):
-    """A quantity still moving at the run's end: a longer run may decide it."""
-
-
-class TooFewCycles(measure.MeasureError):
-    """The ring runs full-swing to the run's end but shows too few cycles: `more` seconds of
-    run would show the rest at its last period."""
-
-    def __init__(self, message, more):
-        super().__init__(message)
-        self.more = more
-
-
 def check_settled(t, q, tolerance, window, what):
-    """Raise NotSettled unless q moved less than DRIFT_SHARE of tolerance over the run's last
+    """Raise MeasureError unless q moved less than DRIFT_SHARE of tolerance over the run's last
     `window` seconds. Returns the movement."""
     t, q = np.asarray(t, float), np.asarray(q, float)
     if t[-1] - t[0] < window:
@@ -229,7 +248,7 @@ def check_settled(t, q, tolerance, window, what):
     tail = q[t >= t[-1] - window]
     drift = float(np.max(tail) - np.min(tail))
     if drift > DRIFT_SHARE * tolerance:
-        raise NotSettled(f"{what} has not settled by the run's end: it moved {drift:.4g} over the "
+        raise measure.MeasureError(f"{what} has not settled by the run's end: it moved {drift:.4g} over the "
                          f"last {window * 1e9:.0f} ns, more than {DRIFT_SHARE:g} of its tolerance {tolerance:.4g}")
     return drift
 
@@ -303,10 +322,8 @@ def ring_start(t, v, vdd, t_end=None):
     bad = np.nonzero(~good)[0]
     first = int(bad[-1]) + 1 if len(bad) else 0
     if len(good) - first < RING_CYCLES:
-        missing = RING_CYCLES - (len(good) - first)
-        more = max(edges[-1] + missing * periods[-1] - t_end, 0.0) + periods[-1]
-        raise TooFewCycles(f"the ring's last run of full-swing cycles holds {len(good) - first}, need {RING_CYCLES}",
-                           more)
+        raise measure.MeasureError(f"the ring's last run of full-swing cycles holds {len(good) - first}, "
+                                   f"need {RING_CYCLES}")
     return float(edges[first]), edges[first:]
 
 
@@ -339,15 +356,14 @@ def ring_load(corner, log):
 
 def start_figures(corner, log):
     cpu = children_cpu()
-    stop = START_STOP
-    try:
-        t, data, t_start, edges = start_run(corner, stop, log)
-    except TooFewCycles as short:
-        stop = stop + START_SPARE * short.more
-        log(f"powerup: start run to {START_STOP * 1e9:.0f} ns: {short}; running it again to {stop * 1e9:.1f} ns")
-        t, data, t_start, edges = start_run(corner, stop, log)
+    deck = start_deck(corner)
+    spice.run(deck)
+    data = measure.read_wrdata(Path(corner.folder) / deck.outputs[0], START_VECTORS)
+    t = data["time"]
+    t_start, edges = ring_start(t, data["v(xpll.rout)"], data["v(vdd)"])
     last = edges[-RING_CYCLES - 1:]
-    log(f"powerup: start run (whole IP on transistors, {t[-1] * 1e9:.1f} ns, {children_cpu() - cpu:.0f} s of "
+    log(f"powerup: start run (whole IP on transistors, paused for good after {START_SWINGS} full swings of the "
+        f"ring, {t[-1] * 1e9:.1f} ns, {children_cpu() - cpu:.0f} s of "
         f"ngspice CPU): the ring runs full-swing from {t_start * 1e9:.2f} ns, {len(edges) - 1} cycles to the run's "
         f"end, {RING_CYCLES / (last[-1] - last[0]) / 1e9:.3f} GHz over the last {RING_CYCLES} with its supply at "
         f"{data['v(xpll.vring)'][-1]:.4f} V (not settled: the V-to-I's filters are still moving); at the end vctrl "
@@ -355,19 +371,9 @@ def start_figures(corner, log):
     return t_start
 
 
-def start_run(corner, stop, log):
-    step = spice.run_stepped(lambda max_step: start_deck(corner, stop=stop, max_step=max_step), START_STEPS, log,
-                             "powerup: the start run")
-    deck = start_deck(corner, stop=stop, max_step=step)
-    data = measure.read_wrdata(Path(corner.folder) / deck.outputs[0], START_VECTORS)
-    t = data["time"]
-    return (t, data, *ring_start(t, data["v(xpll.rout)"], data["v(vdd)"]))
-
-
-def slow_run(corner, r_ring, ramp, stop, name, log):
-    step = spice.run_stepped(lambda max_step: slow_deck(corner, r_ring, ramp, name, max_step, stop), SLOW_STEPS,
-                             log, f"powerup: the slow run of the {ramp * 1e9:.0f} ns ramp")
-    deck = slow_deck(corner, r_ring, ramp, name, step, stop)
+def slow_run(corner, r_ring, ramp, name):
+    deck = slow_deck(corner, r_ring, ramp, name)
+    spice.run(deck)
     return measure.read_wrdata(Path(corner.folder) / deck.outputs[0], SLOW_VECTORS)
 
 
@@ -385,15 +391,8 @@ def slow_figures(corner, r_ring, ramp, log):
     tau = slow_tau(corner)
     name = f"slow_{ramp * 1e9:.0f}ns"
     cpu = children_cpu()
-    data = slow_run(corner, r_ring, ramp, slow_stop(corner, ramp), name, log)
-    try:
-        found, precharge, (t_vctrl, t_c1) = slow_measure(data, tau, ramp)
-    except NotSettled as moving:
-        stop = slow_stop(corner, ramp, long=True)
-        log(f"powerup: the slow run of the {ramp * 1e9:.0f} ns ramp decides nothing: {moving}; running it again "
-            f"to {stop * 1e9:.0f} ns")
-        data = slow_run(corner, r_ring, ramp, stop, name, log)
-        found, precharge, (t_vctrl, t_c1) = slow_measure(data, tau, ramp)
+    data = slow_run(corner, r_ring, ramp, name)
+    found, precharge, (t_vctrl, t_c1) = slow_measure(data, tau, ramp)
     t = data["time"]
     shift = t_search(ramp) - BUDGET
     log(f"powerup: slow run of the {ramp * 1e9:.0f} ns ramp (bias, V-to-I, ladder, buffer in hold with the shunt "

@@ -1,5 +1,6 @@
 """Tests of the mismatch bench's offsets and figures."""
 
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -21,17 +22,6 @@ Cw_t t 0 {cwire}
 R1 a b 1k
 .ends res
 """
-
-
-def failing_once(batches, log):
-    """A stand-in for spice.run_many whose first batch fails its operating point; every batch is
-    kept in batches."""
-    def run_many(batch, workers, keep_going=False):
-        batches.append(list(batch))
-        if len(batches) == 1:
-            return [spice.SpiceError("Transient op failed", op_failed=True)]
-        return [log]
-    return run_many
 
 
 def offsets_of(text):
@@ -196,20 +186,6 @@ def test_merged_voltages_reach_every_expanded_copy():
         mismatch.expanded_voltages({"xs.s": 0.25}, "Xpll a b pll_ripple\n", cells)
 
 
-def test_node_voltages_reads_nodes_and_fails_on_nothing(tmp_path):
-    path = tmp_path / "op.txt"
-    path.write_text("a = 1.000000e+00\nxcp.e1 = 3.5e-01\nvdd#branch = -1e-3\n@n1[id] = 2\n")
-    assert mismatch.node_voltages(path) == {"a": 1.0, "xcp.e1": 0.35}
-    with pytest.raises(measure.MeasureError):
-        mismatch.node_voltages(tmp_path / "none.txt")
-    path.write_text("vdd#branch = 1\n")
-    with pytest.raises(measure.MeasureError):
-        mismatch.node_voltages(path)
-    path.write_text("a = x1\n")
-    with pytest.raises(measure.MeasureError):
-        mismatch.node_voltages(path)
-
-
 RAW = """Title: * a deck
 Plotname: Transient Analysis
 Flags: real
@@ -233,10 +209,36 @@ Values:
 """
 
 
+DC_RAW = """Title: * a dc deck
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+	0	v(v-sweep)	voltage
+	1	v(xcp_x_up.e1)	voltage
+	2	i(vm_x_up)	current
+Values:
+ 0	2.500000000000000e-01
+	6.000000000000000e-01
+	-1.000000000000000e-04
+
+ 1	3.500000000000000e-01
+	6.100000000000000e-01
+	-1.000000000000000e-04
+"""
+
+
 def test_raw_start_reads_the_first_point_of_each_node(tmp_path):
     path = tmp_path / "start.raw"
     path.write_text(RAW)
     assert mismatch.raw_start(path) == {"xpll.vctrl": 0.35}
+    # a DC sweep's first point, without the swept source
+    path.write_text(DC_RAW)
+    assert mismatch.raw_start(path) == {"xcp_x_up.e1": 0.6}
+    path.write_text(DC_RAW.replace("\t6.000000000000000e-01\n", "", 1))
+    with pytest.raises(measure.MeasureError):
+        mismatch.raw_start(path)
     with pytest.raises(measure.MeasureError):
         mismatch.raw_start(tmp_path / "none.raw")
     path.write_text(RAW.replace("\t3.500000000000000e-01\n", "\tnan-ish\n", 1))
@@ -514,53 +516,6 @@ def test_every_dc_deck_of_a_seed_starts_from_the_nominal_guesses(tmp_path):
     assert "vctrl_x_dn" not in (tmp_path / "nodeset_dc_up.spice").read_text()
 
 
-def test_a_dc_deck_whose_operating_point_failed_runs_again_from_no_guess(tmp_path, monkeypatch):
-    corner = spice.Corner("ff", "ff", 0.735, -20.0, {"cwire": 1.5e-16}, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
-    voltages = {"vctrl_t_up": 0.3, "vctrl_x_up": 0.3}
-    decks = mismatch.dc_decks(corner, tmp_path, tmp_path / "cells_dc.spice", voltages)
-    batches = []
-
-    def run_many(batch, workers, keep_going=False):
-        batch = list(batch)
-        batches.append(batch)
-        if len(batches) == 1:
-            return [spice.SpiceError("Transient op failed", op_failed=True) if deck.name == "dc_t" else "log"
-                    for deck in batch]
-        return ["log"] * len(batch)
-
-    monkeypatch.setattr(mismatch.spice, "run_many", run_many)
-    mismatch.run_with_retry(decks, 2, corner, voltages, log=lambda text: None)
-    assert [deck.name for deck in batches[1]] == ["dc_t"]
-    assert "nodeset" not in batches[1][0].text
-    assert mismatch.FROM_SCRATCH not in batches[1][0].text
-
-    def failing(batch, workers, keep_going=False):
-        return [spice.SpiceError("ngspice exited with code 1") if deck.name == "dc_up" else "log" for deck in batch]
-
-    monkeypatch.setattr(mismatch.spice, "run_many", failing)
-    with pytest.raises(spice.SpiceError, match="code 1"):
-        mismatch.run_with_retry(decks, 2, corner, voltages, log=lambda text: None)
-
-
-def test_a_deck_from_scratch_runs_again_with_the_defaults_and_only_on_a_failed_operating_point(tmp_path, monkeypatch):
-    corner = spice.Corner("ss", "ss", 0.665, 110.0, {"cwire": 1.5e-16, "rscale": 1.15, "cscale": 1.15},
-                          tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
-    deck = mismatch.comparator_deck(corner, tmp_path, tmp_path / "cells.spice", "comparators")
-    assert mismatch.FROM_SCRATCH in deck.text
-    batches = []
-    monkeypatch.setattr(mismatch.spice, "run_many", failing_once(batches, "second log"))
-    assert mismatch.run_again([deck], 2, mismatch.from_scratch, log=lambda text: None) == ["second log"]
-    assert mismatch.FROM_SCRATCH not in batches[1][0].text
-    assert batches[1][0].text.count("\n") == deck.text.count("\n") - 1
-
-    def failing(batch, workers, keep_going=False):
-        return [spice.SpiceError("timestep too small")]
-
-    monkeypatch.setattr(mismatch.spice, "run_many", failing)
-    with pytest.raises(spice.SpiceError, match="timestep"):
-        mismatch.run_again([deck], 2, mismatch.from_scratch, log=lambda text: None)
-
-
 # ---------------------------------------------------------------- the seeds' ripple run against the blocks bench's
 
 CELL_ORDER = ("pfd", "cp", "ugb", "lpf", "bias", "v2i", "ring", "tspc2", "count", "sampler", "strongarm", "ladder",
@@ -581,12 +536,64 @@ def test_seed_ripple_deck_is_the_blocks_benchs_with_the_seeds_cells(tmp_path):
     corner = kit_corner(tmp_path, "models.pm")
     seed = mismatch.ripple_deck(corner, tmp_path / "seed", tmp_path / "cells_ripple.spice", "vlo").text.splitlines()
     own = blocks.ripple_deck(corner, tmp_path / "blocks", "vlo").text.splitlines()
+    # the comparators' latches start decided, just ahead of the control block
+    assert seed.index(mismatch.LATCH_DECIDED) == seed.index(".control") - 1
+    seed.remove(mismatch.LATCH_DECIDED)
     assert len(seed) == len(own)
     differ = [(a, b) for a, b in zip(seed, own) if a != b]
-    assert [b.split()[0].lower() for _, b in differ] == [".include", "xabove", "xbelow", "wrdata"]
+    assert [b.split()[0].lower() for _, b in differ] == [".include", "xabove", "xbelow", ".options", "tran", "wrdata"]
     assert "cells_ripple.spice" in differ[0][0] and str(corner.netlist) in differ[0][1]
     assert differ[1][0].split()[-1] == "strongarm_above" and differ[2][0].split()[-1] == "strongarm_below"
-    assert differ[3][0].split()[2:] == list(mismatch.RIPPLE_VECTORS)
+    assert differ[3][0] == differ[3][1] + f" chgtol={mismatch.RIPPLE_CHGTOL:g}"
+    # the same run and its first step, with a larger largest step
+    assert differ[4][0].split()[:4] == differ[4][1].split()[:4]
+    assert float(differ[4][0].split()[4]) == pytest.approx(mismatch.RIPPLE_MAX_STEP)
+    assert differ[5][0].split()[2:] == list(mismatch.RIPPLE_VECTORS)
+
+
+def test_a_ripple_deck_that_cannot_be_read_fails(tmp_path, monkeypatch):
+    corner = kit_corner(tmp_path, "models.pm")
+    own = blocks.ripple_deck
+
+    def garbled(text):
+        monkeypatch.setattr(mismatch.blocks, "ripple_deck",
+                            lambda *args, **kwargs: dataclasses.replace(own(*args, **kwargs), text=text(own(*args, **kwargs).text)))
+
+    garbled(lambda text: text.replace("\ntran ", "\ntran 1e-12 1e-9 0 1e-12\ntran ", 1))
+    with pytest.raises(measure.MeasureError, match="tran"):
+        mismatch.ripple_deck(corner, tmp_path, tmp_path / "cells.spice", "vlo")
+    garbled(lambda text: re.sub(r"(?m)^(tran \S+ \S+) 0 \S+$", r"\1", text))
+    with pytest.raises(measure.MeasureError, match="largest step"):
+        mismatch.ripple_deck(corner, tmp_path, tmp_path / "cells.spice", "vlo")
+    garbled(lambda text: text.replace(".options method=trap", "* no options"))
+    with pytest.raises(measure.MeasureError, match="options"):
+        mismatch.ripple_deck(corner, tmp_path, tmp_path / "cells.spice", "vlo")
+
+
+def test_a_run_that_fails_fails_the_bench_and_runs_once(tmp_path, monkeypatch):
+    corner = kit_corner(tmp_path, "models.pm")
+    ran = []
+
+    def run(deck):
+        ran.append(deck.name)
+        raise spice.SpiceError("Transient op failed", op_failed=True)
+
+    monkeypatch.setattr(mismatch.spice, "run", run)
+    with pytest.raises(spice.SpiceError, match="op failed"):
+        mismatch.run_bench(corner, 2, log=lambda text: None)
+    assert sorted(ran) == ["dc_nominal", "event_nominal", "ripple_vlo"]
+
+
+def test_the_nominal_dc_deck_writes_its_sweep_not_an_operating_point_of_its_own(tmp_path):
+    corner = kit_corner(tmp_path, "models.pm")
+    lines = mismatch.dc_deck(corner, tmp_path, tmp_path / "cells.spice", "dc_nominal", mismatch.ALL_GROUPS,
+                             record="dc_sweep.raw").text.splitlines()
+    control = lines[lines.index(".control"):]
+    assert "op" not in control and not any(line.startswith("print") for line in control)
+    sweep = next(index for index, line in enumerate(control) if line.startswith("dc vset"))
+    assert control[sweep + 2:sweep + 4] == ["set filetype=ascii", "write dc_sweep.raw"]
+    plain = mismatch.dc_deck(corner, tmp_path, tmp_path / "cells.spice", "dc_nominal", mismatch.ALL_GROUPS).text
+    assert not any(line.startswith("write ") for line in plain.splitlines())
 
 
 def test_seed_ripple_deck_starts_from_the_nominal_runs_first_point(tmp_path):
@@ -604,30 +611,6 @@ def test_seed_ripple_deck_starts_from_the_nominal_runs_first_point(tmp_path):
     assert recorded[run - 1] == "stop after 2"
     assert recorded[run + 1:run + 4] == ["set filetype=ascii", "write start.raw", "resume"]
     assert recorded[run + 4].startswith("wrdata")
-
-
-def test_without_guesses_drops_only_the_include_of_the_first_guesses(tmp_path):
-    corner = kit_corner(tmp_path, "models.pm")
-    plain = mismatch.ripple_deck(corner, tmp_path, tmp_path / "cells_ripple.spice", "vlo")
-    guessed = mismatch.ripple_deck(corner, tmp_path, tmp_path / "cells_ripple.spice", "vlo", tmp_path / "nodeset_ripple_vlo.spice")
-    assert mismatch.without_guesses(guessed).text == plain.text
-    assert mismatch.without_guesses(plain) is None
-
-
-def test_a_seed_ripple_whose_operating_point_failed_runs_again_from_no_guess(tmp_path, monkeypatch):
-    corner = kit_corner(tmp_path, "models.pm")
-    deck = mismatch.ripple_deck(corner, tmp_path, tmp_path / "cells_ripple.spice", "vlo", tmp_path / "nodeset_ripple_vlo.spice")
-    batches = []
-    monkeypatch.setattr(mismatch.spice, "run_many", failing_once(batches, "log"))
-    mismatch.run_with_retry([deck], 2, corner, {}, log=lambda text: None)
-    assert len(batches) == 2 and batches[1][0].name == "ripple_vlo" and "nodeset_ripple" not in batches[1][0].text
-
-    def failing(batch, workers, keep_going=False):
-        return [spice.SpiceError("timestep too small")]
-
-    monkeypatch.setattr(mismatch.spice, "run_many", failing)
-    with pytest.raises(spice.SpiceError, match="timestep"):
-        mismatch.run_with_retry([deck], 2, corner, {}, log=lambda text: None)
 
 
 def test_with_no_offsets_the_seed_ripple_is_the_blocks_benchs_within_1_db(tmp_path, kit_models):

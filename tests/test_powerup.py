@@ -185,7 +185,7 @@ def test_slow_run_drops_pre_as_the_precharge_ends(corner):
         # the buffer holds with the shunt closed through the search
         assert "Nd_shuntp shunt 0 vdrv vdrv pmos_lvt l=20n nfin=4" in text
         assert "Nd_holdp hold 0 vdrv vdrv pmos_lvt l=20n nfin=4" in text
-        assert f"tran 1e-12 {fall + powerup.SLOW_TAUS_SHORT * TAU:.6g} " in text
+        assert f"tran 1e-12 {fall + powerup.SLOW_TAUS * TAU:.6g} " in text
     start = powerup.start_deck(corner).text
     assert "Nd_prep pre 0 vdrv vdrv pmos_lvt l=20n nfin=4" in start
 
@@ -193,6 +193,63 @@ def test_slow_run_drops_pre_as_the_precharge_ends(corner):
 def test_start_run_is_the_whole_ip(corner):
     text = powerup.start_deck(corner).text
     assert "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll\n" in text
+
+
+def test_start_run_pauses_at_each_swing_and_stays_paused_after_the_last(corner):
+    lines = powerup.start_deck(corner).text.splitlines()
+    control = lines[lines.index(".control"):]
+    low, high = f"stop when v(swing) < {powerup.RING_LOW:g}", f"stop when v(swing) > {powerup.RING_HIGH:g}"
+    run = next(index for index, line in enumerate(control) if line.startswith("tran "))
+    assert control[run - 1] == low and control[run + 1:run + 4] == ["delete all", high, "resume"]
+    assert control[run].split()[2:] == [f"{powerup.START_LIMIT:.6g}", "0", f"{powerup.START_STEP:.3g}"]
+    loop = control.index(f"repeat {powerup.START_SWINGS - 1}")
+    assert [line.strip() for line in control[loop + 1:loop + 8]] == ["delete all", low, "resume", "delete all", high,
+                                                                     "resume", "end"]
+    # the data is written where the last swing paused the run, with no breakpoint left
+    assert control[loop + 8] == "delete all" and control[loop + 9].startswith("wrdata start.dat")
+    assert "Bswing swing 0 v = v(xpll.rout) / max(v(vdd), 0.05)" in lines
+
+
+# a stand-in of the IP for the start run's pauses: rout at half the supply until 5 ns, then a
+# 1 GHz swing rail to rail from vdd/2 rising, or none with swing=0
+PAUSE_BENCH = """* dewfall power-up test: the start run's pauses
+Vdd vdd 0 pwl(0 0 2n 0.7)
+Xpll vdd stub
+.subckt stub vdd
+Brout rout 0 v = v(vdd) * (0.5 + {swing} * 0.5 * sin(6.283185307e9 * (time - 5n)) * (time > 5n ? 1 : 0))
+Rrout rout 0 1k
+Bvring vring 0 v = v(vdd) / 2
+Bvctrl vctrl 0 v = v(vdd) / 2
+Bvmid vmid 0 v = v(vdd) / 2
+Rv vmid 0 1k
+.ends stub
+Bswing swing 0 v = v(xpll.rout) / max(v(vdd), 0.05)
+"""
+
+
+def test_start_run_pauses_after_its_swings_on_a_known_ring(tmp_path):
+    control = powerup.start_control("pause", limit=40e-9, max_step=10e-12, swings=powerup.START_SWINGS)
+    deck = spice.Deck(PAUSE_BENCH.format(swing=1) + "\n".join(control) + "\n", tmp_path, "pause", ("pause.dat",),
+                      timeout=120)
+    spice.run(deck)
+    data = measure.read_wrdata(tmp_path / "pause.dat", powerup.START_VECTORS)
+    t = data["time"]
+    # The first swing is the supply's (rout at 0 V at the start, then high at 5.1 ns), as in the
+    # IP; then one a nanosecond, each high 0.1 ns after its rise through vdd/2 (sin = 0.6).
+    assert t[-1] == pytest.approx(5e-9 + (powerup.START_SWINGS - 1) * 1e-9 + 0.1024e-9, abs=0.02e-9)
+    start, edges = powerup.ring_start(t, data["v(xpll.rout)"], data["v(vdd)"])
+    assert start == pytest.approx(6e-9, abs=0.02e-9) and len(edges) == powerup.START_SWINGS - 1
+
+
+def test_start_run_of_a_ring_that_never_swings_runs_to_its_limit_and_fails(tmp_path):
+    control = powerup.start_control("pause", limit=20e-9, max_step=10e-12, swings=powerup.START_SWINGS)
+    deck = spice.Deck(PAUSE_BENCH.format(swing=0) + "\n".join(control) + "\n", tmp_path, "pause", ("pause.dat",),
+                      timeout=120)
+    spice.run(deck)
+    data = measure.read_wrdata(tmp_path / "pause.dat", powerup.START_VECTORS)
+    assert data["time"][-1] == pytest.approx(20e-9)
+    with pytest.raises(measure.MeasureError, match="cycles"):
+        powerup.ring_start(data["time"], data["v(xpll.rout)"], data["v(vdd)"])
 
 
 def test_slow_top_replaces_only_the_fast_blocks():
@@ -222,11 +279,27 @@ def deck_stop(deck):
     return float(re.search(r"^tran \S+ (\S+) ", deck.text, re.M).group(1))
 
 
+def paused(t, data, swings=powerup.START_SWINGS):
+    """The start run's data up to where its pauses leave it: after `swings` swings of rout below
+    RING_LOW and then above RING_HIGH of vdd, or all of it."""
+    share = data["v(xpll.rout)"] / np.maximum(data["v(vdd)"], 0.05)
+    k, want_low = 0, True
+    for index, value in enumerate(share):
+        if want_low and value < powerup.RING_LOW:
+            want_low = False
+        elif not want_low and value > powerup.RING_HIGH:
+            want_low, k = True, k + 1
+            if k == swings:
+                return {name: vector[:index + 1] for name, vector in data.items()}
+    return data
+
+
 def fake_runs(corner, monkeypatch, drop=None, creep=False, slow_bias="buffer bias", stops=0, flat=None,
-              ring_on=60e-9, ring_f=3e9, v2i_tau=TAU, copy=None, start_stops=0):
-    """spice.run and the tuning run stood in: the start run's ring starts at ring_on at 3 GHz;
-    the tuning run gives 0.46 V at 2 mA; in the slow run of the fast ramp the bias outputs settle
-    with 30 ns, and 40 ns for slow_bias, the V-to-I's output with TAU from the ramp's end, and
+              ring_on=60e-9, ring_f=3e9, v2i_tau=40e-9, copy=None, start_stops=0, ring_off=np.inf):
+    """spice.run and the tuning run stood in: the start run's ring starts at ring_on at 3 GHz
+    (stops at ring_off) and the run pauses as the deck's control block has it; the tuning run
+    gives 0.46 V at 2 mA; in the slow run of the fast ramp the bias outputs settle with 30 ns, and
+    40 ns for slow_bias, the V-to-I's output with v2i_tau from the ramp's end, and
     vctrl and C1 reach vmid with 20 and 30 ns. The slow run of a slower ramp is the same, later
     by the difference of the ramps. `flat` names a vector that stays at its end value, and
     copy = (a, b) makes vector a a copy of b."""
@@ -246,9 +319,10 @@ def fake_runs(corner, monkeypatch, drop=None, creep=False, slow_bias="buffer bia
             if len(starts) <= start_stops:
                 raise spice.SpiceError("doAnalyses: TRAN:  Timestep too small; time = 8.72627e-08")
             t = np.arange(0, stop, 5e-12)
-            data = {"time": t, "v(vdd)": supply(t), "v(xpll.rout)": ring(t, ring_on, ring_f),
-                    "v(xpll.vring)": np.full_like(t, 0.3), "v(xpll.vctrl)": supply(t) / 2,
-                    "v(xpll.vmid)": supply(t) / 2}
+            data = paused(t, {"time": t, "v(vdd)": supply(t), "v(xpll.rout)": ring(t, ring_on, ring_f, ring_off),
+                              "v(xpll.vring)": np.full_like(t, 0.3), "v(xpll.vctrl)": supply(t) / 2,
+                              "v(xpll.vmid)": supply(t) / 2})
+            t = data["time"]
         else:
             ramp = float(re.search(r"^Vdd vdd 0 pwl\(0 0 (\S+) ", deck.text, re.M).group(1))
             t = np.linspace(0, stop, 8201)
@@ -283,31 +357,24 @@ def test_bench_figures_on_known_runs(corner, monkeypatch, slow_bias):
     slow, _ = fake_runs(corner, monkeypatch, slow_bias=slow_bias)
     lines = []
     figures = powerup.run_bench(corner, log=lines.append)
-    # both ramps, each run short and then long, as the V-to-I still moves at the short run's end
+    # both ramps, one run each
     ramps = [float(re.search(r"^Vdd vdd 0 pwl\(0 0 (\S+) ", text, re.M).group(1)) for text in slow]
-    assert ramps == [100e-9, 100e-9, 1e-6, 1e-6]
+    assert ramps == [100e-9, 1e-6]
     assert figures["ring_start_ns"] == pytest.approx(60 + 1e9 / 12e9, abs=0.01)
     assert figures["bias_ua"] == pytest.approx(10, rel=1e-4)
     assert figures["bias_settle_ns"] == pytest.approx(40 * np.log(100), rel=2e-3)       # the slowest output
-    # the V-to-I's output is measured against its value at the run's end, SLOW_TAUS of TAU after the ramp
-    left = np.exp(-powerup.SLOW_TAUS)
-    assert figures["v2i_settle_ns"] == pytest.approx(100 - TAU * 1e9 * np.log(0.01 * (1 - left) + left), rel=2e-3)
-    assert figures["v2i_error_pct"] == pytest.approx(100 * ((1 - np.exp(-200e-9 / TAU)) / (1 - left) - 1), rel=2e-3)
+    assert figures["v2i_settle_ns"] == pytest.approx(100 + 40 * np.log(100), rel=2e-3)
+    assert figures["v2i_error_pct"] == pytest.approx(-100 * np.exp(-200 / 40), rel=2e-3)
     assert figures["precharge_ns"] == pytest.approx(30 * np.log(VDD / 2 / 1e-3) - 100, rel=2e-3)
     assert any("230.0 Ohm" in line for line in lines)
     assert any("start run" in line and "ring_start_ns" in line for line in lines)
-    assert sum("decides nothing" in line for line in lines) == 2
 
 
-def test_a_slow_run_that_stops_runs_again_at_a_finer_step(corner, monkeypatch):
-    fake_runs(corner, monkeypatch, stops=1)
-    lines = []
-    figures = powerup.run_bench(corner, log=lines.append)
-    assert figures["bias_settle_ns"] == pytest.approx(40 * np.log(100), rel=2e-3)
-    assert any("running it again at a largest step of 1000 ps" in line for line in lines)
-    fake_runs(corner, monkeypatch, stops=len(powerup.SLOW_STEPS))
+def test_a_slow_run_that_stops_fails_the_bench_and_runs_once(corner, monkeypatch):
+    slow, _ = fake_runs(corner, monkeypatch, stops=1)
     with pytest.raises(spice.SpiceError, match="too small"):
         powerup.run_bench(corner, log=lambda line: None)
+    assert len(slow) == 1
 
 
 @pytest.mark.parametrize("drop", ["v(xpll.rout)", "v(vdd)", "i(v.xpll.vring_i)", "i(v.xpll.vicp_i)", "v(xpll.xlpf.z)"])
@@ -327,25 +394,29 @@ def test_bench_with_a_flat_trace_fails(corner, monkeypatch, flat, copy):
         powerup.run_bench(corner, log=lambda line: None)
 
 
-def test_a_slow_run_that_decides_its_figures_runs_once(corner, monkeypatch):
-    slow, _ = fake_runs(corner, monkeypatch, v2i_tau=40e-9)
-    lines = []
-    figures = powerup.run_bench(corner, log=lines.append)
-    assert len(slow) == len(powerup.RAMPS)
-    assert not any("decides nothing" in line for line in lines)
-    assert figures["v2i_settle_ns"] == pytest.approx(100 + 40 * np.log(100), rel=2e-3)
+def test_a_slow_run_whose_output_is_still_moving_fails_and_runs_once(corner, monkeypatch):
+    """The V-to-I's output with the filters' own time constant from the ramp's end is still
+    moving at the run's end: the bench fails, with no longer run."""
+    slow, _ = fake_runs(corner, monkeypatch, v2i_tau=TAU)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        powerup.run_bench(corner, log=lambda line: None)
+    assert len(slow) == 1
 
 
-def test_a_ring_that_starts_late_runs_again_longer(corner, monkeypatch):
-    """A 0.5 GHz ring from 85 ns shows five cycles by the first stop; the rerun reaches its
-    eighth with room, and the start is the same."""
-    _, starts = fake_runs(corner, monkeypatch, ring_on=85e-9, ring_f=0.5e9)
-    lines = []
-    figures = powerup.run_bench(corner, log=lines.append)
-    assert starts[0] == pytest.approx(powerup.START_STOP)
-    assert len(starts) == 2 and starts[1] > 85e-9 + 9 / 0.5e9
-    assert figures["ring_start_ns"] == pytest.approx(85 + 0.5, abs=0.01)
-    assert any("running it again to" in line for line in lines)
+def test_a_ring_that_starts_late_is_measured_in_one_run(corner, monkeypatch):
+    """A 0.5 GHz ring from 120 ns, past the old fixed stop at 95 ns: the run pauses after its
+    swings, once."""
+    _, starts = fake_runs(corner, monkeypatch, ring_on=120e-9, ring_f=0.5e9)
+    figures = powerup.run_bench(corner, log=lambda line: None)
+    assert starts == [pytest.approx(powerup.START_LIMIT)]
+    assert figures["ring_start_ns"] == pytest.approx(120 + 0.5, abs=0.01)
+
+
+def test_a_ring_that_stops_before_its_swings_fails(corner, monkeypatch):
+    _, starts = fake_runs(corner, monkeypatch, ring_on=60e-9, ring_off=62e-9)
+    with pytest.raises(measure.MeasureError, match="stopped|cycles"):
+        powerup.run_bench(corner, log=lambda line: None)
+    assert len(starts) == 1
 
 
 def test_bench_with_a_current_that_never_settles_fails(corner, monkeypatch):
@@ -435,16 +506,8 @@ def test_filter_bypass_holds_the_filters_until_pre_falls(tmp_path, kit_models, r
             assert abs(at(filtered, when) - at(source, when)) < 1e-3, (filtered, when)
 
 
-def test_a_start_run_that_stops_short_runs_again_at_a_finer_step(corner, monkeypatch):
+def test_a_start_run_that_stops_fails_the_bench_and_runs_once(corner, monkeypatch):
     _, starts = fake_runs(corner, monkeypatch, start_stops=1)
-    lines = []
-    figures = powerup.run_bench(corner, log=lines.append)
-    assert starts == pytest.approx([powerup.START_STOP, powerup.START_STOP])
-    assert figures["ring_start_ns"] == pytest.approx(60 + 1e9 / 12e9, abs=0.01)
-    assert any("start run stopped short" in line and "100 ps" in line for line in lines)
-
-
-def test_a_start_run_that_stops_at_every_step_fails(corner, monkeypatch):
-    fake_runs(corner, monkeypatch, start_stops=len(powerup.START_STEPS))
-    with pytest.raises(spice.SpiceError):
+    with pytest.raises(spice.SpiceError, match="too small"):
         powerup.run_bench(corner, log=lambda line: None)
+    assert len(starts) == 1
