@@ -164,30 +164,12 @@ def start_control(name, limit=START_LIMIT, max_step=START_STEP, swings=START_SWI
     `swings` of them it stays paused and its data is written. Breakpoints stay set once they
     have fired, so each is deleted before the next is set."""
     low, high = f"stop when v(swing) < {RING_LOW:g}", f"stop when v(swing) > {RING_HIGH:g}"
-    return [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        low,
-        f"tran 1e-12 {limit:.6g} 0 {max_step:.3g}",
-        "delete all",
-        high,
-        "resume",
-        f"repeat {swings - 1}",
-        "  delete all",
-        f"  {low}",
-        "  resume",
-        "  delete all",
-        f"  {high}",
-        "  resume",
-        "end",
-        "delete all",
-        f"wrdata {name}.dat " + " ".join(START_VECTORS),
-        ".endc",
-        ".end",
-    ]
+    control = spice.transient(1e-12, limit, max_step, f"{name}.dat", START_VECTORS)
+    run = next(index for index, line in enumerate(control) if line.startswith("tran "))
+    control[run:run + 1] = [low, control[run], "delete all", high, "resume", f"repeat {swings - 1}",
+                            "  delete all", f"  {low}", "  resume", "  delete all", f"  {high}", "  resume", "end",
+                            "delete all"]
+    return control
 
 
 def start_deck(corner, name="start", limit=START_LIMIT, max_step=START_STEP):

@@ -227,12 +227,17 @@ Bswing swing 0 v = v(xpll.rout) / max(v(vdd), 0.05)
 """
 
 
-def test_start_run_pauses_after_its_swings_on_a_known_ring(tmp_path):
-    control = powerup.start_control("pause", limit=40e-9, max_step=10e-12, swings=powerup.START_SWINGS)
-    deck = spice.Deck(PAUSE_BENCH.format(swing=1) + "\n".join(control) + "\n", tmp_path, "pause", ("pause.dat",),
+def pause_run(folder, swing, limit):
+    """The start run's control block on the stand-in, and its data."""
+    control = powerup.start_control("pause", limit=limit, max_step=10e-12)
+    deck = spice.Deck(PAUSE_BENCH.format(swing=swing) + "\n".join(control) + "\n", folder, "pause", ("pause.dat",),
                       timeout=120)
     spice.run(deck)
-    data = measure.read_wrdata(tmp_path / "pause.dat", powerup.START_VECTORS)
+    return measure.read_wrdata(folder / "pause.dat", powerup.START_VECTORS)
+
+
+def test_start_run_pauses_after_its_swings_on_a_known_ring(tmp_path):
+    data = pause_run(tmp_path, 1, 40e-9)
     t = data["time"]
     # The first swing is the supply's (rout at 0 V at the start, then high at 5.1 ns), as in the
     # IP; then one a nanosecond, each high 0.1 ns after its rise through vdd/2 (sin = 0.6).
@@ -242,11 +247,7 @@ def test_start_run_pauses_after_its_swings_on_a_known_ring(tmp_path):
 
 
 def test_start_run_of_a_ring_that_never_swings_runs_to_its_limit_and_fails(tmp_path):
-    control = powerup.start_control("pause", limit=20e-9, max_step=10e-12, swings=powerup.START_SWINGS)
-    deck = spice.Deck(PAUSE_BENCH.format(swing=0) + "\n".join(control) + "\n", tmp_path, "pause", ("pause.dat",),
-                      timeout=120)
-    spice.run(deck)
-    data = measure.read_wrdata(tmp_path / "pause.dat", powerup.START_VECTORS)
+    data = pause_run(tmp_path, 0, 20e-9)
     assert data["time"][-1] == pytest.approx(20e-9)
     with pytest.raises(measure.MeasureError, match="cycles"):
         powerup.ring_start(data["time"], data["v(xpll.rout)"], data["v(vdd)"])
