@@ -9,13 +9,13 @@
 # make flow      the logic through the stock ORFS flow, slack and route violations (build/flow),
 #                outside the sign-off run
 # make plots     tuning curves and lock transient plots from fresh typical runs
-# make wires2    blocks, margin and loop (tt) at doubled wire load, then docs/wires2.md beside
+# make wires2    blocks, margin and loop (tt) at doubled wire load, then doc/wires2.md beside
 #                the last whole sign-off run (build/signoff/dewfall/spec)
 # make crossings block decks and the osc bench at the specification's crossings, outside CI
-#                (docs/crossings.md)
+#                (doc/crossings.md)
 # make flicker   the jitter at a blocks bench point with BSIM-CMG's flicker parameters x1, x10
 #                and x30, outside CI (POINT, a blocks point's folder; build/flicker/flicker.md)
-# make phase-noise  docs/plots/phase_noise_CORNER.png from a blocks bench point (POINT)
+# make phase-noise  doc/plots/phase_noise_CORNER.png from a blocks bench point (POINT)
 # make r3step    the whole IP on transistors through a top-band step in lock at ss 110 C (design
 #                review R3), outside the sign-off run: about an hour of one core (build/r3step)
 
@@ -77,11 +77,11 @@ flicker:
 	$(PYTHON) -m dewfall.noise flicker $(POINT) build/flicker
 
 phase-noise:
-	$(PYTHON) -m dewfall.noise plot $(POINT) docs/plots/phase_noise_$(CORNER).png build/phase_noise_$(CORNER)
+	$(PYTHON) -m dewfall.noise plot $(POINT) doc/plots/phase_noise_$(CORNER).png build/phase_noise_$(CORNER)
 
 wires2:
 	$(PYTHON) -m dewfall.wires2 run --jobs 2
-	$(PYTHON) -m dewfall.wires2 table build/signoff/dewfall/spec docs/wires2.md
+	$(PYTHON) -m dewfall.wires2 table build/signoff/dewfall/spec doc/wires2.md
 
 r3step:
 	mkdir -p build/r3step

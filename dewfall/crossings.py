@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS_FILE = Path("signoff/dewfall.limits.toml")
 CONFIG = Path("signoff/dewfall.toml")
 OUT = Path("build/crossings")
-DOC = Path("docs/crossings.md")
+DOC = Path("doc/crossings.md")
 
 # The decks that the sign-off configuration runs inside the blocks bench alone get a deck
 # bench of their own in the driver's copy of the configuration.

@@ -9,7 +9,7 @@ corner's vdd from LOOP_FOLDER/header.spice), by default those of the last
 `make osc` and `make loop` (build/signoff/dewfall.sim.osc/spec/osc and
 build/signoff/dewfall.sim.loop/spec/loop/tt; a whole sign-off run leaves them under
 build/signoff/dewfall/spec/osc and build/signoff/dewfall/spec/loop/tt), and writes small PNGs
-into docs/plots/. A missing input is an error.
+into doc/plots/. A missing input is an error.
 """
 
 import re

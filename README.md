@@ -7,7 +7,7 @@ transistor level in ngspice: every analog block is a hand-written SPICE subcircu
 Its band is chosen at start-up by a counting binary search (divided edges counted over eight
 reference periods, one bit at a time from the MSB, then a verify count at the window's top) and
 kept through temperature by window tracking. The control logic that does this is synthesisable
-SystemVerilog in `rtl/` (described in `docs/logic.md`), and a sampled z-domain model with a
+SystemVerilog in `rtl/` (described in `doc/logic.md`), and a sampled z-domain model with a
 cycle-by-cycle time model in `dewfall/` carries the loop through search, lock, noise and
 temperature ramps from each corner's own transistor benches.
 
@@ -84,7 +84,7 @@ against the half of Icp·Σ|e|/C1 that the check asks for:
 
 The plot is the tt settling run of the same sign-off run.
 
-![Lock at tt](docs/plots/lock_tt.png)
+![Lock at tt](doc/plots/lock_tt.png)
 
 ### Range (osc bench: transistors, all 16 bands at vlo, vmid, vhi)
 
@@ -109,7 +109,7 @@ is 6.967 GHz at ss 110 °C, the tightest point. The bank spans 2.43–7.98 GHz a
 (3.3 : 1). Kv/f spreads from 0.86 to 1.37 /V over corners and bands, wider than the plan's
 ≈ 1.25 /V; the model's bandwidth rows below are judged on these measured values.
 
-![Tuning curves at tt](docs/plots/tuning_tt.png)
+![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 ### The model (blocks bench: each corner's transistor benches, then the model)
 
@@ -145,7 +145,7 @@ The V-to-I and its bias still set it (1.25–1.82 ps), the ring gives 0.50–0.8
 0.37–0.56 ps. With BSIM-CMG's flicker coefficients ×30 the worst point rises to 2.30 ps (`make
 flicker`, design notes).
 
-![Phase noise by source at tt](docs/plots/phase_noise_tt.png)
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 The `margin` bench (the same model on the preset band alone, N = 20, from its own pump, `.ac` and
 three tuning runs) gives a smallest phase margin of 65.8° at tt, 65.8° at ss and 64.2° at ff; the
@@ -191,9 +191,9 @@ across R1 while the buffer holds, so C1 follows vctrl. Before these changes (the
 
 ### Crossings and doubled wire loads
 
-Every block deck and the osc bench at the specification's crossings are in `docs/crossings.md`
+Every block deck and the osc bench at the specification's crossings are in `doc/crossings.md`
 (`make crossings`); the blocks and margin benches with every wire load doubled, beside a whole
-sign-off run, in `docs/wires2.md` (`make wires2`). Both come from runs before the second review's
+sign-off run, in `doc/wires2.md` (`make wires2`). Both come from runs before the second review's
 repairs (V-to-I, shunt, keepers, boost) and were not run again (pending: `review_S9_documents`).
 The osc bench's doubled-wire rows are in the whole run of 9972eac and are met.
 
@@ -209,7 +209,7 @@ stuck high and stuck low, ±10 ps of reference jitter in lock, a temperature-dri
 bands 14 and 15 at ss, both end bands with a comparator out of window all the time, a reset in
 mid-search, mode changes in mid-run, temperature ramps at N = 16, 20 and 24, and N changed in
 lock (20 → 24 and 24 → 16) in every mode at tt and ss, where the loop restarts, sets `lol` and
-relocks in 0.44 to 0.92 µs. The design of the logic is in `docs/logic.md`.
+relocks in 0.44 to 0.92 µs. The design of the logic is in `doc/logic.md`.
 
 ### The logic's layout (the stock ORFS flow, OpenSTA at SS and FF)
 
@@ -220,7 +220,7 @@ to that run's wall time and about 20 CPU-minutes, which would take the run past 
 CPU-minutes, so they are out of the sign-off run for now: `make flow` runs them, and the three
 rows stand on the pending list with these figures. The clocks are `clk_ref` at 4.0 ns and `div_clk` at 1.25 ns,
 the divided rate of the ring's highest frequency, 12.34 GHz at N = 16, with a margin. The
-constraints and the corners are described in `docs/logic.md`, "Layout".
+constraints and the corners are described in `doc/logic.md`, "Layout".
 
 ### Blocks (schematic decks, at tt / ss / ff)
 
@@ -264,8 +264,8 @@ Other targets: `make search` (the loop bench with the band search on transistors
 must choose the preset band), `make osc` (the oscillator bench), `make logic` (the logic
 bench), `make flow` (the logic's flow, outside the sign-off run), `make bench B=NAME` (any bench: ring, div, outbuf, osc,
 loop, blocks, margin, logic),
-`make plots` (the PNGs in docs/plots from the last runs), `make wires2` (the blocks, margin and
-loop benches with every wire load doubled, and `docs/wires2.md` beside the last whole sign-off
+`make plots` (the PNGs in doc/plots from the last runs), `make wires2` (the blocks, margin and
+loop benches with every wire load doubled, and `doc/wires2.md` beside the last whole sign-off
 run), and three runs outside the sign-off run whose results stand in the design notes: `make
 flicker` (the worst jitter with BSIM-CMG's flicker coefficients ×1, ×10 and ×30), `make
 phase-noise` (the phase-noise plot by source from a blocks point) and `make r3step` (the whole IP
@@ -327,6 +327,6 @@ divided clock's period written in ns in the SDC, whose unit is ps), stands aside
 `benches/behav/`) · `rtl/` control logic · `tb/` its cocotb bench and Icarus reset test ·
 `flow/` the logic's ORFS configuration and SDC ·
 `dewfall/` model, measurements and command benches · `tests/` (`cases/` the logic bench's tuning
-tables, `faults/` the planted faults) · `signoff/` · `docs/` block descriptions, design rules,
+tables, `faults/` the planted faults) · `signoff/` · `doc/` block descriptions, design rules,
 design notes, review table, logic description, plots · `Makefile` ·
 `.ci/run` (installs what the project uses, then runs `make test`).

@@ -18,7 +18,7 @@ of the second review of the plan has its test or run here, with its status at th
 | R7 reference outside every band; divider range | `osc` bench prints `f_max_ghz` (band 15, vctrl at vdd) at every corner; `div` deck counts at that frequency; logic-bench cases `ref_too_slow_tt`, `ref_too_fast_tt` | oscillator, dividers, logic | highest ring frequency 12.34 GHz (ff −20 °C, `osc`); the dividers count at 16.1 GHz at tt, ss, ff (`div` deck, held by the project's row `divider_fmax`) and at the four crossings, 3.76 GHz above the ring's highest at the least (`make crossings`); cal_fail once, then parked with nothing toggling (logic bench) |
 | R8 phase margin at the bandwidth edge | `phase_margin` row over every band that holds each target, N, vlo/vmid/vhi and R, C at 0.85/1/1.15 of nominal independently, with the sampling lag (blocks bench, `dewfall/loopmodel.py`) | model | see the blocks bench's rows in the README |
 | R9 static phase error with mismatch | pump groups of 32 units (one stack with `m`, expanded by `dewfall/expand.py` for the mismatch bench); the replica amplifier's pair and mirror as unit groups (`tests/test_cp_replica.py`); `static_phase_error_mismatch` row (mismatch bench, 20 fixed seeds, each FinFET its own `delvtrand`); the UP/DN mismatch of every seed in the bench's log; planted fault `pump_group_short` | cp, mismatch bench | static error met: 4.41 ps at ss (4.07 before the amplifier's units). UP/DN mismatch, worst seed: 3.17 % at ss against the 4 % budget taken at ss (6.63 % before), 3.72 % at tt, 4.26 % at ff, where the source groups set it. The fault (UP group 24 units of 32) gives 15.5 ps at ss and is caught (`signoff sim` of the mismatch bench on this change) |
-| R10 jitter at the worst corner | `jitter` row at both temperatures at every corner (blocks bench, `dewfall/noise.py`: impulse sensitivity from 30 kicks and `.noise` at 30 bias points of the cycle, on BSIM-CMG's default noise parameters), phase noise by source in `docs/plots/phase_noise_tt.png` | model | see the blocks bench's rows in the README; the V-to-I's filter resistors set most of it |
+| R10 jitter at the worst corner | `jitter` row at both temperatures at every corner (blocks bench, `dewfall/noise.py`: impulse sensitivity from 30 kicks and `.noise` at 30 bias points of the cycle, on BSIM-CMG's default noise parameters), phase noise by source in `doc/plots/phase_noise_tt.png` | model | see the blocks bench's rows in the README; the V-to-I's filter resistors set most of it |
 
 ## Second review of the plan (cases found by reading the plan)
 
