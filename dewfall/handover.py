@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from dewfall import measure, spice, stim, top
+from dewfall.top import LATCH_IC, LATCH_NODESET
 
 T_REF = 4e-9
 LEAD = 3e-9                   # first ref edge at the bench source
@@ -23,8 +24,6 @@ AFTER_PERIODS = 5
 # 110 C). A run that stops goes again at the next step.
 STEPS = (5e-12, 4e-12)
 OPTIONS = ".options method=trap rshunt=1e9"
-LATCH_IC = "v(above)=0 v(xpll.above_n)={vdd} v(below)=0 v(xpll.below_n)={vdd}"
-LATCH_NODESET = ".nodeset v(xpll.xsmp.s)=0"
 VECTORS = ("v(ref)", "v(shunt)", "v(hold)", "v(xpll.vctrl)", "v(xpll.xlpf.z)")
 # the logic's flops switch this long after a ref edge at the bench source (driver and clock-to-output)
 T_LOGIC = 60e-12

@@ -94,7 +94,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     os.environ["TMPDIR"] = "/tmp"
     print("logic bench: rtl/dewfall_ctrl in Icarus (cocotb) around the time model "
-          "dewfall.timemodel.Plant, beside the Python reference dewfall.ctrl.Controller")
+          "dewfall.model.timemodel.Plant, beside the Python reference dewfall.model.ctrl.Controller")
     try:
         need_tools()
         records, broken = run_cases(folder)

@@ -36,16 +36,13 @@ from pathlib import Path
 
 import numpy as np
 
-from dewfall import handover, measure, osc, params, search, spice, stim, top
+from dewfall import handover, measure, osc, search, spice, stim, top
+from dewfall.model import params
+from dewfall.top import LATCH_IC, LATCH_NODESET
 
 ROOT = Path(__file__).resolve().parents[1]
 PLL = ROOT / "analog" / "pll.sp"
 BEHAV = ROOT / "benches" / "behav" / "vcodiv_behav.sp"
-# Bistable nodes with no preferred state at DC: the comparators' SR latches and the sampler's
-# slave latch. The operating point is given a state, and 1 GOhm from every node (rshunt) keeps
-# the matrix from going singular at the latches' metastable points.
-LATCH_IC = "v(above)=0 v(xpll.above_n)={vdd} v(below)=0 v(xpll.below_n)={vdd}"
-LATCH_NODESET = ".nodeset v(xpll.xsmp.s)=0"
 
 N = 20
 F_REF = 250e6
@@ -574,10 +571,10 @@ def model_agreement(parts, band, v_start, v_c1, errors, log):
     """100 * max |model - transistors| over the settling run's phase errors after the start,
     over their peak, or None where the time model is not in the tree."""
     try:
-        from dewfall import timemodel
+        from dewfall.model import timemodel
         phase_response = timemodel.phase_response
     except (ImportError, AttributeError):
-        log("loop: model_agreement not run: dewfall.timemodel.phase_response is not in the tree")
+        log("loop: model_agreement not run: dewfall.model.timemodel.phase_response is not in the tree")
         return None
     errors = np.asarray(errors, float)
     model = np.asarray(phase_response(parts, band, N, v_start, v_c1, float(errors[0]), len(errors)), float)
@@ -593,10 +590,10 @@ def loop_parts(corner, band, coefficients, v_lock, taps, latency, log):
     the corner's scales, the dividers' latency, and the blocks bench's pump currents and branches
     on vctrl (run here); None where those measurements are not in the tree."""
     try:
-        from dewfall import blocks
-        pump, branches = blocks.pump_currents, blocks.vctrl_branches
+        from dewfall import loopparts
+        pump, branches = loopparts.pump_currents, loopparts.vctrl_branches
     except (ImportError, AttributeError):
-        log("loop: model_agreement not run: dewfall.blocks.pump_currents or vctrl_branches is not in the tree")
+        log("loop: model_agreement not run: dewfall.loopparts.pump_currents or vctrl_branches is not in the tree")
         return None
     r1, c1, c2 = filter_at(corner)
     volts = (v_lock - MODEL_SPAN, v_lock, v_lock + MODEL_SPAN)
@@ -774,7 +771,7 @@ def run_bench(corner, log=print):
             agreement = None
         if agreement is not None:
             figures["model_error_pct"], _ = agreement
-            log("loop: model_agreement: the time model (dewfall.timemodel; its oscillator the settling run's cubic, "
+            log("loop: model_agreement: the time model (dewfall.model.timemodel; its oscillator the settling run's cubic, "
                 "its pump, filter and branches on vctrl from this corner's runs) against the settling run's phase errors")
 
     # the ten-cycle runs' errors count from the settling run's settled error

@@ -7,8 +7,9 @@ import time
 
 import numpy as np
 
-from dewfall import blocks, loopmodel, measure, osc, spice
-from dewfall.params import LoopParts, Tuning
+from dewfall import blocks, loopparts, measure, osc, spice
+from dewfall.model import loopmodel
+from dewfall.model.params import LoopParts, Tuning
 
 # the band that the logic presets at each corner for N = 20
 PRESET_BANDS = {"tt": 10, "ss": 12, "ff": 7}
@@ -35,7 +36,7 @@ def band_tuning(corner, band, log=say):
     freq = [results[(band, tap)][0] for tap in loopmodel.WINDOW]
     log(f"tuning of band {band}, transistors (bias, v2i, ring, ladder, tspc2, outbuf): "
         + ", ".join(f"{tap} {f / 1e9:.4f} GHz" for tap, f in zip(loopmodel.WINDOW, freq)))
-    return Tuning(temps=(corner.temp,), volts=tuple(blocks.tap_volts(corner.vdd)),
+    return Tuning(temps=(corner.temp,), volts=tuple(loopparts.tap_volts(corner.vdd)),
                   freq=np.array([[freq]]), bands=(band,))
 
 
@@ -61,12 +62,12 @@ def run_bench(corner, workers):
     rscale, cscale = corner.params.get("rscale"), corner.params.get("cscale")
     if rscale is None or cscale is None:
         raise spice.SpiceError("the corner gives no rscale or cscale")
-    decks = blocks.pump_decks(corner, pump_folder, [rscale]) + [blocks.ac_deck(corner, ac_folder)]
-    logs = [text for text, _ in blocks.run_timed(decks, workers)]
-    volts, up, dn, boost_ratio, leakage = blocks.pump_results(corner, pump_folder, [rscale], logs[:1], say)[rscale]
-    r1, c1, c2, c_extra, r_branch, c_branch = blocks.loads_from_ac(ac_folder, say)
+    decks = loopparts.pump_decks(corner, pump_folder, [rscale]) + [loopparts.ac_deck(corner, ac_folder)]
+    logs = [text for text, _ in spice.run_timed(decks, workers)]
+    volts, up, dn, boost_ratio, leakage = loopparts.pump_results(corner, pump_folder, [rscale], logs[:1], say)[rscale]
+    r1, c1, c2, c_extra, r_branch, c_branch = loopparts.loads_from_ac(ac_folder, say)
     tuning = band_tuning(corner, band)
-    vlo, vmid, vhi = blocks.tap_volts(corner.vdd)
+    vlo, vmid, vhi = loopparts.tap_volts(corner.vdd)
     parts = LoopParts(corner.name, corner.vdd, corner.temp, vlo, vmid, vhi, volts, up, dn, r1, c1, c2, tuning,
                       c_extra=c_extra, r_branch=r_branch, c_branch=c_branch, boost_ratio=boost_ratio,
                       leakage=leakage, f_ref=blocks.F_REF)

@@ -35,7 +35,7 @@ middle through R1, C1 and C2 before the component is read. The buffer's and the 
 groups are merged with their units' mean offset: at ff, -20 C seeds 5 and 17 read within 0.05 dB
 of those groups expanded in 65 % of the time. With no offsets the run is the blocks bench's, and
 the bench logs that spur beside the seeds'. The spur follows from the narrow-band FM sideband with
-the ring's Kv in lock (dewfall.loopmodel), Kv from the preset band's tuning on transistors at this
+the ring's Kv in lock (dewfall.model.loopmodel), Kv from the preset band's tuning on transistors at this
 point, at N = 24, the largest.
 
 The comparators' offset is the input at which a decision flips, found by bisection on transistors
@@ -54,9 +54,10 @@ from pathlib import Path
 
 import numpy as np
 
-from dewfall import blocks, loopmodel, margin, measure, spice, stim, top
+from dewfall import blocks, loopparts, margin, measure, spice, stim, top
 from dewfall import expand as expand_module
-from dewfall.params import LoopParts
+from dewfall.model import loopmodel
+from dewfall.model.params import LoopParts
 
 SEEDS = tuple(range(1, 21))
 F_REF = 250e6
@@ -364,7 +365,7 @@ def dc_deck(corner, folder, cells_file, name, groups, nodeset_file=None, record=
     fully expanded (the seed's true currents), `t` the event transient's form; states UP on, DN
     on, idle. Every vctrl is held by one source through its own ammeter, swept over vlo, vmid,
     vhi. With record, the operating point at vlo is printed to that file first."""
-    vlo, vmid, vhi = blocks.tap_volts(corner.vdd)
+    vlo, vmid, vhi = loopparts.tap_volts(corner.vdd)
     step = vmid - vlo
     lines = [
         f"* dewfall mismatch: pump currents and buffer offset at the window taps ({name})",
@@ -416,11 +417,11 @@ def dc_result(folder, vdd, decks=None):
     at vlo, vmid, vhi)} from the runs of dc_deck, {name: groups} (by
     default DC_DECKS). Currents are into vctrl (UP, leak) and out of it (DN); offset is
     vdum - vctrl with the pump idle."""
-    volts = np.array(blocks.tap_volts(vdd))
+    volts = np.array(loopparts.tap_volts(vdd))
     column = {}
     for name, groups in (decks or DC_DECKS).items():
         vectors = dc_vectors(groups)
-        data = blocks.read_table(Path(folder) / f"{name}.dat")
+        data = loopparts.read_table(Path(folder) / f"{name}.dat")
         if data.ndim != 2 or data.shape != (3, 1 + len(vectors)) or not np.all(np.isfinite(data)):
             raise measure.MeasureError(f"{name}.dat: expected 3 rows of the sweep and {len(vectors)} vectors")
         if np.max(np.abs(data[:, 0] - volts)) > 1e-6:
@@ -883,7 +884,7 @@ def run_bench(corner, workers, seeds=SEEDS, log=say):
 
     # the ring's gain
     start = time.monotonic()
-    vlo, vmid, vhi = blocks.tap_volts(corner.vdd)
+    vlo, vmid, vhi = loopparts.tap_volts(corner.vdd)
     parts_args = dict(corner=corner.name, vdd=corner.vdd, temp=corner.temp, vlo=vlo, vmid=vmid, vhi=vhi,
                       icp_volts=tuple(nominal_dc["volts"]), icp_up=tuple(nominal_dc["up"]),
                       icp_dn=tuple(nominal_dc["dn"]), r1=r1, c1=c1, c2=c2, f_ref=F_REF)

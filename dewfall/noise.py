@@ -9,11 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from dewfall import measure, osc, spice
-
-F_TARGET = 5e9
-N_TARGET = 20
-F_LOW, F_HIGH = 1e4, 1e8            # integration band of the jitter row
-POINTS_PER_DECADE = 40              # grid of the phase-noise estimate
+from dewfall.model.jitter import (EDGE_JITTER_FLOOR, F_TARGET, N_TARGET, NoiseError, closed_loop, edge_floor_psd,
+                                  frequency_noise_to_phase, jitter_rms, lock_point, log_interp, offset_grid,
+                                  ring_phase_psd)
 
 # impulse sensitivity run
 KICKS = 30
@@ -37,10 +35,6 @@ KICK_STEP = 2e-12
 # .noise runs
 SNAPSHOTS = 30
 NOISE_GRID = (10, 1e3, 1e10)        # points a decade, first and last frequency
-RING_NODE_COUNT = 3
-
-# PFD and dividers: a stated floor, not a simulation
-EDGE_JITTER_FLOOR = 100e-15         # rms white timing noise of each path (ref, div) per edge
 
 SOURCES = ("ring", "v2i", "bias", "pump", "r1", "pfd_div")
 
@@ -62,56 +56,6 @@ V2I_GROUPS = (
 # proportional when all three are scaled together
 FLICKER_DEFAULTS = {"noia": 6.25e39, "noib": 3.125e24, "noic": 8.75e7}
 FLICKER_FACTORS = (1, 10, 30)
-
-
-class NoiseError(ValueError):
-    """An input from which the estimate cannot be made."""
-
-
-# ---------------------------------------------------------------- spectra and integration
-
-def integrate_power_law(f, psd):
-    """Integral of a PSD given at rising frequencies, each segment taken as a power law."""
-    f, psd = np.asarray(f, float), np.asarray(psd, float)
-    if f.ndim != 1 or f.shape != psd.shape or len(f) < 2:
-        raise NoiseError("frequency and PSD must be equal-length lists of two points or more")
-    if not np.all(np.isfinite(psd)) or np.any(psd < 0) or np.any(f <= 0) or np.any(np.diff(f) <= 0):
-        raise NoiseError("the PSD must be finite and not negative, on positive rising frequencies")
-    total = 0.0
-    for f1, f2, s1, s2 in zip(f[:-1], f[1:], psd[:-1], psd[1:]):
-        if s1 == 0 or s2 == 0:
-            total += (s1 + s2) / 2 * (f2 - f1)
-            continue
-        slope = math.log(s2 / s1) / math.log(f2 / f1)
-        if abs(slope + 1) < 1e-9:
-            total += s1 * f1 * math.log(f2 / f1)
-        else:
-            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
-    return total
-
-
-def jitter_rms(f, l_dbc, f_carrier=F_TARGET, f_low=F_LOW, f_high=F_HIGH):
-    """rms jitter (s) of a phase noise L(f) in dBc/Hz (single sideband), integrated over
-    f_low..f_high: sqrt(2 int L df) / (2 pi f_carrier)."""
-    f, l_dbc = np.asarray(f, float), np.asarray(l_dbc, float)
-    if f.size < 2 or f[0] > f_low * (1 + 1e-9) or f[-1] < f_high * (1 - 1e-9):
-        raise NoiseError(f"the spectrum must cover {f_low:g} to {f_high:g} Hz")
-    inside = (f >= f_low * (1 - 1e-9)) & (f <= f_high * (1 + 1e-9))
-    phase_power = integrate_power_law(f[inside], 2 * 10 ** (l_dbc[inside] / 10))
-    return math.sqrt(phase_power) / (2 * math.pi * f_carrier)
-
-
-def offset_grid(f_low=F_LOW, f_high=F_HIGH, per_decade=POINTS_PER_DECADE):
-    decades = math.log10(f_high / f_low)
-    return np.logspace(math.log10(f_low), math.log10(f_high), int(round(decades * per_decade)) + 1)
-
-
-def log_interp(f_new, f, values):
-    """Values (positive, last axis over f) at f_new, linear in log-log."""
-    values = np.maximum(np.asarray(values, float), 1e-300)
-    flat = values.reshape(-1, values.shape[-1])
-    out = np.array([np.exp(np.interp(np.log(f_new), np.log(f), np.log(row))) for row in flat])
-    return out.reshape(values.shape[:-1] + (len(f_new),))
 
 
 # ---------------------------------------------------------------- impulse sensitivity
@@ -467,33 +411,6 @@ def snapshot_voltages(data, edges, first_kick, count=SNAPSHOTS):
 
 # ---------------------------------------------------------------- the ring's phase noise
 
-def ring_phase_psd(f, gamma, flicker, thermal, nodes=RING_NODE_COUNT):
-    """One-sided phase PSD (rad^2/Hz) of the free-running ring at offsets f, in the manner of
-    *A General Theory of Phase Noise in Electrical Oscillators* (Hajimiri and Lee, sections III
-    and IV). We kick node n1 alone and take the noise into n1 alone; the three stages are alike,
-    so the other two nodes add the same again each (nodes = 3).
-
-    gamma: phase shift per charge (rad/C) at K evenly spaced phases. flicker: (K, D, F) flicker
-    PSD (A^2/Hz) of each device into the node at each phase and offset; thermal: (K, F) the
-    node's white PSD at each phase. Each device's flicker is one process whose size follows its
-    bias over the cycle, so it reaches the phase through the cycle's mean of gamma times its
-    amplitude; white noise reaches it through the mean square (the theory's Gamma_dc and
-    Gamma_rms). The nodes are alike and independent.
-    """
-    f = np.asarray(f, float)
-    gamma = np.asarray(gamma, float)
-    flicker, thermal = np.asarray(flicker, float), np.asarray(thermal, float)
-    if flicker.ndim != 3 or flicker.shape[0] != len(gamma) or flicker.shape[2] != len(f):
-        raise NoiseError(f"flicker PSD has shape {flicker.shape}, expected ({len(gamma)}, devices, {len(f)})")
-    if thermal.shape != (len(gamma), len(f)):
-        raise NoiseError(f"white PSD has shape {thermal.shape}, expected ({len(gamma)}, {len(f)})")
-    if np.any(flicker < 0) or np.any(thermal < 0) or not np.all(np.isfinite(gamma)):
-        raise NoiseError("a negative PSD or a gamma that is not finite")
-    upconverted = np.sum(np.mean(gamma[:, None, None] * np.sqrt(flicker), axis=0) ** 2, axis=0)
-    white = np.mean(gamma[:, None] ** 2 * thermal, axis=0)
-    return nodes * (upconverted + white) / (2 * np.pi * f) ** 2
-
-
 def snapshot_spectra(folder, count, totals, flickers, f):
     """(flicker (K, D, F), white (K, F)) PSDs in A^2/Hz at offsets f from the snapshot run's
     files: each FinFET's flicker part, and the node's total less every flicker part."""
@@ -510,47 +427,6 @@ def snapshot_spectra(folder, count, totals, flickers, f):
         flicker.append(log_interp(f, grid, device_flicker))
         white.append(log_interp(f, grid, rest))
     return np.array(flicker), np.array(white)
-
-
-# ---------------------------------------------------------------- the loop's shaping
-
-def closed_loop(loop, n):
-    """(|1/(1+L)|^2, |N L/(1+L)|^2): the shaping of noise that enters at the oscillator and of
-    noise that enters at the input (reference phase), from the open loop L at each offset."""
-    loop = np.asarray(loop, complex)
-    if not np.all(np.isfinite(loop)):
-        raise NoiseError("the open loop gain is not finite")
-    return np.abs(1 / (1 + loop)) ** 2, np.abs(n * loop / (1 + loop)) ** 2
-
-
-def frequency_noise_to_phase(f, psd_hz2):
-    """Phase PSD (rad^2/Hz) of a frequency noise (Hz^2/Hz): S_phi = S_f / f^2."""
-    return np.asarray(psd_hz2, float) / np.asarray(f, float) ** 2
-
-
-def edge_floor_psd(f, sigma=EDGE_JITTER_FLOOR, f_ref=250e6):
-    """Input phase PSD (rad^2/Hz, reference phase) of white timing noise sigma (s rms) on each
-    of the two edges that the PFD compares, sampled once a reference period."""
-    return np.full(len(f), (2 * np.pi * f_ref) ** 2 * 4 * sigma ** 2 / f_ref)
-
-
-# ---------------------------------------------------------------- the lock point
-
-def lock_point(parts, target=F_TARGET, n=N_TARGET):
-    """(band, vctrl) that give target at the parts' temperature: of the bands whose window
-    vlo..vhi holds it, the one whose vctrl lies nearest vmid."""
-    from scipy.optimize import brentq
-
-    found = []
-    for band in parts.tuning.bands:
-        low, high = (parts.tuning.f(band, v, parts.temp) for v in (parts.vlo, parts.vhi))
-        if low <= target <= high:
-            v = brentq(lambda v: parts.tuning.f(band, v, parts.temp) - target, parts.vlo, parts.vhi, xtol=1e-7)
-            found.append((abs(v - parts.vmid), band, v))
-    if not found:
-        raise NoiseError(f"no band of the tuning holds {target / 1e9:g} GHz within vlo..vhi at {parts.temp:g} C")
-    _, band, v = min(found)
-    return band, v
 
 
 def _run_with_guesses(make):
@@ -588,11 +464,11 @@ def jitter_figures(corner, parts, folder, log=print, jobs=2, loop_gain=None, n=N
     """The phase noise at 5 GHz by source and its rms jitter over 10 kHz to 100 MHz at one
     corner point (corner: the netlist of bias, v2i, ring, ladder, tspc2, outbuf, cp, ugb; parts:
     the corner's measured loop). loop_gain(parts, band, vctrl, n, f_hz) is the open loop,
-    dewfall.loopmodel.loop_gain by default; parameters names the noise parameters in the log.
+    dewfall.model.loopmodel.loop_gain by default; parameters names the noise parameters in the log.
     Returns Figures; raises NoiseError or SpiceError."""
     if loop_gain is None:
         try:
-            from dewfall.loopmodel import loop_gain
+            from dewfall.model.loopmodel import loop_gain
         except ImportError as error:
             raise NoiseError(f"no open loop to shape the noise with: {error}") from None
     corner = dataclasses.replace(corner, folder=Path(folder))
@@ -794,10 +670,10 @@ def scaled_flicker_header(header_text, factor, folder):
 def point_corner(run_folder, folder, header=None):
     """(corner, parts) of a blocks bench's point from its folder (header.spice, cells.spice,
     parts.json), to run in folder, with another header if given."""
-    from dewfall import blocks
+    from dewfall import loopparts
 
     run_folder, folder = Path(run_folder).resolve(), Path(folder).resolve()
-    parts = blocks.load_parts(run_folder / "parts.json")[0]
+    parts = loopparts.load_parts(run_folder / "parts.json")[0]
     header_path = run_folder / "header.spice"
     text = header_path.read_text()
     process = re.search(r"(?im)^\.include\s.*7nm_(\w+)\.pm", text)

@@ -251,3 +251,24 @@ def run_many(decks, workers=None, keep_going=False):
     if failed and not keep_going:
         raise SpiceError(str(failed[0]) + (f"; {len(failed) - 1} more of {len(decks)} runs failed" if len(failed) > 1 else ""))
     return results
+
+
+def _timed_run(deck):
+    start = time.monotonic()
+    text = run(deck)
+    return text, time.monotonic() - start
+
+
+def run_timed(decks, workers):
+    """Run the decks on threads; [(log, seconds)] in order. All run, then the first failure raises."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers, len(decks)))) as pool:
+        futures = [pool.submit(_timed_run, deck) for deck in decks]
+        results, failed = [], []
+        for deck, future in zip(decks, futures):
+            try:
+                results.append(future.result())
+            except SpiceError as error:
+                failed.append(f"{deck.name}: {error}")
+    if failed:
+        raise SpiceError("; ".join(failed))
+    return results

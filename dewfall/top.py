@@ -17,6 +17,12 @@ LPF = Path(__file__).resolve().parents[1] / "analog" / "lpf.sp"
 # above and below as data.
 LOGIC_INPUTS = {"div": 2, "lock_sample": 3, "above": 3, "below": 3}
 
+# Bistable nodes with no preferred state at DC: the comparators' SR latches and the sampler's
+# slave latch. The operating point is given a state, and 1 GOhm from every node (rshunt) keeps
+# the matrix from going singular at the latches' metastable points.
+LATCH_IC = "v(above)=0 v(xpll.above_n)={vdd} v(below)=0 v(xpll.below_n)={vdd}"
+LATCH_NODESET = ".nodeset v(xpll.xsmp.s)=0"
+
 
 def _joined(text):
     """The netlist's lines with '+' continuations joined."""

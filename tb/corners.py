@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dewfall.params import BANDS, LoopParts, Tuning
+from dewfall.model.params import BANDS, LoopParts, Tuning
 
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 

@@ -2,8 +2,8 @@
 
 from cocotb.triggers import ReadOnly, Timer
 
-from dewfall.ctrl import CTRL, STATUS
-from dewfall.signals import Controls
+from dewfall.model.ctrl import CTRL, STATUS
+from dewfall.model.signals import Controls
 
 FS = 1e15
 START_FS = 10_000_000          # plant time 0 is 10 ns into the simulation

@@ -6,9 +6,9 @@ import os
 
 import cocotb
 
-from dewfall.ctrl import CTRL, Controller, ctrl_word
-from dewfall.signals import NSEL
-from dewfall.timemodel import Plant
+from dewfall.model.ctrl import CTRL, Controller, ctrl_word
+from dewfall.model.signals import NSEL
+from dewfall.model.timemodel import Plant
 from harness import Loop
 from corners import corner_parts, tuning_source
 
@@ -34,7 +34,7 @@ class Case:
         self.loop = Loop(dut, self.plant, self.ctrl, self.log, stuck_level=stuck[0] if stuck else None)
         self.history = []          # (period, outputs standing after it)
         self.events = [0]          # indices into outputs() after the start, a write or a reset
-        self.log(f"case {name}: time model (dewfall.timemodel.Plant) on {tuning_source(parts.corner)}, "
+        self.log(f"case {name}: time model (dewfall.model.timemodel.Plant) on {tuning_source(parts.corner)}, "
                  f"N = {n}, f_ref = {1e-6 / self.plant.t_ref:.2f} MHz, {mode} mode")
 
     def log(self, text):

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from dewfall import blocks, loopmodel, margin, measure, spice
-from dewfall.params import LoopParts, Tuning
+from dewfall import blocks, loopparts, margin, measure, spice
+from dewfall.model import loopmodel
+from dewfall.model.params import LoopParts, Tuning
 
 DECK = """* a deck
 .control
@@ -59,13 +60,13 @@ def test_fourier_amplitude_refuses_a_bad_window():
 
 def test_fit_branches_recovers_the_loads():
     f = np.logspace(5, 8.7, 75)
-    y = blocks.branch_admittance(f, 0.35e-12, 100e3, 0.2e-12, 2e-9)
-    (shunt, r, c, g), error = blocks.fit_branches(f, y)
+    y = loopparts.branch_admittance(f, 0.35e-12, 100e3, 0.2e-12, 2e-9)
+    (shunt, r, c, g), error = loopparts.fit_branches(f, y)
     assert error < 1e-4
     assert (shunt, r, c) == pytest.approx((0.35e-12, 100e3, 0.2e-12), rel=0.01)
     # the filter itself: C2 beside R1 + C1
-    y = blocks.branch_admittance(f, 1.875e-12, 1.9e3, 45e-12)
-    (c2, r1, c1, _), error = blocks.fit_branches(f, y)
+    y = loopparts.branch_admittance(f, 1.875e-12, 1.9e3, 45e-12)
+    (c2, r1, c1, _), error = loopparts.fit_branches(f, y)
     assert error < 1e-4
     assert (c2, r1, c1) == pytest.approx((1.875e-12, 1.9e3, 45e-12), rel=0.01)
 
@@ -77,21 +78,21 @@ def test_fit_branches_takes_the_v2i_gate_as_shunt_capacitance():
     f = np.logspace(5, 8.3, 67)
     s = 2j * np.pi * f
     gate = 1 / (950 + 1 / (s * 11e-15))
-    y = s * 6.5e-15 + gate + blocks.branch_admittance(f, 0.0, 115e3, 232e-15, 16e-9)
-    (shunt, r, c, g), error = blocks.fit_branches(f, y)
-    assert error < blocks.FIT_TOLERANCE / 2
+    y = s * 6.5e-15 + gate + loopparts.branch_admittance(f, 0.0, 115e3, 232e-15, 16e-9)
+    (shunt, r, c, g), error = loopparts.fit_branches(f, y)
+    assert error < loopparts.FIT_TOLERANCE / 2
     assert shunt == pytest.approx(17.5e-15, rel=0.02)
     assert (r, c, g) == pytest.approx((115e3, 232e-15, 16e-9), rel=0.02)
 
 
 def test_fit_branches_refuses_garbage():
     f = np.logspace(5, 8, 40)
-    y = blocks.branch_admittance(f, 0.35e-12, 100e3, 0.2e-12)
+    y = loopparts.branch_admittance(f, 0.35e-12, 100e3, 0.2e-12)
     y[3] = np.nan
     with pytest.raises(measure.MeasureError):
-        blocks.fit_branches(f, y)
+        loopparts.fit_branches(f, y)
     with pytest.raises(measure.MeasureError):
-        blocks.fit_branches(f[:5], y[:5])
+        loopparts.fit_branches(f[:5], y[:5])
 
 
 def test_scale_table_interpolates_the_shape_and_the_temperature():
@@ -142,15 +143,15 @@ def test_read_sweep(tmp_path):
     volts = np.array([0.2, 0.25, 0.3])
     path = tmp_path / "pump_up.dat"
     path.write_text("v-sweep i(vset)\n0.2 1e-4\n0.25 1.01e-4\n0.3 1.02e-4\n")
-    assert blocks.read_sweep(path, volts) == pytest.approx([1e-4, 1.01e-4, 1.02e-4])
+    assert loopparts.read_sweep(path, volts) == pytest.approx([1e-4, 1.01e-4, 1.02e-4])
     path.write_text("v-sweep i(vset)\n0.2 1e-4\n0.25 1.01e-4\n")
     with pytest.raises(measure.MeasureError):
-        blocks.read_sweep(path, volts)
+        loopparts.read_sweep(path, volts)
     path.write_text("v-sweep i(vset)\n0.2 1e-4\n0.25 x\n0.3 1e-4\n")
     with pytest.raises(measure.MeasureError):
-        blocks.read_sweep(path, volts)
+        loopparts.read_sweep(path, volts)
     with pytest.raises(measure.MeasureError):
-        blocks.read_sweep(tmp_path / "none.dat", volts)
+        loopparts.read_sweep(tmp_path / "none.dat", volts)
 
 
 def write_pump_runs(folder, name, volts, currents):
@@ -160,22 +161,22 @@ def write_pump_runs(folder, name, volts, currents):
 
 
 def test_pump_runs_give_both_the_plain_and_the_boosted_currents(tmp_path):
-    volts = blocks.pump_volts(0.7)
+    volts = loopparts.pump_volts(0.7)
     up, dn = 100e-6 - 10e-6 * (volts - 0.35), 100e-6 + 10e-6 * (volts - 0.35)
     # i(vset) is into the holding source: UP flows out of it, DN into it
     currents = {"up": up, "dn": -dn, "up_boost": 1.2 * up, "dn_boost": -1.19 * dn, "idle": np.full(len(volts), 1e-10)}
     write_pump_runs(tmp_path, "pump_r1.00", volts, currents)
-    _, got_up, got_dn, ratio, leakage = blocks.pump_result(tmp_path, "pump_r1.00", volts, 0.7)
+    _, got_up, got_dn, ratio, leakage = loopparts.pump_result(tmp_path, "pump_r1.00", volts, 0.7)
     assert got_up == pytest.approx(tuple(up)) and got_dn == pytest.approx(tuple(dn))
     assert ratio == pytest.approx(1.195, abs=1e-3)
-    _, boost_up, boost_dn = blocks.boosted_result(tmp_path, "pump_r1.00", volts)
+    _, boost_up, boost_dn = loopparts.boosted_result(tmp_path, "pump_r1.00", volts)
     assert boost_up == pytest.approx(tuple(1.2 * up)) and boost_dn == pytest.approx(tuple(1.19 * dn))
     write_pump_runs(tmp_path, "pump_r1.00", volts, {"dn_boost": 1.19 * dn})
     with pytest.raises(measure.MeasureError, match="wrong sign"):
-        blocks.boosted_result(tmp_path, "pump_r1.00", volts)
+        loopparts.boosted_result(tmp_path, "pump_r1.00", volts)
     (tmp_path / "pump_r1.00_up_boost.dat").unlink()
     with pytest.raises(measure.MeasureError):
-        blocks.boosted_result(tmp_path, "pump_r1.00", volts)
+        loopparts.boosted_result(tmp_path, "pump_r1.00", volts)
 
 
 def test_ripple_top_names_the_comparators_it_is_given():
@@ -209,26 +210,26 @@ def test_worst_spur_picks_the_largest_in_either_order():
 
 def test_optional_reports_a_missing_module():
     assert blocks.optional("no_such_module_here", "f") is None
-    assert blocks.optional("loopmodel", "no_such_function") is None
-    assert blocks.optional("loopmodel", "sweep") is loopmodel.sweep
+    assert blocks.optional("model.loopmodel", "no_such_function") is None
+    assert blocks.optional("model.loopmodel", "sweep") is loopmodel.sweep
 
 
 def test_parts_round_trip(tmp_path):
     parts = spur_parts()
     pumps = {0.85: ((0.3, 0.4), (1.2e-4, 1.1e-4), (1.2e-4, 1.1e-4)), 1.0: ((0.3, 0.4), (1e-4, 1e-4), (1e-4, 1e-4))}
-    blocks.save_parts(tmp_path / "parts.json", parts, pumps, 1.15, 0.85)
-    back, pumps_back, rscale, cscale = blocks.load_parts(tmp_path / "parts.json")
+    loopparts.save_parts(tmp_path / "parts.json", parts, pumps, 1.15, 0.85)
+    back, pumps_back, rscale, cscale = loopparts.load_parts(tmp_path / "parts.json")
     assert (rscale, cscale) == (1.15, 0.85)
     assert pumps_back[0.85][1] == pumps[0.85][1]
     assert back.tuning.f(3, 0.4, 25.0) == pytest.approx(parts.tuning.f(3, 0.4, 25.0))
     assert (back.r1, back.c1, back.icp_up) == (parts.r1, parts.c1, parts.icp_up)
     with pytest.raises(measure.MeasureError, match="boosted"):
-        blocks.load_boosted(tmp_path / "parts.json")
+        loopparts.load_boosted(tmp_path / "parts.json")
     boosted = {factor: (volts, tuple(1.2 * x for x in up), tuple(1.2 * x for x in dn))
                for factor, (volts, up, dn) in pumps.items()}
-    blocks.save_parts(tmp_path / "parts.json", parts, pumps, 1.15, 0.85, boosted)
-    assert blocks.load_boosted(tmp_path / "parts.json")[0.85][2] == pytest.approx(boosted[0.85][2])
-    assert blocks.load_parts(tmp_path / "parts.json")[1][0.85][1] == pumps[0.85][1]
+    loopparts.save_parts(tmp_path / "parts.json", parts, pumps, 1.15, 0.85, boosted)
+    assert loopparts.load_boosted(tmp_path / "parts.json")[0.85][2] == pytest.approx(boosted[0.85][2])
+    assert loopparts.load_parts(tmp_path / "parts.json")[1][0.85][1] == pumps[0.85][1]
 
 
 def test_pfd_short_form_keeps_the_lock_point_and_bisection():

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from dewfall import ctrl, logic
-from dewfall.ctrl import CTRL, Controller, ctrl_word
-from dewfall.signals import Period
+from dewfall import logic
+from dewfall.model import ctrl
+from dewfall.model.ctrl import CTRL, Controller, ctrl_word
+from dewfall.model.signals import Period
 
 T_REF = 4e-9
 ROOT = Path(__file__).resolve().parents[1]

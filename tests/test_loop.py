@@ -517,31 +517,32 @@ def test_cycle_start_refuses_a_falling_fit():
 # ---------------------------------------------------------------- the model's agreement
 
 def stand_in(monkeypatch, name, module):
-    """Put a stand-in module where `from dewfall import name` finds it, imported or not."""
-    import dewfall
+    """Put a stand-in module where an import of dewfall.NAME finds it, imported or not."""
+    import dewfall.model
+    parent, _, leaf = f"dewfall.{name}".rpartition(".")
     monkeypatch.setitem(sys.modules, f"dewfall.{name}", module)
-    monkeypatch.setattr(dewfall, name, module, raising=False)
+    monkeypatch.setattr(sys.modules[parent], leaf, module, raising=False)
 
 
 def test_model_agreement_known_answer(monkeypatch):
     errors = np.array([150e-12, 100e-12, 60e-12, 30e-12, 10e-12])
-    model = types.ModuleType("dewfall.timemodel")
+    model = types.ModuleType("dewfall.model.timemodel")
     calls = []
 
     def phase_response(parts, band, n, v_start, v_c1, phase_start, cycles):
         calls.append((band, n, v_start, v_c1, phase_start, cycles))
         return errors + np.array([0, 0, 12e-12, 0, -5e-12])
     model.phase_response = phase_response
-    stand_in(monkeypatch, "timemodel", model)
+    stand_in(monkeypatch, "model.timemodel", model)
     pct, _ = loop.model_agreement("parts", 10, 0.37, 0.37, errors, print)
     assert pct == pytest.approx(100 * 12 / 100)        # peak after the start: 100 ps
     assert calls == [(10, 20, 0.37, 0.37, 150e-12, 5)]
 
 
 def test_model_agreement_refuses_a_short_response(monkeypatch):
-    model = types.ModuleType("dewfall.timemodel")
+    model = types.ModuleType("dewfall.model.timemodel")
     model.phase_response = lambda *args: np.zeros(3)
-    stand_in(monkeypatch, "timemodel", model)
+    stand_in(monkeypatch, "model.timemodel", model)
     with pytest.raises(measure.MeasureError):
         loop.model_agreement("parts", 10, 0.37, 0.37, np.full(5, 1e-12), print)
 
@@ -678,10 +679,10 @@ def test_lock_plot_needs_the_corner_header(tmp_path):
 
 
 def test_loop_parts_from_the_bench_and_the_blocks_measurements(monkeypatch, corner):
-    blocks = types.ModuleType("dewfall.blocks")
-    blocks.pump_currents = lambda corner, folder, log: ((0.3, 0.4), (99e-6, 98e-6), (100e-6, 101e-6), 2.0, 1e-10)
-    blocks.vctrl_branches = lambda corner, folder, log: (30e-15, 200e3, 0.1e-12)
-    stand_in(monkeypatch, "blocks", blocks)
+    loopparts = types.ModuleType("dewfall.loopparts")
+    loopparts.pump_currents = lambda corner, folder, log: ((0.3, 0.4), (99e-6, 98e-6), (100e-6, 101e-6), 2.0, 1e-10)
+    loopparts.vctrl_branches = lambda corner, folder, log: (30e-15, 200e3, 0.1e-12)
+    stand_in(monkeypatch, "loopparts", loopparts)
     coefficients = (4e9, 6e9, 2e9, -1e9)          # f = 4 + 6 v + 2 v^2 - v^3 GHz
     parts = loop.loop_parts(corner, 10, coefficients, 0.35, {"vlo": 0.25, "vmid": 0.35, "vhi": 0.45},
                             60e-12, print)

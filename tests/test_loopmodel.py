@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from dewfall import loopmodel
-from dewfall.params import LoopParts, Tuning
+from dewfall.model import loopmodel
+from dewfall.model.params import LoopParts, Tuning
 
 N = 20
 R1, C1, KV = 1.9e3, 45e-12, 6e9

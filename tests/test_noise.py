@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dewfall import noise, params, spice
+from dewfall import noise, spice
+from dewfall.model import jitter, params
 
 BOLTZMANN = 1.380649e-23
 
@@ -14,24 +15,24 @@ BOLTZMANN = 1.380649e-23
 # ---------------------------------------------------------------- integration
 
 def test_flat_phase_noise_has_its_closed_form_jitter():
-    f = noise.offset_grid()
-    jitter = noise.jitter_rms(f, np.full(len(f), -100.0), 5e9)
+    f = jitter.offset_grid()
+    rms = jitter.jitter_rms(f, np.full(len(f), -100.0), 5e9)
     expected = math.sqrt(2 * 1e-10 * (1e8 - 1e4)) / (2 * math.pi * 5e9)
-    assert jitter == pytest.approx(expected, rel=1e-9)
-    assert jitter == pytest.approx(4.5013e-12, rel=1e-4)
+    assert rms == pytest.approx(expected, rel=1e-9)
+    assert rms == pytest.approx(4.5013e-12, rel=1e-4)
 
 
 def test_power_laws_integrate_exactly_on_a_coarse_grid():
     f = np.array([1e4, 1e5, 1e6, 1e8])
-    assert noise.integrate_power_law(f, 1e-3 / f ** 2) == pytest.approx(1e-3 * (1 / 1e4 - 1 / 1e8), rel=1e-9)
-    assert noise.integrate_power_law(f, 2.0 / f) == pytest.approx(2.0 * math.log(1e4), rel=1e-9)
+    assert jitter.integrate_power_law(f, 1e-3 / f ** 2) == pytest.approx(1e-3 * (1 / 1e4 - 1 / 1e8), rel=1e-9)
+    assert jitter.integrate_power_law(f, 2.0 / f) == pytest.approx(2.0 * math.log(1e4), rel=1e-9)
 
 
 def test_only_the_band_is_integrated():
     f = np.logspace(3, 9, 121)
     inside = (f >= 1e4) & (f <= 1e8)
     l_dbc = np.where(inside, -100.0, -40.0)
-    assert noise.jitter_rms(f, l_dbc, 5e9) == pytest.approx(4.5013e-12, rel=1e-4)
+    assert jitter.jitter_rms(f, l_dbc, 5e9) == pytest.approx(4.5013e-12, rel=1e-4)
 
 
 @pytest.mark.parametrize("f, l_dbc", [
@@ -40,15 +41,15 @@ def test_only_the_band_is_integrated():
     (np.logspace(4, 8, 41), np.r_[np.full(40, -100.0), np.nan]),
 ])
 def test_a_spectrum_that_misses_the_band_or_is_garbled_fails(f, l_dbc):
-    with pytest.raises(noise.NoiseError):
-        noise.jitter_rms(f, l_dbc, 5e9)
+    with pytest.raises(jitter.NoiseError):
+        jitter.jitter_rms(f, l_dbc, 5e9)
 
 
 def test_negative_or_unsorted_psd_fails():
-    with pytest.raises(noise.NoiseError):
-        noise.integrate_power_law([1e4, 1e5], [1e-10, -1e-10])
-    with pytest.raises(noise.NoiseError):
-        noise.integrate_power_law([1e5, 1e4], [1e-10, 1e-10])
+    with pytest.raises(jitter.NoiseError):
+        jitter.integrate_power_law([1e4, 1e5], [1e-10, -1e-10])
+    with pytest.raises(jitter.NoiseError):
+        jitter.integrate_power_law([1e5, 1e4], [1e-10, 1e-10])
 
 
 # ---------------------------------------------------------------- impulse sensitivity
@@ -163,7 +164,7 @@ def test_ring_psd_known_answer():
     gamma = np.full(k, 3e12)
     flicker = np.tile((1e-20 / f)[None, None, :], (k, 1, 1))
     white = np.full((k, 2), 4e-22)
-    psd = noise.ring_phase_psd(f, gamma, flicker, white)
+    psd = jitter.ring_phase_psd(f, gamma, flicker, white)
     expected = 3 * (3e12 ** 2 * 1e-20 / f + 3e12 ** 2 * 4e-22) / (2 * np.pi * f) ** 2
     assert np.allclose(psd, expected, rtol=1e-12)
 
@@ -174,9 +175,9 @@ def test_a_sensitivity_of_zero_mean_does_not_upconvert_flicker():
     theta = 2 * np.pi * np.arange(k) / k
     gamma = 3e12 * np.sin(theta)
     flicker = np.full((k, 1, 1), 1e-16)
-    psd = noise.ring_phase_psd(f, gamma, flicker, np.zeros((k, 1)))
+    psd = jitter.ring_phase_psd(f, gamma, flicker, np.zeros((k, 1)))
     assert psd[0] == pytest.approx(0.0, abs=1e-30)
-    white = noise.ring_phase_psd(f, gamma, np.zeros((k, 1, 1)), np.full((k, 1), 1e-22))
+    white = jitter.ring_phase_psd(f, gamma, np.zeros((k, 1, 1)), np.full((k, 1), 1e-22))
     assert white[0] == pytest.approx(3 * 0.5 * 9e24 * 1e-22 / (2 * np.pi * 1e4) ** 2, rel=1e-9)
 
 
@@ -185,16 +186,16 @@ def test_devices_add_as_independent_processes():
     gamma = np.array([1e12, -1e12])
     # one device noisy while gamma is positive, another while it is negative
     flicker = np.array([[[1e-20], [0.0]], [[0.0], [1e-20]]])
-    psd = noise.ring_phase_psd(f, gamma, flicker, np.zeros((2, 1)))
+    psd = jitter.ring_phase_psd(f, gamma, flicker, np.zeros((2, 1)))
     expected = 3 * 2 * (0.5 * 1e12 * 1e-10) ** 2 / (2 * np.pi * 1e5) ** 2
     assert psd[0] == pytest.approx(expected, rel=1e-12)
 
 
 def test_ring_psd_refuses_wrong_shapes():
-    with pytest.raises(noise.NoiseError):
-        noise.ring_phase_psd([1e4], np.ones(4), np.ones((3, 1, 1)), np.ones((4, 1)))
-    with pytest.raises(noise.NoiseError):
-        noise.ring_phase_psd([1e4], np.ones(4), np.ones((4, 1, 1)), -np.ones((4, 1)))
+    with pytest.raises(jitter.NoiseError):
+        jitter.ring_phase_psd([1e4], np.ones(4), np.ones((3, 1, 1)), np.ones((4, 1)))
+    with pytest.raises(jitter.NoiseError):
+        jitter.ring_phase_psd([1e4], np.ones(4), np.ones((4, 1, 1)), -np.ones((4, 1)))
 
 
 # ---------------------------------------------------------------- the loop's shaping
@@ -211,7 +212,7 @@ def type2_loop(icp=100e-6, r1=1.9e3, c1=45e-12, c2=1.875e-12, kv=6e9, n=20):
 def test_closed_loop_at_very_low_and_very_high_offsets():
     gain = type2_loop()
     f = np.array([1e2, 1e10])
-    at_oscillator, at_input = noise.closed_loop(gain(f), 20)
+    at_oscillator, at_input = jitter.closed_loop(gain(f), 20)
     assert at_oscillator[0] < 1e-8                      # the loop tracks out oscillator noise
     assert at_input[0] == pytest.approx(400, rel=1e-4)  # N^2 of input noise passes
     assert at_oscillator[1] == pytest.approx(1, rel=1e-3)
@@ -219,19 +220,19 @@ def test_closed_loop_at_very_low_and_very_high_offsets():
 
 
 def test_closed_loop_refuses_a_broken_loop():
-    with pytest.raises(noise.NoiseError):
-        noise.closed_loop([np.nan], 20)
+    with pytest.raises(jitter.NoiseError):
+        jitter.closed_loop([np.nan], 20)
 
 
 def test_edge_floor_holds_the_variance_of_two_edges():
     sigma, f_ref = 100e-15, 250e6
-    psd = noise.edge_floor_psd(np.array([1e4, 1e8]), sigma, f_ref)
+    psd = jitter.edge_floor_psd(np.array([1e4, 1e8]), sigma, f_ref)
     timing = psd[0] / (2 * np.pi * f_ref) ** 2
     assert timing * f_ref / 2 == pytest.approx(2 * sigma ** 2, rel=1e-12)
 
 
 def test_frequency_noise_to_phase():
-    assert noise.frequency_noise_to_phase([1e6], [4e6])[0] == pytest.approx(4e-6)
+    assert jitter.frequency_noise_to_phase([1e6], [4e6])[0] == pytest.approx(4e-6)
 
 
 # ---------------------------------------------------------------- lock point
@@ -246,14 +247,14 @@ def make_parts(bands, rows):
 def test_lock_point_takes_the_band_nearest_vmid(order):
     bands = [9, 10][::order]
     rows = [[4.6e9, 4.9e9, 5.2e9], [4.85e9, 5.15e9, 5.45e9]][::order]
-    band, v = noise.lock_point(make_parts(bands, rows))
+    band, v = jitter.lock_point(make_parts(bands, rows))
     assert band == 9                                   # 5 GHz 0.033 V from vmid, against 0.050 V in band 10
     assert make_parts(bands, rows).tuning.f(band, v, 25.0) == pytest.approx(5e9, rel=1e-6)
 
 
 def test_lock_point_without_a_holding_band_fails():
-    with pytest.raises(noise.NoiseError):
-        noise.lock_point(make_parts([3], [[3e9, 3.2e9, 3.4e9]]))
+    with pytest.raises(jitter.NoiseError):
+        jitter.lock_point(make_parts([3], [[3e9, 3.2e9, 3.4e9]]))
 
 
 # ---------------------------------------------------------------- files and runs
@@ -297,7 +298,7 @@ def test_plot_writes_a_png_and_needs_spectra(tmp_path):
     result = noise.Figures(jitter_rms_ps=1.0, **{f"jitter_{source}_ps": 0.1 for source in noise.SOURCES})
     with pytest.raises(noise.NoiseError):
         noise.plot(tmp_path / "x.png", result)
-    f = noise.offset_grid()
+    f = jitter.offset_grid()
     result.spectra = {"offsets": f, "sources": {source: -100 - 20 * np.log10(f / 1e4) for source in noise.SOURCES},
                       "total": -95 - 20 * np.log10(f / 1e4), "ring_free": -90 - 30 * np.log10(f / 1e4),
                       "label": "test; estimate"}
@@ -404,7 +405,7 @@ def test_scaled_flicker_moves_a_finfets_flicker_and_not_its_white_noise(kit_mode
 
 
 def test_point_corner_reads_a_blocks_point(tmp_path):
-    from dewfall import blocks
+    from dewfall import loopparts
 
     point = tmp_path / "ss_temp_110"
     point.mkdir()
@@ -412,7 +413,7 @@ def test_point_corner_reads_a_blocks_point(tmp_path):
                                          ".param rscale=1.15\n.param cscale=1.15\n.param cwire=1.5e-16\n")
     (point / "cells.spice").write_text("* cells\n")
     parts = make_parts([10], [[4.6e9, 5e9, 5.4e9]])
-    blocks.save_parts(point / "parts.json", parts, {}, 1.15, 1.15)
+    loopparts.save_parts(point / "parts.json", parts, {}, 1.15, 1.15)
     corner, read = noise.point_corner(point, tmp_path / "run", header="* scaled\n")
     assert (corner.process, corner.vdd, corner.temp) == ("ss", 0.7, 25.0)
     assert corner.params == {"rscale": 1.15, "cscale": 1.15, "cwire": 1.5e-16}

@@ -5,17 +5,17 @@ import math
 import numpy as np
 import pytest
 
-from dewfall import scenarios
-from dewfall.params import Tuning
-from dewfall.signals import HSEL, NSEL, Controls
-from dewfall.timemodel import Plant
+from dewfall.model import scenarios
+from dewfall.model.params import Tuning
+from dewfall.model.signals import HSEL, NSEL, Controls
+from dewfall.model.timemodel import Plant
 from test_timemodel import T_REF, lock_voltage, typical_parts
 
 
 class StandIn:
     """Just enough of the logic's sequence to close the loop: precharge at vmid, the counting
     search, the verify count at vhi, the hand-over, tracking by the comparators and lock from the
-    sampler. Not the logic's reference: that is dewfall.ctrl."""
+    sampler. Not the logic's reference: that is dewfall.model.ctrl."""
 
     def __init__(self, n=20, mode="search", preset_band=8, precharge=50, track=True):
         self.n = n

@@ -5,9 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from dewfall.params import LoopParts, Tuning
-from dewfall.signals import HSEL, NSEL, Controls
-from dewfall.timemodel import Plant
+from dewfall.model.params import LoopParts, Tuning
+from dewfall.model.signals import HSEL, NSEL, Controls
+from dewfall.model.timemodel import Plant
 
 T_REF = 4e-9
 KV_PER_F = 1.25

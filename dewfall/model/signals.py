@@ -1,8 +1,8 @@
 """The signals between the control logic and the analog loop, one reference period at a time.
 
-The time model (dewfall.timemodel.Plant) takes the logic's outputs for a period and returns what
+The time model (dewfall.model.timemodel.Plant) takes the logic's outputs for a period and returns what
 the analog side shows the logic over that period. The Python reference of the logic
-(dewfall.ctrl.Controller) and the RTL under cocotb both sit on the other side of this pair.
+(dewfall.model.ctrl.Controller) and the RTL under cocotb both sit on the other side of this pair.
 """
 
 import dataclasses

@@ -7,7 +7,7 @@ from math import expm1
 
 import numpy as np
 
-from dewfall.signals import HSEL, N_OF_NSEL, NSEL, Controls, Period
+from dewfall.model.signals import HSEL, N_OF_NSEL, NSEL, Controls, Period
 
 TAP_NAMES = {code: name for name, code in HSEL.items()}
 SETTLE_DECADES = math.log(100.0)   # the buffer bench times a hold step to 1 % of its size

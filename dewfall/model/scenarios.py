@@ -3,7 +3,7 @@ time from power-up, and the temperature ramps, the last two with the logic's Pyt
 
 import math
 
-from dewfall.timemodel import Plant, phase_response  # noqa: F401  (the loop bench's comparison)
+from dewfall.model.timemodel import Plant, phase_response  # noqa: F401  (the loop bench's comparison)
 
 T_LOCK_MAX = 5e-6          # a start that has not locked by then never counts as locked
 BAND_STEP_HOLD = 300e-9    # frequency error is not judged this long after a band step
@@ -12,7 +12,7 @@ RAMP_LEAD = 1e-6           # locked this long at the start temperature (tracking
 
 
 def default_controller():
-    from dewfall.ctrl import Controller
+    from dewfall.model.ctrl import Controller
     return Controller
 
 

@@ -1,6 +1,6 @@
 """Python reference of the control logic, flop for flop with rtl/dewfall_ctrl.sv."""
 
-from dewfall.signals import NSEL, Controls
+from dewfall.model.signals import NSEL, Controls
 
 # modes (CTRL[1:0])
 PRESET, SEARCH, TRACK, HOLD = 0, 1, 2, 3
