@@ -11,7 +11,7 @@ import scipy.optimize
 from dewfall import blocks, measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-FIXTURES = Path(__file__).resolve().parent / "fixtures"
+CASES = Path(__file__).resolve().parent / "cases"
 
 HEADER = """* stand-in corner: the kit's typical models at 25 C
 .include "{models}"
@@ -57,13 +57,13 @@ def build(deck, netlist_text, models, folder):
     return blocks.block_deck(corner, deck, folder / "run")
 
 
-def deck_run(deck, fixture, params, models, folder, cells=()):
-    """The deck with the stand-ins of tests/fixtures/FIXTURE, their PARAMS and the project's
+def deck_run(deck, case, params, models, folder, cells=()):
+    """The deck with the stand-ins of tests/cases/CASE, their PARAMS and the project's
     CELLS as its netlist."""
-    key = (deck, fixture, tuple(sorted(params.items())), tuple(cells))
+    key = (deck, case, tuple(sorted(params.items())), tuple(cells))
     if key not in RUNS:
         text = "".join(f".param {name}={value}\n" for name, value in params.items())
-        text += (FIXTURES / fixture).read_text()
+        text += (CASES / case).read_text()
         text += "".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in cells)
         built = build(deck, text, models, folder)
         error = None
@@ -176,7 +176,7 @@ def test_ugb_hold_with_a_slow_tail_fails(tmp_path, kit_models):
 
 def test_ugb_without_the_buffer_fails(tmp_path, kit_models):
     params = ".param standin_tau_up=20n standin_tau_down=20n standin_gain=1 standin_tail=0\n"
-    text = (FIXTURES / "ugb_standin.sp").read_text()
+    text = (CASES / "ugb_standin.sp").read_text()
     built = build("ugb", params + text[:text.index(".subckt ugb ")], kit_models, tmp_path)
     with pytest.raises(spice.SpiceError):
         spice.run(built)
@@ -242,7 +242,7 @@ def test_pfd_first_guess_changes_no_threshold(tmp_path, kit_models):
     log = (tmp_path / "run" / "pfd.log").read_text(errors="replace")
     assert log.count("Doing analysis at TEMP") == 5
 
-    text = (FIXTURES / "pfd_standin.sp").read_text()
+    text = (CASES / "pfd_standin.sp").read_text()
     built = build("pfd", ".param standin_delay_up=21e-12\n.param standin_delay_dn=22e-12\n" + text, kit_models,
                   tmp_path / "whole")
     for guess in ('set guess = "$&guess_ps"', "set guess = $ths"):
