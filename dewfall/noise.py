@@ -721,7 +721,9 @@ def kit_startup(folder):
     (as the command writes it for its benches), in folder; a start-up file already set stays."""
     if os.environ.get("SPICE_USERINIT_DIR"):
         return
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not os.environ.get("PDK_ROOT"):
+        raise NoiseError("PDK_ROOT is not set: the runs outside the sign-off command need the ASAP7 kit")
+    osdi = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     if not osdi.is_file():
         raise NoiseError(f"the kit's FinFET model is not at {osdi} (PDK_ROOT)")
     folder = Path(folder).resolve()

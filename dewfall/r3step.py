@@ -59,7 +59,9 @@ def corner_at(name, temp, folder):
     cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "loop")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    pdk = Path(os.environ.get("PDK_ROOT", "")) / "asap7"
+    if not os.environ.get("PDK_ROOT"):
+        raise spice.SpiceError("PDK_ROOT is not set: the run needs the ASAP7 kit")
+    pdk = Path(os.environ["PDK_ROOT"]) / "asap7"
     if not (pdk / "models" / "osdi" / "bsimcmg.osdi").is_file():
         raise spice.SpiceError(f"no ASAP7 kit under PDK_ROOT ({pdk})")
     params = entry["params"]

@@ -9,15 +9,27 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+
+class KitError(RuntimeError):
+    """The ASAP7 kit is not where PDK_ROOT says, or PDK_ROOT is unset."""
+
+
+def kit_files():
+    """(OSDI model, typical model cards) of the ASAP7 kit under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: the tests that simulate need the ASAP7 kit")
+    kit = Path(root) / "asap7" / "models"
+    osdi, models = kit / "osdi" / "bsimcmg.osdi", kit / "ngspice" / "7nm_TT.pm"
+    if not (osdi.is_file() and models.is_file()):
+        raise KitError(f"the ASAP7 kit is not under {root} (PDK_ROOT)")
+    return osdi, models
 
 
 @pytest.fixture
 def kit_models(tmp_path, monkeypatch):
     """The kit's model file, with ngspice loading the FinFETs' OSDI model in this test."""
-    osdi = PDK / "models" / "osdi" / "bsimcmg.osdi"
-    models = PDK / "models" / "ngspice" / "7nm_TT.pm"
-    assert osdi.is_file() and models.is_file(), f"the kit is not under {PDK}"
+    osdi, models = kit_files()
     init = tmp_path / "init"
     init.mkdir()
     (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")

@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -306,7 +305,6 @@ def test_plot_writes_a_png_and_needs_spectra(tmp_path):
     assert (tmp_path / "x.png").stat().st_size > 1000
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed for this run")
 def test_filter_deck_gives_r1_thermal_noise(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text(".temp 25\n.param vdd=0.7 rscale=1 cscale=1 cwire=1.5e-16\n")
@@ -446,6 +444,14 @@ def test_kit_startup_outside_the_sign_off_command(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "none"))
     with pytest.raises(noise.NoiseError, match="PDK_ROOT"):
         noise.kit_startup(tmp_path / "spice")
+
+
+def test_kit_startup_refuses_without_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(noise.NoiseError, match="PDK_ROOT is not set"):
+        noise.kit_startup(tmp_path / "spice")
+    assert not (tmp_path / "spice").exists()
 
 
 def test_v2i_keeps_the_dc_point_and_kv_of_the_x16_design(kit_models, tmp_path):

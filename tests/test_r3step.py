@@ -107,3 +107,15 @@ def test_a_long_sampler_high_outside_the_hold_loses_lock():
     figures = r3step.step_figures(data, VDD, refs[0] - PERIOD / 2, refs[before] - PERIOD + 60e-12, PERIOD)
     assert figures["sampler_longest_outside_hold"] >= r3step.LOSS_CYCLES
     assert figures["lock_holds"] == 0
+
+
+def test_corner_refused_without_pdk_root(tmp_path, monkeypatch):
+    """A kit in the working folder is not taken for the one PDK_ROOT names."""
+    kit = tmp_path / "asap7" / "models" / "osdi"
+    kit.mkdir(parents=True)
+    (kit / "bsimcmg.osdi").write_text("")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT is not set"):
+        r3step.corner_at("ss", 110.0, tmp_path / "run")

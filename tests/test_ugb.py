@@ -1,6 +1,9 @@
 """Tests of the unity-gain buffer's and the hold shunt's own sizes on the kit's transistors."""
 
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -211,14 +214,53 @@ def test_hold_boost_of_a_sink_alone_moves_the_level(tmp_path, kit_models):
     assert min(found["error_lo"], found["error_hi"]) < -1e-3, found
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the input pair of 32 one-fin units leaves the tail 0.48 of "
+class CircuitMiss(AssertionError):
+    """The circuit missed a figure that it is held to: the one failure a listed miss expects."""
+
+
+# A missing simulator or kit, a deck that does not parse or a changed netlist raises another error,
+# so the listed miss fails on it instead of reading as expected.
+@pytest.mark.xfail(strict=True, raises=CircuitMiss,
+                   reason="listed miss: the input pair of 32 one-fin units leaves the tail 0.48 of "
                    "its current at vlo, ss, -20 C; the hold settles within its 120 ns there with the shunt "
                    "closed (105 ns), and the wider pair that kept the tail was taken back for the second R-C "
                    "branch its gates put on vctrl")
 def test_tail_keeps_its_current_at_vlo_when_cold(tmp_path, kit_models):
     found = hold_points(tmp_path, kit_models, (ROOT / "analog" / "ugb.sp").read_text())
     assert 6e-6 < found["tail_hi"] < 10e-6, found
-    assert found["tail_lo"] > 0.6 * found["tail_hi"], found
+    if not found["tail_lo"] > 0.6 * found["tail_hi"]:
+        raise CircuitMiss(f"the tail holding vlo carries {found['tail_lo'] / found['tail_hi']:.2f} of its current "
+                          f"holding vhi: {found}")
+
+
+def listed_miss(environment):
+    """pytest on the listed miss alone in a child process: (exit code, its output)."""
+    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                          f"{ROOT / 'tests' / 'test_ugb.py'}::test_tail_keeps_its_current_at_vlo_when_cold"],
+                         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    return run.returncode, run.stdout + run.stderr
+
+
+def test_listed_miss_without_ngspice_fails():
+    folders = [folder for folder in os.environ["PATH"].split(os.pathsep)
+               if folder and not os.access(Path(folder) / "ngspice", os.X_OK)]
+    code, output = listed_miss(dict(os.environ, PATH=os.pathsep.join(folders)))
+    assert code == 1 and "1 failed" in output and "xfailed" not in output, output
+    assert "ngspice is not on the path" in output, output
+
+
+def test_listed_miss_without_the_kit_fails():
+    environment = dict(os.environ)
+    environment.pop("PDK_ROOT", None)
+    code, output = listed_miss(environment)
+    assert code == 1 and "1 error" in output and "xfailed" not in output, output
+    assert "PDK_ROOT is not set" in output, output
+
+
+def test_kit_fixture_refuses_without_pdk_root(request, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT is not set"):
+        request.getfixturevalue("kit_models")
 
 
 def test_blocks_log_says_what_the_precharge_row_reads():
