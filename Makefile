@@ -29,7 +29,14 @@ export TMPDIR := /tmp
 
 all: test
 
-pytest:
+# The Python packages of requirements.txt, installed on first use and again when it changes.
+PACKAGES := build/requirements.stamp
+$(PACKAGES): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # Every point of the run starts at once (-j above the run's 25 points), so that the loop bench's
@@ -39,51 +46,51 @@ pytest:
 # may start as many runs as there are cores (DEWFALL_JOBS). Each run's CPU time goes to
 # build/ngspice-cost.tsv (python3 -m dewfall.cost sums it).
 CORES := $(shell nproc)
-signoff:
+signoff: $(PACKAGES)
 	mkdir -p build && rm -f build/ngspice-cost.tsv
 	DEWFALL_COST=$(CURDIR)/build/ngspice-cost.tsv DEWFALL_JOBS=$(CORES) DEWFALL_CORES=$(CORES) \
 	  DEWFALL_RESERVED=0 signoff run -j 32 $(CONFIG)
 
 # The tests run beside the sign-off run: the block decks' failing-input tests take about five
 # minutes of ngspice on one core.
-test:
+test: $(PACKAGES)
 	$(MAKE) --no-print-directory -j 2 pytest signoff
 
-loop:
+loop: $(PACKAGES)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-search:
+search: $(PACKAGES)
 	DEWFALL_SEARCH=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
-osc:
+osc: $(PACKAGES)
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
-logic:
+logic: $(PACKAGES)
 	signoff sim $(CONFIG) logic
 
-flow:
+flow: $(PACKAGES)
 	$(PYTHON) -m dewfall.flow build/flow
 
-bench:
+bench: $(PACKAGES)
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
-plots:
+plots: $(PACKAGES)
 	$(PYTHON) -m dewfall.plots
 
-crossings:
+crossings: $(PACKAGES)
 	$(PYTHON) -m dewfall.crossings --jobs 2
 
-flicker:
+flicker: $(PACKAGES)
 	$(PYTHON) -m dewfall.noise flicker $(POINT) build/flicker
 
-phase-noise:
+phase-noise: $(PACKAGES)
 	$(PYTHON) -m dewfall.noise plot $(POINT) doc/plots/phase_noise_$(CORNER).png build/phase_noise_$(CORNER)
 
-wires2:
+wires2: $(PACKAGES)
 	$(PYTHON) -m dewfall.wires2 run --jobs 2
 	$(PYTHON) -m dewfall.wires2 table build/signoff/dewfall/spec doc/wires2.md
 
-r3step:
+r3step: $(PACKAGES)
 	mkdir -p build/r3step
 	$(PYTHON) -m dewfall.r3step --corner ss --temp 110 --folder build/r3step > build/r3step/r3step.log 2>&1; \
 	  status=$$?; cat build/r3step/r3step.log; exit $$status

@@ -241,6 +241,11 @@ foreach n 16 20 24
   let tstop = (10.4 + 3 * $n + 2) * tper
   tran 0.5p $&tstop 0 1p
   let vh = 0.5 * v(vdd)[0]
+  * sentinels: a failed meas keeps the old value, and a vector that no meas made reads false in
+  * the tests below
+  foreach edge trel d1 d2 d3 c2 c3 h1 ha hb
+    let $edge = -1
+  end
   meas tran trel when v(rst)=$&vh fall=1
   * count the rising edges of div first, so that the edge measures below cannot fail
   let hi = v(div) gt vh
@@ -281,8 +286,11 @@ foreach n 16 20 24
     if dd gt 0.25
       let okall = 0
     end
-  else
-    let okall = 0
+  end
+  foreach edge trel d1 d2 d3 c2 c3 h1 ha hb
+    if $edge lt 0
+      let okall = 0
+    end
   end
 end
 print div_ratio_n16 div_ratio_n20 div_ratio_n24

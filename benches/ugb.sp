@@ -1,4 +1,4 @@
-* ugb bench: tracking across the window, hold settling between taps, precharge, hold shunt
+* ugb bench: figures of the unity-gain buffer and the hold shunt
 
 .csparam vddv={vdd}
 .csparam vlov={5*vdd/14}
@@ -136,8 +136,13 @@ let n = length(e)
 set npts = $&n
 let tmp = e[0]
 set tlo = $&tmp
-let tmp = e[4]
+* vmid is the middle of the 17 points, and the point read there must sit on vmid
+let k = (n-1)/2
+let tmp = e[k]
 set tmid = $&tmp
+let vc = v(vctrl)
+let tmp = abs(vc[k]-vmidv)
+set tmidoff = $&tmp
 let tmp = e[n-1]
 set thi = $&tmp
 let tmp = vecmax(abs(e))
@@ -182,7 +187,10 @@ alter rset 1e15
 alter rprobe 1e15
 tran 0.1n 3012n 0 0.5n
 let ok = 1
-if $npts < 9
+if $npts <> 17
+  let ok = 0
+end
+if $tmidoff > 1m
   let ok = 0
 end
 if $nleak < 9

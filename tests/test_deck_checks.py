@@ -91,8 +91,9 @@ R1, C1 = 1.9e3, 45e-12   # at tt
 WINDOW_NS = 600     # each tap is held this long
 
 
-def ugb(models, folder, up, down, gain=1.0, tail=0.0):
-    params = {"standin_tau_up": up, "standin_tau_down": down, "standin_gain": gain, "standin_tail": tail}
+def ugb(models, folder, up, down, gain=1.0, tail=0.0, track=0.0):
+    params = {"standin_tau_up": up, "standin_tau_down": down, "standin_gain": gain, "standin_tail": tail,
+              "standin_track": track}
     return deck_run("ugb", "ugb_standin.sp", params, models, folder, cells=("lpf", "ladder"))
 
 
@@ -160,6 +161,16 @@ def test_ugb_slower_precharge_reads_larger(tmp_path, kit_models):
     assert slow["precharge_ns"] > 1.5 * fast["precharge_ns"]
 
 
+def test_ugb_tracking_read_at_each_tap(tmp_path, kit_models):
+    """A buffer whose output runs 0.1 % above its input is 0.25, 0.35 and 0.45 mV off at vlo, vmid
+    and vhi: each figure is read at its own tap."""
+    found = ugb(kit_models, tmp_path, 20e-9, 20e-9, track=1e-3).clean()
+    assert found["track_mv_vlo"] == pytest.approx(0.25, abs=2e-3)
+    assert found["track_mv_vmid"] == pytest.approx(0.35, abs=2e-3)
+    assert found["track_mv_vhi"] == pytest.approx(0.45, abs=2e-3)
+    assert found["track_mv_worst"] == pytest.approx(0.45, abs=2e-3)
+
+
 def test_ugb_hold_that_stops_short_of_the_tap_fails(tmp_path, kit_models):
     """A hold at 0.99 of the tap ends 2.5 to 4.5 mV below it: the rising steps never come within
     1 mV, and the deck prints no figures."""
@@ -175,7 +186,7 @@ def test_ugb_hold_with_a_slow_tail_fails(tmp_path, kit_models):
 
 
 def test_ugb_without_the_buffer_fails(tmp_path, kit_models):
-    params = ".param standin_tau_up=20n standin_tau_down=20n standin_gain=1 standin_tail=0\n"
+    params = ".param standin_tau_up=20n standin_tau_down=20n standin_gain=1 standin_tail=0 standin_track=0\n"
     text = (CASES / "ugb_standin.sp").read_text()
     built = build("ugb", params + text[:text.index(".subckt ugb ")], kit_models, tmp_path)
     with pytest.raises(spice.SpiceError):
@@ -266,8 +277,8 @@ def test_pfd_threshold_below_half_delta_is_out_of_the_bracket(tmp_path, kit_mode
 
 # ---------------------------------------------------------------- div: count at f_test
 
-def div(models, folder, extra=0, late=0):
-    params = {"standin_extra": extra, "standin_late": late}
+def div(models, folder, extra=0, late=0, swing=1):
+    params = {"standin_extra": extra, "standin_late": late, "standin_swing": swing}
     return deck_run("div", "div_standin.sp", params, models, folder)
 
 
@@ -289,3 +300,13 @@ def test_div_count_starting_one_edge_late_fails(tmp_path, kit_models):
     found = div(kit_models, tmp_path, late=1).clean()
     assert found["div_offset_n20"] == pytest.approx(1, abs=0.2)
     assert found["count_ok_fmax"] == 0
+
+
+def test_div_count_with_the_half_rate_clock_under_threshold_fails(tmp_path, kit_models):
+    """The divide-by-two's output swings to 0.45 of vdd, under the deck's half-vdd threshold, and
+    the counter still counts it: div is right, but the start check's edges of that clock never
+    cross, so their measures fail and the count at f_test reads 0."""
+    run = div(kit_models, tmp_path, swing=0.45)
+    assert run.figures is not None, run.error
+    assert (run.figures["div_ratio_n16"], run.figures["div_ratio_n20"]) == pytest.approx((16, 20), abs=0.01)
+    assert run.figures["count_ok_fmax"] == 0
