@@ -6,8 +6,7 @@
 # make osc       the oscillator bench at typical
 # make bench B=x one bench at typical (ring, div, outbuf, osc, loop, blocks, margin, logic)
 # make logic     the logic bench (cocotb around the time model, Icarus reset test)
-# make flow      the logic through the stock ORFS flow, slack and route violations (build/flow),
-#                outside the sign-off run
+# make flow      the logic through the stock ORFS flow, slack and route violations (build/flow)
 # make plots     tuning curves and lock transient plots from fresh typical runs
 # make wires2    blocks, margin and loop (tt) at doubled wire load, then docs/wires2.md beside
 #                the last whole sign-off run (build/signoff/dewfall/spec)

@@ -20,36 +20,46 @@ CORNERS = ("slow", "fast")
 # frequency with its margin.
 PERIODS_PS = {"clk_ref": 4000.0, "div_clk": 1250.0}
 
-# 7 to 9 minutes and 10 to 12 CPU-minutes here with two threads on a loaded machine, half of it
-# in detailed routing.
+# About 3.5 minutes and 4.5 CPU-minutes here on two threads, and 6.5 minutes and 9.5 CPU-minutes
+# with the planted fault's SDC, three fifths of it in detailed routing. The time-outs leave room
+# for a host 1.3 times slower that gives the flow half a core.
 FLOW_TIMEOUT_S = 45 * 60
 STA_TIMEOUT_S = 5 * 60
 
-# One corner a session on the routed database, with the specification's 5 % derate whatever
-# the SDC holds.
+# The flow stops after detailed routing: fill cells, metal fill and the GDS bear on no row. Each
+# corner's session extracts the routed database with the platform's OpenRCX rules, as the
+# flow's own final report does, and times it with the specification's 5 % derate whatever the
+# SDC holds.
+ROUTED = "5_2_route"
 STA_TCL = """\
 foreach lib $::env([string toupper $::env(STA_CORNER)]_LIB_FILES) {
   read_liberty $lib
 }
-read_db $::env(RESULTS_DIR)/6_final.odb
-read_spef $::env(RESULTS_DIR)/6_final.spef
+read_db $::env(RESULTS_DIR)/%s.odb
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(RCX_RULES)
+write_spef $::env(RESULTS_DIR)/sta_$::env(STA_CORNER).spef
+read_spef $::env(RESULTS_DIR)/sta_$::env(STA_CORNER).spef
 read_sdc $::env(SDC_FILE)
 set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+report_parasitic_annotation
 report_units
 report_clock_properties
 check_setup -verbose
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 report_checks -path_delay min_max -format full_clock_expanded
-"""
+""" % ROUTED
 
 TIME_UNIT = re.compile(r"^\s*time 1(ps|ns)\s*$", re.MULTILINE)
 WORST = re.compile(r"^worst slack (max|min) (.*)$", re.MULTILINE)
 VIOLATIONS = re.compile(r"Number of violations = (\d+)\.")
 UNTIMED = re.compile(r"^Warning: There (?:is|are) \d+ .*$", re.MULTILINE)
+EXTRACTED = re.compile(r"^\[INFO RCX-0045\] Extract (\d+) nets", re.MULTILINE)
+ANNOTATION = re.compile(r"^Found (\d+) unannotated drivers\.\nFound (\d+) partially unannotated drivers\.$", re.MULTILINE)
 NUMBER = re.compile(r"^[-+]?\d+(\.\d*)?([eE][-+]?\d+)?$")
 
 
@@ -63,6 +73,15 @@ def parse_timing(text):
     if len(units) != 1:
         raise FlowError("the STA log gives no single time unit")
     to_ps = 1.0 if units[0] == "ps" else 1000.0
+
+    # Drivers of an unloaded pin or port have no net to annotate (25 of them here, beside 899
+    # extracted nets); a session that read no parasitics would count every driver.
+    extracted, annotation = EXTRACTED.findall(text), ANNOTATION.findall(text)
+    if len(extracted) != 1 or len(annotation) != 1:
+        raise FlowError("the STA log shows no single extraction and annotation of the routed nets")
+    unannotated, partly = map(int, annotation[0])
+    if partly or unannotated >= int(extracted[0]):
+        raise FlowError(f"the extracted parasitics miss {unannotated} drivers and part of {partly} nets")
 
     untimed = UNTIMED.findall(text)
     if untimed:
@@ -140,7 +159,7 @@ def figures(folder):
 
 
 def flow(folder):
-    missing = [tool for tool in ("make", "yosys", "openroad", "klayout") if shutil.which(tool) is None]
+    missing = [tool for tool in ("make", "yosys", "openroad") if shutil.which(tool) is None]
     home = os.environ.get("FLOW_HOME", "")
     if missing or not home or not (Path(home) / "Makefile").exists():
         raise FlowError(f"missing tool: {', '.join(missing) or 'FLOW_HOME'}")
@@ -150,16 +169,15 @@ def flow(folder):
 
     start = time.monotonic()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run([*make, "finish"], folder / "flow.log", FLOW_TIMEOUT_S)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime
-    print(f"flow: {(time.monotonic() - start) / 60:.1f} min wall, {cpu / 60:.1f} CPU-min ({folder / 'flow.log'})")
-
+    run([*make, ROUTED], folder / "flow.log", FLOW_TIMEOUT_S)
     script = folder / "sta.tcl"
     script.write_text(STA_TCL)
     for corner in CORNERS:
         run([*make, f"RUN_LOG_NAME_STEM=sta_{corner}", f"RUN_SCRIPT={script}", "run"],
             folder / f"sta_{corner}.out", STA_TIMEOUT_S, STA_CORNER=corner)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime
+    print(f"flow and STA: {(time.monotonic() - start) / 60:.1f} min wall, {cpu / 60:.1f} CPU-min ({folder / 'flow.log'})")
     return figures(folder)
 
 
@@ -167,8 +185,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    print("flow bench: rtl/dewfall_ctrl through the stock ORFS flow on ASAP7, timed from "
-          "6_final.odb one corner at a time with a 5 % derate")
+    print("flow bench: rtl/dewfall_ctrl through the stock ORFS flow on ASAP7 up to detailed routing, "
+          "extracted with OpenRCX and timed one corner at a time with a 5 % derate")
     try:
         route, slacks = flow(folder)
     except (FlowError, OSError) as error:

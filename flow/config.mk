@@ -25,5 +25,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.45
 
-# The machine is shared with the ngspice benches.
-export NUM_CORES = 2
+# Two threads beside the ngspice benches unless the caller sets NUM_CORES. The routed layout is
+# the same on one thread or two.
+export NUM_CORES ?= 2
+
+# The stages' metric reports bear on no row.
+export SKIP_REPORT_METRICS = 1
