@@ -1,66 +1,59 @@
 """Command bench `osc`: the banded ring oscillator on transistors at one corner.
 
-The bench drives the V-to-I with its bias into the ring, as in the loop, and measures:
-- f(b, v) for every band b = 0..15 at vctrl = vlo, vmid, vhi, the comparator ladder's taps at
-  5/14, 7/14 and 9/14 of the corner's vdd (*dewfall-synth: architecture and budgets*, "Loop");
-  the taps are simulated in every tuning run and must agree with the bench source within 1 mV;
-- the band plan's figures (same document, "Benches and sign-off"): f_lowest = f(0, vlo),
-  f_highest = f(15, vhi), overlap_min_pct = min over b of
-  100 [f(b, vhi) - f(b+1, vlo)] / [f(b+1, vmid) - f(b, vmid)];
-- Kv/f at vmid in every band (the parabola through the three points, at vmid);
-- the highest frequency the ring reaches: band 15 with vctrl at vdd (*Design review of the
-  plan*, R7), at the corner's own wire load;
-- every one-band step, up and down, switched at once while the ring runs (same review, R4):
-  the largest phase excursion of the ring beyond that of an ideal frequency step; run where R4
-  asks for it, at the slow and fast corners, at the corner's own wire load (the stretch runs at
-  doubled wire load serve the range rows alone; at typical the ring deck, benches/ring.sp,
-  switches the 7 to 8 carry with every bit at once). The steps take more than half of a point's
-  simulation time. The carry's run holds bands 8 and 7 for 20 ns after its steps, and the drift
-  of the ring's frequency over those 20 ns is printed (step_drift_max_pct, no row), with the time
-  after which it stays within 0.02 % (step_settle_max_ns);
-- the supply power of the bench's IP blocks in the band nearest 5 GHz at vmid.
+The bench drives the V-to-I with its bias into the ring, as in the loop, and prints the band
+plan's figures (*dewfall-synth: architecture and budgets*, "Benches and sign-off"):
+f_lowest = f(0, vlo), f_highest = f(15, vhi) and overlap_min_pct = min over b of
+100 [f(b, vhi) - f(b+1, vlo)] / [f(b+1, vmid) - f(b, vmid)], at the comparator ladder's taps
+vlo, vmid and vhi (5/14, 7/14 and 9/14 of vdd); the taps are simulated in every run and must
+agree with the bench source within 1 mV. It also prints Kv/f at vmid in every band (the parabola
+through the three points), the highest frequency (band 15 with vctrl at vdd, design review R7,
+at the corner's own wire load), the supply power in the band nearest 5 GHz at vmid, and at the
+slow and fast corners every one-band step, up and down, switched at once while the ring runs
+(design review R4): the phase excursion beyond an ideal frequency step, and after the carry
+(7 to 8 and back) the drift over the next 20 ns and the time after which the ring stays within
+0.02 % (design review S5).
 
-Set-up of every deck: the transient starts from the DC operating point, with the ring's nodes n1
-and n2 held at 0 and vdd for it (.ic), so the bias and the V-to-I's slow filters start settled (a
-power-up ramp would need microseconds of them) and the ring runs from its release at once. Without
-the hold, the operating point of the ring at its balanced, high-gain state failed to converge at
-tt, -20 C in every band at vmid. A first guess of vring (.nodeset) helps the operating point of
-the V-to-I; where one guess fails, the run is repeated with the next (START_GUESSES). The bench
-finds each tap's operating point that way in one short run, and every later run at that tap
-starts from all of its nodes with the band's own bits set (about 50 iterations, where vring's
-guess alone takes about 900 in gmin stepping). A ring that does not run fails the bench. `bias`
-feeds the V-to-I, and its pump and buffer outputs go into NMOS diodes of 4 fins (the input
-branches of their consumers); `v2i` feeds the ring's supply node; the ring's tap `out` drives its
-next stages, `tspc2` (rst held high) and `outbuf` into 20 fF. vctrl comes from a bench source
-through 1 kOhm; each band bit from a transistor inverter on a supply of its own (the logic's output
-driver; not counted in the power), whose input has a 10 ps edge (through 10 Ohm in the step runs,
-where a bare source stopped the run at 2 ps).
+Each tap is one transient, a chain: the ring starts in band 0 from the tap's operating point
+and steps up one band at a time. Band 0 grounds every plate of the bank, so the start settles in
+1.5 ns; after a start in a band whose plates are off the ring drifts for more than 10 ns while
+they relax through their keepers (band 15 at vlo, ss 110 C: 0.3 to 0.6 % low from 1.5 to 4 ns).
+A one-band step settles to 0.1 % within 0.6 to 2 ns, by the plates it leaves to their keepers,
+and each point is measured over CHAIN_CYCLES whole cycles after that. Band 15 at vdd (the probe) runs
+first, alone from its operating point as every point did before the chains, and sets the
+point's largest step; the vlo chain's windows come from floors of the frequency, fixed and from
+the probe, the vmid and vhi chains' from the tap below.
 
-Trap integration: tuning runs at up to 4 ps where that gives 50 steps a cycle at the point's
-highest likely frequency, and band steps at 2 ps, finer above 10 GHz (a step run by its faster
-band's frequency at vmid); a run that stops with "timestep too small" runs again finer. At ss,
-110 C, the step from band 7 to 8 and back gave 0.2419 and 0.8632 rad at 2 ps and 0.2419 and
-0.9258 rad at 4 ps, so the steps stay at 2 ps. Each frequency is measured over 8 or more whole
-cycles after a 1.5 ns start-up (2 ns at the points that run the steps, and where another bench
-tunes the ring through this one), and must agree within 0.5 % between the two halves of its
-window (settled). Each first window holds 11 cycles: at vmid, band 0 at 1.7 GHz and band 15 at
-5.5 GHz (below any corner's), the other bands at the frequency that the end bands give them, and
-at the other taps, which run after vmid, at the band's vmid frequency. A point that has not
-settled runs again with its window 2 ns later, one with too few cycles with a longer window. A
-one-band step holds each band for 20 cycles of the slower band (at least 3 ns) from 2 ns on, and
-fits each side's frequency to the last 10: after the step from band 8 to 7 the ring's phase still
-moves by 0.05 rad over 12 cycles, and the excursion read 0.805 rad at 12 cycles where 20 read
-0.863 (ss, 110 C).
+The steps run at vmid beside the vhi chain, as a chain from band 0 to 15 and back to 0, or as two
+that meet at one band where the lower bands' own step saves more than the second start costs.
+Each band is held 20 cycles of the slower band of its steps (at least 3 ns), the carry's bands 8
+(going up) and 7 (going down) for 20 ns.
+
+Set-up of every deck: the transient starts from the DC operating point with the ring's nodes n1
+and n2 held at 0 and vdd (.ic), so the bias and the V-to-I's slow filters start settled and the
+ring runs from its release. One short run a tap finds its operating point from a guess of vring
+(.nodeset, 2/3 of vdd: it passed at every point, tap and end band, where 0.8 and 0.9 of vdd each
+failed somewhere), and the chain starts from all of its nodes. `bias` feeds the V-to-I, and its
+pump and buffer outputs go into NMOS diodes of 4 fins; `v2i` feeds the ring's supply node; the
+ring's tap `out` drives `tspc2` (rst held high) and `outbuf` into 20 fF. vctrl comes from a bench
+source through 1 kOhm; each band bit from a transistor inverter on a supply of its own (not
+counted in the power), whose input has a 10 ps edge through 10 Ohm.
+
+Trap integration, every step planned so that no run stops: 50 steps a cycle at an upper bound of
+the run's highest frequency, and at most EDGE_SHARE of the probe's period. Above a step of about
+a third of the tspc2's fastest edges a Newton iteration turns to NaN, from which ngspice does not
+recover ("timestep too small"): at ff, -20 C, 11 of 16 three-nanosecond runs stopped at 4 ps, 4
+at 3.5 ps and none at 3 ps, with the tspc2 replaced by 1 fF none at 5 ps, and at ss none at 4 ps.
+A run that stops, or a point with too few cycles or steps a cycle, fails the bench.
 
 Run by the sign-off command (`python3 -m dewfall.osc`, cells bias v2i ring ladder tspc2 outbuf):
-the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST and run in $SIGNOFF_DIR, in a process pool
-of $DEWFALL_JOBS (default min(processors, 4)). Exits 1 when any simulation or measurement fails.
+the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST and run in $SIGNOFF_DIR, $DEWFALL_JOBS at
+a time (default min(processors, 4)). Exits 1 when any simulation or measurement fails.
 
 `python3 -m dewfall.osc plot PNG TUNING_CSV LABEL [...]` draws the tuning curves from runs' CSVs.
 """
 
-import concurrent.futures
 import csv
+import dataclasses
 import os
 import re
 import sys
@@ -73,66 +66,80 @@ from dewfall import measure, spice
 
 BANDS = 16
 TAPS = (("vlo", 5, 14), ("vmid", 7, 14), ("vhi", 9, 14))  # the ladder's taps, fractions of vdd
-T_START = 2e-9          # start-up: the ring settles within about 1.5 ns of its release (tt)
-# The bench's tuning runs measure from 1.5 ns where the point runs no band steps. At ss, 110 C, band 8
-# at vmid read 0.035 % higher than from 2 ns (0.11 % above its frequency 5 to 10 ns after the
-# release, against 0.08 %), and the point's tuning took 17 % less CPU time. The steps' segments
-# come from the vmid frequencies, and the excursion moves with the instant of the switch: measured
-# from 1.5 ns, the step from band 8 to 7 read 0.974 rad where it had read 0.863, so a point that
-# runs the steps measures from T_START.
-TUNE_START = 1.5e-9
-WINDOW = 4e-9           # first try of the measurement window: 8 cycles at 2 GHz
-# The osc bench's vlo, vhi and vdd points: a first window of 11 cycles at the band's vmid
-# frequency, never under 1 ns. Eight whole cycles need nine periods in the window, and vlo lies
-# 11 to 13 % below vmid (9.6 periods).
-WINDOW_CYCLES = 11
-MIN_WINDOW = 1e-9
+T_START = 2e-9          # start-up of a run in any band; the steps' first segment begins here
+WINDOW = 4e-9           # tune's default window: 8 cycles at 2 GHz
 MAX_STEP = 1e-12        # the first step, and the default largest step of a deck
-TUNE_MAX_STEP = 2e-12   # tuning and step runs: 50 steps a cycle up to 10 GHz, finer above (STEPS_PER_CYCLE)
+TUNE_MAX_STEP = 2e-12   # tune's default largest step
 STEPS_PER_CYCLE = 50
-# The vlo, vhi and vdd points run at up to 4 ps where STEPS_PER_CYCLE allows it: above about
-# 4.5 ps the V-to-I's output node stops the run ("timestep too small"). Band 0 at tt, -20 C read
-# 2.39852 GHz at 4 ps and 2.39907 GHz at 2 ps, in 4.4 s of CPU against 10.5 s.
-COARSE_MAX_STEP = 4e-12
-# The points' highest frequency over the frequency they are planned from: vmid's prior reads up to
-# 7 % low, vhi sits up to 14 % and vdd up to 35 % above vmid.
-FASTER = {"vmid": 1.1, "vlo": 1.0, "vhi": 1.2, "vdd": 1.45}
+# Largest step of the runs planned before the point's speed is known (the probe and tune): the
+# fastest corner stops at 3.5 ps (module text).
+LARGEST_STEP = 2.5e-12
+COARSE_MAX_STEP = LARGEST_STEP
+STEP_GRID = 0.1e-12
 EDGE = 10e-12           # rise and fall of a band driver's input
-# Step runs: 10 ohm between each band driver's source and its input. At 2 ps, 5 of the 15 step
-# runs at ss, 110 C stopped ("timestep too small") at a switching edge, in the source's current
-# (step_b00 at 23.84 ns, vbin3#branch), and ran again at 1 ps. With the resistor (RC under 0.01 ps)
-# step_b00 runs through at 2 ps, and step_b07 gives 0.2419 and 0.8632 rad as without it.
+# 10 ohm between each band driver's source and its input: at 2 ps a bare source's current
+# stopped 5 of 15 step runs at ss 110 C at a switching edge (vbin3#branch).
 DRIVER_RESISTANCE = 10
 MIN_CYCLES = 8
-SETTLED = 0.005         # largest frequency change between the window's halves
+SETTLED = 0.005         # largest frequency change between a window's halves
 TAP_TOLERANCE = 1e-3    # bench source against the simulated ladder tap, volts
 RING_START = (("n1", "0"), ("n2", "{vdd}"))   # ring nodes held for the operating point
-# First guesses of the ring's supply for the operating point, tried in turn where it does not
-# converge (seen at tt, -20 C: each guess failed at one or two points that another passed).
+# vring guesses that the loop and noise benches try in turn; this bench takes OP_GUESS alone
 START_GUESSES = ("{vdd*0.8}", "{vdd*2/3}", "{vdd*0.9}", None)
-# A run of the bench starts from the operating point that a short run of its tap found (every node,
-# the band's own bits and switch gates set from its code): 48 to 57 iterations where the guess of
-# vring alone took about 900 in dynamic gmin stepping (ss, 110 C, band 8 at vmid: 0.07 s against
-# 0.98 s). Another tap's point as the guess fell back to gmin stepping and took longer still.
-KNOWN = "known operating point"
+OP_GUESS = "{vdd*2/3}"
 # nodes driven by a source or held by RING_START, left out of a known operating point's guess
-DRIVEN = ("vdd", "vdrv", "vctl_src", "bin0", "bin1", "bin2", "bin3", *(f"xring.{node}" for node, _ in RING_START))
-# The end bands at vmid run before any other, so their first windows hold WINDOW_CYCLES at a
-# frequency below any corner's: band 0 read 1.73 GHz at ss, -20 C, and band 15 above 6 GHz
-# wherever the range row passes. A slower ring runs again with a longer window.
-END_FLOORS = {0: 1.7e9, BANDS - 1: 5.5e9}
+DRIVEN = ("vdd", "vdrv", "vctl_src", "bin0", "bin1", "bin2", "bin3", "bin0_src", "bin1_src", "bin2_src",
+          "bin3_src", *(f"xring.{node}" for node, _ in RING_START))
 TUNE_VECTORS = ("v(out)", "i(vdd)", "v(vring)", "i(vring_i)", "v(vctrl)", "v(vlo)", "v(vmid)", "v(vhi)")
 STEP_VECTORS = ("v(out)", "v(band0)", "v(band1)", "v(band2)", "v(band3)")
+
+# chains
+CHAIN_START = 1.5e-9    # band 0 from the operating point: within 0.02 % by 2.3 ns at ss 110 C
+# Settling after a switch of band, by the highest bit it sets (a set bit opens its bank switches
+# and leaves the plates to their keepers, from ground, off their running level). At ss 110 C the
+# frequency 1 ns after 7 to 8 still read 0.19 % high.
+SETTLE_BY_BIT = (0.6e-9, 1.0e-9, 1.5e-9, 2.0e-9)
+CHAIN_CYCLES = 2
+# Bounds of f at vmid for bands 0 and 15 over every corner, 1/f linear in the code between them
+# (the bank's capacitance; it reads 4 to 7 % low at bands 11 to 13): the floors lie under ss,
+# -20 C at doubled wire load (1.73 GHz and 6.2 GHz), the ceilings over ff, -20 C (3.33 GHz and
+# 9.8 GHz) with CEILING_MARGIN on top.
+FLOORS = (1.7e9, 5.5e9)
+CEILINGS = (3.8e9, 10.5e9)
+CEILING_MARGIN = 1.1
+# f against f(vmid) over vctrl's share of vdd: measured 0.87 to 0.89 at vlo, 1.11 to 1.13 at vhi,
+# 1.20 to 1.27 at vdd
+SHARES = (4 / 14, 5 / 14, 7 / 14, 9 / 14, 1.0)
+FLOOR_RATIOS = (0.72, 0.84, 1.0, 1.06, 1.12)
+CEILING_RATIOS = (0.94, 0.96, 1.0, 1.16, 1.38)
+# The probe, band 15 at vdd, is the fastest point: f(15, vlo) lies 1.32 to 1.40 times under it,
+# and each tap's f at most 1.15 times over the tap below (vmid over vlo, vhi over vmid), over
+# the twelve points.
+PROBE_OVER_VLO = 1.25
+# f(b, vlo) over the probe's f: 0.19 to 0.27 at band 0 and 0.71 to 0.76 at band 15 over the twelve
+# points, so the floors below, 1/f linear between them, bound the vlo chain's windows where they
+# lie over the fixed floors (at ff, by half)
+PROBE_FLOORS = (0.17, 0.65)
+TAP_OVER_TAP = 1.2
+# The tspc2's edges, which set the step where the runs stop, scale with the corner's speed as
+# the ring does: the largest step is EDGE_SHARE of the probe's period, at most LARGEST_STEP_SLOW.
+# That gives 2.3 ps at ff -20 C (no stop in 512 ns at 2.5 and 3 ps, 4 in 48 ns at 3.5 ps), 2.8 ps
+# at tt -20 C (a run stopped at 3.5 ps, none in 96 ns at 3 ps) and 3.5 to 3.7 ps at ss (none in
+# 192 ns at 3.8 ps, nor in the whole run of 9c5b3f3 at 4 ps).
+EDGE_SHARE = 0.029
+LARGEST_STEP_SLOW = 4e-12
+
 STEP_CORNERS = ("ss", "ff")   # design review R4: the one-band steps at the slow and fast corners
-# The carry's run (7 to 8 and back) holds bands 8 and 7 for DRIFT_TIME and a little more, because
-# it switches every unit of the bank. Each side's frequency over the last cycles before DRIFT_TIME
-# is read against the frequency that the excursion was fitted to (step_drift_max_pct), and the
-# time after which the ring stays within SETTLE_SHARE of that late frequency is printed. The other
-# steps keep their segments.
+STEP_CYCLES = 20        # a step's span: cycles of its slower band, at least STEP_SPAN
+STEP_SPAN = 3e-9
+# The carry's bands are held DRIFT_TIME and a little more after its steps; the frequency over the
+# last half span before DRIFT_TIME is read against the frequency fitted after the step
+# (step_drift_max_pct), and the time after which every SETTLE_CYCLES-cycle window stays within
+# SETTLE_SHARE of that late frequency is printed.
 DRIFT_BAND = 7
 DRIFT_TIME = 20e-9
 SETTLE_SHARE = 2e-4
-SETTLE_CYCLES = 10      # window of the settling time's frequencies, moved one cycle at a time
+SETTLE_CYCLES = 10
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "dewfall.limits.toml"
 
 
@@ -167,12 +174,12 @@ def nodeset_lines(guess):
         ".nodeset " + " ".join(entries[i:i + 8]) for i in range(0, len(entries), 8)]
 
 
-def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vectors, guess=START_GUESSES[0],
+def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vectors, guess=OP_GUESS,
               max_step=MAX_STEP, driver_resistance=None):
     """A plain ngspice deck of the oscillator bench (see the module's text). guess is the first
     guess of vring for the operating point (.nodeset), None, or every node's {node: volts}. Where
     driver_resistance is given, each band driver's source feeds its input through that many ohms
-    (the step runs)."""
+    (every run that switches a band)."""
     drivers = band_sources(codes, times)
     lines = [
         f"* dewfall osc bench: {title}",
@@ -207,7 +214,7 @@ def deck_text(corner, title, vctrl_expr, codes, times, t_stop, data_file, vector
         "* band bits: transistor inverters of 4 fins, a logic cell's output stage, from 10 ps input edges",
     ]
     if driver_resistance:
-        lines.append("* each driver's source through a resistor: at 2 ps a bare source's current stopped the step run")
+        lines.append("* each driver's source through a resistor: at 2 ps a bare source's current stopped a step run")
     for bit, source in enumerate(drivers):
         if driver_resistance:
             lines += [f"Vbin{bit} bin{bit}_src 0 {source}", f"Rbin{bit} bin{bit}_src bin{bit} {driver_resistance:g}"]
@@ -232,77 +239,184 @@ def tap_expr(numerator, denominator):
     return f"{{vdd*{numerator}/{denominator}}}"
 
 
-def tuning_deck(corner, band, tap, t_stop, guess=START_GUESSES[0], max_step=TUNE_MAX_STEP):
+def tap_share(tap):
+    """vctrl's share of vdd at a tap: "vlo", "vmid", "vhi", "vdd" or "K/14"."""
+    if tap == "vdd":
+        return 1.0
+    if "/" in tap:
+        numerator, denominator = (int(part) for part in tap.split("/"))
+        return numerator / denominator
+    _, numerator, denominator = next(entry for entry in TAPS if entry[0] == tap)
+    return numerator / denominator
+
+
+def tap_vctrl(tap):
+    """The bench source's expression for vctrl at a tap."""
+    if tap == "vdd":
+        return "{vdd}"
+    if "/" in tap:
+        return tap_expr(*(int(part) for part in tap.split("/")))
+    _, numerator, denominator = next(entry for entry in TAPS if entry[0] == tap)
+    return tap_expr(numerator, denominator)
+
+
+def tuning_deck(corner, band, tap, t_stop, guess=OP_GUESS, max_step=TUNE_MAX_STEP):
     """One tuning point: band fixed, vctrl at a ladder tap ("vlo", "vmid", "vhi"), at "vdd", or
     at a share of vdd written "K/14" (the loop bench's fit of one band's tuning)."""
     name = f"tune_b{band:02d}_{tap.replace('/', 'of')}"
-    if tap == "vdd":
-        expr = "{vdd}"
-    elif "/" in tap:
-        numerator, denominator = (int(part) for part in tap.split("/"))
-        expr = tap_expr(numerator, denominator)
-    else:
-        _, numerator, denominator = next(entry for entry in TAPS if entry[0] == tap)
-        expr = tap_expr(numerator, denominator)
-    text = deck_text(corner, f"band {band}, vctrl at {tap}", expr, [band], [], t_stop, f"{name}.dat", TUNE_VECTORS,
-                     guess, max_step)
+    text = deck_text(corner, f"band {band}, vctrl at {tap}", tap_vctrl(tap), [band], [], t_stop, f"{name}.dat",
+                     TUNE_VECTORS, guess, max_step)
     return spice.Deck(text, corner.folder, name, (f"{name}.dat",))
 
 
-def fine_enough(f, max_step):
-    """The largest step for STEPS_PER_CYCLE steps a cycle at f, on a 0.5 ps grid, if max_step
-    is coarser than that; else None."""
-    if f * STEPS_PER_CYCLE * max_step <= 1.0:
-        return None
-    return max(0.5e-12, np.floor(2e12 / (f * STEPS_PER_CYCLE)) * 0.5e-12)
+# ---------------------------------------------------------------- planned steps and windows
+
+def band_law(first, last, bands=BANDS):
+    """Each band's frequency from the end bands', with 1/f linear in the code (the bank's
+    capacitance)."""
+    return 1 / np.interp(np.arange(bands), [0, bands - 1], [1 / first, 1 / last])
 
 
-def step_times(segment, start=T_START, hold=None):
-    """Switching instants of a step run: b for one segment after start-up, then b+1 and b again,
-    each for hold (default: one segment)."""
-    hold = segment if hold is None else hold
-    return [start + segment, start + segment + hold], start + segment + 2 * hold
+def frequency_floor(band, tap):
+    """A frequency under that of the band at the tap at every corner."""
+    return float(band_law(*FLOORS)[band] * np.interp(tap_share(tap), SHARES, FLOOR_RATIOS))
 
 
-def drift_hold():
-    """How long the carry's run holds each band after its steps."""
-    return float(whole_ps(DRIFT_TIME + 0.2e-9))
+def frequency_ceiling(band, tap):
+    """A frequency over that of the band at the tap at every corner."""
+    return float(band_law(*CEILINGS)[band] * np.interp(tap_share(tap), SHARES, CEILING_RATIOS) * CEILING_MARGIN)
 
 
-def step_deck(corner, band, segment, start=T_START, guess=START_GUESSES[0], max_step=TUNE_MAX_STEP, hold=None):
-    """Band b to b+1 and back to b after `segment` seconds from `start`, each then held for hold
-    (default: one segment), vctrl at vmid. Each band driver's source feeds its input through
-    DRIVER_RESISTANCE."""
-    name = f"step_b{band:02d}"
-    times, t_stop = step_times(segment, start, hold)
-    text = deck_text(corner, f"band {band} to {band + 1} and back, vctrl at vmid", tap_expr(7, 14),
-                     [band, band + 1, band], times, t_stop, f"{name}.dat", STEP_VECTORS, guess, max_step,
-                     DRIVER_RESISTANCE)
+def on_grid(step):
+    return float(np.floor(round(step / STEP_GRID, 6)) * STEP_GRID)
+
+
+def step_for(f, largest=LARGEST_STEP):
+    """The largest step that gives STEPS_PER_CYCLE steps a cycle at f, on STEP_GRID, and at most
+    largest."""
+    return min(largest, on_grid(1 / (f * STEPS_PER_CYCLE)))
+
+
+def largest_step(f_probe):
+    """The largest step at a point whose band 15 at vdd runs at f_probe (EDGE_SHARE)."""
+    return min(LARGEST_STEP_SLOW, on_grid(EDGE_SHARE / f_probe))
+
+
+def check_steps(name, f, max_step):
+    """A point must have had STEPS_PER_CYCLE steps a cycle; its step was planned from a bound of f."""
+    if f * max_step * STEPS_PER_CYCLE > 1 + 1e-9:
+        raise measure.MeasureError(f"{name}: {f / 1e9:.3f} GHz had fewer than {STEPS_PER_CYCLE} steps a cycle at "
+                                   f"{max_step * 1e12:g} ps (the step's bound of f was too low)")
+
+
+# ---------------------------------------------------------------- chains
+
+@dataclasses.dataclass(frozen=True)
+class Segment:
+    """One point of a chain: band and tap from start to end, measured from start + settle."""
+
+    band: int
+    tap: str
+    start: float
+    settle: float
+    end: float
+
+    @property
+    def point(self):
+        return self.band, self.tap
+
+
+def switch_settle(before, after):
+    """Settling after a switch from band before to after at one tap: SETTLE_BY_BIT of the highest
+    bit it sets, SETTLE_BY_BIT[0] where it sets none."""
+    off = after & ~before
+    return SETTLE_BY_BIT[off.bit_length() - 1] if off else SETTLE_BY_BIT[0]
+
+
+def chain_plan(points, windows, start=CHAIN_START):
+    """The segments of a chain through points [(band, tap)] at one tap, each held for its settling
+    (start for the first, else switch_settle) and then windows[point], every instant on a whole
+    ps."""
+    segments, t = [], 0.0
+    for number, point in enumerate(points):
+        wait = start if number == 0 else switch_settle(points[number - 1][0], point[0])
+        end = float(whole_ps(t + wait + windows[point]))
+        segments.append(Segment(*point, t, wait, end))
+        t = end
+    return segments
+
+
+def vctrl_source(segments, edge=EDGE):
+    """The bench source's text for vctrl over a chain: a step of one edge at each change of tap."""
+    taps = [segment.tap for segment in segments]
+    if len(set(taps)) == 1:
+        return tap_vctrl(taps[0])
+    points = [f"0 {tap_vctrl(taps[0])}"]
+    for before, after in zip(segments, segments[1:]):
+        if before.tap != after.tap:
+            t = before.end
+            points += [f"{t:.6g} {tap_vctrl(before.tap)}", f"{t + edge:.6g} {tap_vctrl(after.tap)}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def chain_deck(corner, name, segments, guess, max_step):
+    """The transient of a chain: every segment's band and tap in turn."""
+    codes, times = [segments[0].band], []
+    for before, after in zip(segments, segments[1:]):
+        if before.band != after.band:
+            codes.append(after.band)
+            times.append(before.end)
+    first, last = segments[0], segments[-1]
+    title = f"chain of bands {first.band} to {last.band}, vctrl at {', '.join(dict.fromkeys(s.tap for s in segments))}"
+    text = deck_text(corner, title, vctrl_source(segments), codes, times, last.end, f"{name}.dat", TUNE_VECTORS,
+                     guess, max_step, DRIVER_RESISTANCE)
     return spice.Deck(text, corner.folder, name, (f"{name}.dat",))
 
 
-# ---------------------------------------------------------------- measurements of one run
-
-def tuning_point(data, vdd, t_from):
-    """Frequency (Hz), power (W), the ring's mean supply vring and the other nodes' voltages at
-    the end, from one tuning run's data. Raises MeasureError when fewer than 8 whole cycles or an unsettled frequency."""
+def segment_point(data, vdd, t_from, t_to, min_cycles):
+    """Frequency (Hz), power (W) and the nodes' voltages of one window [t_from, t_to] of a run:
+    f over the whole cycles in it, power and the ring's mean supply vring and current iring over
+    the same cycles, and vctrl and the ladder's taps at the last edge. Raises MeasureError with
+    fewer than min_cycles whole cycles or where the window's halves differ by more than SETTLED."""
     t, out = data["time"], data["v(out)"]
-    t_to = t[-1]
     edges = measure.crossings(t, out, vdd / 2, "rise")
-    edges = edges[edges >= t_from]
-    if len(edges) - 1 < MIN_CYCLES:
-        raise measure.MeasureError(f"{len(edges) - 1} whole cycles after start-up, need {MIN_CYCLES}")
-    f = measure.frequency(t, out, vdd / 2, t_from, t_to, MIN_CYCLES)
+    if len(edges[edges >= t_from]) < 3:
+        raise measure.MeasureError(f"the ring gave {len(edges[edges >= t_from])} edges after "
+                                   f"{t_from * 1e9:.3f} ns: it does not run")
+    edges = edges[(edges >= t_from) & (edges <= t_to)]
+    if len(edges) - 1 < min_cycles:
+        raise measure.MeasureError(f"{len(edges) - 1} whole cycles from {t_from * 1e9:.3f} to {t_to * 1e9:.3f} ns, "
+                                   f"need {min_cycles}")
+    f = (len(edges) - 1) / (edges[-1] - edges[0])
     half = len(edges) // 2
     f_early = half / (edges[half] - edges[0])
     f_late = (len(edges) - 1 - half) / (edges[-1] - edges[half])
     if abs(f_late - f_early) > SETTLED * f:
         raise measure.MeasureError(f"not settled: {f_early / 1e9:.4f} GHz then {f_late / 1e9:.4f} GHz")
     power = measure.average_power(t, -data["i(vdd)"], vdd, edges[0], edges[-1])
-    ends = {name: float(data[f"v({name})"][-1]) for name in ("vctrl", "vlo", "vmid", "vhi")}
+    ends = {name: float(np.interp(edges[-1], t, data[f"v({name})"])) for name in ("vctrl", "vlo", "vmid", "vhi")}
     ends["vring"] = measure.time_average(t, data["v(vring)"], edges[0], edges[-1])
     ends["iring"] = measure.time_average(t, data["i(vring_i)"], edges[0], edges[-1])
     return f, power, ends
+
+
+def tuning_point(data, vdd, t_from):
+    """segment_point from t_from to the end of a run, over MIN_CYCLES or more cycles."""
+    return segment_point(data, vdd, t_from, data["time"][-1], MIN_CYCLES)
+
+
+def chain_results(deck, segments, vdd, max_step):
+    """{(band, tap): (f, power, ends, window start)} of a chain's run."""
+    data = _read(deck, TUNE_VECTORS)
+    results = {}
+    for segment in segments:
+        try:
+            found = segment_point(data, vdd, segment.start + segment.settle, segment.end, CHAIN_CYCLES)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{deck.name}, band {segment.band} at {segment.tap}: {error}") from None
+        check_steps(f"{deck.name}, band {segment.band} at {segment.tap}", found[0], max_step)
+        results[segment.point] = (*found, segment.start + segment.settle)
+    return results
 
 
 def check_taps(ends, vdd, tap):
@@ -310,9 +424,125 @@ def check_taps(ends, vdd, tap):
     for name, numerator, denominator in TAPS:
         if abs(ends[name] - vdd * numerator / denominator) > TAP_TOLERANCE:
             raise measure.MeasureError(f"ladder tap {name} is {ends[name]:.4f} V, not {numerator}/{denominator} of vdd")
-    if tap != "vdd":
+    if tap != "vdd" and "/" not in tap:
         if abs(ends["vctrl"] - ends[tap]) > TAP_TOLERANCE:
             raise measure.MeasureError(f"vctrl is {ends['vctrl']:.4f} V, the ladder's {tap} {ends[tap]:.4f} V")
+
+
+def probe_deck(corner, largest):
+    """Band 15 with vctrl at vdd from its operating point: the highest frequency, measured over
+    MIN_CYCLES or more from T_START as every point was before the chains, and the point's speed."""
+    t_stop = float(whole_ps(T_START + (MIN_CYCLES + 1) / frequency_floor(BANDS - 1, "vdd")))
+    step = step_for(frequency_ceiling(BANDS - 1, "vdd"), largest)
+    return tuning_deck(corner, BANDS - 1, "vdd", t_stop, OP_GUESS, step), step
+
+
+def chain_window(f):
+    """A chain point's window: CHAIN_CYCLES + 1 periods at f, a lower bound of its frequency."""
+    return float(whole_ps((CHAIN_CYCLES + 1) / f))
+
+
+def probe_frequency(deck, vdd, step):
+    """The probe's frequency, over MIN_CYCLES or more whole cycles from T_START."""
+    data = _read(deck, TUNE_VECTORS)
+    try:
+        f, _, ends = tuning_point(data, vdd, T_START)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{deck.name}: {error}") from None
+    check_steps(deck.name, f, step)
+    check_taps(ends, vdd, "vdd")
+    return f
+
+
+def chain_for(corner, tap, known, below, bound, largest):
+    """The chain of every band at tap: (deck, segments, step). Its windows hold CHAIN_CYCLES + 1
+    periods at below[band], the frequencies of the tap below, or at the floors where below is
+    None; its step gives STEPS_PER_CYCLE at bound, the highest frequency it can reach."""
+    points = [(band, tap) for band in range(BANDS)]
+    windows = {point: chain_window(frequency_floor(*point) if below is None else below[point[0]]) for point in points}
+    step = step_for(bound, largest)
+    segments = chain_plan(points, windows)
+    return chain_deck(corner, f"chain_{tap}", segments, known_guess(known, 0, tap, corner.vdd), step), segments, step
+
+
+# ---------------------------------------------------------------- one-band steps
+
+@dataclasses.dataclass(frozen=True)
+class Switch:
+    """One step of the step chain: codes (from, to) switched at t, measured over span after it;
+    held is True where the band is then held for drift_hold()."""
+
+    codes: tuple
+    t: float
+    span: float
+    held: bool
+
+
+def drift_hold():
+    """How long the carry's bands are held after its steps."""
+    return float(whole_ps(DRIFT_TIME + 0.2e-9))
+
+
+def step_span(f_mid, lower):
+    """The span of the step between bands lower and lower + 1: STEP_CYCLES cycles of the slower
+    band, at least STEP_SPAN."""
+    return float(whole_ps(max(STEP_SPAN, STEP_CYCLES / f_mid[lower])))
+
+
+def step_plan(f_mid, low=0, high=BANDS - 1, delay=0.0):
+    """A step chain at vmid: bands low to high and back to low, each band held for the longest span
+    of its two steps, and the carry's band after each carry step (DRIFT_BAND to DRIFT_BAND + 1
+    going up, back going down) for drift_hold(). It starts in band 0 from the operating point: from
+    T_START + delay at band 0, or after CHAIN_START it switches to low and holds it for its settling
+    and one span. Returns (codes, switch instants, [Switch] of the steps, stop time)."""
+    codes = list(range(low, high + 1)) + list(range(high - 1, low - 1, -1))
+    carry = {(DRIFT_BAND, DRIFT_BAND + 1), (DRIFT_BAND + 1, DRIFT_BAND)}
+    if low:
+        t = float(whole_ps(CHAIN_START + delay))
+        times = [t]
+        t = float(whole_ps(t + switch_settle(0, low) + step_span(f_mid, low)))
+        codes = [0] + codes
+    else:
+        t = float(whole_ps(T_START + delay + step_span(f_mid, 0)))
+        times = []
+    switches = []
+    chain = codes[1:] if low else codes
+    for number, code in enumerate(chain):
+        if number:
+            arrived = (chain[number - 1], code)
+            t = float(whole_ps(t + (drift_hold() if arrived in carry else step_span(f_mid, max(code - 1, low)))))
+        if number + 1 < len(chain):
+            after = chain[number + 1]
+            times.append(t)
+            switches.append(Switch((code, after), t, step_span(f_mid, min(code, after)), (code, after) in carry))
+    return codes, times, switches, t
+
+
+def step_chain_deck(corner, f_mid, guess, max_step, low=0, high=BANDS - 1, delay=0.0):
+    """A step chain's transient at vmid (step_plan)."""
+    codes, times, _, t_stop = step_plan(f_mid, low, high, delay)
+    name = "steps" if (low, high) == (0, BANDS - 1) else f"steps_{low:02d}_{high:02d}"
+    text = deck_text(corner, f"one-band steps from band {low} to {high} and back, vctrl at vmid", tap_expr(7, 14), codes,
+                     times, t_stop, f"{name}.dat", STEP_VECTORS, guess, max_step, DRIVER_RESISTANCE)
+    return spice.Deck(text, corner.folder, name, (f"{name}.dat",))
+
+
+def step_split(f_mid, largest):
+    """Where the steps split into two chains, each with the largest step its own fastest band
+    allows: the band that both hold (at least DRIFT_BAND + 1, so that the carry stays in the
+    first), or None for one chain, whichever takes fewer steps; and {(low, high): step}."""
+    def step(band):
+        return step_for(1.05 * f_mid[band], largest)
+
+    def points(low, high):
+        return step_plan(f_mid, low, high)[3] / step(high)
+
+    best = (points(0, BANDS - 1), None, {(0, BANDS - 1): step(BANDS - 1)})
+    for split in range(DRIFT_BAND + 1, BANDS - 1):
+        cost = points(0, split) + points(split, BANDS - 1)
+        if cost < best[0]:
+            best = (cost, split, {(0, split): step(split), (split, BANDS - 1): step(BANDS - 1)})
+    return best[1], best[2]
 
 
 def bit_switch_times(data, vdd, t_nominal, codes):
@@ -358,29 +588,45 @@ def settling_time(edges, t_step, t_late, f_late, share=SETTLE_SHARE, cycles=SETT
     return float(ends[last[-1] + 1] - t_step)
 
 
-def step_run(data, vdd, band, segment, start=T_START, hold=None):
-    """The two steps of one run (b to b+1, b+1 to b): a list of (from, to, excursion rad,
-    f before, f after, bit skew, drift %, settling time s). The excursion reads the edges up to
-    one segment after each step. Where the run holds each band for hold (drift_hold), the drift is
-    100 (f late / f after - 1) with f late over the last half segment before DRIFT_TIME, and the
-    settling time is settling_time's against f late (None where the ring never settles); else
-    both are None."""
-    (t1, t2), t_stop = step_times(segment, start, hold)
+def step_results(data, vdd, switches):
+    """Every step of a step chain: a list of (from, to, excursion rad, f before, f after, bit
+    skew, drift %, settling time s). Each step's frequencies are fitted over the half span before
+    its switch and the second half span after it, and the excursion reads the edges up to one span
+    after it. Where the band is then held, the drift is 100 (f late / f after - 1) with f late over
+    the half span before DRIFT_TIME, and the settling time is settling_time's against f late (None
+    where the ring never settles); else both are None."""
     edges = measure.crossings(data["time"], data["v(out)"], vdd / 2, "rise")
-    fit = segment / 2
     found = []
-    for codes, t_nominal in (((band, band + 1), t1), ((band + 1, band), t2)):
-        t_step, skew = bit_switch_times(data, vdd, t_nominal, codes)
-        t_end = t_nominal + segment
-        excursion, f1, f2 = measure.step_excursion(edges, t_step, t_nominal - fit, t_end - fit, t_end, MIN_CYCLES)
+    for switch in switches:
+        fit = switch.span / 2
+        t_step, skew = bit_switch_times(data, vdd, switch.t, switch.codes)
+        t_end = switch.t + switch.span
+        excursion, f1, f2 = measure.step_excursion(edges, t_step, switch.t - fit, t_end - fit, t_end, MIN_CYCLES)
         drift = settle = None
-        if hold is not None:
-            t_late = t_nominal + DRIFT_TIME
+        if switch.held:
+            t_late = switch.t + DRIFT_TIME
             f_late = window_frequency(edges, t_late - fit, t_late)
             drift = 100 * (f_late / f2 - 1)
             settle = settling_time(edges, t_step, t_late, f_late)
-        found.append((*codes, excursion, f1, f2, skew, drift, settle))
+        found.append((*switch.codes, excursion, f1, f2, skew, drift, settle))
     return found
+
+
+def steps_for(corner, f_mid, known, largest, delay=0.0):
+    """The step chains at this point (step_split): [(deck, switches, step)]. Each chain's step
+    gives STEPS_PER_CYCLE at its fastest band's measured frequency and a margin."""
+    guess = known_guess(known, 0, "vmid", corner.vdd)
+    _, chains = step_split(f_mid, largest)
+    return [(step_chain_deck(corner, f_mid, guess, step, low, high, delay), step_plan(f_mid, low, high, delay)[2], step)
+            for (low, high), step in chains.items()]
+
+
+def step_chain_results(deck, vdd, switches):
+    """step_results of a step chain's run, its errors named by the run."""
+    try:
+        return step_results(_read(deck, STEP_VECTORS), vdd, switches)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{deck.name}: {error}") from None
 
 
 # ---------------------------------------------------------------- figures
@@ -394,7 +640,7 @@ def kv_over_f_table(f_table, vdd):
 def summary(f_table, f_max, power_w, vdd, excursions, drifts=None, settles=None):
     """{figure name: value} as printed, from the measured table and runs; excursions None where
     the steps did not run (no step figure then), f_max None where band 15 at vdd did not run.
-    drifts (%) and settles (s, None for a ring that never settled) are the carry run's, where it
+    drifts (%) and settles (s, None for a ring that never settled) are the carry's, where it
     ran."""
     bands = measure.band_figures(f_table)
     kvf = kv_over_f_table(f_table, vdd)
@@ -469,16 +715,16 @@ def own_wire_load(corner, limits=LIMITS):
 def runs_steps(corner, limits=LIMITS):
     """Whether this point runs the one-band steps: a corner of STEP_CORNERS at its own wire load
     and its own temperature, as the specification's corner table gives them (the locked copy in
-    signoff/). The steps take more than half of a point's time; where they ran at both
-    temperatures (signoff sim osc before 2fa1f58) the larger excursion was the one at the
-    corner's own temperature (ss: 0.93 against 0.92 rad; ff: 1.18 against 0.81 rad)."""
+    signoff/). Where they ran at both temperatures (signoff sim osc before 2fa1f58) the larger
+    excursion was the one at the corner's own temperature (ss: 0.93 against 0.92 rad; ff: 1.18
+    against 0.81 rad)."""
     if corner.name not in STEP_CORNERS:
         return False
     _, own_temp = own_point(corner, limits)
     return own_wire_load(corner, limits) and abs(corner.temp - own_temp) < 0.5
 
 
-# ---------------------------------------------------------------- the bench
+# ---------------------------------------------------------------- runs
 
 def _read(deck, vectors):
     path = Path(deck.folder) / deck.outputs[0]
@@ -488,116 +734,30 @@ def _read(deck, vectors):
     return data
 
 
-def run_decks(make, finer=None, guesses=START_GUESSES):
-    """Run the decks make(guess) = {key: Deck} for the first of guesses (START_GUESSES, or KNOWN
-    before them), and again with the next guess those whose operating point did not converge.
-    Where finer(guess) gives the same decks at a smaller largest step, a run that stopped with
-    "timestep too small" runs again that way; finer may be a list of such, each finer than the
-    last, tried in turn. Returns {key: Deck} of the runs that passed; any
-    other failure, or one that no guess or finer step mends, raises SpiceError."""
-    done, todo, refine = {}, None, {}
-    for guess in guesses:
-        decks = {key: deck for key, deck in make(guess).items() if todo is None or key in todo}
-        results = spice.run_many(decks.values(), keep_going=True)
-        todo = set()
-        for (key, deck), result in zip(decks.items(), results):
-            if not isinstance(result, spice.SpiceError):
-                done[key] = deck
-            elif result.op_failed and guess is not guesses[-1]:
-                todo.add(key)
-            elif finer is not None and "timestep too small" in str(result).lower():
-                refine[key] = guess
-            else:
-                raise result
-        if not todo:
-            break
-        print(f"osc: operating point not found with {'the ' + guess if guess is KNOWN else f'vring guessed at {guess}'}: "
-              f"{', '.join(sorted(decks[key].name for key in todo))}; trying the next guess")
-    finers = list(finer) if isinstance(finer, (list, tuple)) else [finer] if finer else []
-    for number, make_finer in enumerate(finers):
-        if not refine:
-            break
-        again = {key: make_finer(guess)[key] for key, guess in refine.items()}
-        print(f"osc: {', '.join(sorted(deck.name for deck in again.values()))} stopped with \"timestep too small\"; "
-              f"running again at a smaller largest step")
-        stopped = {}
-        for (key, deck), result in zip(again.items(), spice.run_many(again.values(), keep_going=True)):
-            if not isinstance(result, spice.SpiceError):
-                done[key] = deck
-            elif number < len(finers) - 1 and not result.op_failed and "timestep too small" in str(result).lower():
-                stopped[key] = refine[key]
-            else:
-                raise result
-        refine = stopped
-    return done
-
-
 def tune(corner, points, windows=None, steps=None):
-    """f, power, end voltages and measurement start of each (band, tap) point. The first window
-    of a point is windows[point] where given, else WINDOW, and its first largest step
-    steps[point] where given, else TUNE_MAX_STEP. A point with too few cycles in its
-    window runs again with a window of 12 cycles at the frequency it showed; one that has not
-    settled runs again with its window 2 ns later (the lowest bands start slowest); one whose
-    frequency gave fewer than STEPS_PER_CYCLE steps a cycle runs again with a finer step."""
-    return tune_from(corner, points, None, windows, steps)
-
-
-def tune_from(corner, points, known, windows=None, steps=None, start=T_START):
-    """tune, each point's operating point first tried from known[tap] (see known_guess) where
-    known holds its tap, and each window first starting at start."""
-    results = {}
+    """f, power, end voltages and measurement start of each (band, tap) point, one run a point
+    started from the operating point that OP_GUESS finds and measured from T_START (the other
+    benches' tuning). windows and steps give a point's window and largest step where the caller
+    asks for them (else WINDOW and TUNE_MAX_STEP); the window is widened to MIN_CYCLES + 1 periods
+    at the point's floor, and the step narrowed to LARGEST_STEP and to STEPS_PER_CYCLE at its
+    ceiling, so that the first run measures. A point that still cannot be measured fails."""
     windows, steps = windows or {}, steps or {}
-    todo = {point: (start, whole_ps(start + windows.get(point, WINDOW)), steps.get(point, TUNE_MAX_STEP))
-            for point in points}
-    guesses = guesses_from(known)
-
-    def first(guess, band, tap):
-        return resolved_guess(guess, known, band, tap, corner.vdd)
-
-    for attempt in range(4):
-        decks = run_decks(lambda guess: {point: tuning_deck(corner, *point, t_stop, first(guess, *point), step)
-                                         for point, (_, t_stop, step) in todo.items()},
-                          finer=[lambda guess, times=times: {point: tuning_deck(corner, *point, t_stop, first(guess, *point),
-                                                                                finer_step(step, times))
-                                                             for point, (_, t_stop, step) in todo.items()}
-                                 for times in (1, 2)],
-                          guesses=guesses)
-        again = {}
-        for point, deck in decks.items():
-            t_from, t_stop, step = todo[point]
-            data = _read(deck, TUNE_VECTORS)
-            try:
-                found = tuning_point(data, corner.vdd, t_from)
-            except measure.MeasureError as error:
-                if attempt == 3 or not ("whole cycles" in str(error) or "not settled" in str(error)):
-                    raise measure.MeasureError(f"{deck.name}: {error}") from None
-                reason = str(error)
-            else:
-                finer = fine_enough(found[0], step)
-                if finer is None:
-                    results[point] = (*found, t_from)
-                    continue
-                if attempt == 3:
-                    raise measure.MeasureError(f"{deck.name}: {found[0] / 1e9:.3f} GHz needs a step under {step * 1e12:g} ps")
-                again[point] = (t_from, t_stop, finer)
-                print(f"osc: {deck.name}: {found[0] / 1e9:.3f} GHz, fewer than {STEPS_PER_CYCLE} steps a cycle at "
-                      f"{step * 1e12:g} ps; running it again at {finer * 1e12:g} ps")
-                continue
-            edges = measure.crossings(data["time"], data["v(out)"], corner.vdd / 2, "rise")
-            edges = edges[edges >= t_from]
-            if len(edges) < 3:
-                raise measure.MeasureError(f"{deck.name}: the ring gave {len(edges)} edges after start-up: it does not run")
-            if "not settled" in reason:
-                again[point] = (t_from + 2e-9, whole_ps(t_stop + 2e-9), step)
-            else:
-                span = t_stop - t_from
-                again[point] = (t_from, whole_ps(t_from + max(2 * span, 12 * span / (len(edges) - 1))), step)
-            print(f"osc: {deck.name}: {reason}; running it again, measured from {again[point][0] * 1e9:.1f} "
-                  f"to {again[point][1] * 1e9:.1f} ns")
-        todo = again
-        if not todo:
-            return results
-    raise AssertionError("unreachable")
+    plan = {}
+    for point in points:
+        window = max(windows.get(point, WINDOW), (MIN_CYCLES + 1) / frequency_floor(*point))
+        step = min(steps.get(point, TUNE_MAX_STEP), step_for(frequency_ceiling(*point)))
+        plan[point] = (float(whole_ps(T_START + window)), step)
+    decks = {point: tuning_deck(corner, *point, t_stop, OP_GUESS, step) for point, (t_stop, step) in plan.items()}
+    spice.run_many(decks.values())
+    results = {}
+    for point, deck in decks.items():
+        try:
+            found = tuning_point(_read(deck, TUNE_VECTORS), corner.vdd, T_START)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{deck.name}: {error}") from None
+        check_steps(deck.name, found[0], plan[point][1])
+        results[point] = (*found, T_START)
+    return results
 
 
 def operating_point(log_text):
@@ -624,10 +784,10 @@ def operating_point(log_text):
 def known_guess(known, band, tap, vdd):
     """The first guess of a run at band and tap from known[tap], a converged operating point of
     the same tap: every node but those driven or held, with the band drivers' outputs and the
-    ring's switch gates set from the band's code. START_GUESSES[0] where known has no such tap."""
+    ring's switch gates set from the band's code. OP_GUESS where known has no such tap."""
     nodes = (known or {}).get(tap)
     if not nodes:
-        return START_GUESSES[0]
+        return OP_GUESS
     guess = {node: volts for node, volts in nodes.items() if node not in DRIVEN}
     for bit in range(4):
         level = vdd * ((band >> bit) & 1)
@@ -637,29 +797,20 @@ def known_guess(known, band, tap, vdd):
     return guess
 
 
-def guesses_from(known):
-    """The first guesses that run_decks tries in turn: KNOWN ahead of START_GUESSES where known is
-    given."""
-    return (KNOWN, *START_GUESSES) if known else START_GUESSES
-
-
-def resolved_guess(guess, known, band, tap, vdd):
-    """guess as a deck takes it: KNOWN becomes known_guess's nodes for band and tap."""
-    return known_guess(known, band, tap, vdd) if guess is KNOWN else guess
-
-
-def operating_point_deck(corner, tap, guess):
-    """Two picoseconds of band 15 (which the vdd tap needs) with vctrl at tap: its log lists the
+def operating_point_deck(corner, tap):
+    """Two picoseconds of band 0, where every chain starts, with vctrl at tap: its log lists the
     operating point."""
     name = f"op_{tap}"
-    deck = tuning_deck(corner, BANDS - 1, tap, 2 * MAX_STEP, guess, MAX_STEP)
+    deck = tuning_deck(corner, 0, tap, 2 * MAX_STEP, OP_GUESS, MAX_STEP)
     return spice.Deck(deck.text.replace(f"{deck.name}.dat", f"{name}.dat"), deck.folder, name, (f"{name}.dat",))
 
 
-def operating_points(corner, taps):
-    """{tap: operating point} from one short run a tap."""
+def operating_points(corner, taps, beside=()):
+    """{tap: operating point} from one short run a tap, run beside the decks beside."""
+    decks = {tap: operating_point_deck(corner, tap) for tap in taps}
+    spice.run_many([*decks.values(), *beside])
     found = {}
-    for tap, deck in run_decks(lambda guess: {tap: operating_point_deck(corner, tap, guess) for tap in taps}).items():
+    for tap, deck in decks.items():
         (Path(deck.folder) / deck.outputs[0]).unlink(missing_ok=True)
         found[tap] = log_operating_point(deck)
     return found
@@ -671,46 +822,6 @@ def log_operating_point(deck):
     if not nodes:
         raise spice.SpiceError(f"{deck.name}: its log lists no operating point")
     return nodes
-
-
-def finer_step(step, times=1):
-    """The step of a run again after "timestep too small" (times over): TUNE_MAX_STEP after a
-    coarser one, else MAX_STEP. (tt, -20 C: band 7 at vhi stopped at 1.7 ns at 3.5 ps, in the
-    bias's start.)"""
-    for _ in range(times):
-        step = TUNE_MAX_STEP if step > TUNE_MAX_STEP else MAX_STEP
-    return step
-
-
-def first_step(f_mid, tap):
-    """The first largest step of a tuning point from its band's frequency at vmid (measured, or the
-    prior at vmid itself): STEPS_PER_CYCLE steps a cycle at the point's highest frequency, within
-    TUNE_MAX_STEP and COARSE_MAX_STEP. A point that shows fewer steps a cycle runs again finer
-    (tune)."""
-    return float(max(TUNE_MAX_STEP, fine_enough(f_mid * FASTER[tap], COARSE_MAX_STEP) or COARSE_MAX_STEP))
-
-
-def planned_step(f_mid, tap):
-    """first_step, finer than TUNE_MAX_STEP at the ladder's taps where STEPS_PER_CYCLE asks for it
-    (band 15 at vhi at ff: 10.9 GHz ran at 2 ps and again at 1.5 ps). At vdd the bound of FASTER
-    lies 10 to 20 % above the ring, so vdd keeps first_step and runs again finer where it must."""
-    step = first_step(f_mid, tap)
-    if tap == "vdd":
-        return step
-    return float(fine_enough(f_mid * FASTER[tap], TUNE_MAX_STEP) or step)
-
-
-def band_prior(f_first, f_last, bands=BANDS):
-    """Each band's frequency at vmid from the end bands', with 1/f linear in the code (the bank's
-    capacitance). It reads low in the middle of the range: by 4 to 7 % at bands 11 to 13 in the
-    whole run of fdc7b45 (doubled wire load, -20 C, every corner)."""
-    return 1 / np.interp(np.arange(bands), [0, bands - 1], [1 / f_first, 1 / f_last])
-
-
-def first_window(f_mid):
-    """The first measurement window of a band's other tuning points, from its frequency at vmid:
-    WINDOW_CYCLES cycles at that frequency, at least MIN_WINDOW, whole ps."""
-    return float(whole_ps(max(MIN_WINDOW, WINDOW_CYCLES / f_mid)))
 
 
 def check_ring_nodes(netlist_text):
@@ -731,39 +842,43 @@ def run_bench(corner):
           f"(5/14, 7/14, 9/14 of vdd: {', '.join(f'{corner.vdd * n / d:.4f} V' for _, n, d in TAPS)}); "
           f"{spice.jobs()} parallel runs")
     check_ring_nodes(Path(corner.netlist).read_text())
-    # One short run a tap gives the operating point that every later run at that tap starts from.
-    # The end bands at vmid first; the other bands at vmid from the ends' frequencies (1/f linear in
-    # the code); then vlo, vhi and vdd from each band's vmid frequency. Each first window holds
-    # WINDOW_CYCLES cycles at that frequency, which covers vlo's lower frequency (about 12 % below
-    # vmid at every corner). At a doubled wire load, whose rows read the tuning table alone, band 15
-    # at vdd does not run.
+    # At a doubled wire load, whose rows read the tuning table alone, band 15 at vdd runs as the
+    # probe but is not printed.
     highest, stepped = own_wire_load(corner), runs_steps(corner)
-    start = T_START if stepped else TUNE_START
-    taps = [tap for tap, _, _ in TAPS] + (["vdd"] if highest else [])
-    known = operating_points(corner, taps)
-    ends = [(0, "vmid"), (BANDS - 1, "vmid")]
-    results = tune_from(corner, ends, known, {(band, tap): first_window(END_FLOORS[band]) for band, tap in ends},
-                        {(band, tap): first_step(END_FLOORS[band], tap) if band == 0 else TUNE_MAX_STEP
-                         for band, tap in ends}, start)
-    prior = band_prior(results[ends[0]][0], results[ends[1]][0])
-    middle = [(band, "vmid") for band in range(1, BANDS - 1)]
-    results.update(tune_from(corner, middle, known, {(band, tap): first_window(prior[band]) for band, tap in middle},
-                             {(band, tap): planned_step(prior[band], tap) for band, tap in middle}, start))
-    # the one-band steps need only the vmid runs, so they run beside the other taps
-    f_mid = [results[(band, "vmid")][0] for band in range(BANDS)]
-    starts = [results[(band, "vmid")][3] for band in range(BANDS)]
-    others = [(band, tap) for band in range(BANDS) for tap, _, _ in TAPS if tap != "vmid"]
-    others += [(BANDS - 1, "vdd")] if highest else []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        steps_job = pool.submit(band_steps, corner, f_mid, starts, known) if stepped else None
-        results.update(tune_from(corner, others, known, {(band, tap): first_window(f_mid[band]) for band, tap in others},
-                                 {(band, tap): planned_step(f_mid[band], tap) for band, tap in others}, start))
-        steps = steps_job.result() if steps_job else None
+
+    # each tap's operating point, and the probe
+    taps = [tap for tap, _, _ in TAPS]
+    probe, probe_step = probe_deck(corner, LARGEST_STEP)
+    known = operating_points(corner, taps, [probe])
+    f_probe = probe_frequency(probe, corner.vdd, probe_step)
+    largest = largest_step(f_probe)
+    print(f"osc: band 15 with vctrl at vdd from its operating point, {probe_step * 1e12:.1f} ps: {f_probe / 1e9:.3f} GHz; "
+          f"largest step {largest * 1e12:.1f} ps ({EDGE_SHARE:g} of its period)")
+
+    # the chains: vlo, then vmid, then vhi beside the steps
+    results, chain_steps = {}, {}
+    bound = f_probe / PROBE_OVER_VLO
+    below = [max(frequency_floor(band, "vlo"), f) for band, f in enumerate(f_probe * band_law(*PROBE_FLOORS))]
+    steps = None
+    for tap in taps:
+        deck, segments, chain_steps[tap] = chain_for(corner, tap, known, below, bound, largest)
+        # the steps need vmid's frequencies, and run beside the vhi chain
+        step_chains = steps_for(corner, below, known, largest) if tap == "vhi" and stepped else []
+        spice.run_many([deck, *(chain[0] for chain in step_chains)])
+        results.update(chain_results(deck, segments, corner.vdd, chain_steps[tap]))
+        if step_chains:
+            steps = [step for run, switches, _ in step_chains for step in step_chain_results(run, corner.vdd, switches)]
+            step_max = ", ".join(f"{run.name} {step * 1e12:.1f} ps" for run, _, step in step_chains)
+        below = [results[(band, tap)][0] for band in range(BANDS)]
+        bound = TAP_OVER_TAP * max(below)
+    print(f"osc: one chain a tap from band 0 up, each point over {CHAIN_CYCLES} or more whole cycles from "
+          f"{min(SETTLE_BY_BIT) * 1e9:g} to {max(SETTLE_BY_BIT) * 1e9:g} ns after its switch; largest steps "
+          + ", ".join(f"{tap} {step * 1e12:.1f} ps" for tap, step in chain_steps.items()))
     for (band, tap), (_, _, ends, _) in results.items():
         check_taps(ends, corner.vdd, tap)
     f_table = np.array([[results[(band, tap)][0] for tap, _, _ in TAPS] for band in range(BANDS)])
     powers = [results[(band, "vmid")][1] for band in range(BANDS)]
-    f_max = results[(BANDS - 1, "vdd")][0] if highest else None
+    f_max = f_probe if highest else None
     nearest = int(np.argmin(np.abs(f_table[:, 1] - 5e9)))
     power = powers[nearest]
 
@@ -786,7 +901,8 @@ def run_bench(corner):
         print(f"osc: one-band steps not run at this point (corner {corner.name}, cwire {corner.cwire}): "
               f"they run at {' and '.join(STEP_CORNERS)} with the corner's own wire load and temperature (design review, R4)")
         return finish(corner, f_table, f_max, power, None)
-    print("osc: one-band steps at vmid, bits switched at once (rad beyond an ideal step; GHz; ps)")
+    print(f"osc: one-band steps at vmid, each chain from its lowest band to its highest and back, bits switched at "
+          f"once, largest steps {step_max} (rad beyond an ideal step; GHz; ps)")
     print("osc:   from  to  excursion  f_before  f_after  bit_skew")
     for start, stop, excursion, f1, f2, skew, _, _ in steps:
         print(f"osc:   {start:4d} {stop:3d}  {excursion:9.4f}  {f1 / 1e9:8.4f} {f2 / 1e9:8.4f}  {skew * 1e12:8.2f}")
@@ -802,34 +918,6 @@ def run_bench(corner):
         print(f"osc:   {start:4d} {stop:3d}  drift {drift:+.4f} %  settled {settled}")
     return finish(corner, f_table, f_max, power, [step[2] for step in steps], [step[6] for step in held],
                   [step[7] for step in held])
-
-
-def band_steps(corner, f_mid, starts, known=None):
-    """Every one-band step up and back at vmid: step_run's tuples. Each segment holds 20 cycles
-    of the slower band (at least 3 ns), so each side of a step has 10 or more whole cycles to fit
-    its frequency, and each run starts its first segment at T_START, or as late as the tuning runs
-    of its two bands had to. The carry's run holds each band after its steps for drift_hold."""
-    segments = {band: whole_ps(max(3e-9, 20 / f_mid[band])) for band in range(BANDS - 1)}
-    holds = {band: drift_hold() if band == DRIFT_BAND else None for band in segments}
-    begins = {band: max(T_START, starts[band], starts[band + 1]) for band in segments}
-    steps_max = {band: fine_enough(f_mid[band + 1], TUNE_MAX_STEP) or TUNE_MAX_STEP for band in segments}
-    def first(guess, band):
-        return resolved_guess(guess, known, band, "vmid", corner.vdd)
-
-    decks = run_decks(lambda guess: {band: step_deck(corner, band, segment, begins[band], first(guess, band),
-                                                     steps_max[band], holds[band])
-                                     for band, segment in segments.items()},
-                      finer=lambda guess: {band: step_deck(corner, band, segment, begins[band], first(guess, band),
-                                                           MAX_STEP, holds[band])
-                                           for band, segment in segments.items()},
-                      guesses=guesses_from(known))
-    steps = []
-    for band, deck in sorted(decks.items()):
-        try:
-            steps += step_run(_read(deck, STEP_VECTORS), corner.vdd, band, segments[band], begins[band], holds[band])
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"{deck.name}: {error}") from None
-    return steps
 
 
 def finish(corner, f_table, f_max, power, excursions, drifts=None, settles=None):
