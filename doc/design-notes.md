@@ -753,3 +753,36 @@ commit given, or scratch decks where said. The whole sign-off run's figures are 
   with the ×16 mirror. The filter resistors were about a quarter of that power, not most of it;
   the mirror's gain of 16 on the whole reference side was the cause (see *Second review's
   repairs*).
+
+## Checks that can fail, the model's package and the flow (design review S8, S11, U1, U5 to U7)
+
+- **A failed measure of the div deck left `count_ok_fmax` at 1.** ngspice keeps a failed meas's
+  old value, and in a fresh run a failed one leaves no value at all, which a test reads as
+  false, so nothing cleared the flag. Fix: every measure behind the count gets a −1 sentinel
+  first and any one left negative sets the count to 0. A divide-by-two whose output swings only
+  to 0.45 of vdd now gives 0 (`tests/test_deck_checks.py`); a divider that never toggles gave 0
+  before as well.
+- **The ugb deck read its vmid tracking at 0.30 V**, index 4 of the 17-point sweep. It now reads
+  the middle point and prints nothing unless that point sits within 1 mV of vmid. The figure moved
+  from −0.225 to −0.102 mV at ss −20 °C and by less elsewhere (blocks points of 9c5b3f3 against
+  the deck of f974ae7); the worst over the window, at vlo, is unchanged.
+- **The listed miss passed on a crash.** A strict xfail with no `raises=` took a missing ngspice
+  or kit as the expected failure. Fix: it expects `CircuitMiss` alone, raised by the circuit's
+  check, and the kit fixture raises its own error. Without ngspice on the PATH it now fails.
+- **Two fixed kit paths** (`dewfall/noise.py`, `tests/conftest.py`) and a kit taken from the
+  working folder (`dewfall/r3step.py`) when `PDK_ROOT` was unset. All three refuse now.
+- **`blocks.py` and `loop.py` imported each other**, and so did `noise.py` and `blocks.py`. The
+  latch state moved to `dewfall/top.py`, the pump's and vctrl's runs to `dewfall/loopparts.py`,
+  and the model went into `dewfall/model/`, which imports only numpy, scipy and control
+  (`tests/test_imports.py`).
+- **The flow's worst-of-corners pick passed with `max` in place of `min`**, because the test's
+  hold slack was equal at both corners. The test now has setup and hold each worst at a different
+  corner, in both orders.
+- **The flow ran its finish stage for nothing.** Fill, the GDS merge and the final report bear on
+  no row. The bench now stops after detailed routing and extracts the routed database in each
+  OpenSTA session with the platform's OpenRCX rules, the call of the flow's own final report; the
+  SPEF equals the flow's `6_final.spef` but for its date, and the routed database is the same
+  file. The bench took 4.3 CPU-minutes against 5.25 (`signoff sim`, d97cd9b against 9c5b3f3);
+  three fifths of it is detailed routing, which no setting cuts without changing the layout.
+- **A scratch rerun of one flow stage wrote under `$FLOW_HOME`**, because ORFS resolves a
+  relative `WORK_HOME` after `make -C`. The bench always passes an absolute folder.

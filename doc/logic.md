@@ -17,7 +17,7 @@ It is built from five parts, one module a file:
 | `lock_det` | lock, loss of lock (sampler and slip window), and the reference watchdog |
 | `regs` | the control register and the status word |
 
-`dewfall/ctrl.py` (class `Controller`) is a Python model of the same flops, written so that it
+`dewfall/model/ctrl.py` (class `Controller`) is a Python model of the same flops, written so that it
 makes the same decision at every edge. The time model's scenarios use it, and the logic bench
 runs it beside the RTL and counts every difference as a failure.
 
@@ -246,11 +246,12 @@ samples the slip window on ref's rising edge and fails the bench.
 
 The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, at `$FLOW_HOME`) on
 ASAP7's RVT cells. The flow bench (`python3 -m dewfall.flow`, or `make flow`) runs it from
-`flow/config.mk` and `flow/constraint.sdc` into `$SIGNOFF_DIR`, or `build/flow` by hand (for now
-outside the sign-off run, whose CPU time it would take past 240 minutes). It then
-reads the routed database and its extracted parasitics into OpenSTA, one Liberty corner a
-session, sets the 5 % derate early and late, and prints the worst setup and hold slack over both
-corners and the violations that the detailed router left.
+`flow/config.mk` and `flow/constraint.sdc` into `$SIGNOFF_DIR`, or `build/flow` by hand, in every
+sign-off run. The flow stops after detailed routing, because fill, the GDS merge and the final
+report bear on no row. The bench then reads the routed database into OpenSTA, one Liberty corner
+a session, extracts it with the platform's own OpenRCX rules (the call of the flow's final report),
+sets the 5 % derate early and late, and prints the worst setup and hold slack over both corners
+and the violations that the detailed router left.
 
 ASAP7's Liberty comes at SS (0.63 V, 100 °C) and FF (0.77 V, 25 °C), which are the slow and fast
 corners here. They bracket the specification's supplies, but no view exists at its 110 °C and
@@ -278,12 +279,13 @@ flop through the STATUS word to `reg_rdata`, which has 450 ps once the output de
 
 | corner | setup slack | hold slack |
 |---|---|---|
-| slow (SS) | 0.122 ns | 0.062 ns |
-| fast (FF) | 0.297 ns | 0.020 ns |
+| slow (SS) | @@SS_SETUP ns | @@SS_HOLD ns |
+| fast (FF) | @@FF_SETUP ns | @@FF_HOLD ns |
 
-The router left no violation. Synthesis gives 654 cells (89 µm², 104 flops), placed at 36 % of
-the core on a 21 µm die. A run takes about 7 to 9 minutes and 10 to 12 CPU-minutes on two
-threads on the loaded build machine, half of it in detailed routing. The flow's LVS target is not
-run, because it fails as installed. The planted fault `tests/faults/flow_period_in_ns.patch`
+The router left no violation (whole sign-off run of @@RUN). Synthesis gives 654 cells (89 µm²,
+104 flops), placed at 36 % of the core on a 21 µm die. The bench took about 3 minutes and
+4.3 CPU-minutes on two threads, three fifths of it in detailed routing (`signoff sim` on d97cd9b).
+The flow's LVS target is not run, because it fails as installed: the ASAP7 platform gives no
+`CDL_FILE`. The planted fault `tests/faults/flow_period_in_ns.patch`
 writes the divided clock's period in ns (1.25) into the SDC, whose unit is ps. The setup slack
 then falls to −1.07 ns and the `slack_setup` row fails.
