@@ -27,6 +27,9 @@
 .csparam vlov={5*vdd/14}
 .csparam vmidv={7*vdd/14}
 .csparam vhiv={9*vdd/14}
+* the DC sweeps' step and end: vlo, vmid and vhi, and no point past vhi
+.csparam tapstepv={2*vdd/14}
+.csparam sweepend={10*vdd/14}
 
 vdd vdd 0 {vdd}
 * the pump's own supply, so its current can be read apart from the drivers and the ugb
@@ -98,70 +101,61 @@ Rset vsetn vctrl 1m
 .control
 set num_threads=1
 * ---------------------------------------------------------------- DC currents
-* results are kept in variables: a vector dies with its analysis' plot
+* Each state is one sweep of vctrl over vlo, vmid and vhi, each point starting from the one before
+* (21 separate operating points took three times as long). Results are kept in variables: a vector
+* dies with its analysis' plot.
+set npts = 3
 * UP alone
 alter vup dc=$&vddv
 alter vupb dc=0
 alter vdn dc=0
 alter vdnb dc=$&vddv
-alter vset dc=$&vlov
-op
-let tmp = i(vset)
+dc vset $&vlov $&sweepend $&tapstepv
+let n = min(length(i(vset)), $npts)
+set npts = "$&n"
+let tmp = i(vset)[0]
 set up_vlo = $&tmp
-alter vset dc=$&vmidv
-op
-let tmp = i(vset)
+let tmp = i(vset)[1]
 set up_vmid = $&tmp
-alter vset dc=$&vhiv
-op
-let tmp = i(vset)
+let tmp = i(vset)[2]
 set up_vhi = $&tmp
 * DN alone
 alter vup dc=0
 alter vupb dc=$&vddv
 alter vdn dc=$&vddv
 alter vdnb dc=0
-alter vset dc=$&vlov
-op
-let tmp = -i(vset)
+dc vset $&vlov $&sweepend $&tapstepv
+let n = min(length(i(vset)), $npts)
+set npts = "$&n"
+let tmp = -i(vset)[0]
 set dn_vlo = $&tmp
-alter vset dc=$&vmidv
-op
-let tmp = -i(vset)
+let tmp = -i(vset)[1]
 set dn_vmid = $&tmp
-alter vset dc=$&vhiv
-op
-let tmp = -i(vset)
+let tmp = -i(vset)[2]
 set dn_vhi = $&tmp
-* boost, DN then UP, at each tap
+* boost, DN then UP
 alter vbst dc=$&vddv
-alter vset dc=$&vlov
-op
-let tmp = -i(vset)
+dc vset $&vlov $&sweepend $&tapstepv
+let n = min(length(i(vset)), $npts)
+set npts = "$&n"
+let tmp = -i(vset)[0]
 set bdn_vlo = $&tmp
-alter vset dc=$&vmidv
-op
-let tmp = -i(vset)
+let tmp = -i(vset)[1]
 set bdn = $&tmp
-alter vset dc=$&vhiv
-op
-let tmp = -i(vset)
+let tmp = -i(vset)[2]
 set bdn_vhi = $&tmp
 alter vup dc=$&vddv
 alter vupb dc=0
 alter vdn dc=0
 alter vdnb dc=$&vddv
-alter vset dc=$&vlov
-op
-let tmp = i(vset)
+dc vset $&vlov $&sweepend $&tapstepv
+let n = min(length(i(vset)), $npts)
+set npts = "$&n"
+let tmp = i(vset)[0]
 set bup_vlo = $&tmp
-alter vset dc=$&vmidv
-op
-let tmp = i(vset)
+let tmp = i(vset)[1]
 set bup = $&tmp
-alter vset dc=$&vhiv
-op
-let tmp = i(vset)
+let tmp = i(vset)[2]
 set bup_vhi = $&tmp
 alter vbst dc=0
 * leakage with en = 0, up and dn both high (worst: both switches would be on)
@@ -170,38 +164,88 @@ alter vupb dc=0
 alter vdn dc=$&vddv
 alter vdnb dc=0
 alter ven dc=0
-alter vset dc=$&vlov
-op
-let tmp = abs(i(vset))
-set l0a = $&tmp
-alter vset dc=$&vmidv
-op
-let tmp = abs(i(vset))
-set l0b = $&tmp
-alter vset dc=$&vhiv
-op
-let tmp = abs(i(vset))
-set l0c = $&tmp
+dc vset $&vlov $&sweepend $&tapstepv
+let n = min(length(i(vset)), $npts)
+set npts = "$&n"
+let tmp = vecmax(abs(i(vset)))
+set leak_en0 = $&tmp
 * leakage in lock between pulses: en = 1, no pulses
 alter ven dc=$&vddv
 alter vup dc=0
 alter vupb dc=$&vddv
 alter vdn dc=0
 alter vdnb dc=$&vddv
-alter vset dc=$&vlov
-op
-let tmp = abs(i(vset))
-set l1a = $&tmp
-alter vset dc=$&vmidv
-op
-let tmp = abs(i(vset))
-set l1b = $&tmp
-let tmp = -i(vddcp)
+dc vset $&vlov $&sweepend $&tapstepv
+let n = min(length(i(vset)), $npts)
+set npts = "$&n"
+let tmp = vecmax(abs(i(vset)))
+set leak_idle = $&tmp
+let tmp = -i(vddcp)[1]
 set idle_idd = $&tmp
-alter vset dc=$&vhiv
-op
-let tmp = abs(i(vset))
-set l1c = $&tmp
+
+let ok = 1
+* every sweep ran its three points
+if $npts < 3
+  let ok = 0
+end
+let up_ua_vlo = $up_vlo*1e6
+let up_ua_vmid = $up_vmid*1e6
+let up_ua_vhi = $up_vhi*1e6
+let dn_ua_vlo = $dn_vlo*1e6
+let dn_ua_vmid = $dn_vmid*1e6
+let dn_ua_vhi = $dn_vhi*1e6
+let mismatch_pct_vlo = 200*($up_vlo - $dn_vlo)/($up_vlo+$dn_vlo)
+let mismatch_pct_vmid = 200*($up_vmid - $dn_vmid)/($up_vmid+$dn_vmid)
+let mismatch_pct_vhi = 200*($up_vhi - $dn_vhi)/($up_vhi+$dn_vhi)
+let mismatch_pct_worst = abs(mismatch_pct_vlo)
+if abs(mismatch_pct_vmid) > mismatch_pct_worst
+  let mismatch_pct_worst = abs(mismatch_pct_vmid)
+end
+if abs(mismatch_pct_vhi) > mismatch_pct_worst
+  let mismatch_pct_worst = abs(mismatch_pct_vhi)
+end
+let leak_na_en0 = $leak_en0*1e9
+let leak_na_idle = $leak_idle*1e9
+let boost_up_ua = $bup*1e6
+let boost_dn_ua = $bdn*1e6
+let boost_mismatch_pct = 200*($bup - $bdn)/($bup+$bdn)
+* the boosted current over the plain one, largest of UP and DN at the three taps
+let boost_ratio_max = $bup_vlo/$up_vlo
+foreach ratio $bup/$up_vmid $bup_vhi/$up_vhi $bdn_vlo/$dn_vlo $bdn/$dn_vmid $bdn_vhi/$dn_vhi
+  let this = $ratio
+  if this > boost_ratio_max
+    let boost_ratio_max = this
+  end
+end
+let cp_idd_ua = $idle_idd*1e6
+* a current below 50 uA means a pump state failed to bias (or an op did not converge)
+if up_ua_vmid < 50
+  let ok = 0
+end
+if dn_ua_vmid < 50
+  let ok = 0
+end
+if ok = 1
+  echo "up_ua_vlo = $&up_ua_vlo"
+  echo "up_ua_vmid = $&up_ua_vmid"
+  echo "up_ua_vhi = $&up_ua_vhi"
+  echo "dn_ua_vlo = $&dn_ua_vlo"
+  echo "dn_ua_vmid = $&dn_ua_vmid"
+  echo "dn_ua_vhi = $&dn_ua_vhi"
+  echo "mismatch_pct_vlo = $&mismatch_pct_vlo"
+  echo "mismatch_pct_vmid = $&mismatch_pct_vmid"
+  echo "mismatch_pct_vhi = $&mismatch_pct_vhi"
+  echo "mismatch_pct_worst = $&mismatch_pct_worst"
+  echo "leak_na_en0 = $&leak_na_en0"
+  echo "leak_na_idle = $&leak_na_idle"
+  echo "boost_up_ua = $&boost_up_ua"
+  echo "boost_dn_ua = $&boost_dn_ua"
+  echo "boost_mismatch_pct = $&boost_mismatch_pct"
+  echo "boost_ratio_max = $&boost_ratio_max"
+  echo "cp_idd_ua = $&cp_idd_ua"
+else
+  echo "cp bench: a DC measurement failed, no DC figures printed"
+end
 
 * ---------------------------------------------------------------- ripple in lock
 alter rset 1e15
@@ -229,105 +273,22 @@ meas tran upw trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
 meas tran dnw trig v(dn) val=$&half rise=3 targ v(dn) val=$&half fall=3
 meas tran za find v(xlpf.z) at=5.9n
 meas tran zb find v(xlpf.z) at=13.9n
-if vmax < 0
-  let ok = 0
-end
-if vmin < 0
-  let ok = 0
-end
-if za < 0
-  let ok = 0
-end
-if upw < 0
-  let ok = 0
-end
-if dnw < 0
-  let ok = 0
-end
-if zb < 0
-  let ok = 0
-end
-let up_ua_vlo = $up_vlo*1e6
-let up_ua_vmid = $up_vmid*1e6
-let up_ua_vhi = $up_vhi*1e6
-let dn_ua_vlo = $dn_vlo*1e6
-let dn_ua_vmid = $dn_vmid*1e6
-let dn_ua_vhi = $dn_vhi*1e6
-let mismatch_pct_vlo = 200*($up_vlo - $dn_vlo)/($up_vlo+$dn_vlo)
-let mismatch_pct_vmid = 200*($up_vmid - $dn_vmid)/($up_vmid+$dn_vmid)
-let mismatch_pct_vhi = 200*($up_vhi - $dn_vhi)/($up_vhi+$dn_vhi)
-let mismatch_pct_worst = abs(mismatch_pct_vlo)
-if abs(mismatch_pct_vmid) > mismatch_pct_worst
-  let mismatch_pct_worst = abs(mismatch_pct_vmid)
-end
-if abs(mismatch_pct_vhi) > mismatch_pct_worst
-  let mismatch_pct_worst = abs(mismatch_pct_vhi)
-end
-let leak_na_en0 = $l0a
-if $l0b > leak_na_en0
-  let leak_na_en0 = $l0b
-end
-if $l0c > leak_na_en0
-  let leak_na_en0 = $l0c
-end
-let leak_na_en0 = leak_na_en0*1e9
-let leak_na_idle = $l1a
-if $l1b > leak_na_idle
-  let leak_na_idle = $l1b
-end
-if $l1c > leak_na_idle
-  let leak_na_idle = $l1c
-end
-let leak_na_idle = leak_na_idle*1e9
-let boost_up_ua = $bup*1e6
-let boost_dn_ua = $bdn*1e6
-let boost_mismatch_pct = 200*($bup - $bdn)/($bup+$bdn)
-* the boosted current over the plain one, largest of UP and DN at the three taps
-let boost_ratio_max = $bup_vlo/$up_vlo
-foreach ratio $bup/$up_vmid $bup_vhi/$up_vhi $bdn_vlo/$dn_vlo $bdn/$dn_vmid $bdn_vhi/$dn_vhi
-  let this = $ratio
-  if this > boost_ratio_max
-    let boost_ratio_max = this
+foreach found vmax vmin za zb upw dnw
+  if $found < 0
+    let ok = 0
   end
 end
-let cp_idd_ua = $idle_idd*1e6
-* a current below 50 uA means a pump state failed to bias (or an op did not converge)
-if up_ua_vmid < 50
-  let ok = 0
-end
-if dn_ua_vmid < 50
-  let ok = 0
-end
-
 let ripple_mv = (vmax-vmin)*1e3
 let up_pulse_ps = upw*1e12
 let dn_pulse_ps = dnw*1e12
 let drift_uv_cycle = 1e6*(zb-za)/2
-
 if ok = 1
-  echo "up_ua_vlo = $&up_ua_vlo"
-  echo "up_ua_vmid = $&up_ua_vmid"
-  echo "up_ua_vhi = $&up_ua_vhi"
-  echo "dn_ua_vlo = $&dn_ua_vlo"
-  echo "dn_ua_vmid = $&dn_ua_vmid"
-  echo "dn_ua_vhi = $&dn_ua_vhi"
-  echo "mismatch_pct_vlo = $&mismatch_pct_vlo"
-  echo "mismatch_pct_vmid = $&mismatch_pct_vmid"
-  echo "mismatch_pct_vhi = $&mismatch_pct_vhi"
-  echo "mismatch_pct_worst = $&mismatch_pct_worst"
-  echo "leak_na_en0 = $&leak_na_en0"
-  echo "leak_na_idle = $&leak_na_idle"
-  echo "boost_up_ua = $&boost_up_ua"
-  echo "boost_dn_ua = $&boost_dn_ua"
-  echo "boost_mismatch_pct = $&boost_mismatch_pct"
-  echo "boost_ratio_max = $&boost_ratio_max"
-  echo "cp_idd_ua = $&cp_idd_ua"
   echo "up_pulse_ps = $&up_pulse_ps"
   echo "dn_pulse_ps = $&dn_pulse_ps"
   echo "ripple_mv = $&ripple_mv"
   echo "drift_uv_cycle = $&drift_uv_cycle"
 else
-  echo "cp bench: a measurement failed, no figures printed"
+  echo "cp bench: a ripple measurement failed, no ripple figures printed"
 end
 .endc
 .end

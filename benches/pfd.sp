@@ -10,6 +10,9 @@ dewfall-synth pfd and lock sampler bench
 
 .param err=0
 .param tper=4n
+* ref's first rising edge and the end of the rst hold (the threshold search moves both)
+.param tfirst=0.3n
+.param trel=2.5n
 
 * ---------------------------------------------------------------- supplies
 * vdut feeds the PFD and the sampler alone (power figure); vbench feeds drivers and loads
@@ -18,9 +21,9 @@ vbench vb 0 {vdd}
 
 * ---------------------------------------------------------------- stimuli through transistor drivers
 * pulse sources with 20 ps edges, through 1 kOhm, into an inverter pair (1 fin, then 2 fins)
-vsref sref 0 pulse(0 {vdd} 0.3n 20p 20p {tper/2-20p} {tper})
-vsdiv sdiv 0 pulse(0 {vdd} {0.3n+err} 20p 20p {tper/2-20p} {tper})
-vsrst srst 0 pwl(0 {vdd} 2.5n {vdd} 2.52n 0)
+vsref sref 0 pulse(0 {vdd} {tfirst} 20p 20p {tper/2-20p} {tper})
+vsdiv sdiv 0 pulse(0 {vdd} {tfirst+err} 20p 20p {tper/2-20p} {tper})
+vsrst srst 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
 Rref sref gref {1k*rscale}
 Rdiv sdiv gdiv {1k*rscale}
 Rrst srst grst {1k*rscale}
@@ -220,6 +223,12 @@ echo "r5_pass = $r5"
 * it, and where it disagrees the search runs again over the whole grid. q = 1 at Delta/2 prints
 * 0 ps and q = 0 at 2 Delta 120 ps, so that a threshold outside the grid fails its row. A failed
 * measurement reads as q = 0 and counts in measure_failures.
+* A search run compares the first edge pair after the operating point: rst falls at 0.3 ns and
+* the pair comes at 0.6 ns, q is read 0.45 ns later as in the lock point's runs. The held pair
+* and the 2 ns before it that those runs need for the rst hold change no decision: q comes from
+* lk and lkd, which stay low while rst is held.
+alterparam tfirst = 0.6n
+alterparam trel = 0.3n
 foreach sg 1 -1
   set klo = 0
   set khi = 32
@@ -261,10 +270,10 @@ foreach sg 1 -1
         let ev = $sg * (15 + 45 * $kk / 32) * 1e-12
         alterparam err = $&ev
         reset
-        tran 1p 4.8n 0 2p
+        tran 1p 1.1n 0 2p
         let vh = v(vb)[0] / 2
         let qv2 = -1
-        meas tran qv2 find v(q) at=4.75n
+        meas tran qv2 find v(q) at=1.05n
         if qv2 lt -0.5
           let n = $nbad + 1
           set nbad = "$&n"

@@ -64,7 +64,9 @@ Cw_lb2 lb2 0 {cwire}
 .control
 set num_threads=1
 * ---- run 1: vctrl at vmid, three ref periods: kickback and power
-tran 1p 12.6n
+* Largest step 2 ps: the kickback moved 0.3 % at most against 1 ps over the six points, in 60 % of
+* the CPU time. At 5 ps the run stopped at four of them (timestep too small at clk's edge, vhi).
+tran 1p 12.6n 0 2p
 let vh0 = v(vhi)[0]
 let vl0 = v(vlo)[0]
 let vhalf = v(vdd)[0]/2
@@ -90,7 +92,7 @@ echo kickback_c1_uv = $&kickback_c1_uv
 echo kickback_tap_mv = $&kickback_tap_mv
 destroy all
 * ---- runs 2 on: bisection of both thresholds at once, one decision a run (clk falls at 0.5 ns,
-* outp read at 2.4 ns, before the reset edge at 2.5 ns), on the grid -48 mV + 0.375 mV k (k = 0 to
+* outp read at 1.4 ns, far past the slowest resolution of 0.2 ns), on the grid -48 mV + 0.375 mV k (k = 0 to
 * 256). The set value steers the search, and the figure is the input difference the comparator
 * saw (rshunt and the 1 MOhm source move vctrl by about 1 mV from the set value). Both thresholds
 * sat within 0.3 mV of zero at the six points of the whole run of 70fd08e, so each search starts
@@ -156,7 +158,7 @@ repeat 16
     reset
     alter vseta dc = $&va
     alter vsetb dc = $&vb
-    tran 1p 2.4n
+    tran 1p 1.4n
     let n = length(time) - 1
     let da = v(outpa)[n]
     let db = v(outpb)[n]
@@ -285,7 +287,7 @@ let vb = $vl - thb - 0.001
 reset
 alter vseta dc = $&va
 alter vsetb dc = $&vb
-tran 1p 2.4n
+tran 1p 1.4n
 meas tran ta trig v(clk) val=$vhf fall=1 targ v(outpa) val=$vhf rise=1
 meas tran tb trig v(clk) val=$vhf fall=1 targ v(outpb) val=$vhf rise=1
 let resolve_ps = 1e12*ta

@@ -14,21 +14,23 @@ vdd vdd 0 {vdd}
 vddu vddu 0 {vdd}
 
 * ---------------------------------------------------------------- bench stimuli and drivers
-* hold and shunt rise at 5 ns; hsel: 00 vmid | 605n 01 vhi | 1205n 00 vmid | 1805n 10 vlo |
-* 2405n 00 vmid; shunt falls at 3005 ns with hold still high.
+* hold and shunt rise at 5 ns; hsel: 00 vmid | 305n 01 vhi | 605n 00 vmid | 905n 10 vlo |
+* 1205n 00 vmid; shunt falls at 1505 ns with hold still high. Each tap is held 300 ns, about
+* twice the slowest precharge (158 ns at ss, -20 C): 600 ns took twice the CPU time for the same
+* figures.
 * Each edge is 100 ps, written as 10 ps segments: every corner is a breakpoint, and the
 * kit's devices need steps that short through an edge (longer ones abort the run).
 vhold holdsrc 0 dc 0 pwl(0 0
 + 5.00n {0.0*vdd} 5.01n {0.1*vdd} 5.02n {0.2*vdd} 5.03n {0.3*vdd} 5.04n {0.4*vdd} 5.05n {0.5*vdd} 5.06n {0.6*vdd} 5.07n {0.7*vdd} 5.08n {0.8*vdd} 5.09n {0.9*vdd} 5.10n {1.0*vdd})
 vhs0 hs0src 0 dc 0 pwl(0 0
-+ 605.00n {0.0*vdd} 605.01n {0.1*vdd} 605.02n {0.2*vdd} 605.03n {0.3*vdd} 605.04n {0.4*vdd} 605.05n {0.5*vdd} 605.06n {0.6*vdd} 605.07n {0.7*vdd} 605.08n {0.8*vdd} 605.09n {0.9*vdd} 605.10n {1.0*vdd}
-+ 1205.00n {1.0*vdd} 1205.01n {0.9*vdd} 1205.02n {0.8*vdd} 1205.03n {0.7*vdd} 1205.04n {0.6*vdd} 1205.05n {0.5*vdd} 1205.06n {0.4*vdd} 1205.07n {0.3*vdd} 1205.08n {0.2*vdd} 1205.09n {0.1*vdd} 1205.10n {0.0*vdd})
++ 305.00n {0.0*vdd} 305.01n {0.1*vdd} 305.02n {0.2*vdd} 305.03n {0.3*vdd} 305.04n {0.4*vdd} 305.05n {0.5*vdd} 305.06n {0.6*vdd} 305.07n {0.7*vdd} 305.08n {0.8*vdd} 305.09n {0.9*vdd} 305.10n {1.0*vdd}
++ 605.00n {1.0*vdd} 605.01n {0.9*vdd} 605.02n {0.8*vdd} 605.03n {0.7*vdd} 605.04n {0.6*vdd} 605.05n {0.5*vdd} 605.06n {0.4*vdd} 605.07n {0.3*vdd} 605.08n {0.2*vdd} 605.09n {0.1*vdd} 605.10n {0.0*vdd})
 vhs1 hs1src 0 dc 0 pwl(0 0
-+ 1805.00n {0.0*vdd} 1805.01n {0.1*vdd} 1805.02n {0.2*vdd} 1805.03n {0.3*vdd} 1805.04n {0.4*vdd} 1805.05n {0.5*vdd} 1805.06n {0.6*vdd} 1805.07n {0.7*vdd} 1805.08n {0.8*vdd} 1805.09n {0.9*vdd} 1805.10n {1.0*vdd}
-+ 2405.00n {1.0*vdd} 2405.01n {0.9*vdd} 2405.02n {0.8*vdd} 2405.03n {0.7*vdd} 2405.04n {0.6*vdd} 2405.05n {0.5*vdd} 2405.06n {0.4*vdd} 2405.07n {0.3*vdd} 2405.08n {0.2*vdd} 2405.09n {0.1*vdd} 2405.10n {0.0*vdd})
++ 905.00n {0.0*vdd} 905.01n {0.1*vdd} 905.02n {0.2*vdd} 905.03n {0.3*vdd} 905.04n {0.4*vdd} 905.05n {0.5*vdd} 905.06n {0.6*vdd} 905.07n {0.7*vdd} 905.08n {0.8*vdd} 905.09n {0.9*vdd} 905.10n {1.0*vdd}
++ 1205.00n {1.0*vdd} 1205.01n {0.9*vdd} 1205.02n {0.8*vdd} 1205.03n {0.7*vdd} 1205.04n {0.6*vdd} 1205.05n {0.5*vdd} 1205.06n {0.4*vdd} 1205.07n {0.3*vdd} 1205.08n {0.2*vdd} 1205.09n {0.1*vdd} 1205.10n {0.0*vdd})
 vshunt shuntsrc 0 dc 0 pwl(0 0
 + 5.00n {0.0*vdd} 5.01n {0.1*vdd} 5.02n {0.2*vdd} 5.03n {0.3*vdd} 5.04n {0.4*vdd} 5.05n {0.5*vdd} 5.06n {0.6*vdd} 5.07n {0.7*vdd} 5.08n {0.8*vdd} 5.09n {0.9*vdd} 5.10n {1.0*vdd}
-+ 3005.00n {1.0*vdd} 3005.01n {0.9*vdd} 3005.02n {0.8*vdd} 3005.03n {0.7*vdd} 3005.04n {0.6*vdd} 3005.05n {0.5*vdd} 3005.06n {0.4*vdd} 3005.07n {0.3*vdd} 3005.08n {0.2*vdd} 3005.09n {0.1*vdd} 3005.10n {0.0*vdd})
++ 1505.00n {1.0*vdd} 1505.01n {0.9*vdd} 1505.02n {0.8*vdd} 1505.03n {0.7*vdd} 1505.04n {0.6*vdd} 1505.05n {0.5*vdd} 1505.06n {0.4*vdd} 1505.07n {0.3*vdd} 1505.08n {0.2*vdd} 1505.09n {0.1*vdd} 1505.10n {0.0*vdd})
 * pump controls: idle; en falls with hold
 ven ensrc 0 dc {vdd} pwl(0 {vdd}
 + 5.00n {1.0*vdd} 5.01n {0.9*vdd} 5.02n {0.8*vdd} 5.03n {0.7*vdd} 5.04n {0.6*vdd} 5.05n {0.5*vdd} 5.06n {0.4*vdd} 5.07n {0.3*vdd} 5.08n {0.2*vdd} 5.09n {0.1*vdd} 5.10n {0.0*vdd})
@@ -38,7 +40,7 @@ vdn dnsrc 0 dc 0
 vdnb dnbsrc 0 dc {vdd}
 vbst bstsrc 0 dc 0
 * 1 kOhm generator impedance into each driver pair: behind 50 Ohm the hold driver's input node
-* (0.02 ps) stopped trap at the 605 ns tap edge at ff, -20 C; the figures agree within 0.01 ns
+* (0.02 ps) stopped trap at the first tap edge at ff, -20 C; the figures agree within 0.01 ns
 Rhold holdsrc holdr 1k
 Rhs0 hs0src hs0r 1k
 Rhs1 hs1src hs1r 1k
@@ -180,7 +182,7 @@ set gateclosed = $&tmp
 * the probe is let go too: held through it, the closed filter slowed the transient fourfold at tt, 110 C
 alter rset 1e15
 alter rprobe 1e15
-tran 0.1n 3012n 0 0.5n
+tran 0.1n 1512n 0 0.5n
 let ok = 1
 if $npts < 9
   let ok = 0
@@ -220,33 +222,33 @@ let u1 = -1
 let u2 = -1
 let u3 = -1
 let u4 = -1
-meas tran t0 when ev=1m cross=last from=5n to=600n
-meas tran t1 when eh=1m cross=last from=605n to=1200n
-meas tran t2 when ev=1m cross=last from=1205n to=1800n
-meas tran t3 when el=1m cross=last from=1805n to=2400n
-meas tran t4 when ev=1m cross=last from=2405n to=3000n
-meas tran u0 when zv=1m cross=last from=5n to=600n
-meas tran u1 when zh=1m cross=last from=605n to=1200n
-meas tran u2 when zv=1m cross=last from=1205n to=1800n
-meas tran u3 when zl=1m cross=last from=1805n to=2400n
-meas tran u4 when zv=1m cross=last from=2405n to=3000n
+meas tran t0 when ev=1m cross=last from=5n to=300n
+meas tran t1 when eh=1m cross=last from=305n to=600n
+meas tran t2 when ev=1m cross=last from=605n to=900n
+meas tran t3 when el=1m cross=last from=905n to=1200n
+meas tran t4 when ev=1m cross=last from=1205n to=1500n
+meas tran u0 when zv=1m cross=last from=5n to=300n
+meas tran u1 when zh=1m cross=last from=305n to=600n
+meas tran u2 when zv=1m cross=last from=605n to=900n
+meas tran u3 when zl=1m cross=last from=905n to=1200n
+meas tran u4 when zv=1m cross=last from=1205n to=1500n
 * C1's distance from the tap 120 ns after each step (always defined)
 meas tran c0 find zv at=125n
-meas tran c1 find zh at=725n
-meas tran c2 find zv at=1325n
-meas tran c3 find zl at=1925n
-meas tran c4 find zv at=2525n
+meas tran c1 find zh at=425n
+meas tran c2 find zv at=725n
+meas tran c3 find zl at=1025n
+meas tran c4 find zv at=1325n
 * settled for good: vctrl and C1 within 1 mV at each window's end as well
-meas tran w0 find ev at=599n
-meas tran w1 find eh at=1199n
-meas tran w2 find ev at=1799n
-meas tran w3 find el at=2399n
-meas tran w4 find ev at=2999n
-meas tran x0 find zv at=599n
-meas tran x1 find zh at=1199n
-meas tran x2 find zv at=1799n
-meas tran x3 find zl at=2399n
-meas tran x4 find zv at=2999n
+meas tran w0 find ev at=299n
+meas tran w1 find eh at=599n
+meas tran w2 find ev at=899n
+meas tran w3 find el at=1199n
+meas tran w4 find ev at=1499n
+meas tran x0 find zv at=299n
+meas tran x1 find zh at=599n
+meas tran x2 find zv at=899n
+meas tran x3 find zl at=1199n
+meas tran x4 find zv at=1499n
 foreach late w0 w1 w2 w3 w4 x0 x1 x2 x3 x4
   if $late > 1m
     let ok = 0
@@ -257,12 +259,12 @@ foreach crossing t0 t1 t2 t3 t4 u0 u1 u2 u3 u4
     let ok = 0
   end
 end
-* the shunt opens at 3005 ns with the buffer still holding: the charge that stays on the filter
+* the shunt opens at 1505 ns with the buffer still holding: the charge that stays on the filter
 * is C1's step and what R1 has carried off C1 meanwhile
-meas tran zbefore find v(xlpf.z) at=3004n
-meas tran zafter find v(xlpf.z) at=3011n
+meas tran zbefore find v(xlpf.z) at=1504n
+meas tran zafter find v(xlpf.z) at=1511n
 let ir1 = (v(xlpf.z)-v(vctrl))/r1v
-meas tran qr1 integ ir1 from=3004n to=3011n
+meas tran qr1 integ ir1 from=1504n to=1511n
 let shunt_charge_fc = (c1v*(zafter-zbefore)+qr1)*1e15
 let shunt_step_mv = shunt_charge_fc*1e-15/(c1v+c2v)*1e3
 let shunt_leak_na = $leak
@@ -272,10 +274,10 @@ let precharge_ns_from_0 = (t0-5e-9)*1e9
 if u0 > t0
   let precharge_ns_from_0 = (u0-5e-9)*1e9
 end
-let settle_ns_mid_hi = (t1-605e-9)*1e9
-let settle_ns_hi_mid = (t2-1205e-9)*1e9
-let settle_ns_mid_lo = (t3-1805e-9)*1e9
-let settle_ns_lo_mid = (t4-2405e-9)*1e9
+let settle_ns_mid_hi = (t1-305e-9)*1e9
+let settle_ns_hi_mid = (t2-605e-9)*1e9
+let settle_ns_mid_lo = (t3-905e-9)*1e9
+let settle_ns_lo_mid = (t4-1205e-9)*1e9
 let settle_ns_worst = settle_ns_mid_hi
 if settle_ns_hi_mid > settle_ns_worst
   let settle_ns_worst = settle_ns_hi_mid
@@ -286,10 +288,10 @@ end
 if settle_ns_lo_mid > settle_ns_worst
   let settle_ns_worst = settle_ns_lo_mid
 end
-let c1_settle_ns_mid_hi = (u1-605e-9)*1e9
-let c1_settle_ns_hi_mid = (u2-1205e-9)*1e9
-let c1_settle_ns_mid_lo = (u3-1805e-9)*1e9
-let c1_settle_ns_lo_mid = (u4-2405e-9)*1e9
+let c1_settle_ns_mid_hi = (u1-305e-9)*1e9
+let c1_settle_ns_hi_mid = (u2-605e-9)*1e9
+let c1_settle_ns_mid_lo = (u3-905e-9)*1e9
+let c1_settle_ns_lo_mid = (u4-1205e-9)*1e9
 let c1_mv_precharge = c0*1e3
 let c1_mv_mid_hi = c1*1e3
 let c1_mv_hi_mid = c2*1e3
@@ -303,16 +305,16 @@ set first_ok = $&ok
 
 * ---------------------------------------------------------------- precharge from vdd, transient
 alter vinit dc = $&vddv
-tran 0.1n 400n 0 0.5n
+tran 0.1n 300n 0 0.5n
 let ok = $first_ok
 let ev = abs(v(vctrl)-$tapmid)
 let zv = abs(v(xlpf.z)-$tapmid)
 let t5 = -1
 let u5 = -1
-meas tran t5 when ev=1m cross=last from=5n to=400n
-meas tran u5 when zv=1m cross=last from=5n to=400n
-meas tran w5 find ev at=399n
-meas tran x5 find zv at=399n
+meas tran t5 when ev=1m cross=last from=5n to=300n
+meas tran u5 when zv=1m cross=last from=5n to=300n
+meas tran w5 find ev at=299n
+meas tran x5 find zv at=299n
 if w5 > 1m
   let ok = 0
 end

@@ -27,8 +27,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 # The ring, div and outbuf decks are deck benches of their own: no figure of theirs goes into the model.
 DECKS = ("pfd", "cp", "ugb", "strongarm")
-# CPU seconds at ss, 110 C (pfd in its short form): the order in which they start
-DECK_SECONDS = {"pfd": 65, "cp": 50, "ugb": 34, "strongarm": 34}
+# CPU seconds at ss, 110 C (pfd and cp in their short forms): the order in which they start
+DECK_SECONDS = {"pfd": 16, "ugb": 14, "strongarm": 8, "cp": 5}
 
 # pfd's short form: the lock point and the threshold bisection alone
 PFD_ERRORS = "foreach ev 0 20e-12 -20e-12 15e-12 -15e-12 60e-12 -60e-12"
@@ -46,6 +46,7 @@ RAMP_TEMPS = (-20.0, 110.0)
 VMID_BANDS = (5, 8, 10, 13, 15)
 SHAPE_BANDS = (5, 8, 13, 15)
 TEMP_BANDS = (5, 8, 13, 15)
+# Every tuning point runs once, from T_START with a window of WINDOW, at a largest step of 2 ps.
 # Bands 5 and 8 run at the oscillator bench's coarse step (4 ps, 50 steps a cycle up to 5 GHz) at
 # the slow corner alone, where they sit below 4 GHz. At ss, 110 C the tuning took 166 CPU-s against
 # 233 and bw_max moved by -0.14 %, no other figure. At ff, -20 C every such run stopped ("timestep
@@ -53,6 +54,22 @@ TEMP_BANDS = (5, 8, 13, 15)
 # taps at two steps and bw_max 0.37 % off.
 COARSE_BANDS = (5, 8)
 COARSE_PROCESSES = ("ss",)
+# Band 15 runs at 1.5 ps at the fast corner, where it passes 10 GHz at vhi (10.95 GHz at ff, -20 C)
+# and 2 ps would give fewer than 50 steps a cycle. Band 5 is held 6 ns at the slow corner: at ss,
+# -20 C it runs 2.09 GHz at vlo, and 4 ns held 7 whole cycles. Either ran again in the whole run
+# of 9c5b3f3; a point that still misses its 50 steps or 8 cycles fails the bench.
+FINE_BANDS = {"ff": (15,)}
+FINE_MAX_STEP = 1.5e-12
+LONG_BANDS = {"ss": (5,)}
+LONG_WINDOW = 6e-9
+# The operating point of every deck on the oscillator bench's circuit (the tuning runs here, the
+# jitter estimate's tune and kick runs) has no first guess of vring and up to 400 Newton iterations
+# before gmin stepping. With the guess of 0.8 vdd, 33 of the 336 band and tap points at the six
+# points and at tt, 25 C failed at the first time point (gmin stepping "converged" to a state from
+# which the first step fails, at xbias.d1 or xv2i.gf), most at tt, 25 C at vlo and vmid: four
+# tuning runs and the kick run at tt ran again with the next guess in the whole run of 9c5b3f3.
+# Without the guess one point failed (ss, -20 C, band 0 at vlo), with the iterations none.
+START_OPTIONS = ".options itl1=400"
 
 # vctrl's impedance
 AC_BAND = 8
@@ -130,9 +147,22 @@ def pfd_short(text):
     return "\n".join(kept) + "\n"
 
 
+CP_RIPPLE = "* ---------------------------------------------------------------- ripple in lock\n"
+
+
+def cp_short(text):
+    """benches/cp.sp without its ripple run: the model takes the ripple from the ripple run with
+    every block on vctrl, so the deck's own (pump, buffer and filter alone, its pulse widths and
+    C1's drift) is left to the deck bench. Its DC currents, leakage and boost stay."""
+    if text.count(CP_RIPPLE) != 1 or not text.rstrip().endswith(".endc\n.end"):
+        raise spice.SpiceError("benches/cp.sp: no single ripple section to cut in the short form")
+    return text[:text.index(CP_RIPPLE)] + ".endc\n.end\n"
+
+
 def block_deck(corner, name, folder):
     """A block's deck with the corner's header and netlist included after its title line (the
-    first line, whatever it holds: ngspice reads it as the title). pfd runs in its short form."""
+    first line, whatever it holds: ngspice reads it as the title). pfd and cp run in their short
+    forms."""
     source = BENCHES / f"{name}.sp"
     lines = source.read_text().splitlines()
     if not lines or not lines[0].strip():
@@ -140,6 +170,8 @@ def block_deck(corner, name, folder):
     text = "\n".join([lines[0], f'.include "{corner.header}"', f'.include "{corner.netlist}"', *lines[1:]]) + "\n"
     if name == "pfd":
         text = pfd_short(text)
+    if name == "cp":
+        text = cp_short(text)
     return spice.Deck(text, folder, name, (), timeout=3600)
 
 
@@ -290,11 +322,66 @@ def band_interpolation(bands, values):
     return 1 / found
 
 
-def coarse_steps(corner, points):
-    """The first largest step of the points that run coarse at this corner (osc.tune's steps)."""
-    if corner.process not in COARSE_PROCESSES:
-        return {}
-    return {point: osc.COARSE_MAX_STEP for point in points if point[0] in COARSE_BANDS}
+def point_step(corner, band):
+    """The largest step of a tuning point of band at this corner."""
+    if band in FINE_BANDS.get(corner.process, ()):
+        return FINE_MAX_STEP
+    if corner.process in COARSE_PROCESSES and band in COARSE_BANDS:
+        return osc.COARSE_MAX_STEP
+    return osc.TUNE_MAX_STEP
+
+
+def point_window(corner, band, window=osc.WINDOW):
+    return LONG_WINDOW if band in LONG_BANDS.get(corner.process, ()) else window
+
+
+def with_start(deck):
+    """The deck, built with no first guess, with START_OPTIONS after its options."""
+    lines = deck.text.splitlines()
+    found = [k for k, line in enumerate(lines) if line.lower().startswith(".options")]
+    if len(found) != 1 or any(line.lower().startswith(".nodeset") for line in lines):
+        raise spice.SpiceError(f"{deck.name}: not a deck of the oscillator bench without a first guess")
+    lines.insert(found[0] + 1, START_OPTIONS)
+    return dataclasses.replace(deck, text="\n".join(lines) + "\n")
+
+
+def tuning_decks(corner, points, start=osc.T_START, window=osc.WINDOW):
+    """{(band, tap): Deck} of the oscillator bench's tuning deck at each point, with START_OPTIONS,
+    point_step and point_window."""
+    decks = {}
+    for band, tap in points:
+        t_stop = osc.whole_ps(start + point_window(corner, band, window))
+        decks[(band, tap)] = with_start(osc.tuning_deck(corner, band, tap, t_stop, None, point_step(corner, band)))
+    return decks
+
+
+def tuning_results(corner, decks, start=osc.T_START):
+    """f, power, end voltages and measurement start of each point of tuning_decks, once they have
+    run. A window of fewer than 8 whole cycles or one not settled, and a frequency with fewer
+    than 50 steps a cycle, fail the bench: no point runs again."""
+    results = {}
+    for (band, tap), deck in decks.items():
+        path = Path(deck.folder) / deck.outputs[0]
+        data = measure.read_wrdata(path, osc.TUNE_VECTORS)
+        if not os.environ.get("DEWFALL_KEEP_DATA"):
+            path.unlink()
+        try:
+            found = osc.tuning_point(data, corner.vdd, start)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{deck.name}: {error}") from None
+        step = point_step(corner, band)
+        if osc.fine_enough(found[0], step) is not None:
+            raise measure.MeasureError(f"{deck.name}: {found[0] / 1e9:.3f} GHz gives fewer than {osc.STEPS_PER_CYCLE} "
+                                       f"steps a cycle at {step * 1e12:g} ps")
+        results[(band, tap)] = (*found, start)
+    return results
+
+
+def tune_once(corner, points, start=osc.T_START, window=osc.WINDOW, workers=None):
+    """tuning_results of the points, each run once."""
+    decks = tuning_decks(corner, points, start, window)
+    spice.run_many(decks.values(), workers)
+    return tuning_results(corner, decks, start)
 
 
 def tuning_table(corner, log=say):
@@ -307,10 +394,9 @@ def tuning_table(corner, log=say):
     other_ends = {temp: temperature_corner(corner, temp) for temp in RAMP_TEMPS if abs(temp - corner.temp) >= 1}
     with concurrent.futures.ThreadPoolExecutor(max_workers=1 + len(other_ends)) as pool:
         other_points = [(band, "vmid") for band in TEMP_BANDS]
-        other_jobs = {temp: pool.submit(osc.tune, other, other_points, steps=coarse_steps(corner, other_points))
-                      for temp, other in other_ends.items()}
+        other_jobs = {temp: pool.submit(tune_once, other, other_points) for temp, other in other_ends.items()}
         points = [(band, "vmid") for band in VMID_BANDS] + [(band, tap) for band in SHAPE_BANDS for tap in ("vlo", "vhi")]
-        results = osc.tune(here, points, steps=coarse_steps(corner, points))
+        results = tune_once(here, points)
         other_results = {temp: job.result() for temp, job in other_jobs.items()}
     check_temperature(here_folder, corner.temp)
     for (band, tap), (_, _, ends, _) in results.items():
@@ -392,9 +478,9 @@ PUMP_STATES = {
 }
 
 
-def pump_deck(corner, folder, volts, rscale):
+def pump_deck(corner, folder, volts, rscale, states=tuple(PUMP_STATES)):
     """The pump with its buffer, bias and ladder, every resistor at rscale of nominal; vctrl
-    swept by a source through 1 mOhm in each state of PUMP_STATES."""
+    swept by a source through 1 mOhm in each of states (of PUMP_STATES)."""
     start, stop = volts[0], volts[-1]
     step = volts[1] - volts[0]
     name = f"pump_r{rscale:.2f}"
@@ -422,13 +508,14 @@ def pump_deck(corner, folder, volts, rscale):
     for node in ("up", "upb", "dn", "dnb", "boost", "en", "hold", "hsel0", "hsel1"):
         lines += stim.logic(node, [0])
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
-    for state, (up, dn, boost, en) in PUMP_STATES.items():
+    for state in states:
+        up, dn, boost, en = PUMP_STATES[state]
         # the drivers invert: a source at vdd gives 0
         for node, bit in (("up", up), ("upb", 1 - up), ("dn", dn), ("dnb", 1 - dn), ("boost", boost), ("en", en)):
             lines.append(f"alter v{node}_in dc={'0' if bit else '$&vddv'}")
         lines += [f"dc vset {start:.5f} {stop + step / 2:.5f} {step:.5f}", f"wrdata {name}_{state}.dat i(vset)"]
     lines += ["op", "print @rprobe[r]", ".endc", ".end"]
-    outputs = tuple(f"{name}_{state}.dat" for state in PUMP_STATES)
+    outputs = tuple(f"{name}_{state}.dat" for state in states)
     return spice.Deck("\n".join(lines) + "\n", folder, name, outputs, timeout=3600)
 
 
@@ -508,8 +595,8 @@ def pump_currents(corner, folder, log=say, rscale=None, workers=1):
     return found if isinstance(rscale, (list, tuple)) else found[factors[0]]
 
 
-def pump_decks(corner, folder, factors):
-    return [pump_deck(corner, folder, pump_volts(corner.vdd), factor) for factor in factors]
+def pump_decks(corner, folder, factors, states=tuple(PUMP_STATES)):
+    return [pump_deck(corner, folder, pump_volts(corner.vdd), factor, states) for factor in factors]
 
 
 def pump_results(corner, folder, factors, logs, log=say):
@@ -871,8 +958,9 @@ def run_bench(corner, workers):
         (tuning, tables), tuning_time = tuning_job.result()
         results, runs_time = runs_job.result()
 
+    forms = {"pfd": " (short form: lock point and threshold bisection)", "cp": " (short form: DC currents, no ripple run)"}
     for name in DECKS:
-        form = " (short form: lock point and threshold bisection)" if name == "pfd" else ""
+        form = forms.get(name, "")
         say(f"deck {name}: schematic, benches/{name}.sp{form} at this point, {seconds[name]:.0f} s")
         for label, value in figures[name].items():
             print(f"{name}_{label} = {value}")

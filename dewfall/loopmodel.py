@@ -21,17 +21,18 @@ lock point. Kv/N is then (Kv/f) f_ref, the same for every N.
 
 import dataclasses
 import math
-import warnings
 
 import control
 import numpy as np
 import scipy.linalg
+import scipy.optimize
 
 NS = (16, 20, 24)
 PASSIVE_FACTORS = (0.85, 1.0, 1.15)
 WINDOW = ("vlo", "vmid", "vhi")
 PUMPS = ("up", "dn")
 VALID_FRACTION = 0.1     # bandwidth over f_ref above which the sampled model is not used
+CROSSOVER_GRID = np.geomspace(1e-5, 0.4999, 241)   # of f_ref, where the crossover is looked for
 
 
 class ModelError(ValueError):
@@ -160,26 +161,41 @@ def loop_gain(parts, band, vctrl, n, f_hz, boost=False, pump="mean"):
     return np.array([complex(system(point)) for point in z])
 
 
+def _response(phi, b, c, period, f_hz):
+    """c (zI - Phi)^-1 b at z = exp(j 2 pi f T) for each f of f_hz."""
+    z = np.exp(2j * np.pi * np.atleast_1d(np.asarray(f_hz, float)) * period)
+    stack = z[:, None, None] * np.eye(len(phi)) - phi
+    return (c @ np.linalg.solve(stack, np.broadcast_to(b, (len(z), *b.shape))))[:, 0, 0]
+
+
 def bandwidth_margin(parts, band, vctrl, n, boost=False, pump="mean"):
     """(f_c in Hz, phase margin in degrees) of the sampled loop, f_c the open loop's 0 dB
-    crossover. A crossover above a tenth of f_ref is refused: the impulse model of the pump's
-    pulses no longer holds there."""
-    system = _loop_at(parts, band, vctrl, n, boost, pump)
-    with warnings.catch_warnings():
-        # python-control warns that it falls back from its polynomial method to the frequency
-        # response for a sampled system of this order; the crossover is checked below instead
-        warnings.filterwarnings("ignore", "stability_margins: Falling back", UserWarning)
-        _, pm, _, wcp = control.margin(system)
-    f_c = float(wcp) / (2 * np.pi)
-    if not math.isfinite(f_c) or not math.isfinite(pm) or not 0 < f_c < parts.f_ref / 2:
+    crossover (where there are several, the one of the smallest margin). A crossover above a
+    tenth of f_ref is refused: the impulse model of the pump's pulses no longer holds there."""
+    check_parts(parts)
+    if not isinstance(n, (int, np.integer)) or n < 1:
+        raise ModelError(f"N = {n!r}: must be a positive whole number")
+    # L(z) = T C Phi (zI - Phi)^-1 B as sampled_loop builds it, its crossover found by bisection
+    # on a grid: python-control's margin took 30 times as long for the same figures (within 1e-9)
+    period = 1 / parts.f_ref
+    a, b, c = continuous_loop(parts, pump_current(parts, vctrl, boost, pump), lock_kv(parts, band, vctrl, n), n)
+    phi = scipy.linalg.expm(a * period)
+    c_out = period * c @ phi
+    grid = CROSSOVER_GRID * parts.f_ref
+    above = np.abs(_response(phi, b, c_out, period, grid)) > 1
+    found = []
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        f_c = scipy.optimize.brentq(lambda f: abs(_response(phi, b, c_out, period, f)[0]) - 1, grid[k], grid[k + 1],
+                                    xtol=1e-6, rtol=1e-14)
+        pm = float(np.remainder(np.angle(_response(phi, b, c_out, period, f_c)[0], deg=True), 360) - 180)
+        found.append((abs(pm), f_c, pm))
+    if not found:
         raise ModelError(f"no gain crossover found (band {band}, {vctrl:.3f} V, N = {n})")
-    gain = complex(system(np.exp(2j * np.pi * f_c / parts.f_ref)))
-    if abs(abs(gain) - 1) > 1e-3:
-        raise ModelError(f"python-control's crossover at {f_c / 1e6:.4f} MHz has |L| = {abs(gain):.4f}")
+    _, f_c, pm = min(found)
     if f_c > VALID_FRACTION * parts.f_ref:
         raise ModelError(f"bandwidth {f_c / 1e6:.2f} MHz is above a tenth of f_ref "
                          f"({parts.f_ref / 1e6:g} MHz): outside the sampled model")
-    return f_c, float(pm)
+    return float(f_c), pm
 
 
 # ---------------------------------------------------------------- bands and the sweep

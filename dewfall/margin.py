@@ -4,6 +4,7 @@ import dataclasses
 import os
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -13,6 +14,12 @@ from dewfall.params import LoopParts, Tuning
 # the band that the logic presets at each corner for N = 20
 PRESET_BANDS = {"tt": 10, "ss": 12, "ff": 7}
 N = 20
+# The preset band's tuning runs measure from 1.5 ns over 3 ns: the band holds 5 GHz inside the
+# window, so vlo runs above 3.9 GHz and the window holds 11 whole cycles or more.
+TUNE_START = 1.5e-9
+TUNE_WINDOW = 3e-9
+# The cases read UP and DN alone: no boost, no leakage.
+PUMP_STATES = ("up", "dn")
 
 
 def say(text):
@@ -25,11 +32,16 @@ def preset_band(corner_name):
     return PRESET_BANDS[corner_name]
 
 
-def band_tuning(corner, band, log=say):
-    """The band's tuning at vlo, vmid and vhi at the point, on transistors."""
+def band_tuning(corner, band, log=say, start=osc.T_START, window=osc.WINDOW):
+    """The band's tuning at vlo, vmid and vhi at the point, on transistors, each tap run once in
+    the folder tune."""
     here = dataclasses.replace(corner, folder=corner.folder / "tune")
-    results = osc.tune(here, [(band, tap) for tap in loopmodel.WINDOW])
-    blocks.check_temperature(here.folder, corner.temp)
+    return tuning_of(here, band, blocks.tune_once(here, [(band, tap) for tap in loopmodel.WINDOW], start, window), log)
+
+
+def tuning_of(corner, band, results, log=say):
+    """The band's Tuning from the results of its tuning runs in corner's folder."""
+    blocks.check_temperature(corner.folder, corner.temp)
     for (_, tap), (_, _, ends, _) in results.items():
         osc.check_taps(ends, corner.vdd, tap)
     freq = [results[(band, tap)][0] for tap in loopmodel.WINDOW]
@@ -37,6 +49,20 @@ def band_tuning(corner, band, log=say):
         + ", ".join(f"{tap} {f / 1e9:.4f} GHz" for tap, f in zip(loopmodel.WINDOW, freq)))
     return Tuning(temps=(corner.temp,), volts=tuple(blocks.tap_volts(corner.vdd)),
                   freq=np.array([[freq]]), bands=(band,))
+
+
+def pump_currents(corner, folder, rscale, log_text, log=say):
+    """(volts, up, dn) of the pump run at the corner's resistors: UP into vctrl, DN out of it."""
+    blocks.check_rscale(log_text, rscale)
+    volts = blocks.pump_volts(corner.vdd)
+    name = f"pump_r{rscale:.2f}"
+    up = blocks.read_sweep(Path(folder) / f"{name}_up.dat", volts)
+    dn = -blocks.read_sweep(Path(folder) / f"{name}_dn.dat", volts)
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise measure.MeasureError(f"{name}: pump currents have the wrong sign: UP {up}, DN {dn}")
+    log(f"pump currents, schematic (bias, cp, ugb, ladder; resistors at {rscale:g} of nominal), uA: " + ", ".join(
+        f"{v:.3f} V UP {u * 1e6:.2f} DN {d * 1e6:.2f}" for v, u, d in zip(volts, up, dn)))
+    return tuple(volts), tuple(up), tuple(dn)
 
 
 def cases(parts, band, rscale, cscale, n=N):
@@ -61,15 +87,17 @@ def run_bench(corner, workers):
     rscale, cscale = corner.params.get("rscale"), corner.params.get("cscale")
     if rscale is None or cscale is None:
         raise spice.SpiceError("the corner gives no rscale or cscale")
-    decks = blocks.pump_decks(corner, pump_folder, [rscale]) + [blocks.ac_deck(corner, ac_folder)]
-    logs = [text for text, _ in blocks.run_timed(decks, workers)]
-    volts, up, dn, boost_ratio, leakage = blocks.pump_results(corner, pump_folder, [rscale], logs[:1], say)[rscale]
+    here = dataclasses.replace(corner, folder=corner.folder / "tune")
+    tuning_decks = blocks.tuning_decks(here, [(band, tap) for tap in loopmodel.WINDOW], TUNE_START, TUNE_WINDOW)
+    decks = (blocks.pump_decks(corner, pump_folder, [rscale], PUMP_STATES) + [blocks.ac_deck(corner, ac_folder)]
+             + list(tuning_decks.values()))
+    logs = spice.run_many(decks, workers)
+    volts, up, dn = pump_currents(corner, pump_folder, rscale, logs[0])
     r1, c1, c2, c_extra, r_branch, c_branch = blocks.loads_from_ac(ac_folder, say)
-    tuning = band_tuning(corner, band)
+    tuning = tuning_of(here, band, blocks.tuning_results(here, tuning_decks, TUNE_START))
     vlo, vmid, vhi = blocks.tap_volts(corner.vdd)
     parts = LoopParts(corner.name, corner.vdd, corner.temp, vlo, vmid, vhi, volts, up, dn, r1, c1, c2, tuning,
-                      c_extra=c_extra, r_branch=r_branch, c_branch=c_branch, boost_ratio=boost_ratio,
-                      leakage=leakage, f_ref=blocks.F_REF)
+                      c_extra=c_extra, r_branch=r_branch, c_branch=c_branch, f_ref=blocks.F_REF)
     say(f"runs took {time.monotonic() - start:.0f} s")
 
     points = cases(parts, band, rscale, cscale)

@@ -16,7 +16,10 @@ F_LOW, F_HIGH = 1e4, 1e8            # integration band of the jitter row
 POINTS_PER_DECADE = 40              # grid of the phase-noise estimate
 
 # impulse sensitivity run
-KICKS = 30
+# 16 kicks: at ss, 110 C the ring's share read 0.821 ps against 0.824 ps with 30 kicks (the jitter
+# 2.081 against 2.082 ps), in 59 % of the kick run's simulated time. Between 12 and 24 kicks the
+# share stayed within 6 % of the 30 kicks' (0.70 ps with 10).
+KICKS = 16
 KICK_CHARGE = 2e-15                 # about 1.5 % of a node's charge swing (~130 fC at tt)
 KICK_EDGE = 2e-12                   # triangle of 4 ps base, 1 mA peak: short against the 200 ps cycle
 # Kicks 5 cycles apart at a largest step of 2 ps (100 steps a cycle): at ss, 110 C the ring's share
@@ -203,21 +206,27 @@ def kick_source(times, charge=KICK_CHARGE, edge=KICK_EDGE, node="xring.n1"):
     return f"Ikick 0 {node} pwl(" + " ".join(points) + ")"
 
 
-def kick_deck(corner, band, vctrl, period, guess=osc.START_GUESSES[0]):
-    """The oscillator bench's deck at one band and vctrl, with the kicks into node n1."""
+def kick_deck(corner, band, vctrl, period):
+    """The oscillator bench's deck at one band and vctrl, with the kicks into node n1 and the
+    blocks bench's start of its operating point."""
+    from dewfall import blocks
+
     times, t_stop = kick_schedule(period)
     text = osc.deck_text(corner, f"impulse sensitivity, band {band}, vctrl {vctrl:.5f} V, {KICKS} kicks",
-                         f"{vctrl:.6f}", [band], [], t_stop, "kicks.dat", KICK_VECTORS, guess, KICK_STEP)
+                         f"{vctrl:.6f}", [band], [], t_stop, "kicks.dat", KICK_VECTORS, None, KICK_STEP)
     text = text.replace(".control\n", "* charge kicks into ring node n1\n" + kick_source(times) + "\n.control\n", 1)
-    return spice.Deck(text, corner.folder, "kicks", ("kicks.dat",)), times
+    return blocks.with_start(spice.Deck(text, corner.folder, "kicks", ("kicks.dat",))), times
 
 
-def tune_deck(corner, band, vctrl, guess=osc.START_GUESSES[0]):
-    """A short tuning point of the oscillator bench at band and vctrl."""
+def tune_deck(corner, band, vctrl):
+    """A short tuning point of the oscillator bench at band and vctrl, with the blocks bench's
+    start of its operating point."""
+    from dewfall import blocks
+
     text = osc.deck_text(corner, f"tuning, band {band}, vctrl {vctrl:.5f} V", f"{vctrl:.6f}", [band], [],
-                         float(osc.whole_ps(osc.T_START + TUNE_WINDOW)), "tune.dat", osc.TUNE_VECTORS, guess,
+                         float(osc.whole_ps(osc.T_START + TUNE_WINDOW)), "tune.dat", osc.TUNE_VECTORS, None,
                          KICK_STEP)
-    return spice.Deck(text, corner.folder, "tune", ("tune.dat",))
+    return blocks.with_start(spice.Deck(text, corner.folder, "tune", ("tune.dat",)))
 
 
 def one_edge_a_cycle(edges, shortest=0.75):
@@ -553,18 +562,6 @@ def lock_point(parts, target=F_TARGET, n=N_TARGET):
     return band, v
 
 
-def _run_with_guesses(make):
-    """Run make(guess) with the oscillator bench's first guesses of vring in turn, until the
-    operating point converges; returns (log, guess)."""
-    for guess in osc.START_GUESSES:
-        try:
-            return spice.run(make(guess)), guess
-        except spice.SpiceError as error:
-            if not error.op_failed or guess is osc.START_GUESSES[-1]:
-                raise
-    raise AssertionError("unreachable")
-
-
 # ---------------------------------------------------------------- the estimate
 
 class Figures(dict):
@@ -608,7 +605,7 @@ def jitter_figures(corner, parts, folder, log=print, jobs=2, loop_gain=None, n=N
     # lock point: the tuning table's band and vctrl, trimmed by one short transistor run
     band, v_table = lock_point(parts, F_TARGET, n)
     kv = parts.tuning.kv(band, v_table, parts.temp)
-    _, guess = _run_with_guesses(lambda guess: tune_deck(corner, band, v_table, guess))
+    spice.run(tune_deck(corner, band, v_table))
     data = measure.read_wrdata(corner.folder / "tune.dat", osc.TUNE_VECTORS)
     f_tuned, _, ends = osc.tuning_point(data, corner.vdd, osc.T_START)
     vctrl = v_table + (F_TARGET - f_tuned) / kv
@@ -617,20 +614,10 @@ def jitter_figures(corner, parts, folder, log=print, jobs=2, loop_gain=None, n=N
         f"{vctrl:.5f} V (Kv {kv / 1e9:.3f} GHz/V); mean vring {ends['vring']:.4f} V")
 
     # the kick run beside the .noise runs of the V-to-I, the pump and the filter
-    kicks, times = kick_deck(corner, band, vctrl, 1 / F_TARGET, guess)
+    kicks, times = kick_deck(corner, band, vctrl, 1 / F_TARGET)
     v2i, v2i_vectors = v2i_deck(corner, vctrl, ends["vring"], v2i_devices)
     v2i_files = [(f"v2i_{part}.dat", chunk) for part, chunk in enumerate(_chunks(v2i_vectors))]
-    results = spice.run_many([kicks, v2i, pump_deck(corner, vctrl), filter_deck(corner, parts)], workers=jobs,
-                             keep_going=True)
-    for result in results[1:]:
-        if isinstance(result, spice.SpiceError):
-            raise result
-    if isinstance(results[0], spice.SpiceError):
-        # the trimmed vctrl can need another first guess than the tuning run (seen at ff, 110 C)
-        if not results[0].op_failed:
-            raise results[0]
-        _, again = _run_with_guesses(lambda guess: kick_deck(corner, band, vctrl, 1 / F_TARGET, guess)[0])
-        log(f"noise: the kick run's operating point needed the first guess vring = {again}")
+    spice.run_many([kicks, v2i, pump_deck(corner, vctrl), filter_deck(corner, parts)], workers=jobs)
 
     data = measure.read_wrdata(corner.folder / "kicks.dat", KICK_VECTORS)
     series = _edge_series(data)

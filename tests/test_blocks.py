@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -311,3 +314,84 @@ def test_margin_knows_only_the_three_corners():
     assert [margin.preset_band(name) for name in ("tt", "ss", "ff")] == [10, 12, 7]
     with pytest.raises(spice.SpiceError):
         margin.preset_band("sf")
+
+
+def test_cp_short_form_keeps_the_dc_figures():
+    text = (blocks.BENCHES / "cp.sp").read_text()
+    short = blocks.cp_short(text)
+    names = blocks.declared_figures(short)
+    assert {"up_ua_vmid", "dn_ua_vmid", "leak_na_idle", "boost_ratio_max", "cp_idd_ua"} <= set(names)
+    assert not {"ripple_mv", "up_pulse_ps", "drift_uv_cycle"} & set(names)
+    assert not re.search(r"(?m)^\s*tran ", short) and short.endswith(".endc\n.end\n")
+    assert set(names) < set(blocks.declared_figures(text))
+    with pytest.raises(spice.SpiceError):
+        blocks.cp_short(text.replace(blocks.CP_RIPPLE, ""))
+
+
+def tuning_corner(tmp_path, process):
+    return spice.Corner(process, process, 0.7, 25.0, {}, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+
+
+def test_tuning_points_take_their_step_and_window_at_once():
+    def deck(process, band, tap="vmid"):
+        return blocks.tuning_decks(tuning_corner(Path("/x"), process), [(band, tap)])[(band, tap)]
+
+    def run_line(found):
+        return next(line for line in found.text.splitlines() if line.startswith("tran ")).split()
+
+    assert run_line(deck("tt", 15, "vhi"))[2:] == ["6e-09", "0", "2e-12"]
+    assert run_line(deck("ff", 15, "vhi"))[2:] == ["6e-09", "0", "1.5e-12"]
+    assert run_line(deck("ss", 5, "vlo"))[2:] == ["8e-09", "0", "4e-12"]
+    assert run_line(deck("ss", 8))[2:] == ["6e-09", "0", "4e-12"]
+    for found in (deck("tt", 10), deck("ss", 5, "vlo")):
+        assert blocks.START_OPTIONS in found.text.splitlines()
+        assert ".nodeset" not in found.text.lower()
+
+
+def test_start_options_refuse_a_deck_with_a_guess(tmp_path):
+    corner = tuning_corner(tmp_path, "tt")
+    guessed = blocks.osc.tuning_deck(corner, 10, "vmid", 6e-9)
+    with pytest.raises(spice.SpiceError):
+        blocks.with_start(guessed)
+
+
+def write_ring_run(path, f, t_stop, step=1e-12):
+    """A tuning run's data file of a ring at f: a sine on out, the taps at their levels."""
+    t = np.arange(0, t_stop + step / 2, step)
+    columns = [t, 0.35 + 0.35 * np.sin(2 * np.pi * f * t), np.full(len(t), -1e-3), np.full(len(t), 0.5),
+               np.full(len(t), 2e-3), np.full(len(t), 0.35), np.full(len(t), 0.25), np.full(len(t), 0.35),
+               np.full(len(t), 0.45)]
+    lines = ["time " + " ".join(blocks.osc.TUNE_VECTORS)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_tuning_results_known_answer_and_no_second_run(tmp_path):
+    corner = tuning_corner(tmp_path, "tt")
+    decks = blocks.tuning_decks(corner, [(10, "vmid")])
+    path = tmp_path / decks[(10, "vmid")].outputs[0]
+    write_ring_run(path, 5.1e9, 6e-9)
+    f, _, ends, start = blocks.tuning_results(corner, decks)[(10, "vmid")]
+    assert f == pytest.approx(5.1e9, rel=1e-4) and start == blocks.osc.T_START and ends["vmid"] == 0.35
+    # too few cycles in the window, and too few steps a cycle, fail at once
+    for frequency in (1.5e9, 11e9):
+        write_ring_run(path, frequency, 6e-9)
+        with pytest.raises(measure.MeasureError, match="tune_b10_vmid"):
+            blocks.tuning_results(corner, decks)
+    with pytest.raises(measure.MeasureError):
+        blocks.tuning_results(corner, decks)
+
+
+def test_margin_reads_up_and_dn_alone(tmp_path):
+    volts = blocks.pump_volts(0.7)
+    up, dn = 100e-6 - 10e-6 * (volts - 0.35), 100e-6 + 10e-6 * (volts - 0.35)
+    write_pump_runs(tmp_path, "pump_r1.00", volts, {"up": up, "dn": -dn})
+    corner = tuning_corner(tmp_path, "tt")
+    deck = blocks.pump_deck(corner, tmp_path, volts, 1.0, margin.PUMP_STATES)
+    assert deck.outputs == ("pump_r1.00_up.dat", "pump_r1.00_dn.dat")
+    _, got_up, got_dn = margin.pump_currents(corner, tmp_path, 1.0, "@rprobe[r] = 1.000000e+03\n", log=lambda text: None)
+    assert got_up == pytest.approx(tuple(up)) and got_dn == pytest.approx(tuple(dn))
+    with pytest.raises(spice.SpiceError):
+        margin.pump_currents(corner, tmp_path, 1.0, "@rprobe[r] = 1.150000e+03\n", log=lambda text: None)
+    write_pump_runs(tmp_path, "pump_r1.00", volts, {"dn": dn})
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        margin.pump_currents(corner, tmp_path, 1.0, "@rprobe[r] = 1.000000e+03\n", log=lambda text: None)

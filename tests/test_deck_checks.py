@@ -88,7 +88,7 @@ BAND = 1e-3         # V, settled
 VMID = 0.35
 VDD = 0.7
 R1, C1 = 1.9e3, 45e-12   # at tt
-WINDOW_NS = 600     # each tap is held this long
+WINDOW_NS = 300     # each tap is held this long
 
 
 def ugb(models, folder, up, down, gain=1.0, tail=0.0):

@@ -103,6 +103,24 @@ def test_up_and_dn_currents_are_told_apart():
     assert 1.1 < boosted / dn < 1.2
 
 
+@pytest.mark.parametrize("c1, c2", [(C1, C1 / 24), (C1 / 24, C1)])
+def test_crossover_and_margin_match_python_control(c1, c2):
+    """The crossover found by bisection on the sampled loop against python-control's margin of
+    the same system (the model's way before), with the filter right and swapped."""
+    import control
+    parts = make_parts(c1=c1, c2=c2, r_branch=115e3, c_branch=0.23e-12, c_extra=17e-15)
+    f_c, pm = loopmodel.bandwidth_margin(parts, 0, 0.3, N, pump="dn")
+    system = loopmodel.sampled_loop(parts, 100e-6, loopmodel.lock_kv(parts, 0, 0.3, N), N)
+    _, expected_pm, _, w_c = control.margin(system)
+    assert f_c == pytest.approx(w_c / (2 * math.pi), rel=1e-7)
+    assert pm == pytest.approx(expected_pm, abs=1e-6)
+
+
+def test_loop_without_a_crossover_in_band_is_refused():
+    with pytest.raises(loopmodel.ModelError, match="no gain crossover"):
+        loopmodel.bandwidth_margin(make_parts(up=1e-12, dn=1e-12), 0, 0.35, N)
+
+
 def test_bandwidth_above_a_tenth_of_fref_is_refused():
     with pytest.raises(loopmodel.ModelError, match="tenth"):
         loopmodel.bandwidth_margin(make_parts(up=1e-3, dn=1e-3), 0, 0.35, N)
