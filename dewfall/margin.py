@@ -14,10 +14,11 @@ from dewfall.params import LoopParts, Tuning
 # the band that the logic presets at each corner for N = 20
 PRESET_BANDS = {"tt": 10, "ss": 12, "ff": 7}
 N = 20
-# The preset band's tuning runs measure from 1.5 ns over 3 ns: the band holds 5 GHz inside the
-# window, so vlo runs above 3.9 GHz and the window holds 11 whole cycles or more.
+# The preset band's tuning runs measure from 1.5 ns over 2.5 ns: the band holds 5 GHz inside the
+# window, so vlo runs above 3.9 GHz and the window holds 8 whole cycles or more (10 at 4.18 GHz,
+# ss). Against the bench's 2 to 6 ns the frequencies moved 0.02 % and the margin under 0.01 deg.
 TUNE_START = 1.5e-9
-TUNE_WINDOW = 3e-9
+TUNE_WINDOW = 2.5e-9
 # The cases read UP and DN alone: no boost, no leakage.
 PUMP_STATES = ("up", "dn")
 

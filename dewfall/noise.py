@@ -16,10 +16,7 @@ F_LOW, F_HIGH = 1e4, 1e8            # integration band of the jitter row
 POINTS_PER_DECADE = 40              # grid of the phase-noise estimate
 
 # impulse sensitivity run
-# 16 kicks: at ss, 110 C the ring's share read 0.821 ps against 0.824 ps with 30 kicks (the jitter
-# 2.081 against 2.082 ps), in 59 % of the kick run's simulated time. Between 12 and 24 kicks the
-# share stayed within 6 % of the 30 kicks' (0.70 ps with 10).
-KICKS = 16
+KICKS = 30
 KICK_CHARGE = 2e-15                 # about 1.5 % of a node's charge swing (~130 fC at tt)
 KICK_EDGE = 2e-12                   # triangle of 4 ps base, 1 mA peak: short against the 200 ps cycle
 # Kicks 5 cycles apart at a largest step of 2 ps (100 steps a cycle): at ss, 110 C the ring's share
