@@ -4,7 +4,7 @@
 #                chooses the bench's preset band (CORNER=ss for the slow corner)
 # make test      the project's tests, then the whole sign-off run (the README's test command)
 # make osc       the oscillator bench at typical
-# make bench B=x one bench at typical (ring, div, outbuf, osc, loop, blocks, margin, logic)
+# make bench B=x one bench at typical (ring, div, outbuf, pfd, cp, osc, loop, blocks, margin, logic)
 # make logic     the logic bench (cocotb around the time model, Icarus reset test)
 # make flow      the logic through the stock ORFS flow, slack and route violations (build/flow),
 #                outside the sign-off run
