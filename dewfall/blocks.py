@@ -29,8 +29,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 # The ring, div and outbuf decks are deck benches of their own: no figure of theirs goes into the model.
 DECKS = ("pfd", "cp", "ugb", "strongarm")
-# CPU seconds at ss, 110 C (pfd in its short form): the order in which they start
-DECK_SECONDS = {"pfd": 65, "cp": 50, "ugb": 34, "strongarm": 34}
+# CPU seconds at ss, 110 C (pfd and cp in their short forms): the order in which they start
+DECK_SECONDS = {"pfd": 16, "ugb": 14, "strongarm": 8, "cp": 5}
 
 # pfd's short form: the lock point and the threshold bisection alone
 PFD_ERRORS = "foreach ev 0 20e-12 -20e-12 15e-12 -15e-12 60e-12 -60e-12"
@@ -48,6 +48,7 @@ RAMP_TEMPS = (-20.0, 110.0)
 VMID_BANDS = (5, 8, 10, 13, 15)
 SHAPE_BANDS = (5, 8, 13, 15)
 TEMP_BANDS = (5, 8, 13, 15)
+# Every tuning point runs once, from T_START with a window of WINDOW, at a largest step of 2 ps.
 # Bands 5 and 8 run at the oscillator bench's coarse step (4 ps, 50 steps a cycle up to 5 GHz) at
 # the slow corner alone, where they sit below 4 GHz. At ss, 110 C the tuning took 166 CPU-s against
 # 233 and bw_max moved by -0.14 %, no other figure. At ff, -20 C every such run stopped ("timestep
@@ -55,6 +56,15 @@ TEMP_BANDS = (5, 8, 13, 15)
 # taps at two steps and bw_max 0.37 % off.
 COARSE_BANDS = (5, 8)
 COARSE_PROCESSES = ("ss",)
+COARSE_MAX_STEP = 4e-12
+# Band 15 runs at 1.5 ps at the fast corner, where it passes 10 GHz at vhi (10.95 GHz at ff, -20 C)
+# and 2 ps would give fewer than 50 steps a cycle. Band 5 is held 6 ns at the slow corner: at ss,
+# -20 C it runs 2.09 GHz at vlo, and 4 ns held 7 whole cycles. Either ran again in the whole run
+# of 9c5b3f3; a point that still misses its 50 steps or 8 cycles fails the bench.
+FINE_BANDS = {"ff": (15,)}
+FINE_MAX_STEP = 1.5e-12
+LONG_BANDS = {"ss": (5,)}
+LONG_WINDOW = 6e-9
 
 # Ripple in lock
 # The PFD leaves reset before the first pair of edges, and the window opens half a nanosecond after
@@ -126,9 +136,22 @@ def pfd_short(text):
     return "\n".join(kept) + "\n"
 
 
+CP_RIPPLE = "* ---------------------------------------------------------------- ripple in lock\n"
+
+
+def cp_short(text):
+    """benches/cp.sp without its ripple run: the model takes the ripple from the ripple run with
+    every block on vctrl, so the deck's own (pump, buffer and filter alone, its pulse widths and
+    C1's drift) is left to the deck bench. Its DC currents, leakage and boost stay."""
+    if text.count(CP_RIPPLE) != 1 or not text.rstrip().endswith(".endc\n.end"):
+        raise spice.SpiceError("benches/cp.sp: no single ripple section to cut in the short form")
+    return text[:text.index(CP_RIPPLE)] + ".endc\n.end\n"
+
+
 def block_deck(corner, name, folder):
     """A block's deck with the corner's header and netlist included after its title line (the
-    first line, whatever it holds: ngspice reads it as the title). pfd runs in its short form."""
+    first line, whatever it holds: ngspice reads it as the title). pfd and cp run in their short
+    forms."""
     source = BENCHES / f"{name}.sp"
     lines = source.read_text().splitlines()
     if not lines or not lines[0].strip():
@@ -136,6 +159,8 @@ def block_deck(corner, name, folder):
     text = "\n".join([lines[0], f'.include "{corner.header}"', f'.include "{corner.netlist}"', *lines[1:]]) + "\n"
     if name == "pfd":
         text = pfd_short(text)
+    if name == "cp":
+        text = cp_short(text)
     return spice.Deck(text, folder, name, (), timeout=3600)
 
 
@@ -261,11 +286,53 @@ def band_interpolation(bands, values):
     return 1 / found
 
 
-def coarse_steps(corner, points):
-    """The first largest step of the points that run coarse at this corner (osc.tune's steps)."""
-    if corner.process not in COARSE_PROCESSES:
-        return {}
-    return {point: osc.COARSE_MAX_STEP for point in points if point[0] in COARSE_BANDS}
+def point_step(corner, band):
+    """The largest step of a tuning point of band at this corner."""
+    if band in FINE_BANDS.get(corner.process, ()):
+        return FINE_MAX_STEP
+    if corner.process in COARSE_PROCESSES and band in COARSE_BANDS:
+        return COARSE_MAX_STEP
+    return osc.TUNE_MAX_STEP
+
+
+def point_window(corner, band, window=osc.WINDOW):
+    return LONG_WINDOW if band in LONG_BANDS.get(corner.process, ()) else window
+
+
+def tuning_decks(corner, points, start=osc.T_START, window=osc.WINDOW):
+    """{(band, tap): Deck} of the oscillator bench's tuning deck at each point, with osc.START_OPTIONS,
+    point_step and point_window."""
+    decks = {}
+    for band, tap in points:
+        t_stop = osc.whole_ps(start + point_window(corner, band, window))
+        decks[(band, tap)] = osc.with_start(osc.tuning_deck(corner, band, tap, t_stop, None, point_step(corner, band)))
+    return decks
+
+
+def tuning_results(corner, decks, start=osc.T_START):
+    """f, power, end voltages and measurement start of each point of tuning_decks, once they have
+    run. A window of fewer than 8 whole cycles or one not settled, and a frequency with fewer
+    than 50 steps a cycle, fail the bench: no point runs again."""
+    results = {}
+    for (band, tap), deck in decks.items():
+        path = Path(deck.folder) / deck.outputs[0]
+        data = measure.read_wrdata(path, osc.TUNE_VECTORS)
+        if not os.environ.get("DEWFALL_KEEP_DATA"):
+            path.unlink()
+        try:
+            found = osc.tuning_point(data, corner.vdd, start)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{deck.name}: {error}") from None
+        osc.check_steps(deck.name, found[0], point_step(corner, band))
+        results[(band, tap)] = (*found, start)
+    return results
+
+
+def tune_once(corner, points, start=osc.T_START, window=osc.WINDOW, workers=None):
+    """tuning_results of the points, each run once."""
+    decks = tuning_decks(corner, points, start, window)
+    spice.run_many(decks.values(), workers)
+    return tuning_results(corner, decks, start)
 
 
 def tuning_table(corner, log=say):
@@ -278,10 +345,9 @@ def tuning_table(corner, log=say):
     other_ends = {temp: temperature_corner(corner, temp) for temp in RAMP_TEMPS if abs(temp - corner.temp) >= 1}
     with concurrent.futures.ThreadPoolExecutor(max_workers=1 + len(other_ends)) as pool:
         other_points = [(band, "vmid") for band in TEMP_BANDS]
-        other_jobs = {temp: pool.submit(osc.tune, other, other_points, steps=coarse_steps(corner, other_points))
-                      for temp, other in other_ends.items()}
+        other_jobs = {temp: pool.submit(tune_once, other, other_points) for temp, other in other_ends.items()}
         points = [(band, "vmid") for band in VMID_BANDS] + [(band, tap) for band in SHAPE_BANDS for tap in ("vlo", "vhi")]
-        results = osc.tune(here, points, steps=coarse_steps(corner, points))
+        results = tune_once(here, points)
         other_results = {temp: job.result() for temp, job in other_jobs.items()}
     check_temperature(here_folder, corner.temp)
     for (band, tap), (_, _, ends, _) in results.items():
@@ -559,8 +625,9 @@ def run_bench(corner, workers):
         (tuning, tables), tuning_time = tuning_job.result()
         results, runs_time = runs_job.result()
 
+    forms = {"pfd": " (short form: lock point and threshold bisection)", "cp": " (short form: DC currents, no ripple run)"}
     for name in DECKS:
-        form = " (short form: lock point and threshold bisection)" if name == "pfd" else ""
+        form = forms.get(name, "")
         say(f"deck {name}: schematic, benches/{name}.sp{form} at this point, {seconds[name]:.0f} s")
         for label, value in figures[name].items():
             print(f"{name}_{label} = {value}")

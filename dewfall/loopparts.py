@@ -34,9 +34,9 @@ PUMP_STATES = {
 }
 
 
-def pump_deck(corner, folder, volts, rscale):
+def pump_deck(corner, folder, volts, rscale, states=tuple(PUMP_STATES)):
     """The pump with its buffer, bias and ladder, every resistor at rscale of nominal; vctrl
-    swept by a source through 1 mOhm in each state of PUMP_STATES."""
+    swept by a source through 1 mOhm in each of states (of PUMP_STATES)."""
     start, stop = volts[0], volts[-1]
     step = volts[1] - volts[0]
     name = f"pump_r{rscale:.2f}"
@@ -64,13 +64,14 @@ def pump_deck(corner, folder, volts, rscale):
     for node in ("up", "upb", "dn", "dnb", "boost", "en", "hold", "hsel0", "hsel1"):
         lines += stim.logic(node, [0])
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
-    for state, (up, dn, boost, en) in PUMP_STATES.items():
+    for state in states:
+        up, dn, boost, en = PUMP_STATES[state]
         # the drivers invert: a source at vdd gives 0
         for node, bit in (("up", up), ("upb", 1 - up), ("dn", dn), ("dnb", 1 - dn), ("boost", boost), ("en", en)):
             lines.append(f"alter v{node}_in dc={'0' if bit else '$&vddv'}")
         lines += [f"dc vset {start:.5f} {stop + step / 2:.5f} {step:.5f}", f"wrdata {name}_{state}.dat i(vset)"]
     lines += ["op", "print @rprobe[r]", ".endc", ".end"]
-    outputs = tuple(f"{name}_{state}.dat" for state in PUMP_STATES)
+    outputs = tuple(f"{name}_{state}.dat" for state in states)
     return spice.Deck("\n".join(lines) + "\n", folder, name, outputs, timeout=3600)
 
 
@@ -150,8 +151,8 @@ def pump_currents(corner, folder, log=print, rscale=None, workers=1):
     return found if isinstance(rscale, (list, tuple)) else found[factors[0]]
 
 
-def pump_decks(corner, folder, factors):
-    return [pump_deck(corner, folder, pump_volts(corner.vdd), factor) for factor in factors]
+def pump_decks(corner, folder, factors, states=tuple(PUMP_STATES)):
+    return [pump_deck(corner, folder, pump_volts(corner.vdd), factor, states) for factor in factors]
 
 
 def pump_results(corner, folder, factors, logs, log=print):

@@ -260,6 +260,26 @@ def tap_vctrl(tap):
     return tap_expr(numerator, denominator)
 
 
+# The operating point of the other benches' tuning runs on this circuit (the blocks and margin
+# benches' tuning, the jitter estimate's tune and kick runs) has no first guess of vring and up to 400 Newton iterations
+# before gmin stepping. With the guess of 0.8 vdd, 33 of the 336 band and tap points at the six
+# points and at tt, 25 C failed at the first time point (gmin stepping "converged" to a state from
+# which the first step fails, at xbias.d1 or xv2i.gf), most at tt, 25 C at vlo and vmid: four
+# tuning runs and the kick run at tt ran again with the next guess in the whole run of 9c5b3f3.
+# Without the guess one point failed (ss, -20 C, band 0 at vlo), with the iterations none.
+START_OPTIONS = ".options itl1=400"
+
+
+def with_start(deck):
+    """The deck, built with no first guess, with START_OPTIONS after its options."""
+    lines = deck.text.splitlines()
+    found = [k for k, line in enumerate(lines) if line.lower().startswith(".options")]
+    if len(found) != 1 or any(line.lower().startswith(".nodeset") for line in lines):
+        raise spice.SpiceError(f"{deck.name}: not a deck of the oscillator bench without a first guess")
+    lines.insert(found[0] + 1, START_OPTIONS)
+    return dataclasses.replace(deck, text="\n".join(lines) + "\n")
+
+
 def tuning_deck(corner, band, tap, t_stop, guess=OP_GUESS, max_step=TUNE_MAX_STEP):
     """One tuning point: band fixed, vctrl at a ladder tap ("vlo", "vmid", "vhi"), at "vdd", or
     at a share of vdd written "K/14" (the loop bench's fit of one band's tuning)."""
