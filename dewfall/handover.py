@@ -19,12 +19,11 @@ LEAD = 3e-9                   # first ref edge at the bench source
 OPEN_EDGE = 1                 # the shunt opens on this ref edge, hold falls on the next
 # R1 shares the charge between C2 and C1 in a few ns; the step is read this many periods after hold falls
 AFTER_PERIODS = 5
-# At 10 and 20 ps the run stopped in its first ref driver edges ("timestep too small" at ref_mid, ss
-# 110 C). A run that stops goes again at the next step.
-STEPS = (5e-12, 4e-12)
+# Largest step by corner. The upper comparator decides with vctrl at vhi, its own reference, so
+# it resolves from metastability on every falling ref edge; at ff 5 ps stopped there (5.03 ns,
+# "timestep too small"), as 10 ps did at ss.
+STEP = {"tt": 5e-12, "ss": 5e-12, "ff": 4e-12}
 OPTIONS = ".options method=trap rshunt=1e9"
-LATCH_IC = "v(above)=0 v(xpll.above_n)={vdd} v(below)=0 v(xpll.below_n)={vdd}"
-LATCH_NODESET = ".nodeset v(xpll.xsmp.s)=0"
 VECTORS = ("v(ref)", "v(shunt)", "v(hold)", "v(xpll.vctrl)", "v(xpll.xlpf.z)")
 # the logic's flops switch this long after a ref edge at the bench source (driver and clock-to-output)
 T_LOGIC = 60e-12
@@ -45,7 +44,9 @@ def edge(k):
     return LEAD + k * T_REF
 
 
-def deck(corner, r_ring, max_step=STEPS[0], name="handover"):
+def deck(corner, r_ring, name="handover"):
+    if corner.name not in STEP:
+        raise measure.MeasureError(f"no hand-over step for corner {corner.name!r} (have {', '.join(STEP)})")
     t_open = edge(OPEN_EDGE) + T_LOGIC
     t_hand = edge(OPEN_EDGE + 1) + T_LOGIC
     t_stop = edge(OPEN_EDGE + 1 + AFTER_PERIODS) + 0.5e-9
@@ -61,7 +62,7 @@ def deck(corner, r_ring, max_step=STEPS[0], name="handover"):
         f'.include "{corner.netlist}"',
         handover_top(),
         OPTIONS,
-        LATCH_NODESET,
+        top.SAMPLER_NODESET,
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",
         *stim.clock("ref", T_REF, LEAD),
@@ -75,8 +76,8 @@ def deck(corner, r_ring, max_step=STEPS[0], name="handover"):
         *(line for node in ("lock_sample", "above", "below") for line in top.logic_load(node)),
         f".param rring={r_ring:.6g}",
         "* the operating point is the verify state: hold at vhi, C1 charged through the shunt",
-        f".ic {LATCH_IC}",
-        *spice.transient(1e-12, t_stop, max_step, f"{name}.dat", VECTORS),
+        f".ic {top.COMPARATOR_START}",
+        *spice.transient(1e-12, t_stop, STEP[corner.name], f"{name}.dat", VECTORS),
     ]
     made = spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",), timeout=3600, first=False)
     return made, (t_open, t_hand)
@@ -110,17 +111,11 @@ def step_figures(data, t_open, t_hand):
 
 def handover_step(corner, r_ring, log=print):
     """Run the hand-over at the corner; {"handover_step_mv": ...} for the loop bench's figures."""
-    timing = {}
-
-    def make(max_step):
-        made, timing["times"] = deck(corner, r_ring, max_step=max_step)
-        return made
-
-    step = spice.run_stepped(make, STEPS, log, "loop: the hand-over run")
-    t_open, t_hand = timing["times"]
+    made, (t_open, t_hand) = deck(corner, r_ring)
+    spice.run(made)
     found = step_figures(measure.read_wrdata(Path(corner.folder) / "handover.dat"), t_open, t_hand)
     log(f"loop: hand-over run (transistors: bias, cp, ugb, lpf, ladder, comparators, v2i into a stand-in "
-        f"of the ring's load, PFD held; largest step {step * 1e12:g} ps): from the verify state at vhi the "
+        f"of the ring's load, PFD held; largest step {STEP[corner.name] * 1e12:g} ps): from the verify state at vhi the "
         f"shunt opens at {t_open * 1e9:.2f} ns, hold falls and the pump is enabled "
         f"{T_REF * 1e9:.0f} ns later. Before the shunt opens vctrl is {found['vctrl_before']:.5f} V and C1 "
         f"{found['c1_lag_mv']:+.3f} mV from it; at hold's fall vctrl is {found['vctrl_at_hold']:.5f} V; "

@@ -12,18 +12,21 @@ Printed figures (architecture, "Benches and sign-off"), each naming its run in t
   ring tuning of the preset band, simulated here first, delayed by the dividers' latency
   measured on transistors) and every other block on transistors, the V-to-I included (its
   output into a stand-in of the ring's supply load). It starts from the preset code with vctrl
-  and C1 off their lock value and the divided edge off ref, and runs at least three R1*C1 of the
-  corner. The lock figures are printed only once it has settled.
+  and C1 off their lock value and the divided edge off ref, and runs SETTLE_PERIODS reference
+  periods. The lock figures are printed only once it has settled.
 - count_error, correction_ok, power_mw: from two runs of ten reference cycles of the whole IP on
   transistors alone, with a phase offset of each sign. A short run of the whole IP with the PFD
   held in reset goes first: it measures the IP's own ring at the fit's lock voltage, the first
-  divided edge, and the dividers' latency. The ten-cycle runs start from that run's lock state
-  (vctrl and C1 trimmed by the ring's error over the fit's Kv), beside the settling run, and
-  their errors count from the settling run's settled error.
+  divided edge, and the dividers' latency. The ten-cycle runs start from that run's state just
+  before its first divided edge (every node, vctrl and C1 trimmed by the ring's error over the
+  fit's Kv), beside the settling run, and their errors count from the settling run's settled
+  error.
 - handover_step_mv: vctrl's step at the hand-over from the buffer's hold to the pump, from a short
   run of the blocks on vctrl (dewfall.handover) beside the settling run.
-- model_error_pct: the time model against the settling run's phase errors, where the model and
-  the blocks bench's measurements are in the tree.
+- model_error_pct: the time model against the settling run's phase errors, with the blocks
+  bench's pump and vctrl measurements run beside the settling run.
+
+A run that fails or stops fails the bench; no run is run again.
 """
 
 import concurrent.futures
@@ -36,16 +39,16 @@ from pathlib import Path
 
 import numpy as np
 
-from dewfall import handover, measure, osc, params, search, spice, stim, top
+from dewfall import handover, measure, osc, params, search, spice, stim, timemodel, top
 
 ROOT = Path(__file__).resolve().parents[1]
 PLL = ROOT / "analog" / "pll.sp"
 BEHAV = ROOT / "benches" / "behav" / "vcodiv_behav.sp"
-# Bistable nodes with no preferred state at DC: the comparators' SR latches and the sampler's
-# slave latch. The operating point is given a state, and 1 GOhm from every node (rshunt) keeps
-# the matrix from going singular at the latches' metastable points.
+# The blocks bench's ripple deck starts the comparators' SR latches this way; the loop's own
+# decks start the comparators from their decision (top.COMPARATOR_START). 1 GOhm from every node
+# (rshunt) keeps the matrix from going singular at the latches' metastable points.
 LATCH_IC = "v(above)=0 v(xpll.above_n)={vdd} v(below)=0 v(xpll.below_n)={vdd}"
-LATCH_NODESET = ".nodeset v(xpll.xsmp.s)=0"
+LATCH_NODESET = top.SAMPLER_NODESET
 
 N = 20
 F_REF = 250e6
@@ -54,37 +57,32 @@ NSEL = search.NSEL
 # The band that the counting search on transistors chose at each corner for N = 20 (the whole
 # sign-off run of commit 2fa1f58). `make search` runs that search again and checks it.
 PRESET_BAND = {"tt": 10, "ss": 12, "ff": 7}
-# vctrl = vdd * k / 14 for the oscillator's fit. The loop runs keep vctrl within tens of mV of
-# lock, so seven points across the window (vlo = 5/14, vhi = 9/14) are enough for the cubic.
-FIT_TAPS = (4, 5, 6, 7, 8, 9, 10)
+# vctrl = vdd * k / 14 for the oscillator's fit, the comparators' window (vlo = 5/14, vhi = 9/14).
+# The loop runs keep vctrl within tens of mV of lock, which lies between 7/14 and 8/14 at every
+# corner, so the lock voltage is the one that the taps 4/14 to 10/14 gave.
+FIT_TAPS = (5, 6, 7, 8, 9)
 JOBS = 3                      # parallel ngspice runs unless DEWFALL_JOBS says otherwise
-MAX_STEP = 5e-12              # largest step: above it ASAP7's models stop at clock edges
-# Even at 5 ps a settling run can stop with "timestep too small" at the ref driver's middle node
-# (ff, after the bias's start-up branch: at 20.1 ns, 150 ps after a ref edge; 4 ps ran through);
-# it runs again at the next step here.
-SETTLE_STEPS = (MAX_STEP, 4e-12, 3e-12)
-MAX_STEP_RING = 4e-12         # transistor runs: 50 steps a cycle of the ring at 5 GHz
-# A transistor run of the whole IP can stop with "timestep too small" at an edge (ff: at the PFD-held
-# run's first ref edge, 11.6 ns, the ring running); it runs again at the next largest step here.
-# With the bank's keepers in, ff's ten-cycle run stopped at 3 ps too (32 ns, node ref_mid, the CI
-# run of 837d0bc).
-RING_STEPS = (MAX_STEP_RING, 3e-12, 2e-12)
+# Largest steps by corner. Once a step's Newton iteration fails, ngspice with the kit's OSDI models
+# fails every smaller step too, down to "timestep too small" (the matrix goes singular, so the
+# node it names is only the first one, ref_mid). A step that jumps into a fast edge starts it, so
+# each run keeps under the largest step that ran through it at the corner. The settling run
+# stopped at 6 ps at tt (8.1 ns) and at 5 ps at ff (4.15 ns, the first divided edge).
+SETTLE_STEP = {"tt": 5e-12, "ss": 5e-12, "ff": 4e-12}
+# The whole IP on transistors, 50 steps a cycle of the ring at 5 GHz. At ff 4 ps stopped on edges
+# of the ring's tap (1.0 and 9.3 ns) and 3 ps at a pump pulse (the +50 ps run, 8.3 ns); 2 ps
+# has run through every ff run.
+RING_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 
 # settling run
-# vctrl and C1 start below lock by about the voltage that the phase step's own charge puts on C1,
-# so the slow R1*C1 mode is hardly excited and three R1*C1 suffice (from 6 mV below the run needed
-# five). The time model of each corner's parts cancels that mode at 1.2, 1.2 and 2.0 mV below lock
-# at tt, ss and ff; each start lies 0.3 mV further down, where the run comes down to its static
-# error rather than creeping up to it (from 1 mV below, tt and ss read 0.3 and 0.4 ps low).
-START_OFFSET_V = {"tt": -0.0015, "ss": -0.0015, "ff": -0.0023}
+# vctrl and C1 start below the behavioural oscillator's own lock voltage (where its cubic gives
+# N * f_ref) by the voltage that the phase step's own charge puts on C1, so that the slow R1*C1
+# mode is not excited and the run settles within 30 reference periods. 0.3 mV off that start
+# leaves a tail of about 2.5 ps that decays with R1*C1 (tt), and the run then needs three R1*C1.
+START_OFFSET_V = {"tt": -0.00155, "ss": -0.00119, "ff": -0.0024}
 START_LEAD = 150e-12          # and the first divided edge lags the first ref edge by about this much
 T_SETTLE_RELEASE = 3e-9       # PFD released here
 T_SETTLE_REF = 4e-9           # first ref edge at the bench source
-SETTLE_TAUS = 3               # the run lasts at least this many R1*C1 of the corner
-# An extension of one R1*C1 gives about twenty new edges, enough for the check to read; a
-# short extension costs less where the run has nearly settled (ff: one extension).
-EXTEND_TAUS = 1               # each extension of a run that has not settled
-EXTENSIONS = 3                # extensions at most
+SETTLE_PERIODS = 42           # the run's length after the first ref edge, in reference periods
 LAST = 10                     # cycles over which lock is judged
 SETTLED_PS = 0.5              # settled: mean of the last ten within this of the ten before
 # Delay of the behavioural divider's two output inverters (diva to div at vdd/2, with the PFD's
@@ -95,9 +93,10 @@ LATENCY_TOLERANCE = 4e-12
 
 # Charge tolerances (ngspice's default is 1e-14). The settling run at 1e-16 took 936 s of CPU at tt
 # against about 1500 s at 1e-18, its lock error 1.50 -> 1.60 ps, static error 1.41 -> 1.34 ps and
-# start error 131.5 -> 132.1 ps; at the default it stopped at 4.2 ns ("timestep too small" at the
-# ref driver's middle node). The PFD-held run trims the ten-cycle runs, so the two share the
-# default: the held run took 125 s against 212 s at 1e-18 (tt), its ring 0.039 % slower.
+# start error 131.5 -> 132.1 ps; at the default and at 1e-15 it stopped at 4.07 ns, the first
+# pump pulse. The whole-IP runs keep the default: there every step sits at the largest, and the
+# runs that took more steps at an edge (1e-16) stopped sooner. The PFD-held run trims the
+# ten-cycle runs, which go on from its state, so the three share their options and step.
 SETTLE_OPTIONS = ".options method=trap chgtol=1e-16 rshunt=1e9"
 RING_OPTIONS = ".options method=trap rshunt=1e9"
 
@@ -105,12 +104,23 @@ RING_OPTIONS = ".options method=trap rshunt=1e9"
 CYCLES = 10                   # reference cycles after the start error
 OFFSET = 50e-12               # phase offset added to the settled error, each sign; well above the
                               # static error and the trim's remainder
-# Dividers released here. The ring runs from t = 0, but its band bank's switched-off branches
-# float: each off switch's drain node charge-pumps through the switch as the ring swings, and the
-# ring slows by 0.1-0.2 % over the first 10-20 ns (0.25 % at ss, PFD held, vctrl fixed: the
-# design notes). Released at 2 ns, the PFD-held run read the ring 10 MHz fast at ss and the
-# ten-cycle runs drifted 5 ps a cycle late. By 12 ns all but about 1 MHz of it has passed.
+# Dividers released here in the PFD-held run. The ring runs from t = 0, but its band bank's
+# switched-off branches float: each off switch's drain node charge-pumps through the switch as the
+# ring swings, and the ring slows by 0.1-0.2 % over the first 10-20 ns (0.25 % at ss, PFD held,
+# vctrl fixed: the design notes). Released at 2 ns, the PFD-held run read the ring 10 MHz fast at
+# ss and the ten-cycle runs drifted 5 ps a cycle late. By 12 ns all but about 1 MHz of it has passed.
 T_RELEASE_CYCLES = 12e-9
+# The ring's supply, held for the operating point of a run that starts the ring: with vring free,
+# its first guess decided whether gmin stepping reached an operating point (ss failed from
+# {vdd*0.8}, tt from none).
+RING_SUPPLY = "{vdd*2/3}"
+# The held run keeps its points from just before its first ref edge, and writes its whole state
+# there too. Each ten-cycle run starts from the state SNAPSHOT_LEAD before the held run's first
+# divided edge, with the ring settled, the dividers counting and ref low (a restart of the held
+# run from its own state moved its ring edges by under 0.4 ps).
+HELD_SAVE = 0.1e-9
+HELD_STATE = "held_state.raw"
+SNAPSHOT_LEAD = 0.3e-9
 CORRECTION_SHARE = 0.5        # C1 must move by at least this share of Icp * sum|e| / C1
 RESIDUE = 0.7                 # and the error must fall below this share of its start
 
@@ -138,20 +148,31 @@ def filter_at(corner):
 # ---------------------------------------------------------------- the oscillator's fit
 
 def fit_oscillator(corner, band, log):
-    """(vctrl, f, vring, current) of the preset band on transistors at this corner: the osc
-    bench's tuning runs (with its operating-point guesses and settling checks) at vctrl = K/14
-    of vdd; vring and current are the ring's own supply and supply current."""
-    points = [(band, f"{k}/14") for k in FIT_TAPS]
-    results = osc.tune(corner, points)
-    volts = np.array([results[point][2]["vctrl"] for point in points])
-    freqs = np.array([results[point][0] for point in points])
-    vring = np.array([results[point][2]["vring"] for point in points])
-    current = np.array([results[point][2]["iring"] for point in points])
+    """(vctrl, f, vring, current, taps) of the preset band on transistors at this corner: the osc
+    bench's tuning deck at vctrl = K/14 of vdd, each run once and measured over the osc bench's
+    window with its settling check; vring and current are the ring's own supply and supply
+    current, taps the ladder's taps."""
+    # no first guess of vring: {vdd*0.8} gave NaN in gmin stepping at tt (taps 5 to 7 of 14) and
+    # {vdd*2/3} at ss (tap 6)
+    t_stop = osc.whole_ps(osc.T_START + osc.WINDOW)
+    decks = [osc.tuning_deck(corner, band, f"{k}/14", t_stop, None) for k in FIT_TAPS]
+    spice.run_many(decks)
+    results = []
+    for deck in decks:
+        data = measure.read_wrdata(Path(deck.folder) / deck.outputs[0], osc.TUNE_VECTORS)
+        try:
+            results.append(osc.tuning_point(data, corner.vdd, osc.T_START))
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{deck.name}: {error}") from None
+    volts = np.array([ends["vctrl"] for _, _, ends in results])
+    freqs = np.array([f for f, _, _ in results])
+    vring = np.array([ends["vring"] for _, _, ends in results])
+    current = np.array([ends["iring"] for _, _, ends in results])
     if np.any(np.diff(freqs) <= 0):
         raise measure.MeasureError(f"band {band}'s tuning is not monotonic: {freqs / 1e9}")
     log("loop: oscillator fit, transistors (bias, v2i, ring, ladder, tspc2, outbuf), band "
         f"{band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.3f} GHz" for v, f in zip(volts, freqs)))
-    taps = {name: results[points[0]][2][name] for name in ("vlo", "vmid", "vhi")}
+    taps = {name: results[0][2][name] for name in ("vlo", "vmid", "vhi")}
     return volts, freqs, vring, current, taps
 
 
@@ -162,16 +183,19 @@ def lock_voltage(volts, freqs, f_target):
     return float(np.interp(f_target, freqs, volts))
 
 
+def for_corner(table, corner, what):
+    """table's entry for the corner; a corner the bench has no entry for raises."""
+    if corner.name not in table:
+        raise measure.MeasureError(f"no {what} for corner {corner.name!r} (have {', '.join(table)})")
+    return table[corner.name]
+
+
 def preset_band(corner):
-    if corner.name not in PRESET_BAND:
-        raise measure.MeasureError(f"no preset band for corner {corner.name!r} (have {', '.join(PRESET_BAND)})")
-    return PRESET_BAND[corner.name]
+    return for_corner(PRESET_BAND, corner, "preset band")
 
 
 def start_offset(corner):
-    if corner.name not in START_OFFSET_V:
-        raise measure.MeasureError(f"no settling start for corner {corner.name!r} (have {', '.join(START_OFFSET_V)})")
-    return START_OFFSET_V[corner.name]
+    return for_corner(START_OFFSET_V, corner, "settling start")
 
 
 def check_window(band, v_lock, vlo, vhi):
@@ -202,6 +226,20 @@ def cubic(coefficients, v):
 
 def cubic_slope(coefficients, v):
     return float(np.polyval(np.polyder(coefficients[::-1]), v))
+
+
+def cubic_lock(coefficients, f_target, v_near):
+    """The voltage near v_near at which the cubic gives f_target (Newton's method)."""
+    v = v_near
+    for _ in range(20):
+        slope = cubic_slope(coefficients, v)
+        if slope <= 0:
+            raise measure.MeasureError(f"the fit's Kv is {slope:g} Hz/V at {v:.4f} V")
+        step = (cubic(coefficients, v) - f_target) / slope
+        v -= step
+        if abs(step) < 1e-9:
+            return v
+    raise measure.MeasureError(f"no voltage near {v_near:.4f} V gives {f_target / 1e9:.4f} GHz on the fit")
 
 
 # ---------------------------------------------------------------- decks
@@ -246,7 +284,7 @@ class SettleStart:
     ref_delay: float
 
 
-def settle_deck(corner, band, coefficients, delay, r_ring, start, t_pfd, t_stop, name="settle", max_step=MAX_STEP):
+def settle_deck(corner, band, coefficients, delay, r_ring, start, t_pfd, t_stop, name="settle"):
     f0, f1, f2, f3 = coefficients
     lines = [
         f"* dewfall loop settling run: band {band}, N = {N}; behavioural oscillator and dividers",
@@ -256,7 +294,7 @@ def settle_deck(corner, band, coefficients, delay, r_ring, start, t_pfd, t_stop,
         settle_top(),
 
         SETTLE_OPTIONS,
-        LATCH_NODESET,
+        top.SAMPLER_NODESET,
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",
         *stim.clock("ref", T_REF, start.ref_delay),
@@ -267,51 +305,77 @@ def settle_deck(corner, band, coefficients, delay, r_ring, start, t_pfd, t_stop,
         *top.logic_loads(),
         f".param f0={f0:.8g} f1={f1:.8g} f2={f2:.8g} f3={f3:.8g} ndiv={N} delay={delay:.6g} rring={r_ring:.6g}",
         f".ic v(xpll.vctrl)={start.v_ctrl:.6f} v(xpll.xlpf.z)={start.v_c1:.6f} "
-        f"v(xpll.xvco.x)={start.x:.9f} v(xpll.xvco.y)={start.y:.9f} {LATCH_IC}",
-        *spice.transient(1e-12, t_stop, max_step, f"{name}.dat", SETTLE_VECTORS),
+        f"v(xpll.xvco.x)={start.x:.9f} v(xpll.xvco.y)={start.y:.9f} {top.COMPARATOR_START}",
+        *spice.transient(1e-12, t_stop, for_corner(SETTLE_STEP, corner, "settling run's step"), f"{name}.dat",
+                         SETTLE_VECTORS),
     ]
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",), timeout=7200)
 
 
-def run_stepped(make, steps=SETTLE_STEPS, log=print):
-    """A settling run by spice.run_stepped: again at the next step of steps where it stops."""
-    return spice.run_stepped(make, steps, log, "loop: the settling run")
-
-
-def transistor_deck(corner, band, v_ctrl, v_c1, t_release, guess=osc.START_GUESSES[0], name="cycles",
-                    t_stop=None, t_pfd=None, ref_delay=None, max_step=MAX_STEP_RING):
-    """The whole IP on transistors; guess is the first guess of the ring's supply for the
-    operating point (the osc bench's guesses, tried in turn where one fails). The dividers are
-    released at t_release; ref's source has its first rising edge at ref_delay (default: the
-    logic's clock-to-output before the release). With t_pfd None the PFD stays in reset, so the
-    pump gives no pulse and vctrl stays where it starts (the pump stays enabled: the same
-    operating point as the runs that follow)."""
+def transistor_deck(corner, band, v_ctrl, v_c1, t_release, ring_supply=RING_SUPPLY, name="cycles",
+                    t_stop=None, t_pfd=None, ref_delay=None, max_step=None, state=None, save_from=0.0,
+                    state_file=None):
+    """The whole IP on transistors. From the operating point, the ring starts from one stage held
+    low at t = 0 with its supply held at ring_supply (None: free) for the operating point; with
+    state ({node: volts}, every node of an earlier run of this deck but those its sources drive),
+    the run goes on from that state with vctrl and C1 at v_ctrl and v_c1. The dividers are
+    released at t_release (None: running from t = 0); ref's source has its first rising edge at
+    ref_delay (default: the logic's clock-to-output before the release). With t_pfd None the PFD
+    stays in reset, so the pump gives no pulse and vctrl stays where it starts (the pump stays
+    enabled: the same operating point as the runs that follow). The largest step is the corner's
+    RING_STEP unless max_step says otherwise."""
     ref_delay = t_release - search.T_LOGIC if ref_delay is None else ref_delay
     pfd = ([1], []) if t_pfd is None else ([1, 0], [t_pfd])
+    divider = ([0], []) if t_release is None else ([1, 0], [t_release])
+    max_step = for_corner(RING_STEP, corner, "whole-IP step") if max_step is None else max_step
+    if state is None:
+        start = [f".ic v(xpll.vctrl)={v_ctrl:.6f} v(xpll.xlpf.z)={v_c1:.6f} {top.COMPARATOR_START} "
+                 + " ".join(f"v(xpll.xring.{node})={value}" for node, value in osc.RING_START)
+                 + (f" v(xpll.vring)={ring_supply}" if ring_supply else "")]
+    else:
+        levels = dict(state, **{"xpll.vctrl": v_ctrl, "xpll.xlpf.z": v_c1})
+        entries = [f"v({node})={value:.9g}" for node, value in sorted(levels.items())]
+        start = ["* every node from the PFD-held run's state"]
+        start += [(".ic " if k == 0 else "+ ") + " ".join(entries[k:k + 6]) for k in range(0, len(entries), 6)]
     lines = [
         f"* dewfall loop on transistors alone: band {band}, N = {N}",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         f'.include "{PLL}"',
         RING_OPTIONS,
-        LATCH_NODESET,
+        top.SAMPLER_NODESET,
         "* supplies at their level from the operating point (the V-to-I's bias filter has a time",
-        "* constant of hundreds of ns); the ring starts from one stage held low at t = 0",
+        "* constant of hundreds of ns)",
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",
         *stim.clock("ref", T_REF, ref_delay),
-        *logic_inputs(band, N, {"pfd_rst": pfd, "div_rst": ([1, 0], [t_release])}),
+        *logic_inputs(band, N, {"pfd_rst": pfd, "div_rst": divider}),
         "Xpll ref band0 band1 band2 band3 boost cp_en hold hsel0 hsel1 pfd_rst div_rst pre shunt",
         "+ nsel0 nsel1 clk_out div lock_sample above below vdd 0 pll",
         "Cload clk_out 0 20f",
         "* the logic's inputs",
         *top.logic_loads(),
-        f".ic v(xpll.vctrl)={v_ctrl:.6f} v(xpll.xlpf.z)={v_c1:.6f} {LATCH_IC} "
-        + " ".join(f"v(xpll.xring.{node})={value}" for node, value in osc.RING_START),
-        *([f".nodeset v(xpll.vring)={guess}"] if guess else []),
-        *spice.transient(1e-12, t_stop, max_step, f"{name}.dat", CYCLE_VECTORS),
+        *start,
+        *spice.transient(1e-12, t_stop, max_step, f"{name}.dat", CYCLE_VECTORS, save_from, state_file),
     ]
     return spice.Deck("\n".join(lines) + "\n", corner.folder, name, (f"{name}.dat",), timeout=5400)
+
+
+def source_nodes(text):
+    """The nodes that a deck's voltage sources drive (their first node)."""
+    return {line.split()[1].lower() for line in text.splitlines() if line[:1] in "Vv" and len(line.split()) > 2}
+
+
+def held_state(deck, t):
+    """(time, {node: volts}) of the held run at its last point at or before t: every node of its
+    state file but the device-internal ones and those its sources drive."""
+    when, point = measure.read_raw_point(Path(deck.folder) / HELD_STATE, t)
+    driven = source_nodes(deck.text)
+    state = {name[2:-1]: value for name, value in point.items()
+             if name.startswith("v(") and "#" not in name and name[2:-1] not in driven}
+    if not {"xpll.vctrl", "xpll.xlpf.z", "xpll.xring.n1"} <= state.keys():
+        raise measure.MeasureError(f"{deck.name}'s state holds no vctrl, C1 or ring node")
+    return when, state
 
 
 def pump_deck(corner, v_ctrl, name="pump"):
@@ -349,30 +413,6 @@ def pump_currents(data):
     if not (up > 0 and dn > 0):
         raise measure.MeasureError(f"pump currents UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA: not both into and out of vctrl")
     return up, dn
-
-
-# Nudges of the start voltage, tried in turn where no guess of the ring's supply gives the whole IP
-# an operating point. The operating point of the whole IP fails at scattered start voltages (ss,
-# 0.381012 V: all four guesses failed; 20 uV above it three of four passed); 50 uV moves the ring
-# by 0.3 MHz, 0.24 ps of drift a reference cycle, against the run's 50 ps offset.
-START_NUDGES = (0.0, 20e-6, -20e-6, 50e-6, -50e-6)
-
-
-def first_start(make):
-    """Run make(guess, nudge, max_step) for the osc bench's guesses of the ring's supply, then again
-    for each start-voltage nudge of START_NUDGES, until one gives an operating point; a run that
-    stops with "timestep too small" after its start runs again at the next step of RING_STEPS.
-    Returns (guess, nudge, max_step). Any other failure raises, as does the last."""
-    for nudge in START_NUDGES:
-        for guess in osc.START_GUESSES:
-            try:
-                step = spice.run_stepped(lambda max_step: make(guess, nudge, max_step), RING_STEPS,
-                                         log=lambda text: None)
-                return guess, nudge, step
-            except spice.SpiceError as error:
-                if not error.op_failed or (nudge == START_NUDGES[-1] and guess is osc.START_GUESSES[-1]):
-                    raise
-    raise AssertionError("unreachable")
 
 
 # ---------------------------------------------------------------- the PFD-held run
@@ -449,18 +489,25 @@ class CycleStart:
     t_stop: float
 
 
-def cycle_start(held, t_release, v_held, v_end, c1_end, start_error, coefficients, f_target=N * F_REF):
-    """The start of a ten-cycle run from the settling run's end (vctrl v_end, C1 c1_end), trimmed
-    by the IP's ring against the fit (held, measured at v_held), with the first divided edge
-    start_error after its ref edge (positive: div lags). The PFD is released just after the ref
-    edge before that one, as the logic releases it on a ref edge.
+def cycle_start(held, t_release, v_held, v_end, c1_end, start_error, coefficients, f_target=N * F_REF,
+                t_origin=None):
+    """The start of a ten-cycle run from vctrl v_end and C1 c1_end, trimmed by the IP's ring
+    against the fit (held, measured at v_held), with the first divided edge start_error after its
+    ref edge (positive: div lags).
 
-    The trimmed ring runs from t = 0 as the PFD-held run's did, with every edge's time scaled by
-    the two rings' frequency ratio (their start-up drift is common to both). The dividers are
-    released at the held run's release time scaled the same way, so that they count from the same
-    ring edge, and the first divided edge comes that edge's scaled time plus their latency later.
-    (Released unscaled after 12 ns, the ss runs' first divided edge came 26 ps before the edge
-    expected, a shift that could also move the first counted edge by a whole ring period.)"""
+    With t_origin None the trimmed ring runs from t = 0 as the PFD-held run's did, with every
+    edge's time scaled by the two rings' frequency ratio (their start-up drift is common to both).
+    The dividers are released at the held run's release time scaled the same way, so that they
+    count from the same ring edge, and the first divided edge comes that edge's scaled time plus
+    their latency later. (Released unscaled after 12 ns, the ss runs' first divided edge came
+    26 ps before the edge expected, a shift that could also move the first counted edge by a
+    whole ring period.) ref's source starts one period before its first counted edge, and the PFD
+    is released just after that edge, as the logic releases it on a ref edge.
+
+    With t_origin the run goes on from the held run's state at t_origin (its t = 0), the dividers
+    counting since the held run's release (t_release is None) and its ref edges behind; the ring's
+    edges from there on scale as above, ref's first source edge is the first counted one, and
+    the PFD is released at the start."""
     kv = cubic_slope(coefficients, v_held)
     if kv <= 0:
         raise measure.MeasureError(f"the fit's Kv is {kv:g} Hz/V at {v_held:.4f} V")
@@ -468,14 +515,19 @@ def cycle_start(held, t_release, v_held, v_end, c1_end, start_error, coefficient
     ratio = held.f_ring / cubic(coefficients, v_held)
     f_ring = ratio * cubic(coefficients, v_end + trim)
     scale = held.f_ring / f_ring
-    t_div = (held.t_div - held.latency) * scale + held.latency
+    origin = 0.0 if t_origin is None else t_origin
+    t_div = (held.t_div - held.latency - origin) * scale + held.latency
     t_ref = t_div - start_error
-    ref_delay = t_ref - held.driver - T_REF
-    if ref_delay < 0.2e-9:
+    if t_origin is None:
+        ref_delay, t_pfd, t_release = t_ref - held.driver - T_REF, t_ref - T_REF + search.T_LOGIC, t_release * scale
+        earliest = 0.2e-9
+    else:
+        ref_delay, t_pfd, t_release = t_ref - held.driver, search.T_LOGIC, None
+        earliest = 2 * search.T_LOGIC
+    if ref_delay < earliest:
         raise measure.MeasureError(f"ref's first source edge would come at {ref_delay * 1e9:.3f} ns")
-    t_pfd = t_ref - T_REF + search.T_LOGIC
     t_stop = max(t_ref, t_div) + CYCLES * T_REF + 0.3e-9
-    return CycleStart(v_end + trim, c1_end + trim, t_release * scale, ref_delay, t_pfd, t_div, t_stop)
+    return CycleStart(v_end + trim, c1_end + trim, t_release, ref_delay, t_pfd, t_div, t_stop)
 
 
 # ---------------------------------------------------------------- the settling run's figures
@@ -519,17 +571,9 @@ def behavioural_latency(data, vdd, t_from):
     return float(np.mean(delays))
 
 
-def end_state(data, ref_delay, t_stop):
-    """The settling run's end as the start of its extension: vctrl, C1, the oscillator's state,
-    and ref's next source edge counted from the end."""
-    t_next = ref_delay + math.ceil((t_stop - ref_delay) / T_REF) * T_REF
-    return SettleStart(float(data["v(xpll.vctrl)"][-1]), float(data["v(xpll.xlpf.z)"][-1]),
-                       float(data["v(xpll.xvco.x)"][-1]), float(data["v(xpll.xvco.y)"][-1]), t_next - t_stop)
-
-
 def settle_stop(ref_delay, length):
     """A run end at least `length` after ref's first source edge, 3/4 of a period after a source
-    edge: ref is low and the PFD idle, so an extension can start there from an operating point."""
+    edge, where ref is low and the PFD idle."""
     return ref_delay + (math.ceil(length / T_REF) + 0.75) * T_REF
 
 
@@ -570,17 +614,11 @@ def cycle_figures(data, vdd, t_pfd, n, e_lock, icp, c1):
 
 # ---------------------------------------------------------------- the model
 
-def model_agreement(parts, band, v_start, v_c1, errors, log):
-    """100 * max |model - transistors| over the settling run's phase errors after the start,
-    over their peak, or None where the time model is not in the tree."""
-    try:
-        from dewfall import timemodel
-        phase_response = timemodel.phase_response
-    except (ImportError, AttributeError):
-        log("loop: model_agreement not run: dewfall.timemodel.phase_response is not in the tree")
-        return None
+def model_agreement(parts, band, v_start, v_c1, errors):
+    """(100 * max |model - transistors| over the settling run's phase errors after the start,
+    over their peak; the model's errors)."""
     errors = np.asarray(errors, float)
-    model = np.asarray(phase_response(parts, band, N, v_start, v_c1, float(errors[0]), len(errors)), float)
+    model = np.asarray(timemodel.phase_response(parts, band, N, v_start, v_c1, float(errors[0]), len(errors)), float)
     if model.shape != errors.shape or not np.all(np.isfinite(model)):
         raise measure.MeasureError(f"the time model gave {model.shape} phase errors for {errors.shape}")
     peak = float(np.max(np.abs(errors[1:])))
@@ -591,20 +629,15 @@ def loop_parts(corner, band, coefficients, v_lock, taps, latency, log):
     """LoopParts at this corner from this bench's runs: the preset band's tuning as the settling
     run's own oscillator (the cubic, at MODEL_SPAN either side of the lock voltage), the filter at
     the corner's scales, the dividers' latency, and the blocks bench's pump currents and branches
-    on vctrl (run here); None where those measurements are not in the tree."""
-    try:
-        from dewfall import blocks
-        pump, branches = blocks.pump_currents, blocks.vctrl_branches
-    except (ImportError, AttributeError):
-        log("loop: model_agreement not run: dewfall.blocks.pump_currents or vctrl_branches is not in the tree")
-        return None
+    on vctrl (run here)."""
+    from dewfall import blocks          # here: the blocks bench imports this module
     r1, c1, c2 = filter_at(corner)
     volts = (v_lock - MODEL_SPAN, v_lock, v_lock + MODEL_SPAN)
     freqs = [cubic(coefficients, v) for v in volts]
     tuning = params.Tuning(temps=(corner.temp,), volts=volts, freq=np.asarray(freqs, float)[None, None, :],
                            bands=(band,))
-    icp_volts, icp_up, icp_dn, boost_ratio, leakage = pump(corner, corner.folder, log)
-    c_extra, r_branch, c_branch = branches(corner, corner.folder, log)
+    icp_volts, icp_up, icp_dn, boost_ratio, leakage = blocks.pump_currents(corner, corner.folder, log)
+    c_extra, r_branch, c_branch = blocks.vctrl_branches(corner, corner.folder, log)
     return params.LoopParts(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
                             vlo=taps["vlo"], vmid=taps["vmid"], vhi=taps["vhi"],
                             icp_volts=tuple(icp_volts), icp_up=tuple(icp_up), icp_dn=tuple(icp_dn),
@@ -614,36 +647,28 @@ def loop_parts(corner, band, coefficients, v_lock, taps, latency, log):
 
 # ---------------------------------------------------------------- the bench
 
-def settling(corner, band, coefficients, v_lock, held, r_ring, tau, log, beside=None):
-    """The settling run from the preset code off lock, extended from its own end state while it
-    has not settled (EXTENSIONS at most). beside() runs beside the first run (the model's
-    measurements); an exception there is logged and its result taken as None. Returns the
-    figures, the phase errors, the start voltage, the end's vctrl and C1, and beside's result."""
+def settling(corner, band, coefficients, v_lock, held, r_ring, log):
+    """The settling run from the preset code off lock. Returns the figures, the phase errors and
+    the start voltage."""
     delay = held.latency - BEHAV_INVERTERS
     offset = start_offset(corner)
-    v_start = v_lock + offset
+    v_cubic = cubic_lock(coefficients, N * F_REF, v_lock)
+    v_start = v_cubic + offset
     f_start = cubic(coefficients, v_start)
     theta = -2 * np.pi * f_start / N * (T_SETTLE_REF + START_LEAD - held.latency)
     start = SettleStart(v_start, v_start, float(np.cos(theta)), float(np.sin(theta)), T_SETTLE_REF)
-    t_stop = settle_stop(T_SETTLE_REF, SETTLE_TAUS * tau)
+    t_stop = settle_stop(T_SETTLE_REF, SETTLE_PERIODS * T_REF)
+    deck = settle_deck(corner, band, coefficients, delay, r_ring, start, T_SETTLE_RELEASE, t_stop)
     log(f"loop: settling run (behavioural oscillator and dividers fitted above, delayed by the dividers' "
         f"latency; pfd, sampler, cp, ugb, lpf, bias, ladder, v2i, two strongarms on transistors; the ring's "
         f"supply load a resistor of {r_ring:.1f} Ohm, the tuning's vring over the ring's own current at the lock "
-        f"voltage): vctrl and C1 start at {v_start:.4f} V, {-offset * 1e3:.1f} mV below the lock "
-        f"value {v_lock:.4f} V (the ring {100 * (f_start / (N * F_REF) - 1):+.2f} %); the first divided edge "
-        f"about {START_LEAD * 1e12:.0f} ps behind the first ref edge; {t_stop * 1e9:.0f} ns, "
-        f"{t_stop / tau:.2f} R1*C1")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(run_stepped, lambda step: settle_deck(
-            corner, band, coefficients, delay, r_ring, start, T_SETTLE_RELEASE, t_stop, max_step=step), log=log)
-        beside_job = pool.submit(beside) if beside else None
-        settle_job.result()
-        try:
-            extra = beside_job.result() if beside_job else None
-        except Exception as error:          # the model's row fails for want of its figure; the rest stands
-            log(f"loop: model_agreement not run: the model's parts were not measured: {error!r}")
-            extra = None
-    data = measure.read_wrdata(Path(corner.folder) / "settle.dat")
+        f"voltage): vctrl and C1 start at {v_start:.5f} V, {-offset * 1e3:.2f} mV below the fit's lock "
+        f"value {v_cubic:.5f} V (the tuning points': {v_lock:.5f} V; the ring {100 * (f_start / (N * F_REF) - 1):+.2f} %); "
+        f"the first divided edge "
+        f"about {START_LEAD * 1e12:.0f} ps behind the first ref edge; {t_stop * 1e9:.0f} ns, largest step "
+        f"{for_corner(SETTLE_STEP, corner, 'settling run step') * 1e12:g} ps")
+    spice.run(deck)
+    data = measure.read_wrdata(Path(corner.folder) / deck.outputs[0])
     behaviour = behavioural_latency(data, corner.vdd, T_SETTLE_RELEASE)
     log(f"loop: settling run, behavioural dividers' latency {behaviour * 1e12:.1f} ps against "
         f"{held.latency * 1e12:.1f} ps on transistors; ring supply {np.mean(data['v(xpll.vring)']):.4f} V")
@@ -653,37 +678,21 @@ def settling(corner, band, coefficients, v_lock, held, r_ring, tau, log, beside=
     _, errors = segment_errors(data, corner.vdd, T_SETTLE_RELEASE)
     found, drift = lock_figures(errors)
     log(f"loop: settling run, {len(errors)} ref edges; mean of the last ten moved {drift * 1e12:.2f} ps from the ten before")
-    end, extension = data, 0
-    while not found["settled"] and extension < EXTENSIONS:
-        extension += 1
-        state = end_state(end, start.ref_delay, t_stop)
-        start, t_stop = state, settle_stop(state.ref_delay, EXTEND_TAUS * tau)
-        name = f"settle_ext{extension}"
-        log(f"loop: settling run not settled: extension {extension} of {EXTENSIONS}, {t_stop * 1e9:.0f} ns from its "
-            f"end state (vctrl {state.v_ctrl:.5f} V, C1 {state.v_c1:.5f} V)")
-        run_stepped(lambda step: settle_deck(corner, band, coefficients, delay, r_ring, state, state.ref_delay / 2,
-                                             t_stop, name, max_step=step), log=log)
-        end = measure.read_wrdata(Path(corner.folder) / f"{name}.dat")
-        _, more = segment_errors(end, corner.vdd, state.ref_delay / 2)
-        errors = np.concatenate([errors, more])
-        found, drift = lock_figures(errors)
-        log(f"loop: settling run with extension {extension}: mean of the last ten moved {drift * 1e12:.2f} ps")
     log("loop: settling run phase error (ps) every 10th ref edge: " + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
     log("loop: settling run, last twenty (ps): " + " ".join(f"{e * 1e12:.2f}" for e in errors[-2 * LAST:]))
     if not found["settled"]:
-        log(f"loop: settled = 0: the settling run has not settled after {EXTENSIONS} extensions; no lock figures")
-    v_end, c1_end = float(end["v(xpll.vctrl)"][-1]), float(end["v(xpll.xlpf.z)"][-1])
-    log(f"loop: settling run ends with vctrl {v_end:.5f} V, C1 at {c1_end:.5f} V, the mean of the last ten errors "
+        log("loop: settled = 0: the settling run has not settled; no lock figures")
+    log(f"loop: settling run ends with vctrl {float(data['v(xpll.vctrl)'][-1]):.5f} V, C1 at "
+        f"{float(data['v(xpll.xlpf.z)'][-1]):.5f} V, the mean of the last ten errors "
         f"{float(np.mean(errors[-LAST:])) * 1e12:.2f} ps")
-    return found, errors, v_start, v_end, c1_end, extra
+    return found, errors, v_start
 
 
 def run_bench(corner, log=print):
     figures = {}
     r1, c1, _ = filter_at(corner)
-    tau = r1 * c1
     log(f"loop: corner {corner}, N = {N}, f_ref = {F_REF / 1e6:.0f} MHz; R1 {r1:.0f} Ohm, C1 {c1 * 1e12:.2f} pF, "
-        f"R1*C1 {tau * 1e9:.1f} ns")
+        f"R1*C1 {r1 * c1 * 1e9:.1f} ns")
     clock = time.monotonic()
 
     def lap(what):
@@ -714,68 +723,66 @@ def run_bench(corner, log=print):
 
     # PFD-held run of the whole IP, and the pump's currents beside it
     t_release = T_RELEASE_CYCLES
-    t_held = t_release + T_REF + 0.3e-9
     ref_held = t_release - search.T_LOGIC
+    held_deck = transistor_deck(corner, band, v_lock, v_lock, t_release, name="held",
+                                t_stop=t_release + T_REF + 0.3e-9, save_from=ref_held - HELD_SAVE,
+                                state_file=HELD_STATE)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        held_job = pool.submit(first_start, lambda guess, nudge, step: transistor_deck(
-            corner, band, v_lock + nudge, v_lock + nudge, t_release, guess, name="held", t_stop=t_held,
-            max_step=step))
-        pump_job = pool.submit(spice.run, pump_deck(corner, v_lock))
-        guess, nudge, step = held_job.result()
-        pump_job.result()
+        jobs = [pool.submit(spice.run, held_deck), pool.submit(spice.run, pump_deck(corner, v_lock))]
+        for job in jobs:
+            job.result()
     lap("PFD-held run and the pump run")
-    v_held = v_lock + nudge
     held = held_figures(measure.read_wrdata(Path(corner.folder) / "held.dat"), corner.vdd, t_release, ref_held)
     icp_up, icp_dn = pump_currents(measure.read_wrdata(Path(corner.folder) / "pump.dat"))
-    log(f"loop: PFD-held run (transistors alone, largest step {step * 1e12:g} ps), ring's supply guessed at {guess}: the IP's ring runs at "
-        f"{held.f_ring / 1e9:.4f} GHz at {v_held:.5f} V ({100 * (held.f_ring / cubic(coefficients, v_held) - 1):+.3f} % "
-        f"from the fit), first divided edge at {held.t_div * 1e9:.4f} ns, dividers' latency (ring edge to "
-        f"divided edge) {held.latency * 1e12:.1f} ps, ring supply {held.vring:.4f} V")
+    log(f"loop: PFD-held run (transistors alone, largest step {for_corner(RING_STEP, corner, 'step') * 1e12:g} ps): "
+        f"the IP's ring runs at {held.f_ring / 1e9:.4f} GHz at {v_lock:.5f} V "
+        f"({100 * (held.f_ring / cubic(coefficients, v_lock) - 1):+.3f} % from the fit), first divided edge at "
+        f"{held.t_div * 1e9:.4f} ns, dividers' latency (ring edge to divided edge) {held.latency * 1e12:.1f} ps, "
+        f"ring supply {held.vring:.4f} V")
     log(f"loop: pump run (transistors: bias and cp, vctrl held at {v_lock:.4f} V): UP {icp_up * 1e6:.2f} uA, "
         f"DN {icp_dn * 1e6:.2f} uA")
+    t_snap, state = held_state(held_deck, held.t_div - SNAPSHOT_LEAD)
+    if t_snap >= ref_held + T_REF:
+        raise measure.MeasureError(f"the held run's state at {t_snap * 1e9:.3f} ns is not before its second ref edge")
+    if not os.environ.get("DEWFALL_KEEP_DATA"):
+        (Path(corner.folder) / HELD_STATE).unlink()
 
-    # the settling run with the model's parts measured beside it, and the ten-cycle runs beside
-    # both: they start from the PFD-held run's lock state, not from the settling run's end, so the
-    # bench's chain of runs is the held run and the settling run alone
+    # the settling run, and beside it the model's measurements, the hand-over run and the ten-cycle
+    # runs, which go on from the PFD-held run's state: the bench's chain of runs is the held run
+    # and the settling run alone. Every run's failure fails the bench.
     r_ring = float(np.interp(v_lock, volts, vrings)) / float(np.interp(v_lock, volts, currents))
 
     def cycles(sign):
         name = "cycles_plus" if sign > 0 else "cycles_minus"
-        plan = cycle_start(held, t_release, v_held, v_held, v_held, sign * OFFSET, coefficients)
-        guess, nudge, step = first_start(lambda guess, nudge, step: dataclasses.replace(transistor_deck(
-            corner, band, plan.v_ctrl + nudge, plan.v_c1 + nudge, plan.t_release, guess, name=name,
-            t_stop=plan.t_stop, t_pfd=plan.t_pfd, ref_delay=plan.ref_delay, max_step=step), first=False))
-        log(f"loop: ten-cycle run {name} (transistors alone, largest step {step * 1e12:g} ps), ring's supply guessed at {guess}: "
-            f"vctrl and C1 {plan.v_ctrl + nudge:.5f} V (the held run's {v_held:.5f} V trimmed "
-            f"{1e3 * (plan.v_ctrl - v_held):+.3f} mV, nudged {nudge * 1e6:+.0f} uV), first divided edge expected "
-            f"{sign * OFFSET * 1e12:+.1f} ps from ref")
+        plan = cycle_start(held, None, v_lock, v_lock, v_lock, sign * OFFSET, coefficients, t_origin=t_snap)
+        log(f"loop: ten-cycle run {name} (transistors alone) from the held run's state at {t_snap * 1e9:.4f} ns: "
+            f"vctrl and C1 {plan.v_ctrl:.5f} V (the held run's {v_lock:.5f} V trimmed "
+            f"{1e3 * (plan.v_ctrl - v_lock):+.3f} mV), first divided edge expected {sign * OFFSET * 1e12:+.1f} ps from ref")
+        spice.run(dataclasses.replace(transistor_deck(
+            corner, band, plan.v_ctrl, plan.v_c1, None, name=name, t_stop=plan.t_stop, t_pfd=plan.t_pfd,
+            ref_delay=plan.ref_delay, state=state), first=False))
         return name, measure.read_wrdata(Path(corner.folder) / f"{name}.dat"), plan
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
         cycle_jobs = [pool.submit(cycles, sign) for sign in (+1, -1)]
         handover_job = pool.submit(handover.handover_step, corner, r_ring, log)
-        settled = settling(corner, band, coefficients, v_lock, held, r_ring, tau, log,
-                           beside=lambda: loop_parts(corner, band, coefficients, v_lock, taps, held.latency, log))
+        parts_job = pool.submit(loop_parts, corner, band, coefficients, v_lock, taps, held.latency, log)
+        settle_job = pool.submit(settling, corner, band, coefficients, v_lock, held, r_ring, log)
+        found, errors, v_start = settle_job.result()
         cycle_data = [job.result() for job in cycle_jobs]
-    lap("settling run and the two ten-cycle runs beside it")
-    found, errors, v_start, v_end, c1_end, parts = settled
+        figures_handover = handover_job.result()
+        parts = parts_job.result()
+    lap("settling run and the runs beside it")
     figures["settled"] = found["settled"]
-    figures.update(handover_job.result())
+    figures.update(figures_handover)
     for name, value in found.items():
         log(f"loop: {name} from the settling run (behavioural oscillator and dividers, rest transistors)")
         figures[name] = value
     e_lock = float(np.mean(errors[-LAST:]))
 
-    if parts is not None:
-        try:
-            agreement = model_agreement(parts, band, v_start, v_start, errors, log)
-        except Exception as error:
-            log(f"loop: model_agreement not run: the time model failed: {error!r}")
-            agreement = None
-        if agreement is not None:
-            figures["model_error_pct"], _ = agreement
-            log("loop: model_agreement: the time model (dewfall.timemodel; its oscillator the settling run's cubic, "
-                "its pump, filter and branches on vctrl from this corner's runs) against the settling run's phase errors")
+    figures["model_error_pct"], _ = model_agreement(parts, band, v_start, v_start, errors)
+    log("loop: model_agreement: the time model (dewfall.timemodel; its oscillator the settling run's cubic, "
+        "its pump, filter and branches on vctrl from this corner's runs) against the settling run's phase errors")
 
     # the ten-cycle runs' errors count from the settling run's settled error
     runs = []

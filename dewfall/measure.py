@@ -53,6 +53,41 @@ def read_wrdata(path, names=None):
     return {name: data[:, column] for column, name in enumerate(header)}
 
 
+def read_raw_point(path, t):
+    """(time, {vector: value}) of the last point at or before t in a binary raw file written by
+    ngspice's `write` after a transient. A missing or garbled file, or no point at or before t,
+    raises MeasureError."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file (did the simulation run?)")
+    blob = path.read_bytes()
+    mark = blob.find(b"Binary:\n")
+    if mark < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    lines = blob[:mark].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise MeasureError(f"{path}: garbled header") from None
+    if "complex" in fields.get("Flags", "") or names[0] != "time":
+        raise MeasureError(f"{path}: not a real transient (flags {fields.get('Flags', '').strip()!r}, "
+                           f"first vector {names[0]!r})")
+    body = blob[mark + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points or points == 0:
+        raise MeasureError(f"{path}: {len(body)} bytes of data for {points} points of {count} vectors")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    before = np.flatnonzero(data[:, 0] <= t)
+    if len(before) == 0:
+        raise MeasureError(f"{path}: no point at or before {t * 1e9:.4f} ns (first at {data[0, 0] * 1e9:.4f} ns)")
+    row = data[before[-1]]
+    if not np.all(np.isfinite(row)):
+        raise MeasureError(f"{path}: nan or inf at {row[0] * 1e9:.4f} ns")
+    return float(row[0]), dict(zip(names[1:], (float(value) for value in row[1:])))
+
+
 # ---------------------------------------------------------------- edges, frequency, phase
 
 def crossings(t, v, level, edge="rise"):

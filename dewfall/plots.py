@@ -4,7 +4,7 @@
     python3 -m dewfall.plots --lock [LOOP_FOLDER]           (the lock plot alone)
 
 reads OSC_FOLDER/tt_temp_*/tuning.csv (osc bench at tt, -20 and 110 C) and
-LOOP_FOLDER/settle.dat and its extensions (the loop bench's settling run at tt, with the
+LOOP_FOLDER/settle.dat (the loop bench's settling run at tt, with the
 corner's vdd from LOOP_FOLDER/header.spice), by default those of the last
 `make osc` and `make loop` (build/signoff/dewfall.sim.osc/spec/osc and
 build/signoff/dewfall.sim.loop/spec/loop/tt; a whole sign-off run leaves them under
@@ -15,8 +15,6 @@ into docs/plots/. A missing input is an error.
 import re
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from dewfall import loop, measure, osc
 
@@ -66,41 +64,18 @@ def settle_band(folder):
     return int(match.group(1))
 
 
-def settle_segments(folder):
-    """The settling run's data and its extensions' (settle.dat, settle_ext1.dat, ...), each with
-    the time at which it starts in the whole run."""
-    paths = [Path(folder) / "settle.dat"]
-    while (Path(folder) / f"settle_ext{len(paths)}.dat").is_file():
-        paths.append(Path(folder) / f"settle_ext{len(paths)}.dat")
-    segments, offset = [], 0.0
-    for path in paths:
-        data = measure.read_wrdata(path)
-        segments.append((offset, data))
-        offset += data["time"][-1]
-    return segments
-
-
 def lock(png, folder=LOOP, corner="tt"):
     plt = _pyplot()
     vdd = corner_vdd(folder)
     band = settle_band(folder)
-    times, vctrl, c1, refs, errors = [], [], [], [], []
-    for index, (offset, data) in enumerate(settle_segments(folder)):
-        t = data["time"]
-        edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
-        divs = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
-        # the PFD is released before the first ref edge of each segment; a segment's first
-        # sample is its operating point
-        edges = edges[edges > (loop.T_SETTLE_RELEASE if index == 0 else 0.0)]
-        times.append(t + offset)
-        vctrl.append(data["v(xpll.vctrl)"])
-        c1.append(data["v(xpll.xlpf.z)"])
-        refs.append(edges + offset)
-        errors.append(measure.phase_errors(edges, divs))
-    times, refs, errors = np.concatenate(times), np.concatenate(refs), np.concatenate(errors)
+    data = measure.read_wrdata(Path(folder) / "settle.dat")
+    times = data["time"]
+    refs = measure.crossings(times, data["v(ref)"], vdd / 2, "rise")
+    refs = refs[refs > loop.T_SETTLE_RELEASE]
+    errors = measure.phase_errors(refs, measure.crossings(times, data["v(div)"], vdd / 2, "rise"))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.0), dpi=100, sharex=True)
-    top.plot(times * 1e6, np.concatenate(vctrl), linewidth=0.6, label="vctrl")
-    top.plot(times * 1e6, np.concatenate(c1), linewidth=0.9, label="C1")
+    top.plot(times * 1e6, data["v(xpll.vctrl)"], linewidth=0.6, label="vctrl")
+    top.plot(times * 1e6, data["v(xpll.xlpf.z)"], linewidth=0.9, label="C1")
     top.set_ylabel("V")
     top.legend(fontsize=7)
     top.grid(alpha=0.3)

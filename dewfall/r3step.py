@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dewfall import loop, measure, search, spice, stim
+from dewfall import loop, measure, osc, search, spice, stim
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "dewfall.limits.toml"
@@ -42,8 +42,31 @@ CYCLES_AFTER = 140            # ref cycles after it: the hold, the 36 cycles the
 ABOVE_VHI = 3e-3              # lock point over vhi, so that 'above' reads high before the step
 SETTLED_PS = 10.0             # settled: every later error within this of the error before the step
 RUN_TIMEOUT = 4 * 3600.0      # the stepped run takes about an hour of one core at ss
+# This run, outside the sign-off run, keeps the loop bench's former ladder: a whole-IP run that
+# stops with "timestep too small" runs again at the next step, and one with no operating point
+# again with the next guess of the ring's supply, then with vctrl nudged (ss, 0.381012 V: all
+# four guesses failed; 20 uV above it three of four passed; 50 uV moves the ring by 0.3 MHz).
+RING_STEPS = (4e-12, 3e-12, 2e-12)
+START_NUDGES = (0.0, 20e-6, -20e-6, 50e-6, -50e-6)
 VECTORS = ("v(ref)", "v(div)", "v(lock_sample)", "v(above)", "v(below)", "v(xpll.vctrl)", "v(xpll.xlpf.z)",
            "v(xpll.vring)", "v(band0)", "v(boost)")
+
+
+def first_start(make):
+    """Run make(guess, nudge, max_step) for the osc bench's guesses of the ring's supply, then again
+    for each start-voltage nudge of START_NUDGES, until one gives an operating point; a run that
+    stops with "timestep too small" after its start runs again at the next step of RING_STEPS.
+    Returns (guess, nudge, max_step). Any other failure raises, as does the last."""
+    for nudge in START_NUDGES:
+        for guess in osc.START_GUESSES:
+            try:
+                step = spice.run_stepped(lambda max_step: make(guess, nudge, max_step), RING_STEPS,
+                                         log=lambda text: None)
+                return guess, nudge, step
+            except spice.SpiceError as error:
+                if not error.op_failed or (nudge == START_NUDGES[-1] and guess is osc.START_GUESSES[-1]):
+                    raise
+    raise AssertionError("unreachable")
 
 
 def corner_at(name, temp, folder):
@@ -252,7 +275,7 @@ def run(corner, boost, log=print):
         f"band {BAND + 1} holds that at {v_after:.4f} V")
 
     t_release = loop.T_RELEASE_CYCLES
-    guess, nudge, step = loop.first_start(lambda guess, nudge, max_step: held_deck(corner, v_lock + nudge, t_release,
+    guess, nudge, step = first_start(lambda guess, nudge, max_step: held_deck(corner, v_lock + nudge, t_release,
                                                                                    guess, max_step))
     v_held = v_lock + nudge
     held = loop.held_figures(measure.read_wrdata(Path(corner.folder) / "held.dat"), corner.vdd, t_release,
@@ -266,7 +289,7 @@ def run(corner, boost, log=print):
     plan = dataclasses.replace(plan, t_stop=t_step + CYCLES_AFTER * period + 0.3e-9)
     log(f"r3step: stepped run from vctrl and C1 at {plan.v_ctrl:.5f} V, band step at {t_step * 1e9:.3f} ns, "
         f"end at {plan.t_stop * 1e9:.1f} ns")
-    guess, nudge, step = loop.first_start(lambda guess, nudge, max_step: step_deck(corner, plan, period, t_step, boost,
+    guess, nudge, step = first_start(lambda guess, nudge, max_step: step_deck(corner, plan, period, t_step, boost,
                                                                                    guess, nudge, max_step))
     data = measure.read_wrdata(Path(corner.folder) / "step.dat", VECTORS)
     figures = step_figures(data, corner.vdd, plan.t_pfd, t_step, period)

@@ -179,17 +179,20 @@ def run(deck):
     return text
 
 
-def transient(step, stop, max_step, data_file, vectors):
+def transient(step, stop, max_step, data_file, vectors, start=0.0, state_file=None):
     """The .control block of a bench deck: one thread, one transient, its vectors written with
-    wrdata (one time column, a header of names) to data_file, read by measure.read_wrdata."""
+    wrdata (one time column, a header of names) to data_file, read by measure.read_wrdata. Points
+    before start are not kept. With state_file, every vector of the run is written there too
+    (binary, measure.read_raw_point)."""
     return [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        f"tran {step:.3g} {stop:.6g} 0 {max_step:.3g}",
+        f"tran {step:.3g} {stop:.6g} {start:.6g} {max_step:.3g}",
         f"wrdata {data_file} " + " ".join(vectors),
+        *([f"write {state_file}"] if state_file else []),
         ".endc",
         ".end",
     ]

@@ -17,6 +17,16 @@ LPF = Path(__file__).resolve().parents[1] / "analog" / "lpf.sp"
 # above and below as data.
 LOGIC_INPUTS = {"div": 2, "lock_sample": 3, "above": 3, "below": 3}
 
+# The start of a deck with the window comparators: each StrongARM's decision with its input under
+# its reference (xp high, xn low), as in lock, so that the SR latch behind it settles at 0 in the
+# operating point. Setting the latch's outputs instead left its regenerative pair free, and the
+# operating point could resolve it the other way: the latch then flipped in the first 10 ps and
+# ngspice stopped there ("timestep too small", reported at the first node, ref_mid).
+COMPARATOR_START = ("v(xpll.xabove.xp)={vdd} v(xpll.xabove.xn)=0 "
+                    "v(xpll.xbelow.xp)={vdd} v(xpll.xbelow.xn)=0")
+# the sampler's slave latch, which has no preferred state at DC
+SAMPLER_NODESET = ".nodeset v(xpll.xsmp.s)=0"
+
 
 def _joined(text):
     """The netlist's lines with '+' continuations joined."""

@@ -8,7 +8,7 @@ import types
 import numpy as np
 import pytest
 
-from dewfall import loop, measure, osc, search, spice, stim, top
+from dewfall import handover, loop, measure, osc, search, spice, stim, timemodel, top
 
 VDD = 0.7
 T_REF = loop.T_REF
@@ -120,12 +120,21 @@ def test_logic_load_is_an_inverter_on_the_logic_supply():
     assert any("nfin=3" in line for line in top.logic_load("lock_sample"))
 
 
+STATE = {"xpll.vctrl": 0.38, "xpll.xlpf.z": 0.38, "xpll.xring.n1": 0.12, "xpll.xring.b10": 0.03,
+         "xpll.xabove.xp": 0.7, "ref": 0.0}
+
+
 def every_loop_deck(corner):
     settle = loop.settle_deck(corner, 10, (5e9, 6e9, 0, 0), 50e-12, 200.0,
                               loop.SettleStart(0.37, 0.37, 1.0, 0.0, 4e-9), 3e-9, 20e-9)
     held = loop.transistor_deck(corner, 10, 0.38, 0.38, 2e-9, t_stop=6e-9)
-    cycles = loop.transistor_deck(corner, 10, 0.38, 0.38, 2e-9, t_stop=46e-9, t_pfd=2.1e-9, ref_delay=1.9e-9)
+    cycles = loop.transistor_deck(corner, 10, 0.381, 0.3812, None, t_stop=46e-9, t_pfd=60e-12, ref_delay=0.3e-9,
+                                  state=STATE)
     return {"settle": settle.text, "held": held.text, "cycles": cycles.text}
+
+
+def deck_lines(text, prefix):
+    return [line for line in text.splitlines() if line.startswith(prefix)]
 
 
 def test_every_loop_deck_loads_the_logic_inputs(corner):
@@ -139,7 +148,56 @@ def test_every_loop_deck_loads_the_logic_inputs(corner):
 def test_held_run_keeps_the_pfd_in_reset_and_cycles_release_it(corner):
     decks = every_loop_deck(corner)
     assert "Vpfd_rst_in pfd_rst_in 0 dc 0" in decks["held"]           # pin held at 1 (the driver inverts)
-    assert "Vpfd_rst_in pfd_rst_in 0 pwl(0 0 2.1e-09 0" in decks["cycles"]
+    assert "Vpfd_rst_in pfd_rst_in 0 pwl(0 0 6e-11 0" in decks["cycles"]
+    # the held run releases the dividers; the ten-cycle runs find them counting
+    assert "Vdiv_rst_in div_rst_in 0 pwl(0 0 2e-09 0" in decks["held"]
+    assert "Vdiv_rst_in div_rst_in 0 dc {vdd}" in decks["cycles"]
+
+
+def test_the_comparators_start_from_their_decision_in_every_deck(corner):
+    decks = dict(every_loop_deck(corner), handover=handover.deck(corner, 400.0)[0].text)
+    for name, text in decks.items():
+        assert "v(above)=0" not in text and "v(below)=0" not in text, name
+        assert top.SAMPLER_NODESET in text, name
+        if name != "cycles":
+            start = " ".join(deck_lines(text, ".ic"))
+            assert top.COMPARATOR_START in start, name
+
+
+def test_a_run_from_the_held_state_sets_every_node_and_holds_nothing_else(corner):
+    text = every_loop_deck(corner)["cycles"]
+    start = " ".join(line[4:] if line.startswith(".ic ") else line[2:]
+                     for line in text.splitlines() if line.startswith((".ic ", "+ v(")))
+    levels = dict(entry.split("=") for entry in start.split())
+    # vctrl and C1 at the trimmed start, every other node where the held run left it
+    assert levels == {"v(xpll.vctrl)": "0.381", "v(xpll.xlpf.z)": "0.3812", "v(xpll.xring.n1)": "0.12",
+                      "v(xpll.xring.b10)": "0.03", "v(xpll.xabove.xp)": "0.7", "v(ref)": "0"}
+    assert not deck_lines(text, ".nodeset v(xpll.vring)") and "xring.n2" not in text
+
+
+def test_the_held_run_keeps_its_state_and_points_from_before_its_first_ref_edge(corner):
+    deck = loop.transistor_deck(corner, 10, 0.38, 0.38, 12e-9, name="held", t_stop=16.3e-9, save_from=11.84e-9,
+                                state_file=loop.HELD_STATE)
+    assert deck_lines(deck.text, "tran ") == ["tran 1e-12 1.63e-08 1.184e-08 4e-12"]
+    assert deck_lines(deck.text, "write ") == [f"write {loop.HELD_STATE}"]
+    assert "v(xpll.vring)={vdd*2/3}" in " ".join(deck_lines(deck.text, ".ic"))
+
+
+def test_largest_steps_by_corner(corner):
+    for name, settle, ring, hand in (("tt", 5e-12, 4e-12, 5e-12), ("ss", 5e-12, 4e-12, 5e-12), ("ff", 4e-12, 2e-12, 4e-12)):
+        at = dataclasses.replace(corner, name=name)
+        decks = every_loop_deck(at)
+        assert deck_lines(decks["settle"], "tran ")[0].endswith(f" {settle:.3g}"), name
+        assert deck_lines(decks["held"], "tran ")[0].endswith(f" {ring:.3g}"), name
+        assert deck_lines(handover.deck(at, 400.0)[0].text, "tran ")[0].endswith(f" {hand:.3g}"), name
+
+
+def test_a_corner_without_a_step_fails(corner):
+    other = dataclasses.replace(corner, name="sf")
+    with pytest.raises(measure.MeasureError, match="no settling run's step"):
+        every_loop_deck(other)
+    with pytest.raises(measure.MeasureError, match="no hand-over step"):
+        handover.deck(other, 400.0)
 
 
 def test_filter_values_and_corner_scales():
@@ -162,11 +220,10 @@ def test_every_preset_corner_has_a_settling_start_below_lock():
     assert all(-0.005 < offset < 0 for offset in loop.START_OFFSET_V.values())
 
 
-def test_settling_run_lasts_three_r1c1_and_ends_with_ref_low():
-    tau = 113e-9
-    t_stop = loop.settle_stop(4e-9, loop.SETTLE_TAUS * tau)
-    assert t_stop - 4e-9 >= 3 * tau
-    assert (t_stop - 4e-9) / T_REF % 1 == pytest.approx(0.75)
+def test_settling_run_ends_with_ref_low():
+    t_stop = loop.settle_stop(4e-9, loop.SETTLE_PERIODS * T_REF)
+    assert (t_stop - 4e-9) / T_REF == pytest.approx(loop.SETTLE_PERIODS + 0.75)
+    assert loop.SETTLE_PERIODS >= 2 * loop.LAST + 1
 
 
 # ---------------------------------------------------------------- the settling run's figures
@@ -209,15 +266,6 @@ def test_segment_errors_sign():
     _, div = square(refs + 30e-12, 25e-9)
     found, errors = loop.segment_errors({"time": t, "v(ref)": ref, "v(div)": div}, VDD, 3e-9)
     assert len(found) == 5 and errors == pytest.approx(np.full(5, 30e-12), abs=0.5e-12)
-
-
-def test_end_state_counts_ref_from_the_end():
-    data = {"v(xpll.vctrl)": np.array([0.3, 0.381]), "v(xpll.xlpf.z)": np.array([0.3, 0.382]),
-            "v(xpll.xvco.x)": np.array([0, 0.6]), "v(xpll.xvco.y)": np.array([0, -0.8])}
-    t_stop = loop.settle_stop(4e-9, 400e-9)
-    state = loop.end_state(data, 4e-9, t_stop)
-    assert (state.v_ctrl, state.v_c1, state.x, state.y) == (0.381, 0.382, 0.6, -0.8)
-    assert state.ref_delay == pytest.approx(T_REF / 4)
 
 
 def test_behavioural_latency():
@@ -386,6 +434,18 @@ def test_cubic_fit_refuses_a_table_it_cannot_follow():
         loop.cubic_fit(v, f)
 
 
+def test_cubic_lock_known_answer():
+    coefficients = (3e9, 4e9, -1e9, 0.5e9)
+    v = loop.cubic_lock(coefficients, 5e9, 0.4)
+    assert loop.cubic(coefficients, v) == pytest.approx(5e9, rel=1e-12)
+    assert v == pytest.approx(0.55576, abs=1e-5)
+
+
+def test_cubic_lock_refuses_a_falling_fit():
+    with pytest.raises(measure.MeasureError, match="Kv"):
+        loop.cubic_lock((7e9, -6e9, 0.0, 0.0), 5e9, 0.3)
+
+
 def test_lock_voltage_outside_the_band_fails():
     with pytest.raises(measure.MeasureError):
         loop.lock_voltage(np.array([0.2, 0.4]), np.array([4e9, 4.5e9]), 5e9)
@@ -429,8 +489,34 @@ def test_search_must_choose_the_preset_band():
 
 def test_fit_taps_span_the_window():
     taps = np.array(loop.FIT_TAPS)
-    assert len(taps) >= 7 and np.all(np.diff(taps) > 0)
-    assert taps[0] < 5 and taps[-1] > 9          # vlo = 5/14, vhi = 9/14 of vdd
+    assert len(taps) >= 5 and np.all(np.diff(taps) == 1)
+    assert taps[0] <= 5 and taps[-1] >= 9         # vlo = 5/14, vhi = 9/14 of vdd
+
+
+def test_fit_runs_each_tap_once_from_no_guess(monkeypatch, corner):
+    ran = []
+
+    def run_many(decks):
+        for deck in decks:
+            ran.append(deck)
+            tap = int(deck.name.split("_")[-1].split("of")[0])
+            period = 1 / (4e9 + 0.25e9 * tap)
+            t, out = square(np.arange(0.1e-9, 6e-9, period), 6e-9, dt=2e-12)
+            data = {"time": t, "v(out)": out, "i(vdd)": np.full_like(t, -2e-3), "v(vring)": np.full_like(t, 0.46),
+                    "i(vring_i)": np.full_like(t, 2e-3), "v(vctrl)": np.full_like(t, VDD * tap / 14),
+                    "v(vlo)": np.full_like(t, VDD * 5 / 14), "v(vmid)": np.full_like(t, VDD / 2),
+                    "v(vhi)": np.full_like(t, VDD * 9 / 14)}
+            with open(corner.folder / deck.outputs[0], "w") as out:
+                out.write("time " + " ".join(osc.TUNE_VECTORS) + "\n")
+                for row in zip(*(data[name] for name in ("time", *osc.TUNE_VECTORS))):
+                    out.write(" ".join(f"{value:.12g}" for value in row) + "\n")
+    monkeypatch.setattr(spice, "run_many", run_many)
+    volts, freqs, _, _, taps = loop.fit_oscillator(corner, 10, lambda line: None)
+    assert [deck.name for deck in ran] == [f"tune_b10_{k}of14" for k in loop.FIT_TAPS]
+    assert all(".nodeset" not in deck.text for deck in ran)
+    assert volts == pytest.approx(VDD * np.array(loop.FIT_TAPS) / 14)
+    assert freqs == pytest.approx(4e9 + 0.25e9 * np.array(loop.FIT_TAPS), rel=1e-3)
+    assert taps["vhi"] == pytest.approx(0.45)
 
 
 def fit_stand_in(v_at_5ghz):
@@ -471,6 +557,69 @@ def test_bench_runs_three_jobs_unless_told(monkeypatch):
     assert loop.main() == 1 and spice.jobs() == 3
 
 
+# ---------------------------------------------------------------- a run that fails fails the bench
+
+def stubbed_bench(monkeypatch, corner, failing):
+    """The bench with every measurement stubbed and the runner failing the runs named in failing
+    ("timestep too small"); the blocks bench's pump run beside the settling run goes through the
+    runner too. Returns the names of the runs in the order they were asked for."""
+    ran = []
+
+    def run(deck):
+        ran.append(deck.name)
+        if deck.name in failing:
+            raise spice.SpiceError(f"{deck.name}.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
+        return "log"
+
+    blocks = types.ModuleType("dewfall.blocks")
+
+    def pump(corner, folder, log):
+        run(spice.Deck("*", folder, "pump_r1.00"))
+        return (0.3, 0.4), (99e-6, 98e-6), (100e-6, 101e-6), 1.2, 1e-10
+    blocks.pump_currents = pump
+    blocks.vctrl_branches = lambda corner, folder, log: (30e-15, 200e3, 0.1e-12)
+    stand_in(monkeypatch, "blocks", blocks)
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "corner_from_environment", lambda: corner)
+    monkeypatch.setenv("DEWFALL_KEEP_DATA", "1")
+    monkeypatch.delenv("DEWFALL_SEARCH", raising=False)
+    monkeypatch.setattr(loop, "fit_oscillator", fit_stand_in(0.38))
+    trace = {name: np.full(3, 0.38) for name in ("v(xpll.vctrl)", "v(xpll.xlpf.z)", "v(xpll.vring)")}
+    monkeypatch.setattr(measure, "read_wrdata", lambda path, names=None: dict(trace, time=np.arange(3.0)))
+    monkeypatch.setattr(loop, "held_figures", lambda *args: loop.Held(4.995e9, 16.04e-9, 60e-12, 18e-12, 0.46))
+    monkeypatch.setattr(loop, "held_state", lambda deck, t: (15.74e-9, STATE), raising=False)
+    monkeypatch.setattr(loop, "pump_currents", lambda data: (100e-6, 100e-6))
+    monkeypatch.setattr(loop, "behavioural_latency", lambda data, vdd, t: 60e-12)
+    monkeypatch.setattr(loop, "segment_errors", lambda data, vdd, t: (None, settle_errors()))
+    monkeypatch.setattr(loop, "cycle_figures", lambda *args: {
+        "counts": np.full(10, 20), "errors": np.zeros(11), "moved": 1e-4, "expected": 1e-4, "count_error": 0,
+        "corrected": True, "power": 2.5e-3})
+    monkeypatch.setattr(handover, "step_figures", lambda data, t_open, t_hand: {
+        "vctrl_before": 0.45, "c1_before": 0.45, "vctrl_at_hold": 0.45, "vctrl_after": 0.45, "c1_after": 0.45,
+        "step_mv": 0.05, "c1_step_mv": 0.0, "c1_lag_mv": 0.0})
+    monkeypatch.setattr(timemodel, "phase_response", lambda parts, band, n, v, c, e, count: settle_errors())
+    return ran
+
+
+def test_the_stubbed_bench_passes(monkeypatch, corner, capsys):
+    ran = stubbed_bench(monkeypatch, corner, failing=())
+    assert loop.main() == 0
+    printed = capsys.readouterr().out
+    for name in ("settled", "lock_error_ps", "model_error_pct", "count_error", "correction_ok", "handover_step_mv"):
+        assert f"{name} = " in printed
+    assert sorted(ran) == sorted(["held", "pump", "settle", "cycles_plus", "cycles_minus", "handover", "pump_r1.00"])
+
+
+@pytest.mark.parametrize("failing", ["pump_r1.00", "handover", "cycles_minus", "pump", "settle", "held"])
+def test_the_bench_fails_when_any_of_its_runs_fails(monkeypatch, corner, capsys, failing):
+    # design review S8: the blocks bench's pump run beside the settling run failed, and the bench
+    # printed its other figures and exited 0
+    ran = stubbed_bench(monkeypatch, corner, failing=(failing,))
+    assert loop.main() == 1
+    assert f"{failing}.sp" in capsys.readouterr().err
+    assert ran.count(failing) == 1              # a run that stops is not run again
+
+
 # ---------------------------------------------------------------- the ten-cycle runs' start
 
 COEFFICIENTS = (5e9 - 6e9 * 0.38, 6e9, 0.0, 0.0)             # 6 GHz/V, 5 GHz at 0.38 V
@@ -508,10 +657,65 @@ def test_cycle_start_a_fast_ring_starts_lower():
     assert plan.v_ctrl < 0.38
 
 
+def test_cycle_start_from_the_held_state_scales_from_the_state_on():
+    held = loop.Held(f_ring=4.995e9, t_div=16.04e-9, latency=60e-12, driver=18e-12, vring=0.46)
+    t_snap = 15.74e-9
+    plan = loop.cycle_start(held, None, 0.38, 0.38, 0.38, 50e-12, COEFFICIENTS, t_origin=t_snap)
+    assert plan.v_ctrl - 0.38 == pytest.approx(5e6 / 6e9, rel=1e-6)
+    scale = 4.995e9 / (4.995e9 / 5e9 * (5e9 + 5e6))
+    assert plan.t_div == pytest.approx((16.04e-9 - 60e-12 - t_snap) * scale + 60e-12, abs=1e-16)
+    # ref's first source edge is the first counted one, the PFD released at the start, the
+    # dividers already counting
+    assert plan.ref_delay + 18e-12 == pytest.approx(plan.t_div - 50e-12, abs=1e-16)
+    assert plan.t_pfd == pytest.approx(search.T_LOGIC) and plan.t_release is None
+    assert plan.t_stop >= plan.t_div + loop.CYCLES * T_REF
+
+
+def test_cycle_start_from_a_state_too_close_to_the_divided_edge_fails():
+    held = loop.Held(f_ring=5e9, t_div=16.04e-9, latency=60e-12, driver=18e-12, vring=0.46)
+    with pytest.raises(measure.MeasureError, match="ref's first source edge"):
+        loop.cycle_start(held, None, 0.38, 0.38, 0.38, 50e-12, COEFFICIENTS, t_origin=15.95e-9)
+
+
 def test_cycle_start_refuses_a_falling_fit():
     held = loop.Held(f_ring=5e9, t_div=5.98e-9, latency=60e-12, driver=18e-12, vring=0.46)
     with pytest.raises(measure.MeasureError):
         loop.cycle_start(held, 2e-9, 0.38, 0.38, 0.38, 50e-12, (7e9, -6e9, 0.0, 0.0))
+
+
+# ---------------------------------------------------------------- the PFD-held run's state
+
+def write_state(path, rows):
+    """The held run's state file: a binary raw of the run's vectors (sources, device-internal nodes
+    and a branch current among them)."""
+    names = ["time", "v(xpll.vctrl)", "v(xpll.xlpf.z)", "v(xpll.xring.n1)", "v(ref_in)", "v(vdd)",
+             "v(n.xpll.xring.nt1p#di)", "i(vdd)"]
+    header = ["Title: * held", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, "<f8").tobytes())
+
+
+def test_held_state_is_every_node_that_no_source_drives(corner):
+    deck = loop.transistor_deck(corner, 10, 0.38, 0.38, 12e-9, name="held", t_stop=16.3e-9)
+    write_state(corner.folder / loop.HELD_STATE, [[11.9e-9, 0.38, 0.38, 0.0, 0.0, 0.7, 0.1, -2e-3],
+                                                  [15.70e-9, 0.38, 0.3801, 0.21, 0.0, 0.7, 0.2, -3e-3],
+                                                  [15.75e-9, 0.38, 0.3802, 0.35, 0.0, 0.7, 0.3, -4e-3]])
+    when, state = loop.held_state(deck, 15.74e-9)
+    assert when == 15.70e-9
+    assert state == {"xpll.vctrl": 0.38, "xpll.xlpf.z": 0.3801, "xpll.xring.n1": 0.21}
+    assert {"ref_in", "vdd"} <= loop.source_nodes(deck.text)
+
+
+def test_held_state_without_the_loop_nodes_fails(corner):
+    deck = loop.transistor_deck(corner, 10, 0.38, 0.38, 12e-9, name="held", t_stop=16.3e-9)
+    names = ["time", "v(ref_in)", "v(vdd)"]
+    header = ["Plotname: Transient Analysis", "Flags: real", "No. Variables: 3", "No. Points: 1", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    (corner.folder / loop.HELD_STATE).write_bytes(("\n".join(header) + "\nBinary:\n").encode()
+                                                  + np.array([[1e-9, 0.0, 0.7]], "<f8").tobytes())
+    with pytest.raises(measure.MeasureError, match="no vctrl"):
+        loop.held_state(deck, 2e-9)
 
 
 # ---------------------------------------------------------------- the model's agreement
@@ -525,89 +729,21 @@ def stand_in(monkeypatch, name, module):
 
 def test_model_agreement_known_answer(monkeypatch):
     errors = np.array([150e-12, 100e-12, 60e-12, 30e-12, 10e-12])
-    model = types.ModuleType("dewfall.timemodel")
     calls = []
 
     def phase_response(parts, band, n, v_start, v_c1, phase_start, cycles):
         calls.append((band, n, v_start, v_c1, phase_start, cycles))
         return errors + np.array([0, 0, 12e-12, 0, -5e-12])
-    model.phase_response = phase_response
-    stand_in(monkeypatch, "timemodel", model)
-    pct, _ = loop.model_agreement("parts", 10, 0.37, 0.37, errors, print)
+    monkeypatch.setattr(timemodel, "phase_response", phase_response)
+    pct, _ = loop.model_agreement("parts", 10, 0.37, 0.37, errors)
     assert pct == pytest.approx(100 * 12 / 100)        # peak after the start: 100 ps
     assert calls == [(10, 20, 0.37, 0.37, 150e-12, 5)]
 
 
 def test_model_agreement_refuses_a_short_response(monkeypatch):
-    model = types.ModuleType("dewfall.timemodel")
-    model.phase_response = lambda *args: np.zeros(3)
-    stand_in(monkeypatch, "timemodel", model)
+    monkeypatch.setattr(timemodel, "phase_response", lambda *args: np.zeros(3))
     with pytest.raises(measure.MeasureError):
-        loop.model_agreement("parts", 10, 0.37, 0.37, np.full(5, 1e-12), print)
-
-# ---------------------------------------------------------------- the operating point's retries
-
-def fake_runs(monkeypatch, outcomes):
-    """spice.run stand-in: each call takes the next outcome ("op", "other" or "ok")."""
-    calls = []
-
-    def run(deck):
-        calls.append(deck)
-        outcome = outcomes[len(calls) - 1]
-        if outcome != "ok":
-            raise spice.SpiceError(outcome, op_failed=outcome == "op")
-        return "log"
-    monkeypatch.setattr(spice, "run", run)
-    return calls
-
-
-def test_first_start_tries_every_guess_then_nudges(monkeypatch):
-    guesses = len(osc.START_GUESSES)
-    calls = fake_runs(monkeypatch, ["op"] * (guesses + 1) + ["ok"])
-    guess, nudge, step = loop.first_start(lambda guess, nudge, step: (guess, nudge, step))
-    assert (guess, nudge, step) == (osc.START_GUESSES[1], loop.START_NUDGES[1], loop.MAX_STEP_RING)
-    assert calls[:guesses] == [(g, 0.0, loop.MAX_STEP_RING) for g in osc.START_GUESSES]
-
-
-def test_first_start_raises_on_another_failure_at_once(monkeypatch):
-    calls = fake_runs(monkeypatch, ["other", "ok"])
-    with pytest.raises(spice.SpiceError):
-        loop.first_start(lambda guess, nudge, step: (guess, nudge, step))
-    assert len(calls) == 1
-
-
-def test_first_start_raises_when_nothing_converges(monkeypatch):
-    total = len(osc.START_GUESSES) * len(loop.START_NUDGES)
-    calls = fake_runs(monkeypatch, ["op"] * total)
-    with pytest.raises(spice.SpiceError):
-        loop.first_start(lambda guess, nudge, step: (guess, nudge, step))
-    assert len(calls) == total
-
-
-def test_first_start_runs_a_stopped_run_again_at_a_finer_step(monkeypatch):
-    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 1.16e-08", "ok"])
-    assert loop.first_start(lambda guess, nudge, step: (guess, nudge, step)) == \
-        (osc.START_GUESSES[0], 0.0, loop.RING_STEPS[1])
-    assert [step for _, _, step in calls] == list(loop.RING_STEPS[:2])
-    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small"] * len(loop.RING_STEPS) + ["ok"])
-    with pytest.raises(spice.SpiceError, match="too small"):
-        loop.first_start(lambda guess, nudge, step: (guess, nudge, step))
-    assert len(calls) == len(loop.RING_STEPS)
-
-
-def test_a_settling_run_that_stops_runs_again_at_each_finer_step(monkeypatch):
-    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 2.01e-08"] * 2 + ["ok"])
-    assert loop.run_stepped(lambda step: step, log=lambda text: None) == loop.SETTLE_STEPS[2]
-    assert calls == list(loop.SETTLE_STEPS)
-    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small"] * 3)
-    with pytest.raises(spice.SpiceError, match="too small"):
-        loop.run_stepped(lambda step: step, log=lambda text: None)
-    assert len(calls) == 3
-    calls = fake_runs(monkeypatch, ["op", "ok"])
-    with pytest.raises(spice.SpiceError):
-        loop.run_stepped(lambda step: step, log=lambda text: None)
-    assert len(calls) == 1
-
+        loop.model_agreement("parts", 10, 0.37, 0.37, np.full(5, 1e-12))
 
 def test_count_error_catches_a_counter_of_n_plus_one_with_the_ring_on_ref():
     # design review L5: the ring runs exactly N cycles a ref period, so ring edges between ref
@@ -639,15 +775,12 @@ def write_settle(path, refs, errors, t_end, vdd):
             out.write(" ".join(f"{value:.12g}" for value in row) + " 0.38 0.38\n")
 
 
-def test_lock_plot_reads_the_run_and_its_extension_at_the_corner_vdd(tmp_path):
+def test_lock_plot_reads_the_run_at_the_corner_vdd(tmp_path):
     from dewfall import plots
     vdd = 0.63                    # edges at vdd/2 = 0.315 V: a plot at 0.35 V would find none
     (tmp_path / "header.spice").write_text("* ss\n.param vdd=0.63\n.param rscale=1.15\n")
     write_settle(tmp_path / "settle.dat", 4e-9 + T_REF * np.arange(3), 20e-12, 15e-9, vdd)
-    write_settle(tmp_path / "settle_ext1.dat", 1e-9 + T_REF * np.arange(2), 5e-12, 8e-9, vdd)
     (tmp_path / "settle.sp").write_text("* dewfall loop settling run: band 12, N = 20; behavioural\n")
-    segments = plots.settle_segments(tmp_path)
-    assert [offset for offset, _ in segments] == pytest.approx([0, 15e-9 - 4e-12], abs=5e-12)
     assert plots.corner_vdd(tmp_path) == vdd
     assert plots.settle_band(tmp_path) == 12
     png = tmp_path / "lock.png"

@@ -22,6 +22,46 @@ def write(path, text):
     return path
 
 
+# ---------------------------------------------------------------- binary raw (write)
+
+def write_raw(path, names, rows, flags="real"):
+    """A binary raw file as ngspice's `write` makes it after a transient."""
+    header = ["Title: * deck", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, "<f8").tobytes())
+    return path
+
+
+RAW_NAMES = ["time", "v(a)", "v(b)"]
+RAW_ROWS = [[1e-9, 0.1, 0.2], [2e-9, 0.3, 0.4], [3e-9, 0.5, 0.6]]
+
+
+def test_raw_point_is_the_last_at_or_before_the_time(tmp_path):
+    path = write_raw(tmp_path / "s.raw", RAW_NAMES, RAW_ROWS)
+    assert measure.read_raw_point(path, 2.5e-9) == (2e-9, {"v(a)": 0.3, "v(b)": 0.4})
+    assert measure.read_raw_point(path, 3e-9)[0] == 3e-9
+
+
+def test_raw_point_refuses_what_it_cannot_read(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such raw file"):
+        measure.read_raw_point(tmp_path / "none.raw", 2e-9)
+    path = write_raw(tmp_path / "s.raw", RAW_NAMES, RAW_ROWS)
+    with pytest.raises(measure.MeasureError, match="no point at or before"):
+        measure.read_raw_point(path, 0.5e-9)
+    short = tmp_path / "short.raw"
+    short.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(measure.MeasureError, match="bytes of data"):
+        measure.read_raw_point(short, 2e-9)
+    with pytest.raises(measure.MeasureError, match="not a binary raw"):
+        measure.read_raw_point(write(tmp_path / "text.raw", "Title: x\nValues:\n0 0\n"), 2e-9)
+    with pytest.raises(measure.MeasureError, match="not a real transient"):
+        measure.read_raw_point(write_raw(tmp_path / "ac.raw", RAW_NAMES, RAW_ROWS, "complex"), 2e-9)
+    bad = write_raw(tmp_path / "nan.raw", RAW_NAMES, [[1e-9, float("nan"), 0.2]])
+    with pytest.raises(measure.MeasureError, match="nan"):
+        measure.read_raw_point(bad, 2e-9)
+
+
 # ---------------------------------------------------------------- wrdata
 
 GOOD = """ time                v(out)              i(vdd)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from dewfall import loop, r3step, spice
+from dewfall import loop, osc, r3step, spice
 
 VDD = 0.665
 PERIOD = 3.7e-9
@@ -107,3 +107,53 @@ def test_a_long_sampler_high_outside_the_hold_loses_lock():
     figures = r3step.step_figures(data, VDD, refs[0] - PERIOD / 2, refs[before] - PERIOD + 60e-12, PERIOD)
     assert figures["sampler_longest_outside_hold"] >= r3step.LOSS_CYCLES
     assert figures["lock_holds"] == 0
+
+
+# ---------------------------------------------------------------- the runs' start (r3step's own ladder)
+
+def fake_runs(monkeypatch, outcomes):
+    """spice.run stand-in: each call takes the next outcome ("op", "other" or "ok")."""
+    calls = []
+
+    def run(deck):
+        calls.append(deck)
+        outcome = outcomes[len(calls) - 1]
+        if outcome != "ok":
+            raise spice.SpiceError(outcome, op_failed=outcome == "op")
+        return "log"
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+def test_first_start_tries_every_guess_then_nudges(monkeypatch):
+    guesses = len(osc.START_GUESSES)
+    calls = fake_runs(monkeypatch, ["op"] * (guesses + 1) + ["ok"])
+    guess, nudge, step = r3step.first_start(lambda guess, nudge, step: (guess, nudge, step))
+    assert (guess, nudge, step) == (osc.START_GUESSES[1], r3step.START_NUDGES[1], r3step.RING_STEPS[0])
+    assert calls[:guesses] == [(g, 0.0, r3step.RING_STEPS[0]) for g in osc.START_GUESSES]
+
+
+def test_first_start_raises_on_another_failure_at_once(monkeypatch):
+    calls = fake_runs(monkeypatch, ["other", "ok"])
+    with pytest.raises(spice.SpiceError):
+        r3step.first_start(lambda guess, nudge, step: (guess, nudge, step))
+    assert len(calls) == 1
+
+
+def test_first_start_raises_when_nothing_converges(monkeypatch):
+    total = len(osc.START_GUESSES) * len(r3step.START_NUDGES)
+    calls = fake_runs(monkeypatch, ["op"] * total)
+    with pytest.raises(spice.SpiceError):
+        r3step.first_start(lambda guess, nudge, step: (guess, nudge, step))
+    assert len(calls) == total
+
+
+def test_first_start_runs_a_stopped_run_again_at_a_finer_step(monkeypatch):
+    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 1.16e-08", "ok"])
+    assert r3step.first_start(lambda guess, nudge, step: (guess, nudge, step)) == \
+        (osc.START_GUESSES[0], 0.0, r3step.RING_STEPS[1])
+    assert [step for _, _, step in calls] == list(r3step.RING_STEPS[:2])
+    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small"] * len(r3step.RING_STEPS) + ["ok"])
+    with pytest.raises(spice.SpiceError, match="too small"):
+        r3step.first_start(lambda guess, nudge, step: (guess, nudge, step))
+    assert len(calls) == len(r3step.RING_STEPS)
