@@ -62,7 +62,7 @@ def deck(corner, r_ring, name="handover"):
         f'.include "{corner.netlist}"',
         handover_top(),
         OPTIONS,
-        top.SAMPLER_NODESET,
+        top.LATCH_NODESET,
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",
         *stim.clock("ref", T_REF, LEAD),

@@ -23,8 +23,8 @@ Printed figures (architecture, "Benches and sign-off"), each naming its run in t
   error.
 - handover_step_mv: vctrl's step at the hand-over from the buffer's hold to the pump, from a short
   run of the blocks on vctrl (dewfall.handover) beside the settling run.
-- model_error_pct: the time model against the settling run's phase errors, with the blocks
-  bench's pump and vctrl measurements run beside the settling run.
+- model_error_pct: the time model against the settling run's phase errors, with the pump's and
+  vctrl's measurements (dewfall.loopparts) run beside the settling run.
 
 A run that fails or stops fails the bench; no run is run again.
 """
@@ -39,16 +39,12 @@ from pathlib import Path
 
 import numpy as np
 
-from dewfall import handover, measure, osc, params, search, spice, stim, timemodel, top
+from dewfall import handover, loopparts, measure, osc, search, spice, stim, top
+from dewfall.model import params, timemodel
 
 ROOT = Path(__file__).resolve().parents[1]
 PLL = ROOT / "analog" / "pll.sp"
 BEHAV = ROOT / "benches" / "behav" / "vcodiv_behav.sp"
-# The blocks bench's ripple deck starts the comparators' SR latches this way; the loop's own
-# decks start the comparators from their decision (top.COMPARATOR_START). 1 GOhm from every node
-# (rshunt) keeps the matrix from going singular at the latches' metastable points.
-LATCH_IC = "v(above)=0 v(xpll.above_n)={vdd} v(below)=0 v(xpll.below_n)={vdd}"
-LATCH_NODESET = top.SAMPLER_NODESET
 
 N = 20
 F_REF = 250e6
@@ -294,7 +290,7 @@ def settle_deck(corner, band, coefficients, delay, r_ring, start, t_pfd, t_stop,
         settle_top(),
 
         SETTLE_OPTIONS,
-        top.SAMPLER_NODESET,
+        top.LATCH_NODESET,
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",
         *stim.clock("ref", T_REF, start.ref_delay),
@@ -343,7 +339,7 @@ def transistor_deck(corner, band, v_ctrl, v_c1, t_release, ring_supply=RING_SUPP
         f'.include "{corner.netlist}"',
         f'.include "{PLL}"',
         RING_OPTIONS,
-        top.SAMPLER_NODESET,
+        top.LATCH_NODESET,
         "* supplies at their level from the operating point (the V-to-I's bias filter has a time",
         "* constant of hundreds of ns)",
         "Vdd vdd 0 {vdd}",
@@ -628,16 +624,15 @@ def model_agreement(parts, band, v_start, v_c1, errors):
 def loop_parts(corner, band, coefficients, v_lock, taps, latency, log):
     """LoopParts at this corner from this bench's runs: the preset band's tuning as the settling
     run's own oscillator (the cubic, at MODEL_SPAN either side of the lock voltage), the filter at
-    the corner's scales, the dividers' latency, and the blocks bench's pump currents and branches
-    on vctrl (run here)."""
-    from dewfall import blocks          # here: the blocks bench imports this module
+    the corner's scales, the dividers' latency, and the pump's currents and the branches on vctrl
+    (dewfall.loopparts, run here)."""
     r1, c1, c2 = filter_at(corner)
     volts = (v_lock - MODEL_SPAN, v_lock, v_lock + MODEL_SPAN)
     freqs = [cubic(coefficients, v) for v in volts]
     tuning = params.Tuning(temps=(corner.temp,), volts=volts, freq=np.asarray(freqs, float)[None, None, :],
                            bands=(band,))
-    icp_volts, icp_up, icp_dn, boost_ratio, leakage = blocks.pump_currents(corner, corner.folder, log)
-    c_extra, r_branch, c_branch = blocks.vctrl_branches(corner, corner.folder, log)
+    icp_volts, icp_up, icp_dn, boost_ratio, leakage = loopparts.pump_currents(corner, corner.folder, log)
+    c_extra, r_branch, c_branch = loopparts.vctrl_branches(corner, corner.folder, log)
     return params.LoopParts(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
                             vlo=taps["vlo"], vmid=taps["vmid"], vhi=taps["vhi"],
                             icp_volts=tuple(icp_volts), icp_up=tuple(icp_up), icp_dn=tuple(icp_dn),
@@ -781,7 +776,7 @@ def run_bench(corner, log=print):
     e_lock = float(np.mean(errors[-LAST:]))
 
     figures["model_error_pct"], _ = model_agreement(parts, band, v_start, v_start, errors)
-    log("loop: model_agreement: the time model (dewfall.timemodel; its oscillator the settling run's cubic, "
+    log("loop: model_agreement: the time model (dewfall.model.timemodel; its oscillator the settling run's cubic, "
         "its pump, filter and branches on vctrl from this corner's runs) against the settling run's phase errors")
 
     # the ten-cycle runs' errors count from the settling run's settled error

@@ -2,13 +2,12 @@
 loop's figures and the oscillator fit, on signals with known answers."""
 
 import dataclasses
-import sys
-import types
 
 import numpy as np
 import pytest
 
-from dewfall import handover, loop, measure, osc, search, spice, stim, timemodel, top
+from dewfall import handover, loop, loopparts, measure, osc, search, spice, stim, top
+from dewfall.model import timemodel
 
 VDD = 0.7
 T_REF = loop.T_REF
@@ -158,7 +157,7 @@ def test_the_comparators_start_from_their_decision_in_every_deck(corner):
     decks = dict(every_loop_deck(corner), handover=handover.deck(corner, 400.0)[0].text)
     for name, text in decks.items():
         assert "v(above)=0" not in text and "v(below)=0" not in text, name
-        assert top.SAMPLER_NODESET in text, name
+        assert top.LATCH_NODESET in text, name
         if name != "cycles":
             start = " ".join(deck_lines(text, ".ic"))
             assert top.COMPARATOR_START in start, name
@@ -561,8 +560,8 @@ def test_bench_runs_three_jobs_unless_told(monkeypatch):
 
 def stubbed_bench(monkeypatch, corner, failing):
     """The bench with every measurement stubbed and the runner failing the runs named in failing
-    ("timestep too small"); the blocks bench's pump run beside the settling run goes through the
-    runner too. Returns the names of the runs in the order they were asked for."""
+    ("timestep too small"); the pump's run for the model beside the settling run (dewfall.loopparts)
+    goes through the runner too. Returns the names of the runs in the order they were asked for."""
     ran = []
 
     def run(deck):
@@ -571,14 +570,11 @@ def stubbed_bench(monkeypatch, corner, failing):
             raise spice.SpiceError(f"{deck.name}.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
         return "log"
 
-    blocks = types.ModuleType("dewfall.blocks")
-
     def pump(corner, folder, log):
         run(spice.Deck("*", folder, "pump_r1.00"))
         return (0.3, 0.4), (99e-6, 98e-6), (100e-6, 101e-6), 1.2, 1e-10
-    blocks.pump_currents = pump
-    blocks.vctrl_branches = lambda corner, folder, log: (30e-15, 200e3, 0.1e-12)
-    stand_in(monkeypatch, "blocks", blocks)
+    monkeypatch.setattr(loopparts, "pump_currents", pump)
+    monkeypatch.setattr(loopparts, "vctrl_branches", lambda corner, folder, log: (30e-15, 200e3, 0.1e-12))
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice, "corner_from_environment", lambda: corner)
     monkeypatch.setenv("DEWFALL_KEEP_DATA", "1")
@@ -612,7 +608,7 @@ def test_the_stubbed_bench_passes(monkeypatch, corner, capsys):
 
 @pytest.mark.parametrize("failing", ["pump_r1.00", "handover", "cycles_minus", "pump", "settle", "held"])
 def test_the_bench_fails_when_any_of_its_runs_fails(monkeypatch, corner, capsys, failing):
-    # design review S8: the blocks bench's pump run beside the settling run failed, and the bench
+    # design review S8: the pump's run for the model beside the settling run failed, and the bench
     # printed its other figures and exited 0
     ran = stubbed_bench(monkeypatch, corner, failing=(failing,))
     assert loop.main() == 1
@@ -720,13 +716,6 @@ def test_held_state_without_the_loop_nodes_fails(corner):
 
 # ---------------------------------------------------------------- the model's agreement
 
-def stand_in(monkeypatch, name, module):
-    """Put a stand-in module where `from dewfall import name` finds it, imported or not."""
-    import dewfall
-    monkeypatch.setitem(sys.modules, f"dewfall.{name}", module)
-    monkeypatch.setattr(dewfall, name, module, raising=False)
-
-
 def test_model_agreement_known_answer(monkeypatch):
     errors = np.array([150e-12, 100e-12, 60e-12, 30e-12, 10e-12])
     calls = []
@@ -811,10 +800,9 @@ def test_lock_plot_needs_the_corner_header(tmp_path):
 
 
 def test_loop_parts_from_the_bench_and_the_blocks_measurements(monkeypatch, corner):
-    blocks = types.ModuleType("dewfall.blocks")
-    blocks.pump_currents = lambda corner, folder, log: ((0.3, 0.4), (99e-6, 98e-6), (100e-6, 101e-6), 2.0, 1e-10)
-    blocks.vctrl_branches = lambda corner, folder, log: (30e-15, 200e3, 0.1e-12)
-    stand_in(monkeypatch, "blocks", blocks)
+    monkeypatch.setattr(loopparts, "pump_currents",
+                        lambda corner, folder, log: ((0.3, 0.4), (99e-6, 98e-6), (100e-6, 101e-6), 2.0, 1e-10))
+    monkeypatch.setattr(loopparts, "vctrl_branches", lambda corner, folder, log: (30e-15, 200e3, 0.1e-12))
     coefficients = (4e9, 6e9, 2e9, -1e9)          # f = 4 + 6 v + 2 v^2 - v^3 GHz
     parts = loop.loop_parts(corner, 10, coefficients, 0.35, {"vlo": 0.25, "vmid": 0.35, "vhi": 0.45},
                             60e-12, print)
