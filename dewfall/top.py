@@ -19,9 +19,18 @@ LOGIC_INPUTS = {"div": 2, "lock_sample": 3, "above": 3, "below": 3}
 
 # Bistable nodes with no preferred state at DC: the comparators' SR latches and the sampler's
 # slave latch. The operating point is given a state, and 1 GOhm from every node (rshunt) keeps
-# the matrix from going singular at the latches' metastable points.
+# the matrix from going singular at the latches' metastable points. The loop bench's decks start
+# the comparators from their decision (COMPARATOR_START); the blocks bench's ripple deck from
+# their latches (LATCH_IC).
 LATCH_IC = "v(above)=0 v(xpll.above_n)={vdd} v(below)=0 v(xpll.below_n)={vdd}"
 LATCH_NODESET = ".nodeset v(xpll.xsmp.s)=0"
+# Each StrongARM's decision with its input under its reference (xp high, xn low), as in lock, so
+# that the SR latch behind it settles at 0 in the operating point. Setting the latch's outputs
+# instead left its regenerative pair free, and the operating point could resolve it the other
+# way: the latch then flipped in the first 10 ps and ngspice stopped there ("timestep too small",
+# reported at the first node, ref_mid).
+COMPARATOR_START = ("v(xpll.xabove.xp)={vdd} v(xpll.xabove.xn)=0 "
+                    "v(xpll.xbelow.xp)={vdd} v(xpll.xbelow.xn)=0")
 
 
 def _joined(text):
