@@ -108,8 +108,10 @@ OFFSET = 50e-12               # phase offset added to the settled error, each si
 T_RELEASE_CYCLES = 12e-9
 # The ring's supply, held for the operating point of a run that starts the ring: with vring free,
 # its first guess decided whether gmin stepping reached an operating point (ss failed from
-# {vdd*0.8}, tt from none).
-RING_SUPPLY = "{vdd*2/3}"
+# {vdd*0.8}, tt from none). Held at {vdd*2/3}, tt failed from the lock voltage of 9521c60's fit
+# (0.3824 V); at {vdd*0.55} the three corners' held runs reach it, and so did 8 of 9 starts 1 mV
+# either side (tt failed 1 mV above). The whole IP's operating point stays this sensitive.
+RING_SUPPLY = "{vdd*0.55}"
 # The held run keeps its points from just before its first ref edge, and writes its whole state
 # there too. Each ten-cycle run starts from the state SNAPSHOT_LEAD before the held run's first
 # divided edge, with the ring settled, the dividers counting and ref low (a restart of the held

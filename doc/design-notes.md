@@ -786,3 +786,78 @@ commit given, or scratch decks where said. The whole sign-off run's figures are 
   three fifths of it is detailed routing, which no setting cuts without changing the layout.
 - **A scratch rerun of one flow stage wrote under `$FLOW_HOME`**, because ORFS resolves a
   relative `WORK_HOME` after `make -C`. The bench always passes an absolute folder.
+
+## Runs that stopped, and the sign-off run's cost (design review U8, V1, V2)
+
+The whole run of 9c5b3f3 on this machine (8 cores, shared with other work) spent 152.6
+CPU-minutes in ngspice, and 14 runs stopped and ran again. Every stop was the same failure, and
+every retry path is gone: a run that stops now fails its bench.
+
+- **"Timestep too small" is a NaN, not a coarse step.** With `set ngdebug` every node reads NaN in
+  the failing Newton iteration; the OSDI BSIM-CMG model returns NaN, the matrix goes singular,
+  and each retry at an eighth of the step starts from the NaN iterate until the step reaches
+  5e-24 s. The node that the log names (ref_mid, xbias.d1) is only the first of the matrix.
+  Tightening chgtol, gear, KLU, itl4, gmin, rshunt or cshunt did not mend it. The cause is always a
+  step that jumps across a fast regenerating edge, so each deck now holds its step under the one
+  that stops it, at its corner.
+- **The tuning runs stopped at ff −20 °C at 3.5 to 4 ps** on the divide-by-two's inner node b
+  (0.15 fF of wire). 1 fF there, or doubled wire loads, removed every stop. Fix: every step of the
+  osc bench is at most 0.029 of the period of band 15 at vdd, measured first at the point (2.3 ps
+  at ff −20 °C, 3.7 ps at ss 110 °C), and each run plans 50 steps a cycle from an upper bound of
+  its frequency.
+- **The comparators started against their own latch.** The loop decks set the SR latch's outputs
+  and left the StrongARM's regenerative pair free, and the operating point could resolve it the
+  other way (ff: the lower comparator's xn at vdd). The latch then flipped in the first 10 ps and
+  ff's settling, held, hand-over and ten-cycle runs stopped there. Fix: the operating point sets
+  each StrongARM's decision nodes as in lock (`top.COMPARATOR_START`) and the latch follows. The
+  mismatch seeds' ripple runs met the same failure from latches left metastable, and start decided.
+- **Operating points from a guess of vring failed at scattered points.** A guess of 0.8 vdd failed
+  33 of 336 tuning points. The blocks and margin benches' tuning now run with no guess and
+  `itl1=400` (none of 336 failed), the osc bench with 2/3 vdd (none of 96), and the loop bench's
+  held run holds vring for its operating point.
+- **The power-up start run stopped as the ring started** (a 150 ps step across the divide-by-two's
+  first edge) and then ran again longer for its cycles. Fix: gear with steps of at most 50 ps, and
+  one run that stops itself after 11 full swings of the ring (`stop when` on a behavioural copy
+  of the output that draws nothing from the IP).
+- **The ring read 0.3 to 0.6 % low after a start with plates off** (band 15 at ss 110 °C), while
+  the off plates relaxed through their keepers. The osc bench's chains start in band 0, where
+  every plate is grounded, and step up one band at a time. The baseline's f(15, vhi) at ss
+  110 °C, 6.996 GHz, was read 2 to 4 ns after a start; settled it reads 7.03 GHz. The blocks
+  bench's tuning runs read the same way and were not changed: settled, its smallest bandwidth at
+  ss 110 °C would read 5.079 MHz instead of 5.104, still above 5 MHz.
+- **The settling run's lock figures still carried its start.** The start lay 0.3 mV past the point
+  where the slow R1·C1 mode cancels, and the run ended while that tail fell 0.2 to 0.35 ps every
+  ten periods. Fix: the start from the fitted cubic's own lock voltage at the cancellation point
+  (1.55, 1.19 and 2.40 mV below it at tt, ss and ff), which settles in 42 periods.
+
+The cuts, each measured on one deck (CPU seconds, the same deck before and after on the same
+machine):
+
+| bench | cut | before | after |
+|---|---|---|---|
+| loop | ten-cycle runs go on from the held run's state: no 12 ns pre-run, no operating point (tt, one run) | 155.6 | 114.2 |
+| loop | ff's whole IP at 2 ps from the start, no 4 and 3 ps tries (both ten-cycle runs) | 675.6 | 367.7 |
+| loop | settling run from the cancellation point, 42 periods instead of 3 R1·C1 (ss) | 298.4 | 153.2 |
+| loop | the fit from 5 taps instead of 7, no guess of vring (tt) | 39.3 | 24.6 |
+| osc | one chain a tap instead of one run a point (ss 110 °C, vmid) | 44.9 | 28.1 |
+| osc | the 30 steps as one or two chains instead of 15 runs (ss 110 °C) | 332.0 | 103.3 |
+| osc | no reruns (ff −20 °C) | 68.4 | 0 |
+| blocks | pfd deck: the threshold runs compare the first edge pair after the operating point | 25.1 | 16.3 |
+| blocks | cp deck without its ripple run (the model's ripple comes from the run with every block on vctrl) | 27.2 | 3 to 6 |
+| blocks | ugb deck: each tap held 300 ns instead of 600 | 19.7 | 13.7 |
+| blocks | strongarm deck: the kick run at 2 ps, decisions read at 1.4 ns | 13.3 | 7.3 |
+| mismatch | the seeds' ripple runs set by chgtol 1e-17 up to 20 ps instead of a fixed 2 ps (one seed) | 12.0 | 3.6 |
+| mismatch | the nominal DC deck without its separate operating point | 8.6 | 4.5 |
+| power-up | the start run that stops itself (tt) | 109 | 33 |
+| power-up | the slow runs at 3 ns steps (ss) | 41 | 14 |
+| flow | stop after detailed routing, extraction in the STA session (bench) | 315 | 258 |
+
+Not taken: a shorter tuning window in the blocks bench (the ring is still settling, and the
+smallest bandwidth moved by 0.011 MHz against a tenth of its margin, 0.010); fewer than 30 kicks
+for the impulse sensitivity (16 kept the jitter within 0.013 ps, but leave gaps over 25° between
+kick phases); a looser chgtol or a larger step in the loop's settling and whole-IP runs (each
+stopped); floorplan or routing settings of the flow (they change the layout).
+
+The figures moved by less than a tenth of their margins, or towards their settled values: the
+loop's static error now reads 1.11, 1.16 and 0.90 ps at tt, ss and ff against 1.25, 1.44 and
+1.28 ps from a run that had not quite settled, and f(15, vhi) rose by 0.03 to 0.05 GHz as above.
