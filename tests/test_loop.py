@@ -179,7 +179,7 @@ def test_the_held_run_keeps_its_state_and_points_from_before_its_first_ref_edge(
                                 state_file=loop.HELD_STATE)
     assert deck_lines(deck.text, "tran ") == ["tran 1e-12 1.63e-08 1.184e-08 4e-12"]
     assert deck_lines(deck.text, "write ") == [f"write {loop.HELD_STATE}"]
-    assert "v(xpll.vring)={vdd*2/3}" in " ".join(deck_lines(deck.text, ".ic"))
+    assert "v(xpll.vring)={vdd*0.55}" in " ".join(deck_lines(deck.text, ".ic"))
 
 
 def test_largest_steps_by_corner(corner):
