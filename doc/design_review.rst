@@ -255,7 +255,11 @@ Review of the second landing and of its changes
        without Icarus or ngspice and fall back to a fixed kit path
      - serious
      - each measurement guarded or mended
-     - @@S8
+     - ``tests/test_deck_checks.py::test_div_count_with_the_half_rate_clock_under_threshold_fails``,
+       ``test_ugb_tracking_read_at_each_tap``,
+       ``tests/test_loop.py::test_the_bench_fails_when_any_of_its_runs_fails``,
+       ``tests/test_powerup.py::test_bench_with_a_flat_trace_fails``,
+       ``tests/test_setup.py::test_no_test_skips``
    * - S9 documents and the pending list
      - superseded figures; "on this change" names no commit; no install of ngspice
      - minor
@@ -270,12 +274,12 @@ Review of the second landing and of its changes
      - 23 modules on six floors; ``blocks.py`` and ``loop.py`` import each other
      - minor
      - the model as its own package, ``dewfall.model``
-     - @@S11
+     - ``tests/test_imports.py`` (no bench or ngspice import in ``dewfall.model``, no circle)
    * - S12 the main job needs an earlier install
      - ``make loop`` on a fresh machine runs before numpy, scipy or control are installed
      - minor
      - the Makefile installs the Python packages on first use
-     - @@S12
+     - ``tests/test_setup.py`` (a dry ``make -n`` of every target installs first)
    * - T1 a shorted R1 destabilises the buffer in hold
      - ss 110 °C: the buffer's output pole falls under its crossover, a 0.1 V step settles in
        300 to 400 ns
@@ -322,7 +326,7 @@ Review of the third landing and of its changes
        binding rows read "met" from old code
      - serious
      - the flow bench and its layout fault in every run
-     - @@U1
+     - rows ``slack_setup``, ``slack_hold``, ``route_clean`` and the fault ``flow_period_in_ns`` in every sign-off run
    * - U2 a returning reference can leave the loop running with no loss of lock
      - preset, locked, the reference stuck high 17 or 33 periods: ``wd`` clears on div_clk and
        ``lol`` never rises
@@ -345,23 +349,23 @@ Review of the third landing and of its changes
      - with ngspice off the PATH, the strict xfail reports XFAIL
      - minor
      - the expected failure is the circuit's assertion alone
-     - @@U5
+     - ``tests/test_ugb.py::test_listed_miss_without_ngspice_fails``, ``test_listed_miss_without_the_kit_fails``
    * - U6 a fixed kit path returned
      - ``dewfall/noise.py`` and ``tests/conftest.py`` fall back to a fixed PDK path
      - minor
      - both refuse to run without ``PDK_ROOT``
-     - @@U6
+     - ``tests/test_ugb.py::test_kit_fixture_refuses_without_pdk_root``, ``tests/test_noise.py::test_kit_startup_refuses_without_pdk_root``, ``tests/test_r3step.py::test_corner_refused_without_pdk_root``
    * - U7 the flow bench's worst-of-corners pick has no test
      - ``min`` turned to ``max`` passes all flow tests
      - minor
      - unequal slacks in both corner orders
-     - @@U7
+     - ``tests/test_flow.py::test_worst_of_corners``
    * - U8 the sign-off run does not fit a smaller machine
      - 416 CPU-minutes on one host, 14 runs stopped and ran again; a 2-core machine needs 208
        minutes
      - serious
      - each deck set so that its first run ends; the simulated work cut
-     - @@U8
+     - no retry path in the benches (a run that stops fails its bench); the whole run's wall and CPU time printed by ``.ci/run``; the 200 CPU-minutes on the slowest host are not shown (pending: ``ci_time``)
    * - U9 documents show superseded figures as current
      - the lock plot from 3a9ef73 names 9972eac; two highest frequencies; two slacks
      - minor

@@ -45,7 +45,49 @@ ideal with ±15 % corner spread, every net carries an estimated 0.15 fF wire loa
 
 ## Results
 
-@@RESULTS
+Every row of the specification, its worst figure over the corners and temperatures, and its
+margin to the limit, from the whole sign-off run of b6a0062 (`.ci/run` on a clean clone with an
+empty HOME, 8 cores, SIGNOFF PASS). "Model" rows come from the loop model built from that point's
+own transistor benches; the jitter is an estimate from `.noise` and the impulse sensitivity on
+BSIM-CMG's default noise parameters (the kit's cards leave their noise section empty), not a
+transient measurement. The settling run has a behavioural oscillator and dividers fitted at the
+corner and every other block on transistors; nothing is extracted, because nothing analog is
+drawn. The per-corner tables and the plots are in `doc/results.md`.
+
+| row | limit | worst | where | margin | run |
+|---|---|---|---|---|---|
+| f(band 0, vlo) (`range_low`) | ≤ 4 GHz | 3.149 GHz | ff 110 °C | 0.8506 | osc bench, transistors |
+| f(band 15, vhi) (`range_high`) | ≥ 6 GHz | 7.034 GHz | ss 110 °C | 1.034 | osc bench, transistors |
+| smallest band overlap (`band_overlap`) | ≥ 30 % | 82.93 % | ss −20 °C | 52.93 | osc bench, transistors |
+| reference spur (`ref_spur`) | ≤ −35 dBc | −60.27 dBc | ff 110 °C | 25.27 | blocks bench: transistor ripple, model |
+| smallest bandwidth (`bw_low`) | ≥ 5 MHz | 5.104 MHz | ss 110 °C | 0.1044 | blocks bench, model |
+| largest bandwidth (`bw_high`) | ≤ 12.5 MHz | 12.13 MHz | ff −20 °C | 0.3721 | blocks bench, model |
+| smallest phase margin (`phase_margin`) | ≥ 50 deg | 58.32 deg | ss 110 °C | 8.324 | blocks bench, model |
+| jitter, 10 kHz to 100 MHz (`jitter`) | ≤ 4 ps | 2.082 ps | ss 110 °C | 1.918 | blocks bench, model estimate |
+| lock time from preset codes (`lock_time`) | ≤ 1.5 us | 0.972 us | ss −20 °C | 0.528 | blocks bench, model |
+| ramp: lock drops (`ramp_lock_held`) | ≤ 0 count | 0 count | every point | 0 | blocks bench, model |
+| ramp: cycle slips (`ramp_no_slip`) | ≤ 0 count | 0 count | every point | 0 | blocks bench, model |
+| ramp: frequency error (`ramp_freq_error`) | ≤ 0.5 % | 0.02143 % | ss 110 °C | 0.4786 | blocks bench, model |
+| reference spur, worst of 20 seeds (`ref_spur_mismatch`) | ≤ −35 dBc | −53.42 dBc | ff | 18.42 | mismatch bench, transistors |
+| static phase error, worst of 20 seeds (`static_phase_error_mismatch`) | ≤ 8 ps | 3.718 ps | ss | 4.282 | mismatch bench, transistors |
+| lock error at tt (`lock_tt`) | ≤ 25 ps | 1.591 ps | tt | 23.41 | loop bench, settling run |
+| lock error, every corner (`lock_corners`) | ≤ 25 ps | 1.591 ps | tt | 23.41 | loop bench, settling run |
+| start error (`lock_start_error`) | ≥ 100 ps | 131.3 ps | ff | 31.33 | loop bench, settling run |
+| count error (`lock_count`) | ≤ 0 count | 0 count | every corner | 0 | loop bench, transistors |
+| correction of both signs (`lock_correction`) | ≥ 1 count | 1 count | every corner | 0 | loop bench, transistors |
+| static phase error (`static_phase_error`) | ≤ 8 ps | 1.161 ps | ss | 6.839 | loop bench, settling run |
+| power at 5 GHz (`power`) | ≤ 20 mW | 2.557 mW | tt | 17.44 | loop bench, transistors |
+| model against transistors (`model_agreement`) | ≤ 20 % | 1.385 % | tt | 18.62 | loop bench, model |
+| logic bench failures (`logic_bench`) | ≤ 0 count | 0 count | once | 0 | logic bench, RTL |
+| logic bench cases (`logic_cases`) | ≥ 6 count | 43 count | once | 37 | logic bench, RTL |
+| unknown outputs after reset (`logic_reset`) | ≤ 0 count | 0 count | once | 0 | Icarus, RTL |
+| setup slack, 5 % derate (`slack_setup`) | ≥ 0 ns | 0.1062 ns | slow (SS) | 0.1062 | flow bench, routed logic |
+| hold slack, 5 % derate (`slack_hold`) | ≥ 0 ns | 0.0193 ns | fast (FF) | 0.0193 | flow bench, routed logic |
+| route violations (`route_clean`) | ≤ 0 count | 0 count | once | 0 | flow bench, routed logic |
+| jitter (`jitter_stretch`, stretch) | ≤ 3 ps | 2.082 ps | ss 110 °C | 0.918 | blocks bench, model estimate |
+| range_low, wire loads doubled (stretch) | ≤ 4 GHz | 3.148 GHz | ff 110 °C | 0.852 | osc bench, transistors |
+| range_high, wire loads doubled (stretch) | ≥ 6 GHz | 7.004 GHz | ss 110 °C | 1.004 | osc bench, transistors |
+| band_overlap, wire loads doubled (stretch) | ≥ 30 % | 84.00 % | ss −20 °C | 54.00 | osc bench, transistors |
 
 ## Use
 
@@ -99,14 +141,18 @@ first, then the other benches, and last the mismatch, margin and power-up benche
 chains fill the gaps. Every ngspice run's CPU time goes to a ledger, and `.ci/run` ends with the
 run's wall and CPU time and the ledger's sums by bench (`python3 -m dewfall.cost`).
 
-The whole run of 9972eac (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else
-on the machine) ended SIGNOFF OPEN, with every row met but the three flow rows, which stand on
-the pending list, and the three planted faults caught. It took 42.3 minutes, within the 45 asked,
-and 320 CPU-minutes, over the 240 (pending: `ci_time`). Its ngspice runs took 292 CPU-minutes:
-loop 101, osc 73, blocks 50, mismatch 38 and its fault 15, power-up 10, margin 3 and its fault 3.
-The second review's repairs added about 70 CPU-minutes to the 250 of 3a9ef73, most of it the
-mismatch seeds' ripple runs (design review S7) and the ten-cycle runs at ff, which now run at
-2 ps where 3 ps stops. The tests and the logic bench took most of the rest.
+The whole run of b6a0062 (`.ci/run` on a clean clone with an empty HOME, 8 cores, CI=true)
+ended SIGNOFF PASS: 43 of 43 items of the specification check, the four planted faults caught,
+and the tests 622 passed with one listed miss. It took 21.4 minutes of wall time and
+115.6 CPU-minutes, the flow and its fault included; its ngspice runs took 91.6 CPU-minutes in
+1089 runs, none of which stopped and ran again (loop 33.5, blocks 22.7, osc 18.8, mismatch 9.4
+and its fault 2.9, power-up 2.9, margin 0.7 and its fault 0.7). The five costliest runs were
+ff's settling run (4.5 CPU-minutes), ff's two ten-cycle runs (3.7 each) and the tt and ss
+settling runs (3.3 and 3.2). On the same machine the whole sign-off run of 9c5b3f3, without the
+flow and the tests, took 163 CPU-minutes, its ngspice 152.6 (shared with other work, which
+reads some 1.3 times high). The budget of 200 CPU-minutes is set on the slowest host that runs
+CI, about 155 on the host where 9c5b3f3 took 320, so this run is not yet shown within it
+(pending: `ci_time`).
 
 Four faults are planted by the sign-off run, each a patch applied to a copy of the project:
 

@@ -279,10 +279,10 @@ flop through the STATUS word to `reg_rdata`, which has 450 ps once the output de
 
 | corner | setup slack | hold slack |
 |---|---|---|
-| slow (SS) | @@SS_SETUP ns | @@SS_HOLD ns |
-| fast (FF) | @@FF_SETUP ns | @@FF_HOLD ns |
+| slow (SS) | 0.106 ns | 0.063 ns |
+| fast (FF) | 0.288 ns | 0.019 ns |
 
-The router left no violation (whole sign-off run of @@RUN). Synthesis gives 654 cells (89 µm²,
+The router left no violation (whole sign-off run of b6a0062). Synthesis gives 654 cells (89 µm²,
 104 flops), placed at 36 % of the core on a 21 µm die. The bench took about 3 minutes and
 4.3 CPU-minutes on two threads, three fifths of it in detailed routing (`signoff sim` on d97cd9b).
 The flow's LVS target is not run, because it fails as installed: the ASAP7 platform gives no

@@ -1,5 +1,8 @@
 # dewfall-synth: results
 
+These per-corner tables are from the whole sign-off runs named in each, 9972eac and before,
+and were not refreshed in the landing of b6a0062, whose cost cuts moved some of them (the loop's
+static error, f(15, vhi)); the README's results table is from the whole run of b6a0062.
 
 Every figure names the run that made it. "Schematic" means the block's own deck on its
 transistors (`make bench B=NAME`, `signoff sim` at the corner named); "transistors, osc bench"
