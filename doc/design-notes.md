@@ -861,3 +861,10 @@ stopped); floorplan or routing settings of the flow (they change the layout).
 The figures moved by less than a tenth of their margins, or towards their settled values: the
 loop's static error now reads 1.11, 1.16 and 0.90 ps at tt, ss and ff against 1.25, 1.44 and
 1.28 ps from a run that had not quite settled, and f(15, vhi) rose by 0.03 to 0.05 GHz as above.
+
+- **The tt PFD-held run's operating point failed in the first whole run of 9521c60** (gmin and
+  source stepping failed, every node NaN) with vring held at 2/3 vdd, after the osc bench's new
+  tuning moved the fit's lock voltage from 0.38224 to 0.38238 V. Held at 0.55 vdd, the three
+  corners' held runs reach their operating point, and so did 8 of 9 starts 1 mV either side
+  (scratch op runs; tt failed 1 mV above). The whole IP's operating point stays this sensitive,
+  and a change that moves the lock voltage can make it fail again; the bench then fails and says so.
