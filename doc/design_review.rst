@@ -386,3 +386,8 @@ Review of the third landing and of its changes
      - moderate
      - bit drivers sized for equal delay; the flops given a stated share
      - not built (with U4)
+   * - start-up at ss, −20 °C
+     - ``rst_n`` released as the ramp ends: the bias settles after the precharge, no lock in 1.5 µs
+     - serious
+     - ``rst_n`` held low 1 µs after power-up
+     - not built (pending: ``powerup_ss_cold``)

@@ -60,8 +60,8 @@ drawn. The per-corner tables and the plots are in `doc/results.md`.
 | f(band 15, vhi) (`range_high`) | ≥ 6 GHz | 7.034 GHz | ss 110 °C | 1.034 | osc bench, transistors |
 | smallest band overlap (`band_overlap`) | ≥ 30 % | 82.93 % | ss −20 °C | 52.93 | osc bench, transistors |
 | reference spur (`ref_spur`) | ≤ −35 dBc | −60.27 dBc | ff 110 °C | 25.27 | blocks bench: transistor ripple, model |
-| smallest bandwidth (`bw_low`) | ≥ 5 MHz | 5.104 MHz | ss 110 °C | 0.1044 | blocks bench, model |
-| largest bandwidth (`bw_high`) | ≤ 12.5 MHz | 12.13 MHz | ff −20 °C | 0.3721 | blocks bench, model |
+| smallest bandwidth, open-loop crossover (`bw_low`) | ≥ 5 MHz | 5.104 MHz | ss 110 °C | 0.1044 | blocks bench, model |
+| largest bandwidth, open-loop crossover (`bw_high`) | ≤ 12.5 MHz | 12.13 MHz | ff −20 °C | 0.3721 | blocks bench, model |
 | smallest phase margin (`phase_margin`) | ≥ 50 deg | 58.32 deg | ss 110 °C | 8.324 | blocks bench, model |
 | jitter, 10 kHz to 100 MHz (`jitter`) | ≤ 4 ps | 2.082 ps | ss 110 °C | 1.918 | blocks bench, model estimate |
 | lock time from preset codes (`lock_time`) | ≤ 1.5 us | 0.972 us | ss −20 °C | 0.528 | blocks bench, model |

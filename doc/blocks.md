@@ -32,7 +32,9 @@ The outputs are sourced from vdd into the consumer's diode-connected NMOS. The O
 resistor, always on. With no current in R0 the OTA's output side pulls the pass gate low, so there
 is no zero-current state. The reference divider's capacitor is split between vdd and vss, so vref
 follows vdd/2 through a supply ramp. The Miller capacitor to vdd still carries the gate up with the
-supply during power-up, so the bias settles only about 300 ns after the ramp (pending).
+supply during power-up, so at slow devices and −20 °C the bias settles only after the precharge
+would have ended, and `rst_n` is held low for 1 µs after power-up (*dewfall-synth: the control
+logic*, "Ports").
 
 ## cp
 

@@ -26,7 +26,7 @@ runs it beside the RTL and counts every difference as a failure.
 | port | dir | width | meaning |
 |---|---|---|---|
 | `clk_ref` | in | 1 | reference clock, 4.0 ns |
-| `rst_n` | in | 1 | asynchronous reset, active low |
+| `rst_n` | in | 1 | asynchronous reset, active low. After power-up it must stay low for at least 1 µs once vdd is within its range |
 | `div_clk` | in | 1 | divided clock (up to about 0.85 GHz at band 15, vctrl at vdd, ff) |
 | `above`, `below` | in | 1 | window comparators, evaluated on ref's falling edge |
 | `lock_sample` | in | 1 | lock sampler: 1 when the phase error exceeded Δ in the period |
@@ -106,8 +106,9 @@ lock-time budget, *dewfall-synth: architecture and budgets*, "Budgets", has the 
 1. **Precharge** (50 periods, 200 ns). `hold` with `hsel` = vmid brings vctrl up to vmid, and
    the closed shunt brings C1 along with it. The pump is off, the PFD and the divider are held.
    `pre` stands from reset to the edge that ends the precharge, so the V-to-I's filter bypass
-   keeps its mirror gates on their diodes while the supply and the bias come up. It falls one
-   period before the first count releases the divider.
+   keeps its mirror gates on their diodes while the bias settles, which at slow devices and
+   −20 °C outlasts the precharge unless `rst_n` was held for 1 µs after power-up (Ports). It
+   falls one period before the first count releases the divider.
 2. **Search** (4 × 11 periods). For bit 3 down to 0 the trial code (the code so far with this
    bit set) goes on `band` with the divider held; the divider is released on the next ref edge
    k. The divided clock's count sets a flag on its 8th edge, and the flag crosses into `clk_ref`

@@ -78,11 +78,12 @@ the other bands in 1/f between them), the pump's currents over the window at thr
 scales, an `.ac` of vctrl with every block on it and the pump's ripple in lock, all on
 transistors; the figures below are the model's from those alone. Bandwidth and margin are the
 sampled loop's (`dewfall/model/loopmodel.py`) over N = 16, 20, 24, every band that holds the target,
-vctrl at vlo, vmid and vhi, and R and C each at 0.85, 1 and 1.15 of nominal. Lock time and the
-ramps are the time model's (`dewfall/model/timemodel.py`) with the logic's Python reference making the
-decisions. Jitter is an estimate from `.noise` and the impulse sensitivity function, on
-BSIM-CMG's default noise parameters (the kit's model cards leave their noise section empty),
-not a transient measurement.
+vctrl at vlo, vmid and vhi, and R and C each at 0.85, 1 and 1.15 of nominal. The bandwidth is
+the open-loop gain's unity crossover, where the margin is read. The closed-loop −3 dB bandwidth is
+wider. Lock time and the ramps are the time model's (`dewfall/model/timemodel.py`) with the
+logic's Python reference making the decisions. Jitter is an estimate from `.noise` and the
+impulse sensitivity function, on BSIM-CMG's default noise parameters (the kit's model cards
+leave their noise section empty), not a transient measurement.
 
 | figure (limit) | tt −20 °C | tt 110 °C | ss −20 °C | ss 110 °C | ff −20 °C | ff 110 °C |
 |---|---|---|---|---|---|---|
@@ -148,6 +149,11 @@ holds the V-to-I's filter bypass (`pre`) through reset and the precharge, and cl
 across R1 while the buffer holds, so C1 follows vctrl. Before these changes (the whole run of
 3a9ef73) the precharge took 469, 625 and 333 ns and the V-to-I missed at ss with 322 ns.
 
+The ss column is 110 °C; the power-up bench does not run ss at −20 °C. There, with `rst_n`
+released as a 5 ns or a 100 ns ramp ends, the bias has not settled when the precharge ends, and
+the search fails (`cal_fail`, or a lock later than 1.5 µs). The 1 µs reset of *dewfall-synth: the
+control logic*, "Ports", avoids this (pending: `powerup_ss_cold`).
+
 ## Crossings and doubled wire loads
 
 Every block deck and the osc bench at the specification's crossings are in `doc/crossings.md`
@@ -209,7 +215,7 @@ the deck's name in front (`pfd_reset_pulse_ps`, `cp_up_ua_vmid`, ...).
 | strongarm | kickback on vctrl, both (mV) | 0.037 | 0.027 | 0.065 | ≤ 0.1 |
 | strongarm | input branch on vctrl (pF) | 0.101 | 0.116 | 0.086 | ≤ 0.2 (design review L2) |
 | strongarm | resolution (ps) | 92 | 88 | 90 | < 2000 |
-| outbuf | rise / fall into 20 fF at 6 GHz (ps) | 11.8 / 11.9 | 19.8 / 18.6 | 7.5 / 7.9 | ≤ 25 |
+| outbuf | rise / fall at 6 GHz into 20 fF × the corner's capacitor scale (17, 20 and 23 fF at ff, tt and ss) (ps) | 11.8 / 11.9 | 19.8 / 18.6 | 7.5 / 7.9 | ≤ 25 |
 
 The ss column of the block decks is the ss corner (110 °C, 0.665 V); the ring's range at both
 temperatures is in the osc bench's table above.
