@@ -562,6 +562,13 @@ the bias, the V-to-I and the buffer's precharge. Its first runs found three star
 - **The whole-IP start run is expensive**: about 24 ms of ngspice a time point and 260 points a
   ring cycle; to 102 ns, ff took 297 s. Fix: the run stops at 95 ns (107, 88 and 135 s at tt, ss
   and ff).
+- **At ss, −20 °C the search fails when `rst_n` is released as the ramp ends** (cal_fail, or a
+  lock later than 1.5 µs; runs outside the project's benches, not repeated in the project). Cause:
+  the Miller capacitor carries the pass gate up with the supply and the OTA's resistor tail, weak
+  when cold, slews it down late, while the precharge that holds `pre` is timed from `rst_n`, not
+  from the bias. The power-up bench runs ss only at 110 °C, so it did not show this. Fix: `rst_n`
+  held low for 1 µs after power-up (the control logic, "Ports"); no run of it (pending:
+  `powerup_ss_cold`).
 
 ## Second review's repairs (design review of the second landing, S1 to S7)
 
